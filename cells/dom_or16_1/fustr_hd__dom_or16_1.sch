@@ -1,0 +1,138 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 0 0 0 {name=p0 lab=A0}
+C {ipin.sym} -200 40 0 0 {name=p1 lab=A1}
+C {ipin.sym} -200 80 0 0 {name=p2 lab=A2}
+C {ipin.sym} -200 120 0 0 {name=p3 lab=A3}
+C {ipin.sym} -200 160 0 0 {name=p4 lab=A4}
+C {ipin.sym} -200 200 0 0 {name=p5 lab=A5}
+C {ipin.sym} -200 240 0 0 {name=p6 lab=A6}
+C {ipin.sym} -200 280 0 0 {name=p7 lab=A7}
+C {ipin.sym} -200 320 0 0 {name=p8 lab=A8}
+C {ipin.sym} -200 360 0 0 {name=p9 lab=A9}
+C {ipin.sym} -200 400 0 0 {name=p10 lab=A10}
+C {ipin.sym} -200 440 0 0 {name=p11 lab=A11}
+C {ipin.sym} -200 480 0 0 {name=p12 lab=A12}
+C {ipin.sym} -200 520 0 0 {name=p13 lab=A13}
+C {ipin.sym} -200 560 0 0 {name=p14 lab=A14}
+C {ipin.sym} -200 600 0 0 {name=p15 lab=A15}
+C {ipin.sym} -200 640 0 0 {name=p16 lab=CLK}
+C {opin.sym} -200 680 0 0 {name=p17 lab=X}
+C {iopin.sym} -200 720 0 0 {name=p18 lab=VGND}
+C {iopin.sym} -200 760 0 0 {name=p19 lab=VNB}
+C {iopin.sym} -200 800 0 0 {name=p20 lab=VPB}
+C {iopin.sym} -200 840 0 0 {name=p21 lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPPRE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l0 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MNE0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 1 {name=l4 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 220 0 0 0 {name=l5 sig_type=std_logic lab=A0}
+C {lab_pin.sym} 260 30 0 1 {name=l6 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 260 0 0 1 {name=l7 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MNE1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=l8 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 460 0 0 0 {name=l9 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 500 30 0 1 {name=l10 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 500 0 0 1 {name=l11 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNE2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=l12 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 700 0 0 0 {name=l13 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 740 30 0 1 {name=l14 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 740 0 0 1 {name=l15 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MNE3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l16 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} -20 160 0 0 {name=l17 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 20 190 0 1 {name=l18 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 20 160 0 1 {name=l19 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 240 160 0 0 {name=MNE4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 130 0 1 {name=l20 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 220 160 0 0 {name=l21 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 260 190 0 1 {name=l22 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 260 160 0 1 {name=l23 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MNE5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 130 0 1 {name=l24 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 460 160 0 0 {name=l25 sig_type=std_logic lab=A5}
+C {lab_pin.sym} 500 190 0 1 {name=l26 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 500 160 0 1 {name=l27 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 720 160 0 0 {name=MNE6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 130 0 1 {name=l28 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 700 160 0 0 {name=l29 sig_type=std_logic lab=A6}
+C {lab_pin.sym} 740 190 0 1 {name=l30 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 740 160 0 1 {name=l31 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNE7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l32 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} -20 320 0 0 {name=l33 sig_type=std_logic lab=A7}
+C {lab_pin.sym} 20 350 0 1 {name=l34 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 20 320 0 1 {name=l35 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 240 320 0 0 {name=MNE8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 290 0 1 {name=l36 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 220 320 0 0 {name=l37 sig_type=std_logic lab=A8}
+C {lab_pin.sym} 260 350 0 1 {name=l38 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 260 320 0 1 {name=l39 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 480 320 0 0 {name=MNE9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 290 0 1 {name=l40 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 460 320 0 0 {name=l41 sig_type=std_logic lab=A9}
+C {lab_pin.sym} 500 350 0 1 {name=l42 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 500 320 0 1 {name=l43 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MNE10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 290 0 1 {name=l44 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 700 320 0 0 {name=l45 sig_type=std_logic lab=A10}
+C {lab_pin.sym} 740 350 0 1 {name=l46 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 740 320 0 1 {name=l47 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNE11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l48 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=A11}
+C {lab_pin.sym} 20 510 0 1 {name=l50 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 20 480 0 1 {name=l51 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 240 480 0 0 {name=MNE12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 450 0 1 {name=l52 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=A12}
+C {lab_pin.sym} 260 510 0 1 {name=l54 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 260 480 0 1 {name=l55 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 480 480 0 0 {name=MNE13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 450 0 1 {name=l56 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=A13}
+C {lab_pin.sym} 500 510 0 1 {name=l58 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 500 480 0 1 {name=l59 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MNE14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 450 0 1 {name=l60 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 700 480 0 0 {name=l61 sig_type=std_logic lab=A14}
+C {lab_pin.sym} 740 510 0 1 {name=l62 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 740 480 0 1 {name=l63 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MNE15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 610 0 1 {name=l64 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} -20 640 0 0 {name=l65 sig_type=std_logic lab=A15}
+C {lab_pin.sym} 20 670 0 1 {name=l66 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 20 640 0 1 {name=l67 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 240 640 0 0 {name=MNF0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 610 0 1 {name=l68 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 220 640 0 0 {name=l69 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 260 670 0 1 {name=l70 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 260 640 0 1 {name=l71 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 480 640 0 0 {name=MNF1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 610 0 1 {name=l72 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 460 640 0 0 {name=l73 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 500 670 0 1 {name=l74 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 500 640 0 1 {name=l75 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MNO W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 610 0 1 {name=l76 sig_type=std_logic lab=X}
+C {lab_pin.sym} 700 640 0 0 {name=l77 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 740 670 0 1 {name=l78 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 740 640 0 1 {name=l79 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l80 sig_type=std_logic lab=X}
+C {lab_pin.sym} -20 800 0 0 {name=l81 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 20 770 0 1 {name=l82 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 20 800 0 1 {name=l83 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 800 0 0 {name=MPK W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 260 830 0 1 {name=l84 sig_type=std_logic lab=DYN}
+C {lab_pin.sym} 220 800 0 0 {name=l85 sig_type=std_logic lab=X}
+C {lab_pin.sym} 260 770 0 1 {name=l86 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 260 800 0 1 {name=l87 sig_type=std_logic lab=VPB}

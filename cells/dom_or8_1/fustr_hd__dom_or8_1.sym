@@ -1,0 +1,54 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -100 60 -100 60 100 -60 100 -60 -100 {}
+L 4 -80 -80 -60 -80 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=A0 dir=in}
+T {A0} -57.5 -85 0 0 0.2 0.2 {}
+L 4 -80 -60 -60 -60 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=A1 dir=in}
+T {A1} -57.5 -65 0 0 0.2 0.2 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=A2 dir=in}
+T {A2} -57.5 -45 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=A3 dir=in}
+T {A3} -57.5 -25 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=A4 dir=in}
+T {A4} -57.5 -5 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=A5 dir=in}
+T {A5} -57.5 15 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=A6 dir=in}
+T {A6} -57.5 35 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=A7 dir=in}
+T {A7} -57.5 55 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=CLK dir=in}
+T {CLK} -57.5 75 0 0 0.2 0.2 {}
+L 4 80 -80 60 -80 {}
+B 5 77.5 -82.5 82.5 -77.5 {name=X dir=out}
+T {X} 57.5 -85 0 1 0.2 0.2 {}
+L 4 80 -60 60 -60 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=VGND dir=inout}
+T {VGND} 57.5 -65 0 1 0.2 0.2 {}
+L 4 80 -40 60 -40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=VNB dir=inout}
+T {VNB} 57.5 -45 0 1 0.2 0.2 {}
+L 4 80 -20 60 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=VPB dir=inout}
+T {VPB} 57.5 -25 0 1 0.2 0.2 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VPWR dir=inout}
+T {VPWR} 57.5 -5 0 1 0.2 0.2 {}
+T {@symname} 0 -120 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 102.5 0 0 0.2 0.2 {hcenter=true}

@@ -1,0 +1,117 @@
+"""Abutment test arrays (Magic .mag written directly, units 0.005 um).
+
+* abut_all: every ordered pair of our cells side by side (an Eulerian
+  circuit of the complete digraph, so each cell meets every cell, itself
+  included, on both sides), split over rows; rows alternate normal and
+  flipped (mirrored about the shared rail) so both rails are shared; our tap
+  cell is inserted so that no point is farther than the template's tap
+  period from a tap.
+* abut_kit: our cells interleaved with sky130_fd_sc_hd cells read from
+  $PDK_ROOT at run time, in normal and flipped rows.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from . import circuits as C
+from .layout import template
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_MAG = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
+KIT_CELLS = ["inv_1", "nand2_1", "nor2_1", "dfxtp_1", "buf_2", "tapvpwrvgnd_1",
+             "fill_1", "decap_3", "o21ai_1", "clkinv_2"]
+U = 200  # .mag units per um
+
+
+def cell_width(mag: Path) -> int:
+    """Placement width in .mag units from FIXED_BBOX."""
+    m = re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", mag.read_text())
+    if not m:
+        raise ValueError(f"{mag}: no FIXED_BBOX property")
+    return int(m.group(1))
+
+
+def euler_order(cells):
+    """Sequence visiting every ordered pair (a, b) as neighbours once."""
+    n = len(cells)
+    out_edges = {i: list(range(n)) for i in range(n)}
+    stack, path = [0], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            path.append(stack.pop())
+    return [cells[i] for i in reversed(path)]
+
+
+def _use(name, inst, x, y, w, h, flip):
+    if flip:   # mirror about the cell's top edge: placed row above, sharing that rail
+        tr = f"transform 1 0 {x} 0 -1 {y + h}"
+    else:
+        tr = f"transform 1 0 {x} 0 1 {y}"
+    return [f"use {name}  {inst}", "timestamp 0", tr, f"box 0 0 {w} {h}"]
+
+
+def write_array(path: Path, top: str, rows, widths: dict, tap: str):
+    """rows: list of lists of cell names (full names). Row k is flipped when
+    k is odd; row k sits at y = k*height."""
+    h = int(round(template()["site"]["height"] * U))
+    period = int(template()["tap"]["array_period"] * U)
+    L = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    k = 0
+    maxx = 0
+    for r, row in enumerate(rows):
+        x, since = 0, 0
+        seq = [tap]
+        for c in row:
+            if since + widths[c] > period - widths[tap]:
+                seq.append(tap)
+                since = 0
+            seq.append(c)
+            since += widths[c]
+        seq.append(tap)
+        for c in seq:
+            k += 1
+            L += _use(c, f"i{k}", x, r * h, widths[c], h, r % 2 == 1)
+            x += widths[c]
+        maxx = max(maxx, x)
+    L += ["<< properties >>", f"string FIXED_BBOX 0 0 {maxx} {h * len(rows)}", "<< end >>"]
+    path.write_text("\n".join(L) + "\n")
+    return k
+
+
+def build_arrays(magdir: Path, outdir: Path, cells=None):
+    cells = cells or list(C.CELLS)
+    names = [C.full_name(c) for c in cells]
+    widths = {n: cell_width(magdir / f"{n}.mag") for n in names}
+    tap = C.full_name("tap")
+    widths[tap] = cell_width(magdir / f"{tap}.mag")
+    seq = euler_order(names)
+    # split the circuit into rows of ~120 um, overlapping by one cell so no
+    # adjacency is lost; rows alternate normal / flipped
+    rows, cur, wsum = [], [], 0
+    for c in seq:
+        cur.append(c)
+        wsum += widths[c]
+        if wsum > 120 * U:
+            rows.append(cur)
+            cur, wsum = [c], widths[c]
+    if len(cur) > 1 or not rows:
+        rows.append(cur)
+    out = {}
+    n = write_array(outdir / "abut_all.mag", "abut_all", rows, widths, tap)
+    out["abut_all"] = n
+    # kit mix: ours | kit | ours | kit ..., two row pairs, second pair reversed
+    kit = [f"sky130_fd_sc_hd__{k}" for k in KIT_CELLS]
+    for k in kit:
+        widths[k] = cell_width(KIT_MAG / f"{k}.mag")
+    mix = []
+    for i, c in enumerate(names):
+        mix += [kit[i % len(kit)], c]
+    mix.append(kit[0])
+    krows = [mix, list(reversed(mix)), mix[1:] + mix[:1], mix]
+    out["abut_kit"] = write_array(outdir / "abut_kit.mag", "abut_kit", krows, widths, tap)
+    return out

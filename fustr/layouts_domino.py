@@ -1,0 +1,111 @@
+"""Layouts: footed domino OR cells (see fustr/layouts.py for the row plan).
+
+N strip (one diffusion):   F A0 D A1 F ... A(n-1) F | CLK VGND CLK F | VGND DYN X
+P strips:                               DYN CLK VPWR Xk DYN | VPWR DYN X
+  F (foot) on a met1 track laid on the contacts (y=0.51), D (dynamic node)
+  on a met1 track at y=0.95 fed by li1 stubs; eval gate pins are li1 strips
+  on the routing tracks, their poly contacts staggered on two levels.
+"""
+from .layout import Cell
+from .layouts import Y_NB, Y_PT, _dev, _rails
+from . import circuits as C
+
+Y_F, Y_D = 0.51, 0.95          # met1 tracks: foot, dynamic node
+Y_PC_LO, Y_PC_HI = 1.37, 1.91  # eval gate polycont levels
+PIN_Y = (1.205, 2.30)          # eval pin strip extent
+Y_X = 1.68                     # met1 track: X to keeper gate
+B2_OFF = 1.84                  # VGND contact b0 to the inverter strip (hvtp.4 + diff spacing)
+
+
+def dom_or(c: Cell, cell: str, n: int):
+    c.frame()
+    W = lambda nm: _dev(cell, nm)[6]
+    Lk = _dev(cell, "MPK")[7]
+    ins = [f"A{i}" for i in range(n)]
+    items = ["FOOT"]
+    for i, a in enumerate(ins):
+        items += [(a, W(f"MNE{i}"), 0.15), "DYN" if i % 2 == 0 else "FOOT"]
+    items += [("CLK", W("MNF0"), 0.15), "VGND", ("CLK", W("MNF1"), 0.15), "FOOT"]
+    nch = c.chain("n", 0.46, items, ybot=Y_NB)
+    a0 = nch["contacts"][n][1]
+    b0 = a0 + 0.46
+    b2 = b0 + B2_OFF
+    ninv = c.chain("n", b2, ["VGND", ("DYN", W("MNO"), 0.15), "X"], ybot=Y_NB)
+    xc = ninv["contacts"][1][1]
+    ppre = c.chain("p", a0, ["DYN", ("CLK", W("MPPRE"), 0.15), "VPWR",
+                             ("X", W("MPK"), Lk, "phvt"), "DYN"], ytop=Y_PT)
+    pinv = c.chain("p", b2, ["VPWR", ("DYN", W("MPO"), 0.15), "X"], ytop=Y_PT)
+    _rails(c, nch, ppre)
+    _rails(c, ninv, pinv)
+    # ---- foot track on the contacts
+    fx = [x for net, x, *_ in nch["contacts"] if net == "FOOT"]
+    for x in fx:
+        c.mcon(x, Y_F)
+    c.hm1(Y_F, fx[0] - 0.145, fx[-1] + 0.145)
+    # ---- dynamic node: li stubs from eval D contacts to the D track
+    dx = [x for net, x, *_ in nch["contacts"] if net == "DYN"]
+    for x in dx:
+        c.vli(x, Y_F, Y_D)
+        c.mcon(x, Y_D)
+    # precharge drain (P contact a0): mcon + met1 down to the track
+    ypc = [(y1 + y2) / 2 for net, x, y1, y2 in ppre["contacts"]][0]
+    c.mcon(a0, ypc)
+    c.vm1(a0, ypc, Y_D)
+    # keeper drain (P contact k): li stub down to the track
+    xk, _, ky1, ky2 = [(x, net, y1, y2) for net, x, y1, y2 in ppre["contacts"]][2]
+    c.vli(xk, (ky1 + ky2) / 2, Y_D)
+    c.mcon(xk, Y_D)
+    # inverter gate pad (left of its gate), tied to the D track by met1
+    gi = ninv["gates"][0]
+    xgi = (gi[1] + gi[2]) / 2
+    c.vpoly(xgi, gi[4], pinv["gates"][0][3])
+    xpi, ypi = xgi - 0.2, 1.25
+    c.polycont(xpi, ypi)
+    c.mcon(xpi, ypi, horizontal=False)
+    c.vm1(xpi, ypi, Y_D)
+    c.hm1(Y_D, dx[0] - 0.145, max(xpi, xk) + 0.145)
+    # ---- eval gate pins
+    for i, (net, xl, xr, y1, y2) in enumerate(nch["gates"][:n]):
+        xg = (xl + xr) / 2
+        lo = (n - 1 - i) % 2 == 0
+        yp = Y_PC_LO if lo else Y_PC_HI
+        c.vpoly(xg, y2, yp)
+        c.polycont(xg, yp)
+        top = PIN_Y[1] if xg + 0.34 < a0 else 1.87   # clear of the P contact
+        c.vli(xg, PIN_Y[0], top)
+        c.pin(net, xg - 0.085, PIN_Y[0], xg + 0.085, top)
+    # ---- clock: footer lines bridged by a poly pad at b0, shared with precharge
+    f0, f1 = nch["gates"][n], nch["gates"][n + 1]
+    xf0, xf1 = (f0[1] + f0[2]) / 2, (f1[1] + f1[2]) / 2
+    pg = ppre["gates"][0]
+    c.vpoly(xf0, f0[4], pg[3])
+    yb = 0.995
+    c.paint("poly", f0[1], f0[4] + c.r["poly_ext_gate"], f1[2], yb + 0.135)
+    c.sq("polycont", b0, yb, 0.085)
+    c.li(b0 - 0.085, yb - 0.085, b0 + 0.085, 1.60)
+    c.li(b0 - 0.165, yb - 0.085, b0 + 0.165, yb + 0.085)
+    c.pin("CLK", b0 - 0.085, yb - 0.085, b0 + 0.085, 1.60)
+    # ---- keeper gate pad, X track to the output stub
+    kg = ppre["gates"][1]
+    xkp = b0 + 0.45 - 0.46 + 0.46  # under the keeper gate, clear of the k stub
+    xkp = min(xkp, xk - 0.36)
+    c.vpoly(xkp, kg[3] - 0.13, Y_X, hw=0.135)
+    c.polycont(xkp, Y_X)
+    c.mcon(xkp, Y_X)
+    c.vli(xc, Y_F, 2.1)
+    c.mcon(xc, Y_X)
+    c.hm1(Y_X, xkp - 0.145, xc + 0.145)
+    c.pin("X", xc - 0.085, 0.85, xc + 0.085, 1.55, "output")
+
+
+def _mk(n):
+    return lambda c: dom_or(c, f"dom_or{n}_1", n)
+
+
+def _sites(n):
+    xc = 0.46 + 0.46 * n + 0.46 + B2_OFF + 0.46
+    return int(-(-(xc + 0.28) // 0.46))
+
+
+SITES = {f"dom_or{n}_1": _sites(n) for n in (4, 8, 16)}
+DRAW = {f"dom_or{n}_1": _mk(n) for n in (4, 8, 16)}
