@@ -1,5 +1,9 @@
 """Circuit descriptions of every Fustr cell: the designer's transistor lists.
 
+Device flavours: precharge pfets are pfet_01v8 (as the user asked); keepers
+and every other pfet are pfet_01v8_hvt, as in sky130_fd_sc_hd, so that the
+HVTP band of our cells merges with the kit's on abutment.
+
 This is the *schematic* source: `fustr.schematic` turns each entry into an
 xschem 3.4 .sch/.sym pair (cells/<cell>/), and xschem netlists those for LVS.
 The layouts (fustr/layouts.py) are drawn independently; nothing here is read
@@ -28,9 +32,9 @@ def _d(name, model, d, g, s, b, w, l=L_MIN):
     return (name, model, d, g, s, b, w, l)
 
 
-def _inv(tag, a, y, wn=W_INVN, wp=W_INVP):
+def _inv(tag, a, y, wn=W_INVN, wp=W_INVP, pmodel=None):
     return [_d(f"MN{tag}", NF, y, a, "VGND", "VNB", wn),
-            _d(f"MP{tag}", PF, y, a, "VPWR", "VPB", wp)]
+            _d(f"MP{tag}", pmodel or PH, y, a, "VPWR", "VPB", wp)]
 
 
 def _footer():
@@ -52,9 +56,9 @@ def dom_or(n, kind="dom"):
     else:
         ctl = "KG" if kind == "kc" else "KB"
         dev += _inv("C", "CLK", "CLKB", W_AUX, W_AUX)
-        dev += [_d("MPPC", PF, ctl, "CLK", "VPWR", "VPB", W_AUX),
+        dev += [_d("MPPC", PH, ctl, "CLK", "VPWR", "VPB", W_AUX),
                 _d("MNTG", NF, ctl, "CLK", "X", "VNB", W_AUX),
-                _d("MPTG", PF, ctl, "CLKB", "X", "VPB", W_AUX)]
+                _d("MPTG", PH, ctl, "CLKB", "X", "VPB", W_AUX)]
         if kind == "kc":
             dev.append(_d("MPK", PH, "DYN", "KG", "VPWR", "VPB", W_KEEP, L_KEEP))
         else:
@@ -101,7 +105,7 @@ def dcvs(kind):
            _d("MPP0", PF, "D0", "CLK", "VPWR", "VPB", W_PRE),
            _d("MPK1", PH, "D1", "X", "VPWR", "VPB", W_KEEP, L_KEEP),
            _d("MPK0", PH, "D0", "X_N", "VPWR", "VPB", W_KEEP, L_KEEP)]
-    dev += tree + _footer() + _inv("O1", "D1", "X") + _inv("O0", "D0", "X_N")
+    dev += tree + _footer() + _inv("O1", "D1", "X", pmodel=PF) + _inv("O0", "D0", "X_N", pmodel=PF)
     return {"pins": ins + ["CLK", "X", "X_N"], "devices": dev,
             "function": fn + ", X_N = !X (evaluate: CLK=1)", "clock": "CLK"}
 
@@ -122,23 +126,23 @@ for _k in ("and2", "xor2", "xor3", "mux2"):
 CELLS["inv_1"] = {"pins": ["A", "Y"], "devices": _inv("0", "A", "Y"), "function": "Y = !A"}
 CELLS["inv_4"] = {"pins": ["A", "Y"], "function": "Y = !A",
                   "devices": _fingers("MN", NF, "Y", "A", "VGND", "VNB", W_INVN, 4)
-                  + _fingers("MP", PF, "Y", "A", "VPWR", "VPB", W_INVP, 4)}
+                  + _fingers("MP", PH, "Y", "A", "VPWR", "VPB", W_INVP, 4)}
 CELLS["clkinv_2"] = {"pins": ["A", "Y"], "function": "Y = !A",
                      "devices": _fingers("MN", NF, "Y", "A", "VGND", "VNB", W_INVN, 2)
-                     + _fingers("MP", PF, "Y", "A", "VPWR", "VPB", W_INVP, 2)}
+                     + _fingers("MP", PH, "Y", "A", "VPWR", "VPB", W_INVP, 2)}
 CELLS["buf_2"] = {"pins": ["A", "X"], "function": "X = A",
                   "devices": _inv("I", "A", "XB")
                   + _fingers("MNO", NF, "X", "XB", "VGND", "VNB", W_INVN, 2)
-                  + _fingers("MPO", PF, "X", "XB", "VPWR", "VPB", W_INVP, 2)}
+                  + _fingers("MPO", PH, "X", "XB", "VPWR", "VPB", W_INVP, 2)}
 CELLS["tiehi"] = {"pins": ["HI"], "function": "HI = 1",
-                  "devices": [_d("MP0", PF, "HI", "LOI", "VPWR", "VPB", W_INVP),
+                  "devices": [_d("MP0", PH, "HI", "LOI", "VPWR", "VPB", W_INVP),
                               _d("MN0", NF, "LOI", "HI", "VGND", "VNB", W_INVN)]}
 CELLS["tielo"] = {"pins": ["LO"], "function": "LO = 0",
                   "devices": [_d("MN0", NF, "LO", "HII", "VGND", "VNB", W_INVN),
-                              _d("MP0", PF, "HII", "LO", "VPWR", "VPB", W_INVP)]}
+                              _d("MP0", PH, "HII", "LO", "VPWR", "VPB", W_INVP)]}
 CELLS["decap"] = {"pins": [], "function": "decoupling capacitance",
                   "devices": [_d("MN0", NF, "VGND", "VPWR", "VGND", "VNB", W_INVN, 1.0),
-                              _d("MP0", PF, "VPWR", "VGND", "VPWR", "VPB", W_INVP, 1.0)]}
+                              _d("MP0", PH, "VPWR", "VGND", "VPWR", "VPB", W_INVP, 1.0)]}
 CELLS["tap"] = {"pins": [], "function": "well and substrate tap", "devices": [],
                 "supply": ["VGND", "VPWR"]}
 for _w in (1, 2, 4):

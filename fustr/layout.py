@@ -70,6 +70,7 @@ class Cell:
     ops: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     props: dict = field(default_factory=dict)
+    hvtp_band: tuple = None
 
     def __post_init__(self):
         self.t = template(self.row)
@@ -116,6 +117,7 @@ class Cell:
             b = t["implants"]
             self.hint("NSDM", 0, b["nsdm"][0], w, b["nsdm"][1])
             self.hint("PSDM", 0, b["psdm"][0], w, b["psdm"][1])
+            self.hvtp_band = tuple(b["hvtp"])
         hm = t["rails"]["met1_width"] / 2
         hl = t["rails"]["li1_width"] / 2
         for y in (0.0, h):
@@ -167,10 +169,19 @@ class Cell:
                 gl = x + (r["contact_to_gate_c"] if prev is not None else 0)
                 if prev is None:
                     gl = x
-                # hvtp.4: a gate of another Vt flavour keeps its distance
+                # hvtp.4 with the site-grid HVTP cut of _hvtp_hints(): a gate
+                # of the other Vt flavour keeps clear of the cut
                 last = [cc for cc in cols if cc[0] == "g"]
-                if last and (last[-1][1][3] == "phvt") != (gk == "phvt"):
-                    gl = max(gl, last[-1][3] + r["hvt_gate_space"])
+                if last and last[-1][1][3].startswith("p") and gk.startswith("p") \
+                        and (last[-1][1][3] == "phvt") != (gk == "phvt"):
+                    site = self.t["site"]["width"]
+                    sp, grow = r["hvtp_to_pfet"], r["hvtp_grow"]
+                    if gk == "phvt":     # svt before: cut edge on the grid, then grow
+                        edge = math.ceil((last[-1][3] + sp) / site - 1e-9) * site
+                        gl = max(gl, edge + grow)
+                    else:                # hvt before: its HVTP, then the cut edge
+                        edge = math.ceil((last[-1][3] + grow) / site - 1e-9) * site
+                        gl = max(gl, edge + sp)
                 cols.append(("g", (net, W, L, gk), gl, gl + L))
                 x = gl + L
             else:
@@ -263,13 +274,14 @@ class Cell:
                 self.paint("metal1", xc - h - a, yc - h - b, xc + h + a, yc + h + b)
 
     def via1(self, xc, yc):
+        """Magic draws via1 as the 0.26 um square of cut + via.5a enclosure;
+        met1/met2 extend a further 0.03 along one axis (end enclosure)."""
         r = self.r
-        h = r["via1"] / 2
+        h = r["via1_magic"] / 2
         self.sq("via1", xc, yc, h)
-        a, b = r["m1_enc_via1"], r["m1_enc_via1_end"]
-        self.paint("metal1", xc - h - a, yc - h - b, xc + h + a, yc + h + b)
-        a, b = r["m2_enc_via1"], r["m2_enc_via1_end"]
-        self.paint("metal2", xc - h - b, yc - h - a, xc + h + b, yc + h + a)
+        e = r["via1_end_extra"]
+        self.paint("metal1", xc - h, yc - h - e, xc + h, yc + h + e)
+        self.paint("metal2", xc - h - e, yc - h, xc + h + e, yc + h)
 
     def li(self, x1, y1, x2, y2):
         self.paint("locali", x1, y1, x2, y2)
@@ -297,8 +309,56 @@ class Cell:
     def pin(self, net, x1, y1, x2, y2, direction="input", layer="locali"):
         self.label(net, layer, x1, y1, x2, y2, direction)
 
+    def _hvtp_hints(self):
+        """The template's full-width HVTP band (as in sky130_fd_sc_hd, so it
+        merges with neighbours), minus a full-height cut around every
+        standard-Vt pfet gate.  Cut edges sit on the site grid, so cuts of
+        cells in neighbouring rows either line up or are a site apart (no
+        HVTP slivers or corner contacts, hvtp.1/hvtp.2).  Checked here:
+        every pfet_01v8 gate >= hvtp.4 from HVTP (inside the cut, and below
+        the next row's band), every pfet_01v8_hvt gate's own HVTP (gate +
+        0.18) clear of the cuts."""
+        if not self.hvtp_band:
+            return
+        sp, grow = self.r["hvtp_to_pfet"], self.r["hvtp_grow"]
+        site = self.t["site"]["width"]
+        cuts = []
+        for op in self.ops:
+            if op.layer == "pfet" and not op.erase:
+                x1, y1, x2, y2 = op.box
+                if y2 > self.h - sp + 1e-9:
+                    raise LayoutError(f"{self.name}: pfet_01v8 gate at x={x1} ends at y={y2}, "
+                                      f"closer than hvtp.4 ({sp}) to the next row's HVTP band")
+                cuts.append((math.floor((x1 - sp) / site + 1e-9) * site,
+                             math.ceil((x2 + sp) / site - 1e-9) * site))
+        cuts.sort()
+        merged = []
+        for c1, c2 in cuts:
+            if merged and c1 <= merged[-1][1] + 1e-9:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], c2))
+            else:
+                merged.append((c1, c2))
+        for op in self.ops:
+            if op.layer == "pfethvt" and not op.erase:
+                x1, _, x2, _ = op.box
+                for c1, c2 in merged:
+                    if x2 + grow > c1 + 1e-9 and x1 - grow < c2 - 1e-9:
+                        raise LayoutError(f"{self.name}: pfet_01v8_hvt gate at x={x1}..{x2} is within "
+                                          f"{grow} of the HVTP cut {c1:.2f}..{c2:.2f} around a pfet_01v8")
+        pieces, x = [], 0.0
+        for c1, c2 in merged:
+            if c1 > x + 1e-9:
+                pieces.append((x, c1))
+            x = max(x, c2)
+        if x < self.w - 1e-9:
+            pieces.append((x, self.w))
+        for x1, x2 in pieces:
+            self.hint("HVTP", snap(max(x1, 0)), self.hvtp_band[0], snap(min(x2, self.w)), self.hvtp_band[1])
+
     # ------------------------------------------------------------ output
     def tcl(self, magpath: Path) -> str:
+        self.props.pop("MASKHINTS_HVTP", None)
+        self._hvtp_hints()
         L = [f"# generated by fustr.layout for {self.name}",
              f"catch {{file delete {magpath.name}}}",
              f"load {self.name} -silent", "box values 0 0 0 0",

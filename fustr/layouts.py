@@ -22,7 +22,7 @@ def inv_1(c: Cell):
     c.frame()
     wn, wp = _dev("inv_1", "MN0")[6], _dev("inv_1", "MP0")[6]
     n = c.chain("n", 0.46, ["VGND", ("A", wn, 0.15), "Y"], ybot=Y_NB)
-    p = c.chain("p", 0.46, ["VPWR", ("A", wp, 0.15), "Y"], ytop=Y_PT)
+    p = c.chain("phvt", 0.46, ["VPWR", ("A", wp, 0.15), "Y"], ytop=Y_PT)
     _rails(c, n, p)
     g = n["gates"][0]
     xg = (g[1] + g[2]) / 2
@@ -71,6 +71,7 @@ def tap(c: Cell):
         c.hint("NSDM", 0, y1, c.w, y2)
     for y1, y2 in b["tap_psdm"]:
         c.hint("PSDM", 0, y1, c.w, y2)
+    c.hvtp_band = tuple(b["hvtp"])
     xc = c.w / 2
     c.paint("psubdiff", xc - 0.085, 0.315, xc + 0.085, 0.85)   # licon.7: 0.12 end enclosure
     c.sq("psubdiffcont", xc, 0.58, 0.085)

@@ -8,13 +8,15 @@ P strips:                               DYN CLK VPWR Xk DYN | VPWR DYN X
 """
 from .layout import Cell
 from .layouts import Y_NB, Y_PT, _dev, _rails
+from .layout import snap
 from . import circuits as C
 
 Y_F, Y_D = 0.51, 0.95          # met1 tracks: foot, dynamic node
 Y_PC_LO, Y_PC_HI = 1.37, 1.91  # eval gate polycont levels
 PIN_Y = (1.205, 2.30)          # eval pin strip extent
-Y_X = 1.68                     # met1 track: X to keeper gate
-B2_OFF = 1.84                  # VGND contact b0 to the inverter strip (hvtp.4 + diff spacing)
+Y_PT_SVT = 2.36                # pfet_01v8 strips: hvtp.4 (0.36) below the next row's HVTP band
+Y_X = 1.62                     # met1 track: X to keeper gate
+B2_OFF = 2.30                  # VGND contact b0 to the inverter strip (hvtp.4 + diff spacing)
 
 
 def dom_or(c: Cell, cell: str, n: int):
@@ -33,8 +35,8 @@ def dom_or(c: Cell, cell: str, n: int):
     ninv = c.chain("n", b2, ["VGND", ("DYN", W("MNO"), 0.15), "X"], ybot=Y_NB)
     xc = ninv["contacts"][1][1]
     ppre = c.chain("p", a0, ["DYN", ("CLK", W("MPPRE"), 0.15), "VPWR",
-                             ("X", W("MPK"), Lk, "phvt"), "DYN"], ytop=Y_PT)
-    pinv = c.chain("p", b2, ["VPWR", ("DYN", W("MPO"), 0.15), "X"], ytop=Y_PT)
+                             ("X", W("MPK"), Lk, "phvt"), "DYN"], ytop=Y_PT_SVT)
+    pinv = c.chain("phvt", b2, ["VPWR", ("DYN", W("MPO"), 0.15), "X"], ytop=Y_PT)
     _rails(c, nch, ppre)
     _rails(c, ninv, pinv)
     # ---- foot track on the contacts
@@ -53,13 +55,15 @@ def dom_or(c: Cell, cell: str, n: int):
     c.vm1(a0, ypc, Y_D)
     # keeper drain (P contact k): li stub down to the track
     xk, _, ky1, ky2 = [(x, net, y1, y2) for net, x, y1, y2 in ppre["contacts"]][2]
+    if xk + 0.56 > b2 + 1e-9:
+        raise ValueError(f"{cell}: keeper strip ends at {xk}, too close to the inverter at {b2}")
     c.vli(xk, (ky1 + ky2) / 2, Y_D)
     c.mcon(xk, Y_D)
     # inverter gate pad (left of its gate), tied to the D track by met1
     gi = ninv["gates"][0]
     xgi = (gi[1] + gi[2]) / 2
     c.vpoly(xgi, gi[4], pinv["gates"][0][3])
-    xpi, ypi = xgi - 0.2, 1.25
+    xpi, ypi = xgi - 0.2, 1.20
     c.polycont(xpi, ypi)
     c.mcon(xpi, ypi, horizontal=False)
     c.vm1(xpi, ypi, Y_D)
@@ -71,7 +75,7 @@ def dom_or(c: Cell, cell: str, n: int):
         yp = Y_PC_LO if lo else Y_PC_HI
         c.vpoly(xg, y2, yp)
         c.polycont(xg, yp)
-        top = PIN_Y[1] if xg + 0.34 < a0 else 1.87   # clear of the P contact
+        top = PIN_Y[1] if xg + 0.34 < a0 else ypc - 0.165 - 0.17   # clear of the P contact
         c.vli(xg, PIN_Y[0], top)
         c.pin(net, xg - 0.085, PIN_Y[0], xg + 0.085, top)
     # ---- clock: footer lines bridged by a poly pad at b0, shared with precharge
@@ -87,8 +91,7 @@ def dom_or(c: Cell, cell: str, n: int):
     c.pin("CLK", b0 - 0.085, yb - 0.085, b0 + 0.085, 1.60)
     # ---- keeper gate pad, X track to the output stub
     kg = ppre["gates"][1]
-    xkp = b0 + 0.45 - 0.46 + 0.46  # under the keeper gate, clear of the k stub
-    xkp = min(xkp, xk - 0.36)
+    xkp = min((kg[1] + kg[2]) / 2, xk - 0.36)   # under the keeper gate, clear of the k stub
     c.vpoly(xkp, kg[3] - 0.13, Y_X, hw=0.135)
     c.polycont(xkp, Y_X)
     c.mcon(xkp, Y_X)

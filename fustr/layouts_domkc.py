@@ -215,7 +215,7 @@ def right(c: Cell, cell: str, b2: float, L: dict, K: str):
     xe = xd + 0.46
     ntg = chain(c, "n", xb, [K, ("CLK", W("MNTG"), 0.15), "X"], ybot=Y_NB)
     nc = chain(c, "n", xd, ["VGND", ("CLK", W("MNC"), 0.15), "CLKB"], ybot=Y_NB)
-    p = chain(c, "p", b2, ["VPWR", ("DYN", W("MPO"), 0.15), "X", 0.11,
+    p = chain(c, "phvt", b2, ["VPWR", ("DYN", W("MPO"), 0.15), "X", 0.11,
                            ("CLKB", W("MPTG"), 0.15), 0.11, K,
                            ("CLK", W("MPPC"), 0.15), "VPWR", 0.56,
                            ("CLK", W("MPC"), 0.15), "CLKB"], ytop=Y_PT)

@@ -20,6 +20,7 @@ HC = 0.085          # half licon / mcon
 CG = 0.14           # contact centre to gate edge
 END = 0.04          # diff past an end contact, along the strip
 LI_EXT = 0.08       # li.5
+NPC_EDGE = 0.235    # licon edge to cell edge: NPC grows 0.1 past licon, + npc.2/2 (0.135)
 
 
 def _strip(c: Cell, kind, x0, items, W):
@@ -31,7 +32,7 @@ def _strip(c: Cell, kind, x0, items, W):
     isn = kind == "n"
     y1, y2 = (Y_NB, Y_NB + W) if isn else (Y_PT - W, Y_PT)
     yc = (y1 + y2) / 2
-    diff, cont, fet = ("ndiff", "ndiffc", "nfet") if isn else ("pdiff", "pdiffc", "pfet")
+    diff, cont, fet = ("ndiff", "ndiffc", "nfet") if isn else ("pdiff", "pdiffc", "pfethvt")  # every static pfet is pfet_01v8_hvt
     out = {"contacts": [], "gates": []}
     x = None
     for it in items:
@@ -62,10 +63,24 @@ def _pc(c: Cell, xc, yc, li="h", poly=None):
     'v' up/down.  poly: extra poly box (x1, y1, x2, y2) merged with the
     minimal poly pad (0.08 enclosure in the direction not used by li is not
     required; the pad takes 0.05 across and 0.08 along y)."""
+    # npc.2 (0.27): the poly contact's NPC (licon + 0.1) keeps half the
+    # spacing from the cell edges, so it never meets a neighbour's NPC
+    lo, hi = NPC_EDGE + HC, c.w - NPC_EDGE - HC
+    x0 = xc
+    xc = min(max(xc, lo), hi)
     c.sq("polycont", xc, yc, HC)
     c.paint("poly", xc - HC - 0.05, yc - HC - 0.08, xc + HC + 0.05, yc + HC + 0.08)
     if poly:
         c.paint("poly", *poly)
+    if xc != x0:       # keep the li1 pad reaching where the caller wanted it (pin track)
+        if li == "h":
+            pad = (min(x0, xc) - HC - LI_EXT, yc - HC, max(x0, xc) + HC + LI_EXT, yc + HC)
+            c.li(*pad)
+            return pad
+        pad = (min(x0, xc) - HC, yc - HC, max(x0, xc) + HC, yc + HC)
+        c.li(*pad)
+        c.li(xc - HC, yc - HC - LI_EXT, xc + HC, yc + HC + LI_EXT)
+        return pad
     if li == "h":
         c.li(xc - HC - LI_EXT, yc - HC, xc + HC + LI_EXT, yc + HC)
         return (xc - HC - LI_EXT, yc - HC, xc + HC + LI_EXT, yc + HC)
@@ -111,7 +126,7 @@ def _inv_fingers(c: Cell, cell, k):
     g0, gl = n["gates"][0], n["gates"][-1]
     yc = 1.27
     # A: pad left of the first gate, poly bar under the Y columns
-    a = _pc(c, 0.25, yc, "h", poly=(0.115, yc - 0.165, g0[2], yc + 0.165))
+    a = _pc(c, 0.25, yc, "v", poly=(0.115, yc - 0.165, g0[2], yc + 0.165))
     if k > 1:
         c.paint("poly", g0[1], 1.195, gl[2], 1.345)
     c.pin("A", *a)
@@ -195,7 +210,7 @@ def _tie(c: Cell, cell, pin):
     xa = n["contacts"][1][1]      # b column (N drain) / a column (P drain)
     # a: N gate up to a pad at (0.25, 1.46)
     c.paint("poly", gn[1], gn[4] + pe, gn[2], 1.46)
-    la = _pc(c, 0.25, 1.46, "h", poly=(0.115, 1.295, gn[2], 1.625))
+    la = _pc(c, 0.25, 1.46, "v", poly=(0.115, 1.295, gn[2], 1.625))
     c.li(la[0], la[1], xa + HC, la[3])
     c.li(xa - HC, la[1], xa + HC, 2.265)
     # b: P gate down to a pad at (1.1, 0.995)

@@ -1,6 +1,9 @@
-"""Build and sign off the 2.72 um library: draw .mag, write GDS, Magic full
-DRC (cell between two taps, flattened), extraction, netgen LVS against the
-xschem netlist.  `python3 -m fustr.signoff [cells...]`"""
+"""Build and sign off a row of the library: make the .mag (hd272: drawn by
+the generators; another row: retargeted from the hd272 .mag by
+fustr.retarget), write GDS, Magic full DRC (cell between two taps of the
+same row, flattened), extraction, netgen LVS against the xschem netlist
+(the same netlist for every row).
+`python3 -m fustr.signoff [--row hd238] [cells...]`"""
 from __future__ import annotations
 
 import argparse
@@ -14,10 +17,25 @@ from pathlib import Path
 
 from . import circuits as C
 from . import layouts, magic
-from .layout import LayoutError, ROOT, fix_maskhints
+from .layout import LayoutError, ROOT, fix_maskhints, template
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 NETGEN_SETUP = f"{PDK_ROOT}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
+SOURCE_ROW = "hd272"          # the drawn row every other row is retargeted from
+
+
+def full_name(cell: str, row: str = SOURCE_ROW) -> str:
+    if row == SOURCE_ROW:
+        return C.full_name(cell)
+    return f"{template(row)['library_prefix']}__{cell}"
+
+
+def mag_width_um(mag: Path) -> float:
+    """Placement width from the .mag's FIXED_BBOX (um)."""
+    m = re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", mag.read_text())
+    if not m:
+        raise LayoutError(f"{mag}: no FIXED_BBOX property")
+    return int(m.group(1)) * 0.005
 
 
 def dirs(build: Path):
@@ -41,13 +59,20 @@ def draw(cell: str, build: Path) -> Path:
     return mag
 
 
-def tapwrap_script(cell: str, mag: Path) -> str:
-    """Cell between two of our tap cells, in a wrapper."""
-    tapn = C.full_name("tap")
-    name = C.full_name(cell)
+def gds_write(cell: str, build: Path, row: str) -> Path:
+    d = dirs(build)
+    name = full_name(cell, row)
+    magic.run(f"load {name}\ngds write {d['gds'] / name}.gds", d["mag"], f"gds_{cell}")
+    return d["gds"] / f"{name}.gds"
+
+
+def tapwrap_script(cell: str, mag: Path, row: str = SOURCE_ROW) -> str:
+    """Cell between two of our tap cells (of the same row), in a wrapper."""
+    tapn = full_name("tap", row)
+    name = full_name(cell, row)
     top = f"tapwrap_{cell}"
-    w_tap = layouts.SITES["tap"] * 0.46
-    w = layouts.SITES[cell] * 0.46
+    w_tap = mag_width_um(mag.parent / f"{tapn}.mag")
+    w = mag_width_um(mag.parent / f"{name}.mag")
     s = [f"addpath {mag.parent}", f"load {top} -silent",
          f"box 0um 0um 0um 0um", f"getcell {tapn} child 0 0",
          f"box {w_tap:.3f}um 0um {w_tap:.3f}um 0um", f"getcell {name} child 0 0",
@@ -56,24 +81,24 @@ def tapwrap_script(cell: str, mag: Path) -> str:
     return "\n".join(s)
 
 
-def drc(cell: str, build: Path):
+def drc(cell: str, build: Path, row: str = SOURCE_ROW):
     d = dirs(build)
     wd = d["work"] / cell
     if cell == "tap":
-        s = f"addpath {d['mag']}\n" + magic.drc_script(C.full_name(cell))
+        s = f"addpath {d['mag']}\n" + magic.drc_script(full_name(cell, row))
     else:
         for f in wd.glob("tapwrap_*.mag"):
             f.unlink()
-        s = tapwrap_script(cell, d["mag"] / "x") + "\n" + magic.drc_script(f"tapwrap_{cell}")
+        s = tapwrap_script(cell, d["mag"] / "x", row) + "\n" + magic.drc_script(f"tapwrap_{cell}")
         s += f"\nload tapwrap_{cell}\ngds write {d['gds'] / ('tapwrap_' + cell)}.gds"
     out = magic.run(s, wd, "drc")
     return magic.parse_drc(out)
 
 
-def extract(cell: str, build: Path) -> Path:
+def extract(cell: str, build: Path, row: str = SOURCE_ROW) -> Path:
     d = dirs(build)
     wd = d["work"] / cell
-    name = C.full_name(cell)
+    name = full_name(cell, row)
     sp = wd / f"{name}.lvs.spice"
     if sp.exists():
         sp.unlink()
@@ -104,16 +129,18 @@ def subckt_ports(path: Path, name: str):
     raise RuntimeError(f"{path}: no .subckt {name}")
 
 
-def lvs(cell: str, lay: Path, sch: Path, wd: Path):
-    name = C.full_name(cell)
+def lvs(cell: str, lay: Path, sch: Path, wd: Path, row: str = SOURCE_ROW):
+    """Layout (row's cell name) against the xschem netlist (fustr_hd__ name)."""
+    name = full_name(cell, row)
+    sname = C.full_name(cell)
     if not C.CELLS[cell]["devices"]:
         # netgen does not compare device-free cells: compare the port sets
         # (a short between supplies merges two ports and fails here)
-        pl, ps = subckt_ports(lay, name), subckt_ports(sch, name)
+        pl, ps = subckt_ports(lay, name), subckt_ports(sch, sname)
         return (pl == ps), ("ports match (no devices)" if pl == ps
                             else f"ports differ: layout {pl} schematic {ps}")
     rpt = wd / "lvs.out"
-    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {name}", f"{sch} {name}",
+    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {name}", f"{sch} {sname}",
                         NETGEN_SETUP, str(rpt)], cwd=wd, capture_output=True, text=True,
                        timeout=600)
     out = p.stdout + p.stderr
@@ -135,17 +162,25 @@ def lvs_verdict(out: str):
     return True, "match"
 
 
-def signoff_cell(cell: str, build: str):
+def signoff_cell(cell: str, build: str, row: str = SOURCE_ROW):
     build = Path(build)
     t0 = time.time()
     res = {"cell": cell}
-    mag = draw(cell, build)
-    res["drc"], res["drc_why"] = drc(cell, build)
-    lay = extract(cell, build)
+    if row == SOURCE_ROW:
+        mag = draw(cell, build)
+    else:
+        # retargeted beforehand (fustr.retarget): GDS from the saved .mag
+        mag = dirs(build)["mag"] / f"{full_name(cell, row)}.mag"
+        if not mag.exists():
+            raise LayoutError(f"{cell}: no retargeted {mag}")
+        gds_write(cell, build, row)
+    res["drc"], res["drc_why"] = drc(cell, build, row)
+    lay = extract(cell, build, row)
     sch = Path(build) / "sch" / f"{C.full_name(cell)}.spice"
-    res["lvs_ok"], res["lvs"] = lvs(cell, lay, sch, dirs(build)["work"] / cell)
-    res["area"] = layouts.SITES[cell] * 0.46 * 2.72
-    res["sites"] = layouts.SITES[cell]
+    res["lvs_ok"], res["lvs"] = lvs(cell, lay, sch, dirs(build)["work"] / cell, row)
+    w = mag_width_um(mag)
+    res["sites"] = int(round(w / template(row)["site"]["width"]))
+    res["area"] = w * template(row)["site"]["height"]
     res["time"] = time.time() - t0
     return res
 
@@ -153,23 +188,31 @@ def signoff_cell(cell: str, build: str):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cells", nargs="*")
-    ap.add_argument("--build", default=str(ROOT / "build" / "hd272"))
+    ap.add_argument("--row", default=SOURCE_ROW)
+    ap.add_argument("--build", default=None)
     ap.add_argument("-j", type=int, default=os.cpu_count())
     a = ap.parse_args(argv)
     bad = [c for c in a.cells if c not in C.CELLS]
     if bad:
         raise SystemExit(f"unknown cell(s): {', '.join(bad)}")
     cells = a.cells or list(C.CELLS)
-    build = Path(a.build)
+    row = a.row
+    build = Path(a.build or ROOT / "build" / row)
     d = dirs(build)
     from . import schematic
     print(f"[schematic] netlisting {len(cells)} cells")
     schematic.netlist(d["sch"], cells)
-    # tap first: every wrapper instantiates it
-    draw("tap", build)
+    if row == SOURCE_ROW:
+        # tap first: every wrapper instantiates it
+        draw("tap", build)
+    else:
+        tap = d["mag"] / f"{full_name('tap', row)}.mag"
+        if not tap.exists():
+            raise SystemExit(f"{tap}: retarget the tap first (python3 -m fustr.retarget)")
+        gds_write("tap", build, row)
     results, n = [], len(cells)
     with ProcessPoolExecutor(a.j) as ex:
-        fut = {ex.submit(signoff_cell, c, str(build)): c for c in cells}
+        fut = {ex.submit(signoff_cell, c, str(build), row): c for c in cells}
         for i, f in enumerate(as_completed(fut), 1):
             c = fut[f]
             try:
@@ -178,7 +221,7 @@ def main(argv=None):
                 r = {"cell": c, "error": str(e).splitlines()[0], "drc": None, "lvs_ok": False,
                      "lvs": "error"}
             results.append(r)
-            print(f"[{i}/{n}] {c}: DRC {r.get('drc')} LVS {r.get('lvs')}"
+            print(f"[{i}/{n}] {'' if row == SOURCE_ROW else row + ' '}{c}: DRC {r.get('drc')} LVS {r.get('lvs')}"
                   + (f"  ERROR {r['error']}" if 'error' in r else ""), flush=True)
     results.sort(key=lambda r: cells.index(r["cell"]))
     return results

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=XB}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MPI W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 0 0 0 {name=MPI W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 30 0 1 {name=l4 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 220 0 0 0 {name=l5 sig_type=std_logic lab=A}
 C {lab_pin.sym} 260 -30 0 1 {name=l6 sig_type=std_logic lab=VPWR}
@@ -30,12 +30,12 @@ C {lab_pin.sym} 740 -30 0 1 {name=l12 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 0 0 0 {name=l13 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 740 30 0 1 {name=l14 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 740 0 0 1 {name=l15 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 160 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l16 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 160 0 0 {name=l17 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 20 160 0 1 {name=l19 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 160 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 160 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 190 0 1 {name=l20 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 160 0 0 {name=l21 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 260 130 0 1 {name=l22 sig_type=std_logic lab=VPWR}

@@ -20,12 +20,12 @@ C {lab_pin.sym} 260 -30 0 1 {name=l4 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 220 0 0 0 {name=l5 sig_type=std_logic lab=A}
 C {lab_pin.sym} 260 30 0 1 {name=l6 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 260 0 0 1 {name=l7 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 0 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 500 30 0 1 {name=l8 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 460 0 0 0 {name=l9 sig_type=std_logic lab=A}
 C {lab_pin.sym} 500 -30 0 1 {name=l10 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 500 0 0 1 {name=l11 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 0 0 0 {name=MP1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 30 0 1 {name=l12 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 700 0 0 0 {name=l13 sig_type=std_logic lab=A}
 C {lab_pin.sym} 740 -30 0 1 {name=l14 sig_type=std_logic lab=VPWR}

@@ -126,7 +126,7 @@ C {lab_pin.sym} 740 610 0 1 {name=l76 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 640 0 0 {name=l77 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 740 670 0 1 {name=l78 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 740 640 0 1 {name=l79 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l80 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 800 0 0 {name=l81 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 20 770 0 1 {name=l82 sig_type=std_logic lab=VPWR}

@@ -54,7 +54,7 @@ C {lab_pin.sym} 740 130 0 1 {name=l28 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 160 0 0 {name=l29 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 740 190 0 1 {name=l30 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 740 160 0 1 {name=l31 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 320 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l32 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 320 0 0 {name=l33 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 20 290 0 1 {name=l34 sig_type=std_logic lab=VPWR}

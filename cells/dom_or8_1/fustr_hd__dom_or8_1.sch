@@ -78,7 +78,7 @@ C {lab_pin.sym} 740 290 0 1 {name=l44 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 320 0 0 {name=l45 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 740 350 0 1 {name=l46 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 740 320 0 1 {name=l47 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l48 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 20 450 0 1 {name=l50 sig_type=std_logic lab=VPWR}

@@ -126,7 +126,7 @@ C {lab_pin.sym} 740 610 0 1 {name=l76 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 640 0 0 {name=l77 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 740 670 0 1 {name=l78 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 740 640 0 1 {name=l79 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l80 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 800 0 0 {name=l81 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 20 770 0 1 {name=l82 sig_type=std_logic lab=VPWR}
@@ -136,12 +136,12 @@ C {lab_pin.sym} 260 770 0 1 {name=l84 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 220 800 0 0 {name=l85 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 260 830 0 1 {name=l86 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 260 800 0 1 {name=l87 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 480 800 0 0 {name=MPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 800 0 0 {name=MPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 500 830 0 1 {name=l88 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 460 800 0 0 {name=l89 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 500 770 0 1 {name=l90 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 500 800 0 1 {name=l91 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 800 0 0 {name=MPPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 800 0 0 {name=MPPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 830 0 1 {name=l92 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 700 800 0 0 {name=l93 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 740 770 0 1 {name=l94 sig_type=std_logic lab=VPWR}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l96 sig_type=std_logic lab=KG}
 C {lab_pin.sym} -20 960 0 0 {name=l97 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 990 0 1 {name=l98 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 960 0 1 {name=l99 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 960 0 0 {name=MPTG W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 960 0 0 {name=MPTG W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 990 0 1 {name=l100 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 220 960 0 0 {name=l101 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 260 930 0 1 {name=l102 sig_type=std_logic lab=X}

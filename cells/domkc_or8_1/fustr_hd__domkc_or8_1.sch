@@ -78,7 +78,7 @@ C {lab_pin.sym} 740 290 0 1 {name=l44 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 320 0 0 {name=l45 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 740 350 0 1 {name=l46 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 740 320 0 1 {name=l47 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MPO W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l48 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=DYN}
 C {lab_pin.sym} 20 450 0 1 {name=l50 sig_type=std_logic lab=VPWR}
@@ -88,12 +88,12 @@ C {lab_pin.sym} 260 450 0 1 {name=l52 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 260 510 0 1 {name=l54 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 260 480 0 1 {name=l55 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 480 480 0 0 {name=MPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 480 0 0 {name=MPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 500 510 0 1 {name=l56 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 500 450 0 1 {name=l58 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 500 480 0 1 {name=l59 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 480 0 0 {name=MPPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 480 0 0 {name=MPPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 510 0 1 {name=l60 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 700 480 0 0 {name=l61 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 740 450 0 1 {name=l62 sig_type=std_logic lab=VPWR}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 610 0 1 {name=l64 sig_type=std_logic lab=KG}
 C {lab_pin.sym} -20 640 0 0 {name=l65 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 670 0 1 {name=l66 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 640 0 1 {name=l67 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 640 0 0 {name=MPTG W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 640 0 0 {name=MPTG W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 670 0 1 {name=l68 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 220 640 0 0 {name=l69 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 260 610 0 1 {name=l70 sig_type=std_logic lab=X}

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 0 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 30 0 1 {name=l4 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 220 0 0 0 {name=l5 sig_type=std_logic lab=A}
 C {lab_pin.sym} 260 -30 0 1 {name=l6 sig_type=std_logic lab=VPWR}

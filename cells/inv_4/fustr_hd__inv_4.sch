@@ -30,22 +30,22 @@ C {lab_pin.sym} 740 -30 0 1 {name=l12 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 700 0 0 0 {name=l13 sig_type=std_logic lab=A}
 C {lab_pin.sym} 740 30 0 1 {name=l14 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 740 0 0 1 {name=l15 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 160 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l16 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 160 0 0 {name=l17 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 20 160 0 1 {name=l19 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 160 0 0 {name=MP1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 160 0 0 {name=MP1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 190 0 1 {name=l20 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 220 160 0 0 {name=l21 sig_type=std_logic lab=A}
 C {lab_pin.sym} 260 130 0 1 {name=l22 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 260 160 0 1 {name=l23 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 480 160 0 0 {name=MP2 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 160 0 0 {name=MP2 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 500 190 0 1 {name=l24 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 460 160 0 0 {name=l25 sig_type=std_logic lab=A}
 C {lab_pin.sym} 500 130 0 1 {name=l26 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 500 160 0 1 {name=l27 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 160 0 0 {name=MP3 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 160 0 0 {name=MP3 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 190 0 1 {name=l28 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 700 160 0 0 {name=l29 sig_type=std_logic lab=A}
 C {lab_pin.sym} 740 130 0 1 {name=l30 sig_type=std_logic lab=VPWR}

@@ -9,7 +9,7 @@ C {iopin.sym} -200 40 0 0 {name=p1 lab=VGND}
 C {iopin.sym} -200 80 0 0 {name=p2 lab=VNB}
 C {iopin.sym} -200 120 0 0 {name=p3 lab=VPB}
 C {iopin.sym} -200 160 0 0 {name=p4 lab=VPWR}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0 sig_type=std_logic lab=HI}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=LOI}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=VPWR}

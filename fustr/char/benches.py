@@ -1,0 +1,547 @@
+"""The per-corner session: every bench of every cell of a row in one ngspice
+circuit (the model library is loaded once), one transient.
+
+Benches (instances are independent; each has its own supplies):
+  F  function vectors (+ charge-sharing pairs, delays, clock energy per cycle);
+     clock through the kit's clock driver from its own supply
+  D  domino: latest-input-rise to output delay (CLK already high)
+  M  minimum precharge pulse (domino, DCVS)
+  U  unity noise gain (domino OR): pulses of growing amplitude on all inputs
+  H  keeper hold (hold corners): many cycles with all inputs low + long window
+  C  CLK pin capacitance with an ideal clock, and per-group variants
+     (precharge, footer, keeper control detached onto their own clock copy)
+  K  kit comparison: our static cells vs their sky130_fd_sc_hd counterparts,
+     kit static OR8/OR16 trees built from kit cells, same stimulus
+  T  tie / decap / tap / fill: DC and transient tests
+"""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+from .. import circuits as C
+from . import cellinfo as ci
+from .extract import variant
+from .row import bench
+from .spice import Deck
+from .stim import Wave, place, full_ramp
+
+KIT_COUNTERPART = {"inv_1": "sky130_fd_sc_hd__inv_1", "inv_4": "sky130_fd_sc_hd__inv_4",
+                   "clkinv_2": "sky130_fd_sc_hd__clkinv_2", "buf_2": "sky130_fd_sc_hd__buf_2",
+                   "tiehi": "sky130_fd_sc_hd__conb_1", "tielo": "sky130_fd_sc_hd__conb_1",
+                   "decap": "sky130_fd_sc_hd__decap_3", "tap": "sky130_fd_sc_hd__tapvpwrvgnd_1",
+                   "fill_1": "sky130_fd_sc_hd__fill_1", "fill_2": "sky130_fd_sc_hd__fill_2",
+                   "fill_4": "sky130_fd_sc_hd__fill_4"}
+
+# kit static OR trees: name -> (first level cell, count, second level cell)
+KIT_OR = {
+    8: {"nor4_1+nand2_1": ("sky130_fd_sc_hd__nor4_1", 2, "sky130_fd_sc_hd__nand2_1"),
+        "or4_1+or2_1": ("sky130_fd_sc_hd__or4_1", 2, "sky130_fd_sc_hd__or2_1"),
+        "nor2_1+nand4_1": ("sky130_fd_sc_hd__nor2_1", 4, "sky130_fd_sc_hd__nand4_1")},
+    16: {"nor4_1+nand4_1": ("sky130_fd_sc_hd__nor4_1", 4, "sky130_fd_sc_hd__nand4_1"),
+         "or4_1+or4_1": ("sky130_fd_sc_hd__or4_1", 4, "sky130_fd_sc_hd__or4_1")},
+}
+
+CLOCK_GROUPS = {
+    "precharge": ["MPPRE", "MPP0", "MPP1"],
+    "footer": ["MNF0", "MNF1"],
+    "keeper_control": ["MNC", "MPC", "MPPC", "MNTG"],
+}
+
+
+def groups_of(cell):
+    names = {d[0] for d in C.CELLS[cell]["devices"] if d[3] == "CLK"}
+    out = {}
+    for g, devs in CLOCK_GROUPS.items():
+        ds = [d for d in devs if d in names]
+        if ds:
+            out[g] = ds
+    return out
+
+
+def dynamic_rails(cell):
+    return ["DYN"] if ci.kind(cell) == "domino" else ["D1", "D0"]
+
+
+def rail_output(cell, rail):
+    return {"DYN": "X", "D1": "X", "D0": "X_N"}[rail]
+
+
+class Session:
+    def __init__(self, row, corner, cells, recs, dev, ci_mode=False):
+        self.row, self.corner, self.cells, self.recs, self.dev = row, corner, cells, recs, dev
+        self.cfg = bench()
+        self.deck = Deck(corner, f"{row.name} benches")
+        self.vdd = self.deck.vdd
+        self.T = self.cfg["clock"]["period"]
+        self.sl = self.cfg["input_slew"]
+        self.cks = self.cfg["clock"]["source_slew"]
+        self.load = self.cfg["load"]
+        self.tstop = 0.0
+        self.analyses = []      # (fn(waves) -> result, key path)
+        self.hold_only = corner not in self.cfg["liberty_corners"]
+        self.vbk = None
+        if dev and "vbk" in dev:
+            self.vbk = dev["vbk"]
+
+    # -- helpers -------------------------------------------------------------
+    def clock(self, ncyc, T=None, t0=0.0):
+        T = T or self.T
+        w = Wave(0, self.vdd)
+        for k in range(ncyc):
+            w.to(t0 + k * T + T / 2, 1, self.cks).to(t0 + (k + 1) * T, 0, self.cks)
+        return w
+
+    def stop(self, t):
+        self.tstop = max(self.tstop, t)
+
+    def later(self, fn):
+        self.analyses.append(fn)
+
+    # -- benches -------------------------------------------------------------
+    def function(self, cell, rec):
+        k = ci.kind(cell)
+        seq = ci.sequence(cell)
+        ins, outs = ci.inputs(cell), ci.outputs(cell)
+        T, vdd = self.T, self.vdd
+        waves = {p: Wave(ci.pin_levels(cell, seq[0])[p], vdd) for p in ins}
+        for j, v in enumerate(seq[1:], 1):
+            lv = ci.pin_levels(cell, v)
+            for p in ins:
+                waves[p].to(j * T + T / 4, lv[p], self.sl)
+        clocked = ci.clocked(cell)
+        tag = f"F_{cell}"
+        extra = {}
+        r = rec
+        if cell.startswith("domkb"):
+            # ammeter on the keeper body: the junction current in the real cycle
+            r = variant(rec, "ambody", {}, self.row.build / "ext" / cell, {"kb": ("MPK", 3)})
+            self.deck.save(f"i(v.x{tag}.vam_kb)")
+            extra["ibody"] = f"i(v.x{tag}.vam_kb)"
+        n = place(self.deck, tag, r, cell, waves, load=self.load,
+                  clk=self.clock(len(seq)) if clocked else None, driver=True, vbk=self.vbk)
+        n.update(extra)
+        self.stop(len(seq) * T + T / 4)
+
+        def an(W, res):
+            lo, hi = self.cfg["function_threshold"]
+            samples, delays, share, energy = {}, [], [], []
+            for j, v in enumerate(seq):
+                t_e = (j + 1) * T          # clock source falls here; pin later
+                phases = [("P", j * T + T / 2), ("E", t_e)] if clocked else [("E", t_e)]
+                for ph, ts in phases:
+                    s = {}
+                    for o in outs:
+                        x = W.at(f"v({n[o]})", ts) / vdd
+                        s[o] = "0" if x < lo else "1" if x > hi else "x"
+                    samples[f"{j}{ph}"] = s
+                exp = ci.spec(cell, v)
+                if clocked:
+                    tck = W.cross(f"v({n['CLK']})", vdd / 2, j * T + T / 4, (j + 1) * T, rise=True)
+                    tckf = W.cross(f"v({n['CLK']})", vdd / 2, (j + 1) * T - T / 4,
+                                   (j + 1) * T + T / 4, rise=False)
+                    for o in outs:
+                        if exp[o] == 1:
+                            tx = W.cross(f"v({n[o]})", vdd / 2, tck, (j + 1) * T, rise=True)
+                            txf = W.cross(f"v({n[o]})", vdd / 2, tckf, tckf + T / 4, rise=False)
+                            delays.append({"cycle": j, "vector": v, "out": o,
+                                           "eval": (tx - tck) if tx and tck else None,
+                                           "precharge": (txf - tckf) if txf and tckf else None})
+                    for rail in dynamic_rails(cell):
+                        o = rail_output(cell, rail)
+                        if exp[o] == 0 and rail in n:
+                            vmin = W.extreme(f"v({n[rail]})", tck, (j + 1) * T, min)
+                            share.append({"cycle": j, "prev": seq[j - 1] if j else None,
+                                          "vector": v, "rail": rail, "droop": vdd - vmin})
+                    t0, t1 = j * T + T / 4, (j + 1) * T + T / 4
+                    e_cell = -vdd * W.integ(n["isup"], t0, t1)
+                    e_drv = -vdd * W.integ(n["iclkdrv"], t0, t1)
+                    energy.append({"cycle": j, "vector": v, "active": any(exp.values()) if k == "domino" else True,
+                                   "e_cell": e_cell, "e_clkdrv": e_drv})
+                else:
+                    if j:
+                        prev = ci.spec(cell, seq[j - 1])
+                        for o in outs:
+                            if prev[o] != exp[o]:
+                                tin = j * T + T / 4
+                                tx = W.cross(f"v({n[o]})", vdd / 2, tin - T / 8, (j + 1) * T,
+                                             rise=exp[o] == 1)
+                                delays.append({"cycle": j, "vector": v, "out": o,
+                                               "edge": "rise" if exp[o] else "fall",
+                                               "delay": tx - tin if tx else None})
+            res["samples"] = samples
+            res["delays"] = delays
+            if share:
+                res["charge_sharing"] = share
+            if energy:
+                res["energy_cycles"] = energy
+            if "ibody" in n:
+                ib = n["ibody"]
+                # forward junction current = current out of the body terminal
+                ph = {"precharge": [], "eval_hold": [], "eval_discharged": []}
+                for j, v in enumerate(seq):
+                    e = ci.spec(cell, v)["X"]
+                    a = -W.integ(ib, j * T + T / 8, j * T + T / 2 - T / 16) / (3 * T / 8 - T / 16)
+                    b = -W.integ(ib, j * T + T / 2 + T / 4, (j + 1) * T - T / 16) / (T / 4 - T / 16)
+                    ph["precharge"].append(a)
+                    ph["eval_discharged" if e else "eval_hold"].append(b)
+                res["body_current"] = {k2: (max(v2) if v2 else None) for k2, v2 in ph.items()}
+                res["body_current_peak"] = max(-x for x in W[ib])
+                res["kb_min"] = W.extreme(f"v({n['KB']})", T, len(seq) * T, min)
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("function", {})))
+        return seq
+
+    def data_delay(self, cell, rec):
+        """Domino: CLK high, then one input rises (each input in turn)."""
+        ins = ci.inputs(cell)
+        T, vdd = self.T, self.vdd
+        waves = {p: Wave(0, vdd) for p in ins}
+        for j, p in enumerate(ins):
+            waves[p].to(j * T + T / 2 + T / 8, 1, self.sl).to((j + 1) * T + T / 4, 0, self.sl)
+        tag = f"D_{cell}"
+        n = place(self.deck, tag, rec, cell, waves, load=self.load, clk=self.clock(len(ins)),
+                  driver=True, vbk=self.vbk)
+        self.stop(len(ins) * T + T / 4)
+
+        def an(W, res):
+            out = {}
+            for j, p in enumerate(ins):
+                tin = j * T + T / 2 + T / 8
+                tx = W.cross(f"v({n['X']})", vdd / 2, tin - T / 16, (j + 1) * T, rise=True)
+                out[p] = (tx - tin) if tx else None
+            res["data_to_x"] = out
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("timing", {})))
+
+    def min_precharge(self, cell, rec):
+        k = ci.kind(cell)
+        widths = self.cfg["min_precharge"]["widths"]
+        T, vdd = self.T, self.vdd
+        ins = ci.inputs(cell)
+        vs = ci.vectors(cell)
+        if k == "domino":
+            v_dis = {p: int(p == ins[0]) for p in ci.true_inputs(cell)}
+            v_hold = {p: 0 for p in ci.true_inputs(cell)}
+            rail, out = "DYN", "X"
+        else:
+            v_dis = next(v for v in vs if ci.spec(cell, v)["X"] == 1)
+            v_hold = next(v for v in vs if ci.spec(cell, v)["X"] == 0)
+            rail, out = "D1", "X"
+        ld, lh = ci.pin_levels(cell, v_dis), ci.pin_levels(cell, v_hold)
+        waves = {p: Wave(ld[p], vdd) for p in ins}
+        ck = Wave(0, vdd)
+        t = 0.0
+        marks = []
+        for w in widths:
+            # c0: precharge T/2, evaluate T/2 with the discharging vector
+            ck.to(t + T / 2, 1, self.cks)
+            for p in ins:
+                waves[p].to(t + T - T / 8, lh[p], self.sl)      # switch while CLK high
+            ck.to(t + T, 0, self.cks)
+            ck.to(t + T + w, 1, self.cks)                       # short precharge pulse
+            marks.append((w, t + T, t + 2 * T + w))            # long evaluate of T
+            ck.to(t + 2 * T + w, 0, self.cks)                   # normal precharge (reset)
+            for p in ins:
+                waves[p].to(t + 2 * T + w + T / 4, ld[p], self.sl)
+            t = t + 2 * T + w + T / 2
+            ck.to(t, 1, self.cks)
+            ck.to(t + T / 2, 0, self.cks)
+            t += T / 2
+        tag = f"M_{cell}"
+        n = place(self.deck, tag, rec, cell, waves, load=self.load, clk=ck, driver=True, vbk=self.vbk)
+        self.stop(t + T / 4)
+        c = self.cfg["min_precharge"]
+
+        def an(W, res):
+            tries = []
+            for w, tf, te in marks:
+                t1 = W.cross(f"v({n['CLK']})", vdd / 2, tf - T / 8, tf + T / 2, rise=False)
+                t2 = W.cross(f"v({n['CLK']})", vdd / 2, t1 or tf, tf + T, rise=True) if t1 else None
+                pw = (t2 - t1) if (t1 and t2) else 0.0
+                xo = W.at(f"v({n[out]})", te - T / 16) / vdd
+                rv = W.at(f"v({n[rail]})", te - T / 16) / vdd
+                ok = xo < c["out_low_frac"] and rv > c["dyn_high_frac"]
+                tries.append({"source_width": w, "pin_width": pw, "out_end": xo, "rail_end": rv, "pass": ok})
+            passing = [x for x in tries if x["pass"]]
+            # minimum: the narrowest pin pulse above which every try passes
+            mn = None
+            for x in sorted(tries, key=lambda x: x["pin_width"], reverse=True):
+                if not x["pass"]:
+                    break
+                mn = x["pin_width"]
+            res["min_precharge"] = {"tries": tries, "min_pin_width": mn,
+                                    "all_fail": not passing}
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("timing", {})))
+
+    def ung(self, cell, rec):
+        amps = self.cfg["ung"]["amplitudes"]
+        pw = self.cfg["ung"]["pulse_width"]
+        T, vdd = self.T, self.vdd
+        ins = ci.inputs(cell)
+        waves = {p: Wave(0.0, vdd) for p in ins}
+        for j, a in enumerate(amps):
+            t0 = j * T + T / 2 + T / 8
+            for p in ins:
+                w = waves[p]
+                w.edges += [(t0 + pw / 6, a, pw / 3 * 0.6), (t0 + pw - pw / 6, 0.0, pw / 3 * 0.6)]
+        tag = f"U_{cell}"
+        n = place(self.deck, tag, rec, cell, waves, load=self.load, clk=self.clock(len(amps)),
+                  driver=True, vbk=self.vbk)
+        self.stop(len(amps) * T + T / 4)
+
+        def an(W, res):
+            pts = []
+            for j, a in enumerate(amps):
+                xp = W.extreme(f"v({n['X']})", j * T + T / 2 + T / 16, (j + 1) * T, max)
+                pts.append((a, xp))
+            ung = None
+            for (a0, x0), (a1, x1) in zip(pts, pts[1:]):
+                g0, g1 = x0 - a0, x1 - a1
+                if g0 < 0 <= g1:
+                    ung = a0 + (a1 - a0) * (-g0) / (g1 - g0)
+                    break
+            res["ung"] = {"points": pts, "ung": ung, "pulse_width": pw}
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("noise", {})))
+
+    def hold(self, cell, rec):
+        h = self.cfg["hold"]
+        Th, ncy, lw = h["period"], h["cycles"], h["long_window"]
+        vdd = self.vdd
+        ins = ci.inputs(cell)
+        v0 = {p: 0 for p in ci.true_inputs(cell)}
+        lv = ci.pin_levels(cell, v0)
+        exp = ci.spec(cell, v0)
+        ck = self.clock(ncy, Th)
+        t_long = ncy * Th
+        ck.to(t_long + Th / 2, 1, self.cks).to(t_long + Th / 2 + lw, 0, self.cks)
+        tag = f"H_{cell}"
+        n = place(self.deck, tag, rec, cell, {p: lv[p] for p in ins}, load=self.load, clk=ck,
+                  driver=True, vbk=self.vbk)
+        tend = t_long + Th / 2 + lw
+        self.stop(tend + Th / 4)
+
+        def an(W, res):
+            out = {"cycles": ncy, "period": Th, "long_window": lw}
+            for rail in dynamic_rails(cell):
+                o = rail_output(cell, rail)
+                if exp[o] != 0 or rail not in n:
+                    continue
+                tck = W.cross(f"v({n['CLK']})", vdd / 2, Th / 4, Th, rise=True) or Th / 2
+                out[rail] = {
+                    "cycles_min": W.extreme(f"v({n[rail]})", tck, t_long, min),
+                    "long_min": W.extreme(f"v({n[rail]})", t_long + Th / 2, tend, min),
+                    "out_max_cycles": W.extreme(f"v({n[o]})", tck, t_long, max),
+                    "out_max_long": W.extreme(f"v({n[o]})", t_long + Th / 2, tend, max)}
+                out[rail]["pass"] = (min(out[rail]["cycles_min"], out[rail]["long_min"]) >
+                                     h["dyn_min_frac"] * vdd and
+                                     max(out[rail]["out_max_cycles"], out[rail]["out_max_long"]) <
+                                     h["out_max_frac"] * vdd)
+            res[self.corner] = out
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("hold", {})))
+
+    def clock_cap(self, cell, rec):
+        """CLK pin capacitance with an ideal clock (inputs low), and the part of
+        it each group of clocked devices carries (variants with the group's
+        gates on their own copy of the clock)."""
+        T, vdd = self.T, self.vdd
+        ins = ci.inputs(cell)
+        v0 = ci.pin_levels(cell, {p: 0 for p in ci.true_inputs(cell)})
+        specs = [("all", rec, ())]
+        for g, devs in groups_of(cell).items():
+            vr = variant(rec, f"no_{g}", {f"{g.upper()}_CK": devs},
+                         self.row.build / "ext" / cell)
+            specs.append((g, vr, (f"{g.upper()}_CK",)))
+        ns = []
+        for g, r, extra in specs:
+            tag = f"C_{cell}_{g}"
+            n = place(self.deck, tag, r, cell, {p: v0[p] for p in ins}, load=self.load,
+                      clk=self.clock(2), driver=False, ideal_clk_ports=extra, vbk=self.vbk)
+            ns.append((g, n, extra))
+        self.stop(2 * T + T / 4)
+
+        def an(W, res):
+            out = {}
+            for g, n, extra in ns:
+                key = "iCLK" if g == "all" else f"i{extra[0]}"
+                qr = -W.integ(n[key], T + T / 4, T + 3 * T / 4)      # rising edge at 1.5T
+                qf = W.integ(n[key], T + 3 * T / 4, 2 * T + T / 4)   # falling edge at 2T
+                e_sup = -vdd * W.integ(n["isup"], T, 2 * T)
+                out[g] = {"c_rise": qr / vdd, "c_fall": qf / vdd, "c": (qr + qf) / 2 / vdd,
+                          "e_cell_idle": e_sup}
+            res["clock_cap"] = out
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("clock", {})))
+
+    def tie_and_passive(self, cell, rec):
+        k = ci.kind(cell)
+        vdd = self.vdd
+        tag = f"T_{cell}"
+        n = place(self.deck, tag, rec, cell, {}, load=None)
+        res_fns = []
+        if k == "tie":
+            o = ci.outputs(cell)[0]
+            il = self.cfg.get("tie_load_current", 1e-5)
+            # load current pulls the output away from its rail
+            if o == "HI":
+                self.deck.add(f"I{tag}_load {n[o]} 0 DC {il}")
+            else:
+                self.deck.add(f"I{tag}_load {tag}_vdd {n[o]} DC {il}")
+            res_fns.append(lambda W: {"out_level": W.at(f"v({n[o]})", 0.0), "load_current": il,
+                                      "leakage": -W.at(n["isup"], 0.0) * vdd})
+        elif k == "decap":
+            # VPWR from a ramped source: C = I / (dV/dt) during a 50 mV ramp
+            tagr = f"T2_{cell}"
+            dv, tr = 0.05, 1e-9
+            conn_v = f"{tagr}_vdd"
+            self.deck.pwl(f"{tagr}_vdd", conn_v, [(0, vdd - dv), (1e-9, vdd - dv), (1e-9 + tr, vdd)])
+            conn = {p: (conn_v if p in ("VPWR", "VPB") else "0") for p in rec["ports"]}
+            self.deck.inst(tagr, rec, conn)
+            self.deck.save(f"i(V{tagr}_vdd)")
+            res_fns.append(lambda W: {"leakage": -W.at(n["isup"], 0.0) * vdd,
+                                      "capacitance": -W.integ(f"i(V{tagr}_vdd)", 1e-9, 1e-9 + tr) / dv})
+        else:
+            res_fns.append(lambda W: {"leakage": -W.at(n["isup"], 0.0) * vdd,
+                                      "current": -W.at(n["isup"], 0.0)})
+        self.stop(3e-9)
+        self.later(lambda W, R: R.setdefault(cell, {}).setdefault("dc", {}).update(
+            {k2: v2 for f in res_fns for k2, v2 in f(W).items()}))
+
+    def kit_static(self, cell, rec):
+        """Our static cell and its kit counterpart, same input, same load."""
+        kc = KIT_COUNTERPART.get(cell)
+        if not kc or ci.kind(cell) != "static":
+            return
+        T, vdd = self.T, self.vdd
+        a = Wave(0, vdd).to(T / 4, 1, self.sl).to(3 * T / 4, 0, self.sl).to(
+            T + T / 4, 1, self.sl).to(T + 3 * T / 4, 0, self.sl)
+        tag = f"K_{cell}"
+        n = place(self.deck, tag, rec, cell, {"A": a}, load=self.load)
+        kt = f"KK_{cell}"
+        self.deck.dc(f"{kt}_vdd", f"{kt}_vdd", vdd)
+        self.deck.pwl(f"{kt}_A", f"{kt}_A", a.pwl())
+        o = ci.outputs(cell)[0]
+        self.deck.kitcell(kt, kc, {"A": f"{kt}_A", "VPWR": f"{kt}_vdd", "VPB": f"{kt}_vdd",
+                                   "VGND": "0", "VNB": "0", o: f"{kt}_{o}"})
+        self.deck.cap(f"{kt}_{o}", self.load)
+        self.deck.save(f"v({kt}_{o})", f"i(V{kt}_vdd)")
+        self.stop(2 * T)
+
+        def meas(W, out, isup):
+            ds = []
+            for tin in (T + T / 4, T + 3 * T / 4):
+                tx = W.cross(f"v({out})", vdd / 2, tin - T / 8, tin + T / 4)
+                ds.append(tx - tin if tx else None)
+            return {"delay_a": ds[0], "delay_b": ds[1],
+                    "energy_cycle": -vdd * W.integ(isup, T, 2 * T),
+                    "leakage": -vdd * W.at(isup, 0.0)}
+
+        def an(W, R):
+            R.setdefault(cell, {})["kit"] = {"kit_cell": kc,
+                                             "ours": meas(W, n[o], n["isup"]),
+                                             "kit": meas(W, f"{kt}_{o}", f"i(V{kt}_vdd)")}
+        self.later(an)
+
+    def kit_or(self, nin):
+        """Kit static OR-n trees from kit cells: each input position of the first
+        level toggled in turn (one up/down pair per cycle)."""
+        T, vdd = self.T, self.vdd
+        outs = {}
+        for name, (c1, cnt, c2) in KIT_OR[nin].items():
+            tag = f"KO{nin}_{name.replace('+', '_')}"
+            vd = f"{tag}_vdd"
+            self.deck.dc(vd, vd, vdd)
+            sup = {"VPWR": vd, "VPB": vd, "VGND": "0", "VNB": "0"}
+            from .spice import kit_ports
+            p1 = [p for p in kit_ports(c1) if p in "ABCD" and len(p) == 1]
+            p2 = [p for p in kit_ports(c2) if p in "ABCD" and len(p) == 1]
+            o1 = "X" if "X" in kit_ports(c1) else "Y"
+            o2 = "X" if "X" in kit_ports(c2) else "Y"
+            mids = []
+            for k in range(cnt):
+                conn = dict(sup)
+                for p in p1:
+                    conn[p] = f"{tag}_i{k}{p}"
+                conn[o1] = f"{tag}_m{k}"
+                mids.append(conn[o1])
+                self.deck.kitcell(f"{tag}_l1_{k}", c1, conn)
+            conn = dict(sup)
+            for p, m in zip(p2, mids):
+                conn[p] = m
+            conn[o2] = f"{tag}_X"
+            self.deck.kitcell(f"{tag}_l2", c2, conn)
+            self.deck.cap(f"{tag}_X", self.load)
+            # toggles on the first gate's inputs, one position per cycle; others low
+            for k in range(cnt):
+                for j, p in enumerate(p1):
+                    node = f"{tag}_i{k}{p}"
+                    if k == 0:
+                        w = Wave(0, vdd).to(j * T + T / 4, 1, self.sl).to(j * T + 3 * T / 4, 0, self.sl)
+                        self.deck.pwl(f"{tag}_i{k}{p}", node, w.pwl())
+                    else:
+                        self.deck.dc(f"{tag}_i{k}{p}", node, 0.0)
+            self.deck.save(f"v({tag}_X)", f"i(V{vd})")
+            outs[name] = (tag, p1, cnt, c1, c2)
+            self.stop(len(p1) * T + T / 4)
+
+        def an(W, R):
+            res = {}
+            for name, (tag, p1, cnt, c1, c2) in outs.items():
+                rise, fall, en = [], [], []
+                for j, p in enumerate(p1):
+                    tr, tf = j * T + T / 4, j * T + 3 * T / 4
+                    xr = W.cross(f"v({tag}_X)", vdd / 2, tr - T / 8, tr + T / 4, rise=True)
+                    xf = W.cross(f"v({tag}_X)", vdd / 2, tf - T / 8, tf + T / 4, rise=False)
+                    rise.append(xr - tr if xr else None)
+                    fall.append(xf - tf if xf else None)
+                    en.append(-vdd * W.integ(f"i(V{tag}_vdd)", j * T, (j + 1) * T))
+                res[name] = {"cells": f"{cnt} x {c1} + {c2}", "rise": rise, "fall": fall,
+                             "worst": max(x for x in rise + fall if x is not None)
+                             if all(x is not None for x in rise + fall) else None,
+                             "energy_cycle": sum(en) / len(en),
+                             "leakage": -vdd * W.at(f"i(V{tag}_vdd)", 0.0), "c1": c1, "c2": c2,
+                             "count": cnt}
+            R.setdefault("_kit_or", {})[str(nin)] = res
+        self.later(an)
+
+    # -- build + run ---------------------------------------------------------
+    def build(self):
+        for cell in self.cells:
+            rec = self.recs[cell]
+            k = ci.kind(cell)
+            if self.hold_only:
+                if ci.clocked(cell):
+                    self.hold(cell, rec)
+                continue
+            if k in ("tie", "decap", "passive"):
+                self.tie_and_passive(cell, rec)
+                continue
+            self.function(cell, rec)
+            if k == "static":
+                self.kit_static(cell, rec)
+            if ci.clocked(cell):
+                self.min_precharge(cell, rec)
+                self.clock_cap(cell, rec)
+                if self.corner in self.cfg["hold_corners"]:
+                    self.hold(cell, rec)
+            if k == "domino":
+                self.data_delay(cell, rec)
+                self.ung(cell, rec)
+        if not self.hold_only:
+            built = set(self.cells)
+            if "dom_or8_1" in built:
+                self.kit_or(8)
+            if "dom_or16_1" in built:
+                self.kit_or(16)
+
+    def run(self, wd: Path):
+        self.build()
+        if not self.analyses:
+            return {}
+        step = self.cfg["tran_step"]
+        res = self.deck.run(wd, f"session_{self.corner}",
+                            [("tran", f"tran {step:.3g} {self.tstop:.4g} 0 {step:.3g}")])
+        W = res["tran"]
+        R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "seconds": res["_seconds"],
+                       "tstop": self.tstop, "timepoints": len(W.t), "vbk": self.vbk}}
+        for fn in self.analyses:
+            fn(W, R)
+        return R

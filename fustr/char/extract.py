@@ -1,0 +1,252 @@
+"""RC extraction of a cell from its Magic .mag (ext2sim + extresist, as in the
+toolchain notes) and a map from the schematic's internal nets (DYN, FOOT, KB,
+D1, ...) to nodes of the extracted netlist, found by matching devices.
+
+Output per cell, in build/<row>/char/ext/<cell>/:
+  <full>_rc.spice   Magic's R+C netlist (zero-valued capacitors dropped)
+  <full>.ch.spice   the same subcircuit with probe ports appended
+  nets.json         port order, probe map, device map (schematic -> layout)
+"""
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import circuits as C
+from .. import magic
+
+DEV_RE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$")
+NODE_SUFFIX = re.compile(r"\.(t|n)\d+$")
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def base_net(node: str) -> str:
+    """Net of a node of the resistor network ('X.t2' -> 'X')."""
+    return NODE_SUFFIX.sub("", node)
+
+
+@dataclass
+class LDev:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w: float
+    l: float
+    line: str
+
+    @property
+    def short(self):
+        return self.model.replace("sky130_fd_pr__", "")
+
+
+def rc_script(full: str, magdir: Path, out: Path) -> str:
+    return "\n".join([
+        f"addpath {magdir}", f"load {full}", "extract path .",
+        "extract all", "ext2sim labels on", "ext2sim",
+        "extresist tolerance 10", "extresist all",
+        "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
+        "ext2spice extresist on", f"ext2spice -o {out}"])
+
+
+def parse(path: Path, full: str):
+    """(ports, devices, text of the subckt body) of an extracted netlist."""
+    ports, devs = None, []
+    for ln in path.read_text().splitlines():
+        if ln.startswith(f".subckt {full}"):
+            ports = ln.split()[2:]
+        m = DEV_RE.match(ln)
+        if m:
+            kv = dict(re.findall(r"(\w+)=(\S+)", m.group(7)))
+            devs.append(LDev(m.group(1), m.group(2), m.group(3), m.group(4), m.group(5),
+                             m.group(6), float(kv["w"]), float(kv["l"]), ln))
+    if ports is None:
+        raise ExtractError(f"{path}: no .subckt {full}")
+    return ports, devs
+
+
+def map_nets(cell: str, ports, devs):
+    """Schematic net -> layout net, by propagating from the pins through
+    devices of the same model and size.  Returns (netmap, devmap) where
+    devmap maps each schematic device to the layout devices (fingers) that
+    realise it."""
+    sch = C.CELLS[cell]["devices"]
+    nm = {p: p for p in ports}
+    nm.update({s: s for s in ("VGND", "VPWR", "VPB", "VNB") if s in ports})
+    lay = [(ld, base_net(ld.d), base_net(ld.g), base_net(ld.s), base_net(ld.b)) for ld in devs]
+
+    def cands(sd):
+        name, model, d, g, s, b, w, l = sd
+        out = []
+        for ld, ld_d, ld_g, ld_s, ld_b in lay:
+            if ld.short != model or abs(ld.l - l) > 1e-3:
+                continue
+            if g in nm and nm[g] != ld_g:
+                continue
+            if b in nm and nm[b] != ld_b:
+                continue
+            ok = False
+            for x, y in ((ld_d, ld_s), (ld_s, ld_d)):
+                if (d not in nm or nm[d] == x) and (s not in nm or nm[s] == y):
+                    ok = True
+            if ok:
+                out.append((ld, ld_d, ld_g, ld_s, ld_b))
+        return out
+
+    changed = True
+    while changed:
+        changed = False
+        for sd in sch:
+            _, _, d, g, s, b, _, _ = sd
+            cs = cands(sd)
+            if not cs:
+                continue
+            # nets every candidate agrees on
+            for net, pick in ((g, lambda c: {c[2]}), (b, lambda c: {c[4]})):
+                if net not in nm:
+                    vals = set.union(*(pick(c) for c in cs))
+                    if len(vals) == 1:
+                        nm[net] = vals.pop()
+                        changed = True
+            for known, unknown in ((d, s), (s, d)):
+                if known in nm and unknown not in nm:
+                    vals = set()
+                    for c in cs:
+                        vals |= ({c[3]} if c[1] == nm[known] else set()) | \
+                                ({c[1]} if c[3] == nm[known] else set())
+                    if len(vals) == 1:
+                        nm[unknown] = vals.pop()
+                        changed = True
+    devmap = {}
+    for sd in sch:
+        cs = [c[0].name for c in cands(sd)
+              if all(n in nm for n in (sd[2], sd[3], sd[4], sd[5]))]
+        devmap[sd[0]] = cs
+    return nm, devmap
+
+
+def probe_node(net: str, netmap, devs):
+    """A node of the extracted netlist on the layout net of `net` (a device
+    terminal, so that it exists inside the subcircuit)."""
+    ln = netmap[net]
+    for ld in devs:
+        for t in (ld.d, ld.s, ld.g, ld.b):
+            if base_net(t) == ln:
+                return t
+    return ln
+
+
+def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = None,
+            force=False) -> dict:
+    """Extract `cell` of `row` (from magdir, default the row's) into outdir
+    (default build/<row>/char/ext/<cell>).  Returns the nets.json record."""
+    full = row.full(cell)
+    magdir = Path(magdir or row.magdir)
+    wd = Path(outdir or row.build / "ext" / cell)
+    wd.mkdir(parents=True, exist_ok=True)
+    rec_p = wd / "nets.json"
+    mag = magdir / f"{full}.mag"
+    if not mag.exists():
+        raise ExtractError(f"{cell}: no layout {mag}")
+    if rec_p.exists() and not force:
+        rec = json.loads(rec_p.read_text())
+        if rec.get("mag_mtime") == mag.stat().st_mtime and rec.get("magdir") == str(magdir):
+            return rec
+    raw = wd / f"{full}_rc.raw.spice"
+    for f in wd.glob("*"):
+        if f.is_file():
+            f.unlink()
+    out = magic.run(rc_script(full, magdir, raw), wd, "extract_rc")
+    if not raw.exists():
+        raise ExtractError(f"{cell}: RC extraction wrote no netlist\n{out[-1500:]}")
+    lines = []
+    for ln in raw.read_text().splitlines():
+        p = ln.split()
+        if p and p[0].startswith("C") and len(p) == 4 and float(p[3].rstrip("f")) == 0.0:
+            continue          # ext2spice writes zero-valued coupling caps
+        lines.append(ln)
+    rc = wd / f"{full}_rc.spice"
+    rc.write_text("\n".join(lines) + "\n")
+    ports, devs = parse(rc, full)
+    need = [p for p in C.CELLS[cell]["pins"] if p not in ports]
+    if need and C.CELLS[cell]["devices"]:
+        raise ExtractError(f"{cell}: extracted netlist lacks pin(s) {need} (labels?)")
+    netmap, devmap = map_nets(cell, ports, devs)
+    inner = sorted({n for d in C.CELLS[cell]["devices"] for n in (d[2], d[3], d[4], d[5])}
+                   - set(ports))
+    miss = [n for n in inner if n not in netmap]
+    if miss:
+        raise ExtractError(f"{cell}: could not find internal net(s) {miss} in the layout")
+    probes = {n: probe_node(n, netmap, devs) for n in inner}
+    # subckt with probe ports appended
+    ch = wd / f"{full}.ch.spice"
+    txt = rc.read_text()
+    head = f".subckt {full} " + " ".join(ports)
+    if head not in txt:
+        raise ExtractError(f"{rc}: unexpected .subckt line")
+    txt = txt.replace(head, head + " " + " ".join(probes[n] for n in inner), 1)
+    ch.write_text(txt)
+    rec = {"cell": cell, "full": full, "ports": ports + [f"P_{n}" for n in inner],
+           "probes": inner, "probe_nodes": probes, "netmap": netmap, "devmap": devmap,
+           "devices": {d.name: [d.d, d.g, d.s, d.b, d.short, d.w, d.l] for d in devs},
+           "netlist": str(ch), "magdir": str(magdir), "mag_mtime": mag.stat().st_mtime}
+    rec_p.write_text(json.dumps(rec, indent=1, sort_keys=True))
+    return rec
+
+
+def variant(rec: dict, name: str, detach: dict, outdir: Path, ammeter: dict | None = None) -> dict:
+    """A copy of the extracted cell whose listed schematic devices have their
+    gate moved off its net onto a new port (for the clock-cost split).
+    detach: {new_port_name: [schematic device names]}."""
+    full = rec["full"]
+    txt = Path(rec["netlist"]).read_text()
+    lines = txt.splitlines()
+    ports = list(rec["ports"])
+    extra = []
+    for port, sdevs in detach.items():
+        lnames = {ln for sd in sdevs for ln in rec["devmap"].get(sd, [])}
+        if not lnames:
+            raise ExtractError(f"{rec['cell']}: no layout device for {sdevs}")
+        node = f"{port}_int"
+        for i, ln in enumerate(lines):
+            m = DEV_RE.match(ln)
+            if m and m.group(1) in lnames:
+                p = ln.split()
+                p[2] = node
+                lines[i] = " ".join(p)
+        extra.append(node)
+        ports.append(port)
+    # ammeter: {label: (schematic device, terminal index 0=d 1=g 2=s 3=b)}:
+    # a 0 V source in series with that terminal, i(v.x<inst>.vam_<label>)
+    # is the current into the device terminal
+    for label, (sd, term) in (ammeter or {}).items():
+        lnames = set(rec["devmap"].get(sd, []))
+        if not lnames:
+            raise ExtractError(f"{rec['cell']}: no layout device for {sd}")
+        for i, ln in enumerate(lines):
+            m = DEV_RE.match(ln)
+            if m and m.group(1) in lnames:
+                p = ln.split()
+                old = p[1 + term]
+                p[1 + term] = f"am_{label}"
+                lines[i] = " ".join(p)
+        end = max(i for i, ln in enumerate(lines) if ln.startswith(".ends"))
+        lines.insert(end, f"Vam_{label} {old} am_{label} 0")
+    new = f"{full}__{name}"
+    for i, ln in enumerate(lines):
+        if ln.startswith(f".subckt {full} "):
+            lines[i] = ln.replace(f".subckt {full} ", f".subckt {new} ", 1) + " " + " ".join(extra)
+        elif ln.startswith(".ends"):
+            lines[i] = ".ends"
+    outdir.mkdir(parents=True, exist_ok=True)
+    p = outdir / f"{new}.spice"
+    p.write_text("\n".join(lines) + "\n")
+    r = dict(rec, full=new, ports=ports, netlist=str(p))
+    return r

@@ -1,0 +1,255 @@
+"""fustr.retarget: .mag + rule table -> a cell on another row template, by
+constraint-graph compaction (y into the target height, then x).
+
+    from fustr.retarget import retarget_file
+    res = retarget_file("build/hd272/mag/fustr_hd__inv_1.mag", "build/hd238/mag")
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..layout import template
+from . import model, rules as rules_mod
+from .compact import AxisPass, directional_choices
+from .solve import Infeasible
+
+
+class RetargetError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    cell: str                 # source cell name
+    name: str                 # target cell name
+    fitted: bool
+    reason: str = ""
+    src_area: float = 0.0     # um2
+    dst_area: float = 0.0
+    src_w: float = 0.0
+    dst_w: float = 0.0
+    seconds: float = 0.0
+    rects: int = 0
+    nodes: int = 0
+    arcs: int = 0
+    notes: list = field(default_factory=list)
+    out: str = ""
+    chain: list = field(default_factory=list)
+    excess_um: float = 0.0
+    axis: str = ""
+
+    @property
+    def ratio(self):
+        return self.dst_area / self.src_area if self.fitted and self.src_area else None
+
+
+def _hint_map(cell, src_t, dst_t, unit):
+    """Target mask hints: each source hint band matched to a template band."""
+    U = lambda v: int(round(v / unit))
+    pairs = []
+    for key, val in src_t["implants"].items():
+        sv = val if isinstance(val[0], list) else [val]
+        dv = dst_t["implants"][key]
+        dv = dv if isinstance(dv[0], list) else [dv]
+        for a, b in zip(sv, dv):
+            pairs.append(((U(a[0]), U(a[1])), (U(b[0]), U(b[1]))))
+    out, bands = {}, {}
+    for layer, rs in cell.hints.items():
+        for r in rs:
+            m = [d for s, d in pairs if s == (r[1], r[3])]
+            if not m:
+                raise RetargetError(f"{cell.path}: MASKHINTS_{layer} band {r[1] * unit:.3f}..{r[3] * unit:.3f} "
+                                    f"is not a band of template {src_t['name']}")
+            out.setdefault(layer, []).append([r[0], m[0][0], r[2], m[0][1]])
+            bands.setdefault(layer.lower(), []).append(((r[1], r[3]), m[0]))
+    return out, bands
+
+
+def _component(c, types, seed):
+    """Indices of the shapes of `types` connected (touching) to shape seed."""
+    ids = [i for i, s in enumerate(c.shapes) if s.t in types]
+    comp, todo = {seed}, [seed]
+    while todo:
+        a = c.shapes[todo.pop()].b
+        for j in ids:
+            if j in comp:
+                continue
+            b = c.shapes[j].b
+            if b[0] <= a[2] and a[0] <= b[2] and b[1] <= a[3] and a[1] <= b[3]:
+                comp.add(j)
+                todo.append(j)
+    return comp
+
+
+def _relief(chain, c, tried, groups):
+    """A corner or stacked spacing in a failed y chain that an x move can
+    remove: the two shapes (connected material of their groups) side by side
+    instead.  Returns (id of the rightmost shape of the left one, id of the
+    leftmost shape of the right one, distance, rule) or None."""
+    best = None
+    for link in chain:
+        if not (isinstance(link, tuple) and len(link) == 4 and isinstance(link[3], tuple)):
+            continue
+        why = link[3]
+        if why[0] != "spacing" or len(why) < 7:
+            continue
+        P, Q, sp, gp, gq = why[2], why[3], why[4], why[5], why[6]
+        cp = _component(c, groups[gp], P.members[0])
+        cq = _component(c, groups[gq], Q.members[0])
+        if cp & cq:
+            continue
+        xp = (min(c.shapes[i].b[0] for i in cp), max(c.shapes[i].b[2] for i in cp))
+        xq = (min(c.shapes[i].b[0] for i in cq), max(c.shapes[i].b[2] for i in cq))
+        (L, xl), (R_, xr) = ((cp, xp), (cq, xq)) if sum(xp) <= sum(xq) else ((cq, xq), (cp, xp))
+        a = max(L, key=lambda i: c.shapes[i].b[2])
+        b = min(R_, key=lambda i: c.shapes[i].b[0])
+        key = (c.shapes[a].id, c.shapes[b].id)
+        if key in tried:
+            continue
+        cost = sp - (xr[0] - xl[1])
+        if best is None or cost < best[0]:
+            best = (cost, key, sp, why[1])
+    if best is None:
+        return None
+    return best[1][0], best[1][1], best[2], best[3]
+
+
+def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
+    """Compact a cell (on a copy): y into the target row, then x.  When y
+    cannot fit because of a corner or stacked spacing, an x pass that pushes
+    that pair apart runs first (relief), and y is tried again; a relief that
+    does not shorten the failing chain is withdrawn."""
+    demands, tried = [], set()
+    best = None
+    for attempt in range(max_relief + 1):
+        try:
+            c, info = _compact(cell, rt, src_t, dst_t, demands)
+            info["relief"] = len(demands)
+            return c, info
+        except Infeasible as e:
+            stage = getattr(e, "stage", "")
+            if stage == "relief":
+                demands.pop()
+            elif stage == "y":
+                if best is not None and demands and e.excess >= best.excess:
+                    demands.pop()
+                else:
+                    best = e
+            else:
+                raise
+            d = _relief(best.chain, best.cell, tried, rt.groups)
+            if d is None:
+                raise best
+            tried.add((d[0], d[1]))
+            demands.append(d)
+    raise best
+
+
+def _compact(cell, rt, src_t, dst_t, demands):
+    c = cell.copy()
+    unit = c.unit
+    U = lambda v: int(round(v / unit))
+    if U(src_t["site"]["height"]) != c.H:
+        raise RetargetError(f"{c.path}: height {c.H * unit:.3f} um is not the {src_t['name']} row "
+                            f"({src_t['site']['height']} um)")
+    hints, bands = _hint_map(c, src_t, dst_t, unit)
+    choices = directional_choices(c, rt)
+    info = {"nodes": 0, "arcs": 0, "notes": [], "relief": len(demands)}
+    li_half = 0          # a pin contains the track centre line
+    grid_d = dst_t["routing_grid"]
+    fixed = []
+    for layers, key in (({"nwell", "pwell"}, ("nwell", "y_bottom")), ({"nwell", "pwell"}, ("pwell", "y_top"))):
+        fixed.append((layers, U(src_t[key[0]][key[1]]), U(dst_t[key[0]][key[1]]),
+                      f"template {dst_t['name']} {key[0]} edge", True))
+    # rails: their inner edges sit at half the template rail width from the cell edge
+    for key, grp in (("met1_width", "m1"), ("li1_width", "li")):
+        ts = rt.groups[grp] - rt.groups.get("licon", set())
+        hs, hd = U(src_t["rails"][key] / 2), U(dst_t["rails"][key] / 2)
+        Hs, Hd = U(src_t["site"]["height"]), U(dst_t["site"]["height"])
+        fixed.append((ts, hs, hd, f"template {dst_t['name']} rail ({key})", False))
+        fixed.append((ts, Hs - hs, Hd - hd, f"template {dst_t['name']} rail ({key})", False))
+    spec_y = {"extent": U(dst_t["site"]["height"]), "extent_why": f"row height {dst_t['site']['height']} um",
+              "fixed_edges": fixed, "bands": bands}
+    spec_x = {"extent": None, "pitch": U(dst_t["site"]["width"]),
+              "pin_grid": (U(grid_d["x_offset"]), U(grid_d["x_pitch"]), li_half)}
+    stages = [("y", spec_y, "y"), ("x", spec_x, "x")]
+    if demands:
+        stages.insert(0, ("x", dict(spec_x, demands=demands), "relief"))
+    for axis, spec, stage in stages:
+        p = AxisPass(c, rt, axis, spec, choices)
+        try:
+            g = p.build()
+            pos = g.solve()
+        except Infeasible as e:
+            e.stage, e.cell = stage, c
+            raise
+        info["nodes"] += len(g.names)
+        info["arcs"] += len(g.arcs) + len(g.eqs)
+        info["notes"] += p.notes
+        ext = p.apply(pos)
+        if axis == "y":
+            c.H = ext
+        else:
+            c.W = ext
+        # shapes squeezed to nothing are gone (their material is covered by neighbours)
+        kept = []
+        for s in c.shapes:
+            if s.b[0] < s.b[2] and s.b[1] < s.b[3]:
+                kept.append(s)
+            elif s.t in rt.contacts or s.t in rt.devices:
+                raise RetargetError(f"{c.path}: internal: {s.t} lost its size")
+        c.shapes = kept
+    for k, rs in hints.items():
+        for r in rs:
+            if r[2] == cell.W:
+                r[2] = c.W
+    c.hints = hints
+    return c, info
+
+
+def target_name(src_name, src_t, dst_t):
+    sp, dp = src_t["library_prefix"] + "__", dst_t["library_prefix"] + "__"
+    if not src_name.startswith(sp):
+        raise RetargetError(f"{src_name}: not a {src_t['library_prefix']} cell")
+    return dp + src_name[len(sp):]
+
+
+def retarget_file(src, outdir, rules_path=None, src_row="hd272", dst_row="hd238",
+                  rt=None, drop=None) -> Result:
+    """Retarget one .mag file; writes <outdir>/<target name>.mag when it fits.
+    `drop`: planted-fault hook (a callable editing the compacted cell)."""
+    t0 = time.time()
+    rt = rt or rules_mod.load(rules_path or rules_mod.DEFAULT)
+    src_t, dst_t = template(src_row), template(dst_row)
+    cell = model.read(src, rt.known_types())
+    name = target_name(cell.name, src_t, dst_t)
+    short = cell.name.split("__", 1)[1]
+    stale = Path(outdir) / f"{name}.mag"
+    if stale.exists():
+        stale.unlink()          # a cell that no longer fits leaves no old layout behind
+    res = Result(short, name, False, rects=len(cell.shapes), src_area=cell.area_um2(),
+                 src_w=cell.W * cell.unit)
+    try:
+        new, info = retarget(cell, rt, src_t, dst_t)
+    except Infeasible as e:
+        res.reason = str(e)
+        res.chain = [str(x) for x in e.chain]
+        res.excess_um = e.excess * e.scale
+        res.axis = str(e).split(":", 1)[0]
+        res.seconds = time.time() - t0
+        return res
+    if drop:
+        drop(new)
+    new.name = name
+    out = Path(outdir) / f"{name}.mag"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+    model.write(new, out)
+    res.fitted, res.out = True, str(out)
+    res.dst_area, res.dst_w = new.area_um2(), new.W * new.unit
+    res.nodes, res.arcs, res.notes = info["nodes"], info["arcs"], info["notes"]
+    res.seconds = time.time() - t0
+    return res

@@ -1,0 +1,594 @@
+"""Constraint-graph compaction of one cell along one axis.
+
+Nodes are rectangle edges (low and high edge of every shape and label along
+the axis) plus the two cell boundaries.  Per material group of the rule
+table the shapes are merged into pieces (maximal runs of slabs with the same
+merged interval); arcs come from
+  * topology: within a connected run of a group, every rectangle edge keeps
+    its drawn order (equal stays equal), and two connected slabs keep an
+    overlap of min(drawn, width) -- shapes that touch stay connected;
+  * width, same-group spacing (visible pairs, Euclidean at corners),
+    cross-group spacing, enclosure (directional rules on the axis the source
+    drawing uses), extension past gates, minimum area (small shapes keep
+    their drawn size), kept dimensions (contacts, transistor W and L);
+  * the frame: edges on or past the cell edge keep their offset to it,
+    edges inside keep the edge clearance, template edges (n-well) are fixed,
+    implant bands bound the diffusions, pins cover a routing track, the cell
+    width is a whole number of sites.
+"""
+from __future__ import annotations
+
+import bisect
+import math
+from dataclasses import dataclass
+
+from .solve import Graph, Infeasible
+
+
+@dataclass
+class Piece:
+    a0: int
+    a1: int
+    lo: int
+    hi: int
+    lo_n: int
+    hi_n: int
+    members: tuple
+
+
+def _covered(seg, cov):
+    """Is the interval seg fully covered by the union of intervals cov?"""
+    s0, s1 = seg
+    if s0 >= s1:
+        return True
+    x = s0
+    for a, b in sorted(cov):
+        if a > x:
+            return False
+        if b > x:
+            x = b
+            if x >= s1:
+                return True
+    return x >= s1
+
+
+class AxisPass:
+    """Build and solve the constraint graph of one axis ('x' or 'y')."""
+
+    def __init__(self, cell, rules, axis, spec, choices=None):
+        self.c, self.R, self.axis = cell, rules, axis
+        self.k = 0 if axis == "x" else 1
+        self.spec = spec                 # boundary / template facts for this axis
+        self.choices = choices or {}
+        self.g = Graph(axis=axis, scale=cell.unit)
+        self.notes = []                  # source distances below a rule (information)
+        g, k = self.g, self.k
+        sh = cell.shapes
+        self.lo = [0] * len(sh)
+        self.hi = [0] * len(sh)
+        for i, s in enumerate(sh):
+            self.lo[i] = g.node(self._namer("s", i, 0), s.b[k])
+            self.hi[i] = g.node(self._namer("s", i, 1), s.b[k + 2])
+        self.llo, self.lhi = [], []
+        for j, lb in enumerate(cell.labels):
+            self.llo.append(g.node(self._namer("l", j, 0), lb.rect[k]))
+            self.lhi.append(g.node(self._namer("l", j, 1), lb.rect[k + 2]))
+        ext = cell.W if axis == "x" else cell.H
+        self.BL = g.node(lambda: f"cell edge {'left' if axis == 'x' else 'bottom'}", 0)
+        self.BH = g.node(lambda: f"cell edge {'right' if axis == 'x' else 'top'}", ext)
+        self.ext = ext
+        self._pieces = {}
+
+    # ------------------------------------------------------------- names
+    def _namer(self, kind, i, side):
+        c, k, u = self.c, self.k, self.c.unit
+        if kind == "s":
+            def f():
+                s = c.shapes[i]
+                e = ("left", "right")[side] if k == 0 else ("bottom", "top")[side]
+                return f"{s.t} ({', '.join(f'{v * u:.3f}' for v in s.b)}) {e} edge"
+        else:
+            def f():
+                lb = c.labels[i]
+                e = ("left", "right")[side] if k == 0 else ("bottom", "top")[side]
+                return f"label {lb.text} on {lb.layer} {e} edge"
+        return f
+
+    # ------------------------------------------------------------- helpers
+    def along(self, i):
+        b = self.c.shapes[i].b
+        return b[self.k], b[self.k + 2]
+
+    def across(self, i):
+        b = self.c.shapes[i].b
+        return b[1 - self.k], b[3 - self.k]
+
+    def ids_of(self, group):
+        ts = self.R.groups[group]
+        return [i for i, s in enumerate(self.c.shapes) if s.t in ts]
+
+    def u(self, um):
+        q = um / self.c.unit
+        return int(round(q))
+
+    def pieces(self, group):
+        """Merged material of a group: (pieces, slabs)."""
+        if group in self._pieces:
+            return self._pieces[group]
+        ids = self.ids_of(group)
+        if not ids:
+            self._pieces[group] = ([], [])
+            return self._pieces[group]
+        xs = sorted({v for i in ids for v in self.across(i)})
+        by_lo = sorted(ids, key=lambda i: self.across(i)[0])
+        p = 0
+        active = []
+        slabs = []
+        for s in range(len(xs) - 1):
+            c0, c1 = xs[s], xs[s + 1]
+            while p < len(by_lo) and self.across(by_lo[p])[0] <= c0:
+                active.append(by_lo[p])
+                p += 1
+            active = [i for i in active if self.across(i)[1] > c0]
+            cur = sorted(active, key=lambda i: self.along(i)[0])
+            ivs = []
+            for i in cur:
+                a, b = self.along(i)
+                if ivs and a <= ivs[-1][1]:
+                    iv = ivs[-1]
+                    if b > iv[1]:
+                        iv[1] = b
+                        iv[3] = self.hi[i]
+                    iv[4].append(i)
+                else:
+                    ivs.append([a, b, self.lo[i], self.hi[i], [i]])
+            slabs.append((c0, c1, [(a, b, ln, hn, tuple(sorted(m))) for a, b, ln, hn, m in ivs]))
+        pieces = []
+        openp = {}
+        for c0, c1, ivs in slabs:
+            nxt = {}
+            for a, b, ln, hn, m in ivs:
+                key = (a, b, m)
+                pc = openp.get(key)
+                if pc is not None and pc.a1 == c0:
+                    pc.a1 = c1
+                else:
+                    pc = Piece(c0, c1, a, b, ln, hn, m)
+                    pieces.append(pc)
+                nxt[key] = pc
+            openp = nxt
+        self._pieces[group] = (pieces, slabs)
+        return self._pieces[group]
+
+    # ------------------------------------------------------------- build
+    def build(self):
+        R = self.R
+        self.exact()
+        primary = set(R.width) | {r.a for r in R.spacing if r.a == r.b} | set(R.label_groups.values())
+        for grp in sorted(primary):
+            self.topology(grp)
+        for grp, r in R.width.items():
+            self.width(grp, r)
+        for r in R.spacing:
+            if r.a == r.b:
+                self.same_spacing(r)
+            else:
+                self.cross_spacing(r)
+        for r in R.enclosure:
+            self.enclosure(r)
+        for r in R.extension:
+            self.extension(r)
+        self.area()
+        self.labels()
+        self.frame()
+        self.demands()
+        # after the longest path, low edges of stretchable shapes are pulled
+        # back up as far as their constraints allow: shapes do not grow
+        for i, s in enumerate(self.c.shapes):
+            if s.t not in self.R.contacts and s.t not in self.R.devices:
+                self.g.prefer[self.lo[i]] = self.g.prefer.get(self.lo[i], 0) + 1
+                self.g.prefer[self.hi[i]] = self.g.prefer.get(self.hi[i], 0) - 1
+        return self.g
+
+    def demands(self):
+        """Separations asked for by an earlier failed pass on the other axis
+        (shape ids, left/bottom first): the pair moves apart on this axis so
+        the other axis no longer needs the corner distance."""
+        ids = {s.id: i for i, s in enumerate(self.c.shapes)}
+        if self.spec.get("demands"):
+            # a relief pass only pushes: nothing moves left of where it is
+            for n in self.lo + self.hi + self.llo + self.lhi:
+                self.g.arc(self.BL, n, self.g.orig[n], ("relief", "stays at or right of its place"))
+        for a, b, w, why in self.spec.get("demands", []):
+            if a in ids and b in ids:
+                self.g.arc(self.hi[ids[a]], self.lo[ids[b]], w, ("relief", why))
+
+    def exact(self):
+        R, g = self.R, self.g
+        for i, s in enumerate(self.c.shapes):
+            if s.t in R.contacts or s.t in R.devices:
+                a, b = self.along(i)
+                why = ("kept", "transistor W/L as drawn" if s.t in R.devices else
+                       f"contact size ({R.contacts[s.t]['rule']})")
+                g.equal(self.lo[i], self.hi[i], b - a, why)
+
+    def topology(self, grp):
+        """Connected material keeps its drawn order and stays connected."""
+        pieces, slabs = self.pieces(grp)
+        g = self.g
+        wr = self.R.width.get(grp)
+        w = wr.value if wr else 0
+        why = ("topology", grp)
+        prev = None
+        for c0, c1, ivs in slabs:
+            if prev is not None and prev[1] == c0 and prev[2] == ivs:
+                prev = (c0, c1, ivs)
+                continue
+            items = [("c", iv) for iv in ivs]
+            if prev is not None and prev[1] == c0:
+                items += [("p", iv) for iv in prev[2]]
+            # clusters of intervals that overlap or touch along the axis
+            items.sort(key=lambda t: t[1][0])
+            clusters, cur, end = [], [], None
+            for it in items:
+                if cur and it[1][0] <= end:
+                    cur.append(it)
+                    end = max(end, it[1][1])
+                else:
+                    if cur:
+                        clusters.append(cur)
+                    cur, end = [it], it[1][1]
+            if cur:
+                clusters.append(cur)
+            for cl in clusters:
+                edges = {}
+                for _, iv in cl:
+                    for i in iv[4]:
+                        a, b = self.along(i)
+                        edges.setdefault(a, []).append(self.lo[i])
+                        edges.setdefault(b, []).append(self.hi[i])
+                cs = sorted(edges)
+                for c in cs:
+                    ns = edges[c]
+                    for n in ns[1:]:
+                        g.equal(ns[0], n, 0, why)
+                for c, d in zip(cs, cs[1:]):
+                    g.arc(edges[c][0], edges[d][0], 0, why)
+                # connected slabs keep an overlap
+                cur_iv = [iv for t, iv in cl if t == "c"]
+                prv_iv = [iv for t, iv in cl if t == "p"]
+                for P in prv_iv:
+                    for Q in cur_iv:
+                        lo_c, hi_c = max(P[0], Q[0]), min(P[1], Q[1])
+                        if hi_c > lo_c:
+                            ln = P[2] if P[0] >= Q[0] else Q[2]
+                            hn = P[3] if P[1] <= Q[1] else Q[3]
+                            g.arc(ln, hn, min(hi_c - lo_c, w), ("overlap", grp))
+            prev = (c0, c1, ivs)
+
+    def width(self, grp, r):
+        pieces, _ = self.pieces(grp)
+        for P in pieces:
+            if P.hi - P.lo < r.value:
+                self.notes.append(f"{r.rule}: drawn width {(P.hi - P.lo) * self.c.unit:.3f}")
+            self.g.arc(P.lo_n, P.hi_n, r.value, ("width", r.rule))
+
+    def _euclid(self, s, dx):
+        if dx <= 0:
+            return s
+        if dx >= s:
+            return None
+        return int(math.ceil(math.sqrt(s * s - dx * dx) - 1e-9))
+
+    def _empty_between(self, pieces, P, Q):
+        """No piece inside the open region between P (below) and Q (above)."""
+        x0, x1 = (P.a1, Q.a0) if P.a1 <= Q.a0 else (Q.a1, P.a0)
+        for T in pieces:
+            if T is P or T is Q:
+                continue
+            if T.a0 < x1 and T.a1 > x0 and T.lo < Q.lo and T.hi > P.hi:
+                return False
+        return True
+
+    def same_spacing(self, r):
+        pieces, _ = self.pieces(r.a)
+        if not pieces:
+            return
+        s = r.value
+        order = sorted(pieces, key=lambda P: P.lo)
+        los = [P.lo for P in order]
+        for P in pieces:
+            w0, w1 = P.a0 - s, P.a1 + s
+            cov = []
+            j = bisect.bisect_left(los, P.hi)
+            for Q in order[j:]:
+                if Q.a1 <= w0 or Q.a0 >= w1:
+                    continue
+                seg = (max(Q.a0, w0), min(Q.a1, w1))
+                if not _covered(seg, cov):
+                    dx = max(Q.a0 - P.a1, P.a0 - Q.a1)
+                    w = self._euclid(s, dx)
+                    if w is not None and (dx <= 0 or self._empty_between(pieces, P, Q)):
+                        if Q.lo - P.hi < w:
+                            self.notes.append(f"{r.rule}: drawn {(Q.lo - P.hi) * self.c.unit:.3f}")
+                        self.g.arc(P.hi_n, Q.lo_n, w, ("spacing", r.rule, P, Q, s, r.a, r.a))
+                cov.append(seg)
+                if _covered((w0, w1), cov):
+                    break
+
+    def cross_spacing(self, r):
+        A, _ = self.pieces(r.a)
+        B, _ = self.pieces(r.b)
+        if not A or not B:
+            return
+        s = r.value
+        ex = r.extra.get("corner_ok")
+        exempt = self.ids_of(ex) if ex else []
+        for P in A:
+            for Q in B:
+                dx = max(Q.a0 - P.a1, P.a0 - Q.a1)
+                if dx >= s:
+                    continue
+                if Q.lo >= P.hi:
+                    lo, hi = P, Q
+                elif P.lo >= Q.hi:
+                    lo, hi = Q, P
+                else:
+                    continue
+                gap = hi.lo - lo.hi
+                if gap == 0 and s > 0:
+                    continue      # drawn touching: the kit allows it (gate corner)
+                w = self._euclid(s, dx)
+                if w is None:
+                    continue
+                if dx >= 0 and exempt and self._corner_exempt(exempt, P, Q, lo, hi):
+                    continue
+                if gap < w:
+                    self.notes.append(f"{r.rule}: drawn {gap * self.c.unit:.3f}")
+                self.g.arc(lo.hi_n, hi.lo_n, w, ("spacing", r.rule, lo, hi, s, r.a if lo is P else r.b, r.b if lo is P else r.a))
+
+    def _corner_exempt(self, ids, P, Q, lo, hi):
+        x0, x1 = (P.a1, Q.a0) if P.a1 <= Q.a0 else (Q.a1, P.a0)
+        for i in ids:
+            a0, a1 = self.across(i)
+            b0, b1 = self.along(i)
+            if a0 <= x1 and a1 >= x0 and b0 <= hi.lo and b1 >= lo.hi:
+                return True
+        return False
+
+    def enclosure(self, r):
+        O, _ = self.pieces(r.b)
+        if not O:
+            return
+        d = r.extra.get("directional")
+        if d is not None:
+            items = []
+            for i in self.ids_of(r.a):
+                a, b = self.along(i)
+                c0, c1 = self.across(i)
+                ch = self.choices.get((r.rule, self.c.shapes[i].id))
+                v = d if ch == self.axis else r.value
+                items.append((Piece(c0, c1, a, b, self.lo[i], self.hi[i], (i,)), v))
+        else:
+            items = [(P, r.value) for P in self.pieces(r.a)[0]]
+        base = r.value
+        for X, v in items:
+            found = False
+            for P in O:
+                if P.lo > X.lo or P.hi < X.hi:
+                    continue
+                if P.a1 <= X.a0 or P.a0 >= X.a1:
+                    # beside the inner shape, within the rule: the corner must be covered too
+                    gx = X.a0 - P.a1 if P.a1 <= X.a0 else P.a0 - X.a1
+                    ev = self._euclid(base, gx) if base > 0 else None
+                    if ev is None or ev <= 0:
+                        continue
+                    for (u, w_, dist) in ((P.lo_n, X.lo_n, X.lo - P.lo), (X.hi_n, P.hi_n, P.hi - X.hi)):
+                        if dist >= ev and u != w_:
+                            self.g.arc(u, w_, ev, ("enclosure", r.rule + " (corner)"))
+                    continue
+                found = True
+                for (u, w_, dist) in ((P.lo_n, X.lo_n, X.lo - P.lo), (X.hi_n, P.hi_n, P.hi - X.hi)):
+                    if dist < v:
+                        self.notes.append(f"{r.rule}: drawn enclosure {dist * self.c.unit:.3f}")
+                        if u == w_:
+                            continue
+                    self.g.arc(u, w_, v, ("enclosure", r.extra.get("directional_rule") if v != r.value
+                                          else r.rule))
+            if not found:
+                self.notes.append(f"{r.rule}: inner shape not inside {r.b}")
+
+    def extension(self, r):
+        O, _ = self.pieces(r.b)
+        for i in self.ids_of(r.a):
+            a, b = self.along(i)
+            c0, c1 = self.across(i)
+            for P in O:
+                if P.a1 <= c0 or P.a0 >= c1 or P.lo > a or P.hi < b:
+                    continue
+                if P.lo < a:
+                    self.g.arc(P.lo_n, self.lo[i], r.value, ("extension", r.rule))
+                if P.hi > b:
+                    self.g.arc(self.hi[i], P.hi_n, r.value, ("extension", r.rule))
+
+    def area(self):
+        R, u = self.R, self.c.unit
+        for ar in R.area:
+            ids = self.ids_of(ar.a)
+            if not ids:
+                continue
+            # connected components (touching / overlapping rectangles)
+            parent = {i: i for i in ids}
+
+            def f(x):
+                while parent[x] != x:
+                    parent[x] = parent[parent[x]]
+                    x = parent[x]
+                return x
+            bs = {i: self.c.shapes[i].b for i in ids}
+            srt = sorted(ids, key=lambda i: bs[i][0])
+            for n, i in enumerate(srt):
+                bi = bs[i]
+                for j in srt[n + 1:]:
+                    bj = bs[j]
+                    if bj[0] > bi[2]:
+                        break
+                    if bj[1] <= bi[3] and bj[3] >= bi[1]:
+                        parent[f(i)] = f(j)
+            comp = {}
+            for i in ids:
+                comp.setdefault(f(i), []).append(i)
+            lim = ar.extra["um2"] * R.area_keep_below / (u * u)
+            for m in comp.values():
+                a = sum((bs[i][2] - bs[i][0]) * (bs[i][3] - bs[i][1]) for i in m)
+                if a < lim:
+                    for i in m:
+                        lo, hi = self.along(i)
+                        self.g.arc(self.lo[i], self.hi[i], hi - lo, ("area", ar.rule))
+
+    def labels(self):
+        R, g = self.R, self.g
+        for j, lb in enumerate(self.c.labels):
+            grp = R.label_groups.get(lb.layer)
+            a, b = lb.rect[self.k], lb.rect[self.k + 2]
+            c0, c1 = lb.rect[1 - self.k], lb.rect[3 - self.k]
+            g.order(self.llo[j], self.lhi[j], ("label", lb.text))
+            if grp is None:
+                raise Infeasible(f"{self.c.path}: label {lb.text} on layer '{lb.layer}': no label group "
+                                 f"for that layer in {R.path}")
+            P0 = None
+            for P in self.pieces(grp)[0]:
+                if P.lo > a or P.hi < b:
+                    continue
+                if c1 > c0:
+                    if P.a1 <= c0 or P.a0 >= c1:
+                        continue
+                elif not (P.a0 <= c0 <= P.a1):
+                    continue
+                P0 = P
+                g.order(P.lo_n, self.llo[j], ("label", lb.text))
+                g.order(self.lhi[j], P.hi_n, ("label", lb.text))
+            if P0 is None:
+                raise Infeasible(f"{self.c.path}:{lb.line}: label {lb.text} is not on a {lb.layer} shape")
+
+    def frame(self):
+        """Cell edges, template edges, implant bands, pins, site grid."""
+        R, g, sp = self.R, self.g, self.spec
+        BL, BH, ext = self.BL, self.BH, self.ext
+        g.fix(BL, 0, "cell origin")
+        if sp.get("extent") is not None:
+            g.fix(BH, sp["extent"], sp["extent_why"])
+        else:
+            g.arc(BL, BH, sp["pitch"], ("site", "at least one site"))
+            g.snaps[BH] = (0, sp["pitch"], "whole sites")
+        clear = {}
+        for (grp, ax), r in R.clearance.items():
+            if ax != self.axis:
+                continue
+            for t in R.groups[grp]:
+                clear[t] = max(clear.get(t, 0), r.value)
+        # template edges (n-well / p-well boundary, rails), fixed in the target row
+        fixed_nodes = {}
+        for layers, src, dst, why, side_only in sp.get("fixed_edges", []):
+            for i, s in enumerate(self.c.shapes):
+                c0, c1 = self.across(i)
+                if s.t in layers and (not side_only or c0 <= 0 or c1 >= self.c.W):
+                    # (a well that reaches a side edge meets the neighbour's well there)
+                    a, b = self.along(i)
+                    if a == src:
+                        fixed_nodes[self.lo[i]] = (dst, why)
+                    if b == src:
+                        fixed_nodes[self.hi[i]] = (dst, why)
+            for j, lb in enumerate(self.c.labels):
+                if lb.layer in layers and (not side_only or lb.rect[1 - self.k] <= 0
+                                           or lb.rect[3 - self.k] >= self.c.W):
+                    if lb.rect[self.k] == src:
+                        fixed_nodes[self.llo[j]] = (dst, why)
+                    if lb.rect[self.k + 2] == src:
+                        fixed_nodes[self.lhi[j]] = (dst, why)
+        for n, (dst, why) in fixed_nodes.items():
+            g.fix(n, dst, why)
+        for i, s in enumerate(self.c.shapes):
+            a, b = self.along(i)
+            cl = clear.get(s.t, 0)
+            for n, c in ((self.lo[i], a), (self.hi[i], b)):
+                if c <= 0:
+                    g.equal(BL, n, c, ("frame", "offset to the cell edge"))
+                elif c >= ext:
+                    g.equal(BH, n, c - ext, ("frame", "offset to the cell edge"))
+            if self.lo[i] in fixed_nodes:
+                a = -1
+            if self.hi[i] in fixed_nodes:
+                b = ext + 1
+            if 0 < a < ext:
+                g.arc(BL, self.lo[i], min(a, cl), ("edge clearance", s.t))
+            if 0 < b < ext:
+                g.arc(self.hi[i], BH, min(ext - b, cl), ("edge clearance", s.t))
+        for j, lb in enumerate(self.c.labels):
+            for n, c in ((self.llo[j], lb.rect[self.k]), (self.lhi[j], lb.rect[self.k + 2])):
+                if c <= 0:
+                    g.equal(BL, n, c, ("frame", "label at the cell edge"))
+                elif c >= ext:
+                    g.equal(BH, n, c - ext, ("frame", "label at the cell edge"))
+                else:
+                    g.arc(BL, n, 0, ("frame", "label inside"))
+                    g.arc(n, BH, 0, ("frame", "label inside"))
+        # implant bands: a diffusion stays clear of the other implant's bands
+        bands = sp.get("bands", {})
+        for r in R.implants:
+            for (b0, b1), (d0, d1) in bands.get(r.extra["opposite"], []):
+                for P in self.pieces(r.a)[0]:
+                    if P.hi + r.value <= b0:
+                        g.upper.append((P.hi_n, d0 - r.value, f"{r.extra['opposite']} band ({r.rule})"))
+                    elif P.lo - r.value >= b1:
+                        g.arc(BL, P.lo_n, d1 + r.value, ("implant band", r.rule))
+        # pins on the routing grid
+        pg = sp.get("pin_grid")
+        if pg:
+            off, pitch, half = pg
+            for j, lb in enumerate(self.c.labels):
+                if lb.port and lb.layer == "locali" and not any(k in lb.port for k in ("power", "ground")):
+                    g.covers.append((self.llo[j], self.lhi[j], off, pitch, half, f"pin {lb.text} on a track"))
+
+    # ------------------------------------------------------------- apply
+    def apply(self, pos):
+        k = self.k
+        for i, s in enumerate(self.c.shapes):
+            s.b[k], s.b[k + 2] = pos[self.lo[i]], pos[self.hi[i]]
+        for j, lb in enumerate(self.c.labels):
+            lb.rect[k], lb.rect[k + 2] = pos[self.llo[j]], pos[self.lhi[j]]
+        return pos[self.BH]
+
+
+def directional_choices(cell, rules):
+    """For each directional enclosure and inner shape: the axis on which the
+    source drawing meets the larger (directional) value on both sides."""
+    meas = {}
+    for axis in ("x", "y"):
+        p = AxisPass(cell, rules, axis, {})
+        for r in rules.enclosure:
+            d = r.extra.get("directional")
+            if d is None:
+                continue
+            O, _ = p.pieces(r.b)
+            for i in p.ids_of(r.a):
+                a, b = p.along(i)
+                c0, c1 = p.across(i)
+                m = None
+                for P in O:
+                    if P.a1 <= c0 or P.a0 >= c1 or P.lo > a or P.hi < b:
+                        continue
+                    e = min(a - P.lo, P.hi - b)
+                    m = e if m is None else min(m, e)
+                meas[(r.rule, i, axis)] = m if m is not None else -1
+    out = {}
+    for r in rules.enclosure:
+        d = r.extra.get("directional")
+        if d is None:
+            continue
+        for i, s in enumerate(cell.shapes):
+            if s.t not in rules.groups[r.a]:
+                continue
+            mx, my = meas.get((r.rule, i, "x"), -1), meas.get((r.rule, i, "y"), -1)
+            out[(r.rule, s.id)] = "x" if mx >= d else ("y" if my >= d else None)
+    return out

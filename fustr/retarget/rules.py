@@ -1,0 +1,182 @@
+"""The retargeter's rule table (rules/sky130.yaml) as data.
+
+Values are converted to integer .mag units (the table's `grid`); a value
+off that grid is an error.  Every entry carries the kit rule it comes from.
+A structural rule the compactor needs and the table lacks is an error
+naming it (kind, groups); `required:` in the table may also list kit rule
+names that must appear.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from ..layout import ROOT
+
+DEFAULT = ROOT / "rules" / "sky130.yaml"
+
+
+class RuleError(Exception):
+    pass
+
+
+@dataclass
+class Rule:
+    kind: str
+    a: str                 # group (inner / outer for enclosure ...)
+    b: str
+    value: int             # .mag units
+    rule: str
+    extra: dict = field(default_factory=dict)
+
+    def um(self, grid):
+        return self.value * grid
+
+
+@dataclass
+class RuleTable:
+    path: str
+    grid: float
+    groups: dict                      # group -> set(types)
+    contacts: dict                    # type -> {size (units), joins, rule}
+    devices: set
+    label_groups: dict
+    width: dict                       # group -> Rule
+    spacing: list                     # [Rule] a,b
+    enclosure: list
+    extension: list
+    area: list
+    area_keep_below: float
+    clearance: dict                   # group -> Rule
+    implants: list
+    type_groups: dict = field(default_factory=dict)   # type -> [groups]
+
+    def groups_of(self, t):
+        return self.type_groups.get(t, ())
+
+    def known_types(self):
+        return set(self.type_groups)
+
+
+def _units(v, grid, where):
+    q = v / grid
+    if abs(q - round(q)) > 1e-6:
+        raise RuleError(f"{where}: value {v} is off the {grid} um grid")
+    return int(round(q))
+
+
+def load(path=DEFAULT) -> RuleTable:
+    path = Path(path)
+    try:
+        d = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise RuleError(f"{path}: rule table missing")
+    except yaml.YAMLError as e:
+        raise RuleError(f"{path}: not valid YAML: {e}")
+    if not isinstance(d, dict):
+        raise RuleError(f"{path}: expected a mapping")
+    for key in ("grid", "groups", "contacts", "devices", "width", "spacing", "enclosure",
+                "extension", "edge_clearance", "label_groups"):
+        if key not in d:
+            raise RuleError(f"{path}: section '{key}' missing")
+    grid = float(d["grid"])
+    groups = {g: set(ts) for g, ts in d["groups"].items()}
+    tg = {}
+    for g, ts in groups.items():
+        for t in ts:
+            tg.setdefault(t, []).append(g)
+
+    def grp(g, where):
+        if g not in groups:
+            raise RuleError(f"{path}: {where}: unknown group '{g}'")
+        return g
+
+    def mk(kind, e, a, b, i):
+        where = f"{kind}[{i}]"
+        if "value" not in e or "rule" not in e:
+            raise RuleError(f"{path}: {where}: needs 'value' and 'rule' (the kit rule name)")
+        extra = {k: v for k, v in e.items() if k not in ("a", "b", "group", "inner", "outer", "value", "rule")}
+        if "directional" in extra:
+            extra["directional"] = _units(extra["directional"], grid, f"{path}: {where}")
+        return Rule(kind, grp(a, where), grp(b, where) if b else "", _units(e["value"], grid, f"{path}: {where}"),
+                    str(e["rule"]), extra)
+
+    width = {}
+    for i, e in enumerate(d["width"]):
+        r = mk("width", e, e.get("group"), None, i)
+        width[r.a] = r
+    spacing = [mk("spacing", e, e.get("a"), e.get("b"), i) for i, e in enumerate(d["spacing"])]
+    enclosure = [mk("enclosure", e, e.get("inner"), e.get("outer"), i) for i, e in enumerate(d["enclosure"])]
+    extension = [mk("extension", e, e.get("inner"), e.get("outer"), i) for i, e in enumerate(d["extension"])]
+    area = []
+    for i, e in enumerate(d.get("area", [])):
+        grp(e["group"], f"area[{i}]")
+        area.append(Rule("area", e["group"], "", 0, str(e["rule"]), {"um2": float(e["value"])}))
+    clearance = {}
+    for i, e in enumerate(d["edge_clearance"]):
+        r = mk("edge_clearance", e, e.get("group"), None, i)
+        ax = e.get("axis")
+        if ax not in (None, "x", "y"):
+            raise RuleError(f"{path}: edge_clearance[{i}]: axis must be x or y")
+        for a in ((ax,) if ax else ("x", "y")):
+            clearance[(r.a, a)] = r
+    contacts = {}
+    for t, e in d["contacts"].items():
+        if t not in tg:
+            raise RuleError(f"{path}: contact type '{t}' is in no group")
+        for g in e["joins"]:
+            grp(g, f"contacts.{t}")
+        contacts[t] = {"size": _units(e["size"], grid, f"{path}: contacts.{t}"),
+                       "joins": list(e["joins"]), "rule": str(e.get("rule", ""))}
+    implants = []
+    for i, e in enumerate(d.get("implants", [])):
+        grp(e["types"], f"implants[{i}]")
+        implants.append(Rule("implant", e["types"], "", _units(e["value"], grid, f"{path}: implants[{i}]"),
+                             str(e["rule"]), {"implant": e["implant"], "opposite": e["opposite"]}))
+    t = RuleTable(str(path), grid, groups, contacts, set(d["devices"]["types"]), dict(d["label_groups"]),
+                  width, spacing, enclosure, extension, area, float(d.get("area_keep_below", 2.0)),
+                  clearance, implants, tg)
+    check_required(t, d.get("required", []))
+    return t
+
+
+def check_required(t: RuleTable, required_names=()):
+    """Structural completeness: what the compactor needs for every material.
+    Raises RuleError naming the missing rule."""
+    p = t.path
+    sp = {(r.a, r.b) for r in t.spacing} | {(r.b, r.a) for r in t.spacing}
+    # every routing / device material that contacts join: width + spacing + edge clearance
+    mats = set()
+    for c in t.contacts.values():
+        mats.update(c["joins"])
+    mats.update(g for g in t.label_groups.values())
+    for g in sorted(mats):
+        if g in ("pwell",):
+            continue
+        if g not in t.width:
+            raise RuleError(f"{p}: missing rule: width of '{g}' (minimum width, e.g. {g}.1)")
+        if (g, g) not in sp:
+            raise RuleError(f"{p}: missing rule: spacing '{g}' to '{g}' (minimum spacing)")
+        if (g, "x") not in t.clearance or (g, "y") not in t.clearance:
+            raise RuleError(f"{p}: missing rule: edge_clearance of '{g}' (half spacing to the cell edge)")
+    for ct, c in t.contacts.items():
+        if (ct in t.type_groups) and not any((ct in t.groups[g]) and ((g, g) in sp) for g in t.type_groups[ct]):
+            raise RuleError(f"{p}: missing rule: spacing of contact type '{ct}' to its own kind")
+        for g in c["joins"]:
+            if not any(ct in t.groups[r.a] and r.b == g for r in t.enclosure):
+                raise RuleError(f"{p}: missing rule: enclosure of contact '{ct}' by '{g}'")
+    if t.devices:
+        outs = {r.b for r in t.extension}
+        for need in ("poly", "diff"):
+            if need not in outs:
+                raise RuleError(f"{p}: missing rule: extension of '{need}' past the gate "
+                                f"({'poly.8' if need == 'poly' else 'poly.7'} kind)")
+    names = {r.rule for r in t.spacing + t.enclosure + t.extension + t.area} | \
+            {r.rule for r in t.width.values()}
+    names |= {r.extra.get("directional_rule") for r in t.enclosure if r.extra.get("directional_rule")}
+    for n in required_names:
+        if not any(n == x or x.startswith(n + " ") for x in names):
+            raise RuleError(f"{p}: missing rule: {n} (listed in 'required')")

@@ -1,0 +1,388 @@
+"""Constraint graph and its solution by longest path.
+
+A graph holds integer-valued nodes (rectangle edges, cell boundaries) and
+  arcs        v - u >= w            (minimum distance: width, spacing, ...)
+  equalities  v - u == c            (kept dimensions: contacts, gates, ties)
+  fixed       u == value            (rails, template edges)
+  upper       u <= value            (implant bands)
+  snaps       u rounded up to offset + k*pitch (site grid)
+  covers      hi raised so [lo, hi] covers a track (pins)
+Equalities are merged first (union-find with offsets), so a feasible system
+becomes a DAG solved by one longest-path sweep in topological order (networkx);
+when the merged graph has a cycle, Bellman-Ford (networkx, negated weights)
+solves it or finds the positive cycle.  Infeasibility raises Infeasible with
+the constraint chain, each link named by its rule, and the excess.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+NEG = -10 ** 9
+
+
+class Infeasible(Exception):
+    def __init__(self, msg, chain=None, excess=0, scale=1.0):
+        super().__init__(msg)
+        self.chain = chain or []
+        self.excess = excess
+        self.scale = scale
+
+
+@dataclass
+class Graph:
+    axis: str = "y"
+    scale: float = 0.005                       # um per unit (for messages)
+    names: list = field(default_factory=list)  # node -> description callable/str
+    orig: list = field(default_factory=list)
+    arcs: dict = field(default_factory=dict)   # (u, v) -> (w, why)
+    eqs: list = field(default_factory=list)    # (u, v, c, why)
+    fixed: dict = field(default_factory=dict)  # u -> (value, why)
+    upper: list = field(default_factory=list)  # (u, value, why)
+    snaps: dict = field(default_factory=dict)  # u -> (offset, pitch, why)
+    covers: list = field(default_factory=list)  # (lo, hi, offset, pitch, half, why)
+    prefer: dict = field(default_factory=dict)  # u -> >0: pull up after the longest path
+
+    def node(self, name, orig):
+        self.names.append(name)
+        self.orig.append(orig)
+        return len(self.names) - 1
+
+    def arc(self, u, v, w, why):
+        if u == v:
+            if w > 0:
+                raise Infeasible(f"{self.axis}: {why}: a shape edge must be {w * self.scale:.3f} um past itself",
+                                 [(u, v, w, why)], w, self.scale)
+            return
+        k = (u, v)
+        old = self.arcs.get(k)
+        if old is None or w > old[0]:
+            self.arcs[k] = (w, why)
+
+    def order(self, u, v, why="order"):
+        """Keep the drawn order of two edges (equal stays equal)."""
+        if u == v:
+            return
+        a, b = self.orig[u], self.orig[v]
+        if a == b:
+            self.eqs.append((u, v, 0, why))
+        elif a < b:
+            self.arc(u, v, 0, why)
+        else:
+            self.arc(v, u, 0, why)
+
+    def equal(self, u, v, c, why):
+        self.eqs.append((u, v, c, why))
+
+    def fix(self, u, value, why):
+        if u in self.fixed and self.fixed[u][0] != value:
+            raise Infeasible(f"{self.axis}: {self.label(u)} fixed twice: {self.fixed[u][1]} and {why}")
+        self.fixed[u] = (value, why)
+
+    def label(self, u):
+        n = self.names[u]
+        return n() if callable(n) else str(n)
+
+    # ------------------------------------------------------------ solve
+    def solve(self):
+        n = len(self.names)
+        # union-find with offsets: pos[x] = pos[root] + off[x]
+        parent = list(range(n))
+        off = [0] * n
+        why_eq = {}
+
+        def find(x):
+            path = []
+            while parent[x] != x:
+                path.append(x)
+                x = parent[x]
+            root = x
+            # compress
+            acc = 0
+            for y in reversed(path):
+                acc += off[y]
+                off[y] = acc
+                parent[y] = root
+            return root
+
+        for u, v, c, why in self.eqs:
+            ru, rv = find(u), find(v)
+            if ru == rv:
+                if off[v] - off[u] != c:
+                    raise Infeasible(
+                        f"{self.axis}: conflicting kept dimensions: {self.label(u)} .. {self.label(v)} must be "
+                        f"{c * self.scale:.3f} um ({why}) but other kept dimensions make it "
+                        f"{(off[v] - off[u]) * self.scale:.3f} um", [(u, v, c, why)],
+                        abs(off[v] - off[u] - c), self.scale)
+                continue
+            # attach rv under ru: pos[v] = pos[u] + c  -> pos[rv] = pos[ru] + off[u] + c - off[v]
+            parent[rv] = ru
+            off[rv] = off[u] + c - off[v]
+            why_eq[rv] = why
+        roots = [find(x) for x in range(n)]
+        self._roots, self._off = roots, off
+        S = -1
+        G = nx.DiGraph()
+        G.add_node(S)
+        for r in set(roots):
+            G.add_node(r)
+        lb = {}
+        for u, (val, why) in self.fixed.items():
+            r = roots[u]
+            v = val - off[u]
+            self.fixed_root_val(lb, r, v, u, why)
+        self._lb = lb
+        for r, (v, u, why) in lb.items():
+            G.add_edge(S, r, w=v, why=("fixed", u, why))
+        for (u, v), (w, why) in self.arcs.items():
+            ru, rv = roots[u], roots[v]
+            ww = w + off[u] - off[v]
+            if ru == rv:
+                if ww > 0:
+                    raise Infeasible(
+                        f"{self.axis}: {why_s(why, self)}: {self.label(u)} -> {self.label(v)} needs "
+                        f"{w * self.scale:.3f} um where kept dimensions give "
+                        f"{(off[v] - off[u]) * self.scale:.3f} um", [(u, v, w, why)], ww, self.scale)
+                continue
+            d = G.get_edge_data(ru, rv)
+            if d is None or ww > d["w"]:
+                G.add_edge(ru, rv, w=ww, why=(u, v, w, why))
+        # anchor every class (a class nothing pushes stays where S puts it)
+        for r in set(roots):
+            if r not in lb:
+                G.add_edge(S, r, w=NEG, why=("anchor", r, "unanchored"))
+        self.G = G
+        covers_by_hi = {}
+        for lo, hi, o, p, h, why in self.covers:
+            covers_by_hi.setdefault(roots[hi], []).append((lo, hi, o, p, h, why))
+        snaps = {}
+        for u, (o, p, why) in self.snaps.items():
+            snaps.setdefault(roots[u], []).append((u, o, p, why))
+        order = None
+        try:
+            order = list(nx.topological_sort(G))
+            dist, pred = self._dag(G, order, snaps, covers_by_hi)
+            self.method = "DAG longest path"
+        except nx.NetworkXUnfeasible:
+            dist, pred = self._bellman(G, snaps, covers_by_hi)
+            self.method = "Bellman-Ford"
+        # fixed values and upper bounds: a longer chain is a positive cycle
+        for r, (v, u, why) in lb.items():
+            if dist[r] > v:
+                self._raise_chain(dist, pred, r, v, f"{self.label(u)} fixed by {why}")
+        for u, val, why in self.upper:
+            r = roots[u]
+            if dist[r] + off[u] > val:
+                self._raise_chain(dist, pred, r, val - off[u], f"{self.label(u)} bounded by {why}")
+        self._dist, self._pred = dist, pred
+        if order is not None and self.prefer:
+            dist = self._pull(G, order, dist, lb, snaps, covers_by_hi)
+        pos = [dist[roots[x]] + off[x] for x in range(n)]
+        bad = [x for x in range(n) if pos[x] < NEG // 2]
+        if bad:
+            raise Infeasible(f"{self.axis}: internal: node {self.label(bad[0])} is not anchored")
+        return pos
+
+    def _pull(self, G, order, dist, lb, snaps, covers):
+        """Reverse sweep: a class whose members are mostly low edges of
+        stretchable shapes moves up to the latest position its successors
+        allow (fixed, snapped, bounded and pin classes stay)."""
+        roots, off = self._roots, self._off
+        score = {}
+        for u, v in self.prefer.items():
+            score[roots[u]] = score.get(roots[u], 0) + v
+        hold = set(lb) | set(snaps) | set(covers) | {-1}
+        for lo, hi, *_ in self.covers:
+            hold.add(roots[lo])
+        ub = {}
+        for u, val, why in self.upper:
+            r = roots[u]
+            ub[r] = min(ub.get(r, val - off[u]), val - off[u])
+        dist = dict(dist)
+        for x in reversed(order):
+            if x in hold or score.get(x, 0) <= 0:
+                continue
+            m = ub.get(x)
+            for y, d in G[x].items():
+                v = dist[y] - d["w"]
+                m = v if m is None else min(m, v)
+            if m is not None and m > dist[x]:
+                dist[x] = m
+        return dist
+
+    def fixed_root_val(self, lb, r, v, u, why):
+        if r in lb and lb[r][0] != v:
+            v0, u0, why0 = lb[r]
+            raise Infeasible(
+                f"{self.axis}: {self.label(u0)} fixed by {why0} and {self.label(u)} fixed by {why} "
+                f"cannot both hold: kept dimensions between them differ by {(v - v0) * self.scale:+.3f} um",
+                [], abs(v - v0), self.scale)
+        lb[r] = (v, u, why)
+        return lb
+
+    def _dag(self, G, order, snaps, covers):
+        dist = {x: NEG for x in G.nodes}
+        pred = {}
+        dist[-1] = 0
+        off = self._off
+        for x in order:
+            if x in snaps:
+                for u, o, p, why in snaps[x]:
+                    val = dist[x] + off[u]
+                    k = math.ceil((val - o) / p)
+                    nv = o + k * p
+                    if nv != val:
+                        dist[x] = nv - off[u]
+                        pred[x] = ("snap", f"{why} (+{(nv - val) * self.scale:.3f} um)", pred.get(x))
+            if x in covers:
+                for lo, hi, o, p, h, why in covers[x]:
+                    plo = dist[self._roots[lo]] + off[lo]
+                    k = math.ceil((plo + h - o) / p)
+                    need = o + k * p + h
+                    if dist[x] + off[hi] < need:
+                        pred[x] = ("cover", f"{why} (+{(need - dist[x] - off[hi]) * self.scale:.3f} um)",
+                                   pred.get(x))
+                        dist[x] = need - off[hi]
+            dx = dist[x]
+            for y, d in G[x].items():
+                nd = dx + d["w"]
+                if nd > dist[y]:
+                    dist[y] = nd
+                    pred[y] = (x, d["why"])
+        return dist, pred
+
+    def _bellman(self, G, snaps, covers):
+        wfun = lambda u, v, d: -d["w"]
+        extra = {}
+        for it in range(50):
+            H = G.copy()
+            for r, v in extra.items():
+                if not H.has_edge(-1, r) or H[-1][r]["w"] < v:
+                    H.add_edge(-1, r, w=v, why=("snap", r, "grid"))
+            try:
+                pred_l, d = nx.bellman_ford_predecessor_and_distance(H, -1, weight=wfun)
+            except nx.NetworkXUnbounded:
+                cyc = _positive_cycle(H)
+                chain = []
+                tot = 0
+                for a, b in zip(cyc, cyc[1:]):
+                    dd = H[a][b]
+                    tot += dd["w"]
+                    chain.append(dd["why"])
+                raise Infeasible(self._fmt_chain(chain, f"positive cycle: the chain is {tot * self.scale:.3f} um "
+                                                        f"too long"), chain, tot, self.scale)
+            dist = {x: -v for x, v in d.items()}
+            pred = {x: (p[0], H[p[0]][x]["why"]) for x, p in pred_l.items() if p}
+            changed = False
+            off = self._off
+            for x, lst in snaps.items():
+                for u, o, p, why in lst:
+                    val = dist[x] + off[u]
+                    nv = o + math.ceil((val - o) / p) * p
+                    if nv != val:
+                        extra[x] = max(extra.get(x, NEG), nv - off[u])
+                        changed = True
+            for x, lst in covers.items():
+                for lo, hi, o, p, h, why in lst:
+                    plo = dist[self._roots[lo]] + off[lo]
+                    need = o + math.ceil((plo + h - o) / p) * p + h
+                    if dist[x] + off[hi] < need:
+                        extra[x] = max(extra.get(x, NEG), need - off[hi])
+                        changed = True
+            if not changed:
+                return dist, pred
+        raise Infeasible(f"{self.axis}: grid snapping did not settle")
+
+    def explain(self, u):
+        """The chain of constraints that puts node u where it is."""
+        r = self._roots[u]
+        chain, x, seen = [], r, set()
+        while x in self._pred and x != -1 and x not in seen:
+            seen.add(x)
+            p = self._pred[x]
+            while p and p[0] in ("snap", "cover"):
+                chain.append((p[0], x, p[1]))
+                p = p[2]
+            if not p:
+                break
+            chain.append(p[1])
+            x = p[0]
+        chain.reverse()
+        return self._fmt_chain(chain, f"{self.label(u)} at {(self._dist[r] + self._off[u]) * self.scale:.3f} um")
+
+    def _raise_chain(self, dist, pred, r, limit, what):
+        chain = []
+        x = r
+        seen = set()
+        while x in pred and x != -1 and x not in seen:
+            seen.add(x)
+            p = pred[x]
+            while p and p[0] in ("snap", "cover"):
+                chain.append((p[0], x, p[1]))
+                p = p[2]
+            if not p:
+                break
+            chain.append(p[1])
+            x = p[0]
+        chain.reverse()
+        excess = dist[r] - limit
+        msg = self._fmt_chain(chain, f"{what}: the constraint chain below reaches "
+                                     f"{excess * self.scale:.3f} um past it")
+        raise Infeasible(msg, chain, excess, self.scale)
+
+    def _fmt_chain(self, chain, head):
+        L = [f"{self.axis}: {head}"]
+        for c in chain:
+            L.append("    " + why_s(c, self))
+        return "\n".join(L)
+
+
+def why_s(c, g):
+    """Text of one chain link."""
+    if isinstance(c, tuple) and len(c) == 4 and isinstance(c[0], int):
+        u, v, w, why = c
+        return f"{why_s(why, g)}: {g.label(u)} -> {g.label(v)} >= {w * g.scale:.3f} um"
+    if isinstance(c, tuple) and len(c) == 3 and c[0] in ("fixed", "anchor", "snap", "cover"):
+        kind, u, why = c
+        if kind == "fixed":
+            return f"fixed: {g.label(u)} ({why})"
+        return f"{kind}: {why}"
+    if isinstance(c, tuple):
+        return " ".join(str(x) for x in c[:2])
+    return str(c)
+
+
+def _positive_cycle(H):
+    """A positive cycle of H (weights 'w'), as a closed node list: longest-path
+    Bellman-Ford from the source with predecessors; a node still relaxed after
+    |V| rounds leads back into a cycle."""
+    nodes = list(H.nodes)
+    dist = {x: NEG for x in nodes}
+    pred = {}
+    dist[-1] = 0
+    last = None
+    for _ in range(len(nodes) + 1):
+        last = None
+        for u in nodes:
+            du = dist[u]
+            if du <= NEG // 2:
+                continue
+            for v, d in H[u].items():
+                if du + d["w"] > dist[v]:
+                    dist[v] = du + d["w"]
+                    pred[v] = u
+                    last = v
+        if last is None:
+            return []
+    x = last
+    for _ in range(len(nodes)):
+        x = pred[x]
+    cyc, y = [x], pred[x]
+    while y != x:
+        cyc.append(y)
+        y = pred[y]
+    cyc.append(x)
+    cyc.reverse()
+    return cyc
