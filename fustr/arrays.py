@@ -55,24 +55,38 @@ def _use(name, inst, x, y, w, h, flip):
     return [f"use {name}  {inst}", "timestamp 0", tr, f"box 0 0 {w} {h}"]
 
 
-def write_array(path: Path, top: str, rows, widths: dict, tap: str):
+def write_array(path: Path, top: str, rows, widths: dict, tap: str, row: str = "hd272"):
     """rows: list of lists of cell names (full names). Row k is flipped when
-    k is odd; row k sits at y = k*height."""
-    h = int(round(template()["site"]["height"] * U))
-    period = int(template()["tap"]["array_period"] * U)
+    k is odd; row k sits at y = k*height (height of the row template)."""
+    h = int(round(template(row)["site"]["height"] * U))
+    period = int(template(row)["tap"]["array_period"] * U)
     L = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     k = 0
     maxx = 0
     for r, row in enumerate(rows):
         x, since = 0, 0
         seq = [tap]
+        # rows r-1 (flipped) and r (normal) share VGND when r is even
+        shares_vgnd = r % 2 == 0 and r > 0
+        islands = []
+        xx = widths[tap]
         for c in row:
             if since + widths[c] > period - widths[tap]:
                 seq.append(tap)
+                xx += widths[tap]
                 since = 0
+            while c in island and shares_vgnd and any(
+                    xx < b + keep and a < xx + widths[c] + keep for a, b in prev_islands):
+                seq.append(filler)     # placement rule: keep islands apart
+                xx += widths[filler]
+                since += widths[filler]
+            if c in island:
+                islands.append((xx, xx + widths[c]))
             seq.append(c)
+            xx += widths[c]
             since += widths[c]
         seq.append(tap)
+        prev_islands = islands if r % 2 == 1 else []
         for c in seq:
             k += 1
             L += _use(c, f"i{k}", x, r * h, widths[c], h, r % 2 == 1)
@@ -83,11 +97,15 @@ def write_array(path: Path, top: str, rows, widths: dict, tap: str):
     return k
 
 
-def build_arrays(magdir: Path, outdir: Path, cells=None):
+def build_arrays(magdir: Path, outdir: Path, cells=None, row: str = "hd272", kit: bool = None):
+    """abut_all (every cell beside every cell, normal and flipped rows, taps
+    of the row) and, for the kit-compatible row, abut_kit."""
     cells = cells or list(C.CELLS)
-    names = [C.full_name(c) for c in cells]
+    prefix = template(row)["library_prefix"]
+    full = lambda c: f"{prefix}__{c}"
+    names = [full(c) for c in cells]
     widths = {n: cell_width(magdir / f"{n}.mag") for n in names}
-    tap = C.full_name("tap")
+    tap = full("tap")
     widths[tap] = cell_width(magdir / f"{tap}.mag")
     seq = euler_order(names)
     # split the circuit into rows of ~120 um, overlapping by one cell so no
@@ -102,8 +120,12 @@ def build_arrays(magdir: Path, outdir: Path, cells=None):
     if len(cur) > 1 or not rows:
         rows.append(cur)
     out = {}
-    n = write_array(outdir / "abut_all.mag", "abut_all", rows, widths, tap)
+    n = write_array(outdir / "abut_all.mag", "abut_all", rows, widths, tap, row)
     out["abut_all"] = n
+    if kit is None:
+        kit = abs(template(row)["site"]["height"] - 2.72) < 1e-9
+    if not kit:
+        return out           # the kit's cells are 2.72 um high: no mixed array for another row
     # kit mix: ours | kit | ours | kit ..., two row pairs, second pair reversed
     kit = [f"sky130_fd_sc_hd__{k}" for k in KIT_CELLS]
     for k in kit:
@@ -113,5 +135,5 @@ def build_arrays(magdir: Path, outdir: Path, cells=None):
         mix += [kit[i % len(kit)], c]
     mix.append(kit[0])
     krows = [mix, list(reversed(mix)), mix[1:] + mix[:1], mix]
-    out["abut_kit"] = write_array(outdir / "abut_kit.mag", "abut_kit", krows, widths, tap)
+    out["abut_kit"] = write_array(outdir / "abut_kit.mag", "abut_kit", krows, widths, tap, row)
     return out

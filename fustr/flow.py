@@ -1,7 +1,14 @@
-"""`make` for the 2.72 um library: every stage, progress per cell, a summary
-table and reports/hd272_signoff.md.  Exit 1 if any check fails.
+"""`make` for a row of the library: every stage, progress per cell, a
+summary table and a report.  Exit 1 if any check fails.
 
-    python3 -m fustr.flow [--cells c1 c2 ...] [--report reports/hd272_signoff.md]
+    python3 -m fustr.flow [--row hd272] [--cells c1 c2 ...] [--report ...]
+
+hd272 (the drawn row): draw, GDS, Magic DRC, LVS, arrays (ours and mixed
+with sky130_fd_sc_hd), KLayout deck, kit XOR -> reports/hd272_signoff.md.
+hd238 (retargeted): draw the hd272 sources, retarget (fustr.retarget), the
+same sign-off on every fitted cell and an abutment array of the row,
+retarget timing and scaling -> reports/hd238_retarget.md.  A cell that
+does not fit is a result (reported with its chain), not a failure.
 """
 from __future__ import annotations
 
@@ -43,20 +50,14 @@ def stage(name, t0):
     return dt
 
 
-def run(cells, report: Path, build: Path, jobs: int):
-    times = {}
-    t = time.time()
-    res = signoff.main(cells + ["--build", str(build), "-j", str(jobs)])
-    times["cells (draw, Magic DRC, extract, LVS)"] = stage("cells", t)
-    d = signoff.dirs(build)
-
-    # ---- abutment arrays: Magic full DRC (flattened) + GDS
+def arrays_stage(d, build, cells, row, times):
+    """Abutment arrays of the row: Magic full DRC (flattened) + GDS."""
     t = time.time()
     adir = build / "arrays"
     adir.mkdir(parents=True, exist_ok=True)
     for f in adir.glob("*.mag"):
         f.unlink()
-    ninst = arrays.build_arrays(d["mag"], adir, cells)
+    ninst = arrays.build_arrays(d["mag"], adir, cells, row)
     arr = {}
     for top, n in ninst.items():
         s = [f"addpath {d['mag']}", f"addpath {arrays.KIT_MAG}",
@@ -66,19 +67,36 @@ def run(cells, report: Path, build: Path, jobs: int):
         arr[top] = {"instances": n, "drc": cnt, "why": why}
         print(f"[array] {top}: {n} instances, Magic DRC {cnt}", flush=True)
     times["abutment arrays (Magic DRC)"] = stage("arrays", t)
+    return arr
 
-    # ---- KLayout deck on every tap-bracketed cell, the tap and the arrays
+
+def kdrc_stage(d, build, cells, arr, times, row):
+    """KLayout deck on every tap-bracketed cell, the tap and the arrays (one run)."""
     t = time.time()
+    tapn = signoff.full_name("tap", row)
     gds = [str(d["gds"] / f"tapwrap_{c}.gds") for c in cells if c != "tap"]
-    gds += [str(d["gds"] / f"{C.full_name('tap')}.gds")] if "tap" in cells else []
+    gds += [str(d["gds"] / f"{tapn}.gds")] if "tap" in cells else []
     gds += [str(d["gds"] / f"{a}.gds") for a in arr]
     gds = [g for g in gds if Path(g).exists()]
     kres = kdrc.check(gds, workdir=str(build / "kdrc"), log=lambda m: print(f"[kdrc] {m}", flush=True))
     times["KLayout deck"] = stage("klayout-drc", t)
+    return kres
 
-    def kcount(key):
-        return sum(v for k, dd in kres.counts.items() if k == key or k.endswith("::" + key)
-                   for v in dd.values())
+
+def kcount(kres, key):
+    return sum(v for k, dd in kres.counts.items() if k == key or k.endswith("::" + key)
+               for v in dd.values())
+
+
+def run(cells, report: Path, build: Path, jobs: int):
+    times = {}
+    t = time.time()
+    res = signoff.main(cells + ["--build", str(build), "-j", str(jobs)])
+    times["cells (draw, Magic DRC, extract, LVS)"] = stage("cells", t)
+    d = signoff.dirs(build)
+
+    arr = arrays_stage(d, build, cells, "hd272", times)
+    kres = kdrc_stage(d, build, cells, arr, times, "hd272")
 
     # ---- kit XOR
     t = time.time()
@@ -93,7 +111,7 @@ def run(cells, report: Path, build: Path, jobs: int):
     for r in res:
         c = r["cell"]
         name = C.full_name(c)
-        kd = kcount(f"tapwrap_{c}" if c != "tap" else name)
+        kd = kcount(kres, f"tapwrap_{c}" if c != "tap" else name)
         xr = xor.get(name)
         uniq = xr is not None and not xr.equal_to
         kn = KIT_NEAREST.get(c)
@@ -105,7 +123,7 @@ def run(cells, report: Path, build: Path, jobs: int):
                      ("EQUAL " + ",".join(xr.equal_to) if xr else "not run"),
                      xr.compared if xr else 0))
     for a, v in arr.items():
-        kd = kcount(a)
+        kd = kcount(kres, a)
         if v["drc"] != 0 or kd != 0:
             bad.append(a)
         v["kdrc"] = kd
@@ -141,15 +159,162 @@ def run(cells, report: Path, build: Path, jobs: int):
     return not bad
 
 
+def _draw_one(cell, build):
+    """Draw one hd272 source (a stale .mag of a cell that no longer draws is removed)."""
+    mag = signoff.dirs(Path(build))["mag"] / f"{C.full_name(cell)}.mag"
+    if mag.exists():
+        mag.unlink()
+    try:
+        signoff.draw(cell, Path(build))
+        return cell, None
+    except Exception as e:
+        return cell, str(e).splitlines()[0]
+
+
+def sources_stage(cells, src_build: Path, jobs: int):
+    from concurrent.futures import ProcessPoolExecutor
+    errs = {}
+    with ProcessPoolExecutor(jobs) as ex:
+        for i, (c, e) in enumerate(ex.map(_draw_one, cells, [str(src_build)] * len(cells)), 1):
+            print(f"[source {i}/{len(cells)}] {c}: {'drawn' if e is None else 'NOT DRAWN: ' + e}", flush=True)
+            if e:
+                errs[c] = e
+    return errs
+
+
+def _chain_rules(r):
+    """The rules of a failing chain, in order, for the report."""
+    out = []
+    for ln in r.chain:
+        m = re.match(r"(spacing|enclosure|extension|width|area|edge clearance|topology|overlap|kept|"
+                     r"fixed|relief|implant band|hint cut|snap|cover|frame|label)[: ]\s*([^:]*)", ln)
+        if m:
+            k = m.group(2).strip() if m.group(1) in ("spacing", "enclosure", "extension", "width", "area") \
+                else m.group(1)
+            if not out or out[-1] != k:
+                out.append(k)
+    return " > ".join(out)
+
+
+def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_build: Path,
+                 scaling_cell="inv_4", scaling_k=(1, 10, 100)):
+    from .retarget import __main__ as rtm, scaling
+    times = {}
+    t = time.time()
+    errs = sources_stage(cells, src_build, jobs)
+    times["draw hd272 sources"] = stage("sources", t)
+    d = signoff.dirs(build)
+    t = time.time()
+    res, wall = rtm.run(cells, src_build / "mag", d["mag"], None, signoff.SOURCE_ROW, row, jobs)
+    times["retarget (library)"] = stage("retarget", t)
+    rtm.to_json(res, wall, build / "retarget.json")
+    print(rtm.summary(res, wall))
+    fitted = [r.cell for r in res if r.fitted]
+    t = time.time()
+    sc_cell = scaling_cell if scaling_cell in fitted else (fitted[0] if fitted else None)
+    sc = scaling.run(sc_cell, scaling_k, build) if sc_cell else []
+    times["retarget scaling (synthetic)"] = stage("scaling", t)
+    bad = []
+    if "tap" not in fitted:
+        bad.append("tap (the row's tap cell did not retarget)")
+    so, arr, kres = [], {}, None
+    if fitted and "tap" in fitted:
+        t = time.time()
+        so = signoff.main(fitted + ["--row", row, "--build", str(build), "-j", str(jobs)])
+        times["sign-off (GDS, Magic DRC, extract, LVS)"] = stage("signoff", t)
+        arr = arrays_stage(d, build, fitted, row, times)
+        kres = kdrc_stage(d, build, fitted, arr, times, row)
+    sod = {r["cell"]: r for r in so}
+    tpl = signoff.template(row)
+    rows = []
+    for r in res:
+        c = r.cell
+        if r.fitted:
+            x = sod.get(c, {})
+            kd = kcount(kres, f"tapwrap_{c}" if c != "tap" else signoff.full_name(c, row)) if kres else None
+            ok = x.get("drc") == 0 and x.get("lvs_ok") and kd == 0
+            if not ok:
+                bad.append(c)
+            rows.append((c, "yes", f"{round(r.src_w / 0.46)}->{round(r.dst_w / 0.46)}", r.src_area, r.dst_area,
+                         r.ratio, x.get("drc"), kd, x.get("lvs"), "" if ok else "SIGN-OFF FAILS"))
+        else:
+            if c in errs or r.reason.startswith("no source"):
+                why = f"no source: the hd272 cell is not drawn ({errs.get(c, r.reason)[:90]})"
+            else:
+                head = r.reason.splitlines()[0] if r.reason else ""
+                why = (f"{r.axis or '?'}: chain {r.excess_um:.3f} um too long "
+                       f"({_chain_rules(r)})" if r.excess_um else head[:160])
+            rows.append((c, "no", "-", r.src_area, None, None, "-", "-", "-", why))
+    for a, v in arr.items():
+        kd = kcount(kres, a)
+        v["kdrc"] = kd
+        if v["drc"] != 0 or kd != 0:
+            bad.append(a)
+    fit = [r for r in res if r.fitted]
+    mean = sum(r.ratio for r in fit) / len(fit) if fit else 0.0
+    total = sum(times.values())
+    md = [f"# {row} retarget ({tpl['site']['height']} um row, site {tpl['site']['name']})", "",
+          "Generated by `make hd238` (python3 -m fustr.flow --row hd238). Every hd272 cell's .mag "
+          "(drawn by the generators) is compacted by fustr.retarget (constraint graphs, rules/sky130.yaml) "
+          f"into the {row} template; transistor W/L are kept, a cell that cannot fit is listed with the "
+          "constraint chain that is too long. Fitted cells get the hd272 sign-off: Magic drc(full) "
+          f"flattened between two {row} taps and in an abutment array (normal + flipped rows), the kit "
+          "KLayout deck (feol beol offgrid), netgen LVS against the same xschem netlist.", "",
+          f"Fitted: **{len(fit)} of {len(res)}**; mean area ratio (target / source) of the fitted cells: "
+          f"**{mean:.3f}**.", "",
+          "| cell | fits | sites | src um2 | dst um2 | ratio | Magic DRC | KLayout DRC | LVS | reason |",
+          "|---|---|---|---:|---:|---:|---:|---:|---|---|"]
+    for c, f, st, sa, da, ra, md_, kd, lv, why in rows:
+        md.append(f"| {c} | {f} | {st} | {sa:.3f} | {'-' if da is None else f'{da:.3f}'} | "
+                  f"{'-' if ra is None else f'{ra:.3f}'} | {md_} | {kd} | {lv} | {why} |")
+    if arr:
+        md += ["", "| array | instances | Magic DRC | KLayout DRC |", "|---|---:|---:|---:|"]
+        for a, v in arr.items():
+            md.append(f"| {a} | {v['instances']} | {v['drc']} | {v['kdrc']} |")
+    md += ["", "## Retargeting time", "",
+           f"Whole library: {wall:.2f} s wall on {jobs} processes ({sum(r.seconds for r in res):.2f} s summed "
+           f"over cells, including relief retries of the cells that do not fit); target < 10 s. "
+           f"Machine: {os.cpu_count()} cores.", ""]
+    if sc:
+        md += [f"Scaling: synthetic cells of {sc_cell} tiled k times side by side, each retargeted as one cell:", "",
+               "| k | rectangles | seconds | fitted |", "|---:|---:|---:|---|"]
+        for x in sc:
+            md.append(f"| {x['k']} | {x['rects']} | {x['seconds']:.2f} | {'yes' if x['fitted'] else 'no'} |")
+    md += ["", f"Failing: {', '.join(bad) if bad else 'none'}.", ""]
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(md))
+
+    print()
+    print(f"{'cell':14} {'fit':3} {'sites':>7} {'ratio':>5} {'mDRC':>4} {'kDRC':>4} {'LVS':22} reason")
+    for c, f, st, sa, da, ra, md_, kd, lv, why in rows:
+        print(f"{c:14} {f:3} {st:>7} {'-' if ra is None else f'{ra:.3f}':>5} {str(md_):>4} {str(kd):>4} "
+              f"{str(lv)[:22]:22} {why[:70]}")
+    for a, v in arr.items():
+        print(f"{a:14} {v['instances']:>5} {v['drc']:>4} {v['kdrc']:>4}")
+    print(f"  fitted {len(fit)} of {len(res)}, mean area ratio {mean:.3f}; library retarget {wall:.2f} s")
+    for k, v in times.items():
+        print(f"  time {k}: {v:.1f} s")
+    print(f"  total {total:.1f} s on {os.cpu_count()} cores; report {report}")
+    print("RESULT:", "PASS" if not bad else f"FAIL ({', '.join(bad)})")
+    return not bad
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
+    ap.add_argument("--row", default="hd272")
     ap.add_argument("--cells", nargs="*")
-    ap.add_argument("--report", default=str(ROOT / "reports" / "hd272_signoff.md"))
-    ap.add_argument("--build", default=str(ROOT / "build" / "hd272"))
+    ap.add_argument("--report", default=None)
+    ap.add_argument("--build", default=None)
     ap.add_argument("-j", type=int, default=os.cpu_count())
     a = ap.parse_args(argv)
     cells = a.cells or list(C.CELLS)
-    ok = run(cells, Path(a.report), Path(a.build), a.j)
+    cells += [c for c in ("tap", "fill_1") if c not in cells]   # the arrays use them
+    build = Path(a.build or ROOT / "build" / a.row)
+    if a.row == signoff.SOURCE_ROW:
+        ok = run(cells, Path(a.report or ROOT / "reports" / "hd272_signoff.md"), build, a.j)
+    else:
+        ok = run_retarget(cells, Path(a.report or ROOT / "reports" / f"{a.row}_retarget.md"), build, a.j,
+                          a.row, ROOT / "build" / signoff.SOURCE_ROW)
     sys.exit(0 if ok else 1)
 
 

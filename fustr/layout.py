@@ -169,19 +169,12 @@ class Cell:
                 gl = x + (r["contact_to_gate_c"] if prev is not None else 0)
                 if prev is None:
                     gl = x
-                # hvtp.4 with the site-grid HVTP cut of _hvtp_hints(): a gate
-                # of the other Vt flavour keeps clear of the cut
+                # hvtp.4: a pfet of the other Vt flavour keeps clear of the
+                # HVTP hole (0.36) plus the HVTP grown around an hvt gate (0.18)
                 last = [cc for cc in cols if cc[0] == "g"]
                 if last and last[-1][1][3].startswith("p") and gk.startswith("p") \
                         and (last[-1][1][3] == "phvt") != (gk == "phvt"):
-                    site = self.t["site"]["width"]
-                    sp, grow = r["hvtp_to_pfet"], r["hvtp_grow"]
-                    if gk == "phvt":     # svt before: cut edge on the grid, then grow
-                        edge = math.ceil((last[-1][3] + sp) / site - 1e-9) * site
-                        gl = max(gl, edge + grow)
-                    else:                # hvt before: its HVTP, then the cut edge
-                        edge = math.ceil((last[-1][3] + grow) / site - 1e-9) * site
-                        gl = max(gl, edge + sp)
+                    gl = max(gl, last[-1][3] + r["hvt_gate_space"])
                 cols.append(("g", (net, W, L, gk), gl, gl + L))
                 x = gl + L
             else:
@@ -311,54 +304,73 @@ class Cell:
 
     def _hvtp_hints(self):
         """The template's full-width HVTP band (as in sky130_fd_sc_hd, so it
-        merges with neighbours), minus a full-height cut around every
-        standard-Vt pfet gate.  Cut edges sit on the site grid, so cuts of
-        cells in neighbouring rows either line up or are a site apart (no
-        HVTP slivers or corner contacts, hvtp.1/hvtp.2).  Checked here:
-        every pfet_01v8 gate >= hvtp.4 from HVTP (inside the cut, and below
-        the next row's band), every pfet_01v8_hvt gate's own HVTP (gate +
-        0.18) clear of the cuts."""
+        merges with neighbours) with a hole around every standard-Vt pfet
+        gate (hvtp.4).  The band keeps a full-width strip along the top
+        edge, so neighbouring rows meet HVTP edge to edge, never corner to
+        corner; pieces between holes or at the cell edges narrower than
+        hvtp.1 are removed (holes merged or run to the edge).  Checked:
+        every pfet_01v8 gate is hvtp.4-clear of the strip, and every
+        pfet_01v8_hvt gate's own HVTP (gate + 0.18) clears the holes."""
         if not self.hvtp_band:
             return
-        sp, grow = self.r["hvtp_to_pfet"], self.r["hvtp_grow"]
-        site = self.t["site"]["width"]
-        cuts = []
+        r = self.r
+        sp, grow, wmin = r["hvtp_to_pfet"], r["hvtp_grow"], r["hvtp_width"]
+        y0, y1 = self.hvtp_band
+        ytop = y1 - self.t["implants"]["hvtp_top_strip"]
+        holes = []
         for op in self.ops:
             if op.layer == "pfet" and not op.erase:
-                x1, y1, x2, y2 = op.box
-                if y2 > self.h - sp + 1e-9:
-                    raise LayoutError(f"{self.name}: pfet_01v8 gate at x={x1} ends at y={y2}, "
-                                      f"closer than hvtp.4 ({sp}) to the next row's HVTP band")
-                cuts.append((math.floor((x1 - sp) / site + 1e-9) * site,
-                             math.ceil((x2 + sp) / site - 1e-9) * site))
-        cuts.sort()
+                x1, _, x2, y2 = op.box
+                if y2 > ytop - sp + 1e-9:
+                    raise LayoutError(f"{self.name}: pfet_01v8 gate at x={x1} ends at y={y2}; "
+                                      f"the HVTP top strip from y={ytop} needs it below {ytop - sp:.3f} (hvtp.4)")
+                holes.append([x1 - sp, x2 + sp])
+        holes.sort()
         merged = []
-        for c1, c2 in cuts:
-            if merged and c1 <= merged[-1][1] + 1e-9:
-                merged[-1] = (merged[-1][0], max(merged[-1][1], c2))
+        for h in holes:
+            if merged and h[0] < merged[-1][1] + wmin - 1e-9:
+                merged[-1][1] = max(merged[-1][1], h[1])
             else:
-                merged.append((c1, c2))
+                merged.append(h)
+        for h in merged:
+            if h[0] < wmin - 1e-9:
+                h[0] = 0.0
+            if h[1] > self.w - wmin + 1e-9:
+                h[1] = self.w
         for op in self.ops:
             if op.layer == "pfethvt" and not op.erase:
                 x1, _, x2, _ = op.box
                 for c1, c2 in merged:
                     if x2 + grow > c1 + 1e-9 and x1 - grow < c2 - 1e-9:
                         raise LayoutError(f"{self.name}: pfet_01v8_hvt gate at x={x1}..{x2} is within "
-                                          f"{grow} of the HVTP cut {c1:.2f}..{c2:.2f} around a pfet_01v8")
-        pieces, x = [], 0.0
+                                          f"{grow} of the HVTP hole {c1:.3f}..{c2:.3f} around a pfet_01v8")
+        self.hint("HVTP", 0, snap(ytop), self.w, y1)
+        x = 0.0
         for c1, c2 in merged:
             if c1 > x + 1e-9:
-                pieces.append((x, c1))
+                self.hint("HVTP", snap(x), y0, snap(c1), snap(ytop))
             x = max(x, c2)
         if x < self.w - 1e-9:
-            pieces.append((x, self.w))
-        for x1, x2 in pieces:
-            self.hint("HVTP", snap(max(x1, 0)), self.hvtp_band[0], snap(min(x2, self.w)), self.hvtp_band[1])
+            self.hint("HVTP", snap(x), y0, self.w, snap(ytop))
 
     # ------------------------------------------------------------ output
+    def _npc_check(self):
+        """sky130_fd_sc_hd cells run NPC (licon + 0.1) out to their side
+        edges; ours keeps npc.2 (0.27) from the side edges so it never faces
+        a neighbour's NPC closer than the rule."""
+        g, sp = self.r["npc_enc_licon"], self.r["npc_space"]
+        for op in self.ops:
+            if op.layer != "polycont" or op.erase:
+                continue
+            x1, y1, x2, y2 = op.box
+            if x1 - g < sp - 1e-9 or self.w - (x2 + g) < sp - 1e-9:
+                raise LayoutError(f"{self.name}: poly contact at x={x1}..{x2}, y={y1}: its NPC "
+                                  f"is closer than npc.2 ({sp}) to a side edge")
+
     def tcl(self, magpath: Path) -> str:
         self.props.pop("MASKHINTS_HVTP", None)
         self._hvtp_hints()
+        self._npc_check()
         L = [f"# generated by fustr.layout for {self.name}",
              f"catch {{file delete {magpath.name}}}",
              f"load {self.name} -silent", "box values 0 0 0 0",

@@ -1,19 +1,21 @@
 """Layouts: dcvs cells (see fustr/layouts.py for the row plan).
 
-Plan shared by the dcvs cells (um, 2.72 row):
-  * N strips on y 0.30..0.72 (contacts at 0.51), P strips hang from 2.42
-    (contacts at 2.21).  Strips are split by breaks; a break is a free
-    vertical li corridor for the node at its side (D1/D0 go up there).
-  * N-N links of tree nodes (FOOT, N1, ...) run on met1 "M0" over the N
-    contacts (y 0.51, mcon on the contact).
-  * Input gate pads (the pins) sit on level L (polycont centre ~1.0) and
-    keep a met1-free window for the router: no own met1 between 0.625
-    and 1.27 over them.
-  * Local P clusters ([X |D1g| VPWR |Kx| D1 |CLK| VPWR ...]) route
-    inside the channel on li: H1 (1.25..1.42, D-node bars) and H2
-    (1.595..1.765, output-to-keeper bars).
-  * Longer links: met1 T1 (y 1.515) and TT (y 2.21, over the P
-    contacts, mcon straight on a P contact).
+Every dcvs cell = a TREE region (left) + the OUT block (right).
+
+OUT block (precharge, output inverters, keepers), p = precharge D1 contact:
+  P  [D1 |CLK| VPWR |CLK| D0] [X |D1g| VPWR |D0g| X_N]  pfet_01v8, top 2.36
+     ... HVTP cut ...          [D1 |Kx| VPWR |Kxn| D0]   pfet_01v8_hvt
+  N  [VGND |CLK| FOOT |CLK| VGND] [X |D1g| VGND |D0g| X_N]
+  The CLK, D1g and D0g lines are shared N/P poly lines.  Tracks inside:
+  MD (met1 y 0.95) D1, T1 (y 1.465) D0, T2 (y 1.835) X -> Kx,
+  TT (y 2.21, mcon on the P contacts) X_N -> Kxn.
+  Ports to the tree (entering from the left): FOOT on M0, D1 on MD, D0 on TT.
+
+TREE region (no P devices above): N strips, tree-node links on met1 M0
+(y 0.51, mcon on the contacts) and MD (y 0.95, li stubs), D0 rises to TT
+in li corridors at strip breaks.  Input gates get poly contacts on two
+staggered levels (1.37 / 1.91) and li pin strips 1.205..2.30 on the
+routing tracks; no own met1 between 1.065 and 2.095 over them.
 """
 from .layout import Cell, LayoutError
 
@@ -24,19 +26,19 @@ HC = 0.085            # half licon / mcon
 CG = 0.155            # contact centre to gate edge
 PE = 0.13             # poly past diffusion
 YN0, YN1 = 0.30, 0.72     # N strip (W=0.42)
-YP1 = 2.42                # P strip top
+YP1 = 2.42                # hvt P strip top
+YPS = 2.36                # svt P strip top (hvtp.4 below the next row's HVTP band)
 YCN, YCP = 0.51, 2.21     # contact centres
-YL = 1.01             # input pad polycont centre (vertical li pad .845..1.175)
-H1 = (1.25, 1.42)
-H2 = (1.595, 1.765)
-YKC = 1.68            # keeper polycont centre (0.235 below a 2.00 pdiff edge)
-T1 = 1.515
-TT = 2.21
-M0 = 0.51
+YKC = 1.68            # keeper polycont centre (0.235 below its 2.00 pdiff edge)
+M0, MD = 0.51, 0.95   # met1 tracks over the N strips
+T1, T2, TT = 1.465, 1.835, 2.21
+PLO, PHI = 1.37, 1.91     # tree input polycont levels
+PIN_Y = (1.205, 2.30)     # tree pin strips
+SITE = 0.46
 
 
 # --------------------------------------------------------------- helpers
-def row(c: Cell, kind, x0, items):
+def row(c: Cell, kind, x0, items, ytop=None):
     """Diffusion strip with contacts and gates.
 
     items: contact = net name; gate = (net, W, L[, fet]); a float adds
@@ -66,8 +68,10 @@ def row(c: Cell, kind, x0, items):
     if els[0][0] != "c" or els[-1][0] != "c":
         raise LayoutError(f"{c.name}: row must start and end with a contact")
 
+    yt = YP1 if ytop is None else ytop
+
     def yr(W):
-        return (YN0, YN0 + W) if isn else (YP1 - W, YP1)
+        return (YN0, YN0 + W) if isn else (yt - W, yt)
 
     out = {"c": [], "g": []}
     for i, e in enumerate(els):
@@ -151,137 +155,179 @@ def pwr(c: Cell, x):
     c.li(x - HC, YCP, x + HC, c.h)
 
 
+def _pin_track(c: Cell, net, x, y, lo=None, hi=None):
+    """Input pin on a vertical li pad at x (polycont centre y), widened to
+    cover the nearest routing track (0.23 + k*0.46) with a full mcon."""
+    g = c.t["routing_grid"]
+    k = round((x - g["x_offset"]) / g["x_pitch"])
+    xt = g["x_offset"] + k * g["x_pitch"]
+    x1 = min(x - HC, xt - HC)
+    x2 = max(x + HC, xt + HC)
+    if lo is not None:
+        x1 = max(x1, lo)
+    if hi is not None:
+        x2 = min(x2, hi)
+    c.li(x1, y - .165, x2, y + .165)
+    c.pin(net, x1, y - .165, x2, y + .165)
+
+
 def gate_x(r, i):
     g = r["g"][i]
     return (g[1] + g[2]) / 2
 
 
-# --------------------------------------------------------------- and2
-def dcvs_and2_1(c: Cell):
-    """N: [X |D1g| VGND |CLK| FOOT |CLK| VGND] [D0 |A_N| FOOT |A| N1 |B| D1]
-          [N1 |B_N| D0] [VGND |D0g| X_N]
-       P: [X |D1g| VPWR |Kx| D1 |CLK| VPWR |CLK| D0] [D0 |Kxn| VPWR |D0g| X_N]"""
-    c.frame()
-    a = 0.30
-    n3 = ("n", 0.42, 0.15)
-    nA = row(c, "n", a, ["X", ("D1",) + n3[1:], "VGND", ("CLK",) + n3[1:], "FOOT",
-                         ("CLK",) + n3[1:], "VGND"])
-    nT = row(c, "n", a + 1.94, ["D0", ("A_N", .42, .15), "FOOT", ("A", .42, .15), "N1",
-                                ("B", .42, .15), "D1"])
-    n2 = row(c, "n", a + 3.88, ["N1", ("B_N", .42, .15), "D0"])
-    nI = row(c, "n", a + 4.90, ["VGND", ("D0", .42, .15), "X_N"])
-    p1 = row(c, "p", a, ["X", ("D1", .64, .15), "VPWR", 0.05, ("X", .42, .50, "phvt"), 0.05, "D1",
-                         ("CLK", .42, .15), "VPWR", ("CLK", .42, .15), "D0"])
-    p2 = row(c, "p", a + 4.04, ["D0", ("X_N", .42, .50, "phvt"), 0.05, "VPWR",
-                                ("D0", .64, .15), "X_N"])
-    for r in (nA, nT, n2, nI):
+
+
+def ceil_site(x):
+    import math
+    return math.ceil(x / SITE - 1e-9) * SITE
+
+
+def sites_for(right):
+    """Sites needed for a cell whose rightmost diffusion edge is at right."""
+    import math
+    return int(math.ceil((right + 0.135) / SITE - 1e-9))
+
+
+def stub_md(c: Cell, x):
+    """li stub from an N contact up to an MD mcon."""
+    vl(c, x, YCN, MD + HC)
+    mc(c, x, MD)
+
+
+def corridor_tt(c: Cell, xc, xcont):
+    """li corridor at xc (jogged from the N contact at xcont) up to a TT mcon."""
+    hl(c, YCN - .165, YCN + .165, min(xc, xcont) - HC, max(xc, xcont) + HC)
+    vl(c, xc, YCN, TT + HC)
+    mc(c, xc, TT)
+
+
+def tree_pad(c: Cell, net, xg, level, pin=True, strip=PIN_Y):
+    """Input gate: poly from the N gate up to a polycont at level (PLO/PHI),
+    li pin strip over the polycont, widened to the nearest routing track."""
+    y = PLO if level == "lo" else PHI
+    c.vpoly(xg, YN1, y)
+    pc(c, xg, y, lio=None)
+    if not pin:
+        c.li(xg - HC, y - HC - .08, xg + HC, y + HC + .08)
+        return
+    g = c.t["routing_grid"]
+    kk = round((xg - g["x_offset"]) / g["x_pitch"])
+    xt = g["x_offset"] + kk * g["x_pitch"]
+    x1, x2 = min(xg, xt) - HC, max(xg, xt) + HC
+    c.li(xg - HC, strip[0], xg + HC, strip[1])
+    if abs(xt - xg) > 1e-6:
+        c.li(x1, strip[0], x2, strip[0] + 0.40)
+        c.pin(net, x1, strip[0], x2, strip[0] + 0.40)
+    else:
+        c.pin(net, xg - HC, strip[0], xg + HC, strip[1])
+
+
+# --------------------------------------------------------------- OUT block
+def out_block(c: Cell, p):
+    """Precharge + output inverters + keepers, precharge D1 contact at p.
+    Returns the port positions and the right diffusion edge."""
+    s = p + 1.48
+    k = max(s + 1.48, ceil_site(s + .765 + .36) + .18 - CG)
+    n3 = (.42, .15)
+    nf = row(c, "n", p, ["VGND", ("CLK",) + n3, "FOOT", ("CLK",) + n3, "VGND"])
+    ni = row(c, "n", s, ["X", ("D1",) + n3, "VGND", ("D0",) + n3, "X_N"])
+    pp = row(c, "p", p, ["D1", ("CLK",) + n3, "VPWR", ("CLK",) + n3, "D0"], ytop=YPS)
+    pi = row(c, "p", s, ["X", ("D1", .64, .15), "VPWR", ("D0", .64, .15), "X_N"], ytop=YPS)
+    pk = row(c, "phvt", k, ["D1", ("X", .42, .50), "VPWR", ("X_N", .42, .50), "D0"])
+    for r in (nf, ni):
         for net, x in r["c"]:
             if net == "VGND":
                 gnd(c, x)
-    for r in (p1, p2):
+    for r in (pp, pi, pk):
         for net, x in r["c"]:
             if net == "VPWR":
                 pwr(c, x)
-    xX, xD1g, xC1, xC2 = a, a + .23, a + .69, a + 1.15
-    xD1p = p1["c"][2][1]            # P D1 contact
-    xK = (p1["g"][1][1] + p1["g"][1][2]) / 2
-    xPC1, xPC2 = gate_x(p1, 2), gate_x(p1, 3)
-    xD0p = p1["c"][4][1]
-    xD0p2 = p2["c"][0][1]
-    xKn = (p2["g"][0][1] + p2["g"][0][2]) / 2
-    xD0g = gate_x(nI, 0)
-    xXN = nI["c"][1][1]
-
-    # gate lines N <-> P
-    c.vpoly(xD1g, YN1, YP1 - .64)
-    c.vpoly(xD0g, YN1, YP1 - .64)
-
-    # --- X: li column left of the X contacts, bar to the keeper gate
-    xXl = xX - 0.11
-    vl(c, xXl, YCN - .165, YCP + .165)
-    hl(c, YCN - .165, YCN + .165, xXl - HC, xX)
-    hl(c, YCP - .165, YCP + .165, xXl - HC, xX)
-    xk = a + 0.90
-    pc(c, xk, YKC, lio="h")
-    poly(c, xk - .135, YKC - .165, xk + .135, YP1 - .42 - PE + 0.01)
-    hl(c, H2[0], H2[1], xXl - HC, xk + .165)
-    c.pin("X", xXl - HC, 0.9, xXl + HC, 1.5, "output")
-
-    # --- D1: D1g pad (L) up to bar H1, bar to the P D1 contact stub
-    pc(c, xD1g, YL, lio="v")
-    vl(c, xD1g, YL, H1[1])
-    hl(c, H1[0], H1[1], xD1g - HC, xD1p + HC)
-    vl(c, xD1p, H1[0], YCP)
-    mc(c, xD1p, TT)
-
-    # --- CLK: footer lines joined by a bar, polycont between; poly jog
-    # from the right footer line up to the first P precharge line, bar
-    # between the two P precharge lines.
-    poly(c, xC1 - .075, 0.80, xC2 + .075, 1.16)
-    pc(c, a + .92, 0.995, lio="h", po="h")
-    poly(c, xC2 - .075, 1.13, xPC1 + .075, 1.28)
-    poly(c, xPC1 - .075, 1.13, xPC1 + .075, YP1 - .42 - PE + .01)
-    poly(c, xPC1 - .075, 1.62, xPC2 + .075, YP1 - .42 - PE + .01)
-    c.pin("CLK", a + .92 - .165, 0.91, a + .92 + .165, 1.08)
-
-    # --- FOOT / N1 on M0
-    xF1, xF2 = nA["c"][2][1], nT["c"][1][1]
-    xN1a, xN1b = nT["c"][2][1], n2["c"][0][1]
-    for x in (xF1, xF2, xN1a, xN1b):
-        mc(c, x, M0)
-    hm(c, M0, xF1, xF2)
-    hm(c, M0, xN1a, xN1b)
-
-    # --- D0 (left): corridor left of the tree D0 contact, bar to P D0
-    xD0t = nT["c"][0][1]
-    xcor = a + 1.72
-    hl(c, YCN - .165, YCN + .165, xcor - HC, xD0t)
-    vl(c, xcor, YCN, 1.60)
-    hl(c, 1.43, 1.60, xcor - HC, xD0p + HC)
-    vl(c, xD0p, 1.43, YCP)
-    mc(c, xD0p, T1)
-
-    # --- tree pads (L), staggered
-    xs = [gate_x(nT, 0), gate_x(nT, 1) + .02, gate_x(nT, 2) + .04]
-    for net, x in zip(("A_N", "A", "B"), xs):
-        pc(c, x, YL, lio="v")
-        c.pin(net, x - HC, YL - .165, x + HC, YL + .165)
-    xBN = gate_x(n2, 0)
-    pc(c, xBN, 0.995, lio="h", po="v")
-    c.pin("B_N", xBN - .165, 0.91, xBN + .165, 1.08)
-
-    # --- D1 (N): corridor right of the tree D1 contact, up to TT
-    xD1t = nT["c"][3][1]
-    xc1 = xD1t + 0.165
-    hl(c, YCN - .165, YCN + .165, xD1t - HC, xc1 + HC)
-    vl(c, xc1, YCN, TT + HC)
-    mc(c, xc1, TT)
-    hm(c, TT, xD1p, xc1)
-
-    # --- D0 (right): corridor right of the T2 D0 contact to bar H1,
-    # D0g pad, P D0 stub, link to the left D0 on T1
-    xD0b = n2["c"][1][1]
-    xc0 = xD0b + 0.19
-    hl(c, YCN - .165, YCN + .165, xD0b - HC, xc0 + HC)
-    vl(c, xc0, YCN, H1[1])
-    pc(c, xD0g, YL, lio="v")
-    vl(c, xD0g, YL, H1[1])
-    hl(c, H1[0], H1[1], xD0p2 - HC, xD0g + HC)
-    vl(c, xD0p2, H1[0], YCP)
-    mc(c, xD0p2, T1)
-    hm(c, T1, xD0p, xD0p2)
-
-    # --- X_N: li column right of the X_N contacts, bar to the keeper
-    xXr = xXN + 0.11
-    vl(c, xXr, YCN - .165, YCP + .165)
-    hl(c, YCN - .165, YCN + .165, xXN, xXr + HC)
-    hl(c, YCP - .165, YCP + .165, xXN, xXr + HC)
-    xkn = a + 4.47
-    pc(c, xkn, YKC, lio="h")
-    poly(c, xkn - .135, YKC - .165, xkn + .135, YP1 - .42 - PE + 0.01)
-    hl(c, H2[0], H2[1], xkn - .165, xXr + HC)
-    c.pin("X_N", xXr - HC, 0.9, xXr + HC, 1.5, "output")
+    # shared N/P gate lines
+    for x in (p + .23, p + .69):
+        c.vpoly(x, YN1, YPS - .42)
+    for x in (s + .23, s + .69):
+        c.vpoly(x, YN1, YPS - .64)
+    # CLK: poly bar between the two lines, polycont, pin strip
+    poly(c, p + .155, 1.165, p + .765, 1.435)
+    c.sq("polycont", p + .46, 1.30, HC)
+    c.li(p + .375, 1.13, p + .545, 1.875)
+    c.pin("CLK", p + .375, 1.13, p + .545, 1.875)
+    # FOOT on M0
+    mc(c, p + .46, M0)
+    # D1 on MD: precharge D1 stub, D1g pad, keeper D1 stub
+    vl(c, p, MD - HC, YCP)
+    mc(c, p, MD)
+    pc(c, s + .21, 1.01, lio="v")
+    mc(c, s + .21, MD)
+    vl(c, k, MD - HC, YCP)
+    mc(c, k, MD)
+    hm(c, MD, p, k)
+    # D0 on T1: precharge D0 stub, D0g pad, keeper D0 stub; TT mcon on the
+    # precharge D0 contact (tree port)
+    vl(c, p + .92, T1 - HC, YCP)
+    mc(c, p + .92, T1)
+    mc(c, p + .92, TT)
+    pc(c, s + .69, 1.01, lio="v")
+    vl(c, s + .69, 1.01, T1 + HC)
+    mc(c, s + .69, T1)
+    vl(c, k + 1.62, T1 - HC, YCP)
+    mc(c, k + 1.62, T1)
+    hm(c, T1, p + .92, k + 1.62)
+    # X: li column left of the X contacts, T2 to the keeper gate
+    xx = s - .13
+    vl(c, xx, YCN - .165, YCP + .165)
+    mc(c, xx, T2)
+    pc(c, k + .405, YKC, lio="v")
+    poly(c, k + .27, YKC - .165, k + .54, YP1 - .42 - PE + .01)
+    vl(c, k + .405, YKC, T2 + HC)
+    mc(c, k + .405, T2)
+    hm(c, T2, xx, k + .405)
+    c.pin("X", xx - HC, 0.4, xx + HC, 1.3, "output")
+    # X_N: li column right of the X_N contacts, TT to the keeper gate
+    xn = s + 1.03
+    vl(c, xn, YCN - .165, YCP + .165)
+    mc(c, s + .92, TT)
+    pc(c, k + 1.215, YKC, lio="v")
+    poly(c, k + 1.08, YKC - .165, k + 1.35, YP1 - .42 - PE + .01)
+    vl(c, k + 1.215, YKC, TT + HC)
+    mc(c, k + 1.215, TT)
+    hm(c, TT, s + .92, k + 1.215)
+    c.pin("X_N", xn - HC, 0.4, xn + HC, 1.3, "output")
+    return {"p": p, "s": s, "k": k, "foot": p + .46, "d1": p, "d0": p + .92,
+            "right": k + 1.62 + HC + .06}
 
 
-SITES["dcvs_and2_1"] = 13
+# --------------------------------------------------------------- and2
+def dcvs_and2_1(c: Cell):
+    """TREE: [D0 |A_N| FOOT |A| N1 |B_N| D0] [N1 |B| D1]"""
+    c.frame()
+    t = 0.51
+    n3 = (.42, .15)
+    c1 = row(c, "n", t, ["D0", ("A_N",) + n3, "FOOT", ("A",) + n3, "N1", ("B_N",) + n3, "D0"])
+    c2 = row(c, "n", t + 1.94, ["N1", ("B",) + n3, "D1"])
+    o = out_block(c, t + 2.96)
+    # FOOT on M0
+    mc(c, t + .46, M0)
+    hm(c, M0, t + .46, o["foot"])
+    # N1 on MD
+    stub_md(c, t + .92)
+    stub_md(c, t + 1.94)
+    hm(c, MD, t + .92, t + 1.94)
+    # D1 on MD to the OUT block
+    stub_md(c, t + 2.40)
+    hm(c, MD, t + 2.40, o["d1"])
+    # D0: corridors at both ends of strip 1 up to TT
+    corridor_tt(c, t - .34, t)
+    corridor_tt(c, t + 1.60, t + 1.38)
+    hm(c, TT, t - .34, o["d0"])
+    # pads
+    tree_pad(c, "A_N", gate_x(c1, 0), "lo")
+    tree_pad(c, "A", gate_x(c1, 1), "hi")
+    tree_pad(c, "B_N", gate_x(c1, 2), "lo")
+    tree_pad(c, "B", gate_x(c2, 0), "hi")
+    c._dcvs_right = o["right"]
+
+
+SITES["dcvs_and2_1"] = 19
 DRAW["dcvs_and2_1"] = dcvs_and2_1

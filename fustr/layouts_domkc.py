@@ -13,18 +13,35 @@ inverter the KCN block (columns on the 0.46 pitch except where noted):
   The two CLK columns are full-height poly lines bridged by poly at y=1.3;
   CLK comes from the pin at b0 on a met2 track at y=1.42.
   X of MNTG returns to the inverter output on met1 at y=0.51.
-  K: li vertical; domkc: met1 track at y=1.68 to the keeper gate pad.
+  K: li vertical; domkc: met1 track at y=1.62 to the keeper gate pad.
 
-domkb: the keeper (gate VBK, body KB) sits alone in an n-well island at the
-right end of the cell, >= 1.27 um from the main n-well and >= 1.46 um from
-the right cell edge; the island has its own n-tap on KB.  The main n-well
-is one piece touching the left edge.  VBK on a met2 pin strip at y=1.60
-over the island (the CLK met2 track at y=1.42 ends in the KCN block); DYN
-reaches the keeper on met2 at y=0.95.
-Caution: the island spans y 1.305..2.91 like the main n-well, so a flipped
-row above (its n-well reaches down to y=2.53) would merge with it: the cell
-is DRC-clean beside taps but not placeable under a standard hd row.
+Flavours: MPPRE is pfet_01v8 on a strip topped at y=2.36 (hvtp.4 below the
+next row's HVTP band); every other pfet is pfet_01v8_hvt.  The inverter
+column b2 is placed by _b2() on the 0.46 pitch, clear of the site-grid HVTP
+cut around MPPRE.
+
+domkb: the keeper (gate VBK, body KB) sits alone in an n-well island in the
+LOWER half, right of the KCN block: island y 0.145..0.985 (0.34 above the
+flipped row below's lowest kit n+ diff, 1.45 above its n-well), x >= 1.27
+from the main n-well.  The island holds the keeper p+ strip (y 0.325..0.745)
+and its n-tap (KB).  The main n-well is cut around it: a left piece (every
+other pfet, VPB label), a device-free right piece (nwell.1 wide, to the
+right edge + 0.19) and a full-width bridge from 1.27 above the island to
+y=3.095 (0.84 tall: it reaches 0.185 past the usual 2.91 overhang, always
+inside the n-well of the flipped row above).  Implants: the template bands
+with the NSDM band cut over the island's p+ strip (PSDM there, joined to
+the PSDM band) and an HVTP piece over the keeper joined to the HVTP band.
+VBK: polycont above the keeper gate, met2 pin at y=1.42 over the island
+(the CLK met2 track at y=1.42 ends in the KCN block); DYN reaches the
+keeper on met2 at y=0.95; VPWR on li down the n-well hole.
+Placement limit: a domkb_or8_1 in the flipped row BELOW (sharing VGND) whose
+island comes within 1.27 um (x) of this one's violates nwell.2a (islands
+0.29 apart), and aligned islands would short the two KB nodes: no island
+position in a 2.72 row avoids this, so two domkb cells must not be stacked
+across a VGND rail with islands x-overlapping +- 1.27 um.
 """
+import math
+
 from .layout import Cell, LayoutError
 from .layouts import Y_NB, Y_PT, _dev, _rails
 from . import circuits as C
@@ -32,17 +49,22 @@ from . import circuits as C
 Y_F, Y_D = 0.51, 0.95          # met1 tracks: foot, dynamic node
 Y_PC_LO, Y_PC_HI = 1.37, 1.91  # eval gate polycont levels
 PIN_Y = (1.205, 2.30)          # eval pin strip extent
-Y_K = 1.68                     # met1 track: K (keeper gate) in domkc
+Y_PT_SVT = 2.36                # pfet_01v8 strips: hvtp.4 below the next row's HVTP band
+Y_K = 1.62                     # met1 track: K (keeper gate) in domkc
 Y_CLK2 = 1.42                  # met2 track: CLK to the KCN block
 Y_CB = 1.0                     # met1 track: CLKB
 Y_BR = 1.30                    # CLK poly bridge in the KCN block
-B2_OFF = 1.84                  # VGND contact b0 to the inverter strip
-B2_OFF_KB = 1.02               # domkb: no keeper beside the precharge device
 Y_KB = 1.84                    # met1 track: KB to the island tap (domkb)
-Y_VBK = 1.60                   # VBK polycont / via1 / met2 track (domkb)
 NW_ENC = 0.18                  # n-well enclosure of p+ diff / n+ tap
 NW_SPACE = 1.27                # nwell.2a
 NW_OVH = 0.19                  # neighbour n-well overhang past the cell edge
+NW_MIN = 0.84                  # nwell.1
+ISL_PT = 0.745                 # domkb island: keeper p+ strip top (bottom 0.325)
+KIT_NDIFF_Y = 0.195            # lowest n+ diff edge in sky130_fd_sc_hd (a41oi_1)
+NDIFF_NW = 0.34                # diff/tap.9
+TAP_W, TAP_H = 0.41, 0.29      # island n-tap (licon.7 0.12 along x)
+DIFF_TAP = 0.27                # difftap.3: p+ diff to n+ tap
+Y_VBK = 1.42                   # domkb: VBK via1 / met2 pin track (right of the CLK track)
 
 
 def chain(c: Cell, kind, x0, items, ybot=None, ytop=None):
@@ -68,9 +90,19 @@ def chain(c: Cell, kind, x0, items, ybot=None, ytop=None):
             net, W, L = it[:3]
             gk = it[3] if len(it) > 3 else kind
             gl = x + cg + extra
+            # hvtp.4 with the site-grid HVTP cut of Cell._hvtp_hints(): a
+            # gate of the other Vt flavour keeps clear of the cut
             last = [cc for cc in cols if cc[0] == "g"]
-            if last and (last[-1][1][3] == "phvt") != (gk == "phvt"):
-                gl = max(gl, last[-1][3] + r["hvt_gate_space"])
+            if last and last[-1][1][3].startswith("p") and gk.startswith("p") \
+                    and (last[-1][1][3] == "phvt") != (gk == "phvt"):
+                site = c.t["site"]["width"]
+                sp, grow = r["hvtp_to_pfet"], r["hvtp_grow"]
+                if gk == "phvt":     # svt before: cut edge on the grid, then grow
+                    edge = math.ceil((last[-1][3] + sp) / site - 1e-9) * site
+                    gl = max(gl, edge + grow)
+                else:                # hvt before: its HVTP, then the cut edge
+                    edge = math.ceil((last[-1][3] + grow) / site - 1e-9) * site
+                    gl = max(gl, edge + sp)
             cols.append(("g", (net, W, L, gk), gl, gl + L))
             x = gl + L
         else:
@@ -148,7 +180,7 @@ def left(c: Cell, cell: str, n: int, kb: bool):
     pitems = ["DYN", ("CLK", W("MPPRE"), 0.15), "VPWR"]
     if not kb:
         pitems += [("KG", W("MPK"), Lk, "phvt"), "DYN"]
-    ppre = c.chain("p", a0, pitems, ytop=Y_PT)
+    ppre = c.chain("p", a0, pitems, ytop=Y_PT_SVT)
     _rails(c, nch, ppre)
     # foot track on the contacts
     fx = [x for net, x, *_ in nch["contacts"] if net == "FOOT"]
@@ -163,14 +195,15 @@ def left(c: Cell, cell: str, n: int, kb: bool):
     ypc = [(y1 + y2) / 2 for net, x, y1, y2 in ppre["contacts"]][0]
     c.mcon(a0, ypc)
     c.vm1(a0, ypc, Y_D)
-    res = {"a0": a0, "b0": b0, "dx0": dx[0], "n_right": fx[-1] + 0.145}
+    res = {"a0": a0, "b0": b0, "dx0": dx[0], "n_right": fx[-1] + 0.145,
+           "pre_gate": ppre["gates"][0], "p_end": ppre["contacts"][-1][1] + 0.145}
     if not kb:
         xk, _, ky1, ky2 = [(x, net, y1, y2) for net, x, y1, y2 in ppre["contacts"]][2]
         c.vli(xk, (ky1 + ky2) / 2, Y_D)
         c.mcon(xk, Y_D)
         res["xk"] = xk
         kg = ppre["gates"][1]
-        xkp = min(b0 + 0.45, xk - 0.36)
+        xkp = min(_gx(kg), xk - 0.36)      # under the keeper gate, clear of the k stub
         c.vpoly(xkp, kg[3] - 0.13, Y_K, hw=0.135)
         c.polycont(xkp, Y_K)
         c.mcon(xkp, Y_K)
@@ -182,7 +215,7 @@ def left(c: Cell, cell: str, n: int, kb: bool):
         yp = Y_PC_LO if lo else Y_PC_HI
         c.vpoly(xg, y2, yp)
         c.polycont(xg, yp)
-        top = PIN_Y[1] if xg + 0.34 < a0 else 1.87
+        top = PIN_Y[1] if xg + 0.34 < a0 else ypc - 0.165 - 0.17   # clear of the P contact
         c.vli(xg, PIN_Y[0], top)
         c.pin(net, xg - 0.085, PIN_Y[0], xg + 0.085, top)
     # clock: footer lines bridged by a poly pad at b0, shared with precharge
@@ -227,7 +260,7 @@ def right(c: Cell, cell: str, b2: float, L: dict, K: str):
     gi = ninv["gates"][0]
     xgi = _gx(gi)
     c.vpoly(xgi, gi[4], p["gates"][0][3])
-    xpi, ypi = xgi - 0.2, 1.25
+    xpi, ypi = xgi - 0.2, 1.20      # m1 pad clear of the K track at Y_K
     c.polycont(xpi, ypi)
     c.mcon(xpi, ypi, horizontal=False)
     c.vm1(xpi, ypi, Y_D)
@@ -264,10 +297,25 @@ def right(c: Cell, cell: str, b2: float, L: dict, K: str):
     return {"xX": xX, "xb": xb, "xe": xe, "xpi": xpi, "p_right": xe + 0.145}
 
 
+def _b2(c: Cell, L: dict) -> float:
+    """Inverter strip column b2, on the 0.46 pitch from b0: N diff spacing
+    to the eval strip, P diff spacing to the precharge strip, and the
+    inverter's hvt gate clear of the site-grid HVTP cut around the
+    precharge gate (hvtp.4 + Magic's 0.18 HVTP growth)."""
+    r, site = c.r, c.t["site"]["width"]
+    sp, grow, cg = r["hvtp_to_pfet"], r["hvtp_grow"], r["contact_to_gate_c"]
+    cut_r = math.ceil((L["pre_gate"][2] + sp) / site - 1e-9) * site
+    need = max(L["n_right"] + 0.27 + 0.145,     # N: last FOOT contact diff end (= its m1 end)
+               L["p_end"] + 0.27 + 0.145,
+               cut_r + grow - cg)
+    k = math.ceil((need - L["b0"]) / 0.46 - 1e-9)
+    return L["b0"] + 0.46 * k
+
+
 def domkc(c: Cell, cell: str, n: int):
     c.frame()
     L = left(c, cell, n, kb=False)
-    b2 = L["b0"] + B2_OFF
+    b2 = _b2(c, L)
     R = right(c, cell, b2, L, "KG")
     c.hm1(Y_D, L["dx0"] - 0.145, max(R["xpi"], L["xk"]) + 0.145)
     # KG track: keeper pad to the K li vertical
@@ -277,65 +325,105 @@ def domkc(c: Cell, cell: str, n: int):
 
 
 def domkb(c: Cell, cell: str, n: int):
-    """See module docstring.  Island (x from left):
-         y 2.065..2.485  keeper p+ strip  VPWR | VBK gate (L 0.5) | DYN
-         y 1.485..1.775  n-tap (KB) under the VPWR contact
-       VBK polycont at y=1.6 under the gate -> via1 -> met2 pin track;
-       DYN: met1 down the DYN column -> via1 -> met2 at y=0.95 -> via1 on
-       the D track at the inverter pad; KB: met1 track at y=1.84 from the
-       K li vertical of the KCN block to the tap."""
-    t = c.t
-    c.frame(nwell=False)
+    """See module docstring.  Island (lower half, x from left):
+         n-tap (KB) | VPWR | VBK gate (L 0.5) | DYN     p+ strip y 0.325..0.745
+       VBK polycont above the gate -> met1 -> via1 -> met2 pin track at
+       y 1.42; DYN: met2 at y 0.95 from the inverter pad, via1 + met1 down
+       to the drain; VPWR: li from the top rail down the n-well hole; KB:
+       met1 track at y 1.84 from the K li vertical to the tap."""
+    t, r = c.t, c.r
+    c.frame(nwell=False, pwell=False, implants=False)
+    b = t["implants"]
+    c.hvtp_band = tuple(b["hvtp"])
     L = left(c, cell, n, kb=True)
-    b2 = L["b0"] + B2_OFF_KB
+    b2 = _b2(c, L)
     R = right(c, cell, b2, L, "KB")
     xpi = R["xpi"]
     c.hm1(Y_D, L["dx0"] - 0.145, xpi + 0.145)
-    # main n-well: left edge to past the KCN P strip
-    nw_r = R["p_right"] + NW_ENC
-    c.paint("nwell", -NW_OVH, t["nwell"]["y_bottom"], nw_r, c.h + NW_OVH)
-    c.label("VPB", "nwell", 0, t["nwell"]["y_bottom"], nw_r, c.h, "inout", "power")
-    # island
-    isl = nw_r + NW_SPACE
+    nyb, top = t["nwell"]["y_bottom"], c.h + NW_OVH
+    # ---- island x plan
+    nw_r = R["p_right"] + NW_ENC                 # main n-well, left piece
+    isl_l = nw_r + NW_SPACE
+    tap_l = isl_l + NW_ENC
+    xt = tap_l + TAP_W / 2
+    pdl = tap_l + TAP_W + DIFF_TAP
+    xs = pdl + 0.145
     Wk, Lk = _dev(cell, "MPK")[6], _dev(cell, "MPK")[7]
-    tap_hw = 0.205                       # n-tap 0.41 x 0.29 (licon.7 along x)
-    xt = isl + NW_ENC + tap_hw           # tap centre
-    xs = xt + 0.06                       # VPWR contact centre
-    ytop = c.h - 0.105 - c.r["poly_ext_gate"]    # keeper poly end half poly.2 off the edge
-    k = chain(c, "phvt", xs, ["VPWR", ("VBK", Wk, Lk, "phvt"), "DYN"], ytop=ytop)
+    k = chain(c, "phvt", xs, ["VPWR", ("VBK", Wk, Lk, "phvt"), "DYN"], ytop=ISL_PT)
     _rails(c, None, k)
     xd2 = k["contacts"][1][1]
     ykc = (k["contacts"][1][2] + k["contacts"][1][3]) / 2
-    kbot = k["gates"][0][3]
-    # tap 0.41 x 0.25 (licon.7 along x, 0.04 along y); its nsdm (bloat
-    # 0.125) kept >= 0.38 (nsdm.2) above the N-side nsdm band (top 1.015)
-    ytap = 1.015 + 0.38 + 0.125 + 0.125
-    c.paint("nsubdiff", xt - tap_hw, ytap - 0.125, xt + tap_hw, ytap + 0.125)
-    c.sq("nsubdiffcont", xt, ytap, 0.085)
-    c.vli(xt, ytap - 0.165, Y_KB + 0.085)
-    # KB track
+    g = k["gates"][0]
+    pdr = xd2 + 0.145
+    isl_r = pdr + NW_ENC
+    xp = isl_r + NW_SPACE                        # right n-well piece
+    if xp + NW_MIN > c.w + NW_OVH + 1e-9:
+        raise LayoutError(f"{c.name}: island right edge {isl_r} leaves no room for the right n-well piece")
+    isl_b = k["contacts"][0][2] - NW_ENC
+    isl_t = max(ISL_PT + NW_ENC, isl_b + NW_MIN)
+    # the row below (flipped, sharing VGND): n-well ends at -1.305, n+ diff
+    # (kit minimum) at -0.195 (diff/tap.9 0.34)
+    assert isl_b >= max(-nyb + NW_SPACE, -KIT_NDIFF_Y + NDIFF_NW) - 1e-9, isl_b
+    # ---- wells: main n-well = left piece (every other pfet), a device-free
+    # right piece (nwell.1 wide) and a full-width bridge >= nwell.2a above
+    # the island, nwell.1 (0.84) tall: it reaches 0.185 above the template's
+    # 2.91 (inside the n-well of any row above)
+    br = isl_t + NW_SPACE
+    c.paint("nwell", -NW_OVH, nyb, nw_r, top)
+    c.paint("nwell", xp, nyb, c.w + NW_OVH, top)
+    c.paint("nwell", -NW_OVH, br, c.w + NW_OVH, max(top, br + NW_MIN))
+    c.paint("nwell", isl_l, isl_b, isl_r, isl_t)
+    py = t["pwell"]["y_top"]
+    c.paint("pwell", 0, 0, isl_l, py)
+    c.paint("pwell", isl_r, 0, c.w, py)
+    c.paint("pwell", isl_l, isl_t, isl_r, py)
+    c.label("VPB", "nwell", 0, nyb, nw_r, c.h, "inout", "power")
+    c.label("VNB", "pwell", 0, 0, isl_l, py, "inout", "ground")
+    # ---- implants: template bands, NSDM band cut for the island's p+ strip
+    psl, psr = pdl - 0.125, pdr + 0.125
+    ns, ps = b["nsdm"], b["psdm"]
+    c.hint("NSDM", 0, ns[0], psl, ns[1])
+    c.hint("NSDM", psr, ns[0], c.w, ns[1])
+    c.hint("NSDM", psl, ns[0], psr, -ns[0])      # meets the flipped row below's band
+    c.hint("PSDM", 0, ps[0], c.w, ps[1])
+    c.hint("PSDM", psl, -ns[0], psr, ps[0])      # island p+ implant, joins the band
+    # island HVTP (Magic grows 0.18 around the gate; alone it would sit
+    # 0.30 below the band, hvtp.2) joined to the band.  Cell.tcl() rebuilds
+    # MASKHINTS_HVTP from _hvtp_hints(), so the piece is added there, for
+    # this cell instance only
+    band_hints = c._hvtp_hints
+    box = (g[1] - 0.18, g[3] - 0.18, g[2] + 0.18, c.hvtp_band[0] + 0.01)
+
+    def _hvtp_hints():
+        band_hints()
+        c.hint("HVTP", *box)
+    c._hvtp_hints = _hvtp_hints
+    # ---- n-tap (KB)
+    yt = ykc
+    c.paint("nsubdiff", tap_l, yt - TAP_H / 2, tap_l + TAP_W, yt + TAP_H / 2)
+    c.sq("nsubdiffcont", xt, yt, 0.085)
+    c.vli(xt, yt - 0.165, Y_KB + 0.085)
     c.mcon(xt, Y_KB)
     c.hm1(Y_KB, R["xb"] - 0.145, xt + 0.145)
     c.mcon(R["xb"], Y_KB)
-    # VBK: polycont under the gate, via1, met2 pin track
-    xg = xs + 0.145 + 0.19 + 0.085           # polycont clear of the tap (licon.14)
-    c.paint("poly", xg - 0.135, Y_VBK, k["gates"][0][2], kbot - 0.13)
-    c.polycont(xg, Y_VBK)
-    c.mcon(xg, Y_VBK, horizontal=False)
+    # ---- VBK: polycont above the gate, met1 up to the met2 pin track
+    xg = _gx(g)
+    ypc = g[4] + 0.235 + 0.085                   # licon.9 + psdm.5a to the p+ diff
+    c.paint("poly", g[1], g[4], g[2], ypc)
+    c.polycont(xg, ypc)
+    c.mcon(xg, ypc, horizontal=False)
+    c.vm1(xg, ypc, Y_VBK)
     via1(c, xg, Y_VBK)
     x2 = xd2 + 0.3
     c.paint("metal2", xg - 0.16, Y_VBK - 0.13, x2, Y_VBK + 0.13)
     c.pin("VBK", xg - 0.16, Y_VBK - 0.13, x2, Y_VBK + 0.13, layer="metal2")
-    # DYN: met1 down the column, met2 west to the D track
-    ym = ykc - 0.075                          # m1 pad clear of the VPWR rail
-    c.mcon(xd2, ym)
-    c.vm1(xd2, ym, Y_D)
+    # ---- DYN: met2 from the inverter pad, met1 down to the drain
+    c.mcon(xd2, ykc, horizontal=False)
+    c.vm1(xd2, ykc, Y_D)
     via1(c, xd2, Y_D)
     via1(c, xpi, Y_D)
     c.paint("metal2", xpi - 0.16, Y_D - 0.13, xd2 + 0.16, Y_D + 0.13)
-    isl_r = xd2 + 0.145 + NW_ENC
-    c.paint("nwell", isl, 1.305, isl_r, c.h + NW_OVH)
-    return L, R, k, isl, isl_r
+    return L, R, k, isl_l, isl_r
 
 
 def _mk(kind, n):
@@ -345,10 +433,11 @@ def _mk(kind, n):
 
 def _sites(kind, n):
     """Cell width from a scratch drawing: diff/tap right edge + half the
-    diff spacing (kc); island n-well + nwell.2a + neighbour overhang (kb)."""
+    diff spacing (kc); island n-well + nwell.2a + a right n-well piece of
+    nwell.1 width reaching the overhang past the edge (kb)."""
     c = Cell(C.full_name(f"dom{kind}_or{n}_1"), 200)
     r = _mk(kind, n)(c)
-    x = r[4] + NW_SPACE + NW_OVH if kind == "kb" else r["p_right"] + 0.135
+    x = r[4] + NW_SPACE + NW_MIN - NW_OVH if kind == "kb" else r["p_right"] + 0.135
     return int(-(-round(x, 3) // 0.46))
 
 

@@ -20,7 +20,7 @@ HC = 0.085          # half licon / mcon
 CG = 0.14           # contact centre to gate edge
 END = 0.04          # diff past an end contact, along the strip
 LI_EXT = 0.08       # li.5
-NPC_EDGE = 0.235    # licon edge to cell edge: NPC grows 0.1 past licon, + npc.2/2 (0.135)
+NPC_EDGE = 0.235    # licon edge to cell edge (NPC within npc.2 of the edge is run out to it by layout.py)
 
 
 def _strip(c: Cell, kind, x0, items, W):

@@ -248,7 +248,8 @@ class Session:
             ck.to(t + T / 2, 0, self.cks)
             t += T / 2
         tag = f"M_{cell}"
-        n = place(self.deck, tag, rec, cell, waves, load=self.load, clk=ck, driver=True, vbk=self.vbk)
+        # ideal clock at the pin: the cell's own need, not the driver's pulse limit
+        n = place(self.deck, tag, rec, cell, waves, load=self.load, clk=ck, driver=False, vbk=self.vbk)
         self.stop(t + T / 4)
         c = self.cfg["min_precharge"]
 
@@ -274,7 +275,7 @@ class Session:
         self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("timing", {})))
 
     def ung(self, cell, rec):
-        amps = self.cfg["ung"]["amplitudes"]
+        amps = [round(f * self.vdd, 4) for f in self.cfg["ung"]["amplitudes"]]
         pw = self.cfg["ung"]["pulse_width"]
         T, vdd = self.T, self.vdd
         ins = ci.inputs(cell)
@@ -538,7 +539,7 @@ class Session:
             return {}
         step = self.cfg["tran_step"]
         res = self.deck.run(wd, f"session_{self.corner}",
-                            [("tran", f"tran {step:.3g} {self.tstop:.4g} 0 {step:.3g}")])
+                            [("tran", f"tran {step:.3g} {self.tstop:.4g} 0 {self.cfg['tran_max_step']:.3g}")])
         W = res["tran"]
         R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "seconds": res["_seconds"],
                        "tstop": self.tstop, "timepoints": len(W.t), "vbk": self.vbk}}

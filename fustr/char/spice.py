@@ -112,8 +112,8 @@ class Deck:
         """analyses: [(name, 'tran 5p 10n'), ...]; returns {name: Waves}."""
         wd.mkdir(parents=True, exist_ok=True)
         spinit = pdk("sky130A/libs.tech/ngspice/spinit")
-        if not (wd / ".spiceinit").exists():
-            shutil.copy(spinit, wd / ".spiceinit")
+        # the kit's spinit, one thread (cells and corners run in parallel processes)
+        (wd / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
         ctl = []
         for name, an in analyses:
             ctl += [an, f"write {tag}_{name}.raw " + " ".join(self.saves)]

@@ -6,6 +6,7 @@ constraint-graph compaction (y into the target height, then x).
 """
 from __future__ import annotations
 
+import bisect
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -45,26 +46,68 @@ class Result:
         return self.dst_area / self.src_area if self.fitted and self.src_area else None
 
 
-def _hint_map(cell, src_t, dst_t, unit):
-    """Target mask hints: each source hint band matched to a template band."""
-    U = lambda v: int(round(v / unit))
-    pairs = []
+def _value_map(src_t, dst_t, U):
+    """Template y values (implant / hint band edges) of the source row and
+    their counterparts in the target row."""
+    vm = {}
+    Hs, Hd = U(src_t["site"]["height"]), U(dst_t["site"]["height"])
+
+    def put(a, b, key):
+        if a in vm and vm[a] != b:
+            raise RetargetError(f"templates {src_t['name']}/{dst_t['name']}: band edge {a} maps to "
+                                f"{vm[a]} and {b} ({key})")
+        vm[a] = b
     for key, val in src_t["implants"].items():
+        dv = dst_t["implants"].get(key)
+        if dv is None:
+            raise RetargetError(f"template {dst_t['name']}: implants.{key} missing")
+        if isinstance(val, (int, float)):
+            # a strip of that height along the top edge
+            put(Hs - U(val), Hd - U(dv), key)
+            continue
         sv = val if isinstance(val[0], list) else [val]
-        dv = dst_t["implants"][key]
         dv = dv if isinstance(dv[0], list) else [dv]
         for a, b in zip(sv, dv):
-            pairs.append(((U(a[0]), U(a[1])), (U(b[0]), U(b[1]))))
-    out, bands = {}, {}
+            put(U(a[0]), U(b[0]), key)
+            put(U(a[1]), U(b[1]), key)
+    return vm
+
+
+def _hint_map(cell, src_t, dst_t, unit):
+    """Target mask hints: y edges on template band edges map to the target
+    template; other hints follow the compacted geometry ('free')."""
+    U = lambda v: int(round(v / unit))
+    vm = _value_map(src_t, dst_t, U)
+    out, bands, free = {}, {}, {}
     for layer, rs in cell.hints.items():
         for r in rs:
-            m = [d for s, d in pairs if s == (r[1], r[3])]
-            if not m:
-                raise RetargetError(f"{cell.path}: MASKHINTS_{layer} band {r[1] * unit:.3f}..{r[3] * unit:.3f} "
-                                    f"is not a band of template {src_t['name']}")
-            out.setdefault(layer, []).append([r[0], m[0][0], r[2], m[0][1]])
-            bands.setdefault(layer.lower(), []).append(((r[1], r[3]), m[0]))
-    return out, bands
+            if r[1] in vm and r[3] in vm:
+                out.setdefault(layer, []).append([r[0], vm[r[1]], r[2], vm[r[3]]])
+                bands.setdefault(layer.lower(), []).append(((r[1], r[3]), (vm[r[1]], vm[r[3]])))
+            else:
+                free.setdefault(layer, []).append(list(r))
+    return out, bands, free
+
+
+def _mapper(pairs):
+    """Monotone map of coordinates from (drawn, compacted) edge pairs."""
+    by = {}
+    for o, n in pairs:
+        by.setdefault(o, []).append(n)
+    xs = sorted(by)
+    ys = [sorted(by[x])[len(by[x]) // 2] for x in xs]
+
+    def f(v):
+        i = bisect.bisect_left(xs, v)
+        if i < len(xs) and xs[i] == v:
+            return ys[i]
+        if i == 0:
+            return ys[0] + (v - xs[0])
+        if i == len(xs):
+            return ys[-1] + (v - xs[-1])
+        x0, x1, y0, y1 = xs[i - 1], xs[i], ys[i - 1], ys[i]
+        return int(round(y0 + (y1 - y0) * (v - x0) / (x1 - x0)))
+    return f
 
 
 def _component(c, types, seed):
@@ -147,6 +190,71 @@ def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
     raise best
 
 
+def _plain(rt, grp):
+    """The plain (non-contact) type of a group, e.g. locali for li."""
+    for t in rt.groups[grp]:
+        if t not in rt.contacts and t not in rt.devices:
+            return t
+    raise RetargetError(f"{rt.path}: group {grp} has no plain type")
+
+
+def _rail_contacts(rt):
+    """The contact type that stitches the li1 rail to the met1 rail."""
+    for t, cdef in rt.contacts.items():
+        if set(cdef["joins"]) == {"li", "m1"}:
+            return t, cdef
+    raise RetargetError(f"{rt.path}: no contact joining li and m1 (rail stitching)")
+
+
+def _unstitch(c, rt, t, U):
+    """Rail contacts become plain rail material: the rails are re-stitched on
+    the template's contact pitch after compaction (rows share rails, so
+    every row's rail contacts must sit on the same grid)."""
+    ct, cdef = _rail_contacts(rt)
+    h, H = U(t["rails"]["li1_width"] / 2), c.H
+    nid = max((s.id for s in c.shapes), default=0) + 1
+    out = []
+    for s in c.shapes:
+        b = s.b
+        if s.t == ct and ((b[1] >= -h and b[3] <= h) or (b[1] >= H - h and b[3] <= H + h)):
+            for g in cdef["joins"]:
+                out.append(model.Shape(_plain(rt, g), list(b), nid))
+                nid += 1
+        else:
+            out.append(s)
+    c.shapes = out
+
+
+def _restitch(c, rt, t, U):
+    ct, cdef = _rail_contacts(rt)
+    hc = cdef["size"] // 2
+    off, pitch = U(t["routing_grid"]["x_offset"]), U(t["rails"]["mcon_pitch"])
+    plains = {_plain(rt, g) for g in cdef["joins"]}
+    cuts = []
+    x = off
+    while x < c.W:
+        for y in (0, c.H):
+            cuts.append([x - hc, y - hc, x + hc, y + hc])
+        x += pitch
+    nid = max((s.id for s in c.shapes), default=0) + 1
+    out = []
+    for s in c.shapes:
+        if s.t in plains and any(s.b[0] < q[2] and q[0] < s.b[2] and s.b[1] < q[3] and q[1] < s.b[3]
+                                 for q in cuts):
+            parts = [s.b]
+            for q in cuts:
+                parts = [r for p in parts for r in model.subtract(p, q)]
+            for r in parts:
+                out.append(model.Shape(s.t, r, nid))
+                nid += 1
+        else:
+            out.append(s)
+    for q in cuts:
+        out.append(model.Shape(ct, q, nid))
+        nid += 1
+    c.shapes = out
+
+
 def _compact(cell, rt, src_t, dst_t, demands):
     c = cell.copy()
     unit = c.unit
@@ -154,7 +262,16 @@ def _compact(cell, rt, src_t, dst_t, demands):
     if U(src_t["site"]["height"]) != c.H:
         raise RetargetError(f"{c.path}: height {c.H * unit:.3f} um is not the {src_t['name']} row "
                             f"({src_t['site']['height']} um)")
-    hints, bands = _hint_map(c, src_t, dst_t, unit)
+    _unstitch(c, rt, src_t, U)
+    hints, bands, free = _hint_map(c, src_t, dst_t, unit)
+    # hints of the cell's own whose pseudo type the rule table knows are compacted as shapes
+    nid = max((s.id for s in c.shapes), default=0) + 1
+    for layer in list(free):
+        t = f"hint_{layer}"
+        if t in rt.type_groups:
+            for r in free.pop(layer):
+                c.shapes.append(model.Shape(t, list(r), nid))
+                nid += 1
     choices = directional_choices(c, rt)
     info = {"nodes": 0, "arcs": 0, "notes": [], "relief": len(demands)}
     li_half = 0          # a pin contains the track centre line
@@ -173,8 +290,20 @@ def _compact(cell, rt, src_t, dst_t, demands):
     spec_y = {"extent": U(dst_t["site"]["height"]), "extent_why": f"row height {dst_t['site']['height']} um",
               "fixed_edges": fixed, "bands": bands}
     spec_x = {"extent": None, "pitch": U(dst_t["site"]["width"]),
+              "cut_bands": {hc["hint"]: U(src_t["implants"][hc["hint"].lower()][0])
+                            for hc in rt.hint_cuts if hc["hint"].lower() in src_t["implants"]},
               "pin_grid": (U(grid_d["x_offset"]), U(grid_d["x_pitch"]), li_half)}
     stages = [("y", spec_y, "y"), ("x", spec_x, "x")]
+    cuts_out = {}
+    cut_body = {}
+    for hc in rt.hint_cuts:
+        band = dst_t["implants"].get(hc["hint"].lower())
+        rs = hints.get(hc["hint"], [])
+        if band and rs:
+            lo = U(band[0])
+            b = [r for r in rs if r[1] == lo]
+            if b:
+                cut_body[hc["hint"]] = b[0]
     if demands:
         stages.insert(0, ("x", dict(spec_x, demands=demands), "relief"))
     for axis, spec, stage in stages:
@@ -188,11 +317,17 @@ def _compact(cell, rt, src_t, dst_t, demands):
         info["nodes"] += len(g.names)
         info["arcs"] += len(g.arcs) + len(g.eqs)
         info["notes"] += p.notes
+        mp = _mapper([(g.orig[n], pos[n]) for n in p.lo + p.hi])
+        k = 1 if axis == "y" else 0
+        for rs in free.values():
+            for r in rs:
+                r[k], r[k + 2] = mp(r[k]), mp(r[k + 2])
         ext = p.apply(pos)
         if axis == "y":
             c.H = ext
         else:
             c.W = ext
+            cuts_out = p.cuts_out
         # shapes squeezed to nothing are gone (their material is covered by neighbours)
         kept = []
         for s in c.shapes:
@@ -202,10 +337,35 @@ def _compact(cell, rt, src_t, dst_t, demands):
                 raise RetargetError(f"{c.path}: internal: {s.t} lost its size")
         c.shapes = kept
     for k, rs in hints.items():
+        body = cut_body.get(k)
+        keep = []
         for r in rs:
+            if body is not None and r[1] == body[1]:
+                continue             # the cut band: rebuilt below from the compacted cuts
             if r[2] == cell.W:
                 r[2] = c.W
+            keep.append(r)
+        if body is not None and k in cuts_out:
+            # the band minus the compacted cuts
+            pieces, x = [], 0
+            for a, b in sorted(cuts_out[k]):
+                if a > x:
+                    keep.append([x, body[1], a, body[3]])
+                x = max(x, b)
+            if x < c.W:
+                keep.append([x, body[1], c.W, body[3]])
+        hints[k] = keep
+    for k, rs in free.items():
+        hints.setdefault(k, []).extend(rs)
+    keep = []
+    for s_ in c.shapes:
+        if s_.t.startswith("hint_"):
+            hints.setdefault(s_.t[len("hint_"):], []).append(list(s_.b))
+        else:
+            keep.append(s_)
+    c.shapes = keep
     c.hints = hints
+    _restitch(c, rt, dst_t, U)
     return c, info
 
 
@@ -235,7 +395,7 @@ def retarget_file(src, outdir, rules_path=None, src_row="hd272", dst_row="hd238"
         new, info = retarget(cell, rt, src_t, dst_t)
     except Infeasible as e:
         res.reason = str(e)
-        res.chain = [str(x) for x in e.chain]
+        res.chain = [ln.strip() for ln in str(e).splitlines()[1:]]
         res.excess_um = e.excess * e.scale
         res.axis = str(e).split(":", 1)[0]
         res.seconds = time.time() - t0

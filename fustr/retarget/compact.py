@@ -36,6 +36,39 @@ class Piece:
     members: tuple
 
 
+class Index:
+    """Pieces bucketed by across and along range, for window queries."""
+    B = 200
+
+    def __init__(self, pieces):
+        self.b = {}
+        B = self.B
+        for P in pieces:
+            for k in range(P.a0 // B, P.a1 // B + 1):
+                for m in range(P.lo // B, P.hi // B + 1):
+                    self.b.setdefault((k, m), []).append(P)
+
+    def query(self, lo, hi, alo=None, ahi=None):
+        """Pieces whose across range meets [lo, hi] (and along range meets
+        [alo, ahi] when given), touching included."""
+        B = self.B
+        if alo is None:
+            ms = None
+        out, seen = [], set()
+        keys = self.b.keys() if alo is None else None
+        if alo is None:
+            cand = (P for (k, m), ps in self.b.items() if lo // B <= k <= hi // B for P in ps)
+        else:
+            cand = (P for k in range(lo // B, hi // B + 1) for m in range(alo // B, ahi // B + 1)
+                    for P in self.b.get((k, m), ()))
+        for P in cand:
+            if id(P) not in seen and P.a0 <= hi and P.a1 >= lo and \
+                    (alo is None or (P.lo <= ahi and P.hi >= alo)):
+                seen.add(id(P))
+                out.append(P)
+        return out
+
+
 def _covered(seg, cov):
     """Is the interval seg fully covered by the union of intervals cov?"""
     s0, s1 = seg
@@ -78,6 +111,7 @@ class AxisPass:
         self.BH = g.node(lambda: f"cell edge {'right' if axis == 'x' else 'top'}", ext)
         self.ext = ext
         self._pieces = {}
+        self._index = {}
 
     # ------------------------------------------------------------- names
     def _namer(self, kind, i, side):
@@ -160,11 +194,17 @@ class AxisPass:
         self._pieces[group] = (pieces, slabs)
         return self._pieces[group]
 
+    def index(self, group):
+        if group not in self._index:
+            self._index[group] = Index(self.pieces(group)[0])
+        return self._index[group]
+
     # ------------------------------------------------------------- build
     def build(self):
         R = self.R
         self.exact()
-        primary = set(R.width) | {r.a for r in R.spacing if r.a == r.b} | set(R.label_groups.values())
+        primary = set(R.width) | {r.a for r in R.spacing if r.a == r.b} | set(R.label_groups.values()) \
+            | set(R.topology)
         for grp in sorted(primary):
             self.topology(grp)
         for grp, r in R.width.items():
@@ -182,6 +222,7 @@ class AxisPass:
         self.labels()
         self.frame()
         self.demands()
+        self.hint_cuts()
         # after the longest path, low edges of stretchable shapes are pulled
         # back up as far as their constraints allow: shapes do not grow
         for i, s in enumerate(self.c.shapes):
@@ -189,6 +230,72 @@ class AxisPass:
                 self.g.prefer[self.lo[i]] = self.g.prefer.get(self.lo[i], 0) + 1
                 self.g.prefer[self.hi[i]] = self.g.prefer.get(self.hi[i], 0) - 1
         return self.g
+
+    def hint_cuts(self):
+        """Mask-hint bands cut around devices (x only): each cut of the source
+        band gets two nodes snapped to the site grid; the devices inside keep
+        `space` from its edges, the keep-out devices outside keep `grow`, the
+        band pieces between cuts keep `min_piece`."""
+        self.cuts = {}
+        if self.axis != "x" or not self.spec.get("pitch"):
+            return
+        g, pitch = self.g, self.spec["pitch"]
+        for hc in self.R.hint_cuts:
+            rs = self.c.hints.get(hc["hint"])
+            if not rs:
+                continue
+            band = self.spec.get("cut_bands", {}).get(hc["hint"])
+            if band is None:
+                continue
+            rs = [r for r in rs if r[1] == band]      # the band body (not a strip along the edge)
+            if not rs:
+                continue
+            pieces = sorted((r[0], r[2]) for r in rs)
+            gaps, x = [], 0
+            for a, b in pieces:
+                if a > x:
+                    gaps.append((x, a))
+                x = max(x, b)
+            if x < self.ext:
+                gaps.append((x, self.ext))
+            nodes = []
+            for a, b in gaps:
+                cl = g.node(lambda a=a: f"{hc['hint']} cut left edge (drawn {a * self.c.unit:.3f})", a)
+                cr = g.node(lambda b=b: f"{hc['hint']} cut right edge (drawn {b * self.c.unit:.3f})", b)
+                if a <= 0:
+                    g.equal(self.BL, cl, 0, ("hint cut", "at the cell edge"))
+                else:
+                    g.arc(self.BL, cl, 0, ("hint cut", "inside"))
+                    g.snaps[cl] = (0, pitch, f"{hc['hint']} cut on the site grid")
+                if b >= self.ext:
+                    g.equal(self.BH, cr, 0, ("hint cut", "at the cell edge"))
+                else:
+                    g.arc(cr, self.BH, 0, ("hint cut", "inside"))
+                    g.snaps[cr] = (0, pitch, f"{hc['hint']} cut on the site grid")
+                g.arc(cl, cr, hc["min_piece"], ("hint cut", hc["piece_rule"]))
+                nodes.append((cl, cr, a, b))
+            for (l1, r1, a1, b1), (l2, r2, a2, b2) in zip(nodes, nodes[1:]):
+                g.arc(r1, l2, hc["min_piece"], ("hint cut", hc["piece_rule"]))
+            for i in self.ids_of(hc["cut_around"]):
+                lo, hi = self.along(i)
+                inside = [n for n in nodes if n[2] < hi and n[3] > lo]
+                if not inside:
+                    self.notes.append(f"{hc['rule']}: device under the {hc['hint']} band")
+                for cl, cr, a, b in inside:
+                    g.arc(cl, self.lo[i], min(hc["space"], max(lo - a, 0)) if a <= 0 else hc["space"],
+                          ("hint cut", hc["rule"]))
+                    g.arc(self.hi[i], cr, min(hc["space"], max(b - hi, 0)) if b >= self.ext else hc["space"],
+                          ("hint cut", hc["rule"]))
+            for i in self.ids_of(hc["keep_out"]):
+                lo, hi = self.along(i)
+                for cl, cr, a, b in nodes:
+                    if hi <= a:
+                        g.arc(self.hi[i], cl, hc["grow"], ("hint cut", hc.get("grow_rule", "keep out")))
+                    elif lo >= b:
+                        g.arc(cr, self.lo[i], hc["grow"], ("hint cut", hc.get("grow_rule", "keep out")))
+                    else:
+                        self.notes.append(f"{hc['rule']}: keep-out device inside a {hc['hint']} cut")
+            self.cuts[hc["hint"]] = nodes
 
     def demands(self):
         """Separations asked for by an earlier failed pass on the other axis
@@ -280,10 +387,10 @@ class AxisPass:
             return None
         return int(math.ceil(math.sqrt(s * s - dx * dx) - 1e-9))
 
-    def _empty_between(self, pieces, P, Q):
+    def _empty_between(self, group, P, Q):
         """No piece inside the open region between P (below) and Q (above)."""
         x0, x1 = (P.a1, Q.a0) if P.a1 <= Q.a0 else (Q.a1, P.a0)
-        for T in pieces:
+        for T in self.index(group).query(x0, x1, P.hi, Q.lo):
             if T is P or T is Q:
                 continue
             if T.a0 < x1 and T.a1 > x0 and T.lo < Q.lo and T.hi > P.hi:
@@ -297,18 +404,21 @@ class AxisPass:
         s = r.value
         order = sorted(pieces, key=lambda P: P.lo)
         los = [P.lo for P in order]
+        hz = self.R.horizon
         for P in pieces:
             w0, w1 = P.a0 - s, P.a1 + s
             cov = []
             j = bisect.bisect_left(los, P.hi)
             for Q in order[j:]:
+                if Q.lo - P.hi > hz:
+                    break
                 if Q.a1 <= w0 or Q.a0 >= w1:
                     continue
                 seg = (max(Q.a0, w0), min(Q.a1, w1))
                 if not _covered(seg, cov):
                     dx = max(Q.a0 - P.a1, P.a0 - Q.a1)
                     w = self._euclid(s, dx)
-                    if w is not None and (dx <= 0 or self._empty_between(pieces, P, Q)):
+                    if w is not None and (dx <= 0 or self._empty_between(r.a, P, Q)):
                         if Q.lo - P.hi < w:
                             self.notes.append(f"{r.rule}: drawn {(Q.lo - P.hi) * self.c.unit:.3f}")
                         self.g.arc(P.hi_n, Q.lo_n, w, ("spacing", r.rule, P, Q, s, r.a, r.a))
@@ -323,36 +433,56 @@ class AxisPass:
             return
         s = r.value
         ex = r.extra.get("corner_ok")
-        exempt = self.ids_of(ex) if ex else []
+        exempt = ex if ex and self.pieces(ex)[0] else None
+        hz = self.R.horizon
+        # pieces of B (or A) shadow farther ones when their material is ordered
+        # by a same-group spacing of its own
+        shade_b, shade_a = self.R.ordered(r.b), self.R.ordered(r.a)
+        up = sorted(B, key=lambda Q: Q.lo)
+        ups = [Q.lo for Q in up]
+        dn = sorted(B, key=lambda Q: -Q.hi)
+        dns = [-Q.hi for Q in dn]
         for P in A:
-            for Q in B:
-                dx = max(Q.a0 - P.a1, P.a0 - Q.a1)
-                if dx >= s:
-                    continue
-                if Q.lo >= P.hi:
-                    lo, hi = P, Q
-                elif P.lo >= Q.hi:
-                    lo, hi = Q, P
+            w0, w1 = P.a0 - s, P.a1 + s
+            for direction in (1, -1):
+                cov = []
+                if direction == 1:
+                    seq = up[bisect.bisect_left(ups, P.hi):]
                 else:
-                    continue
-                gap = hi.lo - lo.hi
-                if gap == 0 and s > 0:
-                    continue      # drawn touching: the kit allows it (gate corner)
-                w = self._euclid(s, dx)
-                if w is None:
-                    continue
-                if dx >= 0 and exempt and self._corner_exempt(exempt, P, Q, lo, hi):
-                    continue
-                if gap < w:
-                    self.notes.append(f"{r.rule}: drawn {gap * self.c.unit:.3f}")
-                self.g.arc(lo.hi_n, hi.lo_n, w, ("spacing", r.rule, lo, hi, s, r.a if lo is P else r.b, r.b if lo is P else r.a))
+                    seq = dn[bisect.bisect_left(dns, -P.lo):]
+                for Q in seq:
+                    gap = (Q.lo - P.hi) if direction == 1 else (P.lo - Q.hi)
+                    if gap > hz:
+                        break
+                    if Q.a1 <= w0 or Q.a0 >= w1:
+                        continue
+                    seg = (max(Q.a0, w0), min(Q.a1, w1))
+                    if shade_b and _covered(seg, cov):
+                        continue
+                    cov.append(seg)
+                    self._cross_pair(r, P, Q, direction, gap, s, exempt)
+                    if shade_b and _covered((w0, w1), cov):
+                        break
 
-    def _corner_exempt(self, ids, P, Q, lo, hi):
+    def _cross_pair(self, r, P, Q, direction, gap, s, exempt):
+        lo, hi = (P, Q) if direction == 1 else (Q, P)
+        if gap == 0 and s > 0:
+            return      # drawn touching: the kit allows it (gate corner)
+        dx = max(Q.a0 - P.a1, P.a0 - Q.a1)
+        w = self._euclid(s, dx)
+        if w is None:
+            return
+        if dx >= 0 and exempt and self._corner_exempt(exempt, P, Q, lo, hi):
+            return
+        if gap < w:
+            self.notes.append(f"{r.rule}: drawn {gap * self.c.unit:.3f}")
+        self.g.arc(lo.hi_n, hi.lo_n, w, ("spacing", r.rule, lo, hi, s, r.a if lo is P else r.b,
+                                         r.b if lo is P else r.a))
+
+    def _corner_exempt(self, group, P, Q, lo, hi):
         x0, x1 = (P.a1, Q.a0) if P.a1 <= Q.a0 else (Q.a1, P.a0)
-        for i in ids:
-            a0, a1 = self.across(i)
-            b0, b1 = self.along(i)
-            if a0 <= x1 and a1 >= x0 and b0 <= hi.lo and b1 >= lo.hi:
+        for T in self.index(group).query(x0, x1, lo.hi, hi.lo):
+            if T.lo <= hi.lo and T.hi >= lo.hi:
                 return True
         return False
 
@@ -372,9 +502,10 @@ class AxisPass:
         else:
             items = [(P, r.value) for P in self.pieces(r.a)[0]]
         base = r.value
+        iO = self.index(r.b)
         for X, v in items:
             found = False
-            for P in O:
+            for P in iO.query(X.a0 - base, X.a1 + base, X.lo, X.hi):
                 if P.lo > X.lo or P.hi < X.hi:
                     continue
                 if P.a1 <= X.a0 or P.a0 >= X.a1:
@@ -399,11 +530,11 @@ class AxisPass:
                 self.notes.append(f"{r.rule}: inner shape not inside {r.b}")
 
     def extension(self, r):
-        O, _ = self.pieces(r.b)
+        iO = self.index(r.b)
         for i in self.ids_of(r.a):
             a, b = self.along(i)
             c0, c1 = self.across(i)
-            for P in O:
+            for P in iO.query(c0, c1, a, b):
                 if P.a1 <= c0 or P.a0 >= c1 or P.lo > a or P.hi < b:
                     continue
                 if P.lo < a:
@@ -438,13 +569,26 @@ class AxisPass:
             comp = {}
             for i in ids:
                 comp.setdefault(f(i), []).append(i)
-            lim = ar.extra["um2"] * R.area_keep_below / (u * u)
+            amin = ar.extra["um2"] / (u * u)
+            lim = amin * R.area_keep_below
             for m in comp.values():
                 a = sum((bs[i][2] - bs[i][0]) * (bs[i][3] - bs[i][1]) for i in m)
-                if a < lim:
-                    for i in m:
-                        lo, hi = self.along(i)
-                        self.g.arc(self.lo[i], self.hi[i], hi - lo, ("area", ar.rule))
+                if a >= lim:
+                    continue
+                x0 = min(bs[i][0] for i in m); y0 = min(bs[i][1] for i in m)
+                x1 = max(bs[i][2] for i in m); y1 = max(bs[i][3] for i in m)
+                if a == (x1 - x0) * (y1 - y0):
+                    # a rectangle: its extent along the axis covers the area at its width
+                    lo_c, hi_c = (x0, x1) if self.k == 0 else (y0, y1)
+                    acr = (y1 - y0) if self.k == 0 else (x1 - x0)
+                    ln = next(self.lo[i] for i in m if self.along(i)[0] == lo_c)
+                    hn = next(self.hi[i] for i in m if self.along(i)[1] == hi_c)
+                    need = -(-int(math.ceil(amin - 1e-9)) // acr)
+                    self.g.arc(ln, hn, min(need, hi_c - lo_c) if a >= amin else need, ("area", ar.rule))
+                    continue
+                for i in m:
+                    lo, hi = self.along(i)
+                    self.g.arc(self.lo[i], self.hi[i], hi - lo, ("area", ar.rule))
 
     def labels(self):
         R, g = self.R, self.g
@@ -457,7 +601,7 @@ class AxisPass:
                 raise Infeasible(f"{self.c.path}: label {lb.text} on layer '{lb.layer}': no label group "
                                  f"for that layer in {R.path}")
             P0 = None
-            for P in self.pieces(grp)[0]:
+            for P in self.index(grp).query(c0, c1, a, b):
                 if P.lo > a or P.hi < b:
                     continue
                 if c1 > c0:
@@ -536,12 +680,20 @@ class AxisPass:
         # implant bands: a diffusion stays clear of the other implant's bands
         bands = sp.get("bands", {})
         for r in R.implants:
+            v = r.value
             for (b0, b1), (d0, d1) in bands.get(r.extra["opposite"], []):
                 for P in self.pieces(r.a)[0]:
-                    if P.hi + r.value <= b0:
-                        g.upper.append((P.hi_n, d0 - r.value, f"{r.extra['opposite']} band ({r.rule})"))
-                    elif P.lo - r.value >= b1:
-                        g.arc(BL, P.lo_n, d1 + r.value, ("implant band", r.rule))
+                    if P.hi + v <= b0:
+                        g.upper.append((P.hi_n, d0 - v, f"{r.extra['opposite']} band ({r.rule})"))
+                    elif P.lo - v >= b1:
+                        g.arc(BL, P.lo_n, d1 + v, ("implant band", r.rule))
+            # a diffusion whose implant lay inside its own band stays inside it
+            for (b0, b1), (d0, d1) in bands.get(r.extra["implant"], []):
+                for P in self.pieces(r.a)[0]:
+                    if P.lo - v >= b0 and P.hi + v <= b1:
+                        if b0 > -ext:
+                            g.arc(BL, P.lo_n, d0 + v, ("implant band", r.rule + " (own band)"))
+                        g.upper.append((P.hi_n, d1 - v, f"{r.extra['implant']} band ({r.rule})"))
         # pins on the routing grid
         pg = sp.get("pin_grid")
         if pg:
@@ -553,6 +705,7 @@ class AxisPass:
     # ------------------------------------------------------------- apply
     def apply(self, pos):
         k = self.k
+        self.cuts_out = {h: [(pos[cl], pos[cr]) for cl, cr, a, b in ns] for h, ns in getattr(self, "cuts", {}).items()}
         for i, s in enumerate(self.c.shapes):
             s.b[k], s.b[k + 2] = pos[self.lo[i]], pos[self.hi[i]]
         for j, lb in enumerate(self.c.labels):

@@ -91,3 +91,22 @@ def write(c: CellGeom, path):
         m.props.append((f"MASKHINTS_{k}", " ".join(str(v) for r in rs for v in r)))
     m.props.append(("FIXED_BBOX", f"0 0 {c.W} {c.H}"))
     magio.write(m, path)
+
+
+def subtract(b, cut):
+    """Rectangle b minus rectangle cut, as up to four rectangles."""
+    if not (b[0] < cut[2] and cut[0] < b[2] and b[1] < cut[3] and cut[1] < b[3]):
+        return [list(b)]
+    x1, y1, x2, y2 = b
+    cx1, cy1, cx2, cy2 = cut
+    out = []
+    if y1 < cy1:
+        out.append([x1, y1, x2, cy1])
+    if cy2 < y2:
+        out.append([x1, cy2, x2, y2])
+    my1, my2 = max(y1, cy1), min(y2, cy2)
+    if x1 < cx1:
+        out.append([x1, my1, cx1, my2])
+    if cx2 < x2:
+        out.append([cx2, my1, x2, my2])
+    return out

@@ -52,6 +52,9 @@ class RuleTable:
     area_keep_below: float
     clearance: dict                   # group -> Rule
     implants: list
+    hint_cuts: list = field(default_factory=list)      # [dict] (values in units)
+    horizon: int = 0                                   # visibility horizon (units)
+    topology: list = field(default_factory=list)       # extra groups kept connected
     type_groups: dict = field(default_factory=dict)   # type -> [groups]
 
     def groups_of(self, t):
@@ -59,6 +62,12 @@ class RuleTable:
 
     def known_types(self):
         return set(self.type_groups)
+
+    def ordered(self, group):
+        """Is every type of the group in a group with a same-group spacing
+        (so its pieces keep their order among themselves)?"""
+        same = {r.a for r in self.spacing if r.a == r.b}
+        return all(any(g in same for g in self.type_groups.get(t, ())) for t in self.groups[group])
 
 
 def _units(v, grid, where):
@@ -136,9 +145,21 @@ def load(path=DEFAULT) -> RuleTable:
         grp(e["types"], f"implants[{i}]")
         implants.append(Rule("implant", e["types"], "", _units(e["value"], grid, f"{path}: implants[{i}]"),
                              str(e["rule"]), {"implant": e["implant"], "opposite": e["opposite"]}))
+    cuts = []
+    for i, e in enumerate(d.get("hint_cuts", [])):
+        w = f"{path}: hint_cuts[{i}]"
+        for k in ("hint", "cut_around", "space", "rule", "keep_out", "grow", "min_piece"):
+            if k not in e:
+                raise RuleError(f"{w}: needs '{k}'")
+        grp(e["cut_around"], w)
+        grp(e["keep_out"], w)
+        cuts.append(dict(e, space=_units(e["space"], grid, w), grow=_units(e["grow"], grid, w),
+                         min_piece=_units(e["min_piece"], grid, w)))
     t = RuleTable(str(path), grid, groups, contacts, set(d["devices"]["types"]), dict(d["label_groups"]),
                   width, spacing, enclosure, extension, area, float(d.get("area_keep_below", 2.0)),
-                  clearance, implants, tg)
+                  clearance, implants, hint_cuts=cuts, type_groups=tg,
+                  topology=[grp(g, "topology") for g in d.get("topology", [])],
+                  horizon=_units(float(d.get("visibility_horizon", 4.0)), grid, f"{path}: visibility_horizon"))
     check_required(t, d.get("required", []))
     return t
 

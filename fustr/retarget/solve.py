@@ -177,7 +177,10 @@ class Graph:
             if dist[r] + off[u] > val:
                 self._raise_chain(dist, pred, r, val - off[u], f"{self.label(u)} bounded by {why}")
         self._dist, self._pred = dist, pred
-        if order is not None and self.prefer:
+        if self.prefer:
+            if order is None:
+                Cd = nx.condensation(G)
+                order = [m for c in nx.topological_sort(Cd) for m in Cd.nodes[c]["members"]]
             dist = self._pull(G, order, dist, lb, snaps, covers_by_hi)
         pos = [dist[roots[x]] + off[x] for x in range(n)]
         bad = [x for x in range(n) if pos[x] < NEG // 2]
@@ -188,7 +191,9 @@ class Graph:
     def _pull(self, G, order, dist, lb, snaps, covers):
         """Reverse sweep: a class whose members are mostly low edges of
         stretchable shapes moves up to the latest position its successors
-        allow (fixed, snapped, bounded and pin classes stay)."""
+        allow (fixed, snapped, bounded and pin classes stay).  Raising a
+        class only loosens the arcs into it and respects the arcs out of it
+        at the successors' current places, so any order stays feasible."""
         roots, off = self._roots, self._off
         score = {}
         for u, v in self.prefer.items():

@@ -1,0 +1,461 @@
+"""Liberty characterisation of one cell at one corner (one ngspice circuit:
+every table point, pin-capacitance, leakage and constraint-sweep instance is
+its own sub-circuit, one transient).  Ideal linear ramps on the inputs
+(20-80 % slew = index), capacitive loads, delays 50 %-50 %, transitions 20-80 %.
+
+Domino cells run two circuits: a short one that finds the slowest data input
+(CLK->X with each input high), then the tables with that input.
+
+Criteria (stated, from bench.yaml liberty.*):
+  setup, input rising (domino) / vector change (DCVS): latest data edge before
+    CLK rise at which the CLK->out delay is at most (1 + pushout) x its value
+    with the data settled early, and (DCVS, falling-input setup for domino) the
+    output that must stay low peaks below glitch_frac x VDD;
+  hold: earliest data edge after CLK rise at which the output that evaluates
+    still reaches 90 % VDD with at most (1 + pushout) x the settled delay, and
+    the other output peaks below glitch_frac x VDD.
+Internal power: output rising: E(VDD) - C_load VDD^2; output falling: E(VDD);
+CLK pin (domino, no output change): E(VDD) per CLK edge.  Leakage: VDD x
+supply current at the end of a 3 ns settle in each state."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import cellinfo as ci
+from .row import bench
+from .spice import Deck
+from .stim import Wave, place, full_ramp
+
+SETTLE = 4e-9
+
+
+class Char:
+    def __init__(self, corner, cell, rec, vbk=None, ci_mode=False, slews=None, loads=None):
+        self.cfg = bench()
+        lc = self.cfg["liberty"]
+        self.corner, self.cell, self.rec, self.vbk = corner, cell, rec, vbk
+        self.slews = slews or (lc["ci_slews"] if ci_mode else lc["slews"])
+        self.loads = loads or (lc["ci_loads"] if ci_mode else lc["loads"])
+        self.npts = lc["ci_constraint_points"] if ci_mode else lc["constraint_points"]
+        self.kind = ci.kind(cell)
+        self.deck = None
+
+    # ------------------------------------------------------------------
+    def new(self, title):
+        self.deck = Deck(self.corner, f"{self.cell} {title}")
+        self.vdd = self.deck.vdd
+        self.tstop = 0.0
+        self.fns = []
+
+    def stop(self, t):
+        self.tstop = max(self.tstop, t)
+
+    def run(self, wd, tag):
+        res = self.deck.run(wd, tag, [("tran", f"tran 5p {self.tstop:.4g} 0 {self.cfg['tran_max_step']:.3g}")])
+        W = res["tran"]
+        out = {}
+        for fn in self.fns:
+            fn(W, out)
+        return out
+
+    def inst(self, tag, waves, load, clk=None):
+        return place(self.deck, tag, self.rec, self.cell, waves, load=load, clk=clk,
+                     driver=False, vbk=self.vbk, probes=True)
+
+    # ---- generic measurements -----------------------------------------
+    def edge_meas(self, W, n, pin, out, t_in, rise_in, rise_out, load, window):
+        vdd = self.vdd
+        lo, hi = self.cfg["liberty"]["slew_lo"], self.cfg["liberty"]["slew_hi"]
+        tin = W.cross(f"v({n[pin]})", vdd / 2, t_in - window, t_in + window, rise=rise_in)
+        tx = W.cross(f"v({n[out]})", vdd / 2, t_in - window / 4, t_in + window, rise=rise_out)
+        if tin is None or tx is None:
+            return None
+        a = W.cross(f"v({n[out]})", (lo if rise_out else hi) * vdd, t_in - window / 4, t_in + window, rise=rise_out)
+        b = W.cross(f"v({n[out]})", (hi if rise_out else lo) * vdd, a or tin, t_in + window, rise=rise_out)
+        e = -vdd * W.integ(n["isup"], t_in - window / 8, t_in + window)
+        if rise_out:
+            e -= load * vdd * vdd
+        return {"delay": tx - tin, "trans": (b - a) if (a and b) else None, "energy": e}
+
+    # ---- pin caps & leakage -------------------------------------------
+    def pincaps(self, base_levels: dict, clk_level=0):
+        """Each input pin (and CLK) ramped alone; C = charge / VDD."""
+        sl = self.cfg["input_slew"]
+        t1, t2 = 0.5e-9, 2.5e-9
+        pins = ci.inputs(self.cell) + (["CLK"] if ci.clocked(self.cell) else [])
+        ns = {}
+        for p in pins:
+            waves = {q: base_levels[q] for q in ci.inputs(self.cell)}
+            if ci.clocked(self.cell):
+                waves["CLK"] = clk_level
+            waves[p] = Wave(0, self.vdd).to(t1, 1, sl).to(t2, 0, sl)
+            clk = waves.pop("CLK") if "CLK" in waves else None
+            if isinstance(clk, int):
+                clk = Wave(clk, self.vdd)
+            ns[p] = self.inst(f"pc_{p}", waves, None, clk=clk)
+        self.stop(4.5e-9)
+        vdd = self.vdd
+
+        def an(W, out):
+            caps = {}
+            for p, n in ns.items():
+                key = "iCLK" if p == "CLK" else f"i{p}"
+                qr = -W.integ(n[key], 0, (t1 + t2) / 2)
+                qf = W.integ(n[key], (t1 + t2) / 2, 4.5e-9)
+                caps[p] = {"rise": qr / vdd, "fall": qf / vdd, "c": (qr + qf) / 2 / vdd}
+            out["pincaps"] = caps
+        self.fns.append(an)
+
+    def leakage(self, states):
+        """states: [(when, {pin: level}, clk_level)]; clk 1 = raised at 1 ns."""
+        ns = []
+        for k, (when, lv, ck) in enumerate(states):
+            clk = None
+            if ci.clocked(self.cell):
+                clk = Wave(0, self.vdd)
+                if ck:
+                    clk.to(1e-9, 1, self.cfg["input_slew"])
+            ns.append((when, self.inst(f"lk{k}", dict(lv), None, clk=clk)))
+        self.stop(4e-9)
+
+        def an(W, out):
+            out["leakage"] = [{"when": w, "value": -self.vdd * W.integ(n["isup"], 3e-9, 4e-9) / 1e-9}
+                              for w, n in ns]
+        self.fns.append(an)
+
+    # ---- tables -------------------------------------------------------
+    def grid(self):
+        return [(i, j, s, c) for i, s in enumerate(self.slews) for j, c in enumerate(self.loads)]
+
+    def static_tables(self):
+        cell = self.cell
+        ins, outs = ci.inputs(cell), ci.outputs(cell)
+        arcs = []
+        for p in ins:
+            v0, v1, _ = ci.sensitizing(cell, p)
+            lo_, hi_ = dict(v0, **{p: 0}), dict(v0, **{p: 1})
+            base = ci.pin_levels(cell, lo_)
+            for o2 in outs:
+                e0, e1 = ci.spec(cell, lo_)[o2], ci.spec(cell, hi_)[o2]
+                if e0 == e1:
+                    continue
+                arcs.append((p, o2, "positive_unate" if e1 == 1 else "negative_unate", base))
+        res_ns = []
+        for (p, o, sense, base) in arcs:
+            for i, j, s, c in self.grid():
+                r = full_ramp(s)
+                t1 = 0.3e-9 + r
+                t2 = t1 + r + SETTLE
+                w = {q: base[q] for q in ins}
+                w[p] = Wave(0, self.vdd).to(t1, 1, s).to(t2, 0, s)
+                n = self.inst(f"t_{p}_{o}_{i}_{j}", w, c)
+                res_ns.append((p, o, sense, i, j, c, t1, t2, r, n))
+                self.stop(t2 + r + SETTLE)
+
+        def an(W, out):
+            tabs = {}
+            for p, o, sense, i, j, c, t1, t2, r, n in res_ns:
+                a = tabs.setdefault((p, o), {"related": p, "pin": o, "sense": sense, "type": "combinational",
+                                             "points": {}})
+                up = sense == "positive_unate"
+                m1 = self.edge_meas(W, n, p, o, t1, True, up, c, r + SETTLE / 2)
+                m2 = self.edge_meas(W, n, p, o, t2, False, not up, c, r + SETTLE / 2)
+                mr, mf = (m1, m2) if up else (m2, m1)
+                a["points"][(i, j)] = {"rise": mr, "fall": mf}
+            out["arcs"] = list(tabs.values())
+        self.fns.append(an)
+
+    def clocked_tables(self, vec_for_out: dict):
+        """CLK -> out rise (evaluate) and fall (precharge) for each output,
+        with the vector that makes it evaluate; CLK slew x load."""
+        cell = self.cell
+        ins = ci.inputs(cell)
+        res_ns = []
+        for o, v in vec_for_out.items():
+            lv = ci.pin_levels(cell, v)
+            for i, j, s, c in self.grid():
+                r = full_ramp(s)
+                t1 = 0.5e-9 + r
+                t2 = t1 + r + SETTLE
+                ck = Wave(0, self.vdd).to(t1, 1, s).to(t2, 0, s)
+                n = self.inst(f"k_{o}_{i}_{j}", {q: lv[q] for q in ins}, c, clk=ck)
+                res_ns.append((o, i, j, c, t1, t2, r, n))
+                self.stop(t2 + r + SETTLE)
+
+        def an(W, out):
+            tabs = {}
+            for o, i, j, c, t1, t2, r, n in res_ns:
+                a = tabs.setdefault(o, {"related": "CLK", "pin": o, "sense": "positive_unate",
+                                        "type": "combinational", "points": {}})
+                mr = self.edge_meas(W, n, "CLK", o, t1, True, True, c, r + SETTLE / 2)
+                mf = self.edge_meas(W, n, "CLK", o, t2, False, False, c, r + SETTLE / 2)
+                a["points"][(i, j)] = {"rise": mr, "fall": mf}
+            out.setdefault("arcs", []).extend(tabs.values())
+        self.fns.append(an)
+
+    def data_tables(self, pin):
+        """Domino: CLK high, data input rises -> X rises (falls only by precharge)."""
+        cell = self.cell
+        ins = ci.inputs(cell)
+        res_ns = []
+        for i, j, s, c in self.grid():
+            r = full_ramp(s)
+            t0 = 0.5e-9
+            t1 = t0 + 1e-9 + r
+            ck = Wave(0, self.vdd).to(t0, 1, self.cfg["input_slew"])
+            w = {q: 0 for q in ins}
+            w[pin] = Wave(0, self.vdd).to(t1, 1, s)
+            n = self.inst(f"d_{i}_{j}", w, c, clk=ck)
+            res_ns.append((i, j, c, t1, r, n))
+            self.stop(t1 + r + SETTLE)
+
+        def an(W, out):
+            a = {"related": pin, "pin": "X", "sense": "positive_unate", "type": "combinational",
+                 "points": {}, "rise_only": True}
+            for i, j, c, t1, r, n in res_ns:
+                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, pin, "X", t1, True, True, c, r + SETTLE / 2)}
+            out.setdefault("arcs", []).append(a)
+        self.fns.append(an)
+
+    def clock_power(self):
+        """Domino: energy per CLK edge with all inputs low (output stays low)."""
+        ins = ci.inputs(self.cell)
+        ns = []
+        for i, s in enumerate(self.slews):
+            r = full_ramp(s)
+            t1 = 0.5e-9 + r
+            t2 = t1 + r + SETTLE
+            ck = Wave(0, self.vdd).to(t1, 1, s).to(t2, 0, s)
+            ns.append((i, t1, t2, r, self.inst(f"cp_{i}", {q: 0 for q in ins}, self.loads[0], clk=ck)))
+            self.stop(t2 + r + SETTLE)
+
+        def an(W, out):
+            pw = {}
+            for i, t1, t2, r, n in ns:
+                er = -self.vdd * W.integ(n["isup"], t1 - r, t1 + r + SETTLE / 2)
+                ef = -self.vdd * W.integ(n["isup"], t2 - r, t2 + r + SETTLE / 2)
+                pw[i] = {"rise": er, "fall": ef}
+            out["clock_power"] = pw
+        self.fns.append(an)
+
+    # ---- constraints --------------------------------------------------
+    def sweep(self, name, pin_changes, v_before, v_after, clk_at, taus, judge):
+        """Instances with the data change (v_before -> v_after) at clk_at - tau
+        (setup, tau > 0 = before the clock) or clk_at + tau (hold)."""
+        ins = ci.inputs(self.cell)
+        sl = self.cfg["input_slew"]
+        lb, la = ci.pin_levels(self.cell, v_before), ci.pin_levels(self.cell, v_after)
+        ns = []
+        for k, (tau, t_data) in enumerate(taus):
+            w = {}
+            for q in ins:
+                w[q] = Wave(lb[q], self.vdd)
+                if la[q] != lb[q]:
+                    w[q].to(t_data, la[q], sl)
+            ck = Wave(0, self.vdd).to(clk_at, 1, sl).to(clk_at + SETTLE, 0, sl)
+            ns.append((tau, self.inst(f"s_{name}_{k}", w, self.loads[0], clk=ck)))
+        self.stop(clk_at + SETTLE + 1e-9)
+
+        def an(W, out):
+            pts = [(tau, judge(W, n)) for tau, n in ns]
+            out.setdefault("sweeps", {})[name] = pts
+        self.fns.append(an)
+
+    def judge(self, rise_out, low_outs, dref_key):
+        """score <= 0: pass.  score = max(delay/dref - 1 - pushout,
+        peak/VDD - glitch of outputs that must stay low); inf when the output
+        does not reach 90 %."""
+        lc = self.cfg["liberty"]
+        vdd = self.vdd
+
+        def f(W, n, dref=None):
+            tck = W.cross(f"v({n['CLK']})", vdd / 2, 0, None, rise=True)
+            sc = []
+            if rise_out:
+                tx = W.cross(f"v({n[rise_out]})", vdd / 2, tck - 1e-9, tck + SETTLE * 0.9, rise=True)
+                fin = W.at(f"v({n[rise_out]})", tck + SETTLE * 0.9)
+                if tx is None or fin < 0.9 * vdd:
+                    return {"delay": None, "score": float("inf")}
+                d = tx - tck
+            else:
+                d = None
+            peaks = [W.extreme(f"v({n[o]})", tck, tck + SETTLE * 0.9, max) for o in low_outs]
+            return {"delay": d, "peaks": peaks,
+                    "glitch": max([p / vdd - lc["glitch_frac"] for p in peaks], default=-1)}
+        return f
+
+    @staticmethod
+    def boundary(pts, dref, push, setup=True):
+        """Constraint value from a sweep: pts [(tau, meas)] with tau = time of the
+        data edge before (setup) or after (hold) CLK.  Returns the smallest tau
+        that passes (all larger taus pass), interpolated on the score."""
+        def score(m):
+            s = m.get("glitch", -1)
+            if "delay" in m and m.get("score") == float("inf"):
+                return float("inf")
+            if m.get("delay") is not None and dref:
+                s = max(s, m["delay"] / dref - 1 - push)
+            return s
+        sp = sorted(((t, score(m)) for t, m in pts), key=lambda x: -x[0])   # large tau first
+        if sp[0][1] > 0:
+            return None, "fails at the largest tau"
+        prev = sp[0]
+        for t, s in sp[1:]:
+            if s > 0:
+                t0, s0 = prev
+                if s == float("inf"):
+                    return (t0 + t) / 2, "midpoint (no crossing to interpolate)"
+                return t0 + (t - t0) * (0 - s0) / (s - s0), "interpolated"
+            prev = (t, s)
+        return sp[-1][0], "passes at the smallest tau tried (bound)"
+
+    # ---- top-level ----------------------------------------------------
+    def characterise(self, wd: Path, tables_only=False):
+        cell, kind = self.cell, self.kind
+        ins = ci.inputs(cell)
+        res = {"cell": cell, "corner": self.corner, "slews": self.slews, "loads": self.loads,
+               "kind": kind}
+        if kind == "static":
+            self.new("liberty")
+            self.static_tables()
+            if not tables_only:
+                self.pincaps({p: 0 for p in ins})
+                self.leakage([(" & ".join(f"{'' if v[p] else '!'}{p}" for p in ins),
+                               ci.pin_levels(cell, v), 0) for v in ci.vectors(cell)])
+            res.update(self.run(wd, f"lib_{self.corner}_{cell}"))
+        elif kind in ("tie", "decap", "passive"):
+            self.new("liberty")
+            self.leakage([("", {}, 0)])
+            res.update(self.run(wd, f"lib_{self.corner}_{cell}"))
+        elif kind == "domino":
+            res.update(self.characterise_domino(wd, tables_only))
+        elif kind == "dcvs":
+            res.update(self.characterise_dcvs(wd, tables_only))
+        return res
+
+    def characterise_domino(self, wd, tables_only):
+        cell = self.cell
+        ins = ci.inputs(cell)
+        vdd_sl = self.cfg["input_slew"]
+        # step 1: slowest data input
+        self.new("worst input")
+        ns = {}
+        for p in ins:
+            ck = Wave(0, 1).to(1e-9, 1, vdd_sl)
+            ns[p] = self.inst(f"w_{p}", {q: int(q == p) for q in ins}, self.loads[0],
+                              clk=Wave(0, self.deck.vdd).to(1e-9, 1, vdd_sl))
+        self.stop(1e-9 + SETTLE)
+
+        def an(W, out):
+            out["per_input"] = {p: W.cross(f"v({n['X']})", self.vdd / 2, 0.5e-9, None, rise=True)
+                                - W.cross(f"v({n['CLK']})", self.vdd / 2, 0.5e-9, None, rise=True)
+                                for p, n in ns.items()}
+        self.fns.append(an)
+        s1 = self.run(wd, f"lib_{self.corner}_{cell}_w")
+        worst = max(s1["per_input"], key=lambda p: s1["per_input"][p])
+        res = {"worst_input": worst, "per_input": s1["per_input"]}
+        # step 2
+        self.new("liberty")
+        vw = {p: int(p == worst) for p in ins}
+        self.clocked_tables({"X": vw})
+        self.data_tables(worst)
+        if not tables_only:
+            self.clock_power()
+            self.pincaps({p: 0 for p in ins}, clk_level=0)
+            low = {p: 0 for p in ins}
+            self.leakage([("!CLK", low, 0), ("CLK & !X", low, 1),
+                          ("CLK & X", ci.pin_levels(cell, vw), 1)])
+            d0 = s1["per_input"][worst]
+            taus = self.taus(d0)
+            clk_at = 1.5e-9 + 3 * d0
+            J = self.judge
+            self.sweep("setup_rise", worst, {p: 0 for p in ins}, vw, clk_at,
+                       [(t, clk_at - t) for t in taus], J("X", [], None))
+            self.sweep("setup_fall", worst, vw, {p: 0 for p in ins}, clk_at,
+                       [(t, clk_at - t) for t in taus], J(None, ["X"], None))
+            self.sweep("hold_fall", worst, vw, {p: 0 for p in ins}, clk_at,
+                       [(t, clk_at + t) for t in taus], J("X", [], None))
+            self.sweep("ref", worst, vw, vw, clk_at, [(0.0, clk_at)], J("X", [], None))
+        r2 = self.run(wd, f"lib_{self.corner}_{cell}")
+        res.update(r2)
+        if not tables_only:
+            res["constraints"] = self.constraints_from(r2, {"X": "ref"},
+                                                       {worst: {"setup_rise": "setup_rise", "setup_fall": "setup_fall",
+                                                                "hold_fall": "hold_fall"}})
+            # the slowest input's values apply to every data input (stated)
+            c = res["constraints"][worst]
+            res["constraints"] = {p: dict(c, measured_on=worst) for p in ins}
+        return res
+
+    def taus(self, d0):
+        n = self.npts
+        a, b = self.cfg["liberty"]["constraint_span"]
+        lo, hi = a * d0, b * d0
+        return [lo + (hi - lo) * k / (n - 1) for k in range(n)]
+
+    def constraints_from(self, r, refs, plan):
+        push = self.cfg["liberty"]["pushout"]
+        out = {}
+        for pin, kinds in plan.items():
+            c = {}
+            for kname, sweep in kinds.items():
+                pts = r["sweeps"][sweep]
+                ref_name = refs.get(kname + "_ref") or refs.get("X")
+                dref = r["sweeps"][ref_name][0][1]["delay"]
+                val, how = self.boundary(pts, dref, push)
+                c[kname] = {"value": val, "how": how, "dref": dref}
+            out[pin] = c
+        return out
+
+    def characterise_dcvs(self, wd, tables_only):
+        cell = self.cell
+        ins, tins = ci.inputs(cell), ci.true_inputs(cell)
+        vs = ci.vectors(cell)
+        vx = next(v for v in vs if ci.spec(cell, v)["X"] == 1)
+        vxn = next(v for v in vs if ci.spec(cell, v)["X_N"] == 1)
+        res = {}
+        # nominal delays for the sweeps come from a reference instance per sweep
+        self.new("liberty")
+        self.clocked_tables({"X": vx, "X_N": vxn})
+        plan = {}
+        refs = {}
+        if not tables_only:
+            self.pincaps(ci.pin_levels(cell, {p: 0 for p in tins}), clk_level=0)
+            self.leakage([("!CLK", ci.pin_levels(cell, vs[0]), 0)] +
+                         [("CLK & " + " & ".join(f"{'' if v[p] else '!'}{p}" for p in tins),
+                           ci.pin_levels(cell, v), 1) for v in vs])
+            lo, hi = self.cfg["liberty"]["dcvs_constraint_range"]
+            taus = [lo + (hi - lo) * k / (self.npts - 1) for k in range(self.npts)]
+            clk_at = 2.5e-9
+            for p in tins:
+                v0, v1, o = ci.sensitizing(cell, p)       # p: 0 -> 1 makes o rise
+                ob = "X_N" if o == "X" else "X"
+                J = self.judge
+                self.sweep(f"{p}_sr", p, v0, v1, clk_at, [(t, clk_at - t) for t in taus], J(o, [ob], None))
+                self.sweep(f"{p}_sf", p, v1, v0, clk_at, [(t, clk_at - t) for t in taus], J(ob, [o], None))
+                self.sweep(f"{p}_hr", p, v0, v1, clk_at, [(t, clk_at + t) for t in taus], J(ob, [o], None))
+                self.sweep(f"{p}_hf", p, v1, v0, clk_at, [(t, clk_at + t) for t in taus], J(o, [ob], None))
+                self.sweep(f"{p}_r1", p, v1, v1, clk_at, [(0.0, clk_at)], J(o, [], None))
+                self.sweep(f"{p}_r0", p, v0, v0, clk_at, [(0.0, clk_at)], J(ob, [], None))
+                plan[p] = {"setup_rise": f"{p}_sr", "setup_fall": f"{p}_sf",
+                           "hold_rise": f"{p}_hr", "hold_fall": f"{p}_hf"}
+                refs[p] = {"setup_rise": f"{p}_r1", "setup_fall": f"{p}_r0",
+                           "hold_rise": f"{p}_r0", "hold_fall": f"{p}_r1"}
+        r = self.run(wd, f"lib_{self.corner}_{cell}")
+        res.update(r)
+        if not tables_only:
+            push = self.cfg["liberty"]["pushout"]
+            cons = {}
+            for p, kinds in plan.items():
+                c = {}
+                for kname, sw in kinds.items():
+                    dref = r["sweeps"][refs[p][kname]][0][1]["delay"]
+                    val, how = self.boundary(r["sweeps"][sw], dref, push)
+                    c[kname] = {"value": val, "how": how, "dref": dref}
+                cons[p] = c
+                # the complement rail switches the other way at the same time
+                sw = {"setup_rise": "setup_fall", "setup_fall": "setup_rise",
+                      "hold_rise": "hold_fall", "hold_fall": "hold_rise"}
+                cons[p + "_N"] = {sw[k]: v for k, v in c.items()}
+            res["constraints"] = cons
+        return res
