@@ -5,9 +5,9 @@ PY      ?= python3
 BUILD   := build
 STAMP   := $(BUILD)/.deps
 
-.PHONY: all deps schematics hd272 test clean
+.PHONY: all deps schematics hd272 hd238 lef blocks test clean
 
-all: hd272
+all: hd272 hd238
 
 $(STAMP): requirements.txt
 	mkdir -p $(BUILD)
@@ -23,6 +23,20 @@ schematics: $(STAMP)
 # draw, GDS, Magic DRC (taps + abutment arrays), KLayout deck, LVS, kit XOR -> reports/hd272_signoff.md
 hd272: $(STAMP)
 	$(PY) -m fustr.flow
+
+# retarget the hd272 .mag to the 2.38 um row (fustr.retarget), sign off every
+# fitted cell, retarget timing and scaling -> reports/hd238_retarget.md
+hd238: $(STAMP)
+	$(PY) -m fustr.flow --row hd238
+
+# LEF of the hd272 library from the layout (Magic lef write) -> lef/fustr_hd.lef (committed)
+lef: $(STAMP)
+	$(PY) -m fustr.views.lef
+
+# routed blocks (OpenROAD-flow-scripts, platform copied into build/blocks):
+# or64 and every-cell block, Magic DRC + netgen LVS -> reports/blocks.md
+blocks: $(STAMP)
+	$(PY) -m fustr.blocks
 
 test: $(STAMP)
 	$(PY) -m pytest -q tests

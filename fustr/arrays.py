@@ -58,8 +58,15 @@ def _use(name, inst, x, y, w, h, flip):
 def write_array(path: Path, top: str, rows, widths: dict, tap: str, row: str = "hd272"):
     """rows: list of lists of cell names (full names). Row k is flipped when
     k is odd; row k sits at y = k*height (height of the row template)."""
-    h = int(round(template(row)["site"]["height"] * U))
-    period = int(template(row)["tap"]["array_period"] * U)
+    t = template(row)
+    h = int(round(t["site"]["height"] * U))
+    period = int(t["tap"]["array_period"] * U)
+    pr = t.get("placement_rules", {})
+    pre = t.get("library_prefix", C.LIB)
+    island = {f"{pre}__{c}" for c in pr.get("vgnd_island_cells", [])}
+    keep = int(round(pr.get("vgnd_island_keepout", 0) * U))
+    filler = f"{pre}__fill_1"
+    prev_islands = []
     L = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     k = 0
     maxx = 0
@@ -106,7 +113,8 @@ def build_arrays(magdir: Path, outdir: Path, cells=None, row: str = "hd272", kit
     names = [full(c) for c in cells]
     widths = {n: cell_width(magdir / f"{n}.mag") for n in names}
     tap = full("tap")
-    widths[tap] = cell_width(magdir / f"{tap}.mag")
+    for extra in (tap, full("fill_1")):      # fill_1: spacer of the placement rules
+        widths[extra] = cell_width(magdir / f"{extra}.mag")
     seq = euler_order(names)
     # split the circuit into rows of ~120 um, overlapping by one cell so no
     # adjacency is lost; rows alternate normal / flipped

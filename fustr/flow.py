@@ -20,7 +20,7 @@ import time
 from pathlib import Path
 
 from . import arrays, circuits as C, kdrc, kitxor, layouts, magic, signoff
-from .layout import ROOT
+from .layout import ROOT, template as layout_template
 
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 # nearest sky130_fd_sc_hd counterpart, for the area column (None: no counterpart)
@@ -57,7 +57,12 @@ def arrays_stage(d, build, cells, row, times):
     adir.mkdir(parents=True, exist_ok=True)
     for f in adir.glob("*.mag"):
         f.unlink()
-    ninst = arrays.build_arrays(d["mag"], adir, cells, row)
+    prefix = layout_template(row)["library_prefix"]
+    drawn = [c for c in cells if (d["mag"] / f"{prefix}__{c}.mag").exists()]
+    if len(drawn) < len(cells):
+        print(f"[array] left out (no layout drawn, reported as failing): "
+              f"{', '.join(sorted(set(cells) - set(drawn)))}", flush=True)
+    ninst = arrays.build_arrays(d["mag"], adir, drawn, row)
     arr = {}
     for top, n in ninst.items():
         s = [f"addpath {d['mag']}", f"addpath {arrays.KIT_MAG}",
@@ -100,7 +105,8 @@ def run(cells, report: Path, build: Path, jobs: int):
 
     # ---- kit XOR
     t = time.time()
-    xres = kitxor.check([str(d["gds"] / f"{C.full_name(c)}.gds") for c in cells],
+    xres = kitxor.check([str(d["gds"] / f"{C.full_name(c)}.gds") for c in cells
+                         if (d["gds"] / f"{C.full_name(c)}.gds").exists()],
                         log=lambda m: None)
     xor = {r.cell: r for r in xres}
     times["kit XOR"] = stage("kit-xor", t)
@@ -265,7 +271,7 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
           "| cell | fits | sites | src um2 | dst um2 | ratio | Magic DRC | KLayout DRC | LVS | reason |",
           "|---|---|---|---:|---:|---:|---:|---:|---|---|"]
     for c, f, st, sa, da, ra, md_, kd, lv, why in rows:
-        md.append(f"| {c} | {f} | {st} | {sa:.3f} | {'-' if da is None else f'{da:.3f}'} | "
+        md.append(f"| {c} | {f} | {st} | {f'{sa:.3f}' if sa else '-'} | {'-' if da is None else f'{da:.3f}'} | "
                   f"{'-' if ra is None else f'{ra:.3f}'} | {md_} | {kd} | {lv} | {why} |")
     if arr:
         md += ["", "| array | instances | Magic DRC | KLayout DRC |", "|---|---:|---:|---:|"]

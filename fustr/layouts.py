@@ -77,7 +77,7 @@ def tap(c: Cell):
     c.sq("psubdiffcont", xc, 0.58, 0.085)
     c.li(xc - 0.085, 0, xc + 0.085, 0.745)
     c.vpoly(xc, 0.93, 1.82)    # dummy poly (poly density), floating
-    c.paint("nsubdiff", xc - 0.085, 1.90, xc + 0.085, 2.40)
+    c.paint("nsubdiff", xc - 0.085, 1.90, xc + 0.085, 2.405)   # its NSDM (tap + 0.125) meets the band edge 2.53
     c.sq("nsubdiffcont", xc, 2.16, 0.085)
     c.li(xc - 0.085, 1.995, xc + 0.085, c.h)
 

@@ -38,7 +38,7 @@ SITE = 0.46
 
 
 # --------------------------------------------------------------- helpers
-def row(c: Cell, kind, x0, items, ytop=None):
+def row(c: Cell, kind, x0, items, ytop=None, yc=None):
     """Diffusion strip with contacts and gates.
 
     items: contact = net name; gate = (net, W, L[, fet]); a float adds
@@ -90,9 +90,9 @@ def row(c: Cell, kind, x0, items, ytop=None):
                 c.paint(diff, xa, yr(wmax)[0], min(xb, xa + 0.25), yr(wmax)[1])
             if right and right[1][1] == wmax:
                 c.paint(diff, max(xa, xb - 0.25), yr(wmax)[0], xb, yr(wmax)[1])
-        yc = YCN if isn else YCP
-        c.sq(cont, xc, yc, HC)
-        c.li(xc - HC, yc - HC - 0.08, xc + HC, yc + HC + 0.08)
+        ycc = yc if yc is not None else (YCN if isn else YCP)
+        c.sq(cont, xc, ycc, HC)
+        c.li(xc - HC, ycc - HC - 0.08, xc + HC, ycc + HC + 0.08)
         out["c"].append((e[1], xc))
     for e in els:
         if e[0] != "g":
@@ -178,6 +178,11 @@ def gate_x(r, i):
 
 
 
+def track_near(c: Cell, x):
+    g = c.t["routing_grid"]
+    return g["x_offset"] + round((x - g["x_offset"]) / g["x_pitch"]) * g["x_pitch"]
+
+
 def ceil_site(x):
     import math
     return math.ceil(x / SITE - 1e-9) * SITE
@@ -202,11 +207,13 @@ def corridor_tt(c: Cell, xc, xcont):
     mc(c, xc, TT)
 
 
-def tree_pad(c: Cell, net, xg, level, pin=True, strip=PIN_Y):
-    """Input gate: poly from the N gate up to a polycont at level (PLO/PHI),
-    li pin strip over the polycont, widened to the nearest routing track."""
+def tree_pad(c: Cell, net, xg, level, pin=True, strip=PIN_Y, off=0.0):
+    """Input gate: poly from the N gate up to a polycont at level (PLO/PHI)
+    (pad shifted by off), li pin strip over the polycont, widened to the
+    nearest routing track."""
     y = PLO if level == "lo" else PHI
     c.vpoly(xg, YN1, y)
+    xg += off
     pc(c, xg, y, lio=None)
     if not pin:
         c.li(xg - HC, y - HC - .08, xg + HC, y + HC + .08)
@@ -224,78 +231,120 @@ def tree_pad(c: Cell, net, xg, level, pin=True, strip=PIN_Y):
 
 
 # --------------------------------------------------------------- OUT block
+def svt_top(c: Cell):
+    """Highest top edge of a pfet_01v8 strip: hvtp.4 below the HVTP top strip."""
+    b = c.t["implants"]
+    return round(b["hvtp"][1] - b["hvtp_top_strip"] - c.r["hvtp_to_pfet"], 3)
+
+
+def rot_pfet(c: Cell, xd, wp, side):
+    """pfet_01v8 drawn with a horizontal gate (top at svt_top): diffusion
+    x in [xd, xd+wp], gate y [ys-0.15, ys]; lower contact (drain, output) and
+    upper contact (source, VPWR stub to the rail).  side: which end of the
+    gate bar reaches past the diffusion to meet the input line ('l'/'r')."""
+    ys = svt_top(c)
+    g0, g1 = ys - .15, ys
+    ylo, yhi = g0 - .06 - HC, g1 + .06 + HC           # contact centres
+    c.paint("pdiff", xd, ylo - HC - .06, xd + wp, yhi + HC + .06)
+    c.paint("pfet", xd, g0, xd + wp, g1)
+    if side == "r":
+        c.paint("poly", xd - PE, g0, xd + wp + .225, g1)
+    else:
+        c.paint("poly", xd - .225, g0, xd + wp + PE, g1)
+    xc = xd + wp / 2
+    c.sq("pdiffc", xc, ylo, HC)
+    c.sq("pdiffc", xc, yhi, HC)
+    c.li(xc - HC, ylo - HC - .08, xc + HC, ylo + HC + .08)           # drain pad (vertical)
+    c.li(xc - HC - .08, yhi - HC, xc + HC + .08, yhi + HC)           # source pad (horizontal)
+    c.li(xc - HC, yhi - HC, xc + HC, c.h)                            # VPWR stub
+    return xc, ylo
+
+
 def out_block(c: Cell, p):
-    """Precharge + output inverters + keepers, precharge D1 contact at p.
-    Returns the port positions and the right diffusion edge."""
-    s = p + 1.48
-    k = max(s + 1.48, ceil_site(s + .765 + .36) + .18 - CG)
+    """Precharge, output inverters and keepers; p = precharge D1 contact.
+
+    P  [D1 |CLK| VPWR |CLK| D0]  pfet_01v8 (top <= svt_top), the two output
+       pfet_01v8 drawn rotated over the N inverter, then (HVTP clear)
+       [D1 |Kx| VPWR |Kxn| D0] pfet_01v8_hvt.
+    N  [VGND |CLK| FOOT |CLK| VGND]   [X |D1g| VGND |D0g| X_N]
+    Tracks: M0 FOOT (tree) and X (-> Kx); MD D1; T1 D0g -> keeper D0;
+    T2 X_N -> Kxn; TT D0 (tree, precharge, keeper)."""
+    ys = svt_top(c)
+    ycs = ys - .21                        # precharge contact centre (W 0.42 strip)
+    wp = .64
+    n0 = p + 1.895
+    k = n0 + 1.895
     n3 = (.42, .15)
     nf = row(c, "n", p, ["VGND", ("CLK",) + n3, "FOOT", ("CLK",) + n3, "VGND"])
-    ni = row(c, "n", s, ["X", ("D1",) + n3, "VGND", ("D0",) + n3, "X_N"])
-    pp = row(c, "p", p, ["D1", ("CLK",) + n3, "VPWR", ("CLK",) + n3, "D0"], ytop=YPS)
-    pi = row(c, "p", s, ["X", ("D1", .64, .15), "VPWR", ("D0", .64, .15), "X_N"], ytop=YPS)
+    ni = row(c, "n", n0, ["X", ("D1",) + n3, "VGND", ("D0",) + n3, "X_N"])
+    pp = row(c, "p", p, ["D1", ("CLK",) + n3, "VPWR", ("CLK",) + n3, "D0"], ytop=ys, yc=ycs)
     pk = row(c, "phvt", k, ["D1", ("X", .42, .50), "VPWR", ("X_N", .42, .50), "D0"])
     for r in (nf, ni):
         for net, x in r["c"]:
             if net == "VGND":
                 gnd(c, x)
-    for r in (pp, pi, pk):
-        for net, x in r["c"]:
-            if net == "VPWR":
-                pwr(c, x)
-    # shared N/P gate lines
+    c.li(p + .375, ycs, p + .545, c.h)
+    pwr(c, k + .81)
+    # output pfets, rotated, gate bars meeting the N input lines
+    xX, yX = rot_pfet(c, n0 - .56, wp, "r")
+    xN, yN = rot_pfet(c, n0 + .84, wp, "l")
+    c.vpoly(n0 + .23, YN1, ys - .08)
+    c.vpoly(n0 + .69, YN1, ys - .08)
+    # CLK: shared N/P lines, poly bar, polycont, pin strip
     for x in (p + .23, p + .69):
-        c.vpoly(x, YN1, YPS - .42)
-    for x in (s + .23, s + .69):
-        c.vpoly(x, YN1, YPS - .64)
-    # CLK: poly bar between the two lines, polycont, pin strip
-    poly(c, p + .155, 1.165, p + .765, 1.435)
-    c.sq("polycont", p + .46, 1.30, HC)
-    c.li(p + .375, 1.13, p + .545, 1.875)
-    c.pin("CLK", p + .375, 1.13, p + .545, 1.875)
+        c.vpoly(x, YN1, ys - .42)
+    poly(c, p + .155, 1.065, p + .765, 1.335)
+    c.sq("polycont", p + .46, 1.20, HC)
+    xt = track_near(c, p + .46)
+    x1, x2 = max(min(p + .375, xt - HC), p + .255), min(max(p + .545, xt + HC), p + .665)
+    c.li(x1, 1.035, x2, 1.435)
+    c.pin("CLK", x1, 1.035, x2, 1.435)
     # FOOT on M0
     mc(c, p + .46, M0)
-    # D1 on MD: precharge D1 stub, D1g pad, keeper D1 stub
-    vl(c, p, MD - HC, YCP)
+    # D1 on MD: precharge D1 stub, D1g polycont, keeper D1 stub
+    vl(c, p, MD - HC, ycs)
     mc(c, p, MD)
-    pc(c, s + .21, 1.01, lio="v")
-    mc(c, s + .21, MD)
+    pc(c, n0 + .21, 1.01, lio="v")
+    mc(c, n0 + .21, MD)
     vl(c, k, MD - HC, YCP)
     mc(c, k, MD)
     hm(c, MD, p, k)
-    # D0 on T1: precharge D0 stub, D0g pad, keeper D0 stub; TT mcon on the
-    # precharge D0 contact (tree port)
-    vl(c, p + .92, T1 - HC, YCP)
-    mc(c, p + .92, T1)
+    # D0: TT on the precharge and keeper D0 contacts; D0g on T1 to the keeper
+    yt1 = 1.32
+    vl(c, p + .92, ycs, TT + HC)
     mc(c, p + .92, TT)
-    pc(c, s + .69, 1.01, lio="v")
-    vl(c, s + .69, 1.01, T1 + HC)
-    mc(c, s + .69, T1)
-    vl(c, k + 1.62, T1 - HC, YCP)
-    mc(c, k + 1.62, T1)
-    hm(c, T1, p + .92, k + 1.62)
-    # X: li column left of the X contacts, T2 to the keeper gate
-    xx = s - .13
-    vl(c, xx, YCN - .165, YCP + .165)
-    mc(c, xx, T2)
-    pc(c, k + .405, YKC, lio="v")
+    pc(c, n0 + .69, 1.01, lio="v")
+    vl(c, n0 + .69, 1.01, yt1 + HC)
+    mc(c, n0 + .69, yt1)
+    vl(c, k + 1.62, yt1 - HC, YCP)
+    mc(c, k + 1.62, yt1)
+    mc(c, k + 1.62, TT)
+    hm(c, TT, p + .92, k + 1.62)
+    hm(c, yt1, n0 + .69, k + 1.62)
+    # X: li column N contact -> rotated pfet drain; M0 to the keeper gate
+    c.li(n0 - .225, YCN - .165, n0 - .055, yX + .165)
+    mc(c, n0, M0)
+    pc(c, k + .405, YKC, lio=None)
     poly(c, k + .27, YKC - .165, k + .54, YP1 - .42 - PE + .01)
-    vl(c, k + .405, YKC, T2 + HC)
-    mc(c, k + .405, T2)
-    hm(c, T2, xx, k + .405)
-    c.pin("X", xx - HC, 0.4, xx + HC, 1.3, "output")
-    # X_N: li column right of the X_N contacts, TT to the keeper gate
-    xn = s + 1.03
-    vl(c, xn, YCN - .165, YCP + .165)
-    mc(c, s + .92, TT)
+    c.li(k + .32, M0 - HC, k + .49, YKC + HC + .08)
+    mc(c, k + .405, M0)
+    hm(c, M0, n0, k + .405)
+    c.pin("X", n0 - .225, 1.1, n0 - .055, 1.6, "output")
+    # X_N: li column N contact -> rotated pfet drain; T2 to the keeper gate
+    yt2 = 1.69
+    c.li(n0 + .955, YCN - .165, n0 + 1.125, yN + .165)
+    mc(c, n0 + 1.04, yt2)
     pc(c, k + 1.215, YKC, lio="v")
     poly(c, k + 1.08, YKC - .165, k + 1.35, YP1 - .42 - PE + .01)
-    vl(c, k + 1.215, YKC, TT + HC)
-    mc(c, k + 1.215, TT)
-    hm(c, TT, s + .92, k + 1.215)
-    c.pin("X_N", xn - HC, 0.4, xn + HC, 1.3, "output")
-    return {"p": p, "s": s, "k": k, "foot": p + .46, "d1": p, "d0": p + .92,
+    mc(c, k + 1.215, yt2)
+    hm(c, yt2, n0 + 1.04, k + 1.215)
+    c.pin("X_N", n0 + .955, 0.85, n0 + 1.125, 1.15, "output")
+    return {"p": p, "n0": n0, "k": k, "foot": p + .46, "d1": p, "d0": p + .92,
             "right": k + 1.62 + HC + .06}
+
+
+def out_width(p):
+    return p + 1.895 + 1.895 + 1.62 + HC + .06
 
 
 # --------------------------------------------------------------- and2
@@ -307,27 +356,127 @@ def dcvs_and2_1(c: Cell):
     c1 = row(c, "n", t, ["D0", ("A_N",) + n3, "FOOT", ("A",) + n3, "N1", ("B_N",) + n3, "D0"])
     c2 = row(c, "n", t + 1.94, ["N1", ("B",) + n3, "D1"])
     o = out_block(c, t + 2.96)
-    # FOOT on M0
     mc(c, t + .46, M0)
     hm(c, M0, t + .46, o["foot"])
-    # N1 on MD
     stub_md(c, t + .92)
     stub_md(c, t + 1.94)
     hm(c, MD, t + .92, t + 1.94)
-    # D1 on MD to the OUT block
     stub_md(c, t + 2.40)
     hm(c, MD, t + 2.40, o["d1"])
-    # D0: corridors at both ends of strip 1 up to TT
     corridor_tt(c, t - .34, t)
     corridor_tt(c, t + 1.60, t + 1.38)
     hm(c, TT, t - .34, o["d0"])
-    # pads
     tree_pad(c, "A_N", gate_x(c1, 0), "lo")
     tree_pad(c, "A", gate_x(c1, 1), "hi")
     tree_pad(c, "B_N", gate_x(c1, 2), "lo")
     tree_pad(c, "B", gate_x(c2, 0), "hi")
-    c._dcvs_right = o["right"]
 
 
-SITES["dcvs_and2_1"] = 19
+SITES["dcvs_and2_1"] = sites_for(out_width(0.51 + 2.96))
 DRAW["dcvs_and2_1"] = dcvs_and2_1
+
+
+# --------------------------------------------------------------- mux2
+YT2 = 1.69            # T2 level (tree: D-node link; OUT: X_N)
+
+
+def corridor(c: Cell, xc, xcont, ytop):
+    """li corridor at xc (jogged from the N contact at xcont) up to an mcon at ytop."""
+    hl(c, YCN - .165, YCN + .165, min(xc, xcont) - HC, max(xc, xcont) + HC)
+    vl(c, xc, YCN, ytop + HC)
+    mc(c, xc, ytop)
+
+
+def dcvs_mux2_1(c: Cell):
+    """TREE: [D1 |A1| Q1 |A1_N| D0] [Q1 |S| FOOT |S_N| Q0] [D0 |A0_N| Q0 |A0| D1]
+    Q1, FOOT on M0; Q0, D1 on MD; D1 of the first strip on T2; D0 on TT."""
+    c.frame()
+    t = 0.82              # strip gates within 0.1 of a routing track
+    n3 = (.42, .15)
+    h1 = row(c, "n", t, ["D1", ("A1",) + n3, "Q1", ("A1_N",) + n3, "D0"])
+    cf = row(c, "n", t + 1.48, ["Q1", ("S",) + n3, "FOOT", ("S_N",) + n3, "Q0"])
+    h0 = row(c, "n", t + 2.96, ["D0", ("A0_N",) + n3, "Q0", ("A0",) + n3, "D1"])
+    o = out_block(c, t + 4.44)
+    # M0: Q1, FOOT
+    mc(c, t + .46, M0)
+    mc(c, t + 1.48, M0)
+    hm(c, M0, t + .46, t + 1.48)
+    mc(c, t + 1.94, M0)
+    hm(c, M0, t + 1.94, o["foot"])
+    # MD: Q0, D1
+    stub_md(c, t + 2.40)
+    stub_md(c, t + 3.42)
+    hm(c, MD, t + 2.40, t + 3.42)
+    mc(c, t + 4.08, MD)                   # on the D1 corridor
+    hm(c, MD, t + 4.08, o["d1"])
+    # T2: D1 of the first strip to the D1 corridor before the OUT block
+    corridor(c, t - .34, t, YT2)
+    corridor(c, t + 4.08, t + 3.88, YT2)
+    hm(c, YT2, t - .34, t + 4.08)
+    # TT: D0
+    corridor(c, t + 1.14, t + .92, TT)
+    corridor(c, t + 2.74, t + 2.96, TT)
+    hm(c, TT, t + 1.14, o["d0"])
+    # pads
+    tree_pad(c, "A1", gate_x(h1, 0), "lo")
+    tree_pad(c, "A1_N", gate_x(h1, 1), "hi")
+    tree_pad(c, "S", gate_x(cf, 0), "lo")
+    tree_pad(c, "S_N", gate_x(cf, 1), "hi")
+    tree_pad(c, "A0_N", gate_x(h0, 0), "lo")
+    tree_pad(c, "A0", gate_x(h0, 1), "hi")
+
+
+SITES["dcvs_mux2_1"] = sites_for(out_width(0.82 + 4.44))
+DRAW["dcvs_mux2_1"] = dcvs_mux2_1
+
+
+# --------------------------------------------------------------- xor2
+YBAR_IN, YBAR_OUT = (1.745, 1.895), (2.105, 2.255)   # nested input poly bars
+
+
+def dcvs_xor2_1(c: Cell):
+    """TREE (mux2 plan): [D0 |A| NB1 |A_N| D1] [NB1 |B| FOOT |B_N| NB0]
+    [D0 |A_N| NB0 |A| D1].  The two A_N gates (inner) and the two A gates
+    (outer) are joined by nested poly bars above the pads; all pads on the
+    low level inside the bars.  D1 on T2 (+MD to the OUT block), D0 on TT."""
+    c.frame()
+    t = 0.82
+    n3 = (.42, .15)
+    h1 = row(c, "n", t, ["D0", ("A",) + n3, "NB1", ("A_N",) + n3, "D1"])
+    cf = row(c, "n", t + 1.48, ["NB1", ("B",) + n3, "FOOT", ("B_N",) + n3, "NB0"])
+    h0 = row(c, "n", t + 2.96, ["D0", ("A_N",) + n3, "NB0", ("A",) + n3, "D1"])
+    o = out_block(c, t + 4.44)
+    mc(c, t + .46, M0)
+    mc(c, t + 1.48, M0)
+    hm(c, M0, t + .46, t + 1.48)
+    mc(c, t + 1.94, M0)
+    hm(c, M0, t + 1.94, o["foot"])
+    stub_md(c, t + 2.40)
+    stub_md(c, t + 3.42)
+    hm(c, MD, t + 2.40, t + 3.42)
+    corridor(c, t + 1.14, t + .92, YT2)        # D1 (strip 1 right end)
+    corridor(c, t + 4.08, t + 3.88, YT2)       # D1 (strip 3 right end)
+    mc(c, t + 4.08, MD)
+    hm(c, MD, t + 4.08, o["d1"])
+    hm(c, YT2, t + 1.14, t + 4.08)
+    corridor(c, t - .34, t, TT)                # D0 (strip 1 left end)
+    corridor(c, t + 2.74, t + 2.96, TT)        # D0 (strip 3 left end)
+    hm(c, TT, t - .34, o["d0"])
+    # input bars: A_N (inner) and A (outer)
+    xa0, xan0 = gate_x(h1, 0), gate_x(h1, 1)
+    xan1, xa1 = gate_x(h0, 0), gate_x(h0, 1)
+    for x in (xan0, xan1):
+        c.vpoly(x, YN1, YBAR_IN[1])
+    for x in (xa0, xa1):
+        c.vpoly(x, YN1, YBAR_OUT[1])
+    poly(c, xan0 - .075, YBAR_IN[0], xan1 + .075, YBAR_IN[1])
+    poly(c, xa0 - .075, YBAR_OUT[0], xa1 + .075, YBAR_OUT[1])
+    # pins (low pads, offset to keep the poly pads 0.21 apart)
+    tree_pad(c, "A", xa0, "lo")
+    tree_pad(c, "A_N", xan0, "lo", off=.02)
+    tree_pad(c, "B", gate_x(cf, 0), "lo")
+    tree_pad(c, "B_N", gate_x(cf, 1), "lo", off=.02)
+
+
+SITES["dcvs_xor2_1"] = sites_for(out_width(0.82 + 4.44))
+DRAW["dcvs_xor2_1"] = dcvs_xor2_1

@@ -42,14 +42,14 @@ across a VGND rail with islands x-overlapping +- 1.27 um.
 """
 import math
 
-from .layout import Cell, LayoutError
+from .layout import Cell, LayoutError, snap
 from .layouts import Y_NB, Y_PT, _dev, _rails
 from . import circuits as C
 
 Y_F, Y_D = 0.51, 0.95          # met1 tracks: foot, dynamic node
 Y_PC_LO, Y_PC_HI = 1.37, 1.91  # eval gate polycont levels
 PIN_Y = (1.205, 2.30)          # eval pin strip extent
-Y_PT_SVT = 2.36                # pfet_01v8 strips: hvtp.4 below the next row's HVTP band
+Y_PT_SVT = 1.98                # pfet_01v8 strips: hvtp.4 (0.36) below the HVTP top strip (2.34)
 Y_K = 1.62                     # met1 track: K (keeper gate) in domkc
 Y_CLK2 = 1.42                  # met2 track: CLK to the KCN block
 Y_CB = 1.0                     # met1 track: CLKB
@@ -176,12 +176,13 @@ def left(c: Cell, cell: str, n: int, kb: bool):
     items += [("CLK", W("MNF0"), 0.15), "VGND", ("CLK", W("MNF1"), 0.15), "FOOT"]
     nch = c.chain("n", 0.46, items, ybot=Y_NB)
     a0 = nch["contacts"][n][1]
-    b0 = a0 + 0.46
-    pitems = ["DYN", ("CLK", W("MPPRE"), 0.15), "VPWR"]
-    if not kb:
-        pitems += [("KG", W("MPK"), Lk, "phvt"), "DYN"]
-    ppre = c.chain("p", a0, pitems, ytop=Y_PT_SVT)
+    b0, a1 = a0 + 0.46, a0 + 0.92
+    # precharge (pfet_01v8, low in the n-well: clear of the HVTP top strip)
+    # over the second footer finger: VPWR at b0, CLK on the f1 line, DYN at a1
+    ppre = c.chain("p", b0, ["VPWR", ("CLK", W("MPPRE"), 0.15), "DYN"], ytop=Y_PT_SVT)
     _rails(c, nch, ppre)
+    pl = ppre["contacts"][1]
+    ypc = (pl[2] + pl[3]) / 2
     # foot track on the contacts
     fx = [x for net, x, *_ in nch["contacts"] if net == "FOOT"]
     for x in fx:
@@ -192,22 +193,32 @@ def left(c: Cell, cell: str, n: int, kb: bool):
     for x in dx:
         c.vli(x, Y_F, Y_D)
         c.mcon(x, Y_D)
-    ypc = [(y1 + y2) / 2 for net, x, y1, y2 in ppre["contacts"]][0]
-    c.mcon(a0, ypc)
-    c.vm1(a0, ypc, Y_D)
-    res = {"a0": a0, "b0": b0, "dx0": dx[0], "n_right": fx[-1] + 0.145,
-           "pre_gate": ppre["gates"][0], "p_end": ppre["contacts"][-1][1] + 0.145}
+    # precharge (+ keeper) drain, P contact a1: li stub down to the D track
+    c.vli(a1, ypc, Y_D)
+    c.mcon(a1, Y_D)
+    pg = ppre["gates"][0]
+    res = {"a0": a0, "b0": b0, "a1": a1, "dx0": dx[0], "n_right": fx[-1] + 0.145,
+           "pre_gate": pg, "p_end": a1 + 0.145}
     if not kb:
-        xk, _, ky1, ky2 = [(x, net, y1, y2) for net, x, y1, y2 in ppre["contacts"]][2]
-        c.vli(xk, (ky1 + ky2) / 2, Y_D)
-        c.mcon(xk, Y_D)
-        res["xk"] = xk
-        kg = ppre["gates"][1]
-        xkp = min(_gx(kg), xk - 0.36)      # under the keeper gate, clear of the k stub
-        c.vpoly(xkp, kg[3] - 0.13, Y_K, hw=0.135)
+        # keeper (hvt, top-aligned) shares the DYN contact a1 through a
+        # diffusion column; gate hvtp.4 + HVTP growth clear of the hole
+        # around the precharge gate
+        wk = W("MPK")
+        kxl = max(a1 + 0.075 + c.r["hvt_gate_space"], pg[2] + c.r["hvt_gate_space"])
+        kxr = kxl + Lk
+        xk = kxr + c.r["contact_to_gate_c"]                 # keeper VPWR contact
+        ky1, ky2 = Y_PT - wk, Y_PT
+        c.paint("pdiff", a1 - 0.07, pl[2], a1 + 0.145, ky2)   # DYN column (poly.4 to the precharge gate end)
+        c.paint("pdiff", a1, ky1, xk + 0.145, ky2)
+        c.paint("poly", kxl, ky1 - c.r["poly_ext_gate"], kxr, ky2 + c.r["poly_ext_gate"])
+        c.paint("pfethvt", kxl, ky1, kxr, ky2)
+        c.sq("pdiffc", xk, (ky1 + ky2) / 2, 0.085)
+        c.li(xk - 0.085, (ky1 + ky2) / 2 - 0.165, xk + 0.085, c.h)   # VPWR
+        xkp = (kxl + kxr) / 2
+        c.vpoly(xkp, ky1 - 0.13, Y_K, hw=0.135)
         c.polycont(xkp, Y_K)
         c.mcon(xkp, Y_K)
-        res["xkp"] = xkp
+        res.update(xk=xk, xkp=xkp, p_end=xk + 0.145)
     # eval gate pins
     for i, (net, xl, xr, y1, y2) in enumerate(nch["gates"][:n]):
         xg = (xl + xr) / 2
@@ -215,22 +226,21 @@ def left(c: Cell, cell: str, n: int, kb: bool):
         yp = Y_PC_LO if lo else Y_PC_HI
         c.vpoly(xg, y2, yp)
         c.polycont(xg, yp)
-        top = PIN_Y[1] if xg + 0.34 < a0 else ypc - 0.165 - 0.17   # clear of the P contact
-        c.vli(xg, PIN_Y[0], top)
-        c.pin(net, xg - 0.085, PIN_Y[0], xg + 0.085, top)
-    # clock: footer lines bridged by a poly pad at b0, shared with precharge
+        c.vli(xg, PIN_Y[0], PIN_Y[1])
+        c.pin(net, xg - 0.085, PIN_Y[0], xg + 0.085, PIN_Y[1])
+    # clock: footer lines bridged by a poly pad at b0; f1 continues to the precharge
     f0, f1 = nch["gates"][n], nch["gates"][n + 1]
-    xf0 = _gx(f0)
-    pg = ppre["gates"][0]
-    c.vpoly(xf0, f0[4], pg[3])
+    c.vpoly(_gx(f1), f1[4], pg[3])
     yb = 0.995
     c.paint("poly", f0[1], f0[4] + c.r["poly_ext_gate"], f1[2], yb + 0.135)
     c.sq("polycont", b0, yb, 0.085)
-    c.li(b0 - 0.085, yb - 0.085, b0 + 0.085, 1.60)
+    ytop_clk = ypc - 0.165 - 0.17          # clear of the precharge VPWR contact li at b0
+    c.li(b0 - 0.085, yb - 0.085, b0 + 0.085, ytop_clk)
     c.li(b0 - 0.165, yb - 0.085, b0 + 0.165, yb + 0.085)
-    c.pin("CLK", b0 - 0.085, yb - 0.085, b0 + 0.085, 1.60)
-    # CLK up to met2
-    c.mcon(b0, Y_CLK2)
+    c.pin("CLK", b0 - 0.085, yb - 0.085, b0 + 0.085, ytop_clk)
+    # CLK up to met2: mcon at the top of the pin li, via1 on the met2 track
+    c.mcon(b0, ytop_clk - 0.085)
+    c.vm1(b0, ytop_clk - 0.085 - 0.115, Y_CLK2, hw=0.13)
     via1(c, b0, Y_CLK2)
     return res
 
@@ -298,18 +308,16 @@ def right(c: Cell, cell: str, b2: float, L: dict, K: str):
 
 
 def _b2(c: Cell, L: dict) -> float:
-    """Inverter strip column b2, on the 0.46 pitch from b0: N diff spacing
-    to the eval strip, P diff spacing to the precharge strip, and the
-    inverter's hvt gate clear of the site-grid HVTP cut around the
-    precharge gate (hvtp.4 + Magic's 0.18 HVTP growth)."""
-    r, site = c.r, c.t["site"]["width"]
+    """Inverter strip column b2: N diff spacing to the eval strip, P diff
+    spacing to the precharge/keeper strip, and the inverter's hvt gate
+    clear of the HVTP hole around the precharge gate (hvtp.4 + Magic's
+    0.18 HVTP growth)."""
+    r = c.r
     sp, grow, cg = r["hvtp_to_pfet"], r["hvtp_grow"], r["contact_to_gate_c"]
-    cut_r = math.ceil((L["pre_gate"][2] + sp) / site - 1e-9) * site
     need = max(L["n_right"] + 0.27 + 0.145,     # N: last FOOT contact diff end (= its m1 end)
                L["p_end"] + 0.27 + 0.145,
-               cut_r + grow - cg)
-    k = math.ceil((need - L["b0"]) / 0.46 - 1e-9)
-    return L["b0"] + 0.46 * k
+               L["pre_gate"][2] + sp + grow - cg)
+    return snap(math.ceil(need / 0.005 - 1e-6) * 0.005)
 
 
 def domkc(c: Cell, cell: str, n: int):
@@ -317,7 +325,7 @@ def domkc(c: Cell, cell: str, n: int):
     L = left(c, cell, n, kb=False)
     b2 = _b2(c, L)
     R = right(c, cell, b2, L, "KG")
-    c.hm1(Y_D, L["dx0"] - 0.145, max(R["xpi"], L["xk"]) + 0.145)
+    c.hm1(Y_D, L["dx0"] - 0.145, R["xpi"] + 0.145)
     # KG track: keeper pad to the K li vertical
     c.mcon(R["xb"], Y_K)
     c.hm1(Y_K, L["xkp"] - 0.145, R["xb"] + 0.145)

@@ -4,13 +4,15 @@ These cells use a tighter diffusion strip than Cell.chain: contact centre to
 gate edge 0.14 (licon 0.17/2 + licon.11 0.055) -> 0.43 um contacted gate
 pitch, and end contacts enclosed by 0.04 along the strip (licon.5a; the 0.06
 of licon.5c is met across the strip).  Strips keep 0.135 (difftap.3 / 2)
-from the cell edges.
+from the cell edges.  Poly contacts keep their licon NPC_EDGE (0.37) from
+both side edges: the NPC around them (licon + 0.1) then stays npc.2 (0.27)
+from a sky130_fd_sc_hd neighbour, whose NPC runs out to its edge.
 
 Channel plan (between N pads, li top 0.675, and P pads, li bottom 1.935):
 li rows are placed at >= 0.845 and <= 1.765; poly contacts have their
 centres in [0.995, 1.46] (licon.14 0.19 to ndiff, licon.9 0.235 to pdiff).
 """
-from .layout import Cell
+from .layout import Cell, LayoutError
 from .layouts import Y_NB, Y_PT, _rails
 
 SITES = {}
@@ -20,7 +22,7 @@ HC = 0.085          # half licon / mcon
 CG = 0.14           # contact centre to gate edge
 END = 0.04          # diff past an end contact, along the strip
 LI_EXT = 0.08       # li.5
-NPC_EDGE = 0.235    # licon edge to cell edge (NPC within npc.2 of the edge is run out to it by layout.py)
+NPC_EDGE = 0.37     # licon edge to side edge: NPC (licon + 0.1, npc.4) keeps npc.2 (0.27) from the edge
 
 
 def _strip(c: Cell, kind, x0, items, W):
@@ -61,31 +63,23 @@ def _strip(c: Cell, kind, x0, items, W):
 def _pc(c: Cell, xc, yc, li="h", poly=None):
     """Poly contact at (xc, yc).  li: 'h' li pad extends 0.08 left/right,
     'v' up/down.  poly: extra poly box (x1, y1, x2, y2) merged with the
-    minimal poly pad (0.08 enclosure in the direction not used by li is not
-    required; the pad takes 0.05 across and 0.08 along y)."""
-    # npc.2 (0.27): the poly contact's NPC (licon + 0.1) keeps half the
-    # spacing from the cell edges, so it never meets a neighbour's NPC
-    lo, hi = NPC_EDGE + HC, c.w - NPC_EDGE - HC
-    x0 = xc
-    xc = min(max(xc, lo), hi)
+    minimal poly pad (0.05 across, 0.08 along y).  Returns the li pad.
+
+    npc.2: sky130_fd_sc_hd runs NPC (licon + 0.1) out to its side edges, so
+    every poly contact keeps its licon >= NPC_EDGE from both side edges
+    (checked here; Cell._npc_check does it again on output)."""
+    if xc - HC < NPC_EDGE - 1e-9 or c.w - (xc + HC) < NPC_EDGE - 1e-9:
+        raise LayoutError(f"{c.name}: poly contact at x={xc} is within npc.2 of a side edge")
     c.sq("polycont", xc, yc, HC)
     c.paint("poly", xc - HC - 0.05, yc - HC - 0.08, xc + HC + 0.05, yc + HC + 0.08)
     if poly:
         c.paint("poly", *poly)
-    if xc != x0:       # keep the li1 pad reaching where the caller wanted it (pin track)
-        if li == "h":
-            pad = (min(x0, xc) - HC - LI_EXT, yc - HC, max(x0, xc) + HC + LI_EXT, yc + HC)
-            c.li(*pad)
-            return pad
-        pad = (min(x0, xc) - HC, yc - HC, max(x0, xc) + HC, yc + HC)
-        c.li(*pad)
-        c.li(xc - HC, yc - HC - LI_EXT, xc + HC, yc + HC + LI_EXT)
-        return pad
     if li == "h":
-        c.li(xc - HC - LI_EXT, yc - HC, xc + HC + LI_EXT, yc + HC)
-        return (xc - HC - LI_EXT, yc - HC, xc + HC + LI_EXT, yc + HC)
-    c.li(xc - HC, yc - HC - LI_EXT, xc + HC, yc + HC + LI_EXT)
-    return (xc - HC, yc - HC - LI_EXT, xc + HC, yc + HC + LI_EXT)
+        pad = (xc - HC - LI_EXT, yc - HC, xc + HC + LI_EXT, yc + HC)
+    else:
+        pad = (xc - HC, yc - HC - LI_EXT, xc + HC, yc + HC + LI_EXT)
+    c.li(*pad)
+    return pad
 
 
 def _gate_lines(c: Cell, n, p, y1=None, y2=None):
@@ -111,7 +105,9 @@ def _w(cell, model_prefix, gate=None):
 # ------------------------------------------------------------------ inverters
 def _inv_fingers(c: Cell, cell, k):
     """k-finger inverter, VGND/VPWR at the strip ends, Y columns on the
-    contacts between; gate pad left of the first gate on track 0.23."""
+    contacts between.  The A poly contact sits left of the first gate with
+    its centre at NPC_EDGE + HC from the left edge (npc.2), li pad run left
+    over track 0.23; the first Y column jogs right around it."""
     c.frame()
     wn, ln = _w(cell, "nfet")
     wp, lp = _w(cell, "pfet")
@@ -124,21 +120,35 @@ def _inv_fingers(c: Cell, cell, k):
     _rails(c, n, p)
     _gate_lines(c, n, p)
     g0, gl = n["gates"][0], n["gates"][-1]
-    yc = 1.27
-    # A: pad left of the first gate, poly bar under the Y columns
-    a = _pc(c, 0.25, yc, "v", poly=(0.115, yc - 0.165, g0[2], yc + 0.165))
     if k > 1:
         c.paint("poly", g0[1], 1.195, gl[2], 1.345)
+    # A: poly contact at (0.455, 1.27), poly pad merged with the first gate
+    # line; li pad from track 0.23 to 0.08 past the contact
+    xa, ya = NPC_EDGE + HC, 1.27
+    a = _pc(c, xa, ya, "h")
+    a = (0.145, a[1], a[2], a[3])                   # 0.145..0.62 x 1.185..1.355
+    c.li(*a)
     c.pin("A", *a)
     ys = [xc for net, xc, _, _ in n["contacts"] if net == "Y"]
     ycn, ycp = (n["contacts"][0][2] + n["contacts"][0][3]) / 2, (p["contacts"][0][2] + p["contacts"][0][3]) / 2
-    for x in ys:
+    # first Y column: straight up to 0.17 below the A pad, then a column
+    # li spacing (0.17) right of the pad while passing it, back above it.
+    # The jog column keeps 0.17 in y from the rail contacts' li beside it.
+    x = ys[0]
+    xr = a[2] + 0.17 + 0.17                 # jog column 0.79..0.96
+    ylo, yhi = a[1] - 0.17, a[3] + 0.17     # 1.015, 1.525
+    c.li(x - HC, ycn - HC, x + HC, ylo)
+    c.li(x - HC, ylo - 0.17, xr, ylo)
+    c.li(xr - 0.17, ylo - 0.17, xr, yhi + 0.17)
+    c.li(x - HC, yhi, xr, yhi + 0.17)
+    c.li(x - HC, yhi, x + HC, ycp + HC)
+    for x in ys[1:]:
         c.li(x - HC, ycn - HC - LI_EXT, x + HC, ycp + HC + LI_EXT)
     if len(ys) > 1:
-        c.li(ys[0] - HC, yc - HC, ys[-1] + HC, yc + HC)
-        c.pin("Y", ys[0] - HC, yc - HC, ys[-1] + HC, yc + HC, "output")
+        c.li(xr - 0.17, 1.185, ys[-1] + HC, 1.355)
+        c.pin("Y", xr - 0.17, 1.185, ys[-1] + HC, 1.355, "output")
     else:
-        c.pin("Y", ys[0] - HC, 0.9, ys[0] + HC, 1.7, "output")
+        c.pin("Y", ys[0] - HC, ycn - HC, ys[0] + HC, ylo, "output")
 
 
 def inv_4(c: Cell):
@@ -150,25 +160,31 @@ def clkinv_2(c: Cell):
 
 
 # ---------------------------------------------------------------------- buf_2
+BUF_X0 = 0.63       # first contact: A pad on track 0.69, X column on track 1.61
+
+
 def buf_2(c: Cell):
     """N: XB |A| VGND |XB| X |XB| VGND (P alike).  XB columns reach the XB
     gate line through two poly contacts (rows R1, R3); A pad in R2 on the
-    left; X column jogs right of the XB contacts."""
+    left (licon >= NPC_EDGE from the edge: the strips start at BUF_X0, five
+    sites); X column jogs right of the XB contacts."""
     c.frame()
     wn, ln = _w("buf_2", "nfet", "A")
     wp, lp = _w("buf_2", "pfet", "A")
     wno, lno = _w("buf_2", "nfet", "XB")
     wpo, lpo = _w("buf_2", "pfet", "XB")
     assert wn == wno and wp == wpo
-    n = _strip(c, "n", 0.26, ["XB", ("A", ln), "VGND", ("XB", lno), "X", ("XB", lno),
-                              ("VGND", 0.03)], wn)
-    p = _strip(c, "p", 0.26, ["XB", ("A", lp), "VPWR", ("XB", lpo), "X", ("XB", lpo),
-                              ("VPWR", 0.03)], wp)
+    x0 = BUF_X0
+    n = _strip(c, "n", x0, ["XB", ("A", ln), "VGND", ("XB", lno), "X", ("XB", lno),
+                            ("VGND", 0.03)], wn)
+    p = _strip(c, "p", x0, ["XB", ("A", lp), "VPWR", ("XB", lpo), "X", ("XB", lpo),
+                            ("VPWR", 0.03)], wp)
     _rails(c, n, p)
     _gate_lines(c, n, p)
     ga, gb1, gb2 = n["gates"]
     # A pad (R2)
-    a = _pc(c, 0.25, 1.27, "h", poly=(0.115, 1.105, ga[2], 1.435))
+    xa = x0 - 0.01
+    a = _pc(c, xa, 1.27, "h", poly=(xa - HC - 0.05, 1.105, ga[2], 1.435))
     c.pin("A", *a)
     # XB gate lines joined, poly contacts at R1 and R3 on the first XB line
     c.paint("poly", gb1[1], 1.195, gb2[2], 1.345)
@@ -182,13 +198,21 @@ def buf_2(c: Cell):
     c.li(xxb - HC, 0.845, xp + HC, 1.015)           # R1 bar
     c.li(xxb - HC, 1.595, xxb + HC, 2.265)          # P XB column
     c.li(xxb - HC, 1.595, xp + HC, 1.765)           # R3 bar
-    # X column, right of the XB contacts
+    # X column, right of the XB contacts, out to the routing track it can
+    # hold whole (li 0.17 from the XB strip and from the VGND/VPWR contacts)
     xx = n["contacts"][2][1]
     x1 = xp + HC + 0.17
-    c.li(x1, 0.345, x1 + 0.17, 2.265)
-    c.li(xx - HC, 0.345, x1 + 0.17, 0.675)
-    c.li(xx - HC, 1.935, x1 + 0.17, 2.265)
-    c.pin("X", x1, 0.9, x1 + 0.17, 1.7, "output")
+    x2 = n["contacts"][3][1] - HC - 0.17
+    g = c.t["routing_grid"]
+    k = int((x2 - HC - g["x_offset"]) / g["x_pitch"] + 1e-6)
+    xt = g["x_offset"] + k * g["x_pitch"]
+    if xt - HC < x1 - 1e-9:
+        raise LayoutError(f"{c.name}: X column {x1}..{x2} holds no routing track")
+    x2 = xt + HC
+    c.li(x1, 0.345, x2, 2.265)
+    c.li(xx - HC, 0.345, x2, 0.675)
+    c.li(xx - HC, 1.935, x2, 2.265)
+    c.pin("X", x1, 0.9, x2, 1.7, "output")
 
 
 # ------------------------------------------------------------------ tie cells
@@ -208,14 +232,15 @@ def _tie(c: Cell, cell, pin):
     pe = c.r["poly_ext_gate"]
     gn, gp = n["gates"][0], p["gates"][0]
     xa = n["contacts"][1][1]      # b column (N drain) / a column (P drain)
-    # a: N gate up to a pad at (0.25, 1.46)
+    # a: N gate up to a pad at (0.455, 1.46), licon NPC_EDGE from the edge
     c.paint("poly", gn[1], gn[4] + pe, gn[2], 1.46)
-    la = _pc(c, 0.25, 1.46, "v", poly=(0.115, 1.295, gn[2], 1.625))
+    la = _pc(c, NPC_EDGE + HC, 1.46, "v")
     c.li(la[0], la[1], xa + HC, la[3])
     c.li(xa - HC, la[1], xa + HC, 2.265)
-    # b: P gate down to a pad at (1.1, 0.995)
+    # b: P gate down to a pad centred on it at y 0.995 (poly pad 0.22
+    # from the a gate line)
     c.paint("poly", gp[1], 0.995, gp[2], gp[3] - pe)
-    lb = _pc(c, 1.1, 0.995, "h", poly=(gp[1], 0.83, 1.235, 1.16))
+    lb = _pc(c, (gp[1] + gp[2]) / 2, 0.995, "h")
     c.li(xa - HC, lb[1], lb[2], lb[3])
     c.li(xa - HC, 0.345, xa + HC, lb[3])
     if pin == a:
@@ -255,6 +280,6 @@ def decap(c: Cell):
     c.li(lg[2] - 0.17, 0.345, xr + HC, 0.675)
 
 
-SITES.update({"inv_4": 5, "clkinv_2": 3, "buf_2": 4, "tiehi": 3, "tielo": 3, "decap": 4})
+SITES.update({"inv_4": 5, "clkinv_2": 3, "buf_2": 5, "tiehi": 3, "tielo": 3, "decap": 4})
 DRAW.update({"inv_4": inv_4, "clkinv_2": clkinv_2, "buf_2": buf_2,
              "tiehi": tiehi, "tielo": tielo, "decap": decap})

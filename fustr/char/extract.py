@@ -47,6 +47,17 @@ class LDev:
         return self.model.replace("sky130_fd_pr__", "")
 
 
+def logical_lines(text: str):
+    """SPICE lines with '+' continuations joined."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
 def rc_script(full: str, magdir: Path, out: Path) -> str:
     return "\n".join([
         f"addpath {magdir}", f"load {full}", "extract path .",
@@ -59,7 +70,7 @@ def rc_script(full: str, magdir: Path, out: Path) -> str:
 def parse(path: Path, full: str):
     """(ports, devices, text of the subckt body) of an extracted netlist."""
     ports, devs = None, []
-    for ln in path.read_text().splitlines():
+    for ln in logical_lines(path.read_text()):
         if ln.startswith(f".subckt {full}"):
             ports = ln.split()[2:]
         m = DEV_RE.match(ln)
@@ -167,7 +178,7 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
     if not raw.exists():
         raise ExtractError(f"{cell}: RC extraction wrote no netlist\n{out[-1500:]}")
     lines = []
-    for ln in raw.read_text().splitlines():
+    for ln in logical_lines(raw.read_text()):
         p = ln.split()
         if p and p[0].startswith("C") and len(p) == 4 and float(p[3].rstrip("f")) == 0.0:
             continue          # ext2spice writes zero-valued coupling caps

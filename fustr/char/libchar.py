@@ -63,7 +63,7 @@ class Char:
                      driver=False, vbk=self.vbk, probes=True)
 
     # ---- generic measurements -----------------------------------------
-    def edge_meas(self, W, n, pin, out, t_in, rise_in, rise_out, load, window):
+    def edge_meas(self, W, n, pin, out, t_in, rise_in, rise_out, load, window, ramp=0.0):
         vdd = self.vdd
         lo, hi = self.cfg["liberty"]["slew_lo"], self.cfg["liberty"]["slew_hi"]
         tin = W.cross(f"v({n[pin]})", vdd / 2, t_in - window, t_in + window, rise=rise_in)
@@ -72,7 +72,8 @@ class Char:
             return None
         a = W.cross(f"v({n[out]})", (lo if rise_out else hi) * vdd, t_in - window / 4, t_in + window, rise=rise_out)
         b = W.cross(f"v({n[out]})", (hi if rise_out else lo) * vdd, a or tin, t_in + window, rise=rise_out)
-        e = -vdd * W.integ(n["isup"], t_in - window / 8, t_in + window)
+        # energy: from just before the input edge to just before the next one
+        e = -vdd * W.integ(n["isup"], t_in - ramp / 2 - 0.1e-9, t_in + ramp / 2 + SETTLE - 0.2e-9)
         if rise_out:
             e -= load * vdd * vdd
         return {"delay": tx - tin, "trans": (b - a) if (a and b) else None, "energy": e}
@@ -158,8 +159,8 @@ class Char:
                 a = tabs.setdefault((p, o), {"related": p, "pin": o, "sense": sense, "type": "combinational",
                                              "points": {}})
                 up = sense == "positive_unate"
-                m1 = self.edge_meas(W, n, p, o, t1, True, up, c, r + SETTLE / 2)
-                m2 = self.edge_meas(W, n, p, o, t2, False, not up, c, r + SETTLE / 2)
+                m1 = self.edge_meas(W, n, p, o, t1, True, up, c, r + SETTLE / 2, r)
+                m2 = self.edge_meas(W, n, p, o, t2, False, not up, c, r + SETTLE / 2, r)
                 mr, mf = (m1, m2) if up else (m2, m1)
                 a["points"][(i, j)] = {"rise": mr, "fall": mf}
             out["arcs"] = list(tabs.values())
@@ -187,8 +188,8 @@ class Char:
             for o, i, j, c, t1, t2, r, n in res_ns:
                 a = tabs.setdefault(o, {"related": "CLK", "pin": o, "sense": "positive_unate",
                                         "type": "combinational", "points": {}})
-                mr = self.edge_meas(W, n, "CLK", o, t1, True, True, c, r + SETTLE / 2)
-                mf = self.edge_meas(W, n, "CLK", o, t2, False, False, c, r + SETTLE / 2)
+                mr = self.edge_meas(W, n, "CLK", o, t1, True, True, c, r + SETTLE / 2, r)
+                mf = self.edge_meas(W, n, "CLK", o, t2, False, False, c, r + SETTLE / 2, r)
                 a["points"][(i, j)] = {"rise": mr, "fall": mf}
             out.setdefault("arcs", []).extend(tabs.values())
         self.fns.append(an)
@@ -213,7 +214,7 @@ class Char:
             a = {"related": pin, "pin": "X", "sense": "positive_unate", "type": "combinational",
                  "points": {}, "rise_only": True}
             for i, j, c, t1, r, n in res_ns:
-                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, pin, "X", t1, True, True, c, r + SETTLE / 2)}
+                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, pin, "X", t1, True, True, c, r + SETTLE / 2, r)}
             out.setdefault("arcs", []).append(a)
         self.fns.append(an)
 

@@ -103,7 +103,9 @@ class Deck:
             out.append(f".include {pdk(bench()['kit_spice'])}")
         out += [f".include {p}" for p in self.includes]
         out += self.lines
-        out += [".control", "set filetype=binary", "save " + " ".join(self.saves)]
+        out += [".control", "set filetype=binary"]
+        for k in range(0, len(self.saves), 40):       # ngspice limits a command's arguments
+            out.append("save " + " ".join(self.saves[k:k + 40]))
         out += analyses
         out += [".endc", ".end", ""]
         return "\n".join(out)
@@ -116,7 +118,7 @@ class Deck:
         (wd / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
         ctl = []
         for name, an in analyses:
-            ctl += [an, f"write {tag}_{name}.raw " + " ".join(self.saves)]
+            ctl += [an, f"write {tag}_{name}.raw all"]
         ctl.append("quit")
         cir = wd / f"{tag}.cir"
         cir.write_text(self.text(ctl))

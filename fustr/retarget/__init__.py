@@ -413,3 +413,21 @@ def retarget_file(src, outdir, rules_path=None, src_row="hd272", dst_row="hd238"
     res.nodes, res.arcs, res.notes = info["nodes"], info["arcs"], info["notes"]
     res.seconds = time.time() - t0
     return res
+
+
+def compact_free(cell: model.CellGeom, rt, axes=("y", "x")):
+    """Compact a cell with no row template: each axis from a cell edge at 0,
+    the far edge as close as the rules allow (tests, synthetic cases)."""
+    c = cell.copy()
+    choices = directional_choices(c, rt)
+    for axis in axes:
+        p = AxisPass(c, rt, axis, {"extent": None, "pitch": 1}, choices)
+        g = p.build()
+        pos = g.solve()
+        ext = p.apply(pos)
+        if axis == "y":
+            c.H = ext
+        else:
+            c.W = ext
+        c.shapes = [s for s in c.shapes if s.b[0] < s.b[2] and s.b[1] < s.b[3]]
+    return c

@@ -39,8 +39,13 @@ class CellGeom:
         return self.W * self.H * self.unit * self.unit
 
     def signature(self):
-        """Geometry compared by the idempotence check."""
-        s = sorted((sh.t, tuple(sh.b)) for sh in self.shapes)
+        """Geometry compared by the idempotence check: per type the union of
+        its rectangles in a canonical decomposition (fragmentation does not
+        count), labels, size and mask hints."""
+        by = {}
+        for sh in self.shapes:
+            by.setdefault(sh.t, []).append(sh.b)
+        s = tuple(sorted((t, tuple(canonical(rs))) for t, rs in by.items()))
         lb = sorted((l.layer, tuple(l.rect), l.text, l.port or "") for l in self.labels)
         return (self.W, self.H, tuple(s), tuple(lb),
                 tuple(sorted((k, tuple(map(tuple, v))) for k, v in self.hints.items())))
@@ -110,3 +115,27 @@ def subtract(b, cut):
     if cx2 < x2:
         out.append([cx2, my1, x2, my2])
     return out
+
+
+def canonical(rects):
+    """Canonical rectangles of the union: maximal x slabs, merged in x where
+    consecutive slabs have the same y intervals."""
+    xs = sorted({v for r in rects for v in (r[0], r[2])})
+    out, prev, x0 = [], None, None
+    for a, b in zip(xs, xs[1:]):
+        ivs = []
+        for r in sorted((r for r in rects if r[0] <= a and r[2] >= b), key=lambda r: r[1]):
+            if ivs and r[1] <= ivs[-1][1]:
+                ivs[-1][1] = max(ivs[-1][1], r[3])
+            else:
+                ivs.append([r[1], r[3]])
+        ivs = tuple(map(tuple, ivs))
+        if ivs == prev and x0 is not None and out_end == a:
+            out_end = b
+        else:
+            if prev:
+                out += [(x0, y0, out_end, y1) for y0, y1 in prev]
+            prev, x0, out_end = ivs, a, b
+    if prev:
+        out += [(x0, y0, out_end, y1) for y0, y1 in prev]
+    return sorted(out)

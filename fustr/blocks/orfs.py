@@ -1,0 +1,89 @@
+"""Run OpenROAD-flow-scripts on a block: views (our cells drawn and signed
+off, LEF, GDS, Liberty) and the sky130hd platform copied into build/, then
+`make` of ORFS with the block's committed config.mk.
+
+Liberty: lib/*tt*1v80*.lib of fustr/char (issue 4) when it exists, else the
+INTERIM P&R-only Liberty of fustr.views.interim_lib (no timing arcs)."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from .. import circuits as C
+from ..layout import ROOT
+from ..views import interim_lib, lef as lefmod
+from .netlist import BLOCKS_DIR, PHYSICAL
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+FILLS = ["fill_4", "fill_2", "fill_1"]
+
+
+def block_cells(block: str) -> list[str]:
+    v = (BLOCKS_DIR / block / f"{block}.v").read_text()
+    used = set(re.findall(rf"^\s*{C.LIB}__(\w+)\s", v, re.M))
+    return [c for c in C.CELLS if c in used]
+
+
+def views(build: Path, cells) -> dict:
+    """Draw + sign off (Magic DRC, LVS) the cells, LEF and Liberty of them."""
+    from .. import signoff
+    vb = build / "views"
+    res = signoff.main(["--build", str(vb), *cells])
+    bad = {r["cell"]: (r.get("error") or f"DRC {r.get('drc')} LVS {r.get('lvs')}")
+           for r in res if r.get("drc") != 0 or not r.get("lvs_ok")}
+    if bad:
+        raise RuntimeError("cells not signed off: " + "; ".join(f"{c}: {e}" for c, e in bad.items()))
+    texts = lefmod.magic_lef(cells, vb / "mag", vb / "lef")
+    macros = {c: lefmod.macro_text(c, texts[c]) for c in cells}
+    lef = vb / "fustr_hd.lef"
+    lef.write_text(lefmod.merged(macros, {}))
+    gds = [vb / "gds" / f"{C.full_name(c)}.gds" for c in cells]
+    chars = sorted((ROOT / "lib").glob("*tt*1v80*.lib")) if (ROOT / "lib").is_dir() else []
+    if chars:
+        lib, kind = chars[0], "characterised"
+    else:
+        lib, kind = interim_lib.generate(vb / "mag", vb / "fustr_hd_interim.lib", cells), "interim"
+    return {"lef": lef, "gds": gds, "lib": lib, "lib_kind": kind, "mag": vb / "mag"}
+
+
+def platform(build: Path, tap: str) -> Path:
+    """sky130hd copied (cp -rL) into build/, TAP_CELL_NAME set to our tap."""
+    dst = build / "platform" / "sky130hd"
+    if dst.exists():
+        shutil.rmtree(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["cp", "-rL", str(FLOW_HOME / "platforms" / "sky130hd"), str(dst)], check=True)
+    cfg = dst / "config.mk"
+    txt = cfg.read_text()
+    txt, n = re.subn(r"^export TAP_CELL_NAME = .*$", f"export TAP_CELL_NAME = {tap}", txt, flags=re.M)
+    if n != 1:
+        raise RuntimeError(f"{cfg}: TAP_CELL_NAME line not found")
+    cfg.write_text(txt)
+    return dst
+
+
+def run(block: str, build: Path, v: dict, plat: Path, fills, log: Path) -> float:
+    work = build / block
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    env = dict(os.environ, FUSTR_PLATFORM_DIR=str(plat), FUSTR_BLOCKS=str(BLOCKS_DIR),
+               FUSTR_LEF=str(v["lef"]), FUSTR_GDS=" ".join(map(str, v["gds"])),
+               FUSTR_LIB=str(v["lib"]), FUSTR_FILL_CELLS=" ".join(fills))
+    t = time.time()
+    cmd = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={BLOCKS_DIR / block / 'config.mk'}",
+           f"WORK_HOME={work}", "NUM_CORES=" + str(os.cpu_count())]
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, env=env, stdout=f, stderr=subprocess.STDOUT, timeout=3600)
+    dt = time.time() - t
+    if p.returncode:
+        raise RuntimeError(f"ORFS failed for {block} (rc {p.returncode}), see {log}")
+    return dt
+
+
+def results(block: str, build: Path) -> Path:
+    return build / block / "results" / "sky130hd" / block / "base"

@@ -1,0 +1,282 @@
+"""Liberty writer (deterministic: fixed number formats, sorted content) and a
+small reader used by the re-simulation check.
+
+Units: time ns, capacitance pF, energy pJ (internal power), leakage nW."""
+from __future__ import annotations
+
+import re
+
+from .. import circuits as C
+from . import cellinfo as ci
+from .row import bench
+
+NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
+
+
+def f_ns(x):
+    return f"{x * NS:.5f}"
+
+
+def f_pf(x):
+    return f"{x * PF:.6f}"
+
+
+def f_pj(x):
+    return f"{x * PJ:.6f}"
+
+
+def f_nw(x):
+    return f"{x * NW:.6f}"
+
+
+def lib_function(cell, out):
+    e = ci.expressions(cell)[out]
+    m = re.fullmatch(r"\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*", e)
+    if m:
+        e = f"({m.group(1)}&{m.group(2)})|(!{m.group(1)}&{m.group(3)})"
+    m = re.fullmatch(r"!\((\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\)", e.replace(" ", ""))
+    if m:
+        e = f"!(({m.group(1)}&{m.group(2)})|(!{m.group(1)}&{m.group(3)}))"
+    e = e.replace(" ", "")
+    if ci.clocked(cell):
+        e = f"CLK&({e})"
+    return e
+
+
+def _table(name, tpl, idx1, idx2, vals, fmt, ind):
+    p = " " * ind
+    s = [f"{p}{name} (\"{tpl}\") {{",
+         f"{p}    index_1 (\"{', '.join(f_ns(x) for x in idx1)}\");"]
+    if idx2 is not None:
+        s.append(f"{p}    index_2 (\"{', '.join(f_pf(x) for x in idx2)}\");")
+        rows = [", ".join(fmt(v) for v in row) for row in vals]
+        s.append(f"{p}    values (" + f", \\\n{p}            ".join(f"\"{r}\"" for r in rows) + ");")
+    else:
+        s.append(f"{p}    values (\"{', '.join(fmt(v) for v in vals)}\");")
+    s.append(f"{p}}}")
+    return s
+
+
+def _grid(points, ns, nl, edge, key, cell, arc):
+    out = []
+    for i in range(ns):
+        row = []
+        for j in range(nl):
+            m = points.get((i, j)) or points.get(str((i, j)))
+            if not m or not m.get(edge) or m[edge].get(key) is None:
+                raise ValueError(f"{cell}: {arc} {edge} {key} missing at point {(i, j)}")
+            row.append(m[edge][key])
+        out.append(row)
+    return out
+
+
+def write(libname, corner, rows: dict, areas: dict, full) -> str:
+    """rows: {cell: characterisation result of fustr.char.libchar}."""
+    cfg = bench()["corners"][corner]
+    vdd, temp = float(cfg["vdd"]), float(cfg["temp"])
+    lc = bench()["liberty"]
+    any_res = next(iter(rows.values()))
+    slews, loads = any_res["slews"], any_res["loads"]
+    L = [f"library (\"{libname}\") {{",
+         "    /* Fustr cells, characterised by fustr.char from Magic RC extraction with ngspice */",
+         "    technology (\"cmos\");", "    delay_model : \"table_lookup\";",
+         "    time_unit : \"1ns\";", "    voltage_unit : \"1V\";", "    current_unit : \"1mA\";",
+         "    leakage_power_unit : \"1nW\";", "    pulling_resistance_unit : \"1kohm\";",
+         "    capacitive_load_unit (1, \"pf\");",
+         f"    nom_process : 1.0;", f"    nom_temperature : {temp:.1f};", f"    nom_voltage : {vdd:.2f};",
+         f"    operating_conditions (\"{libname.split('__', 1)[-1]}\") {{",
+         f"        process : 1.0;", f"        temperature : {temp:.1f};", f"        voltage : {vdd:.2f};",
+         "    }", f"    default_operating_conditions : \"{libname.split('__', 1)[-1]}\";",
+         f"    voltage_map (\"VPWR\", {vdd:.2f});", "    voltage_map (\"VGND\", 0.00);",
+         f"    voltage_map (\"VPB\", {vdd:.2f});", "    voltage_map (\"VNB\", 0.00);",
+         "    input_threshold_pct_rise : 50.0;", "    input_threshold_pct_fall : 50.0;",
+         "    output_threshold_pct_rise : 50.0;", "    output_threshold_pct_fall : 50.0;",
+         f"    slew_lower_threshold_pct_rise : {lc['slew_lo'] * 100:.1f};",
+         f"    slew_lower_threshold_pct_fall : {lc['slew_lo'] * 100:.1f};",
+         f"    slew_upper_threshold_pct_rise : {lc['slew_hi'] * 100:.1f};",
+         f"    slew_upper_threshold_pct_fall : {lc['slew_hi'] * 100:.1f};",
+         "    slew_derate_from_library : 1.0;",
+         f"    default_max_transition : {f_ns(max(slews))};",
+         "    default_input_pin_cap : 0.0;", "    default_output_pin_cap : 0.0;",
+         "    default_inout_pin_cap : 0.0;", "    default_leakage_power_density : 0.0;",
+         "    default_cell_leakage_power : 0.0;", "    default_fanout_load : 1.0;",
+         f"    lu_table_template (\"delay_tpl\") {{",
+         "        variable_1 : input_net_transition;", "        variable_2 : total_output_net_capacitance;",
+         f"        index_1 (\"{', '.join(f_ns(x) for x in slews)}\");",
+         f"        index_2 (\"{', '.join(f_pf(x) for x in loads)}\");", "    }",
+         f"    power_lut_template (\"power_tpl\") {{",
+         "        variable_1 : input_transition_time;", "        variable_2 : total_output_net_capacitance;",
+         f"        index_1 (\"{', '.join(f_ns(x) for x in slews)}\");",
+         f"        index_2 (\"{', '.join(f_pf(x) for x in loads)}\");", "    }",
+         f"    power_lut_template (\"power_in_tpl\") {{",
+         "        variable_1 : input_transition_time;",
+         f"        index_1 (\"{', '.join(f_ns(x) for x in slews)}\");", "    }"]
+    for cell in rows:
+        L += cell_group(cell, rows[cell], areas[cell], full(cell))
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def cell_group(cell, r, area, name):
+    ns, nl = len(r["slews"]), len(r["loads"])
+    k = ci.kind(cell)
+    pins = C.CELLS[cell]["pins"]
+    L = [f"    cell (\"{name}\") {{", f"        area : {area:.4f};"]
+    leaks = r.get("leakage", [])
+    if leaks:
+        L.append(f"        cell_leakage_power : {f_nw(sum(x['value'] for x in leaks) / len(leaks))};")
+        for x in leaks:
+            L.append("        leakage_power () {")
+            if x["when"]:
+                L.append(f"            when : \"{x['when'].replace(' ', '')}\";")
+            L.append(f"            value : {f_nw(x['value'])};")
+            L.append("        }")
+    if k == "passive":
+        L.append("        dont_touch : true;")
+        L.append("        dont_use : true;")
+    sup = C.CELLS[cell]["supply"]
+    for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+        if pg in sup:
+            L += [f"        pg_pin (\"{pg}\") {{", f"            voltage_name : \"{pg}\";",
+                  f"            pg_type : \"{typ}\";", "        }"]
+    caps = r.get("pincaps", {})
+    cons = r.get("constraints", {})
+    arcs = r.get("arcs", [])
+    cp = r.get("clock_power")
+    for p in pins:
+        d = C.pin_direction(cell, p)
+        L.append(f"        pin (\"{p}\") {{")
+        if p == "VBK":
+            L.append("            /* keeper gate bias: tie to the bias net (no timing) */")
+            L.append("            direction : input;")
+            L.append("        }")
+            continue
+        L.append(f"            direction : {d};")
+        if d == "input":
+            c = caps.get(p)
+            if c is None:
+                raise ValueError(f"{cell}: no measured capacitance for pin {p}")
+            L += [f"            capacitance : {f_pf(c['c'])};",
+                  f"            rise_capacitance : {f_pf(c['rise'])};",
+                  f"            fall_capacitance : {f_pf(c['fall'])};"]
+            if p == "CLK":
+                L.append("            clock : true;")
+                if cp:
+                    L.append("            internal_power () {")
+                    L += _table("rise_power", "power_in_tpl", r["slews"], None,
+                                [cp.get(i, cp.get(str(i)))["rise"] for i in range(ns)], f_pj, 16)
+                    L += _table("fall_power", "power_in_tpl", r["slews"], None,
+                                [cp.get(i, cp.get(str(i)))["fall"] for i in range(ns)], f_pj, 16)
+                    L.append("            }")
+            if p in cons:
+                for typ, keys in (("setup_rising", ("setup_rise", "setup_fall")),
+                                  ("hold_rising", ("hold_rise", "hold_fall"))):
+                    have = [kk for kk in keys if kk in cons[p] and cons[p][kk]["value"] is not None]
+                    if not have:
+                        continue
+                    L += ["            timing () {", "                related_pin : \"CLK\";",
+                          f"                timing_type : {typ};"]
+                    for kk in keys:
+                        if kk in have:
+                            nm = "rise_constraint" if kk.endswith("rise") else "fall_constraint"
+                            L += [f"                {nm} (\"scalar\") {{",
+                                  f"                    values (\"{f_ns(cons[p][kk]['value'])}\");",
+                                  "                }"]
+                    L.append("            }")
+        else:
+            if k in ("static", "tie", "domino", "dcvs"):
+                L.append(f"            function : \"{lib_function(cell, p)}\";")
+            if arcs:
+                L.append(f"            max_capacitance : {f_pf(max(r['loads']))};")
+            for a in sorted((a for a in arcs if a["pin"] == p), key=lambda a: a["related"]):
+                pts = a["points"]
+                L += ["            timing () {", f"                related_pin : \"{a['related']}\";",
+                      f"                timing_sense : {a['sense']};",
+                      f"                timing_type : {a['type']};"]
+                edges = ["rise"] if a.get("rise_only") else ["rise", "fall"]
+                for e in edges:
+                    L += _table(f"cell_{e}", "delay_tpl", r["slews"], r["loads"],
+                                _grid(pts, ns, nl, e, "delay", cell, a["related"]), f_ns, 16)
+                    L += _table(f"{e}_transition", "delay_tpl", r["slews"], r["loads"],
+                                _grid(pts, ns, nl, e, "trans", cell, a["related"]), f_ns, 16)
+                L.append("            }")
+                L += ["            internal_power () {", f"                related_pin : \"{a['related']}\";"]
+                for e in edges:
+                    L += _table(f"{e}_power", "power_tpl", r["slews"], r["loads"],
+                                _grid(pts, ns, nl, e, "energy", cell, a["related"]), f_pj, 16)
+                L.append("            }")
+        L.append("        }")
+    L.append("    }")
+    return L
+
+
+# ---------------------------------------------------------------------------
+# reader (enough for the check: cells, pins, timing groups, tables)
+
+def parse(text: str) -> dict:
+    """Nested groups -> {'name', 'args', 'attrs', 'groups'} tree."""
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
+    tok = re.compile(r'\s*(?:(\{)|(\})|(;)|("(?:[^"\\]|\\.)*")|([^\s{};"()]+\s*\([^)]*\))|([^\s{};]+(?:\s*:\s*(?:"[^"]*"|[^;{}]+))?))')
+    root = {"name": "root", "args": "", "attrs": {}, "groups": []}
+    stack = [root]
+    pos = 0
+    pending = None
+    while pos < len(text):
+        m = tok.match(text, pos)
+        if not m or m.end() == pos:
+            break
+        pos = m.end()
+        if m.group(1):
+            g = {"name": pending[0], "args": pending[1], "attrs": {}, "groups": []}
+            stack[-1]["groups"].append(g)
+            stack.append(g)
+            pending = None
+        elif m.group(2):
+            stack.pop()
+        elif m.group(3):
+            if pending:
+                stack[-1]["attrs"].setdefault(pending[0], []).append(pending[1])
+            pending = None
+        elif m.group(5):
+            s = m.group(5)
+            name, args = s.split("(", 1)
+            pending = (name.strip(), args.rsplit(")", 1)[0].strip())
+        elif m.group(6):
+            s = m.group(6)
+            if ":" in s:
+                k, v = s.split(":", 1)
+                stack[-1]["attrs"][k.strip()] = v.strip().strip('"')
+            else:
+                pending = (s.strip(), "")
+    return root
+
+
+def nums(s):
+    return [float(x) for x in s.replace('"', " ").replace(",", " ").split()]
+
+
+def arcs_of(lib: dict) -> dict:
+    """{cell: [(pin, related, table_name, index_1, index_2, values 2-D)]}"""
+    out = {}
+    libg = lib["groups"][0]
+    for cg in libg["groups"]:
+        if cg["name"] != "cell":
+            continue
+        cell = cg["args"].strip('"')
+        for pg in cg["groups"]:
+            if pg["name"] != "pin":
+                continue
+            for tg in pg["groups"]:
+                if tg["name"] != "timing" or "related_pin" not in tg["attrs"]:
+                    continue
+                if tg["attrs"].get("timing_type", "").startswith(("setup", "hold")):
+                    continue
+                for t in tg["groups"]:
+                    if t["name"] in ("cell_rise", "cell_fall"):
+                        i1 = nums(t["attrs"]["index_1"][0])
+                        i2 = nums(t["attrs"]["index_2"][0])
+                        v = nums(t["attrs"]["values"][0])
+                        rows = [v[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
+                        out.setdefault(cell, []).append(
+                            (pg["args"].strip('"'), tg["attrs"]["related_pin"], t["name"], i1, i2, rows))
+    return out

@@ -1,0 +1,2 @@
+def write(row_name):
+    pass

@@ -1,0 +1,179 @@
+"""`python3 -m fustr.char [--row hd272] [--mag DIR] [--ci] [-j N] [cells...]`
+
+1. RC-extract every built cell of the row (process pool).
+2. Device I-V session per corner (mobility, Vth, domkb keeper junction).
+3. Process pool over: one bench session per corner (all cells of the
+   corner in one ngspice circuit) and one Liberty job per (corner, cell).
+4. Icarus runs the Verilog models on the same vectors; Liberty and Verilog
+   views are written; OpenSTA reads every Liberty and times a netlist.
+5. Results -> build/<row>/char/results.json; reports -> reports/.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from .. import circuits as C
+from . import cellinfo as ci
+from .row import Row, bench
+
+
+def jsonable(o):
+    if isinstance(o, dict):
+        return {(str(k) if not isinstance(k, str) else k): jsonable(v) for k, v in o.items()}
+    if isinstance(o, (list, tuple)):
+        return [jsonable(x) for x in o]
+    if isinstance(o, float) and (o != o or o in (float("inf"), float("-inf"))):
+        return str(o)
+    return o
+
+
+# ---- pool jobs (top level: picklable) -------------------------------------
+
+def job_extract(row_name, magdir, cell):
+    from .extract import extract
+    row = Row.load(row_name, magdir)
+    return extract(row, cell)
+
+
+def job_devices(row_name, magdir, corner, keeper_line):
+    from . import devices
+    row = Row.load(row_name, magdir)
+    return devices.session(corner, row.build / "devices" / corner, keeper_line)
+
+
+def job_session(row_name, magdir, corner, cells, recs, dev, ci_mode):
+    from .benches import Session
+    row = Row.load(row_name, magdir)
+    s = Session(row, corner, cells, recs, dev, ci_mode)
+    return s.run(row.build / "sessions" / corner)
+
+
+def job_liberty(row_name, magdir, corner, cell, rec, vbk, ci_mode):
+    from .libchar import Char
+    row = Row.load(row_name, magdir)
+    return Char(corner, cell, rec, vbk=vbk, ci_mode=ci_mode).characterise(row.build / "liberty" / corner)
+
+
+def keeper_line(recs):
+    """The domkb keeper device line as extracted (for the junction sweep)."""
+    rec = recs.get("domkb_or8_1")
+    if not rec:
+        return None
+    names = rec["devmap"].get("MPK") or []
+    for ln in Path(rec["netlist"]).read_text().splitlines():
+        if names and ln.startswith(names[0] + " "):
+            return ln
+    return None
+
+
+def vbk_of(dev, corner):
+    """VBK = VDD - |Vth| of the keeper (pfet_01v8_hvt at its size, from the
+    I-V run): the keeper gate sits at its threshold, the body controls it."""
+    from . import devices
+    vdd = float(bench()["corners"][corner]["vdd"])
+    return round(vdd - abs(devices.vth(dev, C.PH, C.W_KEEP, C.L_KEEP)), 4)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m fustr.char")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--row", default="hd272")
+    ap.add_argument("--mag", default=None, help="directory of the row's .mag files")
+    ap.add_argument("--ci", action="store_true", help="reduced Liberty tables (CI mode)")
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("--no-views", action="store_true")
+    a = ap.parse_args(argv)
+    t_start = time.time()
+    row = Row.load(a.row, a.mag)
+    cells = row.built_cells(a.cells)
+    if not cells:
+        raise SystemExit(f"{row.name}: no built cells in {row.magdir}")
+    row.build.mkdir(parents=True, exist_ok=True)
+    cfg = bench()
+    print(f"[char] row {row.name}: {len(cells)} cells from {row.magdir}; {a.j} processes"
+          f"{' (CI mode)' if a.ci else ''}", flush=True)
+    failures = []
+    with ProcessPoolExecutor(a.j) as ex:
+        # 1. extraction
+        recs = {}
+        fut = {ex.submit(job_extract, row.name, a.mag, c): c for c in cells}
+        for f in as_completed(fut):
+            c = fut[f]
+            try:
+                recs[c] = f.result()
+            except Exception as e:
+                failures.append((c, "extract", str(e).splitlines()[0]))
+                print(f"[extract] {c}: ERROR {e}", flush=True)
+        print(f"[extract] {len(recs)}/{len(cells)} cells ({time.time() - t_start:.0f} s)", flush=True)
+        cells = [c for c in cells if c in recs]
+        # 2. devices
+        corners = list(cfg["corners"])
+        kl = keeper_line(recs)
+        devs = {}
+        fut = {ex.submit(job_devices, row.name, a.mag, k, kl): k for k in corners}
+        for f in as_completed(fut):
+            devs[fut[f]] = f.result()
+        for k in corners:
+            devs[k]["vbk"] = vbk_of(devs[k], k)
+        print(f"[devices] I-V runs done ({time.time() - t_start:.0f} s)", flush=True)
+        # 3. sessions + liberty
+        jobs = {}
+        for k in corners:
+            jobs[ex.submit(job_session, row.name, a.mag, k, cells, recs, devs[k], a.ci)] = ("session", k, None)
+        for k in cfg["liberty_corners"]:
+            for c in cells:
+                jobs[ex.submit(job_liberty, row.name, a.mag, k, c, recs[c], devs[k]["vbk"], a.ci)] = ("liberty", k, c)
+        sessions, libs = {}, {}
+        n = len(jobs)
+        for i, f in enumerate(as_completed(jobs), 1):
+            kind, k, c = jobs[f]
+            try:
+                r = f.result()
+                if kind == "session":
+                    sessions[k] = r
+                    extra = f"{r.get('_meta', {}).get('seconds', 0):.0f} s ngspice"
+                else:
+                    libs.setdefault(k, {})[c] = r
+                    extra = ""
+                print(f"[{i}/{n}] {kind} {k}{' ' + c if c else ''} ok {extra} "
+                      f"({time.time() - t_start:.0f} s)", flush=True)
+            except Exception as e:
+                failures.append((c or k, kind, str(e).splitlines()[0]))
+                print(f"[{i}/{n}] {kind} {k}{' ' + c if c else ''}: ERROR {e}", flush=True)
+                traceback.print_exc()
+    results = {"row": row.name, "cells": cells, "ci_mode": a.ci, "devices": devs,
+               "sessions": sessions, "liberty": libs,
+               "areas": {c: row.area(c) for c in cells},
+               "meta": {"cores": os.cpu_count(), "processes": a.j,
+                        "seconds_sim": time.time() - t_start}}
+    from . import views
+    results["function"] = views.function_compare(row, cells, sessions)
+    if not a.no_views:
+        results["views"] = views.write_all(row, cells, results)
+    results["meta"]["seconds_total"] = time.time() - t_start
+    (row.build / "results.json").write_text(json.dumps(jsonable(results), indent=1, sort_keys=True))
+    from . import report
+    report.write(row.name)
+    bad = [f for f in failures]
+    fn_bad = [(c, k) for k, d in results["function"].items() for c, v in d.items()
+              if not v["ok"] and k in cfg["function_corners"]]
+    print(f"[char] {row.name}: {len(cells)} cells, wall {time.time() - t_start:.0f} s on "
+          f"{os.cpu_count()} cores; failures: {len(bad)}; function mismatches at "
+          f"{'/'.join(cfg['function_corners'])}: {len(fn_bad)}", flush=True)
+    for f in bad:
+        print("  FAIL", *f)
+    for c, k in fn_bad:
+        print(f"  FUNCTION MISMATCH {c} at {k}")
+    sta_ok = results.get("views", {}).get("sta", {}).get("ok", True)
+    return 0 if not bad and not fn_bad and sta_ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+"""LEF-vs-layout check: every PIN rectangle of a LEF macro must lie on the
+layout shapes (GDS written by Magic from the .mag) of the same layer that
+belong to the net carrying that pin's label; every OBS rectangle must lie
+on layout shapes of its layer; SIZE must equal the cell's boundary.
+
+Nets are traced in the GDS with KLayout (li1/met1/met2 through contacts,
+diffusion split by gates, wells through their taps), independently of
+Magic's LEF writer.
+
+    python3 -m fustr.views.lefcheck LEF GDSDIR   -> exit 1 on any error
+"""
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+# sky130 GDS layer/datatype (drawing, label text)
+GDS = {"nwell": (64, 20), "nwell_lbl": (64, 5), "pwell_lbl": (64, 59),
+       "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+       "li1": (67, 20), "li1_lbl": (67, 5), "mcon": (67, 44),
+       "met1": (68, 20), "met1_lbl": (68, 5), "via": (68, 44),
+       "met2": (69, 20), "met2_lbl": (69, 5), "boundary": (235, 4)}
+LEF_LAYERS = ("li1", "met1", "met2", "nwell", "pwell")
+
+
+@dataclass
+class Macro:
+    name: str
+    size: tuple = (0.0, 0.0)
+    pins: dict = field(default_factory=dict)     # pin -> [(layer, (x1,y1,x2,y2))]
+    obs: list = field(default_factory=list)      # [(layer, rect)]
+
+
+def parse_lef(text: str) -> dict:
+    """MACRO name -> Macro (SIZE, PIN PORT rects, OBS rects)."""
+    macros, cur, pin, where, layer = {}, None, None, None, None
+    for n, raw in enumerate(text.splitlines(), 1):
+        ln = raw.split("#", 1)[0].strip()
+        if not ln:
+            continue
+        tok = ln.replace(";", " ").split()
+        k = tok[0]
+        if k == "MACRO":
+            cur = Macro(tok[1]); macros[cur.name] = cur; where = None
+        elif cur is None:
+            continue
+        elif k == "SIZE":
+            cur.size = (float(tok[1]), float(tok[3]))
+        elif k == "PIN":
+            pin = tok[1]; cur.pins[pin] = []; where = "pin"
+        elif k == "OBS":
+            where = "obs"
+        elif k == "LAYER":
+            layer = tok[1]
+        elif k == "RECT":
+            r = tuple(float(x) for x in tok[1:5])
+            if where == "pin":
+                cur.pins[pin].append((layer, r))
+            elif where == "obs":
+                cur.obs.append((layer, r))
+            else:
+                raise ValueError(f"line {n}: RECT outside PIN/OBS")
+        elif k == "END" and len(tok) > 1 and tok[1] == cur.name:
+            cur, where = None, None
+        elif k == "END" and len(tok) == 1 and where == "obs":
+            where = None
+    return macros
+
+
+def _box(r, dbu):
+    return db.Box(*(int(round(v / dbu)) for v in r))
+
+
+class Layout:
+    """Nets of one cell's GDS: per layer, per net name, a merged Region."""
+
+    def __init__(self, gds: Path, cell: str):
+        ly = db.Layout()
+        ly.read(str(gds))
+        top = ly.cell(cell)
+        if top is None:
+            raise ValueError(f"{gds}: no cell {cell}")
+        self.dbu = ly.dbu
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+        L = {k: (l2n.make_text_layer if k.endswith("_lbl") else l2n.make_polygon_layer)(
+             ly.layer(*v), k) for k, v in GDS.items()}
+        sd = L["diff"] - L["poly"]
+        pwell = L["boundary"] - L["nwell"]
+        l2n.register(sd, "sd")
+        l2n.register(pwell, "pwell")
+        self._l2n = l2n                      # owns the deep regions
+        deep = {"li1": L["li1"], "met1": L["met1"], "met2": L["met2"],
+                "nwell": L["nwell"], "pwell": pwell}
+        for a in ("nwell", "li1", "met1", "met2"):
+            l2n.connect(L[a])
+        l2n.connect(pwell)
+        l2n.connect(sd)
+        l2n.connect(L["poly"])
+        for a, b in (("nwell", "tap"), ("licon", "poly"), ("licon", "tap"), ("licon", "li1"),
+                     ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")):
+            l2n.connect(L[a], L[b])
+        l2n.connect(pwell, L["tap"])
+        l2n.connect(L["licon"], sd)
+        for lay in ("nwell", "li1", "met1", "met2"):
+            l2n.connect(L[lay], L[lay + "_lbl"])
+        l2n.connect(pwell, L["pwell_lbl"])
+        l2n.extract_netlist()
+        circ = l2n.netlist().circuit_by_name(cell)
+        self.nets = {}                       # name -> {layer: Region}
+        for net in circ.each_net():
+            names = {n for n in re.split(r",", net.expanded_name()) if n}
+            for nm in names:
+                d = self.nets.setdefault(nm, {})
+                for lay, reg in deep.items():
+                    sh = l2n.shapes_of_net(net, reg, True)
+                    d[lay] = (d.get(lay, db.Region()) + sh).merged()
+        self.boundary = L["boundary"].bbox()
+        self.region = {k: v.merged() for k, v in deep.items()}
+
+    def on_net(self, net, layer, rect) -> bool:
+        reg = self.nets.get(net, {}).get(layer)
+        if reg is None:
+            return False
+        return (db.Region(_box(rect, self.dbu)) - reg).is_empty()
+
+    def on_layer(self, layer, rect) -> bool:
+        return (db.Region(_box(rect, self.dbu)) - self.region[layer]).is_empty()
+
+
+def check_macro(m: Macro, lay: Layout) -> list[str]:
+    err = []
+    bb = lay.boundary
+    size = (round(bb.width() * lay.dbu, 3), round(bb.height() * lay.dbu, 3))
+    if bb.left != 0 or bb.bottom != 0 or size != tuple(round(v, 3) for v in m.size):
+        err.append(f"{m.name}: SIZE {m.size} but layout boundary {bb} (um {size})")
+    for pin, rects in m.pins.items():
+        if not rects:
+            err.append(f"{m.name}/{pin}: no PORT shapes")
+        if pin not in lay.nets:
+            err.append(f"{m.name}/{pin}: no labelled net {pin} in the layout")
+            continue
+        for layer, r in rects:
+            if layer not in LEF_LAYERS:
+                err.append(f"{m.name}/{pin}: layer {layer} not checked by this tool")
+            elif not lay.on_net(pin, layer, r):
+                err.append(f"{m.name}/{pin}: {layer} RECT {r} is not on the layout shapes of net {pin}")
+    for layer, r in m.obs:
+        if layer not in LEF_LAYERS or not lay.on_layer(layer, r):
+            err.append(f"{m.name}/OBS: {layer} RECT {r} is not on a layout shape")
+    return err
+
+
+def check(lef: Path, gdsdir: Path, cells=None) -> tuple[list[str], int]:
+    """(errors, macros checked)."""
+    macros = parse_lef(Path(lef).read_text())
+    err, n = [], 0
+    for name, m in sorted(macros.items()):
+        if cells and name not in cells:
+            continue
+        g = Path(gdsdir) / f"{name}.gds"
+        if not g.exists():
+            err.append(f"{name}: no layout {g}")
+            continue
+        err += check_macro(m, Layout(g, name))
+        n += 1
+    if n == 0:
+        err.append(f"{lef}: no macro checked")
+    return err, n
+
+
+def move_pin(lef_in: Path, lef_out: Path, macro: str, pin: str, dx: float, dy: float = 0.0) -> str:
+    """Damaged copy: the first RECT of PIN `pin` of `macro` moved by (dx, dy)."""
+    lines = Path(lef_in).read_text().splitlines(keepends=True)
+    in_m = in_p = False
+    for i, ln in enumerate(lines):
+        s = ln.strip()
+        if s == f"MACRO {macro}":
+            in_m = True
+        elif in_m and s == f"PIN {pin}":
+            in_p = True
+        elif in_m and in_p and s.startswith("RECT"):
+            v = [float(x) for x in s.replace(";", " ").split()[1:5]]
+            v = [v[0] + dx, v[1] + dy, v[2] + dx, v[3] + dy]
+            lines[i] = ln[:len(ln) - len(ln.lstrip())] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;\n"
+            Path(lef_out).write_text("".join(lines))
+            return f"{macro}/{pin}: {s} -> {lines[i].strip()}"
+    raise ValueError(f"no RECT of {macro}/{pin}")
+
+
+def main(argv=None):
+    a = argv or sys.argv[1:]
+    if len(a) != 2:
+        raise SystemExit(__doc__)
+    err, n = check(Path(a[0]), Path(a[1]))
+    for e in err:
+        print(e)
+    print(f"[lefcheck] {n} macros, {len(err)} errors")
+    return 1 if err else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -45,7 +45,10 @@ make test
 | `fustr/magio.py` | .mag reader/writer (errors name file and line) |
 | `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
 | `fustr/flow.py` | the `make` flow and its report |
+| `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> the 2.38 um row (`python3 -m fustr.retarget`) |
 | `templates/hd272.yaml` | the 2.72 um row template (one source of truth) |
+| `templates/hd238.yaml` | the 2.38 um target row (seven 0.34 um pitches, site `fustr238`, prefix `fustr_hs`) |
+| `rules/sky130.yaml` | the retargeter's rule table (widths, spacings, enclosures, extensions, wells, implants), each entry naming its kit rule |
 | `rules/sky130_drawing.yaml` | drawing values used by the generators, each with its kit rule |
 | `reports/` | short committed Markdown reports |
 | `build/` | everything generated (git-ignored) |
@@ -59,6 +62,18 @@ any `sky130_fd_sc_hd` neighbour, pins on li1 covering the 0.46 um routing tracks
 cell `fustr_hd__tap` (1 site) carries an n-tap to VPWR and a p-tap to VGND; the kit's
 latch-up rules (LU.2/LU.3: every diffusion within 15 um of a tap) allow taps 30 um apart,
 our arrays place one at least every 25 um (`templates/hd272.yaml`, `tap`).
+
+## Retargeter (2.38 um row)
+
+`make hd238` (part of `make`) runs `python3 -m fustr.flow --row hd238`: the hd272 cells are
+drawn, each .mag is compacted by `fustr.retarget` into the 2.38 um template (y first, then
+x; constraint graphs in networkx whose nodes are rectangle edges, solved by longest path,
+Bellman-Ford where cycles exist), and every cell that fits gets the same sign-off as hd272
+(Magic full DRC between two `fustr_hs__tap` cells and in a normal + flipped abutment array,
+the kit KLayout deck, netgen LVS against the same xschem netlist). Transistor W/L are never
+changed: a cell that cannot fit is reported with the constraint chain that is too long and
+by how much. `reports/hd238_retarget.md` lists every cell (fitted or not, reason, areas,
+ratio, checks) and the retargeting time of the library and of synthetic 10x/100x cells.
 
 ## Notes
 
