@@ -9,5 +9,9 @@ add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -groun
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 set_dont_touch [get_cells *]
-set_dont_touch [get_nets *]
-puts "fustr: dont_touch on [llength [get_cells *]] instances and [llength [get_nets *]] nets"
+set sig {}
+foreach n [get_nets *] {
+  if {[lsearch -exact {VDD VSS} [get_full_name $n]] < 0} { lappend sig $n }
+}
+set_dont_touch $sig
+puts "fustr: dont_touch on [llength [get_cells *]] instances and [llength $sig] signal nets"

@@ -145,3 +145,45 @@ def build_arrays(magdir: Path, outdir: Path, cells=None, row: str = "hd272", kit
     krows = [mix, list(reversed(mix)), mix[1:] + mix[:1], mix]
     out["abut_kit"] = write_array(outdir / "abut_kit.mag", "abut_kit", krows, widths, tap, row)
     return out
+
+
+KIT_GDS = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+
+def array_gds(array_mag: Path, gds_dir: Path, out_gds: Path):
+    """Assemble an array's GDS the way a P&R merge does: the cells' own GDS
+    (ours from gds_dir, the kit's from $PDK_ROOT) placed by the array's
+    transforms, with no shapes of the assembler's own."""
+    import klayout.db as kdb
+    from . import magio
+    m = magio.read(array_mag)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(array_mag.stem)
+    kit = None
+    loaded = {}
+    for u in m.uses:
+        if u.cell not in loaded:
+            src = kdb.Layout()
+            if u.cell.startswith("sky130_fd_sc_hd__"):
+                if kit is None:
+                    kit = kdb.Layout()
+                    kit.read(str(KIT_GDS))
+                src = kit
+            else:
+                src.read(str(gds_dir / f"{u.cell}.gds"))
+            sc = src.cell(u.cell)
+            if sc is None:
+                raise ValueError(f"{array_mag}: cell {u.cell} not found in its GDS")
+            tc = ly.create_cell(u.cell)
+            tc.copy_tree(sc)
+            loaded[u.cell] = tc.cell_index()
+        a, b, c, d, e, f = u.transform
+        s = m.scale * 1000  # nm per .mag unit
+        if (a, b, d) != (1, 0, 0) or e not in (1, -1):
+            raise ValueError(f"{array_mag}: unsupported transform {u.transform}")
+        mirror = e < 0
+        t = kdb.Trans(0, mirror, int(round(c * s)), int(round(f * s)))
+        top.insert(kdb.CellInstArray(loaded[u.cell], t))
+    ly.write(str(out_gds))
+    return out_gds

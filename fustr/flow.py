@@ -65,9 +65,10 @@ def arrays_stage(d, build, cells, row, times):
     ninst = arrays.build_arrays(d["mag"], adir, drawn, row)
     arr = {}
     for top, n in ninst.items():
-        s = [f"addpath {d['mag']}", f"addpath {arrays.KIT_MAG}",
-             magic.drc_script(top), f"load {top}", f"gds write {d['gds'] / top}.gds"]
+        s = [f"addpath {d['mag']}", f"addpath {arrays.KIT_MAG}", magic.drc_script(top)]
         out = magic.run("\n".join(s), adir, top)
+        # the KLayout deck sees the array as a P&R merge builds it (cell GDS placed)
+        arrays.array_gds(adir / f"{top}.mag", d["gds"], d["gds"] / f"{top}.gds")
         cnt, why = magic.parse_drc(out)
         arr[top] = {"instances": n, "drc": cnt, "why": why}
         print(f"[array] {top}: {n} instances, Magic DRC {cnt}", flush=True)

@@ -281,7 +281,9 @@ def check(gds_files, mode="batch", threads=None, workdir=None, log=print) -> Res
     units = collect_units(gds_files)
     tmp = None
     if workdir is None:
-        tmp = workdir = tempfile.mkdtemp(prefix="kdrc_")
+        base = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build")
+        os.makedirs(base, exist_ok=True)      # generated files stay under build/
+        tmp = workdir = tempfile.mkdtemp(prefix="kdrc_", dir=base)
     os.makedirs(workdir, exist_ok=True)
     try:
         if mode == "batch":

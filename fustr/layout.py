@@ -266,14 +266,17 @@ class Cell:
             else:
                 self.paint("metal1", xc - h - a, yc - h - b, xc + h + a, yc + h + b)
 
-    def via1(self, xc, yc):
+    def via1(self, xc, yc, m1_horizontal=False):
         """Magic draws via1 as the 0.26 um square of cut + via.5a enclosure;
         met1/met2 extend a further 0.03 along one axis (end enclosure)."""
         r = self.r
         h = r["via1_magic"] / 2
         self.sq("via1", xc, yc, h)
         e = r["via1_end_extra"]
-        self.paint("metal1", xc - h, yc - h - e, xc + h, yc + h + e)
+        if m1_horizontal:
+            self.paint("metal1", xc - h - e, yc - h, xc + h + e, yc + h)
+        else:
+            self.paint("metal1", xc - h, yc - h - e, xc + h, yc + h + e)
         self.paint("metal2", xc - h - e, yc - h, xc + h + e, yc + h)
 
     def li(self, x1, y1, x2, y2):

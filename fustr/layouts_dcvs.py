@@ -1,21 +1,22 @@
 """Layouts: dcvs cells (see fustr/layouts.py for the row plan).
 
-Every dcvs cell = a TREE region (left) + the OUT block (right).
+Every dcvs cell = a TREE region (left, no P devices above it) + the OUT
+block (right), see out_block():
+  P  [D1 |CLK| VPWR |CLK| D0]  pfet_01v8 precharge, top <= svt_top (1.98);
+     the two W=0.64 pfet_01v8 output pfets drawn rotated (horizontal gate,
+     gate top at svt_top) over the N inverter; then, clear of the HVTP holes,
+     [D1 |Kx| VPWR |Kxn| D0] pfet_01v8_hvt keepers (top 2.42).
+  N  [VGND |CLK| FOOT |CLK| VGND]  [X |D1g| VGND |D0g| X_N]
+  CLK, D1g and D0g are shared N/P poly lines.
+  OUT ports (entering from the left): FOOT on M0, D1 on MD, D0 on TT.
 
-OUT block (precharge, output inverters, keepers), p = precharge D1 contact:
-  P  [D1 |CLK| VPWR |CLK| D0] [X |D1g| VPWR |D0g| X_N]  pfet_01v8, top 2.36
-     ... HVTP cut ...          [D1 |Kx| VPWR |Kxn| D0]   pfet_01v8_hvt
-  N  [VGND |CLK| FOOT |CLK| VGND] [X |D1g| VGND |D0g| X_N]
-  The CLK, D1g and D0g lines are shared N/P poly lines.  Tracks inside:
-  MD (met1 y 0.95) D1, T1 (y 1.465) D0, T2 (y 1.835) X -> Kx,
-  TT (y 2.21, mcon on the P contacts) X_N -> Kxn.
-  Ports to the tree (entering from the left): FOOT on M0, D1 on MD, D0 on TT.
-
-TREE region (no P devices above): N strips, tree-node links on met1 M0
-(y 0.51, mcon on the contacts) and MD (y 0.95, li stubs), D0 rises to TT
-in li corridors at strip breaks.  Input gates get poly contacts on two
-staggered levels (1.37 / 1.91) and li pin strips 1.205..2.30 on the
-routing tracks; no own met1 between 1.065 and 2.095 over them.
+Tracks (met1 y): M0 0.51 (mcon on N contacts), MD 0.95 (li stubs from N
+contacts), T1 1.32 / T2 1.69 (OUT and tree D-node links, fed by li
+corridors at strip breaks), TT 2.21 (over the P contacts / tree corridors).
+Tree input gates get poly contacts at 1.37 / 1.91 with li pin strips from
+1.205 on the routing tracks; there is no own met1 between MD and T2 over a
+pin, so a router via lands at y ~1.32.  Duplicated inputs (xor) are joined
+by nested poly bars above the pads (inner 1.745..1.895, outer 2.105..2.255).
 """
 from .layout import Cell, LayoutError
 
@@ -27,11 +28,10 @@ CG = 0.155            # contact centre to gate edge
 PE = 0.13             # poly past diffusion
 YN0, YN1 = 0.30, 0.72     # N strip (W=0.42)
 YP1 = 2.42                # hvt P strip top
-YPS = 2.36                # svt P strip top (hvtp.4 below the next row's HVTP band)
 YCN, YCP = 0.51, 2.21     # contact centres
 YKC = 1.68            # keeper polycont centre (0.235 below its 2.00 pdiff edge)
 M0, MD = 0.51, 0.95   # met1 tracks over the N strips
-T1, T2, TT = 1.465, 1.835, 2.21
+TT = 2.21
 PLO, PHI = 1.37, 1.91     # tree input polycont levels
 PIN_Y = (1.205, 2.30)     # tree pin strips
 SITE = 0.46
@@ -133,9 +133,6 @@ def hl(c: Cell, y1, y2, x1, x2):
     c.li(min(x1, x2), y1, max(x1, x2), y2)
 
 
-def m1(c: Cell, x1, y1, x2, y2):
-    c.paint("metal1", x1, y1, x2, y2)
-
 
 def hm(c: Cell, y, x1, x2):
     """met1 track at y between mcon centres x1, x2 (0.23 tall)."""
@@ -155,21 +152,6 @@ def pwr(c: Cell, x):
     c.li(x - HC, YCP, x + HC, c.h)
 
 
-def _pin_track(c: Cell, net, x, y, lo=None, hi=None):
-    """Input pin on a vertical li pad at x (polycont centre y), widened to
-    cover the nearest routing track (0.23 + k*0.46) with a full mcon."""
-    g = c.t["routing_grid"]
-    k = round((x - g["x_offset"]) / g["x_pitch"])
-    xt = g["x_offset"] + k * g["x_pitch"]
-    x1 = min(x - HC, xt - HC)
-    x2 = max(x + HC, xt + HC)
-    if lo is not None:
-        x1 = max(x1, lo)
-    if hi is not None:
-        x2 = min(x2, hi)
-    c.li(x1, y - .165, x2, y + .165)
-    c.pin(net, x1, y - .165, x2, y + .165)
-
 
 def gate_x(r, i):
     g = r["g"][i]
@@ -182,10 +164,6 @@ def track_near(c: Cell, x):
     g = c.t["routing_grid"]
     return g["x_offset"] + round((x - g["x_offset"]) / g["x_pitch"]) * g["x_pitch"]
 
-
-def ceil_site(x):
-    import math
-    return math.ceil(x / SITE - 1e-9) * SITE
 
 
 def sites_for(right):
@@ -363,9 +341,9 @@ def dcvs_and2_1(c: Cell):
     hm(c, MD, t + .92, t + 1.94)
     stub_md(c, t + 2.40)
     hm(c, MD, t + 2.40, o["d1"])
-    corridor_tt(c, t - .34, t)
+    corridor_tt(c, t - .17, t)
     corridor_tt(c, t + 1.60, t + 1.38)
-    hm(c, TT, t - .34, o["d0"])
+    hm(c, TT, t - .17, o["d0"])
     tree_pad(c, "A_N", gate_x(c1, 0), "lo")
     tree_pad(c, "A", gate_x(c1, 1), "hi")
     tree_pad(c, "B_N", gate_x(c1, 2), "lo")
@@ -480,3 +458,84 @@ def dcvs_xor2_1(c: Cell):
 
 SITES["dcvs_xor2_1"] = sites_for(out_width(0.82 + 4.44))
 DRAW["dcvs_xor2_1"] = dcvs_xor2_1
+
+
+# --------------------------------------------------------------- xor3
+YV1 = 0.535           # via1 centre on an M0 pad (met1 pad 0.405..0.665)
+
+
+def via1_m0(c: Cell, x):
+    """via1 on an M0 mcon pad; met1/met2 end enclosure along x."""
+    c.sq("via1", x, YV1, 0.13)
+    c.paint("metal1", x - .16, YV1 - .13, x + .16, YV1 + .13)
+    c.paint("metal2", x - .16, YV1 - .13, x + .16, YV1 + .13)
+
+
+def dcvs_xor3_1(c: Cell):
+    """TREE: inner xor2 of B, C (as dcvs_xor2_1: P1 on T2, P0 on TT)
+        [P0 |B| M1 |B_N| P1] [M1 |C| FOOT |C_N| M0] [P0 |B_N| M0 |B| P1]
+    then the A level [D0 |A| P1 |A_N| D1] [D0 |A_N| P0 |A| D1]:
+    P1 on MD, P0 on M0, D1 on MD, D0 on TT.  FOOT runs to the footer on a
+    met2 strap (the only met2 of the library's dcvs cells)."""
+    c.frame()
+    t = 0.82
+    n3 = (.42, .15)
+    h1 = row(c, "n", t, ["P0", ("B",) + n3, "M1", ("B_N",) + n3, "P1"])
+    cf = row(c, "n", t + 1.48, ["M1", ("C",) + n3, "FOOT", ("C_N",) + n3, "M0"])
+    h0 = row(c, "n", t + 2.96, ["P0", ("B_N",) + n3, "M0", ("B",) + n3, "P1"])
+    a = t + 3.88 + .70
+    b = a + 1.48
+    ha = row(c, "n", a, ["D0", ("A",) + n3, "P1", ("A_N",) + n3, "D1"])
+    hb = row(c, "n", b, ["D0", ("A_N",) + n3, "P0", ("A",) + n3, "D1"])
+    o = out_block(c, b + .92 + .60)           # CLK pin strip on a track
+    # M1 on M0; FOOT on met2; M0 on MD
+    mc(c, t + .46, M0)
+    mc(c, t + 1.48, M0)
+    hm(c, M0, t + .46, t + 1.48)
+    mc(c, t + 1.94, M0)
+    via1_m0(c, t + 1.94)
+    via1_m0(c, o["foot"])
+    c.paint("metal2", t + 1.94, YV1 - .13, o["foot"], YV1 + .13)
+    stub_md(c, t + 2.40)
+    stub_md(c, t + 3.42)
+    hm(c, MD, t + 2.40, t + 3.42)
+    # P1: corridors on T2, MD to the A level
+    xp1 = t + 3.88 + .17
+    corridor(c, t + 1.14, t + .92, YT2)
+    corridor(c, xp1, t + 3.88, YT2)
+    hm(c, YT2, t + 1.14, xp1)
+    mc(c, xp1, MD)
+    stub_md(c, a + .46)
+    hm(c, MD, xp1, a + .46)
+    # P0: corridors on TT, M0 from the inner P0 contact to the A level
+    corridor(c, t - .34, t, TT)
+    corridor(c, t + 2.74, t + 2.96, TT)
+    hm(c, TT, t - .34, t + 2.74)
+    mc(c, t + 2.96, M0)
+    mc(c, b + .46, M0)
+    hm(c, M0, t + 2.96, b + .46)
+    # D1 on MD to the OUT block, D0 on TT
+    stub_md(c, a + .92)
+    stub_md(c, b + .92)
+    hm(c, MD, a + .92, o["d1"])
+    corridor(c, a - .17, a, TT)
+    corridor(c, b - .22, b, TT)
+    hm(c, TT, a - .17, o["d0"])
+    # input bars: B_N inner / B outer, A_N inner / A outer
+    for (x0, x1), (y0, y1) in (((gate_x(h1, 1), gate_x(h0, 0)), YBAR_IN),
+                               ((gate_x(h1, 0), gate_x(h0, 1)), YBAR_OUT),
+                               ((gate_x(ha, 1), gate_x(hb, 0)), YBAR_IN),
+                               ((gate_x(ha, 0), gate_x(hb, 1)), YBAR_OUT)):
+        c.vpoly(x0, YN1, y1)
+        c.vpoly(x1, YN1, y1)
+        poly(c, x0 - .075, y0, x1 + .075, y1)
+    tree_pad(c, "B", gate_x(h1, 0), "lo")
+    tree_pad(c, "B_N", gate_x(h1, 1), "lo", off=.02)
+    tree_pad(c, "C", gate_x(cf, 0), "lo")
+    tree_pad(c, "C_N", gate_x(cf, 1), "lo", off=.02)
+    tree_pad(c, "A", gate_x(ha, 0), "lo")
+    tree_pad(c, "A_N", gate_x(ha, 1), "lo", off=.02)
+
+
+SITES["dcvs_xor3_1"] = sites_for(out_width(0.82 + 3.88 + .70 + 1.48 + .92 + .60))
+DRAW["dcvs_xor3_1"] = dcvs_xor3_1

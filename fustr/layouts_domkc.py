@@ -1,8 +1,18 @@
 """Layouts: footed domino OR cells with a keeper-controlling network (KCN).
 
-Left part as fustr/layouts_domino.py dom_or (eval strip, footer, precharge,
-foot track at y=0.51, dynamic-node track at y=0.95).  Right of the output
-inverter the KCN block (columns on the 0.46 pitch except where noted):
+Left part as fustr/layouts_domino.py dom_or (eval strip, footer, foot track
+at y=0.51, dynamic-node track at y=0.95).  The precharge MPPRE (pfet_01v8)
+sits over the SECOND footer finger, low in the n-well (strip y 1.56..1.98,
+hvtp.4 below the HVTP top strip at 2.34): VPWR at b0, CLK on the f1 poly
+line shared with the footer, DYN at a1 (li stub down to the D track).
+domkc: the keeper MPK (hvt, gate KG, top-aligned at 2.42) shares the DYN
+contact a1 through a diffusion column (pdiff from a1-0.07 up to the keeper
+strip); its gate is >= 0.54 right of the precharge gate and of a1's
+diffusion (hvtp.4 + HVTP growth), its gate pad on the K met1 track.  The
+CLK pin li at b0 stops 0.17 below the precharge VPWR contact li; an mcon
+at its top and a via1 lift CLK onto the met2 track.  Right of the output
+inverter (column b2, from _b2()) the KCN block (0.46 pitch except where
+noted):
 
   P:  VPWR MPO X  MPTG(CLKB)  K  MPPC(CLK) VPWR ....... MPC(CLK) CLKB
   N:  VGND MNO X  (none)      K  MNTG(CLK) X  |  VGND  MNC(CLK)  CLKB
@@ -15,10 +25,8 @@ inverter the KCN block (columns on the 0.46 pitch except where noted):
   X of MNTG returns to the inverter output on met1 at y=0.51.
   K: li vertical; domkc: met1 track at y=1.62 to the keeper gate pad.
 
-Flavours: MPPRE is pfet_01v8 on a strip topped at y=2.36 (hvtp.4 below the
-next row's HVTP band); every other pfet is pfet_01v8_hvt.  The inverter
-column b2 is placed by _b2() on the 0.46 pitch, clear of the site-grid HVTP
-cut around MPPRE.
+Flavours: MPPRE is pfet_01v8; every other pfet is pfet_01v8_hvt (HVTP band
+with a hole around MPPRE, Cell._hvtp_hints()).
 
 domkb: the keeper (gate VBK, body KB) sits alone in an n-well island in the
 LOWER half, right of the KCN block: island y 0.145..0.985 (0.34 above the

@@ -30,3 +30,4 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export PRE_CTS_TCL = $(FUSTR_BLOCKS)/keep_clock_net.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FUSTR_BLOCKS)/antenna_nets.tcl
+export PRE_FILLCELL_TCL = $(FUSTR_BLOCKS)/decaps.tcl

@@ -73,6 +73,8 @@ class Session:
         self.row, self.corner, self.cells, self.recs, self.dev = row, corner, cells, recs, dev
         self.cfg = bench()
         self.deck = Deck(corner, f"{row.name} benches")
+        self.hdeck = Deck(corner, f"{row.name} keeper hold")     # second circuit, same session
+        self.htstop = 0.0
         self.vdd = self.deck.vdd
         self.T = self.cfg["clock"]["period"]
         self.sl = self.cfg["input_slew"]
@@ -96,8 +98,8 @@ class Session:
     def stop(self, t):
         self.tstop = max(self.tstop, t)
 
-    def later(self, fn):
-        self.analyses.append(fn)
+    def later(self, fn, which="main"):
+        self.analyses.append((which, fn))
 
     # -- benches -------------------------------------------------------------
     def function(self, cell, rec):
@@ -275,7 +277,8 @@ class Session:
         self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("timing", {})))
 
     def ung(self, cell, rec):
-        amps = [round(f * self.vdd, 4) for f in self.cfg["ung"]["amplitudes"]]
+        st = self.cfg["ung"]["amplitude_step"]
+        amps = [round(k * st * self.vdd, 4) for k in range(1, int(round(1 / st)) + 1)]
         pw = self.cfg["ung"]["pulse_width"]
         T, vdd = self.T, self.vdd
         ins = ci.inputs(cell)
@@ -316,10 +319,10 @@ class Session:
         t_long = ncy * Th
         ck.to(t_long + Th / 2, 1, self.cks).to(t_long + Th / 2 + lw, 0, self.cks)
         tag = f"H_{cell}"
-        n = place(self.deck, tag, rec, cell, {p: lv[p] for p in ins}, load=self.load, clk=ck,
+        n = place(self.hdeck, tag, rec, cell, {p: lv[p] for p in ins}, load=self.load, clk=ck,
                   driver=True, vbk=self.vbk)
         tend = t_long + Th / 2 + lw
-        self.stop(tend + Th / 4)
+        self.htstop = max(self.htstop, tend + Th / 4)
 
         def an(W, res):
             out = {"cycles": ncy, "period": Th, "long_window": lw}
@@ -338,7 +341,7 @@ class Session:
                                      max(out[rail]["out_max_cycles"], out[rail]["out_max_long"]) <
                                      h["out_max_frac"] * vdd)
             res[self.corner] = out
-        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("hold", {})))
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("hold", {})), "hold")
 
     def clock_cap(self, cell, rec):
         """CLK pin capacitance with an ideal clock (inputs low), and the part of
@@ -534,15 +537,27 @@ class Session:
                 self.kit_or(16)
 
     def run(self, wd: Path):
+        """One ngspice process: the bench circuit, then (hold corners) the
+        keeper-hold circuit.  The hold bench has its own circuit because its
+        long window would otherwise make every other bench integrate over it;
+        the model library is therefore read once per circuit."""
+        from .spice import run_session
         self.build()
         if not self.analyses:
             return {}
         step = self.cfg["tran_step"]
-        res = self.deck.run(wd, f"session_{self.corner}",
-                            [("tran", f"tran {step:.3g} {self.tstop:.4g} 0 {self.cfg['tran_max_step']:.3g}")])
-        W = res["tran"]
+        items = []
+        if self.tstop > 0:
+            items.append(("tran", self.deck,
+                          f"tran {step:.3g} {self.tstop:.4g} 0 {self.cfg['tran_max_step']:.3g}"))
+        if self.htstop > 0:
+            items.append(("hold", self.hdeck,
+                          f"tran {step:.3g} {self.htstop:.4g} 0 {self.cfg['hold']['max_step']:.3g}"))
+        res = run_session(wd, f"session_{self.corner}", items)
         R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "seconds": res["_seconds"],
-                       "tstop": self.tstop, "timepoints": len(W.t), "vbk": self.vbk}}
-        for fn in self.analyses:
-            fn(W, R)
+                       "tstop": self.tstop, "hold_tstop": self.htstop,
+                       "timepoints": {k: len(res[k].t) for k, _, _ in items}, "vbk": self.vbk,
+                       "circuits": [k for k, _, _ in items]}}
+        for which, fn in self.analyses:
+            fn(res["tran" if which == "main" else "hold"], R)
         return R

@@ -94,6 +94,20 @@ class Deck:
             if v not in self.saves:
                 self.saves.append(v)
 
+    def circuit(self) -> str:
+        """The circuit alone (no .control), for a multi-circuit session."""
+        c = self.cfg
+        out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
+               f".lib {pdk(bench()['models'])} {c['lib']}", f".temp {c['temp']}"]
+        if self.kit:
+            out.append(f".include {pdk(bench()['kit_spice'])}")
+        out += [f".include {p}" for p in self.includes]
+        out += self.lines + [".end", ""]
+        return "\n".join(out)
+
+    def save_lines(self):
+        return ["save " + " ".join(self.saves[k:k + 40]) for k in range(0, len(self.saves), 40)]
+
     def text(self, analyses: list[str]) -> str:
         c = self.cfg
         out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
@@ -137,6 +151,37 @@ class Deck:
             res[name] = read_raw(f)
         res["_seconds"] = time.time() - t0
         return res
+
+
+def run_session(wd: Path, tag: str, items, timeout=7200):
+    """One ngspice process running several circuits in turn (`source`):
+    items [(name, deck, analysis)].  Returns {name: Waves, '_seconds': s}."""
+    wd.mkdir(parents=True, exist_ok=True)
+    spinit = pdk("sky130A/libs.tech/ngspice/spinit")
+    (wd / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
+    ctl = [f"* {tag}", ".control", "set filetype=binary"]
+    for name, deck, an in items:
+        cir = wd / f"{tag}_{name}.cir"
+        cir.write_text(deck.circuit())
+        ctl += [f"source {cir.name}"] + deck.save_lines() + [an, f"write {tag}_{name}.raw all"]
+    ctl += ["quit", ".endc", ""]
+    sp = wd / f"{tag}.sp"
+    sp.write_text("\n".join(ctl))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", sp.name], cwd=wd, capture_output=True, text=True,
+                       timeout=timeout, env=env)
+    log = p.stdout + p.stderr
+    (wd / f"{tag}.log").write_text(log)
+    res = {}
+    for name, _, _ in items:
+        f = wd / f"{tag}_{name}.raw"
+        if not f.exists():
+            raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {p.returncode}); see "
+                           f"{wd / (tag + '.log')}\n" + log[-2000:])
+        res[name] = read_raw(f)
+    res["_seconds"] = time.time() - t0
+    return res
 
 
 _KIT_PORTS = {}

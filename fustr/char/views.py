@@ -202,7 +202,7 @@ def sta_check(row, cells, libs):
         chunks = log.split("FUSTR_PATH ")[1:]
         for ch in chunks:
             name = ch.split()[0]
-            if "No paths found" in ch.split("FUSTR_PATH")[0] or "slack" not in ch:
+            if "No paths found" in ch or "slack" not in ch.lower():
                 nopath.append(name)
         ok = (p.returncode == 0 and not errs and not warns and "FUSTR_STA_DONE" in log and not nopath
               and len(chunks) == len(outs))

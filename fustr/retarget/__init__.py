@@ -264,6 +264,9 @@ def _compact(cell, rt, src_t, dst_t, demands):
                             f"({src_t['site']['height']} um)")
     _unstitch(c, rt, src_t, U)
     hints, bands, free = _hint_map(c, src_t, dst_t, unit)
+    vm0 = _value_map(src_t, dst_t, U)
+    c.hints = {k: [list(r) for r in rs if r[1] in vm0 and r[3] in vm0] for k, rs in c.hints.items()}
+    c.hints = {k: v for k, v in c.hints.items() if v}
     # hints of the cell's own whose pseudo type the rule table knows are compacted as shapes
     nid = max((s.id for s in c.shapes), default=0) + 1
     for layer in list(free):
@@ -294,16 +297,15 @@ def _compact(cell, rt, src_t, dst_t, demands):
                             for hc in rt.hint_cuts if hc["hint"].lower() in src_t["implants"]},
               "pin_grid": (U(grid_d["x_offset"]), U(grid_d["x_pitch"]), li_half)}
     stages = [("y", spec_y, "y"), ("x", spec_x, "x")]
-    cuts_out = {}
     cut_body = {}
     for hc in rt.hint_cuts:
-        band = dst_t["implants"].get(hc["hint"].lower())
-        rs = hints.get(hc["hint"], [])
+        band = src_t["implants"].get(hc["hint"].lower())
+        rs = c.hints.get(hc["hint"], [])
         if band and rs:
             lo = U(band[0])
             b = [r for r in rs if r[1] == lo]
             if b:
-                cut_body[hc["hint"]] = b[0]
+                cut_body[hc["hint"]] = list(b[0])
     if demands:
         stages.insert(0, ("x", dict(spec_x, demands=demands), "relief"))
     for axis, spec, stage in stages:
@@ -326,8 +328,27 @@ def _compact(cell, rt, src_t, dst_t, demands):
         if axis == "y":
             c.H = ext
         else:
+            # template hints (source y, current x): full-width ones follow the
+            # width, a cut band is rebuilt from its compacted cuts
+            for k, rs in c.hints.items():
+                body = cut_body.get(k)
+                keep = []
+                for r in rs:
+                    if body is not None and k in p.cuts_out and r[1] == body[1]:
+                        continue
+                    if r[2] == c.W:
+                        r[2] = ext
+                    keep.append(r)
+                if body is not None and k in p.cuts_out:
+                    x = 0
+                    for a, b in sorted(p.cuts_out[k]):
+                        if a > x:
+                            keep.append([x, body[1], a, body[3]])
+                        x = max(x, b)
+                    if x < ext:
+                        keep.append([x, body[1], ext, body[3]])
+                c.hints[k] = keep
             c.W = ext
-            cuts_out = p.cuts_out
         # shapes squeezed to nothing are gone (their material is covered by neighbours)
         kept = []
         for s in c.shapes:
@@ -336,25 +357,8 @@ def _compact(cell, rt, src_t, dst_t, demands):
             elif s.t in rt.contacts or s.t in rt.devices:
                 raise RetargetError(f"{c.path}: internal: {s.t} lost its size")
         c.shapes = kept
-    for k, rs in hints.items():
-        body = cut_body.get(k)
-        keep = []
-        for r in rs:
-            if body is not None and r[1] == body[1]:
-                continue             # the cut band: rebuilt below from the compacted cuts
-            if r[2] == cell.W:
-                r[2] = c.W
-            keep.append(r)
-        if body is not None and k in cuts_out:
-            # the band minus the compacted cuts
-            pieces, x = [], 0
-            for a, b in sorted(cuts_out[k]):
-                if a > x:
-                    keep.append([x, body[1], a, body[3]])
-                x = max(x, b)
-            if x < c.W:
-                keep.append([x, body[1], c.W, body[3]])
-        hints[k] = keep
+    vm = _value_map(src_t, dst_t, U)
+    hints = {k: [[r[0], vm[r[1]], r[2], vm[r[3]]] for r in rs] for k, rs in c.hints.items()}
     for k, rs in free.items():
         hints.setdefault(k, []).extend(rs)
     keep = []
