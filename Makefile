@@ -38,6 +38,26 @@ lef: $(STAMP)
 blocks: $(STAMP)
 	$(PY) -m fustr.blocks
 
+# characterisation (issue 4): RC extraction, ngspice benches per corner, Liberty
+# tt/ss/ff (views/hd272/lib), Verilog (views/hd272/verilog), OpenSTA, reports/char*.
+# Then re-simulates one arc per cell of every Liberty file (10 %).  Not part of
+# `all` yet.  ROW=hd238 MAG=build/hd238/mag characterises the retargeted row.
+ROW ?= hd272
+CHAR_ARGS ?=
+char: $(STAMP)
+	$(PY) -m fustr.char --row $(ROW) $(if $(MAG),--mag $(MAG)) $(CHAR_ARGS)
+	$(PY) -m fustr.char.check --row $(ROW) $(if $(MAG),--mag $(MAG))
+
+# reduced CI mode: 2 x 2 Liberty tables and 9-point setup/hold sweeps, written
+# under build/<row>/char/views_ci (the committed views stay); all benches run in
+# full; the re-simulation check runs on the committed Liberty files.
+char-ci: $(STAMP)
+	$(PY) -m fustr.char --ci --row $(ROW) $(if $(MAG),--mag $(MAG)) $(CHAR_ARGS)
+	$(PY) -m fustr.char.check --row $(ROW) $(if $(MAG),--mag $(MAG))
+
+char-check: $(STAMP)
+	$(PY) -m fustr.char.check --row $(ROW) $(if $(MAG),--mag $(MAG))
+
 test: $(STAMP)
 	$(PY) -m pytest -q tests
 

@@ -203,6 +203,18 @@ def _chain_rules(r):
     return " > ".join(out)
 
 
+def scheme_text(t):
+    """The row's well / implant / HVTP scheme in words (from its template)."""
+    im = t["implants"]
+    return (f"height {t['site']['height']} um, site {t['site']['width']} um; n-well from y = "
+            f"{t['nwell']['y_bottom']} um to the top edge + {t['nwell']['overhang']} um; NSDM band "
+            f"{im['nsdm'][0]}..{im['nsdm'][1]}, PSDM band {im['psdm'][0]}..{im['psdm'][1]}; HVTP band "
+            f"{im['hvtp'][0]}..{im['hvtp'][1]} with a full-width {im['hvtp_top_strip']} um strip along the top "
+            f"edge and holes (on the site grid, 0.36 um from the gate, hvtp.4) around every pfet_01v8 gate, "
+            f"whose top therefore stays <= {t['site']['height'] - im['hvtp_top_strip'] - 0.36:.2f} um; tap cell "
+            f"NSDM {im['tap_nsdm']}, PSDM {im['tap_psdm']}. {t.get('scheme_note', '')}").strip()
+
+
 def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_build: Path,
                  scaling_cell="inv_4", scaling_k=(1, 10, 100)):
     from .retarget import __main__ as rtm, scaling
@@ -231,19 +243,42 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
         times["sign-off (GDS, Magic DRC, extract, LVS)"] = stage("signoff", t)
         arr = arrays_stage(d, build, fitted, row, times)
         kres = kdrc_stage(d, build, fitted, arr, times, row)
+    # clock goal: every fitted clocked cell vs its source (extracted C, ngspice)
+    from .retarget import clock as rclock
+    clocked = [r.cell for r in res if rclock.clocked(r.cell)]
+    fit_clk = [c for c in clocked if c in fitted]
+    t = time.time()
+    cres = rclock.run(fit_clk, src_build / "mag", d["mag"], signoff.template(signoff.SOURCE_ROW)["library_prefix"],
+                      signoff.template(row)["library_prefix"], build / "clock", jobs) if fit_clk else {}
+    clock_md, clock_bad = rclock.markdown(cres, row, signoff.SOURCE_ROW, fit_clk,
+                                          [c for c in clocked if c not in fitted])
+    clock_report = report.parent / f"{row}_clock.md"
+    clock_report.parent.mkdir(parents=True, exist_ok=True)
+    clock_report.write_text(clock_md)
+    bad += [f"{c} (clock goal)" for c in clock_bad]
+    times["clock goal (extract C, ngspice)"] = stage("clock", t)
     sod = {r["cell"]: r for r in so}
     tpl = signoff.template(row)
+    # hvtp.4 on the written cells (neither deck checks the HVTP hint against pfet_01v8 gates)
+    from .retarget import checks as rchecks, model as rmodel, rules as rrules
+    rt = rrules.load()
+    hv = {}
+    for r in res:
+        if r.fitted:
+            hv[r.cell] = rchecks.hint_spacing(rmodel.read(r.out, rt.known_types()), rt)
+            for v in hv[r.cell]:
+                print(f"[hvtp.4] {r.cell}: gate {v[1]} {v[3]:.3f} um from {v[2]}", flush=True)
     rows = []
     for r in res:
         c = r.cell
         if r.fitted:
             x = sod.get(c, {})
             kd = kcount(kres, f"tapwrap_{c}" if c != "tap" else signoff.full_name(c, row)) if kres else None
-            ok = x.get("drc") == 0 and x.get("lvs_ok") and kd == 0
+            ok = x.get("drc") == 0 and x.get("lvs_ok") and kd == 0 and not hv[c]
             if not ok:
                 bad.append(c)
             rows.append((c, "yes", f"{round(r.src_w / 0.46)}->{round(r.dst_w / 0.46)}", r.src_area, r.dst_area,
-                         r.ratio, x.get("drc"), kd, x.get("lvs"), "" if ok else "SIGN-OFF FAILS"))
+                         r.ratio, x.get("drc"), kd, len(hv[c]), x.get("lvs"), "" if ok else "SIGN-OFF FAILS"))
         else:
             if c in errs or r.reason.startswith("no source"):
                 why = f"no source: the hd272 cell is not drawn ({errs.get(c, r.reason)[:90]})"
@@ -251,7 +286,7 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
                 head = r.reason.splitlines()[0] if r.reason else ""
                 why = (f"{r.axis or '?'}: chain {r.excess_um:.3f} um too long "
                        f"({_chain_rules(r)})" if r.excess_um else head[:160])
-            rows.append((c, "no", "-", r.src_area, None, None, "-", "-", "-", why))
+            rows.append((c, "no", "-", r.src_area, None, None, "-", "-", "-", "-", why))
     for a, v in arr.items():
         kd = kcount(kres, a)
         v["kdrc"] = kd
@@ -266,14 +301,18 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
           f"into the {row} template; transistor W/L are kept, a cell that cannot fit is listed with the "
           "constraint chain that is too long. Fitted cells get the hd272 sign-off: Magic drc(full) "
           f"flattened between two {row} taps and in an abutment array (normal + flipped rows), the kit "
-          "KLayout deck (feol beol offgrid), netgen LVS against the same xschem netlist.", "",
+          "KLayout deck (feol beol offgrid), netgen LVS against the same xschem netlist; and hvtp.4 on the "
+          "written cell (fustr.retarget.checks: HVTP hint, HVTP grown around hvt gates and the neighbours' "
+          "bands 0.36 um from every pfet_01v8 gate; neither deck checks it). Clock goal: "
+          f"{row}_clock.md.", "",
+          f"Row scheme ({row}, templates/{row}.yaml): {scheme_text(tpl)}", "",
           f"Fitted: **{len(fit)} of {len(res)}**; mean area ratio (target / source) of the fitted cells: "
           f"**{mean:.3f}**.", "",
-          "| cell | fits | sites | src um2 | dst um2 | ratio | Magic DRC | KLayout DRC | LVS | reason |",
-          "|---|---|---|---:|---:|---:|---:|---:|---|---|"]
-    for c, f, st, sa, da, ra, md_, kd, lv, why in rows:
+          "| cell | fits | sites | src um2 | dst um2 | ratio | Magic DRC | KLayout DRC | hvtp.4 | LVS | reason |",
+          "|---|---|---|---:|---:|---:|---:|---:|---:|---|---|"]
+    for c, f, st, sa, da, ra, md_, kd, hvn, lv, why in rows:
         md.append(f"| {c} | {f} | {st} | {f'{sa:.3f}' if sa else '-'} | {'-' if da is None else f'{da:.3f}'} | "
-                  f"{'-' if ra is None else f'{ra:.3f}'} | {md_} | {kd} | {lv} | {why} |")
+                  f"{'-' if ra is None else f'{ra:.3f}'} | {md_} | {kd} | {hvn} | {lv} | {why} |")
     if arr:
         md += ["", "| array | instances | Magic DRC | KLayout DRC |", "|---|---:|---:|---:|"]
         for a, v in arr.items():
@@ -293,7 +332,7 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
 
     print()
     print(f"{'cell':14} {'fit':3} {'sites':>7} {'ratio':>5} {'mDRC':>4} {'kDRC':>4} {'LVS':22} reason")
-    for c, f, st, sa, da, ra, md_, kd, lv, why in rows:
+    for c, f, st, sa, da, ra, md_, kd, hvn, lv, why in rows:
         print(f"{c:14} {f:3} {st:>7} {'-' if ra is None else f'{ra:.3f}':>5} {str(md_):>4} {str(kd):>4} "
               f"{str(lv)[:22]:22} {why[:70]}")
     for a, v in arr.items():
@@ -312,6 +351,8 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--report", default=None)
     ap.add_argument("--build", default=None)
+    ap.add_argument("--src-build", default=None,
+                    help="retargeted rows: build dir of the hd272 sources (default build/hd272)")
     ap.add_argument("-j", type=int, default=os.cpu_count())
     a = ap.parse_args(argv)
     cells = a.cells or list(C.CELLS)
@@ -321,7 +362,8 @@ def main(argv=None):
         ok = run(cells, Path(a.report or ROOT / "reports" / "hd272_signoff.md"), build, a.j)
     else:
         ok = run_retarget(cells, Path(a.report or ROOT / "reports" / f"{a.row}_retarget.md"), build, a.j,
-                          a.row, ROOT / "build" / signoff.SOURCE_ROW)
+                          a.row, Path(a.src_build).resolve() if a.src_build
+                          else ROOT / "build" / signoff.SOURCE_ROW)
     sys.exit(0 if ok else 1)
 
 

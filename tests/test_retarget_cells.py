@@ -9,10 +9,10 @@ import pytest
 import yaml
 
 from fustr import schematic, signoff
-from fustr.retarget import model, retarget_file, rules
+from fustr.retarget import checks, model, retarget_file, rules
 
 RT = rules.load()
-CELLS = ["tap", "inv_1", "decap"]
+CELLS = ["tap", "inv_1", "decap", "dom_or4_1"]   # dom_or4_1: fits only with its cuts separated
 BODY = "domkb_or8_1"        # its keeper body (KB) n-tap contact is the planted LVS fault
 
 
@@ -59,6 +59,8 @@ def test_retargeted_cells_pass_drc_and_lvs(src, tmp_path):
         assert n == 0, (c, why)
         ok, msg = _lvs(b, c)
         assert ok, (c, msg)
+        # hvtp.4 (no deck checks it): the precharge gate under the HVTP top strip
+        assert checks.hint_spacing(model.read(res[c].out, RT.known_types()), RT) == [], c
 
 
 @pytest.mark.parametrize("cell", ["inv_1", "decap"])

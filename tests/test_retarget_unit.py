@@ -23,6 +23,14 @@ def rects(c, t):
     return sorted(tuple(s.b) for s in c.shapes if s.t == t)
 
 
+def covered(box, rs):
+    """Is the box covered by the union of the rectangles?"""
+    left = [list(box)]
+    for r in rs:
+        left = [p for q in left for p in model.subtract(q, r)]
+    return not left
+
+
 def test_spacing_violations_pushed_apart_to_exactly_the_rule():
     c = load("spacing_li_m1.mag")
     li0 = rects(c, "locali")
@@ -60,15 +68,15 @@ def test_contact_and_label_kept_on_their_shapes():
     assert len(v) == 1 and v[0][2] - v[0][0] == U(0.17) and v[0][3] - v[0][1] == U(0.17)
     m1 = rects(out, "metal1")
     x1, y1, x2, y2 = v[0]
-    # m1.4 all round, m1.5 on the axis the drawing used (y)
-    assert any(r[0] <= x1 - U(0.03) and r[2] >= x2 + U(0.03) and r[1] <= y1 - U(0.06) and r[3] >= y2 + U(0.06)
-               for r in m1)
+    # m1.4 all round, m1.5 on the axis the drawing used (y): the m1 material
+    # (metal1 shapes and the viali, which carries metal1) covers the box
+    assert covered([x1 - U(0.03), y1 - U(0.06), x2 + U(0.03), y2 + U(0.06)], m1 + v)
     li = [s.b for s in out.shapes if s.t in ("locali", "viali")]
     assert min(b[1] for b in li) <= y1 and max(b[3] for b in li) >= y2
     lab = [lb for lb in out.labels if lb.text == "Y"]
     assert len(lab) == 1 and lab[0].port == "1 nsew signal output"
     lx1, ly1, lx2, ly2 = lab[0].rect
-    assert any(r[0] <= lx1 and r[1] <= ly1 and r[2] >= lx2 and r[3] >= ly2 for r in m1)
+    assert covered([lx1, ly1, lx2, ly2], m1 + v)
 
 
 def test_rule_missing_from_table_is_an_error_naming_it(tmp_path):
@@ -122,3 +130,27 @@ def test_unknown_layer_names_file_and_line():
 def test_malformed_line_names_file_and_line():
     with pytest.raises(magio.MagError, match=r"malformed_rect\.mag:7: rect needs 4 coordinates"):
         load("malformed_rect.mag")
+
+
+def _svt_cell(gate_top_um, hvt_x_um=None):
+    """A 2.38 um cell: HVTP band with its top strip and a hole around one
+    pfet_01v8 gate (x 1.38..1.53); optionally a pfet_01v8_hvt gate at hvt_x."""
+    W, H = U(2.76), U(2.38)
+    g = [U(1.38), U(gate_top_um - 0.42), U(1.53), U(gate_top_um)]
+    shapes = [model.Shape("pmos", g, 0)]
+    if hvt_x_um is not None:
+        shapes.append(model.Shape("pmoshvt", [U(hvt_x_um), U(1.3), U(hvt_x_um + 0.15), U(1.94)], 1))
+    hints = {"HVTP": [[0, U(2.0), W, H], [0, U(0.985), U(0.92), U(2.0)], [U(2.30), U(0.985), W, U(2.0)]]}
+    return model.CellGeom("t", "t.mag", shapes, [], W, H, hints, [], (1, 2))
+
+
+def test_hvtp4_check_flags_a_gate_near_the_strip_or_an_hvt_gate():
+    from fustr.retarget import checks
+    assert checks.hint_spacing(_svt_cell(1.64), RT) == []               # 0.36 below the strip
+    bad = checks.hint_spacing(_svt_cell(1.67), RT)
+    assert bad and bad[0][0] == "hvtp.4" and bad[0][3] == pytest.approx(0.33)
+    assert "mask hint HVTP" in bad[0][2]
+    # an hvt gate 0.45 to the right: Magic grows HVTP 0.18 around it -> 0.27 < 0.36
+    bad = checks.hint_spacing(_svt_cell(1.64, hvt_x_um=1.98), RT)
+    assert bad and "grown around a pmoshvt" in bad[0][2]
+    assert checks.hint_spacing(_svt_cell(1.64, hvt_x_um=2.10), RT) == []

@@ -18,8 +18,8 @@ export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 10.12 10.88 89.24 89.76
 export PLACE_DENSITY = 0.45
 
-# our tap (platform copy edited: TAP_CELL_NAME) and our fill cells
-export FILL_CELLS = $(FUSTR_FILL_CELLS)
+# our tap (platform copy edited: TAP_CELL_NAME); fill and decap by fill_decap.tcl
+export FILL_CELLS =
 export DONT_USE_CELLS += fustr_hd__*
 
 # keep the structural netlist: no tie repair, no buffer removal/resizing of our gates
@@ -30,4 +30,4 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export PRE_CTS_TCL = $(FUSTR_BLOCKS)/keep_clock_net.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FUSTR_BLOCKS)/antenna_nets.tcl
-export PRE_FILLCELL_TCL = $(FUSTR_BLOCKS)/decaps.tcl
+export POST_DETAIL_ROUTE_TCL = $(FUSTR_BLOCKS)/fill_decap.tcl

@@ -98,20 +98,25 @@ def report(rs, v, total_s, views_s) -> str:
          "TAP_CELL_NAME), structural netlists of blocks/ (no synthesis; instances and signal "
          "nets dont_touch, CTS kept off the netlist's own CLK buffer, antenna diodes allowed), "
          "our LEF/GDS from the layout, 100 x 100 um die.",
-         f"Liberty for our cells: **{v['lib_kind']}** (`{Path(v['lib']).name}`)"
-         + (" -- pins, areas, functions and ngspice-measured input capacitances only, "
-            "no timing arcs: timing is not reported from it." if v["lib_kind"] == "interim" else "."),
+         f"Liberty for P&R: **{v['lib_kind']}** (`{Path(v['lib']).name}`, fustr.views.interim_lib: "
+         "pins, areas, functions and ngspice-measured input capacitances, no timing arcs; the "
+         "flow is not timing-driven). Timing: OpenSTA with the kit's Liberty and the characterised "
+         "Liberty of fustr/char (views/hd272/lib) at tt and ss, routed SPEF, blocks/<block>/constraint.sdc, "
+         "propagated clock; a block whose cells that Liberty does not cover is reported 'not timed'.",
          "", "Sign-off of the merged GDS: Magic DRC (full style, flattened), the kit's KLayout deck "
          "(feol, beol, offgrid), netgen LVS of the Magic extraction against the routed netlist with "
          "power (our cells' xschem netlists, the kit's spice); the routed netlist is checked to be "
          "the committed structural netlist plus flow cells (tap, fill, decap, antenna diodes) only.",
+         "", "Clock: 5 ns on CLK, 0.5 ns input/output delays (blocks/<block>/constraint.sdc); the "
+         "domino CLK arcs and setup/hold constraints are those of fustr/char's Liberty.",
          "", "| block | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation "
          "| wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns "
          "| ORFS s | checks s |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
         if "error" in r:
-            L.append(f"| {r['block']} | **FAIL** ({r['error'].splitlines()[0]}) |" + " - |" * 13
+            err = r["error"].splitlines()[0].replace(str(ROOT) + "/", "")
+            L.append(f"| {r['block']} | **FAIL** ({err}) |" + " - |" * 13
                      + f" {r['orfs_s']:.0f} | - |")
             continue
         m = r["metrics"]
@@ -139,6 +144,9 @@ def report(rs, v, total_s, views_s) -> str:
         for c, s in (r.get("sta") or {}).items():
             if "status" in s:
                 notes.append(f"timing {c}: {s['status']}")
+            elif s.get("paths"):
+                notes.append(f"timing {c} ({s['lib']}): worst setup path {' -> '.join(s['paths'][0])}"
+                             + (f", worst hold path {' -> '.join(s['paths'][1])}" if len(s['paths']) > 1 else ""))
         if notes:
             L += [f"{r['block']}:", ""] + [f"- {n}" for n in notes] + [""]
     L.append(f"Views (cell sign-off, LEF, Liberty) {views_s:.0f} s; whole run {total_s:.0f} s.")

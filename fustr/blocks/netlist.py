@@ -95,11 +95,11 @@ def allcells(cells) -> Block:
                 outs.append((c, p))
             else:
                 conn[p] = None
-        # the last data input of each multi-input cell is tied low (tielo), as
-        # an unused input would be; the others come from ports
+        # the last input of each domino OR is tied low (tielo), as an unused
+        # input would be; all other inputs (and every dual-rail DCVS input) from ports
         data = [p for p, v in conn.items() if v is None]
         for i, p in enumerate(data):
-            if "tielo" in tie and len(data) > 1 and i == len(data) - 1:
+            if "tielo" in tie and c.startswith("dom") and i == len(data) - 1:
                 conn[p] = tie["tielo"]
             else:
                 conn[p] = f"A[{n_in}]"

@@ -2,8 +2,10 @@
 off, LEF, GDS, Liberty) and the sky130hd platform copied into build/, then
 `make` of ORFS with the block's committed config.mk.
 
-Liberty: lib/*tt*1v80*.lib of fustr/char (issue 4) when it exists, else the
-INTERIM P&R-only Liberty of fustr.views.interim_lib (no timing arcs)."""
+Liberty for P&R: the INTERIM P&R-only Liberty of fustr.views.interim_lib
+(areas, pins, functions, measured pin capacitances; no timing arcs) -- the
+flow is not timing-driven here (the netlist is dont_touch).  Timing is
+reported by fustr.blocks.sta with the characterised Liberty of fustr/char."""
 from __future__ import annotations
 
 import os
@@ -42,11 +44,7 @@ def views(build: Path, cells) -> dict:
     lef = vb / "fustr_hd.lef"
     lef.write_text(lefmod.merged(macros, {}))
     gds = [vb / "gds" / f"{C.full_name(c)}.gds" for c in cells]
-    chars = sorted((ROOT / "lib").glob("*tt*1v80*.lib")) if (ROOT / "lib").is_dir() else []
-    if chars:
-        lib, kind = chars[0], "characterised"
-    else:
-        lib, kind = interim_lib.generate(vb / "mag", vb / "fustr_hd_interim.lib", cells), "interim"
+    lib, kind = interim_lib.generate(vb / "mag", vb / "fustr_hd_interim.lib", cells), "interim"
     return {"lef": lef, "gds": gds, "lib": lib, "lib_kind": kind, "mag": vb / "mag"}
 
 
@@ -81,7 +79,9 @@ def run(block: str, build: Path, v: dict, plat: Path, fills, log: Path) -> float
         p = subprocess.run(cmd, env=env, stdout=f, stderr=subprocess.STDOUT, timeout=3600)
     dt = time.time() - t
     if p.returncode:
-        raise RuntimeError(f"ORFS failed for {block} (rc {p.returncode}), see {log}")
+        errs = sorted(set(re.findall(r"\[ERROR [^\]]+\] .*", log.read_text())))
+        raise RuntimeError(f"ORFS failed for {block}: " + ("; ".join(errs[:6]) or f"rc {p.returncode}")
+                           + f" (log {log})")
     return dt
 
 

@@ -44,19 +44,20 @@ def run(block: str, netlist: Path, spef: Path, sdc: Path, masters, wd: Path) -> 
         tcl.write_text("\n".join([
             f"read_liberty {KIT_LIB / f'sky130_fd_sc_hd__{kit}.lib'}", f"read_liberty {lib}",
             f"read_verilog {netlist}", f"link_design {block}", f"read_sdc {sdc}",
-            f"read_spef {spef}",
-            'puts -nonewline "FUSTR_SETUP "', "report_worst_slack -max -digits 4",
-            'puts -nonewline "FUSTR_HOLD "', "report_worst_slack -min -digits 4",
+            f"read_spef {spef}", "set_propagated_clock [all_clocks]",
+            'puts "FUSTR_SETUP [worst_slack -max]"', 'puts "FUSTR_HOLD [worst_slack -min]"',
             "report_checks -path_delay max -digits 3", "report_checks -path_delay min -digits 3",
             "exit"]) + "\n")
         p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], cwd=wd, capture_output=True,
                            text=True, timeout=600)
         out = p.stdout + p.stderr
         (wd / f"sta_{corner}.log").write_text(out)
-        m1 = re.search(r"FUSTR_SETUP worst slack (\S+)", out)
-        m2 = re.search(r"FUSTR_HOLD worst slack (\S+)", out)
+        m1 = re.search(r"FUSTR_SETUP (\S+)", out)
+        m2 = re.search(r"FUSTR_HOLD (\S+)", out)
         if m1 and m2:
-            res[corner] = {"setup": float(m1.group(1)), "hold": float(m2.group(1)), "lib": lib.name}
+            ends = re.findall(r"Startpoint: (\S+).*?\nEndpoint: (\S+)", out, re.S)
+            res[corner] = {"setup": float(m1.group(1)), "hold": float(m2.group(1)), "lib": lib.name,
+                           "paths": ends[:2]}
         else:
             res[corner] = {"status": f"OpenSTA failed (see {wd}/sta_{corner}.log)"}
     return res

@@ -69,7 +69,8 @@ def rail_output(cell, rail):
 
 
 class Session:
-    def __init__(self, row, corner, cells, recs, dev, ci_mode=False):
+    def __init__(self, row, corner, cells, recs, dev, ci_mode=False, only=None):
+        self.only = only
         self.row, self.corner, self.cells, self.recs, self.dev = row, corner, cells, recs, dev
         self.cfg = bench()
         self.deck = Deck(corner, f"{row.name} benches")
@@ -385,11 +386,14 @@ class Session:
             o = ci.outputs(cell)[0]
             il = self.cfg.get("tie_load_current", 1e-5)
             # load current pulls the output away from its rail
+            # ramped after the DC point (a DC load from t=0 lets the solver pick the
+            # undriven state of the tie loop)
+            pwl = f"PWL(0 0 1n 0 2n {il})"
             if o == "HI":
-                self.deck.add(f"I{tag}_load {n[o]} 0 DC {il}")
+                self.deck.add(f"I{tag}_load {n[o]} 0 {pwl}")
             else:
-                self.deck.add(f"I{tag}_load {tag}_vdd {n[o]} DC {il}")
-            res_fns.append(lambda W: {"out_level": W.at(f"v({n[o]})", 0.0), "load_current": il,
+                self.deck.add(f"I{tag}_load {tag}_vdd {n[o]} {pwl}")
+            res_fns.append(lambda W: {"out_level": W.at(f"v({n[o]})", 2.9e-9), "load_current": il,
                                       "leakage": -W.at(n["isup"], 0.0) * vdd})
         elif k == "decap":
             # VPWR from a ramped source: C = I / (dV/dt) during a 50 mV ramp
@@ -508,6 +512,10 @@ class Session:
 
     # -- build + run ---------------------------------------------------------
     def build(self):
+        if self.only == ("function",):
+            for cell in self.cells:
+                self.function(cell, self.recs[cell])
+            return
         for cell in self.cells:
             rec = self.recs[cell]
             k = ci.kind(cell)

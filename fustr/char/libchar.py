@@ -159,8 +159,8 @@ class Char:
                 a = tabs.setdefault((p, o), {"related": p, "pin": o, "sense": sense, "type": "combinational",
                                              "points": {}})
                 up = sense == "positive_unate"
-                m1 = self.edge_meas(W, n, p, o, t1, True, up, c, r + SETTLE / 2, r)
-                m2 = self.edge_meas(W, n, p, o, t2, False, not up, c, r + SETTLE / 2, r)
+                m1 = self.edge_meas(W, n, p, o, t1, True, up, c, SETTLE, r)
+                m2 = self.edge_meas(W, n, p, o, t2, False, not up, c, SETTLE, r)
                 mr, mf = (m1, m2) if up else (m2, m1)
                 a["points"][(i, j)] = {"rise": mr, "fall": mf}
             out["arcs"] = list(tabs.values())
@@ -188,8 +188,8 @@ class Char:
             for o, i, j, c, t1, t2, r, n in res_ns:
                 a = tabs.setdefault(o, {"related": "CLK", "pin": o, "sense": "positive_unate",
                                         "type": "combinational", "points": {}})
-                mr = self.edge_meas(W, n, "CLK", o, t1, True, True, c, r + SETTLE / 2, r)
-                mf = self.edge_meas(W, n, "CLK", o, t2, False, False, c, r + SETTLE / 2, r)
+                mr = self.edge_meas(W, n, "CLK", o, t1, True, True, c, SETTLE, r)
+                mf = self.edge_meas(W, n, "CLK", o, t2, False, False, c, SETTLE, r)
                 a["points"][(i, j)] = {"rise": mr, "fall": mf}
             out.setdefault("arcs", []).extend(tabs.values())
         self.fns.append(an)
@@ -214,7 +214,7 @@ class Char:
             a = {"related": pin, "pin": "X", "sense": "positive_unate", "type": "combinational",
                  "points": {}, "rise_only": True}
             for i, j, c, t1, r, n in res_ns:
-                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, pin, "X", t1, True, True, c, r + SETTLE / 2, r)}
+                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, pin, "X", t1, True, True, c, SETTLE, r)}
             out.setdefault("arcs", []).append(a)
         self.fns.append(an)
 

@@ -1,2 +1,664 @@
-def write(row_name):
-    pass
+"""Reports from build/<row>/char/results.json (every row that has results):
+
+  reports/char.md            the tables of issue 4, one column per row
+  reports/char_<row>.csv     every measured figure, long format
+  reports/datasheets/<row>/<cell>.md (+ img/) one page per cell
+
+Every number printed here is read from the run results (or, for the
+paper's values, parsed from the paper's text in ../shared/seeds)."""
+from __future__ import annotations
+
+import csv
+import json
+import re
+from pathlib import Path
+
+from .. import circuits as C
+from ..layout import ROOT
+from . import cellinfo as ci
+from .row import Row, bench
+
+REPORTS = ROOT / "reports"
+ROWS = ("hd272", "hd238")
+
+
+def load(row):
+    p = ROOT / "build" / row / "char" / "results.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def ps(x):
+    return "—" if x is None else f"{x * 1e12:.1f}"
+
+
+def ff(x):
+    return "—" if x is None else f"{x * 1e15:.2f}"
+
+
+def fj(x):
+    return "—" if x is None else f"{x * 1e15:.1f}"
+
+
+def num(x, f="{:.3g}"):
+    return "—" if x is None or isinstance(x, str) else f.format(x)
+
+
+def md_table(head, rows):
+    out = ["| " + " | ".join(head) + " |", "|" + "|".join("---" for _ in head) + "|"]
+    out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+    return out
+
+
+# ---- derived figures --------------------------------------------------------
+
+def eval_delay(S, cell):
+    d = [x["eval"] for x in S.get(cell, {}).get("function", {}).get("delays", []) if x.get("eval")]
+    return max(d) if d else None
+
+
+def precharge_delay(S, cell):
+    d = [x["precharge"] for x in S.get(cell, {}).get("function", {}).get("delays", []) if x.get("precharge")]
+    return max(d) if d else None
+
+
+def data_delay(S, cell):
+    d = S.get(cell, {}).get("timing", {}).get("data_to_x", {})
+    v = [x for x in d.values() if x is not None]
+    return (max(v), max(d, key=lambda k: d[k] or 0)) if v else (None, None)
+
+
+def energy(S, cell, active=None):
+    ec = S.get(cell, {}).get("function", {}).get("energy_cycles", [])
+    sel = [e for e in ec if active is None or e["active"] == active][1:] if ec else []
+    if not sel:
+        return None, None
+    return (sum(e["e_cell"] for e in sel) / len(sel), sum(e["e_clkdrv"] for e in sel) / len(sel))
+
+
+def power(S, cell, T):
+    """PD: mean (cell + CLK driver) energy per cycle over the function bench / T."""
+    a, b = energy(S, cell, None)
+    return None if a is None else (a + b) / T
+
+
+def worst_share(S, cell):
+    sh = S.get(cell, {}).get("function", {}).get("charge_sharing", [])
+    if not sh:
+        return None
+    return max(sh, key=lambda s: s["droop"])
+
+
+def kr(res, cell, corner="tt"):
+    """KR = mu_p (W/L)keeper / mu_n (W/L)evaluation (Eq. 3), with mu*Cox from
+    the I-V run at the device's model and size, W/L of the extracted devices."""
+    dev = res["devices"][corner]["devices"]
+    recp = ROOT / "build" / res["row"] / "char" / "ext" / cell / "nets.json"
+    if not recp.exists():
+        return None
+    rec = json.loads(recp.read_text())
+    keep = [d for d in ("MPK", "MPK1") if rec["devmap"].get(d)]
+    ev = [d for d in ("MNE0", "MNT0") if rec["devmap"].get(d)]
+    if not keep or not ev:
+        return None
+    k = rec["devices"][rec["devmap"][keep[0]][0]]
+    e = rec["devices"][rec["devmap"][ev[0]][0]]
+    mk = dev.get(f"{k[4]} W={k[5]} L={k[6]}") or _nearest(dev, k)
+    me = dev.get(f"{e[4]} W={e[5]} L={e[6]}") or _nearest(dev, e)
+    return {"keeper": f"{k[4]} {k[5]}/{k[6]}", "eval": f"{e[4]} {e[5]}/{e[6]}",
+            "mu_ratio": mk["mu_cox"] / me["mu_cox"],
+            "kr": (mk["mu_cox"] * k[5] / k[6]) / (me["mu_cox"] * e[5] / e[6])}
+
+
+def _nearest(dev, d):
+    c = [v for v in dev.values() if v["model"] == d[4]]
+    return min(c, key=lambda v: abs(v["w"] - d[5]) + abs(v["l"] - d[6]))
+
+
+def paper_table1():
+    """Table 1 of the paper, parsed from the seed text: {fanin: {metric: {circuit: value}}}."""
+    seeds = sorted((ROOT.parent / "shared" / "seeds").glob("000_*.txt"))
+    if not seeds:
+        return None
+    lines = seeds[0].read_text().splitlines()
+    try:
+        i = next(k for k, ln in enumerate(lines) if ln.startswith("**Table 1**"))
+    except StopIteration:
+        return None
+    head = None
+    out = {}
+    fan = None
+    for ln in lines[i + 1:i + 14]:
+        p = ln.split("\t")
+        if p[0].startswith("Fan-in"):
+            head = p[2:]
+            continue
+        m = re.match(r"(\d+)-bit", p[0])
+        if m:
+            fan = int(m.group(1))
+        if head and len(p) >= 3 and p[1].startswith("Normalized"):
+            out.setdefault(fan, {})[p[1].split()[1]] = dict(zip(head, map(float, p[2:])))
+    return out
+
+
+def domkb_verdict(res):
+    """Plain verdict on the bulk-driven keeper at tt (stated criterion):
+    acceptable only if the keeper's source-body junction current in the
+    hold state of the real cycle stays below the whole dom_or8_1 cell's
+    leakage at the same state, and the dynamic node keeps its level."""
+    S = res["sessions"].get("tt", {})
+    f = S.get("domkb_or8_1", {}).get("function", {})
+    if not f.get("body_current"):
+        return None
+    ib = f["body_current"]["eval_hold"]
+    ref = None
+    lib = res["liberty"].get("tt", {}).get("dom_or8_1", {})
+    for x in lib.get("leakage", []):
+        if x["when"] == "CLK & !X":
+            ref = x["value"] / S["_meta"]["vdd"]
+    sh = worst_share(S, "domkb_or8_1")
+    hold = S.get("domkb_or8_1", {}).get("hold", {}).get("tt", {}).get("DYN", {})
+    ok = ref is not None and ib < ref and hold.get("pass", False)
+    return {"ok": ok, "i_eval_hold": ib, "i_ref": ref, "kb_min": f.get("kb_min"),
+            "peak": f.get("body_current_peak"), "droop": sh["droop"] if sh else None,
+            "hold_pass": hold.get("pass")}
+
+
+# ---- CSV ----------------------------------------------------------------------
+
+def flatten(prefix, o, out):
+    if isinstance(o, dict):
+        for k in sorted(o, key=str):
+            flatten(f"{prefix}.{k}" if prefix else str(k), o[k], out)
+    elif isinstance(o, list):
+        if all(isinstance(x, (int, float)) for x in o) and len(o) <= 8:
+            out.append((prefix, " ".join(f"{x:.6g}" for x in o)))
+        else:
+            for i, x in enumerate(o):
+                flatten(f"{prefix}[{i}]", x, out)
+    elif isinstance(o, float):
+        out.append((prefix, f"{o:.6g}"))
+    else:
+        out.append((prefix, str(o)))
+
+
+def write_csv(res):
+    rows = []
+    for k, S in sorted(res["sessions"].items()):
+        for cell in res["cells"]:
+            if cell in S:
+                fl = []
+                flatten("", {x: v for x, v in S[cell].items() if x != "function"} |
+                        {"function": {x: v for x, v in S[cell].get("function", {}).items()
+                                      if x not in ("samples", "energy_cycles", "delays", "charge_sharing")}},
+                        fl)
+                rows += [(cell, k, "bench", m, v) for m, v in fl]
+    for k, L in sorted(res["liberty"].items()):
+        for cell, r in L.items():
+            fl = []
+            flatten("", {x: r[x] for x in ("pincaps", "leakage", "constraints", "worst_input") if x in r}, fl)
+            rows += [(cell, k, "liberty", m, v) for m, v in fl]
+    p = REPORTS / f"char_{res['row']}.csv"
+    with p.open("w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["cell", "corner", "source", "metric", "value (SI units)"])
+        w.writerows(rows)
+    return p
+
+
+# ---- Markdown -----------------------------------------------------------------
+
+def write(row_name=None):
+    REPORTS.mkdir(exist_ok=True)
+    res = {r: load(r) for r in ROWS}
+    res = {r: v for r, v in res.items() if v}
+    if not res:
+        return
+    for r in res.values():
+        write_csv(r)
+        datasheets(r)
+    (REPORTS / "char.md").write_text("\n".join(markdown(res)) + "\n")
+
+
+def markdown(res):
+    cfg = bench()
+    rows = list(res)
+    T = cfg["clock"]["period"]
+    base = res[rows[0]]
+    cells = list(dict.fromkeys(c for r in res.values() for c in r["cells"]))
+    L = ["# Characterisation of the Fustr cells (issue 4)", "",
+         "Generated by `python3 -m fustr.char` (`make char`) from Magic RC extraction (ext2sim + extresist) "
+         "of each cell's .mag and ngspice with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. "
+         "Bench conditions are in `fustr/char/bench.yaml`; nothing below is typed in.", ""]
+    L += md_table(["row", "cells", "mode", "wall time (s)", "cores", "processes", "ngspice s per corner session"],
+                  [[r, len(v["cells"]), "CI (reduced tables)" if v["ci_mode"] else "full",
+                    f"{v['meta']['seconds_total']:.0f}", v["meta"]["cores"], v["meta"]["processes"],
+                    ", ".join(f"{k} {S['_meta']['seconds']:.0f}" for k, S in sorted(v["sessions"].items()))]
+                   for r, v in res.items()])
+    corners = cfg["corners"]
+    L += ["", "Corners: " + "; ".join(f"{k} = {c['lib']} {c['temp']} C {c['vdd']} V" for k, c in corners.items())
+          + f". Clock period {T * 1e9:g} ns (50 %), CLK driven by the kit's `{cfg['clock']['driver']}` from its own "
+          f"supply; data inputs ideal ramps of {cfg['input_slew'] * 1e12:g} ps (20-80 %); output load "
+          f"{cfg['load'] * 1e15:g} fF.", ""]
+
+    # 1. function
+    L += ["## 1. Function: extracted netlist vs Verilog model in Icarus", "",
+          "Logic cells: every bench sample (end of precharge and end of evaluate for clocked cells) "
+          f"thresholded at {cfg['function_threshold'][0]:g}/{cfg['function_threshold'][1]:g} VDD, "
+          "compared with Icarus running the cell's model on the same vectors. Cells with no logic: "
+          f"tie output under a {cfg['tie_load_current'] * 1e6:g} uA load (HI > 0.9 VDD, LO < 0.1 VDD), "
+          f"decap capacitance, tap/fill VPWR-VGND current below {cfg['passive_max_current']:g} A.", ""]
+    head = ["cell"] + [f"{r} {k}" for r in rows for k in cfg["liberty_corners"]]
+    tab = []
+    for c in cells:
+        line = [c]
+        for r in rows:
+            for k in cfg["liberty_corners"]:
+                f = res[r].get("function", {}).get(k, {}).get(c)
+                line.append("—" if not f else ("pass" if f["ok"] else "**FAIL**") + f" ({f['n']})")
+        tab.append(line)
+    L += md_table(head, tab)
+
+    # 2. domino timing
+    dyn = [c for c in cells if ci.clocked(c)]
+    L += ["", "## 2. Clocked-cell timing (tt; ss and ff in the CSV)", "",
+          "Evaluate: CLK rise (at the pin) to output rise, worst over the vectors that evaluate. "
+          "Data: CLK already high, an input rises; worst input. Precharge: CLK fall to output fall. "
+          "Minimum precharge pulse: narrowest pulse at the pin (ideal clock) after which the output "
+          f"is below {cfg['min_precharge']['out_low_frac']:g} VDD and the rail above "
+          f"{cfg['min_precharge']['dyn_high_frac']:g} VDD at the end of the next evaluate, with every wider pulse tried passing.", ""]
+    tab = []
+    for c in dyn:
+        line = [c]
+        for r in rows:
+            S = res[r]["sessions"].get("tt", {})
+            dd, din = data_delay(S, c)
+            mp = S.get(c, {}).get("timing", {}).get("min_precharge", {})
+            line += [ps(eval_delay(S, c)), f"{ps(dd)}" + (f" ({din})" if din else ""),
+                     ps(precharge_delay(S, c)), ps(mp.get("min_pin_width"))]
+        tab.append(line)
+    L += md_table(["cell"] + [f"{r} {h}" for r in rows for h in
+                              ("evaluate ps", "data->X ps", "precharge ps", "min precharge ps")], tab)
+
+    # 3. hold
+    h = cfg["hold"]
+    L += ["", "## 3. Keeper hold", "",
+          f"All inputs low, {h['cycles']} cycles of {h['period'] * 1e9:g} ns, then one evaluate window of "
+          f"{h['long_window'] * 1e6:g} us. Pass: the rail stays above {h['dyn_min_frac']:g} VDD and the output "
+          f"below {h['out_max_frac']:g} VDD.", ""]
+    tab = []
+    for c in dyn:
+        for r in rows:
+            for k in cfg["hold_corners"]:
+                hd = res[r]["sessions"].get(k, {}).get(c, {}).get("hold", {}).get(k, {})
+                for rail in ("DYN", "D1", "D0"):
+                    if rail in hd:
+                        x = hd[rail]
+                        tab.append([c, r, k, rail, f"{x['cycles_min']:.3f}", f"{x['long_min']:.3f}",
+                                    f"{max(x['out_max_cycles'], x['out_max_long']) * 1e3:.1f}",
+                                    "pass" if x["pass"] else "**FAIL**"])
+    L += md_table(["cell", "row", "corner", "rail", "rail min, cycles (V)", "rail min, long window (V)",
+                   "output max (mV)", "verdict"], tab)
+
+    # 4. charge sharing
+    L += ["", "## 4. Charge sharing (tt)", "",
+          "Every cycle of the function bench whose vector leaves a precharged rail high is a test of the "
+          "pattern (previous vector -> this vector): the droop of that rail during evaluate. Domino OR: "
+          "every vector followed by all-low; DCVS: every ordered pair of vectors. Worst pattern shown.", ""]
+    tab = []
+    for c in dyn:
+        line = [c]
+        for r in rows:
+            w = worst_share(res[r]["sessions"].get("tt", {}), c)
+            line += ["—", "—"] if not w else [f"{w['droop'] * 1e3:.1f} ({w['rail']})",
+                                              f"{_vec(w['prev'])} -> {_vec(w['vector'])}"]
+        tab.append(line)
+    L += md_table(["cell"] + [f"{r} {h}" for r in rows for h in ("worst droop mV", "pattern")], tab)
+
+    # 5. mobility, KR
+    dv = base["devices"]["tt"]
+    L += ["", "## 5. Mobility ratio and keeper ratio (tt)", "",
+          f"Method: linear-region transconductance. |Vds| = {dv['vds'] * 1e3:g} mV, Vgs swept; "
+          "mu*Cox = gm_max * L / (W * |Vds|); Cox is the same 01v8 gate oxide for all four devices, so "
+          "mu_p/mu_n is the ratio of mu*Cox. Vth by linear extrapolation at gm_max.", ""]
+    L += md_table(["device", "W/L (um)", "gm_max (uS)", "mu*Cox (uA/V^2)", "Vth (V)"],
+                  [[v["model"], f"{v['w']}/{v['l']}", f"{v['gm_max'] * 1e6:.2f}", f"{v['mu_cox'] * 1e6:.1f}",
+                    f"{v['vth']:.3f}"] for k, v in sorted(dv["devices"].items())])
+    L += [""]
+    tab = []
+    for c in dyn:
+        line = [c]
+        for r in rows:
+            k = kr(res[r], c)
+            line += ["—"] * 3 if not k else [f"{k['keeper']} / {k['eval']}", f"{k['mu_ratio']:.3f}", f"{k['kr']:.4f}"]
+        tab.append(line)
+    L += md_table(["cell"] + [f"{r} {h}" for r in rows for h in
+                              ("keeper / evaluation device", "mu_p/mu_n", "KR (Eq. 3)")], tab)
+
+    # 6. domkb
+    L += ["", "## 6. Bulk-driven keeper (domkb_or8_1): source-body junction", ""]
+    for r in rows:
+        R = res[r]
+        d = R["devices"]["tt"].get("diode")
+        if not d:
+            L.append(f"{r}: domkb_or8_1 not built.")
+            continue
+        vb, ib = d["vbody"], d["ibody"]
+        vdd = R["sessions"]["tt"]["_meta"]["vdd"]
+        pts = [round(vdd * f / 9, 3) for f in range(0, 10)]
+        tab = []
+        for v in pts:
+            k = min(range(len(vb)), key=lambda j: abs(vb[j] - v))
+            tab.append([f"{vb[k]:.2f}", f"{vdd - vb[k]:.2f}", f"{ib[k]:.3e}"])
+        L += [f"{r}: the extracted keeper (`{' '.join(d['keeper'].split()[5:])}`), source and drain at VDD, "
+              f"gate at VBK, body swept (tt):", ""]
+        L += md_table(["body (V)", "forward bias (V)", "junction current (A)"], tab)
+        v = domkb_verdict(R)
+        S = R["sessions"]["tt"]
+        f = S["domkb_or8_1"]["function"]
+        L += ["", f"In the real cycle (function bench, tt, VBK = {S['_meta']['vbk']} V = VDD - |Vth| of the keeper): "
+              f"junction current (out of the body) {f['body_current']['precharge']:.3e} A in precharge, "
+              f"{f['body_current']['eval_hold']:.3e} A in evaluate with all inputs low (X = 0, TG passes X to the body), "
+              f"{f['body_current']['eval_discharged']:.3e} A in evaluate with X = 1; peak {f['body_current_peak']:.3e} A; "
+              f"body node minimum {f['kb_min']:.3f} V.", ""]
+        if v:
+            L += [f"**Verdict ({r}): domkb_or8_1 {'stays in' if v['ok'] else 'does NOT stay in'} the release.** "
+                  f"Criterion: the junction current in the hold state must stay below the whole dom_or8_1 cell's "
+                  f"supply current in the same state ({num(v['i_ref'], '{:.3e}')} A) and the keeper-hold test must pass. "
+                  f"Measured: {v['i_eval_hold']:.3e} A; hold test {'pass' if v['hold_pass'] else 'fail'}; "
+                  f"charge-sharing droop of DYN {num(v['droop'] and v['droop'] * 1e3, '{:.0f}')} mV. "
+                  + ("" if v["ok"] else
+                     "At 1.8 V, tying the body to X (0 V) forward-biases the keeper's p+ source / n-well body "
+                     "junction by the full supply: the current flows from VPWR through the junction, the body net and "
+                     "the transmission gate into X and the output pull-down on every evaluate cycle with X low, and the "
+                     "same p+/n-well/p-substrate stack is a vertical PNP. To make it acceptable the body swing must "
+                     "be limited to below about one diode drop (e.g. drive the body from a VDD-referenced level "
+                     "that stops ~0.4-0.5 V below VDD instead of from X), or the supply lowered as in the paper's 1 V "
+                     "setting; as drawn it should not ship."), ""]
+
+    # 7. UNG / FOM
+    L += ["## 7. Unity noise gain and figure of merit (tt)", "",
+          f"UNG: in evaluate with all inputs low, a trapezoid pulse ({cfg['ung']['pulse_width'] * 1e12:g} ps wide) on "
+          f"every data input at once, amplitude stepped by {cfg['ung']['amplitude_step']:g} VDD; UNG is the amplitude "
+          "where the output peak equals it (interpolated). FOM = UNG / (PD x delay x area) (Eq. 5) with PD the "
+          "mean power (cell supply + CLK driver) over the function bench (each vector followed by all-low), delay "
+          "the worst evaluate delay, area the layout area; also with the paper's transistor-count area (PMOS = 2 NMOS). "
+          "Comparisons only, never pass marks.", ""]
+    tp = paper_table1()
+    for r in rows:
+        R = res[r]
+        S = R["sessions"].get("tt", {})
+        ors = [c for c in R["cells"] if ci.kind(c) == "domino"]
+        if "dom_or8_1" not in ors:
+            continue
+        vals = {}
+        for c in ors:
+            u = S.get(c, {}).get("noise", {}).get("ung", {}).get("ung")
+            pd = power(S, c, T)
+            dl = eval_delay(S, c)
+            ar = R["areas"][c]
+            tc = sum(2 if d[1].startswith("p") else 1 for d in C.CELLS[c]["devices"])
+            vals[c] = (u, pd, dl, ar, tc)
+        b = vals["dom_or8_1"]
+
+        def norm(i, c):
+            x, y = vals[c][i], b[i]
+            return None if x is None or not y else x / y
+
+        tab = []
+        for c in ors:
+            u, pd, dl, ar, tc = vals[c]
+            fom = None if None in (u, pd, dl) else (u / (pd * dl * ar))
+            fom_b = None if None in b[:3] else b[0] / (b[1] * b[2] * b[3])
+            fom_t = None if None in (u, pd, dl) else (u / (pd * dl * tc))
+            fom_tb = None if None in b[:3] else b[0] / (b[1] * b[2] * b[4])
+            fan = int(re.search(r"or(\d+)", c).group(1))
+            same = f"dom_or{fan}_1"
+            un_same = (u / vals[same][0]) if same in vals and u and vals[same][0] else None
+            pd_same = (pd / vals[same][1]) if same in vals and pd and vals[same][1] else None
+            pcol = "Proposed domino" if c.startswith("domkb") else ("CDC [4]" if c.startswith("dom_") else None)
+            pt = tp.get(fan, {}) if tp else {}
+            tab.append([c, num(u, "{:.3f}"), num(pd and pd * 1e6, "{:.1f}"), ps(dl), f"{ar:.2f}", tc,
+                        num(norm(0, c), "{:.2f}"), num(norm(1, c), "{:.2f}"),
+                        num(fom and fom_b and fom / fom_b, "{:.2f}"),
+                        num(fom_t and fom_tb and fom_t / fom_tb, "{:.2f}"),
+                        num(un_same, "{:.2f}"), num(pd_same, "{:.2f}"),
+                        (f"{pt['UNG'][pcol]:.2f} / {pt['PD'][pcol]:.2f}" if pcol and pt else "—")])
+        L += [f"{r}:", ""]
+        L += md_table(["cell", "UNG (V)", "PD (uW)", "delay (ps)", "area (um2)", "transistors (P=2)",
+                       "UNG / dom_or8_1", "PD / dom_or8_1", "FOM / dom_or8_1 (layout area)",
+                       "FOM / dom_or8_1 (transistor area)", "UNG / same-fan-in dom", "PD / same-fan-in dom",
+                       "paper Table 1 UNG / PD (same fan-in, vs CDC)"], tab)
+        L.append("")
+    L += ["The paper's Table 1 values are parsed from `shared/seeds/000_*.txt` (normalised to its CDC at the same "
+          "fan-in; 'Proposed domino' is the bulk-driven keeper with the keeper-controlling network, matched to "
+          "domkb_or8_1; CDC to dom_orN_1). Fig. 7 is a bar chart whose values are not in the stored text, so it is "
+          "not reproduced. The paper used 45 nm at 1 V, 5 fF; we use sky130 at the corners above.", ""]
+
+    # 8. clock cost
+    L += ["## 8. Clock cost (tt)", "",
+          "CLK pin capacitance: ideal clock ramp, inputs low, charge per edge / VDD. The part each group adds: "
+          "a copy of the cell with that group's gates moved off CLK onto their own copy of the clock; the charge "
+          "that copy delivers / VDD. Energy per cycle with the kit clock driver (function bench): drawn from the "
+          "driver's supply and from the cell's supply, for cycles that do not evaluate (all inputs low) and cycles "
+          "that do (mean).", ""]
+    tab = []
+    for c in dyn:
+        for r in rows:
+            S = res[r]["sessions"].get("tt", {})
+            cc = S.get(c, {}).get("clock", {}).get("clock_cap", {})
+            if not cc:
+                continue
+            allc = cc["all"]["c"]
+            parts = ", ".join(f"{g} {ff(v['c'])} ({v['c'] / allc * 100:.0f} %)" for g, v in cc.items() if g != "all")
+            ei = energy(S, c, False)
+            ea = energy(S, c, True)
+            tab.append([c, r, ff(allc), parts, fj(ei[1]) if ei[0] is not None else "—",
+                        fj(ei[0]) if ei[0] is not None else "—", fj(ea[1]), fj(ea[0])])
+    L += md_table(["cell", "row", "CLK pin C (fF)", "of which (fF, share)", "idle cycle: CLK driver (fJ)",
+                   "idle cycle: cell supply (fJ)", "active cycle: CLK driver (fJ)", "active cycle: cell supply (fJ)"], tab)
+    for r in rows:
+        S = res[r]["sessions"].get("tt", {})
+        for a, b2 in (("domkc_or8_1", "dom_or8_1"), ("domkc_or16_1", "dom_or16_1"), ("domkb_or8_1", "dom_or8_1")):
+            if a in S and b2 in S and S[a].get("function") and S[b2].get("function"):
+                ea, eb = energy(S, a, True), energy(S, b2, True)
+                ca = S[a]["clock"]["clock_cap"]["all"]["c"]
+                cb = S[b2]["clock"]["clock_cap"]["all"]["c"]
+                L.append(f"- {r}: {a} vs {b2}: CLK pin C {ff(ca)} vs {ff(cb)} fF; active-cycle energy "
+                         f"(driver + cell) {fj(sum(ea))} vs {fj(sum(eb))} fJ: the keeper-control network adds "
+                         f"{ff(ca - cb)} fF and {fj(sum(ea) - sum(eb))} fJ per cycle.")
+    L.append("")
+
+    # 9. kit
+    L += ["## 9. Against the kit (tt)", "",
+          "Kit cells are simulated from the kit's own netlists (`libs.ref/sky130_fd_sc_hd/spice`, no layout "
+          "parasitics) in the same session and bench as ours (ours: RC-extracted). Static cells: input toggled "
+          "up and down once per cycle, delay the mean of the two edges, energy per cycle. OR8/OR16: every input "
+          "position of the first-level kit gate toggled in turn; the kit's best tree is the one with the "
+          "smallest worst delay. Domino: evaluate delay (CLK to X) and data-to-X delay; energy per active cycle "
+          "including the CLK driver.", ""]
+    for r in rows:
+        R = res[r]
+        S = R["sessions"].get("tt", {})
+        tab = []
+        for c in R["cells"]:
+            k = S.get(c, {}).get("kit")
+            if not k:
+                continue
+            ka = kit_area(k["kit_cell"])
+            o, kk = k["ours"], k["kit"]
+            do = (o["delay_a"] + o["delay_b"]) / 2
+            dk = (kk["delay_a"] + kk["delay_b"]) / 2
+            tab.append([c, k["kit_cell"], f"{R['areas'][c]:.2f} / {ka:.2f} = {R['areas'][c] / ka:.2f}",
+                        f"{ps(do)} / {ps(dk)} = {do / dk:.2f}",
+                        f"{fj(o['energy_cycle'])} / {fj(kk['energy_cycle'])} = {o['energy_cycle'] / kk['energy_cycle']:.2f}"])
+        if tab:
+            L += [f"{r}:", ""]
+            L += md_table(["ours", "kit", "area um2 (ours / kit = ratio)", "delay ps", "energy per cycle fJ"], tab)
+            L.append("")
+        ko = S.get("_kit_or") or {}
+        tab = []
+        for n in ("8", "16"):
+            trees = ko.get(n)
+            dom = f"dom_or{n}_1"
+            if not trees or dom not in S:
+                continue
+            best = min((t for t in trees.values() if t["worst"]), key=lambda t: t["worst"])
+            bname = next(k2 for k2, t in trees.items() if t is best)
+            ka = best["count"] * kit_area(best["c1"]) + kit_area(best["c2"])
+            ed = eval_delay(S, dom)
+            dd, _ = data_delay(S, dom)
+            ea = energy(S, dom, True)
+            ei = energy(S, dom, False)
+            tab.append([dom, f"{bname} ({best['cells']})",
+                        f"{R['areas'][dom]:.2f} / {ka:.2f} = {R['areas'][dom] / ka:.2f}",
+                        f"{ps(ed)} / {ps(best['worst'])} = {ed / best['worst']:.2f}",
+                        f"{ps(dd)} / {ps(best['worst'])} = {dd / best['worst']:.2f}",
+                        f"{fj(sum(ea))} / {fj(best['energy_cycle'])} = {sum(ea) / best['energy_cycle']:.2f}",
+                        f"{fj(sum(ei))}",
+                        ", ".join(f"{k2} {ps(t['worst'])}" for k2, t in trees.items())])
+        if tab:
+            L += md_table(["domino", "kit best static tree", "area um2", "evaluate delay / static worst (ps)",
+                           "data->X / static worst (ps)", "energy per active cycle fJ (domino incl. CLK driver / static)",
+                           "domino idle-cycle energy fJ", "kit trees tried (worst delay ps)"], tab)
+            L.append("")
+
+    # 10. views
+    L += ["## 10. Views", ""]
+    for r in rows:
+        v = res[r].get("views")
+        if not v:
+            continue
+        L.append(f"- {r}: Liberty " + ", ".join(f"`{Path(x['path']).relative_to(ROOT)}` ({len(x['cells'])} cells"
+                                               + (f", missing {x['missing']}" if x["missing"] else "") + ")"
+                                               for x in v["liberty"].values()))
+        vd = Path(v["verilog"][0]).parent.relative_to(ROOT) if v["verilog"] else "—"
+        L.append(f"- {r}: Verilog models `{vd}/` ({len(v['verilog'])} files); iverilog -gspecify "
+                 f"compiles them: {'yes' if v['iverilog']['ok'] else '**NO**'}")
+        for lib, s in v["sta"]["libs"].items():
+            L.append(f"- {r}: OpenSTA reads `{lib}` and times one instance of every cell: "
+                     f"{'ok' if s['ok'] else '**FAIL**'} ({s['outputs_timed']} outputs timed, "
+                     f"{len(s['errors'])} errors, {len(s['warnings'])} warnings)")
+    lc = cfg["liberty"]
+    L += ["", f"Liberty tables: input slew (20-80 %) x load; full mode {len(lc['slews'])} x {len(lc['loads'])}, "
+          f"CI mode {len(lc['ci_slews'])} x {len(lc['ci_loads'])}. Setup/hold: data edge swept "
+          f"({lc['constraint_points']} offsets; CI {lc['ci_constraint_points']}); setup = latest edge before CLK "
+          f"with CLK->out delay within {lc['pushout'] * 100:g} % of the settled value and the non-evaluating output "
+          f"below {lc['glitch_frac']:g} VDD; hold = earliest edge after CLK meeting the same. Domino constraints are "
+          "measured on the slowest input and applied to every data input.", ""]
+    return L
+
+
+def _vec(v):
+    """'A7' (the one input high), 'all', '0' for wide cells; 'A0A1S=010' for <= 4 inputs."""
+    if not v:
+        return "start"
+    ones = [k for k, x in v.items() if x]
+    if len(v) > 4:
+        return "0" if not ones else ("all" if len(ones) == len(v) else "+".join(ones))
+    return "".join(v) + "=" + "".join(str(v[k]) for k in v)
+
+
+_KIT_AREA = {}
+
+
+def kit_area(cell):
+    if not _KIT_AREA:
+        from .row import pdk
+        txt = pdk(bench()["kit_lef"]).read_text()
+        for m in re.finditer(r"MACRO (\S+)\n(.*?)END \1", txt, re.S):
+            s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
+            if s:
+                _KIT_AREA[m.group(1)] = float(s.group(1)) * float(s.group(2))
+    return _KIT_AREA[cell]
+
+
+# ---- datasheets ---------------------------------------------------------------
+
+def datasheets(res):
+    row = Row.load(res["row"])
+    out = REPORTS / "datasheets" / row.name
+    img = out / "img"
+    img.mkdir(parents=True, exist_ok=True)
+    S = res["sessions"].get("tt", {})
+    lib = res["liberty"].get("tt", {})
+    for c in res["cells"]:
+        full = row.full(c)
+        pics = pictures(row, c, img)
+        k = ci.kind(c)
+        L = [f"# {full}", "", f"Function: `{C.CELLS[c]['function']}`; area {res['areas'][c]:.3f} um2 "
+             f"({row.name} row). All figures: tt ({bench()['corners']['tt']['temp']} C, "
+             f"{bench()['corners']['tt']['vdd']} V), RC-extracted layout.", ""]
+        L += [f"| layout | schematic |", "|---|---|",
+              f"| ![layout](img/{pics[0]}) | " + (f"![schematic](img/{pics[1]})" if pics[1] else "—") + " |", ""]
+        L += ["Devices (schematic): " + ", ".join(f"{d[0]} {d[1]} {d[6]}/{d[7]}" for d in C.CELLS[c]["devices"])
+              if C.CELLS[c]["devices"] else "No devices.", ""]
+        r = lib.get(c, {})
+        if r.get("pincaps"):
+            L += md_table(["pin", "C (fF)"], [[p, ff(v["c"])] for p, v in r["pincaps"].items()])
+            L.append("")
+        if r.get("arcs"):
+            i = min(range(len(r["slews"])), key=lambda x: abs(r["slews"][x] - bench()["input_slew"]))
+            j = min(range(len(r["loads"])), key=lambda x: abs(r["loads"][x] - bench()["load"]))
+            tab = []
+            for a in r["arcs"]:
+                m = a["points"].get(str((i, j))) or a["points"].get((i, j))
+                for e in ("rise", "fall"):
+                    if m.get(e):
+                        tab.append([f"{a['related']} -> {a['pin']}", e, ps(m[e]["delay"]), ps(m[e]["trans"]),
+                                    fj(m[e]["energy"])])
+            L += [f"Timing at {r['slews'][i] * 1e12:g} ps input slew, {r['loads'][j] * 1e15:g} fF load:", ""]
+            L += md_table(["arc", "output edge", "delay ps", "transition ps", "internal energy fJ"], tab)
+            L.append("")
+        if r.get("constraints"):
+            p0 = next(iter(r["constraints"]))
+            cs = r["constraints"][p0]
+            L.append("Constraints to CLK rise (" + p0 + "): " + ", ".join(
+                f"{kk} {ps(v['value'])} ps" for kk, v in cs.items() if isinstance(v, dict)))
+            L.append("")
+        if r.get("leakage"):
+            L.append("Leakage (nW): " + ", ".join(f"{x['when'] or 'all'} {x['value'] * 1e9:.3f}" for x in r["leakage"]))
+            L.append("")
+        if ci.clocked(c) and c in S:
+            cc = S[c].get("clock", {}).get("clock_cap", {})
+            ea, ei = energy(S, c, True), energy(S, c, False)
+            if cc:
+                L.append(f"Clock cost: CLK pin {ff(cc['all']['c'])} fF (" + ", ".join(
+                    f"{g} {ff(v['c'])} fF" for g, v in cc.items() if g != "all") + "); energy per active cycle: "
+                    f"CLK driver {fj(ea[1])} fJ + cell {fj(ea[0])} fJ" +
+                    (f"; idle cycle: driver {fj(ei[1])} fJ + cell {fj(ei[0])} fJ" if ei[0] is not None else ""))
+                L.append("")
+            L.append(f"Evaluate delay {ps(eval_delay(S, c))} ps, precharge delay {ps(precharge_delay(S, c))} ps "
+                     f"(function bench, {bench()['load'] * 1e15:g} fF, kit clock driver).")
+            L.append("")
+        dc = S.get(c, {}).get("dc")
+        if dc:
+            L.append("DC / transient test: " + ", ".join(f"{kk} {v:.4g}" for kk, v in dc.items()) + " (SI units)")
+            L.append("")
+        (out / f"{c}.md").write_text("\n".join(L) + "\n")
+
+
+def pictures(row, cell, img):
+    """Layout PNG (GDS written by Magic from the .mag, rendered by KLayout) and
+    the xschem schematic as SVG (headless).  Regenerated only when missing or
+    older than the source."""
+    import subprocess
+    from .. import magic
+    full = row.full(cell)
+    png = img / f"{cell}_layout.png"
+    mag = row.mag(cell)
+    if not png.exists() or png.stat().st_mtime < mag.stat().st_mtime:
+        gdir = row.build / "gds"
+        gdir.mkdir(parents=True, exist_ok=True)
+        gds = gdir / f"{full}.gds"
+        magic.run(f"addpath {row.magdir}\nload {full}\ngds write {gds}", gdir, f"gds_{cell}")
+        if gds.exists():
+            subprocess.run(["python3", "-m", "fustr.render", str(gds), str(png), full],
+                           cwd=ROOT, capture_output=True, timeout=120)
+    svg = img / f"{cell}_schematic.svg"
+    sch = ROOT / "cells" / cell / f"{C.full_name(cell)}.sch"
+    if sch.exists() and (not svg.exists() or svg.stat().st_mtime < sch.stat().st_mtime):
+        from .row import pdk
+        subprocess.run(["xschem", "-q", "-x", "--rcfile", str(pdk("sky130A/libs.tech/xschem/xschemrc")),
+                        "--svg", "--plotfile", str(svg), str(sch)], capture_output=True, timeout=120,
+                       cwd=img)
+    return (png.name if png.exists() else None), (svg.name if svg.exists() else None)

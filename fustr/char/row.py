@@ -45,9 +45,11 @@ class Row:
     def build(self) -> Path:
         return ROOT / "build" / self.name / "char"
 
+    views_dir: Path | None = None     # CI mode writes reduced views under build/
+
     @property
     def views(self) -> Path:
-        return ROOT / "views" / self.name
+        return self.views_dir or ROOT / "views" / self.name
 
     def full(self, cell: str) -> str:
         return f"{self.prefix}__{cell}"
@@ -80,7 +82,15 @@ class Row:
             if ln.startswith("string FIXED_BBOX"):
                 x1, y1, x2, y2 = map(int, ln.split()[2:6])
                 return round((x2 - x1) * unit, 3)
-        raise RuntimeError(f"{self.mag(cell)}: no FIXED_BBOX property")
+        # no FIXED_BBOX: the extent of the painted rectangles
+        xs = []
+        for ln in self.mag(cell).read_text().splitlines():
+            if ln.startswith("rect "):
+                x1, y1, x2, y2 = map(int, ln.split()[1:5])
+                xs += [x1, x2]
+        if not xs:
+            raise RuntimeError(f"{self.mag(cell)}: no FIXED_BBOX property and no geometry")
+        return round((max(xs) - min(xs)) * unit, 3)
 
     def area(self, cell: str) -> float:
         return round(self.width(cell) * self.height, 4)

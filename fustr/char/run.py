@@ -13,6 +13,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import pickle
 import sys
 import time
 import traceback
@@ -89,14 +90,22 @@ def main(argv=None):
     ap.add_argument("--ci", action="store_true", help="reduced Liberty tables (CI mode)")
     ap.add_argument("-j", type=int, default=os.cpu_count())
     ap.add_argument("--no-views", action="store_true")
+    ap.add_argument("--from-results", action="store_true",
+                    help="rewrite views and reports from build/<row>/char/results.pkl (no simulation)")
     a = ap.parse_args(argv)
     t_start = time.time()
     row = Row.load(a.row, a.mag)
+    if a.ci:
+        # reduced tables must not replace the committed full-mode views
+        row.views_dir = row.build / "views_ci"
     cells = row.built_cells(a.cells)
     if not cells:
         raise SystemExit(f"{row.name}: no built cells in {row.magdir}")
     row.build.mkdir(parents=True, exist_ok=True)
     cfg = bench()
+    pkl = row.build / "results.pkl"
+    if a.from_results:
+        return finish(row, pickle.loads(pkl.read_bytes()), [], t_start, a)
     print(f"[char] row {row.name}: {len(cells)} cells from {row.magdir}; {a.j} processes"
           f"{' (CI mode)' if a.ci else ''}", flush=True)
     failures = []
@@ -149,15 +158,27 @@ def main(argv=None):
                 print(f"[{i}/{n}] {kind} {k}{' ' + c if c else ''}: ERROR {e}", flush=True)
                 traceback.print_exc()
     results = {"row": row.name, "cells": cells, "ci_mode": a.ci, "devices": devs,
+               "views_dir": str(row.views),
                "sessions": sessions, "liberty": libs,
                "areas": {c: row.area(c) for c in cells},
                "meta": {"cores": os.cpu_count(), "processes": a.j,
                         "seconds_sim": time.time() - t_start}}
+    pkl.write_bytes(pickle.dumps(results))
+    return finish(row, results, failures, t_start, a)
+
+
+def finish(row, results, failures, t_start, a):
+    cfg = bench()
+    cells = results["cells"]
+    sessions = results["sessions"]
+    if results.get("ci_mode"):
+        row.views_dir = Path(results["views_dir"])
     from . import views
     results["function"] = views.function_compare(row, cells, sessions)
     if not a.no_views:
         results["views"] = views.write_all(row, cells, results)
-    results["meta"]["seconds_total"] = time.time() - t_start
+    if not a.from_results:
+        results["meta"]["seconds_total"] = time.time() - t_start
     (row.build / "results.json").write_text(json.dumps(jsonable(results), indent=1, sort_keys=True))
     from . import report
     report.write(row.name)

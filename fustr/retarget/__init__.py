@@ -159,34 +159,82 @@ def _relief(chain, c, tried, groups):
     return best[1][0], best[1][1], best[2], best[3]
 
 
+def _flip(chain, c, rt, tried, shape_of):
+    """A directional enclosure in a failed y chain that the drawing meets on
+    y: the same rule met on x instead (the larger value on the left and right
+    sides, the base value above and below) may shorten the chain.  Returns the
+    (rule, shape id) to flip, or None."""
+    base = {r.extra["directional_rule"]: r for r in rt.enclosure if r.extra.get("directional_rule")}
+    for link in chain:
+        if not (isinstance(link, tuple) and len(link) == 4 and isinstance(link[3], tuple)):
+            continue
+        why = link[3]
+        if why[0] != "enclosure" or why[1] not in base:
+            continue
+        r = base[why[1]]
+        for n in (link[0], link[1]):
+            sid = shape_of.get(n)
+            if sid is None:
+                continue
+            t = next((s.t for s in c.shapes if s.id == sid), None)
+            if t in rt.groups[r.a] and (r.rule, sid) not in tried:
+                return (r.rule, sid)
+    return None
+
+
 def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
     """Compact a cell (on a copy): y into the target row, then x.  When y
-    cannot fit because of a corner or stacked spacing, an x pass that pushes
-    that pair apart runs first (relief), and y is tried again; a relief that
-    does not shorten the failing chain is withdrawn."""
-    demands, tried = [], set()
+    cannot fit, moves are tried in turn on the failing chain:
+      separate  every cut separated from its material (decouple): the cut may
+                move inside its enclosing shapes instead of keeping its drawn
+                place among them (made once, kept);
+      flip      a directional enclosure on the chain met on the other axis;
+      relief    a corner or stacked spacing on the chain removed by an x pass
+                that pushes that pair apart first.
+    A flip or relief that does not shorten the failing chain, or that the x
+    pass cannot meet, is withdrawn."""
+    moves, tried = [], set()
     best = None
     for attempt in range(max_relief + 1):
+        demands = [m[1] for m in moves if m[0] == "relief"]
+        flips = {m[1] for m in moves if m[0] == "flip"}
+        sep = any(m[0] == "separate" for m in moves)
         try:
-            c, info = _compact(cell, rt, src_t, dst_t, demands)
+            c, info = _compact(cell, rt, src_t, dst_t, demands, flips, sep)
             info["relief"] = len(demands)
+            info["flips"] = len(flips)
+            info["separated"] = sep
             return c, info
         except Infeasible as e:
             stage = getattr(e, "stage", "")
+            last = moves[-1][0] if moves else None
             if stage == "relief":
-                demands.pop()
+                moves.pop()
+            elif stage == "x" and last in ("flip", "separate"):
+                moves.pop()
             elif stage == "y":
-                if best is not None and demands and e.excess >= best.excess:
-                    demands.pop()
-                else:
+                if best is None or last in (None, "separate") or e.excess < best.excess:
                     best = e
+                else:
+                    moves.pop()
             else:
                 raise
+            if best is None:
+                raise
+            if "separate" not in tried:
+                tried.add("separate")
+                moves.append(("separate", None))
+                continue
+            f = _flip(best.chain, best.cell, rt, tried, getattr(best, "shape_of", {}))
+            if f is not None:
+                tried.add(f)
+                moves.append(("flip", f))
+                continue
             d = _relief(best.chain, best.cell, tried, rt.groups)
             if d is None:
                 raise best
             tried.add((d[0], d[1]))
-            demands.append(d)
+            moves.append(("relief", d))
     raise best
 
 
@@ -225,6 +273,91 @@ def _unstitch(c, rt, t, U):
     c.shapes = out
 
 
+def decouple(c, rt):
+    """Separate every cut from its material: a plain shape of each joined
+    group's fill type is left in the cut's place (it keeps the material
+    connected and in order), the cut itself then moves inside the material,
+    held by its enclosure, spacing and size rules only."""
+    nid = max((s.id for s in c.shapes), default=0) + 1
+    add = []
+    for s in c.shapes:
+        cdef = rt.contacts.get(s.t)
+        if not cdef:
+            continue
+        if not cdef.get("fill"):
+            raise RetargetError(f"{rt.path}: contact type {s.t} has no 'fill' types")
+        for ft in cdef["fill"].values():
+            add.append(model.Shape(ft, list(s.b), nid))
+            c.fills.setdefault(s.id, nid)
+            nid += 1
+    c.shapes += add
+    c.decoupled = True
+
+
+def merge_plain(c, rt):
+    """Merge rectangles of one plain type (not a contact, not a device) that
+    share a whole side into one: the same material with fewer free edges
+    (fragment boundaries inside a shape carry no rule)."""
+    fixed = set(c.fills.values()) - {None}       # fills keep their box (a cut is drawn back to it)
+    keep = [s for s in c.shapes if s.t in rt.contacts or s.t in rt.devices or s.id in fixed]
+    by = {}
+    for s in c.shapes:
+        if s.t not in rt.contacts and s.t not in rt.devices and s.id not in fixed:
+            by.setdefault(s.t, []).append(s)
+    out = []
+    for t, ss in by.items():
+        rs = {s.id: list(s.b) for s in ss}
+        changed = True
+        while changed:
+            changed = False
+            for k in (0, 1):           # k=0: merge along x (same y range); k=1: along y
+                a, b = k, k + 2        # along coordinates
+                c0, c1 = 1 - k, 3 - k  # across coordinates
+                order = sorted(rs, key=lambda i: (rs[i][c0], rs[i][c1], rs[i][a]))
+                prev = None
+                for i in order:
+                    r = rs[i]
+                    if prev is not None:
+                        q = rs[prev]
+                        if q[c0] == r[c0] and q[c1] == r[c1] and q[b] == r[a]:
+                            q[b] = r[b]
+                            del rs[i]
+                            changed = True
+                            continue
+                    prev = i
+        out += [model.Shape(t, r, i) for i, r in sorted(rs.items())]
+    c.shapes = sorted(keep + out, key=lambda s: s.id)
+
+
+def recouple(c, rt):
+    """Paint the cuts back: the plain material of the groups a cut joins is
+    cut out under it (a Magic contact type carries that material itself)."""
+    cuts = [s for s in c.shapes if s.t in rt.contacts]
+    plain = {}
+    for t, cdef in rt.contacts.items():
+        plain[t] = {x for g in cdef["joins"] for x in rt.groups[g]
+                    if x not in rt.contacts and x not in rt.devices}
+    nid = max((s.id for s in c.shapes), default=0) + 1
+    out = []
+    for s in c.shapes:
+        if s.t in rt.contacts:
+            out.append(s)
+            continue
+        parts = [s.b]
+        for q in cuts:
+            if s.t in plain[q.t]:
+                parts = [r for p in parts for r in model.subtract(p, q.b)]
+        if len(parts) == 1 and parts[0] == s.b:
+            out.append(s)
+            continue
+        for r in parts:
+            out.append(model.Shape(s.t, r, nid))
+            nid += 1
+    c.shapes = out
+    c.decoupled = False
+    c.fills = {}
+
+
 def _restitch(c, rt, t, U):
     ct, cdef = _rail_contacts(rt)
     hc = cdef["size"] // 2
@@ -255,7 +388,7 @@ def _restitch(c, rt, t, U):
     c.shapes = out
 
 
-def _compact(cell, rt, src_t, dst_t, demands):
+def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
     c = cell.copy()
     unit = c.unit
     U = lambda v: int(round(v / unit))
@@ -263,6 +396,9 @@ def _compact(cell, rt, src_t, dst_t, demands):
         raise RetargetError(f"{c.path}: height {c.H * unit:.3f} um is not the {src_t['name']} row "
                             f"({src_t['site']['height']} um)")
     _unstitch(c, rt, src_t, U)
+    if separate:
+        decouple(c, rt)
+        merge_plain(c, rt)
     hints, bands, free = _hint_map(c, src_t, dst_t, unit)
     vm0 = _value_map(src_t, dst_t, U)
     c.hints = {k: [list(r) for r in rs if r[1] in vm0 and r[3] in vm0] for k, rs in c.hints.items()}
@@ -276,6 +412,8 @@ def _compact(cell, rt, src_t, dst_t, demands):
                 c.shapes.append(model.Shape(t, list(r), nid))
                 nid += 1
     choices = directional_choices(c, rt)
+    for key in flips:
+        choices[key] = "x"
     info = {"nodes": 0, "arcs": 0, "notes": [], "relief": len(demands)}
     li_half = 0          # a pin contains the track centre line
     grid_d = dst_t["routing_grid"]
@@ -290,8 +428,14 @@ def _compact(cell, rt, src_t, dst_t, demands):
         Hs, Hd = U(src_t["site"]["height"]), U(dst_t["site"]["height"])
         fixed.append((ts, hs, hd, f"template {dst_t['name']} rail ({key})", False))
         fixed.append((ts, Hs - hs, Hd - hd, f"template {dst_t['name']} rail ({key})", False))
+    strips = {}
+    for hc in rt.hint_cuts:
+        key = f"{hc['hint'].lower()}_top_strip"
+        if key in src_t["implants"] and key in dst_t["implants"]:
+            strips[hc["hint"]] = (U(src_t["site"]["height"] - src_t["implants"][key]),
+                                  U(dst_t["site"]["height"] - dst_t["implants"][key]))
     spec_y = {"extent": U(dst_t["site"]["height"]), "extent_why": f"row height {dst_t['site']['height']} um",
-              "fixed_edges": fixed, "bands": bands}
+              "fixed_edges": fixed, "bands": bands, "strips": strips}
     spec_x = {"extent": None, "pitch": U(dst_t["site"]["width"]),
               "cut_bands": {hc["hint"]: U(src_t["implants"][hc["hint"].lower()][0])
                             for hc in rt.hint_cuts if hc["hint"].lower() in src_t["implants"]},
@@ -315,6 +459,7 @@ def _compact(cell, rt, src_t, dst_t, demands):
             pos = g.solve()
         except Infeasible as e:
             e.stage, e.cell = stage, c
+            e.shape_of = {n: c.shapes[i].id for lst in (p.lo, p.hi) for i, n in enumerate(lst)}
             raise
         info["nodes"] += len(g.names)
         info["arcs"] += len(g.arcs) + len(g.eqs)
@@ -357,6 +502,10 @@ def _compact(cell, rt, src_t, dst_t, demands):
             elif s.t in rt.contacts or s.t in rt.devices:
                 raise RetargetError(f"{c.path}: internal: {s.t} lost its size")
         c.shapes = kept
+        if separate:
+            ids = {s.id for s in kept}
+            c.fills = {k: (v if v in ids else None) for k, v in c.fills.items()}
+            merge_plain(c, rt)
     vm = _value_map(src_t, dst_t, U)
     hints = {k: [[r[0], vm[r[1]], r[2], vm[r[3]]] for r in rs] for k, rs in c.hints.items()}
     for k, rs in free.items():
@@ -369,6 +518,8 @@ def _compact(cell, rt, src_t, dst_t, demands):
             keep.append(s_)
     c.shapes = keep
     c.hints = hints
+    if separate:
+        recouple(c, rt)
     _restitch(c, rt, dst_t, U)
     return c, info
 
@@ -423,6 +574,8 @@ def compact_free(cell: model.CellGeom, rt, axes=("y", "x")):
     """Compact a cell with no row template: each axis from a cell edge at 0,
     the far edge as close as the rules allow (tests, synthetic cases)."""
     c = cell.copy()
+    decouple(c, rt)
+    merge_plain(c, rt)
     choices = directional_choices(c, rt)
     for axis in axes:
         p = AxisPass(c, rt, axis, {"extent": None, "pitch": 1}, choices)
@@ -434,4 +587,5 @@ def compact_free(cell: model.CellGeom, rt, axes=("y", "x")):
         else:
             c.W = ext
         c.shapes = [s for s in c.shapes if s.b[0] < s.b[2] and s.b[1] < s.b[3]]
+    recouple(c, rt)
     return c

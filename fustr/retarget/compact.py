@@ -139,6 +139,12 @@ class AxisPass:
 
     def ids_of(self, group):
         ts = self.R.groups[group]
+        if getattr(self.c, "decoupled", False):
+            # a separated cut is not material of the groups it joins (its
+            # material is the fill shapes left in its place)
+            # (every group holding one of its fill types)
+            C = self.R.contacts
+            ts = {t for t in ts if t not in C or not (set(C[t]["fill"].values()) & ts)}
         return [i for i, s in enumerate(self.c.shapes) if s.t in ts]
 
     def u(self, um):
@@ -229,6 +235,21 @@ class AxisPass:
             if s.t not in self.R.contacts and s.t not in self.R.devices:
                 self.g.prefer[self.lo[i]] = self.g.prefer.get(self.lo[i], 0) + 1
                 self.g.prefer[self.hi[i]] = self.g.prefer.get(self.hi[i], 0) - 1
+        # a separated cut is drawn back towards its material's place (the
+        # fill left there), as far as its rules allow
+        # (a fill squeezed to nothing in an earlier pass is gone: the cut is
+        # then pulled up like a low edge, its material follows)
+        fills = getattr(self.c, "fills", {})
+        if fills:
+            idx = {s.id: i for i, s in enumerate(self.c.shapes)}
+            for cid, fid in fills.items():
+                if cid not in idx:
+                    continue
+                if fid is not None and fid in idx:
+                    self.g.attract[self.lo[idx[cid]]] = self.lo[idx[fid]]
+                else:
+                    n = self.lo[idx[cid]]
+                    self.g.prefer[n] = self.g.prefer.get(n, 0) + 1
         return self.g
 
     def hint_cuts(self):
@@ -237,7 +258,10 @@ class AxisPass:
         `space` from its edges, the keep-out devices outside keep `grow`, the
         band pieces between cuts keep `min_piece`."""
         self.cuts = {}
-        if self.axis != "x" or not self.spec.get("pitch"):
+        if self.axis == "y":
+            self._strips()
+            return
+        if not self.spec.get("pitch"):
             return
         g, pitch = self.g, self.spec["pitch"]
         for hc in self.R.hint_cuts:
@@ -296,6 +320,23 @@ class AxisPass:
                     else:
                         self.notes.append(f"{hc['rule']}: keep-out device inside a {hc['hint']} cut")
             self.cuts[hc["hint"]] = nodes
+
+    def _strips(self):
+        """y: a band kept as a full-width strip along the top edge (the
+        template's `<hint>_top_strip`) bounds the devices cut out of the band
+        from above: their tops stay `space` below the strip's lower edge."""
+        for hc in self.R.hint_cuts:
+            st = self.spec.get("strips", {}).get(hc["hint"])
+            if st is None or not self.c.hints.get(hc["hint"]):
+                continue
+            src_lo, dst_lo = st
+            for i in self.ids_of(hc["cut_around"]):
+                lo, hi = self.along(i)
+                if hi > src_lo - hc["space"]:
+                    self.notes.append(f"{hc['rule']}: device {hi * self.c.unit:.3f} closer than the rule "
+                                      f"to the {hc['hint']} top strip in the source")
+                self.g.upper.append((self.hi[i], dst_lo - hc["space"],
+                                     f"{hc['hint']} top strip ({hc['rule']})"))
 
     def demands(self):
         """Separations asked for by an earlier failed pass on the other axis

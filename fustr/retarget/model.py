@@ -27,6 +27,10 @@ class CellGeom:
     props: list             # other properties [(k, v)]
     magscale: tuple
     tech: str = "sky130A"
+    # cuts separated from their material (fustr.retarget.decouple): a contact
+    # type then no longer counts as material of the groups it joins
+    decoupled: bool = False
+    fills: dict = field(default_factory=dict)   # cut shape id -> id of a fill shape in its place
 
     @property
     def unit(self):

@@ -138,8 +138,15 @@ def load(path=DEFAULT) -> RuleTable:
             raise RuleError(f"{path}: contact type '{t}' is in no group")
         for g in e["joins"]:
             grp(g, f"contacts.{t}")
+        fill = list(e.get("fill", []))
+        if fill and len(fill) != len(e["joins"]):
+            raise RuleError(f"{path}: contacts.{t}: 'fill' needs one plain type per joined group")
+        for g, ft in zip(e["joins"], fill):
+            if ft not in groups[g] or ft in e or ft in d["contacts"]:
+                raise RuleError(f"{path}: contacts.{t}: fill type '{ft}' is not a plain type of group '{g}'")
         contacts[t] = {"size": _units(e["size"], grid, f"{path}: contacts.{t}"),
-                       "joins": list(e["joins"]), "rule": str(e.get("rule", ""))}
+                       "joins": list(e["joins"]), "rule": str(e.get("rule", "")),
+                       "fill": dict(zip(e["joins"], fill))}
     implants = []
     for i, e in enumerate(d.get("implants", [])):
         grp(e["types"], f"implants[{i}]")

@@ -44,6 +44,7 @@ class Graph:
     snaps: dict = field(default_factory=dict)  # u -> (offset, pitch, why)
     covers: list = field(default_factory=list)  # (lo, hi, offset, pitch, half, why)
     prefer: dict = field(default_factory=dict)  # u -> >0: pull up after the longest path
+    attract: dict = field(default_factory=dict)  # u -> v: pull u up towards v's place (no further)
 
     def node(self, name, orig):
         self.names.append(name)
@@ -177,7 +178,7 @@ class Graph:
             if dist[r] + off[u] > val:
                 self._raise_chain(dist, pred, r, val - off[u], f"{self.label(u)} bounded by {why}")
         self._dist, self._pred = dist, pred
-        if self.prefer:
+        if self.prefer or self.attract:
             if order is None:
                 Cd = nx.condensation(G)
                 order = [m for c in nx.topological_sort(Cd) for m in Cd.nodes[c]["members"]]
@@ -205,16 +206,34 @@ class Graph:
         for u, val, why in self.upper:
             r = roots[u]
             ub[r] = min(ub.get(r, val - off[u]), val - off[u])
+        att = {}
+        for u, v in self.attract.items():
+            att.setdefault(roots[u], (u, v))
         dist = dict(dist)
-        for x in reversed(order):
-            if x in hold or score.get(x, 0) <= 0:
-                continue
-            m = ub.get(x)
-            for y, d in G[x].items():
-                v = dist[y] - d["w"]
-                m = v if m is None else min(m, v)
-            if m is not None and m > dist[x]:
-                dist[x] = m
+        # a few sweeps: a class pulled towards another one's place may free
+        # the classes below it for the next sweep (every sweep only raises
+        # classes within their successors' current places: stays feasible)
+        for sweep in range(3 if att else 1):
+            moved = False
+            for x in reversed(order):
+                if x in hold:
+                    continue
+                a = att.get(x)
+                if a is None and score.get(x, 0) <= 0:
+                    continue
+                m = ub.get(x)
+                for y, d in G[x].items():
+                    v = dist[y] - d["w"]
+                    m = v if m is None else min(m, v)
+                if a is not None:
+                    u, v = a
+                    want = dist[roots[v]] + off[v] - off[u]
+                    m = want if m is None else min(m, want)
+                if m is not None and m > dist[x]:
+                    dist[x] = m
+                    moved = True
+            if not moved:
+                break
         return dist
 
     def fixed_root_val(self, lb, r, v, u, why):
@@ -269,7 +288,10 @@ class Graph:
             try:
                 pred_l, d = nx.bellman_ford_predecessor_and_distance(H, -1, weight=wfun)
             except nx.NetworkXUnbounded:
-                cyc = _positive_cycle(H)
+                try:
+                    cyc = nx.find_negative_cycle(H, -1, weight=wfun)
+                except nx.NetworkXError:
+                    cyc = _positive_cycle(H)
                 chain = []
                 tot = 0
                 for a, b in zip(cyc, cyc[1:]):

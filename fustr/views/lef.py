@@ -12,6 +12,7 @@ that `make lef` regenerates the committed lef/fustr_hd.lef byte for byte.
 Cells that fail to draw are named in the header (and left out).
 
     python3 -m fustr.views.lef [--build DIR] [--out lef/fustr_hd.lef]
+(then the LEF-vs-layout check of fustr.views.lefcheck; exit 1 on any error)
 """
 from __future__ import annotations
 
@@ -159,7 +160,12 @@ def main(argv=None):
     print(f"[lef] {out}: {n} macros")
     for c, e in sorted(bad.items()):
         print(f"[lef] WARNING {c} not drawn: {e}", file=sys.stderr)
-    return 0
+    from .lefcheck import check
+    err, n = check(out, Path(a.build) / "gds")
+    for e in err:
+        print(f"[lef] LEF-vs-layout: {e}", file=sys.stderr)
+    print(f"[lef] LEF-vs-layout check: {n} macros, {len(err)} errors")
+    return 1 if err else 0
 
 
 if __name__ == "__main__":

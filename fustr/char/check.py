@@ -1,0 +1,115 @@
+"""Checks that can fail, used by `make char` and pytest.
+
+* recheck: re-simulate one timing arc per cell of a Liberty file (the first
+  pin's first cell_rise table, at its middle index point) in a fresh ngspice
+  run and compare with the table: |sim - table| <= tolerance x sim.
+* function_check: the function-vector bench of one cell from a given .mag
+  directory (e.g. a damaged copy), compared with the Verilog model in Icarus.
+
+`python3 -m fustr.char.check [--row hd272] [--lib FILE ...] [cells...]`
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import liberty
+from .row import Row, bench
+
+
+def corner_of(libpath: Path):
+    name = Path(libpath).stem.split("__", 1)[-1]
+    for k, c in bench()["corners"].items():
+        if c.get("liberty") == name:
+            return k
+    raise ValueError(f"{libpath}: no corner named {name} in bench.yaml")
+
+
+def vbk_for(row, corner, recs):
+    from . import devices
+    from .run import keeper_line, vbk_of
+    dev = devices.session(corner, row.build / "check" / "devices" / corner, keeper_line(recs))
+    return vbk_of(dev, corner)
+
+
+def recheck(libpath, row: Row, cells=None, wd: Path | None = None):
+    """[{cell, arc, table, sim, rel, ok}] for one arc per cell."""
+    from .extract import extract
+    from .libchar import Char
+    tol = bench()["liberty"]["recheck_tolerance"]
+    libpath = Path(libpath)
+    corner = corner_of(libpath)
+    arcs = liberty.arcs_of(liberty.parse(libpath.read_text()))
+    wd = wd or row.build / "check" / corner
+    out = []
+    recs = {}
+    todo = []
+    for full, lst in arcs.items():
+        cell = full.split("__", 1)[1]
+        if cells and cell not in cells:
+            continue
+        rise = [a for a in lst if a[2] == "cell_rise"]
+        if not rise:
+            continue
+        pin, rel, tname, i1, i2, vals = rise[0]
+        i, j = len(i1) // 2, len(i2) // 2
+        recs[cell] = extract(row, cell)
+        todo.append((cell, pin, rel, i1[i] * 1e-9, i2[j] * 1e-12, vals[i][j] * 1e-9))
+    vbk = vbk_for(row, corner, recs) if any(t[0].startswith("domkb") for t in todo) else None
+    for cell, pin, rel, s, c, tab in todo:
+        r = Char(corner, cell, recs[cell], vbk=vbk, slews=[s], loads=[c]).characterise(
+            wd / cell, tables_only=True)
+        sim = None
+        for a in r.get("arcs", []):
+            if a["pin"] == pin and a["related"] == rel:
+                m = a["points"].get((0, 0))
+                sim = m["rise"]["delay"] if m and m.get("rise") else None
+        rel_err = None if sim is None else abs(sim - tab) / sim
+        out.append({"cell": cell, "arc": f"{rel}->{pin} cell_rise", "slew": s, "load": c,
+                    "table": tab, "sim": sim, "rel": rel_err,
+                    "ok": rel_err is not None and rel_err <= tol})
+    return out
+
+
+def function_check(row: Row, cell: str, magdir: Path, wd: Path, corner="tt"):
+    """Function bench of `cell` from the .mag files in magdir (extracted into
+    wd), compared with the Verilog model in Icarus."""
+    from .benches import Session
+    from .extract import extract
+    from .views import compare
+    rec = extract(row, cell, magdir=magdir, outdir=wd / "ext" / cell, force=True)
+    s = Session(row, corner, [cell], {cell: rec}, {"vbk": None}, only=("function",))
+    R = s.run(wd / "session")
+    samples = R.get(cell, {}).get("function", {}).get("samples")
+    if not samples:
+        return {"ok": False, "mismatches": ["no samples"], "n": 0}
+    return compare(row, cell, samples, wd / "icarus")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m fustr.char.check")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--row", default="hd272")
+    ap.add_argument("--mag", default=None)
+    ap.add_argument("--lib", nargs="*", help="Liberty files (default: the row's committed views)")
+    a = ap.parse_args(argv)
+    row = Row.load(a.row, a.mag)
+    libs = a.lib or sorted(str(p) for p in (row.views / "lib").glob("*.lib"))
+    if not libs:
+        raise SystemExit(f"no Liberty files under {row.views / 'lib'}")
+    bad = 0
+    for lib in libs:
+        res = recheck(lib, row, a.cells or None)
+        print(f"[recheck] {Path(lib).name}: {len(res)} arcs")
+        for r in res:
+            print(f"  {r['cell']:14} {r['arc']:22} table {r['table'] * 1e12:8.2f} ps  sim "
+                  f"{(r['sim'] or 0) * 1e12:8.2f} ps  {('%.1f %%' % (r['rel'] * 100)) if r['rel'] is not None else '-':>8}"
+                  f"  {'ok' if r['ok'] else 'FAIL'}")
+            bad += not r["ok"]
+    print(f"[recheck] {'all arcs within tolerance' if not bad else f'{bad} arc(s) out of tolerance'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

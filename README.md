@@ -29,6 +29,36 @@ The test command CI runs (`.ci/run`) is `make` followed by:
 make test
 ```
 
+## Characterisation (`make char`, issue 4)
+
+`make char` runs `python3 -m fustr.char` and then `python3 -m fustr.char.check`:
+
+- RC extraction of every built cell from its .mag (Magic `ext2sim` + `extresist`, files in
+  `build/<row>/char/ext/`), internal nets (DYN, FOOT, D1, ...) found by matching devices;
+- device I-V runs per corner (mobility by linear-region transconductance, Vth, the domkb keeper's
+  source-body junction swept);
+- one ngspice process per corner (tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V; tt 125 C for
+  the hold test) running the benches of every cell in one circuit (function vectors, domino timing,
+  minimum precharge pulse, charge sharing, unity noise gain, CLK pin capacitance per device group,
+  kit comparison) and the keeper-hold test (1000 cycles + a 1 us evaluate window) as a second circuit;
+- a process pool (one process per core) also runs one Liberty job per (corner, cell): NLDM delay /
+  transition / internal-power tables over input slew x load, pin capacitances, leakage per state,
+  setup/hold by a 10 % push-out criterion;
+- the extracted-netlist samples are compared with the cell's Verilog model in Icarus on the same vectors;
+- views: `views/<row>/lib/*.lib` (tt, ss, ff; deterministic formatting), `views/<row>/verilog/*.v`
+  (specify blocks; `iverilog` compiles them), OpenSTA reads every Liberty file and times a netlist
+  with one instance of every cell;
+- reports: `reports/char.md` (one column per row), `reports/char_<row>.csv` (every figure),
+  `reports/datasheets/<row>/<cell>.md` (layout PNG, xschem schematic SVG, pins, timing, clock cost);
+- the check re-simulates one arc per cell of every Liberty file and fails beyond 10 %.
+
+Bench conditions are data in `fustr/char/bench.yaml`. `make char ROW=hd238 MAG=build/hd238/mag`
+runs the same flow on the retargeted row. `make char-ci` is the reduced CI mode: 2 x 2 Liberty
+tables and 9-point setup/hold sweeps written under `build/<row>/char/views_ci` (the committed
+full-mode views are not replaced), all benches as in full mode, then the re-simulation check of the
+committed Liberty files. `tests/test_char.py` plants the two faults (S and A0 swapped on a copy of
+dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
+
 ## Layout of the repository
 
 | path | what |
@@ -46,10 +76,14 @@ make test
 | `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
 | `fustr/flow.py` | the `make` flow and its report |
 | `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> the 2.38 um row (`python3 -m fustr.retarget`) |
+| `fustr/views/` | LEF from the layout (`make lef` -> `lef/fustr_hd.lef`, committed), the LEF-vs-layout check, the interim P&R-only Liberty |
+| `fustr/blocks/`, `blocks/` | routed blocks (`make blocks`): structural netlists, ORFS configs and hooks; ORFS on a platform copied into `build/blocks`, Magic DRC, KLayout deck, netgen LVS, OpenSTA -> `reports/blocks.md` |
 | `templates/hd272.yaml` | the 2.72 um row template (one source of truth) |
 | `templates/hd238.yaml` | the 2.38 um target row (seven 0.34 um pitches, site `fustr238`, prefix `fustr_hs`) |
 | `rules/sky130.yaml` | the retargeter's rule table (widths, spacings, enclosures, extensions, wells, implants), each entry naming its kit rule |
 | `rules/sky130_drawing.yaml` | drawing values used by the generators, each with its kit rule |
+| `fustr/char/` | characterisation: extraction, benches, Liberty, Verilog, OpenSTA, reports |
+| `views/<row>/` | Liberty and Verilog views from our runs (committed) |
 | `reports/` | short committed Markdown reports |
 | `build/` | everything generated (git-ignored) |
 

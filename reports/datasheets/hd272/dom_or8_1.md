@@ -1,0 +1,38 @@
+# fustr_hd__dom_or8_1
+
+Function: `X = A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 (evaluate: CLK=1)`; area 21.270 um2 (hd272 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/dom_or8_1_layout.png) | ![schematic](img/dom_or8_1_schematic.svg) |
+
+Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 nfet_01v8 0.42/0.15, MNE2 nfet_01v8 0.42/0.15, MNE3 nfet_01v8 0.42/0.15, MNE4 nfet_01v8 0.42/0.15, MNE5 nfet_01v8 0.42/0.15, MNE6 nfet_01v8 0.42/0.15, MNE7 nfet_01v8 0.42/0.15, MNF0 nfet_01v8 0.42/0.15, MNF1 nfet_01v8 0.42/0.15, MNO nfet_01v8 0.42/0.15, MPO pfet_01v8_hvt 0.64/0.15, MPK pfet_01v8_hvt 0.42/0.5
+
+| pin | C (fF) |
+|---|---|
+| A0 | 0.72 |
+| A1 | 0.71 |
+| A2 | 0.78 |
+| A3 | 0.71 |
+| A4 | 0.78 |
+| A5 | 0.71 |
+| A6 | 0.78 |
+| A7 | 0.68 |
+| CLK | 1.95 |
+
+Timing at 80 ps input slew, 4 fF load:
+
+| arc | output edge | delay ps | transition ps | internal energy fJ |
+|---|---|---|---|---|
+| CLK -> X | rise | 215.7 | 116.6 | 12.3 |
+| CLK -> X | fall | 240.7 | 80.1 | 29.0 |
+| A0 -> X | rise | 205.7 | 110.7 | 13.0 |
+
+Constraints to CLK rise (A0): hold_fall 175.3 ps, setup_fall -40.4 ps, setup_rise -19.2 ps
+
+Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
+
+Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 64.8 fJ; idle cycle: driver 25.3 fJ + cell 1.8 fJ
+
+Evaluate delay 212.9 ps, precharge delay 286.0 ps (function bench, 5 fF, kit clock driver).
+

@@ -1,0 +1,38 @@
+# fustr_hd__domkc_or8_1
+
+Function: `X = A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 (evaluate: CLK=1)`; area 27.526 um2 (hd272 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/domkc_or8_1_layout.png) | ![schematic](img/domkc_or8_1_schematic.svg) |
+
+Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 nfet_01v8 0.42/0.15, MNE2 nfet_01v8 0.42/0.15, MNE3 nfet_01v8 0.42/0.15, MNE4 nfet_01v8 0.42/0.15, MNE5 nfet_01v8 0.42/0.15, MNE6 nfet_01v8 0.42/0.15, MNE7 nfet_01v8 0.42/0.15, MNF0 nfet_01v8 0.42/0.15, MNF1 nfet_01v8 0.42/0.15, MNO nfet_01v8 0.42/0.15, MPO pfet_01v8_hvt 0.64/0.15, MNC nfet_01v8 0.42/0.15, MPC pfet_01v8_hvt 0.42/0.15, MPPC pfet_01v8_hvt 0.42/0.15, MNTG nfet_01v8 0.42/0.15, MPTG pfet_01v8_hvt 0.42/0.15, MPK pfet_01v8_hvt 0.42/0.5
+
+| pin | C (fF) |
+|---|---|
+| A0 | 0.72 |
+| A1 | 0.71 |
+| A2 | 0.77 |
+| A3 | 0.71 |
+| A4 | 0.77 |
+| A5 | 0.71 |
+| A6 | 0.78 |
+| A7 | 0.68 |
+| CLK | 5.99 |
+
+Timing at 80 ps input slew, 4 fF load:
+
+| arc | output edge | delay ps | transition ps | internal energy fJ |
+|---|---|---|---|---|
+| CLK -> X | rise | 189.8 | 154.7 | 13.7 |
+| CLK -> X | fall | 241.0 | 76.3 | 34.6 |
+| A0 -> X | rise | 231.4 | 138.9 | 20.0 |
+
+Constraints to CLK rise (A0): hold_fall 154.2 ps, setup_fall — ps, setup_rise 4.9 ps
+
+Leakage (nW): !CLK 0.046, CLK & !X 0.055, CLK & X 0.047
+
+Clock cost: CLK pin 6.00 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.7 fJ + cell 71.1 fJ; idle cycle: driver 38.9 fJ + cell 17.3 fJ
+
+Evaluate delay 199.5 ps, precharge delay 283.2 ps (function bench, 5 fF, kit clock driver).
+
