@@ -66,7 +66,8 @@ def write_array(path: Path, top: str, rows, widths: dict, tap: str, row: str = "
     island = {f"{pre}__{c}" for c in pr.get("vgnd_island_cells", [])}
     keep = int(round(pr.get("vgnd_island_keepout", 0) * U))
     filler = f"{pre}__fill_1"
-    prev_islands = []
+    prev_islands, last_islands = [], []
+    seqs = []
     L = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     k = 0
     maxx = 0
@@ -94,12 +95,40 @@ def write_array(path: Path, top: str, rows, widths: dict, tap: str, row: str = "
             since += widths[c]
         seq.append(tap)
         prev_islands = islands if r % 2 == 1 else []
+        seqs.append(seq)
+        last_islands = islands
+    # rows padded to one length (a rectangular core: every cell has a row above
+    # and below but in the first and last row), taps kept within the period
+    full = max(sum(widths[c] for c in q) for q in seqs)
+    for q in seqs:
+        x = sum(widths[c] for c in q)
+        since = period           # start the padding with a tap
+        while x < full:
+            c = filler if since + widths[filler] <= period - widths[tap] else tap
+            if full - x < widths[filler]:
+                break
+            q.insert(len(q) - 1, c)
+            since = 0 if c == tap else since + widths[c]
+            x += widths[c]
+    for r, seq in enumerate(seqs):
+        x = 0
         for c in seq:
             k += 1
             L += _use(c, f"i{k}", x, r * h, widths[c], h, r % 2 == 1)
             x += widths[c]
         maxx = max(maxx, x)
-    L += ["<< properties >>", f"string FIXED_BBOX 0 0 {maxx} {h * len(rows)}", "<< end >>"]
+    nrows = len(rows)
+    if nrows % 2 == 1 and last_islands:
+        # placement rule: an island cell's n-well bridge merges with the n-well
+        # of the row above (shared VPWR); close the array with a filler row
+        x, r = 0, nrows
+        while x < maxx:
+            c = filler if maxx - x < widths[tap] * 2 else tap
+            k += 1
+            L += _use(c, f"i{k}", x, r * h, widths[c], h, True)
+            x += widths[c]
+        nrows += 1
+    L += ["<< properties >>", f"string FIXED_BBOX 0 0 {maxx} {h * nrows}", "<< end >>"]
     path.write_text("\n".join(L) + "\n")
     return k
 

@@ -105,7 +105,7 @@ def dcvs(kind):
            _d("MPP0", PF, "D0", "CLK", "VPWR", "VPB", W_PRE),
            _d("MPK1", PH, "D1", "X", "VPWR", "VPB", W_KEEP, L_KEEP),
            _d("MPK0", PH, "D0", "X_N", "VPWR", "VPB", W_KEEP, L_KEEP)]
-    dev += tree + _footer() + _inv("O1", "D1", "X", pmodel=PF) + _inv("O0", "D0", "X_N", pmodel=PF)
+    dev += tree + _footer() + _inv("O1", "D1", "X") + _inv("O0", "D0", "X_N")
     return {"pins": ins + ["CLK", "X", "X_N"], "devices": dev,
             "function": fn + ", X_N = !X (evaluate: CLK=1)", "clock": "CLK"}
 

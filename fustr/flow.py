@@ -317,6 +317,17 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
         md += ["", "| array | instances | Magic DRC | KLayout DRC |", "|---|---:|---:|---:|"]
         for a, v in arr.items():
             md.append(f"| {a} | {v['instances']} | {v['drc']} | {v['kdrc']} |")
+    unfit = [r for r in res if not r.fitted and r.chain]
+    if unfit:
+        md += ["", "## Cells that do not fit: the chains", "",
+               "Each chain is the constraint path (rule by rule, shapes at their place in the attempt that came "
+               "closest) that needs more than the row gives; its excess is what the row lacks. Moves tried "
+               "before giving up: cuts separated from their material, directional enclosures flipped, "
+               "shape pairs offset or set side by side in x.", ""]
+        for r in unfit:
+            md += [f"**{r.cell}** ({r.axis}, {r.excess_um:.3f} um too long): {r.reason.splitlines()[0]}", "", "```"]
+            md += [ln for ln in r.chain]
+            md += ["```", ""]
     md += ["", "## Retargeting time", "",
            f"Whole library: {wall:.2f} s wall on {jobs} processes ({sum(r.seconds for r in res):.2f} s summed "
            f"over cells, including relief retries of the cells that do not fit); target < 10 s. "

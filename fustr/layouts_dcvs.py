@@ -1,22 +1,39 @@
 """Layouts: dcvs cells (see fustr/layouts.py for the row plan).
 
-Every dcvs cell = a TREE region (left, no P devices above it) + the OUT
-block (right), see out_block():
-  P  [D1 |CLK| VPWR |CLK| D0]  pfet_01v8 precharge, top <= svt_top (1.98);
-     the two W=0.64 pfet_01v8 output pfets drawn rotated (horizontal gate,
-     gate top at svt_top) over the N inverter; then, clear of the HVTP holes,
-     [D1 |Kx| VPWR |Kxn| D0] pfet_01v8_hvt keepers (top 2.42).
-  N  [VGND |CLK| FOOT |CLK| VGND]  [X |D1g| VGND |D0g| X_N]
-  CLK, D1g and D0g are shared N/P poly lines.
-  OUT ports (entering from the left): FOOT on M0, D1 on MD, D0 on TT.
+Every dcvs cell = the OUT block (out_block(), origin P = x of the X_N
+pfet contact) + TREE strips.  All pfets are pfet_01v8_hvt except the two
+precharge pfets (pfet_01v8), which sit low (top 1.98: hvtp.4 below the HVTP
+top strip of Cell._hvtp_hints) in the middle of the one P chain, with the
+hvt keeper gates exactly hvt_gate_space (0.54) away:
 
-Tracks (met1 y): M0 0.51 (mcon on N contacts), MD 0.95 (li stubs from N
-contacts), T1 1.32 / T2 1.69 (OUT and tree D-node links, fed by li
-corridors at strip breaks), TT 2.21 (over the P contacts / tree corridors).
-Tree input gates get poly contacts at 1.37 / 1.91 with li pin strips from
-1.205 on the routing tracks; there is no own met1 between MD and T2 over a
-pin, so a router via lands at y ~1.32.  Duplicated inputs (xor) are joined
-by nested poly bars above the pads (inner 1.745..1.895, outer 2.105..2.255).
+  P  [X_N |D0o| VPWR |K0 X_N| D0 |P0| VPWR |P1| D1 |K1 X| VPWR |D1o| X]
+     out pfets (W .64) and keepers top 2.42; the D0/D1 contacts sit at
+     precharge height and reach the keeper drains through diffusion columns
+     (poly.4 clear of the precharge / keeper gate ends).
+  N  [VGND |D0i| X_N]  [TL |gL| FOOT |CLK| VGND |CLK| FOOT |gR| TR]  [X |D1i| VGND]
+     D0i/D0o, CLK and D1i/D1o are straight N-P poly lines; gL/gR are the two
+     tree devices on FOOT, TL/TR their tree nodes.
+
+OUT wiring: X_N and X are li columns (N side up, P side down) joined by a
+li link at y 1.595..1.765 that also takes the keeper gate pad (polycont
+0.235 below the keeper diff, licon.9 + psdm.5a).  D0 poly pad at the left
+end (li jumper to the tree's last D0 contact, or a corridor), D1 poly pad at
+the right end (MD).  Met1 tracks (y): M0 0.51 (mcon on N contacts: TL |
+FOOT | TR), MD 0.95 (D1 across: D1 pad, D1 precharge contact through a li
+column), T2 1.69 (free in the block: used to bring a tree node back to TR
+through a corridor right of the block), TT 2.21 (D0: corridor left of the
+block, D0 precharge contact).  No own met1 anywhere between MD and T2, so
+every pin lets a router via land at y ~1.32.
+
+Pins: li, each covering a routing track (0.23 + k 0.46, widened where
+needed).  OUT inputs gL, gR, CLK have poly pads at y 1.20 under li pins
+(joint track choice, pin_row()); the outputs are pinned on the N-side li
+columns.  Tree inputs: pads at 1.37 / 1.91 with li pin strips from 1.205;
+duplicated inputs (xor) are joined by a poly bar above the pads or, where
+two inputs interleave in one strip, by a li link between pads at pin
+height.  Side edges keep half-spacing margins (diff 0.135, li 0.085, met1
+0.07, poly contacts' NPC 0.27 - Cell._npc_check).  xor3 has one met2 strap
+(M1, tree -> TL); no other met2.
 """
 from .layout import Cell, LayoutError
 
@@ -24,119 +41,68 @@ SITES = {}
 DRAW = {}
 
 HC = 0.085            # half licon / mcon
-CG = 0.155            # contact centre to gate edge
+E = 0.125             # contact centre to strip end (licon.5a 0.04; 0.125 in y)
 PE = 0.13             # poly past diffusion
-YN0, YN1 = 0.30, 0.72     # N strip (W=0.42)
-YP1 = 2.42                # hvt P strip top
-YCN, YCP = 0.51, 2.21     # contact centres
-YKC = 1.68            # keeper polycont centre (0.235 below its 2.00 pdiff edge)
-M0, MD = 0.51, 0.95   # met1 tracks over the N strips
-TT = 2.21
-PLO, PHI = 1.37, 1.91     # tree input polycont levels
+YN0, YN1 = 0.30, 0.72     # N strips (W=0.42)
+YCN = 0.51
+YP1 = 2.42                # hvt P top
+YCP = 2.21                # hvt P contact centre
+YQ0, YQ1, YCQ = 1.56, 1.98, 1.77   # precharge strip (pfet_01v8, top <= 1.98)
+M0, MD, T1, T2, TT = 0.51, 0.95, 1.32, 1.69, 2.21
+YPAD = 1.20           # OUT input pads
+YKP = 1.68            # keeper gate pads (licon.9+psdm.5a 0.235 below the keeper diff)
+YL0, YL1 = 1.595, 1.765   # X/X_N li links
+PLO, PHI = 1.37, 1.91     # tree pad levels
 PIN_Y = (1.205, 2.30)     # tree pin strips
+YBAR_IN, YBAR_OUT = (1.745, 1.895), (2.105, 2.255)   # nested input poly bars
 SITE = 0.46
+XTRK0, XPITCH = 0.23, 0.46
 
 
 # --------------------------------------------------------------- helpers
-def row(c: Cell, kind, x0, items, ytop=None, yc=None):
-    """Diffusion strip with contacts and gates.
-
-    items: contact = net name; gate = (net, W, L[, fet]); a float adds
-    that much extra space before the next item.  Contact columns between
-    gates of different W are drawn narrow, with the wide part only 0.25
-    past the wide gate (poly.7).  Returns {'c': [(net, x)], 'g':
-    [(net, xl, xr, y1, y2)]}."""
-    isn = kind == "n"
-    diff, cont = ("ndiff", "ndiffc") if isn else ("pdiff", "pdiffc")
-    fets = {"n": "nfet", "p": "pfet", "phvt": "pfethvt"}
-    x, extra, els = x0, 0.0, []
-    for i, it in enumerate(items):
-        if isinstance(it, float):
-            extra += it
-            continue
-        if isinstance(it, str):
-            if els:
-                x = x + CG + extra
-            els.append(("c", it, x))
+def nstrip(c: Cell, x0, items):
+    """N strip at 0.46 pitch: items alternate contact / gate net names.
+    Returns (contact xs, gate xs)."""
+    xs = [x0 + 0.23 * i for i in range(len(items))]
+    c.paint("ndiff", xs[0] - E, YN0, xs[-1] + E, YN1)
+    cx, gx = [], []
+    for i, x in enumerate(xs):
+        if i % 2 == 0:
+            c.sq("ndiffc", x, YCN, HC)
+            c.li(x - HC, YCN - HC - .08, x + HC, YCN + HC + .08)
+            cx.append(x)
         else:
-            net, W, L = it[:3]
-            fk = it[3] if len(it) > 3 else kind
-            xl = x + CG + extra
-            els.append(("g", (net, W, L, fk), xl, xl + L))
-            x = xl + L
-        extra = 0.0
-    if els[0][0] != "c" or els[-1][0] != "c":
-        raise LayoutError(f"{c.name}: row must start and end with a contact")
-
-    yt = YP1 if ytop is None else ytop
-
-    def yr(W):
-        return (YN0, YN0 + W) if isn else (yt - W, yt)
-
-    out = {"c": [], "g": []}
-    for i, e in enumerate(els):
-        if e[0] != "c":
-            continue
-        xc = e[2]
-        left = els[i - 1] if i > 0 else None
-        right = els[i + 1] if i + 1 < len(els) else None
-        xa = left[3] if left else xc - HC - 0.06
-        xb = right[2] if right else xc + HC + 0.06
-        ws = [g[1][1] for g in (left, right) if g]
-        wmin, wmax = min(ws), max(ws)
-        c.paint(diff, xa, *yr(wmin)[:1], xb, yr(wmin)[1])
-        if wmax > wmin:
-            if left and left[1][1] == wmax:
-                c.paint(diff, xa, yr(wmax)[0], min(xb, xa + 0.25), yr(wmax)[1])
-            if right and right[1][1] == wmax:
-                c.paint(diff, max(xa, xb - 0.25), yr(wmax)[0], xb, yr(wmax)[1])
-        ycc = yc if yc is not None else (YCN if isn else YCP)
-        c.sq(cont, xc, ycc, HC)
-        c.li(xc - HC, ycc - HC - 0.08, xc + HC, ycc + HC + 0.08)
-        out["c"].append((e[1], xc))
-    for e in els:
-        if e[0] != "g":
-            continue
-        net, W, L, fk = e[1]
-        y1, y2 = yr(W)
-        c.paint("poly", e[2], y1 - PE, e[3], y2 + PE)
-        c.paint(fets[fk], e[2], y1, e[3], y2)
-        out["g"].append((net, e[2], e[3], y1, y2))
-    return out
+            c.paint("nfet", x - .075, YN0, x + .075, YN1)
+            c.paint("poly", x - .075, YN0 - PE, x + .075, YN1 + PE)
+            gx.append(x)
+    return cx, gx
 
 
 def pc(c: Cell, x, y, lio="v", po="v"):
-    """Polycont at (x, y); poly pad and li pad oriented 'v' (long in y)
-    or 'h'.  lio=None: no li pad."""
-    e = 0.08
+    """Polycont at (x, y); poly pad 'v' (long in y) or 'h'; li pad
+    'v'/'h' or None."""
     if po == "v":
-        c.paint("poly", x - HC - 0.05, y - HC - e, x + HC + 0.05, y + HC + e)
+        c.paint("poly", x - HC - .05, y - HC - .08, x + HC + .05, y + HC + .08)
     else:
-        c.paint("poly", x - HC - e, y - HC - 0.05, x + HC + e, y + HC + 0.05)
+        c.paint("poly", x - HC - .08, y - HC - .05, x + HC + .08, y + HC + .05)
     c.sq("polycont", x, y, HC)
     if lio == "v":
-        c.li(x - HC, y - HC - e, x + HC, y + HC + e)
+        c.li(x - HC, y - HC - .08, x + HC, y + HC + .08)
     elif lio == "h":
-        c.li(x - HC - e, y - HC, x + HC + e, y + HC)
+        c.li(x - HC - .08, y - HC, x + HC + .08, y + HC)
 
 
-def mc(c: Cell, x, y, o="h"):
-    """mcon + li square + met1 pad (o: long direction of the pad)."""
-    c.mcon(x, y, m1=True, horizontal=(o == "h"))
+def mc(c: Cell, x, y):
+    c.mcon(x, y, m1=True, horizontal=True)
 
 
 def vl(c: Cell, x, y1, y2):
     c.li(x - HC, min(y1, y2), x + HC, max(y1, y2))
 
 
-def hl(c: Cell, y1, y2, x1, x2):
-    c.li(min(x1, x2), y1, max(x1, x2), y2)
-
-
-
 def hm(c: Cell, y, x1, x2):
-    """met1 track at y between mcon centres x1, x2 (0.23 tall)."""
-    c.paint("metal1", min(x1, x2) - HC - 0.06, y - 0.115, max(x1, x2) + HC + 0.06, y + 0.115)
+    """met1 track at y between mcon centres x1, x2."""
+    c.paint("metal1", min(x1, x2) - HC - .06, y - .115, max(x1, x2) + HC + .06, y + .115)
 
 
 def poly(c: Cell, x1, y1, x2, y2):
@@ -144,51 +110,65 @@ def poly(c: Cell, x1, y1, x2, y2):
 
 
 def gnd(c: Cell, x):
-    """li stub from an N contact to the VGND rail."""
     c.li(x - HC, 0, x + HC, YCN)
 
 
-def pwr(c: Cell, x):
-    c.li(x - HC, YCP, x + HC, c.h)
-
-
-
-def gate_x(r, i):
-    g = r["g"][i]
-    return (g[1] + g[2]) / 2
-
-
-
-
-def track_near(c: Cell, x):
-    g = c.t["routing_grid"]
-    return g["x_offset"] + round((x - g["x_offset"]) / g["x_pitch"]) * g["x_pitch"]
-
-
-
-def sites_for(right):
-    """Sites needed for a cell whose rightmost diffusion edge is at right."""
-    import math
-    return int(math.ceil((right + 0.135) / SITE - 1e-9))
-
-
 def stub_md(c: Cell, x):
-    """li stub from an N contact up to an MD mcon."""
     vl(c, x, YCN, MD + HC)
     mc(c, x, MD)
 
 
-def corridor_tt(c: Cell, xc, xcont):
-    """li corridor at xc (jogged from the N contact at xcont) up to a TT mcon."""
-    hl(c, YCN - .165, YCN + .165, min(xc, xcont) - HC, max(xc, xcont) + HC)
-    vl(c, xc, YCN, TT + HC)
-    mc(c, xc, TT)
+def tracks(c: Cell):
+    return [XTRK0 + XPITCH * k for k in range(int(c.w / XPITCH) + 1)]
 
 
-def tree_pad(c: Cell, net, xg, level, pin=True, strip=PIN_Y, off=0.0):
-    """Input gate: poly from the N gate up to a polycont at level (PLO/PHI)
-    (pad shifted by off), li pin strip over the polycont, widened to the
-    nearest routing track."""
+def _spans(c, x1, x2, lo, hi):
+    """Candidate li spans covering a routing track: (a, b) inside [lo, hi]."""
+    out = []
+    for t in tracks(c):
+        a, b = min(x1, t - HC), max(x2, t + HC)
+        if a >= lo - 1e-9 and b <= hi + 1e-9:
+            out.append((round((b - a) - (x2 - x1), 4), a, b))
+    return sorted(out)
+
+
+def pin_li(c: Cell, net, x1, x2, y1, y2, lo, hi, direction="input"):
+    """li pin over [x1, x2] x [y1, y2], widened to cover the nearest routing
+    track (t -/+ 0.085) that stays inside [lo, hi]."""
+    sp = _spans(c, x1, x2, lo, hi)
+    if not sp:
+        raise LayoutError(f"{c.name}: pin {net}: no routing track inside {lo:.3f}..{hi:.3f}")
+    _, a, b = sp[0]
+    c.li(a, y1, b, y2)
+    c.pin(net, a, y1, b, y2, direction)
+
+
+def pin_row(c: Cell, pins, y1, y2, gap=0.17):
+    """Pins side by side at the same height: [(net, x1, x2, lo, hi, dir)],
+    left to right; choose one track each so that the widened li stay
+    0.17 apart."""
+    import itertools
+    cands = [_spans(c, p[1], p[2], p[3], p[4])[:3] for p in pins]
+    for p, cd in zip(pins, cands):
+        if not cd:
+            raise LayoutError(f"{c.name}: pin {p[0]}: no routing track inside {p[3]:.3f}..{p[4]:.3f}")
+    best = None
+    for combo in itertools.product(*cands):
+        if all(combo[i + 1][1] - combo[i][2] >= gap - 1e-9 for i in range(len(combo) - 1)):
+            cost = sum(k[0] for k in combo)
+            if best is None or cost < best[0]:
+                best = (cost, combo)
+    if best is None:
+        raise LayoutError(f"{c.name}: pins {[p[0] for p in pins]}: no track assignment")
+    for p, (_, a, b) in zip(pins, best[1]):
+        c.li(a, y1, b, y2)
+        c.pin(p[0], a, y1, b, y2, p[5])
+
+
+def tree_pad(c: Cell, net, xg, level, pin=True, off=0.0, lo=None, hi=None):
+    """Tree input gate: poly from the N gate to a polycont at PLO/PHI (pad
+    shifted by off), li strip PIN_Y over it; the pin is widened (at the
+    bottom of the strip) to the nearest track inside [lo, hi]."""
     y = PLO if level == "lo" else PHI
     c.vpoly(xg, YN1, y)
     xg += off
@@ -196,346 +176,334 @@ def tree_pad(c: Cell, net, xg, level, pin=True, strip=PIN_Y, off=0.0):
     if not pin:
         c.li(xg - HC, y - HC - .08, xg + HC, y + HC + .08)
         return
-    g = c.t["routing_grid"]
-    kk = round((xg - g["x_offset"]) / g["x_pitch"])
-    xt = g["x_offset"] + kk * g["x_pitch"]
-    x1, x2 = min(xg, xt) - HC, max(xg, xt) + HC
-    c.li(xg - HC, strip[0], xg + HC, strip[1])
-    if abs(xt - xg) > 1e-6:
-        c.li(x1, strip[0], x2, strip[0] + 0.40)
-        c.pin(net, x1, strip[0], x2, strip[0] + 0.40)
-    else:
-        c.pin(net, xg - HC, strip[0], xg + HC, strip[1])
+    c.li(xg - HC, PIN_Y[0], xg + HC, PIN_Y[1])
+    pin_li(c, net, xg - HC, xg + HC, PIN_Y[0], PIN_Y[0] + .40,
+           xg - HC if lo is None else lo, xg + HC if hi is None else hi)
 
 
 # --------------------------------------------------------------- OUT block
-def svt_top(c: Cell):
-    """Highest top edge of a pfet_01v8 strip: hvtp.4 below the HVTP top strip."""
-    b = c.t["implants"]
-    return round(b["hvtp"][1] - b["hvtp_top_strip"] - c.r["hvtp_to_pfet"], 3)
+def out_block(c: Cell, P, gl, gr):
+    """gl, gr: (gate net, tree node net) of the FOOT devices beside the
+    footer.  Returns key x positions."""
+    X = lambda d: P + d
+    # ---- N
+    nstrip(c, X(0), ["VGND", "D0", "X_N"])
+    fc, fg = nstrip(c, X(1.06), [gl[1], gl[0], "FOOT", "CLK", "VGND", "CLK", "FOOT", gr[0], gr[1]])
+    nstrip(c, X(3.50), ["X", "D1", "VGND"])
+    for x in (0, 1.98, 3.96):
+        gnd(c, X(x))
+    # ---- P chain
+    c.paint("pdiff", X(-E), 1.78, X(0.555), YP1)          # X_N, D0o, VPWR (W .64 part)
+    c.paint("pdiff", X(0.555), 2.00, X(1.525), YP1)       # VPWR, K0, D0 keeper drain
+    c.paint("pdiff", X(1.275), YQ0, X(1.525), 2.00)       # D0 column
+    c.paint("pdiff", X(1.275), YQ0, X(2.55), YQ1)         # precharge D0 P0 VPWR P1 D1
+    c.paint("pdiff", X(2.36), YQ1, X(2.55), 2.00)         # D1 column
+    c.paint("pdiff", X(2.36), 2.00, X(3.405), YP1)        # D1 keeper drain, K1, VPWR
+    c.paint("pdiff", X(3.405), 1.78, X(3.96 + E), YP1)    # VPWR, D1o, X (W .64 part)
+    for x1, x2 in ((0.155, 0.305), (3.655, 3.805)):
+        c.paint("pfethvt", X(x1), 1.78, X(x2), YP1)
+        poly(c, X(x1), YN0 - PE, X(x2), YP1 + PE)         # D0 / D1 line, N to P
+    for x1, x2 in ((0.635, 1.135), (2.825, 3.325)):
+        c.paint("pfethvt", X(x1), 2.00, X(x2), YP1)
+        poly(c, X(x1), YKP - HC - .05, X(x2), YP1 + PE)
+    for x1, x2 in ((1.675, 1.825), (2.135, 2.285)):
+        c.paint("pfet", X(x1), YQ0, X(x2), YQ1)
+        poly(c, X(x1), YN0 - PE, X(x2), YQ1 + PE)          # CLK lines
+    for x in (0, 0.46, 3.50, 3.96):
+        c.sq("pdiffc", X(x), YCP, HC)
+        c.li(X(x) - HC, YCP - HC - .08, X(x) + HC, YCP + HC + .08)
+    for x in (1.40, 1.98, 2.425):
+        c.sq("pdiffc", X(x), YCQ, HC)
+        c.li(X(x) - HC, YCQ - HC - .08, X(x) + HC, YCQ + HC + .08)
+    for x in (0.46, 3.50):
+        vl(c, X(x), YCP, c.h)
+    vl(c, X(1.98), YCQ, c.h)
+    # ---- keeper pads and X / X_N links
+    for xk, xn, xp in ((0.875, 0.46, 0.0), (3.085, 3.50, 3.96)):
+        pc(c, X(xk), YKP, lio=None, po="h")
+        vl(c, X(xn), YCN, YL1)                        # N side output column
+        vl(c, X(xp), YL0, YCP)                        # P side output column
+        c.li(min(X(xk) - HC - .08, X(xp) - HC), YL0, max(X(xk) + HC + .08, X(xp) + HC), YL1)
+    # ---- D0 pad (left end), D1 pad (right end, MD)
+    pc(c, X(0.10), 1.10, lio=None)
+    c.li(X(0.10) - HC, 0.845, X(0.10) + HC, 1.265)
+    pc(c, X(3.93), 1.10, lio=None)
+    poly(c, X(3.73), 0.935, X(3.93), 1.265)
+    c.li(X(3.93) - HC, 0.845, X(3.93) + HC, 1.265)
+    mc(c, X(3.93), MD)
+    # ---- D0 precharge contact -> TT; D1 precharge contact -> MD
+    vl(c, X(1.40), YCQ, TT + HC)
+    mc(c, X(1.40), TT)
+    vl(c, X(2.425), MD - HC, YCQ)
+    mc(c, X(2.425), MD)
+    # ---- FOOT on M0 (middle), TL / TR mcons
+    for x in (1.06, 1.52, 2.44, 2.90):
+        mc(c, X(x), M0)
+    hm(c, M0, X(1.52), X(2.44))
+    # ---- input pads: gL, CLK (bar between the CLK lines), gR (moved right)
+    c.vpoly(X(1.29), YN1, YPAD)
+    c.vpoly(X(2.67), YN1, YPAD)
+    pc(c, X(1.29), YPAD, lio=None, po="h")
+    poly(c, X(1.675), YPAD - .135, X(2.285), YPAD + .135)
+    c.sq("polycont", X(1.98), YPAD, HC)
+    poly(c, X(2.595), YPAD - .135, X(2.85), YPAD + .135)
+    pc(c, X(2.85), YPAD, lio=None, po="h")
+    for x in (1.29, 1.98, 2.85):
+        c.li(X(x) - HC, YPAD - HC - .08, X(x) + HC, 1.425)
+    pin_row(c, [("X_N", X(0.375), X(0.545), X(0.185) + .17, X(2.0), "output"),
+                (gl[0], X(1.205), X(1.375), X(0.0), X(3.0), "input"),
+                ("CLK", X(1.895), X(2.065), X(0.0), X(2.34) - .17, "input"),
+                (gr[0], X(2.765), X(2.935), X(2.51) + .17, X(4.0), "input"),
+                ("X", X(3.415), X(3.585), X(0.0), X(3.845) - .17, "output")],
+            YPAD - HC, 1.425)
+    return {"P": P, "tl": X(1.06), "tr": X(2.90), "d0pad": X(0.10), "d1pad": X(3.93),
+            "d0c": X(1.40), "d1c": X(2.425), "right": X(3.96 + E)}
 
 
-def rot_pfet(c: Cell, xd, wp, side):
-    """pfet_01v8 drawn with a horizontal gate (top at svt_top): diffusion
-    x in [xd, xd+wp], gate y [ys-0.15, ys]; lower contact (drain, output) and
-    upper contact (source, VPWR stub to the rail).  side: which end of the
-    gate bar reaches past the diffusion to meet the input line ('l'/'r')."""
-    ys = svt_top(c)
-    g0, g1 = ys - .15, ys
-    ylo, yhi = g0 - .06 - HC, g1 + .06 + HC           # contact centres
-    c.paint("pdiff", xd, ylo - HC - .06, xd + wp, yhi + HC + .06)
-    c.paint("pfet", xd, g0, xd + wp, g1)
-    if side == "r":
-        c.paint("poly", xd - PE, g0, xd + wp + .225, g1)
-    else:
-        c.paint("poly", xd - .225, g0, xd + wp + PE, g1)
-    xc = xd + wp / 2
-    c.sq("pdiffc", xc, ylo, HC)
-    c.sq("pdiffc", xc, yhi, HC)
-    c.li(xc - HC, ylo - HC - .08, xc + HC, ylo + HC + .08)           # drain pad (vertical)
-    c.li(xc - HC - .08, yhi - HC, xc + HC + .08, yhi + HC)           # source pad (horizontal)
-    c.li(xc - HC, yhi - HC, xc + HC, c.h)                            # VPWR stub
-    return xc, ylo
+def d0_left(c: Cell, P, xcont):
+    """D0: li jumper from the D0 pad to the tree's D0 contact at xcont
+    (the last tree contact, <= P-0.52) and corridor at P-0.37 to TT."""
+    c.li(xcont - HC, 0.845, P + 0.185, 1.015)
+    vl(c, xcont, YCN, 1.015)
+    xk = P - 0.37
+    vl(c, xk, 0.845, TT + HC)
+    mc(c, xk, TT)
+    hm(c, TT, xk, P + 1.40)
 
 
-def out_block(c: Cell, p):
-    """Precharge, output inverters and keepers; p = precharge D1 contact.
-
-    P  [D1 |CLK| VPWR |CLK| D0]  pfet_01v8 (top <= svt_top), the two output
-       pfet_01v8 drawn rotated over the N inverter, then (HVTP clear)
-       [D1 |Kx| VPWR |Kxn| D0] pfet_01v8_hvt.
-    N  [VGND |CLK| FOOT |CLK| VGND]   [X |D1g| VGND |D0g| X_N]
-    Tracks: M0 FOOT (tree) and X (-> Kx); MD D1; T1 D0g -> keeper D0;
-    T2 X_N -> Kxn; TT D0 (tree, precharge, keeper)."""
-    ys = svt_top(c)
-    ycs = ys - .21                        # precharge contact centre (W 0.42 strip)
-    wp = .64
-    n0 = p + 1.895
-    k = n0 + 1.895
-    n3 = (.42, .15)
-    nf = row(c, "n", p, ["VGND", ("CLK",) + n3, "FOOT", ("CLK",) + n3, "VGND"])
-    ni = row(c, "n", n0, ["X", ("D1",) + n3, "VGND", ("D0",) + n3, "X_N"])
-    pp = row(c, "p", p, ["D1", ("CLK",) + n3, "VPWR", ("CLK",) + n3, "D0"], ytop=ys, yc=ycs)
-    pk = row(c, "phvt", k, ["D1", ("X", .42, .50), "VPWR", ("X_N", .42, .50), "D0"])
-    for r in (nf, ni):
-        for net, x in r["c"]:
-            if net == "VGND":
-                gnd(c, x)
-    c.li(p + .375, ycs, p + .545, c.h)
-    pwr(c, k + .81)
-    # output pfets, rotated, gate bars meeting the N input lines
-    xX, yX = rot_pfet(c, n0 - .56, wp, "r")
-    xN, yN = rot_pfet(c, n0 + .84, wp, "l")
-    c.vpoly(n0 + .23, YN1, ys - .08)
-    c.vpoly(n0 + .69, YN1, ys - .08)
-    # CLK: shared N/P lines, poly bar, polycont, pin strip
-    for x in (p + .23, p + .69):
-        c.vpoly(x, YN1, ys - .42)
-    poly(c, p + .155, 1.065, p + .765, 1.335)
-    c.sq("polycont", p + .46, 1.20, HC)
-    xt = track_near(c, p + .46)
-    x1, x2 = max(min(p + .375, xt - HC), p + .255), min(max(p + .545, xt + HC), p + .665)
-    c.li(x1, 1.035, x2, 1.435)
-    c.pin("CLK", x1, 1.035, x2, 1.435)
-    # FOOT on M0
-    mc(c, p + .46, M0)
-    # D1 on MD: precharge D1 stub, D1g polycont, keeper D1 stub
-    vl(c, p, MD - HC, ycs)
-    mc(c, p, MD)
-    pc(c, n0 + .21, 1.01, lio="v")
-    mc(c, n0 + .21, MD)
-    vl(c, k, MD - HC, YCP)
-    mc(c, k, MD)
-    hm(c, MD, p, k)
-    # D0: TT on the precharge and keeper D0 contacts; D0g on T1 to the keeper
-    yt1 = 1.32
-    vl(c, p + .92, ycs, TT + HC)
-    mc(c, p + .92, TT)
-    pc(c, n0 + .69, 1.01, lio="v")
-    vl(c, n0 + .69, 1.01, yt1 + HC)
-    mc(c, n0 + .69, yt1)
-    vl(c, k + 1.62, yt1 - HC, YCP)
-    mc(c, k + 1.62, yt1)
-    mc(c, k + 1.62, TT)
-    hm(c, TT, p + .92, k + 1.62)
-    hm(c, yt1, n0 + .69, k + 1.62)
-    # X: li column N contact -> rotated pfet drain; M0 to the keeper gate
-    c.li(n0 - .225, YCN - .165, n0 - .055, yX + .165)
-    mc(c, n0, M0)
-    pc(c, k + .405, YKC, lio=None)
-    poly(c, k + .27, YKC - .165, k + .54, YP1 - .42 - PE + .01)
-    c.li(k + .32, M0 - HC, k + .49, YKC + HC + .08)
-    mc(c, k + .405, M0)
-    hm(c, M0, n0, k + .405)
-    c.pin("X", n0 - .225, 1.1, n0 - .055, 1.6, "output")
-    # X_N: li column N contact -> rotated pfet drain; T2 to the keeper gate
-    yt2 = 1.69
-    c.li(n0 + .955, YCN - .165, n0 + 1.125, yN + .165)
-    mc(c, n0 + 1.04, yt2)
-    pc(c, k + 1.215, YKC, lio="v")
-    poly(c, k + 1.08, YKC - .165, k + 1.35, YP1 - .42 - PE + .01)
-    mc(c, k + 1.215, yt2)
-    hm(c, yt2, n0 + 1.04, k + 1.215)
-    c.pin("X_N", n0 + .955, 0.85, n0 + 1.125, 1.15, "output")
-    return {"p": p, "n0": n0, "k": k, "foot": p + .46, "d1": p, "d0": p + .92,
-            "right": k + 1.62 + HC + .06}
+XR = 4.30              # return column right of the OUT block (0.17 from the X li)
 
 
-def out_width(p):
-    return p + 1.895 + 1.895 + 1.62 + HC + .06
+def right_column(c: Cell, P, ytop, xfrom):
+    """li column at P + XR from M0 up to ytop, vertical mcon pads (met1
+    0.115 beside the mcon: half met1 spacing to the cell edge), met1 M0
+    from xfrom (an mcon centre) and the ytop track ending on the pad."""
+    xk = P + XR
+    ym0, ytp = M0 + .03, {TT: TT - .03}.get(ytop, ytop)   # pads clear of the rails
+    vl(c, xk, M0, ytp + HC)
+    for y in (ym0, ytp):
+        c.mcon(xk, y, m1=True, horizontal=False)
+    c.paint("metal1", xfrom - HC - .06, M0 - .115, xk + .115, M0 + .115)
+    return xk
+
+
+def sites_for(right):
+    import math
+    return int(math.ceil((right + 0.135) / SITE - 1e-9))
 
 
 # --------------------------------------------------------------- and2
+AND2_P = 1.90
+
+
 def dcvs_and2_1(c: Cell):
-    """TREE: [D0 |A_N| FOOT |A| N1 |B_N| D0] [N1 |B| D1]"""
+    """TREE [D1 |B| N1 |B_N| D0] left; OUT with gL = A (N1), gR = A_N (D0).
+    N1 on M0 (tree -> TL), D1 on MD, D0: TR on M0 to a column right of the
+    OUT block, up to TT."""
     c.frame()
-    t = 0.51
-    n3 = (.42, .15)
-    c1 = row(c, "n", t, ["D0", ("A_N",) + n3, "FOOT", ("A",) + n3, "N1", ("B_N",) + n3, "D0"])
-    c2 = row(c, "n", t + 1.94, ["N1", ("B",) + n3, "D1"])
-    o = out_block(c, t + 2.96)
-    mc(c, t + .46, M0)
-    hm(c, M0, t + .46, o["foot"])
-    stub_md(c, t + .92)
-    stub_md(c, t + 1.94)
-    hm(c, MD, t + .92, t + 1.94)
-    stub_md(c, t + 2.40)
-    hm(c, MD, t + 2.40, o["d1"])
-    corridor_tt(c, t - .17, t)
-    corridor_tt(c, t + 1.60, t + 1.38)
-    hm(c, TT, t - .17, o["d0"])
-    tree_pad(c, "A_N", gate_x(c1, 0), "lo")
-    tree_pad(c, "A", gate_x(c1, 1), "hi")
-    tree_pad(c, "B_N", gate_x(c1, 2), "lo")
-    tree_pad(c, "B", gate_x(c2, 0), "hi")
+    P = AND2_P
+    o = out_block(c, P, ("A", "N1"), ("A_N", "D0"))
+    t = P - 1.44
+    cx, gx = nstrip(c, t, ["D1", "B", "N1", "B_N", "D0"])
+    stub_md(c, cx[0])
+    hm(c, MD, cx[0], o["d1pad"])
+    mc(c, cx[1], M0)
+    hm(c, M0, cx[1], o["tl"])
+    d0_left(c, P, cx[2])
+    tree_pad(c, "B", gx[0], "lo", lo=cx[0] - 0.30, hi=gx[1] - .085 - .17)
+    tree_pad(c, "B_N", gx[1], "hi", lo=gx[0] + .085 + .17, hi=P - .455 - .17)
+    # TR (D0) -> column right of the block -> TT
+    xk = right_column(c, P, TT, o["tr"])
+    c.paint("metal1", o["d0c"] - HC - .06, TT - .115, xk + .115, TT + .115)
 
 
-SITES["dcvs_and2_1"] = sites_for(out_width(0.51 + 2.96))
+SITES["dcvs_and2_1"] = sites_for(AND2_P + XR + HC + .085 - .135)
 DRAW["dcvs_and2_1"] = dcvs_and2_1
 
 
 # --------------------------------------------------------------- mux2
-YT2 = 1.69            # T2 level (tree: D-node link; OUT: X_N)
-
-
-def corridor(c: Cell, xc, xcont, ytop):
-    """li corridor at xc (jogged from the N contact at xcont) up to an mcon at ytop."""
-    hl(c, YCN - .165, YCN + .165, min(xc, xcont) - HC, max(xc, xcont) + HC)
-    vl(c, xc, YCN, ytop + HC)
-    mc(c, xc, ytop)
+MUX2_P = 1.90
 
 
 def dcvs_mux2_1(c: Cell):
-    """TREE: [D1 |A1| Q1 |A1_N| D0] [Q1 |S| FOOT |S_N| Q0] [D0 |A0_N| Q0 |A0| D1]
-    Q1, FOOT on M0; Q0, D1 on MD; D1 of the first strip on T2; D0 on TT."""
+    """TREE [D1 |A1| Q1 |A1_N| D0] | OUT (gL = S: Q1, gR = S_N: Q0) |
+    [D0 |A0_N| Q0 |A0| D1].  Q1, Q0 on M0, D1 on MD, D0 on TT."""
     c.frame()
-    t = 0.82              # strip gates within 0.1 of a routing track
-    n3 = (.42, .15)
-    h1 = row(c, "n", t, ["D1", ("A1",) + n3, "Q1", ("A1_N",) + n3, "D0"])
-    cf = row(c, "n", t + 1.48, ["Q1", ("S",) + n3, "FOOT", ("S_N",) + n3, "Q0"])
-    h0 = row(c, "n", t + 2.96, ["D0", ("A0_N",) + n3, "Q0", ("A0",) + n3, "D1"])
-    o = out_block(c, t + 4.44)
-    # M0: Q1, FOOT
-    mc(c, t + .46, M0)
-    mc(c, t + 1.48, M0)
-    hm(c, M0, t + .46, t + 1.48)
-    mc(c, t + 1.94, M0)
-    hm(c, M0, t + 1.94, o["foot"])
-    # MD: Q0, D1
-    stub_md(c, t + 2.40)
-    stub_md(c, t + 3.42)
-    hm(c, MD, t + 2.40, t + 3.42)
-    mc(c, t + 4.08, MD)                   # on the D1 corridor
-    hm(c, MD, t + 4.08, o["d1"])
-    # T2: D1 of the first strip to the D1 corridor before the OUT block
-    corridor(c, t - .34, t, YT2)
-    corridor(c, t + 4.08, t + 3.88, YT2)
-    hm(c, YT2, t - .34, t + 4.08)
-    # TT: D0
-    corridor(c, t + 1.14, t + .92, TT)
-    corridor(c, t + 2.74, t + 2.96, TT)
-    hm(c, TT, t + 1.14, o["d0"])
-    # pads
-    tree_pad(c, "A1", gate_x(h1, 0), "lo")
-    tree_pad(c, "A1_N", gate_x(h1, 1), "hi")
-    tree_pad(c, "S", gate_x(cf, 0), "lo")
-    tree_pad(c, "S_N", gate_x(cf, 1), "hi")
-    tree_pad(c, "A0_N", gate_x(h0, 0), "lo")
-    tree_pad(c, "A0", gate_x(h0, 1), "hi")
+    P = MUX2_P
+    o = out_block(c, P, ("S", "Q1"), ("S_N", "Q0"))
+    t = P - 1.44
+    cx, gx = nstrip(c, t, ["D1", "A1", "Q1", "A1_N", "D0"])
+    stub_md(c, cx[0])
+    mc(c, cx[1], M0)
+    hm(c, M0, cx[1], o["tl"])
+    d0_left(c, P, cx[2])
+    tree_pad(c, "A1", gx[0], "lo", lo=cx[0] - 0.30, hi=gx[1] - .085 - .17)
+    tree_pad(c, "A1_N", gx[1], "hi", lo=gx[0] + .085 + .17, hi=P - .455 - .17)
+    r = P + 4.54
+    rx, rg = nstrip(c, r, ["D0", "A0_N", "Q0", "A0", "D1"])
+    xk = P + 4.33                      # D0 corridor
+    c.li(xk - HC, YCN - HC - .08, rx[0], YCN + HC + .08)
+    vl(c, xk, YCN, TT + HC)
+    mc(c, xk, TT)
+    hm(c, TT, o["d0c"], xk)
+    mc(c, rx[1], M0)
+    hm(c, M0, o["tr"], rx[1])
+    stub_md(c, rx[2])
+    hm(c, MD, cx[0], rx[2])
+    tree_pad(c, "A0_N", rg[0], "lo", lo=xk + HC + .17, hi=rg[1] - .085 - .17)
+    tree_pad(c, "A0", rg[1], "hi", lo=rg[0] + .085 + .17, hi=c.w - .085)
 
 
-SITES["dcvs_mux2_1"] = sites_for(out_width(0.82 + 4.44))
+SITES["dcvs_mux2_1"] = sites_for(MUX2_P + 4.54 + 0.92 + E)
 DRAW["dcvs_mux2_1"] = dcvs_mux2_1
 
 
 # --------------------------------------------------------------- xor2
-YBAR_IN, YBAR_OUT = (1.745, 1.895), (2.105, 2.255)   # nested input poly bars
+XOR2_B = 0.92
+
+
+def link_pads(c: Cell, xs, y=PLO):
+    """Polycont pads on gates joined by a li link at the pin height."""
+    for x in xs:
+        pc(c, x, y, lio="v")
+    c.li(min(xs) - HC, PIN_Y[0], max(xs) + HC, 1.435)
 
 
 def dcvs_xor2_1(c: Cell):
-    """TREE (mux2 plan): [D0 |A| NB1 |A_N| D1] [NB1 |B| FOOT |B_N| NB0]
-    [D0 |A_N| NB0 |A| D1].  The two A_N gates (inner) and the two A gates
-    (outer) are joined by nested poly bars above the pads; all pads on the
-    low level inside the bars.  D1 on T2 (+MD to the OUT block), D0 on TT."""
+    """TREE [D0 |A_N| NB0 |A| D1 |A_N| NB1 |A| D0] | OUT (gL = B: NB1,
+    gR = B_N: NB0).  A_N: poly bar (gates 1, 3), pin on gate 1; A: pads on
+    gates 2, 4 joined by a li link, pin on gate 4.  NB1 on M0 to TL; NB0 on
+    M0 to a corridor at the left edge, T2 across, down right of the block to
+    M0 and TR; D1 on MD; D0 on TT (left-edge corridor, OUT left corridor)."""
     c.frame()
-    t = 0.82
-    n3 = (.42, .15)
-    h1 = row(c, "n", t, ["D0", ("A",) + n3, "NB1", ("A_N",) + n3, "D1"])
-    cf = row(c, "n", t + 1.48, ["NB1", ("B",) + n3, "FOOT", ("B_N",) + n3, "NB0"])
-    h0 = row(c, "n", t + 2.96, ["D0", ("A_N",) + n3, "NB0", ("A",) + n3, "D1"])
-    o = out_block(c, t + 4.44)
-    mc(c, t + .46, M0)
-    mc(c, t + 1.48, M0)
-    hm(c, M0, t + .46, t + 1.48)
-    mc(c, t + 1.94, M0)
-    hm(c, M0, t + 1.94, o["foot"])
-    stub_md(c, t + 2.40)
-    stub_md(c, t + 3.42)
-    hm(c, MD, t + 2.40, t + 3.42)
-    corridor(c, t + 1.14, t + .92, YT2)        # D1 (strip 1 right end)
-    corridor(c, t + 4.08, t + 3.88, YT2)       # D1 (strip 3 right end)
-    mc(c, t + 4.08, MD)
-    hm(c, MD, t + 4.08, o["d1"])
-    hm(c, YT2, t + 1.14, t + 4.08)
-    corridor(c, t - .34, t, TT)                # D0 (strip 1 left end)
-    corridor(c, t + 2.74, t + 2.96, TT)        # D0 (strip 3 left end)
-    hm(c, TT, t - .34, o["d0"])
-    # input bars: A_N (inner) and A (outer)
-    xa0, xan0 = gate_x(h1, 0), gate_x(h1, 1)
-    xan1, xa1 = gate_x(h0, 0), gate_x(h0, 1)
-    for x in (xan0, xan1):
-        c.vpoly(x, YN1, YBAR_IN[1])
-    for x in (xa0, xa1):
-        c.vpoly(x, YN1, YBAR_OUT[1])
-    poly(c, xan0 - .075, YBAR_IN[0], xan1 + .075, YBAR_IN[1])
-    poly(c, xa0 - .075, YBAR_OUT[0], xa1 + .075, YBAR_OUT[1])
-    # pins (low pads, offset to keep the poly pads 0.21 apart)
-    tree_pad(c, "A", xa0, "lo")
-    tree_pad(c, "A_N", xan0, "lo", off=.02)
-    tree_pad(c, "B", gate_x(cf, 0), "lo")
-    tree_pad(c, "B_N", gate_x(cf, 1), "lo", off=.02)
+    b = XOR2_B
+    P = b + 2.36
+    o = out_block(c, P, ("B", "NB1"), ("B_N", "NB0"))
+    x, g = nstrip(c, b, ["D0", "A_N", "NB0", "A", "D1", "A_N", "NB1", "A", "D0"])
+    stub_md(c, x[2])
+    hm(c, MD, x[2], o["d1pad"])
+    mc(c, x[3], M0)
+    hm(c, M0, x[3], o["tl"])
+    d0_left(c, P, x[4])
+    # D0 (left end) -> corridor -> TT
+    xd = b - .17
+    c.li(xd - HC, YCN - HC - .08, x[0], YCN + HC + .08)
+    vl(c, xd, YCN, TT + HC)
+    mc(c, xd, TT)
+    hm(c, TT, xd, P - 0.37)
+    # NB0: M0 to the left-edge corridor, T2 across, right of the block, M0, TR
+    xn = b - .51
+    mc(c, x[1], M0)
+    mc(c, xn, M0)
+    hm(c, M0, xn, x[1])
+    vl(c, xn, M0, T2 + HC)
+    mc(c, xn, T2)
+    xk = right_column(c, P, T2, o["tr"])
+    c.paint("metal1", xn - HC - .06, T2 - .115, xk + .115, T2 + .115)
+    # inputs
+    for xx in (g[0], g[2]):
+        c.vpoly(xx, YN1, YBAR_IN[1])
+    poly(c, g[0] - .075, YBAR_IN[0], g[2] + .075, YBAR_IN[1])
+    pc(c, g[0], PLO, lio=None)
+    c.li(g[0] - HC, PIN_Y[0], g[0] + HC, PIN_Y[1])
+    pin_li(c, "A_N", g[0] - HC, g[0] + HC, PIN_Y[0], PIN_Y[0] + .40, xd + HC + .17, g[1] + .02 - HC - .17)
+    for xx in (g[1], g[3]):
+        c.vpoly(xx, YN1, PLO)
+    link_pads(c, [g[1] + .02, g[3]])
+    c.li(g[3] - HC, PIN_Y[0], g[3] + HC, PIN_Y[1] - .40)
+    pin_li(c, "A", g[3] - HC, g[3] + HC, PIN_Y[0], PIN_Y[0] + .40, g[1] + .02 - HC, P - .455 - .17)
 
 
-SITES["dcvs_xor2_1"] = sites_for(out_width(0.82 + 4.44))
+SITES["dcvs_xor2_1"] = sites_for(XOR2_B + 2.36 + XR + HC + .085 - .135)
 DRAW["dcvs_xor2_1"] = dcvs_xor2_1
 
 
 # --------------------------------------------------------------- xor3
+XOR3_L = 0.39
 YV1 = 0.535           # via1 centre on an M0 pad (met1 pad 0.405..0.665)
 
 
 def via1_m0(c: Cell, x):
-    """via1 on an M0 mcon pad; met1/met2 end enclosure along x."""
     c.sq("via1", x, YV1, 0.13)
     c.paint("metal1", x - .16, YV1 - .13, x + .16, YV1 + .13)
     c.paint("metal2", x - .16, YV1 - .13, x + .16, YV1 + .13)
 
 
 def dcvs_xor3_1(c: Cell):
-    """TREE: inner xor2 of B, C (as dcvs_xor2_1: P1 on T2, P0 on TT)
-        [P0 |B| M1 |B_N| P1] [M1 |C| FOOT |C_N| M0] [P0 |B_N| M0 |B| P1]
-    then the A level [D0 |A| P1 |A_N| D1] [D0 |A_N| P0 |A| D1]:
-    P1 on MD, P0 on M0, D1 on MD, D0 on TT.  FOOT runs to the footer on a
-    met2 strap (the only met2 of the library's dcvs cells)."""
+    """TREE L [M0 |B_N| P0 |B| M1 |B_N| P1 |B| M0]   (B_N: poly bar, B: li link)
+         R [D0 |A_N| P0 |A| D1 |A_N| P1 |A| D0]   (A: poly bar, A_N: li link)
+    | OUT (gL = C: M1, gR = C_N: M0).
+    P1 on M0 and P0 on MD (mid to mid); M0 from both L ends to T2 (left-edge
+    corridor, corridor between the strips), across, down right of the block
+    to M0 and TR; D1 on MD; D0 on TT (corridor between the strips, OUT left
+    corridor); M1 on a met2 strap (L mid -> TL), the only met2 of the
+    library's dcvs cells."""
     c.frame()
-    t = 0.82
-    n3 = (.42, .15)
-    h1 = row(c, "n", t, ["P0", ("B",) + n3, "M1", ("B_N",) + n3, "P1"])
-    cf = row(c, "n", t + 1.48, ["M1", ("C",) + n3, "FOOT", ("C_N",) + n3, "M0"])
-    h0 = row(c, "n", t + 2.96, ["P0", ("B_N",) + n3, "M0", ("B",) + n3, "P1"])
-    a = t + 3.88 + .70
-    b = a + 1.48
-    ha = row(c, "n", a, ["D0", ("A",) + n3, "P1", ("A_N",) + n3, "D1"])
-    hb = row(c, "n", b, ["D0", ("A_N",) + n3, "P0", ("A",) + n3, "D1"])
-    o = out_block(c, b + .92 + .60)           # CLK pin strip on a track
-    # M1 on M0; FOOT on met2; M0 on MD
-    mc(c, t + .46, M0)
-    mc(c, t + 1.48, M0)
-    hm(c, M0, t + .46, t + 1.48)
-    mc(c, t + 1.94, M0)
-    via1_m0(c, t + 1.94)
-    via1_m0(c, o["foot"])
-    c.paint("metal2", t + 1.94, YV1 - .13, o["foot"], YV1 + .13)
-    stub_md(c, t + 2.40)
-    stub_md(c, t + 3.42)
-    hm(c, MD, t + 2.40, t + 3.42)
-    # P1: corridors on T2, MD to the A level
-    xp1 = t + 3.88 + .17
-    corridor(c, t + 1.14, t + .92, YT2)
-    corridor(c, xp1, t + 3.88, YT2)
-    hm(c, YT2, t + 1.14, xp1)
-    mc(c, xp1, MD)
-    stub_md(c, a + .46)
-    hm(c, MD, xp1, a + .46)
-    # P0: corridors on TT, M0 from the inner P0 contact to the A level
-    corridor(c, t - .34, t, TT)
-    corridor(c, t + 2.74, t + 2.96, TT)
-    hm(c, TT, t - .34, t + 2.74)
-    mc(c, t + 2.96, M0)
-    mc(c, b + .46, M0)
-    hm(c, M0, t + 2.96, b + .46)
-    # D1 on MD to the OUT block, D0 on TT
-    stub_md(c, a + .92)
-    stub_md(c, b + .92)
-    hm(c, MD, a + .92, o["d1"])
-    corridor(c, a - .17, a, TT)
-    corridor(c, b - .22, b, TT)
-    hm(c, TT, a - .17, o["d0"])
-    # input bars: B_N inner / B outer, A_N inner / A outer
-    for (x0, x1), (y0, y1) in (((gate_x(h1, 1), gate_x(h0, 0)), YBAR_IN),
-                               ((gate_x(h1, 0), gate_x(h0, 1)), YBAR_OUT),
-                               ((gate_x(ha, 1), gate_x(hb, 0)), YBAR_IN),
-                               ((gate_x(ha, 0), gate_x(hb, 1)), YBAR_OUT)):
-        c.vpoly(x0, YN1, y1)
-        c.vpoly(x1, YN1, y1)
-        poly(c, x0 - .075, y0, x1 + .075, y1)
-    tree_pad(c, "B", gate_x(h1, 0), "lo")
-    tree_pad(c, "B_N", gate_x(h1, 1), "lo", off=.02)
-    tree_pad(c, "C", gate_x(cf, 0), "lo")
-    tree_pad(c, "C_N", gate_x(cf, 1), "lo", off=.02)
-    tree_pad(c, "A", gate_x(ha, 0), "lo")
-    tree_pad(c, "A_N", gate_x(ha, 1), "lo", off=.02)
+    L = XOR3_L
+    R = L + 2.40
+    P = R + 2.36
+    o = out_block(c, P, ("C", "M1"), ("C_N", "M0"))
+    lx, lg = nstrip(c, L, ["M0", "B_N", "P0", "B", "M1", "B_N", "P1", "B", "M0"])
+    rx, rg = nstrip(c, R, ["D0", "A_N", "P0", "A", "D1", "A_N", "P1", "A", "D0"])
+    # P1: M0 mid to mid; P0: MD mid to mid; D1: MD to the OUT block
+    mc(c, lx[3], M0)
+    mc(c, rx[3], M0)
+    hm(c, M0, lx[3], rx[3])
+    stub_md(c, lx[1])
+    stub_md(c, rx[1])
+    hm(c, MD, lx[1], rx[1])
+    stub_md(c, rx[2])
+    hm(c, MD, rx[2], o["d1pad"])
+    # M1: met2 strap from the L mid to TL
+    mc(c, lx[2], M0)
+    via1_m0(c, lx[2])
+    via1_m0(c, o["tl"])
+    c.paint("metal2", lx[2], YV1 - .13, o["tl"], YV1 + .13)
+    # M0: corridors at the left edge and right of L, T2 across, TR
+    xf = L - .17
+    xa = L + 1.95
+    c.li(xf - HC, YCN - HC - .08, lx[0], YCN + HC + .08)
+    c.li(lx[4], YCN - HC - .08, xa + HC, YCN + HC + .08)
+    for x in (xf, xa):
+        vl(c, x, YCN, T2 + HC)
+    c.mcon(xf, T2, m1=True, horizontal=False)
+    mc(c, xa, T2)
+    xk = right_column(c, P, T2, o["tr"])
+    c.paint("metal1", xf - .115, T2 - .115, xk + .115, T2 + .115)
+    # D0: corridor left of R to TT, OUT left corridor (jumper from the D0 pad)
+    xb = L + 2.29
+    c.li(xb - HC, YCN - HC - .08, rx[0], YCN + HC + .08)
+    vl(c, xb, YCN, TT + HC)
+    mc(c, xb, TT)
+    hm(c, TT, xb, P - 0.37)
+    d0_left(c, P, rx[4])
+    # inputs.  L: B_N bar (gates 1, 3), pin on gate 1; B pads on gates 2, 4
+    # joined by a li link, pin on gate 2.  R: A_N pads on gates 1, 3 joined
+    # by a li link, pin on gate 3; A bar (gates 2, 4) with its pad (hi) and
+    # pin on gate 4.
+    for x in (lg[0], lg[2]):
+        c.vpoly(x, YN1, YBAR_IN[1])
+    poly(c, lg[0] - .075, YBAR_IN[0], lg[2] + .075, YBAR_IN[1])
+    pc(c, lg[0], PLO, lio=None)
+    c.li(lg[0] - HC, PIN_Y[0], lg[0] + HC, PIN_Y[1])
+    pin_li(c, "B_N", lg[0] - HC, lg[0] + HC, PIN_Y[0], PIN_Y[0] + .40, xf + HC + .17, lg[1] + .02 - HC - .17)
+    for x in (lg[1], lg[3]):
+        c.vpoly(x, YN1, PLO)
+    link_pads(c, [lg[1] + .02, lg[3]])
+    pin_li(c, "B", lg[1] + .02 - HC, lg[1] + .02 + HC, PIN_Y[0], 1.435,
+           lg[0] + HC + .17, lg[3] + HC)
+    for x in (rg[0], rg[2]):
+        c.vpoly(x, YN1, PLO)
+    link_pads(c, [rg[0], rg[2]])
+    pin_li(c, "A_N", rg[2] - HC, rg[2] + HC, PIN_Y[0], 1.435, rg[0] - HC, rg[3] - HC - .17)
+    for x in (rg[1], rg[3]):
+        c.vpoly(x, YN1, YBAR_OUT[1])
+    poly(c, rg[1] - .075, YBAR_OUT[0], rg[3] + .075, YBAR_OUT[1])
+    pc(c, rg[3], PHI, lio=None)
+    poly(c, rg[3] - HC - .05, PHI, rg[3] + HC + .05, YBAR_OUT[1])   # pad merged with the bar
+    c.li(rg[3] - HC, PIN_Y[0], rg[3] + HC, PHI + HC + .08)
+    pin_li(c, "A", rg[3] - HC, rg[3] + HC, PIN_Y[0], PIN_Y[0] + .40, rg[2] + HC + .17, P - .455 - .17)
 
 
-SITES["dcvs_xor3_1"] = sites_for(out_width(0.82 + 3.88 + .70 + 1.48 + .92 + .60))
+SITES["dcvs_xor3_1"] = sites_for(XOR3_L + 2.40 + 2.36 + XR + HC + .085 - .135)
 DRAW["dcvs_xor3_1"] = dcvs_xor3_1

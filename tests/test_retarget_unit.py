@@ -61,9 +61,10 @@ def test_second_pass_changes_nothing(case):
     assert once.signature() == twice.signature()
 
 
-def test_contact_and_label_kept_on_their_shapes():
+@pytest.mark.parametrize("separate", [False, True])
+def test_contact_and_label_kept_on_their_shapes(separate):
     c = load("contact_stack.mag")
-    out = compact_free(c, RT)
+    out = compact_free(c, RT, separate=separate)
     v = rects(out, "viali")
     assert len(v) == 1 and v[0][2] - v[0][0] == U(0.17) and v[0][3] - v[0][1] == U(0.17)
     m1 = rects(out, "metal1")
@@ -154,3 +155,21 @@ def test_hvtp4_check_flags_a_gate_near_the_strip_or_an_hvt_gate():
     bad = checks.hint_spacing(_svt_cell(1.64, hvt_x_um=1.98), RT)
     assert bad and "grown around a pmoshvt" in bad[0][2]
     assert checks.hint_spacing(_svt_cell(1.64, hvt_x_um=2.10), RT) == []
+
+
+def test_separated_cut_moves_inside_its_material():
+    """A viali in a tab on top of an m1 bus: kept in its drawn place the tab
+    stays stacked on the bus; separated from its material, the cut slides
+    down into the bus (its m1 enclosure met by the bus) and the cell is lower."""
+    c = load("cut_in_tab.mag")
+    kept = compact_free(c, RT, axes=("y",))
+    sep = compact_free(c, RT, axes=("y",), separate=True)
+    assert sep.H < kept.H
+    v = rects(sep, "viali")
+    assert len(v) == 1 and v[0][3] - v[0][1] == U(0.17)
+    x1, y1, x2, y2 = v[0]
+    m1 = rects(sep, "metal1")
+    assert covered([x1 - U(0.03), y1 - U(0.03), x2 + U(0.03), y2 + U(0.06)], m1 + v)
+    # the m1 material is one connected piece (the tab still joins the bus)
+    assert all(any(a != b and a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+                   for b in m1 + v) for a in m1 + v)

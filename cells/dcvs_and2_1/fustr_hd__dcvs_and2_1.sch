@@ -70,7 +70,7 @@ C {lab_pin.sym} 500 290 0 1 {name=l40 sig_type=std_logic lab=X}
 C {lab_pin.sym} 460 320 0 0 {name=l41 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 500 350 0 1 {name=l42 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 500 320 0 1 {name=l43 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 320 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 320 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 350 0 1 {name=l44 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 320 0 0 {name=l45 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 740 290 0 1 {name=l46 sig_type=std_logic lab=VPWR}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 450 0 1 {name=l48 sig_type=std_logic lab=X_N}
 C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 20 510 0 1 {name=l50 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 480 0 1 {name=l51 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 480 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 480 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 510 0 1 {name=l52 sig_type=std_logic lab=X_N}
 C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 260 450 0 1 {name=l54 sig_type=std_logic lab=VPWR}

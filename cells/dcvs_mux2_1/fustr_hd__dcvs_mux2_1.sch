@@ -82,7 +82,7 @@ C {lab_pin.sym} 20 450 0 1 {name=l48 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 510 0 1 {name=l50 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 480 0 1 {name=l51 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 480 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 480 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 510 0 1 {name=l52 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 260 450 0 1 {name=l54 sig_type=std_logic lab=VPWR}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 500 450 0 1 {name=l56 sig_type=std_logic lab=X_N}
 C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 500 510 0 1 {name=l58 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 500 480 0 1 {name=l59 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 480 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 480 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 510 0 1 {name=l60 sig_type=std_logic lab=X_N}
 C {lab_pin.sym} 700 480 0 0 {name=l61 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 740 450 0 1 {name=l62 sig_type=std_logic lab=VPWR}

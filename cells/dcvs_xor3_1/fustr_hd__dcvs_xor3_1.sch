@@ -102,7 +102,7 @@ C {lab_pin.sym} 20 610 0 1 {name=l64 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 640 0 0 {name=l65 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 670 0 1 {name=l66 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 640 0 1 {name=l67 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 240 640 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 640 0 0 {name=MPO1 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 260 670 0 1 {name=l68 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 640 0 0 {name=l69 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 260 610 0 1 {name=l70 sig_type=std_logic lab=VPWR}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 500 610 0 1 {name=l72 sig_type=std_logic lab=X_N}
 C {lab_pin.sym} 460 640 0 0 {name=l73 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 500 670 0 1 {name=l74 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 500 640 0 1 {name=l75 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 640 0 0 {name=MPO0 W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 670 0 1 {name=l76 sig_type=std_logic lab=X_N}
 C {lab_pin.sym} 700 640 0 0 {name=l77 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 740 610 0 1 {name=l78 sig_type=std_logic lab=VPWR}

@@ -1,12 +1,22 @@
 """fustr.retarget: .mag + rule table -> a cell on another row template, by
 constraint-graph compaction (y into the target height, then x).
 
+A cell is first compacted with every shape keeping its drawn place among the
+shapes it touches (cuts included).  When y does not fit, moves on the failing
+chain are tried (see `retarget`): cuts separated from their material (a cut
+may then slide inside the shapes that enclose it), a directional enclosure
+met on the other axis, a pair of shapes offset or set side by side in x.
+Transistor W/L are never changed; a cell no move fits is reported with the
+chain that is too long.  Checks no deck makes: fustr.retarget.checks; the
+clock goal: fustr.retarget.clock.
+
     from fustr.retarget import retarget_file
     res = retarget_file("build/hd272/mag/fustr_hd__inv_1.mag", "build/hd238/mag")
 """
 from __future__ import annotations
 
 import bisect
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -126,11 +136,15 @@ def _component(c, types, seed):
     return comp
 
 
-def _relief(chain, c, tried, groups):
+def _relief(chain, c, tried, groups, excess=None):
     """A corner or stacked spacing in a failed y chain that an x move can
-    remove: the two shapes (connected material of their groups) side by side
-    instead.  Returns (id of the rightmost shape of the left one, id of the
-    leftmost shape of the right one, distance, rule) or None."""
+    shorten.  Two kinds of move, the cheapest (least x push) first:
+      partial  the two shapes on the chain offset in x just enough that the
+               corner (euclidean) spacing in y is shorter by the excess;
+      full     the two shapes (connected material of their groups) side by
+               side instead, at the whole spacing.
+    Returns (id of the left shape, id of the right shape, x distance, rule)
+    or None."""
     best = None
     for link in chain:
         if not (isinstance(link, tuple) and len(link) == 4 and isinstance(link[3], tuple)):
@@ -139,24 +153,42 @@ def _relief(chain, c, tried, groups):
         if why[0] != "spacing" or len(why) < 7:
             continue
         P, Q, sp, gp, gq = why[2], why[3], why[4], why[5], why[6]
+        cands = []
+        if excess is not None and 0 < excess < sp:
+            need = int(math.ceil(math.sqrt(sp * sp - (sp - excess) ** 2) - 1e-9))
+            if need < sp:
+                pa = max(P.members, key=lambda i: c.shapes[i].b[2])
+                qa = min(Q.members, key=lambda i: c.shapes[i].b[0])
+                pb = min(P.members, key=lambda i: c.shapes[i].b[0])
+                qb = max(Q.members, key=lambda i: c.shapes[i].b[2])
+                if (P.a0 + P.a1) <= (Q.a0 + Q.a1):
+                    cands.append((need - (c.shapes[qa].b[0] - c.shapes[pa].b[2]), pa, qa, need))
+                else:
+                    cands.append((need - (c.shapes[pb].b[0] - c.shapes[qb].b[2]), qb, pb, need))
         cp = _component(c, groups[gp], P.members[0])
         cq = _component(c, groups[gq], Q.members[0])
-        if cp & cq:
-            continue
-        xp = (min(c.shapes[i].b[0] for i in cp), max(c.shapes[i].b[2] for i in cp))
-        xq = (min(c.shapes[i].b[0] for i in cq), max(c.shapes[i].b[2] for i in cq))
-        (L, xl), (R_, xr) = ((cp, xp), (cq, xq)) if sum(xp) <= sum(xq) else ((cq, xq), (cp, xp))
-        a = max(L, key=lambda i: c.shapes[i].b[2])
-        b = min(R_, key=lambda i: c.shapes[i].b[0])
-        key = (c.shapes[a].id, c.shapes[b].id)
-        if key in tried:
-            continue
-        cost = sp - (xr[0] - xl[1])
-        if best is None or cost < best[0]:
-            best = (cost, key, sp, why[1])
+        if not cp & cq:
+            xp = (min(c.shapes[i].b[0] for i in cp), max(c.shapes[i].b[2] for i in cp))
+            xq = (min(c.shapes[i].b[0] for i in cq), max(c.shapes[i].b[2] for i in cq))
+            (L, xl), (R_, xr) = ((cp, xp), (cq, xq)) if sum(xp) <= sum(xq) else ((cq, xq), (cp, xp))
+            a = max(L, key=lambda i: c.shapes[i].b[2])
+            b = min(R_, key=lambda i: c.shapes[i].b[0])
+            cands.append((sp - (xr[0] - xl[1]), a, b, sp))
+        for cost, a, b, w in cands:
+            key = (c.shapes[a].id, c.shapes[b].id, w)
+            if key in tried:
+                continue
+            if best is None or cost < best[0]:
+                best = (cost, key, w, why[1])
     if best is None:
         return None
     return best[1][0], best[1][1], best[2], best[3]
+
+
+def _links(e):
+    """The arcs of a failing chain (node pairs), to tell two chains apart."""
+    return tuple((ln[0], ln[1]) for ln in e.chain if isinstance(ln, tuple) and len(ln) == 4
+                 and isinstance(ln[0], int))
 
 
 def _flip(chain, c, rt, tried, shape_of):
@@ -213,7 +245,10 @@ def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
             elif stage == "x" and last in ("flip", "separate"):
                 moves.pop()
             elif stage == "y":
-                if best is None or last in (None, "separate") or e.excess < best.excess:
+                # progress: a shorter failing chain, or (the same excess) another
+                # chain, the one before met (symmetric halves of a cell)
+                if best is None or last in (None, "separate") or e.excess < best.excess or \
+                        (e.excess == best.excess and _links(e) != _links(best)):
                     best = e
                 else:
                     moves.pop()
@@ -230,10 +265,10 @@ def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
                 tried.add(f)
                 moves.append(("flip", f))
                 continue
-            d = _relief(best.chain, best.cell, tried, rt.groups)
+            d = _relief(best.chain, best.cell, tried, rt.groups, best.excess)
             if d is None:
                 raise best
-            tried.add((d[0], d[1]))
+            tried.add((d[0], d[1], d[2]))
             moves.append(("relief", d))
     raise best
 
@@ -570,12 +605,14 @@ def retarget_file(src, outdir, rules_path=None, src_row="hd272", dst_row="hd238"
     return res
 
 
-def compact_free(cell: model.CellGeom, rt, axes=("y", "x")):
+def compact_free(cell: model.CellGeom, rt, axes=("y", "x"), separate=False):
     """Compact a cell with no row template: each axis from a cell edge at 0,
-    the far edge as close as the rules allow (tests, synthetic cases)."""
+    the far edge as close as the rules allow (tests, synthetic cases).
+    `separate`: cuts separated from their material (see decouple)."""
     c = cell.copy()
-    decouple(c, rt)
-    merge_plain(c, rt)
+    if separate:
+        decouple(c, rt)
+        merge_plain(c, rt)
     choices = directional_choices(c, rt)
     for axis in axes:
         p = AxisPass(c, rt, axis, {"extent": None, "pitch": 1}, choices)
@@ -587,5 +624,10 @@ def compact_free(cell: model.CellGeom, rt, axes=("y", "x")):
         else:
             c.W = ext
         c.shapes = [s for s in c.shapes if s.b[0] < s.b[2] and s.b[1] < s.b[3]]
-    recouple(c, rt)
+        if separate:
+            ids = {s.id for s in c.shapes}
+            c.fills = {k: (v if v in ids else None) for k, v in c.fills.items()}
+            merge_plain(c, rt)
+    if separate:
+        recouple(c, rt)
     return c

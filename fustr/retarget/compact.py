@@ -344,6 +344,8 @@ class AxisPass:
         the other axis no longer needs the corner distance."""
         ids = {s.id: i for i, s in enumerate(self.c.shapes)}
         if self.spec.get("demands"):
+            # (a relief pass that cannot be met is withdrawn: no diagnosis needed)
+            self.g.diagnose = False
             # a relief pass only pushes: nothing moves left of where it is
             for n in self.lo + self.hi + self.llo + self.lhi:
                 self.g.arc(self.BL, n, self.g.orig[n], ("relief", "stays at or right of its place"))

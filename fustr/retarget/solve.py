@@ -45,6 +45,7 @@ class Graph:
     covers: list = field(default_factory=list)  # (lo, hi, offset, pitch, half, why)
     prefer: dict = field(default_factory=dict)  # u -> >0: pull up after the longest path
     attract: dict = field(default_factory=dict)  # u -> v: pull u up towards v's place (no further)
+    diagnose: bool = True                       # find the positive cycle of an infeasible graph
 
     def node(self, name, orig):
         self.names.append(name)
@@ -167,8 +168,15 @@ class Graph:
             dist, pred = self._dag(G, order, snaps, covers_by_hi)
             self.method = "DAG longest path"
         except nx.NetworkXUnfeasible:
-            dist, pred = self._bellman(G, snaps, covers_by_hi)
-            self.method = "Bellman-Ford"
+            r = self._scc(G, snaps, covers_by_hi)
+            if r is None and not self.diagnose:
+                raise Infeasible(f"{self.axis}: positive cycle (not diagnosed)")
+            if r is not None:
+                dist, pred, order = r
+                self.method = "longest path over strongly connected components"
+            else:
+                dist, pred = self._bellman(G, snaps, covers_by_hi)
+                self.method = "Bellman-Ford"
         # fixed values and upper bounds: a longer chain is a positive cycle
         for r, (v, u, why) in lb.items():
             if dist[r] > v:
@@ -246,6 +254,74 @@ class Graph:
         lb[r] = (v, u, why)
         return lb
 
+    def _scc(self, G, snaps, covers):
+        """Longest path of a graph with cycles (zero-weight ones: drawn order
+        kept both ways): components in topological order, relaxation inside
+        each component.  None when a component holds a snapped or pin node or
+        a positive cycle (then Bellman-Ford finds and reports it)."""
+        Cd = nx.condensation(G)
+        dist = {x: NEG for x in G.nodes}
+        pred = {}
+        dist[-1] = 0
+        order = []
+        for c in nx.topological_sort(Cd):
+            mem = list(Cd.nodes[c]["members"])
+            order += mem
+            if len(mem) == 1:
+                self._snap_cover(mem[0], dist, pred, snaps, covers)
+            else:
+                ms = set(mem)
+                sc = [x for x in mem if x in snaps or x in covers]
+                for _ in range(len(mem) + 1):
+                    changed = False
+                    for x in sc:
+                        before = dist[x]
+                        self._snap_cover(x, dist, pred, snaps, covers)
+                        changed |= dist[x] != before
+                    for x in mem:
+                        dx = dist[x]
+                        if dx <= NEG // 2:
+                            continue
+                        for y, d in G[x].items():
+                            if y in ms and dx + d["w"] > dist[y]:
+                                dist[y] = dx + d["w"]
+                                pred[y] = (x, d["why"])
+                                changed = True
+                    if not changed:
+                        break
+                else:
+                    return None
+            for x in mem:
+                dx = dist[x]
+                for y, d in G[x].items():
+                    nd = dx + d["w"]
+                    if nd > dist[y]:
+                        dist[y] = nd
+                        pred[y] = (x, d["why"])
+        return dist, pred, order
+
+    def _snap_cover(self, x, dist, pred, snaps, covers):
+        off = self._off
+        if dist[x] <= NEG // 2:
+            return
+        if x in snaps:
+            for u, o, p, why in snaps[x]:
+                val = dist[x] + off[u]
+                k = math.ceil((val - o) / p)
+                nv = o + k * p
+                if nv != val:
+                    dist[x] = nv - off[u]
+                    pred[x] = ("snap", f"{why} (+{(nv - val) * self.scale:.3f} um)", pred.get(x))
+        if x in covers:
+            for lo, hi, o, p, h, why in covers[x]:
+                plo = dist[self._roots[lo]] + off[lo]
+                k = math.ceil((plo + h - o) / p)
+                need = o + k * p + h
+                if dist[x] + off[hi] < need:
+                    pred[x] = ("cover", f"{why} (+{(need - dist[x] - off[hi]) * self.scale:.3f} um)",
+                               pred.get(x))
+                    dist[x] = need - off[hi]
+
     def _dag(self, G, order, snaps, covers):
         dist = {x: NEG for x in G.nodes}
         pred = {}
@@ -288,6 +364,8 @@ class Graph:
             try:
                 pred_l, d = nx.bellman_ford_predecessor_and_distance(H, -1, weight=wfun)
             except nx.NetworkXUnbounded:
+                if not self.diagnose:
+                    raise Infeasible(f"{self.axis}: positive cycle (not diagnosed)")
                 try:
                     cyc = nx.find_negative_cycle(H, -1, weight=wfun)
                 except nx.NetworkXError:
