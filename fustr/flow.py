@@ -320,8 +320,9 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
     unfit = [r for r in res if not r.fitted and r.chain]
     if unfit:
         md += ["", "## Cells that do not fit: the chains", "",
-               "Each chain is the constraint path (rule by rule, shapes at their place in the attempt that came "
-               "closest) that needs more than the row gives; its excess is what the row lacks. Moves tried "
+               "Each chain is the constraint path (rule by rule; shapes named by their drawn coordinates, x after "
+               "any relief move, in the attempt that came closest) that needs more than the row gives; its "
+               "excess is what the row lacks. Moves tried "
                "before giving up: cuts separated from their material, directional enclosures flipped, "
                "shape pairs offset or set side by side in x.", ""]
         for r in unfit:

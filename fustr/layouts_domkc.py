@@ -8,9 +8,14 @@ line shared with the footer, DYN at a1 (li stub down to the D track).
 domkc: the keeper MPK (hvt, gate KG, top-aligned at 2.42) shares the DYN
 contact a1 through a diffusion column (pdiff from a1-0.07 up to the keeper
 strip); its gate is >= 0.54 right of the precharge gate and of a1's
-diffusion (hvtp.4 + HVTP growth), its gate pad on the K met1 track.  The
-CLK pin li at b0 stops 0.17 below the precharge VPWR contact li; an mcon
-at its top and a via1 lift CLK onto the met2 track.  Right of the output
+diffusion (hvtp.4 + HVTP growth), its gate pad on the K met1 track (the
+K mcon on its own li leg 0.17 right of the pad's li, a li bridge on top:
+a compacted copy keeps the K li off the VGND rail).  CLK: polycont at b0
+between the footer lines, li strip left to the pin column on the track
+over the f0 line (b0 - 0.23) and to an mcon column 0.175 left of the
+precharge VPWR contact li (no met1 stacked under that contact: the 2.38
+row cannot hold foot, D and CLK met1 there); a separate met1 leg right of
+it carries the via1 onto the met2 track (joined by a met1 bridge above).  Right of the output
 inverter (column b2, from _b2()) the KCN block (0.46 pitch except where
 noted):
 
@@ -225,8 +230,10 @@ def left(c: Cell, cell: str, n: int, kb: bool):
         xkp = (kxl + kxr) / 2
         c.vpoly(xkp, ky1 - 0.13, Y_K, hw=0.135)
         c.polycont(xkp, Y_K)
-        c.mcon(xkp, Y_K)
-        res.update(xk=xk, xkp=xkp, p_end=xk + 0.145)
+        xkm = xkp + 0.34                     # K mcon on its own li leg 0.17 right of the pad's li
+        c.mcon(xkm, Y_K)
+        c.li(xkp - 0.085, Y_K + 0.085, xkm + 0.085, Y_K + 0.255)    # li bridge on top of both
+        res.update(xk=xk, xkp=xkp, xkm=xkm, p_end=xk + 0.145)
     # eval gate pins
     for i, (net, xl, xr, y1, y2) in enumerate(nch["gates"][:n]):
         xg = (xl + xr) / 2
@@ -242,14 +249,30 @@ def left(c: Cell, cell: str, n: int, kb: bool):
     yb = 0.995
     c.paint("poly", f0[1], f0[4] + c.r["poly_ext_gate"], f1[2], yb + 0.135)
     c.sq("polycont", b0, yb, 0.085)
+    # CLK li: a strip at the polycont level from b0 left to an mcon column
+    # 0.175 left of the precharge VPWR contact li at b0 (so the mcon and its
+    # met1 do not stack under that contact: foot, D and CLK met1 would), and
+    # the pin column on the track over the f0 line (b0 - 0.23), 0.03 lower
+    # than the mcon column, clear of the VPWR contact li (0.17 below it)
     ytop_clk = ypc - 0.165 - 0.17          # clear of the precharge VPWR contact li at b0
-    c.li(b0 - 0.085, yb - 0.085, b0 + 0.085, ytop_clk)
-    c.li(b0 - 0.165, yb - 0.085, b0 + 0.165, yb + 0.085)
-    c.pin("CLK", b0 - 0.085, yb - 0.085, b0 + 0.085, ytop_clk)
-    # CLK up to met2: mcon at the top of the pin li, via1 on the met2 track
-    c.mcon(b0, ytop_clk - 0.085)
-    c.vm1(b0, ytop_clk - 0.085 - 0.115, Y_CLK2, hw=0.13)
-    via1(c, b0, Y_CLK2)
+    xm, xt = b0 - 0.345, b0 - 0.23
+    c.li(xm - 0.085, yb - 0.085, b0 + 0.165, yb + 0.085)
+    c.li(xm - 0.085, yb - 0.085, xm + 0.085, ytop_clk)
+    c.li(xt - 0.085, yb - 0.085, xt + 0.085, ytop_clk - 0.03)
+    c.pin("CLK", xt - 0.085, yb - 0.085, xt + 0.085, ytop_clk - 0.03)
+    # CLK up to met2: mcon at the top of the mcon column; the via1 sits
+    # right of it as a separate met1 leg (0.14 clear of a router pad on the
+    # pin's track), both legs joined by a met1 bridge above.  The gap keeps
+    # the via1 in place when the cell is compacted (an isolated via1 on the
+    # mcon's met1 slides away along its met2).
+    ymc = ytop_clk - 0.085
+    xv = xt + 0.145 + 0.14 + 0.13            # router pad on the track (0.29 wide) + m1.2
+    ybr = Y_CLK2 + 0.16                      # bridge on top of the via1 pad
+    c.mcon(xm, ymc)
+    c.vm1(xm, ymc - 0.115, ybr + 0.14, hw=0.145)
+    via1(c, xv, Y_CLK2)
+    c.paint("metal1", xm - 0.145, ybr, xv + 0.13, ybr + 0.14)
+    res["xclk"] = xv
     return res
 
 
@@ -310,7 +333,7 @@ def right(c: Cell, cell: str, b2: float, L: dict, K: str):
     c.vli(xck, Y_BR, Y_CLK2 + 0.085)
     c.mcon(xck, Y_CLK2)
     via1(c, xck, Y_CLK2)
-    c.paint("metal2", L["b0"] - 0.16, Y_CLK2 - 0.13, xck + 0.16, Y_CLK2 + 0.13)
+    c.paint("metal2", L["xclk"] - 0.16, Y_CLK2 - 0.13, xck + 0.16, Y_CLK2 + 0.13)
     # D track to the inverter pad
     return {"xX": xX, "xb": xb, "xe": xe, "xpi": xpi, "p_right": xe + 0.145}
 
@@ -336,7 +359,7 @@ def domkc(c: Cell, cell: str, n: int):
     c.hm1(Y_D, L["dx0"] - 0.145, R["xpi"] + 0.145)
     # KG track: keeper pad to the K li vertical
     c.mcon(R["xb"], Y_K)
-    c.hm1(Y_K, L["xkp"] - 0.145, R["xb"] + 0.145)
+    c.hm1(Y_K, L["xkm"] - 0.145, R["xb"] + 0.145)
     return R
 
 

@@ -71,6 +71,8 @@ def rail_output(cell, rail):
 class Session:
     def __init__(self, row, corner, cells, recs, dev, ci_mode=False, only=None):
         self.only = only
+        # variant netlists of this session (never shared between concurrent sessions)
+        self.vdir = row.build / "variants" / corner
         self.row, self.corner, self.cells, self.recs, self.dev = row, corner, cells, recs, dev
         self.cfg = bench()
         self.deck = Deck(corner, f"{row.name} benches")
@@ -119,7 +121,7 @@ class Session:
         r = rec
         if cell.startswith("domkb"):
             # ammeter on the keeper body: the junction current in the real cycle
-            r = variant(rec, "ambody", {}, self.row.build / "ext" / cell, {"kb": ("MPK", 3)})
+            r = variant(rec, "ambody", {}, self.vdir, {"kb": ("MPK", 3)})
             self.deck.save(f"i(v.x{tag}.vam_kb)")
             extra["ibody"] = f"i(v.x{tag}.vam_kb)"
         n = place(self.deck, tag, r, cell, waves, load=self.load,
@@ -353,8 +355,7 @@ class Session:
         v0 = ci.pin_levels(cell, {p: 0 for p in ci.true_inputs(cell)})
         specs = [("all", rec, ())]
         for g, devs in groups_of(cell).items():
-            vr = variant(rec, f"no_{g}", {f"{g.upper()}_CK": devs},
-                         self.row.build / "ext" / cell)
+            vr = variant(rec, f"no_{g}", {f"{g.upper()}_CK": devs}, self.vdir)
             specs.append((g, vr, (f"{g.upper()}_CK",)))
         ns = []
         for g, r, extra in specs:

@@ -159,8 +159,8 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
     """Extract `cell` of `row` (from magdir, default the row's) into outdir
     (default build/<row>/char/ext/<cell>).  Returns the nets.json record."""
     full = row.full(cell)
-    magdir = Path(magdir or row.magdir)
-    wd = Path(outdir or row.build / "ext" / cell)
+    magdir = Path(magdir or row.magdir).resolve()
+    wd = Path(outdir or row.build / "ext" / cell).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     rec_p = wd / "nets.json"
     mag = magdir / f"{full}.mag"
@@ -192,9 +192,11 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
     netmap, devmap = map_nets(cell, ports, devs)
     inner = sorted({n for d in C.CELLS[cell]["devices"] for n in (d[2], d[3], d[4], d[5])}
                    - set(ports))
+    # internal nets the device match cannot place (a layout that does not
+    # match its schematic, e.g. a damaged copy) get no probe; the benches
+    # that need them report it, the function bench does not need them
     miss = [n for n in inner if n not in netmap]
-    if miss:
-        raise ExtractError(f"{cell}: could not find internal net(s) {miss} in the layout")
+    inner = [n for n in inner if n in netmap]
     probes = {n: probe_node(n, netmap, devs) for n in inner}
     # subckt with probe ports appended
     ch = wd / f"{full}.ch.spice"
@@ -205,7 +207,7 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
     txt = txt.replace(head, head + " " + " ".join(probes[n] for n in inner), 1)
     ch.write_text(txt)
     rec = {"cell": cell, "full": full, "ports": ports + [f"P_{n}" for n in inner],
-           "probes": inner, "probe_nodes": probes, "netmap": netmap, "devmap": devmap,
+           "probes": inner, "probe_nodes": probes, "unmapped": miss, "netmap": netmap, "devmap": devmap,
            "devices": {d.name: [d.d, d.g, d.s, d.b, d.short, d.w, d.l] for d in devs},
            "netlist": str(ch), "magdir": str(magdir), "mag_mtime": mag.stat().st_mtime}
     rec_p.write_text(json.dumps(rec, indent=1, sort_keys=True))

@@ -240,7 +240,7 @@ class Char:
         self.fns.append(an)
 
     # ---- constraints --------------------------------------------------
-    def sweep(self, name, pin_changes, v_before, v_after, clk_at, taus, judge):
+    def sweep(self, name, pin_changes, v_before, v_after, clk_at, taus, judge, extra=0.0):
         """Instances with the data change (v_before -> v_after) at clk_at - tau
         (setup, tau > 0 = before the clock) or clk_at + tau (hold)."""
         ins = ci.inputs(self.cell)
@@ -255,7 +255,7 @@ class Char:
                     w[q].to(t_data, la[q], sl)
             ck = Wave(0, self.vdd).to(clk_at, 1, sl).to(clk_at + SETTLE, 0, sl)
             ns.append((tau, self.inst(f"s_{name}_{k}", w, self.loads[0], clk=ck)))
-        self.stop(clk_at + SETTLE + 1e-9)
+        self.stop(clk_at + SETTLE + extra + 1.5e-9)
 
         def an(W, out):
             pts = [(tau, judge(W, n)) for tau, n in ns]
@@ -283,6 +283,22 @@ class Char:
             peaks = [W.extreme(f"v({n[o]})", tck, tck + SETTLE * 0.9, max) for o in low_outs]
             return {"delay": d, "peaks": peaks,
                     "glitch": max([p / vdd - lc["glitch_frac"] for p in peaks], default=-1)}
+        return f
+
+    def judge_fall(self, evaluated, other):
+        """DCVS hold to CLK fall: the evaluated output reached 90 % VDD before
+        CLK fell, and the other output peaks below glitch_frac x VDD from CLK
+        rise until the end of the run."""
+        lc = self.cfg["liberty"]
+        vdd = self.vdd
+
+        def f(W, n):
+            tck = W.cross(f"v({n['CLK']})", vdd / 2, 0, None, rise=True)
+            tcf = W.cross(f"v({n['CLK']})", vdd / 2, tck, None, rise=False)
+            if W.at(f"v({n[evaluated]})", tcf) < 0.9 * vdd:
+                return {"delay": None, "score": float("inf")}
+            peak = W.extreme(f"v({n[other]})", tck, W.t[-1], max)
+            return {"peaks": [peak], "glitch": peak / vdd - lc["glitch_frac"]}
         return f
 
     @staticmethod
@@ -434,8 +450,15 @@ class Char:
                 J = self.judge
                 self.sweep(f"{p}_sr", p, v0, v1, clk_at, [(t, clk_at - t) for t in taus], J(o, [ob], None))
                 self.sweep(f"{p}_sf", p, v1, v0, clk_at, [(t, clk_at - t) for t in taus], J(ob, [o], None))
-                self.sweep(f"{p}_hr", p, v0, v1, clk_at, [(t, clk_at + t) for t in taus], J(ob, [o], None))
-                self.sweep(f"{p}_hf", p, v1, v0, clk_at, [(t, clk_at + t) for t in taus], J(o, [ob], None))
+                # hold: any input change while CLK is high discharges the other rail
+                # (both outputs high), so the hold check is to the CLK fall: the
+                # earliest change after CLK falls at which the output that did not
+                # evaluate stays below glitch_frac x VDD
+                tf = clk_at + SETTLE
+                self.sweep(f"{p}_hr", p, v0, v1, clk_at, [(t, tf + t) for t in taus], self.judge_fall(ob, o),
+                           extra=max(taus))
+                self.sweep(f"{p}_hf", p, v1, v0, clk_at, [(t, tf + t) for t in taus], self.judge_fall(o, ob),
+                           extra=max(taus))
                 self.sweep(f"{p}_r1", p, v1, v1, clk_at, [(0.0, clk_at)], J(o, [], None))
                 self.sweep(f"{p}_r0", p, v0, v0, clk_at, [(0.0, clk_at)], J(ob, [], None))
                 plan[p] = {"setup_rise": f"{p}_sr", "setup_fall": f"{p}_sf",
@@ -450,7 +473,7 @@ class Char:
             for p, kinds in plan.items():
                 c = {}
                 for kname, sw in kinds.items():
-                    dref = r["sweeps"][refs[p][kname]][0][1]["delay"]
+                    dref = r["sweeps"][refs[p][kname]][0][1]["delay"] if kname.startswith("setup") else None
                     val, how = self.boundary(r["sweeps"][sw], dref, push)
                     c[kname] = {"value": val, "how": how, "dref": dref}
                 cons[p] = c

@@ -169,8 +169,9 @@ def cell_group(cell, r, area, name):
                                 [cp.get(i, cp.get(str(i)))["fall"] for i in range(ns)], f_pj, 16)
                     L.append("            }")
             if p in cons:
+                hold_typ = "hold_falling" if ci.kind(cell) == "dcvs" else "hold_rising"
                 for typ, keys in (("setup_rising", ("setup_rise", "setup_fall")),
-                                  ("hold_rising", ("hold_rise", "hold_fall"))):
+                                  (hold_typ, ("hold_rise", "hold_fall"))):
                     have = [kk for kk in keys if kk in cons[p] and cons[p][kk]["value"] is not None]
                     if not have:
                         continue

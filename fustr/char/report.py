@@ -165,9 +165,14 @@ def domkb_verdict(res):
 
 # ---- CSV ----------------------------------------------------------------------
 
+SKIP = {"points", "tries", "how", "dref", "measured_on", "e_cell_idle"}
+
+
 def flatten(prefix, o, out):
     if isinstance(o, dict):
         for k in sorted(o, key=str):
+            if k in SKIP:
+                continue
             flatten(f"{prefix}.{k}" if prefix else str(k), o[k], out)
     elif isinstance(o, list):
         if all(isinstance(x, (int, float)) for x in o) and len(o) <= 8:
@@ -234,6 +239,10 @@ def markdown(res):
                     f"{v['meta']['seconds_total']:.0f}", v["meta"]["cores"], v["meta"]["processes"],
                     ", ".join(f"{k} {S['_meta']['seconds']:.0f}" for k, S in sorted(v["sessions"].items()))]
                    for r, v in res.items()])
+    for r, v in res.items():
+        if v.get("mag_sha1"):
+            L += ["", f"{r} layouts characterised: `{Path(v['magdir']).relative_to(ROOT) if Path(v['magdir']).is_relative_to(ROOT) else v['magdir']}` "
+                  "(sha1 prefixes: " + ", ".join(f"{c} {h}" for c, h in v["mag_sha1"].items()) + ")."]
     corners = cfg["corners"]
     L += ["", "Corners: " + "; ".join(f"{k} = {c['lib']} {c['temp']} C {c['vdd']} V" for k, c in corners.items())
           + f". Clock period {T * 1e9:g} ns (50 %), CLK driven by the kit's `{cfg['clock']['driver']}` from its own "
@@ -480,9 +489,15 @@ def markdown(res):
         R = res[r]
         S = R["sessions"].get("tt", {})
         tab = []
+        from .benches import KIT_COUNTERPART
         for c in R["cells"]:
             k = S.get(c, {}).get("kit")
             if not k:
+                kc = KIT_COUNTERPART.get(c)
+                if kc:
+                    ka = kit_area(kc)
+                    tab.append([c, kc, f"{R['areas'][c]:.2f} / {ka:.2f} = {R['areas'][c] / ka:.2f}",
+                                "— (no logic)", "—"])
                 continue
             ka = kit_area(k["kit_cell"])
             o, kk = k["ours"], k["kit"]

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import hashlib
 import os
 import pickle
 import sys
@@ -161,6 +162,8 @@ def main(argv=None):
                "views_dir": str(row.views),
                "sessions": sessions, "liberty": libs,
                "areas": {c: row.area(c) for c in cells},
+               "magdir": str(row.magdir),
+               "mag_sha1": {c: hashlib.sha1(row.mag(c).read_bytes()).hexdigest()[:10] for c in cells},
                "meta": {"cores": os.cpu_count(), "processes": a.j,
                         "seconds_sim": time.time() - t_start}}
     pkl.write_bytes(pickle.dumps(results))
@@ -177,8 +180,9 @@ def finish(row, results, failures, t_start, a):
     results["function"] = views.function_compare(row, cells, sessions)
     if not a.no_views:
         results["views"] = views.write_all(row, cells, results)
-    if not a.from_results:
-        results["meta"]["seconds_total"] = time.time() - t_start
+    if not a.from_results or "seconds_total" not in results["meta"]:
+        results["meta"]["seconds_total"] = time.time() - t_start + (
+            results["meta"]["seconds_sim"] if a.from_results else 0)
     (row.build / "results.json").write_text(json.dumps(jsonable(results), indent=1, sort_keys=True))
     from . import report
     report.write(row.name)

@@ -142,6 +142,9 @@ class Deck:
                            text=True, timeout=timeout, env=env)
         log = p.stdout + p.stderr
         (wd / f"{tag}.log").write_text(log)
+        errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
+        if errs:
+            raise SimError(f"{tag}: ngspice reported errors; see {wd / (tag + '.log')}\n" + "\n".join(errs[:5])[:2000])
         res = {}
         for name, _ in analyses:
             f = wd / f"{tag}_{name}.raw"
@@ -173,6 +176,9 @@ def run_session(wd: Path, tag: str, items, timeout=7200):
                        timeout=timeout, env=env)
     log = p.stdout + p.stderr
     (wd / f"{tag}.log").write_text(log)
+    errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
+    if errs:
+        raise SimError(f"{tag}: ngspice reported errors; see {wd / (tag + '.log')}\n" + "\n".join(errs[:5])[:2000])
     res = {}
     for name, _, _ in items:
         f = wd / f"{tag}_{name}.raw"

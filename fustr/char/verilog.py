@@ -64,13 +64,27 @@ def model(cell: str, full: str, timing: dict | None = None) -> str:
         for o in outs:
             body.append(f"    reg {o}_r;")
             body.append(f"    assign {o} = {o}_r;")
+        valid = None
+        if k == "dcvs":
+            # dual-rail inputs must be complementary; otherwise the outputs are unknown
+            valid = " & ".join(f"({p} ^ {p}_N)" for p in ci.true_inputs(cell))
+            body.append(f"    wire rails_ok = {valid};")
         body.append(f"    always @* begin")
         body.append(f"        if ({clk} === 1'b0) begin")
         for o in outs:
             body.append(f"            {o}_r = 1'b0;")
         body.append(f"        end else if ({clk} === 1'b1) begin")
+        ind = "            "
+        if valid:
+            body.append("            if (rails_ok !== 1'b1) begin")
+            for o in outs:
+                body.append(f"                {o}_r = 1'bx;")
+            body.append("            end else begin")
+            ind = "                "
         for o in outs:
-            body.append(f"            if ({ex[o]}) {o}_r = 1'b1;   // monotonic: rises, held till precharge")
+            body.append(f"{ind}if ({ex[o]}) {o}_r = 1'b1;   // monotonic: rises, held till precharge")
+        if valid:
+            body.append("            end")
         body.append("        end")
         body.append("    end")
     if timing and k not in ("passive", "decap"):
@@ -79,8 +93,9 @@ def model(cell: str, full: str, timing: dict | None = None) -> str:
             body.append(f"        ({a} => {b}) = ({_ns(r)}, {_ns(f)});")
         for p, t in sorted(timing.get("setup", {}).items()):
             body.append(f"        $setup({p}, posedge {clk}, {_ns(t)});")
+        edge = "negedge" if k == "dcvs" else "posedge"     # DCVS: inputs held until CLK falls
         for p, t in sorted(timing.get("hold", {}).items()):
-            body.append(f"        $hold(posedge {clk}, {p}, {_ns(t)});")
+            body.append(f"        $hold({edge} {clk}, {p}, {_ns(t)});")
         body.append("    endspecify")
     L += body
     L += ["endmodule", "`endcelldefine", "`default_nettype wire", ""]

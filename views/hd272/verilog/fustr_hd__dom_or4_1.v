@@ -34,16 +34,16 @@ module fustr_hd__dom_or4_1 (
         end
     end
     specify
-        (A0 => X) = (0.1878, 0.1878);
-        (CLK => X) = (0.1961, 0.2036);
-        $setup(A0, posedge CLK, -0.0015);
-        $setup(A1, posedge CLK, -0.0015);
-        $setup(A2, posedge CLK, -0.0015);
-        $setup(A3, posedge CLK, -0.0015);
-        $hold(posedge CLK, A0, 0.1593);
-        $hold(posedge CLK, A1, 0.1593);
-        $hold(posedge CLK, A2, 0.1593);
-        $hold(posedge CLK, A3, 0.1593);
+        (A0 => X) = (0.1877, 0.1877);
+        (CLK => X) = (0.1984, 0.2036);
+        $setup(A0, posedge CLK, -0.0107);
+        $setup(A1, posedge CLK, -0.0107);
+        $setup(A2, posedge CLK, -0.0107);
+        $setup(A3, posedge CLK, -0.0107);
+        $hold(posedge CLK, A0, 0.1594);
+        $hold(posedge CLK, A1, 0.1594);
+        $hold(posedge CLK, A2, 0.1594);
+        $hold(posedge CLK, A3, 0.1594);
     endspecify
 endmodule
 `endcelldefine

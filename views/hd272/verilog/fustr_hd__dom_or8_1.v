@@ -42,24 +42,24 @@ module fustr_hd__dom_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2057, 0.2057);
-        (CLK => X) = (0.2157, 0.2407);
-        $setup(A0, posedge CLK, -0.0192);
-        $setup(A1, posedge CLK, -0.0192);
-        $setup(A2, posedge CLK, -0.0192);
-        $setup(A3, posedge CLK, -0.0192);
-        $setup(A4, posedge CLK, -0.0192);
-        $setup(A5, posedge CLK, -0.0192);
-        $setup(A6, posedge CLK, -0.0192);
-        $setup(A7, posedge CLK, -0.0192);
-        $hold(posedge CLK, A0, 0.1753);
-        $hold(posedge CLK, A1, 0.1753);
-        $hold(posedge CLK, A2, 0.1753);
-        $hold(posedge CLK, A3, 0.1753);
-        $hold(posedge CLK, A4, 0.1753);
-        $hold(posedge CLK, A5, 0.1753);
-        $hold(posedge CLK, A6, 0.1753);
-        $hold(posedge CLK, A7, 0.1753);
+        (A0 => X) = (0.2056, 0.2056);
+        (CLK => X) = (0.2196, 0.2407);
+        $setup(A0, posedge CLK, -0.0207);
+        $setup(A1, posedge CLK, -0.0207);
+        $setup(A2, posedge CLK, -0.0207);
+        $setup(A3, posedge CLK, -0.0207);
+        $setup(A4, posedge CLK, -0.0207);
+        $setup(A5, posedge CLK, -0.0207);
+        $setup(A6, posedge CLK, -0.0207);
+        $setup(A7, posedge CLK, -0.0207);
+        $hold(posedge CLK, A0, 0.1881);
+        $hold(posedge CLK, A1, 0.1881);
+        $hold(posedge CLK, A2, 0.1881);
+        $hold(posedge CLK, A3, 0.1881);
+        $hold(posedge CLK, A4, 0.1881);
+        $hold(posedge CLK, A5, 0.1881);
+        $hold(posedge CLK, A6, 0.1881);
+        $hold(posedge CLK, A7, 0.1881);
     endspecify
 endmodule
 `endcelldefine

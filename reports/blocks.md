@@ -9,12 +9,12 @@ Clock: 5 ns on CLK, 0.5 ns input/output delays (blocks/<block>/constraint.sdc); 
 
 | block | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation | wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns | ORFS s | checks s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| or64 | pass | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2643 | 0 | 0 | 0 | match | ok | 0.960, 0.174 / -0.108, -0.117 | 48 | 31 |
-| allcells | **FAIL** (ORFS failed for allcells: [ERROR DRT-0073] No access point for dcvs_mux2_1/S_N (fustr_hd__dcvs_mux2_1).; [ERROR DRT-0073] No access point for dcvs_xor2_1/B_N (fustr_hd__dcvs_xor2_1).; [ERROR DRT-0073] No access point for dcvs_xor3_1/C_N (fustr_hd__dcvs_xor3_1). (log build/blocks/allcells.orfs.log)) | - | - | - | - | - | - | - | - | - | - | - | - | - | 72 | - |
+| or64 | pass | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2643 | 0 | 0 | 0 | match | ok | 0.960, 0.174 / -0.110, -0.108 | 47 | 31 |
+| allcells | **FAIL** (ORFS failed for allcells: [ERROR DRT-0073] No access point for dcvs_xor2_1/X_N (fustr_hd__dcvs_xor2_1).; [ERROR DRT-0073] No access point for dcvs_xor3_1/C (fustr_hd__dcvs_xor3_1). (log build/blocks/allcells.orfs.log)) | - | - | - | - | - | - | - | - | - | - | - | - | - | 40 | - |
 
 or64:
 
 - timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
 - timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
 
-Views (cell sign-off, LEF, Liberty) 37 s; whole run 188 s.
+Views (cell sign-off, LEF, Liberty) 33 s; whole run 151 s.

@@ -32,11 +32,11 @@ Fitted: **14 of 21**; mean area ratio (target / source) of the fitted cells: **0
 
 | array | instances | Magic DRC | KLayout DRC |
 |---|---:|---:|---:|
-| abut_all | 237 | 0 | 0 |
+| abut_all | 310 | 0 | 0 |
 
 ## Cells that do not fit: the chains
 
-Each chain is the constraint path (rule by rule, shapes at their place in the attempt that came closest) that needs more than the row gives; its excess is what the row lacks. Moves tried before giving up: cuts separated from their material, directional enclosures flipped, shape pairs offset or set side by side in x.
+Each chain is the constraint path (rule by rule; shapes named by their drawn coordinates, x after any relief move, in the attempt that came closest) that needs more than the row gives; its excess is what the row lacks. Moves tried before giving up: cuts separated from their material, directional enclosures flipped, shape pairs offset or set side by side in x.
 
 **domkc_or8_1** (y, 0.055 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.055 um past it
 
@@ -153,14 +153,14 @@ edge clearance poly: poly (4.780, 2.420, 5.280, 2.550) top edge -> cell edge top
 
 ## Retargeting time
 
-Whole library: 7.75 s wall on 2 processes (15.42 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. Machine: 8 cores.
+Whole library: 5.06 s wall on 2 processes (10.05 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. Machine: 8 cores.
 
 Scaling: synthetic cells of inv_4 tiled k times side by side, each retargeted as one cell:
 
 | k | rectangles | seconds | fitted |
 |---:|---:|---:|---|
-| 1 | 148 | 0.13 | yes |
-| 10 | 1480 | 0.62 | yes |
-| 100 | 14800 | 16.59 | yes |
+| 1 | 148 | 0.09 | yes |
+| 10 | 1480 | 0.39 | yes |
+| 100 | 14800 | 8.01 | yes |
 
 Failing: none.

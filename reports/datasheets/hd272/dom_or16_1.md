@@ -12,31 +12,31 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 |---|---|
 | A0 | 0.72 |
 | A1 | 0.71 |
-| A10 | 0.78 |
+| A10 | 0.77 |
 | A11 | 0.71 |
-| A12 | 0.78 |
+| A12 | 0.77 |
 | A13 | 0.71 |
-| A14 | 0.78 |
+| A14 | 0.77 |
 | A15 | 0.68 |
-| A2 | 0.78 |
+| A2 | 0.77 |
 | A3 | 0.71 |
-| A4 | 0.78 |
+| A4 | 0.77 |
 | A5 | 0.71 |
-| A6 | 0.78 |
+| A6 | 0.77 |
 | A7 | 0.71 |
-| A8 | 0.78 |
+| A8 | 0.77 |
 | A9 | 0.71 |
-| CLK | 1.95 |
+| CLK | 1.94 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 253.7 | 117.2 | 13.3 |
-| CLK -> X | fall | 313.6 | 94.7 | 41.1 |
-| A0 -> X | rise | 240.4 | 115.5 | 14.1 |
+| CLK -> X | rise | 256.8 | 118.5 | 13.4 |
+| CLK -> X | fall | 313.6 | 88.8 | 41.1 |
+| A0 -> X | rise | 240.6 | 115.8 | 14.1 |
 
-Constraints to CLK rise (A0): hold_fall 206.2 ps, setup_fall -47.5 ps, setup_rise -37.0 ps
+Constraints to CLK rise (A0): hold_fall 205.7 ps, setup_fall -161.4 ps, setup_rise -33.7 ps
 
 Leakage (nW): !CLK 0.058, CLK & !X 0.035, CLK & X 0.034
 

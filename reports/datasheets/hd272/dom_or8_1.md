@@ -10,25 +10,25 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.72 |
-| A1 | 0.71 |
-| A2 | 0.78 |
-| A3 | 0.71 |
-| A4 | 0.78 |
-| A5 | 0.71 |
-| A6 | 0.78 |
-| A7 | 0.68 |
-| CLK | 1.95 |
+| A0 | 0.71 |
+| A1 | 0.70 |
+| A2 | 0.77 |
+| A3 | 0.70 |
+| A4 | 0.77 |
+| A5 | 0.70 |
+| A6 | 0.77 |
+| A7 | 0.67 |
+| CLK | 1.93 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 215.7 | 116.6 | 12.3 |
+| CLK -> X | rise | 219.6 | 115.0 | 12.3 |
 | CLK -> X | fall | 240.7 | 80.1 | 29.0 |
-| A0 -> X | rise | 205.7 | 110.7 | 13.0 |
+| A0 -> X | rise | 205.6 | 110.7 | 13.0 |
 
-Constraints to CLK rise (A0): hold_fall 175.3 ps, setup_fall -40.4 ps, setup_rise -19.2 ps
+Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -126.1 ps, setup_rise -20.7 ps
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 

@@ -10,27 +10,27 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.72 |
-| A1 | 0.71 |
-| A2 | 0.78 |
-| A3 | 0.71 |
-| A4 | 0.78 |
-| A5 | 0.71 |
-| A6 | 0.78 |
-| A7 | 0.69 |
-| CLK | 5.71 |
+| A0 | 0.71 |
+| A1 | 0.70 |
+| A2 | 0.77 |
+| A3 | 0.70 |
+| A4 | 0.77 |
+| A5 | 0.70 |
+| A6 | 0.77 |
+| A7 | 0.68 |
+| CLK | 5.64 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 139.2 | 138.0 | 14.7 |
+| CLK -> X | rise | 142.5 | 134.9 | 15.0 |
 | CLK -> X | fall | 255.7 | 76.2 | 37.4 |
-| A0 -> X | rise | 120.5 | 148.9 | 45.7 |
+| A0 -> X | rise | 120.8 | 147.9 | 45.8 |
 
-Constraints to CLK rise (A0): hold_fall 113.1 ps, setup_fall — ps, setup_rise -18.1 ps
+Constraints to CLK rise (A0): hold_fall 133.8 ps, setup_fall — ps, setup_rise -15.5 ps
 
-Leakage (nW): !CLK 0.046, CLK & !X 160190.068, CLK & X 244.943
+Leakage (nW): !CLK 0.046, CLK & !X 160190.140, CLK & X 244.943
 
 Clock cost: CLK pin 5.68 fF (footer 1.05 fF, keeper_control 2.01 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.1 fJ + cell 73.9 fJ; idle cycle: driver 37.9 fJ + cell 330.6 fJ
 

@@ -12,23 +12,23 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 |---|---|
 | A0 | 0.72 |
 | A1 | 0.71 |
-| A2 | 0.77 |
+| A2 | 0.78 |
 | A3 | 0.71 |
-| A4 | 0.77 |
+| A4 | 0.78 |
 | A5 | 0.71 |
 | A6 | 0.78 |
 | A7 | 0.68 |
-| CLK | 5.99 |
+| CLK | 5.98 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 189.8 | 154.7 | 13.7 |
+| CLK -> X | rise | 187.3 | 147.2 | 13.4 |
 | CLK -> X | fall | 241.0 | 76.3 | 34.6 |
-| A0 -> X | rise | 231.4 | 138.9 | 20.0 |
+| A0 -> X | rise | 231.7 | 138.8 | 20.0 |
 
-Constraints to CLK rise (A0): hold_fall 154.2 ps, setup_fall — ps, setup_rise 4.9 ps
+Constraints to CLK rise (A0): hold_fall 169.2 ps, setup_fall — ps, setup_rise -8.0 ps
 
 Leakage (nW): !CLK 0.046, CLK & !X 0.055, CLK & X 0.047
 

@@ -17,7 +17,7 @@ Timing at 80 ps input slew, 4 fF load:
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
 | A -> Y | rise | 98.5 | 85.1 | 4.8 |
-| A -> Y | fall | 58.8 | 44.1 | -0.6 |
+| A -> Y | fall | 58.3 | 43.1 | -0.6 |
 
 Leakage (nW): !A 0.003, A 0.006
 

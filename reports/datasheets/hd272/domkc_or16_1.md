@@ -1,0 +1,46 @@
+# fustr_hd__domkc_or16_1
+
+Function: `X = A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15 (evaluate: CLK=1)`; area 37.536 um2 (hd272 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/domkc_or16_1_layout.png) | ![schematic](img/domkc_or16_1_schematic.svg) |
+
+Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 nfet_01v8 0.42/0.15, MNE2 nfet_01v8 0.42/0.15, MNE3 nfet_01v8 0.42/0.15, MNE4 nfet_01v8 0.42/0.15, MNE5 nfet_01v8 0.42/0.15, MNE6 nfet_01v8 0.42/0.15, MNE7 nfet_01v8 0.42/0.15, MNE8 nfet_01v8 0.42/0.15, MNE9 nfet_01v8 0.42/0.15, MNE10 nfet_01v8 0.42/0.15, MNE11 nfet_01v8 0.42/0.15, MNE12 nfet_01v8 0.42/0.15, MNE13 nfet_01v8 0.42/0.15, MNE14 nfet_01v8 0.42/0.15, MNE15 nfet_01v8 0.42/0.15, MNF0 nfet_01v8 0.42/0.15, MNF1 nfet_01v8 0.42/0.15, MNO nfet_01v8 0.42/0.15, MPO pfet_01v8_hvt 0.64/0.15, MNC nfet_01v8 0.42/0.15, MPC pfet_01v8_hvt 0.42/0.15, MPPC pfet_01v8_hvt 0.42/0.15, MNTG nfet_01v8 0.42/0.15, MPTG pfet_01v8_hvt 0.42/0.15, MPK pfet_01v8_hvt 0.42/0.5
+
+| pin | C (fF) |
+|---|---|
+| A0 | 0.72 |
+| A1 | 0.71 |
+| A10 | 0.77 |
+| A11 | 0.71 |
+| A12 | 0.77 |
+| A13 | 0.71 |
+| A14 | 0.78 |
+| A15 | 0.68 |
+| A2 | 0.77 |
+| A3 | 0.71 |
+| A4 | 0.77 |
+| A5 | 0.71 |
+| A6 | 0.77 |
+| A7 | 0.71 |
+| A8 | 0.77 |
+| A9 | 0.71 |
+| CLK | 5.95 |
+
+Timing at 80 ps input slew, 4 fF load:
+
+| arc | output edge | delay ps | transition ps | internal energy fJ |
+|---|---|---|---|---|
+| CLK -> X | rise | 246.2 | 150.3 | 17.6 |
+| CLK -> X | fall | 312.8 | 83.7 | 46.6 |
+| A0 -> X | rise | 267.0 | 142.3 | 21.2 |
+
+Constraints to CLK rise (A0): hold_fall 222.1 ps, setup_fall — ps, setup_rise -24.0 ps
+
+Leakage (nW): !CLK 0.072, CLK & !X 0.160, CLK & X 0.047
+
+Clock cost: CLK pin 6.00 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.8 fJ + cell 91.0 fJ; idle cycle: driver 38.9 fJ + cell 18.6 fJ
+
+Evaluate delay 252.2 ps, precharge delay 420.8 ps (function bench, 5 fF, kit clock driver).
+
