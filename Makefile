@@ -5,9 +5,9 @@ PY      ?= python3
 BUILD   := build
 STAMP   := $(BUILD)/.deps
 
-.PHONY: all deps schematics hd272 hd238 lef blocks test clean
+.PHONY: all deps schematics hd272 hd238 lef blocks char char-ci char-check test clean
 
-all: hd272 hd238
+all: hd272 hd238 lef char-ci blocks
 
 $(STAMP): requirements.txt
 	mkdir -p $(BUILD)
