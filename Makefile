@@ -7,7 +7,7 @@ STAMP   := $(BUILD)/.deps
 
 .PHONY: all deps schematics hd272 hd238 lef blocks char char-ci char-check test clean
 
-all: hd272 hd238 lef char-ci blocks
+all: hd272 hd238 lef
 
 $(STAMP): requirements.txt
 	mkdir -p $(BUILD)

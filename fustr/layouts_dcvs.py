@@ -139,6 +139,12 @@ def pin_li(c: Cell, net, x1, x2, y1, y2, lo, hi, direction="input"):
     if not sp:
         raise LayoutError(f"{c.name}: pin {net}: no routing track inside {lo:.3f}..{hi:.3f}")
     _, a, b = sp[0]
+    if abs(y1 - PIN_Y[0]) < 1e-9 and abs(y2 - y1 - .40) < 1e-9:
+        # tree strip pins: the wide part centred on T1 (the via row clear of
+        # MD and T2), at least 0.04 past the strip each side where room allows
+        y1, y2 = 2 * T1 - 1.425, 1.425
+        if b - a < 0.33 - 1e-9:
+            a, b = min(a, max(lo, x1 - .04)), max(b, min(hi, x2 + .04))
     c.li(a, y1, b, y2)
     c.pin(net, a, y1, b, y2, direction)
 
@@ -160,7 +166,16 @@ def pin_row(c: Cell, pins, y1, y2, gap=0.17):
                 best = (cost, combo)
     if best is None:
         raise LayoutError(f"{c.name}: pins {[p[0] for p in pins]}: no track assignment")
-    for p, (_, a, b) in zip(pins, best[1]):
+    spans = [[k[1], k[2]] for k in best[1]]
+    # a pin no wider than its pad gets 0.08 more each side where room allows:
+    # the wide part is then its own maximal rectangle (centred at the via row)
+    for i, p in enumerate(pins):
+        a, b = spans[i]
+        if b - a < 0.33 - 1e-9:
+            na = max(p[3], a - .08, spans[i - 1][1] + gap if i else -1e9)
+            nb = min(p[4], b + .08, spans[i + 1][0] - gap if i + 1 < len(pins) else 1e9)
+            spans[i] = [min(a, round(na, 3)), max(b, round(nb, 3))]
+    for p, (a, b) in zip(pins, spans):
         c.li(a, y1, b, y2)
         c.pin(p[0], a, y1, b, y2, p[5])
 
@@ -255,7 +270,7 @@ def out_block(c: Cell, P, gl, gr):
                 ("CLK", X(1.895), X(2.065), X(0.0), X(2.34) - .17, "input"),
                 (gr[0], X(2.765), X(2.935), X(2.51) + .17, X(4.0), "input"),
                 ("X", X(3.415), X(3.585), X(0.0), X(3.845) - .17, "output")],
-            YPAD - HC, 1.425)
+            2 * T1 - 1.425, 1.425)      # centred on T1: the one via row clear of MD and T2
     return {"P": P, "tl": X(1.06), "tr": X(2.90), "d0pad": X(0.10), "d1pad": X(3.93),
             "d0c": X(1.40), "d1c": X(2.425), "right": X(3.96 + E)}
 

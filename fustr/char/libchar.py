@@ -26,7 +26,7 @@ from .row import bench
 from .spice import Deck
 from .stim import Wave, place, full_ramp
 
-SETTLE = 4e-9
+SETTLE = 6e-9       # settle window after each edge (the slowest table point must complete)
 
 
 class Char:
@@ -39,6 +39,7 @@ class Char:
         self.npts = lc["ci_constraint_points"] if ci_mode else lc["constraint_points"]
         self.kind = ci.kind(cell)
         self.deck = None
+        self.settle = SETTLE
 
     # ------------------------------------------------------------------
     def new(self, title):
@@ -73,7 +74,7 @@ class Char:
         a = W.cross(f"v({n[out]})", (lo if rise_out else hi) * vdd, t_in - window / 4, t_in + window, rise=rise_out)
         b = W.cross(f"v({n[out]})", (hi if rise_out else lo) * vdd, a or tin, t_in + window, rise=rise_out)
         # energy: from just before the input edge to just before the next one
-        e = -vdd * W.integ(n["isup"], t_in - ramp / 2 - 0.1e-9, t_in + ramp / 2 + SETTLE - 0.2e-9)
+        e = -vdd * W.integ(n["isup"], t_in - ramp / 2 - 0.1e-9, t_in + ramp / 2 + self.settle - 0.2e-9)
         if rise_out:
             e -= load * vdd * vdd
         return {"delay": tx - tin, "trans": (b - a) if (a and b) else None, "energy": e}
@@ -146,12 +147,12 @@ class Char:
             for i, j, s, c in self.grid():
                 r = full_ramp(s)
                 t1 = 0.3e-9 + r
-                t2 = t1 + r + SETTLE
+                t2 = t1 + r + self.settle
                 w = {q: base[q] for q in ins}
                 w[p] = Wave(0, self.vdd).to(t1, 1, s).to(t2, 0, s)
                 n = self.inst(f"t_{p}_{o}_{i}_{j}", w, c)
                 res_ns.append((p, o, sense, i, j, c, t1, t2, r, n))
-                self.stop(t2 + r + SETTLE)
+                self.stop(t2 + r + self.settle)
 
         def an(W, out):
             tabs = {}
@@ -159,8 +160,8 @@ class Char:
                 a = tabs.setdefault((p, o), {"related": p, "pin": o, "sense": sense, "type": "combinational",
                                              "points": {}})
                 up = sense == "positive_unate"
-                m1 = self.edge_meas(W, n, p, o, t1, True, up, c, SETTLE, r)
-                m2 = self.edge_meas(W, n, p, o, t2, False, not up, c, SETTLE, r)
+                m1 = self.edge_meas(W, n, p, o, t1, True, up, c, self.settle, r)
+                m2 = self.edge_meas(W, n, p, o, t2, False, not up, c, self.settle, r)
                 mr, mf = (m1, m2) if up else (m2, m1)
                 a["points"][(i, j)] = {"rise": mr, "fall": mf}
             out["arcs"] = list(tabs.values())
@@ -177,19 +178,19 @@ class Char:
             for i, j, s, c in self.grid():
                 r = full_ramp(s)
                 t1 = 0.5e-9 + r
-                t2 = t1 + r + SETTLE
+                t2 = t1 + r + self.settle
                 ck = Wave(0, self.vdd).to(t1, 1, s).to(t2, 0, s)
                 n = self.inst(f"k_{o}_{i}_{j}", {q: lv[q] for q in ins}, c, clk=ck)
                 res_ns.append((o, i, j, c, t1, t2, r, n))
-                self.stop(t2 + r + SETTLE)
+                self.stop(t2 + r + self.settle)
 
         def an(W, out):
             tabs = {}
             for o, i, j, c, t1, t2, r, n in res_ns:
                 a = tabs.setdefault(o, {"related": "CLK", "pin": o, "sense": "positive_unate",
                                         "type": "combinational", "points": {}})
-                mr = self.edge_meas(W, n, "CLK", o, t1, True, True, c, SETTLE, r)
-                mf = self.edge_meas(W, n, "CLK", o, t2, False, False, c, SETTLE, r)
+                mr = self.edge_meas(W, n, "CLK", o, t1, True, True, c, self.settle, r)
+                mf = self.edge_meas(W, n, "CLK", o, t2, False, False, c, self.settle, r)
                 a["points"][(i, j)] = {"rise": mr, "fall": mf}
             out.setdefault("arcs", []).extend(tabs.values())
         self.fns.append(an)
@@ -208,13 +209,13 @@ class Char:
             w[pin] = Wave(0, self.vdd).to(t1, 1, s)
             n = self.inst(f"d_{i}_{j}", w, c, clk=ck)
             res_ns.append((i, j, c, t1, r, n))
-            self.stop(t1 + r + SETTLE)
+            self.stop(t1 + r + self.settle)
 
         def an(W, out):
             a = {"related": pin, "pin": "X", "sense": "positive_unate", "type": "combinational",
                  "points": {}, "rise_only": True}
             for i, j, c, t1, r, n in res_ns:
-                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, pin, "X", t1, True, True, c, SETTLE, r)}
+                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, pin, "X", t1, True, True, c, self.settle, r)}
             out.setdefault("arcs", []).append(a)
         self.fns.append(an)
 
@@ -328,6 +329,38 @@ class Char:
 
     # ---- top-level ----------------------------------------------------
     def characterise(self, wd: Path, tables_only=False):
+        res = self._characterise(wd, tables_only)
+        missing = self.missing(res)
+        if missing:
+            # points whose output had not settled inside the window (a slow cell at
+            # a large load): re-simulate the tables with a 3x longer window
+            again = Char(self.corner, self.cell, self.rec, vbk=self.vbk, slews=self.slews,
+                         loads=self.loads)
+            again.settle = 3 * self.settle
+            r2 = again._characterise(Path(wd) / "retry", tables_only=True)
+            by = {(a["related"], a["pin"]): a for a in r2.get("arcs", [])}
+            for a in res["arcs"]:
+                b = by.get((a["related"], a["pin"]))
+                for pt in missing.get((a["related"], a["pin"]), []):
+                    if b:
+                        a["points"][pt] = b["points"][pt]
+            res["retried_points"] = {f"{k[0]}->{k[1]}": v for k, v in missing.items()}
+        return res
+
+    @staticmethod
+    def missing(res):
+        out = {}
+        for a in res.get("arcs", []):
+            for pt, m in a["points"].items():
+                for e in ("rise", "fall"):
+                    if e == "fall" and a.get("rise_only"):
+                        continue
+                    if not m.get(e) or m[e].get("delay") is None or m[e].get("trans") is None:
+                        out.setdefault((a["related"], a["pin"]), []).append(pt)
+                        break
+        return out
+
+    def _characterise(self, wd: Path, tables_only=False):
         cell, kind = self.cell, self.kind
         ins = ci.inputs(cell)
         res = {"cell": cell, "corner": self.corner, "slews": self.slews, "loads": self.loads,

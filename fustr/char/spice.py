@@ -99,6 +99,8 @@ class Deck:
         c = self.cfg
         out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
                f".lib {pdk(bench()['models'])} {c['lib']}", f".temp {c['temp']}"]
+        if bench().get("spice_options"):
+            out.append(".option " + bench()["spice_options"])
         if self.kit:
             out.append(f".include {pdk(bench()['kit_spice'])}")
         out += [f".include {p}" for p in self.includes]
@@ -113,6 +115,8 @@ class Deck:
         out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
                f".lib {pdk(bench()['models'])} {c['lib']}",
                f".temp {c['temp']}"]
+        if bench().get("spice_options"):
+            out.append(".option " + bench()["spice_options"])
         if self.kit:
             out.append(f".include {pdk(bench()['kit_spice'])}")
         out += [f".include {p}" for p in self.includes]

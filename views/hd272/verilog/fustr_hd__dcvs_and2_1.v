@@ -30,22 +30,32 @@ module fustr_hd__dcvs_and2_1 (
     assign X = X_r;
     reg X_N_r;
     assign X_N = X_N_r;
+    wire rails_ok = (A ^ A_N) & (B ^ B_N);
     always @* begin
         if (CLK === 1'b0) begin
             X_r = 1'b0;
             X_N_r = 1'b0;
         end else if (CLK === 1'b1) begin
-            if (A & B) X_r = 1'b1;   // monotonic: rises, held till precharge
-            if (!(A & B)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            if (rails_ok !== 1'b1) begin
+                X_r = 1'bx;
+                X_N_r = 1'bx;
+            end else begin
+                if (A & B) X_r = 1'b1;   // monotonic: rises, held till precharge
+                if (!(A & B)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            end
         end
     end
     specify
-        (CLK => X) = (0.2200, 0.2131);
-        (CLK => X_N) = (0.2078, 0.2585);
-        $setup(A, posedge CLK, 0.0179);
-        $setup(A_N, posedge CLK, 0.0179);
-        $setup(B, posedge CLK, -0.0027);
-        $setup(B_N, posedge CLK, -0.0027);
+        (CLK => X) = (0.2363, 0.1995);
+        (CLK => X_N) = (0.2209, 0.2327);
+        $setup(A, posedge CLK, 0.0183);
+        $setup(A_N, posedge CLK, 0.0183);
+        $setup(B, posedge CLK, -0.0159);
+        $setup(B_N, posedge CLK, -0.0159);
+        $hold(negedge CLK, A, -0.0490);
+        $hold(negedge CLK, A_N, -0.0490);
+        $hold(negedge CLK, B, -0.0528);
+        $hold(negedge CLK, B_N, -0.0528);
     endspecify
 endmodule
 `endcelldefine

@@ -34,24 +34,36 @@ module fustr_hd__dcvs_mux2_1 (
     assign X = X_r;
     reg X_N_r;
     assign X_N = X_N_r;
+    wire rails_ok = (A0 ^ A0_N) & (A1 ^ A1_N) & (S ^ S_N);
     always @* begin
         if (CLK === 1'b0) begin
             X_r = 1'b0;
             X_N_r = 1'b0;
         end else if (CLK === 1'b1) begin
-            if (S ? A1 : A0) X_r = 1'b1;   // monotonic: rises, held till precharge
-            if (!(S ? A1 : A0)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            if (rails_ok !== 1'b1) begin
+                X_r = 1'bx;
+                X_N_r = 1'bx;
+            end else begin
+                if (S ? A1 : A0) X_r = 1'b1;   // monotonic: rises, held till precharge
+                if (!(S ? A1 : A0)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            end
         end
     end
     specify
-        (CLK => X) = (0.2434, 0.2386);
-        (CLK => X_N) = (0.2783, 0.2801);
-        $setup(A0, posedge CLK, -0.0095);
-        $setup(A0_N, posedge CLK, -0.0095);
-        $setup(A1, posedge CLK, -0.0128);
-        $setup(A1_N, posedge CLK, -0.0128);
-        $setup(S, posedge CLK, 0.0051);
-        $setup(S_N, posedge CLK, 0.0051);
+        (CLK => X) = (0.2489, 0.2110);
+        (CLK => X_N) = (0.2851, 0.2490);
+        $setup(A0, posedge CLK, -0.0236);
+        $setup(A0_N, posedge CLK, -0.0236);
+        $setup(A1, posedge CLK, -0.0223);
+        $setup(A1_N, posedge CLK, -0.0223);
+        $setup(S, posedge CLK, 0.0058);
+        $setup(S_N, posedge CLK, 0.0058);
+        $hold(negedge CLK, A0, -0.0599);
+        $hold(negedge CLK, A0_N, -0.0599);
+        $hold(negedge CLK, A1, -0.0600);
+        $hold(negedge CLK, A1_N, -0.0600);
+        $hold(negedge CLK, S, -0.0760);
+        $hold(negedge CLK, S_N, -0.0760);
     endspecify
 endmodule
 `endcelldefine

@@ -30,22 +30,32 @@ module fustr_hd__dcvs_xor2_1 (
     assign X = X_r;
     reg X_N_r;
     assign X_N = X_N_r;
+    wire rails_ok = (A ^ A_N) & (B ^ B_N);
     always @* begin
         if (CLK === 1'b0) begin
             X_r = 1'b0;
             X_N_r = 1'b0;
         end else if (CLK === 1'b1) begin
-            if (A ^ B) X_r = 1'b1;   // monotonic: rises, held till precharge
-            if (!(A ^ B)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            if (rails_ok !== 1'b1) begin
+                X_r = 1'bx;
+                X_N_r = 1'bx;
+            end else begin
+                if (A ^ B) X_r = 1'b1;   // monotonic: rises, held till precharge
+                if (!(A ^ B)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            end
         end
     end
     specify
-        (CLK => X) = (0.2391, 0.2334);
-        (CLK => X_N) = (0.2682, 0.2640);
-        $setup(A, posedge CLK, -0.0167);
-        $setup(A_N, posedge CLK, -0.0167);
-        $setup(B, posedge CLK, 0.0071);
-        $setup(B_N, posedge CLK, 0.0071);
+        (CLK => X) = (0.2409, 0.2039);
+        (CLK => X_N) = (0.2630, 0.2267);
+        $setup(A, posedge CLK, -0.0399);
+        $setup(A_N, posedge CLK, -0.0399);
+        $setup(B, posedge CLK, 0.0076);
+        $setup(B_N, posedge CLK, 0.0076);
+        $hold(negedge CLK, A, -0.0526);
+        $hold(negedge CLK, A_N, -0.0526);
+        $hold(negedge CLK, B, -0.0670);
+        $hold(negedge CLK, B_N, -0.0670);
     endspecify
 endmodule
 `endcelldefine

@@ -34,24 +34,36 @@ module fustr_hd__dcvs_xor3_1 (
     assign X = X_r;
     reg X_N_r;
     assign X_N = X_N_r;
+    wire rails_ok = (A ^ A_N) & (B ^ B_N) & (C ^ C_N);
     always @* begin
         if (CLK === 1'b0) begin
             X_r = 1'b0;
             X_N_r = 1'b0;
         end else if (CLK === 1'b1) begin
-            if (A ^ B ^ C) X_r = 1'b1;   // monotonic: rises, held till precharge
-            if (!(A ^ B ^ C)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            if (rails_ok !== 1'b1) begin
+                X_r = 1'bx;
+                X_N_r = 1'bx;
+            end else begin
+                if (A ^ B ^ C) X_r = 1'b1;   // monotonic: rises, held till precharge
+                if (!(A ^ B ^ C)) X_N_r = 1'b1;   // monotonic: rises, held till precharge
+            end
         end
     end
     specify
-        (CLK => X) = (0.3096, 0.2587);
-        (CLK => X_N) = (0.3589, 0.2969);
-        $setup(A, posedge CLK, -0.0730);
-        $setup(A_N, posedge CLK, -0.0730);
-        $setup(B, posedge CLK, -0.0425);
-        $setup(B_N, posedge CLK, -0.0425);
-        $setup(C, posedge CLK, -0.0170);
-        $setup(C_N, posedge CLK, -0.0170);
+        (CLK => X) = (0.3148, 0.2268);
+        (CLK => X_N) = (0.3371, 0.2464);
+        $setup(A, posedge CLK, -0.0673);
+        $setup(A_N, posedge CLK, -0.0673);
+        $setup(B, posedge CLK, -0.0487);
+        $setup(B_N, posedge CLK, -0.0487);
+        $setup(C, posedge CLK, -0.0098);
+        $setup(C_N, posedge CLK, -0.0098);
+        $hold(negedge CLK, A, -0.0694);
+        $hold(negedge CLK, A_N, -0.0694);
+        $hold(negedge CLK, B, -0.1331);
+        $hold(negedge CLK, B_N, -0.1331);
+        $hold(negedge CLK, C, -0.1418);
+        $hold(negedge CLK, C_N, -0.1418);
     endspecify
 endmodule
 `endcelldefine

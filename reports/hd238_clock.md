@@ -9,7 +9,9 @@ Bench: Magic extraction of each .mag with parasitic capacitance (`ext2spice lvs`
 | dom_or4_1 | 1.926 | 1.904 | 1.937 | 1.915 | 6.24 | 6.17 | 6.17 / 0.001 | pass |
 | dom_or8_1 | 1.930 | 1.908 | 1.941 | 1.919 | 6.25 | 6.18 | 6.18 / 0.001 | pass |
 | dom_or16_1 | 1.933 | 1.911 | 1.944 | 1.922 | 6.26 | 6.19 | 6.19 / 0.000 | pass |
+| domkc_or8_1 | 6.050 | 5.918 | 6.079 | 5.947 | 35.07 | 35.07 | 19.17 / 15.894 | pass |
+| domkc_or16_1 | 6.051 | 5.919 | 6.081 | 5.948 | 35.09 | 35.09 | 19.18 / 15.912 | pass |
 
-Clocked cells that do not fit the hd238 row (no target to measure; see hd238_retarget.md): domkc_or8_1, domkc_or16_1, domkb_or8_1, dcvs_and2_1, dcvs_xor2_1, dcvs_xor3_1, dcvs_mux2_1.
+Clocked cells that do not fit the hd238 row (no target to measure; see hd238_retarget.md): domkb_or8_1, dcvs_and2_1, dcvs_xor2_1, dcvs_xor3_1, dcvs_mux2_1.
 
-Clock goal: 3 of 3 fitted clocked cells pass.
+Clock goal: 5 of 5 fitted clocked cells pass.

@@ -10,26 +10,26 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 
 | pin | C (fF) |
 |---|---|
-| A | 0.79 |
-| A_N | 0.70 |
-| B | 0.76 |
-| B_N | 0.70 |
-| CLK | 2.59 |
+| A | 0.59 |
+| A_N | 0.59 |
+| B | 0.67 |
+| B_N | 0.76 |
+| CLK | 2.61 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 220.0 | 106.9 | 14.1 |
-| CLK -> X | fall | 213.1 | 80.6 | 24.3 |
-| CLK -> X_N | rise | 207.8 | 99.4 | 18.2 |
-| CLK -> X_N | fall | 258.5 | 87.0 | 28.0 |
+| CLK -> X | rise | 236.3 | 118.1 | 11.1 |
+| CLK -> X | fall | 199.5 | 74.0 | 23.4 |
+| CLK -> X_N | rise | 220.9 | 117.5 | 14.8 |
+| CLK -> X_N | fall | 232.7 | 78.6 | 26.1 |
 
-Constraints to CLK rise (A): hold_fall — ps, hold_rise — ps, setup_fall 17.9 ps, setup_rise 12.9 ps
+Constraints to CLK rise (A): hold_fall -49.0 ps, hold_rise -61.2 ps, setup_fall 18.3 ps, setup_rise 10.0 ps
 
-Leakage (nW): !CLK 0.422, CLK & !A & !B 0.235, CLK & !A & B 36.863, CLK & A & !B 0.235, CLK & A & B 0.242
+Leakage (nW): !CLK 0.039, CLK & !A & !B 0.043, CLK & !A & B 0.082, CLK & A & !B 0.043, CLK & A & B 0.046
 
-Clock cost: CLK pin 2.59 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.1 fJ + cell 60.3 fJ
+Clock cost: CLK pin 2.61 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 54.5 fJ
 
-Evaluate delay 257.9 ps, precharge delay 251.3 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 266.7 ps, precharge delay 225.2 ps (function bench, 5 fF, kit clock driver).
 

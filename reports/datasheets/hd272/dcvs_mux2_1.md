@@ -10,28 +10,28 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.81 |
-| A0_N | 0.74 |
-| A1 | 0.71 |
-| A1_N | 0.79 |
-| CLK | 2.59 |
-| S | 0.70 |
-| S_N | 0.78 |
+| A0 | 0.74 |
+| A0_N | 0.69 |
+| A1 | 0.67 |
+| A1_N | 0.76 |
+| CLK | 2.60 |
+| S | 0.59 |
+| S_N | 0.61 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 243.4 | 109.6 | 15.9 |
-| CLK -> X | fall | 238.6 | 82.9 | 27.4 |
-| CLK -> X_N | rise | 278.3 | 117.0 | 20.2 |
-| CLK -> X_N | fall | 280.1 | 89.5 | 30.6 |
+| CLK -> X | rise | 248.9 | 119.8 | 11.4 |
+| CLK -> X | fall | 211.0 | 75.7 | 25.5 |
+| CLK -> X_N | rise | 285.1 | 129.3 | 15.7 |
+| CLK -> X_N | fall | 249.0 | 78.9 | 28.4 |
 
-Constraints to CLK rise (A0): hold_fall — ps, hold_rise — ps, setup_fall -19.3 ps, setup_rise -9.5 ps
+Constraints to CLK rise (A0): hold_fall -88.4 ps, hold_rise -59.9 ps, setup_fall -32.2 ps, setup_rise -23.6 ps
 
-Leakage (nW): !CLK 0.433, CLK & !A0 & !A1 & !S 0.242, CLK & !A0 & !A1 & S 0.242, CLK & !A0 & A1 & !S 2.248, CLK & !A0 & A1 & S 34.062, CLK & A0 & !A1 & !S 2.312, CLK & A0 & !A1 & S 33.691, CLK & A0 & A1 & !S 0.255, CLK & A0 & A1 & S 0.256
+Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 34.173, CLK & A0 & !A1 & !S 39.712, CLK & A0 & !A1 & S 0.201, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
 
-Clock cost: CLK pin 2.58 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 63.6 fJ
+Clock cost: CLK pin 2.60 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.4 fJ + cell 56.7 fJ
 
-Evaluate delay 275.0 ps, precharge delay 273.7 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 285.2 ps, precharge delay 241.5 ps (function bench, 5 fF, kit clock driver).
 

@@ -10,26 +10,26 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 
 | pin | C (fF) |
 |---|---|
-| A | 2.01 |
-| A_N | 1.75 |
-| B | 0.72 |
-| B_N | 0.74 |
-| CLK | 2.59 |
+| A | 1.35 |
+| A_N | 1.40 |
+| B | 0.60 |
+| B_N | 0.62 |
+| CLK | 2.60 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 239.1 | 109.7 | 15.5 |
-| CLK -> X | fall | 233.4 | 82.3 | 26.9 |
-| CLK -> X_N | rise | 268.2 | 111.1 | 20.5 |
-| CLK -> X_N | fall | 264.0 | 91.6 | 27.7 |
+| CLK -> X | rise | 240.9 | 118.3 | 10.8 |
+| CLK -> X | fall | 203.9 | 73.8 | 24.6 |
+| CLK -> X_N | rise | 263.0 | 121.6 | 14.8 |
+| CLK -> X_N | fall | 226.7 | 77.6 | 25.8 |
 
-Constraints to CLK rise (A): hold_fall — ps, hold_rise — ps, setup_fall -29.7 ps, setup_rise -16.7 ps
+Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.6 ps, setup_fall -41.7 ps, setup_rise -39.9 ps
 
-Leakage (nW): !CLK 0.433, CLK & !A & !B 0.672, CLK & !A & B 34.835, CLK & A & !B 6.127, CLK & A & B 32.347
+Leakage (nW): !CLK 0.049, CLK & !A & !B 0.099, CLK & !A & B 22.061, CLK & A & !B 41.050, CLK & A & B 44.755
 
-Clock cost: CLK pin 2.58 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 62.1 fJ
+Clock cost: CLK pin 2.61 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 55.2 fJ
 
-Evaluate delay 266.2 ps, precharge delay 257.4 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 264.2 ps, precharge delay 219.3 ps (function bench, 5 fF, kit clock driver).
 

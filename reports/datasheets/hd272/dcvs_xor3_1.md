@@ -10,28 +10,28 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 
 | pin | C (fF) |
 |---|---|
-| A | 1.77 |
-| A_N | 1.43 |
-| B | 1.98 |
-| B_N | 1.80 |
-| C | 0.72 |
-| CLK | 2.60 |
-| C_N | 0.76 |
+| A | 1.52 |
+| A_N | 1.24 |
+| B | 1.26 |
+| B_N | 1.41 |
+| C | 0.61 |
+| CLK | 2.59 |
+| C_N | 0.61 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 309.6 | 120.5 | 16.6 |
-| CLK -> X | fall | 258.7 | 87.5 | 31.5 |
-| CLK -> X_N | rise | 358.9 | 127.7 | 22.3 |
-| CLK -> X_N | fall | 296.9 | 89.4 | 33.8 |
+| CLK -> X | rise | 314.8 | 129.6 | 11.9 |
+| CLK -> X | fall | 226.8 | 77.4 | 29.4 |
+| CLK -> X_N | rise | 337.1 | 133.7 | 16.2 |
+| CLK -> X_N | fall | 246.4 | 80.8 | 29.6 |
 
-Constraints to CLK rise (A): hold_fall — ps, hold_rise — ps, setup_fall -79.9 ps, setup_rise -73.0 ps
+Constraints to CLK rise (A): hold_fall -88.8 ps, hold_rise -69.4 ps, setup_fall -71.4 ps, setup_rise -67.3 ps
 
-Leakage (nW): !CLK 0.451, CLK & !A & !B & !C 72.317, CLK & !A & !B & C 78.486, CLK & !A & B & !C 82.950, CLK & !A & B & C 113.820, CLK & A & !B & !C 53.632, CLK & A & !B & C 52.314, CLK & A & B & !C 66.539, CLK & A & B & C 85.686
+Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 15.583, CLK & !A & !B & C 47.812, CLK & !A & B & !C 76.937, CLK & !A & B & C 95.820, CLK & A & !B & !C 51.190, CLK & A & !B & C 59.390, CLK & A & B & !C 45.784, CLK & A & B & C 81.939
 
-Clock cost: CLK pin 2.59 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.4 fJ + cell 69.0 fJ
+Clock cost: CLK pin 2.59 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.4 fJ + cell 61.1 fJ
 
-Evaluate delay 362.2 ps, precharge delay 292.5 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 344.0 ps, precharge delay 242.9 ps (function bench, 5 fF, kit clock driver).
 

@@ -33,7 +33,7 @@ Timing at 80 ps input slew, 4 fF load:
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
 | CLK -> X | rise | 256.8 | 118.5 | 13.4 |
-| CLK -> X | fall | 313.6 | 88.8 | 41.1 |
+| CLK -> X | fall | 313.6 | 88.8 | 41.3 |
 | A0 -> X | rise | 240.6 | 115.8 | 14.1 |
 
 Constraints to CLK rise (A0): hold_fall 205.7 ps, setup_fall -161.4 ps, setup_rise -33.7 ps

@@ -21,7 +21,7 @@ Timing at 80 ps input slew, 4 fF load:
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
 | CLK -> X | rise | 198.4 | 111.9 | 11.8 |
-| CLK -> X | fall | 203.6 | 74.0 | 22.9 |
+| CLK -> X | fall | 203.6 | 74.0 | 23.0 |
 | A0 -> X | rise | 187.7 | 109.1 | 12.4 |
 
 Constraints to CLK rise (A0): hold_fall 159.4 ps, setup_fall -88.3 ps, setup_rise -10.7 ps

@@ -25,7 +25,7 @@ Timing at 80 ps input slew, 4 fF load:
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
 | CLK -> X | rise | 219.6 | 115.0 | 12.3 |
-| CLK -> X | fall | 240.7 | 80.1 | 29.0 |
+| CLK -> X | fall | 240.7 | 80.1 | 29.1 |
 | A0 -> X | rise | 205.6 | 110.7 | 13.0 |
 
 Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -126.1 ps, setup_rise -20.7 ps

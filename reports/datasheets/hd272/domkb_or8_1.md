@@ -24,9 +24,9 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 142.5 | 134.9 | 15.0 |
-| CLK -> X | fall | 255.7 | 76.2 | 37.4 |
-| A0 -> X | rise | 120.8 | 147.9 | 45.8 |
+| CLK -> X | rise | 142.5 | 134.9 | 15.5 |
+| CLK -> X | fall | 255.7 | 76.2 | 37.5 |
+| A0 -> X | rise | 120.8 | 147.9 | 46.3 |
 
 Constraints to CLK rise (A0): hold_fall 133.8 ps, setup_fall — ps, setup_rise -15.5 ps
 

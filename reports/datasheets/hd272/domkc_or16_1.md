@@ -33,7 +33,7 @@ Timing at 80 ps input slew, 4 fF load:
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
 | CLK -> X | rise | 246.2 | 150.3 | 17.6 |
-| CLK -> X | fall | 312.8 | 83.7 | 46.6 |
+| CLK -> X | fall | 312.8 | 83.7 | 46.7 |
 | A0 -> X | rise | 267.0 | 142.3 | 21.2 |
 
 Constraints to CLK rise (A0): hold_fall 222.1 ps, setup_fall — ps, setup_rise -24.0 ps

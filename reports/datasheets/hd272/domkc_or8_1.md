@@ -25,7 +25,7 @@ Timing at 80 ps input slew, 4 fF load:
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
 | CLK -> X | rise | 187.3 | 147.2 | 13.4 |
-| CLK -> X | fall | 241.0 | 76.3 | 34.6 |
+| CLK -> X | fall | 241.0 | 76.3 | 34.7 |
 | A0 -> X | rise | 231.7 | 138.8 | 20.0 |
 
 Constraints to CLK rise (A0): hold_fall 169.2 ps, setup_fall — ps, setup_rise -8.0 ps
