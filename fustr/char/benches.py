@@ -76,7 +76,9 @@ class Session:
         self.row, self.corner, self.cells, self.recs, self.dev = row, corner, cells, recs, dev
         self.cfg = bench()
         self.deck = Deck(corner, f"{row.name} benches")
-        self.hdeck = Deck(corner, f"{row.name} keeper hold")     # second circuit, same session
+        # second circuit, same session; it measures levels, not delays: ngspice's
+        # default truncation-error control (hold.spice_options)
+        self.hdeck = Deck(corner, f"{row.name} keeper hold", options=self.cfg["hold"].get("spice_options", ""))
         self.htstop = 0.0
         self.vdd = self.deck.vdd
         self.T = self.cfg["clock"]["period"]
@@ -155,7 +157,7 @@ class Session:
                                            "precharge": (txf - tckf) if txf and tckf else None})
                     for rail in dynamic_rails(cell):
                         o = rail_output(cell, rail)
-                        if exp[o] == 0 and rail in n:
+                        if exp[o] == 0 and rail in n and j > 0:   # cycle 0 has no previous vector
                             vmin = W.extreme(f"v({n[rail]})", tck, (j + 1) * T, min)
                             share.append({"cycle": j, "prev": seq[j - 1] if j else None,
                                           "vector": v, "rail": rail, "droop": vdd - vmin})
@@ -553,7 +555,8 @@ class Session:
         from .spice import run_session
         self.build()
         if not self.analyses:
-            return {}
+            return {"_meta": {"corner": self.corner, "vdd": self.vdd, "seconds": 0.0,
+                              "circuits": [], "vbk": self.vbk}}
         step = self.cfg["tran_step"]
         items = []
         if self.tstop > 0:

@@ -11,7 +11,9 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import liberty
@@ -87,20 +89,40 @@ def function_check(row: Row, cell: str, magdir: Path, wd: Path, corner="tt"):
     return compare(row, cell, samples, wd / "icarus")
 
 
+def _job(row_name, magdir, lib, cell):
+    row = Row.load(row_name, magdir)
+    return recheck(lib, row, [cell], row.build / "check" / Path(lib).stem / cell)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m fustr.char.check")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--row", default="hd272")
     ap.add_argument("--mag", default=None)
     ap.add_argument("--lib", nargs="*", help="Liberty files (default: the row's committed views)")
+    ap.add_argument("-j", type=int, default=os.cpu_count())
     a = ap.parse_args(argv)
     row = Row.load(a.row, a.mag)
     libs = a.lib or sorted(str(p) for p in (row.views / "lib").glob("*.lib"))
     if not libs:
         raise SystemExit(f"no Liberty files under {row.views / 'lib'}")
     bad = 0
+    # one job per (Liberty file, cell), one process per core
+    jobs = []
     for lib in libs:
-        res = recheck(lib, row, a.cells or None)
+        arcs = liberty.arcs_of(liberty.parse(Path(lib).read_text()))
+        cells = [f.split("__", 1)[1] for f in arcs if any(x[2] == "cell_rise" for x in arcs[f])]
+        jobs += [(lib, c) for c in cells if not a.cells or c in a.cells]
+    results = {}
+    with ProcessPoolExecutor(a.j) as ex:
+        fut = {ex.submit(_job, row.name, a.mag, lib, c): (lib, c) for lib, c in jobs}
+        for f in as_completed(fut):
+            lib, c = fut[f]
+            results[(lib, c)] = f.result()
+    for lib in libs:
+        res = [r for (l2, c), rs in sorted(results.items()) if l2 == lib for r in rs]
+        order = [c for l2, c in jobs if l2 == lib]
+        res.sort(key=lambda r: order.index(r["cell"]))
         print(f"[recheck] {Path(lib).name}: {len(res)} arcs")
         for r in res:
             print(f"  {r['cell']:14} {r['arc']:22} table {r['table'] * 1e12:8.2f} ps  sim "

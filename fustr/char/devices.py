@@ -6,7 +6,7 @@
   four, so mu_p/mu_n is the ratio of the mu*Cox values).  Vth by linear
   extrapolation at gm_max (Vth = Vgs(gm_max) - Id/gm_max - Vds/2).
 * domkb keeper source-body junction: the keeper as extracted (w, l, ad, as,
-  pd, ps from the layout) with source and drain at VDD, gate at VBK, body
+  pd, ps from the layout) with source and drain at VDD, gate at 0 V, body
   swept from 0 to VDD; the body current is the junction (diode) current.
 """
 from __future__ import annotations

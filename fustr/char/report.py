@@ -158,7 +158,12 @@ def domkb_verdict(res):
     sh = worst_share(S, "domkb_or8_1")
     hold = S.get("domkb_or8_1", {}).get("hold", {}).get("tt", {}).get("DYN", {})
     ok = ref is not None and ib < ref and hold.get("pass", False)
-    return {"ok": ok, "i_eval_hold": ib, "i_ref": ref, "kb_min": f.get("kb_min"),
+    d = res["devices"]["tt"].get("diode")
+    vok = None
+    if d and ref is not None:
+        okv = [vb for vb, i in zip(d["vbody"], d["ibody"]) if i <= ref]
+        vok = min(okv) if okv else None
+    return {"ok": ok, "vbody_ok": vok, "i_eval_hold": ib, "i_ref": ref, "kb_min": f.get("kb_min"),
             "peak": f.get("body_current_peak"), "droop": sh["droop"] if sh else None,
             "hold_pass": hold.get("pass")}
 
@@ -237,7 +242,8 @@ def markdown(res):
     L += md_table(["row", "cells", "mode", "wall time (s)", "cores", "processes", "ngspice s per corner session"],
                   [[r, len(v["cells"]), "CI (reduced tables)" if v["ci_mode"] else "full",
                     f"{v['meta']['seconds_total']:.0f}", v["meta"]["cores"], v["meta"]["processes"],
-                    ", ".join(f"{k} {S['_meta']['seconds']:.0f}" for k, S in sorted(v["sessions"].items()))]
+                    ", ".join(f"{k} {S['_meta']['seconds']:.0f}" for k, S in sorted(v["sessions"].items())
+                              if S.get("_meta", {}).get("circuits", True))]
                    for r, v in res.items()])
     for r, v in res.items():
         if v.get("mag_sha1"):
@@ -359,7 +365,7 @@ def markdown(res):
             k = min(range(len(vb)), key=lambda j: abs(vb[j] - v))
             tab.append([f"{vb[k]:.2f}", f"{vdd - vb[k]:.2f}", f"{ib[k]:.3e}"])
         L += [f"{r}: the extracted keeper (`{' '.join(d['keeper'].split()[5:])}`), source and drain at VDD, "
-              f"gate at VBK, body swept (tt):", ""]
+              f"gate at 0 V (source = drain: no channel current), body swept (tt):", ""]
         L += md_table(["body (V)", "forward bias (V)", "junction current (A)"], tab)
         v = domkb_verdict(R)
         S = R["sessions"]["tt"]
@@ -376,13 +382,16 @@ def markdown(res):
                   f"Measured: {v['i_eval_hold']:.3e} A; hold test {'pass' if v['hold_pass'] else 'fail'}; "
                   f"charge-sharing droop of DYN {num(v['droop'] and v['droop'] * 1e3, '{:.0f}')} mV. "
                   + ("" if v["ok"] else
-                     "At 1.8 V, tying the body to X (0 V) forward-biases the keeper's p+ source / n-well body "
-                     "junction by the full supply: the current flows from VPWR through the junction, the body net and "
-                     "the transmission gate into X and the output pull-down on every evaluate cycle with X low, and the "
-                     "same p+/n-well/p-substrate stack is a vertical PNP. To make it acceptable the body swing must "
-                     "be limited to below about one diode drop (e.g. drive the body from a VDD-referenced level "
-                     "that stops ~0.4-0.5 V below VDD instead of from X), or the supply lowered as in the paper's 1 V "
-                     "setting; as drawn it should not ship."), ""]
+                     f"Why: with X low the transmission gate pulls the keeper body towards 0 V, forward-biasing the "
+                     f"keeper's p+ source / n-well body junction by nearly the whole supply; the current runs from VPWR "
+                     f"through the junction, the body net and the transmission gate into X and the output pull-down on "
+                     f"every evaluate cycle with X low, it holds the body node up (minimum {f['kb_min']:.3f} V) and drags "
+                     f"the dynamic node down, and the p+/n-well/p-substrate stack is a vertical PNP. "
+                     + (f"From the sweep above, the junction current stays below the reference only while the body is "
+                        f"above {v['vbody_ok']:.2f} V (forward bias at most {vdd - v['vbody_ok']:.2f} V): the body must be "
+                        f"driven from a level that never goes lower than that (not from X), or the supply lowered, "
+                        f"before the cell can ship." if v.get("vbody_ok") is not None else
+                        "No body voltage in the sweep meets the reference.")), ""]
 
     # 7. UNG / FOM
     L += ["## 7. Unity noise gain and figure of merit (tt)", "",
@@ -441,7 +450,7 @@ def markdown(res):
     L += ["The paper's Table 1 values are parsed from `shared/seeds/000_*.txt` (normalised to its CDC at the same "
           "fan-in; 'Proposed domino' is the bulk-driven keeper with the keeper-controlling network, matched to "
           "domkb_or8_1; CDC to dom_orN_1). Fig. 7 is a bar chart whose values are not in the stored text, so it is "
-          "not reproduced. The paper used 45 nm at 1 V, 5 fF; we use sky130 at the corners above.", ""]
+          "not reproduced. The paper's process, supply and load differ from ours (sky130, corners above).", ""]
 
     # 8. clock cost
     L += ["## 8. Clock cost (tt)", "",

@@ -29,8 +29,9 @@ def fmt(x: float) -> str:
 
 
 class Deck:
-    def __init__(self, corner: str, title: str, kit=False):
+    def __init__(self, corner: str, title: str, kit=False, options=None):
         self.corner = corner
+        self.options = bench().get("spice_options", "") if options is None else options
         self.cfg = bench()["corners"][corner]
         self.vdd = float(self.cfg["vdd"])
         self.title = title
@@ -99,8 +100,8 @@ class Deck:
         c = self.cfg
         out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
                f".lib {pdk(bench()['models'])} {c['lib']}", f".temp {c['temp']}"]
-        if bench().get("spice_options"):
-            out.append(".option " + bench()["spice_options"])
+        if self.options:
+            out.append(".option " + self.options)
         if self.kit:
             out.append(f".include {pdk(bench()['kit_spice'])}")
         out += [f".include {p}" for p in self.includes]
@@ -115,8 +116,8 @@ class Deck:
         out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
                f".lib {pdk(bench()['models'])} {c['lib']}",
                f".temp {c['temp']}"]
-        if bench().get("spice_options"):
-            out.append(".option " + bench()["spice_options"])
+        if self.options:
+            out.append(".option " + self.options)
         if self.kit:
             out.append(f".include {pdk(bench()['kit_spice'])}")
         out += [f".include {p}" for p in self.includes]

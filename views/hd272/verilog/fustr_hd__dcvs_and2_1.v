@@ -46,12 +46,12 @@ module fustr_hd__dcvs_and2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2363, 0.1995);
-        (CLK => X_N) = (0.2209, 0.2327);
-        $setup(A, posedge CLK, 0.0183);
-        $setup(A_N, posedge CLK, 0.0183);
-        $setup(B, posedge CLK, -0.0159);
-        $setup(B_N, posedge CLK, -0.0159);
+        (CLK => X) = (0.2301, 0.1987);
+        (CLK => X_N) = (0.2137, 0.2333);
+        $setup(A, posedge CLK, 0.0189);
+        $setup(A_N, posedge CLK, 0.0189);
+        $setup(B, posedge CLK, -0.0104);
+        $setup(B_N, posedge CLK, -0.0104);
         $hold(negedge CLK, A, -0.0490);
         $hold(negedge CLK, A_N, -0.0490);
         $hold(negedge CLK, B, -0.0528);

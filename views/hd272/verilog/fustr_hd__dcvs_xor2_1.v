@@ -46,12 +46,12 @@ module fustr_hd__dcvs_xor2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2409, 0.2039);
-        (CLK => X_N) = (0.2630, 0.2267);
-        $setup(A, posedge CLK, -0.0399);
-        $setup(A_N, posedge CLK, -0.0399);
-        $setup(B, posedge CLK, 0.0076);
-        $setup(B_N, posedge CLK, 0.0076);
+        (CLK => X) = (0.2354, 0.2032);
+        (CLK => X_N) = (0.2594, 0.2278);
+        $setup(A, posedge CLK, -0.0392);
+        $setup(A_N, posedge CLK, -0.0392);
+        $setup(B, posedge CLK, 0.0089);
+        $setup(B_N, posedge CLK, 0.0089);
         $hold(negedge CLK, A, -0.0526);
         $hold(negedge CLK, A_N, -0.0526);
         $hold(negedge CLK, B, -0.0670);

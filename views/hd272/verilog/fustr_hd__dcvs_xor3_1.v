@@ -50,14 +50,14 @@ module fustr_hd__dcvs_xor3_1 (
         end
     end
     specify
-        (CLK => X) = (0.3148, 0.2268);
-        (CLK => X_N) = (0.3371, 0.2464);
-        $setup(A, posedge CLK, -0.0673);
-        $setup(A_N, posedge CLK, -0.0673);
+        (CLK => X) = (0.3104, 0.2281);
+        (CLK => X_N) = (0.3348, 0.2465);
+        $setup(A, posedge CLK, -0.0670);
+        $setup(A_N, posedge CLK, -0.0670);
         $setup(B, posedge CLK, -0.0487);
         $setup(B_N, posedge CLK, -0.0487);
-        $setup(C, posedge CLK, -0.0098);
-        $setup(C_N, posedge CLK, -0.0098);
+        $setup(C, posedge CLK, -0.0079);
+        $setup(C_N, posedge CLK, -0.0079);
         $hold(negedge CLK, A, -0.0694);
         $hold(negedge CLK, A_N, -0.0694);
         $hold(negedge CLK, B, -0.1331);

@@ -35,15 +35,15 @@ module fustr_hd__dom_or4_1 (
     end
     specify
         (A0 => X) = (0.1877, 0.1877);
-        (CLK => X) = (0.1984, 0.2036);
-        $setup(A0, posedge CLK, -0.0107);
-        $setup(A1, posedge CLK, -0.0107);
-        $setup(A2, posedge CLK, -0.0107);
-        $setup(A3, posedge CLK, -0.0107);
-        $hold(posedge CLK, A0, 0.1594);
-        $hold(posedge CLK, A1, 0.1594);
-        $hold(posedge CLK, A2, 0.1594);
-        $hold(posedge CLK, A3, 0.1594);
+        (CLK => X) = (0.1937, 0.2028);
+        $setup(A0, posedge CLK, -0.0108);
+        $setup(A1, posedge CLK, -0.0108);
+        $setup(A2, posedge CLK, -0.0108);
+        $setup(A3, posedge CLK, -0.0108);
+        $hold(posedge CLK, A0, 0.1623);
+        $hold(posedge CLK, A1, 0.1623);
+        $hold(posedge CLK, A2, 0.1623);
+        $hold(posedge CLK, A3, 0.1623);
     endspecify
 endmodule
 `endcelldefine

@@ -43,15 +43,15 @@ module fustr_hd__dom_or8_1 (
     end
     specify
         (A0 => X) = (0.2056, 0.2056);
-        (CLK => X) = (0.2196, 0.2407);
-        $setup(A0, posedge CLK, -0.0207);
-        $setup(A1, posedge CLK, -0.0207);
-        $setup(A2, posedge CLK, -0.0207);
-        $setup(A3, posedge CLK, -0.0207);
-        $setup(A4, posedge CLK, -0.0207);
-        $setup(A5, posedge CLK, -0.0207);
-        $setup(A6, posedge CLK, -0.0207);
-        $setup(A7, posedge CLK, -0.0207);
+        (CLK => X) = (0.2163, 0.2414);
+        $setup(A0, posedge CLK, -0.0208);
+        $setup(A1, posedge CLK, -0.0208);
+        $setup(A2, posedge CLK, -0.0208);
+        $setup(A3, posedge CLK, -0.0208);
+        $setup(A4, posedge CLK, -0.0208);
+        $setup(A5, posedge CLK, -0.0208);
+        $setup(A6, posedge CLK, -0.0208);
+        $setup(A7, posedge CLK, -0.0208);
         $hold(posedge CLK, A0, 0.1881);
         $hold(posedge CLK, A1, 0.1881);
         $hold(posedge CLK, A2, 0.1881);

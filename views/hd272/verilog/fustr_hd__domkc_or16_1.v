@@ -59,7 +59,7 @@ module fustr_hd__domkc_or16_1 (
     end
     specify
         (A0 => X) = (0.2670, 0.2670);
-        (CLK => X) = (0.2462, 0.3128);
+        (CLK => X) = (0.2515, 0.3139);
         $setup(A0, posedge CLK, -0.0240);
         $setup(A1, posedge CLK, -0.0240);
         $setup(A10, posedge CLK, -0.0240);

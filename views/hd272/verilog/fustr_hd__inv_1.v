@@ -18,7 +18,7 @@ module fustr_hd__inv_1 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0985, 0.0583);
+        (A => Y) = (0.1002, 0.0591);
     endspecify
 endmodule
 `endcelldefine

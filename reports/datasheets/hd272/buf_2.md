@@ -16,8 +16,8 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> X | rise | 107.2 | 47.3 | 7.7 |
-| A -> X | fall | 135.6 | 42.0 | 13.7 |
+| A -> X | rise | 108.2 | 47.1 | 7.8 |
+| A -> X | fall | 134.0 | 33.3 | 13.7 |
 
 Leakage (nW): !A 0.015, A 0.012
 

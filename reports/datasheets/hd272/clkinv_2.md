@@ -16,8 +16,8 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> Y | rise | 70.6 | 52.8 | 7.9 |
-| A -> Y | fall | 41.9 | 33.6 | -2.2 |
+| A -> Y | rise | 72.5 | 50.5 | 8.1 |
+| A -> Y | fall | 43.2 | 30.9 | -2.3 |
 
 Leakage (nW): !A 0.007, A 0.012
 

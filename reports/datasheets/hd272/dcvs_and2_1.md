@@ -20,16 +20,16 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 236.3 | 118.1 | 11.1 |
-| CLK -> X | fall | 199.5 | 74.0 | 23.4 |
-| CLK -> X_N | rise | 220.9 | 117.5 | 14.8 |
-| CLK -> X_N | fall | 232.7 | 78.6 | 26.1 |
+| CLK -> X | rise | 230.1 | 118.1 | 10.9 |
+| CLK -> X | fall | 198.7 | 65.4 | 23.4 |
+| CLK -> X_N | rise | 213.7 | 118.4 | 14.6 |
+| CLK -> X_N | fall | 233.3 | 72.2 | 26.0 |
 
-Constraints to CLK rise (A): hold_fall -49.0 ps, hold_rise -61.2 ps, setup_fall 18.3 ps, setup_rise 10.0 ps
+Constraints to CLK rise (A): hold_fall -49.0 ps, hold_rise -61.2 ps, setup_fall 18.9 ps, setup_rise 11.2 ps
 
 Leakage (nW): !CLK 0.039, CLK & !A & !B 0.043, CLK & !A & B 0.082, CLK & A & !B 0.043, CLK & A & B 0.046
 
 Clock cost: CLK pin 2.61 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 54.5 fJ
 
-Evaluate delay 266.7 ps, precharge delay 225.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 262.4 ps, precharge delay 220.2 ps (function bench, 5 fF, kit clock driver).
 

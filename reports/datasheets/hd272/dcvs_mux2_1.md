@@ -22,16 +22,16 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 248.9 | 119.8 | 11.4 |
-| CLK -> X | fall | 211.0 | 75.7 | 25.5 |
-| CLK -> X_N | rise | 285.1 | 129.3 | 15.7 |
-| CLK -> X_N | fall | 249.0 | 78.9 | 28.4 |
+| CLK -> X | rise | 244.7 | 117.6 | 11.3 |
+| CLK -> X | fall | 210.7 | 67.7 | 25.4 |
+| CLK -> X_N | rise | 281.7 | 127.9 | 15.7 |
+| CLK -> X_N | fall | 248.8 | 73.2 | 28.4 |
 
-Constraints to CLK rise (A0): hold_fall -88.4 ps, hold_rise -59.9 ps, setup_fall -32.2 ps, setup_rise -23.6 ps
+Constraints to CLK rise (A0): hold_fall -88.4 ps, hold_rise -59.9 ps, setup_fall -25.7 ps, setup_rise -17.5 ps
 
-Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 34.173, CLK & A0 & !A1 & !S 39.712, CLK & A0 & !A1 & S 0.201, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
+Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 34.170, CLK & A0 & !A1 & !S 39.689, CLK & A0 & !A1 & S 0.201, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
 
-Clock cost: CLK pin 2.60 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.4 fJ + cell 56.7 fJ
+Clock cost: CLK pin 2.60 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 56.8 fJ
 
-Evaluate delay 285.2 ps, precharge delay 241.5 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 282.2 ps, precharge delay 235.7 ps (function bench, 5 fF, kit clock driver).
 

@@ -20,16 +20,16 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 240.9 | 118.3 | 10.8 |
-| CLK -> X | fall | 203.9 | 73.8 | 24.6 |
-| CLK -> X_N | rise | 263.0 | 121.6 | 14.8 |
-| CLK -> X_N | fall | 226.7 | 77.6 | 25.8 |
+| CLK -> X | rise | 235.4 | 117.4 | 10.6 |
+| CLK -> X | fall | 203.2 | 67.0 | 24.6 |
+| CLK -> X_N | rise | 259.4 | 121.5 | 14.7 |
+| CLK -> X_N | fall | 227.8 | 72.7 | 25.8 |
 
-Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.6 ps, setup_fall -41.7 ps, setup_rise -39.9 ps
+Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.6 ps, setup_fall -41.0 ps, setup_rise -39.2 ps
 
-Leakage (nW): !CLK 0.049, CLK & !A & !B 0.099, CLK & !A & B 22.061, CLK & A & !B 41.050, CLK & A & B 44.755
+Leakage (nW): !CLK 0.049, CLK & !A & !B 0.099, CLK & !A & B 22.066, CLK & A & !B 41.041, CLK & A & B 44.752
 
-Clock cost: CLK pin 2.61 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 55.2 fJ
+Clock cost: CLK pin 2.60 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 55.2 fJ
 
-Evaluate delay 264.2 ps, precharge delay 219.3 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 261.2 ps, precharge delay 214.4 ps (function bench, 5 fF, kit clock driver).
 

@@ -22,16 +22,16 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 314.8 | 129.6 | 11.9 |
-| CLK -> X | fall | 226.8 | 77.4 | 29.4 |
-| CLK -> X_N | rise | 337.1 | 133.7 | 16.2 |
-| CLK -> X_N | fall | 246.4 | 80.8 | 29.6 |
+| CLK -> X | rise | 310.4 | 129.2 | 11.8 |
+| CLK -> X | fall | 228.1 | 72.4 | 29.3 |
+| CLK -> X_N | rise | 334.8 | 134.1 | 16.2 |
+| CLK -> X_N | fall | 246.5 | 76.3 | 29.6 |
 
-Constraints to CLK rise (A): hold_fall -88.8 ps, hold_rise -69.4 ps, setup_fall -71.4 ps, setup_rise -67.3 ps
+Constraints to CLK rise (A): hold_fall -88.8 ps, hold_rise -69.4 ps, setup_fall -70.8 ps, setup_rise -67.0 ps
 
-Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 15.583, CLK & !A & !B & C 47.812, CLK & !A & B & !C 76.937, CLK & !A & B & C 95.820, CLK & A & !B & !C 51.190, CLK & A & !B & C 59.390, CLK & A & B & !C 45.784, CLK & A & B & C 81.939
+Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 15.583, CLK & !A & !B & C 47.796, CLK & !A & B & !C 76.933, CLK & !A & B & C 95.797, CLK & A & !B & !C 51.188, CLK & A & !B & C 59.375, CLK & A & B & !C 45.781, CLK & A & B & C 81.916
 
-Clock cost: CLK pin 2.59 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.4 fJ + cell 61.1 fJ
+Clock cost: CLK pin 2.59 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 61.1 fJ
 
-Evaluate delay 344.0 ps, precharge delay 242.9 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 344.0 ps, precharge delay 236.7 ps (function bench, 5 fF, kit clock driver).
 

@@ -32,15 +32,15 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 256.8 | 118.5 | 13.4 |
-| CLK -> X | fall | 313.6 | 88.8 | 41.3 |
-| A0 -> X | rise | 240.6 | 115.8 | 14.1 |
+| CLK -> X | rise | 258.3 | 118.0 | 13.3 |
+| CLK -> X | fall | 314.0 | 86.6 | 41.3 |
+| A0 -> X | rise | 240.3 | 115.5 | 14.1 |
 
-Constraints to CLK rise (A0): hold_fall 205.7 ps, setup_fall -161.4 ps, setup_rise -33.7 ps
+Constraints to CLK rise (A0): hold_fall 205.2 ps, setup_fall -161.2 ps, setup_rise -33.3 ps
 
 Leakage (nW): !CLK 0.058, CLK & !X 0.035, CLK & X 0.034
 
-Clock cost: CLK pin 1.95 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.9 fJ + cell 82.6 fJ; idle cycle: driver 25.4 fJ + cell 3.0 fJ
+Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.6 fJ + cell 82.8 fJ; idle cycle: driver 25.3 fJ + cell 3.0 fJ
 
-Evaluate delay 252.4 ps, precharge delay 416.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 249.4 ps, precharge delay 414.4 ps (function bench, 5 fF, kit clock driver).
 

@@ -20,15 +20,15 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 198.4 | 111.9 | 11.8 |
-| CLK -> X | fall | 203.6 | 74.0 | 23.0 |
+| CLK -> X | rise | 193.7 | 110.6 | 11.5 |
+| CLK -> X | fall | 202.8 | 67.7 | 23.0 |
 | A0 -> X | rise | 187.7 | 109.1 | 12.4 |
 
-Constraints to CLK rise (A0): hold_fall 159.4 ps, setup_fall -88.3 ps, setup_rise -10.7 ps
+Constraints to CLK rise (A0): hold_fall 162.3 ps, setup_fall -96.0 ps, setup_rise -10.8 ps
 
 Leakage (nW): !CLK 0.019, CLK & !X 0.019, CLK & X 0.034
 
-Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.9 fJ + cell 55.7 fJ; idle cycle: driver 25.4 fJ + cell 1.3 fJ
+Clock cost: CLK pin 1.94 fF (footer 1.04 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.6 fJ + cell 56.1 fJ; idle cycle: driver 25.3 fJ + cell 1.3 fJ
 
-Evaluate delay 191.3 ps, precharge delay 215.0 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 188.7 ps, precharge delay 211.8 ps (function bench, 5 fF, kit clock driver).
 

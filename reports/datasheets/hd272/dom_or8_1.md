@@ -24,15 +24,15 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 219.6 | 115.0 | 12.3 |
-| CLK -> X | fall | 240.7 | 80.1 | 29.1 |
+| CLK -> X | rise | 216.3 | 114.7 | 12.1 |
+| CLK -> X | fall | 241.4 | 75.7 | 29.1 |
 | A0 -> X | rise | 205.6 | 110.7 | 13.0 |
 
-Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -126.1 ps, setup_rise -20.7 ps
+Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -127.0 ps, setup_rise -20.8 ps
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 
-Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 64.8 fJ; idle cycle: driver 25.3 fJ + cell 1.8 fJ
+Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 65.0 fJ; idle cycle: driver 25.4 fJ + cell 1.8 fJ
 
-Evaluate delay 212.9 ps, precharge delay 286.0 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 209.5 ps, precharge delay 280.2 ps (function bench, 5 fF, kit clock driver).
 

@@ -24,15 +24,15 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 142.5 | 134.9 | 15.5 |
-| CLK -> X | fall | 255.7 | 76.2 | 37.5 |
+| CLK -> X | rise | 139.3 | 136.5 | 15.0 |
+| CLK -> X | fall | 254.3 | 71.2 | 37.3 |
 | A0 -> X | rise | 120.8 | 147.9 | 46.3 |
 
-Constraints to CLK rise (A0): hold_fall 133.8 ps, setup_fall — ps, setup_rise -15.5 ps
+Constraints to CLK rise (A0): hold_fall 134.2 ps, setup_fall — ps, setup_rise -15.5 ps
 
-Leakage (nW): !CLK 0.046, CLK & !X 160190.140, CLK & X 244.943
+Leakage (nW): !CLK 0.046, CLK & !X 160190.143, CLK & X 244.943
 
-Clock cost: CLK pin 5.68 fF (footer 1.05 fF, keeper_control 2.01 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.1 fJ + cell 73.9 fJ; idle cycle: driver 37.9 fJ + cell 330.6 fJ
+Clock cost: CLK pin 5.67 fF (footer 1.05 fF, keeper_control 2.00 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.0 fJ + cell 74.7 fJ; idle cycle: driver 37.8 fJ + cell 331.2 fJ
 
-Evaluate delay 141.6 ps, precharge delay 299.8 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 137.7 ps, precharge delay 302.2 ps (function bench, 5 fF, kit clock driver).
 

@@ -16,7 +16,7 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A11 | 0.71 |
 | A12 | 0.77 |
 | A13 | 0.71 |
-| A14 | 0.78 |
+| A14 | 0.77 |
 | A15 | 0.68 |
 | A2 | 0.77 |
 | A3 | 0.71 |
@@ -32,15 +32,15 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 246.2 | 150.3 | 17.6 |
-| CLK -> X | fall | 312.8 | 83.7 | 46.7 |
+| CLK -> X | rise | 251.5 | 147.0 | 18.0 |
+| CLK -> X | fall | 313.9 | 81.2 | 46.7 |
 | A0 -> X | rise | 267.0 | 142.3 | 21.2 |
 
 Constraints to CLK rise (A0): hold_fall 222.1 ps, setup_fall — ps, setup_rise -24.0 ps
 
 Leakage (nW): !CLK 0.072, CLK & !X 0.160, CLK & X 0.047
 
-Clock cost: CLK pin 6.00 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.8 fJ + cell 91.0 fJ; idle cycle: driver 38.9 fJ + cell 18.6 fJ
+Clock cost: CLK pin 5.99 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.5 fJ + cell 91.9 fJ; idle cycle: driver 38.9 fJ + cell 19.2 fJ
 
-Evaluate delay 252.2 ps, precharge delay 420.8 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 245.7 ps, precharge delay 419.9 ps (function bench, 5 fF, kit clock driver).
 

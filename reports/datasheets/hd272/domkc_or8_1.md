@@ -12,9 +12,9 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 |---|---|
 | A0 | 0.72 |
 | A1 | 0.71 |
-| A2 | 0.78 |
+| A2 | 0.77 |
 | A3 | 0.71 |
-| A4 | 0.78 |
+| A4 | 0.77 |
 | A5 | 0.71 |
 | A6 | 0.78 |
 | A7 | 0.68 |
@@ -24,15 +24,15 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 187.3 | 147.2 | 13.4 |
-| CLK -> X | fall | 241.0 | 76.3 | 34.7 |
-| A0 -> X | rise | 231.7 | 138.8 | 20.0 |
+| CLK -> X | rise | 190.5 | 145.7 | 13.6 |
+| CLK -> X | fall | 241.5 | 66.7 | 34.7 |
+| A0 -> X | rise | 231.7 | 139.0 | 20.0 |
 
-Constraints to CLK rise (A0): hold_fall 169.2 ps, setup_fall — ps, setup_rise -8.0 ps
+Constraints to CLK rise (A0): hold_fall 168.6 ps, setup_fall — ps, setup_rise -8.1 ps
 
 Leakage (nW): !CLK 0.046, CLK & !X 0.055, CLK & X 0.047
 
-Clock cost: CLK pin 6.00 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.7 fJ + cell 71.1 fJ; idle cycle: driver 38.9 fJ + cell 17.3 fJ
+Clock cost: CLK pin 5.99 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.6 fJ + cell 71.6 fJ; idle cycle: driver 38.9 fJ + cell 18.0 fJ
 
-Evaluate delay 199.5 ps, precharge delay 283.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 190.0 ps, precharge delay 285.6 ps (function bench, 5 fF, kit clock driver).
 
