@@ -29,9 +29,11 @@ hd272: $(STAMP)
 hd238: $(STAMP)
 	$(PY) -m fustr.flow --row hd238
 
-# LEF of the hd272 library from the layout (Magic lef write) -> lef/fustr_hd.lef (committed)
+# LEF of both libraries from the layout (Magic lef write) -> lef/fustr_hd.lef,
+# lef/fustr_hs.lef + lef/fustr_hs_site.lef (SITE fustr238; needs `make hd238` first)
 lef: $(STAMP)
 	$(PY) -m fustr.views.lef
+	$(PY) -m fustr.views.lef --row hd238
 
 # routed blocks (OpenROAD-flow-scripts, platform copied into build/blocks):
 # or64 and every-cell block, Magic DRC + netgen LVS -> reports/blocks.md

@@ -95,6 +95,9 @@ def main(argv=None):
                     help="rewrite views and reports from build/<row>/char/results.pkl (no simulation)")
     a = ap.parse_args(argv)
     t_start = time.time()
+    # OpenMP threads of each corner session (the long poles; identical results
+    # with 1 or more threads, checked on the tt deck)
+    os.environ.setdefault("FUSTR_SESSION_THREADS", str(max(1, a.j // 4)))
     row = Row.load(a.row, a.mag)
     if a.ci:
         # reduced tables must not replace the committed full-mode views
@@ -137,8 +140,11 @@ def main(argv=None):
         jobs = {}
         for k in corners:
             jobs[ex.submit(job_session, row.name, a.mag, k, cells, recs, devs[k], a.ci)] = ("session", k, None)
-        for k in cfg["liberty_corners"]:
-            for c in cells:
+        # longest first (clocked cells: setup/hold sweeps), so that no slow job
+        # starts last; results do not depend on the order
+        order = sorted(cells, key=lambda c: (not C.CELLS[c].get("clock"), cells.index(c)))
+        for c in order:
+            for k in cfg["liberty_corners"]:
                 jobs[ex.submit(job_liberty, row.name, a.mag, k, c, recs[c], devs[k]["vbk"], a.ci)] = ("liberty", k, c)
         sessions, libs = {}, {}
         n = len(jobs)

@@ -166,7 +166,11 @@ def run_session(wd: Path, tag: str, items, timeout=7200):
     items [(name, deck, analysis)].  Returns {name: Waves, '_seconds': s}."""
     wd.mkdir(parents=True, exist_ok=True)
     spinit = pdk("sky130A/libs.tech/ngspice/spinit")
-    (wd / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
+    # corner sessions are the long poles of a run: they may use several
+    # OpenMP threads for the BSIM4 model evaluation (FUSTR_SESSION_THREADS,
+    # set by fustr.char.run from the core count); results do not depend on it
+    nt = max(1, int(os.environ.get("FUSTR_SESSION_THREADS", "1")))
+    (wd / ".spiceinit").write_text(spinit.read_text() + f"\nset num_threads={nt}\n")
     ctl = [f"* {tag}", ".control", "set filetype=binary"]
     for name, deck, an in items:
         cir = wd / f"{tag}_{name}.cir"
@@ -175,7 +179,7 @@ def run_session(wd: Path, tag: str, items, timeout=7200):
     ctl += ["quit", ".endc", ""]
     sp = wd / f"{tag}.sp"
     sp.write_text("\n".join(ctl))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS=str(nt), OMP_WAIT_POLICY="PASSIVE")
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", sp.name], cwd=wd, capture_output=True, text=True,
                        timeout=timeout, env=env)

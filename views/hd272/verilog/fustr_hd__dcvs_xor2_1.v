@@ -46,14 +46,14 @@ module fustr_hd__dcvs_xor2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2354, 0.2032);
-        (CLK => X_N) = (0.2594, 0.2278);
-        $setup(A, posedge CLK, -0.0392);
-        $setup(A_N, posedge CLK, -0.0392);
-        $setup(B, posedge CLK, 0.0089);
-        $setup(B_N, posedge CLK, 0.0089);
-        $hold(negedge CLK, A, -0.0526);
-        $hold(negedge CLK, A_N, -0.0526);
+        (CLK => X) = (0.2359, 0.2036);
+        (CLK => X_N) = (0.2595, 0.2279);
+        $setup(A, posedge CLK, -0.0393);
+        $setup(A_N, posedge CLK, -0.0393);
+        $setup(B, posedge CLK, 0.0084);
+        $setup(B_N, posedge CLK, 0.0084);
+        $hold(negedge CLK, A, -0.0527);
+        $hold(negedge CLK, A_N, -0.0527);
         $hold(negedge CLK, B, -0.0670);
         $hold(negedge CLK, B_N, -0.0670);
     endspecify

@@ -50,20 +50,20 @@ module fustr_hd__dcvs_xor3_1 (
         end
     end
     specify
-        (CLK => X) = (0.3104, 0.2281);
-        (CLK => X_N) = (0.3348, 0.2465);
-        $setup(A, posedge CLK, -0.0670);
-        $setup(A_N, posedge CLK, -0.0670);
-        $setup(B, posedge CLK, -0.0487);
-        $setup(B_N, posedge CLK, -0.0487);
-        $setup(C, posedge CLK, -0.0079);
-        $setup(C_N, posedge CLK, -0.0079);
-        $hold(negedge CLK, A, -0.0694);
-        $hold(negedge CLK, A_N, -0.0694);
+        (CLK => X) = (0.3111, 0.2286);
+        (CLK => X_N) = (0.3350, 0.2467);
+        $setup(A, posedge CLK, -0.0672);
+        $setup(A_N, posedge CLK, -0.0672);
+        $setup(B, posedge CLK, -0.0488);
+        $setup(B_N, posedge CLK, -0.0488);
+        $setup(C, posedge CLK, -0.0085);
+        $setup(C_N, posedge CLK, -0.0085);
+        $hold(negedge CLK, A, -0.0696);
+        $hold(negedge CLK, A_N, -0.0696);
         $hold(negedge CLK, B, -0.1331);
         $hold(negedge CLK, B_N, -0.1331);
-        $hold(negedge CLK, C, -0.1418);
-        $hold(negedge CLK, C_N, -0.1418);
+        $hold(negedge CLK, C, -0.1419);
+        $hold(negedge CLK, C_N, -0.1419);
     endspecify
 endmodule
 `endcelldefine

@@ -44,24 +44,24 @@ module fustr_hd__domkb_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.1208, 0.1208);
-        (CLK => X) = (0.1393, 0.2543);
-        $setup(A0, posedge CLK, -0.0155);
-        $setup(A1, posedge CLK, -0.0155);
-        $setup(A2, posedge CLK, -0.0155);
-        $setup(A3, posedge CLK, -0.0155);
-        $setup(A4, posedge CLK, -0.0155);
-        $setup(A5, posedge CLK, -0.0155);
-        $setup(A6, posedge CLK, -0.0155);
-        $setup(A7, posedge CLK, -0.0155);
-        $hold(posedge CLK, A0, 0.1342);
-        $hold(posedge CLK, A1, 0.1342);
-        $hold(posedge CLK, A2, 0.1342);
-        $hold(posedge CLK, A3, 0.1342);
-        $hold(posedge CLK, A4, 0.1342);
-        $hold(posedge CLK, A5, 0.1342);
-        $hold(posedge CLK, A6, 0.1342);
-        $hold(posedge CLK, A7, 0.1342);
+        (A0 => X) = (0.1210, 0.1210);
+        (CLK => X) = (0.1402, 0.2557);
+        $setup(A0, posedge CLK, -0.0156);
+        $setup(A1, posedge CLK, -0.0156);
+        $setup(A2, posedge CLK, -0.0156);
+        $setup(A3, posedge CLK, -0.0156);
+        $setup(A4, posedge CLK, -0.0156);
+        $setup(A5, posedge CLK, -0.0156);
+        $setup(A6, posedge CLK, -0.0156);
+        $setup(A7, posedge CLK, -0.0156);
+        $hold(posedge CLK, A0, 0.1345);
+        $hold(posedge CLK, A1, 0.1345);
+        $hold(posedge CLK, A2, 0.1345);
+        $hold(posedge CLK, A3, 0.1345);
+        $hold(posedge CLK, A4, 0.1345);
+        $hold(posedge CLK, A5, 0.1345);
+        $hold(posedge CLK, A6, 0.1345);
+        $hold(posedge CLK, A7, 0.1345);
     endspecify
 endmodule
 `endcelldefine

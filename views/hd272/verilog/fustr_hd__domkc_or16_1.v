@@ -58,40 +58,40 @@ module fustr_hd__domkc_or16_1 (
         end
     end
     specify
-        (A0 => X) = (0.2670, 0.2670);
-        (CLK => X) = (0.2515, 0.3139);
-        $setup(A0, posedge CLK, -0.0240);
-        $setup(A1, posedge CLK, -0.0240);
-        $setup(A10, posedge CLK, -0.0240);
-        $setup(A11, posedge CLK, -0.0240);
-        $setup(A12, posedge CLK, -0.0240);
-        $setup(A13, posedge CLK, -0.0240);
-        $setup(A14, posedge CLK, -0.0240);
-        $setup(A15, posedge CLK, -0.0240);
-        $setup(A2, posedge CLK, -0.0240);
-        $setup(A3, posedge CLK, -0.0240);
-        $setup(A4, posedge CLK, -0.0240);
-        $setup(A5, posedge CLK, -0.0240);
-        $setup(A6, posedge CLK, -0.0240);
-        $setup(A7, posedge CLK, -0.0240);
-        $setup(A8, posedge CLK, -0.0240);
-        $setup(A9, posedge CLK, -0.0240);
-        $hold(posedge CLK, A0, 0.2221);
-        $hold(posedge CLK, A1, 0.2221);
-        $hold(posedge CLK, A10, 0.2221);
-        $hold(posedge CLK, A11, 0.2221);
-        $hold(posedge CLK, A12, 0.2221);
-        $hold(posedge CLK, A13, 0.2221);
-        $hold(posedge CLK, A14, 0.2221);
-        $hold(posedge CLK, A15, 0.2221);
-        $hold(posedge CLK, A2, 0.2221);
-        $hold(posedge CLK, A3, 0.2221);
-        $hold(posedge CLK, A4, 0.2221);
-        $hold(posedge CLK, A5, 0.2221);
-        $hold(posedge CLK, A6, 0.2221);
-        $hold(posedge CLK, A7, 0.2221);
-        $hold(posedge CLK, A8, 0.2221);
-        $hold(posedge CLK, A9, 0.2221);
+        (A0 => X) = (0.2668, 0.2668);
+        (CLK => X) = (0.2528, 0.3153);
+        $setup(A0, posedge CLK, -0.0246);
+        $setup(A1, posedge CLK, -0.0246);
+        $setup(A10, posedge CLK, -0.0246);
+        $setup(A11, posedge CLK, -0.0246);
+        $setup(A12, posedge CLK, -0.0246);
+        $setup(A13, posedge CLK, -0.0246);
+        $setup(A14, posedge CLK, -0.0246);
+        $setup(A15, posedge CLK, -0.0246);
+        $setup(A2, posedge CLK, -0.0246);
+        $setup(A3, posedge CLK, -0.0246);
+        $setup(A4, posedge CLK, -0.0246);
+        $setup(A5, posedge CLK, -0.0246);
+        $setup(A6, posedge CLK, -0.0246);
+        $setup(A7, posedge CLK, -0.0246);
+        $setup(A8, posedge CLK, -0.0246);
+        $setup(A9, posedge CLK, -0.0246);
+        $hold(posedge CLK, A0, 0.2233);
+        $hold(posedge CLK, A1, 0.2233);
+        $hold(posedge CLK, A10, 0.2233);
+        $hold(posedge CLK, A11, 0.2233);
+        $hold(posedge CLK, A12, 0.2233);
+        $hold(posedge CLK, A13, 0.2233);
+        $hold(posedge CLK, A14, 0.2233);
+        $hold(posedge CLK, A15, 0.2233);
+        $hold(posedge CLK, A2, 0.2233);
+        $hold(posedge CLK, A3, 0.2233);
+        $hold(posedge CLK, A4, 0.2233);
+        $hold(posedge CLK, A5, 0.2233);
+        $hold(posedge CLK, A6, 0.2233);
+        $hold(posedge CLK, A7, 0.2233);
+        $hold(posedge CLK, A8, 0.2233);
+        $hold(posedge CLK, A9, 0.2233);
     endspecify
 endmodule
 `endcelldefine

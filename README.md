@@ -23,11 +23,25 @@ abutment arrays (our cells with each other, in normal and flipped rows, and mixe
 against the xschem netlist, and by an XOR against every same-width kit cell. It prints a
 summary table and writes `reports/hd272_signoff.md`; it exits non-zero if any check fails.
 
-The test command CI runs (`.ci/run`) is `make` followed by:
+The test command CI runs (`.ci/run`) is `make test`, after every stage of the main job and
+of characterisation and blocks:
 
 ```
+make deps hd272 hd238 lef           # both rows rebuilt and signed off; LEF of both rows
+git diff --exit-code -- lef         # committed LEF equals the regenerated one
+make char                           # hd272: extraction, ngspice benches, Liberty, OpenSTA, recheck
+make char ROW=hd238 MAG=build/hd238/mag
+git diff --exit-code -- views/*/lib # committed Liberty equals the regenerated one
+make blocks                         # OpenROAD blocks, merged-GDS DRC + LVS, OpenSTA
 make test
 ```
+
+`.ci/run` prints a timing line per stage and the total with the core count. On this
+machine (8 cores) the whole list takes about 40 minutes, dominated by the two
+characterisation runs (one ngspice session per corner is the long pole); on 2 cores the
+characterisation alone would take roughly four times as long and the list would not hold
+60 minutes — it would need the corner sessions split per cell group (which the issue's
+"one session per corner" rules out) or a second machine.
 
 ## Characterisation (`make char`, issue 4)
 

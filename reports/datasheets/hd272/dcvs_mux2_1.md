@@ -10,28 +10,28 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.74 |
-| A0_N | 0.69 |
-| A1 | 0.67 |
-| A1_N | 0.76 |
-| CLK | 2.60 |
+| A0 | 0.75 |
+| A0_N | 0.70 |
+| A1 | 0.68 |
+| A1_N | 0.78 |
+| CLK | 2.62 |
 | S | 0.59 |
-| S_N | 0.61 |
+| S_N | 0.64 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 244.7 | 117.6 | 11.3 |
-| CLK -> X | fall | 210.7 | 67.7 | 25.4 |
-| CLK -> X_N | rise | 281.7 | 127.9 | 15.7 |
-| CLK -> X_N | fall | 248.8 | 73.2 | 28.4 |
+| CLK -> X | rise | 245.3 | 117.9 | 11.3 |
+| CLK -> X | fall | 211.2 | 67.9 | 25.5 |
+| CLK -> X_N | rise | 281.8 | 127.8 | 15.6 |
+| CLK -> X_N | fall | 248.8 | 73.1 | 28.4 |
 
-Constraints to CLK rise (A0): hold_fall -88.4 ps, hold_rise -59.9 ps, setup_fall -25.7 ps, setup_rise -17.5 ps
+Constraints to CLK rise (A0): hold_fall -88.5 ps, hold_rise -60.1 ps, setup_fall -25.7 ps, setup_rise -17.9 ps
 
-Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 34.170, CLK & A0 & !A1 & !S 39.689, CLK & A0 & !A1 & S 0.201, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
+Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 34.183, CLK & A0 & !A1 & !S 39.707, CLK & A0 & !A1 & S 0.200, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
 
-Clock cost: CLK pin 2.60 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 56.8 fJ
+Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 56.8 fJ
 
-Evaluate delay 282.2 ps, precharge delay 235.7 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 282.3 ps, precharge delay 235.8 ps (function bench, 5 fF, kit clock driver).
 

@@ -11,25 +11,25 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 | pin | C (fF) |
 |---|---|
 | A | 1.35 |
-| A_N | 1.40 |
-| B | 0.60 |
-| B_N | 0.62 |
-| CLK | 2.60 |
+| A_N | 1.41 |
+| B | 0.59 |
+| B_N | 0.64 |
+| CLK | 2.63 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 235.4 | 117.4 | 10.6 |
-| CLK -> X | fall | 203.2 | 67.0 | 24.6 |
-| CLK -> X_N | rise | 259.4 | 121.5 | 14.7 |
-| CLK -> X_N | fall | 227.8 | 72.7 | 25.8 |
+| CLK -> X | rise | 235.9 | 117.5 | 10.6 |
+| CLK -> X | fall | 203.6 | 67.0 | 24.7 |
+| CLK -> X_N | rise | 259.5 | 121.4 | 14.7 |
+| CLK -> X_N | fall | 227.9 | 72.7 | 25.8 |
 
-Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.6 ps, setup_fall -41.0 ps, setup_rise -39.2 ps
+Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.7 ps, setup_fall -41.1 ps, setup_rise -39.3 ps
 
-Leakage (nW): !CLK 0.049, CLK & !A & !B 0.099, CLK & !A & B 22.066, CLK & A & !B 41.041, CLK & A & B 44.752
+Leakage (nW): !CLK 0.049, CLK & !A & !B 0.099, CLK & !A & B 20.716, CLK & A & !B 41.052, CLK & A & B 44.073
 
-Clock cost: CLK pin 2.60 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 55.2 fJ
+Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 55.3 fJ
 
-Evaluate delay 261.2 ps, precharge delay 214.4 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 261.4 ps, precharge delay 214.6 ps (function bench, 5 fF, kit clock driver).
 

@@ -15,23 +15,23 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 | B | 1.26 |
 | B_N | 1.41 |
 | C | 0.61 |
-| CLK | 2.59 |
-| C_N | 0.61 |
+| CLK | 2.62 |
+| C_N | 0.64 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 310.4 | 129.2 | 11.8 |
-| CLK -> X | fall | 228.1 | 72.4 | 29.3 |
-| CLK -> X_N | rise | 334.8 | 134.1 | 16.2 |
-| CLK -> X_N | fall | 246.5 | 76.3 | 29.6 |
+| CLK -> X | rise | 311.1 | 129.4 | 11.8 |
+| CLK -> X | fall | 228.6 | 72.5 | 29.4 |
+| CLK -> X_N | rise | 335.0 | 134.4 | 16.1 |
+| CLK -> X_N | fall | 246.7 | 76.4 | 29.6 |
 
-Constraints to CLK rise (A): hold_fall -88.8 ps, hold_rise -69.4 ps, setup_fall -70.8 ps, setup_rise -67.0 ps
+Constraints to CLK rise (A): hold_fall -88.7 ps, hold_rise -69.6 ps, setup_fall -71.1 ps, setup_rise -67.2 ps
 
-Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 15.583, CLK & !A & !B & C 47.796, CLK & !A & B & !C 76.933, CLK & !A & B & C 95.797, CLK & A & !B & !C 51.188, CLK & A & !B & C 59.375, CLK & A & B & !C 45.781, CLK & A & B & C 81.916
+Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 15.581, CLK & !A & !B & C 47.136, CLK & !A & B & !C 77.029, CLK & !A & B & C 93.853, CLK & A & !B & !C 51.247, CLK & A & !B & C 58.137, CLK & A & B & !C 45.793, CLK & A & B & C 80.046
 
-Clock cost: CLK pin 2.59 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 61.1 fJ
+Clock cost: CLK pin 2.61 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 61.1 fJ
 
-Evaluate delay 344.0 ps, precharge delay 236.7 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 344.3 ps, precharge delay 236.9 ps (function bench, 5 fF, kit clock driver).
 

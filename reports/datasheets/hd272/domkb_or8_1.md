@@ -17,22 +17,22 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A4 | 0.77 |
 | A5 | 0.70 |
 | A6 | 0.77 |
-| A7 | 0.68 |
-| CLK | 5.64 |
+| A7 | 0.70 |
+| CLK | 5.76 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 139.3 | 136.5 | 15.0 |
-| CLK -> X | fall | 254.3 | 71.2 | 37.3 |
-| A0 -> X | rise | 120.8 | 147.9 | 46.3 |
+| CLK -> X | rise | 140.2 | 136.9 | 14.9 |
+| CLK -> X | fall | 255.7 | 70.7 | 37.6 |
+| A0 -> X | rise | 121.0 | 148.1 | 46.3 |
 
-Constraints to CLK rise (A0): hold_fall 134.2 ps, setup_fall — ps, setup_rise -15.5 ps
+Constraints to CLK rise (A0): hold_fall 134.5 ps, setup_fall — ps, setup_rise -15.6 ps
 
-Leakage (nW): !CLK 0.046, CLK & !X 160190.143, CLK & X 244.943
+Leakage (nW): !CLK 0.046, CLK & !X 160190.245, CLK & X 244.943
 
-Clock cost: CLK pin 5.67 fF (footer 1.05 fF, keeper_control 2.00 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.0 fJ + cell 74.7 fJ; idle cycle: driver 37.8 fJ + cell 331.2 fJ
+Clock cost: CLK pin 5.79 fF (footer 1.05 fF, keeper_control 2.00 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.5 fJ + cell 75.0 fJ; idle cycle: driver 38.2 fJ + cell 331.1 fJ
 
-Evaluate delay 137.7 ps, precharge delay 302.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 138.7 ps, precharge delay 303.8 ps (function bench, 5 fF, kit clock driver).
 

@@ -16,8 +16,8 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A11 | 0.71 |
 | A12 | 0.77 |
 | A13 | 0.71 |
-| A14 | 0.77 |
-| A15 | 0.68 |
+| A14 | 0.78 |
+| A15 | 0.70 |
 | A2 | 0.77 |
 | A3 | 0.71 |
 | A4 | 0.77 |
@@ -26,21 +26,21 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A7 | 0.71 |
 | A8 | 0.77 |
 | A9 | 0.71 |
-| CLK | 5.95 |
+| CLK | 6.05 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 251.5 | 147.0 | 18.0 |
-| CLK -> X | fall | 313.9 | 81.2 | 46.7 |
-| A0 -> X | rise | 267.0 | 142.3 | 21.2 |
+| CLK -> X | rise | 252.8 | 146.8 | 17.9 |
+| CLK -> X | fall | 315.3 | 78.1 | 47.1 |
+| A0 -> X | rise | 266.8 | 142.2 | 21.1 |
 
-Constraints to CLK rise (A0): hold_fall 222.1 ps, setup_fall — ps, setup_rise -24.0 ps
+Constraints to CLK rise (A0): hold_fall 223.3 ps, setup_fall — ps, setup_rise -24.6 ps
 
-Leakage (nW): !CLK 0.072, CLK & !X 0.160, CLK & X 0.047
+Leakage (nW): !CLK 0.072, CLK & !X 0.148, CLK & X 0.047
 
-Clock cost: CLK pin 5.99 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.5 fJ + cell 91.9 fJ; idle cycle: driver 38.9 fJ + cell 19.2 fJ
+Clock cost: CLK pin 6.08 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.0 fJ + cell 92.2 fJ; idle cycle: driver 39.2 fJ + cell 19.2 fJ
 
-Evaluate delay 245.7 ps, precharge delay 419.9 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 247.2 ps, precharge delay 421.2 ps (function bench, 5 fF, kit clock driver).
 

@@ -17,22 +17,22 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A4 | 0.77 |
 | A5 | 0.71 |
 | A6 | 0.78 |
-| A7 | 0.68 |
-| CLK | 5.98 |
+| A7 | 0.70 |
+| CLK | 6.07 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 190.5 | 145.7 | 13.6 |
-| CLK -> X | fall | 241.5 | 66.7 | 34.7 |
-| A0 -> X | rise | 231.7 | 139.0 | 20.0 |
+| CLK -> X | rise | 191.8 | 147.1 | 13.5 |
+| CLK -> X | fall | 242.8 | 65.9 | 35.1 |
+| A0 -> X | rise | 231.5 | 138.7 | 19.9 |
 
-Constraints to CLK rise (A0): hold_fall 168.6 ps, setup_fall — ps, setup_rise -8.1 ps
+Constraints to CLK rise (A0): hold_fall 170.2 ps, setup_fall — ps, setup_rise -8.3 ps
 
 Leakage (nW): !CLK 0.046, CLK & !X 0.055, CLK & X 0.047
 
-Clock cost: CLK pin 5.99 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.6 fJ + cell 71.6 fJ; idle cycle: driver 38.9 fJ + cell 18.0 fJ
+Clock cost: CLK pin 6.08 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.1 fJ + cell 71.9 fJ; idle cycle: driver 39.2 fJ + cell 17.9 fJ
 
-Evaluate delay 190.0 ps, precharge delay 285.6 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 191.7 ps, precharge delay 287.2 ps (function bench, 5 fF, kit clock driver).
 

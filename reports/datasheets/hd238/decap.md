@@ -1,0 +1,14 @@
+# fustr_hs__decap
+
+Function: `decoupling capacitance`; area 4.379 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/decap_layout.png) | ![schematic](img/decap_schematic.svg) |
+
+Devices (schematic): MN0 nfet_01v8 0.42/1.0, MP0 pfet_01v8_hvt 0.64/1.0
+
+Leakage (nW): all -0.000
+
+DC / transient test: capacitance 9.764e-15, leakage -6.742e-07 (SI units)
+

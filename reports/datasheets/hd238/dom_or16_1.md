@@ -1,0 +1,46 @@
+# fustr_hs__dom_or16_1
+
+Function: `X = A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15 (evaluate: CLK=1)`; area 27.370 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/dom_or16_1_layout.png) | ![schematic](img/dom_or16_1_schematic.svg) |
+
+Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 nfet_01v8 0.42/0.15, MNE2 nfet_01v8 0.42/0.15, MNE3 nfet_01v8 0.42/0.15, MNE4 nfet_01v8 0.42/0.15, MNE5 nfet_01v8 0.42/0.15, MNE6 nfet_01v8 0.42/0.15, MNE7 nfet_01v8 0.42/0.15, MNE8 nfet_01v8 0.42/0.15, MNE9 nfet_01v8 0.42/0.15, MNE10 nfet_01v8 0.42/0.15, MNE11 nfet_01v8 0.42/0.15, MNE12 nfet_01v8 0.42/0.15, MNE13 nfet_01v8 0.42/0.15, MNE14 nfet_01v8 0.42/0.15, MNE15 nfet_01v8 0.42/0.15, MNF0 nfet_01v8 0.42/0.15, MNF1 nfet_01v8 0.42/0.15, MNO nfet_01v8 0.42/0.15, MPO pfet_01v8_hvt 0.64/0.15, MPK pfet_01v8_hvt 0.42/0.5
+
+| pin | C (fF) |
+|---|---|
+| A0 | 0.65 |
+| A1 | 0.61 |
+| A10 | 0.66 |
+| A11 | 0.61 |
+| A12 | 0.66 |
+| A13 | 0.61 |
+| A14 | 0.66 |
+| A15 | 0.59 |
+| A2 | 0.66 |
+| A3 | 0.61 |
+| A4 | 0.66 |
+| A5 | 0.61 |
+| A6 | 0.66 |
+| A7 | 0.61 |
+| A8 | 0.66 |
+| A9 | 0.61 |
+| CLK | 1.91 |
+
+Timing at 80 ps input slew, 4 fF load:
+
+| arc | output edge | delay ps | transition ps | internal energy fJ |
+|---|---|---|---|---|
+| CLK -> X | rise | 263.8 | 120.4 | 14.0 |
+| CLK -> X | fall | 321.8 | 86.8 | 42.2 |
+| A0 -> X | rise | 247.1 | 118.0 | 14.9 |
+
+Constraints to CLK rise (A0): hold_fall 235.2 ps, setup_fall -155.5 ps, setup_rise -33.5 ps
+
+Leakage (nW): !CLK 0.058, CLK & !X 0.023, CLK & X 0.034
+
+Clock cost: CLK pin 1.92 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.6 fJ + cell 85.0 fJ; idle cycle: driver 25.2 fJ + cell 3.5 fJ
+
+Evaluate delay 255.4 ps, precharge delay 422.4 ps (function bench, 5 fF, kit clock driver).
+

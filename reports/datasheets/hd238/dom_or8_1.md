@@ -1,0 +1,38 @@
+# fustr_hs__dom_or8_1
+
+Function: `X = A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 (evaluate: CLK=1)`; area 18.612 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/dom_or8_1_layout.png) | ![schematic](img/dom_or8_1_schematic.svg) |
+
+Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 nfet_01v8 0.42/0.15, MNE2 nfet_01v8 0.42/0.15, MNE3 nfet_01v8 0.42/0.15, MNE4 nfet_01v8 0.42/0.15, MNE5 nfet_01v8 0.42/0.15, MNE6 nfet_01v8 0.42/0.15, MNE7 nfet_01v8 0.42/0.15, MNF0 nfet_01v8 0.42/0.15, MNF1 nfet_01v8 0.42/0.15, MNO nfet_01v8 0.42/0.15, MPO pfet_01v8_hvt 0.64/0.15, MPK pfet_01v8_hvt 0.42/0.5
+
+| pin | C (fF) |
+|---|---|
+| A0 | 0.65 |
+| A1 | 0.61 |
+| A2 | 0.66 |
+| A3 | 0.61 |
+| A4 | 0.66 |
+| A5 | 0.61 |
+| A6 | 0.66 |
+| A7 | 0.59 |
+| CLK | 1.92 |
+
+Timing at 80 ps input slew, 4 fF load:
+
+| arc | output edge | delay ps | transition ps | internal energy fJ |
+|---|---|---|---|---|
+| CLK -> X | rise | 221.5 | 115.6 | 12.8 |
+| CLK -> X | fall | 245.6 | 77.4 | 29.5 |
+| A0 -> X | rise | 210.0 | 112.9 | 13.6 |
+
+Constraints to CLK rise (A0): hold_fall 190.6 ps, setup_fall -121.3 ps, setup_rise -21.2 ps
+
+Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
+
+Clock cost: CLK pin 1.92 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.6 fJ + cell 66.5 fJ; idle cycle: driver 25.3 fJ + cell 2.0 fJ
+
+Evaluate delay 213.5 ps, precharge delay 284.4 ps (function bench, 5 fF, kit clock driver).
+

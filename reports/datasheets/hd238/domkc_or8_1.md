@@ -1,0 +1,38 @@
+# fustr_hs__domkc_or8_1
+
+Function: `X = A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 (evaluate: CLK=1)`; area 24.086 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/domkc_or8_1_layout.png) | ![schematic](img/domkc_or8_1_schematic.svg) |
+
+Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 nfet_01v8 0.42/0.15, MNE2 nfet_01v8 0.42/0.15, MNE3 nfet_01v8 0.42/0.15, MNE4 nfet_01v8 0.42/0.15, MNE5 nfet_01v8 0.42/0.15, MNE6 nfet_01v8 0.42/0.15, MNE7 nfet_01v8 0.42/0.15, MNF0 nfet_01v8 0.42/0.15, MNF1 nfet_01v8 0.42/0.15, MNO nfet_01v8 0.42/0.15, MPO pfet_01v8_hvt 0.64/0.15, MNC nfet_01v8 0.42/0.15, MPC pfet_01v8_hvt 0.42/0.15, MPPC pfet_01v8_hvt 0.42/0.15, MNTG nfet_01v8 0.42/0.15, MPTG pfet_01v8_hvt 0.42/0.15, MPK pfet_01v8_hvt 0.42/0.5
+
+| pin | C (fF) |
+|---|---|
+| A0 | 0.65 |
+| A1 | 0.61 |
+| A2 | 0.66 |
+| A3 | 0.61 |
+| A4 | 0.66 |
+| A5 | 0.61 |
+| A6 | 0.66 |
+| A7 | 0.62 |
+| CLK | 5.95 |
+
+Timing at 80 ps input slew, 4 fF load:
+
+| arc | output edge | delay ps | transition ps | internal energy fJ |
+|---|---|---|---|---|
+| CLK -> X | rise | 189.9 | 151.6 | 14.0 |
+| CLK -> X | fall | 243.6 | 65.5 | 34.9 |
+| A0 -> X | rise | 234.1 | 140.7 | 20.6 |
+
+Constraints to CLK rise (A0): hold_fall 146.2 ps, setup_fall — ps, setup_rise -7.8 ps
+
+Leakage (nW): !CLK 0.046, CLK & !X 0.056, CLK & X 0.047
+
+Clock cost: CLK pin 5.95 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.2 fJ + cell 72.5 fJ; idle cycle: driver 38.8 fJ + cell 18.6 fJ
+
+Evaluate delay 188.8 ps, precharge delay 287.4 ps (function bench, 5 fF, kit clock driver).
+

@@ -1,0 +1,14 @@
+# fustr_hs__tap
+
+Function: `well and substrate tap`; area 1.095 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/tap_layout.png) | ![schematic](img/tap_schematic.svg) |
+
+No devices.
+
+Leakage (nW): all 0.000
+
+DC / transient test: current 4.57e-14, leakage 8.226e-14 (SI units)
+

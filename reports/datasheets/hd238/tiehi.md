@@ -1,0 +1,14 @@
+# fustr_hs__tiehi
+
+Function: `HI = 1`; area 4.379 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/tiehi_layout.png) | ![schematic](img/tiehi_schematic.svg) |
+
+Devices (schematic): MP0 pfet_01v8_hvt 0.64/0.15, MN0 nfet_01v8 0.42/0.15
+
+Leakage (nW): all 0.000
+
+DC / transient test: leakage -2.864e-08, load_current 1e-05, out_level 1.73 (SI units)
+

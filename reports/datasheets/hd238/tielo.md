@@ -1,0 +1,14 @@
+# fustr_hs__tielo
+
+Function: `LO = 0`; area 4.379 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+
+| layout | schematic |
+|---|---|
+| ![layout](img/tielo_layout.png) | ![schematic](img/tielo_schematic.svg) |
+
+Devices (schematic): MN0 nfet_01v8 0.42/0.15, MP0 pfet_01v8_hvt 0.64/0.15
+
+Leakage (nW): all 0.000
+
+DC / transient test: leakage -2.834e-08, load_current 1e-05, out_level 0.02333 (SI units)
+
