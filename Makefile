@@ -5,7 +5,7 @@ PY      ?= python3
 BUILD   := build
 STAMP   := $(BUILD)/.deps
 
-.PHONY: all deps schematics hd272 hd238 lef blocks char char-ci char-check test clean
+.PHONY: all deps schematics hd272 hd238 lef blocks blocks-hs char char-ci char-check test clean
 
 all: hd272 hd238 lef
 
@@ -38,7 +38,13 @@ lef: $(STAMP)
 # routed blocks (OpenROAD-flow-scripts, platform copied into build/blocks):
 # or64 and every-cell block, Magic DRC + netgen LVS -> reports/blocks.md
 blocks: $(STAMP)
-	$(PY) -m fustr.blocks
+	$(PY) -m fustr.blocks --row hd272
+
+# the 2.38 um row blocks (or64_hs, allcells_hs) on a platform derived from
+# sky130hd in build/blocks_hs.  Blocked: the retargeted dom_or cells' CLK pin
+# has no router access point (reports/blocks_issues.md); not in CI until fixed.
+blocks-hs: $(STAMP)
+	$(PY) -m fustr.blocks --row hd238
 
 # characterisation (issue 4): RC extraction, ngspice benches per corner, Liberty
 # tt/ss/ff (views/hd272/lib), Verilog (views/hd272/verilog), OpenSTA, reports/char*.

@@ -4,13 +4,15 @@
 # fill_4 at the same place, so that the block holds decap and every fill.
 # (A second filler_placement cannot follow a first: it does not see the
 # first one's CORE SPACER instances as occupied.)
-filler_placement -prefix FILL_ {fustr_hd__decap fustr_hd__fill_2 fustr_hd__fill_1}
+# library prefix: fustr_hd (2.72 um row) or FUSTR_PREFIX (fustr_hs, 2.38 um row)
+set p [expr {[info exists ::env(FUSTR_PREFIX)] ? $::env(FUSTR_PREFIX) : "fustr_hd"}]
+filler_placement -prefix FILL_ [list ${p}__decap ${p}__fill_2 ${p}__fill_1]
 set block [ord::get_db_block]
-set f4 [[ord::get_db] findMaster fustr_hd__fill_4]
+set f4 [[ord::get_db] findMaster ${p}__fill_4]
 set i 0
 set swap {}
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] eq "fustr_hd__decap"} {
+  if {[[$inst getMaster] getName] eq "${p}__decap"} {
     if {$i % 2} { lappend swap $inst }
     incr i
   }

@@ -19,8 +19,8 @@ li link at y 1.595..1.765 that also takes the keeper gate pad (polycont
 0.235 below the keeper diff, licon.9 + psdm.5a).  D0 poly pad at the left
 end (li jumper to the tree's last D0 contact, or a corridor), D1 poly pad at
 the right end (MD).  Met1 tracks (y): M0 0.51 (mcon on N contacts: TL |
-FOOT | TR), MD 0.95 (D1 across: D1 pad, D1 precharge contact through a li
-column), T2 1.69 (free in the block: used to bring a tree node back to TR
+FOOT | TR), MD 0.93 (D1 across: D1 pad, D1 precharge contact through a li
+column), T2 1.71 (free in the block: used to bring a tree node back to TR
 through a corridor right of the block), TT 2.21 (D0: corridor left of the
 block, D0 precharge contact).  No own met1 anywhere between MD and T2, so
 every pin lets a router via land at y ~1.32.
@@ -48,7 +48,7 @@ YCN = 0.51
 YP1 = 2.42                # hvt P top
 YCP = 2.21                # hvt P contact centre
 YQ0, YQ1, YCQ = 1.56, 1.98, 1.77   # precharge strip (pfet_01v8, top <= 1.98)
-M0, MD, T1, T2, TT = 0.51, 0.95, 1.32, 1.69, 2.21
+M0, MD, T1, T2, TT = 0.51, 0.93, 1.32, 1.71, 2.21
 YPAD = 1.20           # OUT input pads
 YKP = 1.68            # keeper gate pads (licon.9+psdm.5a 0.235 below the keeper diff)
 YL0, YL1 = 1.595, 1.765   # X/X_N li links

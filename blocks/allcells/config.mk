@@ -31,3 +31,6 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export PRE_CTS_TCL = $(FUSTR_BLOCKS)/keep_clock_net.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FUSTR_BLOCKS)/antenna_nets.tcl
 export POST_DETAIL_ROUTE_TCL = $(FUSTR_BLOCKS)/fill_decap.tcl
+# detailed routing converges in a few iterations on a routable block; stop after 20 (default 64)
+# so that a block that does not route fails in minutes (the violations stay in the report)
+export DETAILED_ROUTE_END_ITERATION = 20

@@ -5,12 +5,19 @@ structural netlist, Magic full DRC and the kit's KLayout deck on the merged
 GDS, netgen LVS, OpenSTA (with a characterised Liberty).  Writes
 reports/blocks.md; exit 1 if any block fails.
 
-    python3 -m fustr.blocks [--blocks or64 allcells] [--build build/blocks] [--report ...]
+2.38 um row (hd238, blocks *_hs): views, retargeted cells and a platform
+derived from sky130hd are built in build/blocks_hs (fustr.blocks.hs).
+Each block's result is kept in <build>/<block>.result.json; the report
+lists every block that has a result (one table, a row column).
+
+    python3 -m fustr.blocks [--blocks or64 allcells or64_hs allcells_hs] [--row hd272|hd238]
+                            [--build build/blocks] [--build-hs build/blocks_hs] [--report ...]
 """
 from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -19,12 +26,24 @@ from .. import circuits as C
 from ..layout import ROOT
 from . import check, netlist, orfs, sta
 
-BLOCKS = ["or64", "allcells"]
-EXTRA = {"or64": [], "allcells": ["decap"]}          # views needed besides the netlist's cells
+BLOCKS = ["or64", "allcells", "or64_hs", "allcells_hs"]
+EXTRA = {"or64": [], "allcells": ["decap"], "or64_hs": [], "allcells_hs": ["decap"]}  # views besides the netlist's cells
+ROWS = {"hd272": "fustr_hd", "hd238": "fustr_hs"}
+
+
+def row_of(block):
+    return "hd238" if block.endswith("_hs") else "hd272"
 
 
 def fills(block):
-    return [C.full_name(f) for f in orfs.FILLS]
+    return [f"{ROWS[row_of(block)]}__{f}" for f in orfs.FILLS]
+
+
+def block_cells(block):
+    pre = ROWS[row_of(block)]
+    v = (netlist.BLOCKS_DIR / block / f"{block}.v").read_text()
+    used = set(re.findall(rf"^\s*{pre}__(\w+)\s", v, re.M))
+    return [c for c in C.CELLS if c in used]
 
 
 def metrics(work: Path, block: str) -> dict:
@@ -38,7 +57,7 @@ def metrics(work: Path, block: str) -> dict:
 
 
 def one_block(block, build, v, plat, log=print) -> dict:
-    r = {"block": block}
+    r = {"block": block, "row": row_of(block), "when": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     work = build / block
     t0 = time.time()
     try:
@@ -69,55 +88,67 @@ def one_block(block, build, v, plat, log=print) -> dict:
     r["klayout_drc"], r["klayout_counts"] = check.klayout_drc(gds, wd)
     log(f"[{block}] KLayout deck: {r['klayout_drc']}")
     lay = check.extract(gds, block, wd)
-    spice = sorted((v["mag"].parent / "sch").glob("*.spice"))
+    spice = v.get("sch") or sorted((v["mag"].parent / "sch").glob("*.spice"))
     r["lvs_ok"], r["lvs"] = check.lvs(lay, pwr, spice, block, wd)
     log(f"[{block}] LVS: {r['lvs']}")
-    masters = sorted({m for m in counts if m.startswith(C.LIB + "__")} - check.FLOW_CELLS)
+    masters = sorted({m for m in counts if m.startswith(ROWS[r["row"]] + "__")} - check.FLOW_CELLS)
     r["sta"] = sta.run(block, res / "6_final.v", res / "6_final.spef",
-                       netlist.BLOCKS_DIR / block / "constraint.sdc", masters, wd)
+                       netlist.BLOCKS_DIR / block / "constraint.sdc", masters, wd, r["row"])
     r["check_s"] = time.time() - t1
     return r
 
 
 def passed(r):
     return ("error" not in r and r.get("netlist_ok") and r.get("magic_drc") == 0
+            and (r.get("metrics") or {}).get("detailedroute__route__drc_errors") == 0
             and r.get("klayout_drc") == 0 and r.get("lvs_ok"))
 
 
 def fmt_counts(counts):
-    ours = {m: n for m, n in counts.items() if m.startswith(C.LIB)}
-    kit = {m: n for m, n in counts.items() if not m.startswith(C.LIB)}
+    ours = {m: n for m, n in counts.items() if m.startswith("fustr_")}
+    kit = {m: n for m, n in counts.items() if not m.startswith("fustr_")}
     short = lambda d: ", ".join(f"{n} {m.split('__', 1)[1]}" for m, n in sorted(d.items()))
     return short(ours), short(kit)
 
 
-def report(rs, v, total_s, views_s) -> str:
-    L = ["# Routed blocks (hd272 row, sky130hd platform)", "",
+def report(rs, times) -> str:
+    L = ["# Routed blocks (hd272 and hd238 rows)", "",
          "Written by `make blocks` (`python3 -m fustr.blocks`). OpenROAD-flow-scripts "
-         f"({orfs.FLOW_HOME}) on a copy of the sky130hd platform in build/blocks (our tap as "
-         "TAP_CELL_NAME), structural netlists of blocks/ (no synthesis; instances and signal "
-         "nets dont_touch, CTS kept off the netlist's own CLK buffer, antenna diodes allowed), "
-         "our LEF/GDS from the layout, 100 x 100 um die.",
-         f"Liberty for P&R: **{v['lib_kind']}** (`{Path(v['lib']).name}`, fustr.views.interim_lib: "
-         "pins, areas, functions and ngspice-measured input capacitances, no timing arcs; the "
-         "flow is not timing-driven). Timing: OpenSTA with the kit's Liberty and the characterised "
-         "Liberty of fustr/char (views/hd272/lib) at tt and ss, routed SPEF, blocks/<block>/constraint.sdc, "
-         "propagated clock; a block whose cells that Liberty does not cover is reported 'not timed'.",
+         f"({orfs.FLOW_HOME}), structural netlists of blocks/ (no synthesis; instances and signal "
+         "nets dont_touch, CTS kept off the netlist's own CLK buffer), our LEF/GDS from the layout, "
+         "100 x 100 um die.",
+         "",
+         "- **hd272** (2.72 um row): a copy of the sky130hd platform in build/blocks (our tap as "
+         "TAP_CELL_NAME); kit cells beside ours; antenna diodes (kit diode_2) allowed.",
+         "- **hd238** (2.38 um row, `fustr_hs`): a platform derived from sky130hd built at run time in "
+         "build/blocks_hs (fustr.blocks.hs): SITE fustr238 0.46 x 2.38 added to the tech LEF copy and "
+         "used as PLACE_SITE, our hd238 LEF/GDS/Liberty only (kit cells are 2.72 um high), tap "
+         "fustr_hs__tap every tap.max_spacing (templates/hd238.yaml), met1 followpin rails 0.48, "
+         "sky130hd tracks (met1 0.34 pitch: 7 per row), antenna repair off (no diode cell of ours); "
+         "the hd238 cells retargeted from freshly drawn hd272 sources and signed off (Magic full DRC, "
+         "LVS) there.",
+         "",
+         "Liberty for P&R: **interim** (fustr.views.interim_lib: pins, areas, functions and "
+         "ngspice-measured input capacitances, no timing arcs; the flow is not timing-driven). Timing: "
+         "OpenSTA with the characterised Liberty of fustr/char (views/<row>/lib) at tt and ss (and the "
+         "kit's Liberty), routed SPEF, blocks/<block>/constraint.sdc, propagated clock; a block whose "
+         "cells that Liberty does not cover is reported 'not timed'.",
          "", "Sign-off of the merged GDS: Magic DRC (full style, flattened), the kit's KLayout deck "
          "(feol, beol, offgrid), netgen LVS of the Magic extraction against the routed netlist with "
-         "power (our cells' xschem netlists, the kit's spice); the routed netlist is checked to be "
-         "the committed structural netlist plus flow cells (tap, fill, decap, antenna diodes) only.",
-         "", "Clock: 5 ns on CLK, 0.5 ns input/output delays (blocks/<block>/constraint.sdc); the "
-         "domino CLK arcs and setup/hold constraints are those of fustr/char's Liberty.",
-         "", "| block | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation "
+         "power (our cells' xschem netlists -- under the fustr_hs__ names for hd238 -- and the kit's "
+         "spice); the routed netlist is checked to be the committed structural netlist plus flow "
+         "cells (tap, fill, decap, antenna diodes) only.",
+         "", "Clock: 5 ns on CLK, 0.5 ns input/output delays (blocks/<block>/constraint.sdc).",
+         "", "What blocks a failing block, and the fixes measured: reports/blocks_issues.md.",
+         "", "| block | row | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation "
          "| wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns "
-         "| ORFS s | checks s |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| ORFS s | checks s | run |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
         if "error" in r:
             err = r["error"].splitlines()[0].replace(str(ROOT) + "/", "")
-            L.append(f"| {r['block']} | **FAIL** ({err}) |" + " - |" * 13
-                     + f" {r['orfs_s']:.0f} | - |")
+            L.append(f"| {r['block']} | {r.get('row', '-')} | **FAIL** ({err}) |" + " - |" * 12
+                     + f" {r['orfs_s']:.0f} | - | {r.get('when', '-')} |")
             continue
         m = r["metrics"]
         ours, kit = fmt_counts(r["counts"])
@@ -126,13 +157,13 @@ def report(rs, v, total_s, views_s) -> str:
             s = r["sta"][c]
             tm.append(f"{s['setup']:.3f}, {s['hold']:.3f}" if "setup" in s else "not timed")
         f = lambda x, d=1: "-" if x is None else f"{x:.{d}f}"
-        L.append(f"| {r['block']} | {'pass' if passed(r) else '**FAIL**'} | {ours} | {kit} | "
+        L.append(f"| {r['block']} | {r['row']} | {'pass' if passed(r) else '**FAIL**'} | {ours} | {kit or '-'} | "
                  f"{f(m['finish__design__instance__area__stdcell'])} | {f(m['finish__design__core__area'])} | "
                  f"{f(100 * (m['finish__design__instance__utilization'] or 0))} % | "
                  f"{m['detailedroute__route__wirelength']} | {m['detailedroute__route__drc_errors']} | "
                  f"{r['magic_drc']} | {r['klayout_drc']} | {r['lvs']} | "
                  f"{'ok' if r['netlist_ok'] else 'changed'} | {' / '.join(tm)} | "
-                 f"{r['orfs_s']:.0f} | {r['check_s']:.0f} |")
+                 f"{r['orfs_s']:.0f} | {r['check_s']:.0f} | {r.get('when', '-')} |")
     L.append("")
     for r in rs:
         notes = []
@@ -149,37 +180,64 @@ def report(rs, v, total_s, views_s) -> str:
                              + (f", worst hold path {' -> '.join(s['paths'][1])}" if len(s['paths']) > 1 else ""))
         if notes:
             L += [f"{r['block']}:", ""] + [f"- {n}" for n in notes] + [""]
-    L.append(f"Views (cell sign-off, LEF, Liberty) {views_s:.0f} s; whole run {total_s:.0f} s.")
+    L += [f"- {k}: {v:.0f} s" for k, v in times.items()]
     return "\n".join(L) + "\n"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--blocks", nargs="*", default=BLOCKS)
+    ap.add_argument("--blocks", nargs="*", default=None)
+    ap.add_argument("--row", choices=sorted(ROWS), default=None)
     ap.add_argument("--build", default=str(ROOT / "build" / "blocks"))
+    ap.add_argument("--build-hs", default=str(ROOT / "build" / "blocks_hs"))
     ap.add_argument("--report", default=str(ROOT / "reports" / "blocks.md"))
     a = ap.parse_args(argv)
+    blocks = [b for b in (a.blocks or BLOCKS) if a.row is None or row_of(b) == a.row]
+    bad = [b for b in blocks if b not in BLOCKS]
+    if bad or not blocks:
+        raise SystemExit(f"unknown or no blocks: {bad}; known {BLOCKS}")
     t0 = time.time()
-    build = Path(a.build).resolve()
-    build.mkdir(parents=True, exist_ok=True)
+    builds = {"hd272": Path(a.build).resolve(), "hd238": Path(a.build_hs).resolve()}
     # the committed netlists must be what the generator writes
     gen = netlist.blocks()
-    for b in a.blocks:
+    for b in blocks:
         committed = (netlist.BLOCKS_DIR / b / f"{b}.v").read_text()
         if gen[b].verilog(netlist.HEADER[b]) != committed:
             raise SystemExit(f"blocks/{b}/{b}.v is stale: run python3 -m fustr.blocks.netlist")
-    cells = []
-    for b in a.blocks:
-        cells += orfs.block_cells(b) + EXTRA[b]
-    cells = [c for c in C.CELLS if c in set(cells) | {"tap", *orfs.FILLS}]
-    v = orfs.views(build, cells)
-    views_s = time.time() - t0
-    plat = orfs.platform(build, C.full_name("tap"))
-    rs = [one_block(b, build, v, plat) for b in a.blocks]
-    txt = report(rs, v, time.time() - t0, views_s)
+    times = {}
+    for row in ROWS:
+        rb = [b for b in blocks if row_of(b) == row]
+        if not rb:
+            continue
+        build = builds[row]
+        build.mkdir(parents=True, exist_ok=True)
+        cells = set()
+        for b in rb:
+            cells |= set(block_cells(b) + EXTRA[b])
+        cells = [c for c in C.CELLS if c in cells | {"tap", *orfs.FILLS}]
+        t1 = time.time()
+        if row == "hd272":
+            v = orfs.views(build, cells)
+            plat = orfs.platform(build, C.full_name("tap"))
+        else:
+            from . import hs
+            v = hs.views(build, cells)
+            plat = hs.platform(build, v)
+        times[f"{row} views (cell sign-off, LEF, Liberty, platform)"] = time.time() - t1
+        for b in rb:
+            r = one_block(b, build, v, plat)
+            (build / f"{b}.result.json").write_text(json.dumps(r, indent=1, default=str))
+    times["this run (" + " ".join(blocks) + ")"] = time.time() - t0
+    # every block with a result (this run or an earlier one), in BLOCKS order
+    rs = []
+    for b in BLOCKS:
+        f = builds[row_of(b)] / f"{b}.result.json"
+        if f.exists():
+            rs.append(json.loads(f.read_text()))
+    txt = report(rs, times)
     Path(a.report).write_text(txt)
     print(txt)
-    return 0 if all(passed(r) for r in rs) else 1
+    return 0 if all(passed(r) for r in rs if r["block"] in blocks) else 1
 
 
 if __name__ == "__main__":

@@ -18,8 +18,8 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_SPICE = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY_PINS = {"VPWR", "VGND", "VPB", "VNB"}
 # cells the flow may add: our tap/fill/decap, the kit's antenna diode
-FLOW_CELLS = {C.full_name(c) for c in ("tap", "fill_1", "fill_2", "fill_4", "decap")} | {
-    "sky130_fd_sc_hd__diode_2"}
+FLOW_CELLS = {f"{lib}__{c}" for lib in (C.LIB, "fustr_hs")
+              for c in ("tap", "fill_1", "fill_2", "fill_4", "decap")} | {"sky130_fd_sc_hd__diode_2"}
 KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule", "reg"}
 
 

@@ -11,6 +11,17 @@ allcells one instance of every logic cell of our library that is in
          output on a port; CLK through a kit clkbuf.  tap, fill and decap are
          placed by the flow (tapcell, filler placement).
 
+or64_hs  the same function on the 2.38 um row from our hd238 cells only (no
+         kit cell fits a 2.38 um row): four fustr_hs__dom_or16_1 merged by a
+         domino fustr_hs__dom_or4_1 clocked with them -- a monotonic merge: in
+         evaluation the dom_or16 outputs only rise, which is what the dom_or4
+         inputs require, and in precharge (CLK=0) all are low; CLK is
+         distributed by fustr_hs__buf_2.
+allcells_hs every logic cell of the hd238 row once (the cells of
+         build/blocks_hs/views, i.e. those that fit the row); CLK through our
+         fustr_hs__buf_2 (the buf_2 instance), tielo on the last input of each
+         domino OR, tiehi on the fustr_hs__inv_1 input.
+
     python3 -m fustr.blocks.netlist    -> rewrites blocks/*/<block>.v
 """
 from __future__ import annotations
@@ -61,6 +72,60 @@ def or64() -> Block:
         conn.update(CLK="clk_d", X=f"d{i}")
         b.inst(C.full_name("dom_or16_1"), f"dom{i}", conn)
     b.inst(KIT + "or4_1", "merge", {"A": "d0", "B": "d1", "C": "d2", "D": "d3", "X": "X"})
+    return b
+
+
+HS = "fustr_hs"          # hd238 prefix (templates/hd238.yaml library_prefix)
+HS_CELLS = ["buf_2", "clkinv_2", "dom_or4_1", "dom_or8_1", "dom_or16_1", "domkc_or8_1",
+            "domkc_or16_1", "inv_1", "inv_4", "tiehi", "tielo"]   # hd238 logic cells (fitted)
+
+
+def or64_hs() -> Block:
+    b = Block("or64_hs")
+    b.inputs = [("A", 64), ("CLK", None)]
+    b.outputs = [("X", None)]
+    b.inst(f"{HS}__buf_2", "clkbuf", {"A": "CLK", "X": "clk_d"})
+    for i in range(4):
+        conn = {f"A{k}": f"A[{16 * i + k}]" for k in range(16)}
+        conn.update(CLK="clk_d", X=f"d{i}")
+        b.inst(f"{HS}__dom_or16_1", f"dom{i}", conn)
+    b.inst(f"{HS}__dom_or4_1", "merge", {"A0": "d0", "A1": "d1", "A2": "d2", "A3": "d3",
+                                         "CLK": "clk_d", "X": "X"})
+    return b
+
+
+def allcells_hs(cells=HS_CELLS) -> Block:
+    """Every hd238 logic cell once, our cells only."""
+    b = Block("allcells_hs")
+    logic = [c for c in C.CELLS if c in cells and c not in PHYSICAL]
+    b.inst(f"{HS}__tielo", "tielo", {"LO": "tie_lo"})
+    b.inst(f"{HS}__tiehi", "tiehi", {"HI": "tie_hi"})
+    b.inst(f"{HS}__buf_2", "buf_2", {"A": "CLK", "X": "clk_d"})
+    n_in, outs = 0, 0
+    for c in logic:
+        if c in ("tielo", "tiehi", "buf_2"):
+            continue
+        conn = {}
+        for p in C.CELLS[c]["pins"]:
+            if p == C.CELLS[c].get("clock"):
+                conn[p] = "clk_d"
+            elif C.pin_direction(c, p) == "output":
+                conn[p] = f"Y[{outs}]"
+                outs += 1
+            else:
+                conn[p] = None
+        data = [p for p, v in conn.items() if v is None]
+        for i, p in enumerate(data):
+            if c == "inv_1":
+                conn[p] = "tie_hi"
+            elif c.startswith("dom") and i == len(data) - 1:
+                conn[p] = "tie_lo"
+            else:
+                conn[p] = f"A[{n_in}]"
+                n_in += 1
+        b.inst(f"{HS}__{c}", c, conn)
+    b.inputs = [("A", n_in), ("CLK", None)]
+    b.outputs = [("Y", outs)]
     return b
 
 
@@ -120,12 +185,19 @@ HEADER = {
             "Written by python3 -m fustr.blocks.netlist (structural, no synthesis).",
     "allcells": "allcells: every logic cell of lef/fustr_hd.lef once; tap/fill/decap placed by the flow.\n"
                 "Written by python3 -m fustr.blocks.netlist from the committed LEF's cell list.",
+    "or64_hs": "or64_hs: X = |A[63:0] on the 2.38 um row -- four fustr_hs__dom_or16_1 (domino) merged by a\n"
+               "domino fustr_hs__dom_or4_1 on the same CLK (monotonic merge: the dom_or16 outputs only rise in\n"
+               "evaluation); CLK -> fustr_hs__buf_2 -> the five domino CLK pins. Our hd238 cells only.\n"
+               "Written by python3 -m fustr.blocks.netlist (structural, no synthesis).",
+    "allcells_hs": "allcells_hs: every logic cell of the hd238 row once (our cells only); tap/fill/decap placed by the flow.\n"
+                   "Written by python3 -m fustr.blocks.netlist.",
 }
 
 
 def blocks(lef: Path | None = None) -> dict:
     lef = lef or ROOT / "lef" / "fustr_hd.lef"
-    return {"or64": or64(), "allcells": allcells(lef_cells(lef))}
+    return {"or64": or64(), "allcells": allcells(lef_cells(lef)),
+            "or64_hs": or64_hs(), "allcells_hs": allcells_hs()}
 
 
 def write(lef: Path | None = None) -> list[Path]:

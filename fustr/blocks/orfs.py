@@ -18,6 +18,7 @@ from pathlib import Path
 from .. import circuits as C
 from ..layout import ROOT
 from ..views import interim_lib, lef as lefmod
+from ..views.lef import lef_with_cuts  # noqa: F401  (re-exported for fustr.blocks.hs)
 from .netlist import BLOCKS_DIR, PHYSICAL
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -42,7 +43,7 @@ def views(build: Path, cells) -> dict:
     texts = lefmod.magic_lef(cells, vb / "mag", vb / "lef")
     macros = {c: lefmod.macro_text(c, texts[c]) for c in cells}
     lef = vb / "fustr_hd.lef"
-    lef.write_text(lefmod.merged(macros, {}))
+    lef.write_text(lef_with_cuts(lefmod.merged(macros, {}), vb / "mag"))
     gds = [vb / "gds" / f"{C.full_name(c)}.gds" for c in cells]
     lib, kind = interim_lib.generate(vb / "mag", vb / "fustr_hd_interim.lib", cells), "interim"
     return {"lef": lef, "gds": gds, "lib": lib, "lib_kind": kind, "mag": vb / "mag"}
@@ -71,7 +72,8 @@ def run(block: str, build: Path, v: dict, plat: Path, fills, log: Path) -> float
     work.mkdir(parents=True)
     env = dict(os.environ, FUSTR_PLATFORM_DIR=str(plat), FUSTR_BLOCKS=str(BLOCKS_DIR),
                FUSTR_LEF=str(v["lef"]), FUSTR_GDS=" ".join(map(str, v["gds"])),
-               FUSTR_LIB=str(v["lib"]), FUSTR_FILL_CELLS=" ".join(fills))
+               FUSTR_LIB=str(v["lib"]), FUSTR_FILL_CELLS=" ".join(fills),
+               FUSTR_PREFIX=v.get("prefix", C.LIB))
     t = time.time()
     cmd = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={BLOCKS_DIR / block / 'config.mk'}",
            f"WORK_HOME={work}", "NUM_CORES=" + str(os.cpu_count())]
@@ -87,3 +89,5 @@ def run(block: str, build: Path, v: dict, plat: Path, fills, log: Path) -> float
 
 def results(block: str, build: Path) -> Path:
     return build / block / "results" / "sky130hd" / block / "base"
+
+

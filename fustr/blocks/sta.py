@@ -15,9 +15,12 @@ KIT_LIB = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 
 
-def our_lib(corner: str) -> Path | None:
-    name = f"fustr_hd__{CORNERS[corner]}.lib"
-    for d in (ROOT / "views" / "hd272" / "lib", ROOT / "lib"):
+PREFIX = {"hd272": "fustr_hd", "hd238": "fustr_hs"}
+
+
+def our_lib(corner: str, row: str = "hd272") -> Path | None:
+    name = f"{PREFIX[row]}__{CORNERS[corner]}.lib"
+    for d in (ROOT / "views" / row / "lib", ROOT / "lib"):
         if (d / name).exists():
             return d / name
     return None
@@ -28,13 +31,14 @@ def covers(lib: Path, masters) -> list[str]:
     return [m for m in masters if not re.search(rf"cell\s*\(\s*\"?{m}\"?\s*\)", txt)]
 
 
-def run(block: str, netlist: Path, spef: Path, sdc: Path, masters, wd: Path) -> dict:
+def run(block: str, netlist: Path, spef: Path, sdc: Path, masters, wd: Path, row: str = "hd272") -> dict:
     """{corner: {'setup': ns, 'hold': ns} | {'status': why}}."""
     res = {}
     for corner, kit in CORNERS.items():
-        lib = our_lib(corner)
+        lib = our_lib(corner, row)
         if lib is None:
-            res[corner] = {"status": "not timed: no characterised Liberty (interim P&R Liberty has no arcs)"}
+            res[corner] = {"status": f"not timed: no characterised Liberty in views/{row}/lib "
+                                     "(interim P&R Liberty has no arcs)"}
             continue
         miss = covers(lib, masters)
         if miss:

@@ -154,6 +154,21 @@ def probe_node(net: str, netmap, devs):
     return ln
 
 
+def canonical(lines):
+    """Magic writes the parasitic C and R elements in a hash order that
+    changes from run to run, and ngspice's rounding depends on the order in
+    which elements are loaded: the Liberty would differ in its last digits
+    between two runs of the same layout.  Sort the C and R elements (by
+    nodes and value) and renumber them, in the places they occupied."""
+    for kind in ("C", "R"):
+        idx = [i for i, ln in enumerate(lines)
+               if ln[:1] == kind and len(ln.split()) == 4]
+        body = sorted(" ".join(lines[i].split()[1:]) for i in idx)
+        for k, (i, b) in enumerate(zip(idx, body)):
+            lines[i] = f"{kind}{k} {b}"
+    return lines
+
+
 def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = None,
             force=False) -> dict:
     """Extract `cell` of `row` (from magdir, default the row's) into outdir
@@ -183,6 +198,7 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
         if p and p[0].startswith("C") and len(p) == 4 and float(p[3].rstrip("f")) == 0.0:
             continue          # ext2spice writes zero-valued coupling caps
         lines.append(ln)
+    lines = canonical(lines)
     rc = wd / f"{full}_rc.spice"
     rc.write_text("\n".join(lines) + "\n")
     ports, devs = parse(rc, full)

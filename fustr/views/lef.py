@@ -124,6 +124,64 @@ def magic_lef(cells, magdir: Path, outdir: Path, row: str = ROW) -> dict:
     return res
 
 
+def _components(rects):
+    """Connected groups (touching or overlapping) of rectangles -> bounding boxes."""
+    groups = []
+    for r in rects:
+        hit = [g for g in groups if any(r[0] <= q[2] and q[0] <= r[2] and r[1] <= q[3] and q[1] <= r[3]
+                                        for q in g)]
+        merged = [r] + [q for g in hit for q in g]
+        groups = [g for g in groups if g not in hit] + [merged]
+    return [(min(q[0] for q in g), min(q[1] for q in g), max(q[2] for q in g), max(q[3] for q in g))
+            for g in groups]
+
+
+def lef_with_cuts(text: str, magdir: Path, unit: float = 0.005) -> str:
+    """Add the cells' own via1 cuts to the block LEF (Magic `lef write` leaves
+    cut layers out, so the router did not see them and dropped its via1 cuts
+    overlapping ours: KLayout via.1a).  Each Magic via1 region (contact area,
+    cut + 0.055 via.4a enclosure) becomes LAYER via RECTs of its cut area (the
+    region shrunk by 0.055): in the PORT of the pin whose met1/met2 holds it,
+    else in OBS.  Applied to the committed LEFs and to the blocks' build LEFs."""
+    def macro(m):
+        body, name = m.group(0), m.group(1)
+        mag = magdir / f"{name}.mag"
+        if not mag.exists():
+            return body
+        rects, cur = [], None
+        for ln in mag.read_text().splitlines():
+            if ln.startswith("<<"):
+                cur = ln.strip("<> ")
+            elif cur == "via1" and ln.startswith("rect "):
+                x1, y1, x2, y2 = (int(v) * unit for v in ln.split()[1:5])
+                rects.append((x1, y1, x2, y2))
+        if not rects:
+            return body
+        cuts = [(round(a + .055, 3), round(b + .055, 3), round(c - .055, 3), round(d - .055, 3))
+                for a, b, c, d in _components(rects)]
+        for cut in cuts:
+            cx, cy = (cut[0] + cut[2]) / 2, (cut[1] + cut[3]) / 2
+            rect = f"        RECT {cut[0]:.3f} {cut[1]:.3f} {cut[2]:.3f} {cut[3]:.3f} ;\n"
+            done = False
+            for pm in re.finditer(r"  PIN (\S+)\n.*?\n  END \1\n", body, re.S):
+                pin = pm.group(0)
+                met = re.findall(r"LAYER (met1|met2) ;\n((?:\s+RECT .*\n)+)", pin)
+                inside = any(float(a) <= cx <= float(c) and float(b) <= cy <= float(d)
+                             for _, rs in met for a, b, c, d in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", rs))
+                if inside:
+                    newpin = pin.replace("    END\n", f"      LAYER via ;\n{rect}    END\n", 1)
+                    body = body.replace(pin, newpin, 1)
+                    done = True
+                    break
+            if not done:
+                if "  OBS\n" in body:
+                    body = body.replace("  OBS\n", f"  OBS\n      LAYER via ;\n{rect}", 1)
+                else:
+                    body = body.replace(f"END {name}", f"  OBS\n      LAYER via ;\n{rect}  END\nEND {name}", 1)
+        return body
+    return re.sub(r"^MACRO (\S+)\n.*?^END \1$", macro, text, flags=re.S | re.M)
+
+
 def macro_text(cell: str, text: str, row: str = ROW) -> str:
     """The MACRO ... END block, with DIRECTION/USE from circuits.py."""
     full = row_full(cell, row)
@@ -168,7 +226,7 @@ def generate(build: Path, cells=None, jobs=os.cpu_count()) -> tuple[str, dict]:
     drawn, bad = draw_all(build, cells, jobs)
     texts = magic_lef(drawn, build / "mag", build / "lef")
     macros = {c: macro_text(c, texts[c]) for c in drawn}
-    return merged(macros, bad), bad
+    return lef_with_cuts(merged(macros, bad), build / "mag"), bad
 
 
 def generate_row(row: str, magdir: Path, outdir: Path) -> tuple[str, dict]:
@@ -181,7 +239,7 @@ def generate_row(row: str, magdir: Path, outdir: Path) -> tuple[str, dict]:
     missing = {c: "not in this row (did not fit, reports/hd238_retarget.md)" for c in C.CELLS if c not in cells}
     texts = magic_lef(cells, magdir, outdir, row)
     macros = {c: macro_text(c, texts[c], row) for c in cells}
-    return merged(macros, missing, row), missing
+    return lef_with_cuts(merged(macros, missing, row), magdir), missing
 
 
 def main(argv=None):

@@ -24,7 +24,7 @@ GDS = {"nwell": (64, 20), "nwell_lbl": (64, 5), "pwell_lbl": (64, 59),
        "li1": (67, 20), "li1_lbl": (67, 5), "mcon": (67, 44),
        "met1": (68, 20), "met1_lbl": (68, 5), "via": (68, 44),
        "met2": (69, 20), "met2_lbl": (69, 5), "boundary": (235, 4)}
-LEF_LAYERS = ("li1", "met1", "met2", "nwell", "pwell")
+LEF_LAYERS = ("li1", "met1", "via", "met2", "nwell", "pwell")
 
 
 @dataclass
@@ -93,7 +93,7 @@ class Layout:
         l2n.register(sd, "sd")
         l2n.register(pwell, "pwell")
         self._l2n = l2n                      # owns the deep regions
-        deep = {"li1": L["li1"], "met1": L["met1"], "met2": L["met2"],
+        deep = {"li1": L["li1"], "met1": L["met1"], "via": L["via"], "met2": L["met2"],
                 "nwell": L["nwell"], "pwell": pwell}
         for a in ("nwell", "li1", "met1", "met2"):
             l2n.connect(L[a])

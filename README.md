@@ -32,7 +32,7 @@ git diff --exit-code -- lef         # committed LEF equals the regenerated one
 make char                           # hd272: extraction, ngspice benches, Liberty, OpenSTA, recheck
 make char ROW=hd238 MAG=build/hd238/mag
 git diff --exit-code -- views/*/lib # committed Liberty equals the regenerated one
-make blocks                         # OpenROAD blocks, merged-GDS DRC + LVS, OpenSTA
+make blocks                         # OpenROAD blocks of the 2.72 row (or64, allcells): DRC + LVS, STA
 make test
 ```
 
@@ -90,8 +90,8 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
 | `fustr/flow.py` | the `make` flow and its report |
 | `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> the 2.38 um row (`python3 -m fustr.retarget`) |
-| `fustr/views/` | LEF from the layout (`make lef` -> `lef/fustr_hd.lef`, committed), the LEF-vs-layout check, the interim P&R-only Liberty |
-| `fustr/blocks/`, `blocks/` | routed blocks (`make blocks`): structural netlists, ORFS configs and hooks; ORFS on a platform copied into `build/blocks`, Magic DRC, KLayout deck, netgen LVS, OpenSTA -> `reports/blocks.md` |
+| `fustr/views/` | LEF from the layout (`make lef` -> `lef/fustr_hd.lef`, `lef/fustr_hs.lef` + `lef/fustr_hs_site.lef` for the 2.38 row's SITE `fustr238`; committed; the cells' own via1 cuts are added, Magic's `lef write` omits cut layers), the LEF-vs-layout check, the interim P&R-only Liberty |
+| `fustr/blocks/`, `blocks/` | routed blocks (`make blocks`: hd272 or64 and allcells; `make blocks-hs`: or64_hs and allcells_hs on a platform derived from sky130hd at run time in `build/blocks_hs`, currently blocked by the hd238 dom_or CLK pin access, see `reports/blocks_issues.md`): structural netlists, ORFS configs and hooks; Magic DRC, KLayout deck, netgen LVS, OpenSTA -> `reports/blocks.md` |
 | `templates/hd272.yaml` | the 2.72 um row template (one source of truth) |
 | `templates/hd238.yaml` | the 2.38 um target row (seven 0.34 um pitches, site `fustr238`, prefix `fustr_hs`) |
 | `rules/sky130.yaml` | the retargeter's rule table (widths, spacings, enclosures, extensions, wells, implants), each entry naming its kit rule |

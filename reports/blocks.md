@@ -1,20 +1,34 @@
-# Routed blocks (hd272 row, sky130hd platform)
+# Routed blocks (hd272 and hd238 rows)
 
-Written by `make blocks` (`python3 -m fustr.blocks`). OpenROAD-flow-scripts (/opt/orfs/flow) on a copy of the sky130hd platform in build/blocks (our tap as TAP_CELL_NAME), structural netlists of blocks/ (no synthesis; instances and signal nets dont_touch, CTS kept off the netlist's own CLK buffer, antenna diodes allowed), our LEF/GDS from the layout, 100 x 100 um die.
-Liberty for P&R: **interim** (`fustr_hd_interim.lib`, fustr.views.interim_lib: pins, areas, functions and ngspice-measured input capacitances, no timing arcs; the flow is not timing-driven). Timing: OpenSTA with the kit's Liberty and the characterised Liberty of fustr/char (views/hd272/lib) at tt and ss, routed SPEF, blocks/<block>/constraint.sdc, propagated clock; a block whose cells that Liberty does not cover is reported 'not timed'.
+Written by `make blocks` (`python3 -m fustr.blocks`). OpenROAD-flow-scripts (/opt/orfs/flow), structural netlists of blocks/ (no synthesis; instances and signal nets dont_touch, CTS kept off the netlist's own CLK buffer), our LEF/GDS from the layout, 100 x 100 um die.
 
-Sign-off of the merged GDS: Magic DRC (full style, flattened), the kit's KLayout deck (feol, beol, offgrid), netgen LVS of the Magic extraction against the routed netlist with power (our cells' xschem netlists, the kit's spice); the routed netlist is checked to be the committed structural netlist plus flow cells (tap, fill, decap, antenna diodes) only.
+- **hd272** (2.72 um row): a copy of the sky130hd platform in build/blocks (our tap as TAP_CELL_NAME); kit cells beside ours; antenna diodes (kit diode_2) allowed.
+- **hd238** (2.38 um row, `fustr_hs`): a platform derived from sky130hd built at run time in build/blocks_hs (fustr.blocks.hs): SITE fustr238 0.46 x 2.38 added to the tech LEF copy and used as PLACE_SITE, our hd238 LEF/GDS/Liberty only (kit cells are 2.72 um high), tap fustr_hs__tap every tap.max_spacing (templates/hd238.yaml), met1 followpin rails 0.48, sky130hd tracks (met1 0.34 pitch: 7 per row), antenna repair off (no diode cell of ours); the hd238 cells retargeted from freshly drawn hd272 sources and signed off (Magic full DRC, LVS) there.
 
-Clock: 5 ns on CLK, 0.5 ns input/output delays (blocks/<block>/constraint.sdc); the domino CLK arcs and setup/hold constraints are those of fustr/char's Liberty.
+Liberty for P&R: **interim** (fustr.views.interim_lib: pins, areas, functions and ngspice-measured input capacitances, no timing arcs; the flow is not timing-driven). Timing: OpenSTA with the characterised Liberty of fustr/char (views/<row>/lib) at tt and ss (and the kit's Liberty), routed SPEF, blocks/<block>/constraint.sdc, propagated clock; a block whose cells that Liberty does not cover is reported 'not timed'.
 
-| block | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation | wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns | ORFS s | checks s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| or64 | pass | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2643 | 0 | 0 | 0 | match | ok | 0.960, 0.174 / -0.110, -0.108 | 47 | 31 |
-| allcells | **FAIL** (ORFS failed for allcells: [ERROR DRT-0073] No access point for dcvs_xor2_1/X_N (fustr_hd__dcvs_xor2_1).; [ERROR DRT-0073] No access point for dcvs_xor3_1/C (fustr_hd__dcvs_xor3_1). (log build/blocks/allcells.orfs.log)) | - | - | - | - | - | - | - | - | - | - | - | - | - | 40 | - |
+Sign-off of the merged GDS: Magic DRC (full style, flattened), the kit's KLayout deck (feol, beol, offgrid), netgen LVS of the Magic extraction against the routed netlist with power (our cells' xschem netlists -- under the fustr_hs__ names for hd238 -- and the kit's spice); the routed netlist is checked to be the committed structural netlist plus flow cells (tap, fill, decap, antenna diodes) only.
+
+Clock: 5 ns on CLK, 0.5 ns input/output delays (blocks/<block>/constraint.sdc).
+
+What blocks a failing block, and the fixes measured: reports/blocks_issues.md.
+
+| block | row | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation | wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns | ORFS s | checks s | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| or64 | hd272 | pass | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2643 | 0 | 0 | 0 | match | ok | 0.960, 0.175 / -0.110, -0.109 | 79 | 52 | 2026-12-16 06:10 UTC |
+| allcells | hd272 | pass | 1 buf_2, 1 clkinv_2, 1 dcvs_and2_1, 1 dcvs_mux2_1, 1 dcvs_xor2_1, 1 dcvs_xor3_1, 548 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkb_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 91 fill_1, 71 fill_2, 548 fill_4, 1 inv_1, 1 inv_4, 77 tap, 1 tiehi, 1 tielo | 1 clkbuf_2, 29 diode_2, 1 inv_1 | 464.2 | 6241.0 | 7.4 % | 3052 | 0 | 0 | 0 | match | ok | 1.375, 0.013 / 0.955, -0.331 | 749 | 85 | 2026-12-16 06:12 UTC |
+| or64_hs | hd238 | **FAIL** (ORFS failed for or64_hs: [ERROR DRT-0073] No access point for dom0/CLK (fustr_hs__dom_or16_1).; [ERROR DRT-0073] No access point for merge/CLK (fustr_hs__dom_or4_1). (log build/blocks_hs/or64_hs.orfs.log)) | - | - | - | - | - | - | - | - | - | - | - | - | 20 | - | 2026-12-16 05:43 UTC |
+| allcells_hs | hd238 | **FAIL** (ORFS failed for allcells_hs: [ERROR DRT-0073] No access point for dom_or16_1/CLK (fustr_hs__dom_or16_1).; [ERROR DRT-0073] No access point for dom_or4_1/CLK (fustr_hs__dom_or4_1).; [ERROR DRT-0073] No access point for dom_or8_1/CLK (fustr_hs__dom_or8_1). (log build/blocks_hs/allcells_hs.orfs.log)) | - | - | - | - | - | - | - | - | - | - | - | - | 23 | - | 2026-12-16 05:44 UTC |
 
 or64:
 
 - timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
 - timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
 
-Views (cell sign-off, LEF, Liberty) 33 s; whole run 151 s.
+allcells:
+
+- timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> Y[2], worst hold path A[37] -> domkc_or16_1
+- timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> Y[2], worst hold path A[24] -> dom_or16_1
+
+- hd272 views (cell sign-off, LEF, Liberty, platform): 104 s
+- this run (or64 allcells): 1069 s
