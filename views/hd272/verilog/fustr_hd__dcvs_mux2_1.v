@@ -50,20 +50,20 @@ module fustr_hd__dcvs_mux2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2453, 0.2112);
-        (CLK => X_N) = (0.2818, 0.2488);
-        $setup(A0, posedge CLK, -0.0179);
-        $setup(A0_N, posedge CLK, -0.0179);
-        $setup(A1, posedge CLK, -0.0167);
-        $setup(A1_N, posedge CLK, -0.0167);
+        (CLK => X) = (0.2454, 0.2112);
+        (CLK => X_N) = (0.2819, 0.2491);
+        $setup(A0, posedge CLK, -0.0181);
+        $setup(A0_N, posedge CLK, -0.0181);
+        $setup(A1, posedge CLK, -0.0169);
+        $setup(A1_N, posedge CLK, -0.0169);
         $setup(S, posedge CLK, 0.0066);
         $setup(S_N, posedge CLK, 0.0066);
-        $hold(negedge CLK, A0, -0.0601);
-        $hold(negedge CLK, A0_N, -0.0601);
-        $hold(negedge CLK, A1, -0.0602);
-        $hold(negedge CLK, A1_N, -0.0602);
-        $hold(negedge CLK, S, -0.0761);
-        $hold(negedge CLK, S_N, -0.0761);
+        $hold(negedge CLK, A0, -0.0603);
+        $hold(negedge CLK, A0_N, -0.0603);
+        $hold(negedge CLK, A1, -0.0604);
+        $hold(negedge CLK, A1_N, -0.0604);
+        $hold(negedge CLK, S, -0.0765);
+        $hold(negedge CLK, S_N, -0.0765);
     endspecify
 endmodule
 `endcelldefine

@@ -46,10 +46,10 @@ module fustr_hd__dcvs_xor2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2359, 0.2036);
-        (CLK => X_N) = (0.2595, 0.2279);
-        $setup(A, posedge CLK, -0.0393);
-        $setup(A_N, posedge CLK, -0.0393);
+        (CLK => X) = (0.2358, 0.2034);
+        (CLK => X_N) = (0.2594, 0.2279);
+        $setup(A, posedge CLK, -0.0395);
+        $setup(A_N, posedge CLK, -0.0395);
         $setup(B, posedge CLK, 0.0084);
         $setup(B_N, posedge CLK, 0.0084);
         $hold(negedge CLK, A, -0.0527);

@@ -20,16 +20,16 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 230.7 | 118.2 | 10.9 |
+| CLK -> X | rise | 230.7 | 118.1 | 11.0 |
 | CLK -> X | fall | 199.1 | 65.6 | 23.5 |
-| CLK -> X_N | rise | 213.6 | 118.2 | 14.5 |
-| CLK -> X_N | fall | 233.3 | 72.0 | 26.1 |
+| CLK -> X_N | rise | 213.7 | 118.2 | 14.6 |
+| CLK -> X_N | fall | 233.5 | 72.1 | 26.1 |
 
-Constraints to CLK rise (A): hold_fall -49.0 ps, hold_rise -61.3 ps, setup_fall 18.9 ps, setup_rise 10.8 ps
+Constraints to CLK rise (A): hold_fall -49.0 ps, hold_rise -61.4 ps, setup_fall 18.9 ps, setup_rise 10.7 ps
 
-Leakage (nW): !CLK 0.039, CLK & !A & !B 0.043, CLK & !A & B 0.082, CLK & A & !B 0.043, CLK & A & B 0.046
+Leakage (nW): !CLK 0.039, CLK & !A & !B 0.043, CLK & !A & B 0.081, CLK & A & !B 0.043, CLK & A & B 0.046
 
-Clock cost: CLK pin 2.63 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 54.5 fJ
+Clock cost: CLK pin 2.63 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 54.6 fJ
 
-Evaluate delay 262.4 ps, precharge delay 220.3 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 262.5 ps, precharge delay 220.5 ps (function bench, 5 fF, kit clock driver).
 

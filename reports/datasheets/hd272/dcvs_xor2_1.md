@@ -20,14 +20,14 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 235.9 | 117.5 | 10.6 |
-| CLK -> X | fall | 203.6 | 67.0 | 24.7 |
-| CLK -> X_N | rise | 259.5 | 121.4 | 14.7 |
+| CLK -> X | rise | 235.8 | 117.5 | 10.6 |
+| CLK -> X | fall | 203.4 | 67.0 | 24.7 |
+| CLK -> X_N | rise | 259.4 | 121.4 | 14.6 |
 | CLK -> X_N | fall | 227.9 | 72.7 | 25.8 |
 
-Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.7 ps, setup_fall -41.1 ps, setup_rise -39.3 ps
+Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.7 ps, setup_fall -41.1 ps, setup_rise -39.5 ps
 
-Leakage (nW): !CLK 0.049, CLK & !A & !B 0.099, CLK & !A & B 20.716, CLK & A & !B 41.052, CLK & A & B 44.073
+Leakage (nW): !CLK 0.049, CLK & !A & !B 0.098, CLK & !A & B 17.589, CLK & A & !B 42.183, CLK & A & B 47.819
 
 Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 55.3 fJ
 

@@ -31,7 +31,7 @@ Constraints to CLK rise (A): hold_fall -88.7 ps, hold_rise -69.6 ps, setup_fall 
 
 Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 15.581, CLK & !A & !B & C 47.136, CLK & !A & B & !C 77.029, CLK & !A & B & C 93.853, CLK & A & !B & !C 51.247, CLK & A & !B & C 58.137, CLK & A & B & !C 45.793, CLK & A & B & C 80.046
 
-Clock cost: CLK pin 2.61 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 61.1 fJ
+Clock cost: CLK pin 2.61 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 61.2 fJ
 
-Evaluate delay 344.3 ps, precharge delay 236.9 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 344.3 ps, precharge delay 237.0 ps (function bench, 5 fF, kit clock driver).
 

@@ -42,5 +42,5 @@ Leakage (nW): !CLK 0.058, CLK & !X 0.035, CLK & X 0.034
 
 Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.6 fJ + cell 82.8 fJ; idle cycle: driver 25.3 fJ + cell 3.0 fJ
 
-Evaluate delay 249.3 ps, precharge delay 414.6 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 249.4 ps, precharge delay 414.6 ps (function bench, 5 fF, kit clock driver).
 

@@ -32,7 +32,7 @@ Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -127.0 ps, setup_ri
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 
-Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 65.0 fJ; idle cycle: driver 25.4 fJ + cell 1.8 fJ
+Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.7 fJ + cell 65.0 fJ; idle cycle: driver 25.4 fJ + cell 1.8 fJ
 
 Evaluate delay 209.5 ps, precharge delay 280.0 ps (function bench, 5 fF, kit clock driver).
 
