@@ -83,13 +83,27 @@ def vbk_of(dev, corner):
     return round(vdd - abs(devices.vth(dev, C.PH, C.W_KEEP, C.L_KEEP)), 4)
 
 
+def default_jobs(gib_per_job=3.5):
+    """One process per core, but no more than memory holds: a clocked cell's
+    Liberty job takes up to ~2.2 GiB and a corner session ~1.2 GiB (measured);
+    eight at once on a 23 GiB machine let the kernel kill one (rc -9)."""
+    n = os.cpu_count() or 1
+    try:
+        kb = int(next(ln.split()[1] for ln in open("/proc/meminfo") if ln.startswith("MemTotal:")))
+        n = min(n, max(1, int(kb / 2**20 / gib_per_job)))
+    except (OSError, StopIteration, ValueError):
+        pass
+    return n
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m fustr.char")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--row", default="hd272")
     ap.add_argument("--mag", default=None, help="directory of the row's .mag files")
     ap.add_argument("--ci", action="store_true", help="reduced Liberty tables (CI mode)")
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=default_jobs(),
+                    help="processes (default: the cores, at most one per 3.5 GiB of memory)")
     ap.add_argument("--no-views", action="store_true")
     ap.add_argument("--from-results", action="store_true",
                     help="rewrite views and reports from build/<row>/char/results.pkl (no simulation)")

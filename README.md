@@ -37,7 +37,10 @@ make test
 ```
 
 `.ci/run` prints a timing line per stage and the total with the core count. On this
-machine (8 cores) the whole list takes about 40 minutes, dominated by the two
+machine (8 cores, 23 GiB) the stages measured 24 s (hd272), 34 s (hd238), 5 s (LEF), 901 s
+(char hd272), 280 s (char hd238); with blocks (~10 min) and tests (~2 min) about 35-40
+minutes. Characterisation runs at most one process per 3.5 GiB of memory (six here: eight
+let the kernel kill a Liberty job). The time is dominated by the two
 characterisation runs (one ngspice session per corner is the long pole); on 2 cores the
 characterisation alone would take roughly four times as long and the list would not hold
 60 minutes — it would need the corner sessions split per cell group (which the issue's
