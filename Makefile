@@ -41,8 +41,7 @@ blocks: $(STAMP)
 	$(PY) -m fustr.blocks --row hd272
 
 # the 2.38 um row blocks (or64_hs, allcells_hs) on a platform derived from
-# sky130hd in build/blocks_hs.  Blocked: the retargeted dom_or cells' CLK pin
-# has no router access point (reports/blocks_issues.md); not in CI until fixed.
+# sky130hd in build/blocks_hs, with the retargeted cells and their views.
 blocks-hs: $(STAMP)
 	$(PY) -m fustr.blocks --row hd238
 

@@ -96,10 +96,17 @@ def dom_or(c: Cell, cell: str, n: int):
     yb = 0.995
     c.paint("poly", f0[1], f0[4] + c.r["poly_ext_gate"], f1[2], yb + 0.135)
     c.sq("polycont", b0, yb, 0.085)
-    ytop_clk = ypc - 0.165 - 0.17          # clear of the precharge VPWR contact at b0
-    c.li(b0 - 0.085, yb - 0.085, b0 + 0.085, ytop_clk)
-    c.li(b0 - 0.165, yb - 0.085, b0 + 0.165, yb + 0.085)
-    c.pin("CLK", b0 - 0.085, yb - 0.085, b0 + 0.085, ytop_clk)
+    # CLK li: the pad at the polycont level runs left to a pin column
+    # between the last eval pin and the precharge VPWR contact li at b0
+    # (li.3 to both), not under that contact li: the column reaches past the
+    # D met1 track by more than a router contact + pad needs (pin_access of
+    # rules/sky130.yaml), and a compacted copy keeps that room (nothing on
+    # li sits right above the column)
+    ytop_clk = ypc - 0.165 - 0.17          # as high as beside the precharge VPWR contact
+    xcl = b0 - 0.345
+    c.li(xcl - 0.085, yb - 0.085, b0 + 0.165, yb + 0.085)
+    c.li(xcl - 0.085, yb - 0.085, xcl + 0.085, ytop_clk)
+    c.pin("CLK", xcl - 0.085, yb - 0.085, xcl + 0.085, ytop_clk)
     # ---- keeper gate pad, X track to the output stub
     xkp = (kxl + kxr) / 2
     c.vpoly(xkp, ky1 - 0.13, Y_X, hw=0.135)

@@ -139,9 +139,16 @@ def netlist_one(cell, outdir):
 
 def netlist(outdir, cells):
     Path(outdir).mkdir(parents=True, exist_ok=True)
+    if not cells:
+        return
+    # the first xschem run on a fresh machine creates ~/.xschem; parallel
+    # first runs race on it and one of them writes no netlist (seen): run
+    # the first cell alone, the rest in parallel
+    netlist_one(cells[0], outdir)
+    print(f"[1/{len(cells)}] {cells[0]} netlist", flush=True)
     with ProcessPoolExecutor() as pool:
-        futs = [pool.submit(netlist_one, c, outdir) for c in cells]
-        for i, (cell, f) in enumerate(zip(cells, futs), 1):
+        futs = [pool.submit(netlist_one, c, outdir) for c in cells[1:]]
+        for i, (cell, f) in enumerate(zip(cells[1:], futs), 2):
             f.result()
             print(f"[{i}/{len(cells)}] {cell} netlist", flush=True)
 

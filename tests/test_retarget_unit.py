@@ -173,3 +173,19 @@ def test_separated_cut_moves_inside_its_material():
     # the m1 material is one connected piece (the tab still joins the bus)
     assert all(any(a != b and a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
                    for b in m1 + v) for a in m1 + v)
+
+
+def test_pin_keeps_router_access_past_a_met1_strap():
+    """An li pin the source takes past a met1 strap keeps the rule table's
+    pin_access distance past it (room for the router's mcon + met1 pad);
+    without the rule the compactor shrinks the pin under the strap."""
+    import dataclasses
+    c = load("pin_access.mag")
+    (r,) = RT.pin_access
+    for rt, ok in ((RT, True), (dataclasses.replace(RT, pin_access=[]), False)):
+        out = compact_free(c, rt, axes=("y",))
+        (m1,) = rects(out, "metal1")
+        (lb,) = [l for l in out.labels if l.text == "CLK"]
+        assert covered(tuple(lb.rect), rects(out, "locali"))
+        assert (lb.rect[3] - m1[3] >= r.value) == ok
+    assert r.value == U(0.34)

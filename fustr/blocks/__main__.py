@@ -27,6 +27,7 @@ from ..layout import ROOT
 from . import check, netlist, orfs, sta
 
 BLOCKS = ["or64", "allcells", "or64_hs", "allcells_hs"]
+GATESIM = {"or64", "or64_hs"}      # Icarus vs extracted ngspice on vectors (fustr.blocks.gatesim)
 EXTRA = {"or64": [], "allcells": ["decap"], "or64_hs": [], "allcells_hs": ["decap"]}  # views besides the netlist's cells
 ROWS = {"hd272": "fustr_hd", "hd238": "fustr_hs"}
 
@@ -91,6 +92,15 @@ def one_block(block, build, v, plat, log=print) -> dict:
     spice = v.get("sch") or sorted((v["mag"].parent / "sch").glob("*.spice"))
     r["lvs_ok"], r["lvs"] = check.lvs(lay, pwr, spice, block, wd)
     log(f"[{block}] LVS: {r['lvs']}")
+    if block in GATESIM:
+        from . import gatesim
+        views_v = sorted((ROOT / "views" / r["row"] / "verilog").glob(f"{ROWS[r['row']]}__*.v"))
+        try:
+            g = gatesim.compare(block, gds, res / "6_final.v", views_v, build / block / "gatesim", log=log)
+            r["gatesim"] = {k: g[k] for k in ("vectors", "mismatches", "ok")}
+        except Exception as e:
+            r["gatesim"] = {"ok": False, "error": str(e).splitlines()[0]}
+            log(f"[{block}] gate-level vs extracted: ERROR {e}")
     masters = sorted({m for m in counts if m.startswith(ROWS[r["row"]] + "__")} - check.FLOW_CELLS)
     r["sta"] = sta.run(block, res / "6_final.v", res / "6_final.spef",
                        netlist.BLOCKS_DIR / block / "constraint.sdc", masters, wd, r["row"])
@@ -101,7 +111,17 @@ def one_block(block, build, v, plat, log=print) -> dict:
 def passed(r):
     return ("error" not in r and r.get("netlist_ok") and r.get("magic_drc") == 0
             and (r.get("metrics") or {}).get("detailedroute__route__drc_errors") == 0
-            and r.get("klayout_drc") == 0 and r.get("lvs_ok"))
+            and r.get("klayout_drc") == 0 and r.get("lvs_ok")
+            and (r["block"] not in GATESIM or (r.get("gatesim") or {}).get("ok")))
+
+
+def gs(r):
+    g = r.get("gatesim")
+    if r["block"] not in GATESIM:
+        return "-"
+    if not g or "error" in g:
+        return f"**ERROR** {(g or {}).get('error', 'not run')}"
+    return f"{g['vectors'] - g['mismatches']}/{g['vectors']} cycles agree" + ("" if g["ok"] else " **FAIL**")
 
 
 def fmt_counts(counts):
@@ -139,15 +159,21 @@ def report(rs, times) -> str:
          "spice); the routed netlist is checked to be the committed structural netlist plus flow "
          "cells (tap, fill, decap, antenna diodes) only.",
          "", "Clock: 5 ns on CLK, 0.5 ns input/output delays (blocks/<block>/constraint.sdc).",
+         "", "Icarus vs extracted (or64 blocks, fustr.blocks.gatesim): the routed gate-level netlist in "
+         "Icarus with our Verilog models (kit cells: the kit's functional models) against ngspice at tt "
+         "on the Magic extraction of the routed GDS (devices + parasitic C), 19 vectors, one per 4 ns "
+         "clock cycle (all low, walking ones at the ends and middle of each 16-input group, all high, "
+         "four sparse patterns); X sampled 0.1 ns before the end of evaluate; agree = Icarus, "
+         "extracted X (> VDD/2) and |A equal.",
          "", "What blocks a failing block, and the fixes measured: reports/blocks_issues.md.",
          "", "| block | row | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation "
          "| wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns "
-         "| ORFS s | checks s | run |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| Icarus vs extracted | ORFS s | checks s | run |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
         if "error" in r:
             err = r["error"].splitlines()[0].replace(str(ROOT) + "/", "")
-            L.append(f"| {r['block']} | {r.get('row', '-')} | **FAIL** ({err}) |" + " - |" * 12
+            L.append(f"| {r['block']} | {r.get('row', '-')} | **FAIL** ({err}) |" + " - |" * 13
                      + f" {r['orfs_s']:.0f} | - | {r.get('when', '-')} |")
             continue
         m = r["metrics"]
@@ -162,7 +188,7 @@ def report(rs, times) -> str:
                  f"{f(100 * (m['finish__design__instance__utilization'] or 0))} % | "
                  f"{m['detailedroute__route__wirelength']} | {m['detailedroute__route__drc_errors']} | "
                  f"{r['magic_drc']} | {r['klayout_drc']} | {r['lvs']} | "
-                 f"{'ok' if r['netlist_ok'] else 'changed'} | {' / '.join(tm)} | "
+                 f"{'ok' if r['netlist_ok'] else 'changed'} | {' / '.join(tm)} | {gs(r)} | "
                  f"{r['orfs_s']:.0f} | {r['check_s']:.0f} | {r.get('when', '-')} |")
     L.append("")
     for r in rs:

@@ -226,6 +226,7 @@ class AxisPass:
             self.extension(r)
         self.area()
         self.labels()
+        self.pin_access()
         self.frame()
         self.demands()
         self.hint_cuts()
@@ -657,6 +658,38 @@ class AxisPass:
                 g.order(self.lhi[j], P.hi_n, ("label", lb.text))
             if P0 is None:
                 raise Infeasible(f"{self.c.path}:{lb.line}: label {lb.text} is not on a {lb.layer} shape")
+
+    def pin_access(self):
+        """A signal pin (port label) that the source takes past an edge of a
+        shape it crosses (a met1 strap over an li pin) keeps the rule's
+        distance past that edge: the router's contact and pad still land on
+        the pin clear of the strap."""
+        for r in self.R.pin_access:
+            layers = {lb for lb, g in self.R.label_groups.items() if g == r.a}
+            over = self.index(r.b) if self.ids_of(r.b) else None
+            if over is None:
+                continue
+            # the cell's own contacts from the pin layer up (a pin that
+            # carries one has its access point there: the router's pad
+            # merges with the cell's metal of the same net)
+            vias = [s.b for s in self.c.shapes
+                    if s.t in self.R.contacts and {r.a, r.b} <= set(self.R.contacts[s.t]["joins"])]
+            for j, lb in enumerate(self.c.labels):
+                if not lb.port or lb.layer not in layers or \
+                        any(k in lb.port for k in ("power", "ground")):
+                    continue
+                q = lb.rect
+                if any(v[0] < q[2] and v[2] > q[0] and v[1] < q[3] and v[3] > q[1] for v in vias):
+                    continue
+                a, b = lb.rect[self.k], lb.rect[self.k + 2]
+                c0, c1 = lb.rect[1 - self.k], lb.rect[3 - self.k]
+                for M in over.query(c0, c1, a, b):
+                    if M.a1 <= c0 or M.a0 >= c1:
+                        continue            # only touching across: not over the pin
+                    if b - M.hi >= r.value:
+                        self.g.arc(M.hi_n, self.lhi[j], r.value, ("pin access", r.rule))
+                    if M.lo - a >= r.value:
+                        self.g.arc(self.llo[j], M.lo_n, r.value, ("pin access", r.rule))
 
     def frame(self):
         """Cell edges, template edges, implant bands, pins, site grid."""

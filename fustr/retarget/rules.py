@@ -56,6 +56,7 @@ class RuleTable:
     horizon: int = 0                                   # visibility horizon (units)
     topology: list = field(default_factory=list)       # extra groups kept connected
     type_groups: dict = field(default_factory=dict)   # type -> [groups]
+    pin_access: list = field(default_factory=list)     # [Rule] a = pin group, b = over group
 
     def groups_of(self, t):
         return self.type_groups.get(t, ())
@@ -162,9 +163,12 @@ def load(path=DEFAULT) -> RuleTable:
         grp(e["keep_out"], w)
         cuts.append(dict(e, space=_units(e["space"], grid, w), grow=_units(e["grow"], grid, w),
                          min_piece=_units(e["min_piece"], grid, w)))
+    pin_access = []
+    for i, e in enumerate(d.get("pin_access", [])):
+        pin_access.append(mk("pin_access", e, e.get("pin"), e.get("over"), i))
     t = RuleTable(str(path), grid, groups, contacts, set(d["devices"]["types"]), dict(d["label_groups"]),
                   width, spacing, enclosure, extension, area, float(d.get("area_keep_below", 2.0)),
-                  clearance, implants, hint_cuts=cuts, type_groups=tg,
+                  clearance, implants, hint_cuts=cuts, type_groups=tg, pin_access=pin_access,
                   topology=[grp(g, "topology") for g in d.get("topology", [])],
                   horizon=_units(float(d.get("visibility_horizon", 4.0)), grid, f"{path}: visibility_horizon"))
     check_required(t, d.get("required", []))

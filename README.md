@@ -33,6 +33,7 @@ make char                           # hd272: extraction, ngspice benches, Libert
 make char ROW=hd238 MAG=build/hd238/mag
 git diff --exit-code -- views/*/lib # committed Liberty equals the regenerated one
 make blocks                         # OpenROAD blocks of the 2.72 row (or64, allcells): DRC + LVS, STA
+make blocks-hs                      # the same on the 2.38 row (or64_hs, allcells_hs)
 make test
 ```
 
@@ -94,7 +95,7 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `fustr/flow.py` | the `make` flow and its report |
 | `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> the 2.38 um row (`python3 -m fustr.retarget`) |
 | `fustr/views/` | LEF from the layout (`make lef` -> `lef/fustr_hd.lef`, `lef/fustr_hs.lef` + `lef/fustr_hs_site.lef` for the 2.38 row's SITE `fustr238`; committed; the cells' own via1 cuts are added, Magic's `lef write` omits cut layers), the LEF-vs-layout check, the interim P&R-only Liberty |
-| `fustr/blocks/`, `blocks/` | routed blocks (`make blocks`: hd272 or64 and allcells; `make blocks-hs`: or64_hs and allcells_hs on a platform derived from sky130hd at run time in `build/blocks_hs`, currently blocked by the hd238 dom_or CLK pin access, see `reports/blocks_issues.md`): structural netlists, ORFS configs and hooks; Magic DRC, KLayout deck, netgen LVS, OpenSTA -> `reports/blocks.md` |
+| `fustr/blocks/`, `blocks/` | routed blocks (`make blocks`: hd272 or64 and allcells; `make blocks-hs`: or64_hs and allcells_hs on a platform derived from sky130hd at run time in `build/blocks_hs`): structural netlists, ORFS configs and hooks; Magic DRC, KLayout deck, netgen LVS, OpenSTA; or64 / or64_hs also Icarus (our Verilog models) against ngspice on the extracted routed block (`fustr/blocks/gatesim.py`) -> `reports/blocks.md` |
 | `templates/hd272.yaml` | the 2.72 um row template (one source of truth) |
 | `templates/hd238.yaml` | the 2.38 um target row (seven 0.34 um pitches, site `fustr238`, prefix `fustr_hs`) |
 | `rules/sky130.yaml` | the retargeter's rule table (widths, spacings, enclosures, extensions, wells, implants), each entry naming its kit rule |
@@ -121,7 +122,8 @@ drawn, each .mag is compacted by `fustr.retarget` into the 2.38 um template (y f
 x; constraint graphs in networkx whose nodes are rectangle edges, solved by longest path,
 Bellman-Ford where cycles exist), and every cell that fits gets the same sign-off as hd272
 (Magic full DRC between two `fustr_hs__tap` cells and in a normal + flipped abutment array,
-the kit KLayout deck, netgen LVS against the same xschem netlist). Transistor W/L are never
+the kit KLayout deck, netgen LVS against the same xschem netlist). A signal pin that the source takes past a met1 strap keeps
+room for the router's contact past it (`pin_access` in the rule table). Transistor W/L are never
 changed: a cell that cannot fit is reported with the constraint chain that is too long and
 by how much. `reports/hd238_retarget.md` lists every cell (fitted or not, reason, areas,
 ratio, checks) and the retargeting time of the library and of synthetic 10x/100x cells.

@@ -15,20 +15,18 @@ What blocks a failing block, and the fixes measured: reports/blocks_issues.md.
 
 | block | row | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation | wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns | ORFS s | checks s | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| or64 | hd272 | pass | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2643 | 0 | 0 | 0 | match | ok | 0.960, 0.175 / -0.110, -0.109 | 79 | 52 | 2026-12-16 06:10 UTC |
-| allcells | hd272 | pass | 1 buf_2, 1 clkinv_2, 1 dcvs_and2_1, 1 dcvs_mux2_1, 1 dcvs_xor2_1, 1 dcvs_xor3_1, 548 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkb_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 91 fill_1, 71 fill_2, 548 fill_4, 1 inv_1, 1 inv_4, 77 tap, 1 tiehi, 1 tielo | 1 clkbuf_2, 29 diode_2, 1 inv_1 | 464.2 | 6241.0 | 7.4 % | 3052 | 0 | 0 | 0 | match | ok | 1.375, 0.013 / 0.955, -0.331 | 749 | 85 | 2026-12-16 06:12 UTC |
-| or64_hs | hd238 | **FAIL** (ORFS failed for or64_hs: [ERROR DRT-0073] No access point for dom0/CLK (fustr_hs__dom_or16_1).; [ERROR DRT-0073] No access point for merge/CLK (fustr_hs__dom_or4_1). (log build/blocks_hs/or64_hs.orfs.log)) | - | - | - | - | - | - | - | - | - | - | - | - | 20 | - | 2026-12-16 05:43 UTC |
-| allcells_hs | hd238 | **FAIL** (ORFS failed for allcells_hs: [ERROR DRT-0073] No access point for dom_or16_1/CLK (fustr_hs__dom_or16_1).; [ERROR DRT-0073] No access point for dom_or4_1/CLK (fustr_hs__dom_or4_1).; [ERROR DRT-0073] No access point for dom_or8_1/CLK (fustr_hs__dom_or8_1). (log build/blocks_hs/allcells_hs.orfs.log)) | - | - | - | - | - | - | - | - | - | - | - | - | 23 | - | 2026-12-16 05:44 UTC |
+| or64_hs | hd238 | pass | 1 buf_2, 4 dom_or16_1, 1 dom_or4_1, 61 fill_1, 16 fill_2, 1302 fill_4, 85 tap | - | 222.2 | 6025.8 | 3.7 % | 2614 | 0 | 0 | 0 | match | ok | 1.640, 0.118 / 1.439, -0.134 | 55 | 54 | 2026-12-16 08:26 UTC |
+| allcells_hs | hd238 | pass | 1 buf_2, 1 clkinv_2, 650 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 60 fill_1, 16 fill_2, 649 fill_4, 1 inv_1, 1 inv_4, 85 tap, 1 tiehi, 1 tielo | - | 236.5 | 6025.8 | 3.9 % | 1835 | 0 | 0 | 0 | match | ok | 1.446, 0.073 / 1.132, -0.198 | 67 | 93 | 2026-12-16 08:28 UTC |
 
-or64:
+or64_hs:
 
-- timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
-- timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
+- timing tt (fustr_hs__tt_025C_1v80.lib): worst setup path CLK -> X, worst hold path A[48] -> dom3
+- timing ss (fustr_hs__ss_100C_1v60.lib): worst setup path CLK -> X, worst hold path A[48] -> dom3
 
-allcells:
+allcells_hs:
 
-- timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> Y[2], worst hold path A[37] -> domkc_or16_1
-- timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> Y[2], worst hold path A[24] -> dom_or16_1
+- timing tt (fustr_hs__tt_025C_1v80.lib): worst setup path CLK -> Y[2], worst hold path A[15] -> dom_or16_1
+- timing ss (fustr_hs__ss_100C_1v60.lib): worst setup path CLK -> Y[2], worst hold path A[15] -> dom_or16_1
 
-- hd272 views (cell sign-off, LEF, Liberty, platform): 104 s
-- this run (or64 allcells): 1069 s
+- hd238 views (cell sign-off, LEF, Liberty, platform): 63 s
+- this run (or64_hs allcells_hs): 331 s

@@ -53,50 +53,30 @@ build LEF: `LAYER via` in the PORT of the pin whose met1/met2 holds it, else in 
 M1 strap). Result above: KLayout 0. The committed LEFs (`make lef`, fustr/views/lef.py) now carry the same cuts; the LEF-vs-layout
 check verifies each cut RECT on the layout's via1 of its pin's net.
 
-## or64_hs / allcells_hs (2.38 um row): the hd238 dom_or CLK pins have no access point
+## or64_hs / allcells_hs (2.38 um row): the hd238 dom_or CLK pins had no access point (fixed)
 
-The platform (fustr.blocks.hs) and both blocks go through floorplan, taps, PDN, placement, global
-route; detailed routing stops with `[ERROR DRT-0073] No access point for dom*/CLK` for
-`fustr_hs__dom_or4_1`, `fustr_hs__dom_or8_1` and `fustr_hs__dom_or16_1`.
+**Was.** Detailed routing stopped with `[ERROR DRT-0073] No access point for dom*/CLK` for
+`fustr_hs__dom_or4_1`, `_dom_or8_1` and `_dom_or16_1`: the compactor had shrunk the CLK li column
+(which in hd272 rises 0.37 um past the D met1 track, y 0.835..1.065) down to its poly-contact pad
+under that track, so no mcon with its met1 pad could land on CLK clear of the track.
 
-**Cause (retargeter output).** In hd272 the CLK pin of dom_or4_1 is a li pad (0.91..1.08) plus a
-li column up to 1.435 that rises above the cell's met1 strap (0.835..1.065), where an mcon lands.
-In the retargeted hd238 cell the CLK li is only the polycont pad (x 2.23..2.56, y 0.695..1.015, the
-label the same) and the met1 strap (y 0.75..0.98, x 0.475..4.45) lies right over it: no mcon with
-its met1 pad can be placed on CLK without touching that strap. dom_or8_1 and dom_or16_1 are the
-same. The space for the column exists in the hd238 cell (x 2.24..2.485 between A3's li and the VPWR
-li, y 1.015..1.405, met1 free above 0.98 + 0.14): the retargeter (fustr/retarget, not ours) should
-keep the pin's access column, and a check that every signal pin has one legal mcon + met1 pad
-position clear of the cell's met1 would catch this.
+**Fix, two parts.**
 
-**Diagnostic (build only, not a committed block).** To check the derived platform itself,
-allcells_hs without the three dom_or cells (buf_2, clkinv_2, domkc_or8_1, domkc_or16_1, inv_1,
-inv_4, tiehi, tielo; netlist and config copies in `build/blocks_hs_diag/`, same code and configs as
-the committed blocks): **pass**: DRT 0, wire 857 um, Magic DRC (full, flat, incl. LU.2/LU.3 with
-taps every 15 um) 0, KLayout deck 0, LVS match, routed netlist = structural + flow cells (85 tap,
-657 decap, 657 fill_4, 15 fill_2, 57 fill_1), std-cell area 176.3 um2, core 6025.8 um2,
-utilisation 2.9 %, ORFS 42 s, checks 47 s; timed with views/hd238/lib (fustr_hs__*.lib, present
-since 05:16): slack tt setup 1.519 / hold 0.140 ns, ss setup 1.252 / hold -0.083 ns.
+1. Retargeter (`fustr/retarget/compact.py`, `AxisPass.pin_access`; rule in `rules/sky130.yaml`,
+   `pin_access`): a signal pin on li that the source takes past an edge of a met1 shape crossing it
+   keeps at least 0.34 um past that edge in the target (m1.2 0.14 + the router's L1M1 pad 0.03 past
+   the mcon + ct.1 0.17), unless the pin carries the cell's own mcon (its access point is there).
+   Test: `tests/test_retarget_unit.py::test_pin_keeps_router_access_past_a_met1_strap` (the same
+   case without the rule loses the access: the test sees both).
+2. Source layout (`fustr/layouts_domino.py`): with that rule the dom_or cells no longer fitted
+   (0.055 um: the CLK column sat right under the precharge VPWR contact li, so li.3 to that li
+   stacked on the access distance). The CLK pin column now stands 0.345 um left of the pad, between
+   the last eval pin and that VPWR li (li.3 to both), nothing on li above it. hd272 sign-off
+   unchanged (all 21 cells DRC 0, KLayout 0, LVS match); hd238: the 16 cells that fitted still fit.
 
-## allcells before the DCVS fix, for the record (the fix is now in; reports/blocks.md: pass)
+**Result** (`make blocks-hs`, reports/blocks.md): or64_hs and allcells_hs route with 0 DRT
+violations, Magic DRC 0, KLayout deck 0, LVS match, routed netlist = structural + flow cells.
+Both run in CI (`.ci/run`, stage "blocks hd238").
 
-`python3 -m fustr.blocks --row hd272` (with the via1-cut LEF fix and DETAILED_ROUTE_END_ITERATION =
-20 in blocks/allcells/config.mk): DRT stops after 20 iterations at 63 violations, at
-dcvs_xor2_1 / dcvs_xor3_1 (51 of the 63 markers name one of them, 12 name nets only); the merged GDS then has
-Magic DRC 18, KLayout 10, LVS "Top level cell failed pin matching" (the shorts); ORFS 675 s.
-or64 in the same run: pass (DRT 0, Magic 0, KLayout 0, LVS match, ORFS 38 s).
-
-## hd238 dom_or CLK access: two retargeter fixes tried (lead, measured, reverted)
-
-1. Keep every signal pin that lies under the cell's own met1 at its drawn extent: the CLK column
-   then exists in hd238 (label 0.615..1.14 in dom_or4_1), all 16 cells still fit and sign off,
-   but the clock goal fails: CLK pin C 1.944 vs 1.926 fF (dom_or4_1), 1.951 vs 1.933 fF
-   (dom_or16_1), energy 6.30 vs 6.24 fJ; domkc energy 35.13 vs 35.07 fJ.
-2. Keep only the reach a router needs (pin top >= met1 top + 0.34 um: m1.2 + mcon pad + mcon):
-   dom_or and domkc no longer fit (y chain 0.055 um too long: strap, CLK reach, li.3 to the
-   precharge VPWR contact li above it); with that li's li.5 enclosure taken in x instead (a
-   dom_or layout change), 0.030 um too long by a new chain (CLK polycont licon.9 + psdm.5a to the
-   precharge diffusion under the hvtp.4 limit).
-Verdict: the hd238 dom_or CLK pin needs a redesign of the dom_or clock region in the source
-(e.g. CLK column off the precharge contact's x, or the D track dropped to met2 over it), then a
-new characterisation; not done in this session.
+allcells_hs holds every cell of the 2.38 um library; the five hd272 cells that do not fit the row
+(domkb_or8_1 and the four DCVS cells, reports/hd238_retarget.md) are not in that library.

@@ -6,9 +6,9 @@ Bench: Magic extraction of each .mag with parasitic capacitance (`ext2spice lvs`
 
 | cell | C rise src fF | C rise dst fF | C fall src fF | C fall dst fF | E/cycle src fJ | E/cycle dst fJ | dst: driver / cell supply fJ | check |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| dom_or4_1 | 1.926 | 1.904 | 1.937 | 1.915 | 6.24 | 6.17 | 6.17 / 0.001 | pass |
-| dom_or8_1 | 1.930 | 1.908 | 1.941 | 1.919 | 6.25 | 6.18 | 6.18 / 0.001 | pass |
-| dom_or16_1 | 1.933 | 1.911 | 1.944 | 1.922 | 6.26 | 6.19 | 6.19 / 0.000 | pass |
+| dom_or4_1 | 1.952 | 1.938 | 1.963 | 1.949 | 6.33 | 6.28 | 6.28 / 0.001 | pass |
+| dom_or8_1 | 1.956 | 1.942 | 1.967 | 1.953 | 6.34 | 6.29 | 6.29 / 0.000 | pass |
+| dom_or16_1 | 1.959 | 1.945 | 1.970 | 1.956 | 6.35 | 6.30 | 6.30 / 0.000 | pass |
 | domkc_or8_1 | 6.050 | 5.918 | 6.079 | 5.947 | 35.07 | 35.07 | 19.17 / 15.894 | pass |
 | domkc_or16_1 | 6.051 | 5.919 | 6.081 | 5.948 | 35.09 | 35.09 | 19.18 / 15.912 | pass |
 
