@@ -58,8 +58,8 @@ module fustr_hs__dom_or16_1 (
         end
     end
     specify
-        (A0 => X) = (0.2471, 0.2471);
-        (CLK => X) = (0.2638, 0.3218);
+        (A0 => X) = (0.2469, 0.2469);
+        (CLK => X) = (0.2637, 0.3217);
         $setup(A0, posedge CLK, -0.0335);
         $setup(A1, posedge CLK, -0.0335);
         $setup(A10, posedge CLK, -0.0335);
@@ -76,22 +76,22 @@ module fustr_hs__dom_or16_1 (
         $setup(A7, posedge CLK, -0.0335);
         $setup(A8, posedge CLK, -0.0335);
         $setup(A9, posedge CLK, -0.0335);
-        $hold(posedge CLK, A0, 0.2352);
-        $hold(posedge CLK, A1, 0.2352);
-        $hold(posedge CLK, A10, 0.2352);
-        $hold(posedge CLK, A11, 0.2352);
-        $hold(posedge CLK, A12, 0.2352);
-        $hold(posedge CLK, A13, 0.2352);
-        $hold(posedge CLK, A14, 0.2352);
-        $hold(posedge CLK, A15, 0.2352);
-        $hold(posedge CLK, A2, 0.2352);
-        $hold(posedge CLK, A3, 0.2352);
-        $hold(posedge CLK, A4, 0.2352);
-        $hold(posedge CLK, A5, 0.2352);
-        $hold(posedge CLK, A6, 0.2352);
-        $hold(posedge CLK, A7, 0.2352);
-        $hold(posedge CLK, A8, 0.2352);
-        $hold(posedge CLK, A9, 0.2352);
+        $hold(posedge CLK, A0, 0.2350);
+        $hold(posedge CLK, A1, 0.2350);
+        $hold(posedge CLK, A10, 0.2350);
+        $hold(posedge CLK, A11, 0.2350);
+        $hold(posedge CLK, A12, 0.2350);
+        $hold(posedge CLK, A13, 0.2350);
+        $hold(posedge CLK, A14, 0.2350);
+        $hold(posedge CLK, A15, 0.2350);
+        $hold(posedge CLK, A2, 0.2350);
+        $hold(posedge CLK, A3, 0.2350);
+        $hold(posedge CLK, A4, 0.2350);
+        $hold(posedge CLK, A5, 0.2350);
+        $hold(posedge CLK, A6, 0.2350);
+        $hold(posedge CLK, A7, 0.2350);
+        $hold(posedge CLK, A8, 0.2350);
+        $hold(posedge CLK, A9, 0.2350);
     endspecify
 endmodule
 `endcelldefine

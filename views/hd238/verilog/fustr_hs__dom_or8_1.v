@@ -42,8 +42,8 @@ module fustr_hs__dom_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2100, 0.2100);
-        (CLK => X) = (0.2215, 0.2456);
+        (A0 => X) = (0.2098, 0.2098);
+        (CLK => X) = (0.2214, 0.2454);
         $setup(A0, posedge CLK, -0.0212);
         $setup(A1, posedge CLK, -0.0212);
         $setup(A2, posedge CLK, -0.0212);
@@ -52,14 +52,14 @@ module fustr_hs__dom_or8_1 (
         $setup(A5, posedge CLK, -0.0212);
         $setup(A6, posedge CLK, -0.0212);
         $setup(A7, posedge CLK, -0.0212);
-        $hold(posedge CLK, A0, 0.1906);
-        $hold(posedge CLK, A1, 0.1906);
-        $hold(posedge CLK, A2, 0.1906);
-        $hold(posedge CLK, A3, 0.1906);
-        $hold(posedge CLK, A4, 0.1906);
-        $hold(posedge CLK, A5, 0.1906);
-        $hold(posedge CLK, A6, 0.1906);
-        $hold(posedge CLK, A7, 0.1906);
+        $hold(posedge CLK, A0, 0.1904);
+        $hold(posedge CLK, A1, 0.1904);
+        $hold(posedge CLK, A2, 0.1904);
+        $hold(posedge CLK, A3, 0.1904);
+        $hold(posedge CLK, A4, 0.1904);
+        $hold(posedge CLK, A5, 0.1904);
+        $hold(posedge CLK, A6, 0.1904);
+        $hold(posedge CLK, A7, 0.1904);
     endspecify
 endmodule
 `endcelldefine

@@ -50,16 +50,16 @@ module fustr_hd__dcvs_xor3_1 (
         end
     end
     specify
-        (CLK => X) = (0.3111, 0.2286);
-        (CLK => X_N) = (0.3350, 0.2467);
-        $setup(A, posedge CLK, -0.0672);
-        $setup(A_N, posedge CLK, -0.0672);
-        $setup(B, posedge CLK, -0.0488);
-        $setup(B_N, posedge CLK, -0.0488);
+        (CLK => X) = (0.3111, 0.2285);
+        (CLK => X_N) = (0.3351, 0.2468);
+        $setup(A, posedge CLK, -0.0674);
+        $setup(A_N, posedge CLK, -0.0674);
+        $setup(B, posedge CLK, -0.0489);
+        $setup(B_N, posedge CLK, -0.0489);
         $setup(C, posedge CLK, -0.0085);
         $setup(C_N, posedge CLK, -0.0085);
-        $hold(negedge CLK, A, -0.0696);
-        $hold(negedge CLK, A_N, -0.0696);
+        $hold(negedge CLK, A, -0.0697);
+        $hold(negedge CLK, A_N, -0.0697);
         $hold(negedge CLK, B, -0.1331);
         $hold(negedge CLK, B_N, -0.1331);
         $hold(negedge CLK, C, -0.1419);

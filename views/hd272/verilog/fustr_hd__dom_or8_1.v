@@ -42,7 +42,7 @@ module fustr_hd__dom_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2056, 0.2056);
+        (A0 => X) = (0.2055, 0.2055);
         (CLK => X) = (0.2163, 0.2414);
         $setup(A0, posedge CLK, -0.0208);
         $setup(A1, posedge CLK, -0.0208);

@@ -17,22 +17,22 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A4 | 0.66 |
 | A5 | 0.61 |
 | A6 | 0.66 |
-| A7 | 0.59 |
-| CLK | 1.92 |
+| A7 | 0.60 |
+| CLK | 1.95 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 221.5 | 115.6 | 12.8 |
-| CLK -> X | fall | 245.6 | 77.4 | 29.5 |
-| A0 -> X | rise | 210.0 | 112.9 | 13.6 |
+| CLK -> X | rise | 221.4 | 115.6 | 12.7 |
+| CLK -> X | fall | 245.4 | 77.3 | 29.6 |
+| A0 -> X | rise | 209.8 | 112.9 | 13.6 |
 
-Constraints to CLK rise (A0): hold_fall 190.6 ps, setup_fall -121.3 ps, setup_rise -21.2 ps
+Constraints to CLK rise (A0): hold_fall 190.4 ps, setup_fall -121.4 ps, setup_rise -21.2 ps
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 
-Clock cost: CLK pin 1.92 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.6 fJ + cell 66.5 fJ; idle cycle: driver 25.3 fJ + cell 2.0 fJ
+Clock cost: CLK pin 1.95 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 66.4 fJ; idle cycle: driver 25.4 fJ + cell 2.0 fJ
 
-Evaluate delay 213.5 ps, precharge delay 284.4 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 213.5 ps, precharge delay 284.5 ps (function bench, 5 fF, kit clock driver).
 

@@ -34,5 +34,5 @@ Leakage (nW): !CLK 0.046, CLK & !X 0.056, CLK & X 0.047
 
 Clock cost: CLK pin 5.95 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.2 fJ + cell 72.5 fJ; idle cycle: driver 38.8 fJ + cell 18.6 fJ
 
-Evaluate delay 188.8 ps, precharge delay 287.4 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 188.7 ps, precharge delay 287.6 ps (function bench, 5 fF, kit clock driver).
 

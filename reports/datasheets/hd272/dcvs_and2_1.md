@@ -31,5 +31,5 @@ Leakage (nW): !CLK 0.039, CLK & !A & !B 0.043, CLK & !A & B 0.081, CLK & A & !B 
 
 Clock cost: CLK pin 2.63 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 54.6 fJ
 
-Evaluate delay 262.5 ps, precharge delay 220.5 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 262.6 ps, precharge delay 220.3 ps (function bench, 5 fF, kit clock driver).
 

@@ -31,5 +31,5 @@ Leakage (nW): !CLK 0.049, CLK & !A & !B 0.098, CLK & !A & B 17.589, CLK & A & !B
 
 Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 55.3 fJ
 
-Evaluate delay 261.4 ps, precharge delay 214.6 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 261.4 ps, precharge delay 214.3 ps (function bench, 5 fF, kit clock driver).
 

@@ -14,7 +14,7 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 | A_N | 1.24 |
 | B | 1.26 |
 | B_N | 1.41 |
-| C | 0.61 |
+| C | 0.60 |
 | CLK | 2.62 |
 | C_N | 0.64 |
 
@@ -23,13 +23,13 @@ Timing at 80 ps input slew, 4 fF load:
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
 | CLK -> X | rise | 311.1 | 129.4 | 11.8 |
-| CLK -> X | fall | 228.6 | 72.5 | 29.4 |
-| CLK -> X_N | rise | 335.0 | 134.4 | 16.1 |
-| CLK -> X_N | fall | 246.7 | 76.4 | 29.6 |
+| CLK -> X | fall | 228.5 | 72.5 | 29.4 |
+| CLK -> X_N | rise | 335.1 | 134.2 | 16.2 |
+| CLK -> X_N | fall | 246.8 | 76.4 | 29.6 |
 
-Constraints to CLK rise (A): hold_fall -88.7 ps, hold_rise -69.6 ps, setup_fall -71.1 ps, setup_rise -67.2 ps
+Constraints to CLK rise (A): hold_fall -88.7 ps, hold_rise -69.7 ps, setup_fall -71.2 ps, setup_rise -67.4 ps
 
-Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 15.581, CLK & !A & !B & C 47.136, CLK & !A & B & !C 77.029, CLK & !A & B & C 93.853, CLK & A & !B & !C 51.247, CLK & A & !B & C 58.137, CLK & A & B & !C 45.793, CLK & A & B & C 80.046
+Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 16.789, CLK & !A & !B & C 46.500, CLK & !A & B & !C 78.620, CLK & !A & B & C 97.874, CLK & A & !B & !C 55.238, CLK & A & !B & C 62.933, CLK & A & B & !C 45.671, CLK & A & B & C 74.672
 
 Clock cost: CLK pin 2.61 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 61.2 fJ
 

@@ -17,7 +17,7 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A12 | 0.77 |
 | A13 | 0.71 |
 | A14 | 0.77 |
-| A15 | 0.68 |
+| A15 | 0.69 |
 | A2 | 0.77 |
 | A3 | 0.71 |
 | A4 | 0.77 |
@@ -26,7 +26,7 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A7 | 0.71 |
 | A8 | 0.77 |
 | A9 | 0.71 |
-| CLK | 1.94 |
+| CLK | 1.96 |
 
 Timing at 80 ps input slew, 4 fF load:
 
@@ -36,11 +36,11 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | fall | 314.0 | 86.6 | 41.3 |
 | A0 -> X | rise | 240.3 | 115.5 | 14.1 |
 
-Constraints to CLK rise (A0): hold_fall 205.2 ps, setup_fall -161.2 ps, setup_rise -33.3 ps
+Constraints to CLK rise (A0): hold_fall 205.2 ps, setup_fall -161.2 ps, setup_rise -33.4 ps
 
 Leakage (nW): !CLK 0.058, CLK & !X 0.035, CLK & X 0.034
 
-Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.6 fJ + cell 82.8 fJ; idle cycle: driver 25.3 fJ + cell 3.0 fJ
+Clock cost: CLK pin 1.97 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.7 fJ + cell 82.8 fJ; idle cycle: driver 25.4 fJ + cell 3.0 fJ
 
-Evaluate delay 249.4 ps, precharge delay 414.6 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 249.5 ps, precharge delay 414.7 ps (function bench, 5 fF, kit clock driver).
 

@@ -17,8 +17,8 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A4 | 0.77 |
 | A5 | 0.70 |
 | A6 | 0.77 |
-| A7 | 0.67 |
-| CLK | 1.93 |
+| A7 | 0.68 |
+| CLK | 1.96 |
 
 Timing at 80 ps input slew, 4 fF load:
 
@@ -26,13 +26,13 @@ Timing at 80 ps input slew, 4 fF load:
 |---|---|---|---|---|
 | CLK -> X | rise | 216.3 | 114.7 | 12.1 |
 | CLK -> X | fall | 241.4 | 75.7 | 29.1 |
-| A0 -> X | rise | 205.6 | 110.7 | 13.0 |
+| A0 -> X | rise | 205.5 | 110.7 | 13.0 |
 
-Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -127.0 ps, setup_rise -20.8 ps
+Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -127.1 ps, setup_rise -20.8 ps
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 
-Clock cost: CLK pin 1.94 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.7 fJ + cell 65.0 fJ; idle cycle: driver 25.4 fJ + cell 1.8 fJ
+Clock cost: CLK pin 1.97 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 65.1 fJ; idle cycle: driver 25.5 fJ + cell 1.8 fJ
 
-Evaluate delay 209.5 ps, precharge delay 280.0 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 209.6 ps, precharge delay 280.2 ps (function bench, 5 fF, kit clock driver).
 

@@ -34,5 +34,5 @@ Leakage (nW): !CLK 0.046, CLK & !X 0.055, CLK & X 0.047
 
 Clock cost: CLK pin 6.08 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.1 fJ + cell 71.9 fJ; idle cycle: driver 39.2 fJ + cell 17.9 fJ
 
-Evaluate delay 191.7 ps, precharge delay 287.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 191.6 ps, precharge delay 287.2 ps (function bench, 5 fF, kit clock driver).
 
