@@ -37,15 +37,18 @@ make blocks-hs                      # the same on the 2.38 row (or64_hs, allcell
 make test
 ```
 
-`.ci/run` prints a timing line per stage and the total with the core count. On this
-machine (8 cores, 23 GiB) the stages measured 24 s (hd272), 34 s (hd238), 5 s (LEF), 901 s
-(char hd272), 280 s (char hd238); with blocks (~10 min) and tests (~2 min) about 35-40
-minutes. Characterisation runs at most one process per 3.5 GiB of memory (six here: eight
-let the kernel kill a Liberty job). The time is dominated by the two
-characterisation runs (one ngspice session per corner is the long pole); on 2 cores the
-characterisation alone would take roughly four times as long and the list would not hold
-60 minutes — it would need the corner sessions split per cell group (which the issue's
-"one session per corner" rules out) or a second machine.
+`.ci/run` prints a timing line per stage and the total with the core count. Measured on a
+clean clone on this machine (8 cores, 23 GiB, 2026-12-16): deps 2 s, hd272 36 s, hd238 54 s,
+LEF 8 s, char hd272 1906 s, char hd238 720 s, blocks hd272 396 s, blocks hd238 367 s,
+tests 158 s: **total 3647 s (61 min)**, just over the 60-minute budget. Characterisation
+is the long pole (the tt corner session alone took 1487 s of ngspice; an earlier run on this
+kind of machine measured 754 s for the whole hd272 characterisation, so the figure moves with
+the host). Characterisation runs at most one process per 3.5 GiB of memory (six here: eight
+let the kernel kill a Liberty job once), so two of the eight cores idle while the sessions
+and Liberty jobs run; what would bring CI under 60 minutes: splitting the tt session per cell
+group (the issue asks for one session per corner), or lowering the Liberty jobs' memory
+(one circuit per table point set) so that eight processes fit. On 2 cores the list would
+not hold 60 minutes.
 
 ## Characterisation (`make char`, issue 4)
 
