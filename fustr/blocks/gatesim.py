@@ -25,6 +25,7 @@ from pathlib import Path
 
 from .. import magic
 from ..char.row import bench, pdk
+from ..char.extract import logical_lines
 from ..char.spice import Deck
 from ..layout import ROOT
 
@@ -73,12 +74,7 @@ def prune(sp: Path, top: str) -> Path:
     nodes that reach no device or port (the floating shapes inside fill
     cells: thousands of capacitor-only nodes that only slow ngspice down).
     Writes <top>.sim.spice; the extraction itself is kept as written."""
-    lines = []
-    for ln in sp.read_text().splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:].strip()
-        else:
-            lines.append(ln)
+    lines = logical_lines(sp.read_text())
     start = next((i for i, ln in enumerate(lines) if ln.startswith(f".subckt {top} ")), None)
     if start is None:
         raise GateSimError(f"{sp}: no .subckt {top}")
@@ -105,18 +101,10 @@ def prune(sp: Path, top: str) -> Path:
 
 
 def subckt_ports(sp: Path, top: str) -> list[str]:
-    lines, on = [], False
-    for ln in sp.read_text().splitlines():
+    for ln in logical_lines(sp.read_text()):
         if ln.startswith(f".subckt {top} "):
-            on = True
-            lines.append(ln.split(None, 2)[2])
-        elif on and ln.startswith("+"):
-            lines.append(ln[1:])
-        elif on:
-            break
-    if not lines:
-        raise GateSimError(f"{sp}: no .subckt {top}")
-    return " ".join(lines).split()
+            return ln.split()[2:]
+    raise GateSimError(f"{sp}: no .subckt {top}")
 
 
 def node_of(port: str) -> str:
