@@ -5,7 +5,7 @@ PY      ?= python3
 BUILD   := build
 STAMP   := $(BUILD)/.deps
 
-.PHONY: all deps schematics hd272 hd238 lef blocks blocks-hs char char-ci char-check test clean
+.PHONY: all deps schematics hd272 hd238 lef blocks blocks-hs blocks-all char char-both char-hd272 char-hd238 char-ci char-check test clean
 
 all: hd272 hd238 lef
 
@@ -45,6 +45,11 @@ blocks: $(STAMP)
 blocks-hs: $(STAMP)
 	$(PY) -m fustr.blocks --row hd238
 
+# all four blocks of both rows at once (CI): the two rows' views and platforms
+# are built side by side, then the blocks are routed and checked side by side
+blocks-all: $(STAMP)
+	$(PY) -m fustr.blocks
+
 # characterisation (issue 4): RC extraction, ngspice benches per corner, Liberty
 # tt/ss/ff (views/hd272/lib), Verilog (views/hd272/verilog), OpenSTA, reports/char*.
 # Then re-simulates one arc per cell of every Liberty file (10 %).  Not part of
@@ -58,6 +63,18 @@ char: $(STAMP)
 # reduced CI mode: 2 x 2 Liberty tables and 9-point setup/hold sweeps, written
 # under build/<row>/char/views_ci (the committed views stay); all benches run in
 # full; the re-simulation check runs on the committed Liberty files.
+# both rows at once (CI): two runs, one machine-wide ngspice memory/core gate
+# (fustr.char.gate), so the retargeted row fills the cores the 2.72 um row's
+# long tt session leaves free.  Needs `make hd238` first.
+char-both: $(STAMP)
+	$(MAKE) --no-print-directory -j2 char-hd272 char-hd238
+
+char-hd272: $(STAMP)
+	$(MAKE) --no-print-directory char ROW=hd272
+
+char-hd238: $(STAMP)
+	$(MAKE) --no-print-directory char ROW=hd238 MAG=$(BUILD)/hd238/mag
+
 char-ci: $(STAMP)
 	$(PY) -m fustr.char --ci --row $(ROW) $(if $(MAG),--mag $(MAG)) $(CHAR_ARGS)
 	$(PY) -m fustr.char.check --row $(ROW) $(if $(MAG),--mag $(MAG))

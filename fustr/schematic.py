@@ -143,8 +143,14 @@ def netlist(outdir, cells):
         return
     # the first xschem run on a fresh machine creates ~/.xschem; parallel
     # first runs race on it and one of them writes no netlist (seen): run
-    # the first cell alone, the rest in parallel
-    netlist_one(cells[0], outdir)
+    # the first cell alone (under a lock, for netlist() calls running side by
+    # side, as the blocks of both rows do), the rest in parallel
+    import fcntl
+    lock = Path(__file__).resolve().parent.parent / "build" / ".xschem-first.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "a") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        netlist_one(cells[0], outdir)
     print(f"[1/{len(cells)}] {cells[0]} netlist", flush=True)
     with ProcessPoolExecutor() as pool:
         futs = [pool.submit(netlist_one, c, outdir) for c in cells[1:]]

@@ -20,6 +20,7 @@ import json
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import circuits as C
@@ -231,10 +232,9 @@ def main(argv=None):
         if gen[b].verilog(netlist.HEADER[b]) != committed:
             raise SystemExit(f"blocks/{b}/{b}.v is stale: run python3 -m fustr.blocks.netlist")
     times = {}
-    for row in ROWS:
-        rb = [b for b in blocks if row_of(b) == row]
-        if not rb:
-            continue
+
+    def prepare(row, rb):
+        """The row's cell views and ORFS platform (built once per row)."""
         build = builds[row]
         build.mkdir(parents=True, exist_ok=True)
         cells = set()
@@ -250,9 +250,24 @@ def main(argv=None):
             v = hs.views(build, cells)
             plat = hs.platform(build, v)
         times[f"{row} views (cell sign-off, LEF, Liberty, platform)"] = time.time() - t1
-        for b in rb:
-            r = one_block(b, build, v, plat)
-            (build / f"{b}.result.json").write_text(json.dumps(r, indent=1, default=str))
+        return build, v, plat
+
+    def block_job(b, prep):
+        build, v, plat = prep.result()
+        t1 = time.time()
+        r = one_block(b, build, v, plat)
+        (build / f"{b}.result.json").write_text(json.dumps(r, indent=1, default=str))
+        times[f"{b} (ORFS + checks)"] = time.time() - t1
+        return r
+
+    # the rows' views side by side, then every block side by side: the work is
+    # in subprocesses (OpenROAD, Magic, KLayout, netgen, ngspice), so threads do
+    rows = [row for row in ROWS if any(row_of(b) == row for b in blocks)]
+    with ThreadPoolExecutor(len(rows) + len(blocks)) as ex:
+        preps = {row: ex.submit(prepare, row, [b for b in blocks if row_of(b) == row]) for row in rows}
+        futs = [ex.submit(block_job, b, preps[row_of(b)]) for b in blocks]
+        for f in futs:
+            f.result()
     times["this run (" + " ".join(blocks) + ")"] = time.time() - t0
     # every block with a result (this run or an earlier one), in BLOCKS order
     rs = []

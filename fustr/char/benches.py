@@ -567,6 +567,7 @@ class Session:
                           f"tran {step:.3g} {self.htstop:.4g} 0 {self.cfg['hold']['max_step']:.3g}"))
         res = run_session(wd, f"session_{self.corner}", items)
         R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "seconds": res["_seconds"],
+                       "peak_mb": res["_peak_mb"], "waited": res["_waited"],
                        "tstop": self.tstop, "hold_tstop": self.htstop,
                        "timepoints": {k: len(res[k].t) for k, _, _ in items}, "vbk": self.vbk,
                        "circuits": [k for k, _, _ in items]}}

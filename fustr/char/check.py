@@ -129,7 +129,7 @@ def main(argv=None):
                   f"{(r['sim'] or 0) * 1e12:8.2f} ps  {('%.1f %%' % (r['rel'] * 100)) if r['rel'] is not None else '-':>8}"
                   f"  {'ok' if r['ok'] else 'FAIL'}")
             bad += not r["ok"]
-    print(f"[recheck] {'all arcs within tolerance' if not bad else f'{bad} arc(s) out of tolerance'}")
+    print(f"[recheck {row.name}] {'all arcs within tolerance' if not bad else f'{bad} arc(s) out of tolerance'}")
     return 1 if bad else 0
 
 

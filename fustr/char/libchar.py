@@ -40,6 +40,7 @@ class Char:
         self.kind = ci.kind(cell)
         self.deck = None
         self.settle = SETTLE
+        self.runs = []         # (tag, seconds, peak MB, seconds waited at the gate) per ngspice run
 
     # ------------------------------------------------------------------
     def new(self, title):
@@ -54,6 +55,7 @@ class Char:
     def run(self, wd, tag):
         res = self.deck.run(wd, tag, [("tran", f"tran 5p {self.tstop:.4g} 0 {self.cfg['tran_max_step']:.3g}")])
         W = res["tran"]
+        self.runs.append((tag, res["_seconds"], res["_peak_mb"], res["_waited"]))
         out = {}
         for fn in self.fns:
             fn(W, out)
@@ -345,6 +347,8 @@ class Char:
                     if b:
                         a["points"][pt] = b["points"][pt]
             res["retried_points"] = {f"{k[0]}->{k[1]}": v for k, v in missing.items()}
+            self.runs += again.runs
+        res["_runs"] = self.runs
         return res
 
     @staticmethod

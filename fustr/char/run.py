@@ -83,17 +83,11 @@ def vbk_of(dev, corner):
     return round(vdd - abs(devices.vth(dev, C.PH, C.W_KEEP, C.L_KEEP)), 4)
 
 
-def default_jobs(gib_per_job=3.5):
-    """One process per core, but no more than memory holds: a clocked cell's
-    Liberty job takes up to ~2.2 GiB and a corner session ~1.2 GiB (measured);
-    eight at once on a 23 GiB machine let the kernel kill one (rc -9)."""
-    n = os.cpu_count() or 1
-    try:
-        kb = int(next(ln.split()[1] for ln in open("/proc/meminfo") if ln.startswith("MemTotal:")))
-        n = min(n, max(1, int(kb / 2**20 / gib_per_job)))
-    except (OSError, StopIteration, ValueError):
-        pass
-    return n
+def default_jobs():
+    """One process per core.  Memory is not divided here: every ngspice run
+    waits at fustr.char.gate until its estimated memory and a core are free
+    (a clocked cell's Liberty deck needs ~4 GB, most runs under 1 GB)."""
+    return os.cpu_count() or 1
 
 
 def main(argv=None):
@@ -103,7 +97,7 @@ def main(argv=None):
     ap.add_argument("--mag", default=None, help="directory of the row's .mag files")
     ap.add_argument("--ci", action="store_true", help="reduced Liberty tables (CI mode)")
     ap.add_argument("-j", type=int, default=default_jobs(),
-                    help="processes (default: the cores, at most one per 3.5 GiB of memory)")
+                    help="processes (default: the cores; memory is gated per ngspice run, fustr.char.gate)")
     ap.add_argument("--no-views", action="store_true")
     ap.add_argument("--from-results", action="store_true",
                     help="rewrite views and reports from build/<row>/char/results.pkl (no simulation)")
@@ -111,7 +105,7 @@ def main(argv=None):
     t_start = time.time()
     # OpenMP threads of each corner session (the long poles; identical results
     # with 1 or more threads, checked on the tt deck)
-    os.environ.setdefault("FUSTR_SESSION_THREADS", str(max(1, a.j // 4)))
+    os.environ.setdefault("FUSTR_SESSION_THREADS", "2")
     row = Row.load(a.row, a.mag)
     if a.ci:
         # reduced tables must not replace the committed full-mode views
@@ -137,8 +131,8 @@ def main(argv=None):
                 recs[c] = f.result()
             except Exception as e:
                 failures.append((c, "extract", str(e).splitlines()[0]))
-                print(f"[extract] {c}: ERROR {e}", flush=True)
-        print(f"[extract] {len(recs)}/{len(cells)} cells ({time.time() - t_start:.0f} s)", flush=True)
+                print(f"[{row.name} extract] {c}: ERROR {e}", flush=True)
+        print(f"[{row.name} extract] {len(recs)}/{len(cells)} cells ({time.time() - t_start:.0f} s)", flush=True)
         cells = [c for c in cells if c in recs]
         # 2. devices
         corners = list(cfg["corners"])
@@ -149,7 +143,7 @@ def main(argv=None):
             devs[fut[f]] = f.result()
         for k in corners:
             devs[k]["vbk"] = vbk_of(devs[k], k)
-        print(f"[devices] I-V runs done ({time.time() - t_start:.0f} s)", flush=True)
+        print(f"[{row.name} devices] I-V runs done ({time.time() - t_start:.0f} s)", flush=True)
         # 3. sessions + liberty
         jobs = {}
         for k in corners:
@@ -168,15 +162,19 @@ def main(argv=None):
                 r = f.result()
                 if kind == "session":
                     sessions[k] = r
-                    extra = f"{r.get('_meta', {}).get('seconds', 0):.0f} s ngspice"
+                    m = r.get("_meta", {})
+                    extra = (f"{m.get('seconds', 0):.0f} s ngspice, peak {m.get('peak_mb', 0):.0f} MB, "
+                             f"waited {m.get('waited', 0):.0f} s")
                 else:
+                    runs = r.pop("_runs", [])
                     libs.setdefault(k, {})[c] = r
-                    extra = ""
-                print(f"[{i}/{n}] {kind} {k}{' ' + c if c else ''} ok {extra} "
+                    extra = (f"{sum(x[1] for x in runs):.0f} s ngspice in {len(runs)} run(s), peak "
+                             f"{max((x[2] for x in runs), default=0):.0f} MB, waited {sum(x[3] for x in runs):.0f} s")
+                print(f"[{row.name} {i}/{n}] {kind} {k}{' ' + c if c else ''} ok {extra} "
                       f"({time.time() - t_start:.0f} s)", flush=True)
             except Exception as e:
                 failures.append((c or k, kind, str(e).splitlines()[0]))
-                print(f"[{i}/{n}] {kind} {k}{' ' + c if c else ''}: ERROR {e}", flush=True)
+                print(f"[{row.name} {i}/{n}] {kind} {k}{' ' + c if c else ''}: ERROR {e}", flush=True)
                 traceback.print_exc()
     results = {"row": row.name, "cells": cells, "ci_mode": a.ci, "devices": devs,
                "views_dir": str(row.views),

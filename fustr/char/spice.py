@@ -41,6 +41,7 @@ class Deck:
         self.control: list[str] = []
         self.kit = kit
         self._n = 0
+        self.ndev = 0          # device instances (for the memory gate, fustr.char.gate)
 
     def uid(self, tag="n"):
         self._n += 1
@@ -77,6 +78,7 @@ class Deck:
     def inst(self, name, rec, conn: dict):
         """Instance of an extracted cell record (fustr.char.extract)."""
         self.include(rec["netlist"])
+        self.ndev += devices_in(rec["netlist"])
         nodes = []
         for p in rec["ports"]:
             if p not in conn:
@@ -87,6 +89,7 @@ class Deck:
     def kitcell(self, name, cell, conn: dict):
         """A sky130_fd_sc_hd cell from the kit's own netlist (pins by name)."""
         self.kit = True
+        self.ndev += KIT_CELL_DEVICES
         pins = kit_ports(cell)
         self.add(f"X{name} " + " ".join(conn[p] for p in pins) + f" {cell}")
 
@@ -143,9 +146,7 @@ class Deck:
         cir.write_text(self.text(ctl))
         env = dict(os.environ, OMP_NUM_THREADS="1")
         t0 = time.time()
-        p = subprocess.run(["ngspice", "-b", cir.name], cwd=wd, capture_output=True,
-                           text=True, timeout=timeout, env=env)
-        log = p.stdout + p.stderr
+        rc, log, self.peak_mb, self.waited = ngspice(cir.name, wd, env, timeout, self.ndev, 1, tag)
         (wd / f"{tag}.log").write_text(log)
         errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
         if errs:
@@ -154,10 +155,11 @@ class Deck:
         for name, _ in analyses:
             f = wd / f"{tag}_{name}.raw"
             if not f.exists():
-                raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {p.returncode}); "
+                raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {rc}); "
                                f"see {wd / (tag + '.log')}\n" + log[-2000:])
             res[name] = read_raw(f)
-        res["_seconds"] = time.time() - t0
+        res["_seconds"] = time.time() - t0 - self.waited     # (not counting the wait at the gate)
+        res["_peak_mb"], res["_waited"] = self.peak_mb, self.waited
         return res
 
 
@@ -181,9 +183,10 @@ def run_session(wd: Path, tag: str, items, timeout=7200):
     sp.write_text("\n".join(ctl))
     env = dict(os.environ, OMP_NUM_THREADS=str(nt), OMP_WAIT_POLICY="PASSIVE")
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", sp.name], cwd=wd, capture_output=True, text=True,
-                       timeout=timeout, env=env)
-    log = p.stdout + p.stderr
+    # ngspice keeps every sourced circuit loaded: the estimate is their sum
+    # (gated as one core: the extra OpenMP threads wait passively most of the time)
+    rc, log, peak, waited = ngspice(sp.name, wd, env, timeout, sum(d.ndev for _, d, _ in items), 1, tag,
+                                    prio=0)
     (wd / f"{tag}.log").write_text(log)
     errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
     if errs:
@@ -192,11 +195,51 @@ def run_session(wd: Path, tag: str, items, timeout=7200):
     for name, _, _ in items:
         f = wd / f"{tag}_{name}.raw"
         if not f.exists():
-            raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {p.returncode}); see "
+            raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {rc}); see "
                            f"{wd / (tag + '.log')}\n" + log[-2000:])
         res[name] = read_raw(f)
-    res["_seconds"] = time.time() - t0
+    res["_seconds"] = time.time() - t0 - waited      # (not counting the wait at the gate)
+    res["_peak_mb"], res["_waited"] = peak, waited
     return res
+
+
+KIT_CELL_DEVICES = 16          # a kit cell in a bench (the clock driver, clkbuf_2: 6 devices)
+_NDEV: dict[str, int] = {}
+
+
+def devices_in(netlist) -> int:
+    """Device instances of an extracted cell netlist (X/M lines, flat)."""
+    k = str(netlist)
+    if k not in _NDEV:
+        _NDEV[k] = sum(1 for ln in Path(k).read_text().splitlines() if ln[:1] in "XxMm")
+    return _NDEV[k]
+
+
+def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: int, tag: str,
+            prio: int = 1):
+    """ngspice -b deck in wd, started through the memory/core gate
+    (fustr.char.gate).  Returns (returncode, log, peak_mb, waited_s); peak_mb
+    is the run's own peak resident memory (wait4 rusage)."""
+    import threading
+    from . import gate
+    with gate.slot(gate.estimate_mb(ndev), cores, tag, prio) as waited:
+        p = subprocess.Popen(["ngspice", "-b", deck], cwd=wd, env=env, text=True,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        buf, killed = [], []
+        reader = threading.Thread(target=lambda: buf.append(p.stdout.read()), daemon=True)
+        reader.start()
+        timer = threading.Timer(timeout, lambda: (killed.append(1), p.kill()))
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+        p.returncode = os.waitstatus_to_exitcode(status)
+        reader.join()
+        p.stdout.close()
+    if killed:
+        raise SimError(f"{tag}: ngspice timed out after {timeout} s (in {wd})")
+    return p.returncode, "".join(buf), ru.ru_maxrss / 1024, waited
 
 
 _KIT_PORTS = {}

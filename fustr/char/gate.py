@@ -1,0 +1,133 @@
+"""A machine-wide gate for ngspice runs: memory and cores.
+
+A sky130 circuit costs ngspice about 0.7 MB of memory per device instance
+(every instance of a kit device sub-circuit carries its own binned model
+cards; measured: dcvs_xor3_1 Liberty deck, 5520 devices, 4.0 GB peak;
+dom_or4_1, 1150 devices, 0.92 GB).  Liberty decks of the clocked cells need
+4 GB each while most other runs need under 1 GB, so a fixed process count
+either leaves cores idle or lets the kernel kill a run.  Every ngspice run of
+fustr.char therefore asks this gate first, with its estimated peak memory
+(`estimate_mb`), and starts only when that memory and a core are free.
+
+The gate is a small ledger file (build/.ngspice-gate.json) under an flock, so
+two characterisation runs at once (both rows in CI) share one budget.  A run
+that has waited longest has its memory reserved: later, smaller runs may only
+start beside it if they still fit (backfilling), so a 4 GB deck is not
+starved by a stream of small ones.  Waiters are ranked by priority (the
+corner sessions, the long poles, first), then size (larger first), then age.  Entries of processes that no longer
+exist are dropped, so a killed run does not hold memory.
+
+Budget: MemTotal - reserve_gib (bench.yaml `gate`), cores: os.cpu_count().
+FUSTR_GATE=off disables the gate (each run starts at once).
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+from ..layout import ROOT
+from .row import bench
+
+LEDGER = ROOT / "build" / ".ngspice-gate.json"
+
+
+def _cfg():
+    return bench()["gate"]
+
+
+def estimate_mb(ndev: int) -> int:
+    """Estimated ngspice peak memory (MB) of a circuit with ndev device instances."""
+    g = _cfg()
+    return int(g["base_mb"] + g["mb_per_device"] * ndev)
+
+
+def budget_mb() -> int:
+    try:
+        kb = int(next(ln.split()[1] for ln in open("/proc/meminfo") if ln.startswith("MemTotal:")))
+    except (OSError, StopIteration, ValueError):
+        return 1 << 30
+    return int(kb / 1024 - _cfg()["reserve_gib"] * 1024)
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+        return True
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+
+
+@contextmanager
+def _locked():
+    LEDGER.parent.mkdir(parents=True, exist_ok=True)
+    with open(LEDGER.with_suffix(".lock"), "a") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        try:
+            try:
+                led = json.loads(LEDGER.read_text())
+            except (OSError, ValueError):
+                led = {}
+            led = {"run": {k: v for k, v in led.get("run", {}).items() if _alive(v["pid"])},
+                   "wait": {k: v for k, v in led.get("wait", {}).items() if _alive(v["pid"])}}
+            yield led
+            tmp = LEDGER.with_suffix(".tmp")
+            tmp.write_text(json.dumps(led))
+            tmp.replace(LEDGER)
+        finally:
+            fcntl.flock(lk, fcntl.LOCK_UN)
+
+
+def _rank(v):
+    # priority, then the larger run (the larger decks are the longer ones:
+    # started first, they do not end the run alone), then arrival
+    return (v["prio"], -v["mb"], v["t"])
+
+
+def _fits(led, mb, cores, key, total_mb, total_cores):
+    me = _rank(led["wait"][key])
+    ahead = [v for k, v in led["wait"].items() if k != key and _rank(v) < me]
+    if not led["run"] and not ahead:
+        return True                         # first in line on an idle machine: always runs
+    used_mb = sum(v["mb"] for v in led["run"].values())
+    used_c = sum(v["cores"] for v in led["run"].values())
+    # the first waiter ahead of this one keeps its memory and cores
+    # reserved: this run may only start beside it
+    first = min(ahead, key=_rank) if ahead else {"mb": 0, "cores": 0}
+    return (used_mb + mb + first["mb"] <= total_mb
+            and used_c + cores + first["cores"] <= total_cores)
+
+
+@contextmanager
+def slot(mb: int, cores: int = 1, tag: str = "", prio: int = 1):
+    """Hold memory (MB) and cores for one ngspice run; waiters start by
+    (prio, arrival): the corner sessions (prio 0, the long poles) go first."""
+    if os.environ.get("FUSTR_GATE", "on") == "off":
+        yield 0.0
+        return
+    total_mb, total_cores = budget_mb(), os.cpu_count() or 1
+    mb, cores = min(mb, total_mb), min(cores, total_cores)
+    key = f"{os.getpid()}:{time.monotonic_ns()}"
+    t0 = time.time()
+    with _locked() as led:
+        led["wait"][key] = {"mb": mb, "cores": cores, "pid": os.getpid(), "t": t0, "tag": tag, "prio": prio}
+    while True:
+        with _locked() as led:
+            if key not in led["wait"]:      # (dropped by a reader: re-enter)
+                led["wait"][key] = {"mb": mb, "cores": cores, "pid": os.getpid(), "t": t0, "tag": tag, "prio": prio}
+            if _fits(led, mb, cores, key, total_mb, total_cores):
+                del led["wait"][key]
+                led["run"][key] = {"mb": mb, "cores": cores, "pid": os.getpid(), "tag": tag}
+                break
+        time.sleep(0.5)
+    waited = time.time() - t0
+    try:
+        yield waited
+    finally:
+        with _locked() as led:
+            led["run"].pop(key, None)
