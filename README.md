@@ -140,4 +140,29 @@ ratio, checks) and the retargeting time of the library and of synthetic 10x/100x
 
 ## CI timing
 
-(measured figures: written after the clean-clone run)
+Clean clone of commit 7d8800f, `CI=true bash .ci/run`, this machine (8 cores, 23 GiB),
+2026-12-16: **rc 0, total 2656 s (44 min)**.
+
+| stage | s |
+|---|---|
+| deps | 3 |
+| hd272 cells + arrays + checks | 39 |
+| hd238 retarget + sign-off | 54 |
+| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 8 |
+| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 2121 |
+| committed Liberty unchanged | 0 |
+| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 270 |
+| make test (117 tests) | 161 |
+| CPU time of all stages (user + system) | 15963 |
+
+The run before the gate and the side-by-side stages took 3647 s on the same machine
+(char 1906 + 720 s, blocks 396 + 367 s). The characterisation has about 14 500 s of
+ngspice CPU time, so its floor on 8 cores is about 1800 s; the hd272 tt corner session
+(about 1500 s, one circuit by the issue's rule of one session per corner) is its longest
+single run.
+
+On 2 cores the list cannot hold 60 minutes: the stages use 15 963 CPU-seconds, so two
+cores need at least 8000 s (133 min). Holding 60 minutes on 2 cores would need the work
+cut by more than half; characterisation is 90 % of it: smaller Liberty tables (the 2 x 2
+`char-ci` mode) would do it, but then the committed full-size Liberty could not be
+regenerated and compared on every landing, which this list asks for.

@@ -17,10 +17,10 @@ What blocks a failing block, and the fixes measured: reports/blocks_issues.md.
 
 | block | row | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation | wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns | Icarus vs extracted | ORFS s | checks s | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| or64 | hd272 | pass | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2633 | 0 | 0 | 0 | match | ok | 0.962, 0.169 / -0.101, -0.118 | 19/19 cycles agree | 80 | 90 | 2026-12-16 12:17 UTC |
-| allcells | hd272 | pass | 1 buf_2, 1 clkinv_2, 1 dcvs_and2_1, 1 dcvs_mux2_1, 1 dcvs_xor2_1, 1 dcvs_xor3_1, 549 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkb_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 87 fill_1, 77 fill_2, 548 fill_4, 1 inv_1, 1 inv_4, 77 tap, 1 tiehi, 1 tielo | 1 clkbuf_2, 23 diode_2, 1 inv_1 | 449.2 | 6241.0 | 7.2 % | 2986 | 0 | 0 | 0 | match | ok | 1.369, 0.006 / 0.943, -0.344 | - | 100 | 68 | 2026-12-16 12:17 UTC |
-| or64_hs | hd238 | pass | 1 buf_2, 4 dom_or16_1, 1 dom_or4_1, 61 fill_1, 16 fill_2, 1302 fill_4, 85 tap | - | 222.2 | 6025.8 | 3.7 % | 2614 | 0 | 0 | 0 | match | ok | 1.639, 0.117 / 1.438, -0.136 | 19/19 cycles agree | 74 | 111 | 2026-12-16 12:16 UTC |
-| allcells_hs | hd238 | pass | 1 buf_2, 1 clkinv_2, 650 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 60 fill_1, 16 fill_2, 649 fill_4, 1 inv_1, 1 inv_4, 85 tap, 1 tiehi, 1 tielo | - | 236.5 | 6025.8 | 3.9 % | 1835 | 0 | 0 | 0 | match | ok | 1.445, 0.073 / 1.132, -0.198 | - | 73 | 75 | 2026-12-16 12:16 UTC |
+| or64 | hd272 | pass | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2633 | 0 | 0 | 0 | match | ok | 0.962, 0.169 / -0.101, -0.118 | 19/19 cycles agree | 72 | 102 | 2026-12-16 12:58 UTC |
+| allcells | hd272 | pass | 1 buf_2, 1 clkinv_2, 1 dcvs_and2_1, 1 dcvs_mux2_1, 1 dcvs_xor2_1, 1 dcvs_xor3_1, 549 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkb_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 87 fill_1, 77 fill_2, 548 fill_4, 1 inv_1, 1 inv_4, 77 tap, 1 tiehi, 1 tielo | 1 clkbuf_2, 23 diode_2, 1 inv_1 | 449.2 | 6241.0 | 7.2 % | 2986 | 0 | 0 | 0 | match | ok | 1.369, 0.006 / 0.943, -0.344 | - | 89 | 60 | 2026-12-16 12:58 UTC |
+| or64_hs | hd238 | pass | 1 buf_2, 4 dom_or16_1, 1 dom_or4_1, 61 fill_1, 16 fill_2, 1302 fill_4, 85 tap | - | 222.2 | 6025.8 | 3.7 % | 2614 | 0 | 0 | 0 | match | ok | 1.639, 0.117 / 1.438, -0.136 | 19/19 cycles agree | 60 | 100 | 2026-12-16 12:58 UTC |
+| allcells_hs | hd238 | pass | 1 buf_2, 1 clkinv_2, 650 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 60 fill_1, 16 fill_2, 649 fill_4, 1 inv_1, 1 inv_4, 85 tap, 1 tiehi, 1 tielo | - | 236.5 | 6025.8 | 3.9 % | 1835 | 0 | 0 | 0 | match | ok | 1.445, 0.073 / 1.132, -0.198 | - | 59 | 69 | 2026-12-16 12:58 UTC |
 
 or64:
 
@@ -42,10 +42,10 @@ allcells_hs:
 - timing tt (fustr_hs__tt_025C_1v80.lib): worst setup path CLK -> Y[2], worst hold path A[15] -> dom_or16_1
 - timing ss (fustr_hs__ss_100C_1v60.lib): worst setup path CLK -> Y[2], worst hold path A[15] -> dom_or16_1
 
-- hd238 views (cell sign-off, LEF, Liberty, platform): 88 s
-- hd272 views (cell sign-off, LEF, Liberty, platform): 121 s
-- allcells_hs (ORFS + checks): 148 s
-- or64_hs (ORFS + checks): 184 s
-- allcells (ORFS + checks): 168 s
-- or64 (ORFS + checks): 170 s
-- this run (or64 allcells or64_hs allcells_hs): 291 s
+- hd238 views (cell sign-off, LEF, Liberty, platform): 66 s
+- hd272 views (cell sign-off, LEF, Liberty, platform): 96 s
+- allcells_hs (ORFS + checks): 128 s
+- or64_hs (ORFS + checks): 160 s
+- allcells (ORFS + checks): 149 s
+- or64 (ORFS + checks): 174 s
+- this run (or64 allcells or64_hs allcells_hs): 270 s

@@ -111,14 +111,14 @@ edge clearance poly: poly (4.780, 2.420, 5.280, 2.550) top edge -> cell edge top
 
 ## Retargeting time
 
-Whole library: 2.62 s wall on 8 processes (14.71 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. Machine: 8 cores.
+Whole library: 2.62 s wall on 8 processes (13.06 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. Machine: 8 cores.
 
 Scaling: synthetic cells of inv_4 tiled k times side by side, each retargeted as one cell:
 
 | k | rectangles | seconds | fitted |
 |---:|---:|---:|---|
-| 1 | 148 | 0.13 | yes |
-| 10 | 1480 | 0.66 | yes |
-| 100 | 14800 | 11.97 | yes |
+| 1 | 148 | 0.10 | yes |
+| 10 | 1480 | 0.44 | yes |
+| 100 | 14800 | 8.36 | yes |
 
 Failing: none.
