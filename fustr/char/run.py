@@ -3,7 +3,8 @@
 1. RC-extract every built cell of the row (process pool).
 2. Device I-V session per corner (mobility, Vth, domkb keeper junction).
 3. Process pool over: one bench session per corner (all cells of the
-   corner in one ngspice circuit) and one Liberty job per (corner, cell).
+   corner in one ngspice circuit) and one Liberty job per (corner, cell);
+   every ngspice run first waits at fustr.char.gate for memory and a core.
 4. Icarus runs the Verilog models on the same vectors; Liberty and Verilog
    views are written; OpenSTA reads every Liberty and times a netlist.
 5. Results -> build/<row>/char/results.json; reports -> reports/.

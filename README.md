@@ -62,7 +62,7 @@ note of each landing; see "CI timing" at the end.
   the hold test) running the benches of every cell in one circuit (function vectors, domino timing,
   minimum precharge pulse, charge sharing, unity noise gain, CLK pin capacitance per device group,
   kit comparison) and the keeper-hold test (1000 cycles + a 1 us evaluate window) as a second circuit;
-- a process pool (one process per core) also runs one Liberty job per (corner, cell): NLDM delay /
+- a process pool (one process per core; each ngspice run waits at `fustr/char/gate.py` for its memory) also runs one Liberty job per (corner, cell): NLDM delay /
   transition / internal-power tables over input slew x load, pin capacitances, leakage per state,
   setup/hold by a 10 % push-out criterion;
 - the extracted-netlist samples are compared with the cell's Verilog model in Icarus on the same vectors;
