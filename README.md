@@ -155,6 +155,8 @@ Clean clone of commit 7d8800f, `CI=true bash .ci/run`, this machine (8 cores, 23
 | make test (117 tests) | 161 |
 | CPU time of all stages (user + system) | 15963 |
 
+A second clean-clone run, on commit 350b461 (documentation changes only), took 2543 s (42 min): char 2020 s, blocks 230 s, tests 152 s, CPU time 15010 s.
+
 The run before the gate and the side-by-side stages took 3647 s on the same machine
 (char 1906 + 720 s, blocks 396 + 367 s). The characterisation has about 14 500 s of
 ngspice CPU time, so its floor on 8 cores is about 1800 s; the hd272 tt corner session
