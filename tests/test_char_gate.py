@@ -36,41 +36,40 @@ def test_estimate_covers_the_measured_peaks():
         assert gate.estimate_mb(ndev) >= peak
 
 
+def scenario(first, later):
+    """Run `first` (name, mb, seconds) and, once it holds its slot, each of
+    `later` [(delay, name, mb, seconds, prio)] after its delay; the event log."""
+    log, in_ = [], threading.Event()
+    threads = [threading.Thread(target=hold, args=(log, *first, 1, in_))]
+    threads[0].start()
+    in_.wait(5)
+    for delay, *args in later:
+        time.sleep(delay)
+        threads.append(threading.Thread(target=hold, args=(log, *args)))
+        threads[-1].start()
+    for t in threads:
+        t.join()
+    return log
+
+
 def test_run_that_does_not_fit_waits(small):
-    log, a_in = [], threading.Event()
-    ta = threading.Thread(target=hold, args=(log, "a", 600, 0.8, 1, a_in))
-    ta.start()
-    a_in.wait(5)
-    tb = threading.Thread(target=hold, args=(log, "b", 600, 0.1))
-    tb.start()
-    ta.join(); tb.join()
+    log = scenario(("a", 600, 0.8), [(0, "b", 600, 0.1, 1)])
     assert when(log, "start", "b") >= when(log, "end", "a")
 
 
 def test_runs_that_fit_share(small):
-    log, a_in = [], threading.Event()
-    ta = threading.Thread(target=hold, args=(log, "a", 400, 1.5, 1, a_in))
-    ta.start()
-    a_in.wait(5)
-    tb = threading.Thread(target=hold, args=(log, "b", 400, 0.1))
-    tb.start()
-    ta.join(); tb.join()
+    log = scenario(("a", 400, 1.5), [(0, "b", 400, 0.1, 1)])
     assert when(log, "start", "b") < when(log, "end", "a")
 
 
 def test_session_goes_before_an_earlier_liberty_run(small):
-    log, a_in = [], threading.Event()
-    ta = threading.Thread(target=hold, args=(log, "a", 600, 1.2, 1, a_in))
-    ta.start()
-    a_in.wait(5)
-    tc = threading.Thread(target=hold, args=(log, "lib", 600, 0.1, 1))
-    tc.start()
-    time.sleep(0.3)
-    td = threading.Thread(target=hold, args=(log, "session", 600, 0.1, 0))
-    td.start()
-    for t in (ta, tc, td):
-        t.join()
+    log = scenario(("a", 600, 1.2), [(0, "lib", 600, 0.1, 1), (0.3, "session", 600, 0.1, 0)])
     assert when(log, "start", "session") < when(log, "start", "lib")
+
+
+def test_larger_waiter_goes_first(small):
+    log = scenario(("a", 900, 1.0), [(0, "small", 200, 0.6, 1), (0.3, "big", 900, 0.1, 1)])
+    assert when(log, "start", "big") < when(log, "start", "small")
 
 
 def test_dead_process_entry_is_dropped(small):
@@ -80,18 +79,3 @@ def test_dead_process_entry_is_dropped(small):
     with gate.slot(900, 1, "new") as waited:
         pass
     assert waited < 0.4 and time.monotonic() - t0 < 1.0
-
-
-def test_larger_waiter_goes_first(small):
-    log, a_in = [], threading.Event()
-    ta = threading.Thread(target=hold, args=(log, "a", 900, 1.0, 1, a_in))
-    ta.start()
-    a_in.wait(5)
-    ts = threading.Thread(target=hold, args=(log, "small", 200, 0.6))
-    ts.start()
-    time.sleep(0.3)
-    tb = threading.Thread(target=hold, args=(log, "big", 900, 0.1))
-    tb.start()
-    for t in (ta, ts, tb):
-        t.join()
-    assert when(log, "start", "big") < when(log, "start", "small")

@@ -145,22 +145,7 @@ class Deck:
         cir = wd / f"{tag}.cir"
         cir.write_text(self.text(ctl))
         env = dict(os.environ, OMP_NUM_THREADS="1")
-        t0 = time.time()
-        rc, log, self.peak_mb, self.waited = ngspice(cir.name, wd, env, timeout, self.ndev, 1, tag)
-        (wd / f"{tag}.log").write_text(log)
-        errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
-        if errs:
-            raise SimError(f"{tag}: ngspice reported errors; see {wd / (tag + '.log')}\n" + "\n".join(errs[:5])[:2000])
-        res = {}
-        for name, _ in analyses:
-            f = wd / f"{tag}_{name}.raw"
-            if not f.exists():
-                raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {rc}); "
-                               f"see {wd / (tag + '.log')}\n" + log[-2000:])
-            res[name] = read_raw(f)
-        res["_seconds"] = time.time() - t0 - self.waited     # (not counting the wait at the gate)
-        res["_peak_mb"], res["_waited"] = self.peak_mb, self.waited
-        return res
+        return ngspice(cir.name, wd, env, timeout, self.ndev, 1, tag, [n for n, _ in analyses])
 
 
 def run_session(wd: Path, tag: str, items, timeout=7200):
@@ -170,7 +155,7 @@ def run_session(wd: Path, tag: str, items, timeout=7200):
     spinit = pdk("sky130A/libs.tech/ngspice/spinit")
     # corner sessions are the long poles of a run: they may use several
     # OpenMP threads for the BSIM4 model evaluation (FUSTR_SESSION_THREADS,
-    # set by fustr.char.run from the core count); results do not depend on it
+    # fustr.char.run sets 2); results do not depend on it
     nt = max(1, int(os.environ.get("FUSTR_SESSION_THREADS", "1")))
     (wd / ".spiceinit").write_text(spinit.read_text() + f"\nset num_threads={nt}\n")
     ctl = [f"* {tag}", ".control", "set filetype=binary"]
@@ -182,25 +167,10 @@ def run_session(wd: Path, tag: str, items, timeout=7200):
     sp = wd / f"{tag}.sp"
     sp.write_text("\n".join(ctl))
     env = dict(os.environ, OMP_NUM_THREADS=str(nt), OMP_WAIT_POLICY="PASSIVE")
-    t0 = time.time()
     # ngspice keeps every sourced circuit loaded: the estimate is their sum
     # (gated as one core: the extra OpenMP threads wait passively most of the time)
-    rc, log, peak, waited = ngspice(sp.name, wd, env, timeout, sum(d.ndev for _, d, _ in items), 1, tag,
-                                    prio=0)
-    (wd / f"{tag}.log").write_text(log)
-    errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
-    if errs:
-        raise SimError(f"{tag}: ngspice reported errors; see {wd / (tag + '.log')}\n" + "\n".join(errs[:5])[:2000])
-    res = {}
-    for name, _, _ in items:
-        f = wd / f"{tag}_{name}.raw"
-        if not f.exists():
-            raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {rc}); see "
-                           f"{wd / (tag + '.log')}\n" + log[-2000:])
-        res[name] = read_raw(f)
-    res["_seconds"] = time.time() - t0 - waited      # (not counting the wait at the gate)
-    res["_peak_mb"], res["_waited"] = peak, waited
-    return res
+    return ngspice(sp.name, wd, env, timeout, sum(d.ndev for _, d, _ in items), 1, tag,
+                   [n for n, _, _ in items], prio=0)
 
 
 KIT_CELL_DEVICES = 16          # a kit cell in a bench (the clock driver, clkbuf_2: 6 devices)
@@ -216,13 +186,16 @@ def devices_in(netlist) -> int:
 
 
 def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: int, tag: str,
-            prio: int = 1):
+            names, prio: int = 1):
     """ngspice -b deck in wd, started through the memory/core gate
-    (fustr.char.gate).  Returns (returncode, log, peak_mb, waited_s); peak_mb
-    is the run's own peak resident memory (wait4 rusage)."""
+    (fustr.char.gate); the log goes to wd/<tag>.log, errors raise SimError.
+    Returns {name: Waves} of the raw files <tag>_<name>.raw, plus '_seconds'
+    (run time, not counting the wait at the gate), '_peak_mb' (the run's own
+    peak resident memory, wait4 rusage) and '_waited'."""
     import threading
     from . import gate
     with gate.slot(gate.estimate_mb(ndev), cores, tag, prio) as waited:
+        t0 = time.time()
         p = subprocess.Popen(["ngspice", "-b", deck], cwd=wd, env=env, text=True,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         buf, killed = [], []
@@ -237,9 +210,23 @@ def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: in
         p.returncode = os.waitstatus_to_exitcode(status)
         reader.join()
         p.stdout.close()
+        seconds = time.time() - t0
     if killed:
         raise SimError(f"{tag}: ngspice timed out after {timeout} s (in {wd})")
-    return p.returncode, "".join(buf), ru.ru_maxrss / 1024, waited
+    log = "".join(buf)
+    (wd / f"{tag}.log").write_text(log)
+    errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
+    if errs:
+        raise SimError(f"{tag}: ngspice reported errors; see {wd / (tag + '.log')}\n" + "\n".join(errs[:5])[:2000])
+    res = {}
+    for name in names:
+        f = wd / f"{tag}_{name}.raw"
+        if not f.exists():
+            raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {p.returncode}); see "
+                           f"{wd / (tag + '.log')}\n" + log[-2000:])
+        res[name] = read_raw(f)
+    res["_seconds"], res["_peak_mb"], res["_waited"] = seconds, ru.ru_maxrss / 1024, waited
+    return res
 
 
 _KIT_PORTS = {}
