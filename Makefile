@@ -5,7 +5,7 @@ PY      ?= python3
 BUILD   := build
 STAMP   := $(BUILD)/.deps
 
-.PHONY: all deps schematics hd272 hd238 lef blocks blocks-hs blocks-all char char-both char-hd272 char-hd238 char-ci char-check test clean
+.PHONY: all deps schematics hd272 hd238 lef corpus corpus-ci blocks blocks-hs blocks-all char char-both char-hd272 char-hd238 char-ci char-check test clean
 
 all: hd272 hd238 lef
 
@@ -28,6 +28,18 @@ hd272: $(STAMP)
 # fitted cell, retarget timing and scaling -> reports/hd238_retarget.md
 hd238: $(STAMP)
 	$(PY) -m fustr.flow --row hd238
+
+# the kit corpus: every cell of the kit's hd library (read from $PDK_ROOT at
+# run time, outputs in build/corpus under the kit's names, never part of our
+# library) retargeted to its own row and to hd238 and verified by the
+# retargeter (Magic drc(full) + netgen LVS) -> reports/kit_corpus.md
+corpus: $(STAMP)
+	$(PY) -m fustr.retarget.corpus
+
+# CI: the committed subset (tests/cases/kit_corpus_ci.txt, every family);
+# fails on an identity result that is not DRC 0 + LVS match and on a crash
+corpus-ci: $(STAMP)
+	$(PY) -m fustr.retarget.corpus --cells-from tests/cases/kit_corpus_ci.txt --out $(BUILD)/corpus_ci
 
 # LEF of both libraries from the layout (Magic lef write) -> lef/fustr_hd.lef,
 # lef/fustr_hs.lef + lef/fustr_hs_site.lef (SITE fustr238; needs `make hd238` first)

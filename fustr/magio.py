@@ -35,6 +35,7 @@ class Label:
     extra: str = ""               # the label's font/justification fields
     port: str | None = None       # the 'port ...' line following, if any
     line: int = 0
+    sticky: bool = False          # the 's' flag (label type fixed, not re-attached by Magic)
 
 
 @dataclass
@@ -44,6 +45,7 @@ class Use:
     transform: tuple
     box: tuple
     line: int = 0
+    array: tuple | None = None    # xlo xhi xsep ylo yhi ysep
 
 
 @dataclass
@@ -56,6 +58,7 @@ class Mag:
     labels: list = field(default_factory=list)
     uses: list = field(default_factory=list)
     props: list = field(default_factory=list)      # [(key, value)]
+    ignored: dict = field(default_factory=dict)    # non-paint section -> [line numbers]
 
     @property
     def scale(self) -> float:
@@ -83,7 +86,77 @@ def _ints(tok, path, n, ln):
         raise MagError(f"{path}:{n}: expected integers in '{ln.strip()}'")
 
 
-def read(path, known=KNOWN_LAYERS) -> Mag:
+# sections Magic writes that hold no paint of the technology: stored DRC
+# error markers (Magic recomputes them), the DRC check area
+MAGIC_NONPAINT = ("checkpaint", "error_p", "error_s", "error_ps")
+
+
+class TechTypes:
+    """Paint types of a Magic technology file, read at run time: every name
+    of the `types` section (the first is the name Magic writes, the others
+    are aliases of it) and the single-type entries of the `aliases` section.
+    `canon(name)` gives the written name, or None for an unknown name."""
+
+    def __init__(self, path):
+        self.path = str(path)
+        self.names = {}          # any name -> canonical
+        self.plane = {}          # canonical -> plane
+        try:
+            lines = Path(path).read_text().splitlines()
+        except FileNotFoundError:
+            raise MagError(f"{path}: Magic technology file not found (is $PDK_ROOT set?)")
+        sec = None
+        multi = {}
+        for n, ln in enumerate(lines, 1):
+            t = ln.split("#", 1)[0].split()
+            if not t:
+                continue
+            if sec is None and t[0] in ("types", "aliases") and len(t) == 1:
+                sec = t[0]
+                continue
+            if sec and t == ["end"]:
+                sec = None
+                continue
+            if sec == "types" and len(t) >= 2:
+                plane = t[0].lstrip("-")
+                names = t[1].split(",")
+                for a in names:
+                    self.names.setdefault(a, names[0])
+                self.plane[names[0]] = plane
+            elif sec == "aliases" and len(t) >= 2:
+                multi[t[0]] = t[1].split(",")
+        for a, ts in multi.items():
+            cs = {self.names.get(x) for x in ts}
+            if len(cs) == 1 and None not in cs:
+                self.names.setdefault(a, cs.pop())
+        if not self.names:
+            raise MagError(f"{path}: no 'types' section")
+
+    def canon(self, name):
+        return self.names.get(name)
+
+
+_TECH = {}
+
+
+def tech_types(tech="sky130A") -> TechTypes:
+    """The paint types of a technology of $PDK_ROOT (cached per process)."""
+    if tech not in _TECH:
+        import os
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise MagError("PDK_ROOT is not set: the Magic technology file cannot be found")
+        p = Path(root) / tech / "libs.tech" / "magic" / f"{tech}.tech"
+        if not p.exists():
+            raise MagError(f"{p}: no Magic technology '{tech}' under $PDK_ROOT ({root})")
+        _TECH[tech] = TechTypes(p)
+    return _TECH[tech]
+
+
+def read(path, known=KNOWN_LAYERS, types: TechTypes | None = None) -> Mag:
+    """Read a .mag.  With `types` (a TechTypes) every paint and label type
+    of that technology is accepted and stored under the name Magic writes;
+    without it only `known` (the layers our generators use)."""
     path = str(path)
     try:
         lines = Path(path).read_text().splitlines()
@@ -108,9 +181,17 @@ def read(path, known=KNOWN_LAYERS) -> Mag:
             if len(t) < 3 or t[-1] != ">>":
                 raise MagError(f"{path}:{n}: malformed section header '{ln.strip()}'")
             section = " ".join(t[1:-1])
-            if section not in ("labels", "properties", "end", "checkpaint") and section not in known:
+            if section in ("labels", "properties", "end") or section in MAGIC_NONPAINT:
+                pass
+            elif types is not None:
+                c = types.canon(section)
+                if c is None:
+                    raise MagError(f"{path}:{n}: type '{section}' is not a paint type of {types.path}")
+                section = c
+                m.rects.setdefault(section, [])
+            elif section not in known:
                 raise MagError(f"{path}:{n}: unknown layer '{section}'")
-            if section not in ("labels", "properties", "end", "checkpaint"):
+            else:
                 m.rects.setdefault(section, [])
             cur_use = None
         elif t[0] == "rect":
@@ -121,7 +202,8 @@ def read(path, known=KNOWN_LAYERS) -> Mag:
             r = _ints(t[1:], path, n, ln)
             if r[0] >= r[2] or r[1] >= r[3]:
                 raise MagError(f"{path}:{n}: empty or inverted rect '{ln.strip()}'")
-            if section == "checkpaint":
+            if section in MAGIC_NONPAINT:
+                m.ignored.setdefault(section, []).append(n)
                 continue
             m.rects[section].append(r)
         elif t[0] in ("flabel", "rlabel"):
@@ -130,12 +212,20 @@ def read(path, known=KNOWN_LAYERS) -> Mag:
             layer = t[k]; k += 1
             if t[k] == "s":
                 k += 1
-            if len(t) < k + 5:
+            if len(t) < k + 6:
                 raise MagError(f"{path}:{n}: malformed label '{ln.strip()}'")
             r = _ints(t[k:k + 4], path, n, ln)
-            if layer not in known and layer != "space":
+            if r[0] > r[2] or r[1] > r[3]:
+                raise MagError(f"{path}:{n}: inverted label rectangle '{ln.strip()}'")
+            if types is not None and layer != "space":
+                c = types.canon(layer)
+                if c is None:
+                    raise MagError(f"{path}:{n}: label type '{layer}' is not a type of {types.path}")
+                layer = c
+            elif types is None and layer not in known and layer != "space":
                 raise MagError(f"{path}:{n}: label on unknown layer '{layer}'")
-            m.labels.append(Label(layer, r, t[-1], t[0], " ".join(t[k + 4:-1]), None, n))
+            m.labels.append(Label(layer, r, t[-1], t[0], " ".join(t[k + 4:-1]), None, n,
+                                  sticky=(t[2] == "s")))
         elif t[0] == "port":
             if not m.labels:
                 raise MagError(f"{path}:{n}: port line without a label")
@@ -145,6 +235,7 @@ def read(path, known=KNOWN_LAYERS) -> Mag:
                 raise MagError(f"{path}:{n}: malformed use '{ln.strip()}'")
             cur_use = Use(t[1], t[2] if len(t) > 2 else t[1], (1, 0, 0, 0, 1, 0), (0, 0, 0, 0), n)
             m.uses.append(cur_use)
+            section = None
         elif t[0] == "transform" and cur_use is not None:
             cur_use.transform = _ints(t[1:7], path, n, ln)
         elif t[0] == "box" and cur_use is not None:
@@ -153,7 +244,9 @@ def read(path, known=KNOWN_LAYERS) -> Mag:
             pass
         elif t[0] == "string" and section == "properties":
             m.props.append((t[1], " ".join(t[2:])))
-        elif t[0] in ("array", "parameters"):
+        elif t[0] == "array" and cur_use is not None:
+            cur_use.array = _ints(t[1:7], path, n, ln)
+        elif t[0] == "parameters":
             pass
         else:
             raise MagError(f"{path}:{n}: unrecognised line '{ln.strip()}'")
@@ -177,10 +270,9 @@ def write(m: Mag, path) -> None:
         L.append("<< labels >>")
         for lb in m.labels:
             a, b, c, d = lb.rect
-            if lb.kind == "flabel":
-                L.append(f"flabel {lb.layer} {a} {b} {c} {d} {lb.extra} {lb.text}")
-            else:
-                L.append(f"rlabel {lb.layer} {a} {b} {c} {d} {lb.extra} {lb.text}")
+            st = "s " if getattr(lb, "sticky", False) else ""
+            L.append(f"{'flabel' if lb.kind == 'flabel' else 'rlabel'} {lb.layer} {st}{a} {b} {c} {d} "
+                     f"{lb.extra} {lb.text}")
             if lb.port:
                 L.append(f"port {lb.port}")
     if m.props:

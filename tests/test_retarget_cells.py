@@ -40,7 +40,7 @@ def _target(src, tmp, cells, rules_path=None, drop=None):
     for c in cells:
         res[c] = retarget_file(src / "mag" / f"fustr_hd__{c}.mag", d["mag"], rules_path,
                                drop=drop if c != "tap" else None)
-        if res[c].fitted:
+        if res[c].out:
             signoff.gds_write(c, b, "hd238")
     return b, res
 
@@ -131,7 +131,9 @@ def test_lowered_rule_makes_regenerated_cells_fail_drc(src, tmp_path, rule, sect
     p = tmp_path / "lowered.yaml"
     p.write_text(yaml.safe_dump(d))
     b, res = _target(src, tmp_path, ["tap", cell], p)
-    assert res[cell].fitted, res[cell].reason
+    # written, and the retargeter's own verification already names the rule
+    assert res[cell].outcome == "failed" and res[cell].out, res[cell].reason
+    assert any(f"({rule})" in w for w in res[cell].verify["drc_why"]), res[cell].verify
     n, why = signoff.drc(cell, b, "hd238")
     assert n > 0 and any(f"({rule})" in w for _, w in why), (rule, why)
     # the real table on the same cell is clean (the fault is the lowered entry)
@@ -167,6 +169,7 @@ def test_dropped_body_contact_makes_lvs_fail(src, tmp_path):
     ok, msg = _lvs(b, cell)
     assert ok, (cell, msg)                    # intact: match
     b2, res2 = _target(src, tmp_path / "fault", ["tap", cell], drop=drop)
-    assert res2[cell].fitted
+    # written, but the retargeter's own verification finds it (never 'fitted')
+    assert res2[cell].outcome == "failed" and res2[cell].out, res2[cell].outcome
     ok, msg = _lvs(b2, cell)
     assert not ok, (cell, "LVS matched with the contact dropped")

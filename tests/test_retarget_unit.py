@@ -124,7 +124,7 @@ def test_row_that_cannot_hold_the_chain_reports_chain_and_excess():
 
 
 def test_unknown_layer_names_file_and_line():
-    with pytest.raises(magio.MagError, match=r"unknown_layer\.mag:7: unknown layer 'unobtainium'"):
+    with pytest.raises(magio.MagError, match=r"unknown_layer\.mag:7: type 'unobtainium' is not a paint type"):
         load("unknown_layer.mag")
 
 

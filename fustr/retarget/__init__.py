@@ -23,7 +23,7 @@ from pathlib import Path
 
 from ..layout import template
 from . import model, rules as rules_mod
-from .compact import AxisPass, directional_choices
+from .constraints import AxisPass, directional_choices
 from .solve import Infeasible
 
 
@@ -50,6 +50,8 @@ class Result:
     chain: list = field(default_factory=list)
     excess_um: float = 0.0
     axis: str = ""
+    outcome: str = ""         # fitted / unfit / refused / failed
+    verify: dict = field(default_factory=dict)
 
     @property
     def ratio(self):
@@ -475,6 +477,17 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
               "cut_bands": {hc["hint"]: U(src_t["implants"][hc["hint"].lower()][0])
                             for hc in rt.hint_cuts if hc["hint"].lower() in src_t["implants"]},
               "pin_grid": (U(grid_d["x_offset"]), U(grid_d["x_pitch"]), li_half)}
+    pitch = spec_x["pitch"]
+    if function_width(cell, rt):
+        sites = _sites(cell, U(src_t["site"]["width"]))
+        spec_x["extent"] = sites * pitch
+        spec_x["extent_why"] = f"{sites} sites kept (a cell whose width is its function)"
+    elif src_t["name"] == dst_t["name"]:
+        spec_x["extent"] = cell.W
+        spec_x["extent_why"] = f"source width {cell.W * unit:.3f} um kept (retarget to its own row)"
+    # the same row: every edge aims at its drawn place (a cell that meets
+    # every rule comes back unchanged); another row: at its compacted place
+    spec_y["target"] = spec_x["target"] = "drawn" if src_t["name"] == dst_t["name"] else "compact"
     stages = [("y", spec_y, "y"), ("x", spec_x, "x")]
     cut_body = {}
     for hc in rt.hint_cuts:
@@ -537,6 +550,7 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
             elif s.t in rt.contacts or s.t in rt.devices:
                 raise RetargetError(f"{c.path}: internal: {s.t} lost its size")
         c.shapes = kept
+        c.labels_checked = True
         if separate:
             ids = {s.id for s in kept}
             c.fills = {k: (v if v in ids else None) for k, v in c.fills.items()}
@@ -559,48 +573,137 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
     return c, info
 
 
-def target_name(src_name, src_t, dst_t):
-    sp, dp = src_t["library_prefix"] + "__", dst_t["library_prefix"] + "__"
-    if not src_name.startswith(sp):
-        raise RetargetError(f"{src_name}: not a {src_t['library_prefix']} cell")
-    return dp + src_name[len(sp):]
+def _sites(cell, pitch):
+    if cell.W % pitch:
+        raise RetargetError(f"{cell.path}: width {cell.W * cell.unit:.3f} um is not a whole number of "
+                            f"{pitch * cell.unit:.2f} um sites")
+    return cell.W // pitch
 
 
-def retarget_file(src, outdir, rules_path=None, src_row="hd272", dst_row="hd238",
-                  rt=None, drop=None) -> Result:
-    """Retarget one .mag file; writes <outdir>/<target name>.mag when it fits.
-    `drop`: planted-fault hook (a callable editing the compacted cell)."""
+def function_width(cell, rt):
+    """A cell whose width is its function (fill, decap, tap, spacer): no
+    devices, no signal pin, or a LEF class SPACER / WELLTAP."""
+    cls = dict(cell.props).get("LEFclass", "")
+    if any(k in cls for k in ("SPACER", "WELLTAP")):
+        return True
+    if not any(s.t in rt.devices for s in cell.shapes):
+        return True
+    return not any(lb.port and not any(k in lb.port for k in ("power", "ground")) for lb in cell.labels)
+
+
+def target_name(src_name, src_t, dst_t, prefix=None):
+    """(short name, written name).  Our library's cells (the source row's
+    prefix) take the target row's prefix; any other cell keeps its name, or
+    takes `prefix` in place of the part before its '__'."""
+    lib = src_t["library_prefix"] + "__"
+    if prefix is None and src_name.startswith(lib):
+        short = src_name[len(lib):]
+        return short, f"{dst_t['library_prefix']}__{short}"
+    if not prefix:
+        return src_name, src_name
+    base = src_name.split("__", 1)[1] if "__" in src_name else src_name
+    return src_name, f"{prefix}__{base}"
+
+
+def rows():
+    """The row templates (templates/*.yaml), by name."""
+    from ..layout import ROOT
+    return {p.stem: template(p.stem) for p in sorted((ROOT / "templates").glob("*.yaml"))}
+
+
+def source_row(cell):
+    """The row a cell is drawn for: the template whose height is the cell's."""
+    for name, t in rows().items():
+        if int(round(t["site"]["height"] / cell.unit)) == cell.H:
+            return name
+    known = ", ".join(f"{n} {t['site']['height']} um" for n, t in rows().items())
+    raise model.Refused(f"{cell.path}: height {cell.H * cell.unit:.3f} um (FIXED_BBOX) is not the height of "
+                        f"a row we know ({known})")
+
+
+OUTCOMES = ("fitted", "unfit", "refused", "failed")
+
+
+def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
+                  rt=None, drop=None, prefix=None, verify=True, workdir=None, tapdir=None,
+                  ref=None) -> Result:
+    """Retarget one .mag file.  One outcome (Result.outcome):
+      fitted   written to <outdir>/<name>.mag and verified (Magic drc(full) 0
+               between taps, netgen LVS match against the source's extraction);
+      failed   written but its own verification finds errors (listed);
+      unfit    no placement meets the rules: the constraint chain and excess;
+      refused  the input uses something the retargeter does not support.
+    Bad input (a malformed .mag, an unknown type) raises MagError; any other
+    exception is a fault of the retargeter and propagates.
+    `drop`: planted-fault hook (a callable editing the compacted cell);
+    `ref`: the source's verification reference when already made
+    (fustr.retarget.verify.source_reference)."""
     t0 = time.time()
     rt = rt or rules_mod.load(rules_path or rules_mod.DEFAULT)
-    src_t, dst_t = template(src_row), template(dst_row)
-    cell = model.read(src, rt.known_types())
-    name = target_name(cell.name, src_t, dst_t)
-    short = cell.name.split("__", 1)[1]
-    stale = Path(outdir) / f"{name}.mag"
+    src = Path(src)
+    res = Result(src.stem, src.stem, False)
+    try:
+        cell = model.read(src, rt.known_types())
+        src_row = src_row or source_row(cell)
+        src_t, dst_t = template(src_row), template(dst_row)
+        res.cell, res.name = target_name(cell.name, src_t, dst_t, prefix)
+    except model.Refused as e:
+        res.outcome, res.reason = "refused", str(e)
+        res.seconds = time.time() - t0
+        return res
+    stale = Path(outdir) / f"{res.name}.mag"
     if stale.exists():
         stale.unlink()          # a cell that no longer fits leaves no old layout behind
-    res = Result(short, name, False, rects=len(cell.shapes), src_area=cell.area_um2(),
-                 src_w=cell.W * cell.unit)
+    res.rects, res.src_area, res.src_w = len(cell.shapes), cell.area_um2(), cell.W * cell.unit
+    res.notes = list(cell.read_notes)
     try:
         new, info = retarget(cell, rt, src_t, dst_t)
     except Infeasible as e:
-        res.reason = str(e)
+        res.outcome, res.reason = "unfit", str(e)
         res.chain = [ln.strip() for ln in str(e).splitlines()[1:]]
         res.excess_um = e.excess * e.scale
         res.axis = str(e).split(":", 1)[0]
         res.seconds = time.time() - t0
         return res
+    except (RetargetError, model.Refused) as e:
+        res.outcome, res.reason = "refused", str(e)
+        res.seconds = time.time() - t0
+        return res
     if drop:
         drop(new)
-    new.name = name
-    out = Path(outdir) / f"{name}.mag"
+    new.name = res.name
+    new.props = [(k, dst_t["site"]["name"] if k == "LEFsite" else v) for k, v in new.props]
+    out = Path(outdir) / f"{res.name}.mag"
     out.parent.mkdir(parents=True, exist_ok=True)
     if out.exists():
         out.unlink()
     model.write(new, out)
-    res.fitted, res.out = True, str(out)
+    res.out = str(out)
     res.dst_area, res.dst_w = new.area_um2(), new.W * new.unit
-    res.nodes, res.arcs, res.notes = info["nodes"], info["arcs"], info["notes"]
+    res.nodes, res.arcs, res.notes = info["nodes"], info["arcs"], res.notes + info["notes"]
+    pitch = int(round(dst_t["site"]["width"] / new.unit))
+    errors = []
+    if new.W % pitch:
+        errors.append(f"width {new.W * new.unit:.3f} um is not a whole number of {dst_t['site']['width']} um sites")
+    if verify:
+        from . import verify as V
+        wd = Path(workdir or Path(outdir) / "verify") / res.name
+        taps = Path(tapdir or Path(outdir) / "verify" / "_taps")
+        ref = ref or V.source_reference(src, src_row, wd / "source", taps)
+        v = V.verify(out, dst_row, ref, wd / "target", taps, rt)
+        res.verify = {k: v[k] for k in ("drc", "lvs_ok", "lvs", "hint")}
+        res.verify["drc_why"] = [f"{n} x {w}" for n, w in v["drc_why"]]
+        res.verify["src_drc"] = ref["drc"]
+        res.verify["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
+        if v["drc"]:
+            errors.append(f"Magic drc(full) {v['drc']}: " + "; ".join(res.verify["drc_why"]))
+        if not v["lvs_ok"]:
+            errors.append(f"LVS against the source: {v['lvs']}")
+        for h in v["hint"]:
+            errors.append(f"{h[0]}: gate {h[1]} {h[3]:.3f} um from {h[2]}")
+    res.outcome = "failed" if errors else ("fitted" if verify else "unverified")
+    res.fitted = not errors
+    res.reason = "\n".join(errors)
     res.seconds = time.time() - t0
     return res
 

@@ -1,12 +1,28 @@
-"""Retarget the library: every hd272 .mag to the hd238 row.
+"""Retarget Magic cells to another row.
 
-    python3 -m fustr.retarget [cells...] [--src build/hd272/mag] [--out build/hd238/mag]
-                              [--rules rules/sky130.yaml] [-j N] [--json FILE]
+Your own cells (any .mag drawn in Magic, or a folder of them):
 
-Prints one line per cell (fitted: widths and area ratio; not fitted: the
-constraint chain and its excess), a summary table, and writes the results
-as JSON (for fustr.flow).  Exit 0 even when cells do not fit (that is a
-result, not an error); exit 1 on bad input.
+    python3 -m fustr.retarget CELL.mag [CELL2.mag | DIR ...] --to-row hd238 --out DIR
+                              [--prefix NAME] [--from-row ROW] [--rules FILE] [-j N] [--json FILE]
+
+  Each cell gets one outcome:
+    fitted   written to DIR/<name>.mag and verified by the retargeter (Magic
+             drc(full) 0 between tap cells of the row, netgen LVS match
+             against the source cell's extraction);
+    failed   written, but its own verification found errors (listed);
+    unfit    it cannot fit the row: the constraint chain that is too long
+             (shapes by layer and drawn coordinates, each link by its kit rule);
+    refused  it uses something the retargeter does not support (file:line).
+  The output name is the source name (with --prefix NAME: NAME__<part after
+  the source's '__'>).  The source row is found from the cell height
+  (FIXED_BBOX) unless --from-row is given.  Verification work goes to
+  DIR/verify.  Exit 0 when every cell has an outcome; non-zero on bad input
+  (a malformed .mag, an unknown type, a bad rule table, a missing file, an
+  empty selection) or a fault of the retargeter (the file is named).
+
+Our library (cell names of fustr.circuits):
+
+    python3 -m fustr.retarget [cells...] [--src build/hd272/mag] [--out build/hd238/mag] [--to-row hd238]
 """
 from __future__ import annotations
 
@@ -16,76 +32,112 @@ import json
 import os
 import sys
 import time
+import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import circuits as C
 from ..layout import ROOT
-from . import RetargetError, Result, retarget_file, rules as rules_mod
 from ..magio import MagError
+from . import OUTCOMES, RetargetError, Result, retarget_file, rows, rules as rules_mod
+from .verify import VerifyError
+
+
+class Crash(Exception):
+    pass
 
 
 def _one(args):
-    src, out, rules_path, src_row, dst_row = args
+    """Worker: one file.  Bad input comes back as ('error', msg); a fault
+    of the retargeter as ('crash', msg) with its traceback; never as a Result."""
+    src, out, kw = args
     try:
-        return retarget_file(src, out, rules_path, src_row, dst_row)
-    except (MagError, rules_mod.RuleError):
-        raise
-    except Exception as e:          # a retargeter fault is reported with the cell, not hidden
-        import traceback
-        name = Path(src).stem.split("__", 1)[-1]
-        return Result(name, name, False, reason=f"internal error: {e!r}\n{traceback.format_exc()}")
+        return ("ok", retarget_file(src, out, **kw))
+    except (MagError, rules_mod.RuleError) as e:
+        return ("error", str(e))
+    except Exception as e:          # a fault: named with its file, never a result row
+        return ("crash", f"{src}: internal error {e!r}\n{traceback.format_exc()}")
+
+
+def _pool(jobs, log, n):
+    """Results of a list of jobs in order, progress printed."""
+    def run(args):
+        out = []
+        if jobs > 1 and len(args) > 1:
+            with ProcessPoolExecutor(jobs) as ex:
+                for i, r in enumerate(ex.map(_one, args), 1):
+                    out.append(r)
+                    _log(log, i, n, r)
+        else:
+            for i, a in enumerate(args, 1):
+                r = _one(a)
+                out.append(r)
+                _log(log, i, n, r)
+        return out
+    return run
+
+
+def _cpu():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def run(cells, src_dir, out_dir, rules_path=None, src_row="hd272", dst_row="hd238", jobs=None, log=print):
+    """Library mode: our cells by name.  Returns (results, wall seconds);
+    raises Crash on a fault of the retargeter, MagError/RuleError on bad input."""
     rules_mod.load(rules_path or rules_mod.DEFAULT)          # fail early on a bad table
     from .. import signoff
     srcs = [Path(src_dir) / f"{signoff.full_name(c, src_row)}.mag" for c in cells]
     t0 = time.time()
-    jobs = jobs or os.cpu_count()
+    jobs = jobs or _cpu()
     res = []
     for c, s in zip(cells, srcs):
         if not s.exists():           # a source cell that is not built is reported, not skipped silently
             stale = Path(out_dir) / f"{signoff.full_name(c, dst_row)}.mag"
             if stale.exists():
                 stale.unlink()
-            r = Result(c, signoff.full_name(c, dst_row), False, reason=f"no source layout {s}")
-            res.append(r)
+            res.append(Result(c, signoff.full_name(c, dst_row), False, reason=f"no source layout {s}",
+                              outcome="refused"))
             log(f"[retarget] {c}: NO SOURCE ({s} missing)")
-    args = [(str(s), str(out_dir), rules_path, src_row, dst_row) for s in srcs if s.exists()]
-    if jobs > 1 and len(args) > 1:
-        with ProcessPoolExecutor(jobs) as ex:
-            for i, r in enumerate(ex.map(_one, args), 1):
-                res.append(r)
-                _log(log, i, len(args), r)
-    elif args:
-        for i, a in enumerate(args, 1):
-            r = _one(a)
-            res.append(r)
-            _log(log, i, len(args), r)
+    work = Path(out_dir).parent / "verify"
+    kw = dict(rules_path=rules_path, src_row=src_row, dst_row=dst_row, workdir=str(work),
+              tapdir=str(work / "_taps"))
+    args = [(str(s), str(out_dir), kw) for s in srcs if s.exists()]
+    outs = _pool(jobs, log, len(args))(args)
+    bad = [m for k, m in outs if k != "ok"]
+    if bad:
+        raise Crash("\n".join(bad))
+    res += [r for k, r in outs]
     wall = time.time() - t0
     res.sort(key=lambda r: cells.index(r.cell))
     return res, wall
 
 
-def _log(log, i, n, r):
-    if r.fitted:
+def _log(log, i, n, item):
+    kind, r = item
+    if kind != "ok":
+        log(f"[retarget {i}/{n}] ERROR {r.splitlines()[0]}")
+        return
+    if r.outcome == "fitted":
         log(f"[retarget {i}/{n}] {r.cell}: fitted {r.src_w:.2f} -> {r.dst_w:.2f} um wide, "
-            f"area ratio {r.ratio:.3f} ({r.rects} rects, {r.seconds:.2f} s)")
+            f"area ratio {r.ratio:.3f}, verified (Magic DRC 0, LVS match) ({r.rects} rects, {r.seconds:.2f} s)")
     else:
-        log(f"[retarget {i}/{n}] {r.cell}: DOES NOT FIT ({r.seconds:.2f} s)\n    "
+        log(f"[retarget {i}/{n}] {r.cell}: {r.outcome.upper()} ({r.seconds:.2f} s)\n    "
             + r.reason.replace("\n", "\n    "))
 
 
 def summary(res, wall):
-    L = [f"{'cell':14} {'fit':4} {'src um2':>8} {'dst um2':>8} {'ratio':>6} {'s':>5}"]
+    L = [f"{'cell':24} {'outcome':8} {'src um2':>8} {'dst um2':>8} {'ratio':>6} {'s':>5}"]
     for r in res:
-        L.append(f"{r.cell:14} {'yes' if r.fitted else 'NO':4} {r.src_area:8.3f} "
+        L.append(f"{r.cell[:24]:24} {r.outcome:8} {r.src_area:8.3f} "
                  f"{r.dst_area if r.fitted else 0:8.3f} {r.ratio if r.fitted else 0:6.3f} {r.seconds:5.2f}")
     fit = [r for r in res if r.fitted]
     mean = sum(r.ratio for r in fit) / len(fit) if fit else 0
-    L.append(f"fitted {len(fit)} of {len(res)}, mean area ratio {mean:.3f}, "
-             f"library retarget {wall:.2f} s wall (sum of cells {sum(r.seconds for r in res):.2f} s)")
+    counts = ", ".join(f"{sum(r.outcome == o for r in res)} {o}" for o in OUTCOMES)
+    L.append(f"{len(res)} cells: {counts}; mean area ratio of the fitted {mean:.3f}; "
+             f"{wall:.2f} s wall (sum of cells {sum(r.seconds for r in res):.2f} s)")
     return "\n".join(L)
 
 
@@ -95,28 +147,88 @@ def to_json(res, wall, path):
     Path(path).write_text(json.dumps(d, indent=1))
 
 
+def user_files(paths):
+    """The .mag files named (a folder: its .mag files); errors for a missing
+    path or an empty selection."""
+    out = []
+    for p in paths:
+        p = Path(p)
+        if p.is_dir():
+            fs = sorted(p.glob("*.mag"))
+            if not fs:
+                raise SystemExit(f"error: {p}: no .mag files in this folder")
+            out += fs
+        elif p.suffix == ".mag":
+            if not p.exists():
+                raise SystemExit(f"error: {p}: no such file")
+            out.append(p)
+        else:
+            raise SystemExit(f"error: {p}: not a .mag file or a folder")
+    if not out:
+        raise SystemExit("error: no cells selected")
+    return out
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("cells", nargs="*")
-    ap.add_argument("--src", default=str(ROOT / "build" / "hd272" / "mag"))
-    ap.add_argument("--out", default=str(ROOT / "build" / "hd238" / "mag"))
-    ap.add_argument("--rules", default=None)
-    ap.add_argument("--from-row", default="hd272")
-    ap.add_argument("--to-row", default="hd238")
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap = argparse.ArgumentParser(prog="python3 -m fustr.retarget", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*", help=".mag files or folders (your cells), or our library's cell names")
+    ap.add_argument("--to-row", default="hd238", help="target row (templates/<row>.yaml)")
+    ap.add_argument("--out", default=None, help="folder for the written cells")
+    ap.add_argument("--prefix", default=None, help="name prefix of the written cells (default: names kept)")
+    ap.add_argument("--from-row", default=None, help="source row (default: from the cell height)")
+    ap.add_argument("--src", default=None, help="library mode: folder of our hd272 cells")
+    ap.add_argument("--rules", default=None, help="rule table (default rules/sky130.yaml)")
+    ap.add_argument("-j", type=int, default=_cpu(), help="processes")
     ap.add_argument("--json", default=None)
     a = ap.parse_args(argv)
+    if a.to_row not in rows():
+        sys.exit(f"error: unknown row '{a.to_row}' (rows: {', '.join(rows())})")
+    try:
+        rules_mod.load(a.rules or rules_mod.DEFAULT)
+    except (rules_mod.RuleError, MagError) as e:
+        sys.exit(f"error: {e}")
+    files = [c for c in a.cells if c.endswith(".mag") or "/" in c or Path(c).is_dir()]
+    if files and len(files) != len(a.cells):
+        sys.exit("error: give either .mag files / folders or our library's cell names, not both")
+    if files:
+        if a.src:
+            sys.exit("error: --src is for library mode; give the .mag files themselves")
+        if not a.out:
+            sys.exit("error: --out DIR is needed (the folder for the written cells)")
+        srcs = user_files(files)
+        kw = dict(rules_path=a.rules, src_row=a.from_row, dst_row=a.to_row, prefix=a.prefix)
+        t0 = time.time()
+        outs = _pool(a.j, print, len(srcs))([(str(s), a.out, kw) for s in srcs])
+        res = [r for k, r in outs if k == "ok"]
+        print(summary(res, time.time() - t0))
+        to_json(res, time.time() - t0, a.json or Path(a.out) / "retarget.json")
+        errs = [(k, m) for k, m in outs if k != "ok"]
+        for k, m in errs:
+            print(f"{'error' if k == 'error' else 'INTERNAL ERROR'}: {m}", file=sys.stderr)
+        return 1 if errs else 0
     bad = [c for c in a.cells if c not in C.CELLS]
     if bad:
-        sys.exit(f"unknown cell(s): {', '.join(bad)}")
+        sys.exit(f"error: unknown cell(s): {', '.join(bad)} (our cells: {', '.join(C.CELLS)}; "
+                 f"for your own cells give the .mag files)")
     cells = a.cells or list(C.CELLS)
+    src = Path(a.src or ROOT / "build" / "hd272" / "mag")
+    if not src.is_dir():
+        sys.exit(f"error: {src}: no such folder (build the library first: make hd272)")
+    if not any((src / f"{C.full_name(c)}.mag").exists() for c in cells):
+        sys.exit(f"error: {src}: none of the selected cells' .mag files are there")
+    out = a.out or str(ROOT / "build" / a.to_row / "mag")
     try:
-        res, wall = run(cells, a.src, a.out, a.rules, a.from_row, a.to_row, a.j)
-    except (RetargetError, MagError, rules_mod.RuleError) as e:
+        res, wall = run(cells, src, out, a.rules, a.from_row or "hd272", a.to_row, a.j)
+    except (RetargetError, MagError, rules_mod.RuleError, VerifyError) as e:
         sys.exit(f"error: {e}")
+    except Crash as e:
+        print(f"INTERNAL ERROR: {e}", file=sys.stderr)
+        return 2
     print(summary(res, wall))
-    to_json(res, wall, a.json or Path(a.out).parent / "retarget.json")
-    return 0
+    to_json(res, wall, a.json or Path(out).parent / "retarget.json")
+    missing = [r.cell for r in res if r.reason.startswith("no source")]
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

@@ -31,6 +31,10 @@ class CellGeom:
     # type then no longer counts as material of the groups it joins
     decoupled: bool = False
     fills: dict = field(default_factory=dict)   # cut shape id -> id of a fill shape in its place
+    read_notes: list = field(default_factory=list)   # what the reader did not carry over, and why
+    free_labels: set = field(default_factory=set)    # labels drawn on no shape of their type
+    labels_checked: bool = False                     # (every label's shape checked once)
+    drawn: dict = field(default_factory=dict)        # shape id -> rectangle as drawn (for messages)
 
     @property
     def unit(self):
@@ -53,53 +57,6 @@ class CellGeom:
         lb = sorted((l.layer, tuple(l.rect), l.text, l.port or "") for l in self.labels)
         return (self.W, self.H, tuple(s), tuple(lb),
                 tuple(sorted((k, tuple(map(tuple, v))) for k, v in self.hints.items())))
-
-
-def read(path, known_types) -> CellGeom:
-    """Read a .mag; types the rule table does not know are errors naming file:line."""
-    m = magio.read(path, known=set(known_types))
-    if m.uses:
-        u = m.uses[0]
-        raise magio.MagError(f"{path}:{u.line}: subcell use '{u.cell}': the retargeter takes flat cells")
-    bb = m.prop("FIXED_BBOX")
-    if not bb:
-        raise magio.MagError(f"{path}: no FIXED_BBOX property (cell boundary)")
-    x0, y0, x1, y1 = (int(v) for v in bb.split())
-    if (x0, y0) != (0, 0):
-        raise magio.MagError(f"{path}: FIXED_BBOX must start at 0 0")
-    shapes = [Shape(t, list(r)) for t, rs in m.rects.items() for r in rs]
-    for i, sh in enumerate(shapes):
-        sh.id = i
-    hints, props = {}, []
-    for k, v in m.props:
-        if k.startswith("MASKHINTS_"):
-            vals = [int(a) for a in v.split()]
-            if len(vals) % 4:
-                raise magio.MagError(f"{path}: {k} needs groups of 4 coordinates")
-            hints[k[len("MASKHINTS_"):]] = [vals[i:i + 4] for i in range(0, len(vals), 4)]
-        elif k != "FIXED_BBOX":
-            props.append((k, v))
-    labels = []
-    for lb in m.labels:
-        lb.rect = list(lb.rect)
-        labels.append(lb)
-    name = Path(path).stem
-    return CellGeom(name, str(path), shapes, labels, x1, y1, hints, props, m.magscale, m.tech)
-
-
-def write(c: CellGeom, path):
-    m = magio.Mag(str(path), tech=c.tech, magscale=c.magscale, timestamp="0")
-    for sh in c.shapes:
-        m.rects.setdefault(sh.t, []).append(tuple(sh.b))
-    for lb in c.labels:
-        l2 = copy.copy(lb)
-        l2.rect = tuple(lb.rect)
-        m.labels.append(l2)
-    m.props = [(k, v) for k, v in c.props]
-    for k, rs in c.hints.items():
-        m.props.append((f"MASKHINTS_{k}", " ".join(str(v) for r in rs for v in r)))
-    m.props.append(("FIXED_BBOX", f"0 0 {c.W} {c.H}"))
-    magio.write(m, path)
 
 
 def subtract(b, cut):
@@ -143,3 +100,9 @@ def canonical(rects):
     if prev:
         out += [(x0, y0, out_end, y1) for y0, y1 in prev]
     return sorted(out)
+
+
+# the reader and the writer (fustr.retarget.read / .write), under the names
+# the rest of the code uses
+from .read import Refused, read  # noqa: E402,F401
+from .write import write  # noqa: E402,F401

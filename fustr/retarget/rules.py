@@ -71,7 +71,35 @@ class RuleTable:
         return all(any(g in same for g in self.type_groups.get(t, ())) for t in self.groups[group])
 
 
+class _LDict(dict):
+    """A YAML mapping that knows its line in the file."""
+    line = 0
+
+
+class _Loader(yaml.SafeLoader):
+    pass
+
+
+def _mapping(loader, node, deep=False):
+    d = _LDict(loader.construct_mapping(node, deep=True))
+    d.line = node.start_mark.line + 1
+    return d
+
+
+_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
+
+
+def _num(v, where):
+    """A rule value: a number >= 0 (bool and strings are errors)."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise RuleError(f"{where}: value {v!r} is not a number")
+    if v < 0 or v != v:
+        raise RuleError(f"{where}: value {v} is negative")
+    return float(v)
+
+
 def _units(v, grid, where):
+    v = _num(v, where)
     q = v / grid
     if abs(q - round(q)) > 1e-6:
         raise RuleError(f"{where}: value {v} is off the {grid} um grid")
@@ -81,7 +109,7 @@ def _units(v, grid, where):
 def load(path=DEFAULT) -> RuleTable:
     path = Path(path)
     try:
-        d = yaml.safe_load(path.read_text())
+        d = yaml.load(path.read_text(), Loader=_Loader)
     except FileNotFoundError:
         raise RuleError(f"{path}: rule table missing")
     except yaml.YAMLError as e:
@@ -92,8 +120,17 @@ def load(path=DEFAULT) -> RuleTable:
                 "extension", "edge_clearance", "label_groups"):
         if key not in d:
             raise RuleError(f"{path}: section '{key}' missing")
-    grid = float(d["grid"])
+    grid = _num(d["grid"], f"{path}: grid")
+    if grid <= 0:
+        raise RuleError(f"{path}: grid must be > 0")
     groups = {g: set(ts) for g, ts in d["groups"].items()}
+    from .. import magio
+    tt = magio.tech_types()
+    for g, ts in groups.items():
+        for t in ts:
+            if not str(t).startswith("hint_") and tt.canon(t) != t:
+                raise RuleError(f"{path}:{d['groups'].line}: group '{g}': '{t}' is not a type of "
+                                f"{tt.path}" + (f" (write '{tt.canon(t)}')" if tt.canon(t) else ""))
     tg = {}
     for g, ts in groups.items():
         for t in ts:
@@ -104,14 +141,21 @@ def load(path=DEFAULT) -> RuleTable:
             raise RuleError(f"{path}: {where}: unknown group '{g}'")
         return g
 
+    def at(e, kind, i):
+        line = getattr(e, "line", 0)
+        rule = e.get("rule", "?") if isinstance(e, dict) else "?"
+        return f"{path}:{line}: {kind}[{i}] (rule {rule})"
+
     def mk(kind, e, a, b, i):
-        where = f"{kind}[{i}]"
+        if not isinstance(e, dict):
+            raise RuleError(f"{path}: {kind}[{i}]: expected a mapping, got {e!r}")
+        where = at(e, kind, i)
         if "value" not in e or "rule" not in e:
-            raise RuleError(f"{path}: {where}: needs 'value' and 'rule' (the kit rule name)")
+            raise RuleError(f"{where}: needs 'value' and 'rule' (the kit rule name)")
         extra = {k: v for k, v in e.items() if k not in ("a", "b", "group", "inner", "outer", "value", "rule")}
         if "directional" in extra:
-            extra["directional"] = _units(extra["directional"], grid, f"{path}: {where}")
-        return Rule(kind, grp(a, where), grp(b, where) if b else "", _units(e["value"], grid, f"{path}: {where}"),
+            extra["directional"] = _units(extra["directional"], grid, where + " directional")
+        return Rule(kind, grp(a, where), grp(b, where) if b else "", _units(e["value"], grid, where),
                     str(e["rule"]), extra)
 
     width = {}
@@ -124,7 +168,9 @@ def load(path=DEFAULT) -> RuleTable:
     area = []
     for i, e in enumerate(d.get("area", [])):
         grp(e["group"], f"area[{i}]")
-        area.append(Rule("area", e["group"], "", 0, str(e["rule"]), {"um2": float(e["value"])}))
+        if "value" not in e or "rule" not in e:
+            raise RuleError(f"{at(e, 'area', i)}: needs 'value' and 'rule'")
+        area.append(Rule("area", e["group"], "", 0, str(e["rule"]), {"um2": _num(e["value"], at(e, "area", i))}))
     clearance = {}
     for i, e in enumerate(d["edge_clearance"]):
         r = mk("edge_clearance", e, e.get("group"), None, i)
@@ -145,17 +191,19 @@ def load(path=DEFAULT) -> RuleTable:
         for g, ft in zip(e["joins"], fill):
             if ft not in groups[g] or ft in e or ft in d["contacts"]:
                 raise RuleError(f"{path}: contacts.{t}: fill type '{ft}' is not a plain type of group '{g}'")
-        contacts[t] = {"size": _units(e["size"], grid, f"{path}: contacts.{t}"),
+        if "size" not in e:
+            raise RuleError(f"{path}:{getattr(e, 'line', 0)}: contacts.{t}: needs 'size'")
+        contacts[t] = {"size": _units(e["size"], grid, f"{path}:{getattr(e, 'line', 0)}: contacts.{t} size"),
                        "joins": list(e["joins"]), "rule": str(e.get("rule", "")),
                        "fill": dict(zip(e["joins"], fill))}
     implants = []
     for i, e in enumerate(d.get("implants", [])):
         grp(e["types"], f"implants[{i}]")
-        implants.append(Rule("implant", e["types"], "", _units(e["value"], grid, f"{path}: implants[{i}]"),
+        implants.append(Rule("implant", e["types"], "", _units(e["value"], grid, at(e, "implants", i)),
                              str(e["rule"]), {"implant": e["implant"], "opposite": e["opposite"]}))
     cuts = []
     for i, e in enumerate(d.get("hint_cuts", [])):
-        w = f"{path}: hint_cuts[{i}]"
+        w = at(e, "hint_cuts", i)
         for k in ("hint", "cut_around", "space", "rule", "keep_out", "grow", "min_piece"):
             if k not in e:
                 raise RuleError(f"{w}: needs '{k}'")
@@ -167,10 +215,11 @@ def load(path=DEFAULT) -> RuleTable:
     for i, e in enumerate(d.get("pin_access", [])):
         pin_access.append(mk("pin_access", e, e.get("pin"), e.get("over"), i))
     t = RuleTable(str(path), grid, groups, contacts, set(d["devices"]["types"]), dict(d["label_groups"]),
-                  width, spacing, enclosure, extension, area, float(d.get("area_keep_below", 2.0)),
+                  width, spacing, enclosure, extension, area,
+                  _num(d.get("area_keep_below", 2.0), f"{path}: area_keep_below"),
                   clearance, implants, hint_cuts=cuts, type_groups=tg, pin_access=pin_access,
                   topology=[grp(g, "topology") for g in d.get("topology", [])],
-                  horizon=_units(float(d.get("visibility_horizon", 4.0)), grid, f"{path}: visibility_horizon"))
+                  horizon=_units(d.get("visibility_horizon", 4.0), grid, f"{path}: visibility_horizon"))
     check_required(t, d.get("required", []))
     return t
 

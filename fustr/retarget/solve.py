@@ -46,6 +46,10 @@ class Graph:
     prefer: dict = field(default_factory=dict)  # u -> >0: pull up after the longest path
     attract: dict = field(default_factory=dict)  # u -> v: pull u up towards v's place (no further)
     diagnose: bool = True                       # find the positive cycle of an infeasible graph
+    target: str = "drawn"                       # each edge aims at its 'drawn' or its 'compact' place
+    soft: set = field(default_factory=set)      # label nodes: a chain runs through them only if it must
+    top: int = -1                               # the far cell boundary node (its value: the extent)
+    placement: str = "longest path"
 
     def node(self, name, orig):
         self.names.append(name)
@@ -186,15 +190,122 @@ class Graph:
             if dist[r] + off[u] > val:
                 self._raise_chain(dist, pred, r, val - off[u], f"{self.label(u)} bounded by {why}")
         self._dist, self._pred = dist, pred
-        if self.prefer or self.attract:
-            if order is None:
-                Cd = nx.condensation(G)
-                order = [m for c in nx.topological_sort(Cd) for m in Cd.nodes[c]["members"]]
-            dist = self._pull(G, order, dist, lb, snaps, covers_by_hi)
+        if order is None:
+            Cd = nx.condensation(G)
+            order = [m for c in nx.topological_sort(Cd) for m in Cd.nodes[c]["members"]]
+        # the place every class aims at: where it is drawn ('drawn'), or the
+        # compacted place ('compact': longest path, low edges of stretchable
+        # shapes pulled back up, so shapes shrink and wires shorten); the
+        # classes are then placed as near their aim as the rules allow
+        want = None
+        if self.target == "compact" and (self.prefer or self.attract):
+            want = self._pull(G, order, dist, lb, snaps, covers_by_hi)
+        near = self._near(G, order, dist, lb, snaps, covers_by_hi, want)
+        if near is not None:
+            dist = near
+            self.placement = f"nearest to the {self.target} place"
+        else:
+            # snapping or a pin cover left an aim no room: the compacted
+            # answer (longest path, low edges pulled up) is feasible
+            dist = want if want is not None else self._pull(G, order, dist, lb, snaps, covers_by_hi)
+            self.placement = f"compacted ({self.near_fail})"
         pos = [dist[roots[x]] + off[x] for x in range(n)]
         bad = [x for x in range(n) if pos[x] < NEG // 2]
         if bad:
             raise Infeasible(f"{self.axis}: internal: node {self.label(bad[0])} is not anchored")
+        return pos
+
+    def _near(self, G, order, dist, lb, snaps, covers, want_of=None):
+        """Every class as near its drawn place as the rules allow: the latest
+        place of each class (ALAP: reverse longest path from the extent the
+        longest path found, fixed values and upper bounds), then one forward
+        sweep over the strongly connected components in topological order
+        placing each class at its drawn place clamped between what its placed
+        predecessors ask and its latest place (relaxed inside a component).
+        Latest places meet every arc, so a class placed at or below its own
+        never leaves its successors without room; a cell whose drawing meets
+        every rule comes back unchanged.  Returns None when snapping or pin
+        cover rules leave no room (the caller keeps the longest-path answer)."""
+        roots, off = self._roots, self._off
+        INF = 10 ** 12
+        late = {x: INF for x in G.nodes}
+        for r, (v, u, why) in lb.items():
+            late[r] = v
+        if self.top >= 0:
+            rt = roots[self.top]
+            late[rt] = min(late[rt], dist[rt])
+        for u, val, why in self.upper:
+            r = roots[u]
+            late[r] = min(late[r], val - off[u])
+        members = {}
+        for x in range(len(roots)):
+            members.setdefault(roots[x], []).append(x)
+        Cd = nx.condensation(G)
+        comps = [list(Cd.nodes[c]["members"]) for c in nx.topological_sort(Cd)]
+
+        def snap_dn(x, v):
+            for u, o, p, why in snaps.get(x, ()):
+                v = o + math.floor((v + off[u] - o) / p) * p - off[u]
+            return v
+        for mem in reversed(comps):
+            for _ in range(len(mem) if len(mem) > 1 else 1):
+                changed = False
+                for x in mem:
+                    v = late[x]
+                    for y, d in G[x].items():
+                        v = min(v, late[y] - d["w"])
+                    if v < INF:
+                        v = snap_dn(x, v)
+                    if v < late[x]:
+                        late[x] = v
+                        changed = True
+                if not changed:
+                    break
+        pos = {-1: 0}
+
+        def place(x, v):
+            for u, o, p, why in snaps.get(x, ()):
+                v = o + math.ceil((v + off[u] - o) / p) * p - off[u]
+            for lo_n, hi, o, p, h, why in covers.get(x, ()):
+                r_lo = roots[lo_n]
+                plo = (pos[r_lo] if r_lo in pos and r_lo != x else v) + off[lo_n]
+                need = o + math.ceil((plo + h - o) / p) * p + h
+                if v + off[hi] < need:
+                    v = need - off[hi]
+            return v
+        for mem in comps:
+            if mem == [-1]:
+                continue
+            inside = set(mem)
+            for x in mem:
+                lo = NEG
+                for p_, d in G.pred[x].items():
+                    if p_ in pos:
+                        lo = max(lo, pos[p_] + d["w"])
+                if want_of is not None:
+                    want = want_of[x]
+                else:
+                    ms = members.get(x, [x])
+                    want = sorted(self.orig[m] - off[m] for m in ms)[len(ms) // 2]
+                pos[x] = place(x, max(lo, min(want, late[x])))
+            if len(mem) > 1:
+                for _ in range(len(mem) + 1):
+                    changed = False
+                    for x in mem:
+                        for y, d in G[x].items():
+                            if y in inside and pos[y] < pos[x] + d["w"]:
+                                pos[y] = place(y, pos[x] + d["w"])
+                                changed = True
+                    if not changed:
+                        break
+            for x in mem:
+                if pos[x] > late[x] or pos[x] <= NEG // 2:
+                    self.near_fail = f"{self.label(x)}: {pos[x]} past its latest place {late[x]}"
+                    return None
+        for x, y, d in G.edges(data=True):
+            if pos[y] < pos[x] + d["w"]:
+                self.near_fail = f"arc {self.label(x)} -> {self.label(y)} not met"
+                return None
         return pos
 
     def _pull(self, G, order, dist, lb, snaps, covers):
@@ -348,10 +459,19 @@ class Graph:
             dx = dist[x]
             for y, d in G[x].items():
                 nd = dx + d["w"]
-                if nd > dist[y]:
+                if nd > dist[y] or (nd == dist[y] and self._softer(pred.get(y), d["why"])):
                     dist[y] = nd
                     pred[y] = (x, d["why"])
         return dist, pred
+
+    def _softer(self, old, why):
+        """Of two equally long chains into a node, the one whose last arc
+        leaves a shape edge (not a label edge) names the real shapes."""
+        if old is None or not self.soft:
+            return False
+        ow = old[1] if isinstance(old, tuple) and len(old) == 2 else None
+        isl = lambda w: isinstance(w, tuple) and len(w) == 4 and isinstance(w[0], int) and w[0] in self.soft
+        return isl(ow) and not isl(why)
 
     def _bellman(self, G, snaps, covers):
         wfun = lambda u, v, d: -d["w"]

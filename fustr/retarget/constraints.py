@@ -110,6 +110,8 @@ class AxisPass:
         self.BL = g.node(lambda: f"cell edge {'left' if axis == 'x' else 'bottom'}", 0)
         self.BH = g.node(lambda: f"cell edge {'right' if axis == 'x' else 'top'}", ext)
         self.ext = ext
+        g.top = self.BH
+        g.target = spec.get("target", "compact")
         self._pieces = {}
         self._index = {}
 
@@ -120,7 +122,8 @@ class AxisPass:
             def f():
                 s = c.shapes[i]
                 e = ("left", "right")[side] if k == 0 else ("bottom", "top")[side]
-                return f"{s.t} ({', '.join(f'{v * u:.3f}' for v in s.b)}) {e} edge"
+                b = c.drawn.get(s.id, s.b)      # named where it is drawn in the source
+                return f"{s.t} ({', '.join(f'{v * u:.3f}' for v in b)}) {e} edge"
         else:
             def f():
                 lb = c.labels[i]
@@ -138,7 +141,8 @@ class AxisPass:
         return b[1 - self.k], b[3 - self.k]
 
     def ids_of(self, group):
-        ts = self.R.groups[group]
+        # '=TYPE': the shapes of one type (a label on a type no label group names)
+        ts = {group[1:]} if group.startswith("=") else self.R.groups[group]
         if getattr(self.c, "decoupled", False):
             # a separated cut is not material of the groups it joins (its
             # material is the fill shapes left in its place)
@@ -635,15 +639,23 @@ class AxisPass:
                     self.g.arc(self.lo[i], self.hi[i], hi - lo, ("area", ar.rule))
 
     def labels(self):
+        """A label stays on the shape it is drawn on (the pieces of its
+        layer's label group, or of its own type) and keeps its drawn size up
+        to the width rule of that material (one grid step on a material
+        without one).  A label on no shape of its type in the
+        drawing (comment, space, or a type with no shapes) only stays inside
+        the cell."""
         R, g = self.R, self.g
         for j, lb in enumerate(self.c.labels):
             grp = R.label_groups.get(lb.layer)
+            if grp is None and lb.layer in R.type_groups:
+                grp = "=" + lb.layer
             a, b = lb.rect[self.k], lb.rect[self.k + 2]
             c0, c1 = lb.rect[1 - self.k], lb.rect[3 - self.k]
+            g.soft.update((self.llo[j], self.lhi[j]))
             g.order(self.llo[j], self.lhi[j], ("label", lb.text))
             if grp is None:
-                raise Infeasible(f"{self.c.path}: label {lb.text} on layer '{lb.layer}': no label group "
-                                 f"for that layer in {R.path}")
+                continue
             P0 = None
             for P in self.index(grp).query(c0, c1, a, b):
                 if P.lo > a or P.hi < b:
@@ -657,7 +669,22 @@ class AxisPass:
                 g.order(P.lo_n, self.llo[j], ("label", lb.text))
                 g.order(self.lhi[j], P.hi_n, ("label", lb.text))
             if P0 is None:
-                raise Infeasible(f"{self.c.path}:{lb.line}: label {lb.text} is not on a {lb.layer} shape")
+                if self.c.labels_checked and j not in self.c.free_labels:
+                    raise RuntimeError(f"{self.c.path}:{lb.line}: internal: label {lb.text} left its "
+                                       f"{lb.layer} shape in an earlier pass")
+                self.notes.append(f"{self.c.path}:{lb.line}: label {lb.text} on {lb.layer} lies on no "
+                                  f"{lb.layer} shape in the drawing: kept inside the cell only")
+                self.c.free_labels.add(j)
+                continue
+            if j in self.c.free_labels:
+                continue
+            # a label keeps its size up to its material's width rule, and at
+            # least one grid step where it has area (the shape under it
+            # cannot vanish: a small well tab under a body label stays)
+            wr = R.width.get(grp)
+            keep = min(b - a, wr.value if wr is not None else 1)
+            if keep > 0:
+                g.arc(self.llo[j], self.lhi[j], keep, ("label", f"{lb.text} keeps its size"))
 
     def pin_access(self):
         """A signal pin (port label) that the source takes past an edge of a
@@ -701,6 +728,8 @@ class AxisPass:
         else:
             g.arc(BL, BH, sp["pitch"], ("site", "at least one site"))
             g.snaps[BH] = (0, sp["pitch"], "whole sites")
+            if sp.get("extent_max") is not None:
+                g.upper.append((BH, sp["extent_max"], sp["extent_max_why"]))
         clear = {}
         for (grp, ax), r in R.clearance.items():
             if ax != self.axis:
@@ -774,8 +803,20 @@ class AxisPass:
         pg = sp.get("pin_grid")
         if pg:
             off, pitch, half = pg
+
+            def on_track(a, b):
+                return math.floor((b - half - off) / pitch) >= math.ceil((a + half - off) / pitch)
             for j, lb in enumerate(self.c.labels):
-                if lb.port and lb.layer == "locali" and not any(k in lb.port for k in ("power", "ground")):
+                if not (lb.port and lb.layer in R.label_groups and
+                        not any(k in lb.port for k in ("power", "ground"))) or \
+                        R.label_groups[lb.layer] != "li":
+                    continue
+                a, b = lb.rect[self.k], lb.rect[self.k + 2]
+                # moved to another row, every signal pin label is put across
+                # a track of the target row; kept on its own row ('drawn'),
+                # a pin keeps what its drawing gives it (a label the designer
+                # placed off the tracks stays where it is)
+                if sp.get("target", "compact") == "compact" or on_track(a, b):
                     g.covers.append((self.llo[j], self.lhi[j], off, pitch, half, f"pin {lb.text} on a track"))
 
     # ------------------------------------------------------------- apply

@@ -1,0 +1,288 @@
+"""The kit corpus: every cell of the kit's hd library, hand-drawn by someone
+else, through the retargeter as a user would run it.
+
+    python3 -m fustr.retarget.corpus [--cells-from FILE] [--report FILE] [--out DIR] [-j N]
+
+Each .mag of $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag (sky130_fd_sc_hd
+and sky130_ef_sc_hd cells, read at run time) is retargeted to its own row
+(identity, hd272) and to hd238, both verified by the retargeter (Magic
+drc(full) between our tap cells, netgen LVS against the source's
+extraction).  The control: the source cell's own DRC count between the same
+taps.  Outputs stay in build/corpus under the kit's names (never part of our
+library).  The report (Markdown, no run times: it regenerates byte for byte)
+has a count summary, the source-dirty cells apart, the most common unfit
+chains and one row per cell; run times go to the log.
+
+Exit 1 when a cell crashes the retargeter or when an identity result is not
+fitted (Magic DRC 0 + LVS match) -- except identity results of source-dirty
+cells, which must only be no worse than their source.  A hd238 result the
+verification finds dirty is `failed` (listed, never delivered as a cell).  `--cells-from` takes a list of kit cell names
+(the CI subset, tests/cases/kit_corpus_ci.txt).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import statistics
+import sys
+import time
+import traceback
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from ..layout import ROOT, template
+from ..magio import MagError
+
+ROWS = ("hd272", "hd238")
+
+
+def kit_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("error: PDK_ROOT is not set (the kit's cells are read from $PDK_ROOT)")
+    d = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "mag"
+    if not d.is_dir():
+        raise SystemExit(f"error: {d}: no sky130_fd_sc_hd Magic views under $PDK_ROOT ({root})")
+    return d
+
+
+def select(names_file=None):
+    d = kit_dir()
+    cells = sorted(d.glob("*.mag"))
+    if not names_file:
+        return cells
+    want = [ln.split("#", 1)[0].strip() for ln in Path(names_file).read_text().splitlines()]
+    want = [w for w in want if w]
+    by = {p.stem: p for p in cells}
+    out = []
+    for w in want:
+        name = w if w in by else f"sky130_fd_sc_hd__{w}"
+        if name not in by:
+            raise SystemExit(f"error: {names_file}: '{w}' is not a cell of {d}")
+        out.append(by[name])
+    if not out:
+        raise SystemExit(f"error: {names_file}: no cells listed")
+    return out
+
+
+def one(src, out):
+    """Both targets of one kit cell (one source reference for both)."""
+    from . import retarget_file, verify as V
+    src = Path(src)
+    out = Path(out)
+    t0 = time.time()
+    rec = {"cell": src.stem}
+    try:
+        work = out / "verify" / src.stem
+        taps = out / "verify" / "_taps"
+        ref = None
+        for row in ROWS:
+            if ref is None:
+                # the source as drawn: the control (needs a readable, supported cell)
+                from . import model, rules, source_row
+                try:
+                    cell = model.read(src, rules.load().known_types())
+                    src_row = source_row(cell)
+                    ref = V.source_reference(src, src_row, work / "source", taps)
+                    rec["src_drc"] = ref["drc"]
+                    rec["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
+                    rec["src_sites"] = cell.W // int(round(template(src_row)["site"]["width"] / cell.unit))
+                except model.Refused:
+                    pass
+            r = retarget_file(src, out / row, dst_row=row, workdir=str(work / row), tapdir=str(taps), ref=ref)
+            rec[row] = r
+    except (MagError,) as e:
+        rec["error"] = f"bad input: {e}"
+    except Exception as e:
+        rec["crash"] = f"{src}: {e!r}\n{traceback.format_exc()}"
+    rec["seconds"] = time.time() - t0
+    return rec
+
+
+def chain_key(r):
+    """The rules of an unfit chain, in order (its signature)."""
+    rules = []
+    for ln in r.chain:
+        m = re.match(r"(fixed|[a-z ]+?)(?: ([^:]+))?:", ln)
+        k = ln.split(":", 1)[0].strip()
+        k = re.sub(r"\(.*?\)", "", k).strip()
+        if not rules or rules[-1] != k:
+            rules.append(k)
+    return " > ".join(rules)
+
+
+def _sites(r, row):
+    w = template(row)["site"]["width"]
+    return round(r.dst_w / w) if r.out else None
+
+
+def _cellrow(rec):
+    def part(row):
+        r = rec.get(row)
+        if r is None:
+            return ["-"] * 4
+        if r.outcome in ("fitted", "failed"):
+            v = r.verify
+            return [r.outcome, str(_sites(r, row)), str(v.get("drc")),
+                    "match" if v.get("lvs_ok") else "no"]
+        return [r.outcome, "-", "-", "-"]
+
+    def why():
+        out = []
+        for row in ROWS:
+            r = rec.get(row)
+            if r is None or r.outcome == "fitted":
+                continue
+            if r.outcome == "unfit":
+                out.append(f"{row}: {r.axis} {r.excess_um:.3f} um too long: {chain_key(r)}")
+            else:
+                first = r.reason.splitlines()[0] if r.reason else ""
+                first = first.replace(str(kit_dir()) + "/", "")
+                out.append(f"{row}: {first[:160]}")
+        return "; ".join(out).replace("|", "/")
+    r238 = rec.get("hd238")
+    ratio = f"{r238.ratio:.3f}" if r238 is not None and r238.fitted else "-"
+    name = rec["cell"].replace("sky130_fd_sc_hd__", "").replace("sky130_ef_sc_hd__", "ef:")
+    return ([name, str(rec.get("src_sites", "-")), str(rec.get("src_drc", "-"))] + part("hd272")
+            + part("hd238") + [ratio, why() or ""])
+
+
+def report(recs, path, subset):
+    n = len(recs)
+    L = ["# Kit corpus: the kit's hand-drawn cells through the retargeter", "",
+         f"Generated by `{'make corpus-ci' if subset else 'make corpus'}` (python3 -m fustr.retarget.corpus"
+         f"{' --cells-from ' + subset if subset else ''}). Every cell of "
+         "`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag` (sky130_fd_sc_hd and sky130_ef_sc_hd, read at run "
+         "time; outputs in build/corpus under the kit's names, never part of our library) retargeted to its "
+         "own row (hd272, identity: the source width kept, every edge aimed at its drawn place) and to the "
+         "2.38 um row (hd238), each result verified by the retargeter itself: Magic drc(full) of the cell "
+         "between two of our tap cells, flattened, and netgen LVS against the source cell's extraction. "
+         "Control: the source's Magic DRC count between the same taps (src DRC). Run times are in the log.", ""]
+    ok = [r for r in recs if "crash" not in r and "error" not in r]
+    cnt = {row: Counter(r[row].outcome for r in ok if row in r) for row in ROWS}
+    clean_id = [r for r in ok if r.get("hd272") and r["hd272"].outcome == "fitted"]
+    L += ["## Summary", "",
+          "| | cells |", "|---|---:|",
+          f"| in the corpus | {n} |",
+          f"| read (every type and label known to the Magic technology) | {len(ok)} |",
+          f"| supported (a row height we know, layers the rule table covers) | "
+          f"{sum(1 for r in ok if 'src_drc' in r)} |",
+          f"| identity (hd272) fitted: DRC 0 + LVS match | {len(clean_id)} |"]
+    for o in ("unfit", "refused", "failed"):
+        L.append(f"| identity (hd272) {o} | {cnt['hd272'].get(o, 0)} |")
+    for o in ("fitted", "unfit", "refused", "failed"):
+        L.append(f"| 2.38 um (hd238) {o} | {cnt['hd238'].get(o, 0)} |")
+    L.append(f"| crashed or bad input | {n - len(ok)} |")
+    dirty = [r for r in ok if r.get("src_drc")]
+    L += ["", "## Source cells Magic flags (control, listed apart)", ""]
+    if dirty:
+        L += ["| cell | src DRC | what Magic reports | identity DRC | hd238 DRC |", "|---|---:|---|---:|---:|"]
+        for r in dirty:
+            d272 = r["hd272"].verify.get("drc", "-") if r.get("hd272") else "-"
+            d238 = r["hd238"].verify.get("drc", "-") if r.get("hd238") and r["hd238"].verify else "-"
+            L.append(f"| {r['cell']} | {r['src_drc']} | {'; '.join(r['src_drc_why'])} | {d272} | {d238} |")
+    else:
+        L.append("None.")
+    chains = Counter(chain_key(r["hd238"]) for r in ok if r.get("hd238") and r["hd238"].outcome == "unfit")
+    L += ["", "## Most common unfit chains (hd238)", "",
+          "| cells | chain of rules (bottom to top) |", "|---:|---|"]
+    for k, v in chains.most_common(8):
+        L.append(f"| {v} | {k} |")
+    L += ["", "## Every cell", "",
+          "sites: source sites; DRC: Magic drc(full) count; ratio: hd238 area / source area.", "",
+          "| cell | sites | src DRC | hd272 | sites | DRC | LVS | hd238 | sites | DRC | LVS | ratio | reason or chain |",
+          "|---|---:|---:|---|---:|---:|---|---|---:|---:|---|---:|---|"]
+    for r in recs:
+        if "crash" in r or "error" in r:
+            L.append(f"| {r['cell']} | - | - | {'crash' if 'crash' in r else 'error'} | | | | | | | | | "
+                     f"{(r.get('crash') or r.get('error')).splitlines()[0][:160]} |")
+            continue
+        L.append("| " + " | ".join(_cellrow(r)) + " |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(L) + "\n")
+
+
+def gate(recs, strict=False):
+    """The verdict: [(cell, why)] of every result that must not pass.  A
+    refused cell is an honest outcome in the whole corpus; in a chosen list
+    (`strict`, the CI subset) every cell must be supported."""
+    bad = []
+    for r in recs:
+        if "crash" in r or "error" in r:
+            bad.append((r["cell"], (r.get("crash") or r.get("error")).splitlines()[0]))
+            continue
+        src = r.get("src_drc")
+        for row in ROWS:
+            x = r.get(row)
+            # a cell the retargeter calls fitted is verified clean: never worse than its source
+            if x is not None and x.outcome == "fitted" and (x.verify.get("drc") != 0 or not x.verify.get("lvs_ok")):
+                bad.append((r["cell"], f"{row}: fitted but DRC {x.verify.get('drc')} LVS {x.verify.get('lvs')}"))
+        x = r.get("hd272")
+        if x is not None and x.outcome != "fitted":
+            if src and x.outcome == "failed" and x.verify.get("lvs_ok") and x.verify.get("drc", 0) <= src:
+                continue        # a source-dirty cell: no worse than its source
+            if x.outcome == "refused" and not strict:
+                continue
+            bad.append((r["cell"], f"identity {x.outcome}: {x.reason.splitlines()[0] if x.reason else ''}"))
+    return bad
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cells-from", default=None, help="a list of kit cell names (the CI subset)")
+    ap.add_argument("--report", default=None)
+    ap.add_argument("--out", default=str(ROOT / "build" / "corpus"))
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
+    a = ap.parse_args(argv)
+    cells = select(a.cells_from)
+    out = Path(a.out).resolve()
+    report_path = a.report or (out / "kit_corpus_ci.md" if a.cells_from else ROOT / "reports" / "kit_corpus.md")
+    # our tap cells of both rows first (every verification brackets its cell with them)
+    from . import verify as V
+    for row in ROWS:
+        V.ensure_tap(row, out / "verify" / "_taps" / row)
+    n = len(cells)
+    print(f"[corpus] {n} kit cells, {len(ROWS)} targets each, {a.j} processes", flush=True)
+    t0 = time.time()
+    recs = {}
+    with ProcessPoolExecutor(a.j) as ex:
+        fut = {ex.submit(one, str(c), str(out)): c.stem for c in cells}
+        for i, f in enumerate(as_completed(fut), 1):
+            rec = f.result()
+            recs[rec["cell"]] = rec
+            parts = []
+            for row in ROWS:
+                x = rec.get(row)
+                if x is not None:
+                    parts.append(f"{row} {x.outcome}" + (f" (DRC {x.verify.get('drc')}, LVS "
+                                 f"{'match' if x.verify.get('lvs_ok') else 'NO'})" if x.verify else ""))
+            extra = " CRASH" if "crash" in rec else (" ERROR " + rec["error"] if "error" in rec else "")
+            print(f"[corpus {i}/{n}] {rec['cell']}: {', '.join(parts)}{extra} ({rec['seconds']:.1f} s)", flush=True)
+    recs = [recs[c.stem] for c in cells]
+    report(recs, report_path, a.cells_from)
+    secs = [r["seconds"] for r in recs]
+    bad = gate(recs, strict=bool(a.cells_from))
+    ok = [r for r in recs if "crash" not in r and "error" not in r]
+    print(f"\n[corpus] summary ({n} cells, {time.time() - t0:.0f} s wall on {a.j} processes; "
+          f"per cell median {statistics.median(secs):.1f} s, max {max(secs):.1f} s)")
+    for row in ROWS:
+        c = Counter(r[row].outcome for r in ok if row in r)
+        print(f"  {row}: " + ", ".join(f"{c.get(o, 0)} {o}" for o in ("fitted", "unfit", "refused", "failed")))
+    for r in recs:
+        if "crash" in r:
+            print(f"CRASH {r['crash']}", file=sys.stderr)
+    print(f"  report {report_path}")
+    if bad:
+        print(f"[corpus] FAIL: {len(bad)} results must not pass:")
+        for c, w in bad:
+            print(f"  {c}: {w}")
+        return 1
+    print("[corpus] PASS: every identity result fitted (DRC 0, LVS match) or no worse than its "
+          "source; no crash; no result worse than its source")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+"""write: the retargeter's cell -> a Magic .mag (types, labels with their
+ports, properties, mask hints and the cell boundary as FIXED_BBOX)."""
+from __future__ import annotations
+
+import copy
+
+from .. import magio
+from .model import CellGeom
+
+
+def write(c: CellGeom, path):
+    m = magio.Mag(str(path), tech=c.tech, magscale=c.magscale, timestamp="0")
+    for sh in c.shapes:
+        m.rects.setdefault(sh.t, []).append(tuple(sh.b))
+    for lb in c.labels:
+        l2 = copy.copy(lb)
+        l2.rect = tuple(lb.rect)
+        m.labels.append(l2)
+    m.props = [(k, v) for k, v in c.props]
+    for k, rs in c.hints.items():
+        m.props.append((f"MASKHINTS_{k}", " ".join(str(v) for r in rs for v in r)))
+    m.props.append(("FIXED_BBOX", f"0 0 {c.W} {c.H}"))
+    magio.write(m, path)

@@ -1,0 +1,117 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 261 406 582
+<< pwell >>
+rect 0 0 368 261
+<< locali >>
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 368 17
+rect 75 17 109 85
+rect 199 69 233 85
+rect 75 119 109 135
+rect 199 119 233 354
+rect 29 207 115 223
+rect 29 223 81 257
+rect 29 257 115 273
+rect 199 388 233 422
+rect 75 389 109 405
+rect 75 439 109 527
+rect 199 456 233 472
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 368 561
+<< metal1 >>
+rect 0 -48 368 -17
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 368 17
+rect 0 17 368 48
+rect 0 496 368 527
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 368 561
+rect 0 561 368 592
+<< viali >>
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+<< ndiff >>
+rect 63 60 123 85
+rect 153 60 247 85
+rect 63 85 75 119
+rect 109 85 123 119
+rect 153 85 199 119
+rect 233 85 247 119
+rect 63 119 123 144
+rect 153 119 247 144
+<< nmos >>
+rect 123 60 153 144
+<< pdiff >>
+rect 185 346 247 354
+rect 185 354 199 380
+rect 233 354 247 380
+rect 63 380 123 405
+rect 153 380 199 388
+rect 233 380 247 388
+rect 153 388 247 422
+rect 63 405 75 439
+rect 109 405 123 439
+rect 153 422 199 456
+rect 233 422 247 456
+rect 63 439 123 464
+rect 153 456 247 464
+<< pmoshvt >>
+rect 123 380 153 464
+<< poly >>
+rect 123 34 153 60
+rect 123 144 153 207
+rect 71 207 153 223
+rect 71 223 81 257
+rect 115 223 153 257
+rect 71 257 153 273
+rect 123 273 153 380
+rect 123 464 153 490
+<< polycont >>
+rect 81 223 115 257
+<< ndiffc >>
+rect 75 85 109 119
+rect 199 85 233 119
+<< pdiffc >>
+rect 199 354 233 388
+rect 75 405 109 439
+rect 199 422 233 456
+<< labels >>
+flabel metal1 0 -48 368 48 0 FreeSans 0 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 0 496 368 592 0 FreeSans 0 0 0 0 VPWR
+port 2 nsew power bidirectional
+flabel nwell 0 261 368 544 0 FreeSans 0 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel pwell 0 0 368 261 0 FreeSans 0 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel locali 29 207 115 273 0 FreeSans 0 0 0 0 A
+port 5 nsew signal input
+flabel locali 199 180 233 320 0 FreeSans 0 0 0 0 Y
+port 6 nsew signal output
+<< properties >>
+string LEFclass CORE
+string LEFsite unithd
+string FIXED_BBOX 0 0 368 544
+<< end >>

@@ -28,6 +28,7 @@ of characterisation and blocks:
 
 ```
 make deps hd272 hd238 lef           # both rows rebuilt and signed off; LEF of both rows
+make corpus-ci                      # 76 kit cells (hand-drawn, not ours) retargeted and verified
 git diff --exit-code -- lef         # committed LEF equals the regenerated one
 make char-both                      # both rows side by side: extraction, ngspice benches, Liberty,
                                     #   OpenSTA, recheck (= make char, make char ROW=hd238 MAG=build/hd238/mag)
@@ -96,7 +97,8 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `fustr/magio.py` | .mag reader/writer (errors name file and line) |
 | `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
 | `fustr/flow.py` | the `make` flow and its report |
-| `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> the 2.38 um row (`python3 -m fustr.retarget`) |
+| `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> another row (`python3 -m fustr.retarget`): `read`, `constraints`, `solve`, `write`, `verify`; `corpus` (the kit corpus, `make corpus`) |
+| `tests/cases/kit_corpus_ci.txt` | the kit cells CI retargets (`make corpus-ci`) |
 | `fustr/views/` | LEF from the layout (`make lef` -> `lef/fustr_hd.lef`, `lef/fustr_hs.lef` + `lef/fustr_hs_site.lef` for the 2.38 row's SITE `fustr238`; committed; the cells' own via1 cuts are added, Magic's `lef write` omits cut layers), the LEF-vs-layout check, the interim P&R-only Liberty |
 | `fustr/blocks/`, `blocks/` | routed blocks (`make blocks`: hd272 or64 and allcells; `make blocks-hs`: or64_hs and allcells_hs on a platform derived from sky130hd at run time in `build/blocks_hs`): structural netlists, ORFS configs and hooks; Magic DRC, KLayout deck, netgen LVS, OpenSTA; or64 / or64_hs also Icarus (our Verilog models) against ngspice on the extracted routed block (`fustr/blocks/gatesim.py`) -> `reports/blocks.md` |
 | `templates/hd272.yaml` | the 2.72 um row template (one source of truth) |
@@ -118,6 +120,58 @@ any `sky130_fd_sc_hd` neighbour, pins on li1 covering the 0.46 um routing tracks
 cell `fustr_hd__tap` (1 site) carries an n-tap to VPWR and a p-tap to VGND; the kit's
 latch-up rules (LU.2/LU.3: every diffusion within 15 um of a tap) allow taps 30 um apart,
 our arrays place one at least every 25 um (`templates/hd272.yaml`, `tap`).
+
+## Retargeter: your own cells
+
+Any cell drawn in Magic for a row we know (2.72 um `hd272`, or 2.38 um `hd238`), here the
+kit's hand-drawn `sky130_fd_sc_hd__fill_8` (not ours), to the 2.38 um row:
+
+```
+python3 -m fustr.retarget $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__fill_8.mag \
+        --to-row hd238 --out build/mine
+# -> build/mine/sky130_fd_sc_hd__fill_8.mag: fitted, verified (Magic DRC 0, LVS match)
+```
+
+Give several `.mag` files or a folder; `--prefix NAME` renames the outputs `NAME__<part after '__'>`
+(default: names kept); the source row is found from the cell height (`--from-row` to say it).
+`python3 -m fustr.retarget --help` shows every option. Each cell gets one outcome:
+
+- `fitted`: written and verified by the retargeter itself: Magic drc(full) 0 with the cell between two
+  of our tap cells of the target row (flattened), netgen LVS match against the source cell's own
+  extraction, and the HVTP hint check;
+- `failed`: written, but that verification finds errors (they are listed; never called fitted);
+- `unfit`: no placement meets the rules: the constraint chain that is too long, each link a shape
+  named by its layer and drawn coordinates and the kit rule that joins it to the next, and the excess;
+- `refused`: the input uses something not supported (a paint type the rule table has no rules for,
+  a height that is no row of ours, a subcell that is not there), with file:line.
+
+The reader takes every paint and label type of the cell's Magic technology (names and aliases read
+at run time from `$PDK_ROOT/<tech>/libs.tech/magic/<tech>.tech`), labels on any type (`comment`
+and `space` included), ports, properties, `<< checkpaint >>` and Magic's stored DRC markers, and
+flattens subcells (`use`) with their transforms. A type the technology does not know, a malformed
+line, a missing file or an empty selection, and a missing, non-numeric or negative value in the rule
+table exit non-zero with file, line and rule named (no traceback); a fault of the retargeter exits
+non-zero naming the file, never as a row of the table. The kit's `GDS_FILE`/`GDS_START`/`GDS_END`
+and `path` properties are not written (they describe the source's own GDS and outline).
+
+Widths: every written cell is a whole number of sites; a cell whose width is its function (no
+devices, no signal pin, or LEF class SPACER / WELLTAP: fill, decap, tap) keeps its site count;
+retargeting a cell to its own row keeps its width and aims every edge at its drawn place, so a
+cell that meets every rule comes back unchanged. To another row every edge aims at its compacted
+place (longest path, low edges pulled back up), and is then placed as near that aim as the rules
+allow (`fustr/retarget/solve.py`: latest places by reverse longest path, one forward sweep).
+
+`make corpus` runs every cell of the kit's hd library (446 .mag in `$PDK_ROOT`, read at run time;
+outputs in `build/corpus` under the kit's names, never part of our library) to its own row and to
+2.38 um and writes `reports/kit_corpus.md` (counts, the source cells Magic itself flags, listed
+apart, the most common unfit chains, one row per cell; run times only in the log). CI runs the
+committed subset `tests/cases/kit_corpus_ci.txt` (76 cells, every family; `make corpus-ci`) and fails
+on any identity result that is not DRC 0 + LVS match and on any crash.
+
+The retargeter by stage (`fustr/retarget/`): `read.py` (.mag -> shapes) -> `constraints.py`
+(x and y constraint graphs from `rules/sky130.yaml`) -> `solve.py` (longest path, placement) ->
+`write.py` (.mag) -> `verify.py` (Magic DRC + netgen LVS); `__init__.py` runs them and tries the
+relief moves on a failing chain; `corpus.py` is the kit corpus.
 
 ## Retargeter (2.38 um row)
 

@@ -52,73 +52,73 @@ overlap nwell: nwell (-0.190, 2.255, 14.450, 3.095) bottom edge -> nwell (-0.190
 
 ```
 fixed: cell edge bottom (cell origin)
-edge clearance poly: cell edge bottom -> poly (5.680, 0.170, 5.830, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (5.680, 0.170, 5.830, 0.300) bottom edge -> nmos (5.680, 0.300, 5.830, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (5.315, 0.595, 5.680, 0.720) top edge -> polycont (5.115, 1.115, 5.285, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (5.115, 1.115, 5.285, 1.285) top edge -> poly (4.510, 1.285, 5.365, 1.335) top edge >= 0.050 um
-spacing poly.2: poly (4.510, 1.285, 5.365, 1.335) top edge -> poly (4.780, 1.545, 5.280, 1.595) bottom edge >= 0.210 um
-enclosure licon.8 (corner): poly (4.780, 1.545, 5.280, 1.595) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> pmoshvt (4.780, 2.000, 5.280, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (4.780, 2.000, 5.280, 2.420) top edge -> poly (4.780, 2.420, 5.280, 2.550) top edge >= 0.130 um
-edge clearance poly: poly (4.780, 2.420, 5.280, 2.550) top edge -> cell edge top >= 0.105 um
+edge clearance poly: cell edge bottom -> poly (5.555, 0.170, 5.705, 0.300) bottom edge >= 0.105 um
+extension poly.8: poly (5.555, 0.170, 5.705, 0.300) bottom edge -> nmos (5.555, 0.300, 5.705, 0.720) bottom edge >= 0.130 um
+spacing licon.14: ndiff (5.275, 0.595, 5.555, 0.720) top edge -> polycont (4.665, 1.115, 4.835, 1.285) bottom edge >= 0.190 um
+enclosure licon.8: polycont (4.665, 1.115, 4.835, 1.285) top edge -> poly (4.495, 1.285, 4.915, 1.335) top edge >= 0.050 um
+spacing poly.2: poly (4.495, 1.285, 4.915, 1.335) top edge -> poly (4.725, 1.545, 5.225, 1.595) bottom edge >= 0.210 um
+enclosure licon.8 (corner): poly (4.725, 1.545, 5.225, 1.595) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
+spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> pmoshvt (4.725, 2.000, 5.225, 2.420) bottom edge >= 0.235 um
+extension poly.8: pmoshvt (4.725, 2.000, 5.225, 2.420) top edge -> poly (4.725, 2.420, 5.225, 2.550) top edge >= 0.130 um
+edge clearance poly: poly (4.725, 2.420, 5.225, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
 **dcvs_xor2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it
 
 ```
 fixed: cell edge bottom (cell origin)
-edge clearance poly: cell edge bottom -> poly (7.060, 0.170, 7.210, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (7.060, 0.170, 7.210, 0.300) bottom edge -> nmos (7.060, 0.300, 7.210, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (6.695, 0.595, 7.060, 0.720) top edge -> polycont (6.495, 1.115, 6.665, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (6.495, 1.115, 6.665, 1.285) top edge -> poly (5.890, 1.285, 6.745, 1.335) top edge >= 0.050 um
-spacing poly.2: poly (5.890, 1.285, 6.745, 1.335) top edge -> poly (6.160, 1.545, 6.660, 1.595) bottom edge >= 0.210 um
-enclosure licon.8 (corner): poly (6.160, 1.545, 6.660, 1.595) bottom edge -> polycont (6.280, 1.595, 6.450, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (6.280, 1.595, 6.450, 1.765) top edge -> pmoshvt (6.160, 2.000, 6.660, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (6.160, 2.000, 6.660, 2.420) top edge -> poly (6.160, 2.420, 6.660, 2.550) top edge >= 0.130 um
-edge clearance poly: poly (6.160, 2.420, 6.660, 2.550) top edge -> cell edge top >= 0.105 um
+edge clearance poly: cell edge bottom -> poly (6.935, 0.170, 7.085, 0.300) bottom edge >= 0.105 um
+extension poly.8: poly (6.935, 0.170, 7.085, 0.300) bottom edge -> nmos (6.935, 0.300, 7.085, 0.720) bottom edge >= 0.130 um
+spacing licon.14: ndiff (6.655, 0.595, 6.935, 0.720) top edge -> polycont (6.045, 1.115, 6.215, 1.285) bottom edge >= 0.190 um
+enclosure licon.8: polycont (6.045, 1.115, 6.215, 1.285) top edge -> poly (5.875, 1.285, 6.295, 1.335) top edge >= 0.050 um
+spacing poly.2: poly (5.875, 1.285, 6.295, 1.335) top edge -> poly (6.105, 1.545, 6.605, 1.595) bottom edge >= 0.210 um
+enclosure licon.8 (corner): poly (6.105, 1.545, 6.605, 1.595) bottom edge -> polycont (6.280, 1.595, 6.450, 1.765) bottom edge >= 0.050 um
+spacing licon.9 + psdm.5a: polycont (6.280, 1.595, 6.450, 1.765) top edge -> pmoshvt (6.105, 2.000, 6.605, 2.420) bottom edge >= 0.235 um
+extension poly.8: pmoshvt (6.105, 2.000, 6.605, 2.420) top edge -> poly (6.105, 2.420, 6.605, 2.550) top edge >= 0.130 um
+edge clearance poly: poly (6.105, 2.420, 6.605, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
 **dcvs_xor3_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it
 
 ```
 fixed: cell edge bottom (cell origin)
-edge clearance poly: cell edge bottom -> poly (9.420, 0.170, 9.570, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (9.420, 0.170, 9.570, 0.300) bottom edge -> nmos (9.420, 0.300, 9.570, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (8.805, 0.300, 9.420, 0.720) top edge -> polycont (8.725, 1.115, 8.895, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (8.725, 1.115, 8.895, 1.285) top edge -> poly (8.120, 1.065, 8.975, 1.335) top edge >= 0.050 um
-spacing poly.2: poly (8.120, 1.065, 8.975, 1.335) top edge -> poly (8.460, 1.545, 8.960, 2.000) bottom edge >= 0.210 um
-enclosure licon.8: poly (8.460, 1.545, 8.960, 2.000) bottom edge -> polycont (8.540, 1.595, 8.710, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (8.540, 1.595, 8.710, 1.765) top edge -> pmoshvt (8.460, 2.000, 8.960, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (8.460, 2.000, 8.960, 2.420) top edge -> poly (8.460, 2.420, 8.960, 2.550) top edge >= 0.130 um
-edge clearance poly: poly (8.460, 2.420, 8.960, 2.550) top edge -> cell edge top >= 0.105 um
+edge clearance poly: cell edge bottom -> poly (8.805, 0.170, 8.955, 0.300) bottom edge >= 0.105 um
+extension poly.8: poly (8.805, 0.170, 8.955, 0.300) bottom edge -> nmos (8.805, 0.300, 8.955, 0.720) bottom edge >= 0.130 um
+spacing licon.14: ndiff (8.525, 0.300, 8.805, 0.425) top edge -> polycont (7.915, 1.115, 8.085, 1.285) bottom edge >= 0.190 um
+enclosure licon.8: polycont (7.915, 1.115, 8.085, 1.285) top edge -> poly (7.745, 1.065, 8.165, 1.115) top edge >= 0.050 um
+spacing poly.2: poly (7.745, 1.065, 8.165, 1.115) top edge -> poly (7.975, 1.545, 8.475, 1.595) bottom edge >= 0.210 um
+enclosure licon.8: poly (7.975, 1.545, 8.475, 1.595) bottom edge -> polycont (8.150, 1.595, 8.320, 1.765) bottom edge >= 0.050 um
+spacing licon.9 + psdm.5a: polycont (8.150, 1.595, 8.320, 1.765) top edge -> pmoshvt (7.975, 2.000, 8.475, 2.420) bottom edge >= 0.235 um
+extension poly.8: pmoshvt (7.975, 2.000, 8.475, 2.420) top edge -> poly (7.975, 2.420, 8.475, 2.550) top edge >= 0.130 um
+edge clearance poly: poly (7.975, 2.420, 8.475, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
 **dcvs_mux2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it
 
 ```
 fixed: cell edge bottom (cell origin)
-edge clearance poly: cell edge bottom -> poly (5.680, 0.170, 5.830, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (5.680, 0.170, 5.830, 0.300) bottom edge -> nmos (5.680, 0.300, 5.830, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (5.315, 0.595, 5.680, 0.720) top edge -> polycont (5.115, 1.115, 5.285, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (5.115, 1.115, 5.285, 1.285) top edge -> poly (4.510, 1.285, 5.365, 1.335) top edge >= 0.050 um
-spacing poly.2: poly (4.510, 1.285, 5.365, 1.335) top edge -> poly (4.780, 1.545, 5.280, 1.595) bottom edge >= 0.210 um
-enclosure licon.8 (corner): poly (4.780, 1.545, 5.280, 1.595) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> pmoshvt (4.780, 2.000, 5.280, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (4.780, 2.000, 5.280, 2.420) top edge -> poly (4.780, 2.420, 5.280, 2.550) top edge >= 0.130 um
-edge clearance poly: poly (4.780, 2.420, 5.280, 2.550) top edge -> cell edge top >= 0.105 um
+edge clearance poly: cell edge bottom -> poly (5.555, 0.170, 5.705, 0.300) bottom edge >= 0.105 um
+extension poly.8: poly (5.555, 0.170, 5.705, 0.300) bottom edge -> nmos (5.555, 0.300, 5.705, 0.720) bottom edge >= 0.130 um
+spacing licon.14: ndiff (5.275, 0.595, 5.555, 0.720) top edge -> polycont (4.665, 1.115, 4.835, 1.285) bottom edge >= 0.190 um
+enclosure licon.8: polycont (4.665, 1.115, 4.835, 1.285) top edge -> poly (4.495, 1.285, 4.915, 1.335) top edge >= 0.050 um
+spacing poly.2: poly (4.495, 1.285, 4.915, 1.335) top edge -> poly (4.725, 1.545, 5.225, 1.595) bottom edge >= 0.210 um
+enclosure licon.8 (corner): poly (4.725, 1.545, 5.225, 1.595) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
+spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> pmoshvt (4.725, 2.000, 5.225, 2.420) bottom edge >= 0.235 um
+extension poly.8: pmoshvt (4.725, 2.000, 5.225, 2.420) top edge -> poly (4.725, 2.420, 5.225, 2.550) top edge >= 0.130 um
+edge clearance poly: poly (4.725, 2.420, 5.225, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
 
 ## Retargeting time
 
-Whole library: 2.62 s wall on 8 processes (13.06 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. Machine: 8 cores.
+Whole library: 21.01 s wall on 8 processes (139.91 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. Machine: 8 cores.
 
 Scaling: synthetic cells of inv_4 tiled k times side by side, each retargeted as one cell:
 
 | k | rectangles | seconds | fitted |
 |---:|---:|---:|---|
-| 1 | 148 | 0.10 | yes |
-| 10 | 1480 | 0.44 | yes |
-| 100 | 14800 | 8.36 | yes |
+| 1 | 148 | 4.15 | yes |
+| 10 | 1480 | 4.74 | yes |
+| 100 | 14800 | 22.03 | no |
 
 Failing: none.
