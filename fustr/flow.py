@@ -332,10 +332,12 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
     md += ["", "## Retargeting time", "",
            f"Whole library: {wall:.2f} s wall on {jobs} processes ({sum(r.seconds for r in res):.2f} s summed "
            f"over cells, including relief retries of the cells that do not fit); target < 10 s. "
-           f"Machine: {os.cpu_count()} cores.", ""]
+           f"The retargeter's own verification of every written cell (Magic DRC between taps, LVS "
+           f"against the source's extraction) comes after it: {sum(r.verify_s for r in res):.2f} s summed "
+           f"over cells. Machine: {os.cpu_count()} cores.", ""]
     if sc:
         md += [f"Scaling: synthetic cells of {sc_cell} tiled k times side by side, each retargeted as one cell:", "",
-               "| k | rectangles | seconds | fitted |", "|---:|---:|---:|---|"]
+               "| k | rectangles | seconds | written (timing only, not verified) |", "|---:|---:|---:|---|"]
         for x in sc:
             md.append(f"| {x['k']} | {x['rects']} | {x['seconds']:.2f} | {'yes' if x['fitted'] else 'no'} |")
     md += ["", f"Failing: {', '.join(bad) if bad else 'none'}.", ""]

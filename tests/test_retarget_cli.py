@@ -139,3 +139,14 @@ def test_corpus_gate_fails_on_a_dirty_identity_and_a_crash():
     refused = Result("c", "c", False, outcome="refused", reason="x.mag:3: ...")
     assert corpus.gate([{"cell": "c", "hd272": refused}]) == []
     assert corpus.gate([{"cell": "c", "hd272": refused}], strict=True)
+
+
+def test_jogged_poly_keeps_its_neck_in_a_hand_drawn_cell(tmp_path):
+    """The kit's a2111oi_0 (hand-drawn, read at run time) to 2.38 um: its gate
+    poly jogs between slabs that the compaction moves apart; every neck keeps
+    poly.1a (with the overlap of a jog kept only at its drawn value it came
+    out failed: 1 x poly width < 0.15um (poly.1a))."""
+    from fustr.retarget import retarget_file
+    r = retarget_file(KIT / "sky130_fd_sc_hd__a2111oi_0.mag", tmp_path, dst_row="hd238")
+    assert r.outcome == "fitted", r.reason
+    assert r.verify["drc"] == 0 and r.verify["lvs_ok"]

@@ -1,6 +1,16 @@
 """fustr.retarget: .mag + rule table -> a cell on another row template, by
 constraint-graph compaction (y into the target height, then x).
 
+The stages, one module each:
+    read         .mag -> shapes (every type of the cell's Magic technology)
+    constraints  the x and y constraint graphs from rules/sky130.yaml
+    solve        longest path; each edge placed as near its aim as the rules allow
+    write        shapes -> .mag
+    verify       Magic drc(full) between tap cells + netgen LVS against the source
+around them: cuts (contacts and rails between passes), moves (what is tried
+on a failing chain), and here `retarget` (the passes and the moves) and
+`retarget_file` (one file, one outcome: fitted / failed / unfit / refused).
+
 A cell is first compacted with every shape keeping its drawn place among the
 shapes it touches (cuts included).  When y does not fit, moves on the failing
 chain are tried (see `retarget`): cuts separated from their material (a cut
@@ -16,7 +26,6 @@ clock goal: fustr.retarget.clock.
 from __future__ import annotations
 
 import bisect
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,6 +33,8 @@ from pathlib import Path
 from ..layout import template
 from . import model, rules as rules_mod
 from .constraints import AxisPass, directional_choices
+from .cuts import _restitch, _unstitch, decouple, merge_plain, recouple
+from .moves import _flip, _links, _relief
 from .solve import Infeasible
 
 
@@ -50,8 +61,13 @@ class Result:
     chain: list = field(default_factory=list)
     excess_um: float = 0.0
     axis: str = ""
-    outcome: str = ""         # fitted / unfit / refused / failed
+    outcome: str = ""         # fitted / unfit / refused / failed (unverified: written, not checked)
     verify: dict = field(default_factory=dict)
+    verify_s: float = 0.0     # seconds of the verification (not in `seconds`)
+    errors: list = field(default_factory=list)
+    src: str = ""
+    src_row: str = ""
+    dst_row: str = ""
 
     @property
     def ratio(self):
@@ -122,100 +138,6 @@ def _mapper(pairs):
     return f
 
 
-def _component(c, types, seed):
-    """Indices of the shapes of `types` connected (touching) to shape seed."""
-    ids = [i for i, s in enumerate(c.shapes) if s.t in types]
-    comp, todo = {seed}, [seed]
-    while todo:
-        a = c.shapes[todo.pop()].b
-        for j in ids:
-            if j in comp:
-                continue
-            b = c.shapes[j].b
-            if b[0] <= a[2] and a[0] <= b[2] and b[1] <= a[3] and a[1] <= b[3]:
-                comp.add(j)
-                todo.append(j)
-    return comp
-
-
-def _relief(chain, c, tried, groups, excess=None):
-    """A corner or stacked spacing in a failed y chain that an x move can
-    shorten.  Two kinds of move, the cheapest (least x push) first:
-      partial  the two shapes on the chain offset in x just enough that the
-               corner (euclidean) spacing in y is shorter by the excess;
-      full     the two shapes (connected material of their groups) side by
-               side instead, at the whole spacing.
-    Returns (id of the left shape, id of the right shape, x distance, rule)
-    or None."""
-    best = None
-    for link in chain:
-        if not (isinstance(link, tuple) and len(link) == 4 and isinstance(link[3], tuple)):
-            continue
-        why = link[3]
-        if why[0] != "spacing" or len(why) < 7:
-            continue
-        P, Q, sp, gp, gq = why[2], why[3], why[4], why[5], why[6]
-        cands = []
-        if excess is not None and 0 < excess < sp:
-            need = int(math.ceil(math.sqrt(sp * sp - (sp - excess) ** 2) - 1e-9))
-            if need < sp:
-                pa = max(P.members, key=lambda i: c.shapes[i].b[2])
-                qa = min(Q.members, key=lambda i: c.shapes[i].b[0])
-                pb = min(P.members, key=lambda i: c.shapes[i].b[0])
-                qb = max(Q.members, key=lambda i: c.shapes[i].b[2])
-                if (P.a0 + P.a1) <= (Q.a0 + Q.a1):
-                    cands.append((need - (c.shapes[qa].b[0] - c.shapes[pa].b[2]), pa, qa, need))
-                else:
-                    cands.append((need - (c.shapes[pb].b[0] - c.shapes[qb].b[2]), qb, pb, need))
-        cp = _component(c, groups[gp], P.members[0])
-        cq = _component(c, groups[gq], Q.members[0])
-        if not cp & cq:
-            xp = (min(c.shapes[i].b[0] for i in cp), max(c.shapes[i].b[2] for i in cp))
-            xq = (min(c.shapes[i].b[0] for i in cq), max(c.shapes[i].b[2] for i in cq))
-            (L, xl), (R_, xr) = ((cp, xp), (cq, xq)) if sum(xp) <= sum(xq) else ((cq, xq), (cp, xp))
-            a = max(L, key=lambda i: c.shapes[i].b[2])
-            b = min(R_, key=lambda i: c.shapes[i].b[0])
-            cands.append((sp - (xr[0] - xl[1]), a, b, sp))
-        for cost, a, b, w in cands:
-            key = (c.shapes[a].id, c.shapes[b].id, w)
-            if key in tried:
-                continue
-            if best is None or cost < best[0]:
-                best = (cost, key, w, why[1])
-    if best is None:
-        return None
-    return best[1][0], best[1][1], best[2], best[3]
-
-
-def _links(e):
-    """The arcs of a failing chain (node pairs), to tell two chains apart."""
-    return tuple((ln[0], ln[1]) for ln in e.chain if isinstance(ln, tuple) and len(ln) == 4
-                 and isinstance(ln[0], int))
-
-
-def _flip(chain, c, rt, tried, shape_of):
-    """A directional enclosure in a failed y chain that the drawing meets on
-    y: the same rule met on x instead (the larger value on the left and right
-    sides, the base value above and below) may shorten the chain.  Returns the
-    (rule, shape id) to flip, or None."""
-    base = {r.extra["directional_rule"]: r for r in rt.enclosure if r.extra.get("directional_rule")}
-    for link in chain:
-        if not (isinstance(link, tuple) and len(link) == 4 and isinstance(link[3], tuple)):
-            continue
-        why = link[3]
-        if why[0] != "enclosure" or why[1] not in base:
-            continue
-        r = base[why[1]]
-        for n in (link[0], link[1]):
-            sid = shape_of.get(n)
-            if sid is None:
-                continue
-            t = next((s.t for s in c.shapes if s.id == sid), None)
-            if t in rt.groups[r.a] and (r.rule, sid) not in tried:
-                return (r.rule, sid)
-    return None
-
-
 def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
     """Compact a cell (on a copy): y into the target row, then x.  When y
     cannot fit, moves are tried in turn on the failing chain:
@@ -273,156 +195,6 @@ def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
             tried.add((d[0], d[1], d[2]))
             moves.append(("relief", d))
     raise best
-
-
-def _plain(rt, grp):
-    """The plain (non-contact) type of a group, e.g. locali for li."""
-    for t in rt.groups[grp]:
-        if t not in rt.contacts and t not in rt.devices:
-            return t
-    raise RetargetError(f"{rt.path}: group {grp} has no plain type")
-
-
-def _rail_contacts(rt):
-    """The contact type that stitches the li1 rail to the met1 rail."""
-    for t, cdef in rt.contacts.items():
-        if set(cdef["joins"]) == {"li", "m1"}:
-            return t, cdef
-    raise RetargetError(f"{rt.path}: no contact joining li and m1 (rail stitching)")
-
-
-def _unstitch(c, rt, t, U):
-    """Rail contacts become plain rail material: the rails are re-stitched on
-    the template's contact pitch after compaction (rows share rails, so
-    every row's rail contacts must sit on the same grid)."""
-    ct, cdef = _rail_contacts(rt)
-    h, H = U(t["rails"]["li1_width"] / 2), c.H
-    nid = max((s.id for s in c.shapes), default=0) + 1
-    out = []
-    for s in c.shapes:
-        b = s.b
-        if s.t == ct and ((b[1] >= -h and b[3] <= h) or (b[1] >= H - h and b[3] <= H + h)):
-            for g in cdef["joins"]:
-                out.append(model.Shape(_plain(rt, g), list(b), nid))
-                nid += 1
-        else:
-            out.append(s)
-    c.shapes = out
-
-
-def decouple(c, rt):
-    """Separate every cut from its material: a plain shape of each joined
-    group's fill type is left in the cut's place (it keeps the material
-    connected and in order), the cut itself then moves inside the material,
-    held by its enclosure, spacing and size rules only."""
-    nid = max((s.id for s in c.shapes), default=0) + 1
-    add = []
-    for s in c.shapes:
-        cdef = rt.contacts.get(s.t)
-        if not cdef:
-            continue
-        if not cdef.get("fill"):
-            raise RetargetError(f"{rt.path}: contact type {s.t} has no 'fill' types")
-        for ft in cdef["fill"].values():
-            add.append(model.Shape(ft, list(s.b), nid))
-            c.fills.setdefault(s.id, nid)
-            nid += 1
-    c.shapes += add
-    c.decoupled = True
-
-
-def merge_plain(c, rt):
-    """Merge rectangles of one plain type (not a contact, not a device) that
-    share a whole side into one: the same material with fewer free edges
-    (fragment boundaries inside a shape carry no rule)."""
-    fixed = set(c.fills.values()) - {None}       # fills keep their box (a cut is drawn back to it)
-    keep = [s for s in c.shapes if s.t in rt.contacts or s.t in rt.devices or s.id in fixed]
-    by = {}
-    for s in c.shapes:
-        if s.t not in rt.contacts and s.t not in rt.devices and s.id not in fixed:
-            by.setdefault(s.t, []).append(s)
-    out = []
-    for t, ss in by.items():
-        rs = {s.id: list(s.b) for s in ss}
-        changed = True
-        while changed:
-            changed = False
-            for k in (0, 1):           # k=0: merge along x (same y range); k=1: along y
-                a, b = k, k + 2        # along coordinates
-                c0, c1 = 1 - k, 3 - k  # across coordinates
-                order = sorted(rs, key=lambda i: (rs[i][c0], rs[i][c1], rs[i][a]))
-                prev = None
-                for i in order:
-                    r = rs[i]
-                    if prev is not None:
-                        q = rs[prev]
-                        if q[c0] == r[c0] and q[c1] == r[c1] and q[b] == r[a]:
-                            q[b] = r[b]
-                            del rs[i]
-                            changed = True
-                            continue
-                    prev = i
-        out += [model.Shape(t, r, i) for i, r in sorted(rs.items())]
-    c.shapes = sorted(keep + out, key=lambda s: s.id)
-
-
-def recouple(c, rt):
-    """Paint the cuts back: the plain material of the groups a cut joins is
-    cut out under it (a Magic contact type carries that material itself)."""
-    cuts = [s for s in c.shapes if s.t in rt.contacts]
-    plain = {}
-    for t, cdef in rt.contacts.items():
-        plain[t] = {x for g in cdef["joins"] for x in rt.groups[g]
-                    if x not in rt.contacts and x not in rt.devices}
-    nid = max((s.id for s in c.shapes), default=0) + 1
-    out = []
-    for s in c.shapes:
-        if s.t in rt.contacts:
-            out.append(s)
-            continue
-        parts = [s.b]
-        for q in cuts:
-            if s.t in plain[q.t]:
-                parts = [r for p in parts for r in model.subtract(p, q.b)]
-        if len(parts) == 1 and parts[0] == s.b:
-            out.append(s)
-            continue
-        for r in parts:
-            out.append(model.Shape(s.t, r, nid))
-            nid += 1
-    c.shapes = out
-    c.decoupled = False
-    c.fills = {}
-
-
-def _restitch(c, rt, t, U):
-    ct, cdef = _rail_contacts(rt)
-    hc = cdef["size"] // 2
-    off, pitch = U(t["routing_grid"]["x_offset"]), U(t["rails"]["mcon_pitch"])
-    plains = {_plain(rt, g) for g in cdef["joins"]}
-    cuts = []
-    x = off
-    while x < c.W:
-        for y in (0, c.H):
-            cuts.append([x - hc, y - hc, x + hc, y + hc])
-        x += pitch
-    nid = max((s.id for s in c.shapes), default=0) + 1
-    out = []
-    for s in c.shapes:
-        if s.t in plains and any(s.b[0] < q[2] and q[0] < s.b[2] and s.b[1] < q[3] and q[1] < s.b[3]
-                                 for q in cuts):
-            parts = [s.b]
-            for q in cuts:
-                parts = [r for p in parts for r in model.subtract(p, q)]
-            for r in parts:
-                out.append(model.Shape(s.t, r, nid))
-                nid += 1
-        else:
-            out.append(s)
-    for q in cuts:
-        out.append(model.Shape(ct, q, nid))
-        nid += 1
-    c.shapes = out
 
 
 def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
@@ -682,29 +454,48 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
     res.dst_area, res.dst_w = new.area_um2(), new.W * new.unit
     res.nodes, res.arcs, res.notes = info["nodes"], info["arcs"], res.notes + info["notes"]
     pitch = int(round(dst_t["site"]["width"] / new.unit))
-    errors = []
     if new.W % pitch:
-        errors.append(f"width {new.W * new.unit:.3f} um is not a whole number of {dst_t['site']['width']} um sites")
-    if verify:
-        from . import verify as V
-        wd = Path(workdir or Path(outdir) / "verify") / res.name
-        taps = Path(tapdir or Path(outdir) / "verify" / "_taps")
-        ref = ref or V.source_reference(src, src_row, wd / "source", taps)
-        v = V.verify(out, dst_row, ref, wd / "target", taps, rt)
-        res.verify = {k: v[k] for k in ("drc", "lvs_ok", "lvs", "hint")}
-        res.verify["drc_why"] = [f"{n} x {w}" for n, w in v["drc_why"]]
-        res.verify["src_drc"] = ref["drc"]
-        res.verify["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
-        if v["drc"]:
-            errors.append(f"Magic drc(full) {v['drc']}: " + "; ".join(res.verify["drc_why"]))
-        if not v["lvs_ok"]:
-            errors.append(f"LVS against the source: {v['lvs']}")
-        for h in v["hint"]:
-            errors.append(f"{h[0]}: gate {h[1]} {h[3]:.3f} um from {h[2]}")
-    res.outcome = "failed" if errors else ("fitted" if verify else "unverified")
-    res.fitted = not errors
-    res.reason = "\n".join(errors)
+        res.errors.append(f"width {new.W * new.unit:.3f} um is not a whole number of "
+                          f"{dst_t['site']['width']} um sites")
+    res.src, res.src_row, res.dst_row = str(src), src_row, dst_row
     res.seconds = time.time() - t0
+    res.outcome = "unverified"
+    if verify:
+        verify_result(res, rt, workdir or Path(outdir) / "verify", tapdir or Path(outdir) / "verify" / "_taps", ref)
+    else:
+        _settle(res)
+    return res
+
+
+def _settle(res):
+    res.fitted = not res.errors
+    if res.errors:
+        res.outcome = "failed"
+    res.reason = "\n".join(res.errors)
+
+
+def verify_result(res, rt, workdir, tapdir, ref=None):
+    """The retargeter's own check of a written cell (fustr.retarget.verify):
+    outcome 'fitted' when clean, 'failed' with the errors otherwise."""
+    from . import verify as V
+    t0 = time.time()
+    wd = Path(workdir) / res.name
+    taps = Path(tapdir)
+    ref = ref or V.source_reference(Path(res.src), res.src_row, wd / "source", taps)
+    v = V.verify(Path(res.out), res.dst_row, ref, wd / "target", taps, rt)
+    res.verify = {k: v[k] for k in ("drc", "lvs_ok", "lvs", "hint")}
+    res.verify["drc_why"] = [f"{n} x {w}" for n, w in v["drc_why"]]
+    res.verify["src_drc"] = ref["drc"]
+    res.verify["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
+    if v["drc"]:
+        res.errors.append(f"Magic drc(full) {v['drc']}: " + "; ".join(res.verify["drc_why"]))
+    if not v["lvs_ok"]:
+        res.errors.append(f"LVS against the source: {v['lvs']}")
+    for h in v["hint"]:
+        res.errors.append(f"{h[0]}: gate {h[1]} {h[3]:.3f} um from {h[2]}")
+    res.outcome = "fitted"
+    _settle(res)
+    res.verify_s = time.time() - t0
     return res
 
 

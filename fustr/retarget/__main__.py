@@ -59,20 +59,34 @@ def _one(args):
         return ("crash", f"{src}: internal error {e!r}\n{traceback.format_exc()}")
 
 
-def _pool(jobs, log, n):
+def _verify_one(args):
+    """Worker: the verification of one written cell (as _one)."""
+    res, rules_path, work, taps = args
+    try:
+        from . import verify_result
+        return ("ok", verify_result(res, rules_mod.load(rules_path or rules_mod.DEFAULT), work, taps))
+    except (MagError, rules_mod.RuleError) as e:
+        return ("error", str(e))
+    except Exception as e:
+        return ("crash", f"{res.src}: internal error in verification {e!r}\n{traceback.format_exc()}")
+
+
+def _pool(jobs, log, n, fn=_one, quiet=False):
     """Results of a list of jobs in order, progress printed."""
     def run(args):
         out = []
         if jobs > 1 and len(args) > 1:
             with ProcessPoolExecutor(jobs) as ex:
-                for i, r in enumerate(ex.map(_one, args), 1):
+                for i, r in enumerate(ex.map(fn, args), 1):
                     out.append(r)
-                    _log(log, i, n, r)
+                    if not quiet:
+                        _log(log, i, n, r)
         else:
             for i, a in enumerate(args, 1):
-                r = _one(a)
+                r = fn(a)
                 out.append(r)
-                _log(log, i, n, r)
+                if not quiet:
+                    _log(log, i, n, r)
         return out
     return run
 
@@ -102,15 +116,30 @@ def run(cells, src_dir, out_dir, rules_path=None, src_row="hd272", dst_row="hd23
                               outcome="refused"))
             log(f"[retarget] {c}: NO SOURCE ({s} missing)")
     work = Path(out_dir).parent / "verify"
-    kw = dict(rules_path=rules_path, src_row=src_row, dst_row=dst_row, workdir=str(work),
-              tapdir=str(work / "_taps"))
+    # two phases, each timed: the retargeting itself, then the retargeter's
+    # verification of every written cell (Magic DRC + LVS)
+    kw = dict(rules_path=rules_path, src_row=src_row, dst_row=dst_row, verify=False)
     args = [(str(s), str(out_dir), kw) for s in srcs if s.exists()]
-    outs = _pool(jobs, log, len(args))(args)
+    outs = _pool(jobs, log, len(args), quiet=True)(args)
     bad = [m for k, m in outs if k != "ok"]
     if bad:
         raise Crash("\n".join(bad))
-    res += [r for k, r in outs]
     wall = time.time() - t0
+    t1 = time.time()
+    done = [r for k, r in outs]
+    todo = [r for r in done if r.outcome == "unverified"]
+    vouts = _pool(jobs, log, len(todo), fn=_verify_one, quiet=True)(
+        [(r, rules_path, str(work), str(work / "_taps")) for r in todo])
+    bad = [m for k, m in vouts if k != "ok"]
+    if bad:
+        raise Crash("\n".join(bad))
+    verified = {r.name: r for k, r in vouts}
+    done = [verified.get(r.name, r) if r.outcome == "unverified" else r for r in done]
+    for i, r in enumerate(done, 1):
+        _log(log, i, len(done), ("ok", r))
+    log(f"[retarget] {len(done)} cells retargeted in {wall:.2f} s wall, {len(todo)} verified in "
+        f"{time.time() - t1:.2f} s wall ({jobs} processes)")
+    res += done
     res.sort(key=lambda r: cells.index(r.cell))
     return res, wall
 

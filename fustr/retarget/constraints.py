@@ -409,7 +409,10 @@ class AxisPass:
                         g.equal(ns[0], n, 0, why)
                 for c, d in zip(cs, cs[1:]):
                     g.arc(edges[c][0], edges[d][0], 0, why)
-                # connected slabs keep an overlap
+                # connected slabs keep an overlap: the neck where one slab of
+                # a polygon meets the next is as wide as the width rule (or
+                # as the narrower of the two, if that one is thinner): a jog
+                # keeps its width however far its parts move
                 cur_iv = [iv for t, iv in cl if t == "c"]
                 prv_iv = [iv for t, iv in cl if t == "p"]
                 for P in prv_iv:
@@ -418,7 +421,7 @@ class AxisPass:
                         if hi_c > lo_c:
                             ln = P[2] if P[0] >= Q[0] else Q[2]
                             hn = P[3] if P[1] <= Q[1] else Q[3]
-                            g.arc(ln, hn, min(hi_c - lo_c, w), ("overlap", grp))
+                            g.arc(ln, hn, min(w, P[1] - P[0], Q[1] - Q[0]), ("overlap", grp))
             prev = (c0, c1, ivs)
 
     def width(self, grp, r):

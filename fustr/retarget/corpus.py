@@ -48,6 +48,13 @@ def kit_dir():
     return d
 
 
+def kit_spice(name):
+    """The kit's SPICE netlist that holds a cell (its own file, or the library's)."""
+    d = kit_dir().parent / "spice"
+    own = d / f"{name}.spice"
+    return own if own.exists() else d / "sky130_fd_sc_hd.spice"
+
+
 def select(names_file=None):
     d = kit_dir()
     cells = sorted(d.glob("*.mag"))
@@ -89,6 +96,11 @@ def one(src, out):
                     rec["src_drc"] = ref["drc"]
                     rec["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
                     rec["src_sites"] = cell.W // int(round(template(src_row)["site"]["width"] / cell.unit))
+                    # the control's LVS: the source's extraction against the kit's own netlist
+                    lw = work / "source_lvs"
+                    lw.mkdir(parents=True, exist_ok=True)
+                    ok, msg = V.lvs(ref["netlist"], src.stem, kit_spice(src.stem), src.stem, lw)
+                    rec["src_lvs"] = "match" if ok else msg
                 except model.Refused:
                     pass
             r = retarget_file(src, out / row, dst_row=row, workdir=str(work / row), tapdir=str(taps), ref=ref)
@@ -145,7 +157,9 @@ def _cellrow(rec):
     r238 = rec.get("hd238")
     ratio = f"{r238.ratio:.3f}" if r238 is not None and r238.fitted else "-"
     name = rec["cell"].replace("sky130_fd_sc_hd__", "").replace("sky130_ef_sc_hd__", "ef:")
-    return ([name, str(rec.get("src_sites", "-")), str(rec.get("src_drc", "-"))] + part("hd272")
+    src_lvs = rec.get("src_lvs", "-")
+    return ([name, str(rec.get("src_sites", "-")), str(rec.get("src_drc", "-")),
+             src_lvs if src_lvs in ("match", "-") else "no"] + part("hd272")
             + part("hd238") + [ratio, why() or ""])
 
 
@@ -176,6 +190,9 @@ def report(recs, path, subset):
         L.append(f"| 2.38 um (hd238) {o} | {cnt['hd238'].get(o, 0)} |")
     L.append(f"| crashed or bad input | {n - len(ok)} |")
     dirty = [r for r in ok if r.get("src_drc")]
+    nolvs = [r for r in ok if r.get("src_lvs") not in (None, "match")]
+    L.append(f"| control: source LVS (its extraction vs the kit's SPICE netlist) match | "
+             f"{sum(1 for r in ok if r.get('src_lvs') == 'match')} |")
     L += ["", "## Source cells Magic flags (control, listed apart)", ""]
     if dirty:
         L += ["| cell | src DRC | what Magic reports | identity DRC | hd238 DRC |", "|---|---:|---|---:|---:|"]
@@ -185,18 +202,29 @@ def report(recs, path, subset):
             L.append(f"| {r['cell']} | {r['src_drc']} | {'; '.join(r['src_drc_why'])} | {d272} | {d238} |")
     else:
         L.append("None.")
+    if nolvs:
+        L += ["", "Source cells whose extraction does not match the kit's SPICE netlist: "
+              + ", ".join(f"{r['cell']} ({r['src_lvs']})" for r in nolvs) + "."]
     chains = Counter(chain_key(r["hd238"]) for r in ok if r.get("hd238") and r["hd238"].outcome == "unfit")
     L += ["", "## Most common unfit chains (hd238)", "",
           "| cells | chain of rules (bottom to top) |", "|---:|---|"]
     for k, v in chains.most_common(8):
         L.append(f"| {v} | {k} |")
+    if chains:
+        # the most common chain in full, on its first cell: each link a shape
+        # by layer and drawn coordinates (um) and the kit rule to the next
+        top = chains.most_common(1)[0][0]
+        ex = next(r for r in ok if r.get("hd238") and r["hd238"].outcome == "unfit"
+                  and chain_key(r["hd238"]) == top)
+        L += ["", f"The most common chain in full, on {ex['cell']}:", "", "```",
+              ex["hd238"].reason.splitlines()[0]] + ["    " + ln for ln in ex["hd238"].chain] + ["```"]
     L += ["", "## Every cell", "",
           "sites: source sites; DRC: Magic drc(full) count; ratio: hd238 area / source area.", "",
-          "| cell | sites | src DRC | hd272 | sites | DRC | LVS | hd238 | sites | DRC | LVS | ratio | reason or chain |",
-          "|---|---:|---:|---|---:|---:|---|---|---:|---:|---|---:|---|"]
+          "| cell | sites | src DRC | src LVS | hd272 | sites | DRC | LVS | hd238 | sites | DRC | LVS | ratio | reason or chain |",
+          "|---|---:|---:|---|---|---:|---:|---|---|---:|---:|---|---:|---|"]
     for r in recs:
         if "crash" in r or "error" in r:
-            L.append(f"| {r['cell']} | - | - | {'crash' if 'crash' in r else 'error'} | | | | | | | | | "
+            L.append(f"| {r['cell']} | - | - | - | {'crash' if 'crash' in r else 'error'} | | | | | | | | | "
                      f"{(r.get('crash') or r.get('error')).splitlines()[0][:160]} |")
             continue
         L.append("| " + " | ".join(_cellrow(r)) + " |")

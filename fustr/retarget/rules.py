@@ -247,7 +247,7 @@ def check_required(t: RuleTable, required_names=()):
         if (ct in t.type_groups) and not any((ct in t.groups[g]) and ((g, g) in sp) for g in t.type_groups[ct]):
             raise RuleError(f"{p}: missing rule: spacing of contact type '{ct}' to its own kind")
         for g in c["joins"]:
-            if not any(ct in t.groups[r.a] and r.b == g for r in t.enclosure):
+            if not any(ct in t.groups[r.a] and (r.b == g or t.groups[r.b] <= t.groups[g]) for r in t.enclosure):
                 raise RuleError(f"{p}: missing rule: enclosure of contact '{ct}' by '{g}'")
     if t.devices:
         outs = {r.b for r in t.extension}

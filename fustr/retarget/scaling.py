@@ -45,7 +45,9 @@ def run(cell="inv_4", ks=(1, 10, 100), build=None, log=print):
     for k in ks:
         p = tile(src, k, build / "scaling" / "src")
         t0 = time.time()
-        r = retarget_file(p, build / "scaling" / "out")
+        # timing of the retargeting itself: a tiled cell k sites wide has no
+        # well taps inside it (latch-up rules), so it is written, not verified
+        r = retarget_file(p, build / "scaling" / "out", verify=False)
         dt = time.time() - t0
         rows.append({"k": k, "rects": r.rects, "seconds": dt, "fitted": r.fitted,
                      "reason": r.reason.splitlines()[0] if r.reason else ""})
