@@ -105,7 +105,7 @@ def one(src, out):
                     pass
             r = retarget_file(src, out / row, dst_row=row, workdir=str(work / row), tapdir=str(taps), ref=ref)
             rec[row] = r
-    except (MagError,) as e:
+    except MagError as e:
         rec["error"] = f"bad input: {e}"
     except Exception as e:
         rec["crash"] = f"{src}: {e!r}\n{traceback.format_exc()}"
@@ -117,7 +117,6 @@ def chain_key(r):
     """The rules of an unfit chain, in order (its signature)."""
     rules = []
     for ln in r.chain:
-        m = re.match(r"(fixed|[a-z ]+?)(?: ([^:]+))?:", ln)
         k = ln.split(":", 1)[0].strip()
         k = re.sub(r"\(.*?\)", "", k).strip()
         if not rules or rules[-1] != k:

@@ -196,31 +196,28 @@ ratio, checks) and the retargeting time of the library and of synthetic 10x/100x
 
 ## CI timing
 
-Clean clone of commit 7d8800f, `CI=true bash .ci/run`, this machine (8 cores, 23 GiB),
-2026-12-16: **rc 0, total 2656 s (44 min)**.
+Clean clone of commit 0285723 (issue 11: kit corpus stage added), `CI=true bash .ci/run` with an
+empty HOME, this machine (8 cores, 23 GiB), 2026-12-16: **rc 0, total 1529 s (25 min)**.
 
 | stage | s |
 |---|---|
-| deps | 3 |
-| hd272 cells + arrays + checks | 39 |
-| hd238 retarget + sign-off | 54 |
-| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 8 |
-| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 2121 |
+| deps | 2 |
+| hd272 cells + arrays + checks | 29 |
+| hd238 retarget (with the retargeter's own verification) + sign-off | 45 |
+| kit corpus subset: 76 kit cells to hd272 and hd238, verified | 36 |
+| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 5 |
+| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 1039 |
 | committed Liberty unchanged | 0 |
-| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 270 |
-| make test (117 tests) | 161 |
-| CPU time of all stages (user + system) | 15963 |
+| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 164 |
+| make test (176 tests) | 208 |
+| CPU time of all stages (user + system) | 8385 |
 
-A second clean-clone run, on commit 350b461 (documentation changes only), took 2543 s (42 min): char 2020 s, blocks 230 s, tests 152 s, CPU time 15010 s.
+The run of the commit before it (d458de1) took 1707 s (char 1166 s, CPU 8248 s). Earlier
+landings measured 2543-2780 s with char 2020-2220 s and CPU 15 010-16 076 s on the same kind
+of machine; in these runs the hd272 tt corner session took 662 s against about 1500 s then,
+with the same Liberty output (the stage "committed Liberty unchanged" passes): the host
+was faster today, nothing was cut.
 
-The run before the gate and the side-by-side stages took 3647 s on the same machine
-(char 1906 + 720 s, blocks 396 + 367 s). The characterisation has about 14 500 s of
-ngspice CPU time, so its floor on 8 cores is about 1800 s; the hd272 tt corner session
-(about 1500 s, one circuit by the issue's rule of one session per corner) is its longest
-single run.
-
-On 2 cores the list cannot hold 60 minutes: the stages use 15 963 CPU-seconds, so two
-cores need at least 8000 s (133 min). Holding 60 minutes on 2 cores would need the work
-cut by more than half; characterisation is 90 % of it: smaller Liberty tables (the 2 x 2
-`char-ci` mode) would do it, but then the committed full-size Liberty could not be
-regenerated and compared on every landing, which this list asks for.
+On 2 cores the list cannot hold 60 minutes: the stages use about 8 400 CPU-seconds, so two
+cores need at least 4200 s (70 min), inside the 120-minute limit but over the user's
+budget. Characterisation is most of it (issue 13).
