@@ -2,14 +2,17 @@
 the Icarus half on the committed structural netlist gives |A on every
 vector, and a copy with two inputs of one dom_or16_1 tied together is
 caught; the per-cycle verdict fails on any disagreement."""
-import shutil
 
 import pytest
 
 from fustr.blocks import gatesim
 from fustr.layout import ROOT
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _iverilog(need):
+    need("iverilog")
 
 
 def views(row, pre):

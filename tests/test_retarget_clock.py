@@ -1,7 +1,6 @@
 """Clock goal of the retargeter (issue 3): the comparison flags a target that
 costs more clock than its source, and the bench measures what it claims
 (a known capacitance on CLK, through ngspice)."""
-import shutil
 
 import pytest
 
@@ -34,12 +33,12 @@ def test_equal_or_smaller_target_passes():
     assert clock.compare(src, fig(1.85e-15)) == []
 
 
-@pytest.mark.skipif(not shutil.which("ngspice") or not clock.MODELS.exists(), reason="ngspice / PDK missing")
 @pytest.mark.parametrize("cap_ff", [2.0, 5.0])
-def test_bench_measures_a_known_clk_capacitance(tmp_path, cap_ff):
+def test_bench_measures_a_known_clk_capacitance(tmp_path, cap_ff, need):
     """A subcircuit whose CLK pin is a plain capacitor to VGND: C rise and
     C fall equal it, the driver energy per cycle is C VDD^2, the cell supply
     draws nothing."""
+    need("ngspice", files=[clock.MODELS])
     net = tmp_path / "tcap.spice"
     net.write_text(f".subckt tcap VGND VPWR CLK A\nC1 CLK VGND {cap_ff}f\nR1 A VGND 1meg\n.ends\n")
     raw = clock.simulate(clock.deck(net, "tcap", ["VGND", "VPWR", "CLK", "A"], inputs=["A"]), tmp_path, "t")

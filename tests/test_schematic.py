@@ -1,14 +1,17 @@
 """The xschem netlist of every cell matches its circuits.py description device by device."""
 import copy
 import os
-import shutil
 
 import pytest
 
 from fustr import circuits, schematic as sc
 
 CELLS = list(circuits.CELLS)
-pytestmark = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _xschem(need):
+    need("xschem")
 
 
 @pytest.fixture(scope="module")
