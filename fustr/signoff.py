@@ -66,18 +66,31 @@ def gds_write(cell: str, build: Path, row: str) -> Path:
     return d["gds"] / f"{name}.gds"
 
 
+def tapwrap_tcl(top: str, mag: Path, tap: Path) -> str:
+    """Magic Tcl: a wrapper cell `top` holding tap | cell | tap side by side
+    (the cells by name, their widths from their FIXED_BBOX), saved."""
+    w_tap, w = mag_width_um(tap), mag_width_um(mag)
+    return "\n".join([
+        f"load {top} -silent",
+        f"box 0um 0um 0um 0um", f"getcell {tap.stem} child 0 0",
+        f"box {w_tap:.3f}um 0um {w_tap:.3f}um 0um", f"getcell {mag.stem} child 0 0",
+        f"box {w_tap + w:.3f}um 0um {w_tap + w:.3f}um 0um", f"getcell {tap.stem} child 0 0",
+        f"save {top}"])
+
+
+def extract_tcl(name: str, sp: Path) -> str:
+    """Magic Tcl: the LVS netlist (no parasitics) of a cell, written to sp."""
+    return "\n".join([f"load {name}", "extract path .", "extract do local", "extract all",
+                      "ext2spice lvs", f"ext2spice -o {sp}"])
+
+
 def tapwrap_script(cell: str, mag: Path, row: str = SOURCE_ROW) -> str:
     """Cell between two of our tap cells (of the same row), in a wrapper."""
     tapn = full_name("tap", row)
     name = full_name(cell, row)
     top = f"tapwrap_{cell}"
-    w_tap = mag_width_um(mag.parent / f"{tapn}.mag")
-    w = mag_width_um(mag.parent / f"{name}.mag")
-    s = [f"addpath {mag.parent}", f"load {top} -silent",
-         f"box 0um 0um 0um 0um", f"getcell {tapn} child 0 0",
-         f"box {w_tap:.3f}um 0um {w_tap:.3f}um 0um", f"getcell {name} child 0 0",
-         f"box {w_tap + w:.3f}um 0um {w_tap + w:.3f}um 0um", f"getcell {tapn} child 0 0",
-         f"save {top}"]
+    s = [f"addpath {mag.parent}",
+         tapwrap_tcl(top, mag.parent / f"{name}.mag", mag.parent / f"{tapn}.mag")]
     return "\n".join(s)
 
 
@@ -102,9 +115,7 @@ def extract(cell: str, build: Path, row: str = SOURCE_ROW) -> Path:
     sp = wd / f"{name}.lvs.spice"
     if sp.exists():
         sp.unlink()
-    s = "\n".join([f"addpath {d['mag']}", f"load {name}", "extract path .",
-                   "extract do local", "extract all", "ext2spice lvs",
-                   f"ext2spice -o {sp}"])
+    s = f"addpath {d['mag']}\n" + extract_tcl(name, sp)
     out = magic.run(s, wd, "extract")
     if not sp.exists():
         raise RuntimeError(f"{cell}: extraction wrote no netlist\n{out[-1500:]}")
@@ -139,10 +150,15 @@ def lvs(cell: str, lay: Path, sch: Path, wd: Path, row: str = SOURCE_ROW):
         pl, ps = subckt_ports(lay, name), subckt_ports(sch, sname)
         return (pl == ps), ("ports match (no devices)" if pl == ps
                             else f"ports differ: layout {pl} schematic {ps}")
-    rpt = wd / "lvs.out"
-    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {name}", f"{sch} {sname}",
-                        NETGEN_SETUP, str(rpt)], cwd=wd, capture_output=True, text=True,
-                       timeout=600)
+    return netgen_lvs(lay, name, sch, sname, wd, timeout=600)
+
+
+def netgen_lvs(a: Path, a_name: str, b: Path, b_name: str, wd: Path, timeout=None):
+    """(ok, message): netgen LVS of two netlists with the kit's setup; its
+    report and log in wd (lvs.out, lvs.log)."""
+    p = subprocess.run(["netgen", "-batch", "lvs", f"{a} {a_name}", f"{b} {b_name}",
+                        NETGEN_SETUP, str(wd / "lvs.out")], cwd=wd, capture_output=True, text=True,
+                       timeout=timeout)
     out = p.stdout + p.stderr
     (wd / "lvs.log").write_text(out)
     return lvs_verdict(out)

@@ -360,7 +360,7 @@ def function_width(cell, rt):
         return True
     if not any(s.t in rt.devices for s in cell.shapes):
         return True
-    return not any(lb.port and not any(k in lb.port for k in ("power", "ground")) for lb in cell.labels)
+    return not any(model.signal_pin(lb) for lb in cell.labels)
 
 
 def target_name(src_name, src_t, dst_t, prefix=None):

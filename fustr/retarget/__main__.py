@@ -47,28 +47,30 @@ class Crash(Exception):
     pass
 
 
-def _one(args):
-    """Worker: one file.  Bad input comes back as ('error', msg); a fault
-    of the retargeter as ('crash', msg) with its traceback; never as a Result."""
-    src, out, kw = args
+def _guarded(what, fn, *args):
+    """Run fn in a worker.  Bad input comes back as ('error', msg); a fault
+    of the retargeter as ('crash', msg) naming `what`, with its traceback;
+    never as a Result."""
     try:
-        return ("ok", retarget_file(src, out, **kw))
+        return ("ok", fn(*args))
     except (MagError, rules_mod.RuleError) as e:
         return ("error", str(e))
     except Exception as e:          # a fault: named with its file, never a result row
-        return ("crash", f"{src}: internal error {e!r}\n{traceback.format_exc()}")
+        return ("crash", f"{what}: internal error {e!r}\n{traceback.format_exc()}")
+
+
+def _one(args):
+    """Worker: one file."""
+    src, out, kw = args
+    return _guarded(src, lambda: retarget_file(src, out, **kw))
 
 
 def _verify_one(args):
-    """Worker: the verification of one written cell (as _one)."""
+    """Worker: the verification of one written cell."""
     res, rules_path, work, taps = args
-    try:
-        from . import verify_result
-        return ("ok", verify_result(res, rules_mod.load(rules_path or rules_mod.DEFAULT), work, taps))
-    except (MagError, rules_mod.RuleError) as e:
-        return ("error", str(e))
-    except Exception as e:
-        return ("crash", f"{res.src}: internal error in verification {e!r}\n{traceback.format_exc()}")
+    from . import verify_result
+    return _guarded(res.src, lambda: verify_result(res, rules_mod.load(rules_path or rules_mod.DEFAULT),
+                                                   work, taps))
 
 
 def _pool(jobs, log, n, fn=_one, quiet=False):

@@ -6,7 +6,8 @@ table the shapes are merged into pieces (maximal runs of slabs with the same
 merged interval); arcs come from
   * topology: within a connected run of a group, every rectangle edge keeps
     its drawn order (equal stays equal), and two connected slabs keep an
-    overlap of min(drawn, width) -- shapes that touch stay connected;
+    overlap of min(width, either slab's width) -- shapes that touch stay
+    connected and a jog keeps its width;
   * width, same-group spacing (visible pairs, Euclidean at corners),
     cross-group spacing, enclosure (directional rules on the axis the source
     drawing uses), extension past gates, minimum area (small shapes keep
@@ -22,6 +23,7 @@ import bisect
 import math
 from dataclasses import dataclass
 
+from .model import signal_pin
 from .solve import Graph, Infeasible
 
 
@@ -705,8 +707,7 @@ class AxisPass:
             vias = [s.b for s in self.c.shapes
                     if s.t in self.R.contacts and {r.a, r.b} <= set(self.R.contacts[s.t]["joins"])]
             for j, lb in enumerate(self.c.labels):
-                if not lb.port or lb.layer not in layers or \
-                        any(k in lb.port for k in ("power", "ground")):
+                if lb.layer not in layers or not signal_pin(lb):
                     continue
                 q = lb.rect
                 if any(v[0] < q[2] and v[2] > q[0] and v[1] < q[3] and v[3] > q[1] for v in vias):
@@ -810,16 +811,14 @@ class AxisPass:
             def on_track(a, b):
                 return math.floor((b - half - off) / pitch) >= math.ceil((a + half - off) / pitch)
             for j, lb in enumerate(self.c.labels):
-                if not (lb.port and lb.layer in R.label_groups and
-                        not any(k in lb.port for k in ("power", "ground"))) or \
-                        R.label_groups[lb.layer] != "li":
+                if lb.layer != "locali" or not signal_pin(lb):
                     continue
                 a, b = lb.rect[self.k], lb.rect[self.k + 2]
                 # moved to another row, every signal pin label is put across
                 # a track of the target row; kept on its own row ('drawn'),
                 # a pin keeps what its drawing gives it (a label the designer
                 # placed off the tracks stays where it is)
-                if sp.get("target", "compact") == "compact" or on_track(a, b):
+                if g.target == "compact" or on_track(a, b):
                     g.covers.append((self.llo[j], self.lhi[j], off, pitch, half, f"pin {lb.text} on a track"))
 
     # ------------------------------------------------------------- apply

@@ -59,6 +59,12 @@ class CellGeom:
                 tuple(sorted((k, tuple(map(tuple, v))) for k, v in self.hints.items())))
 
 
+
+def signal_pin(lb) -> bool:
+    """A port label that is not a supply (its port line names neither power nor ground)."""
+    return bool(lb.port) and not any(k in lb.port for k in ("power", "ground"))
+
+
 def subtract(b, cut):
     """Rectangle b minus rectangle cut, as up to four rectangles."""
     if not (b[0] < cut[2] and cut[0] < b[2] and b[1] < cut[3] and cut[1] < b[3]):

@@ -49,7 +49,6 @@ class Graph:
     target: str = "drawn"                       # each edge aims at its 'drawn' or its 'compact' place
     soft: set = field(default_factory=set)      # label nodes: a chain runs through them only if it must
     top: int = -1                               # the far cell boundary node (its value: the extent)
-    placement: str = "longest path"
 
     def node(self, name, orig):
         self.names.append(name)
@@ -166,17 +165,18 @@ class Graph:
         snaps = {}
         for u, (o, p, why) in self.snaps.items():
             snaps.setdefault(roots[u], []).append((u, o, p, why))
-        order = None
+        comps = None       # strongly connected components in topological order
         try:
             order = list(nx.topological_sort(G))
             dist, pred = self._dag(G, order, snaps, covers_by_hi)
+            comps = [[x] for x in order]
             self.method = "DAG longest path"
         except nx.NetworkXUnfeasible:
             r = self._scc(G, snaps, covers_by_hi)
             if r is None and not self.diagnose:
                 raise Infeasible(f"{self.axis}: positive cycle (not diagnosed)")
             if r is not None:
-                dist, pred, order = r
+                dist, pred, comps = r
                 self.method = "longest path over strongly connected components"
             else:
                 dist, pred = self._bellman(G, snaps, covers_by_hi)
@@ -190,9 +190,10 @@ class Graph:
             if dist[r] + off[u] > val:
                 self._raise_chain(dist, pred, r, val - off[u], f"{self.label(u)} bounded by {why}")
         self._dist, self._pred = dist, pred
-        if order is None:
+        if comps is None:
             Cd = nx.condensation(G)
-            order = [m for c in nx.topological_sort(Cd) for m in Cd.nodes[c]["members"]]
+            comps = [list(Cd.nodes[c]["members"]) for c in nx.topological_sort(Cd)]
+        order = [m for c in comps for m in c]
         # the place every class aims at: where it is drawn ('drawn'), or the
         # compacted place ('compact': longest path, low edges of stretchable
         # shapes pulled back up, so shapes shrink and wires shorten); the
@@ -200,22 +201,20 @@ class Graph:
         want = None
         if self.target == "compact" and (self.prefer or self.attract):
             want = self._pull(G, order, dist, lb, snaps, covers_by_hi)
-        near = self._near(G, order, dist, lb, snaps, covers_by_hi, want)
+        near = self._near(G, comps, dist, lb, snaps, covers_by_hi, want)
         if near is not None:
             dist = near
-            self.placement = f"nearest to the {self.target} place"
         else:
             # snapping or a pin cover left an aim no room: the compacted
             # answer (longest path, low edges pulled up) is feasible
             dist = want if want is not None else self._pull(G, order, dist, lb, snaps, covers_by_hi)
-            self.placement = f"compacted ({self.near_fail})"
         pos = [dist[roots[x]] + off[x] for x in range(n)]
         bad = [x for x in range(n) if pos[x] < NEG // 2]
         if bad:
             raise Infeasible(f"{self.axis}: internal: node {self.label(bad[0])} is not anchored")
         return pos
 
-    def _near(self, G, order, dist, lb, snaps, covers, want_of=None):
+    def _near(self, G, comps, dist, lb, snaps, covers, want_of=None):
         """Every class as near its drawn place as the rules allow: the latest
         place of each class (ALAP: reverse longest path from the extent the
         longest path found, fixed values and upper bounds), then one forward
@@ -225,7 +224,7 @@ class Graph:
         Latest places meet every arc, so a class placed at or below its own
         never leaves its successors without room; a cell whose drawing meets
         every rule comes back unchanged.  Returns None when snapping or pin
-        cover rules leave no room (the caller keeps the longest-path answer)."""
+        cover rules leave no room (the caller then takes the compacted answer)."""
         roots, off = self._roots, self._off
         INF = 10 ** 12
         late = {x: INF for x in G.nodes}
@@ -240,9 +239,6 @@ class Graph:
         members = {}
         for x in range(len(roots)):
             members.setdefault(roots[x], []).append(x)
-        Cd = nx.condensation(G)
-        comps = [list(Cd.nodes[c]["members"]) for c in nx.topological_sort(Cd)]
-
         def snap_dn(x, v):
             for u, o, p, why in snaps.get(x, ()):
                 v = o + math.floor((v + off[u] - o) / p) * p - off[u]
@@ -300,11 +296,9 @@ class Graph:
                         break
             for x in mem:
                 if pos[x] > late[x] or pos[x] <= NEG // 2:
-                    self.near_fail = f"{self.label(x)}: {pos[x]} past its latest place {late[x]}"
                     return None
         for x, y, d in G.edges(data=True):
             if pos[y] < pos[x] + d["w"]:
-                self.near_fail = f"arc {self.label(x)} -> {self.label(y)} not met"
                 return None
         return pos
 
@@ -374,10 +368,10 @@ class Graph:
         dist = {x: NEG for x in G.nodes}
         pred = {}
         dist[-1] = 0
-        order = []
+        comps = []
         for c in nx.topological_sort(Cd):
             mem = list(Cd.nodes[c]["members"])
-            order += mem
+            comps.append(mem)
             if len(mem) == 1:
                 self._snap_cover(mem[0], dist, pred, snaps, covers)
             else:
@@ -409,7 +403,7 @@ class Graph:
                     if nd > dist[y]:
                         dist[y] = nd
                         pred[y] = (x, d["why"])
-        return dist, pred, order
+        return dist, pred, comps
 
     def _snap_cover(self, x, dist, pred, snaps, covers):
         off = self._off

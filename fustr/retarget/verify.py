@@ -18,25 +18,14 @@ from __future__ import annotations
 import fcntl
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from .. import magic
+from .. import magic, signoff
 from ..layout import template
-from ..signoff import NETGEN_SETUP, lvs_verdict, subckt_ports
-
-UNIT = 0.005
 
 
 class VerifyError(Exception):
     pass
-
-
-def _width(mag: Path) -> int:
-    m = re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", mag.read_text())
-    if not m:
-        raise VerifyError(f"{mag}: no FIXED_BBOX property")
-    return int(m.group(1))
 
 
 def ensure_tap(row: str, tapdir: Path) -> Path:
@@ -45,24 +34,17 @@ def ensure_tap(row: str, tapdir: Path) -> Path:
     tapdir.mkdir(parents=True, exist_ok=True)
     name = f"{template(row)['library_prefix']}__tap"
     out = tapdir / f"{name}.mag"
-    with open(tapdir / ".lock", "w") as lk:
+    with open(tapdir.parent / ".lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
         if out.exists():
             return out
-        from .. import signoff
         src_row = signoff.SOURCE_ROW
-        src_dir = tapdir.parent / src_row if row != src_row else tapdir
-        src_dir.mkdir(parents=True, exist_ok=True)
-        src = src_dir / f"{template(src_row)['library_prefix']}__tap.mag"
+        src = tapdir.parent / "_drawn" / "mag" / f"{signoff.full_name('tap', src_row)}.mag"
         if not src.exists():
-            from .. import layouts
-            c = layouts.build("tap")
-            magic.run(c.tcl(src), src_dir, "draw_tap")
-            from ..layout import fix_maskhints
-            fix_maskhints(c, src)
-            if not src.exists():
-                raise VerifyError(f"Magic did not draw the tap cell {src}")
-        if row != src_row:
+            signoff.draw("tap", tapdir.parent / "_drawn")
+        if row == src_row:
+            shutil.copy(src, out)
+        else:
             from . import retarget_file
             r = retarget_file(src, tapdir, src_row=src_row, dst_row=row, verify=False)
             if not r.fitted:
@@ -70,16 +52,6 @@ def ensure_tap(row: str, tapdir: Path) -> Path:
         if not out.exists():
             raise VerifyError(f"no tap cell {out}")
         return out
-
-
-def _wrapper(name: str, mag: Path, tap: Path, top: str) -> str:
-    wt, w = _width(tap) * UNIT, _width(mag) * UNIT
-    return "\n".join([
-        f"load {top} -silent",
-        "box 0um 0um 0um 0um", f"getcell {tap.stem} child 0 0",
-        f"box {wt:.3f}um 0um {wt:.3f}um 0um", f"getcell {name} child 0 0",
-        f"box {wt + w:.3f}um 0um {wt + w:.3f}um 0um", f"getcell {tap.stem} child 0 0",
-        f"save {top}"])
 
 
 def _copy_with_subcells(mag: Path, wd: Path, seen=None):
@@ -115,10 +87,9 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
     mag, tap = wd / mag.name, wd / tap.name
     top = "vwrap_" + re.sub(r"\W", "_", name)
     sp = wd / f"{name}.lvs.spice"
-    s = _wrapper(name, mag, tap, top) + "\n" + magic.drc_script(top)
+    s = signoff.tapwrap_tcl(top, mag, tap) + "\n" + magic.drc_script(top)
     if extract:
-        s += "\n" + "\n".join([f"load {name}", "extract path .", "extract do local", "extract all",
-                               "ext2spice lvs", f"ext2spice -o {sp}"])
+        s += "\n" + signoff.extract_tcl(name, sp)
     out = magic.run(s, wd, "verify")
     # the run must have read the copies: the saved wrapper names the folder
     # of every child Magic took from elsewhere (a cell found there is a wrong check)
@@ -141,16 +112,9 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
 def lvs(lay: Path, lay_name: str, ref: Path, ref_name: str, wd: Path):
     """(ok, message): netgen of two extracted netlists; device-free cells by pins."""
     if not re.search(r"^[XM]", _body(ref, ref_name), re.M) and not re.search(r"^[XM]", _body(lay, lay_name), re.M):
-        pl, pr = subckt_ports(lay, lay_name), subckt_ports(ref, ref_name)
+        pl, pr = signoff.subckt_ports(lay, lay_name), signoff.subckt_ports(ref, ref_name)
         return (pl == pr), ("pins match (no devices)" if pl == pr else f"pins differ: {pl} vs source {pr}")
-    rpt = wd / "lvs.out"
-    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {lay_name}", f"{ref} {ref_name}",
-                        NETGEN_SETUP, str(rpt)], cwd=wd, capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    (wd / "lvs.log").write_text(out)
-    if p.returncode != 0 and "Circuits match" not in out:
-        return False, f"netgen exit {p.returncode} (log {wd}/lvs.log)"
-    return lvs_verdict(out)
+    return signoff.netgen_lvs(lay, lay_name, ref, ref_name, wd)
 
 
 def _body(sp: Path, name: str) -> str:

@@ -18,6 +18,8 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[2]))          # the repository (run as a script)
+from fustr.retarget import model  # noqa: E402
 H = 544
 SITE = 92
 
@@ -40,20 +42,8 @@ RANK = {**{t: 2 for t in CONTACTS}, **{t: 1 for t in GATES}}
 
 
 def subtract(b, c):
-    """Rectangle b minus rectangle c (up to four rectangles)."""
-    if not (b[0] < c[2] and c[0] < b[2] and b[1] < c[3] and c[1] < b[3]):
-        return [b]
-    out = []
-    if b[1] < c[1]:
-        out.append((b[0], b[1], b[2], c[1]))
-    if c[3] < b[3]:
-        out.append((b[0], c[3], b[2], b[3]))
-    y1, y2 = max(b[1], c[1]), min(b[3], c[3])
-    if b[0] < c[0]:
-        out.append((b[0], y1, c[0], y2))
-    if c[2] < b[2]:
-        out.append((c[2], y1, b[2], y2))
-    return out
+    """Rectangle b minus rectangle c (up to four rectangles, as tuples)."""
+    return [tuple(r) for r in model.subtract(b, c)]
 
 
 class Cell:
@@ -133,6 +123,12 @@ def mosfet(c, gate_t, diff_t, gx, dy1, dy2, L=30, ext=60):
     c.rect(gate_t, gx, dy1, gx + L, dy2)
 
 
+def _input_pad(c):
+    """The input: a poly pad left of the gate with its contact and li1 (pin A)."""
+    c.rect("poly", 71, 207, 153, 273)
+    c.rect("locali", 29, 207, 115, 273).rect("polycont", 81, 223, 115, 257)
+
+
 def _ports_inv(c, a_rect, y_rect):
     c.flabel("locali", a_rect, "A", "5 nsew signal input")
     c.flabel("locali", y_rect, "Y", "6 nsew signal output")
@@ -146,8 +142,7 @@ def case_plain_inv():
     mosfet(c, "nmos", "ndiff", 123, 60, 144)
     mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
     c.rect("poly", 123, 144, 153, 356).rect("poly", 123, 34, 153, 60).rect("poly", 123, 484, 153, 510)
-    c.rect("poly", 71, 207, 153, 273)
-    c.rect("locali", 29, 207, 115, 273).rect("polycont", 81, 223, 115, 257)
+    _input_pad(c)
     # sources (left) to the rails, the li 0.08 um past the contacts (li.5)
     c.rect("locali", 75, 17, 109, 135).rect("locali", 75, 387, 109, 527)
     c.rect("ndiffc", 75, 85, 109, 119).rect("pdiffc", 75, 403, 109, 437)
@@ -167,10 +162,9 @@ def case_jog_poly(arm=30):
     mosfet(c, "pmoshvt", "pdiff", 215, 356, 484)
     # poly: nmos column, pad, arm, pmos column (an L corner at the arm's end)
     c.rect("poly", 123, 34, 153, 60).rect("poly", 123, 144, 153, 207)
-    c.rect("poly", 71, 207, 153, 273)
+    _input_pad(c)
     c.rect("poly", 153, 273 - arm, 245, 273)
     c.rect("poly", 215, 273, 245, 356).rect("poly", 215, 484, 245, 510)
-    c.rect("locali", 29, 207, 115, 273).rect("polycont", 81, 223, 115, 257)
     # nmos source (left) to VGND, drain (right) to Y
     c.rect("locali", 75, 17, 109, 135).rect("ndiffc", 75, 85, 109, 119)
     c.rect("ndiffc", 167, 85, 201, 119)
@@ -194,8 +188,7 @@ def case_jog_li(stem=34):
     mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
     c.rect("pdiff", 153, 356, 265, 484)
     c.rect("poly", 123, 34, 153, 60).rect("poly", 123, 144, 153, 356).rect("poly", 123, 484, 153, 510)
-    c.rect("poly", 71, 207, 153, 273)
-    c.rect("locali", 29, 207, 115, 273).rect("polycont", 81, 223, 115, 257)
+    _input_pad(c)
     c.rect("locali", 75, 17, 109, 135).rect("ndiffc", 75, 85, 109, 119)
     c.rect("locali", 75, 387, 109, 527).rect("pdiffc", 75, 403, 109, 437)
     # the T: bar (li.5: 0.08 past its end contacts in x), stem to the pmos drain
@@ -220,8 +213,7 @@ def case_jog_diff(left=30):
                (subtract(b, (209, 60 + left, 263, 144)) if t == "ndiff" else [b])]
     mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
     c.rect("poly", 123, 34, 153, 60).rect("poly", 123, 144, 153, 356).rect("poly", 123, 484, 153, 510)
-    c.rect("poly", 71, 207, 153, 273)
-    c.rect("locali", 29, 207, 115, 273).rect("polycont", 81, 223, 115, 257)
+    _input_pad(c)
     c.rect("locali", 75, 17, 109, 135).rect("ndiffc", 75, 85, 109, 119)
     c.rect("locali", 75, 387, 109, 527).rect("pdiffc", 75, 403, 109, 437)
     c.rect("locali", 167, 69, 305, 135).rect("locali", 167, 135, 201, 453)
@@ -240,8 +232,7 @@ def case_jog_contacts():
     c.rect("pdiff", 63, 380, 247, 464).rect("pdiff", 185, 346, 247, 380)
     c.rect("pmoshvt", 123, 380, 153, 464)
     c.rect("poly", 123, 34, 153, 60).rect("poly", 123, 144, 153, 380).rect("poly", 123, 464, 153, 490)
-    c.rect("poly", 71, 207, 153, 273)
-    c.rect("locali", 29, 207, 115, 273).rect("polycont", 81, 223, 115, 257)
+    _input_pad(c)
     c.rect("locali", 75, 17, 109, 135).rect("ndiffc", 75, 85, 109, 119)
     c.rect("locali", 75, 389, 109, 527).rect("pdiffc", 75, 405, 109, 439)
     c.rect("locali", 199, 69, 233, 472)
