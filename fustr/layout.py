@@ -12,6 +12,10 @@ from pathlib import Path
 import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
+# the folder holding templates/ and rules/ (the data every stage reads): an
+# installed fustr (pip install .) carries them in its own folder (fustr/templates,
+# fustr/rules); in the checkout they are at its top, beside fustr/
+DATA = Path(__file__).resolve().parent if (Path(__file__).resolve().parent / "templates").is_dir() else ROOT
 GRID = 0.005
 
 
@@ -27,11 +31,11 @@ def load_yaml(path: Path) -> dict:
 
 
 def template(row: str = "hd272") -> dict:
-    return load_yaml(ROOT / "templates" / f"{row}.yaml")
+    return load_yaml(DATA / "templates" / f"{row}.yaml")
 
 
 def drawing_rules() -> dict:
-    return load_yaml(ROOT / "rules" / "sky130_drawing.yaml")["drawing"]
+    return load_yaml(DATA / "rules" / "sky130_drawing.yaml")["drawing"]
 
 
 MAGIC_LAYERS = {

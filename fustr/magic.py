@@ -9,6 +9,7 @@ RC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 def run(script: str, cwd: Path, tag="magic", timeout=600) -> str:
+    cwd = Path(cwd).resolve()        # Magic runs in cwd: the script path must not be relative
     cwd.mkdir(parents=True, exist_ok=True)
     f = cwd / f"_{tag}.tcl"
     f.write_text(script + "\nquit -noprompt\n")

@@ -155,7 +155,9 @@ def lvs(cell: str, lay: Path, sch: Path, wd: Path, row: str = SOURCE_ROW):
 
 def netgen_lvs(a: Path, a_name: str, b: Path, b_name: str, wd: Path, timeout=None):
     """(ok, message): netgen LVS of two netlists with the kit's setup; its
-    report and log in wd (lvs.out, lvs.log)."""
+    report and log in wd (lvs.out, lvs.log).  Every path is handed to netgen
+    absolute: it runs in wd and opens its report relative to that."""
+    a, b, wd = Path(a).resolve(), Path(b).resolve(), Path(wd).resolve()
     p = subprocess.run(["netgen", "-batch", "lvs", f"{a} {a_name}", f"{b} {b_name}",
                         NETGEN_SETUP, str(wd / "lvs.out")], cwd=wd, capture_output=True, text=True,
                        timeout=timeout)

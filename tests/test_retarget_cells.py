@@ -9,7 +9,7 @@ import pytest
 import yaml
 
 from fustr import schematic, signoff
-from fustr.retarget import checks, model, retarget_file, rules
+from fustr.retarget import checks, deck_results, model, retarget_file, rules
 
 RT = rules.load()
 CELLS = ["tap", "inv_1", "decap", "dom_or4_1"]   # dom_or4_1: fits only with its cuts separated
@@ -39,8 +39,15 @@ def _target(src, tmp, cells, rules_path=None, drop=None):
     res = {}
     for c in cells:
         res[c] = retarget_file(src / "mag" / f"fustr_hd__{c}.mag", d["mag"], rules_path,
-                               drop=drop if c != "tap" else None)
+                               drop=drop if c != "tap" else None, deck=False)
+    deck_results(list(res.values()), tmp / "deck")        # one KLayout deck run for the cells
+    for c in cells:
         if res[c].out:
+            if Path(res[c].out).parent.name == "failed":
+                # a failed cell is never written where a good one lies; the
+                # independent sign-off of the test reads it from there
+                assert not (d["mag"] / Path(res[c].out).name).exists()
+                shutil.copy(res[c].out, d["mag"])
             signoff.gds_write(c, b, "hd238")
     return b, res
 
@@ -65,9 +72,10 @@ def test_retargeted_cells_pass_drc_and_lvs(src, tmp_path):
 
 @pytest.mark.parametrize("cell", ["inv_1", "decap"])
 def test_second_retarget_changes_nothing(src, tmp_path, cell):
-    r1 = retarget_file(src / "mag" / f"fustr_hd__{cell}.mag", tmp_path / "a")
+    r1 = retarget_file(src / "mag" / f"fustr_hd__{cell}.mag", tmp_path / "a", deck=False)
+    r2 = retarget_file(r1.out, tmp_path / "b", src_row="hd238", dst_row="hd238", deck=False)
+    deck_results([r1, r2], tmp_path / "deck")
     assert r1.fitted, r1.reason
-    r2 = retarget_file(r1.out, tmp_path / "b", src_row="hd238", dst_row="hd238")
     assert r2.fitted, r2.reason
     g1 = model.read(r1.out, RT.known_types())
     g2 = model.read(r2.out, RT.known_types())

@@ -20,9 +20,81 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd
 
 
 def cli(*args, cwd=ROOT):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))        # the checkout, from any working folder
     p = subprocess.run([sys.executable, "-m", "fustr.retarget", *map(str, args)], cwd=cwd,
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, env=env)
     return p.returncode, p.stdout, p.stderr
+
+
+def _loose_li(tmp_path, value=0.15):
+    """A rule table whose li.3 spacing is too small (0.17 in the kit): what it
+    compacts, the verification must catch."""
+    d = yaml.safe_load(rules.DEFAULT.read_text())
+    next(e for e in d["spacing"] if e["rule"] == "li.3")["value"] = value
+    p = tmp_path / "loose_li.yaml"
+    p.write_text(yaml.safe_dump(d, sort_keys=False))
+    return p
+
+
+HAND = CASES / "handdrawn"
+
+
+@pytest.mark.parametrize("case,rc_want,outcome", [
+    ("fitted", 0, "fitted"),
+    ("unfit", 1, "unfit"),
+    ("refused", 1, "refused"),
+    ("failed", 1, "failed"),
+    ("mixed", 1, None),
+    ("bad", 2, None),
+])
+def test_exit_status_per_outcome(tmp_path, need, case, rc_want, outcome):
+    """0 only when every cell is fitted; 1 when any is failed, unfit or
+    refused (table and JSON still written); 2 on bad input.  A failed cell
+    is written under DIR/failed/, never where a good one would be."""
+    need("magic", "netgen", "klayout")
+    out = tmp_path / "out"
+    args = {"fitted": [KIT / "sky130_fd_sc_hd__fill_4.mag"],
+            "unfit": [KIT / "sky130_fd_sc_hd__inv_1.mag"],
+            "refused": [HAND / "reader_metal4.mag"],
+            "failed": [HAND / "hd_inv.mag", "--rules", _loose_li(tmp_path)],
+            "mixed": [KIT / "sky130_fd_sc_hd__fill_4.mag", KIT / "sky130_fd_sc_hd__inv_1.mag"],
+            "bad": [HAND / "reader_bogus.mag", KIT / "sky130_fd_sc_hd__fill_4.mag"]}[case]
+    rc, so, err = cli(*args, "--to-row", "hd238", "--out", out)
+    assert rc == rc_want, so + err
+    assert "Traceback" not in err
+    if case == "bad":
+        assert "reader_bogus.mag:" in err and "'bogus'" in err
+        return
+    import json
+    got = {c["cell"]: c["outcome"] for c in json.loads((out / "retarget.json").read_text())["cells"]}
+    if outcome:
+        assert list(got.values()) == [outcome], got
+    else:
+        assert sorted(got.values()) == ["fitted", "unfit"]
+    if case == "failed":
+        assert not (out / "hd_inv.mag").exists() and (out / "failed" / "hd_inv.mag").exists()
+        assert "li.3" in so                                          # the rule named
+    if case == "fitted":
+        assert (out / "sky130_fd_sc_hd__fill_4.mag").exists() and not (out / "failed").exists()
+
+
+@pytest.mark.parametrize("mag,row", [
+    (KIT / "sky130_fd_sc_hd__clkinv_1.mag", "hd272"),     # a kit cell with devices, to its own row
+    (HAND / "hd_inv.mag", "hd272"),                         # drawn by hand here (not ours, not the kit's)
+    (HAND / "hd_inv.mag", "hd238"),
+])
+def test_relative_paths_from_another_folder(tmp_path, need, mag, row):
+    """The README's form: input and --out relative to the working folder,
+    which is neither the checkout nor the input's folder; a cell with
+    devices comes back fitted (Magic, KLayout and LVS all run with it)."""
+    need("magic", "netgen", "klayout")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / mag.name).write_text(mag.read_text())
+    rc, so, err = cli(f"cells/{mag.name}", "--to-row", row, "--out", "build/mine", cwd=tmp_path)
+    assert rc == 0, so + err
+    assert f"{mag.stem}: fitted" in so and "1 fitted" in so
+    assert (tmp_path / "build" / "mine" / mag.name).exists()
+    assert "timestamp 0" not in (tmp_path / "build" / "mine" / mag.name).read_text().splitlines()[:4]
 
 
 def test_kit_cell_to_238_is_written_and_verified(tmp_path):
@@ -47,7 +119,7 @@ def test_prefix_names_the_output(tmp_path):
 
 def test_unfit_kit_cell_reports_its_chain(tmp_path):
     rc, out, err = cli(KIT / "sky130_fd_sc_hd__inv_1.mag", "--to-row", "hd238", "--out", tmp_path)
-    assert rc == 0, err
+    assert rc == 1, err                                                      # not every cell fitted
     assert "UNFIT" in out and "scnmos" in out and "scpmoshvt" in out       # the devices set the height
     assert not (tmp_path / "sky130_fd_sc_hd__inv_1.mag").exists()
 
@@ -55,8 +127,11 @@ def test_unfit_kit_cell_reports_its_chain(tmp_path):
 @pytest.mark.parametrize("args,needle", [
     (["/nonexistent/cell.mag", "--out", "OUT"], "/nonexistent/cell.mag: no such file"),
     (["EMPTY", "--out", "OUT"], "no .mag files in this folder"),
-    (["inv_1", "--src", "EMPTY"], "none of the selected cells' .mag files are there"),
-    (["not_a_cell"], "unknown cell(s): not_a_cell"),
+    (["--library", "inv_1", "--src", "EMPTY"], "none of the selected cells' .mag files are there"),
+    (["--library", "not_a_cell"], "unknown cell(s): not_a_cell"),
+    (["not_a_cell", "--out", "OUT"], "not_a_cell: not a .mag file or a folder"),
+    ([], "name the .mag files or folders to retarget (or --library for our own cells)"),
+    ([str(KIT / "sky130_fd_sc_hd__inv_1.mag"), "--out", "OUT", "-j", "0"], "-j 0: at least one process"),
     ([str(KIT / "sky130_fd_sc_hd__inv_1.mag")], "--out DIR is needed"),
     ([str(KIT / "sky130_fd_sc_hd__inv_1.mag"), "--out", "OUT", "--to-row", "nokit"], "unknown row 'nokit'"),
 ])
@@ -64,9 +139,10 @@ def test_missing_input_or_empty_selection_exits_nonzero(tmp_path, args, needle):
     (tmp_path / "empty").mkdir()
     args = [a.replace("EMPTY", str(tmp_path / "empty")).replace("OUT", str(tmp_path / "out")) for a in args]
     rc, out, err = cli(*args)
-    assert rc != 0
-    assert needle in err + out
+    assert rc == 2                      # bad input: the documented status, apart from "not fitted" (1)
+    assert needle in err
     assert "Traceback" not in err + out
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").glob("*.mag"))
 
 
 def test_unknown_kit_is_a_clear_error(tmp_path):
@@ -76,7 +152,7 @@ def test_unknown_kit_is_a_clear_error(tmp_path):
     with pytest.raises(magio.MagError, match=r"nokit_cell\.mag:2: technology 'nokit'"):
         model.read(case, rules.load().known_types())
     rc, out, err = cli(case, "--out", tmp_path)
-    assert rc != 0 and "nokit_cell.mag:2: technology 'nokit'" in err and "Traceback" not in err
+    assert rc == 2 and "nokit_cell.mag:2: technology 'nokit'" in err and "Traceback" not in err
 
 
 def _bad_table(tmp_path, mutate):
@@ -107,7 +183,7 @@ def test_bad_rule_value_names_file_line_and_rule(tmp_path, mutate, needle):
     got = int(msg.split(f"{p}:", 1)[1].split(":", 1)[0])
     assert abs(got - line) <= 3, (got, line)
     rc, out, err = cli(KIT / "sky130_fd_sc_hd__fill_1.mag", "--out", tmp_path / "o", "--rules", p)
-    assert rc != 0 and needle in err and "Traceback" not in err
+    assert rc == 2 and needle in err and "Traceback" not in err
 
 
 def test_zero_rule_value_is_accepted_and_the_real_one_loads(tmp_path):
@@ -127,15 +203,40 @@ def test_rule_table_type_not_in_the_technology(tmp_path):
 
 
 def test_corpus_gate_fails_on_a_dirty_identity_and_a_crash():
-    """The CI gate of the kit corpus: an identity result that is not clean, or
-    a crash, fails; a source-dirty cell only has to be no worse."""
+    """The CI gate of the kit corpus: an identity result that is not clean
+    (Magic, KLayout, LVS), or a crash, fails; a source whose own paint is
+    flagged only has to be no worse, with no rule broken at a joint that it
+    does not break inside itself."""
     from fustr.retarget import Result
-    ok = Result("a", "a", True, outcome="fitted", verify={"drc": 0, "lvs_ok": True})
-    dirty = Result("b", "b", False, outcome="failed", verify={"drc": 1, "lvs_ok": True}, reason="DRC 1")
+    clean = {"alone": {}, "tap": {}, "abut": {}}
+
+    def res(outcome, drc=0, deck=None, lvs=True):
+        deck = deck or clean
+        return Result("x", "x", outcome == "fitted", outcome=outcome, reason="r",
+                      verify={"drc": drc, "lvs_ok": lvs, "deck": deck,
+                              "deck_n": sum(sum(c.values()) for c in deck.values())})
+    ok = res("fitted")
     assert corpus.gate([{"cell": "a", "src_drc": 0, "hd272": ok}]) == []
+    # fitted must be clean in every check: one marker of the deck is one too many
+    assert corpus.gate([{"cell": "a", "src_drc": 0,
+                         "hd272": res("fitted", deck={"alone": {}, "tap": {"psdm.1": 1}, "abut": {}})}])
+    assert corpus.gate([{"cell": "a", "src_drc": 0, "hd272": res("fitted", lvs=False)}])
+    dirty = res("failed", drc=1)
     assert corpus.gate([{"cell": "b", "src_drc": 0, "hd272": dirty}])            # one step past: 1 > 0
     assert corpus.gate([{"cell": "b", "src_drc": 1, "hd272": dirty}]) == []      # no worse than its source
+    assert corpus.gate([{"cell": "b", "src_drc": 1, "hd272": res("failed", drc=2)}])
+    # a source the deck flags on its own (its paint as Magic writes it)
+    inside = {"alone": {"npc.2": 2}, "tap": {"npc.2": 2}, "abut": {"npc.2": 24}}
+    src = {"cell": "c", "src_drc": 0, "src_deck": inside}
+    assert corpus.gate([dict(src, hd272=res("failed", deck=inside))]) == []
+    worse = {"alone": {"npc.2": 3}, "tap": {"npc.2": 2}, "abut": {"npc.2": 24}}
+    assert corpus.gate([dict(src, hd272=res("failed", deck=worse))])             # one more inside
+    joint = {"alone": {"npc.2": 2}, "tap": {"npc.2": 2, "psdm.1": 1}, "abut": {"npc.2": 24}}
+    assert corpus.gate([dict(src, hd272=res("failed", deck=joint))])             # a joint rule not inside
+    clean_src = {"cell": "c", "src_drc": 0, "src_deck": clean}
+    assert corpus.gate([dict(clean_src, hd272=res("failed", deck=inside))])       # the source is clean
     assert corpus.gate([{"cell": "b", "src_drc": 0, "hd272": ok, "crash": "x: boom"}])
+    assert corpus.gate([{"cell": "d", "src_drc": 0, "hd272": res("unverified")}])
     refused = Result("c", "c", False, outcome="refused", reason="x.mag:3: ...")
     assert corpus.gate([{"cell": "c", "hd272": refused}]) == []
     assert corpus.gate([{"cell": "c", "hd272": refused}], strict=True)

@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from fustr import magio
-from fustr.retarget import model, retarget_file, rules
+from fustr.retarget import deck_results, model, retarget_file, rules
 
 CASES = Path(__file__).resolve().parent / "cases" / "handdrawn"
 RT = rules.load()
@@ -210,7 +210,7 @@ def runs(tmp_path_factory):
         d = base / "_".join(key)
         try:
             return key, (d, retarget_file(src(kw["case"]), d, dst_row=kw["dst_row"], drop=kw.get("drop"),
-                                          workdir=d / "verify", tapdir=taps))
+                                          workdir=d / "verify", tapdir=taps, deck=False))
         except Exception as e:          # kept for the test that reads it
             return key, (d, e)
     # the tap cells first (drawn and retargeted once, under a lock)
@@ -218,6 +218,8 @@ def runs(tmp_path_factory):
     n = max(1, min(8, len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(n) as ex:
         first.update(ex.map(go, jobs.items()))
+    # the KLayout deck of every written cell in one run, as the command line does
+    deck_results([r for d, r in first.values() if not isinstance(r, Exception)], base / "_deck")
     return first
 
 
@@ -257,10 +259,17 @@ def test_jog_cell_fits_and_verifies_clean(runs, case, row):
 @pytest.mark.parametrize("case", JOGS)
 def test_jog_identity_retarget_gives_the_drawing_back(runs, case):
     """A cell that meets every rule comes back from its own row unchanged:
-    every polygon, label and size as drawn."""
+    every polygon, label and size as drawn; its mask hints are the drawing's
+    plus what brings its implants to the row's bands at the edges (the cases
+    carry none: Magic's own implants stop short of the edges)."""
+    from fustr.layout import template
+    from fustr.retarget import implants
     r = result(runs, case, "hd272")
     assert r.outcome == "fitted", r.reason
-    assert read(r.out).signature() == read(src(case)).signature()
+    want = read(src(case))
+    added = implants.close_edges(want, RT, template("hd272"))
+    assert added                                            # the hand-drawn case needs them
+    assert read(r.out).signature() == want.signature()
 
 
 @pytest.mark.parametrize("row", ROWS)

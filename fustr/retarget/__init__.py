@@ -26,12 +26,14 @@ clock goal: fustr.retarget.clock.
 from __future__ import annotations
 
 import bisect
+import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..layout import template
 from . import model, rules as rules_mod
+from . import implants
 from .constraints import AxisPass, directional_choices
 from .cuts import _restitch, _unstitch, decouple, merge_plain, recouple
 from .moves import _flip, _links, _relief
@@ -379,8 +381,8 @@ def target_name(src_name, src_t, dst_t, prefix=None):
 
 def rows():
     """The row templates (templates/*.yaml), by name."""
-    from ..layout import ROOT
-    return {p.stem: template(p.stem) for p in sorted((ROOT / "templates").glob("*.yaml"))}
+    from ..layout import DATA
+    return {p.stem: template(p.stem) for p in sorted((DATA / "templates").glob("*.yaml"))}
 
 
 def source_row(cell):
@@ -398,7 +400,7 @@ OUTCOMES = ("fitted", "unfit", "refused", "failed")
 
 def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
                   rt=None, drop=None, prefix=None, verify=True, workdir=None, tapdir=None,
-                  ref=None) -> Result:
+                  ref=None, deck=True) -> Result:
     """Retarget one .mag file.  One outcome (Result.outcome):
       fitted   written to <outdir>/<name>.mag and verified (Magic drc(full) 0
                between taps, netgen LVS match against the source's extraction);
@@ -409,7 +411,9 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
     exception is a fault of the retargeter and propagates.
     `drop`: planted-fault hook (a callable editing the compacted cell);
     `ref`: the source's verification reference when already made
-    (fustr.retarget.verify.source_reference)."""
+    (fustr.retarget.verify.source_reference); deck=False: the KLayout deck
+    is left to `deck_results` over a batch (outcome 'unverified' till then).
+    A failed cell is written to <outdir>/failed/<name>.mag."""
     t0 = time.time()
     rt = rt or rules_mod.load(rules_path or rules_mod.DEFAULT)
     src = Path(src)
@@ -423,9 +427,10 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
         res.outcome, res.reason = "refused", str(e)
         res.seconds = time.time() - t0
         return res
-    stale = Path(outdir) / f"{res.name}.mag"
-    if stale.exists():
-        stale.unlink()          # a cell that no longer fits leaves no old layout behind
+    outdir = Path(outdir).resolve()
+    for stale in (outdir / f"{res.name}.mag", outdir / "failed" / f"{res.name}.mag"):
+        if stale.exists():
+            stale.unlink()      # a cell that no longer fits leaves no old layout behind
     res.rects, res.src_area, res.src_w = len(cell.shapes), cell.area_um2(), cell.W * cell.unit
     res.notes = list(cell.read_notes)
     try:
@@ -445,6 +450,9 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
         drop(new)
     new.name = res.name
     new.props = [(k, dst_t["site"]["name"] if k == "LEFsite" else v) for k, v in new.props]
+    skipped = []
+    implants.close_edges(new, rt, dst_t, log=skipped)
+    res.notes += [f"implant joint left alone: {w}" for w in skipped]
     out = Path(outdir) / f"{res.name}.mag"
     out.parent.mkdir(parents=True, exist_ok=True)
     if out.exists():
@@ -461,9 +469,12 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
     res.seconds = time.time() - t0
     res.outcome = "unverified"
     if verify:
-        verify_result(res, rt, workdir or Path(outdir) / "verify", tapdir or Path(outdir) / "verify" / "_taps", ref)
+        verify_result(res, rt, workdir or outdir / "verify", tapdir or outdir / "verify" / "_taps", ref,
+                      deck=deck)
     else:
-        _settle(res)
+        _settle(res)            # written, not verified (asked not to): fitted means "written"
+        if res.errors:
+            _final(res)         # failed before any verification
     return res
 
 
@@ -474,16 +485,31 @@ def _settle(res):
     res.reason = "\n".join(res.errors)
 
 
-def verify_result(res, rt, workdir, tapdir, ref=None):
+def _final(res):
+    """The outcome once every check has run; a failed cell's .mag moves to
+    <out>/failed/, where it cannot be taken for a good one."""
+    _settle(res)
+    if res.outcome == "failed" and res.out and Path(res.out).exists():
+        p = Path(res.out)
+        dst = p.parent / "failed" / p.name
+        dst.parent.mkdir(exist_ok=True)
+        os.replace(p, dst)
+        res.out = str(dst)
+    return res
+
+
+def verify_result(res, rt, workdir, tapdir, ref=None, deck=True):
     """The retargeter's own check of a written cell (fustr.retarget.verify):
-    outcome 'fitted' when clean, 'failed' with the errors otherwise."""
+    outcome 'fitted' when clean, 'failed' with the errors otherwise.  With
+    deck=False the KLayout deck is left to `deck_results` (one deck run for
+    a batch): the outcome stays 'unverified' until then."""
     from . import verify as V
     t0 = time.time()
-    wd = Path(workdir) / res.name
-    taps = Path(tapdir)
+    wd = Path(workdir).resolve() / res.name
+    taps = Path(tapdir).resolve()
     ref = ref or V.source_reference(Path(res.src), res.src_row, wd / "source", taps)
     v = V.verify(Path(res.out), res.dst_row, ref, wd / "target", taps, rt)
-    res.verify = {k: v[k] for k in ("drc", "lvs_ok", "lvs", "hint")}
+    res.verify = {k: v[k] for k in ("drc", "lvs_ok", "lvs", "hint", "deck_gds", "deck_tag")}
     res.verify["drc_why"] = [f"{n} x {w}" for n, w in v["drc_why"]]
     res.verify["src_drc"] = ref["drc"]
     res.verify["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
@@ -493,10 +519,38 @@ def verify_result(res, rt, workdir, tapdir, ref=None):
         res.errors.append(f"LVS against the source: {v['lvs']}")
     for h in v["hint"]:
         res.errors.append(f"{h[0]}: gate {h[1]} {h[3]:.3f} um from {h[2]}")
-    res.outcome = "fitted"
-    _settle(res)
     res.verify_s = time.time() - t0
+    res.fitted = False          # not before the deck has spoken
+    if deck:
+        deck_results([res], wd / "deck")
     return res
+
+
+def deck_results(results, work, threads=None, log=None, extra=None):
+    """The KLayout deck over every result whose verification wrote its
+    contexts (one deck run), then each result's final outcome: fitted only
+    when Magic, LVS, the hint check and the deck are all clean.  `extra`
+    ({key: (gds, tag)}, e.g. the sources' contexts) joins the same run;
+    returns their counts {key: {context: {rule: n}}}."""
+    from . import verify as V
+    t0 = time.time()
+    todo = [r for r in results if r.outcome == "unverified" and r.verify.get("deck_gds")]
+    items = {("result", i): (r.verify["deck_gds"], r.verify["deck_tag"]) for i, r in enumerate(todo)}
+    items.update({("extra", k): v for k, v in (extra or {}).items()})
+    got = V.deck(items, work, threads, log)
+    got, ext = {k[1]: v for k, v in got.items() if k[0] == "result"}, \
+        {k[1]: v for k, v in got.items() if k[0] == "extra"}
+    dt = time.time() - t0
+    for i, r in enumerate(todo):
+        r.verify["deck"] = got[i]
+        r.verify["deck_n"] = sum(sum(c.values()) for c in got[i].values())
+        r.verify_s += dt / len(todo)            # the batch's deck time, shared
+        if r.verify["deck_n"]:
+            r.errors.append(f"KLayout deck (sky130A_mr.drc) {r.verify['deck_n']}: {V.deck_words(got[i])}")
+            r.errors += [n for n in r.notes if n.startswith("implant joint left alone")]
+        r.outcome = "fitted"
+        _final(r)
+    return ext
 
 
 def compact_free(cell: model.CellGeom, rt, axes=("y", "x"), separate=False):

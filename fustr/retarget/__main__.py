@@ -2,27 +2,35 @@
 
 Your own cells (any .mag drawn in Magic, or a folder of them):
 
-    python3 -m fustr.retarget CELL.mag [CELL2.mag | DIR ...] --to-row hd238 --out DIR
-                              [--prefix NAME] [--from-row ROW] [--rules FILE] [-j N] [--json FILE]
+    fustr retarget CELL.mag [CELL2.mag | DIR ...] --to-row hd238 --out DIR
+    (or python3 -m fustr.retarget ...)
+                   [--prefix NAME] [--from-row ROW] [--rules FILE] [-j N] [--json FILE]
 
   Each cell gets one outcome:
-    fitted   written to DIR/<name>.mag and verified by the retargeter (Magic
-             drc(full) 0 between tap cells of the row, netgen LVS match
-             against the source cell's extraction);
-    failed   written, but its own verification found errors (listed);
+    fitted   written to DIR/<name>.mag and verified by the retargeter: Magic
+             drc(full) 0 between two tap cells of the row; the kit's KLayout
+             deck (feol, beol, offgrid) 0 between the taps and in abutment
+             (beside itself, its mirror image, rows flipped about both rails);
+             netgen LVS match against the source cell's extraction;
+    failed   written to DIR/failed/<name>.mag, but its verification found
+             errors (listed, each with its rule);
     unfit    it cannot fit the row: the constraint chain that is too long
              (shapes by layer and drawn coordinates, each link by its kit rule);
     refused  it uses something the retargeter does not support (file:line).
   The output name is the source name (with --prefix NAME: NAME__<part after
   the source's '__'>).  The source row is found from the cell height
   (FIXED_BBOX) unless --from-row is given.  Verification work goes to
-  DIR/verify.  Exit 0 when every cell has an outcome; non-zero on bad input
-  (a malformed .mag, an unknown type, a bad rule table, a missing file, an
-  empty selection) or a fault of the retargeter (the file is named).
+  DIR/verify.  Paths may be relative to the current folder.
 
-Our library (cell names of fustr.circuits):
+  Exit status: 0 when every cell is fitted; 1 when any cell is failed, unfit
+  or refused (the table and DIR/retarget.json are still written); 2 on bad
+  input (a malformed .mag, an unknown type, a bad rule table, a missing file,
+  an empty selection, a bad option) or a fault of the retargeter (the file is
+  named).
 
-    python3 -m fustr.retarget [cells...] [--src build/hd272/mag] [--out build/hd238/mag] [--to-row hd238]
+Our library (cell names of fustr.circuits; needs the checkout's build/hd272):
+
+    python3 -m fustr.retarget --library [cells...] [--src build/hd272/mag] [--out build/hd238/mag] [--to-row hd238]
 """
 from __future__ import annotations
 
@@ -66,11 +74,12 @@ def _one(args):
 
 
 def _verify_one(args):
-    """Worker: the verification of one written cell."""
+    """Worker: the verification of one written cell (Magic, LVS; the deck's
+    input written, the deck itself run once for the batch)."""
     res, rules_path, work, taps = args
     from . import verify_result
     return _guarded(res.src, lambda: verify_result(res, rules_mod.load(rules_path or rules_mod.DEFAULT),
-                                                   work, taps))
+                                                   work, taps, deck=False))
 
 
 def _pool(jobs, log, n, fn=_one, quiet=False):
@@ -100,26 +109,48 @@ def _cpu():
         return os.cpu_count() or 1
 
 
+def verify_all(done, rules_path, work, jobs, log=print):
+    """Verify every written ('unverified') result: Magic + LVS in a pool,
+    then the KLayout deck once over all of them.  Returns the results with
+    their outcomes; raises Crash on a fault."""
+    from . import deck_results
+    work = Path(work).resolve()
+    todo = [r for r in done if r.outcome == "unverified"]
+    vouts = _pool(jobs, log, len(todo), fn=_verify_one, quiet=True)(
+        [(r, rules_path, str(work), str(work / "_taps")) for r in todo])
+    bad = [m for k, m in vouts if k != "ok"]
+    if bad:
+        raise Crash("\n".join(bad))
+    verified = [r for k, r in vouts]
+    try:
+        deck_results(verified, work / "_deck", jobs)
+    except VerifyError as e:
+        raise Crash(f"KLayout deck of the batch: {e}")
+    by = {id(a): b for a, b in zip(todo, verified)}
+    return [by.get(id(r), r) for r in done]
+
+
 def run(cells, src_dir, out_dir, rules_path=None, src_row="hd272", dst_row="hd238", jobs=None, log=print):
     """Library mode: our cells by name.  Returns (results, wall seconds);
     raises Crash on a fault of the retargeter, MagError/RuleError on bad input."""
     rules_mod.load(rules_path or rules_mod.DEFAULT)          # fail early on a bad table
     from .. import signoff
-    srcs = [Path(src_dir) / f"{signoff.full_name(c, src_row)}.mag" for c in cells]
+    out_dir = Path(out_dir).resolve()
+    srcs = [Path(src_dir).resolve() / f"{signoff.full_name(c, src_row)}.mag" for c in cells]
     t0 = time.time()
     jobs = jobs or _cpu()
     res = []
     for c, s in zip(cells, srcs):
         if not s.exists():           # a source cell that is not built is reported, not skipped silently
-            stale = Path(out_dir) / f"{signoff.full_name(c, dst_row)}.mag"
+            stale = out_dir / f"{signoff.full_name(c, dst_row)}.mag"
             if stale.exists():
                 stale.unlink()
             res.append(Result(c, signoff.full_name(c, dst_row), False, reason=f"no source layout {s}",
                               outcome="refused"))
             log(f"[retarget] {c}: NO SOURCE ({s} missing)")
-    work = Path(out_dir).parent / "verify"
+    work = out_dir.parent / "verify"
     # two phases, each timed: the retargeting itself, then the retargeter's
-    # verification of every written cell (Magic DRC + LVS)
+    # verification of every written cell (Magic DRC + LVS, then the deck)
     kw = dict(rules_path=rules_path, src_row=src_row, dst_row=dst_row, verify=False)
     args = [(str(s), str(out_dir), kw) for s in srcs if s.exists()]
     outs = _pool(jobs, log, len(args), quiet=True)(args)
@@ -128,19 +159,11 @@ def run(cells, src_dir, out_dir, rules_path=None, src_row="hd272", dst_row="hd23
         raise Crash("\n".join(bad))
     wall = time.time() - t0
     t1 = time.time()
-    done = [r for k, r in outs]
-    todo = [r for r in done if r.outcome == "unverified"]
-    vouts = _pool(jobs, log, len(todo), fn=_verify_one, quiet=True)(
-        [(r, rules_path, str(work), str(work / "_taps")) for r in todo])
-    bad = [m for k, m in vouts if k != "ok"]
-    if bad:
-        raise Crash("\n".join(bad))
-    verified = {r.name: r for k, r in vouts}
-    done = [verified.get(r.name, r) if r.outcome == "unverified" else r for r in done]
+    done = verify_all([r for k, r in outs], rules_path, work, jobs, log)
     for i, r in enumerate(done, 1):
         _log(log, i, len(done), ("ok", r))
-    log(f"[retarget] {len(done)} cells retargeted in {wall:.2f} s wall, {len(todo)} verified in "
-        f"{time.time() - t1:.2f} s wall ({jobs} processes)")
+    log(f"[retarget] {len(done)} cells retargeted in {wall:.2f} s wall, "
+        f"{sum(1 for r in done if r.verify)} verified in {time.time() - t1:.2f} s wall ({jobs} processes)")
     res += done
     res.sort(key=lambda r: cells.index(r.cell))
     return res, wall
@@ -153,22 +176,28 @@ def _log(log, i, n, item):
         return
     if r.outcome == "fitted":
         log(f"[retarget {i}/{n}] {r.cell}: fitted {r.src_w:.2f} -> {r.dst_w:.2f} um wide, "
-            f"area ratio {r.ratio:.3f}, verified (Magic DRC 0, LVS match) ({r.rects} rects, {r.seconds:.2f} s)")
+            f"area ratio {r.ratio:.3f}, verified (Magic DRC 0, KLayout deck 0, LVS match) "
+            f"({r.rects} rects, {r.seconds:.2f} s)")
+    elif r.outcome == "unverified":
+        log(f"[retarget {i}/{n}] {r.cell}: written, not verified ({r.seconds:.2f} s)")
     else:
-        log(f"[retarget {i}/{n}] {r.cell}: {r.outcome.upper()} ({r.seconds:.2f} s)\n    "
+        where = f" -> {r.out}" if r.outcome == "failed" and r.out else ""
+        log(f"[retarget {i}/{n}] {r.cell}: {r.outcome.upper()}{where} ({r.seconds:.2f} s)\n    "
             + r.reason.replace("\n", "\n    "))
 
 
 def summary(res, wall):
-    L = [f"{'cell':24} {'outcome':8} {'src um2':>8} {'dst um2':>8} {'ratio':>6} {'s':>5}"]
+    w = max([len("cell")] + [len(r.cell) for r in res])
+    L = [f"{'cell':{w}} {'outcome':8} {'src um2':>8} {'dst um2':>8} {'ratio':>6} {'s':>5}"]
     for r in res:
-        L.append(f"{r.cell[:24]:24} {r.outcome:8} {r.src_area:8.3f} "
+        L.append(f"{r.cell:{w}} {r.outcome:8} {r.src_area:8.3f} "
                  f"{r.dst_area if r.fitted else 0:8.3f} {r.ratio if r.fitted else 0:6.3f} {r.seconds:5.2f}")
     fit = [r for r in res if r.fitted]
     mean = sum(r.ratio for r in fit) / len(fit) if fit else 0
     counts = ", ".join(f"{sum(r.outcome == o for r in res)} {o}" for o in OUTCOMES)
     L.append(f"{len(res)} cells: {counts}; mean area ratio of the fitted {mean:.3f}; "
-             f"{wall:.2f} s wall (sum of cells {sum(r.seconds for r in res):.2f} s)")
+             f"{wall:.2f} s wall (sum of cells {sum(r.seconds for r in res):.2f} s, "
+             f"verification {sum(r.verify_s for r in res):.2f} s)")
     return "\n".join(L)
 
 
@@ -176,6 +205,10 @@ def to_json(res, wall, path):
     d = {"wall_s": wall, "cells": [dict(dataclasses.asdict(r), ratio=r.ratio) for r in res]}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(d, indent=1))
+
+
+class BadInput(Exception):
+    """Bad input named by the message: exit status 2, no traceback."""
 
 
 def user_files(paths):
@@ -187,79 +220,106 @@ def user_files(paths):
         if p.is_dir():
             fs = sorted(p.glob("*.mag"))
             if not fs:
-                raise SystemExit(f"error: {p}: no .mag files in this folder")
+                raise BadInput(f"{p}: no .mag files in this folder")
             out += fs
         elif p.suffix == ".mag":
             if not p.exists():
-                raise SystemExit(f"error: {p}: no such file")
+                raise BadInput(f"{p}: no such file")
             out.append(p)
         else:
-            raise SystemExit(f"error: {p}: not a .mag file or a folder")
+            raise BadInput(f"{p}: not a .mag file or a folder")
     if not out:
-        raise SystemExit("error: no cells selected")
-    return out
+        raise BadInput("no cells selected")
+    return [q.resolve() for q in out]
+
+
+# exit statuses (documented in the module doc and the README)
+ALL_FITTED, NOT_ALL_FITTED, BAD_INPUT = 0, 1, 2
+
+
+def _fail(msg):
+    print(f"error: {msg}", file=sys.stderr)
+    return BAD_INPUT
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m fustr.retarget", description=__doc__,
+    ap = argparse.ArgumentParser(prog="fustr retarget", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("cells", nargs="*", help=".mag files or folders (your cells), or our library's cell names")
-    ap.add_argument("--to-row", default="hd238", help="target row (templates/<row>.yaml)")
-    ap.add_argument("--out", default=None, help="folder for the written cells")
+    ap.add_argument("cells", nargs="*", help=".mag files or folders (your cells); with --library our cell names")
+    ap.add_argument("--to-row", default="hd238", help="target row (templates/<row>.yaml; default hd238)")
+    ap.add_argument("--out", default=None, help="folder for the written cells (relative or absolute)")
     ap.add_argument("--prefix", default=None, help="name prefix of the written cells (default: names kept)")
     ap.add_argument("--from-row", default=None, help="source row (default: from the cell height)")
+    ap.add_argument("--library", action="store_true",
+                    help="our library's cells by name (all when none is named), from the checkout's build/hd272")
     ap.add_argument("--src", default=None, help="library mode: folder of our hd272 cells")
     ap.add_argument("--rules", default=None, help="rule table (default rules/sky130.yaml)")
-    ap.add_argument("-j", type=int, default=_cpu(), help="processes")
-    ap.add_argument("--json", default=None)
+    ap.add_argument("-j", type=int, default=_cpu(), help="processes (default: the cores this process may use)")
+    ap.add_argument("--json", default=None, help="results as JSON (default DIR/retarget.json)")
     a = ap.parse_args(argv)
+    if not a.cells and not a.library:
+        ap.print_usage(sys.stderr)
+        print("error: name the .mag files or folders to retarget (or --library for our own cells)",
+              file=sys.stderr)
+        return BAD_INPUT
     if a.to_row not in rows():
-        sys.exit(f"error: unknown row '{a.to_row}' (rows: {', '.join(rows())})")
+        return _fail(f"unknown row '{a.to_row}' (rows: {', '.join(rows())})")
     try:
         rules_mod.load(a.rules or rules_mod.DEFAULT)
     except (rules_mod.RuleError, MagError) as e:
-        sys.exit(f"error: {e}")
-    files = [c for c in a.cells if c.endswith(".mag") or "/" in c or Path(c).is_dir()]
-    if files and len(files) != len(a.cells):
-        sys.exit("error: give either .mag files / folders or our library's cell names, not both")
-    if files:
+        return _fail(e)
+    if a.j < 1:
+        return _fail(f"-j {a.j}: at least one process")
+    if not a.library:
         if a.src:
-            sys.exit("error: --src is for library mode; give the .mag files themselves")
+            return _fail("--src is for library mode (--library); give the .mag files themselves")
         if not a.out:
-            sys.exit("error: --out DIR is needed (the folder for the written cells)")
-        srcs = user_files(files)
-        kw = dict(rules_path=a.rules, src_row=a.from_row, dst_row=a.to_row, prefix=a.prefix)
+            return _fail("--out DIR is needed (the folder for the written cells)")
+        try:
+            srcs = user_files(a.cells)
+        except BadInput as e:
+            return _fail(e)
+        out = Path(a.out).resolve()
+        kw = dict(rules_path=a.rules, src_row=a.from_row, dst_row=a.to_row, prefix=a.prefix, verify=False)
         t0 = time.time()
-        outs = _pool(a.j, print, len(srcs))([(str(s), a.out, kw) for s in srcs])
+        outs = _pool(a.j, print, len(srcs), quiet=True)([(str(s), str(out), kw) for s in srcs])
         res = [r for k, r in outs if k == "ok"]
-        print(summary(res, time.time() - t0))
-        to_json(res, time.time() - t0, a.json or Path(a.out) / "retarget.json")
         errs = [(k, m) for k, m in outs if k != "ok"]
+        try:
+            res = verify_all(res, a.rules, out / "verify", a.j)
+        except Crash as e:
+            errs.append(("crash", str(e)))
+        for i, r in enumerate(res, 1):
+            _log(print, i, len(res), ("ok", r))
+        wall = time.time() - t0
+        print(summary(res, wall))
+        to_json(res, wall, Path(a.json).resolve() if a.json else out / "retarget.json")
         for k, m in errs:
             print(f"{'error' if k == 'error' else 'INTERNAL ERROR'}: {m}", file=sys.stderr)
-        return 1 if errs else 0
+        if errs:
+            return BAD_INPUT
+        return ALL_FITTED if all(r.outcome == "fitted" for r in res) else NOT_ALL_FITTED
     bad = [c for c in a.cells if c not in C.CELLS]
     if bad:
-        sys.exit(f"error: unknown cell(s): {', '.join(bad)} (our cells: {', '.join(C.CELLS)}; "
-                 f"for your own cells give the .mag files)")
+        return _fail(f"unknown cell(s): {', '.join(bad)} (our cells: {', '.join(C.CELLS)}; "
+                     f"for your own cells give the .mag files, without --library)")
     cells = a.cells or list(C.CELLS)
     src = Path(a.src or ROOT / "build" / "hd272" / "mag")
     if not src.is_dir():
-        sys.exit(f"error: {src}: no such folder (build the library first: make hd272)")
+        return _fail(f"{src}: no such folder (build the library first: make hd272)")
     if not any((src / f"{C.full_name(c)}.mag").exists() for c in cells):
-        sys.exit(f"error: {src}: none of the selected cells' .mag files are there")
-    out = a.out or str(ROOT / "build" / a.to_row / "mag")
+        return _fail(f"{src}: none of the selected cells' .mag files are there")
+    out = Path(a.out or ROOT / "build" / a.to_row / "mag").resolve()
     try:
         res, wall = run(cells, src, out, a.rules, a.from_row or "hd272", a.to_row, a.j)
     except (RetargetError, MagError, rules_mod.RuleError, VerifyError) as e:
-        sys.exit(f"error: {e}")
+        return _fail(e)
     except Crash as e:
         print(f"INTERNAL ERROR: {e}", file=sys.stderr)
-        return 2
+        return BAD_INPUT
     print(summary(res, wall))
-    to_json(res, wall, a.json or Path(out).parent / "retarget.json")
-    missing = [r.cell for r in res if r.reason.startswith("no source")]
-    return 1 if missing else 0
+    to_json(res, wall, Path(a.json).resolve() if a.json else out.parent / "retarget.json")
+    return ALL_FITTED if all(r.outcome == "fitted" for r in res) else NOT_ALL_FITTED
 
 
 if __name__ == "__main__":

@@ -6,16 +6,17 @@ else, through the retargeter as a user would run it.
 Each .mag of $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag (sky130_fd_sc_hd
 and sky130_ef_sc_hd cells, read at run time) is retargeted to its own row
 (identity, hd272) and to hd238, both verified by the retargeter (Magic
-drc(full) between our tap cells, netgen LVS against the source's
-extraction).  The control: the source cell's own DRC count between the same
-taps.  Outputs stay in build/corpus under the kit's names (never part of our
+drc(full) between our tap cells, the kit's KLayout deck between the same
+taps and in abutment, netgen LVS against the source's extraction; the deck
+runs once per chunk of cells).  The control: the source cell's own Magic and
+KLayout counts in the same contexts.  Outputs stay in build/corpus under the kit's names (never part of our
 library).  The report (Markdown, no run times: it regenerates byte for byte)
 has a count summary, the source-dirty cells apart, the most common unfit
 chains and one row per cell; run times go to the log.
 
 Exit 1 when a cell crashes the retargeter or when an identity result is not
-fitted (Magic DRC 0 + LVS match) -- except identity results of source-dirty
-cells, which must only be no worse than their source.  A hd238 result the
+fitted (Magic DRC 0 + KLayout 0 + LVS match) -- except identity results of
+source-dirty cells, which must only be no worse than their source in both.  A hd238 result the
 verification finds dirty is `failed` (listed, never delivered as a cell).  `--cells-from` takes a list of kit cell names
 (the CI subset, tests/cases/kit_corpus_ci.txt).
 """
@@ -29,7 +30,7 @@ import sys
 import time
 import traceback
 from collections import Counter
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from ..layout import ROOT, template
@@ -103,14 +104,35 @@ def one(src, out):
                     rec["src_lvs"] = "match" if ok else msg
                 except model.Refused:
                     pass
-            r = retarget_file(src, out / row, dst_row=row, workdir=str(work / row), tapdir=str(taps), ref=ref)
+            # Magic + LVS here; the deck runs once over a chunk of cells (`deck_stage`)
+            r = retarget_file(src, out / row, dst_row=row, workdir=str(work / row), tapdir=str(taps), ref=ref,
+                              deck=False)
             rec[row] = r
+        if ref is not None:
+            rec["src_deck_gds"] = (ref["deck_gds"], ref["deck_tag"])
     except MagError as e:
         rec["error"] = f"bad input: {e}"
     except Exception as e:
         rec["crash"] = f"{src}: {e!r}\n{traceback.format_exc()}"
     rec["seconds"] = time.time() - t0
     return rec
+
+
+def deck_chunk(part, work: Path, threads, label="", log=print):
+    """The kit's KLayout deck over a chunk of records: every result and
+    every source (the control) in one deck run; settles each result."""
+    from . import deck_results
+    part = [r for r in part if "crash" not in r and "error" not in r]
+    t0 = time.time()
+    extra = {k: rec["src_deck_gds"] for k, rec in enumerate(part) if rec.get("src_deck_gds")}
+    results = [rec[row] for rec in part for row in ROWS if rec.get(row) is not None]
+    got = deck_results(results, work, threads, extra=extra)
+    for k, d in got.items():
+        part[k]["src_deck"] = d
+        part[k]["src_deck_n"] = sum(sum(c.values()) for c in d.values())
+        part[k]["src_deck_alone"] = sum(d["alone"].values())
+    log(f"[corpus deck {label}] {len(part)} cells, {len(results)} results + {len(extra)} sources "
+        f"in one deck run ({time.time() - t0:.1f} s)")
 
 
 def chain_key(r):
@@ -134,11 +156,11 @@ def _cellrow(rec):
         r = rec.get(row)
         if r is None:
             return ["-"] * 4
-        if r.outcome in ("fitted", "failed"):
+        if r.outcome in ("fitted", "failed") and r.verify:
             v = r.verify
-            return [r.outcome, str(_sites(r, row)), str(v.get("drc")),
+            return [r.outcome, str(_sites(r, row)), str(v.get("drc")), str(v.get("deck_n", "-")),
                     "match" if v.get("lvs_ok") else "no"]
-        return [r.outcome, "-", "-", "-"]
+        return [r.outcome, "-", "-", "-", "-"]
 
     def why():
         out = []
@@ -157,9 +179,21 @@ def _cellrow(rec):
     ratio = f"{r238.ratio:.3f}" if r238 is not None and r238.fitted else "-"
     name = rec["cell"].replace("sky130_fd_sc_hd__", "").replace("sky130_ef_sc_hd__", "ef:")
     src_lvs = rec.get("src_lvs", "-")
-    return ([name, str(rec.get("src_sites", "-")), str(rec.get("src_drc", "-")),
+    src_kl = f"{rec['src_deck_alone']}/{rec['src_deck_n']}" if "src_deck_n" in rec else "-"
+    return ([name, str(rec.get("src_sites", "-")), str(rec.get("src_drc", "-")), src_kl,
              src_lvs if src_lvs in ("match", "-") else "no"] + part("hd272")
             + part("hd238") + [ratio, why() or ""])
+
+
+def deck_text(d):
+    from .verify import deck_words
+    return deck_words(d)
+
+
+def _deck_only(r):
+    """A failed result that only the KLayout deck fails."""
+    v = r.verify
+    return bool(v.get("deck_n")) and v.get("drc") == 0 and v.get("lvs_ok") and not v.get("hint")
 
 
 def report(recs, path, subset):
@@ -171,8 +205,11 @@ def report(recs, path, subset):
          "time; outputs in build/corpus under the kit's names, never part of our library) retargeted to its "
          "own row (hd272, identity: the source width kept, every edge aimed at its drawn place) and to the "
          "2.38 um row (hd238), each result verified by the retargeter itself: Magic drc(full) of the cell "
-         "between two of our tap cells, flattened, and netgen LVS against the source cell's extraction. "
-         "Control: the source's Magic DRC count between the same taps (src DRC). Run times are in the log.", ""]
+         "between two of our tap cells, flattened; the kit's KLayout deck (sky130A_mr.drc, feol beol offgrid) "
+         "on the cell's GDS between the same taps and in abutment (beside itself and its mirror image, rows "
+         "flipped about both rails; KL: its marker count over both); netgen LVS against the source cell's "
+         "extraction. Control: the source's Magic DRC and KLayout counts in the same contexts (src DRC, src KL). "
+         "Run times are in the log.", ""]
     ok = [r for r in recs if "crash" not in r and "error" not in r]
     cnt = {row: Counter(r[row].outcome for r in ok if row in r) for row in ROWS}
     clean_id = [r for r in ok if r.get("hd272") and r["hd272"].outcome == "fitted"]
@@ -182,23 +219,41 @@ def report(recs, path, subset):
           f"| read (every type and label known to the Magic technology) | {len(ok)} |",
           f"| supported (a row height we know, layers the rule table covers) | "
           f"{sum(1 for r in ok if 'src_drc' in r)} |",
-          f"| identity (hd272) fitted: DRC 0 + LVS match | {len(clean_id)} |"]
+          f"| identity (hd272) fitted: Magic DRC 0 + KLayout 0 + LVS match | {len(clean_id)} |"]
     for o in ("unfit", "refused", "failed"):
         L.append(f"| identity (hd272) {o} | {cnt['hd272'].get(o, 0)} |")
     for o in ("fitted", "unfit", "refused", "failed"):
         L.append(f"| 2.38 um (hd238) {o} | {cnt['hd238'].get(o, 0)} |")
+    for row in ROWS:
+        deck_only = [r for r in ok if r.get(row) and r[row].outcome == "failed" and _deck_only(r[row])]
+        L.append(f"| {row} failed by the KLayout deck alone (Magic DRC 0, LVS match) | {len(deck_only)} |")
+    L.append(f"| control: source clean in the KLayout deck (between taps and in abutment) | "
+             f"{sum(1 for r in ok if r.get('src_deck_n') == 0)} |")
     L.append(f"| crashed or bad input | {n - len(ok)} |")
-    dirty = [r for r in ok if r.get("src_drc")]
+    dirty = [r for r in ok if r.get("src_drc") or r.get("src_deck_alone")]
+    deck_rules = Counter(rule for r in ok for row in ROWS if r.get(row) and r[row].verify.get("deck")
+                         for ctx in r[row].verify["deck"].values() for rule in ctx)
     nolvs = [r for r in ok if r.get("src_lvs") not in (None, "match")]
     L.append(f"| control: source LVS (its extraction vs the kit's SPICE netlist) match | "
              f"{sum(1 for r in ok if r.get('src_lvs') == 'match')} |")
-    L += ["", "## Source cells Magic flags (control, listed apart)", ""]
+    L += ["", "## KLayout deck rules in the results (cells x rows with each rule)", ""]
+    L += ["| rule | results |", "|---|---:|"] + [f"| {k} | {v} |" for k, v in deck_rules.most_common()] \
+        if deck_rules else ["None."]
+    L += ["", "## Source cells flagged as drawn (control, listed apart)", "",
+          "The source's own paint, as Magic writes it, already breaks a rule: in Magic drc(full) between "
+          "taps, or in the KLayout deck on the cell alone. Its identity result need only be no worse, with "
+          "no rule broken at a joint that it does not break inside itself.", ""]
     if dirty:
-        L += ["| cell | src DRC | what Magic reports | identity DRC | hd238 DRC |", "|---|---:|---|---:|---:|"]
+        L += ["| cell | src DRC | what Magic reports | src KL alone | identity DRC | identity KL | hd238 DRC |",
+              "|---|---:|---|---|---:|---|---:|"]
         for r in dirty:
-            d272 = r["hd272"].verify.get("drc", "-") if r.get("hd272") else "-"
+            x = r.get("hd272")
+            d272 = x.verify.get("drc", "-") if x is not None and x.verify else "-"
+            k272 = deck_text(x.verify.get("deck", {})) if x is not None and x.verify else "-"
             d238 = r["hd238"].verify.get("drc", "-") if r.get("hd238") and r["hd238"].verify else "-"
-            L.append(f"| {r['cell']} | {r['src_drc']} | {'; '.join(r['src_drc_why'])} | {d272} | {d238} |")
+            alone = ", ".join(f"{k} x {n}" for k, n in sorted(r.get("src_deck", {}).get("alone", {}).items()))
+            L.append(f"| {r['cell']} | {r['src_drc']} | {'; '.join(r['src_drc_why']) or '-'} | {alone or '0'} "
+                     f"| {d272} | {k272 or '0'} | {d238} |")
     else:
         L.append("None.")
     if nolvs:
@@ -218,12 +273,14 @@ def report(recs, path, subset):
         L += ["", f"The most common chain in full, on {ex['cell']}:", "", "```",
               ex["hd238"].reason.splitlines()[0]] + ["    " + ln for ln in ex["hd238"].chain] + ["```"]
     L += ["", "## Every cell", "",
-          "sites: source sites; DRC: Magic drc(full) count; ratio: hd238 area / source area.", "",
-          "| cell | sites | src DRC | src LVS | hd272 | sites | DRC | LVS | hd238 | sites | DRC | LVS | ratio | reason or chain |",
-          "|---|---:|---:|---|---|---:|---:|---|---|---:|---:|---|---:|---|"]
+          "sites: source sites; DRC: Magic drc(full) count; KL: KLayout deck markers (between taps and in "
+          "abutment); ratio: hd238 area / source area.", "",
+          "| cell | sites | src DRC | src KL | src LVS | hd272 | sites | DRC | KL | LVS | hd238 | sites | DRC | KL | LVS "
+          "| ratio | reason or chain |",
+          "|---|---:|---:|---:|---|---|---:|---:|---:|---|---|---:|---:|---:|---|---:|---|"]
     for r in recs:
         if "crash" in r or "error" in r:
-            L.append(f"| {r['cell']} | - | - | - | {'crash' if 'crash' in r else 'error'} | | | | | | | | | "
+            L.append(f"| {r['cell']} | - | - | - | - | {'crash' if 'crash' in r else 'error'} | | | | | | | | | | | "
                      f"{(r.get('crash') or r.get('error')).splitlines()[0][:160]} |")
             continue
         L.append("| " + " | ".join(_cellrow(r)) + " |")
@@ -231,25 +288,52 @@ def report(recs, path, subset):
     Path(path).write_text("\n".join(L) + "\n")
 
 
+def _n(d, ctx):
+    return sum(d.get(ctx, {}).values())
+
+
+def source_flagged_ok(r, x):
+    """An identity result of a source its own paint already fails (Magic
+    DRC, or the KLayout deck on the cell alone): acceptable when it is no
+    worse than the source in Magic and in every deck context, and every
+    rule it breaks at a joint it breaks inside itself too (the retargeter
+    mends every joint; what the drawing gets wrong inside is the drawing's)."""
+    src, sd = r.get("src_drc") or 0, r.get("src_deck") or {}
+    v = x.verify
+    if not (src or _n(sd, "alone")) or x.outcome != "failed" or not v.get("lvs_ok") or v.get("hint"):
+        return False
+    d = v.get("deck") or {}
+    inside = set(d.get("alone", {}))
+    joints = set(d.get("tap", {})) | set(d.get("abut", {}))
+    return (v.get("drc", 0) <= src and all(_n(d, c) <= _n(sd, c) for c in d) and joints <= inside)
+
+
 def gate(recs, strict=False):
     """The verdict: [(cell, why)] of every result that must not pass.  A
     refused cell is an honest outcome in the whole corpus; in a chosen list
-    (`strict`, the CI subset) every cell must be supported."""
+    (`strict`, the CI subset) every cell must be supported.  A source whose
+    own paint Magic or the KLayout deck flags (the control) only asks its
+    identity result to be no worse (source_flagged_ok)."""
     bad = []
     for r in recs:
         if "crash" in r or "error" in r:
             bad.append((r["cell"], (r.get("crash") or r.get("error")).splitlines()[0]))
             continue
-        src = r.get("src_drc")
         for row in ROWS:
             x = r.get(row)
-            # a cell the retargeter calls fitted is verified clean: never worse than its source
-            if x is not None and x.outcome == "fitted" and (x.verify.get("drc") != 0 or not x.verify.get("lvs_ok")):
-                bad.append((r["cell"], f"{row}: fitted but DRC {x.verify.get('drc')} LVS {x.verify.get('lvs')}"))
+            if x is None:
+                continue
+            if x.outcome == "unverified":
+                bad.append((r["cell"], f"{row}: left unverified"))
+            # a cell the retargeter calls fitted is verified clean
+            elif x.outcome == "fitted" and (x.verify.get("drc") != 0 or not x.verify.get("lvs_ok")
+                                            or x.verify.get("deck_n") != 0):
+                bad.append((r["cell"], f"{row}: fitted but DRC {x.verify.get('drc')} KLayout "
+                                       f"{x.verify.get('deck_n')} LVS {x.verify.get('lvs')}"))
         x = r.get("hd272")
         if x is not None and x.outcome != "fitted":
-            if src and x.outcome == "failed" and x.verify.get("lvs_ok") and x.verify.get("drc", 0) <= src:
-                continue        # a source-dirty cell: no worse than its source
+            if source_flagged_ok(r, x):
+                continue
             if x.outcome == "refused" and not strict:
                 continue
             bad.append((r["cell"], f"identity {x.outcome}: {x.reason.splitlines()[0] if x.reason else ''}"))
@@ -274,19 +358,40 @@ def main(argv=None):
     print(f"[corpus] {n} kit cells, {len(ROWS)} targets each, {a.j} processes", flush=True)
     t0 = time.time()
     recs = {}
+    # the deck runs on each chunk of finished cells while the workers go on
+    chunk = 40
+    nchunks = (n + chunk - 1) // chunk
+    pending, decks = [], []
+    deck_ex = ThreadPoolExecutor(1)
+
+    def deck(part):
+        k = len(decks) + 1
+        decks.append(deck_ex.submit(deck_chunk, part, out / "verify" / "_deck" / f"chunk_{k}", a.j,
+                                    f"{k}/{nchunks}", lambda m: print(m, flush=True)))
     with ProcessPoolExecutor(a.j) as ex:
         fut = {ex.submit(one, str(c), str(out)): c.stem for c in cells}
         for i, f in enumerate(as_completed(fut), 1):
             rec = f.result()
             recs[rec["cell"]] = rec
+            pending.append(rec)
+            if len(pending) == chunk:
+                deck(pending)
+                pending = []
             parts = []
             for row in ROWS:
                 x = rec.get(row)
                 if x is not None:
                     parts.append(f"{row} {x.outcome}" + (f" (DRC {x.verify.get('drc')}, LVS "
-                                 f"{'match' if x.verify.get('lvs_ok') else 'NO'})" if x.verify else ""))
+                                 f"{'match' if x.verify.get('lvs_ok') else 'NO'}; deck next)" if x.verify else ""))
             extra = " CRASH" if "crash" in rec else (" ERROR " + rec["error"] if "error" in rec else "")
             print(f"[corpus {i}/{n}] {rec['cell']}: {', '.join(parts)}{extra} ({rec['seconds']:.1f} s)", flush=True)
+    if pending:
+        deck(pending)
+    t1 = time.time()
+    for d in decks:
+        d.result()              # a fault of a deck run propagates
+    deck_ex.shutdown()
+    print(f"[corpus] waited {time.time() - t1:.0f} s for the KLayout deck after the last cell", flush=True)
     recs = [recs[c.stem] for c in cells]
     report(recs, report_path, a.cells_from)
     secs = [r["seconds"] for r in recs]
@@ -297,6 +402,11 @@ def main(argv=None):
     for row in ROWS:
         c = Counter(r[row].outcome for r in ok if row in r)
         print(f"  {row}: " + ", ".join(f"{c.get(o, 0)} {o}" for o in ("fitted", "unfit", "refused", "failed")))
+    vs = [r[row].verify_s for r in ok for row in ROWS if r.get(row) is not None and r[row].verify]
+    if vs:
+        print(f"  verification per written cell (Magic + LVS in its worker, its share of the batched deck): "
+              f"median {statistics.median(vs):.2f} s, mean {statistics.mean(vs):.2f} s, max {max(vs):.2f} s "
+              f"({len(vs)} cells)")
     for r in recs:
         if "crash" in r:
             print(f"CRASH {r['crash']}", file=sys.stderr)
@@ -306,8 +416,8 @@ def main(argv=None):
         for c, w in bad:
             print(f"  {c}: {w}")
         return 1
-    print("[corpus] PASS: every identity result fitted (DRC 0, LVS match) or no worse than its "
-          "source; no crash; no result worse than its source")
+    print("[corpus] PASS: every identity result fitted (Magic DRC 0, KLayout 0, LVS match) or no worse than "
+          "its source; no crash; every fitted result clean")
     return 0
 
 

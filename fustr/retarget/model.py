@@ -27,6 +27,7 @@ class CellGeom:
     props: list             # other properties [(k, v)]
     magscale: tuple
     tech: str = "sky130A"
+    timestamp: str = "0"    # the source's; a written cell keeps it (Magic warns on a zero one)
     # cuts separated from their material (fustr.retarget.decouple): a contact
     # type then no longer counts as material of the groups it joins
     decoupled: bool = False

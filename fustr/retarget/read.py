@@ -122,6 +122,7 @@ def read(path, known_types, types=None) -> CellGeom:
     name = Path(path).stem
     c = CellGeom(name, str(path), shapes, labels, x1, y1, hints, props, m.magscale, m.tech)
     c.read_notes = notes
+    c.timestamp = m.timestamp
     c.drawn = {sh.id: tuple(sh.b) for sh in shapes}
     return c
 

@@ -14,9 +14,9 @@ from pathlib import Path
 
 import yaml
 
-from ..layout import ROOT
+from ..layout import DATA
 
-DEFAULT = ROOT / "rules" / "sky130.yaml"
+DEFAULT = DATA / "rules" / "sky130.yaml"
 
 
 class RuleError(Exception):
@@ -57,6 +57,7 @@ class RuleTable:
     topology: list = field(default_factory=list)       # extra groups kept connected
     type_groups: dict = field(default_factory=dict)   # type -> [groups]
     pin_access: list = field(default_factory=list)     # [Rule] a = pin group, b = over group
+    implant_layers: list = field(default_factory=list)  # [ImplantLayer] (fustr.retarget.implants)
 
     def groups_of(self, t):
         return self.type_groups.get(t, ())
@@ -69,6 +70,25 @@ class RuleTable:
         (so its pieces keep their order among themselves)?"""
         same = {r.a for r in self.spacing if r.a == r.b}
         return all(any(g in same for g in self.type_groups.get(t, ())) for t in self.groups[group])
+
+
+@dataclass
+class ImplantLayer:
+    """An implant layer Magic writes from device / diffusion types (values
+    in .mag units; every (value, rule) pair names its kit rule or tech line)."""
+    layer: str                 # mask-hint layer name (MASKHINTS_<layer>)
+    grow: list                 # [(group, value, rule)]
+    bridge: tuple              # (value, rule)
+    close: tuple               # (value, rule)
+    width: tuple               # (value, rule)
+    spacing: tuple             # (value, rule)
+    not_over: str = ""         # the layer whose generating types the bridge stays off
+    band: str = ""             # template implants key of the row's band
+    tap_band: str = ""         # template implants key of the tap cell's pieces
+    keep_out: list = field(default_factory=list)   # [(kind 'implant'/'group', name, value, rule)]
+    # a part nearer a side edge than this is swept to it (default: the spacing);
+    # once a part reaches a side edge, every part within the spacing of either is
+    edge: tuple = None         # (value, rule)
 
 
 class _LDict(dict):
@@ -211,6 +231,7 @@ def load(path=DEFAULT) -> RuleTable:
         grp(e["keep_out"], w)
         cuts.append(dict(e, space=_units(e["space"], grid, w), grow=_units(e["grow"], grid, w),
                          min_piece=_units(e["min_piece"], grid, w)))
+    implant_layers = _implant_layers(d.get("implant_layers", []), path, grid, grp)
     pin_access = []
     for i, e in enumerate(d.get("pin_access", [])):
         pin_access.append(mk("pin_access", e, e.get("pin"), e.get("over"), i))
@@ -218,10 +239,69 @@ def load(path=DEFAULT) -> RuleTable:
                   width, spacing, enclosure, extension, area,
                   _num(d.get("area_keep_below", 2.0), f"{path}: area_keep_below"),
                   clearance, implants, hint_cuts=cuts, type_groups=tg, pin_access=pin_access,
+                  implant_layers=implant_layers,
                   topology=[grp(g, "topology") for g in d.get("topology", [])],
                   horizon=_units(d.get("visibility_horizon", 4.0), grid, f"{path}: visibility_horizon"))
     check_required(t, d.get("required", []))
     return t
+
+
+def _implant_layers(entries, path, grid, grp):
+    """The `implant_layers` section: every value a number on the grid, with
+    the kit rule or tech line it comes from (errors name file:line and rule)."""
+    out = []
+    if not isinstance(entries, list):
+        raise RuleError(f"{path}: implant_layers: expected a list")
+
+    def val(e, where):
+        """(units, rule) of a {value, rule} mapping."""
+        if not isinstance(e, dict):
+            raise RuleError(f"{where}: expected a mapping with 'value' and 'rule', got {e!r}")
+        line = getattr(e, "line", 0)
+        w = f"{path}:{line}: {where} (rule {e.get('rule', '?')})"
+        if "value" not in e or "rule" not in e:
+            raise RuleError(f"{w}: needs 'value' and 'rule' (the kit rule or tech line)")
+        return _units(e["value"], grid, w), str(e["rule"])
+
+    for i, e in enumerate(entries):
+        if not isinstance(e, dict) or "layer" not in e:
+            raise RuleError(f"{path}:{getattr(e, 'line', 0)}: implant_layers[{i}]: needs 'layer'")
+        name = f"implant_layers[{i}] ({e['layer']})"
+        for k in ("grow", "bridge", "close", "width", "spacing"):
+            if k not in e:
+                raise RuleError(f"{path}:{e.line}: {name}: needs '{k}'")
+        grow = []
+        for j, g in enumerate(e["grow"] or []):
+            where = f"{name}.grow[{j}]"
+            v, r = val(g, where)
+            grow.append((grp(g.get("types"), where), v, r))
+        if not grow:
+            raise RuleError(f"{path}:{e.line}: {name}: 'grow' lists no types")
+        keep = []
+        for j, k in enumerate(e.get("keep_out", []) or []):
+            where = f"{name}.keep_out[{j}]"
+            v, r = val(k, where)
+            if "implant" in k:
+                keep.append(("implant", str(k["implant"]), v, r))
+            elif "group" in k:
+                keep.append(("group", grp(k["group"], where), v, r))
+            else:
+                raise RuleError(f"{path}:{getattr(k, 'line', 0)}: {where}: needs 'implant' or 'group'")
+        out.append(ImplantLayer(str(e["layer"]), grow,
+                                *(val(e[k], f"{name}.{k}") for k in ("bridge", "close", "width", "spacing")),
+                                not_over=str(e.get("not_over", "") or ""), band=str(e.get("band", "") or ""),
+                                tap_band=str(e.get("tap_band", "") or ""), keep_out=keep,
+                                edge=val(e["edge"], f"{name}.edge") if "edge" in e else None))
+    names = {il.layer for il in out}
+    for il in out:
+        for kind, n, _v, r in il.keep_out:
+            if kind == "implant" and n not in names:
+                raise RuleError(f"{path}: implant_layers ({il.layer}): keep_out names layer '{n}' "
+                                f"that the section does not define (rule {r})")
+        if il.not_over and il.not_over not in names:
+            raise RuleError(f"{path}: implant_layers ({il.layer}): not_over names layer '{il.not_over}' "
+                            f"that the section does not define")
+    return out
 
 
 def check_required(t: RuleTable, required_names=()):

@@ -2,6 +2,13 @@
 
   * Magic drc(full), flattened, with the cell between two tap cells of its
     row (a lone cell has no well taps: nwell.4 / LU rules), count 0;
+  * the kit's KLayout deck (sky130A_mr.drc, feol + beol + offgrid, through
+    fustr.kdrc) on the cell's GDS in three contexts assembled from the GDS
+    Magic writes of its paint (as a P&R merge does): `alone`, `tap` (tap |
+    cell | tap) and `abut` (three rows, the middle one normal, the others
+    flipped about its rails, each tap | cell | cell | X-mirrored cell | cell
+    | tap), 0 markers in each;
+    the deck runs once for a whole batch of cells (`deck`);
   * netgen LVS of the written cell's extraction against the source cell's
     extraction (the source as drawn is the reference: same devices, W/L,
     nets and pins), "Circuits match uniquely"; a cell without devices
@@ -11,11 +18,13 @@
 
 The tap of a row is our own tap cell: drawn by our generator for the drawn
 row and retargeted by fustr.retarget for the others (`ensure_tap`).
-Every Magic and netgen run writes its script and log in the work folder.
+Every Magic and netgen run writes its script and log in the work folder;
+every path handed to a tool is absolute (the tools run in other folders).
 """
 from __future__ import annotations
 
 import fcntl
+import os
 import re
 import shutil
 from pathlib import Path
@@ -36,7 +45,7 @@ def ensure_tap(row: str, tapdir: Path) -> Path:
     out = tapdir / f"{name}.mag"
     with open(tapdir.parent / ".lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
-        if out.exists():
+        if out.exists() and out.with_suffix(".gds").exists():
             return out
         src_row = signoff.SOURCE_ROW
         src = tapdir.parent / "_drawn" / "mag" / f"{signoff.full_name('tap', src_row)}.mag"
@@ -51,16 +60,29 @@ def ensure_tap(row: str, tapdir: Path) -> Path:
                 raise VerifyError(f"the {row} tap cell does not fit: {r.reason}")
         if not out.exists():
             raise VerifyError(f"no tap cell {out}")
+        gds = out.with_suffix(".gds")
+        magic.run(f"load {name}\ngds write {gds}", tapdir, "tap_gds")
+        if not gds.exists():
+            raise VerifyError(f"Magic wrote no GDS of the tap cell {out} (log {tapdir}/_tap_gds.log)")
         return out
 
 
+# properties that make Magic's `gds write` copy a cell's GDS from another file
+# (a kit cell's .mag names the kit's own GDS) instead of writing its paint
+GDS_COPY_PROPS = ("GDS_FILE", "GDS_START", "GDS_END")
+
+
 def _copy_with_subcells(mag: Path, wd: Path, seen=None):
-    """The cell and every subcell it uses (from beside it) into wd."""
+    """The cell and every subcell it uses (from beside it) into wd, without
+    the GDS_* properties: the GDS the deck checks is the paint as Magic
+    writes it, for a source as for a written cell."""
     seen = seen if seen is not None else set()
     if mag.name in seen:
         return
     seen.add(mag.name)
-    shutil.copy(mag, wd / mag.name)
+    keep = [ln for ln in mag.read_text().splitlines(keepends=True)
+            if not (ln.startswith("string ") and ln.split()[1:2] and ln.split()[1] in GDS_COPY_PROPS)]
+    (wd / mag.name).write_text("".join(keep))
     for ln in mag.read_text().splitlines():
         t = ln.split()
         if t[:1] == ["use"] and len(t) > 1:
@@ -72,7 +94,8 @@ def _copy_with_subcells(mag: Path, wd: Path, seen=None):
 
 def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
     """Magic drc(full) of the cell between two taps (flattened) and, in the
-    same run, its LVS extraction.  Returns (count, [(n, why)], netlist)."""
+    same run, its LVS extraction and its GDS (wd/<name>.gds, for the deck).
+    Returns (count, [(n, why)], netlist)."""
     wd, mag, tap = Path(wd).resolve(), Path(mag).resolve(), Path(tap).resolve()
     if wd.exists():
         shutil.rmtree(wd)
@@ -90,6 +113,8 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
     s = signoff.tapwrap_tcl(top, mag, tap) + "\n" + magic.drc_script(top)
     if extract:
         s += "\n" + signoff.extract_tcl(name, sp)
+    gds = wd / f"{name}.gds"
+    s += f"\nload {name}\ngds write {gds}"
     out = magic.run(s, wd, "verify")
     # the run must have read the copies: the saved wrapper names the folder
     # of every child Magic took from elsewhere (a cell found there is a wrong check)
@@ -106,6 +131,8 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
         raise VerifyError(f"{mag}: Magic DRC gave no count (log {wd}/_verify.log)") from e
     if extract and not sp.exists():
         raise VerifyError(f"{mag}: Magic wrote no extraction (log {wd}/_verify.log)")
+    if not gds.exists():
+        raise VerifyError(f"{mag}: Magic wrote no GDS (log {wd}/_verify.log)")
     return n, why, (sp if extract else None)
 
 
@@ -125,22 +152,142 @@ def _body(sp: Path, name: str) -> str:
     return "\n".join(ln for ln in m.group(0).splitlines()[1:])
 
 
+def _size_dbu(mag: Path, dbu=0.001):
+    """(width, height) of a cell from its FIXED_BBOX, in GDS database units."""
+    txt = Path(mag).read_text()
+    m = re.search(r"^magscale (\d+) (\d+)", txt, re.M)
+    unit = 0.01 * (int(m.group(1)) / int(m.group(2)) if m else 1.0)
+    b = re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", txt)
+    if not b:
+        raise VerifyError(f"{mag}: no FIXED_BBOX property (the cell's outline)")
+    x1, y1, x2, y2 = map(int, b.groups())
+    if (x1, y1) != (0, 0):
+        raise VerifyError(f"{mag}: FIXED_BBOX does not start at 0 0")
+    return int(round(x2 * unit / dbu)), int(round(y2 * unit / dbu))
+
+
+CONTEXTS = ("alone", "tap", "abut")
+
+
+def contexts(cell_gds: Path, cell_mag: Path, tap: Path, out_gds: Path, tag: str) -> Path:
+    """The GDS the deck checks for one cell: top cells <tag>__alone (the cell
+    by itself: what is wrong inside it), <tag>__tap (tap | cell | tap) and
+    <tag>__abut (rows flipped below and above a normal row, each tap | cell |
+    cell | X-mirrored cell | cell | tap), assembled from the cells' own GDS
+    as a P&R merge does.  `tap` is the tap's .mag (its GDS beside it)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+
+    def take(gds, name):
+        src = kdb.Layout()
+        src.read(str(gds))
+        sc = src.cell(name)
+        if sc is None:
+            raise VerifyError(f"{gds}: no cell {name}")
+        c = ly.create_cell(name)
+        c.copy_tree(sc)
+        return c
+    cell = take(cell_gds, Path(cell_mag).stem)
+    tapc = take(Path(tap).with_suffix(".gds"), Path(tap).stem)
+    W, H = _size_dbu(cell_mag)
+    Wt, Ht = _size_dbu(tap)
+    if Ht != H:
+        raise VerifyError(f"{cell_mag}: height {H / 1000:.3f} um, its row's tap {tap} {Ht / 1000:.3f} um")
+    T = kdb.Trans
+
+    def place(top, seq, row):
+        """row 0: normal; 1: flipped about y = H (above); -1: about y = 0 (below)."""
+        x = 0
+        for c, w, mx in seq:
+            if row == 0:
+                t = T(T.M90, x + w, 0) if mx else T(T.R0, x, 0)
+            else:
+                y = 2 * H if row == 1 else 0
+                t = T(T.R180, x + w, y) if mx else T(T.M0, x, y)
+            top.insert(kdb.CellInstArray(c.cell_index(), t))
+            x += w
+    t0 = ly.create_cell(f"{tag}__alone")
+    place(t0, [(cell, W, False)], 0)
+    t1 = ly.create_cell(f"{tag}__tap")
+    place(t1, [(tapc, Wt, False), (cell, W, False), (tapc, Wt, False)], 0)
+    t2 = ly.create_cell(f"{tag}__abut")
+    seq = [(tapc, Wt, False), (cell, W, False), (cell, W, False), (cell, W, True), (cell, W, False),
+           (tapc, Wt, False)]
+    for row in (-1, 0, 1):
+        place(t2, seq, row)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    # only the contexts are top cells of the file (the deck checks each)
+    for c in list(ly.top_cells()):
+        if c.name not in (t0.name, t1.name, t2.name):
+            raise VerifyError(f"{out_gds}: stray top cell {c.name}")
+    ly.write(str(out_gds))
+    return out_gds
+
+
+def deck(items, work: Path, threads=None, log=None):
+    """The kit's KLayout deck, once over a batch.  items: {key: (gds, tag)}
+    from `contexts`; returns {key: {context: {rule: n}}}.  A marker the deck
+    reports in no cell of the batch is a fault (VerifyError), never dropped."""
+    from .. import kdrc
+    if not items:
+        return {}
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    threads = threads or len(os.sched_getaffinity(0))
+    files = sorted({str(Path(g).resolve()) for g, _ in items.values()})
+    res = kdrc.check(files, threads=threads, workdir=str(work), log=log or (lambda m: None))
+    if res.counts.get(kdrc.UNPLACED):
+        raise VerifyError(f"KLayout deck: {sum(res.counts[kdrc.UNPLACED].values())} marker(s) in no cell "
+                          f"of the batch ({res.counts[kdrc.UNPLACED]}; report {res.reports[0]})")
+    out = {}
+    for key, (g, tag) in items.items():
+        g = str(Path(g).resolve())
+        d = {}
+        for ctx in CONTEXTS:
+            top = f"{tag}__{ctx}"
+            got = res.counts.get(f"{g}::{top}", res.counts.get(top))
+            if got is None:
+                raise VerifyError(f"KLayout deck: no result for {top} of {g}")
+            d[ctx] = dict(got)
+        out[key] = d
+    return out
+
+
+def deck_words(d: dict) -> str:
+    """'tap: psdm.2 x 2; abut: ...' of the contexts with markers ('' when clean)."""
+    return "; ".join(f"{ctx}: " + ", ".join(f"{r} x {n}" for r, n in sorted(c.items()))
+                     for ctx, c in d.items() if c)
+
+
 def source_reference(src: Path, row: str, wd: Path, tapdir: Path):
     """The source cell as drawn: its Magic DRC between taps of its own row
     (the control: a source-dirty cell is listed apart) and its extraction."""
     tap = ensure_tap(row, tapdir / row)
     n, why, sp = drc_and_extract(src, tap, wd)
-    return {"drc": n, "drc_why": why, "netlist": sp, "name": src.stem}
+    wd = Path(wd).resolve()
+    ctx = contexts(wd / f"{src.stem}.gds", src, tap, wd / "contexts.gds", _tag(src.stem))
+    return {"drc": n, "drc_why": why, "netlist": sp, "name": src.stem, "deck_gds": str(ctx),
+            "deck_tag": _tag(src.stem)}
+
+
+def _tag(name: str) -> str:
+    return "v_" + re.sub(r"\W", "_", name)
 
 
 def verify(out: Path, row: str, ref: dict, wd: Path, tapdir: Path, rt=None):
-    """Check a written cell; returns {drc, drc_why, lvs_ok, lvs, hint, ok}."""
+    """Check a written cell (Magic, LVS, hint; the deck's input written, the
+    deck itself run by `deck` over a batch); returns {drc, drc_why, lvs_ok,
+    lvs, hint, deck_gds, deck_tag, ok}, ok of the parts checked here."""
     tap = ensure_tap(row, tapdir / row)
+    out, wd = Path(out).resolve(), Path(wd).resolve()
     n, why, sp = drc_and_extract(out, tap, wd)
+    ctx = contexts(wd / f"{out.stem}.gds", out, tap, wd / "contexts.gds", _tag(out.stem))
     ok_lvs, msg = lvs(sp, out.stem, ref["netlist"], ref["name"], wd)
     hint = []
     if rt is not None:
         from . import checks, model
         hint = checks.hint_spacing(model.read(out, rt.known_types()), rt)
     return {"drc": n, "drc_why": why, "lvs_ok": ok_lvs, "lvs": msg, "hint": hint,
-            "ok": n == 0 and ok_lvs and not hint}
+            "deck_gds": str(ctx), "deck_tag": _tag(out.stem), "ok": n == 0 and ok_lvs and not hint}

@@ -3,13 +3,17 @@ ports, properties, mask hints and the cell boundary as FIXED_BBOX)."""
 from __future__ import annotations
 
 import copy
+import time
 
 from .. import magio
 from .model import CellGeom
 
 
 def write(c: CellGeom, path):
-    m = magio.Mag(str(path), tech=c.tech, magscale=c.magscale, timestamp="0")
+    # the source's timestamp (deterministic); a source without one gets the
+    # time of writing: Magic warns on load of a cell with a zero timestamp
+    ts = c.timestamp if str(c.timestamp).isdigit() and int(c.timestamp) > 0 else str(int(time.time()))
+    m = magio.Mag(str(path), tech=c.tech, magscale=c.magscale, timestamp=ts)
     for sh in c.shapes:
         m.rects.setdefault(sh.t, []).append(tuple(sh.b))
     for lb in c.labels:

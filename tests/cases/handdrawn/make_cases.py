@@ -342,6 +342,38 @@ def case_unfit_tall():
     return c
 
 
+def case_nor2_042():
+    """A two-input NOR with 0.42 um devices, drawn as the kit draws its
+    cells: the diffusions 0.135 um from the side edges (so the implants Magic
+    grows around them end 0.01 um short of the edges), the pmos (hvt) high
+    in the n-well (their HVTP ends 0.11 um under the top edge).  nmos A and
+    B in parallel (sources to VGND on both sides, drain Y in the middle),
+    pmos in series (source to VPWR on the left, drain Y on the right), L
+    0.15, the inputs on poly pads with their contacts (A left, B right),
+    ports on li1."""
+    c = frame(Cell("nor2_042", 368))
+    ga, gb = 90, 248                                   # gate columns (x of the left edge)
+    c.rect("ndiff", 27, 60, 341, 144)
+    c.rect("pdiff", 27, 402, 341, 486)
+    for g in (ga, gb):
+        c.rect("nmos", g, 60, g + 30, 144).rect("pmoshvt", g, 402, g + 30, 486)
+        c.rect("poly", g, 34, g + 30, 60).rect("poly", g, 144, g + 30, 402).rect("poly", g, 486, g + 30, 512)
+    # input pads: poly, its contact and li1 (A left of its gate, B right of its gate)
+    c.rect("poly", 40, 215, ga + 30, 281).rect("locali", 34, 231, 100, 265).rect("polycont", 50, 231, 84, 265)
+    c.rect("poly", gb, 215, 328, 281).rect("locali", 268, 231, 334, 265).rect("polycont", 284, 231, 318, 265)
+    # nmos sources to VGND (both sides), pmos source to VPWR (left)
+    for x in (39, 295):
+        c.rect("locali", x, 17, x + 34, 135).rect("ndiffc", x, 85, x + 34, 119)
+    c.rect("locali", 39, 411, 73, 527).rect("pdiffc", 39, 427, 73, 461)
+    # the output: nmos drain (middle) up, across above the B pad, up to the pmos drain (right)
+    c.rect("ndiffc", 167, 85, 201, 119).rect("locali", 167, 69, 201, 339)
+    c.rect("locali", 201, 305, 295, 339).rect("locali", 295, 305, 329, 477).rect("pdiffc", 295, 427, 329, 461)
+    c.flabel("locali", (34, 231, 100, 265), "A", "5 nsew signal input")
+    c.flabel("locali", (268, 231, 334, 265), "B", "6 nsew signal input")
+    c.flabel("locali", (167, 180, 201, 300), "Y", "7 nsew signal output")
+    return c
+
+
 CASES = {
     "hd_inv": case_plain_inv,
     "jog_poly": case_jog_poly,
@@ -360,6 +392,7 @@ CASES = {
     "reader_use_missing": case_reader_use_missing,
     "reader_bogus": case_reader_bogus,
     "reader_metal4": case_reader_metal4,
+    "nor2_042": case_nor2_042,
 }
 
 

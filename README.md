@@ -97,7 +97,8 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `fustr/magio.py` | .mag reader/writer (errors name file and line) |
 | `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
 | `fustr/flow.py` | the `make` flow and its report |
-| `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> another row (`python3 -m fustr.retarget`): `read`, `constraints`, `solve`, `write`, `verify`; `corpus` (the kit corpus, `make corpus`) |
+| `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> another row (`fustr retarget`, `python3 -m fustr.retarget`): `read`, `constraints`, `solve`, `implants`, `write`, `verify`; `corpus` (the kit corpus, `make corpus`) |
+| `fustr/cli.py`, `pyproject.toml`, `fustr_build.py` | the `fustr` command (`pip install .`; the build backend, standard library only) |
 | `tests/cases/kit_corpus_ci.txt` | the kit cells CI retargets (`make corpus-ci`) |
 | `fustr/views/` | LEF from the layout (`make lef` -> `lef/fustr_hd.lef`, `lef/fustr_hs.lef` + `lef/fustr_hs_site.lef` for the 2.38 row's SITE `fustr238`; committed; the cells' own via1 cuts are added, Magic's `lef write` omits cut layers), the LEF-vs-layout check, the interim P&R-only Liberty |
 | `fustr/blocks/`, `blocks/` | routed blocks (`make blocks`: hd272 or64 and allcells; `make blocks-hs`: or64_hs and allcells_hs on a platform derived from sky130hd at run time in `build/blocks_hs`): structural netlists, ORFS configs and hooks; Magic DRC, KLayout deck, netgen LVS, OpenSTA; or64 / or64_hs also Icarus (our Verilog models) against ngspice on the extracted routed block (`fustr/blocks/gatesim.py`) -> `reports/blocks.md` |
@@ -123,36 +124,93 @@ our arrays place one at least every 25 um (`templates/hd272.yaml`, `tap`).
 
 ## Retargeter: your own cells
 
-Any cell drawn in Magic for a row we know (2.72 um `hd272`, or 2.38 um `hd238`), here the
-kit's hand-drawn `sky130_fd_sc_hd__fill_8` (not ours), to the 2.38 um row:
+### Install and run
+
+From the checkout, without installing: `python3 -m fustr.retarget ...`. Or install the command
+`fustr` (the package carries its rule table and row templates):
 
 ```
-python3 -m fustr.retarget $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__fill_8.mag \
-        --to-row hd238 --out build/mine
-# -> build/mine/sky130_fd_sc_hd__fill_8.mag: fitted, verified (Magic DRC 0, LVS match)
+python3 -m pip install .          # from the checkout; gives the `fustr` command
+fustr retarget --help
+```
+
+The build needs no package registry (`--no-index` works): `pyproject.toml` names a build backend of
+the standard library only, `fustr_build.py` beside it, because the setuptools of Python 3.11 cannot
+build a wheel without the `wheel` package, which the project does not use. PyYAML, networkx and
+klayout must be installed (or be reachable for pip). The installed package carries `templates/*.yaml`
+and `rules/*.yaml` in its own folder (`fustr.layout.DATA`); a checkout reads them from its top.
+Magic, netgen, KLayout and `$PDK_ROOT` (sky130A) are needed at run time as for the rest.
+
+Any cell drawn in Magic for a row we know (2.72 um `hd272`, or 2.38 um `hd238`), here the
+kit's hand-drawn `sky130_fd_sc_hd__clkinv_1` (not ours), to the 2.38 um row, from any folder,
+with relative or absolute paths:
+
+```
+cp $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__clkinv_1.mag .
+fustr retarget sky130_fd_sc_hd__clkinv_1.mag --to-row hd238 --out mine --prefix my
+# -> mine/my__clkinv_1.mag and a table; exit status 0 when every cell is fitted
 ```
 
 Give several `.mag` files or a folder; `--prefix NAME` renames the outputs `NAME__<part after '__'>`
 (default: names kept); the source row is found from the cell height (`--from-row` to say it).
-`python3 -m fustr.retarget --help` shows every option. Each cell gets one outcome:
+`fustr retarget --help` shows every option; `fustr retarget` with no cell prints its usage (our own
+library is retargeted only with `--library`, from the checkout's `build/hd272`).
 
-- `fitted`: written and verified by the retargeter itself: Magic drc(full) 0 with the cell between two
-  of our tap cells of the target row (flattened), netgen LVS match against the source cell's own
-  extraction, and the HVTP hint check;
-- `failed`: written, but that verification finds errors (they are listed; never called fitted);
+What a cell must have:
+
+- `FIXED_BBOX` (the placement outline: `string FIXED_BBOX 0 0 W H` in the .mag's own units, which
+  with the kit's `magscale 1 2` are 0.005 um: `0 0 276 544` is 1.38 x 2.72 um). It starts at 0 0,
+  its height is a row's height (2.72 or 2.38 um) and its width a whole number of 0.46 um sites;
+- subcells (`use`) as .mag files beside the cell (they are flattened into the output);
+- VPWR/VGND rails on met1 and li1 as the kit draws them, pins as labels with ports.
+
+Outputs under a kit name (no `--prefix`) are shadowed by the kit's own cell on the search path
+that the sky130A Magic rc file sets, unless they sit in the folder you start Magic from: rename
+them with `--prefix` when you load them elsewhere (the retargeter's own checks copy every cell
+into their work folder, so they always check the file written).
+
+Each cell gets one outcome:
+
+- `fitted`: written to `DIR/<name>.mag` and verified by the retargeter itself, all of:
+  Magic drc(full) 0 with the cell between two tap cells of the target row (flattened); the kit's
+  KLayout deck (`sky130A_mr.drc`, feol + beol + offgrid) 0 on the cell's GDS between the same taps
+  and in abutment (three rows: a normal row between two rows flipped about its rails, each
+  tap | cell | cell | mirrored cell | cell | tap); netgen LVS match against the source cell's own
+  extraction; the HVTP hint check (hvtp.4);
+- `failed`: written to `DIR/failed/<name>.mag` (never where a good cell is taken from): the
+  verification found errors, each listed with its rule;
 - `unfit`: no placement meets the rules: the constraint chain that is too long, each link a shape
   named by its layer and drawn coordinates and the kit rule that joins it to the next, and the excess;
 - `refused`: the input uses something not supported (a paint type the rule table has no rules for,
   a height that is no row of ours, a subcell that is not there), with file:line.
 
+Exit status: **0** when every cell is fitted; **1** when any cell is failed, unfit or refused (the
+table and `DIR/retarget.json` are still written); **2** on bad input (a malformed .mag, a type the
+technology does not know, a missing file or empty selection, a missing, non-numeric or negative rule
+value, a bad option) or a fault of the retargeter, with file, line and rule named and no traceback.
+A Makefile can use it as is:
+
+```
+build/hs/%.mag: cells/%.mag
+	fustr retarget $< --to-row hd238 --out build/hs
+```
+
+The tap cells of the checks are ours, made at run time in `DIR/verify/_taps/<row>/` (our
+generator draws the hd272 tap; the retargeter moves it to the other rows). The deck runs once for
+all the cells of a command (about 10 s to start); verification work stays in `DIR/verify`.
+
 The reader takes every paint and label type of the cell's Magic technology (names and aliases read
 at run time from `$PDK_ROOT/<tech>/libs.tech/magic/<tech>.tech`), labels on any type (`comment`
-and `space` included), ports, properties, `<< checkpaint >>` and Magic's stored DRC markers, and
-flattens subcells (`use`) with their transforms. A type the technology does not know, a malformed
-line, a missing file or an empty selection, and a missing, non-numeric or negative value in the rule
-table exit non-zero with file, line and rule named (no traceback); a fault of the retargeter exits
-non-zero naming the file, never as a row of the table. The kit's `GDS_FILE`/`GDS_START`/`GDS_END`
+and `space` included), ports, properties, `<< checkpoint >>` and Magic's stored DRC markers, and
+flattens subcells (`use`) with their transforms. The kit's `GDS_FILE`/`GDS_START`/`GDS_END`
 and `path` properties are not written (they describe the source's own GDS and outline).
+
+Implants: Magic writes NSDM/PSDM/HVTP/NPC from the drawn devices and contacts, grown by the
+technology's rules, so a hand-drawn cell's implant usually stops a little short of its edges, where a
+neighbour's reaches the shared edge (a notch or gap the deck flags, Magic does not). The retargeter
+adds mask hints to every written cell so that its implants meet the row's bands at the cell edges
+(`fustr/retarget/implants.py`, numbers in `rules/sky130.yaml`); a joint it cannot make clean is
+left to the verification, which then calls the cell `failed` with the rule.
 
 Widths: every written cell is a whole number of sites; a cell whose width is its function (no
 devices, no signal pin, or LEF class SPACER / WELLTAP: fill, decap, tap) keeps its site count;
@@ -164,14 +222,19 @@ allow (`fustr/retarget/solve.py`: latest places by reverse longest path, one for
 `make corpus` runs every cell of the kit's hd library (446 .mag in `$PDK_ROOT`, read at run time;
 outputs in `build/corpus` under the kit's names, never part of our library) to its own row and to
 2.38 um and writes `reports/kit_corpus.md` (counts, the source cells Magic itself flags, listed
-apart, the most common unfit chains, one row per cell; run times only in the log). CI runs the
-committed subset `tests/cases/kit_corpus_ci.txt` (76 cells, every family; `make corpus-ci`) and fails
-on any identity result that is not DRC 0 + LVS match and on any crash.
+apart, the KLayout rules the results meet, the most common unfit chains, one row per cell with Magic
+DRC, KLayout and LVS columns; run times only in the log). The control is the source cell checked the
+same way; its GDS is the one Magic writes for it, which for a kit cell is the kit's own GDS (its .mag
+names it in `GDS_FILE`). The deck runs once per 40 cells. CI runs the committed subset
+`tests/cases/kit_corpus_ci.txt` (76 cells, every family; `make corpus-ci`) and fails on any identity
+result that is not Magic DRC 0 + KLayout 0 + LVS match (a source that is itself flagged: no worse
+than the source in both decks), on any fitted result that is not clean, and on any crash.
 
 The retargeter by stage (`fustr/retarget/`): `read.py` (.mag -> shapes) -> `constraints.py`
 (x and y constraint graphs from `rules/sky130.yaml`) -> `solve.py` (longest path, placement) ->
-`write.py` (.mag) -> `verify.py` (Magic DRC + netgen LVS); `__init__.py` runs them and tries the
-relief moves on a failing chain; `corpus.py` is the kit corpus.
+`implants.py` (implants meet the row's bands at the edges) -> `write.py` (.mag) -> `verify.py`
+(Magic DRC, the KLayout deck in context, netgen LVS); `__init__.py` runs them and tries the relief
+moves on a failing chain; `corpus.py` is the kit corpus; `__main__.py` the command line.
 
 ## Retargeter (2.38 um row)
 

@@ -111,14 +111,14 @@ edge clearance poly: poly (4.725, 2.420, 5.225, 2.550) top edge -> cell edge top
 
 ## Retargeting time
 
-Whole library: 1.77 s wall on 8 processes (8.99 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 32.15 s summed over cells. Machine: 8 cores.
+Whole library: 3.86 s wall on 8 processes (21.02 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 73.39 s summed over cells. Machine: 8 cores.
 
 Scaling: synthetic cells of inv_4 tiled k times side by side, each retargeted as one cell:
 
 | k | rectangles | seconds | written (timing only, not verified) |
 |---:|---:|---:|---|
-| 1 | 148 | 0.10 | yes |
-| 10 | 1480 | 0.49 | yes |
-| 100 | 14800 | 8.20 | yes |
+| 1 | 148 | 0.26 | yes |
+| 10 | 1480 | 1.00 | yes |
+| 100 | 14800 | 17.17 | yes |
 
 Failing: none.
