@@ -53,7 +53,7 @@ def views(build: Path, cells) -> dict:
     # hd272 sources (tap first: nothing else needs it, but keep signoff's order)
     with ProcessPoolExecutor(min(8, os.cpu_count())) as ex:
         list(ex.map(_draw, [(c, str(src)) for c in cells]))
-    p = subprocess.run([sys.executable, "-m", "fustr.retarget", *cells, "--src", str(src / "mag"),
+    p = subprocess.run([sys.executable, "-m", "fustr.retarget", "--library", *cells, "--src", str(src / "mag"),
                         "--out", str(vb / "mag"), "--to-row", ROW, "--json", str(vb / "retarget.json")],
                        cwd=ROOT, capture_output=True, text=True, timeout=1800)
     (vb / "retarget.log").write_text(p.stdout + p.stderr)

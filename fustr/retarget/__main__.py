@@ -177,7 +177,7 @@ def _log(log, i, n, item):
     if r.outcome == "fitted":
         log(f"[retarget {i}/{n}] {r.cell}: fitted {r.src_w:.2f} -> {r.dst_w:.2f} um wide, "
             f"area ratio {r.ratio:.3f}, verified (Magic DRC 0, KLayout deck 0, LVS match) "
-            f"({r.rects} rects, {r.seconds:.2f} s)")
+            f"({r.rects} rects, {r.seconds:.2f} s) -> {r.out}")
     elif r.outcome == "unverified":
         log(f"[retarget {i}/{n}] {r.cell}: written, not verified ({r.seconds:.2f} s)")
     else:
