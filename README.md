@@ -259,28 +259,28 @@ ratio, checks) and the retargeting time of the library and of synthetic 10x/100x
 
 ## CI timing
 
-Clean clone of commit 0285723 (issue 11: kit corpus stage added), `CI=true bash .ci/run` with an
-empty HOME, this machine (8 cores, 23 GiB), 2026-12-16: **rc 0, total 1529 s (25 min)**.
+Clean clone of commit 1e8cd23 (issue 19: the KLayout deck in the retargeter's verification),
+`CI=true bash .ci/run` with an empty HOME, this machine (8 cores, 23 GiB), 2026-12-17:
+**rc 0, total 3709 s (62 min)**, over the user's 60-minute budget, inside the 120-minute limit.
 
-| stage | s |
-|---|---|
-| deps | 2 |
-| hd272 cells + arrays + checks | 29 |
-| hd238 retarget (with the retargeter's own verification) + sign-off | 45 |
-| kit corpus subset: 76 kit cells to hd272 and hd238, verified | 36 |
-| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 5 |
-| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 1039 |
-| committed Liberty unchanged | 0 |
-| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 164 |
-| make test (176 tests) | 208 |
-| CPU time of all stages (user + system) | 8385 |
+| stage | s (1e8cd23) | s (0285723, 2026-12-16) |
+|---|---|---|
+| deps | 3 | 2 |
+| hd272 cells + arrays + checks | 55 | 29 |
+| hd238 retarget (verification with Magic, KLayout deck, LVS) + sign-off | 104 | 45 |
+| kit corpus subset: 76 kit cells to hd272 and hd238, verified (deck included) | 94 | 36 |
+| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 9 | 5 |
+| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 2340 | 1039 |
+| committed Liberty unchanged | 0 | 0 |
+| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 315 | 164 |
+| make test (211 tests; 176 before) | 788 | 208 |
+| CPU time of all stages (user + system) | 19019 | 8385 |
 
-The run of the commit before it (d458de1) took 1707 s (char 1166 s, CPU 8248 s). Earlier
-landings measured 2543-2780 s with char 2020-2220 s and CPU 15 010-16 076 s on the same kind
-of machine; in these runs the hd272 tt corner session took 662 s against about 1500 s then,
-with the same Liberty output (the stage "committed Liberty unchanged" passes): the host
-was faster today, nothing was cut.
+Characterisation is unchanged by this commit (same Liberty: "committed Liberty unchanged" passes);
+its time follows the host: the hd272 tt corner session, one single-threaded ngspice run, took
+662 s on 2026-12-16 and about twice that today. The retargeting stages and the tests grew with the
+deck: every verification now runs the kit's KLayout deck (about 8 s to start, once per command or
+per 40 corpus cells), and the tests run the command line and the verification on purpose.
 
-On 2 cores the list cannot hold 60 minutes: the stages use about 8 400 CPU-seconds, so two
-cores need at least 4200 s (70 min), inside the 120-minute limit but over the user's
-budget. Characterisation is most of it (issue 13).
+On 2 cores the list cannot hold 60 minutes: the stages use 8 400-19 000 CPU-seconds, so two
+cores need at least 70-160 min. Characterisation is most of it (issue 13).
