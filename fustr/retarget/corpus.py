@@ -35,6 +35,7 @@ from pathlib import Path
 
 from ..layout import ROOT, template
 from ..magio import MagError
+from .verify import deck_words
 
 ROWS = ("hd272", "hd238")
 
@@ -185,11 +186,6 @@ def _cellrow(rec):
             + part("hd238") + [ratio, why() or ""])
 
 
-def deck_text(d):
-    from .verify import deck_words
-    return deck_words(d)
-
-
 def _deck_only(r):
     """A failed result that only the KLayout deck fails."""
     v = r.verify
@@ -249,7 +245,7 @@ def report(recs, path, subset):
         for r in dirty:
             x = r.get("hd272")
             d272 = x.verify.get("drc", "-") if x is not None and x.verify else "-"
-            k272 = deck_text(x.verify.get("deck", {})) if x is not None and x.verify else "-"
+            k272 = deck_words(x.verify.get("deck", {})) if x is not None and x.verify else "-"
             d238 = r["hd238"].verify.get("drc", "-") if r.get("hd238") and r["hd238"].verify else "-"
             alone = ", ".join(f"{k} x {n}" for k, n in sorted(r.get("src_deck", {}).get("alone", {}).items()))
             L.append(f"| {r['cell']} | {r['src_drc']} | {'; '.join(r['src_drc_why']) or '-'} | {alone or '0'} "
