@@ -5,7 +5,7 @@ PY      ?= python3
 BUILD   := build
 STAMP   := $(BUILD)/.deps
 
-.PHONY: all deps schematics hd272 hd238 lef corpus corpus-ci blocks blocks-hs blocks-all char char-both char-hd272 char-hd238 char-ci char-check test clean
+.PHONY: all deps schematics hd272 hd238 lef corpus corpus-ci blocks blocks-hs blocks-all char char-both char-hd272 char-hd238 char-ci char-check test mutants unmet clean
 
 all: hd272 hd238 lef
 
@@ -96,6 +96,16 @@ char-check: $(STAMP)
 
 test: $(STAMP)
 	$(PY) -m pytest -q tests
+
+# every gate can fail: each mutation of tests/mutations/*.yaml (a gate made to
+# always pass, or its limit loosened one step) applied alone to a scratch copy
+# in build/mutants; the gate's own fast tests must catch every one
+mutants: $(STAMP)
+	$(PY) tests/mutate.py
+
+# the one list of what is not met or not built (unmet.yaml + what the stages recorded)
+unmet: $(STAMP)
+	$(PY) -m fustr.unmet
 
 clean:
 	rm -rf $(BUILD)

@@ -44,7 +44,7 @@ GAP_UM = 20.0          # free space between units in the wrapper
 GRID_UM = 1.0          # placements snapped to whole microns (on the 5 nm grid)
 UNPLACED = "(wrapper)"
 # categories that must exist in every report: proves feol/beol/offgrid took effect
-REQUIRED_CATEGORIES = ("poly.1a", "m1.2", "difftap.1", "licon.1")
+REQUIRED_CATEGORIES = ("poly.1a", "m1.2", "difftap.1", "licon.1", "diff_OFFGRID")
 
 
 @dataclass
@@ -213,10 +213,32 @@ def run_deck(gds, top, report, threads, log):
     if p.returncode != 0 or not os.path.exists(report):
         raise RuntimeError(f"deck failed (rc={p.returncode}) for {gds}:{top}; log {log}")
     cats, items = parse_lyrdb(report)
-    missing = [c for c in REQUIRED_CATEGORIES if c not in cats]
+    missing = missing_categories(cats)
     if missing:
         raise RuntimeError(f"{report}: categories {missing} absent: feol/beol not run?")
     return cmd, dt, items
+
+
+def missing_categories(cats) -> list[str]:
+    """The required categories a report lacks ([]: feol, beol and offgrid all ran)."""
+    return [c for c in REQUIRED_CATEGORIES if c not in cats]
+
+
+def attribute(units, items) -> dict:
+    """{unit key: {rule: n}} from the deck's markers: by the cell a marker names,
+    else by the one unit whose placement box holds it; a marker in no unit (or
+    in two) is counted under UNPLACED, never dropped."""
+    by_wcell = {u.wcell: u for u in units}
+    counts = {u.key: {} for u in units}
+    for rule, cell, vals in items:
+        u = by_wcell.get(cell)
+        if u is None:
+            bb = _value_box(vals)
+            if bb is not None:
+                hits = [v for v in units if v.box.contains(bb.center())]
+                u = hits[0] if len(hits) == 1 else None
+        _add(counts, u.key if u else UNPLACED, rule)
+    return counts
 
 
 def _add(counts, key, rule):
@@ -237,16 +259,7 @@ def run_batch(units, work, threads, log=print) -> Result:
     res.commands.append(cmd)
     res.reports.append(rep)
     log(f"kdrc: deck run {dt:.1f} s, {len(items)} markers")
-    by_wcell = {u.wcell: u for u in units}
-    res.counts = {u.key: {} for u in units}
-    for rule, cell, vals in items:
-        u = by_wcell.get(cell)
-        if u is None:
-            bb = _value_box(vals)
-            if bb is not None:
-                hits = [v for v in units if v.box.contains(bb.center())]
-                u = hits[0] if len(hits) == 1 else None
-        _add(res.counts, u.key if u else UNPLACED, rule)
+    res.counts = attribute(units, items)
     return res
 
 

@@ -147,10 +147,23 @@ def lvs(cell: str, lay: Path, sch: Path, wd: Path, row: str = SOURCE_ROW):
     if not C.CELLS[cell]["devices"]:
         # netgen does not compare device-free cells: compare the port sets
         # (a short between supplies merges two ports and fails here)
-        pl, ps = subckt_ports(lay, name), subckt_ports(sch, sname)
-        return (pl == ps), ("ports match (no devices)" if pl == ps
-                            else f"ports differ: layout {pl} schematic {ps}")
+        return ports_verdict(subckt_ports(lay, name), subckt_ports(sch, sname))
     return netgen_lvs(lay, name, sch, sname, wd, timeout=600)
+
+
+def ports_verdict(layout_ports, reference_ports):
+    """(ok, reason) of a device-free cell, which netgen does not compare: the
+    two port sets must be equal (a short between supplies merges two ports)."""
+    pl, pr = sorted(layout_ports), sorted(reference_ports)
+    return (pl == pr), ("ports match (no devices)" if pl == pr
+                        else f"ports differ: layout {pl} reference {pr}")
+
+
+def failing(results) -> dict:
+    """{cell: reason} of the sign-off results that are not Magic DRC 0 + LVS
+    match (a cell whose sign-off raised counts, with its error)."""
+    return {r["cell"]: (r.get("error") or f"DRC {r.get('drc')} LVS {r.get('lvs')}")
+            for r in results if r.get("error") or r.get("drc") != 0 or not r.get("lvs_ok")}
 
 
 def netgen_lvs(a: Path, a_name: str, b: Path, b_name: str, wd: Path, timeout=None):
@@ -163,20 +176,88 @@ def netgen_lvs(a: Path, a_name: str, b: Path, b_name: str, wd: Path, timeout=Non
                        timeout=timeout)
     out = p.stdout + p.stderr
     (wd / "lvs.log").write_text(out)
-    return lvs_verdict(out)
+    return lvs_result(out, a, a_name, b, b_name)
+
+
+def lvs_result(out: str, a: Path, a_name: str, b: Path, b_name: str):
+    """(ok, reason): netgen's verdict, then every device's W/L to the nm."""
+    ok, why = lvs_verdict(out)
+    if ok:
+        ok, wl = wl_verdict(a, a_name, b, b_name)
+        why = why if ok else wl
+    return ok, why
+
+
+_DEV = re.compile(r"^[XM]\S*\s", re.I)
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(v: str) -> float:
+    """A SPICE value with its scale suffix (the kit's netlists write 0.42 um as 420000u)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", v.strip(), re.I)
+    if m is None:
+        raise ValueError(f"not a SPICE number: {v!r}")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def devices(path: Path, name: str):
+    """{(model, W nm, L nm): count} of the subckt's devices, parallel devices
+    (same model, L, gate, bulk and drain/source pair) merged by adding W, as
+    netgen merges them; m= multiplies W."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    body, inside, found = [], False, False
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            inside = len(t) > 1 and t[1] == name
+            found |= inside
+        elif t and t[0].lower() == ".ends":
+            inside = False
+        elif inside and _DEV.match(ln):
+            body.append(t)
+    if not found:
+        raise RuntimeError(f"{path}: no .subckt {name}")
+    groups = {}
+    for t in body:
+        kv = {k.lower(): v for k, _, v in (x.partition("=") for x in t if "=" in x)}
+        pos = [x for x in t[1:] if "=" not in x]
+        if "w" not in kv or "l" not in kv or len(pos) < 5:
+            continue                       # not a MOSFET (no W/L): netgen compares it
+        d, g, s, b, model = pos[0], pos[1], pos[2], pos[3], pos[-1]
+        w = round(spice_number(kv["w"]) * spice_number(kv.get("m", kv.get("mult", "1"))) * 1000)
+        key = (model, round(spice_number(kv["l"]) * 1000), g, b, frozenset((d, s)))
+        groups[key] = groups.get(key, 0) + w
+    out = {}
+    for (model, l, *_), w in groups.items():
+        out[(model, w, l)] = out.get((model, w, l), 0) + 1
+    return out
+
+
+def wl_verdict(a: Path, a_name: str, b: Path, b_name: str):
+    """(ok, reason): every device's W and L equal to the nm in both netlists
+    (netgen's kit setup lets W and L differ by 1 %, more than a grid step)."""
+    da, db = devices(a, a_name), devices(b, b_name)
+    if da == db:
+        return True, "W/L equal"
+    only_a = sorted(k for k in da if da[k] > db.get(k, 0))
+    only_b = sorted(k for k in db if db[k] > da.get(k, 0))
+    fmt = lambda ks: ", ".join(f"{m} W={w / 1000:g} L={l / 1000:g}" for m, w, l in ks[:4])
+    return False, f"device W/L differ: {fmt(only_a) or '-'} vs {fmt(only_b) or '-'}"
 
 
 def lvs_verdict(out: str):
-    """(ok, reason) from netgen output: unique match, pins and properties."""
-    if "Circuits match uniquely." not in out:
-        m = re.findall(r"(Netlists do not match.*|Circuits match with.*|Top level cell failed.*)", out)
-        return False, (m[-1] if m else "no match")
-    if "Property errors were found" in out:
+    """(ok, reason) from netgen's output: its final result must be a unique
+    match (a pin or device mismatch ends otherwise), with no property errors."""
+    m = re.findall(r"Final result:\s*(\S.*)", out)    # stdout puts it on the next line
+    if not m:
+        return False, "netgen printed no final result"
+    final = m[-1].strip()                               # the top cell's (subcells come first)
+    if final != "Circuits match uniquely.":
+        return False, final
+    if "Property errors were found" in out or "had property errors" in out:
         return False, "property (W/L) errors"
-    if re.search(r"Cells have no pins|pin list mismatch|Final result: Top level cell failed pin matching", out):
-        return False, "pin mismatch"
-    if "Final result: Circuits match uniquely." not in out and "Circuits match uniquely." not in out:
-        return False, "no final match"
     return True, "match"
 
 
@@ -247,7 +328,7 @@ def main(argv=None):
 
 if __name__ == "__main__":
     rs = main()
-    bad = [r for r in rs if r.get("drc") != 0 or not r.get("lvs_ok")]
+    bad = failing(rs)
     print(f"{'cell':16} {'sites':>5} {'DRC':>4} LVS")
     for r in rs:
         print(f"{r['cell']:16} {r.get('sites', '-'):>5} {str(r.get('drc')):>4} {r.get('lvs')}")

@@ -3,7 +3,11 @@ built, the sky130hd platform copied into build/blocks, each block placed and
 routed by OpenROAD-flow-scripts, then checked: routed netlist vs committed
 structural netlist, Magic full DRC and the kit's KLayout deck on the merged
 GDS, netgen LVS, OpenSTA (with a characterised Liberty).  Writes
-reports/blocks.md; exit 1 if any block fails.
+reports/blocks.md and the blocks' rows of the unmet list (fustr.unmet).
+Each block's outcome (`outcome`): fail (a sign-off check, `failures`),
+unmet (signed off, a setup/hold slack < 0 or a corner not timed,
+`timing_rows`) or pass; exit 1 if any block of the run fails (unmet alone
+does not fail the stage).
 
 2.38 um row (hd238, blocks *_hs): views, retargeted cells and a platform
 derived from sky130hd are built in build/blocks_hs (fustr.blocks.hs).
@@ -78,42 +82,120 @@ def one_block(block, build, v, plat, log=print) -> dict:
         "finish__design__instance__utilization", "detailedroute__route__wirelength",
         "detailedroute__route__drc_errors")}
     t1 = time.time()
-    wd = build / block / "signoff"
-    wd.mkdir(parents=True, exist_ok=True)
-    pwr = check.powered_netlist(res / "6_final.odb", wd / f"{block}_pwr.v", wd)
-    ok, probs, counts = check.compare_netlists(netlist.BLOCKS_DIR / block / f"{block}.v", pwr)
-    r["netlist_ok"], r["netlist_problems"], r["counts"] = ok, probs, counts
-    log(f"[{block}] routed netlist vs blocks/{block}/{block}.v: {'same + flow cells' if ok else probs[:3]}")
-    gds = res / "6_final.gds"
-    r["magic_drc"], r["magic_why"] = check.magic_drc(gds, block, wd)
-    log(f"[{block}] Magic DRC (full, flat): {r['magic_drc']}")
-    r["klayout_drc"], r["klayout_counts"] = check.klayout_drc(gds, wd)
-    log(f"[{block}] KLayout deck: {r['klayout_drc']}")
-    lay = check.extract(gds, block, wd)
-    spice = v.get("sch") or sorted((v["mag"].parent / "sch").glob("*.spice"))
-    r["lvs_ok"], r["lvs"] = check.lvs(lay, pwr, spice, block, wd)
-    log(f"[{block}] LVS: {r['lvs']}")
-    if block in GATESIM:
-        from . import gatesim
-        views_v = sorted((ROOT / "views" / r["row"] / "verilog").glob(f"{ROWS[r['row']]}__*.v"))
-        try:
-            g = gatesim.compare(block, gds, res / "6_final.v", views_v, build / block / "gatesim", log=log)
-            r["gatesim"] = {k: g[k] for k in ("vectors", "mismatches", "ok")}
-        except Exception as e:
-            r["gatesim"] = {"ok": False, "error": str(e).splitlines()[0]}
-            log(f"[{block}] gate-level vs extracted: ERROR {e}")
-    masters = sorted({m for m in counts if m.startswith(ROWS[r["row"]] + "__")} - check.FLOW_CELLS)
-    r["sta"] = sta.run(block, res / "6_final.v", res / "6_final.spef",
-                       netlist.BLOCKS_DIR / block / "constraint.sdc", masters, wd, r["row"])
+    try:
+        wd = build / block / "signoff"
+        wd.mkdir(parents=True, exist_ok=True)
+        pwr = check.powered_netlist(res / "6_final.odb", wd / f"{block}_pwr.v", wd)
+        ok, probs, counts = check.compare_netlists(netlist.BLOCKS_DIR / block / f"{block}.v", pwr)
+        r["netlist_ok"], r["netlist_problems"], r["counts"] = ok, probs, counts
+        log(f"[{block}] routed netlist vs blocks/{block}/{block}.v: {'same + flow cells' if ok else probs[:3]}")
+        gds = res / "6_final.gds"
+        r["magic_drc"], r["magic_why"] = check.magic_drc(gds, block, wd)
+        log(f"[{block}] Magic DRC (full, flat): {r['magic_drc']}")
+        r["klayout_drc"], r["klayout_counts"] = check.klayout_drc(gds, wd)
+        log(f"[{block}] KLayout deck: {r['klayout_drc']}")
+        lay = check.extract(gds, block, wd)
+        spice = v.get("sch") or sorted((v["mag"].parent / "sch").glob("*.spice"))
+        r["lvs_ok"], r["lvs"] = check.lvs(lay, pwr, spice, block, wd)
+        log(f"[{block}] LVS: {r['lvs']}")
+        if block in GATESIM:
+            from . import gatesim
+            views_v = sorted((ROOT / "views" / r["row"] / "verilog").glob(f"{ROWS[r['row']]}__*.v"))
+            try:
+                g = gatesim.compare(block, gds, res / "6_final.v", views_v, build / block / "gatesim", log=log)
+                r["gatesim"] = {k: g[k] for k in ("vectors", "mismatches", "ok")}
+            except Exception as e:
+                r["gatesim"] = {"ok": False, "error": str(e).splitlines()[0]}
+                log(f"[{block}] gate-level vs extracted: ERROR {e}")
+        masters = sorted({m for m in counts if m.startswith(ROWS[r["row"]] + "__")} - check.FLOW_CELLS)
+        r["sta"] = sta.run(block, res / "6_final.v", res / "6_final.spef",
+                           netlist.BLOCKS_DIR / block / "constraint.sdc", masters, wd, r["row"])
+    except Exception as e:          # a check that crashed fails the block; the others go on
+        r["error"] = f"checks: {type(e).__name__}: {e}"
+        log(f"[{block}] {r['error']}")
     r["check_s"] = time.time() - t1
     return r
 
 
-def passed(r):
-    return ("error" not in r and r.get("netlist_ok") and r.get("magic_drc") == 0
-            and (r.get("metrics") or {}).get("detailedroute__route__drc_errors") == 0
-            and r.get("klayout_drc") == 0 and r.get("lvs_ok")
-            and (r["block"] not in GATESIM or (r.get("gatesim") or {}).get("ok")))
+# ------------------------------------------------------------------ the gates
+def failures(r) -> list[str]:
+    """Every sign-off check a block's result fails (empty: signed off): an
+    error of the run, the routed netlist, Magic DRC, the router's DRC, the
+    KLayout deck, LVS, Icarus vs extracted (GATESIM blocks), an OpenSTA run
+    that printed no slack."""
+    if "error" in r:
+        return [f"error: {str(r['error']).splitlines()[0] if r['error'] else '?'}"]
+    bad = []
+    if not r.get("netlist_ok"):
+        bad.append("routed netlist is not the structural netlist plus flow cells")
+    if r.get("magic_drc") != 0:
+        bad.append(f"Magic DRC {r.get('magic_drc')}")
+    drt = (r.get("metrics") or {}).get("detailedroute__route__drc_errors")
+    if drt != 0:
+        bad.append(f"detailed-route violations {drt}")
+    if r.get("klayout_drc") != 0:
+        bad.append(f"KLayout deck {r.get('klayout_drc')}")
+    if not r.get("lvs_ok"):
+        bad.append(f"LVS {r.get('lvs')}")
+    if r.get("block") in GATESIM and not (r.get("gatesim") or {}).get("ok"):
+        bad.append(f"Icarus vs extracted {r.get('gatesim')}")
+    for corner, s in sorted((r.get("sta") or {}).items()):
+        if "error" in s:
+            bad.append(f"STA {corner}: {s['error']}")
+    return bad
+
+
+def passed(r) -> bool:
+    """The block is signed off (timing aside: see outcome)."""
+    return not failures(r)
+
+
+def timing_rows(r) -> list[dict]:
+    """The block's rows of the unmet list: every negative setup/hold slack at
+    every corner it is timed at, every corner not timed (fustr.blocks.sta)."""
+    why = f" ({str(r['error']).splitlines()[0]})" if r.get("error") else ""
+    if "sta" not in r:
+        return [sta.not_measured(r["block"], c, {"status": f"block not timed{why}"}, "reports/blocks.md")
+                for c in sta.CORNERS]
+    return sta.unmet_rows(r["block"], r["sta"])
+
+
+def outcome(r) -> str:
+    """'fail' (a sign-off check fails), 'unmet' (signed off, timing not met
+    or not measured) or 'pass'."""
+    if not passed(r):
+        return "fail"
+    return "unmet" if timing_rows(r) else "pass"
+
+
+def exit_status(rs, blocks) -> int:
+    """1 when a block of this run fails; unmet alone does not fail the stage."""
+    return 0 if all(outcome(r) != "fail" for r in rs if r["block"] in blocks) else 1
+
+
+def stale(blocks, blocks_dir: Path = netlist.BLOCKS_DIR) -> list[str]:
+    """The blocks whose committed blocks/<b>/<b>.v is not what the generator
+    (fustr.blocks.netlist) writes (a missing file is stale)."""
+    gen = netlist.blocks()
+    out = []
+    for b in blocks:
+        f = blocks_dir / b / f"{b}.v"
+        committed = f.read_text() if f.exists() else None
+        if gen[b].verilog(netlist.HEADER[b]) != committed:
+            out.append(b)
+    return out
+
+
+def record_unmet(rs, records: Path | None = None) -> list[dict]:
+    """Every reported block's timing rows -> the project's unmet list (source
+    'blocks'; an empty list clears the old rows)."""
+    from .. import unmet
+    rows = [row for r in rs for row in timing_rows(r)]
+    unmet.record("blocks", rows, *([records] if records else []))
+    return rows
+
+
+RESULT = {"pass": "pass", "unmet": "unmet", "fail": "**FAIL**"}
 
 
 def gs(r):
@@ -154,6 +236,11 @@ def report(rs, times) -> str:
          "OpenSTA with the characterised Liberty of fustr/char (views/<row>/lib) at tt and ss (and the "
          "kit's Liberty), routed SPEF, blocks/<block>/constraint.sdc, propagated clock; a block whose "
          "cells that Liberty does not cover is reported 'not timed'.",
+         "",
+         "Result: **pass** = every sign-off check below clean and setup and hold slack >= 0 at every "
+         "corner (tt, ss); **unmet** = signed off, but a slack < 0 or a corner not timed, each a row of "
+         "the project's unmet list (`python3 -m fustr.unmet`, source blocks); **FAIL** = a sign-off "
+         "check fails or OpenSTA printed no slack (the stage exits 1).",
          "", "Sign-off of the merged GDS: Magic DRC (full style, flattened), the kit's KLayout deck "
          "(feol, beol, offgrid), netgen LVS of the Magic extraction against the routed netlist with "
          "power (our cells' xschem netlists -- under the fustr_hs__ names for hd238 -- and the kit's "
@@ -180,11 +267,12 @@ def report(rs, times) -> str:
         m = r["metrics"]
         ours, kit = fmt_counts(r["counts"])
         tm = []
-        for c in ("tt", "ss"):
-            s = r["sta"][c]
-            tm.append(f"{s['setup']:.3f}, {s['hold']:.3f}" if "setup" in s else "not timed")
+        for c in sta.CORNERS:
+            s = (r.get("sta") or {}).get(c) or {}
+            tm.append(f"{s['setup']:.3f}, {s['hold']:.3f}" if sta.timed(s)
+                      else "**error**" if "error" in s else "not timed")
         f = lambda x, d=1: "-" if x is None else f"{x:.{d}f}"
-        L.append(f"| {r['block']} | {r['row']} | {'pass' if passed(r) else '**FAIL**'} | {ours} | {kit or '-'} | "
+        L.append(f"| {r['block']} | {r['row']} | {RESULT[outcome(r)]} | {ours} | {kit or '-'} | "
                  f"{f(m['finish__design__instance__area__stdcell'])} | {f(m['finish__design__core__area'])} | "
                  f"{f(100 * (m['finish__design__instance__utilization'] or 0))} % | "
                  f"{m['detailedroute__route__wirelength']} | {m['detailedroute__route__drc_errors']} | "
@@ -199,9 +287,12 @@ def report(rs, times) -> str:
         for cell, d in (r.get("klayout_counts") or {}).items():
             notes += [f"KLayout {cell}: {rule} x {n}" for rule, n in sorted(d.items())[:10]]
         notes += r.get("netlist_problems", [])[:10]
+        if "error" not in r:
+            notes += [f"sign-off: {f}" for f in failures(r)]
+            notes += [f"unmet: {u['target']}: {u['measured']} (goal {u['goal']})" for u in timing_rows(r)]
         for c, s in (r.get("sta") or {}).items():
-            if "status" in s:
-                notes.append(f"timing {c}: {s['status']}")
+            if "status" in s or "error" in s:
+                notes.append(f"timing {c}: {s.get('status') or s.get('error')}")
             elif s.get("paths"):
                 notes.append(f"timing {c} ({s['lib']}): worst setup path {' -> '.join(s['paths'][0])}"
                              + (f", worst hold path {' -> '.join(s['paths'][1])}" if len(s['paths']) > 1 else ""))
@@ -226,11 +317,10 @@ def main(argv=None):
     t0 = time.time()
     builds = {"hd272": Path(a.build).resolve(), "hd238": Path(a.build_hs).resolve()}
     # the committed netlists must be what the generator writes
-    gen = netlist.blocks()
-    for b in blocks:
-        committed = (netlist.BLOCKS_DIR / b / f"{b}.v").read_text()
-        if gen[b].verilog(netlist.HEADER[b]) != committed:
-            raise SystemExit(f"blocks/{b}/{b}.v is stale: run python3 -m fustr.blocks.netlist")
+    old = stale(blocks)
+    if old:
+        raise SystemExit(f"{', '.join(f'blocks/{b}/{b}.v' for b in old)} stale: "
+                         "run python3 -m fustr.blocks.netlist")
     times = {}
 
     def prepare(row, rb):
@@ -278,7 +368,10 @@ def main(argv=None):
     txt = report(rs, times)
     Path(a.report).write_text(txt)
     print(txt)
-    return 0 if all(passed(r) for r in rs if r["block"] in blocks) else 1
+    rows = record_unmet(rs)
+    print(f"unmet list (blocks): {len(rows)} row(s)" + "".join(
+        f"\n  {u['target']}: {u['measured']} (goal {u['goal']})" for u in rows))
+    return exit_status(rs, blocks)
 
 
 if __name__ == "__main__":

@@ -199,6 +199,12 @@ def verdict(vecs, ivs, xs, vdd) -> list[dict]:
     return rows
 
 
+def summary(rows) -> dict:
+    """The block agrees only when every cycle agrees (and there are cycles)."""
+    bad = sum(not r["ok"] for r in rows)
+    return {"vectors": len(rows), "mismatches": bad, "ok": bool(rows) and bad == 0}
+
+
 def compare(top: str, gds: Path, routed_v: Path, views_v: list[Path], wd: Path, log=print) -> dict:
     vecs = vectors()
     sp = extract_c(gds, top, wd / "ext")
@@ -206,9 +212,8 @@ def compare(top: str, gds: Path, routed_v: Path, views_v: list[Path], wd: Path, 
     xs, vdd = spice(sp, top, vecs, wd / "spice")
     ivs = icarus(routed_v, top, views_v, vecs, wd / "icarus")
     rows = verdict(vecs, ivs, xs, vdd)
-    bad = sum(not r["ok"] for r in rows)
-    res = {"vectors": len(vecs), "mismatches": bad, "ok": bad == 0, "rows": rows,
-           "corner": "tt", "period_ns": PERIOD_NS}
+    res = {**summary(rows), "rows": rows, "corner": "tt", "period_ns": PERIOD_NS}
+    bad = res["mismatches"]
     (wd / "gatesim.json").write_text(json.dumps(res, indent=1))
     log(f"[{top}] gate-level (Icarus) vs extracted (ngspice tt): {len(vecs) - bad}/{len(vecs)} cycles agree")
     return res

@@ -17,7 +17,6 @@ routed blocks, all built at run time under build/blocks_hs:
   (pitch two rows), tracks unchanged (met1 0.34 pitch: 7 per row)."""
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -27,7 +26,7 @@ from pathlib import Path
 
 from .. import circuits as C
 from ..layout import ROOT, template
-from .orfs import FLOW_HOME, lef_with_cuts
+from .orfs import FLOW_HOME, cores, lef_with_cuts, sign_off
 
 ROW = "hd238"
 PREFIX = template(ROW)["library_prefix"]          # fustr_hs
@@ -43,29 +42,31 @@ def _draw(args):
     return signoff.draw(cell, Path(build))
 
 
+def retarget_error(rc: int, cells, mag: Path) -> str | None:
+    """Why the library retarget failed (None: exit 0 and every cell written)."""
+    missing = [c for c in cells if not (mag / f"{full(c)}.mag").exists()]
+    if rc != 0 or missing:
+        return f"retarget to {ROW} failed (rc {rc}); not written: {missing}"
+    return None
+
+
 def views(build: Path, cells) -> dict:
-    from .. import signoff
     from ..views import interim_lib, lef as lefmod
     vb = build / "views"
     if vb.exists():
         shutil.rmtree(vb)
     src = vb / "src"
     # hd272 sources (tap first: nothing else needs it, but keep signoff's order)
-    with ProcessPoolExecutor(min(8, os.cpu_count())) as ex:
+    with ProcessPoolExecutor(min(8, cores())) as ex:
         list(ex.map(_draw, [(c, str(src)) for c in cells]))
     p = subprocess.run([sys.executable, "-m", "fustr.retarget", "--library", *cells, "--src", str(src / "mag"),
                         "--out", str(vb / "mag"), "--to-row", ROW, "--json", str(vb / "retarget.json")],
                        cwd=ROOT, capture_output=True, text=True, timeout=1800)
     (vb / "retarget.log").write_text(p.stdout + p.stderr)
-    missing = [c for c in cells if not (vb / "mag" / f"{full(c)}.mag").exists()]
-    if p.returncode or missing:
-        raise RuntimeError(f"retarget to {ROW} failed (rc {p.returncode}); not written: {missing} "
-                           f"(log {vb / 'retarget.log'})")
-    res = signoff.main(["--row", ROW, "--build", str(vb), *cells])
-    bad = {r["cell"]: (r.get("error") or f"DRC {r.get('drc')} LVS {r.get('lvs')}")
-           for r in res if r.get("drc") != 0 or not r.get("lvs_ok")}
-    if bad:
-        raise RuntimeError(f"{ROW} cells not signed off: " + "; ".join(f"{c}: {e}" for c, e in bad.items()))
+    err = retarget_error(p.returncode, cells, vb / "mag")
+    if err:
+        raise RuntimeError(f"{err} (log {vb / 'retarget.log'})")
+    res = sign_off(["--row", ROW, "--build", str(vb)], cells, f"{ROW} cells")
     text, _ = lefmod.generate_row(ROW, vb / "mag", vb / "lef")
     lef = vb / f"{PREFIX}.lef"
     lef.write_text(lef_with_cuts(text, vb / "mag"))

@@ -31,15 +31,34 @@ def block_cells(block: str) -> list[str]:
     return [c for c in C.CELLS if c in used]
 
 
+def cores() -> int:
+    """The cores this process may use (taskset / affinity; os.cpu_count ignores it)."""
+    return len(os.sched_getaffinity(0))
+
+
+def orfs_error(block: str, rc: int, log_text: str, log) -> str | None:
+    """Why the ORFS run failed (None: make exited 0)."""
+    if rc == 0:
+        return None
+    errs = sorted(set(re.findall(r"\[ERROR [^\]]+\] .*", log_text)))
+    return f"ORFS failed for {block}: " + ("; ".join(errs[:6]) or f"rc {rc}") + f" (log {log})"
+
+
+def sign_off(args, cells, what="cells") -> list:
+    """fustr.signoff on the cells (args: --build DIR [--row ROW]); raises
+    unless every cell is signed off (both rows' views call this)."""
+    from .. import signoff
+    res = signoff.main([*args, "-j", str(cores()), *cells])
+    bad = signoff.failing(res)
+    if bad:
+        raise RuntimeError(f"{what} not signed off: " + "; ".join(f"{c}: {e}" for c, e in bad.items()))
+    return res
+
+
 def views(build: Path, cells) -> dict:
     """Draw + sign off (Magic DRC, LVS) the cells, LEF and Liberty of them."""
-    from .. import signoff
     vb = build / "views"
-    res = signoff.main(["--build", str(vb), *cells])
-    bad = {r["cell"]: (r.get("error") or f"DRC {r.get('drc')} LVS {r.get('lvs')}")
-           for r in res if r.get("drc") != 0 or not r.get("lvs_ok")}
-    if bad:
-        raise RuntimeError("cells not signed off: " + "; ".join(f"{c}: {e}" for c, e in bad.items()))
+    sign_off(["--build", str(vb)], cells)
     texts = lefmod.magic_lef(cells, vb / "mag", vb / "lef")
     macros = {c: lefmod.macro_text(c, texts[c]) for c in cells}
     lef = vb / "fustr_hd.lef"
@@ -76,14 +95,13 @@ def run(block: str, build: Path, v: dict, plat: Path, fills, log: Path) -> float
                FUSTR_PREFIX=v.get("prefix", C.LIB))
     t = time.time()
     cmd = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={BLOCKS_DIR / block / 'config.mk'}",
-           f"WORK_HOME={work}", "NUM_CORES=" + str(os.cpu_count())]
+           f"WORK_HOME={work}", "NUM_CORES=" + str(cores())]
     with open(log, "w") as f:
         p = subprocess.run(cmd, env=env, stdout=f, stderr=subprocess.STDOUT, timeout=3600)
     dt = time.time() - t
-    if p.returncode:
-        errs = sorted(set(re.findall(r"\[ERROR [^\]]+\] .*", log.read_text())))
-        raise RuntimeError(f"ORFS failed for {block}: " + ("; ".join(errs[:6]) or f"rc {p.returncode}")
-                           + f" (log {log})")
+    err = orfs_error(block, p.returncode, log.read_text(), log)
+    if err:
+        raise RuntimeError(err)
     return dt
 
 

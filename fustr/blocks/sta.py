@@ -1,8 +1,17 @@
 """OpenSTA on a routed block (netlist, SPEF of the flow, the block's
 committed SDC) at tt and ss, with the kit's Liberty and ours.  Only with a
-characterised Liberty of fustr/char: the interim P&R Liberty has no arcs."""
+characterised Liberty of fustr/char: the interim P&R Liberty has no arcs.
+
+Per corner the result is one of
+  {'setup': ns, 'hold': ns, 'lib', 'paths', 'log'}   timed (worst slacks),
+  {'status': 'not timed: ...'}                       our Liberty does not cover the block,
+  {'error': '...'}                                   OpenSTA ran and printed no slack.
+The timing gate (`met`, `unmet_rows`): setup and hold slack >= 0 at every
+corner of CORNERS; a negative slack or a corner not timed is a row of the
+unmet list (fustr.unmet), an STA error fails the block."""
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -13,6 +22,8 @@ from ..layout import ROOT
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIB = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+KINDS = ("setup", "hold")                 # worst_slack -max, worst_slack -min
+NO_PATH = 1e29                            # OpenSTA's slack of an unconstrained design is 1e30 (INF)
 
 
 PREFIX = {"hd272": "fustr_hd", "hd238": "fustr_hs"}
@@ -27,12 +38,67 @@ def our_lib(corner: str, row: str = "hd272") -> Path | None:
 
 
 def covers(lib: Path, masters) -> list[str]:
+    """The masters the Liberty file has no cell for (empty: it covers them)."""
     txt = lib.read_text()
     return [m for m in masters if not re.search(rf"cell\s*\(\s*\"?{m}\"?\s*\)", txt)]
 
 
+def parse(out: str) -> dict:
+    """OpenSTA's output -> {'setup': ns, 'hold': ns, 'paths'}, or {'error': why}
+    when a slack line is missing, repeated, not a number or has no path."""
+    res = {}
+    for kind in KINDS:
+        tag = f"FUSTR_{kind.upper()}"
+        vals = re.findall(rf"^{tag} (\S+)\s*$", out, re.M)
+        if len(vals) != 1:
+            return {"error": f"OpenSTA printed {len(vals)} {tag} lines (one expected)"}
+        try:
+            v = float(vals[0])
+        except ValueError:
+            return {"error": f"OpenSTA printed {tag} {vals[0]!r}, not a number"}
+        if not math.isfinite(v) or abs(v) >= NO_PATH:
+            return {"error": f"OpenSTA found no constrained {kind} path ({tag} {vals[0]})"}
+        res[kind] = v
+    res["paths"] = re.findall(r"Startpoint: (\S+).*?\nEndpoint: (\S+)", out, re.S)[:2]
+    return res
+
+
+def met(slack_ns: float) -> bool:
+    """The timing goal of a slack (setup or hold), in ns."""
+    return slack_ns >= 0
+
+
+def timed(s: dict | None) -> bool:
+    """A corner's result holds both worst slacks."""
+    return bool(s) and all(k in s for k in KINDS)
+
+
+def not_measured(block: str, corner: str, s: dict | None, where: str) -> dict:
+    why = (s or {}).get("status") or (s or {}).get("error") or "STA not run"
+    return {"target": f"block {block} timing at {corner}", "goal": "setup and hold slack >= 0 ns",
+            "measured": f"timing not measured: {why.removeprefix('not timed: ')}", "where": where}
+
+
+def unmet_rows(block: str, sta: dict | None, where: str = "reports/blocks.md") -> list[dict]:
+    """Rows of the unmet list (fustr.unmet) for one block's STA result: every
+    negative slack (block, corner, setup/hold, measured ns) and every corner of
+    CORNERS not timed.  Empty when every slack of every corner is met."""
+    rows = []
+    for corner in CORNERS:
+        s = (sta or {}).get(corner)
+        at = f"{where} ({s['log']})" if s and s.get("log") else where
+        if not timed(s):
+            rows.append(not_measured(block, corner, s, at))
+            continue
+        for kind in KINDS:
+            if not met(s[kind]):
+                rows.append({"target": f"block {block} {kind} slack at {corner}", "goal": ">= 0 ns",
+                             "measured": f"{s[kind]:.4f} ns", "where": at})
+    return rows
+
+
 def run(block: str, netlist: Path, spef: Path, sdc: Path, masters, wd: Path, row: str = "hd272") -> dict:
-    """{corner: {'setup': ns, 'hold': ns} | {'status': why}}."""
+    """{corner: timed | not timed | error} (see the module doc)."""
     res = {}
     for corner, kit in CORNERS.items():
         lib = our_lib(corner, row)
@@ -55,13 +121,11 @@ def run(block: str, netlist: Path, spef: Path, sdc: Path, masters, wd: Path, row
         p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], cwd=wd, capture_output=True,
                            text=True, timeout=600)
         out = p.stdout + p.stderr
-        (wd / f"sta_{corner}.log").write_text(out)
-        m1 = re.search(r"FUSTR_SETUP (\S+)", out)
-        m2 = re.search(r"FUSTR_HOLD (\S+)", out)
-        if m1 and m2:
-            ends = re.findall(r"Startpoint: (\S+).*?\nEndpoint: (\S+)", out, re.S)
-            res[corner] = {"setup": float(m1.group(1)), "hold": float(m2.group(1)), "lib": lib.name,
-                           "paths": ends[:2]}
-        else:
-            res[corner] = {"status": f"OpenSTA failed (see {wd}/sta_{corner}.log)"}
+        log = wd / f"sta_{corner}.log"
+        log.write_text(out)
+        r = parse(out)
+        rel = str(log.relative_to(ROOT)) if log.is_relative_to(ROOT) else str(log)
+        if "error" in r:
+            r["error"] += f" (rc {p.returncode}, see {rel})"
+        res[corner] = {**r, "lib": lib.name, "log": rel}
     return res

@@ -68,6 +68,29 @@ def rail_output(cell, rail):
     return {"DYN": "X", "D1": "X", "D0": "X_N"}[rail]
 
 
+def sample_level(frac) -> str:
+    """Gate of one function sample: the output (fraction of VDD) reads '0'
+    below the low function_threshold (bench.yaml), '1' above the high one and
+    'x' between them (never equal to the Verilog model's 0 or 1)."""
+    lo, hi = bench()["function_threshold"]
+    return "0" if frac < lo else "1" if frac > hi else "x"
+
+
+def precharge_try_ok(out_end, rail_end) -> bool:
+    """Gate of one minimum-precharge try (fractions of VDD at the end of the
+    next evaluate): the output below min_precharge.out_low_frac and the
+    dynamic rail above min_precharge.dyn_high_frac (bench.yaml)."""
+    c = bench()["min_precharge"]
+    return out_end < c["out_low_frac"] and rail_end > c["dyn_high_frac"]
+
+
+def hold_ok(rail_min, out_max, vdd) -> bool:
+    """Gate of the keeper-hold test (volts): the dynamic rail stays above
+    hold.dyn_min_frac x VDD and the output below hold.out_max_frac x VDD."""
+    h = bench()["hold"]
+    return rail_min > h["dyn_min_frac"] * vdd and out_max < h["out_max_frac"] * vdd
+
+
 class Session:
     def __init__(self, row, corner, cells, recs, dev, ci_mode=False, only=None):
         self.only = only
@@ -132,7 +155,6 @@ class Session:
         self.stop(len(seq) * T + T / 4)
 
         def an(W, res):
-            lo, hi = self.cfg["function_threshold"]
             samples, delays, share, energy = {}, [], [], []
             for j, v in enumerate(seq):
                 t_e = (j + 1) * T          # clock source falls here; pin later
@@ -140,8 +162,7 @@ class Session:
                 for ph, ts in phases:
                     s = {}
                     for o in outs:
-                        x = W.at(f"v({n[o]})", ts) / vdd
-                        s[o] = "0" if x < lo else "1" if x > hi else "x"
+                        s[o] = sample_level(W.at(f"v({n[o]})", ts) / vdd)
                     samples[f"{j}{ph}"] = s
                 exp = ci.spec(cell, v)
                 if clocked:
@@ -258,7 +279,6 @@ class Session:
         # ideal clock at the pin: the cell's own need, not the driver's pulse limit
         n = place(self.deck, tag, rec, cell, waves, load=self.load, clk=ck, driver=False, vbk=self.vbk)
         self.stop(t + T / 4)
-        c = self.cfg["min_precharge"]
 
         def an(W, res):
             tries = []
@@ -268,7 +288,7 @@ class Session:
                 pw = (t2 - t1) if (t1 and t2) else 0.0
                 xo = W.at(f"v({n[out]})", te - T / 16) / vdd
                 rv = W.at(f"v({n[rail]})", te - T / 16) / vdd
-                ok = xo < c["out_low_frac"] and rv > c["dyn_high_frac"]
+                ok = precharge_try_ok(xo, rv)
                 tries.append({"source_width": w, "pin_width": pw, "out_end": xo, "rail_end": rv, "pass": ok})
             passing = [x for x in tries if x["pass"]]
             # minimum: the narrowest pin pulse above which every try passes
@@ -341,10 +361,9 @@ class Session:
                     "long_min": W.extreme(f"v({n[rail]})", t_long + Th / 2, tend, min),
                     "out_max_cycles": W.extreme(f"v({n[o]})", tck, t_long, max),
                     "out_max_long": W.extreme(f"v({n[o]})", t_long + Th / 2, tend, max)}
-                out[rail]["pass"] = (min(out[rail]["cycles_min"], out[rail]["long_min"]) >
-                                     h["dyn_min_frac"] * vdd and
-                                     max(out[rail]["out_max_cycles"], out[rail]["out_max_long"]) <
-                                     h["out_max_frac"] * vdd)
+                out[rail]["pass"] = hold_ok(min(out[rail]["cycles_min"], out[rail]["long_min"]),
+                                            max(out[rail]["out_max_cycles"], out[rail]["out_max_long"]),
+                                            vdd)
             res[self.corner] = out
         self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("hold", {})), "hold")
 

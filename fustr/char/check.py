@@ -2,7 +2,9 @@
 
 * recheck: re-simulate one timing arc per cell of a Liberty file (the first
   pin's first cell_rise table, at its middle index point) in a fresh ngspice
-  run and compare with the table: |sim - table| <= tolerance x sim.
+  run and compare with the table: |sim - table| <= tolerance x sim
+  (`arc_within`); the check passes only when every Liberty file has at least
+  one arc and every arc is within (`recheck_verdict`).
 * function_check: the function-vector bench of one cell from a given .mag
   directory (e.g. a damaged copy), compared with the Verilog model in Icarus.
 
@@ -35,11 +37,36 @@ def vbk_for(row, corner, recs):
     return vbk_of(dev, corner)
 
 
+def arc_within(table, sim):
+    """Gate: (ok, relative error) of a Liberty value against its re-simulation:
+    |sim - table| <= recheck_tolerance (bench.yaml) x sim, either side; no
+    simulated value (or none above 0) fails."""
+    tol = bench()["liberty"]["recheck_tolerance"]
+    if sim is None or table is None or not sim > 0:
+        return False, None
+    rel = abs(sim - table) / sim
+    return rel <= tol, rel
+
+
+def recheck_verdict(per_lib: dict) -> tuple[bool, list]:
+    """Gate of `python3 -m fustr.char.check`: {Liberty file: [recheck rows]} ->
+    (ok, problems).  Passes only with at least one file, at least one arc per
+    file and every arc within tolerance."""
+    problems = []
+    if not per_lib:
+        problems.append("no Liberty file checked")
+    for lib, rows in per_lib.items():
+        if not rows:
+            problems.append(f"{Path(lib).name}: no arc re-simulated")
+        problems += [f"{Path(lib).name}: {r['cell']} {r['arc']} out of tolerance"
+                     for r in rows if not r["ok"]]
+    return len(problems) == 0, problems
+
+
 def recheck(libpath, row: Row, cells=None, wd: Path | None = None):
     """[{cell, arc, table, sim, rel, ok}] for one arc per cell."""
     from .extract import extract
     from .libchar import Char
-    tol = bench()["liberty"]["recheck_tolerance"]
     libpath = Path(libpath)
     corner = corner_of(libpath)
     arcs = liberty.arcs_of(liberty.parse(libpath.read_text()))
@@ -67,10 +94,9 @@ def recheck(libpath, row: Row, cells=None, wd: Path | None = None):
             if a["pin"] == pin and a["related"] == rel:
                 m = a["points"].get((0, 0))
                 sim = m["rise"]["delay"] if m and m.get("rise") else None
-        rel_err = None if sim is None else abs(sim - tab) / sim
+        ok, rel_err = arc_within(tab, sim)
         out.append({"cell": cell, "arc": f"{rel}->{pin} cell_rise", "slew": s, "load": c,
-                    "table": tab, "sim": sim, "rel": rel_err,
-                    "ok": rel_err is not None and rel_err <= tol})
+                    "table": tab, "sim": sim, "rel": rel_err, "ok": ok})
     return out
 
 
@@ -84,8 +110,6 @@ def function_check(row: Row, cell: str, magdir: Path, wd: Path, corner="tt"):
     s = Session(row, corner, [cell], {cell: rec}, {"vbk": None}, only=("function",))
     R = s.run(wd / "session")
     samples = R.get(cell, {}).get("function", {}).get("samples")
-    if not samples:
-        return {"ok": False, "mismatches": ["no samples"], "n": 0}
     return compare(row, cell, samples, wd / "icarus")
 
 
@@ -106,7 +130,6 @@ def main(argv=None):
     libs = a.lib or sorted(str(p) for p in (row.views / "lib").glob("*.lib"))
     if not libs:
         raise SystemExit(f"no Liberty files under {row.views / 'lib'}")
-    bad = 0
     # one job per (Liberty file, cell), one process per core
     jobs = []
     for lib in libs:
@@ -119,18 +142,22 @@ def main(argv=None):
         for f in as_completed(fut):
             lib, c = fut[f]
             results[(lib, c)] = f.result()
+    per_lib = {}
     for lib in libs:
         res = [r for (l2, c), rs in sorted(results.items()) if l2 == lib for r in rs]
         order = [c for l2, c in jobs if l2 == lib]
         res.sort(key=lambda r: order.index(r["cell"]))
+        per_lib[lib] = res
         print(f"[recheck] {Path(lib).name}: {len(res)} arcs")
         for r in res:
             print(f"  {r['cell']:14} {r['arc']:22} table {r['table'] * 1e12:8.2f} ps  sim "
                   f"{(r['sim'] or 0) * 1e12:8.2f} ps  {('%.1f %%' % (r['rel'] * 100)) if r['rel'] is not None else '-':>8}"
                   f"  {'ok' if r['ok'] else 'FAIL'}")
-            bad += not r["ok"]
-    print(f"[recheck {row.name}] {'all arcs within tolerance' if not bad else f'{bad} arc(s) out of tolerance'}")
-    return 1 if bad else 0
+    ok, problems = recheck_verdict(per_lib)
+    for x in problems:
+        print(f"  FAIL {x}")
+    print(f"[recheck {row.name}] {'all arcs within tolerance' if ok else f'{len(problems)} problem(s)'}")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

@@ -169,6 +169,14 @@ def canonical(lines):
     return lines
 
 
+def missing_pins(cell: str, ports) -> list:
+    """Gate: the schematic pins of a cell with devices that its extracted
+    netlist lacks (none may be); a cell with no devices (tap, fill) needs none."""
+    if not C.CELLS[cell]["devices"]:
+        return []
+    return [p for p in C.CELLS[cell]["pins"] if p not in ports]
+
+
 def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = None,
             force=False) -> dict:
     """Extract `cell` of `row` (from magdir, default the row's) into outdir
@@ -202,8 +210,8 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
     rc = wd / f"{full}_rc.spice"
     rc.write_text("\n".join(lines) + "\n")
     ports, devs = parse(rc, full)
-    need = [p for p in C.CELLS[cell]["pins"] if p not in ports]
-    if need and C.CELLS[cell]["devices"]:
+    need = missing_pins(cell, ports)
+    if need:
         raise ExtractError(f"{cell}: extracted netlist lacks pin(s) {need} (labels?)")
     netmap, devmap = map_nets(cell, ports, devs)
     inner = sorted({n for d in C.CELLS[cell]["devices"] for n in (d[2], d[3], d[4], d[5])}

@@ -29,6 +29,31 @@ from .stim import Wave, place, full_ramp
 SETTLE = 6e-9       # settle window after each edge (the slowest table point must complete)
 
 
+def settled(level, vdd) -> bool:
+    """Gate: an output that must evaluate reached liberty.settled_frac x VDD
+    (bench.yaml) inside the window."""
+    return level >= bench()["liberty"]["settled_frac"] * vdd
+
+
+def glitch_margin(peaks, vdd):
+    """The worst peak (V) of the outputs that must stay low, as a fraction of
+    VDD above liberty.glitch_frac (bench.yaml): <= 0 passes; -1 with none."""
+    g = bench()["liberty"]["glitch_frac"]
+    return max([p / vdd - g for p in peaks], default=-1)
+
+
+def constraint_score(m, dref, push):
+    """Gate of one setup/hold sweep point: score <= 0 passes.  The glitch
+    margin, and with a settled reference delay dref the push-out
+    delay/dref - 1 - push; inf when the output did not settle."""
+    s = m.get("glitch", -1)
+    if "delay" in m and m.get("score") == float("inf"):
+        return float("inf")
+    if m.get("delay") is not None and dref:
+        s = max(s, m["delay"] / dref - 1 - push)
+    return s
+
+
 class Char:
     def __init__(self, corner, cell, rec, vbk=None, ci_mode=False, slews=None, loads=None):
         self.cfg = bench()
@@ -266,10 +291,9 @@ class Char:
         self.fns.append(an)
 
     def judge(self, rise_out, low_outs, dref_key):
-        """score <= 0: pass.  score = max(delay/dref - 1 - pushout,
-        peak/VDD - glitch of outputs that must stay low); inf when the output
-        does not reach 90 %."""
-        lc = self.cfg["liberty"]
+        """score <= 0: pass (`constraint_score`).  score = max(delay/dref - 1 -
+        pushout, peak/VDD - glitch of outputs that must stay low); inf when the
+        output does not reach settled_frac (90 %)."""
         vdd = self.vdd
 
         def f(W, n, dref=None):
@@ -278,30 +302,28 @@ class Char:
             if rise_out:
                 tx = W.cross(f"v({n[rise_out]})", vdd / 2, tck - 1e-9, tck + SETTLE * 0.9, rise=True)
                 fin = W.at(f"v({n[rise_out]})", tck + SETTLE * 0.9)
-                if tx is None or fin < 0.9 * vdd:
+                if tx is None or not settled(fin, vdd):
                     return {"delay": None, "score": float("inf")}
                 d = tx - tck
             else:
                 d = None
             peaks = [W.extreme(f"v({n[o]})", tck, tck + SETTLE * 0.9, max) for o in low_outs]
-            return {"delay": d, "peaks": peaks,
-                    "glitch": max([p / vdd - lc["glitch_frac"] for p in peaks], default=-1)}
+            return {"delay": d, "peaks": peaks, "glitch": glitch_margin(peaks, vdd)}
         return f
 
     def judge_fall(self, evaluated, other):
         """DCVS hold to CLK fall: the evaluated output reached 90 % VDD before
         CLK fell, and the other output peaks below glitch_frac x VDD from CLK
         rise until the end of the run."""
-        lc = self.cfg["liberty"]
         vdd = self.vdd
 
         def f(W, n):
             tck = W.cross(f"v({n['CLK']})", vdd / 2, 0, None, rise=True)
             tcf = W.cross(f"v({n['CLK']})", vdd / 2, tck, None, rise=False)
-            if W.at(f"v({n[evaluated]})", tcf) < 0.9 * vdd:
+            if not settled(W.at(f"v({n[evaluated]})", tcf), vdd):
                 return {"delay": None, "score": float("inf")}
             peak = W.extreme(f"v({n[other]})", tck, W.t[-1], max)
-            return {"peaks": [peak], "glitch": peak / vdd - lc["glitch_frac"]}
+            return {"peaks": [peak], "glitch": glitch_margin([peak], vdd)}
         return f
 
     @staticmethod
@@ -309,14 +331,7 @@ class Char:
         """Constraint value from a sweep: pts [(tau, meas)] with tau = time of the
         data edge before (setup) or after (hold) CLK.  Returns the smallest tau
         that passes (all larger taus pass), interpolated on the score."""
-        def score(m):
-            s = m.get("glitch", -1)
-            if "delay" in m and m.get("score") == float("inf"):
-                return float("inf")
-            if m.get("delay") is not None and dref:
-                s = max(s, m["delay"] / dref - 1 - push)
-            return s
-        sp = sorted(((t, score(m)) for t, m in pts), key=lambda x: -x[0])   # large tau first
+        sp = sorted(((t, constraint_score(m, dref, push)) for t, m in pts), key=lambda x: -x[0])   # large tau first
         if sp[0][1] > 0:
             return None, "fails at the largest tau"
         prev = sp[0]

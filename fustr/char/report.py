@@ -140,6 +140,13 @@ def paper_table1():
     return out
 
 
+def keeper_ok(i_hold, i_ref, hold_pass) -> bool:
+    """Gate (the report's verdict on the bulk-driven keeper): the junction
+    current in the hold state below the reference cell's supply current in the
+    same state, and the keeper-hold test passed; no reference fails."""
+    return i_ref is not None and i_hold < i_ref and bool(hold_pass)
+
+
 def domkb_verdict(res):
     """Plain verdict on the bulk-driven keeper at tt (stated criterion):
     acceptable only if the keeper's source-body junction current in the
@@ -157,7 +164,7 @@ def domkb_verdict(res):
             ref = x["value"] / S["_meta"]["vdd"]
     sh = worst_share(S, "domkb_or8_1")
     hold = S.get("domkb_or8_1", {}).get("hold", {}).get("tt", {}).get("DYN", {})
-    ok = ref is not None and ib < ref and hold.get("pass", False)
+    ok = keeper_ok(ib, ref, hold.get("pass", False))
     d = res["devices"]["tt"].get("diode")
     vok = None
     if d and ref is not None:
@@ -260,7 +267,8 @@ def markdown(res):
           "Logic cells: every bench sample (end of precharge and end of evaluate for clocked cells) "
           f"thresholded at {cfg['function_threshold'][0]:g}/{cfg['function_threshold'][1]:g} VDD, "
           "compared with Icarus running the cell's model on the same vectors. Cells with no logic: "
-          f"tie output under a {cfg['tie_load_current'] * 1e6:g} uA load (HI > 0.9 VDD, LO < 0.1 VDD), "
+          f"tie output under a {cfg['tie_load_current'] * 1e6:g} uA load (HI > {cfg['tie_hi_min_frac']:g} VDD, "
+          f"LO < {cfg['tie_lo_max_frac']:g} VDD), "
           f"decap capacitance, tap/fill VPWR-VGND current below {cfg['passive_max_current']:g} A.", ""]
     head = ["cell"] + [f"{r} {k}" for r in rows for k in cfg["liberty_corners"]]
     tab = []

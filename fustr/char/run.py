@@ -99,7 +99,8 @@ def main(argv=None):
     ap.add_argument("--ci", action="store_true", help="reduced Liberty tables (CI mode)")
     ap.add_argument("-j", type=int, default=default_jobs(),
                     help="processes (default: the cores; memory is gated per ngspice run, fustr.char.gate)")
-    ap.add_argument("--no-views", action="store_true")
+    ap.add_argument("--no-views", action="store_true",
+                    help="no Liberty, Verilog or OpenSTA (so no pass: the exit status is 1)")
     ap.add_argument("--from-results", action="store_true",
                     help="rewrite views and reports from build/<row>/char/results.pkl (no simulation)")
     a = ap.parse_args(argv)
@@ -118,7 +119,8 @@ def main(argv=None):
     cfg = bench()
     pkl = row.build / "results.pkl"
     if a.from_results:
-        return finish(row, pickle.loads(pkl.read_bytes()), [], t_start, a)
+        res = pickle.loads(pkl.read_bytes())
+        return finish(row, res, res.get("failures", []), t_start, a)
     print(f"[char] row {row.name}: {len(cells)} cells from {row.magdir}; {a.j} processes"
           f"{' (CI mode)' if a.ci else ''}", flush=True)
     failures = []
@@ -184,7 +186,8 @@ def main(argv=None):
                "magdir": str(row.magdir),
                "mag_sha1": {c: hashlib.sha1(row.mag(c).read_bytes()).hexdigest()[:10] for c in cells},
                "meta": {"cores": os.cpu_count(), "processes": a.j,
-                        "seconds_sim": time.time() - t_start}}
+                        "seconds_sim": time.time() - t_start},
+               "failures": failures}
     pkl.write_bytes(pickle.dumps(results))
     return finish(row, results, failures, t_start, a)
 
@@ -205,18 +208,65 @@ def finish(row, results, failures, t_start, a):
     (row.build / "results.json").write_text(json.dumps(jsonable(results), indent=1, sort_keys=True))
     from . import report
     report.write(row.name)
-    bad = [f for f in failures]
-    fn_bad = [(c, k) for k, d in results["function"].items() for c, v in d.items()
-              if not v["ok"] and k in cfg["function_corners"]]
+    ok, problems = char_verdict(cells, failures, results["function"], results.get("views"))
     print(f"[char] {row.name}: {len(cells)} cells, wall {time.time() - t_start:.0f} s on "
-          f"{os.cpu_count()} cores; failures: {len(bad)}; function mismatches at "
-          f"{'/'.join(cfg['function_corners'])}: {len(fn_bad)}", flush=True)
-    for f in bad:
-        print("  FAIL", *f)
-    for c, k in fn_bad:
-        print(f"  FUNCTION MISMATCH {c} at {k}")
-    sta_ok = results.get("views", {}).get("sta", {}).get("ok", True)
-    return 0 if not bad and not fn_bad and sta_ok else 1
+          f"{os.cpu_count()} cores; failures: {len(failures)}; function corners "
+          f"{'/'.join(cfg['function_corners'])}; {'PASS' if ok else f'FAIL ({len(problems)} problem(s))'}",
+          flush=True)
+    for x in problems:
+        print(f"  {x}")
+    return 0 if ok else 1
+
+
+def char_verdict(cells, failures, function, views) -> tuple[bool, list]:
+    """Gate: the exit of `python3 -m fustr.char` -> (ok, problems).  Passes only
+    when there are cells, no job failed, every cell has a passing function
+    verdict at every function corner (bench.yaml function_corners), and the
+    views were written: a Liberty file per Liberty corner holding every cell,
+    Verilog models that iverilog compiles, and an OpenSTA result that passes.
+    A result that is not there fails (no views: no STA, not a pass)."""
+    cfg = bench()
+    problems = []
+    if not cells:
+        problems.append("no cells characterised")
+    problems += ["FAIL " + " ".join(map(str, f)) for f in failures]
+    for k in cfg["function_corners"]:
+        d = (function or {}).get(k)
+        if d is None:
+            problems.append(f"FUNCTION no results at {k}")
+            continue
+        for c in cells:
+            v = d.get(c)
+            if v is None:
+                problems.append(f"FUNCTION no result for {c} at {k}")
+            elif not v.get("ok"):
+                problems.append(f"FUNCTION MISMATCH {c} at {k}")
+    if not views:
+        problems.append("VIEWS not written: no Liberty, Verilog or OpenSTA result")
+    else:
+        problems += views_problems(cells, views)
+    return len(problems) == 0, problems
+
+
+def views_problems(cells, views) -> list:
+    """What `char_verdict` finds wrong with the written views (see there)."""
+    cfg = bench()
+    problems = []
+    libs = views.get("liberty") or {}
+    for k in cfg["liberty_corners"]:
+        lv = libs.get(k)
+        if lv is None:
+            problems.append(f"LIBERTY no file for {k}")
+        elif lv.get("missing") or set(lv.get("cells", [])) != set(cells):
+            problems.append(f"LIBERTY {k} lacks {sorted(set(cells) - set(lv.get('cells', [])))}")
+    if not (views.get("iverilog") or {}).get("ok"):
+        problems.append("VERILOG iverilog does not compile the models")
+    sta = views.get("sta")
+    if not sta:
+        problems.append("STA did not run")
+    elif not sta.get("ok"):
+        problems.append("STA FAIL " + ", ".join(n for n, v in sta.get("libs", {}).items() if not v.get("ok")))
+    return problems
 
 
 if __name__ == "__main__":

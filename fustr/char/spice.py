@@ -185,6 +185,13 @@ def devices_in(netlist) -> int:
     return _NDEV[k]
 
 
+def log_errors(log: str) -> list:
+    """Gate: the lines of an ngspice log that make its run fail (an error or
+    an interrupted simulation); a run passes only with none."""
+    return [ln for ln in log.splitlines()
+            if ln.startswith("Error") or "Simulation interrupted" in ln]
+
+
 def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: int, tag: str,
             names, prio: int = 1):
     """ngspice -b deck in wd, started through the memory/core gate
@@ -215,7 +222,7 @@ def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: in
         raise SimError(f"{tag}: ngspice timed out after {timeout} s (in {wd})")
     log = "".join(buf)
     (wd / f"{tag}.log").write_text(log)
-    errs = [ln for ln in log.splitlines() if ln.startswith("Error") or "Simulation interrupted" in ln]
+    errs = log_errors(log)
     if errs:
         raise SimError(f"{tag}: ngspice reported errors; see {wd / (tag + '.log')}\n" + "\n".join(errs[:5])[:2000])
     res = {}

@@ -35,7 +35,7 @@ def function_compare(row, cells, sessions) -> dict:
                 continue
             samples = r.get("function", {}).get("samples")
             if not samples:
-                res[cell] = {"ok": False, "mismatches": ["no samples (bench failed)"], "n": 0}
+                res[cell] = function_verdict(samples, {})
                 continue
             res[cell] = compare(row, cell, samples, wd)
         out[k] = res
@@ -43,11 +43,25 @@ def function_compare(row, cells, sessions) -> dict:
 
 
 def compare(row, cell, samples, wd):
+    """Icarus runs the cell's Verilog model on the bench vectors; the verdict
+    of `function_verdict` on the extracted-netlist samples against it."""
+    if not samples:
+        return function_verdict(samples, {})
     full = row.full(cell)
     wd.mkdir(parents=True, exist_ok=True)
     mp = wd / f"{full}.v"
     mp.write_text(verilog.model(cell, full))
     ref = verilog.run_icarus(cell, full, mp, ci.sequence(cell), wd)
+    return function_verdict(samples, ref)
+
+
+def function_verdict(samples, ref) -> dict:
+    """Gate: the extracted netlist's samples {"<cycle><P|E>": {out: '0'|'1'|'x'}}
+    against Icarus's {(cycle, phase): {out: value}}.  Passes only with samples
+    and not one mismatch; a sample or an output that one side has and the other
+    lacks is a mismatch.  {ok, mismatches (first 20), n (samples)}."""
+    if not samples:
+        return {"ok": False, "mismatches": ["no samples (bench failed)"], "n": 0}
     mism = []
     for key, s in sorted(samples.items(), key=lambda kv: (int(kv[0][:-1]), kv[0][-1])):
         j, ph = int(key[:-1]), key[-1]
@@ -55,29 +69,59 @@ def compare(row, cell, samples, wd):
         if exp is None:
             mism.append(f"{key}: no Icarus sample")
             continue
-        for o, v in s.items():
-            if v != exp.get(o):
-                mism.append(f"cycle {j} {ph} {o}: spice {v} icarus {exp.get(o)}")
-    return {"ok": not mism and bool(samples), "mismatches": mism[:20], "n": len(samples)}
+        for o in list(s) + [o for o in exp if o not in s]:
+            if s.get(o) != exp.get(o):
+                mism.append(f"cycle {j} {ph} {o}: spice {s.get(o)} icarus {exp.get(o)}")
+    seen = {(int(k[:-1]), k[-1]) for k in samples}
+    for j, ph in sorted(set(ref) - seen):
+        mism.append(f"{j}{ph}: no spice sample")
+    ok = len(mism) == 0
+    return {"ok": ok, "mismatches": mism[:20], "n": len(samples)}
+
+
+def tie_level_ok(cell, level) -> bool:
+    """Gate: a tie cell's output level under its load (fraction of VDD): tiehi
+    above tie_hi_min_frac, tielo below tie_lo_max_frac (bench.yaml)."""
+    cfg = bench()
+    if cell == "tiehi":
+        return level > cfg["tie_hi_min_frac"]
+    if cell == "tielo":
+        return level < cfg["tie_lo_max_frac"]
+    raise ValueError(f"{cell}: not a tie cell (tiehi, tielo)")
+
+
+def decap_ok(capacitance) -> bool:
+    """Gate: a decap cell shows a capacitance between VPWR and VGND (> 0 F)."""
+    return capacitance is not None and capacitance > 0
+
+
+def passive_ok(current) -> bool:
+    """Gate: a cell with no devices (tap, fill) draws a VPWR-VGND DC current
+    below passive_max_current (bench.yaml): no short."""
+    return current is not None and abs(current) < bench()["passive_max_current"]
 
 
 def dc_verdict(cell, dc, vdd):
-    cfg = bench()
+    """The verdict of a cell with no logic (tie, decap, tap/fill) from its DC
+    bench result; a missing result fails."""
     kind = ci.kind(cell)
     if not dc:
         return {"ok": False, "mismatches": ["no DC result"], "n": 0}
     if kind == "tie":
+        if dc.get("out_level") is None:
+            return {"ok": False, "n": 0, "test": "output level under load", "mismatches": ["no output level"]}
         lvl = dc["out_level"] / vdd
-        ok = lvl > 0.9 if cell == "tiehi" else lvl < 0.1
+        ok = tie_level_ok(cell, lvl)
         return {"ok": ok, "n": 1, "test": "output level under load",
                 "mismatches": [] if ok else [f"level {lvl:.3f} x VDD"]}
     if kind == "decap":
-        ok = dc["capacitance"] > 0
+        ok = decap_ok(dc.get("capacitance"))
         return {"ok": ok, "n": 1, "test": "capacitance and leakage",
                 "mismatches": [] if ok else ["no capacitance"]}
-    ok = abs(dc["current"]) < cfg["passive_max_current"]
+    cur = dc.get("current")
+    ok = passive_ok(cur)
     return {"ok": ok, "n": 1, "test": "VPWR-VGND DC current",
-            "mismatches": [] if ok else [f"current {dc['current']:.3e} A"]}
+            "mismatches": [] if ok else [f"current {cur:.3e} A" if cur is not None else "no current"]}
 
 
 # ---- Liberty / Verilog ----------------------------------------------------
@@ -172,41 +216,78 @@ def sta_netlist(row, cells):
     return "\n".join(v), ports_in, ports_out
 
 
+STA_PATH = "FUSTR_PATH"        # printed before the path report of each output
+STA_PATHS_END = "FUSTR_PATHS_END"   # printed after the last path report
+STA_DONE = "FUSTR_STA_DONE"    # printed last: the script ran to its end
+
+
+def sta_outputs(cells):
+    """The instance pins STA must time: every output of every cell but the ties."""
+    return [f"u_{c}/{p}" for c in cells for p in ci.outputs(c) if ci.kind(c) != "tie"]
+
+
+def sta_script(lib, top_v, outputs) -> str:
+    """OpenSTA script: read the Liberty and the netlist, constrain, report the
+    worst path through each output (after a STA_PATH line naming it)."""
+    s = [f"read_liberty {lib}", f"read_verilog {top_v}", "link_design fustr_sta_top",
+         "create_clock -name clk -period 4 [get_ports clk]",
+         "set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]",
+         "set_output_delay 0.5 -clock clk [all_outputs]",
+         "set_input_transition 0.08 [all_inputs]", "set_load 0.005 [all_outputs]"]
+    for o in outputs:
+        s.append(f'puts "{STA_PATH} {o}"')
+        s.append(f"report_checks -path_delay max -through [get_pins {o}] -format end")
+    s.append(f'puts "{STA_PATHS_END}"')
+    s.append("report_check_types -max_delay -min_delay")
+    s.append(f'puts "{STA_DONE}"')
+    return "\n".join(s) + "\n"
+
+
+def sta_verdict(log: str, returncode: int, outputs) -> dict:
+    """Gate: OpenSTA's run of `sta_script` passes only with return code 0, no
+    error and no warning line, the closing marker printed, and every expected
+    output (each once, no other) reported with a path (a slack) before the
+    end-of-paths marker (the summary after it has slacks of its own)."""
+    lines = log.splitlines()
+    errs = [ln for ln in lines if re.search(r"\b(Error|error)\b", ln)]
+    warns = [ln for ln in lines if re.search(r"\bWarning\b", ln)]
+    done = STA_DONE in (ln.strip() for ln in lines)
+    paths = log.split(STA_PATHS_END, 1)[0]
+    chunks = paths.split(STA_PATH + " ")[1:]
+    names, nopath = [], []
+    for ch in chunks:
+        name = (ch.split() or [""])[0]
+        names.append(name)
+        if "No paths found" in ch or "slack" not in ch.lower():
+            nopath.append(name)
+    missing = [o for o in outputs if o not in names]
+    ok = (returncode == 0
+          and len(errs) == 0
+          and len(warns) == 0
+          and done
+          and len(nopath) == 0
+          and sorted(names) == sorted(outputs))
+    return {"ok": ok, "errors": errs[:10], "warnings": warns[:10], "unpathed_outputs": nopath,
+            "missing_outputs": missing, "outputs_timed": len(chunks) - len(nopath), "done": done,
+            "returncode": returncode}
+
+
 def sta_check(row, cells, libs):
+    """OpenSTA on every Liberty file (`sta_verdict` each); passes only when
+    there is at least one file and every one passes."""
     wd = row.build / "sta"
     wd.mkdir(parents=True, exist_ok=True)
     net, pin_, pout = sta_netlist(row, cells)
     (wd / "top.v").write_text(net)
-    results = {"ok": True, "libs": {}}
-    outs = [(c, p) for c in cells for p in ci.outputs(c) if ci.kind(c) != "tie"]
+    results = {"libs": {}}
+    outs = sta_outputs(cells)
     for lib in libs:
-        s = [f"read_liberty {lib}", f"read_verilog {wd / 'top.v'}", "link_design fustr_sta_top",
-             "create_clock -name clk -period 4 [get_ports clk]",
-             "set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]",
-             "set_output_delay 0.5 -clock clk [all_outputs]",
-             "set_input_transition 0.08 [all_inputs]", "set_load 0.005 [all_outputs]"]
-        for c, p in outs:
-            s.append(f'puts "FUSTR_PATH u_{c}/{p}"')
-            s.append(f"report_checks -path_delay max -through [get_pins u_{c}/{p}] -format end")
-        s.append("report_check_types -max_delay -min_delay")
-        s.append('puts "FUSTR_STA_DONE"')
         tcl = wd / f"{Path(lib).stem}.tcl"
-        tcl.write_text("\n".join(s) + "\n")
+        tcl.write_text(sta_script(lib, wd / "top.v", outs))
         p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
                            timeout=600, cwd=wd)
         log = p.stdout + p.stderr
         (wd / f"{Path(lib).stem}.log").write_text(log)
-        errs = [ln for ln in log.splitlines() if re.search(r"\b(Error|error)\b", ln)]
-        warns = [ln for ln in log.splitlines() if re.search(r"\bWarning\b", ln)]
-        nopath = []
-        chunks = log.split("FUSTR_PATH ")[1:]
-        for ch in chunks:
-            name = ch.split()[0]
-            if "No paths found" in ch or "slack" not in ch.lower():
-                nopath.append(name)
-        ok = (p.returncode == 0 and not errs and not warns and "FUSTR_STA_DONE" in log and not nopath
-              and len(chunks) == len(outs))
-        results["libs"][Path(lib).name] = {"ok": ok, "errors": errs[:10], "warnings": warns[:10],
-                                           "unpathed_outputs": nopath, "outputs_timed": len(chunks) - len(nopath)}
-        results["ok"] &= ok
+        results["libs"][Path(lib).name] = sta_verdict(log, p.returncode, outs)
+    results["ok"] = bool(results["libs"]) and all(v["ok"] for v in results["libs"].values())
     return results

@@ -461,10 +461,9 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
     res.out = str(out)
     res.dst_area, res.dst_w = new.area_um2(), new.W * new.unit
     res.nodes, res.arcs, res.notes = info["nodes"], info["arcs"], res.notes + info["notes"]
-    pitch = int(round(dst_t["site"]["width"] / new.unit))
-    if new.W % pitch:
-        res.errors.append(f"width {new.W * new.unit:.3f} um is not a whole number of "
-                          f"{dst_t['site']['width']} um sites")
+    w_err = width_error(new.W, new.unit, dst_t["site"]["width"])
+    if w_err:
+        res.errors.append(w_err)
     res.src, res.src_row, res.dst_row = str(src), src_row, dst_row
     res.seconds = time.time() - t0
     res.outcome = "unverified"
@@ -478,7 +477,42 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
     return res
 
 
+def width_error(W: int, unit: float, site_um: float) -> str:
+    """'' when a written width (W .mag units of `unit` um) is a whole number
+    of the row's sites (`site_um`, the template's site width), else why."""
+    pitch = int(round(site_um / unit))
+    if W % pitch:
+        return f"width {W * unit:.3f} um is not a whole number of {site_um} um sites"
+    return ""
+
+
+def verify_errors(v: dict) -> list:
+    """The errors of a written cell's verification by Magic, netgen and the
+    hint check (v: {drc, drc_why, lvs_ok, lvs, hint} of verify.verify,
+    drc_why as 'n x why' words): Magic drc(full) 0, LVS match and no hvtp.4
+    hit are clean ([])."""
+    out = []
+    if v["drc"] != 0:
+        out.append(f"Magic drc(full) {v['drc']}: " + "; ".join(v.get("drc_why", [])))
+    if not v["lvs_ok"]:
+        out.append(f"LVS against the source: {v['lvs']}")
+    for h in v["hint"]:
+        out.append(f"{h[0]}: gate {h[1]} {h[3]:.3f} um from {h[2]}")
+    return out
+
+
+def deck_errors(d: dict) -> list:
+    """The error of the KLayout deck's counts of one cell ({context: {rule:
+    n}}): [] when every context has 0 markers."""
+    from . import verify as V
+    n = V.deck_total(d)
+    if n != 0:
+        return [f"KLayout deck (sky130A_mr.drc) {n}: {V.deck_words(d)}"]
+    return []
+
+
 def _settle(res):
+    """The outcome of a result from its errors: any error makes it failed."""
     res.fitted = not res.errors
     if res.errors:
         res.outcome = "failed"
@@ -513,12 +547,7 @@ def verify_result(res, rt, workdir, tapdir, ref=None, deck=True):
     res.verify["drc_why"] = [f"{n} x {w}" for n, w in v["drc_why"]]
     res.verify["src_drc"] = ref["drc"]
     res.verify["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
-    if v["drc"]:
-        res.errors.append(f"Magic drc(full) {v['drc']}: " + "; ".join(res.verify["drc_why"]))
-    if not v["lvs_ok"]:
-        res.errors.append(f"LVS against the source: {v['lvs']}")
-    for h in v["hint"]:
-        res.errors.append(f"{h[0]}: gate {h[1]} {h[3]:.3f} um from {h[2]}")
+    res.errors += verify_errors(res.verify)
     res.verify_s = time.time() - t0
     res.fitted = False          # not before the deck has spoken
     if deck:
@@ -543,10 +572,11 @@ def deck_results(results, work, threads=None, log=None, extra=None):
     dt = time.time() - t0
     for i, r in enumerate(todo):
         r.verify["deck"] = got[i]
-        r.verify["deck_n"] = sum(sum(c.values()) for c in got[i].values())
+        r.verify["deck_n"] = V.deck_total(got[i])
         r.verify_s += dt / len(todo)            # the batch's deck time, shared
-        if r.verify["deck_n"]:
-            r.errors.append(f"KLayout deck (sky130A_mr.drc) {r.verify['deck_n']}: {V.deck_words(got[i])}")
+        d_err = deck_errors(got[i])
+        if d_err:
+            r.errors += d_err
             r.errors += [n for n in r.notes if n.startswith("implant joint left alone")]
         r.outcome = "fitted"
         _final(r)

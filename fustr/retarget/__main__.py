@@ -237,6 +237,15 @@ def user_files(paths):
 ALL_FITTED, NOT_ALL_FITTED, BAD_INPUT = 0, 1, 2
 
 
+def exit_status(res, errs=()) -> int:
+    """The command's exit status: BAD_INPUT on any bad input or fault
+    (`errs`), ALL_FITTED only when every result is fitted, else
+    NOT_ALL_FITTED (failed, unfit, refused or left unverified)."""
+    if errs:
+        return BAD_INPUT
+    return ALL_FITTED if all(r.outcome == "fitted" for r in res) else NOT_ALL_FITTED
+
+
 def _fail(msg):
     print(f"error: {msg}", file=sys.stderr)
     return BAD_INPUT
@@ -296,9 +305,7 @@ def main(argv=None):
         to_json(res, wall, Path(a.json).resolve() if a.json else out / "retarget.json")
         for k, m in errs:
             print(f"{'error' if k == 'error' else 'INTERNAL ERROR'}: {m}", file=sys.stderr)
-        if errs:
-            return BAD_INPUT
-        return ALL_FITTED if all(r.outcome == "fitted" for r in res) else NOT_ALL_FITTED
+        return exit_status(res, errs)
     bad = [c for c in a.cells if c not in C.CELLS]
     if bad:
         return _fail(f"unknown cell(s): {', '.join(bad)} (our cells: {', '.join(C.CELLS)}; "
@@ -319,7 +326,7 @@ def main(argv=None):
         return BAD_INPUT
     print(summary(res, wall))
     to_json(res, wall, Path(a.json).resolve() if a.json else out.parent / "retarget.json")
-    return ALL_FITTED if all(r.outcome == "fitted" for r in res) else NOT_ALL_FITTED
+    return exit_status(res)
 
 
 if __name__ == "__main__":

@@ -209,6 +209,23 @@ def compare(src: dict, dst: dict, figs=FIGURES) -> list:
     return [(k, src[k], dst[k]) for k in figs if dst[k] > src[k]]
 
 
+def goal_failure(r) -> str:
+    """Why one clocked cell's clock goal fails ('' when it holds): r is a
+    value of `run` ({src, dst, error}); a bench that gave no figures fails,
+    and so does any figure of the target above the source's (compare)."""
+    if not r or r.get("error") or not r.get("src") or not r.get("dst"):
+        return f"BENCH FAILED: {r.get('error') if r else 'not run'}"
+    over = compare(r["src"], r["dst"])
+    if over:
+        return "EXCEEDS " + ", ".join(k for k, *_ in over)
+    return ""
+
+
+def exit_status(res: dict) -> int:
+    """The clock command's exit status: 0 when every cell's goal holds."""
+    return 0 if all(not goal_failure(r) for r in res.values()) else 1
+
+
 def _job(args):
     cell, src_mag, dst_mag, wd = args
     try:
@@ -262,19 +279,18 @@ def markdown(res: dict, row: str, src_row: str, fitted_clocked, unfit_clocked) -
     bad = []
     for c in fitted_clocked:
         r = res.get(c)
-        if not r or r["error"]:
-            L.append(f"| {c} | - | - | - | - | - | - | - | BENCH FAILED: {r['error'] if r else 'not run'} |")
+        why = goal_failure(r)
+        if why:
             bad.append(c)
+        if why.startswith("BENCH FAILED"):
+            L.append(f"| {c} | - | - | - | - | - | - | - | {why} |")
             continue
         s, d = r["src"], r["dst"]
-        ok = not r["exceeds"]
-        if not ok:
-            bad.append(c)
         f = lambda x: f"{x * 1e15:.3f}"
         L.append(f"| {c} | {f(s['c_rise'])} | {f(d['c_rise'])} | {f(s['c_fall'])} | {f(d['c_fall'])} | "
                  f"{s['e_cycle'] * 1e15:.2f} | {d['e_cycle'] * 1e15:.2f} | "
                  f"{d['e_drive'] * 1e15:.2f} / {d['e_dd'] * 1e15:.3f} | "
-                 f"{'pass' if ok else 'EXCEEDS ' + ', '.join(k for k, *_ in r['exceeds'])} |")
+                 f"{why or 'pass'} |")
     L.append("")
     if unfit_clocked:
         L.append(f"Clocked cells that do not fit the {row} row (no target to measure; see "
@@ -302,7 +318,7 @@ def main(argv=None):
     res = run(cells, Path(a.src_mag), Path(a.dst_mag), a.src_prefix, a.dst_prefix, Path(a.work), a.j)
     if a.json:
         Path(a.json).write_text(json.dumps(res, indent=1))
-    return 0 if all(r["exceeds"] == [] for r in res.values()) else 1
+    return exit_status(res)
 
 
 if __name__ == "__main__":

@@ -304,6 +304,16 @@ def source_flagged_ok(r, x):
     return (v.get("drc", 0) <= src and all(_n(d, c) <= _n(sd, c) for c in d) and joints <= inside)
 
 
+def fitted_unclean(x) -> str:
+    """Why a result the retargeter calls fitted is not verified clean
+    ('' when it is: Magic DRC 0, KLayout deck 0, LVS match, no hvtp.4 hit)."""
+    v = x.verify
+    if v.get("drc") != 0 or v.get("deck_n") != 0 or not v.get("lvs_ok") or v.get("hint"):
+        return (f"fitted but DRC {v.get('drc')} KLayout {v.get('deck_n')} LVS {v.get('lvs')}"
+                + (f" hvtp.4 {len(v['hint'])}" if v.get("hint") else ""))
+    return ""
+
+
 def gate(recs, strict=False):
     """The verdict: [(cell, why)] of every result that must not pass.  A
     refused cell is an honest outcome in the whole corpus; in a chosen list
@@ -322,10 +332,8 @@ def gate(recs, strict=False):
             if x.outcome == "unverified":
                 bad.append((r["cell"], f"{row}: left unverified"))
             # a cell the retargeter calls fitted is verified clean
-            elif x.outcome == "fitted" and (x.verify.get("drc") != 0 or not x.verify.get("lvs_ok")
-                                            or x.verify.get("deck_n") != 0):
-                bad.append((r["cell"], f"{row}: fitted but DRC {x.verify.get('drc')} KLayout "
-                                       f"{x.verify.get('deck_n')} LVS {x.verify.get('lvs')}"))
+            elif x.outcome == "fitted" and fitted_unclean(x):
+                bad.append((r["cell"], f"{row}: {fitted_unclean(x)}"))
         x = r.get("hd272")
         if x is not None and x.outcome != "fitted":
             if source_flagged_ok(r, x):
@@ -334,6 +342,12 @@ def gate(recs, strict=False):
                 continue
             bad.append((r["cell"], f"identity {x.outcome}: {x.reason.splitlines()[0] if x.reason else ''}"))
     return bad
+
+
+def exit_status(bad) -> int:
+    """`make corpus(-ci)`'s exit status from the gate's list: 0 only when no
+    result must fail."""
+    return 1 if bad else 0
 
 
 def main(argv=None):
@@ -407,14 +421,14 @@ def main(argv=None):
         if "crash" in r:
             print(f"CRASH {r['crash']}", file=sys.stderr)
     print(f"  report {report_path}")
-    if bad:
+    if exit_status(bad):
         print(f"[corpus] FAIL: {len(bad)} results must not pass:")
         for c, w in bad:
             print(f"  {c}: {w}")
-        return 1
-    print("[corpus] PASS: every identity result fitted (Magic DRC 0, KLayout 0, LVS match) or no worse than "
-          "its source; no crash; every fitted result clean")
-    return 0
+    else:
+        print("[corpus] PASS: every identity result fitted (Magic DRC 0, KLayout 0, LVS match) or no worse "
+              "than its source; no crash; every fitted result clean")
+    return exit_status(bad)
 
 
 if __name__ == "__main__":

@@ -92,6 +92,26 @@ def _copy_with_subcells(mag: Path, wd: Path, seen=None):
             _copy_with_subcells(sub, wd, seen)
 
 
+def foreign_children(wrapper: str, wd: Path) -> list:
+    """[(cell, folder)] of every child a saved wrapper (.mag text) says Magic
+    read from a folder other than wd ([]: every child is the copy in wd).
+    Magic writes a folder on a `use` line only for a child it did not find
+    beside the parent; a folder naming wd itself (absolute, or relative to
+    the wrapper's own folder) is the copy."""
+    wd = Path(wd).resolve()
+    out = []
+    for ln in wrapper.splitlines():
+        t = ln.split()
+        if t[:1] != ["use"] or len(t) < 4:
+            continue
+        where = Path(os.path.expanduser(os.path.expandvars(t[3])))
+        if not where.is_absolute():
+            where = wd / where
+        if where.resolve() != wd:
+            out.append((t[1], t[3]))
+    return out
+
+
 def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
     """Magic drc(full) of the cell between two taps (flattened) and, in the
     same run, its LVS extraction and its GDS (wd/<name>.gds, for the deck).
@@ -121,10 +141,10 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
     wrap = wd / f"{top}.mag"
     if not wrap.exists():
         raise VerifyError(f"{mag}: Magic wrote no wrapper (log {wd}/_verify.log)")
-    for ln in wrap.read_text().splitlines():
-        t = ln.split()
-        if t and t[0] == "use" and len(t) > 3:
-            raise VerifyError(f"{mag}: Magic read {t[1]} from {t[3]}, not the copy in {wd}")
+    foreign = foreign_children(wrap.read_text(), wd)
+    if foreign:
+        raise VerifyError(f"{mag}: Magic read " + ", ".join(f"{c} from {f}" for c, f in foreign)
+                          + f", not the copy in {wd}")
     try:
         n, why = magic.parse_drc(out)
     except RuntimeError as e:
@@ -138,10 +158,14 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
 
 def lvs(lay: Path, lay_name: str, ref: Path, ref_name: str, wd: Path):
     """(ok, message): netgen of two extracted netlists; device-free cells by pins."""
-    if not re.search(r"^[XM]", _body(ref, ref_name), re.M) and not re.search(r"^[XM]", _body(lay, lay_name), re.M):
-        pl, pr = signoff.subckt_ports(lay, lay_name), signoff.subckt_ports(ref, ref_name)
-        return (pl == pr), ("pins match (no devices)" if pl == pr else f"pins differ: {pl} vs source {pr}")
+    if device_free(lay, lay_name) and device_free(ref, ref_name):
+        return signoff.ports_verdict(signoff.subckt_ports(lay, lay_name), signoff.subckt_ports(ref, ref_name))
     return signoff.netgen_lvs(lay, lay_name, ref, ref_name, wd)
+
+
+def device_free(sp: Path, name: str) -> bool:
+    """Does the extracted .subckt hold no device (no X or M line)?"""
+    return not re.search(r"^[XM]", _body(sp, name), re.M)
 
 
 def _body(sp: Path, name: str) -> str:
@@ -238,21 +262,36 @@ def deck(items, work: Path, threads=None, log=None):
     threads = threads or len(os.sched_getaffinity(0))
     files = sorted({str(Path(g).resolve()) for g, _ in items.values()})
     res = kdrc.check(files, threads=threads, workdir=str(work), log=log or (lambda m: None))
-    if res.counts.get(kdrc.UNPLACED):
-        raise VerifyError(f"KLayout deck: {sum(res.counts[kdrc.UNPLACED].values())} marker(s) in no cell "
-                          f"of the batch ({res.counts[kdrc.UNPLACED]}; report {res.reports[0]})")
+    return deck_counts(res.counts, items, res.reports[0] if res.reports else "-")
+
+
+def deck_counts(counts: dict, items, report="-"):
+    """The deck's counts ({key: {rule: n}} of kdrc, a marker in no cell
+    under kdrc.UNPLACED) -> {item key: {context: {rule: n}}}.  Every marker
+    counts: one in no cell of the batch, or a context the deck did not
+    report, is a fault (VerifyError)."""
+    from .. import kdrc
+    lost = counts.get(kdrc.UNPLACED) or {}
+    if lost:
+        raise VerifyError(f"KLayout deck: {sum(lost.values())} marker(s) in no cell "
+                          f"of the batch ({lost}; report {report})")
     out = {}
     for key, (g, tag) in items.items():
         g = str(Path(g).resolve())
         d = {}
         for ctx in CONTEXTS:
             top = f"{tag}__{ctx}"
-            got = res.counts.get(f"{g}::{top}", res.counts.get(top))
+            got = counts.get(f"{g}::{top}", counts.get(top))
             if got is None:
                 raise VerifyError(f"KLayout deck: no result for {top} of {g}")
             d[ctx] = dict(got)
         out[key] = d
     return out
+
+
+def deck_total(d: dict) -> int:
+    """Markers of one cell over its contexts ({context: {rule: n}})."""
+    return sum(sum(c.values()) for c in d.values())
 
 
 def deck_words(d: dict) -> str:
@@ -285,9 +324,13 @@ def verify(out: Path, row: str, ref: dict, wd: Path, tapdir: Path, rt=None):
     n, why, sp = drc_and_extract(out, tap, wd)
     ctx = contexts(wd / f"{out.stem}.gds", out, tap, wd / "contexts.gds", _tag(out.stem))
     ok_lvs, msg = lvs(sp, out.stem, ref["netlist"], ref["name"], wd)
-    hint = []
-    if rt is not None:
-        from . import checks, model
-        hint = checks.hint_spacing(model.read(out, rt.known_types()), rt)
+    hint = hint_check(out, rt) if rt is not None else []
     return {"drc": n, "drc_why": why, "lvs_ok": ok_lvs, "lvs": msg, "hint": hint,
             "deck_gds": str(ctx), "deck_tag": _tag(out.stem), "ok": n == 0 and ok_lvs and not hint}
+
+
+def hint_check(mag: Path, rt) -> list:
+    """hvtp.4 of a written cell (fustr.retarget.checks.hint_spacing on the
+    .mag as written): its violations, [] when clean."""
+    from . import checks, model
+    return checks.hint_spacing(model.read(mag, rt.known_types()), rt)

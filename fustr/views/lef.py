@@ -257,12 +257,7 @@ def main(argv=None):
         site.write_text(site_lef(a.row))
         print(f"[lef] {out}: {text.count(chr(10) + 'MACRO ')} macros; {site}: SITE "
               f"{template(a.row)['site']['name']}; not in this row: {' '.join(sorted(bad)) or '-'}")
-        from .lefcheck import check
-        err, n = check(out, rb / "gds")
-        for e in err:
-            print(f"[lef] LEF-vs-layout: {e}", file=sys.stderr)
-        print(f"[lef] LEF-vs-layout check: {n} macros, {len(err)} errors")
-        return 1 if err else 0
+        return check_stage(out, rb / "gds")
     a.build = a.build or str(ROOT / "build" / "lef")
     text, bad = generate(Path(a.build), jobs=a.j)
     out = Path(a.out or LEF_OUT)
@@ -270,14 +265,24 @@ def main(argv=None):
     out.write_text(text)
     n = text.count("\nMACRO ")
     print(f"[lef] {out}: {n} macros")
-    for c, e in sorted(bad.items()):
-        print(f"[lef] WARNING {c} not drawn: {e}", file=sys.stderr)
+    return check_stage(out, Path(a.build) / "gds", bad)
+
+
+def stage_faults(err, not_drawn) -> list[str]:
+    """Why `make lef` fails ([]: it passes): LEF-vs-layout errors (lefcheck, which
+    counts a run that checked no macro as an error) and drawn-row cells that
+    did not draw (their macros are missing from the LEF)."""
+    return list(err) + [f"{c} not drawn: {e}" for c, e in sorted(dict(not_drawn).items())]
+
+
+def check_stage(out: Path, gdsdir: Path, not_drawn=()) -> int:
     from .lefcheck import check
-    err, n = check(out, Path(a.build) / "gds")
-    for e in err:
-        print(f"[lef] LEF-vs-layout: {e}", file=sys.stderr)
-    print(f"[lef] LEF-vs-layout check: {n} macros, {len(err)} errors")
-    return 1 if err else 0
+    err, n = check(out, gdsdir)
+    bad = stage_faults(err, not_drawn)
+    for e in bad:
+        print(f"[lef] FAIL {e}", file=sys.stderr)
+    print(f"[lef] LEF-vs-layout check: {n} macros, {len(err)} errors; {len(bad)} fault(s)")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,133 @@
+"""The one list of what is not met or not built.
+
+Two sources, one table:
+
+- `unmet.yaml` (committed, at the top of the checkout): every row, cell, corner
+  and planted fault of the user's brief (../shared/spec/REQUIREMENTS.md) that
+  is not built yet, each with where the brief asks for it;
+- records the stages write while they run (`record(source, rows)` ->
+  build/unmet/<source>.json): every figure a stage measured and did not meet
+  (a block's negative slack, a cell that does not fit the row, CI over the
+  user's time budget), each row naming the target, its goal, the measured
+  value and where it was measured.  A stage that measured everything and met
+  it records an empty list, which clears its old rows.
+
+`python3 -m fustr.unmet` prints the table (CI prints it last).  It does not
+fail CI by itself; `--strict` exits 1 while the list holds a row (a release
+is cut only from an empty list).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import yaml
+
+from .layout import ROOT
+
+BRIEF = ROOT / "unmet.yaml"
+RECORDS = ROOT / "build" / "unmet"
+FIELDS = ("target", "goal", "measured", "where")
+
+
+class UnmetError(Exception):
+    pass
+
+
+def _check(rows, what):
+    for i, r in enumerate(rows):
+        miss = [k for k in FIELDS if not str(r.get(k, "")).strip()]
+        if miss:
+            raise UnmetError(f"{what}: row {i + 1} has no {', '.join(miss)}: {r}")
+    return rows
+
+
+def record(source: str, rows: list[dict], records: Path = RECORDS) -> Path:
+    """Replace the rows measured by `source` (an empty list: all met)."""
+    _check(rows, f"record {source}")
+    records.mkdir(parents=True, exist_ok=True)
+    p = records / f"{source}.json"
+    p.write_text(json.dumps({"source": source, "rows": rows}, indent=1) + "\n")
+    return p
+
+
+def brief(path: Path = BRIEF) -> list[dict]:
+    """The brief's items not built yet (unmet.yaml)."""
+    try:
+        data = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise UnmetError(f"{path}: missing (the brief's items not built)") from None
+    except yaml.YAMLError as e:
+        raise UnmetError(f"{path}: not YAML: {e}") from None
+    rows = (data or {}).get("not_built")
+    if not isinstance(rows, list):
+        raise UnmetError(f"{path}: no 'not_built' list")
+    return _check([{**r, "source": "not built"} for r in rows], str(path))
+
+
+def collect(path: Path = BRIEF, records: Path = RECORDS) -> list[dict]:
+    out = brief(path)
+    for p in sorted(records.glob("*.json")) if records.is_dir() else []:
+        try:
+            d = json.loads(p.read_text())
+        except json.JSONDecodeError as e:
+            raise UnmetError(f"{p}: not JSON ({e})") from None
+        out += [{**r, "source": d.get("source", p.stem)} for r in _check(d.get("rows", []), str(p))]
+    return out
+
+
+def budget(path: Path = BRIEF) -> dict:
+    """The user's CI budget (unmet.yaml `ci_budget`: seconds, and the fewest cores it must hold on)."""
+    b = (yaml.safe_load(path.read_text()) or {}).get("ci_budget") or {}
+    try:
+        return {"seconds": float(b["seconds"]), "cores": int(b["cores"])}
+    except (KeyError, TypeError, ValueError):
+        raise UnmetError(f"{path}: ci_budget needs numeric 'seconds' and 'cores'") from None
+
+
+def ci_rows(wall: float, cpu: float, cores: int, b: dict) -> list[dict]:
+    """Rows for a CI run over the budget: its own wall time, and on b['cores']
+    cores at least its CPU seconds / b['cores'] (a lower bound)."""
+    rows = []
+    if wall > b["seconds"]:
+        rows.append({"target": f"CI wall time ({cores} cores)", "goal": f"<= {b['seconds']:.0f} s",
+                     "measured": f"{wall:.0f} s", "where": "this CI run (.ci/run)"})
+    if cpu / b["cores"] > b["seconds"]:
+        rows.append({"target": f"CI on {b['cores']} cores", "goal": f"<= {b['seconds']:.0f} s",
+                     "measured": f">= {cpu / b['cores']:.0f} s (CPU {cpu:.0f} s / {b['cores']})",
+                     "where": "this CI run (.ci/run)"})
+    return rows
+
+
+def table(rows) -> str:
+    if not rows:
+        return "Unmet list: empty (every figure met, every item of the brief built)."
+    md = [f"Unmet list: {len(rows)} row(s)", "",
+          "| target | goal | measured | where | source |", "|---|---|---|---|---|"]
+    md += [f"| {r['target']} | {r['goal']} | {r['measured']} | {r['where']} | {r['source']} |" for r in rows]
+    return "\n".join(md)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m fustr.unmet", description=__doc__.split("\n")[0])
+    ap.add_argument("--strict", action="store_true", help="exit 1 while the list holds a row")
+    ap.add_argument("--brief", default=str(BRIEF))
+    ap.add_argument("--records", default=str(RECORDS))
+    ap.add_argument("--ci", nargs=3, type=float, metavar=("WALL_S", "CPU_S", "CORES"),
+                    help="record this CI run's wall and CPU seconds against the budget first")
+    a = ap.parse_args(argv)
+    try:
+        if a.ci:
+            record("ci", ci_rows(a.ci[0], a.ci[1], int(a.ci[2]), budget(Path(a.brief))), Path(a.records))
+        rows = collect(Path(a.brief), Path(a.records))
+    except UnmetError as e:
+        print(f"fustr.unmet: {e}", file=sys.stderr)
+        return 2
+    print(table(rows))
+    return 1 if (a.strict and rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

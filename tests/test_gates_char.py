@@ -1,0 +1,480 @@
+"""Every gate of characterisation (fustr/char) can fail (issue 20).
+
+For each pass/fail decision: a case just inside its limit that passes and one
+just outside that fails, on each side and of each kind, and for a strict limit
+the value exactly on it.  The limits are read by the gates from the committed
+fustr/char/bench.yaml; the test values here are fixed numbers, so loosening a
+limit there (0.10 -> 0.11) makes a test fail (tests/mutations/char.yaml).
+
+Fast: no ngspice, OpenSTA or Magic run.  Tool output comes from
+tests/fixtures/char/ (real runs, recorded by its record.py); iverilog compiles
+one committed model (milliseconds)."""
+import copy
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from fustr import circuits as C
+from fustr.char import benches, check, extract, liberty, libchar, report, run, spice, verilog, views
+from fustr.char import cellinfo as ci
+from fustr.char.row import Row, bench
+from fustr.layout import ROOT
+
+FIX = Path(__file__).parent / "fixtures" / "char"
+REC = json.loads((FIX / "record.json").read_text())
+VDD = 1.8
+
+
+def fixture(name):
+    return (FIX / f"{name}.txt").read_text()
+
+
+# ---- re-simulation check (check.arc_within): |sim - table| <= 10 % x sim ----------------
+
+@pytest.mark.parametrize("table, sim, ok", [
+    (109.0, 100.0, True),     # table slower than the re-simulation by 9 %
+    (111.0, 100.0, False),    # by 11 %
+    (91.0, 100.0, True),      # table faster by 9 %
+    (89.0, 100.0, False),     # by 11 %
+    (110.0, 100.0, True),     # on the limit: "within 10 %" includes it
+    (90.0, 100.0, True),
+])
+def test_recheck_arc_tolerance(table, sim, ok):
+    got, rel = check.arc_within(table, sim)
+    assert got is ok, (table, sim, rel)
+    assert rel == pytest.approx(abs(table - sim) / sim)
+
+
+@pytest.mark.parametrize("sim", [None, 0.0, -100.0, float("nan")])
+def test_recheck_arc_without_a_simulated_delay_fails(sim):
+    assert check.arc_within(100.0, sim)[0] is False
+
+
+def test_recheck_arc_in_seconds():
+    # the units the check uses (Liberty ns -> s, ngspice s): 9 % / 11 % either side
+    assert check.arc_within(109e-12, 100e-12)[0] and check.arc_within(91e-12, 100e-12)[0]
+    assert not check.arc_within(111e-12, 100e-12)[0] and not check.arc_within(89e-12, 100e-12)[0]
+
+
+def _arc(cell, ok):
+    return {"cell": cell, "arc": "A->Y cell_rise", "ok": ok}
+
+
+def test_recheck_exit_all_arcs_within_passes():
+    ok, problems = check.recheck_verdict({"a.lib": [_arc("inv_1", True), _arc("buf_2", True)],
+                                          "b.lib": [_arc("inv_1", True)]})
+    assert ok and problems == []
+
+
+@pytest.mark.parametrize("per_lib", [
+    {"a.lib": [_arc("inv_1", True), _arc("buf_2", False)], "b.lib": [_arc("inv_1", True)]},
+    {"a.lib": [_arc("inv_1", True)], "b.lib": [_arc("inv_1", False)]},
+    {"a.lib": [_arc("inv_1", True)], "b.lib": []},     # a Liberty file with no arc re-simulated
+    {},                                                  # no Liberty file
+], ids=["one-arc-out", "other-file", "file-without-arcs", "no-files"])
+def test_recheck_exit_fails(per_lib):
+    ok, problems = check.recheck_verdict(per_lib)
+    assert not ok and problems
+
+
+# ---- function vectors (views.function_verdict): spice samples vs Icarus -----------------
+
+def _samples():
+    # a clocked cell, three cycles: end of precharge (P) and of evaluate (E)
+    spice_ = {"0P": {"X": "0"}, "0E": {"X": "1"}, "1P": {"X": "0"}, "1E": {"X": "0"},
+              "2P": {"X": "0"}, "2E": {"X": "1"}}
+    icarus = {(int(k[:-1]), k[-1]): dict(v) for k, v in spice_.items()}
+    return spice_, icarus
+
+
+def test_function_no_mismatch_passes():
+    s, ref = _samples()
+    r = views.function_verdict(s, ref)
+    assert r["ok"] and r["mismatches"] == [] and r["n"] == 6
+
+
+@pytest.mark.parametrize("damage", ["flip", "x", "no-icarus-sample", "no-spice-sample",
+                                    "no-spice-output", "no-icarus-output"])
+def test_function_one_mismatch_fails(damage):
+    s, ref = _samples()
+    if damage == "flip":
+        s["1E"]["X"] = "1"
+    elif damage == "x":                  # between the thresholds: never a logic value
+        s["2E"]["X"] = "x"
+    elif damage == "no-icarus-sample":
+        del ref[(2, "E")]
+    elif damage == "no-spice-sample":
+        del s["2E"]
+    elif damage == "no-spice-output":
+        ref[(1, "E")]["X_N"] = "1"
+    else:
+        s["1E"]["X_N"] = "1"
+    r = views.function_verdict(s, ref)
+    assert not r["ok"] and len(r["mismatches"]) == 1, r
+
+
+@pytest.mark.parametrize("samples", [None, {}])
+def test_function_no_samples_fails(samples):
+    r = views.function_verdict(samples, _samples()[1])
+    assert not r["ok"] and r["n"] == 0 and r["mismatches"]
+
+
+def test_function_compare_runs_icarus_on_the_model(tmp_path, need):
+    """The stage's path: the model of inv_1 in Icarus against samples from the spec."""
+    need("iverilog", "vvp")
+    row = Row.load("hd272")
+    seq = ci.sequence("inv_1")
+    good = {f"{j}E": {"Y": str(ci.spec("inv_1", v)["Y"])} for j, v in enumerate(seq)}
+    assert views.compare(row, "inv_1", good, tmp_path / "good")["ok"]
+    bad = copy.deepcopy(good)
+    bad["1E"]["Y"] = "1" if bad["1E"]["Y"] == "0" else "0"
+    r = views.compare(row, "inv_1", bad, tmp_path / "bad")
+    assert not r["ok"] and len(r["mismatches"]) == 1
+    assert not views.compare(row, "inv_1", {}, tmp_path / "none")["ok"]
+
+
+# ---- function samples (benches.sample_level): 0 below 0.20 VDD, 1 above 0.80 VDD ----------
+
+@pytest.mark.parametrize("frac, level", [
+    (0.19, "0"), (0.20, "x"), (0.21, "x"), (0.50, "x"),
+    (0.79, "x"), (0.80, "x"), (0.81, "1"),
+])
+def test_sample_level(frac, level):
+    assert benches.sample_level(frac) == level
+
+
+# ---- tie, decap, tap/fill (views.dc_verdict) ----------------------------------------------
+
+@pytest.mark.parametrize("cell, frac, vdd, ok", [
+    ("tiehi", 0.91, VDD, True), ("tiehi", 0.89, VDD, False), ("tiehi", 0.90, 1.0, False),
+    ("tielo", 0.09, VDD, True), ("tielo", 0.11, VDD, False), ("tielo", 0.10, 1.0, False),
+])
+def test_tie_output_level(cell, frac, vdd, ok):
+    r = views.dc_verdict(cell, {"out_level": frac * vdd, "load_current": 1e-5}, vdd)
+    assert r["ok"] is ok, r
+    assert bool(r["mismatches"]) is not ok
+
+
+@pytest.mark.parametrize("cell", ["tiehi", "tielo", "decap", "tap", "fill_1"])
+def test_dc_without_result_fails(cell):
+    assert not views.dc_verdict(cell, {}, VDD)["ok"]
+    assert not views.dc_verdict(cell, {"leakage": 1e-12}, VDD)["ok"]
+
+
+@pytest.mark.parametrize("cap, ok", [(1e-18, True), (2e-15, True), (0.0, False), (-1e-18, False),
+                                     (float("nan"), False)])
+def test_decap_capacitance(cap, ok):
+    assert views.dc_verdict("decap", {"capacitance": cap, "leakage": 1e-12}, VDD)["ok"] is ok
+
+
+@pytest.mark.parametrize("cell", ["tap", "fill_1", "fill_4"])
+@pytest.mark.parametrize("current, ok", [
+    (0.9e-9, True), (1.1e-9, False),          # 0.9 / 1.1 nA: the limit is 1 nA
+    (-0.9e-9, True), (-1.1e-9, False),        # either direction
+    (1.0e-9, False),                          # "below": the limit itself fails
+    (float("nan"), False),
+])
+def test_passive_current(cell, current, ok):
+    assert views.dc_verdict(cell, {"current": current, "leakage": current * VDD}, VDD)["ok"] is ok
+
+
+# ---- OpenSTA (views.sta_verdict), on recorded OpenSTA 3.1.0 output ---------------------------
+
+OUTS = REC["sta_clean"]["outputs"]
+
+
+def test_sta_fixture_is_what_the_stage_asks_for():
+    # the recorded run timed the outputs the stage expects for its three cells
+    assert OUTS == views.sta_outputs(["inv_1", "dom_or4_1", "dcvs_and2_1", "tiehi"])
+
+
+def test_sta_clean_passes():
+    r = views.sta_verdict(fixture("sta_clean"), REC["sta_clean"]["returncode"], OUTS)
+    assert r["ok"] and r["outputs_timed"] == len(OUTS), r
+    assert not r["errors"] and not r["warnings"] and not r["unpathed_outputs"]
+
+
+def _drop_line(log, text):
+    lines = log.splitlines(keepends=True)
+    assert sum(ln.strip() == text for ln in lines) == 1
+    return "".join(ln for ln in lines if ln.strip() != text)
+
+
+def _drop_chunk(log, out):
+    """The log without the path report of `out` (its marker line up to the next)."""
+    a = log.index(f"{views.STA_PATH} {out}\n")
+    b = log.index("FUSTR_", a + 1)
+    return log[:a] + log[b:]
+
+
+ERROR_LINE = "Error: cannot read file /nonexistent/fustr.lib."
+
+
+def sta_cases():
+    clean = fixture("sta_clean")
+    rc = REC["sta_clean"]["returncode"]
+    assert ERROR_LINE in fixture("sta_error")
+    return {
+        "real-error-run": (fixture("sta_error"), REC["sta_error"]["returncode"], OUTS),
+        "one-error-line": (clean.replace(f"{views.STA_PATH} ", ERROR_LINE + "\n" + f"{views.STA_PATH} ", 1),
+                           rc, OUTS),
+        "one-warning": (fixture("sta_warning"), REC["sta_warning"]["returncode"], OUTS),
+        "return-code": (clean, 1, OUTS),
+        "no-done-marker": (_drop_line(clean, views.STA_DONE), rc, OUTS),
+        "one-unpathed-output": (fixture("sta_unpathed"), REC["sta_unpathed"]["returncode"],
+                                OUTS + ["u_tiehi/HI"]),
+        "fewer-chunks": (_drop_chunk(clean, OUTS[1]), rc, OUTS),
+        "last-output-unreported": (_drop_chunk(clean, OUTS[-1]).replace(
+            f"{views.STA_PATHS_END}", f"{views.STA_PATH} {OUTS[-1]}\n{views.STA_PATHS_END}"), rc, OUTS),
+        "output-not-asked-for": (clean, rc, OUTS[:-1]),
+    }
+
+
+@pytest.mark.parametrize("case", list(sta_cases()))
+def test_sta_fails(case):
+    log, rc, outs = sta_cases()[case]
+    r = views.sta_verdict(log, rc, outs)
+    assert not r["ok"], (case, r)
+
+
+def test_sta_error_and_warning_are_reported():
+    r = views.sta_verdict(fixture("sta_warning"), 0, OUTS)
+    assert len(r["warnings"]) == 1 and not r["errors"]
+    r = views.sta_verdict(fixture("sta_unpathed"), 0, OUTS + ["u_tiehi/HI"])
+    assert r["unpathed_outputs"] == ["u_tiehi/HI"] and r["outputs_timed"] == len(OUTS)
+
+
+class _TmpRow(Row):
+    tmp: Path = None
+
+    @property
+    def build(self):
+        return self.tmp
+
+
+def test_sta_check_every_liberty_file(tmp_path, monkeypatch):
+    """The stage's loop: OpenSTA (replaced by the recorded runs) once per Liberty file."""
+    row = _TmpRow(**vars(Row.load("hd272")))
+    row.tmp = tmp_path
+    cells = ["inv_1", "dom_or4_1", "dcvs_and2_1", "tiehi"]
+    logs = {}
+
+    def fake_run(cmd, **kw):
+        name = Path(cmd[-1]).stem
+        return SimpleNamespace(stdout=logs[name], stderr="", returncode=0)
+    monkeypatch.setattr(views.subprocess, "run", fake_run)
+    logs.update(tt=fixture("sta_clean"), ss=fixture("sta_clean"))
+    assert views.sta_check(row, cells, ["tt.lib", "ss.lib"])["ok"]
+    logs["ss"] = fixture("sta_warning")
+    r = views.sta_check(row, cells, ["tt.lib", "ss.lib"])
+    assert not r["ok"] and r["libs"]["tt.lib"]["ok"] and not r["libs"]["ss.lib"]["ok"]
+    assert not views.sta_check(row, cells, [])["ok"]          # no Liberty file: nothing timed
+
+
+# ---- ngspice log (spice.log_errors) -------------------------------------------------------
+
+def test_ngspice_clean_log_has_no_error():
+    assert REC["ngspice_clean"]["returncode"] == 0
+    assert spice.log_errors(fixture("ngspice_clean")) == []
+
+
+@pytest.mark.parametrize("keep", ["Error on line", "Simulation interrupted", "Error: incomplete"])
+def test_ngspice_one_error_line_fails(keep):
+    # each error line of the recorded failing run, alone in the clean log
+    line = next(ln for ln in fixture("ngspice_error").splitlines() if keep in ln)
+    assert spice.log_errors(fixture("ngspice_clean") + line + "\n") == [line]
+
+
+def test_ngspice_error_run_fails():
+    assert len(spice.log_errors(fixture("ngspice_error"))) == 3
+
+
+# ---- the exit of `python3 -m fustr.char` (run.char_verdict) ---------------------------------
+
+CELLS = ["dom_or4_1", "inv_1", "tiehi"]
+
+
+def _good_run():
+    cfg = bench()
+    function = {k: {c: {"ok": True, "mismatches": [], "n": 1} for c in CELLS} for k in cfg["liberty_corners"]}
+    views_ = {"liberty": {k: {"path": f"{k}.lib", "cells": list(CELLS), "missing": []}
+                          for k in cfg["liberty_corners"]},
+              "verilog": [f"{c}.v" for c in CELLS],
+              "iverilog": {"ok": True, "messages": ""},
+              "sta": {"ok": True, "libs": {"tt.lib": {"ok": True}}}}
+    return {"cells": list(CELLS), "failures": [], "function": function, "views": views_}
+
+
+def test_char_exit_good_run_passes():
+    ok, problems = run.char_verdict(**_good_run())
+    assert ok and problems == []
+
+
+def _bad(what):
+    r = _good_run()
+    # the function corners of the spec (bench.yaml function_corners): tt and ss
+    if what == "job-failure":
+        r["failures"] = [("inv_1", "liberty", "ngspice reported errors")]
+    elif what == "function-mismatch-tt":
+        r["function"]["tt"]["inv_1"]["ok"] = False
+    elif what == "function-mismatch-ss":
+        r["function"]["ss"]["dom_or4_1"]["ok"] = False
+    elif what == "function-corner-missing":
+        del r["function"]["ss"]
+    elif what == "function-cell-missing":
+        del r["function"]["tt"]["tiehi"]
+    elif what == "no-views":                       # STA did not run: not a pass
+        r["views"] = None
+    elif what == "sta-missing":
+        del r["views"]["sta"]
+    elif what == "sta-fails":
+        r["views"]["sta"] = {"ok": False, "libs": {"tt.lib": {"ok": False}}}
+    elif what == "iverilog-fails":
+        r["views"]["iverilog"]["ok"] = False
+    elif what == "liberty-cell-missing":
+        lv = r["views"]["liberty"]["ss"]
+        lv["cells"].remove("inv_1")
+        lv["missing"] = ["inv_1"]
+    elif what == "liberty-corner-missing":
+        del r["views"]["liberty"]["ff"]
+    elif what == "no-cells":                     # nothing characterised, all else consistent
+        r["cells"] = []
+        r["function"] = {k: {} for k in r["function"]}
+        for lv in r["views"]["liberty"].values():
+            lv["cells"] = []
+    return r
+
+
+CHAR_BAD = ["job-failure", "function-mismatch-tt", "function-mismatch-ss",
+            "function-corner-missing", "function-cell-missing", "no-views", "sta-missing", "sta-fails",
+            "iverilog-fails", "liberty-cell-missing", "liberty-corner-missing", "no-cells"]
+
+
+@pytest.mark.parametrize("what", CHAR_BAD)
+def test_char_exit_fails(what):
+    ok, problems = run.char_verdict(**_bad(what))
+    assert not ok and problems, what
+
+
+def test_char_exit_code(monkeypatch, tmp_path, capsys):
+    """finish() returns the verdict as the exit status (views and report stubbed)."""
+    row = _TmpRow(**vars(Row.load("hd272")))
+    row.tmp = tmp_path
+    good = _good_run()
+    monkeypatch.setattr(views, "function_compare", lambda *a: good["function"])
+    monkeypatch.setattr(views, "write_all", lambda *a: copy.deepcopy(good["views"]))
+    monkeypatch.setattr(report, "write", lambda *a: None)
+    a = SimpleNamespace(no_views=False, from_results=False)
+    res = {"cells": CELLS, "sessions": {}, "meta": {"seconds_sim": 0}}
+    assert run.finish(row, copy.deepcopy(res), [], 0.0, a) == 0
+    assert run.finish(row, copy.deepcopy(res), [("inv_1", "liberty", "x")], 0.0, a) == 1
+    a.no_views = True                                 # no views: no STA result, no pass
+    assert run.finish(row, copy.deepcopy(res), [], 0.0, a) == 1
+
+
+# ---- Verilog models compile (verilog.compile_check) ----------------------------------------
+
+def test_iverilog_compile_check(tmp_path, need):
+    need("iverilog")
+    good = ROOT / "views" / "hd272" / "verilog" / "fustr_hd__inv_1.v"
+    assert verilog.compile_check([good])[0]
+    bad = tmp_path / good.name
+    bad.write_text(good.read_text().replace("endmodule", "endmodul", 1))
+    assert not verilog.compile_check([bad])[0]
+
+
+# ---- minimum precharge try (benches.precharge_try_ok): X < 0.10 VDD and rail > 0.90 VDD -------
+
+@pytest.mark.parametrize("out_end, rail_end, ok", [
+    (0.09, 0.91, True),
+    (0.11, 0.91, False), (0.10, 0.91, False),
+    (0.09, 0.89, False), (0.09, 0.90, False),
+])
+def test_precharge_try(out_end, rail_end, ok):
+    assert benches.precharge_try_ok(out_end, rail_end) is ok
+
+
+# ---- keeper hold (benches.hold_ok): rail > 0.80 VDD and output < 0.10 VDD --------------------
+
+@pytest.mark.parametrize("rail, out, vdd, ok", [
+    (0.81, 0.09, VDD, True),
+    (0.79, 0.09, VDD, False), (0.80, 0.09, 1.0, False),
+    (0.81, 0.11, VDD, False), (0.81, 0.10, 1.0, False),
+])
+def test_keeper_hold(rail, out, vdd, ok):
+    assert benches.hold_ok(rail * vdd, out * vdd, vdd) is ok
+
+
+# ---- setup/hold criterion (libchar): push-out 10 %, glitch 0.10 VDD, settled 0.90 VDD ---------
+
+PUSH = bench()["liberty"]["pushout"]
+
+
+@pytest.mark.parametrize("delay, ok", [(109.0, True), (111.0, False), (110.5, False), (95.0, True)])
+def test_constraint_pushout(delay, ok):
+    assert (libchar.constraint_score({"delay": delay, "glitch": -1}, 100.0, PUSH) <= 0) is ok
+
+
+@pytest.mark.parametrize("peak, ok", [(0.09, True), (0.11, False), (0.105, False)])
+def test_constraint_glitch(peak, ok):
+    g = libchar.glitch_margin([0.01, peak], 1.0)
+    assert (libchar.constraint_score({"peaks": [peak], "glitch": g}, None, PUSH) <= 0) is ok
+    assert (libchar.glitch_margin([peak * VDD], VDD) <= 0) is ok
+
+
+def test_constraint_unsettled_output_fails():
+    assert libchar.constraint_score({"delay": None, "score": float("inf")}, 100.0, PUSH) == float("inf")
+
+
+@pytest.mark.parametrize("frac, ok", [(0.91, True), (0.90, True), (0.89, False)])
+def test_settled(frac, ok):
+    assert libchar.settled(frac * 1.0, 1.0) is ok
+    assert libchar.settled(frac * VDD, VDD) is ok
+
+
+def test_constraint_boundary_uses_the_criterion():
+    m = lambda d: {"delay": d, "glitch": -1}
+    val, how = libchar.Char.boundary([(3.0, m(100.0)), (2.0, m(109.0)), (1.0, m(111.0))], 100.0, PUSH)
+    assert how == "interpolated" and 1.0 < val < 2.0
+    assert libchar.Char.boundary([(3.0, m(111.0)), (2.0, m(100.0))], 100.0, PUSH)[0] is None
+    val, how = libchar.Char.boundary([(3.0, m(100.0)), (2.0, m(109.0))], 100.0, PUSH)
+    assert val == 2.0
+
+
+# ---- bulk-driven keeper verdict in the report (report.keeper_ok) ---------------------------
+
+@pytest.mark.parametrize("i_hold, i_ref, hold, ok", [
+    (0.9e-11, 1e-11, True, True),
+    (1.1e-11, 1e-11, True, False),
+    (1e-11, 1e-11, True, False),           # "below": equal fails
+    (0.9e-11, 1e-11, False, False),        # the hold test failed
+    (0.9e-11, None, True, False),          # no reference
+])
+def test_keeper_verdict(i_hold, i_ref, hold, ok):
+    assert report.keeper_ok(i_hold, i_ref, hold) is ok
+
+
+# ---- extraction pins (extract.missing_pins) -----------------------------------------------
+
+def test_extracted_pins():
+    pins = C.CELLS["dom_or4_1"]["pins"]
+    assert extract.missing_pins("dom_or4_1", list(pins) + ["VPWR", "VGND"]) == []
+    assert extract.missing_pins("dom_or4_1", [p for p in pins if p != "CLK"]) == ["CLK"]
+    assert extract.missing_pins("tap", []) == []          # no devices: nothing to extract
+
+
+# ---- Liberty tables complete (liberty._grid) ----------------------------------------------
+
+def test_liberty_table_complete():
+    pts = {(i, j): {"rise": {"delay": i + j / 10}} for i in range(2) for j in range(2)}
+    assert liberty._grid(pts, 2, 2, "rise", "delay", "c", "A->X") == [[0.0, 0.1], [1.0, 1.1]]
+    for hole in ("point", "value"):
+        p2 = copy.deepcopy(pts)
+        if hole == "point":
+            del p2[(1, 0)]
+        else:
+            p2[(0, 1)]["rise"]["delay"] = None
+        with pytest.raises(ValueError):
+            liberty._grid(p2, 2, 2, "rise", "delay", "c", "A->X")

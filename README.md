@@ -34,7 +34,9 @@ make char-both                      # both rows side by side: extraction, ngspic
                                     #   OpenSTA, recheck (= make char, make char ROW=hd238 MAG=build/hd238/mag)
 git diff --exit-code -- views/*/lib # committed Liberty equals the regenerated one
 make blocks-all                     # OpenROAD blocks of both rows side by side (= make blocks, make blocks-hs)
+make mutants                        # every gate can fail: each mutation of tests/mutations/*.yaml caught
 make test
+python3 -m fustr.unmet              # last: the one list of what is not met or not built (make unmet)
 ```
 
 `.ci/run` prints a timing line per stage, the total with the core count, and the CPU time
@@ -50,6 +52,47 @@ where a fixed process count (six, one per 3.5 GiB, before) left cores idle besid
 4 GB Liberty decks of the DCVS cells. The four routed blocks of both rows also run side
 by side (`make blocks-all`). Measured stage times are in the CI log and in the closing
 note of each landing; see "CI timing" at the end.
+
+## Gates, and the proof that each can fail (`make mutants`)
+
+Every pass/fail decision of the stages (a Magic DRC count, netgen's verdict, a KLayout count,
+a LEF rectangle on its shape, a re-simulated arc within tolerance, a block's slack, ...) is a
+small function that the stage calls and the tests call too; no verdict lives only inside a
+`main`. Each has a test pair in `tests/test_gates_*.py`: a case just inside its limit that passes
+and one just outside that fails, on each side and of each kind (DRC 0 / 1; LVS match / one W or
+L one grid step off, two pins swapped, a pin missing, a device missing; LEF pin on its shape /
+0.005 um off; SIZE equal / one grid step off; ...). The tests run no tool: netgen's output is
+recorded in `tests/fixtures/netgen/` (`record.sh` re-records it), layouts are written by the test.
+
+LVS is netgen's unique match with no property error, **and** every device's W and L equal to the
+nm in both netlists (`fustr.signoff.wl_verdict`): the kit's netgen setup lets W and L differ by
+1 %, which lets a 0.64 um device drawn 0.645 um through.
+
+KLayout markers: every marker of a deck run counts, in the cell it falls in or, if it falls in
+none, against the run (`fustr.kdrc.attribute`, `flow.run_faults`); a unit the deck never saw
+counts as "not run", never as 0.
+
+`make mutants` (`python3 tests/mutate.py`; in CI) proves the tests can fail: for every gate of
+`tests/mutations/*.yaml` it runs the gate's own tests on a scratch copy of the checkout
+(`build/mutants/`), then applies each mutation alone (`always-pass`: the decision made to pass
+whatever it gets; `one-step`: its limit loosened one step, in code or in a data file) and
+requires a test to fail; a mutation whose text is not in its file exactly once, or that breaks
+collection, is an error, not a catch. It prints `gates: N; mutations caught M/M`. The format is
+in `tests/mutations/README.md`.
+
+Measured (2026-12-17, this machine, `taskset -c 0,1 python3 tests/mutate.py -j 2`, a
+characterisation running beside it): 86 gates (sign-off 20, retargeter 23, characterisation 19,
+blocks 24), 237 mutations caught 237/237 (always-pass 173/173, one-step 64/64) in 125 s on 2 cores.
+
+## The unmet list (`python3 -m fustr.unmet`)
+
+One table of every figure not met and every item of the brief not built: `unmet.yaml` holds the
+brief's items not built yet (the 3.33 um row, Monte Carlo, the -40..125 C sweep) and the user's CI
+budget (3600 s, on 2 cores); the stages record what they measured and did not meet in
+`build/unmet/<source>.json` (`fustr.unmet.record`): `make hd238` every cell that does not fit,
+the blocks every negative setup or hold slack (the block's result is then `unmet`, not `pass`),
+CI its own wall time and CPU seconds / 2 against the budget. `.ci/run` prints the list last; it
+does not fail CI by itself (`--strict` exits 1 while it holds a row).
 
 ## Characterisation (`make char`, issue 4)
 
@@ -72,7 +115,19 @@ note of each landing; see "CI timing" at the end.
   with one instance of every cell;
 - reports: `reports/char.md` (one column per row), `reports/char_<row>.csv` (every figure),
   `reports/datasheets/<row>/<cell>.md` (layout PNG, xschem schematic SVG, pins, timing, clock cost);
-- the check re-simulates one arc per cell of every Liberty file and fails beyond 10 %.
+- the check re-simulates one arc per cell of every Liberty file and fails beyond 10 % of the
+  simulated value, on the fast and on the slow side (`check.arc_within`); a Liberty file with no
+  arc checked fails.
+
+What fails `make char` (`fustr.char.run.char_verdict`, each a function with its test pair in
+`tests/test_gates_char.py`): a failed job; a function-vector mismatch at tt or ss (a sample or an
+output present on one side only counts); a corner or cell missing from the function runs or the
+Liberty; iverilog failing on a model; OpenSTA with an error or warning, no closing marker, an output
+without a path, or an output timed that was not asked for; a missing STA result (`--no-views`
+therefore exits 1). Cells with no logic: tiehi above `tie_hi_min_frac` (0.90) x VDD, tielo below
+`tie_lo_max_frac` (0.10), decap capacitance > 0, tap/fill VPWR-VGND current below
+`passive_max_current`, all in `fustr/char/bench.yaml`; a missing value fails. The recorded OpenSTA and
+ngspice output the tests read is in `tests/fixtures/char/` (`record.py`).
 
 Bench conditions are data in `fustr/char/bench.yaml`. `make char ROW=hd238 MAG=build/hd238/mag`
 runs the same flow on the retargeted row. `make char-ci` is the reduced CI mode: 2 x 2 Liberty
@@ -96,7 +151,10 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `fustr/kitxor.py` | diff/poly/met1 XOR against same-width kit cells |
 | `fustr/magio.py` | .mag reader/writer (errors name file and line) |
 | `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
-| `fustr/flow.py` | the `make` flow and its report |
+| `fustr/flow.py` | the `make` flow and its report; the verdicts of a cell, an array and a run (`cell_faults`, `array_faults`, `run_faults`) |
+| `fustr/unmet.py`, `unmet.yaml` | the one list of what is not met or not built; the brief's items not built and the CI budget |
+| `tests/mutate.py`, `tests/mutations/` | the mutation check (`make mutants`): every gate and the mutations its tests must catch |
+| `tests/fixtures/` | inputs from elsewhere: recorded tool output (netgen) for the gate tests |
 | `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> another row (`fustr retarget`, `python3 -m fustr.retarget`): `read`, `constraints`, `solve`, `implants`, `write`, `verify`; `corpus` (the kit corpus, `make corpus`) |
 | `fustr/cli.py`, `pyproject.toml`, `fustr_build.py` | the `fustr` command (`pip install .`; the build backend, standard library only) |
 | `tests/cases/kit_corpus_ci.txt` | the kit cells CI retargets (`make corpus-ci`) |
