@@ -317,28 +317,25 @@ ratio, checks) and the retargeting time of the library and of synthetic 10x/100x
 
 ## CI timing
 
-Clean clone of commit 1e8cd23 (issue 19: the KLayout deck in the retargeter's verification),
-`CI=true bash .ci/run` with an empty HOME, this machine (8 cores, 23 GiB), 2026-12-17:
-**rc 0, total 3709 s (62 min)**, over the user's 60-minute budget, inside the 120-minute limit.
+Clean clone of commit e747124 (issue 20: every gate can fail), `CI=true bash .ci/run` with an
+empty HOME, this machine (8 cores, 23 GiB), 2026-12-17: **rc 0, total 2004 s (33 min)**, inside the
+user's 60-minute budget on 8 cores; CPU time of all stages 10 066 s, so on 2 cores at least
+5 033 s (84 min): a row of the unmet list, which CI prints last.
 
-| stage | s (1e8cd23) | s (0285723, 2026-12-16) |
+| stage | s (e747124) | s (1e8cd23) |
 |---|---|---|
-| deps | 3 | 2 |
-| hd272 cells + arrays + checks | 55 | 29 |
-| hd238 retarget (verification with Magic, KLayout deck, LVS) + sign-off | 104 | 45 |
-| kit corpus subset: 76 kit cells to hd272 and hd238, verified (deck included) | 94 | 36 |
-| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 9 | 5 |
-| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 2340 | 1039 |
+| deps | 2 | 3 |
+| hd272 cells + arrays + checks | 21 | 55 |
+| hd238 retarget (verification with Magic, KLayout deck, LVS) + sign-off | 41 | 104 |
+| kit corpus subset: 76 kit cells to hd272 and hd238, verified (deck included) | 40 | 94 |
+| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 4 | 9 |
+| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 1212 | 2340 |
 | committed Liberty unchanged | 0 | 0 |
-| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 315 | 164 |
-| make test (211 tests; 176 before) | 788 | 208 |
-| CPU time of all stages (user + system) | 19019 | 8385 |
+| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 176 | 315 |
+| mutation check (86 gates, 237 mutations) | 34 | - |
+| make test (504 tests; 211 before) | 474 | 788 |
+| CPU time of all stages (user + system) | 10066 | 19019 |
 
-Characterisation is unchanged by this commit (same Liberty: "committed Liberty unchanged" passes);
-its time follows the host: the hd272 tt corner session, one single-threaded ngspice run, took
-662 s on 2026-12-16 and about twice that today. The retargeting stages and the tests grew with the
-deck: every verification now runs the kit's KLayout deck (about 8 s to start, once per command or
-per 40 corpus cells), and the tests run the command line and the verification on purpose.
-
-On 2 cores the list cannot hold 60 minutes: the stages use 8 400-19 000 CPU-seconds, so two
-cores need at least 70-160 min. Characterisation is most of it (issue 13).
+The Liberty is unchanged by this commit ("committed Liberty unchanged" passes); the stage times
+follow the host's load (the 1e8cd23 run was on a slower day: its hd272 tt corner session took
+about twice as long as on 2026-12-16). Characterisation is most of the CPU time (issue 13).
