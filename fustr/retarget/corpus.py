@@ -332,8 +332,8 @@ def gate(recs, strict=False):
             if x.outcome == "unverified":
                 bad.append((r["cell"], f"{row}: left unverified"))
             # a cell the retargeter calls fitted is verified clean
-            elif x.outcome == "fitted" and fitted_unclean(x):
-                bad.append((r["cell"], f"{row}: {fitted_unclean(x)}"))
+            elif x.outcome == "fitted" and (why := fitted_unclean(x)):
+                bad.append((r["cell"], f"{row}: {why}"))
         x = r.get("hd272")
         if x is not None and x.outcome != "fitted":
             if source_flagged_ok(r, x):

@@ -80,9 +80,9 @@ requires a test to fail; a mutation whose text is not in its file exactly once, 
 collection, is an error, not a catch. It prints `gates: N; mutations caught M/M`. The format is
 in `tests/mutations/README.md`.
 
-Measured (2026-12-17, this machine, `taskset -c 0,1 python3 tests/mutate.py -j 2`, a
-characterisation running beside it): 86 gates (sign-off 20, retargeter 23, characterisation 19,
-blocks 24), 237 mutations caught 237/237 (always-pass 173/173, one-step 64/64) in 125 s on 2 cores.
+Measured (2026-12-17, this machine, `taskset -c 0,1 python3 tests/mutate.py -j 2`): 86 gates
+(sign-off 20, retargeter 23, characterisation 19, blocks 24), 236 mutations caught 236/236
+(always-pass 172/172, one-step 64/64) in 163 s on 2 cores.
 
 ## The unmet list (`python3 -m fustr.unmet`)
 
@@ -332,7 +332,7 @@ user's 60-minute budget on 8 cores; CPU time of all stages 10 066 s, so on 2 cor
 | char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 1212 | 2340 |
 | committed Liberty unchanged | 0 | 0 |
 | blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 176 | 315 |
-| mutation check (86 gates, 237 mutations) | 34 | - |
+| mutation check (86 gates, 236 mutations) | 34 | - |
 | make test (504 tests; 211 before) | 474 | 788 |
 | CPU time of all stages (user + system) | 10066 | 19019 |
 
