@@ -95,24 +95,56 @@ class TechTypes:
     """Paint types of a Magic technology file, read at run time: every name
     of the `types` section (the first is the name Magic writes, the others
     are aliases of it) and the single-type entries of the `aliases` section.
-    `canon(name)` gives the written name, or None for an unknown name."""
+    `canon(name)` gives the written name, or None for an unknown name.
+
+    `mask_types()` / `is_mask(name)`: the types Magic writes to masks, read
+    from the `cifoutput` section's `style gdsii` (the style of `gds write`):
+    every type its `layer` / `templayer` / `labellayer` statements and their
+    operations name (and, and-not, or, the overlapping / interacting family,
+    bloat-or / -max / -min, bloat-all, net, bridge-lim), with aliases of
+    several types expanded and `*type` taken as the type and every contact
+    type having it as a residue (the `contact` section), as Magic does.  A
+    `*` standing alone in a bloat (bloat into every type, whichever it is)
+    names no type.  The `labels` statement is not counted: it writes text of
+    a type's labels, no geometry of its paint.  A type named nowhere there
+    (sky130A: `comment`) is non-mask: its paint reaches no mask layer."""
+
+    # cifoutput operations naming layers, and which of their arguments do
+    # (argument positions after the operation's name; "rest/2": every other
+    # argument from there on, the others being distances)
+    CIF_LAYER_ARGS = {
+        "and": (1,), "and-not": (1,), "or": (1,),
+        "overlapping": (1,), "nonoverlapping": (1,), "interacting": (1,), "noninteracting": (1,),
+        "bloat-or": "rest/2", "bloat-max": "rest/2", "bloat-min": "rest/2",
+        "bloat-all": (1, 2), "net": (2,), "bridge-lim": (3,),
+    }
+    # statements and operations of a cifoutput style that name no type
+    CIF_NO_TYPES = ("grow", "grow-min", "grow-grid", "shrink", "squares", "squares-grid", "slots",
+                    "bbox", "maxrect", "boundary", "mask-hints", "close", "orthogonal", "bridge",
+                    "calma", "gds", "labels", "min-width", "render", "options", "scalefactor",
+                    "units", "stepsize", "gridlimit", "grid")
 
     def __init__(self, path):
         self.path = str(path)
         self.names = {}          # any name -> canonical
         self.plane = {}          # canonical -> plane
+        self.multi = {}          # alias -> [names] (aliases section, as written)
+        self.residues = {}       # contact type (canonical) -> [residue types (canonical)]
+        self._cif = []           # (line number, tokens) of cifoutput's style gdsii
+        self._mask = None
         try:
             lines = Path(path).read_text().splitlines()
         except FileNotFoundError:
             raise MagError(f"{path}: Magic technology file not found (is $PDK_ROOT set?)")
         sec = None
-        multi = {}
+        style = None
+        contacts = []
         for n, ln in enumerate(lines, 1):
             t = ln.split("#", 1)[0].split()
             if not t:
                 continue
-            if sec is None and t[0] in ("types", "aliases") and len(t) == 1:
-                sec = t[0]
+            if sec is None and t[0] in ("types", "aliases", "contact", "cifoutput") and len(t) == 1:
+                sec, style = t[0], None
                 continue
             if sec and t == ["end"]:
                 sec = None
@@ -124,16 +156,104 @@ class TechTypes:
                     self.names.setdefault(a, names[0])
                 self.plane[names[0]] = plane
             elif sec == "aliases" and len(t) >= 2:
-                multi[t[0]] = t[1].split(",")
-        for a, ts in multi.items():
+                self.multi[t[0]] = t[1].split(",")
+            elif sec == "contact" and len(t) >= 3 and t[0] not in ("stackable", "lookup"):
+                contacts.append((n, t))
+            elif sec == "cifoutput":
+                if t[0] == "style":
+                    style = t[1] if len(t) > 1 else ""
+                elif style == "gdsii":
+                    self._cif.append((n, t))
+        for a, ts in self.multi.items():
             cs = {self.names.get(x) for x in ts}
             if len(cs) == 1 and None not in cs:
                 self.names.setdefault(a, cs.pop())
         if not self.names:
             raise MagError(f"{path}: no 'types' section")
+        for n, t in contacts:
+            c = self.names.get(t[0])
+            rs = [self.names.get(x) for x in t[1:]]
+            if c is None or None in rs:
+                raise MagError(f"{path}:{n}: contact '{' '.join(t)}' names a type the 'types' "
+                               f"section does not have")
+            self.residues[c] = rs
 
     def canon(self, name):
         return self.names.get(name)
+
+    def expand(self, item, where="", _seen=()):
+        """The canonical types one name of a Magic type list stands for: a
+        type or alias, an alias of several types (recursively), `*type`
+        (the type and every contact type having it as a residue)."""
+        if item.startswith("*"):
+            out = set()
+            for t in self.expand(item[1:], where, _seen):
+                out.add(t)
+                out |= {c for c, rs in self.residues.items() if t in rs}
+            return out
+        if item in self.multi and item not in _seen:
+            out = set()
+            for x in self.multi[item]:
+                out |= self.expand(x, where, _seen + (item,))
+            return out
+        c = self.names.get(item)
+        if c is None:
+            raise MagError(f"{self.path}:{where}: '{item}' is not a type or alias of the technology")
+        return {c}
+
+    def mask_types(self):
+        """The canonical types whose paint Magic writes to a mask (see the
+        class doc); read once per TechTypes."""
+        if self._mask is not None:
+            return self._mask
+        if not self._cif:
+            raise MagError(f"{self.path}: no 'style gdsii' in its cifoutput section (the style of "
+                           f"Magic's 'gds write'): the mask types cannot be read")
+        layers = set()           # cif layer names of the style (usable in later type lists)
+        mask = set()
+
+        def names(arg, n):
+            for item in arg.split(","):
+                if not item or item in layers:
+                    continue
+                if any(ch in item for ch in "~()/"):
+                    raise MagError(f"{self.path}:{n}: type list '{arg}': form not read here")
+                mask.update(self.expand(item, n))
+        for n, t in self._cif:
+            op = t[0]
+            if op in ("layer", "templayer", "labellayer"):
+                if len(t) < 2:
+                    raise MagError(f"{self.path}:{n}: '{op}' without a layer name")
+                layers.add(t[1])
+                if len(t) > 2:
+                    names(t[2], n)
+            elif op in self.CIF_LAYER_ARGS:
+                pos = self.CIF_LAYER_ARGS[op]
+                if pos == "rest/2":
+                    pos = (1,) + tuple(range(2, len(t), 2))
+                for i in pos:
+                    if i >= len(t):
+                        raise MagError(f"{self.path}:{n}: '{' '.join(t)}': too few arguments")
+                    if t[i] != "*":
+                        names(t[i], n)
+            elif op in self.CIF_NO_TYPES:
+                continue
+            else:
+                raise MagError(f"{self.path}:{n}: cifoutput statement '{op}' not known to the "
+                               f"mask-type reader (fustr.magio.TechTypes)")
+        self._mask = frozenset(mask)
+        return self._mask
+
+    def is_mask(self, name):
+        """Is the paint of this type (any name of it) written to a mask?"""
+        c = self.canon(name)
+        if c is None:
+            raise MagError(f"{self.path}: '{name}' is not a type of the technology")
+        return c in self.mask_types()
+
+    def nonmask_types(self):
+        """The canonical types no mask layer of style gdsii is made from."""
+        return sorted(set(self.plane) - self.mask_types())
 
 
 _TECH = {}

@@ -205,20 +205,40 @@ def spice_number(v: str) -> float:
 def devices(path: Path, name: str):
     """{(model, W nm, L nm): count} of the subckt's devices, parallel devices
     (same model, L, gate, bulk and drain/source pair) merged by adding W, as
-    netgen merges them; m= multiplies W."""
+    netgen merges them; m= multiplies W.  Instances of subckts defined in
+    the same file (a hierarchical extraction) are flattened into it."""
     text = re.sub(r"\n\+", " ", Path(path).read_text())
-    body, inside, found = [], False, False
+    subs, cur = {}, None
     for ln in text.splitlines():
         t = ln.split()
         if t and t[0].lower() == ".subckt":
-            inside = len(t) > 1 and t[1] == name
-            found |= inside
+            cur = t[1] if len(t) > 1 else None
+            if cur is not None:
+                subs[cur] = ([x for x in t[2:] if "=" not in x], [])
         elif t and t[0].lower() == ".ends":
-            inside = False
-        elif inside and _DEV.match(ln):
-            body.append(t)
-    if not found:
+            cur = None
+        elif cur is not None and _DEV.match(ln):
+            subs[cur][1].append(t)
+    if name not in subs:
         raise RuntimeError(f"{path}: no .subckt {name}")
+    body = []
+
+    def flat(sub, nets, prefix, depth):
+        if depth > 50:
+            raise RuntimeError(f"{path}: subckt {sub} instantiates itself")
+        ports, lines = subs[sub]
+        for t in lines:
+            pos = [x for x in t[1:] if "=" not in x]
+            m = lambda n: nets.get(n, prefix + n)
+            if pos and pos[-1] in subs and t[0][0].lower() == "x":
+                child = pos[-1]
+                cports = subs[child][0]
+                if len(pos) - 1 != len(cports):
+                    raise RuntimeError(f"{path}: {t[0]} of {child}: {len(pos) - 1} nets for {len(cports)} ports")
+                flat(child, {p: m(n) for p, n in zip(cports, pos[:-1])}, f"{prefix}{t[0]}/", depth + 1)
+            else:
+                body.append([t[0]] + [m(x) if "=" not in x and x is not pos[-1] else x for x in t[1:]])
+    flat(name, {}, "", 0)
     groups = {}
     for t in body:
         kv = {k.lower(): v for k, _, v in (x.partition("=") for x in t if "=" in x)}

@@ -615,3 +615,225 @@ def test_clock_goal_report_and_exit(tmp_path):
     assert bad == ["b"] and "BENCH FAILED" in md and clock.exit_status(res) == 1
     md, bad = clock.markdown({}, "hd238", "hd272", ["a"], [])
     assert bad == ["a"] and "not run" in md
+
+
+# ---------------------------------------------------------------- unchanged is never failed (issue 21)
+
+def _errs(unchanged, errors=("Magic drc(full) 1: 1 x li.3",), out=None):
+    return Result("c", "c", False, outcome="unverified", errors=list(errors), unchanged=unchanged,
+                  out=str(out) if out else "", source=V.CONTEXT_DIRTY)
+
+
+def test_an_unchanged_cell_with_errors_is_unchanged_a_changed_one_failed(tmp_path):
+    """Errors on a cell geometry-identical to its source: `unchanged` (the
+    source's own, the .mag in unchanged/); the same errors on a cell that
+    differs (or was not compared): `failed`; no error: fitted either way."""
+    from fustr.retarget import _final
+    for unchanged, want, folder in ((True, "unchanged", "unchanged"), (False, "failed", "failed"),
+                                    (None, "failed", "failed")):
+        d = tmp_path / str(unchanged)
+        d.mkdir()
+        (d / "c.mag").write_text("magic\n")
+        r = _final(_errs(unchanged, out=d / "c.mag"))
+        assert r.outcome == want and not r.fitted
+        assert Path(r.out) == d / folder / "c.mag" and not (d / "c.mag").exists()
+        if want == "unchanged":
+            assert r.reason.startswith("geometry-identical to its source: the source's own errors")
+            assert V.CONTEXT_DIRTY in r.reason and "li.3" in r.reason
+        else:
+            assert r.reason == "Magic drc(full) 1: 1 x li.3"
+    for unchanged in (True, False, None):
+        r = _final(_errs(unchanged, errors=()))
+        assert r.outcome == "unverified" and r.fitted          # settled by the caller: nothing against it
+
+
+def _gds_box(path, cell, box):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(cell)
+    c.shapes(ly.layer(67, 20)).insert(kdb.Box(*box))
+    ly.write(str(path))
+    return str(path)
+
+
+def test_verify_result_compares_the_written_cell_with_its_source(monkeypatch, tmp_path):
+    """verify_result records Result.unchanged from the two GDS files the
+    verification wrote (recorded here): the same li1 box is unchanged, one
+    5 nm wider is not; either file missing: not compared (None)."""
+    from fustr.retarget import verify_result
+    src = _gds_box(tmp_path / "src.gds", "hd_inv", (0, 0, 1000, 170))
+    cases = {"same": (0, 0, 1000, 170), "wider": (0, 0, 1005, 170)}
+    def written(tag):            # a written cell of its own (the outcome moves it)
+        (tmp_path / tag).mkdir()
+        shutil.copy(HD_INV, tmp_path / tag / "hd_inv.mag")
+        return str(tmp_path / tag / "hd_inv.mag")
+    for tag, box in cases.items():
+        dst = _gds_box(tmp_path / f"{tag}.gds", "hd_inv", box)
+        _verify_fake(monkeypatch, n=1)
+        real = V.verify
+        monkeypatch.setattr(V, "verify", lambda *a, **k: dict(real(*a, **k), gds=dst))
+        r = Result("hd_inv", "hd_inv", False, outcome="unverified", out=written(tag), src=str(HD_INV),
+                   src_row="hd272", dst_row="hd272")
+        verify_result(r, RT, tmp_path / tag / "v", tmp_path / "taps", ref=dict(REF, gds=src, name="hd_inv"))
+        assert r.unchanged is (tag == "same")
+        assert r.verify["xor"]["layers"] == ({} if tag == "same" else {"LI 67/20": pytest.approx(0.005 * 0.17)})
+        assert r.outcome == ("unchanged" if tag == "same" else "failed")
+    r = Result("hd_inv", "hd_inv", False, outcome="unverified", out=written("none"), src=str(HD_INV),
+               src_row="hd272", dst_row="hd272")
+    verify_result(r, RT, tmp_path / "none" / "v", tmp_path / "taps", ref=dict(REF, gds=str(tmp_path / "no.gds")))
+    assert r.unchanged is None and r.outcome == "failed"
+    assert HD_INV.exists()
+
+
+# ---------------------------------------------------------------- the source's own context
+
+JOINTS = [0.46, 1.84]                   # tap | cell 1.38 um | tap
+AT_JOINT = {"alone": {}, "tap": {"li.3": 4}, "abut": {"li.3": 12}}
+
+
+def test_source_context_clean_dirty_or_the_joint():
+    sc = V.source_context
+    assert sc(0, [], JOINTS, CLEAN) == "clean"
+    assert sc(0, [], JOINTS, None) == ""                              # the deck did not run: not judged
+    assert sc(1, [[0.46, 2.57, 0.485, 2.635]], JOINTS, CLEAN) == V.CONTEXT_DIRTY   # Magic, at the joint
+    assert sc(1, [[0.29, 2.4, 0.315, 2.635]], JOINTS, CLEAN) == V.CONTEXT_DIRTY    # ... in the tap
+    assert sc(1, [[1.815, 0.0, 1.84, 0.1]], JOINTS, CLEAN) == V.CONTEXT_DIRTY      # ... the right joint
+    assert sc(0, [], JOINTS, AT_JOINT) == V.CONTEXT_DIRTY                          # the deck, at the joint
+    # one grid step (0.005 um) inside the cell, on either side: the cell's own
+    assert sc(1, [[0.465, 2.57, 0.49, 2.635]], JOINTS, CLEAN) == "dirty"
+    assert sc(1, [[1.81, 0.0, 1.835, 0.1]], JOINTS, CLEAN) == "dirty"
+    assert sc(2, [[0.46, 2.57, 0.485, 2.635], [1.0, 1.0, 1.1, 1.1]], JOINTS, CLEAN) == "dirty"
+    assert sc(1, None, JOINTS, CLEAN) == "dirty"                      # Magic's errors without their boxes
+    assert sc(1, [], JOINTS, CLEAN) == "dirty"
+    assert sc(0, [], JOINTS, dict(AT_JOINT, alone={"li.3": 1})) == "dirty"      # the deck, inside the cell
+    assert sc(0, [], JOINTS, dict(AT_JOINT, abut={"li.3": 12, "npc.2": 1})) == "dirty"   # a rule of its own
+    assert sc(0, [], JOINTS, dict(CLEAN, abut={"li.3": 1})) == "dirty"
+    assert sc(1, [[0.46, 2.57, 0.485, 2.635]], JOINTS, AT_JOINT) == V.CONTEXT_DIRTY
+
+
+def test_the_batched_deck_judges_each_source_once(monkeypatch, tmp_path):
+    """The sources' contexts join the results' deck run (once each): a
+    source clean in every context is clean, one with a marker between the
+    taps only (Magic 0) is dirty at the joint."""
+    _verify_fake(monkeypatch)
+    rs = []
+    for t in ("a", "b"):
+        ref = dict(REF, deck_gds=str(tmp_path / f"src_{t}.gds"), deck_tag=f"s_{t}", boxes=[], joints=JOINTS)
+        rs.append(retarget_file(HD_INV, tmp_path / t, rt=RT, dst_row="hd238", ref=ref,
+                                workdir=tmp_path / t / "v", tapdir=tmp_path / "taps", deck=False))
+    seen = []
+
+    def deck(items, work, threads=None, log=None):
+        seen.append(sorted(k for k in items if k[0] == "source"))
+        return {k: dict(CLEAN, tap={"li.3": 2}) if items[k][1] == "s_b" else dict(CLEAN) for k in items}
+    monkeypatch.setattr(V, "deck", deck)
+    deck_results(rs, tmp_path / "deck")
+    assert seen == [[("source", 0), ("source", 1)]]
+    assert [r.source for r in rs] == ["clean", V.CONTEXT_DIRTY]
+    assert [r.outcome for r in rs] == ["fitted", "fitted"]          # the source's verdict is apart
+
+
+# ---------------------------------------------------------------- the user's tap: its row's height
+
+def _tap(tmp_path, h):
+    p = tmp_path / f"t{h}" / "utap.mag"
+    p.parent.mkdir()
+    p.write_text(f"magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n<< properties >>\n"
+                 f"string FIXED_BBOX 0 0 92 {h}\n<< end >>\n")
+    return p
+
+
+def test_a_tap_of_the_rows_height_passes_one_step_off_is_bad_input(monkeypatch, tmp_path, capsys):
+    H = U(2.72)
+    assert V.tap_height_error(_tap(tmp_path, H), "hd272") == ""
+    for h in (H + 1, H - 1):
+        t = _tap(tmp_path, h)
+        assert str(t) in V.tap_height_error(t, "hd272") and "2.72" in V.tap_height_error(t, "hd272")
+        with pytest.raises(V.TapError, match="utap.mag"):
+            retarget_file(HD_INV, tmp_path / f"o{h}", rt=RT, dst_row="hd238", verify=False, tap=t)
+        # the command: bad input, exit 2, the file named
+        assert cli.main([str(HD_INV), "--to-row", "hd238", "--out", str(tmp_path / f"c{h}"), "-j", "1",
+                         "--tap", str(t)]) == cli.BAD_INPUT
+        assert "utap.mag" in capsys.readouterr().err
+    r = retarget_file(HD_INV, tmp_path / "ok", rt=RT, dst_row="hd238", verify=False,
+                      tap=tmp_path / f"t{H}" / "utap.mag")
+    assert r.outcome == "unverified" and r.tap == str((tmp_path / f"t{H}" / "utap.mag").resolve())
+
+
+# ---------------------------------------------------------------- wider than its source
+
+def test_a_fitted_cell_one_site_wider_is_flagged_the_same_width_not(tmp_path):
+    def r(dst_w, outcome="fitted"):
+        return Result("c", "c", outcome == "fitted", outcome=outcome, src_w=2.76, dst_w=dst_w,
+                      src_area=2.76 * 2.72, dst_area=dst_w * 2.38)
+    assert not r(2.76).wider and not r(2.30).wider
+    assert r(2.76 + 0.46).wider
+    assert not r(3.22, "failed").wider                         # only fitted cells are flagged
+    table = cli.summary([r(2.76), r(3.22)], 1.0)
+    rows = table.splitlines()
+    assert rows[1].split()[-1] != "wider" and rows[2].split()[-1] == "wider"
+    assert "(1 wider than their source)" in rows[-1]
+    assert "(0 wider than their source)" in cli.summary([r(2.76)], 1.0)
+
+
+def test_corpus_report_counts_wider_and_unchanged(tmp_path):
+    def rec(cell, x238):
+        return {"cell": cell, "src_drc": 0, "src_drc_why": [], "src_sites": 6, "src_lvs": "match",
+                "src_deck": CLEAN, "src_deck_n": 0, "src_deck_alone": 0, "seconds": 0.1,
+                "hd272": _res("fitted"), "hd238": x238}
+    wide = _res("fitted")
+    wide.src_w, wide.dst_w = 2.76, 4.14
+    same = _res("fitted")
+    same.src_w, same.dst_w = 1.38, 1.38
+    un = _res("unchanged")
+    un.unchanged = True
+    corpus.report([rec("a", wide), rec("b", same), rec("c", un)], tmp_path / "r.md", None)
+    md = (tmp_path / "r.md").read_text()
+    assert "| 2.38 um fitted wider than their source | 1 |" in md
+    assert "| 2.38 um (hd238) unchanged | 1 |" in md and "| identity (hd272) unchanged | 0 |" in md
+    rows = {ln.split(" | ")[0][2:]: ln for ln in md.splitlines() if ln.startswith("| a |") or ln.startswith("| b |")}
+    assert "| wider |" in rows["a"] and "| wider |" not in rows["b"]
+
+
+# ---------------------------------------------------------------- corpus: clean sources stay the same
+
+def _id(unchanged, outcome="fitted", source="clean", xor=None, lvs=True):
+    x = _res(outcome, lvs=lvs)
+    x.unchanged, x.source = unchanged, source
+    x.verify["xor"] = xor or {"layers": {}, "labels": []}
+    return x
+
+
+def test_corpus_identity_of_a_clean_source_must_be_geometry_identical():
+    def gate(x):
+        return corpus.gate([{"cell": "a", "src_drc": 0, "hd272": x}])
+    assert gate(_id(True)) == []
+    bad = gate(_id(False, xor={"layers": {"MCON 67/44": 0.0289}, "labels": []}))
+    assert len(bad) == 1 and "MCON 67/44" in bad[0][1]                    # the layer named
+    assert gate(_id(False, xor={"layers": {}, "labels": ["+ A LITXT 67/5 (0.385, 1.200)"]}))
+    assert gate(_id(None))                                                 # not compared: not proven
+    # not this gate's: a source not clean in its own context, or not judged
+    for src in ("dirty", V.CONTEXT_DIRTY, ""):
+        assert corpus.identity_differs({"cell": "a", "hd272": _id(False, source=src)}) == ""
+    assert corpus.identity_differs({"cell": "a", "hd272": _id(False)}) != ""
+
+
+def test_corpus_unchanged_identity_passes_only_for_a_source_not_clean():
+    def gate(x):
+        return corpus.gate([{"cell": "a", "src_drc": 0, "src_deck": CLEAN, "hd272": x}])
+    dirty = _res("unchanged", drc=1)
+    dirty.unchanged, dirty.source = True, V.CONTEXT_DIRTY
+    assert gate(dirty) == []
+    dirty.source = "dirty"
+    assert gate(dirty) == []
+    dirty.source = "clean"                      # the source clean, its identical copy not: never
+    assert gate(dirty)
+    dirty.source = ""                           # not judged: not proven
+    assert gate(dirty)
+    nolvs = _res("unchanged", drc=1, lvs=False)
+    nolvs.unchanged, nolvs.source = True, "dirty"
+    assert gate(nolvs)
+    hit = _res("unchanged", drc=1, hint=HIT)
+    hit.unchanged, hit.source = True, "dirty"
+    assert gate(hit)

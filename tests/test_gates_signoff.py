@@ -171,6 +171,27 @@ def test_wl_reads_the_kits_unit_suffixes(tmp_path):
     assert not signoff.wl_verdict(kit, "k", ext, "k")[0]
 
 
+def test_wl_flattens_a_hierarchical_extraction(tmp_path):
+    """A source extracted with its subcells (a kit macro built of kit cells)
+    against its flat retargeted copy: the subcells' devices count, in
+    parallel as netgen merges them; one W a grid step off in a subcell fails."""
+    hier = tmp_path / "hier.spice"
+    hier.write_text(".subckt inv A Y VGND VPWR VNB VPB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n"
+                    ".subckt top A Y VGND VPWR VNB VPB\nX0 A m VGND VPWR VNB VPB inv\n"
+                    "X1 m Y VGND VPWR VNB VPB inv\nX2 m Y VGND VPWR VNB VPB inv\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt top A Y VGND VPWR VNB VPB\n"
+                    "X0 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                    "X1 m A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                    "X2 Y m VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15\n"
+                    "X3 Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15\n.ends\n")
+    assert signoff.devices(hier, "top") == signoff.devices(flat, "top")
+    assert signoff.wl_verdict(hier, "top", flat, "top")[0]
+    hier.write_text(hier.read_text().replace("w=0.65", "w=0.655"))
+    assert not signoff.wl_verdict(hier, "top", flat, "top")[0]
+
+
 def test_ports_of_device_free_cells():
     assert signoff.ports_verdict(["VGND", "VPWR", "VPB", "VNB"], ["VPWR", "VGND", "VNB", "VPB"])[0]
     ok, why = signoff.ports_verdict(["VGND", "VPWR", "VPB"], ["VGND", "VPWR", "VPB", "VNB"])

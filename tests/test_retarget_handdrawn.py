@@ -455,23 +455,25 @@ def test_too_tall_cell_reports_the_device_chain_not_the_label(runs):
     d = runs[("unfit_tall", "hd238")][0]
     assert r.outcome == "unfit", r.reason
     assert r.axis == "y" and r.excess_um > 0
-    assert "scnmos (" in r.reason and "scpmoshvt (" in r.reason, r.reason
+    assert "device scnmos " in r.reason and "device scpmoshvt " in r.reason, r.reason
     assert "label" not in r.reason, r.reason                   # label Y lies across the column
     assert len(r.chain) >= 3
     assert not (d / "unfit_tall.mag").exists()
 
 
 def test_unfit_chain_names_the_shapes_where_they_are_drawn(runs):
-    """Each device the chain names is a rectangle of the drawing, at its
-    drawn coordinates (um)."""
+    """Each device the chain names is a gate of the drawing: its type, W, L
+    and drawn place (um)."""
     r = result(runs, "unfit_tall", "hd238")
     assert r.outcome == "unfit", r.reason
     a = read(src("unfit_tall"))
-    named = re.findall(r"\b(scnmos|scpmoshvt) \(([-\d.]+), ([-\d.]+), ([-\d.]+), ([-\d.]+)\)", r.reason)
+    named = re.findall(r"\bdevice (scnmos|scpmoshvt) W ([\d.]+) L ([\d.]+) at \(([-\d.]+), ([-\d.]+)\)", r.reason)
     assert {t for t, *_ in named} == {"scnmos", "scpmoshvt"}
-    drawn = {(s.t, tuple(round(v * a.unit, 3) for v in s.b)) for s in a.shapes if s.t in RT.devices}
+    # (the gates of this cell are single rectangles under a vertical poly: W in y)
+    drawn = {(s.t, round((s.b[3] - s.b[1]) * a.unit, 3), round((s.b[2] - s.b[0]) * a.unit, 3),
+              round(s.b[0] * a.unit, 3), round(s.b[1] * a.unit, 3)) for s in a.shapes if s.t in RT.devices}
     for t, *xs in named:
-        assert (t, tuple(float(v) for v in xs)) in drawn, (t, xs, sorted(drawn))
+        assert (t, *(float(v) for v in xs)) in drawn, (t, xs, sorted(drawn))
 
 
 # ------------------------------------------------------------- 4. planted faults

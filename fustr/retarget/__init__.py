@@ -33,9 +33,9 @@ from pathlib import Path
 
 from ..layout import template
 from . import model, rules as rules_mod
-from . import implants
+from . import implants, names
 from .constraints import AxisPass, directional_choices
-from .cuts import _restitch, _unstitch, decouple, merge_plain, recouple
+from .cuts import _restitch, _unstitch, decouple, merge_plain, rail_edges, recouple
 from .moves import _flip, _links, _relief
 from .solve import Infeasible
 
@@ -63,17 +63,29 @@ class Result:
     chain: list = field(default_factory=list)
     excess_um: float = 0.0
     axis: str = ""
-    outcome: str = ""         # fitted / unfit / refused / failed (unverified: written, not checked)
+    outcome: str = ""         # fitted / unchanged / unfit / refused / failed (unverified: written, not checked)
     verify: dict = field(default_factory=dict)
     verify_s: float = 0.0     # seconds of the verification (not in `seconds`)
     errors: list = field(default_factory=list)
     src: str = ""
     src_row: str = ""
     dst_row: str = ""
+    # the written cell geometry-identical to the source (fustr.retarget.compare,
+    # every layer and label of the GDS Magic writes of each); None: not compared
+    unchanged: bool | None = None
+    # the source in its own context (verify.source_context): clean / dirty /
+    # verify.CONTEXT_DIRTY ('': not judged), reported apart from the outcome
+    source: str = ""
+    tap: str = ""             # the user's tap cell (--tap), '' for ours
 
     @property
     def ratio(self):
         return self.dst_area / self.src_area if self.fitted and self.src_area else None
+
+    @property
+    def wider(self) -> bool:
+        """A fitted cell wider than its source (flagged in every report)."""
+        return self.outcome == "fitted" and self.dst_w > self.src_w + 1e-9
 
 
 def _value_map(src_t, dst_t, U):
@@ -151,6 +163,7 @@ def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
                 that pushes that pair apart first.
     A flip or relief that does not shorten the failing chain, or that the x
     pass cannot meet, is withdrawn."""
+    names.index(cell, rt)           # the drawing's polygons and devices, for the chains
     moves, tried = [], set()
     best = None
     for attempt in range(max_relief + 1):
@@ -169,6 +182,11 @@ def retarget(cell: model.CellGeom, rt, src_t, dst_t, max_relief=40):
             if stage == "relief":
                 moves.pop()
             elif stage == "x" and last in ("flip", "separate"):
+                moves.pop()
+            elif stage == "y" and last is not None and e.kind != "bound":
+                # a move that makes the constraints contradict themselves (a
+                # positive cycle, kept dimensions in conflict) is the move's
+                # fault, never the cell's reason: withdrawn
                 moves.pop()
             elif stage == "y":
                 # progress: a shorter failing chain, or (the same excess) another
@@ -206,7 +224,11 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
     if U(src_t["site"]["height"]) != c.H:
         raise RetargetError(f"{c.path}: height {c.H * unit:.3f} um is not the {src_t['name']} row "
                             f"({src_t['site']['height']} um)")
-    _unstitch(c, rt, src_t, U)
+    # rail contacts: kept as drawn on the source's own row (its grid is the
+    # row's); for another row taken out and put back on that row's grid
+    # where the source had them
+    same_row = src_t["name"] == dst_t["name"]
+    rails = None if same_row else _unstitch(c, rt, src_t, U)
     if separate:
         decouple(c, rt)
         merge_plain(c, rt)
@@ -232,13 +254,29 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
     for layers, key in (({"nwell", "pwell"}, ("nwell", "y_bottom")), ({"nwell", "pwell"}, ("pwell", "y_top"))):
         fixed.append((layers, U(src_t[key[0]][key[1]]), U(dst_t[key[0]][key[1]]),
                       f"template {dst_t['name']} {key[0]} edge", True))
-    # rails: their inner edges sit at half the template rail width from the cell edge
+    # rails: their inner edges sit at half the template rail width from the
+    # cell edge (a source drawn with other rails: its own inner edges, as drawn)
     for key, grp in (("met1_width", "m1"), ("li1_width", "li")):
         ts = rt.groups[grp] - rt.groups.get("licon", set())
         hs, hd = U(src_t["rails"][key] / 2), U(dst_t["rails"][key] / 2)
         Hs, Hd = U(src_t["site"]["height"]), U(dst_t["site"]["height"])
-        fixed.append((ts, hs, hd, f"template {dst_t['name']} rail ({key})", False))
-        fixed.append((ts, Hs - hs, Hd - hd, f"template {dst_t['name']} rail ({key})", False))
+        bot, top = rail_edges(c, rt, grp)
+        b_src = hs if bot is None else bot[1]
+        t_src = Hs - hs if top is None else top[0]
+        if same_row:
+            # on its own row a cell keeps the rails it is drawn with
+            fixed.append((ts, b_src, b_src, f"rail ({key}) as drawn", False))
+            fixed.append((ts, t_src, t_src, f"rail ({key}) as drawn", False))
+            continue
+        why = f"template {dst_t['name']} rail ({key})"
+        fixed.append((ts, b_src, hd, why, False))
+        fixed.append((ts, t_src, Hd - hd, why, False))
+        # a rail drawn wider or narrower than the template's: its outer edges
+        # too become the target template's
+        if bot is not None and bot[0] != -hs:
+            fixed.append((ts, bot[0], -hd, why, False))
+        if top is not None and top[1] != Hs + hs:
+            fixed.append((ts, top[1], Hd + hd, why, False))
     strips = {}
     for hc in rt.hint_cuts:
         key = f"{hc['hint'].lower()}_top_strip"
@@ -288,10 +326,18 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
         info["notes"] += p.notes
         mp = _mapper([(g.orig[n], pos[n]) for n in p.lo + p.hi])
         k = 1 if axis == "y" else 0
+        if rails is not None and axis == "x":
+            rails["x"] = {r: [mp(x) for x in xs] for r, xs in rails["x"].items()}
         for rs in free.values():
             for r in rs:
                 r[k], r[k + 2] = mp(r[k]), mp(r[k + 2])
+        # non-mask paint (e.g. comment): mapped by the devices, cuts and cell edges (a monotone
+        # map), kept inside the outline, never lost
+        nm_map = c.nonmask and model.monotone_map(model.anchor_pairs(
+            c.shapes, p.lo, p.hi, (p.BL, p.BH), g.orig, pos, rt.devices | set(rt.contacts)))
         ext = p.apply(pos)
+        if c.nonmask:
+            model.follow_axis(c.nonmask, k, nm_map, ext)
         if axis == "y":
             c.H = ext
         else:
@@ -343,7 +389,8 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
     c.hints = hints
     if separate:
         recouple(c, rt)
-    _restitch(c, rt, dst_t, U)
+    if rails is not None:
+        _restitch(c, rt, dst_t, U, rails)
     return c, info
 
 
@@ -395,20 +442,34 @@ def source_row(cell):
                         f"a row we know ({known})")
 
 
-OUTCOMES = ("fitted", "unfit", "refused", "failed")
+OUTCOMES = ("fitted", "unfit", "refused", "failed", "unchanged")
 
 
 def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
                   rt=None, drop=None, prefix=None, verify=True, workdir=None, tapdir=None,
-                  ref=None, deck=True) -> Result:
+                  ref=None, deck=True, tap=None) -> Result:
     """Retarget one .mag file.  One outcome (Result.outcome):
-      fitted   written to <outdir>/<name>.mag and verified (Magic drc(full) 0
-               between taps, netgen LVS match against the source's extraction);
-      failed   written but its own verification finds errors (listed);
-      unfit    no placement meets the rules: the constraint chain and excess;
-      refused  the input uses something the retargeter does not support.
-    Bad input (a malformed .mag, an unknown type) raises MagError; any other
-    exception is a fault of the retargeter and propagates.
+      fitted    written to <outdir>/<name>.mag and verified (Magic drc(full) 0
+                between taps, netgen LVS match against the source's extraction);
+                an unchanged cell (below) whose verification is clean too;
+      unchanged the written cell is geometry-identical to its source
+                (Result.unchanged: fustr.retarget.compare) and its
+                verification finds errors: they are the source's own in that
+                context (listed), never the retargeter's; written to
+                <outdir>/unchanged/<name>.mag;
+      failed    written but its own verification finds errors (listed);
+      unfit     no placement meets the rules: the constraint chain and excess;
+      refused   the input uses something the retargeter does not support.
+    Result.source says apart whether the source itself is clean in its own
+    context, dirty, or dirty only at the joints with the tap
+    (verify.source_context).
+    Bad input (a malformed .mag, an unknown type, a `tap` whose height is not
+    the source's row's: verify.TapError) raises; any other exception is a
+    fault of the retargeter and propagates.
+    `tap`: the user's tap cell (.mag): the source and an identity result are
+    checked between copies of it, a result of another row between copies of
+    it retargeted to that row; default: our tap, drawn to the source's rail
+    widths for the source's row (verify.context_tap).
     `drop`: planted-fault hook (a callable editing the compacted cell);
     `ref`: the source's verification reference when already made
     (fustr.retarget.verify.source_reference); deck=False: the KLayout deck
@@ -427,8 +488,15 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
         res.outcome, res.reason = "refused", str(e)
         res.seconds = time.time() - t0
         return res
+    if tap:
+        from . import verify as V
+        why = V.tap_height_error(Path(tap).resolve(), src_row)
+        if why:
+            raise V.TapError(f"{why} (the row of {src})")
+        res.tap = str(Path(tap).resolve())
     outdir = Path(outdir).resolve()
-    for stale in (outdir / f"{res.name}.mag", outdir / "failed" / f"{res.name}.mag"):
+    for stale in (outdir / f"{res.name}.mag", outdir / "failed" / f"{res.name}.mag",
+                  outdir / "unchanged" / f"{res.name}.mag"):
         if stale.exists():
             stale.unlink()      # a cell that no longer fits leaves no old layout behind
     res.rects, res.src_area, res.src_w = len(cell.shapes), cell.area_um2(), cell.W * cell.unit
@@ -511,25 +579,51 @@ def deck_errors(d: dict) -> list:
     return []
 
 
+def same_geometry(ref: dict, gds, name: str):
+    """fustr.retarget.compare of the source's GDS (ref['gds'], cell
+    ref['name']) and a written cell's (`gds`, cell `name`), both as the
+    verification's Magic runs wrote them; None when either is not there."""
+    from .compare import compare
+    if not ref.get("gds") or not gds or not Path(ref["gds"]).exists() or not Path(gds).exists():
+        return None
+    return compare(ref["gds"], gds, ref.get("name"), name)
+
+
 def _settle(res):
-    """The outcome of a result from its errors: any error makes it failed."""
+    """The outcome of a result from its errors: any error makes it failed,
+    or `unchanged` when the written cell is geometry-identical to its
+    source (Result.unchanged): the errors are then the source's own in that
+    context, not the retargeter's.  No error: fitted (unchanged or not)."""
     res.fitted = not res.errors
     if res.errors:
         res.outcome = "failed"
+        if res.unchanged is True:
+            res.outcome = "unchanged"
     res.reason = "\n".join(res.errors)
+    if res.outcome == "unchanged":
+        ctx = f" ({res.source})" if res.source else ""
+        res.reason = (f"geometry-identical to its source: the source's own errors in its context{ctx}\n"
+                      + res.reason)
 
 
 def _final(res):
     """The outcome once every check has run; a failed cell's .mag moves to
-    <out>/failed/, where it cannot be taken for a good one."""
+    <out>/failed/, an unchanged one's to <out>/unchanged/, where neither can
+    be taken for a good one."""
     _settle(res)
     if res.outcome == "failed" and res.out and Path(res.out).exists():
-        p = Path(res.out)
-        dst = p.parent / "failed" / p.name
-        dst.parent.mkdir(exist_ok=True)
-        os.replace(p, dst)
-        res.out = str(dst)
+        _aside(res, "failed")
+    elif res.outcome == "unchanged" and res.out and Path(res.out).exists():
+        _aside(res, "unchanged")
     return res
+
+
+def _aside(res, folder):
+    p = Path(res.out)
+    dst = p.parent / folder / p.name
+    dst.parent.mkdir(exist_ok=True)
+    os.replace(p, dst)
+    res.out = str(dst)
 
 
 def verify_result(res, rt, workdir, tapdir, ref=None, deck=True):
@@ -541,12 +635,27 @@ def verify_result(res, rt, workdir, tapdir, ref=None, deck=True):
     t0 = time.time()
     wd = Path(workdir).resolve() / res.name
     taps = Path(tapdir).resolve()
-    ref = ref or V.source_reference(Path(res.src), res.src_row, wd / "source", taps)
-    v = V.verify(Path(res.out), res.dst_row, ref, wd / "target", taps, rt)
+    ref = ref or V.source_reference(Path(res.src), res.src_row, wd / "source", taps, user_tap=res.tap or None)
+    res.notes += [n for n in ref.get("notes", []) if n not in res.notes]
+    # the written cell's context: on the source's own row the source's (its tap);
+    # on another row that row's tap (the user's tap retargeted to it, or ours)
+    kw = {}
+    if res.dst_row == res.src_row and ref.get("tap"):
+        kw["tap"] = ref["tap"]
+    elif res.tap:
+        kw["tap"] = V.context_tap(Path(res.src), res.src_row, res.dst_row, taps, res.tap)
+    v = V.verify(Path(res.out), res.dst_row, ref, wd / "target", taps, rt, **kw)
     res.verify = {k: v[k] for k in ("drc", "lvs_ok", "lvs", "hint", "deck_gds", "deck_tag")}
     res.verify["drc_why"] = [f"{n} x {w}" for n, w in v["drc_why"]]
     res.verify["src_drc"] = ref["drc"]
     res.verify["src_drc_why"] = [f"{n} x {w}" for n, w in ref["drc_why"]]
+    res.verify["tap"] = str(v.get("tap", ""))
+    res.verify["src_boxes"], res.verify["src_joints"] = ref.get("boxes"), ref.get("joints")
+    if ref.get("deck_gds"):
+        res.verify["src_deck_gds"], res.verify["src_deck_tag"] = ref["deck_gds"], ref["deck_tag"]
+    same = same_geometry(ref, v.get("gds"), Path(res.out).stem)
+    if same is not None:
+        res.unchanged, res.verify["xor"] = same.identical, same.as_dict()
     res.errors += verify_errors(res.verify)
     res.verify_s = time.time() - t0
     res.fitted = False          # not before the deck has spoken
@@ -558,19 +667,31 @@ def verify_result(res, rt, workdir, tapdir, ref=None, deck=True):
 def deck_results(results, work, threads=None, log=None, extra=None):
     """The KLayout deck over every result whose verification wrote its
     contexts (one deck run), then each result's final outcome: fitted only
-    when Magic, LVS, the hint check and the deck are all clean.  `extra`
-    ({key: (gds, tag)}, e.g. the sources' contexts) joins the same run;
-    returns their counts {key: {context: {rule: n}}}."""
+    when Magic, LVS, the hint check and the deck are all clean.  The
+    sources' own contexts join the same run (each once): Result.source
+    from them (verify.source_context).  `extra` ({key: (gds, tag)}) joins
+    it too; returns their counts {key: {context: {rule: n}}}."""
     from . import verify as V
     t0 = time.time()
     todo = [r for r in results if r.outcome == "unverified" and r.verify.get("deck_gds")]
     items = {("result", i): (r.verify["deck_gds"], r.verify["deck_tag"]) for i, r in enumerate(todo)}
+    srcs = {}
+    for r in todo:
+        if r.verify.get("src_deck_gds"):
+            srcs.setdefault((r.verify["src_deck_gds"], r.verify["src_deck_tag"]), len(srcs))
+    items.update({("source", j): k for k, j in srcs.items()})
     items.update({("extra", k): v for k, v in (extra or {}).items()})
     got = V.deck(items, work, threads, log)
+    src_got = {k[1]: v for k, v in got.items() if k[0] == "source"}
     got, ext = {k[1]: v for k, v in got.items() if k[0] == "result"}, \
         {k[1]: v for k, v in got.items() if k[0] == "extra"}
     dt = time.time() - t0
     for i, r in enumerate(todo):
+        j = srcs.get((r.verify.get("src_deck_gds"), r.verify.get("src_deck_tag")))
+        if j is not None:
+            r.verify["src_deck"] = src_got[j]
+            r.source = V.source_context(r.verify["src_drc"], r.verify.get("src_boxes"),
+                                        r.verify.get("src_joints"), src_got[j])
         r.verify["deck"] = got[i]
         r.verify["deck_n"] = V.deck_total(got[i])
         r.verify_s += dt / len(todo)            # the batch's deck time, shared
@@ -587,6 +708,7 @@ def compact_free(cell: model.CellGeom, rt, axes=("y", "x"), separate=False):
     """Compact a cell with no row template: each axis from a cell edge at 0,
     the far edge as close as the rules allow (tests, synthetic cases).
     `separate`: cuts separated from their material (see decouple)."""
+    names.index(cell, rt)
     c = cell.copy()
     if separate:
         decouple(c, rt)

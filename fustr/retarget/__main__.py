@@ -4,29 +4,43 @@ Your own cells (any .mag drawn in Magic, or a folder of them):
 
     fustr retarget CELL.mag [CELL2.mag | DIR ...] --to-row hd238 --out DIR
     (or python3 -m fustr.retarget ...)
-                   [--prefix NAME] [--from-row ROW] [--rules FILE] [-j N] [--json FILE]
+                   [--prefix NAME] [--from-row ROW] [--tap TAP.mag] [--rules FILE] [-j N] [--json FILE]
 
   Each cell gets one outcome:
-    fitted   written to DIR/<name>.mag and verified by the retargeter: Magic
-             drc(full) 0 between two tap cells of the row; the kit's KLayout
-             deck (feol, beol, offgrid) 0 between the taps and in abutment
-             (beside itself, its mirror image, rows flipped about both rails);
-             netgen LVS match against the source cell's extraction;
-    failed   written to DIR/failed/<name>.mag, but its verification found
-             errors (listed, each with its rule);
-    unfit    it cannot fit the row: the constraint chain that is too long
-             (shapes by layer and drawn coordinates, each link by its kit rule);
-    refused  it uses something the retargeter does not support (file:line).
+    fitted    written to DIR/<name>.mag and verified by the retargeter: Magic
+              drc(full) 0 between two tap cells of the row; the kit's KLayout
+              deck (feol, beol, offgrid) 0 between the taps and in abutment
+              (beside itself, its mirror image, rows flipped about both rails);
+              netgen LVS match against the source cell's extraction;
+    unchanged written to DIR/unchanged/<name>.mag: geometry-identical to its
+              source (every GDS layer and label), and its verification found
+              errors: they are the source's own in that context (listed),
+              not the retargeter's;
+    failed    written to DIR/failed/<name>.mag, but its verification found
+              errors (listed, each with its rule);
+    unfit     it cannot fit the row: the constraint chain that is too long
+              (shapes by layer and drawn coordinates, each link by its kit rule);
+    refused   it uses something the retargeter does not support (file:line).
+  Apart from the outcome each verified cell's source is reported in its own
+  context (between two of its tap cells): clean, dirty, or "context dirty:
+  the tap does not match the cell" (the errors only at the joints with the
+  tap); a fitted cell wider than its source is flagged ("wider") and counted.
+  The tap cells: --tap TAP.mag, your own (the source and a result of its row
+  are checked between copies of it; for another row it is retargeted to that
+  row); without it ours, drawn to the source's own rail widths (li1 and met1
+  rails across the cell at y = 0 and its height) for the source's row, the
+  row's own for another row.
   The output name is the source name (with --prefix NAME: NAME__<part after
   the source's '__'>).  The source row is found from the cell height
   (FIXED_BBOX) unless --from-row is given.  Verification work goes to
   DIR/verify.  Paths may be relative to the current folder.
 
-  Exit status: 0 when every cell is fitted; 1 when any cell is failed, unfit
-  or refused (the table and DIR/retarget.json are still written); 2 on bad
-  input (a malformed .mag, an unknown type, a bad rule table, a missing file,
-  an empty selection, a bad option) or a fault of the retargeter (the file is
-  named).
+  Exit status: 0 when every cell is fitted; 1 when any cell is failed,
+  unchanged, unfit or refused (the table and DIR/retarget.json are still
+  written); 2 on bad input (a malformed .mag, an unknown type, a bad rule
+  table, a missing file, an empty selection, a bad option, a --tap whose
+  height is not the source's row's) or a fault of the retargeter (the file
+  is named).
 
 Our library (cell names of fustr.circuits; needs the checkout's build/hd272):
 
@@ -48,7 +62,7 @@ from .. import circuits as C
 from ..layout import ROOT
 from ..magio import MagError
 from . import OUTCOMES, RetargetError, Result, retarget_file, rows, rules as rules_mod
-from .verify import VerifyError
+from .verify import TapError, VerifyError
 
 
 class Crash(Exception):
@@ -61,7 +75,7 @@ def _guarded(what, fn, *args):
     never as a Result."""
     try:
         return ("ok", fn(*args))
-    except (MagError, rules_mod.RuleError) as e:
+    except (MagError, rules_mod.RuleError, TapError) as e:
         return ("error", str(e))
     except Exception as e:          # a fault: named with its file, never a result row
         return ("crash", f"{what}: internal error {e!r}\n{traceback.format_exc()}")
@@ -118,9 +132,12 @@ def verify_all(done, rules_path, work, jobs, log=print):
     todo = [r for r in done if r.outcome == "unverified"]
     vouts = _pool(jobs, log, len(todo), fn=_verify_one, quiet=True)(
         [(r, rules_path, str(work), str(work / "_taps")) for r in todo])
-    bad = [m for k, m in vouts if k != "ok"]
+    bad = [m for k, m in vouts if k == "crash"]
     if bad:
         raise Crash("\n".join(bad))
+    bad = [m for k, m in vouts if k != "ok"]
+    if bad:
+        raise BadInput("\n".join(bad))          # e.g. a --tap that does not fit the target row
     verified = [r for k, r in vouts]
     try:
         deck_results(verified, work / "_deck", jobs)
@@ -174,27 +191,48 @@ def _log(log, i, n, item):
     if kind != "ok":
         log(f"[retarget {i}/{n}] ERROR {r.splitlines()[0]}")
         return
+    src = f"; source {r.source}" if r.source else ""
     if r.outcome == "fitted":
-        log(f"[retarget {i}/{n}] {r.cell}: fitted {r.src_w:.2f} -> {r.dst_w:.2f} um wide, "
-            f"area ratio {r.ratio:.3f}, verified (Magic DRC 0, KLayout deck 0, LVS match) "
+        log(f"[retarget {i}/{n}] {r.cell}: fitted {r.src_w:.2f} -> {r.dst_w:.2f} um wide"
+            f"{' (WIDER than its source)' if r.wider else ''}, "
+            f"area ratio {r.ratio:.3f}, verified (Magic DRC 0, KLayout deck 0, LVS match)"
+            f"{', unchanged' if r.unchanged else ''}{src} "
             f"({r.rects} rects, {r.seconds:.2f} s) -> {r.out}")
     elif r.outcome == "unverified":
         log(f"[retarget {i}/{n}] {r.cell}: written, not verified ({r.seconds:.2f} s)")
     else:
-        where = f" -> {r.out}" if r.outcome == "failed" and r.out else ""
-        log(f"[retarget {i}/{n}] {r.cell}: {r.outcome.upper()}{where} ({r.seconds:.2f} s)\n    "
+        where = f" -> {r.out}" if r.outcome in ("failed", "unchanged") and r.out else ""
+        log(f"[retarget {i}/{n}] {r.cell}: {r.outcome.upper()}{where}{src} ({r.seconds:.2f} s)\n    "
             + r.reason.replace("\n", "\n    "))
 
 
+def _same(r) -> str:
+    """'yes' / 'no' / '-': the written cell geometry-identical to its source."""
+    return "-" if r.unchanged is None else ("yes" if r.unchanged else "no")
+
+
+def _ctx(r) -> str:
+    """The source in its own context, short: clean / dirty / context / -."""
+    from .verify import CONTEXT_DIRTY
+    return {CONTEXT_DIRTY: "context", "": "-"}.get(r.source, r.source)
+
+
 def summary(res, wall):
+    """The table (one row per cell; `same`: geometry-identical to the source;
+    `source`: the source in its own context, `context` = the errors only at
+    the joints with the tap; `wider`: fitted wider than the source) and the
+    summary line."""
     w = max([len("cell")] + [len(r.cell) for r in res])
-    L = [f"{'cell':{w}} {'outcome':8} {'src um2':>8} {'dst um2':>8} {'ratio':>6} {'s':>5}"]
+    L = [f"{'cell':{w}} {'outcome':9} {'src um2':>8} {'dst um2':>8} {'ratio':>6} {'same':>4} {'source':>7} "
+         f"{'s':>5} flag"]
     for r in res:
-        L.append(f"{r.cell:{w}} {r.outcome:8} {r.src_area:8.3f} "
-                 f"{r.dst_area if r.fitted else 0:8.3f} {r.ratio if r.fitted else 0:6.3f} {r.seconds:5.2f}")
+        L.append(f"{r.cell:{w}} {r.outcome:9} {r.src_area:8.3f} "
+                 f"{r.dst_area if r.fitted else 0:8.3f} {r.ratio if r.fitted else 0:6.3f} {_same(r):>4} "
+                 f"{_ctx(r):>7} {r.seconds:5.2f} {'wider' if r.wider else ''}".rstrip())
     fit = [r for r in res if r.fitted]
     mean = sum(r.ratio for r in fit) / len(fit) if fit else 0
     counts = ", ".join(f"{sum(r.outcome == o for r in res)} {o}" for o in OUTCOMES)
+    counts += f" ({sum(r.wider for r in res)} wider than their source)"
     L.append(f"{len(res)} cells: {counts}; mean area ratio of the fitted {mean:.3f}; "
              f"{wall:.2f} s wall (sum of cells {sum(r.seconds for r in res):.2f} s, "
              f"verification {sum(r.verify_s for r in res):.2f} s)")
@@ -202,7 +240,7 @@ def summary(res, wall):
 
 
 def to_json(res, wall, path):
-    d = {"wall_s": wall, "cells": [dict(dataclasses.asdict(r), ratio=r.ratio) for r in res]}
+    d = {"wall_s": wall, "cells": [dict(dataclasses.asdict(r), ratio=r.ratio, wider=r.wider) for r in res]}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(d, indent=1))
 
@@ -233,6 +271,17 @@ def user_files(paths):
     return [q.resolve() for q in out]
 
 
+def tap_file(p) -> Path:
+    """The --tap file: an existing .mag (its height is checked against each
+    source's row when the source is read)."""
+    p = Path(p)
+    if p.suffix != ".mag":
+        raise BadInput(f"--tap {p}: not a .mag file")
+    if not p.exists():
+        raise BadInput(f"--tap {p}: no such file")
+    return p.resolve()
+
+
 # exit statuses (documented in the module doc and the README)
 ALL_FITTED, NOT_ALL_FITTED, BAD_INPUT = 0, 1, 2
 
@@ -259,6 +308,9 @@ def main(argv=None):
     ap.add_argument("--out", default=None, help="folder for the written cells (relative or absolute)")
     ap.add_argument("--prefix", default=None, help="name prefix of the written cells (default: names kept)")
     ap.add_argument("--from-row", default=None, help="source row (default: from the cell height)")
+    ap.add_argument("--tap", default=None,
+                    help="your tap cell (.mag, of the sources' row): the sources and results of their row are "
+                         "checked between copies of it (default: ours, drawn to the source's rail widths)")
     ap.add_argument("--library", action="store_true",
                     help="our library's cells by name (all when none is named), from the checkout's build/hd272")
     ap.add_argument("--src", default=None, help="library mode: folder of our hd272 cells")
@@ -286,10 +338,12 @@ def main(argv=None):
             return _fail("--out DIR is needed (the folder for the written cells)")
         try:
             srcs = user_files(a.cells)
+            tap = tap_file(a.tap) if a.tap else None
         except BadInput as e:
             return _fail(e)
         out = Path(a.out).resolve()
-        kw = dict(rules_path=a.rules, src_row=a.from_row, dst_row=a.to_row, prefix=a.prefix, verify=False)
+        kw = dict(rules_path=a.rules, src_row=a.from_row, dst_row=a.to_row, prefix=a.prefix, verify=False,
+                  tap=tap and str(tap))
         t0 = time.time()
         outs = _pool(a.j, print, len(srcs), quiet=True)([(str(s), str(out), kw) for s in srcs])
         res = [r for k, r in outs if k == "ok"]
@@ -298,6 +352,8 @@ def main(argv=None):
             res = verify_all(res, a.rules, out / "verify", a.j)
         except Crash as e:
             errs.append(("crash", str(e)))
+        except BadInput as e:
+            errs.append(("error", str(e)))
         for i, r in enumerate(res, 1):
             _log(print, i, len(res), ("ok", r))
         wall = time.time() - t0
@@ -319,7 +375,7 @@ def main(argv=None):
     out = Path(a.out or ROOT / "build" / a.to_row / "mag").resolve()
     try:
         res, wall = run(cells, src, out, a.rules, a.from_row or "hd272", a.to_row, a.j)
-    except (RetargetError, MagError, rules_mod.RuleError, VerifyError) as e:
+    except (RetargetError, MagError, rules_mod.RuleError, VerifyError, TapError, BadInput) as e:
         return _fail(e)
     except Crash as e:
         print(f"INTERNAL ERROR: {e}", file=sys.stderr)

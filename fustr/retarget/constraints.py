@@ -23,6 +23,7 @@ import bisect
 import math
 from dataclasses import dataclass
 
+from . import names
 from .model import signal_pin
 from .solve import Graph, Infeasible
 
@@ -122,10 +123,8 @@ class AxisPass:
         c, k, u = self.c, self.k, self.c.unit
         if kind == "s":
             def f():
-                s = c.shapes[i]
-                e = ("left", "right")[side] if k == 0 else ("bottom", "top")[side]
-                b = c.drawn.get(s.id, s.b)      # named where it is drawn in the source
-                return f"{s.t} ({', '.join(f'{v * u:.3f}' for v in b)}) {e} edge"
+                # named by the polygon it is part of where it is drawn in the source
+                return names.shape_edge(c, c.shapes[i], k, side)
         else:
             def f():
                 lb = c.labels[i]
@@ -365,7 +364,7 @@ class AxisPass:
         for i, s in enumerate(self.c.shapes):
             if s.t in R.contacts or s.t in R.devices:
                 a, b = self.along(i)
-                why = ("kept", "transistor W/L as drawn" if s.t in R.devices else
+                why = ("kept", "device W/L as drawn" if s.t in R.devices else
                        f"contact size ({R.contacts[s.t]['rule']})")
                 g.equal(self.lo[i], self.hi[i], b - a, why)
 
@@ -683,13 +682,24 @@ class AxisPass:
                 continue
             if j in self.c.free_labels:
                 continue
-            # a label keeps its size up to its material's width rule, and at
-            # least one grid step where it has area (the shape under it
-            # cannot vanish: a small well tab under a body label stays)
+            # a label keeps its drawn size, and with it the shape it names (a
+            # well tab under a body label stays as drawn); on a material with
+            # a width rule a label longer than that rule may shorten to it (a
+            # pin on a wire the row shortens); a label whose both edges the
+            # frame places (cell edges, template edges) takes the frame's size
             wr = R.width.get(grp)
-            keep = min(b - a, wr.value if wr is not None else 1)
-            if keep > 0:
-                g.arc(self.llo[j], self.lhi[j], keep, ("label", f"{lb.text} keeps its size"))
+            keep = min(b - a, wr.value) if wr is not None else b - a
+            if keep > 0 and not self._label_framed(lb):
+                g.arc(self.llo[j], self.lhi[j], keep, ("label", f"{lb.text} keeps its drawn size"))
+
+    def _label_framed(self, lb):
+        """Are both edges of a label along this axis placed by the frame: at
+        or past a cell edge, or on a template edge of its layer (the row's
+        well boundary: a well label ending there follows the well)?"""
+        ext = self.ext
+        fixed = {src for layers, src, dst, why, side_only in self.spec.get("fixed_edges", [])
+                 if lb.layer in layers}
+        return all(c <= 0 or c >= ext or c in fixed for c in (lb.rect[self.k], lb.rect[self.k + 2]))
 
     def pin_access(self):
         """A signal pin (port label) that the source takes past an edge of a
@@ -765,6 +775,8 @@ class AxisPass:
             a, b = self.along(i)
             cl = clear.get(s.t, 0)
             for n, c in ((self.lo[i], a), (self.hi[i], b)):
+                if n in fixed_nodes:
+                    continue            # placed by the template (a rail's outer edge)
                 if c <= 0:
                     g.equal(BL, n, c, ("frame", "offset to the cell edge"))
                 elif c >= ext:
@@ -779,6 +791,8 @@ class AxisPass:
                 g.arc(self.hi[i], BH, min(ext - b, cl), ("edge clearance", s.t))
         for j, lb in enumerate(self.c.labels):
             for n, c in ((self.llo[j], lb.rect[self.k]), (self.lhi[j], lb.rect[self.k + 2])):
+                if n in fixed_nodes:
+                    continue
                 if c <= 0:
                     g.equal(BL, n, c, ("frame", "label at the cell edge"))
                 elif c >= ext:

@@ -16,7 +16,11 @@ chains and one row per cell; run times go to the log.
 
 Exit 1 when a cell crashes the retargeter or when an identity result is not
 fitted (Magic DRC 0 + KLayout 0 + LVS match) -- except identity results of
-source-dirty cells, which must only be no worse than their source in both.  A hd238 result the
+source-dirty cells, which must only be no worse than their source in both
+(an `unchanged` one, geometry-identical to its source, is its source's own
+errors) -- and when the identity result of a source clean in its own
+context is not geometry-identical to it (fustr.retarget.compare: XOR 0 on
+every layer, every label).  A hd238 result the
 verification finds dirty is `failed` (listed, never delivered as a cell).  `--cells-from` takes a list of kit cell names
 (the CI subset, tests/cases/kit_corpus_ci.txt).
 """
@@ -152,16 +156,43 @@ def _sites(r, row):
     return round(r.dst_w / w) if r.out else None
 
 
+def source_of(rec) -> str:
+    """The source in its own context (Result.source of its results:
+    clean / dirty / verify.CONTEXT_DIRTY), '' when not judged."""
+    for row in ROWS:
+        x = rec.get(row)
+        if x is not None and x.source:
+            return x.source
+    return ""
+
+
+def _ctx_word(rec) -> str:
+    from .verify import CONTEXT_DIRTY
+    s = source_of(rec)
+    return {CONTEXT_DIRTY: "context", "": "-"}.get(s, s)
+
+
+def _same_word(r) -> str:
+    """The identity result geometry-identical to its source: yes, or the layers that differ."""
+    if r is None or r.unchanged is None:
+        return "-"
+    if r.unchanged:
+        return "yes"
+    x = r.verify.get("xor") or {}
+    return "no: " + ", ".join(list(x.get("layers", {})) + (["labels"] if x.get("labels") else []))
+
+
 def _cellrow(rec):
     def part(row):
         r = rec.get(row)
+        extra = (lambda r: [_same_word(r)]) if row == "hd272" else (lambda r: ["wider" if r.wider else ""])
         if r is None:
-            return ["-"] * 4
-        if r.outcome in ("fitted", "failed") and r.verify:
+            return ["-"] * 6
+        if r.outcome in ("fitted", "failed", "unchanged") and r.verify:
             v = r.verify
             return [r.outcome, str(_sites(r, row)), str(v.get("drc")), str(v.get("deck_n", "-")),
-                    "match" if v.get("lvs_ok") else "no"]
-        return [r.outcome, "-", "-", "-", "-"]
+                    "match" if v.get("lvs_ok") else "no"] + extra(r)
+        return [r.outcome, "-", "-", "-", "-", "-"]
 
     def why():
         out = []
@@ -182,7 +213,7 @@ def _cellrow(rec):
     src_lvs = rec.get("src_lvs", "-")
     src_kl = f"{rec['src_deck_alone']}/{rec['src_deck_n']}" if "src_deck_n" in rec else "-"
     return ([name, str(rec.get("src_sites", "-")), str(rec.get("src_drc", "-")), src_kl,
-             src_lvs if src_lvs in ("match", "-") else "no"] + part("hd272")
+             src_lvs if src_lvs in ("match", "-") else "no", _ctx_word(rec)] + part("hd272")
             + part("hd238") + [ratio, why() or ""])
 
 
@@ -216,10 +247,22 @@ def report(recs, path, subset):
           f"| supported (a row height we know, layers the rule table covers) | "
           f"{sum(1 for r in ok if 'src_drc' in r)} |",
           f"| identity (hd272) fitted: Magic DRC 0 + KLayout 0 + LVS match | {len(clean_id)} |"]
-    for o in ("unfit", "refused", "failed"):
+    for o in ("unfit", "refused", "failed", "unchanged"):
         L.append(f"| identity (hd272) {o} | {cnt['hd272'].get(o, 0)} |")
-    for o in ("fitted", "unfit", "refused", "failed"):
+    for o in ("fitted", "unfit", "refused", "failed", "unchanged"):
         L.append(f"| 2.38 um (hd238) {o} | {cnt['hd238'].get(o, 0)} |")
+    L.append(f"| 2.38 um fitted wider than their source | "
+             f"{sum(1 for r in ok if r.get('hd238') and r['hd238'].wider)} |")
+    from .verify import CONTEXT_DIRTY
+    ctx = Counter(source_of(r) for r in ok)
+    L += [f"| source clean in its own context (Magic 0, KLayout 0 between its taps and in abutment) | "
+          f"{ctx.get('clean', 0)} |",
+          f"| source {CONTEXT_DIRTY} (errors only at the joints with the tap) | {ctx.get(CONTEXT_DIRTY, 0)} |",
+          f"| source dirty in its own context (errors in the cell) | {ctx.get('dirty', 0)} |"]
+    clean = [r for r in ok if source_of(r) == "clean"]
+    same = [r for r in clean if r.get("hd272") and r["hd272"].unchanged is True]
+    L.append(f"| sources clean in their own context whose identity result is geometry-identical "
+             f"(XOR 0 on every layer and label) | {len(same)} of {len(clean)} |")
     for row in ROWS:
         deck_only = [r for r in ok if r.get(row) and r[row].outcome == "failed" and _deck_only(r[row])]
         L.append(f"| {row} failed by the KLayout deck alone (Magic DRC 0, LVS match) | {len(deck_only)} |")
@@ -255,6 +298,15 @@ def report(recs, path, subset):
     if nolvs:
         L += ["", "Source cells whose extraction does not match the kit's SPICE netlist: "
               + ", ".join(f"{r['cell']} ({r['src_lvs']})" for r in nolvs) + "."]
+    differ = [r for r in clean if identity_differs(r)]
+    L += ["", "## Clean sources whose identity result is not geometry-identical", "",
+          "The source is clean in its own context; its identity result must be the source itself "
+          "(the XOR of the GDS Magic writes of each, every layer; every label).", ""]
+    if differ:
+        L += ["| cell | what differs |", "|---|---|"]
+        L += [f"| {r['cell']} | {identity_differs(r).split(': ', 1)[-1]} |" for r in differ]
+    else:
+        L.append("None.")
     chains = Counter(chain_key(r["hd238"]) for r in ok if r.get("hd238") and r["hd238"].outcome == "unfit")
     L += ["", "## Most common unfit chains (hd238)", "",
           "| cells | chain of rules (bottom to top) |", "|---:|---|"]
@@ -270,13 +322,16 @@ def report(recs, path, subset):
               ex["hd238"].reason.splitlines()[0]] + ["    " + ln for ln in ex["hd238"].chain] + ["```"]
     L += ["", "## Every cell", "",
           "sites: source sites; DRC: Magic drc(full) count; KL: KLayout deck markers (between taps and in "
-          "abutment); ratio: hd238 area / source area.", "",
-          "| cell | sites | src DRC | src KL | src LVS | hd272 | sites | DRC | KL | LVS | hd238 | sites | DRC | KL | LVS "
-          "| ratio | reason or chain |",
-          "|---|---:|---:|---:|---|---|---:|---:|---:|---|---|---:|---:|---:|---|---:|---|"]
+          "abutment); src ctx: the source in its own context (clean, dirty, context: errors only at the "
+          "joints with the tap); same: the identity result geometry-identical to the source (or the "
+          "layers that differ); wider: hd238 fitted wider than the source; ratio: hd238 area / source area.", "",
+          "| cell | sites | src DRC | src KL | src LVS | src ctx | hd272 | sites | DRC | KL | LVS | same "
+          "| hd238 | sites | DRC | KL | LVS | wider | ratio | reason or chain |",
+          "|---|---:|---:|---:|---|---|---|---:|---:|---:|---|---|---|---:|---:|---:|---|---|---:|---|"]
     for r in recs:
         if "crash" in r or "error" in r:
-            L.append(f"| {r['cell']} | - | - | - | - | {'crash' if 'crash' in r else 'error'} | | | | | | | | | | | "
+            L.append(f"| {r['cell']} | - | - | - | - | - | {'crash' if 'crash' in r else 'error'} "
+                     f"| | | | | | | | | | | | | "
                      f"{(r.get('crash') or r.get('error')).splitlines()[0][:160]} |")
             continue
         L.append("| " + " | ".join(_cellrow(r)) + " |")
@@ -314,12 +369,41 @@ def fitted_unclean(x) -> str:
     return ""
 
 
+def unchanged_ok(r, x) -> bool:
+    """An identity result `unchanged` (geometry-identical to its source, its
+    verification not clean): its errors are its source's own in that
+    context.  It passes when its source is not clean in its own context
+    (dirty, or dirty at the joints with the tap), with LVS match and no
+    hvtp.4 hit."""
+    v = x.verify
+    return (x.outcome == "unchanged" and x.unchanged is True and source_of(r) not in ("", "clean")
+            and bool(v.get("lvs_ok")) and not v.get("hint"))
+
+
+def identity_differs(r) -> str:
+    """Why the identity (hd272) result of a source clean in its own context
+    is not geometry-identical to it ('' when it is, when the source is not
+    clean, or when the identity result was not verified)."""
+    x = r.get("hd272")
+    if x is None or not x.verify or source_of(r) != "clean":
+        return ""
+    if x.unchanged is None:
+        return "identity of a source clean in its own context: not compared with its source"
+    if x.unchanged is not True:
+        d = x.verify.get("xor") or {}
+        what = [f"{k} {a:.4g} um2" for k, a in d.get("layers", {}).items()] + list(d.get("labels", []))
+        return "identity of a source clean in its own context differs from it: " + "; ".join(what)
+    return ""
+
+
 def gate(recs, strict=False):
     """The verdict: [(cell, why)] of every result that must not pass.  A
     refused cell is an honest outcome in the whole corpus; in a chosen list
     (`strict`, the CI subset) every cell must be supported.  A source whose
     own paint Magic or the KLayout deck flags (the control) only asks its
-    identity result to be no worse (source_flagged_ok)."""
+    identity result to be no worse (source_flagged_ok; unchanged_ok for a
+    result geometry-identical to it).  The identity result of a source clean
+    in its own context must be geometry-identical to it (identity_differs)."""
     bad = []
     for r in recs:
         if "crash" in r or "error" in r:
@@ -335,8 +419,12 @@ def gate(recs, strict=False):
             elif x.outcome == "fitted" and (why := fitted_unclean(x)):
                 bad.append((r["cell"], f"{row}: {why}"))
         x = r.get("hd272")
+        if x is not None and (why := identity_differs(r)):
+            bad.append((r["cell"], why))
         if x is not None and x.outcome != "fitted":
             if source_flagged_ok(r, x):
+                continue
+            if unchanged_ok(r, x):
                 continue
             if x.outcome == "refused" and not strict:
                 continue
@@ -411,7 +499,13 @@ def main(argv=None):
           f"per cell median {statistics.median(secs):.1f} s, max {max(secs):.1f} s)")
     for row in ROWS:
         c = Counter(r[row].outcome for r in ok if row in r)
-        print(f"  {row}: " + ", ".join(f"{c.get(o, 0)} {o}" for o in ("fitted", "unfit", "refused", "failed")))
+        print(f"  {row}: " + ", ".join(f"{c.get(o, 0)} {o}" for o in ("fitted", "unfit", "refused", "failed",
+                                                                     "unchanged"))
+              + (f" ({sum(1 for r in ok if r.get(row) and r[row].wider)} wider than their source)"
+                 if row != "hd272" else ""))
+    clean = [r for r in ok if source_of(r) == "clean"]
+    print(f"  sources clean in their own context: {len(clean)}, their identity result geometry-identical: "
+          f"{sum(1 for r in clean if r.get('hd272') and r['hd272'].unchanged is True)}")
     vs = [r[row].verify_s for r in ok for row in ROWS if r.get(row) is not None and r[row].verify]
     if vs:
         print(f"  verification per written cell (Magic + LVS in its worker, its share of the batched deck): "
@@ -427,7 +521,8 @@ def main(argv=None):
             print(f"  {c}: {w}")
     else:
         print("[corpus] PASS: every identity result fitted (Magic DRC 0, KLayout 0, LVS match) or no worse "
-              "than its source; no crash; every fitted result clean")
+              "than its source; no crash; every fitted result clean; every clean source's identity "
+              "result geometry-identical to it")
     return exit_status(bad)
 
 

@@ -32,20 +32,29 @@ def _rail_contacts(rt):
 def _unstitch(c, rt, t, U):
     """Rail contacts become plain rail material: the rails are re-stitched on
     the template's contact pitch after compaction (rows share rails, so
-    every row's rail contacts must sit on the same grid)."""
+    every row's rail contacts must sit on the same grid).  Returns where the
+    source had them: {rail (0 bottom, 1 top): [x centre]}, and per rail
+    whether every site of the source's grid had one (`full`)."""
     ct, cdef = _rail_contacts(rt)
     h, H = U(t["rails"]["li1_width"] / 2), c.H
     nid = max((s.id for s in c.shapes), default=0) + 1
     out = []
+    xs = {0: [], 1: []}
     for s in c.shapes:
         b = s.b
-        if s.t == ct and ((b[1] >= -h and b[3] <= h) or (b[1] >= H - h and b[3] <= H + h)):
+        on = 0 if (b[1] >= -h and b[3] <= h) else 1 if (b[1] >= H - h and b[3] <= H + h) else None
+        if s.t == ct and on is not None:
+            xs[on].append((b[0] + b[2]) // 2)
             for g in cdef["joins"]:
                 out.append(model.Shape(_plain(rt, g), list(b), nid))
                 nid += 1
         else:
             out.append(s)
     c.shapes = out
+    off, pitch = U(t["routing_grid"]["x_offset"]), U(t["rails"]["mcon_pitch"])
+    grid = set(range(off, c.W, pitch))
+    full = {k: bool(grid) and grid <= set(v) for k, v in xs.items()}
+    return {"x": xs, "full": full}
 
 
 def decouple(c, rt):
@@ -133,17 +142,25 @@ def recouple(c, rt):
     c.fills = {}
 
 
-def _restitch(c, rt, t, U):
+def _restitch(c, rt, t, U, src=None):
+    """Rail contacts on the template's grid (x = offset + k * pitch) where
+    the source had them: every site of a rail the source stitched at every
+    site of its own grid; otherwise the grid place nearest each source
+    contact (src["x"], already mapped through the compaction).  A source
+    without rail contacts gets none (src None: every site)."""
     ct, cdef = _rail_contacts(rt)
     hc = cdef["size"] // 2
     off, pitch = U(t["routing_grid"]["x_offset"]), U(t["rails"]["mcon_pitch"])
     plains = {_plain(rt, g) for g in cdef["joins"]}
+    grid = list(range(off, c.W, pitch))
     cuts = []
-    x = off
-    while x < c.W:
-        for y in (0, c.H):
+    for k, y in ((0, 0), (1, c.H)):
+        if src is None or src["full"][k]:
+            at = grid
+        else:
+            at = sorted({min(grid, key=lambda g: (abs(g - x), g)) for x in src["x"][k]}) if grid else []
+        for x in at:
             cuts.append([x - hc, y - hc, x + hc, y + hc])
-        x += pitch
     nid = max((s.id for s in c.shapes), default=0) + 1
     out = []
     for s in c.shapes:
@@ -161,3 +178,23 @@ def _restitch(c, rt, t, U):
         out.append(model.Shape(ct, q, nid))
         nid += 1
     c.shapes = out
+
+
+def rail_edges(c, rt, grp):
+    """The rails a cell draws on a group's material: the material spanning
+    the cell's whole width across y = 0 and y = H, at its narrowest, as
+    ((bottom rail's bottom, its top), (top rail's bottom, its top)) in .mag
+    units; None for a rail the cell does not draw across its width."""
+    slabs = model.canonical([s.b for s in c.shapes if s.t in rt.groups[grp]])
+    out = []
+    for y in (0, c.H):
+        ivs = sorted((x0, x1, y0, y1) for x0, y0, x1, y1 in slabs if y0 <= y <= y1)
+        x, lo, hi = 0, None, None
+        for x0, x1, y0, y1 in ivs:
+            if x0 > x:
+                break
+            x = max(x, x1)
+            lo, hi = (y0, y1) if lo is None else (max(lo, y0), min(hi, y1))
+        out.append(None if x < c.W or lo is None else (lo, hi))
+    return tuple(out)
+

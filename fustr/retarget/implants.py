@@ -194,8 +194,8 @@ class _Layer:
             added = True
         return added
 
-    def y_edges(self, keep):
-        s, W, H = self.il.spacing[0], self.W, self.H
+    def y_edges(self, keep, s=None):
+        s, W, H = s if s is not None else self.il.spacing[0], self.W, self.H
         band = self.band
         lo = band[0] if band and band[0] <= 0 else 0
         hi = band[1] if band and band[1] >= H else H
@@ -214,6 +214,11 @@ class _Layer:
     def at_sides(self):
         """Whether any part reaches the left or the right edge."""
         return any(self.side_profiles().values())
+
+    def at_ends(self):
+        """Whether any part reaches the bottom or the top edge (the row across
+        the rail, flipped, then has its part at the shared edge too)."""
+        return any(b.bottom <= 0 or b.top >= self.H for b in (p.bbox() for p in (self.cur - self.own).each()))
 
     def x_edges(self, keep, s=None):
         s, W = s if s is not None else self.il.spacing[0], self.W
@@ -342,7 +347,14 @@ def close_edges(cell: model.CellGeom, rt, t: dict, log=None) -> dict:
         L = _Layer(il, final[il.layer], _region(cell.hints.get(il.layer, [])), cell.W, cell.H, band, taps)
         keep = _keep_out(il, cell, rt, final)
         L.bridge_gaps(keep)             # the drawing's own gaps first: what reaches an edge is then whole
-        L.y_edges(keep)
+        if il.edge is not None:
+            # a row keeping half the spacing inside its bottom and top edges
+            # (as the kit's cells do) meets any such row across the rail
+            L.y_edges(keep, il.edge[0])
+            if L.at_ends():
+                L.y_edges(keep)
+        else:
+            L.y_edges(keep)
         if il.edge is not None:
             L.x_edges(keep, il.edge[0])
             if L.at_sides():            # a neighbour's part then reaches the shared edge

@@ -36,6 +36,9 @@ class CellGeom:
     free_labels: set = field(default_factory=set)    # labels drawn on no shape of their type
     labels_checked: bool = False                     # (every label's shape checked once)
     drawn: dict = field(default_factory=dict)        # shape id -> rectangle as drawn (for messages)
+    # paint of non-mask types without rules (e.g. comment; fustr.magio.TechTypes.is_mask):
+    # no constraint; carried along by the compaction (follow_axis) and written back
+    nonmask: list = field(default_factory=list)      # [Shape]
 
     @property
     def unit(self):
@@ -50,15 +53,85 @@ class CellGeom:
     def signature(self):
         """Geometry compared by the idempotence check: per type the union of
         its rectangles in a canonical decomposition (fragmentation does not
-        count), labels, size and mask hints."""
-        by = {}
-        for sh in self.shapes:
-            by.setdefault(sh.t, []).append(sh.b)
-        s = tuple(sorted((t, tuple(canonical(rs))) for t, rs in by.items()))
+        count), labels, size, mask hints and the non-mask paint (per type,
+        the same canonical union)."""
+        def union(shapes):
+            by = {}
+            for sh in shapes:
+                by.setdefault(sh.t, []).append(sh.b)
+            return tuple(sorted((t, tuple(canonical(rs))) for t, rs in by.items()))
         lb = sorted((l.layer, tuple(l.rect), l.text, l.port or "") for l in self.labels)
-        return (self.W, self.H, tuple(s), tuple(lb),
-                tuple(sorted((k, tuple(map(tuple, v))) for k, v in self.hints.items())))
+        return (self.W, self.H, union(self.shapes), tuple(lb),
+                tuple(sorted((k, tuple(map(tuple, v))) for k, v in self.hints.items())),
+                union(self.nonmask))
 
+
+
+def anchor_pairs(shapes, lo, hi, ends, orig, pos, types):
+    """(drawn, compacted) coordinate pairs of one axis pass that non-mask
+    paint follows: both edges of every shape of `types` (devices and cuts:
+    they keep their size, so their edges move with the geometry around them)
+    and the two cell edges (`ends`: their nodes).  Edges of plain material
+    are left out: pieces of a merged polygon (rail fragments) slide freely
+    inside it, and their places say nothing of where the geometry went."""
+    nodes = [n for i, s in enumerate(shapes) if s.t in types for n in (lo[i], hi[i])] + list(ends)
+    return [(orig[n], pos[n]) for n in nodes]
+
+
+def monotone_map(pairs):
+    """A non-decreasing map of coordinates from (drawn, compacted) pairs:
+    per drawn value the median of its compacted values, then the closest
+    non-decreasing sequence (pool-adjacent-violators, weighted by the number
+    of pairs: shapes that changed order across the axis are averaged, never
+    folded over), linear between the drawn values, slope 1 outside them."""
+    import bisect
+    by = {}
+    for o, n in pairs:
+        by.setdefault(o, []).append(n)
+    if not by:
+        raise ValueError("no coordinate pairs to map by")
+    xs = sorted(by)
+    blocks = []                     # [sum, weight, first, last] over xs indices
+    for i, x in enumerate(xs):
+        v, w = sorted(by[x])[len(by[x]) // 2], len(by[x])
+        blocks.append([v * w, w, i, i])
+        while len(blocks) > 1 and blocks[-2][0] * blocks[-1][1] > blocks[-1][0] * blocks[-2][1]:
+            s_, w_, _, b_ = blocks.pop()
+            blocks[-1][0] += s_
+            blocks[-1][1] += w_
+            blocks[-1][3] = b_
+    ys = [0.0] * len(xs)
+    for s_, w_, a_, b_ in blocks:
+        for i in range(a_, b_ + 1):
+            ys[i] = s_ / w_
+
+    def f(v):
+        i = bisect.bisect_left(xs, v)
+        if i < len(xs) and xs[i] == v:
+            y = ys[i]
+        elif i == 0:
+            y = ys[0] + (v - xs[0])
+        elif i == len(xs):
+            y = ys[-1] + (v - xs[-1])
+        else:
+            x0, x1, y0, y1 = xs[i - 1], xs[i], ys[i - 1], ys[i]
+            y = y0 + (y1 - y0) * (v - x0) / (x1 - x0)
+        return int(round(y))
+    return f
+
+
+def follow_axis(shapes, k, mp, ext):
+    """Carry rectangles (non-mask paint) along one axis pass of the
+    compaction: their edges on axis k (0: x, 1: y) through the pass's
+    coordinate map mp (drawn -> compacted), kept inside the cell outline
+    0..ext and at least one grid unit (one .mag unit) wide; none removed."""
+    if ext < 1:
+        raise ValueError(f"cell extent {ext} on axis {'xy'[k]}: no room for a rectangle")
+    for sh in shapes:
+        lo, hi = mp(sh.b[k]), mp(sh.b[k + 2])
+        lo = min(max(lo, 0), ext - 1)
+        hi = min(max(hi, lo + 1), ext)
+        sh.b[k], sh.b[k + 2] = lo, hi
 
 
 def signal_pin(lb) -> bool:

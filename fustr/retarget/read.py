@@ -7,8 +7,17 @@ fustr.magio.TechTypes); labels on any type (comment and space included),
 ports, properties, `<< checkpaint >>` and Magic's stored DRC markers;
 subcells (`use`) flattened with their transforms and arrays.  Malformed
 input and unknown types are MagError (file:line); what the retargeter does
-not support (a paint type the rule table has no rules for, no cell
+not support (a mask paint type the rule table has no rules for, no cell
 boundary, a missing subcell) is Refused (file:line).
+
+Non-mask paint (a type no mask layer of the technology's GDS output is made
+from, read from the tech file's `cifoutput` style gdsii: on sky130A
+`comment`, as a GDS import or a designer leaves it) is read and kept: it
+goes to `CellGeom.nonmask`, not into the compaction's constraints; the
+retargeter carries it along (each rectangle's edges follow the compacted
+devices, contacts and cell edges, inside the cell outline, at least one grid
+unit: model.follow_axis) and writes it back under its type, and
+`read_notes` says so.  A mask type without rules stays refused.
 """
 from __future__ import annotations
 
@@ -67,8 +76,10 @@ def read(path, known_types, types=None) -> CellGeom:
     """Read a hand-drawn or generated .mag: every type of the Magic
     technology (names and aliases from $PDK_ROOT's tech file), labels on any
     type, subcells flattened with their transforms.  A type the technology
-    does not know is a MagError (file:line); a paint type the rule table has
-    no rules for, or a cell without a boundary, is Refused (file:line)."""
+    does not know is a MagError (file:line); a mask paint type the rule
+    table has no rules for, or a cell without a boundary, is Refused
+    (file:line).  Non-mask paint (TechTypes.is_mask false) without rules is
+    kept in CellGeom.nonmask and noted in read_notes."""
     if types is None:
         tech, line = _tech_of(path)
         try:
@@ -93,14 +104,22 @@ def read(path, known_types, types=None) -> CellGeom:
         raise Refused(f"{path}: FIXED_BBOX must start at 0 0 (is {x0} {y0})")
     rects = _flat_rects(m, types, 0, notes, {Path(path).stem}) if m.uses else m.rects
     known = set(known_types)
+    nonmask = {}
     for t, rs in rects.items():
         if rs and t not in known:
             line = _section_line(path, t, types)
-            raise Refused(f"{path}:{line}: type '{t}' has no rules in the rule table (a layer the "
+            if not types.is_mask(t):
+                nonmask[t] = rs
+                continue
+            raise Refused(f"{path}:{line}: type '{t}' has no rules in the rule table (a mask layer the "
                           f"retargeter does not handle)")
-    shapes = [Shape(t, list(r)) for t, rs in rects.items() for r in rs]
+    shapes = [Shape(t, list(r)) for t, rs in rects.items() if t not in nonmask for r in rs]
     for i, sh in enumerate(shapes):
         sh.id = i
+    for t, rs in nonmask.items():
+        line = _section_line(path, t, types)
+        where = f"{path}:{line}" if line else str(path)      # (line 0: only in a subcell)
+        notes.append(f"{where}: {len(rs)} rectangles of non-mask type {t} kept, not compacted")
     hints, props = {}, []
     for k, v in m.props:
         if k.startswith("MASKHINTS_"):
@@ -122,6 +141,7 @@ def read(path, known_types, types=None) -> CellGeom:
     name = Path(path).stem
     c = CellGeom(name, str(path), shapes, labels, x1, y1, hints, props, m.magscale, m.tech)
     c.read_notes = notes
+    c.nonmask = [Shape(t, list(r), -1) for t, rs in nonmask.items() for r in rs]
     c.timestamp = m.timestamp
     c.drawn = {sh.id: tuple(sh.b) for sh in shapes}
     return c

@@ -24,11 +24,21 @@ NEG = -10 ** 9
 
 
 class Infeasible(Exception):
-    def __init__(self, msg, chain=None, excess=0, scale=1.0):
+    """No placement meets the constraints.  `kind`:
+      bound   a chain from the cell origin reaches past a fixed value or an
+              upper bound (the row height, a template edge): the cell is too
+              long on this axis by `excess`;
+      cycle   a positive cycle: constraints that contradict one another
+              whatever the extent (a drawing that meets its own rules has
+              none: one is made by a move, or a rule the drawing breaks);
+      kept    kept dimensions (W/L, contact sizes, fixed values) that
+              contradict one another."""
+    def __init__(self, msg, chain=None, excess=0, scale=1.0, kind="bound"):
         super().__init__(msg)
         self.chain = chain or []
         self.excess = excess
         self.scale = scale
+        self.kind = kind
 
 
 @dataclass
@@ -59,7 +69,7 @@ class Graph:
         if u == v:
             if w > 0:
                 raise Infeasible(f"{self.axis}: {why}: a shape edge must be {w * self.scale:.3f} um past itself",
-                                 [(u, v, w, why)], w, self.scale)
+                                 [(u, v, w, why)], w, self.scale, kind="cycle")
             return
         k = (u, v)
         old = self.arcs.get(k)
@@ -83,7 +93,7 @@ class Graph:
 
     def fix(self, u, value, why):
         if u in self.fixed and self.fixed[u][0] != value:
-            raise Infeasible(f"{self.axis}: {self.label(u)} fixed twice: {self.fixed[u][1]} and {why}")
+            raise Infeasible(f"{self.axis}: {self.label(u)} fixed twice: {self.fixed[u][1]} and {why}", kind="kept")
         self.fixed[u] = (value, why)
 
     def label(self, u):
@@ -120,7 +130,7 @@ class Graph:
                         f"{self.axis}: conflicting kept dimensions: {self.label(u)} .. {self.label(v)} must be "
                         f"{c * self.scale:.3f} um ({why}) but other kept dimensions make it "
                         f"{(off[v] - off[u]) * self.scale:.3f} um", [(u, v, c, why)],
-                        abs(off[v] - off[u] - c), self.scale)
+                        abs(off[v] - off[u] - c), self.scale, kind="kept")
                 continue
             # attach rv under ru: pos[v] = pos[u] + c  -> pos[rv] = pos[ru] + off[u] + c - off[v]
             parent[rv] = ru
@@ -149,7 +159,7 @@ class Graph:
                     raise Infeasible(
                         f"{self.axis}: {why_s(why, self)}: {self.label(u)} -> {self.label(v)} needs "
                         f"{w * self.scale:.3f} um where kept dimensions give "
-                        f"{(off[v] - off[u]) * self.scale:.3f} um", [(u, v, w, why)], ww, self.scale)
+                        f"{(off[v] - off[u]) * self.scale:.3f} um", [(u, v, w, why)], ww, self.scale, kind="kept")
                 continue
             d = G.get_edge_data(ru, rv)
             if d is None or ww > d["w"]:
@@ -174,7 +184,7 @@ class Graph:
         except nx.NetworkXUnfeasible:
             r = self._scc(G, snaps, covers_by_hi)
             if r is None and not self.diagnose:
-                raise Infeasible(f"{self.axis}: positive cycle (not diagnosed)")
+                raise Infeasible(f"{self.axis}: positive cycle (not diagnosed)", kind="cycle")
             if r is not None:
                 dist, pred, comps = r
                 self.method = "longest path over strongly connected components"
@@ -184,11 +194,11 @@ class Graph:
         # fixed values and upper bounds: a longer chain is a positive cycle
         for r, (v, u, why) in lb.items():
             if dist[r] > v:
-                self._raise_chain(dist, pred, r, v, f"{self.label(u)} fixed by {why}")
+                self._raise_chain(dist, pred, r, v, f"{self.label(u)} fixed by {why}", end=u)
         for u, val, why in self.upper:
             r = roots[u]
             if dist[r] + off[u] > val:
-                self._raise_chain(dist, pred, r, val - off[u], f"{self.label(u)} bounded by {why}")
+                self._raise_chain(dist, pred, r, val - off[u], f"{self.label(u)} bounded by {why}", end=u)
         self._dist, self._pred = dist, pred
         if comps is None:
             Cd = nx.condensation(G)
@@ -211,7 +221,7 @@ class Graph:
         pos = [dist[roots[x]] + off[x] for x in range(n)]
         bad = [x for x in range(n) if pos[x] < NEG // 2]
         if bad:
-            raise Infeasible(f"{self.axis}: internal: node {self.label(bad[0])} is not anchored")
+            raise Infeasible(f"{self.axis}: internal: node {self.label(bad[0])} is not anchored", kind="internal")
         return pos
 
     def _near(self, G, comps, dist, lb, snaps, covers, want_of=None):
@@ -355,7 +365,7 @@ class Graph:
             raise Infeasible(
                 f"{self.axis}: {self.label(u0)} fixed by {why0} and {self.label(u)} fixed by {why} "
                 f"cannot both hold: kept dimensions between them differ by {(v - v0) * self.scale:+.3f} um",
-                [], abs(v - v0), self.scale)
+                [], abs(v - v0), self.scale, kind="kept")
         lb[r] = (v, u, why)
         return lb
 
@@ -416,7 +426,7 @@ class Graph:
                 nv = o + k * p
                 if nv != val:
                     dist[x] = nv - off[u]
-                    pred[x] = ("snap", f"{why} (+{(nv - val) * self.scale:.3f} um)", pred.get(x))
+                    pred[x] = ("snap", f"{why} (+{(nv - val) * self.scale:.3f} um)", pred.get(x), nv - val)
         if x in covers:
             for lo, hi, o, p, h, why in covers[x]:
                 plo = dist[self._roots[lo]] + off[lo]
@@ -424,7 +434,7 @@ class Graph:
                 need = o + k * p + h
                 if dist[x] + off[hi] < need:
                     pred[x] = ("cover", f"{why} (+{(need - dist[x] - off[hi]) * self.scale:.3f} um)",
-                               pred.get(x))
+                               pred.get(x), need - dist[x] - off[hi])
                     dist[x] = need - off[hi]
 
     def _dag(self, G, order, snaps, covers):
@@ -440,7 +450,7 @@ class Graph:
                     nv = o + k * p
                     if nv != val:
                         dist[x] = nv - off[u]
-                        pred[x] = ("snap", f"{why} (+{(nv - val) * self.scale:.3f} um)", pred.get(x))
+                        pred[x] = ("snap", f"{why} (+{(nv - val) * self.scale:.3f} um)", pred.get(x), nv - val)
             if x in covers:
                 for lo, hi, o, p, h, why in covers[x]:
                     plo = dist[self._roots[lo]] + off[lo]
@@ -448,7 +458,7 @@ class Graph:
                     need = o + k * p + h
                     if dist[x] + off[hi] < need:
                         pred[x] = ("cover", f"{why} (+{(need - dist[x] - off[hi]) * self.scale:.3f} um)",
-                                   pred.get(x))
+                                   pred.get(x), need - dist[x] - off[hi])
                         dist[x] = need - off[hi]
             dx = dist[x]
             for y, d in G[x].items():
@@ -474,12 +484,12 @@ class Graph:
             H = G.copy()
             for r, v in extra.items():
                 if not H.has_edge(-1, r) or H[-1][r]["w"] < v:
-                    H.add_edge(-1, r, w=v, why=("snap", r, "grid"))
+                    H.add_edge(-1, r, w=v, why=("grid", r, "snapped to the grid", v))
             try:
                 pred_l, d = nx.bellman_ford_predecessor_and_distance(H, -1, weight=wfun)
             except nx.NetworkXUnbounded:
                 if not self.diagnose:
-                    raise Infeasible(f"{self.axis}: positive cycle (not diagnosed)")
+                    raise Infeasible(f"{self.axis}: positive cycle (not diagnosed)", kind="cycle")
                 try:
                     cyc = nx.find_negative_cycle(H, -1, weight=wfun)
                 except nx.NetworkXError:
@@ -490,8 +500,16 @@ class Graph:
                     dd = H[a][b]
                     tot += dd["w"]
                     chain.append(dd["why"])
-                raise Infeasible(self._fmt_chain(chain, f"positive cycle: the chain is {tot * self.scale:.3f} um "
-                                                        f"too long"), chain, tot, self.scale)
+                links = self.links(chain, cycle=True)
+                total = sum(v for _, v in links)
+                if total != tot:
+                    raise RuntimeError(f"{self.axis}: internal: the links of the cycle add up to "
+                                       f"{total * self.scale:.3f} um, the cycle is {tot * self.scale:.3f} um")
+                e = Infeasible(self._fmt(links, f"positive cycle: the chain is {tot * self.scale:.3f} um too long "
+                                                f"(its links add up to {total * self.scale:.3f} um; a cycle that can "
+                                                f"be met adds up to 0 or less)"), chain, tot, self.scale, kind="cycle")
+                e.links, e.total = links, total
+                raise e
             dist = {x: -v for x, v in d.items()}
             pred = {x: (p[0], H[p[0]][x]["why"]) for x, p in pred_l.items() if p}
             changed = False
@@ -512,50 +530,123 @@ class Graph:
                         changed = True
             if not changed:
                 return dist, pred
-        raise Infeasible(f"{self.axis}: grid snapping did not settle")
+        raise Infeasible(f"{self.axis}: grid snapping did not settle", kind="snap")
 
-    def explain(self, u):
-        """The chain of constraints that puts node u where it is."""
-        r = self._roots[u]
+    def _walk(self, pred, r):
+        """The raw links of the longest path into root r, first link first."""
         chain, x, seen = [], r, set()
-        while x in self._pred and x != -1 and x not in seen:
-            seen.add(x)
-            p = self._pred[x]
-            while p and p[0] in ("snap", "cover"):
-                chain.append((p[0], x, p[1]))
-                p = p[2]
-            if not p:
-                break
-            chain.append(p[1])
-            x = p[0]
-        chain.reverse()
-        return self._fmt_chain(chain, f"{self.label(u)} at {(self._dist[r] + self._off[u]) * self.scale:.3f} um")
-
-    def _raise_chain(self, dist, pred, r, limit, what):
-        chain = []
-        x = r
-        seen = set()
         while x in pred and x != -1 and x not in seen:
             seen.add(x)
             p = pred[x]
             while p and p[0] in ("snap", "cover"):
-                chain.append((p[0], x, p[1]))
+                chain.append((p[0], x, p[1], p[3]))
                 p = p[2]
             if not p:
                 break
             chain.append(p[1])
             x = p[0]
         chain.reverse()
-        excess = dist[r] - limit
-        msg = self._fmt_chain(chain, f"{what}: the constraint chain below reaches "
-                                     f"{excess * self.scale:.3f} um past it")
-        raise Infeasible(msg, chain, excess, self.scale)
+        return chain
 
-    def _fmt_chain(self, chain, head):
-        L = [f"{self.axis}: {head}"]
-        for c in chain:
-            L.append("    " + why_s(c, self))
-        return "\n".join(L)
+    def _eq_path(self, a, b):
+        """The equalities (kept dimensions, drawn order kept equal) leading
+        from node a to node b of the same class: [(u, v, c, why)] with
+        pos[v] - pos[u] == c (c signed: an equality walked backwards)."""
+        if a == b:
+            return []
+        adj = getattr(self, "_eq_adj", None)
+        if adj is None:
+            adj = {}
+            for u, v, c, why in self.eqs:
+                adj.setdefault(u, []).append((v, c, why))
+                adj.setdefault(v, []).append((u, -c, why))
+            self._eq_adj = adj
+        prev, todo = {a: None}, [a]
+        while todo and b not in prev:
+            nxt = []
+            for x in todo:
+                for y, c, why in adj.get(x, ()):
+                    if y not in prev:
+                        prev[y] = (x, c, why)
+                        nxt.append(y)
+            todo = nxt
+        if b not in prev:
+            raise RuntimeError(f"{self.axis}: internal: {self.label(a)} and {self.label(b)} are in one class "
+                               f"but no equality joins them")
+        out, y = [], b
+        while prev[y] is not None:
+            x, c, why = prev[y]
+            out.append((x, y, c, why))
+            y = x
+        out.reverse()
+        return out
+
+    def links(self, raw, end=None, cycle=False):
+        """Every link of a chain, in order, with what it adds ([(text,
+        value)], value in grid units): the arcs of the longest path, the
+        kept dimensions (device W/L, contact sizes, edges kept equal) that
+        join one arc to the next, snaps and pin covers; `end`: the node the
+        chain leads to; `cycle`: back to its first node.  The values add up
+        to the chain's length."""
+        out, cur, first = [], None, None
+
+        def go(node):
+            nonlocal cur, first
+            if cur is None:
+                first = cur = node
+                return
+            for u, v, c, why in self._eq_path(cur, node):
+                out.append((f"{why_s(why, self)}: {self.label(u)} -> {self.label(v)} = {c * self.scale:.3f} um", c))
+            cur = node
+        for c in raw:
+            if isinstance(c, tuple) and len(c) == 4 and isinstance(c[0], int):
+                u, v, w, why = c
+                go(u)
+                out.append((f"{why_s(why, self)}: {self.label(u)} -> {self.label(v)} >= {w * self.scale:.3f} um", w))
+                cur = v
+            elif c[0] == "fixed":
+                u = c[1]
+                val = self.fixed[u][0]
+                go(u)
+                out.append((f"fixed: {self.label(u)} at {val * self.scale:.3f} um ({c[2]})", val))
+            elif c[0] == "grid":
+                go(c[1])
+                out.append((f"snapped: {self.label(c[1])} at {c[3] * self.scale:.3f} um ({c[2]})", c[3]))
+            elif c[0] in ("snap", "cover"):
+                go(c[1])
+                out.append((f"{c[0]}: {c[2]}", c[3]))
+            else:
+                raise RuntimeError(f"{self.axis}: internal: unknown chain link {c!r}")
+        if cycle and first is not None:
+            go(first)
+        elif end is not None:
+            go(end)
+        return out
+
+    def explain(self, u):
+        """The chain of constraints that puts node u where it is."""
+        r = self._roots[u]
+        links = self.links(self._walk(self._pred, r), end=u)
+        return self._fmt(links, f"{self.label(u)} at {(self._dist[r] + self._off[u]) * self.scale:.3f} um")
+
+    def _raise_chain(self, dist, pred, r, limit, what, end=None):
+        chain = self._walk(pred, r)
+        excess = dist[r] - limit
+        links = self.links(chain, end=end)
+        reach = dist[r] + (self._off[end] if end is not None else 0)
+        total = sum(v for _, v in links)
+        if total != reach:
+            raise RuntimeError(f"{self.axis}: internal: the links of the chain add up to "
+                               f"{total * self.scale:.3f} um, the chain reaches {reach * self.scale:.3f} um")
+        msg = self._fmt(links, f"{what}: the constraint chain below reaches {excess * self.scale:.3f} um past it "
+                               f"(its links add up to {total * self.scale:.3f} um = {(reach - excess) * self.scale:.3f}"
+                               f" + {excess * self.scale:.3f} um)")
+        e = Infeasible(msg, chain, excess, self.scale)
+        e.links, e.total = links, total
+        raise e
+
+    def _fmt(self, links, head):
+        return "\n".join([f"{self.axis}: {head}"] + ["    " + text for text, _ in links])
 
 
 def why_s(c, g):

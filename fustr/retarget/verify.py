@@ -17,13 +17,23 @@
     neither deck checks there.
 
 The tap of a row is our own tap cell: drawn by our generator for the drawn
-row and retargeted by fustr.retarget for the others (`ensure_tap`).
+row and retargeted by fustr.retarget for the others (`ensure_tap`).  The
+source is checked in its own context (`context_tap`): between copies of the
+user's tap when one is given (retargeted to another row, verify=False, for a
+written cell of that row), else between our tap drawn to the source's own
+rail widths (`rail_widths`; the template's rails give `ensure_tap`'s tap);
+a written cell of another row between that row's tap.  Whether the
+source's errors in that context are its own or the joint's with the tap:
+`source_context`.
 Every Magic and netgen run writes its script and log in the work folder;
 every path handed to a tool is absolute (the tools run in other folders).
 """
 from __future__ import annotations
 
+import copy
 import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -35,6 +45,10 @@ from ..layout import template
 
 class VerifyError(Exception):
     pass
+
+
+class TapError(Exception):
+    """A user's tap cell that cannot bracket the cell (bad input: its file named)."""
 
 
 def ensure_tap(row: str, tapdir: Path) -> Path:
@@ -65,6 +79,177 @@ def ensure_tap(row: str, tapdir: Path) -> Path:
         if not gds.exists():
             raise VerifyError(f"Magic wrote no GDS of the tap cell {out} (log {tapdir}/_tap_gds.log)")
         return out
+
+
+# the template's rail keys and the rule table's group of each rail's material
+RAILS = (("li1_width", "li"), ("met1_width", "m1"))
+
+
+def rail_widths(mag: Path, rt=None) -> dict:
+    """The rails a cell is drawn with: {template rail key: (bottom, top)} in
+    um, e.g. {'li1_width': (0.30, 0.30), 'met1_width': (0.48, 0.48)}.  A
+    rail is the material of its layer's group (the rule table's `li`, `m1`:
+    contacts carry it too) that spans the cell's whole width at y = 0
+    (bottom) and y = H (top); its width is twice its reach into the cell
+    (the tap draws its rails centred on the cell edge).  None for a rail the
+    cell does not draw across its width."""
+    from . import model, rules as rules_mod
+    from .cuts import rail_edges
+    rt = rt or rules_mod.load()
+    c = model.read(Path(mag), rt.known_types())
+    out = {}
+    for key, grp in RAILS:
+        bot, top = rail_edges(c, rt, grp)
+        out[key] = (None if bot is None else round(2 * bot[1] * c.unit, 4),
+                    None if top is None else round(2 * (c.H - top[0]) * c.unit, 4))
+    return out
+
+
+def _lock(tapdir: Path):
+    """An exclusive lock for making context taps (apart from ensure_tap's)."""
+    lk = open(Path(tapdir) / ".lock_context", "w")
+    fcntl.flock(lk, fcntl.LOCK_EX)
+    return lk
+
+
+def _gds_of(mag: Path, tag: str) -> Path:
+    gds = mag.with_suffix(".gds")
+    magic.run(f"load {mag.stem}\ngds write {gds}", mag.parent, tag)
+    if not gds.exists():
+        raise VerifyError(f"Magic wrote no GDS of the tap cell {mag} (log {mag.parent}/_{tag}.log)")
+    return gds
+
+
+def rails_tap(row: str, tapdir: Path, rails: dict) -> Path:
+    """Our tap cell of `row` (the row our generator draws, SOURCE_ROW) with
+    the given rails ({key: (bottom, top)} um): drawn by fustr.layouts.tap
+    with those rail widths.  Made once per (row, rails) in tapdir/<row>_<rails>/."""
+    if row != signoff.SOURCE_ROW:
+        raise VerifyError(f"our generator draws taps for {signoff.SOURCE_ROW}, not {row}")
+    tapdir = Path(tapdir).resolve()
+    tapdir.mkdir(parents=True, exist_ok=True)
+    words = "_".join(f"{k.split('_')[0]}{b:.3f}-{t:.3f}" for k, (b, t) in sorted(rails.items()))
+    folder = tapdir / f"{row}_{words}"
+    name = f"{template(row)['library_prefix']}__tap"
+    out = folder / f"{name}.mag"
+    with _lock(tapdir):
+        if out.exists() and out.with_suffix(".gds").exists():
+            return out
+        folder.mkdir(parents=True, exist_ok=True)
+        _draw_tap(row, out, rails)
+        if not out.exists():
+            raise VerifyError(f"no tap cell {out}")
+        _gds_of(out, "tap_gds")
+        return out
+
+
+def _draw_tap(row: str, mag: Path, rails: dict):
+    """fustr.layouts.tap drawn with the rail widths `rails` (bottom / top)
+    in place of the template's."""
+    from .. import layouts
+    from ..layout import Cell, fix_maskhints, snap
+    c = Cell(signoff.full_name("tap", row), layouts.SITES["tap"], row=row)
+    c.t = copy.deepcopy(c.t)
+    for key, (b, t) in rails.items():
+        c.t["rails"][key] = b
+    layouts.tap(c)
+    # a top rail of another width than the bottom one: its paint (and label) redrawn
+    layer = {"li1_width": "locali", "met1_width": "metal1"}
+    for key, (b, t) in rails.items():
+        if t == b:
+            continue
+        old = (0.0, snap(c.h - b / 2), c.w, snap(c.h + b / 2))
+        new = (0.0, snap(c.h - t / 2), c.w, snap(c.h + t / 2))
+        hit = [op for op in c.ops if op.layer == layer[key] and tuple(op.box) == old and not op.erase]
+        if len(hit) != 1:
+            raise VerifyError(f"tap drawing: no top {layer[key]} rail {old} to redraw")
+        hit[0].box = new
+        for lb in c.labels:
+            if lb.layer == layer[key] and tuple(lb.box) == old:
+                lb.box = new
+    if mag.exists():
+        mag.unlink()
+    log = magic.run(c.tcl(mag), mag.parent, "draw_tap")
+    if not mag.exists():
+        raise VerifyError(f"Magic did not draw the tap cell {mag}\n{log[-1500:]}")
+    fix_maskhints(c, mag)
+
+
+def tap_height_error(tap: Path, row: str) -> str:
+    """'' when a tap .mag is as tall as `row`, else why (naming the file)."""
+    try:
+        _, h = _size_dbu(tap)
+    except VerifyError as e:
+        return str(e)
+    want = template(row)["site"]["height"]
+    if h != int(round(want * 1000)):
+        return f"{tap}: tap cell height {h / 1000:.3f} um is not the {row} row's {want} um"
+    return ""
+
+
+def user_tap(tap: Path, row: str, tap_row: str, tapdir: Path) -> Path:
+    """The user's tap cell for `row`: copied (without its GDS_* properties,
+    with its subcells) when it is of `row` (its own row, `tap_row`), else
+    retarget to `row` (verify=False, as ensure_tap does with ours); its GDS
+    beside it.  Made once per (file content, row) in tapdir/user_<name>_<hash>/<row>/."""
+    tap = Path(tap).resolve()
+    if not tap.exists():
+        raise TapError(f"{tap}: no such tap cell")
+    why = tap_height_error(tap, tap_row)
+    if why:
+        raise TapError(why)
+    tapdir = Path(tapdir).resolve()
+    tapdir.mkdir(parents=True, exist_ok=True)
+    h = hashlib.sha1(tap.read_bytes()).hexdigest()[:10]
+    folder = tapdir / f"user_{tap.stem}_{h}" / row
+    with _lock(tapdir):
+        out = folder / tap.name
+        if out.exists() and out.with_suffix(".gds").exists():
+            return out
+        folder.mkdir(parents=True, exist_ok=True)
+        if row == tap_row:
+            _copy_with_subcells(tap, folder)
+        else:
+            from . import retarget_file
+            r = retarget_file(tap, folder, src_row=tap_row, dst_row=row, verify=False)
+            if not r.fitted:
+                raise TapError(f"{tap}: the tap cell does not fit the {row} row: {r.reason.splitlines()[0]}")
+            out = Path(r.out)
+        _gds_of(out, "tap_gds")
+        return out
+
+
+def context_tap(src: Path, src_row: str, row: str, tapdir: Path, user=None, rt=None, notes=None) -> Path:
+    """The tap a cell of `row` retargeted from `src` (of `src_row`) is
+    checked between: the user's tap (`user`, for `row`: see user_tap); else,
+    for the source's own row, our tap drawn to the source's rail widths
+    (a rail the source does not draw across its width: the template's); for
+    another row, that row's own tap (ensure_tap: the written cell's rails
+    are the template's).  Our generator draws taps for SOURCE_ROW only: a
+    source of another row with other rails than the template's is checked
+    between that row's own tap, said in `notes` (a list, appended to)."""
+    tapdir = Path(tapdir).resolve()
+    if user:
+        return user_tap(Path(user), row, src_row, tapdir)
+    if row != src_row:
+        return ensure_tap(row, tapdir / row)
+    t = template(row)["rails"]
+    got = rail_widths(src, rt)
+    rails = {k: tuple(t[k] if v is None else v for v in got[k]) for k, _ in RAILS}
+    words = ", ".join(f"{k} {b}/{tp} um" for k, (b, tp) in rails.items())
+    for k, _ in RAILS:
+        for side, v in zip(("bottom", "top"), got[k]):
+            if v is None and notes is not None:
+                notes.append(f"{src}: no {k.split('_')[0]} rail across the cell at its {side} edge: the "
+                             f"tap drawn with the template's ({t[k]} um)")
+    if all(v == (t[k], t[k]) for k, v in rails.items()):
+        return ensure_tap(row, tapdir / row)
+    if row != signoff.SOURCE_ROW:
+        if notes is not None:
+            notes.append(f"{src}: rails {words}; the {row} tap has the template's (our generator draws "
+                         f"taps for {signoff.SOURCE_ROW} only; give your own with --tap)")
+        return ensure_tap(row, tapdir / row)
+    return rails_tap(row, tapdir, rails)
 
 
 # properties that make Magic's `gds write` copy a cell's GDS from another file
@@ -125,12 +310,13 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
     # search place: the kit's library paths (set by the technology's rc
     # file) would otherwise give a cell of the same name, e.g. the kit's own
     # source of an identity retarget, instead of the file to check
-    _copy_with_subcells(mag, wd)
-    shutil.copy(tap, wd / tap.name)
+    seen = set()
+    _copy_with_subcells(mag, wd, seen)
+    _copy_with_subcells(tap, wd, seen)          # a user's tap may have subcells too
     mag, tap = wd / mag.name, wd / tap.name
     top = "vwrap_" + re.sub(r"\W", "_", name)
     sp = wd / f"{name}.lvs.spice"
-    s = signoff.tapwrap_tcl(top, mag, tap) + "\n" + magic.drc_script(top)
+    s = signoff.tapwrap_tcl(top, mag, tap) + "\n" + magic.drc_script(top) + "\n" + BOXES_TCL
     if extract:
         s += "\n" + signoff.extract_tcl(name, sp)
     gds = wd / f"{name}.gds"
@@ -149,11 +335,36 @@ def drc_and_extract(mag: Path, tap: Path, wd: Path, extract=True):
         n, why = magic.parse_drc(out)
     except RuntimeError as e:
         raise VerifyError(f"{mag}: Magic DRC gave no count (log {wd}/_verify.log)") from e
+    boxes = parse_boxes(out)
+    if boxes is not None:
+        (wd / BOXES_FILE).write_text(json.dumps(boxes))
     if extract and not sp.exists():
         raise VerifyError(f"{mag}: Magic wrote no extraction (log {wd}/_verify.log)")
     if not gds.exists():
         raise VerifyError(f"{mag}: Magic wrote no GDS (log {wd}/_verify.log)")
     return n, why, (sp if extract else None)
+
+
+# every error box of Magic's drc(full) (`drc listall why`), with the size of
+# its unit in um: where the errors are (`source_context`)
+BOXES_TCL = "\n".join([
+    'puts "FUSTR_DRC_SCALE [cif scale out]"',
+    'foreach {why boxes} [drc listall why] { foreach b $boxes { puts "FUSTR_DRC_ALLBOX $b" } }'])
+BOXES_FILE = "drc_boxes.json"
+
+
+def parse_boxes(out: str):
+    """[[x1, y1, x2, y2] um] of the FUSTR_DRC_ALLBOX lines of a Magic run
+    (BOXES_TCL), None when the run printed no scale."""
+    scale, boxes = None, []
+    for ln in out.splitlines():
+        if ln.startswith("FUSTR_DRC_SCALE "):
+            scale = float(ln.split()[1])
+        elif ln.startswith("FUSTR_DRC_ALLBOX "):
+            boxes.append([int(v) for v in ln.split()[1:5]])
+    if scale is None:
+        return None
+    return [[round(v * scale, 4) for v in b] for b in boxes]
 
 
 def lvs(lay: Path, lay_name: str, ref: Path, ref_name: str, wd: Path):
@@ -300,33 +511,83 @@ def deck_words(d: dict) -> str:
                      for ctx, c in d.items() if c)
 
 
-def source_reference(src: Path, row: str, wd: Path, tapdir: Path):
-    """The source cell as drawn: its Magic DRC between taps of its own row
-    (the control: a source-dirty cell is listed apart) and its extraction."""
-    tap = ensure_tap(row, tapdir / row)
+def source_reference(src: Path, row: str, wd: Path, tapdir: Path, user_tap=None, tap=None):
+    """The source cell as drawn, in its own context: its Magic DRC between
+    two copies of its tap (context_tap: the user's tap `user_tap`, or ours
+    drawn to the source's rails; `tap` a tap already made), with Magic's
+    error boxes and the tap|cell joints (um, in the wrapper), its
+    extraction, its GDS and the deck's contexts of it."""
+    src = Path(src)
+    notes = []
+    tap = Path(tap) if tap else context_tap(src, row, row, tapdir, user_tap, notes=notes)
     n, why, sp = drc_and_extract(src, tap, wd)
     wd = Path(wd).resolve()
     ctx = contexts(wd / f"{src.stem}.gds", src, tap, wd / "contexts.gds", _tag(src.stem))
+    bx = wd / BOXES_FILE
+    wt, w = _size_dbu(tap)[0] / 1000, _size_dbu(src)[0] / 1000
     return {"drc": n, "drc_why": why, "netlist": sp, "name": src.stem, "deck_gds": str(ctx),
-            "deck_tag": _tag(src.stem)}
+            "deck_tag": _tag(src.stem), "gds": str(wd / f"{src.stem}.gds"), "tap": str(tap),
+            "boxes": json.loads(bx.read_text()) if bx.exists() else None,
+            "joints": [round(wt, 4), round(wt + w, 4)], "notes": notes}
+
+
+CONTEXT_DIRTY = "context dirty: the tap does not match the cell"
+
+
+def own_boxes(boxes, joints) -> list:
+    """The Magic error boxes ([x1, y1, x2, y2] um in the tap | cell | tap
+    wrapper) that lie in the cell itself: strictly inside its outline in x,
+    touching neither joint (`joints`: the x of the two tap|cell joints)."""
+    a, b = joints
+    return [bx for bx in boxes if a < bx[0] and bx[2] < b]
+
+
+def source_context(drc_n, boxes, joints, deck) -> str:
+    """Whose are a source's errors in its own context (its tap | cell | tap):
+      'clean'        Magic drc(full) 0 and the deck 0 in every context;
+      CONTEXT_DIRTY  the errors sit at the joints with the tap, not in the
+                     cell: the deck finds nothing in the cell alone (`alone`
+                     0), every Magic error box touches a tap|cell joint or
+                     lies in a tap (own_boxes: none strictly inside the
+                     cell), and every rule the deck reports in abutment it
+                     reports between the taps too (the cell beside itself
+                     adds no rule of its own);
+      'dirty'        anything else (an error inside the cell, Magic errors
+                     without their boxes);
+      ''             not judged (the deck did not run on the source).
+    drc_n: Magic's count; boxes: Magic's boxes (None: not known); joints:
+    the two tap|cell joint x; deck: {context: {rule: n}} of the source."""
+    if deck is None:
+        return ""
+    if drc_n == 0 and deck_total(deck) == 0:
+        return "clean"
+    if sum(deck.get("alone", {}).values()):
+        return "dirty"
+    if drc_n and (not boxes or joints is None or own_boxes(boxes, joints)):
+        return "dirty"
+    if not set(deck.get("abut", {})) <= set(deck.get("tap", {})):
+        return "dirty"
+    return CONTEXT_DIRTY
 
 
 def _tag(name: str) -> str:
     return "v_" + re.sub(r"\W", "_", name)
 
 
-def verify(out: Path, row: str, ref: dict, wd: Path, tapdir: Path, rt=None):
+def verify(out: Path, row: str, ref: dict, wd: Path, tapdir: Path, rt=None, tap=None):
     """Check a written cell (Magic, LVS, hint; the deck's input written, the
-    deck itself run by `deck` over a batch); returns {drc, drc_why, lvs_ok,
-    lvs, hint, deck_gds, deck_tag, ok}, ok of the parts checked here."""
-    tap = ensure_tap(row, tapdir / row)
+    deck itself run by `deck` over a batch) between two copies of `tap`
+    (default: our tap of the row); returns {drc, drc_why, lvs_ok, lvs, hint,
+    deck_gds, deck_tag, gds, tap, ok}, ok of the parts checked here."""
+    tap = Path(tap) if tap else ensure_tap(row, tapdir / row)
     out, wd = Path(out).resolve(), Path(wd).resolve()
     n, why, sp = drc_and_extract(out, tap, wd)
     ctx = contexts(wd / f"{out.stem}.gds", out, tap, wd / "contexts.gds", _tag(out.stem))
     ok_lvs, msg = lvs(sp, out.stem, ref["netlist"], ref["name"], wd)
     hint = hint_check(out, rt) if rt is not None else []
     return {"drc": n, "drc_why": why, "lvs_ok": ok_lvs, "lvs": msg, "hint": hint,
-            "deck_gds": str(ctx), "deck_tag": _tag(out.stem), "ok": n == 0 and ok_lvs and not hint}
+            "deck_gds": str(ctx), "deck_tag": _tag(out.stem), "gds": str(wd / f"{out.stem}.gds"),
+            "tap": str(tap), "ok": n == 0 and ok_lvs and not hint}
 
 
 def hint_check(mag: Path, rt) -> list:

@@ -1,5 +1,7 @@
 """write: the retargeter's cell -> a Magic .mag (types, labels with their
-ports, properties, mask hints and the cell boundary as FIXED_BBOX)."""
+ports, properties, mask hints and the cell boundary as FIXED_BBOX).  The
+non-mask paint the reader kept (CellGeom.nonmask, e.g. comment) is written
+back under its type."""
 from __future__ import annotations
 
 import copy
@@ -14,7 +16,7 @@ def write(c: CellGeom, path):
     # time of writing: Magic warns on load of a cell with a zero timestamp
     ts = c.timestamp if str(c.timestamp).isdigit() and int(c.timestamp) > 0 else str(int(time.time()))
     m = magio.Mag(str(path), tech=c.tech, magscale=c.magscale, timestamp=ts)
-    for sh in c.shapes:
+    for sh in list(c.shapes) + list(c.nonmask):
         m.rects.setdefault(sh.t, []).append(tuple(sh.b))
     for lb in c.labels:
         l2 = copy.copy(lb)

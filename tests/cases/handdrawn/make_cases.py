@@ -153,6 +153,49 @@ def case_plain_inv():
     return c
 
 
+def case_li5_x():
+    """li.5 met on x only: the nmos source contact sits in an li1 pad exactly
+    its height (0 above and below) that reaches 0.08 um past it on the
+    right and on to the rail strip on the left (li.5 asks 0.08 um on both
+    sides of one axis).  Otherwise the inverter hd_inv."""
+    c = frame(Cell("li5_x", 276))
+    mosfet(c, "nmos", "ndiff", 123, 60, 144)
+    mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
+    c.rect("poly", 123, 144, 153, 356).rect("poly", 123, 34, 153, 60).rect("poly", 123, 484, 153, 510)
+    _input_pad(c)
+    c.rect("locali", 25, 17, 59, 119).rect("locali", 59, 85, 125, 119)
+    c.rect("ndiffc", 75, 85, 109, 119)
+    c.rect("locali", 75, 387, 109, 527).rect("pdiffc", 75, 403, 109, 437)
+    c.rect("ndiffc", 167, 85, 201, 119).rect("pdiffc", 167, 403, 201, 437)
+    c.rect("locali", 167, 69, 201, 453)
+    _ports_inv(c, (29, 207, 115, 273), (167, 180, 201, 320))
+    return c
+
+
+def case_vnb_tab():
+    """The body label VNB on a small p-well tab under the VGND rail (as hand
+    drawn libraries do): the p-well body from y 0.105 up to the n-well, a
+    0.17 x 0.19 um tab down from it under the rail, the label on the tab.
+    Otherwise the inverter hd_inv."""
+    c = frame(Cell("vnb_tab", 276), ports=False)
+    c.paint = [(t, r) for t, r in c.paint if t != "pwell"]
+    c.rect("pwell", 0, 21, 276, 261).rect("pwell", 30, -17, 64, 21)
+    c.flabel("metal1", (0, -48, 276, 48), "VGND", "1 nsew ground bidirectional")
+    c.flabel("metal1", (0, H - 48, 276, H + 48), "VPWR", "2 nsew power bidirectional")
+    c.flabel("nwell", (0, 261, 276, H), "VPB", "3 nsew power bidirectional")
+    c.flabel("pwell", (30, -17, 64, 17), "VNB", "4 nsew ground bidirectional")
+    mosfet(c, "nmos", "ndiff", 123, 60, 144)
+    mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
+    c.rect("poly", 123, 144, 153, 356).rect("poly", 123, 34, 153, 60).rect("poly", 123, 484, 153, 510)
+    _input_pad(c)
+    c.rect("locali", 75, 17, 109, 135).rect("locali", 75, 387, 109, 527)
+    c.rect("ndiffc", 75, 85, 109, 119).rect("pdiffc", 75, 403, 109, 437)
+    c.rect("ndiffc", 167, 85, 201, 119).rect("pdiffc", 167, 403, 201, 437)
+    c.rect("locali", 167, 69, 201, 453)
+    _ports_inv(c, (29, 207, 115, 273), (167, 180, 201, 320))
+    return c
+
+
 def case_jog_poly(arm=30):
     """L-shaped poly: the gate column jogs from the nmos (x 0.615) to the
     pmos (x 1.075) through an arm `arm` units thick (0.15 um, poly.1a)
@@ -386,6 +429,8 @@ CASES = {
     "jog_diff_cut": lambda: case_jog_diff(left=29),
     "jog_li_cut_contact": case_jog_li_cut_contact,
     "unfit_tall": case_unfit_tall,
+    "li5_x": case_li5_x,
+    "vnb_tab": case_vnb_tab,
     "reader_labels": case_reader_labels,
     "reader_rmp": case_reader_rmp,
     "reader_use": case_reader_use,

@@ -80,9 +80,9 @@ requires a test to fail; a mutation whose text is not in its file exactly once, 
 collection, is an error, not a catch. It prints `gates: N; mutations caught M/M`. The format is
 in `tests/mutations/README.md`.
 
-Measured (2026-12-17, this machine, `taskset -c 0,1 python3 tests/mutate.py -j 2`): 86 gates
-(sign-off 20, retargeter 23, characterisation 19, blocks 24), 236 mutations caught 236/236
-(always-pass 172/172, one-step 64/64) in 163 s on 2 cores.
+Measured (2026-12-17, this machine, `taskset -c 0,1 python3 tests/mutate.py -j 2`): 101 gates
+(sign-off 20, retargeter 30, retargeter verdicts 8, characterisation 19, blocks 24), 275 mutations
+caught 275/275 (always-pass 206/206, one-step 69/69) in 180 s on 2 cores.
 
 ## The unmet list (`python3 -m fustr.unmet`)
 
@@ -235,17 +235,36 @@ Each cell gets one outcome:
   and in abutment (three rows: a normal row between two rows flipped about its rails, each
   tap | cell | cell | mirrored cell | cell | tap); netgen LVS match against the source cell's own
   extraction; the HVTP hint check (hvtp.4);
+- `unchanged`: written to `DIR/unchanged/<name>.mag` (never where a good cell is taken from): the
+  written cell is geometry-identical to its source (the XOR of the GDS Magic writes of each is empty
+  on every layer, and every label is in both: `fustr/retarget/compare.py`) and its verification
+  found errors: they are the source's own in that context (listed), not the retargeter's. An
+  unchanged cell whose verification is clean is `fitted`;
 - `failed`: written to `DIR/failed/<name>.mag` (never where a good cell is taken from): the
   verification found errors, each listed with its rule;
-- `unfit`: no placement meets the rules: the constraint chain that is too long, each link a shape
-  named by its layer and drawn coordinates and the kit rule that joins it to the next, and the excess;
-- `refused`: the input uses something not supported (a paint type the rule table has no rules for,
+- `unfit`: no placement meets the rules: the constraint chain that is too long, every link in
+  order (rule distances, and the kept dimensions between them: each device's W and L, contact
+  sizes), each shape named by the polygon it is part of as drawn (a device by its type, W, L and
+  place), and the excess; the links add up to the limit plus the excess (see "How an `unfit`
+  verdict reads" below);
+- `refused`: the input uses something not supported (a mask paint type the rule table has no rules for,
   a height that is no row of ours, a subcell that is not there), with file:line.
 
-Exit status: **0** when every cell is fitted; **1** when any cell is failed, unfit or refused (the
-table and `DIR/retarget.json` are still written); **2** on bad input (a malformed .mag, a type the
-technology does not know, a missing file or empty selection, a missing, non-numeric or negative rule
-value, a bad option) or a fault of the retargeter, with file, line and rule named and no traceback.
+Apart from the outcome, the table and `DIR/retarget.json` say for every verified cell whether it is
+geometry-identical to its source (`same`, JSON `unchanged`) and how its source fares in its own
+context, between two of its tap cells (`source`): `clean` (Magic 0, KLayout deck 0 between the taps
+and in abutment), `dirty`, or `context dirty: the tap does not match the cell` when the errors sit
+at the joints with the tap and not in the cell: the deck finds nothing in the cell alone, every box
+of Magic's errors (`drc listall why`) touches a tap|cell joint or lies in the tap, and the abutment
+adds no rule that the taps do not (`fustr/retarget/verify.py`, `source_context`). A fitted cell wider
+than its source is flagged `wider` in its row and counted in the summary line
+(`N wider than their source`).
+
+Exit status: **0** when every cell is fitted; **1** when any cell is failed, unchanged, unfit or
+refused (the table and `DIR/retarget.json` are still written); **2** on bad input (a malformed .mag,
+a type the technology does not know, a missing file or empty selection, a missing, non-numeric or
+negative rule value, a bad option, a `--tap` cell whose height is not the source's row's) or a fault
+of the retargeter, with file, line and rule named and no traceback.
 A Makefile can use it as is:
 
 ```
@@ -253,15 +272,30 @@ build/hs/%.mag: cells/%.mag
 	fustr retarget $< --to-row hd238 --out build/hs
 ```
 
-The tap cells of the checks are ours, made at run time in `DIR/verify/_taps/<row>/` (our
-generator draws the hd272 tap; the retargeter moves it to the other rows). The deck runs once for
-all the cells of a command (about 10 s to start); verification work stays in `DIR/verify`.
+The tap cells of the checks: with `--tap TAP.mag` your own (it must be as tall as the sources'
+row): the source, and a result of the source's row, are checked between two copies of it; for
+another row it is retargeted to that row (not verified itself) and the result checked between
+copies of that. Without `--tap`, ours, made at run time in `DIR/verify/_taps/`: for the source's
+row drawn by our generator (`fustr/layouts.py` `tap`) to the source's own rail widths (the li1 and
+met1 rails that span the cell at y = 0 and at its height; a tap per set of widths), which for rails
+as the kit draws them (li1 0.17, met1 0.48 um) is our row's tap; for another row that row's own tap
+(the retargeter moves our hd272 tap there), the written cell's rails being the template's. A library
+whose rails differ from the kit's is thus not failed for the joint with a tap it was not drawn for
+(`tests/cases/widerail/`: li1 rails 0.30 um and its own tap; `tests/test_retarget_context.py`). The
+deck runs once for all the cells of a command, the sources' contexts included (about 10 s to
+start); verification work stays in `DIR/verify`.
 
 The reader takes every paint and label type of the cell's Magic technology (names and aliases read
 at run time from `$PDK_ROOT/<tech>/libs.tech/magic/<tech>.tech`), labels on any type (`comment`
 and `space` included), ports, properties, `<< checkpoint >>` and Magic's stored DRC markers, and
 flattens subcells (`use`) with their transforms. The kit's `GDS_FILE`/`GDS_START`/`GDS_END`
-and `path` properties are not written (they describe the source's own GDS and outline).
+and `path` properties are not written (they describe the source's own GDS and outline). Paint of a
+type the rule table has no rules for is refused when it is a mask type, and kept when it is not:
+the mask types are those the tech file's `cifoutput` style `gdsii` (the style of `gds write`) makes
+a layer from (read at run time, `fustr.magio.TechTypes.mask_types`); non-mask paint (on sky130A
+`comment`, e.g. the small rectangles a GDS import leaves) takes no part in the compaction, follows
+the compacted devices and contacts inside the cell outline (never under one grid unit, never
+dropped) and is written back under its type; the cell's notes say how many rectangles were kept.
 
 Implants: Magic writes NSDM/PSDM/HVTP/NPC from the drawn devices and contacts, grown by the
 technology's rules, so a hand-drawn cell's implant usually stops a little short of its edges, where a
@@ -276,6 +310,31 @@ retargeting a cell to its own row keeps its width and aims every edge at its dra
 cell that meets every rule comes back unchanged. To another row every edge aims at its compacted
 place (longest path, low edges pulled back up), and is then placed as near that aim as the rules
 allow (`fustr/retarget/solve.py`: latest places by reverse longest path, one forward sweep).
+Rails and rail contacts stay as drawn on the cell's own row; to another row the rails become that
+row's (both edges of each li1 and met1 rail, whatever width the source drew them: e.g.
+`tests/cases/widerail/` with 0.30 um li1 rails fits 2.38 um with the row's 0.17 um rails) and the
+rail contacts are put back on the row's contact grid where the source had them (every site for a
+rail the source stitched at every site). An implant that keeps half its spacing inside the bottom or
+top edge (NPC 0.135 um, as the kit's cells keep it) is left as drawn: it meets any such row across
+the rail.
+A label keeps its drawn size, and so does the shape it names (a body label on a small well tab);
+on a material with a width rule a label longer than that rule may shorten to it, as a pin does when
+the row shortens its wire; a label both of whose edges the frame places (a cell edge, a template
+edge) takes the frame's size.
+
+How an `unfit` verdict reads (`tests/test_retarget_chain.py`): the chain lists every link from the
+cell origin to the limit it passes, each with what it adds: rule distances (`>=`), kept dimensions
+(`=`: a device's W or L, a contact's size, edges the drawing keeps equal), snaps to the site grid and
+pin covers; the head line gives their sum, the limit and the excess
+(`its links add up to 2.715 um = 2.380 + 0.335 um`). A device is named by its type, W, L and
+drawn place (`device scnmos W 0.650 L 0.150 at (0.415, 0.235)`), any other shape by the polygon
+it is part of as drawn (Magic stores polygons as strip fragments; the chain names the polygon's
+bounds and, for an edge that is not a side of them, where it lies). A directional enclosure (li.5,
+licon.5c, m1.5, ...) is applied on the axis on which the drawing meets it on both sides. The moves
+tried on a failing chain (cuts separated from their material, a directional enclosure met on the
+other axis, shapes pushed apart in x) are withdrawn when they do not shorten it, and when they make
+the constraints contradict themselves (a positive cycle): such a cycle is the move's, never the
+cell's reason.
 
 `make corpus` runs every cell of the kit's hd library (446 .mag in `$PDK_ROOT`, read at run time;
 outputs in `build/corpus` under the kit's names, never part of our library) to its own row and to
@@ -286,12 +345,19 @@ same way; its GDS is the one Magic writes for it, which for a kit cell is the ki
 names it in `GDS_FILE`). The deck runs once per 40 cells. CI runs the committed subset
 `tests/cases/kit_corpus_ci.txt` (76 cells, every family; `make corpus-ci`) and fails on any identity
 result that is not Magic DRC 0 + KLayout 0 + LVS match (a source that is itself flagged: no worse
-than the source in both decks), on any fitted result that is not clean, and on any crash.
+than the source in both decks; an `unchanged` result, geometry-identical to a source that is not
+clean in its own context, is the source's own errors), on any fitted result that is not clean, on
+any crash, and on an identity result of a source clean in its own context that is not
+geometry-identical to it (the layers that differ are listed). The report's summary also counts the
+`unchanged` results, the sources clean / dirty / context dirty in their own context, the 2.38 um
+results fitted wider than their source (flagged in the cell table), and how many clean sources come
+back geometry-identical; the cell table has the columns `src ctx`, `same` and `wider`.
 
 The retargeter by stage (`fustr/retarget/`): `read.py` (.mag -> shapes) -> `constraints.py`
 (x and y constraint graphs from `rules/sky130.yaml`) -> `solve.py` (longest path, placement) ->
 `implants.py` (implants meet the row's bands at the edges) -> `write.py` (.mag) -> `verify.py`
-(Magic DRC, the KLayout deck in context, netgen LVS); `__init__.py` runs them and tries the relief
+(Magic DRC, the KLayout deck in context, netgen LVS; the source's own context) -> `compare.py` (the
+written cell's GDS XOR its source's: `unchanged`); `__init__.py` runs them and tries the relief
 moves on a failing chain; `corpus.py` is the kit corpus; `__main__.py` the command line.
 
 ## Retargeter (2.38 um row)

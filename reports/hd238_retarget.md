@@ -13,11 +13,11 @@ Fitted: **16 of 21**; mean area ratio (target / source) of the fitted cells: **0
 | dom_or16_1 | yes | 25->25 | 31.280 | 27.370 | 0.875 | 0 | 0 | 0 | match |  |
 | domkc_or8_1 | yes | 22->22 | 27.526 | 24.086 | 0.875 | 0 | 0 | 0 | match |  |
 | domkc_or16_1 | yes | 30->30 | 37.536 | 32.844 | 0.875 | 0 | 0 | 0 | match |  |
-| domkb_or8_1 | no | - | 38.787 | - | - | - | - | - | - | y: chain 0.340 um too long (fixed > edge clearance > nwell.1 > nwell.2a > overlap) |
-| dcvs_and2_1 | no | - | 17.517 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > licon.14 > licon.8 > poly.2 > licon.8 (corner) > licon.9 + psdm.5a > poly.8 > edge clearance) |
-| dcvs_xor2_1 | no | - | 21.270 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > licon.14 > licon.8 > poly.2 > licon.8 (corner) > licon.9 + psdm.5a > poly.8 > edge clearance) |
-| dcvs_xor3_1 | no | - | 26.275 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > licon.14 > licon.8 > poly.2 > licon.8 > licon.9 + psdm.5a > poly.8 > edge clearance) |
-| dcvs_mux2_1 | no | - | 21.270 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > licon.14 > licon.8 > poly.2 > licon.8 (corner) > licon.9 + psdm.5a > poly.8 > edge clearance) |
+| domkb_or8_1 | no | - | 38.787 | - | - | - | - | - | - | y: chain 0.340 um too long (fixed > edge clearance > nwell.1 > nwell.2a > overlap > frame) |
+| dcvs_and2_1 | no | - | 17.517 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > kept > topology > licon.14 > kept > licon.8 > poly.2 > licon.8 (corner) > kept > licon.9 + psdm.5a > kept > poly.8 > edge clearance) |
+| dcvs_xor2_1 | no | - | 21.270 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > kept > topology > licon.14 > kept > licon.8 > poly.2 > licon.8 (corner) > kept > licon.9 + psdm.5a > kept > poly.8 > edge clearance) |
+| dcvs_xor3_1 | no | - | 26.275 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > kept > topology > licon.14 > kept > licon.8 > poly.2 > licon.8 > kept > licon.9 + psdm.5a > kept > poly.8 > edge clearance) |
+| dcvs_mux2_1 | no | - | 21.270 | - | - | - | - | - | - | y: chain 0.005 um too long (fixed > edge clearance > poly.8 > kept > topology > licon.14 > kept > licon.8 > poly.2 > licon.8 (corner) > kept > licon.9 + psdm.5a > kept > poly.8 > edge clearance) |
 | inv_1 | yes | 3->3 | 3.754 | 3.284 | 0.875 | 0 | 0 | 0 | match |  |
 | inv_4 | yes | 5->5 | 6.256 | 5.474 | 0.875 | 0 | 0 | 0 | match |  |
 | clkinv_2 | yes | 3->3 | 3.754 | 3.284 | 0.875 | 0 | 0 | 0 | match |  |
@@ -38,87 +38,108 @@ Fitted: **16 of 21**; mean area ratio (target / source) of the fitted cells: **0
 
 Each chain is the constraint path (rule by rule; shapes named by their drawn coordinates, x after any relief move, in the attempt that came closest) that needs more than the row gives; its excess is what the row lacks. Moves tried before giving up: cuts separated from their material, directional enclosures flipped, shape pairs offset or set side by side in x.
 
-**domkb_or8_1** (y, 0.340 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.340 um past it
+**domkb_or8_1** (y, 0.340 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.340 um past it (its links add up to 2.720 um = 2.380 + 0.340 um)
 
 ```
-fixed: cell edge bottom (cell origin)
+fixed: cell edge bottom at 0.000 um (cell origin)
 edge clearance nwell: cell edge bottom -> nwell (9.835, 0.145, 11.975, 0.985) bottom edge >= 0.145 um
 width nwell.1: nwell (9.835, 0.145, 11.975, 0.985) bottom edge -> nwell (9.835, 0.145, 11.975, 0.985) top edge >= 0.840 um
-spacing nwell.2a: nwell (9.835, 0.145, 11.975, 0.985) top edge -> nwell (-0.190, 2.255, 14.450, 3.095) bottom edge >= 1.270 um
-overlap nwell: nwell (-0.190, 2.255, 14.450, 3.095) bottom edge -> nwell (-0.190, 2.255, 14.450, 3.095) top edge >= 0.840 um
+spacing nwell.2a: nwell (9.835, 0.145, 11.975, 0.985) top edge -> nwell polygon (-0.190, 1.305, 14.450, 3.095) bottom edge at y 2.255 (x -0.190..14.450) >= 1.270 um
+overlap nwell: nwell polygon (-0.190, 1.305, 14.450, 3.095) bottom edge at y 2.255 (x -0.190..14.450) -> nwell polygon (-0.190, 1.305, 14.450, 3.095) top edge >= 0.840 um
+frame offset to the cell edge: nwell polygon (-0.190, 1.305, 14.450, 3.095) top edge -> cell edge top = -0.375 um
 ```
 
-**dcvs_and2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it
+**dcvs_and2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it (its links add up to 2.385 um = 2.380 + 0.005 um)
 
 ```
-fixed: cell edge bottom (cell origin)
+fixed: cell edge bottom at 0.000 um (cell origin)
 edge clearance poly: cell edge bottom -> poly (5.555, 0.170, 5.705, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (5.555, 0.170, 5.705, 0.300) bottom edge -> nmos (5.555, 0.300, 5.705, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (5.275, 0.595, 5.555, 0.720) top edge -> polycont (4.665, 1.115, 4.835, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (4.665, 1.115, 4.835, 1.285) top edge -> poly (4.495, 1.285, 4.915, 1.335) top edge >= 0.050 um
-spacing poly.2: poly (4.495, 1.285, 4.915, 1.335) top edge -> poly (4.725, 1.545, 5.225, 1.595) bottom edge >= 0.210 um
-enclosure licon.8 (corner): poly (4.725, 1.545, 5.225, 1.595) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> pmoshvt (4.725, 2.000, 5.225, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (4.725, 2.000, 5.225, 2.420) top edge -> poly (4.725, 2.420, 5.225, 2.550) top edge >= 0.130 um
+extension poly.8: poly (5.555, 0.170, 5.705, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (5.555, 0.300) bottom edge >= 0.130 um
+kept device W/L as drawn: device nmos W 0.420 L 0.150 at (5.555, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (5.555, 0.300) top edge = 0.420 um
+topology diff: device nmos W 0.420 L 0.150 at (5.555, 0.300) top edge -> ndiff polygon (5.275, 0.300, 5.555, 0.720) top edge = 0.000 um
+spacing licon.14: ndiff polygon (5.275, 0.300, 5.555, 0.720) top edge -> polycont (4.665, 1.115, 4.835, 1.285) bottom edge >= 0.190 um
+kept contact size (licon.1): polycont (4.665, 1.115, 4.835, 1.285) bottom edge -> polycont (4.665, 1.115, 4.835, 1.285) top edge = 0.170 um
+enclosure licon.8: polycont (4.665, 1.115, 4.835, 1.285) top edge -> poly polygon (4.495, 0.720, 4.915, 1.335) top edge >= 0.050 um
+spacing poly.2: poly polygon (4.495, 0.720, 4.915, 1.335) top edge -> poly polygon (4.725, 1.545, 5.225, 2.000) bottom edge >= 0.210 um
+enclosure licon.8 (corner): poly polygon (4.725, 1.545, 5.225, 2.000) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
+kept contact size (licon.1): polycont (4.900, 1.595, 5.070, 1.765) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) top edge = 0.170 um
+spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) bottom edge >= 0.235 um
+kept device W/L as drawn: device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) bottom edge -> device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) top edge = 0.420 um
+extension poly.8: device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) top edge -> poly (4.725, 2.420, 5.225, 2.550) top edge >= 0.130 um
 edge clearance poly: poly (4.725, 2.420, 5.225, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
-**dcvs_xor2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it
+**dcvs_xor2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it (its links add up to 2.385 um = 2.380 + 0.005 um)
 
 ```
-fixed: cell edge bottom (cell origin)
+fixed: cell edge bottom at 0.000 um (cell origin)
 edge clearance poly: cell edge bottom -> poly (6.935, 0.170, 7.085, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (6.935, 0.170, 7.085, 0.300) bottom edge -> nmos (6.935, 0.300, 7.085, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (6.655, 0.595, 6.935, 0.720) top edge -> polycont (6.045, 1.115, 6.215, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (6.045, 1.115, 6.215, 1.285) top edge -> poly (5.875, 1.285, 6.295, 1.335) top edge >= 0.050 um
-spacing poly.2: poly (5.875, 1.285, 6.295, 1.335) top edge -> poly (6.105, 1.545, 6.605, 1.595) bottom edge >= 0.210 um
-enclosure licon.8 (corner): poly (6.105, 1.545, 6.605, 1.595) bottom edge -> polycont (6.280, 1.595, 6.450, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (6.280, 1.595, 6.450, 1.765) top edge -> pmoshvt (6.105, 2.000, 6.605, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (6.105, 2.000, 6.605, 2.420) top edge -> poly (6.105, 2.420, 6.605, 2.550) top edge >= 0.130 um
+extension poly.8: poly (6.935, 0.170, 7.085, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (6.935, 0.300) bottom edge >= 0.130 um
+kept device W/L as drawn: device nmos W 0.420 L 0.150 at (6.935, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (6.935, 0.300) top edge = 0.420 um
+topology diff: device nmos W 0.420 L 0.150 at (6.935, 0.300) top edge -> ndiff polygon (6.655, 0.300, 6.935, 0.720) top edge = 0.000 um
+spacing licon.14: ndiff polygon (6.655, 0.300, 6.935, 0.720) top edge -> polycont (6.045, 1.115, 6.215, 1.285) bottom edge >= 0.190 um
+kept contact size (licon.1): polycont (6.045, 1.115, 6.215, 1.285) bottom edge -> polycont (6.045, 1.115, 6.215, 1.285) top edge = 0.170 um
+enclosure licon.8: polycont (6.045, 1.115, 6.215, 1.285) top edge -> poly polygon (5.875, 0.720, 6.295, 1.335) top edge >= 0.050 um
+spacing poly.2: poly polygon (5.875, 0.720, 6.295, 1.335) top edge -> poly polygon (6.105, 1.545, 6.605, 2.000) bottom edge >= 0.210 um
+enclosure licon.8 (corner): poly polygon (6.105, 1.545, 6.605, 2.000) bottom edge -> polycont (6.280, 1.595, 6.450, 1.765) bottom edge >= 0.050 um
+kept contact size (licon.1): polycont (6.280, 1.595, 6.450, 1.765) bottom edge -> polycont (6.280, 1.595, 6.450, 1.765) top edge = 0.170 um
+spacing licon.9 + psdm.5a: polycont (6.280, 1.595, 6.450, 1.765) top edge -> device pmoshvt W 0.420 L 0.500 at (6.105, 2.000) bottom edge >= 0.235 um
+kept device W/L as drawn: device pmoshvt W 0.420 L 0.500 at (6.105, 2.000) bottom edge -> device pmoshvt W 0.420 L 0.500 at (6.105, 2.000) top edge = 0.420 um
+extension poly.8: device pmoshvt W 0.420 L 0.500 at (6.105, 2.000) top edge -> poly (6.105, 2.420, 6.605, 2.550) top edge >= 0.130 um
 edge clearance poly: poly (6.105, 2.420, 6.605, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
-**dcvs_xor3_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it
+**dcvs_xor3_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it (its links add up to 2.385 um = 2.380 + 0.005 um)
 
 ```
-fixed: cell edge bottom (cell origin)
+fixed: cell edge bottom at 0.000 um (cell origin)
 edge clearance poly: cell edge bottom -> poly (8.805, 0.170, 8.955, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (8.805, 0.170, 8.955, 0.300) bottom edge -> nmos (8.805, 0.300, 8.955, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (8.525, 0.300, 8.805, 0.425) top edge -> polycont (7.915, 1.115, 8.085, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (7.915, 1.115, 8.085, 1.285) top edge -> poly (7.745, 1.065, 8.165, 1.115) top edge >= 0.050 um
-spacing poly.2: poly (7.745, 1.065, 8.165, 1.115) top edge -> poly (7.975, 1.545, 8.475, 1.595) bottom edge >= 0.210 um
-enclosure licon.8: poly (7.975, 1.545, 8.475, 1.595) bottom edge -> polycont (8.150, 1.595, 8.320, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (8.150, 1.595, 8.320, 1.765) top edge -> pmoshvt (7.975, 2.000, 8.475, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (7.975, 2.000, 8.475, 2.420) top edge -> poly (7.975, 2.420, 8.475, 2.550) top edge >= 0.130 um
+extension poly.8: poly (8.805, 0.170, 8.955, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (8.805, 0.300) bottom edge >= 0.130 um
+kept device W/L as drawn: device nmos W 0.420 L 0.150 at (8.805, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (8.805, 0.300) top edge = 0.420 um
+topology diff: device nmos W 0.420 L 0.150 at (8.805, 0.300) top edge -> ndiff polygon (8.525, 0.300, 8.805, 0.720) top edge at y 0.425 (x 8.525..8.805) = 0.000 um
+spacing licon.14: ndiff polygon (8.525, 0.300, 8.805, 0.720) top edge at y 0.425 (x 8.525..8.805) -> polycont (7.915, 1.115, 8.085, 1.285) bottom edge >= 0.190 um
+kept contact size (licon.1): polycont (7.915, 1.115, 8.085, 1.285) bottom edge -> polycont (7.915, 1.115, 8.085, 1.285) top edge = 0.170 um
+enclosure licon.8: polycont (7.915, 1.115, 8.085, 1.285) top edge -> poly polygon (7.745, 0.720, 8.165, 1.335) top edge at y 1.115 (x 7.745..8.165) >= 0.050 um
+spacing poly.2: poly polygon (7.745, 0.720, 8.165, 1.335) top edge at y 1.115 (x 7.745..8.165) -> poly polygon (7.975, 1.545, 8.475, 2.000) bottom edge >= 0.210 um
+enclosure licon.8: poly polygon (7.975, 1.545, 8.475, 2.000) bottom edge -> polycont (8.150, 1.595, 8.320, 1.765) bottom edge >= 0.050 um
+kept contact size (licon.1): polycont (8.150, 1.595, 8.320, 1.765) bottom edge -> polycont (8.150, 1.595, 8.320, 1.765) top edge = 0.170 um
+spacing licon.9 + psdm.5a: polycont (8.150, 1.595, 8.320, 1.765) top edge -> device pmoshvt W 0.420 L 0.500 at (7.975, 2.000) bottom edge >= 0.235 um
+kept device W/L as drawn: device pmoshvt W 0.420 L 0.500 at (7.975, 2.000) bottom edge -> device pmoshvt W 0.420 L 0.500 at (7.975, 2.000) top edge = 0.420 um
+extension poly.8: device pmoshvt W 0.420 L 0.500 at (7.975, 2.000) top edge -> poly (7.975, 2.420, 8.475, 2.550) top edge >= 0.130 um
 edge clearance poly: poly (7.975, 2.420, 8.475, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
-**dcvs_mux2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it
+**dcvs_mux2_1** (y, 0.005 um too long): y: cell edge top fixed by row height 2.38 um: the constraint chain below reaches 0.005 um past it (its links add up to 2.385 um = 2.380 + 0.005 um)
 
 ```
-fixed: cell edge bottom (cell origin)
+fixed: cell edge bottom at 0.000 um (cell origin)
 edge clearance poly: cell edge bottom -> poly (5.555, 0.170, 5.705, 0.300) bottom edge >= 0.105 um
-extension poly.8: poly (5.555, 0.170, 5.705, 0.300) bottom edge -> nmos (5.555, 0.300, 5.705, 0.720) bottom edge >= 0.130 um
-spacing licon.14: ndiff (5.275, 0.595, 5.555, 0.720) top edge -> polycont (4.665, 1.115, 4.835, 1.285) bottom edge >= 0.190 um
-enclosure licon.8: polycont (4.665, 1.115, 4.835, 1.285) top edge -> poly (4.495, 1.285, 4.915, 1.335) top edge >= 0.050 um
-spacing poly.2: poly (4.495, 1.285, 4.915, 1.335) top edge -> poly (4.725, 1.545, 5.225, 1.595) bottom edge >= 0.210 um
-enclosure licon.8 (corner): poly (4.725, 1.545, 5.225, 1.595) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
-spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> pmoshvt (4.725, 2.000, 5.225, 2.420) bottom edge >= 0.235 um
-extension poly.8: pmoshvt (4.725, 2.000, 5.225, 2.420) top edge -> poly (4.725, 2.420, 5.225, 2.550) top edge >= 0.130 um
+extension poly.8: poly (5.555, 0.170, 5.705, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (5.555, 0.300) bottom edge >= 0.130 um
+kept device W/L as drawn: device nmos W 0.420 L 0.150 at (5.555, 0.300) bottom edge -> device nmos W 0.420 L 0.150 at (5.555, 0.300) top edge = 0.420 um
+topology diff: device nmos W 0.420 L 0.150 at (5.555, 0.300) top edge -> ndiff polygon (5.275, 0.300, 5.555, 0.720) top edge = 0.000 um
+spacing licon.14: ndiff polygon (5.275, 0.300, 5.555, 0.720) top edge -> polycont (4.665, 1.115, 4.835, 1.285) bottom edge >= 0.190 um
+kept contact size (licon.1): polycont (4.665, 1.115, 4.835, 1.285) bottom edge -> polycont (4.665, 1.115, 4.835, 1.285) top edge = 0.170 um
+enclosure licon.8: polycont (4.665, 1.115, 4.835, 1.285) top edge -> poly polygon (4.495, 0.720, 4.915, 1.335) top edge >= 0.050 um
+spacing poly.2: poly polygon (4.495, 0.720, 4.915, 1.335) top edge -> poly polygon (4.725, 1.545, 5.225, 2.000) bottom edge >= 0.210 um
+enclosure licon.8 (corner): poly polygon (4.725, 1.545, 5.225, 2.000) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) bottom edge >= 0.050 um
+kept contact size (licon.1): polycont (4.900, 1.595, 5.070, 1.765) bottom edge -> polycont (4.900, 1.595, 5.070, 1.765) top edge = 0.170 um
+spacing licon.9 + psdm.5a: polycont (4.900, 1.595, 5.070, 1.765) top edge -> device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) bottom edge >= 0.235 um
+kept device W/L as drawn: device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) bottom edge -> device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) top edge = 0.420 um
+extension poly.8: device pmoshvt W 0.420 L 0.500 at (4.725, 2.000) top edge -> poly (4.725, 2.420, 5.225, 2.550) top edge >= 0.130 um
 edge clearance poly: poly (4.725, 2.420, 5.225, 2.550) top edge -> cell edge top >= 0.105 um
 ```
 
 
 ## Retargeting time
 
-Whole library: 3.86 s wall on 8 processes (21.02 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 73.39 s summed over cells. Machine: 8 cores.
+Whole library: 1.45 s wall on 8 processes (7.79 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 32.25 s summed over cells. Machine: 8 cores.
 
 Scaling: synthetic cells of inv_4 tiled k times side by side, each retargeted as one cell:
 
 | k | rectangles | seconds | written (timing only, not verified) |
 |---:|---:|---:|---|
-| 1 | 148 | 0.26 | yes |
-| 10 | 1480 | 1.00 | yes |
-| 100 | 14800 | 17.17 | yes |
+| 1 | 148 | 0.09 | yes |
+| 10 | 1480 | 0.43 | yes |
+| 100 | 14800 | 7.11 | yes |
 
 Failing: none.
