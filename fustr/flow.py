@@ -132,12 +132,21 @@ def run_faults(kres) -> list[str]:
     return [f"KLayout markers in no checked cell: {n} ({kres.counts[kdrc.UNPLACED]})"] if n else []
 
 
+def _wider(sites: str) -> bool:
+    """'3->4' (source -> target sites): is the target wider than its source?"""
+    a, _, b = sites.partition("->")
+    return a.strip().isdigit() and b.strip().isdigit() and int(b) > int(a)
+
+
 def unfit_rows(rows, row, report) -> list[dict]:
-    """Unmet-list rows of the cells that did not fit the row (rows of the report table)."""
-    return [{"target": f"{r[0]} on the {row} row", "goal": "fitted and signed off",
-             "measured": f"not fitted: {r[-1]}", "where": str(Path(report).relative_to(ROOT))
-             if Path(report).is_relative_to(ROOT) else str(report)}
-            for r in rows if r[1] == "no"]
+    """Unmet-list rows of the cells that did not fit the row, and of the
+    fitted ones wider than their source (rows of the report table)."""
+    where = str(Path(report).relative_to(ROOT)) if Path(report).is_relative_to(ROOT) else str(report)
+    out = [{"target": f"{r[0]} on the {row} row", "goal": "fitted and signed off",
+            "measured": f"not fitted: {r[-1]}", "where": where} for r in rows if r[1] == "no"]
+    out += [{"target": f"{r[0]} on the {row} row: no wider than its source", "goal": "sites <= the source's",
+             "measured": f"sites {r[2]}", "where": where} for r in rows if r[1] == "yes" and _wider(r[2])]
+    return out
 
 
 def exit_status(bad) -> int:
@@ -328,8 +337,13 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
             ok = not cell_faults(x.get("drc"), x.get("lvs_ok"), kd, hvtp=hv[c])
             if not ok:
                 bad.append(c)
-            rows.append((c, "yes", f"{round(r.src_w / 0.46)}->{round(r.dst_w / 0.46)}", r.src_area, r.dst_area,
-                         r.ratio, x.get("drc"), kd, len(hv[c]), x.get("lvs"), "" if ok else "SIGN-OFF FAILS"))
+            sites = (f"{round(r.src_w / signoff.template(signoff.SOURCE_ROW)['site']['width'])}->"
+                     f"{round(r.dst_w / tpl['site']['width'])}")
+            note = "" if ok else "SIGN-OFF FAILS"
+            if _wider(sites):
+                note = (note + "; " if note else "") + "wider than its source"
+            rows.append((c, "yes", sites, r.src_area, r.dst_area,
+                         r.ratio, x.get("drc"), kd, len(hv[c]), x.get("lvs"), note))
         else:
             if c in errs or r.reason.startswith("no source"):
                 why = f"no source: the hd272 cell is not drawn ({errs.get(c, r.reason)[:90]})"

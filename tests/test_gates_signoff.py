@@ -328,3 +328,12 @@ def test_unfit_cells_are_unmet_rows():
     got = flow.unfit_rows(rows, "hd238", flow.ROOT / "reports" / "hd238_retarget.md")
     assert [r["target"] for r in got] == ["dcvs_and2_1 on the hd238 row"]
     assert got[0]["where"] == "reports/hd238_retarget.md" and "0.005 um" in got[0]["measured"]
+
+
+def test_fitted_cells_wider_than_their_source_are_unmet_rows():
+    rows = [("tiehi", "yes", "3->4", 1.0, 1.2, 1.167, 0, 0, 0, "match", "wider than its source"),
+            ("inv_1", "yes", "3->3", 1.0, 0.9, 0.875, 0, 0, 0, "match", ""),
+            ("decap", "yes", "4->3", 1.0, 0.7, 0.656, 0, 0, 0, "match", "")]
+    got = flow.unfit_rows(rows, "hd238", flow.ROOT / "reports" / "hd238_retarget.md")
+    assert [r["target"] for r in got] == ["tiehi on the hd238 row: no wider than its source"]
+    assert got[0]["measured"] == "sites 3->4"

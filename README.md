@@ -81,8 +81,8 @@ collection, is an error, not a catch. It prints `gates: N; mutations caught M/M`
 in `tests/mutations/README.md`.
 
 Measured (2026-12-17, this machine, `taskset -c 0,1 python3 tests/mutate.py -j 2`): 101 gates
-(sign-off 20, retargeter 30, retargeter verdicts 8, characterisation 19, blocks 24), 275 mutations
-caught 275/275 (always-pass 206/206, one-step 69/69) in 180 s on 2 cores.
+(sign-off 20, retargeter 30, retargeter verdicts 8, characterisation 19, blocks 24), 277 mutations
+caught 277/277 (always-pass 207/207, one-step 70/70) in 197 s on 2 cores.
 
 ## The unmet list (`python3 -m fustr.unmet`)
 

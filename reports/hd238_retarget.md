@@ -22,8 +22,8 @@ Fitted: **16 of 21**; mean area ratio (target / source) of the fitted cells: **0
 | inv_4 | yes | 5->5 | 6.256 | 5.474 | 0.875 | 0 | 0 | 0 | match |  |
 | clkinv_2 | yes | 3->3 | 3.754 | 3.284 | 0.875 | 0 | 0 | 0 | match |  |
 | buf_2 | yes | 5->5 | 6.256 | 5.474 | 0.875 | 0 | 0 | 0 | match |  |
-| tiehi | yes | 3->4 | 3.754 | 4.379 | 1.167 | 0 | 0 | 0 | match |  |
-| tielo | yes | 3->4 | 3.754 | 4.379 | 1.167 | 0 | 0 | 0 | match |  |
+| tiehi | yes | 3->4 | 3.754 | 4.379 | 1.167 | 0 | 0 | 0 | match | wider than its source |
+| tielo | yes | 3->4 | 3.754 | 4.379 | 1.167 | 0 | 0 | 0 | match | wider than its source |
 | decap | yes | 4->4 | 5.005 | 4.379 | 0.875 | 0 | 0 | 0 | match |  |
 | tap | yes | 1->1 | 1.251 | 1.095 | 0.875 | 0 | 0 | 0 | ports match (no devices) |  |
 | fill_1 | yes | 1->1 | 1.251 | 1.095 | 0.875 | 0 | 0 | 0 | ports match (no devices) |  |
@@ -132,14 +132,14 @@ edge clearance poly: poly (4.725, 2.420, 5.225, 2.550) top edge -> cell edge top
 
 ## Retargeting time
 
-Whole library: 1.45 s wall on 8 processes (7.79 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 32.25 s summed over cells. Machine: 8 cores.
+Whole library: 3.17 s wall on 8 processes (16.57 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 85.30 s summed over cells. Machine: 8 cores.
 
 Scaling: synthetic cells of inv_4 tiled k times side by side, each retargeted as one cell:
 
 | k | rectangles | seconds | written (timing only, not verified) |
 |---:|---:|---:|---|
-| 1 | 148 | 0.09 | yes |
-| 10 | 1480 | 0.43 | yes |
-| 100 | 14800 | 7.11 | yes |
+| 1 | 148 | 0.15 | yes |
+| 10 | 1480 | 0.54 | yes |
+| 100 | 14800 | 12.91 | yes |
 
 Failing: none.
