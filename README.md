@@ -383,25 +383,25 @@ ratio, checks) and the retargeting time of the library and of synthetic 10x/100x
 
 ## CI timing
 
-Clean clone of commit e747124 (issue 20: every gate can fail), `CI=true bash .ci/run` with an
-empty HOME, this machine (8 cores, 23 GiB), 2026-12-17: **rc 0, total 2004 s (33 min)**, inside the
-user's 60-minute budget on 8 cores; CPU time of all stages 10 066 s, so on 2 cores at least
-5 033 s (84 min): a row of the unmet list, which CI prints last.
+Clean clone of commit 01fe99a (issue 21: every verdict of the retargeter is true), `CI=true bash
+.ci/run` with an empty HOME, this machine (8 cores, 23 GiB), 2026-12-17: **rc 0, total 3288 s
+(55 min)**, inside the user's 60-minute budget on 8 cores; CPU time of all stages 15 842 s, so on
+2 cores at least 7 921 s (132 min): a row of the unmet list, which CI prints last.
 
-| stage | s (e747124) | s (1e8cd23) |
+| stage | s (01fe99a) | s (e747124) |
 |---|---|---|
-| deps | 2 | 3 |
-| hd272 cells + arrays + checks | 21 | 55 |
-| hd238 retarget (verification with Magic, KLayout deck, LVS) + sign-off | 41 | 104 |
-| kit corpus subset: 76 kit cells to hd272 and hd238, verified (deck included) | 40 | 94 |
-| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 4 | 9 |
-| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 1212 | 2340 |
+| deps | 3 | 2 |
+| hd272 cells + arrays + checks | 38 | 21 |
+| hd238 retarget (verification with Magic, KLayout deck, LVS) + sign-off | 81 | 41 |
+| kit corpus subset: 76 kit cells to hd272 and hd238, verified (deck and the sources' contexts included) | 78 | 40 |
+| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 7 | 4 |
+| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 1954 | 1212 |
 | committed Liberty unchanged | 0 | 0 |
-| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 176 | 315 |
-| mutation check (86 gates, 236 mutations) | 34 | - |
-| make test (504 tests; 211 before) | 474 | 788 |
-| CPU time of all stages (user + system) | 10066 | 19019 |
+| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 290 | 176 |
+| mutation check (101 gates, 277 mutations; 86 / 236 before) | 68 | 34 |
+| make test (564 tests; 504 before) | 770 | 474 |
+| CPU time of all stages (user + system) | 15842 | 10066 |
 
 The Liberty is unchanged by this commit ("committed Liberty unchanged" passes); the stage times
-follow the host's load (the 1e8cd23 run was on a slower day: its hd272 tt corner session took
-about twice as long as on 2026-12-16). Characterisation is most of the CPU time (issue 13).
+follow the host's load: stages this commit does not touch (hd272 cells, characterisation, blocks)
+ran 1.6-1.8 times longer than on the e747124 run. Characterisation is most of the CPU time (issue 13).
