@@ -139,18 +139,28 @@ def case_plain_inv():
     L 0.15, a poly pad with its contact on the left (input A), the drains
     joined by an li1 strip (output Y), the sources to the rails."""
     c = frame(Cell("hd_inv", 276))
+    _inv_gates(c)
+    # sources (left) to the rails, the li 0.08 um past the contacts (li.5)
+    c.rect("locali", 75, 17, 109, 135).rect("locali", 75, 387, 109, 527)
+    c.rect("ndiffc", 75, 85, 109, 119).rect("pdiffc", 75, 403, 109, 437)
+    _inv_drains(c)
+    return c
+
+
+def _inv_gates(c):
+    """hd_inv's transistors (nmos W 0.42, pmos hvt W 0.64, L 0.15), their
+    gate column and the input pad."""
     mosfet(c, "nmos", "ndiff", 123, 60, 144)
     mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
     c.rect("poly", 123, 144, 153, 356).rect("poly", 123, 34, 153, 60).rect("poly", 123, 484, 153, 510)
     _input_pad(c)
-    # sources (left) to the rails, the li 0.08 um past the contacts (li.5)
-    c.rect("locali", 75, 17, 109, 135).rect("locali", 75, 387, 109, 527)
-    c.rect("ndiffc", 75, 85, 109, 119).rect("pdiffc", 75, 403, 109, 437)
-    # drains (right) joined: the output
+
+
+def _inv_drains(c):
+    """hd_inv's drains (right) joined by the output strip, and its ports."""
     c.rect("ndiffc", 167, 85, 201, 119).rect("pdiffc", 167, 403, 201, 437)
     c.rect("locali", 167, 69, 201, 453)
     _ports_inv(c, (29, 207, 115, 273), (167, 180, 201, 320))
-    return c
 
 
 def case_li5_x():
@@ -159,16 +169,11 @@ def case_li5_x():
     right and on to the rail strip on the left (li.5 asks 0.08 um on both
     sides of one axis).  Otherwise the inverter hd_inv."""
     c = frame(Cell("li5_x", 276))
-    mosfet(c, "nmos", "ndiff", 123, 60, 144)
-    mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
-    c.rect("poly", 123, 144, 153, 356).rect("poly", 123, 34, 153, 60).rect("poly", 123, 484, 153, 510)
-    _input_pad(c)
+    _inv_gates(c)
     c.rect("locali", 25, 17, 59, 119).rect("locali", 59, 85, 125, 119)
     c.rect("ndiffc", 75, 85, 109, 119)
     c.rect("locali", 75, 387, 109, 527).rect("pdiffc", 75, 403, 109, 437)
-    c.rect("ndiffc", 167, 85, 201, 119).rect("pdiffc", 167, 403, 201, 437)
-    c.rect("locali", 167, 69, 201, 453)
-    _ports_inv(c, (29, 207, 115, 273), (167, 180, 201, 320))
+    _inv_drains(c)
     return c
 
 
@@ -184,15 +189,10 @@ def case_vnb_tab():
     c.flabel("metal1", (0, H - 48, 276, H + 48), "VPWR", "2 nsew power bidirectional")
     c.flabel("nwell", (0, 261, 276, H), "VPB", "3 nsew power bidirectional")
     c.flabel("pwell", (30, -17, 64, 17), "VNB", "4 nsew ground bidirectional")
-    mosfet(c, "nmos", "ndiff", 123, 60, 144)
-    mosfet(c, "pmoshvt", "pdiff", 123, 356, 484)
-    c.rect("poly", 123, 144, 153, 356).rect("poly", 123, 34, 153, 60).rect("poly", 123, 484, 153, 510)
-    _input_pad(c)
+    _inv_gates(c)
     c.rect("locali", 75, 17, 109, 135).rect("locali", 75, 387, 109, 527)
     c.rect("ndiffc", 75, 85, 109, 119).rect("pdiffc", 75, 403, 109, 437)
-    c.rect("ndiffc", 167, 85, 201, 119).rect("pdiffc", 167, 403, 201, 437)
-    c.rect("locali", 167, 69, 201, 453)
-    _ports_inv(c, (29, 207, 115, 273), (167, 180, 201, 320))
+    _inv_drains(c)
     return c
 
 
