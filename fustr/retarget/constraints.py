@@ -24,7 +24,7 @@ import math
 from dataclasses import dataclass
 
 from . import names
-from .model import signal_pin
+from .model import signal_pin, touching_groups
 from .solve import Graph, Infeasible
 
 
@@ -601,29 +601,11 @@ class AxisPass:
             if not ids:
                 continue
             # connected components (touching / overlapping rectangles)
-            parent = {i: i for i in ids}
-
-            def f(x):
-                while parent[x] != x:
-                    parent[x] = parent[parent[x]]
-                    x = parent[x]
-                return x
             bs = {i: self.c.shapes[i].b for i in ids}
-            srt = sorted(ids, key=lambda i: bs[i][0])
-            for n, i in enumerate(srt):
-                bi = bs[i]
-                for j in srt[n + 1:]:
-                    bj = bs[j]
-                    if bj[0] > bi[2]:
-                        break
-                    if bj[1] <= bi[3] and bj[3] >= bi[1]:
-                        parent[f(i)] = f(j)
-            comp = {}
-            for i in ids:
-                comp.setdefault(f(i), []).append(i)
+            comp = touching_groups(bs)
             amin = ar.extra["um2"] / (u * u)
             lim = amin * R.area_keep_below
-            for m in comp.values():
+            for m in comp:
                 a = sum((bs[i][2] - bs[i][0]) * (bs[i][3] - bs[i][1]) for i in m)
                 if a >= lim:
                     continue

@@ -142,12 +142,12 @@ def recouple(c, rt):
     c.fills = {}
 
 
-def _restitch(c, rt, t, U, src=None):
+def _restitch(c, rt, t, U, src):
     """Rail contacts on the template's grid (x = offset + k * pitch) where
-    the source had them: every site of a rail the source stitched at every
-    site of its own grid; otherwise the grid place nearest each source
-    contact (src["x"], already mapped through the compaction).  A source
-    without rail contacts gets none (src None: every site)."""
+    the source had them (`src`: what _unstitch returned, its x already
+    mapped through the compaction): every site of a rail the source
+    stitched at every site of its own grid; otherwise the grid place
+    nearest each source contact.  A source without rail contacts gets none."""
     ct, cdef = _rail_contacts(rt)
     hc = cdef["size"] // 2
     off, pitch = U(t["routing_grid"]["x_offset"]), U(t["rails"]["mcon_pitch"])
@@ -155,7 +155,7 @@ def _restitch(c, rt, t, U, src=None):
     grid = list(range(off, c.W, pitch))
     cuts = []
     for k, y in ((0, 0), (1, c.H)):
-        if src is None or src["full"][k]:
+        if src["full"][k]:
             at = grid
         else:
             at = sorted({min(grid, key=lambda g: (abs(g - x), g)) for x in src["x"][k]}) if grid else []

@@ -139,6 +139,37 @@ def signal_pin(lb) -> bool:
     return bool(lb.port) and not any(k in lb.port for k in ("power", "ground"))
 
 
+def touching_groups(rects, corners=True):
+    """Connected groups of rectangles ({key: [x1, y1, x2, y2]}, in key
+    order): rectangles that overlap or touch join; with corners=False two
+    that meet only at a corner do not (Magic's polygons: an edge shared over
+    a length).  Returns the groups as lists of keys, each group in key order,
+    the groups in the order of their first key."""
+    keys = list(rects)
+    parent = {k: k for k in keys}
+
+    def f(x):
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+    srt = sorted(keys, key=lambda k: rects[k][0])
+    for n, i in enumerate(srt):
+        bi = rects[i]
+        for j in srt[n + 1:]:
+            bj = rects[j]
+            if bj[0] > bi[2]:
+                break
+            ox = min(bi[2], bj[2]) - max(bi[0], bj[0])
+            oy = min(bi[3], bj[3]) - max(bi[1], bj[1])
+            if oy >= 0 and (corners or ox > 0 or oy > 0):
+                parent[f(i)] = f(j)
+    out = {}
+    for k in keys:
+        out.setdefault(f(k), []).append(k)
+    return list(out.values())
+
+
 def subtract(b, cut):
     """Rectangle b minus rectangle cut, as up to four rectangles."""
     if not (b[0] < cut[2] and cut[0] < b[2] and b[1] < cut[3] and cut[1] < b[3]):

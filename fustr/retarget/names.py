@@ -15,39 +15,19 @@ pass changes it.
 """
 from __future__ import annotations
 
+from .model import touching_groups
+
 
 def _components(rects):
-    """Connected groups (touching along an edge or overlapping) of
-    [(id, rect)]: {id: bounds of its group}."""
-    ids = [i for i, _ in rects]
-    b = dict(rects)
-    parent = {i: i for i in ids}
-
-    def f(x):
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-    srt = sorted(ids, key=lambda i: b[i][0])
-    for n, i in enumerate(srt):
-        bi = b[i]
-        for j in srt[n + 1:]:
-            bj = b[j]
-            if bj[0] > bi[2]:
-                break
-            # an edge shared over a length (a corner touch joins nothing)
-            ox = min(bi[2], bj[2]) - max(bi[0], bj[0])
-            oy = min(bi[3], bj[3]) - max(bi[1], bj[1])
-            if ox >= 0 and oy >= 0 and (ox > 0 or oy > 0):
-                parent[f(i)] = f(j)
-    box = {}
-    for i in ids:
-        r = f(i)
-        q = box.get(r)
-        bi = b[i]
-        box[r] = list(bi) if q is None else [min(q[0], bi[0]), min(q[1], bi[1]), max(q[2], bi[2]),
-                                              max(q[3], bi[3])]
-    return {i: tuple(box[f(i)]) for i in ids}
+    """Bounds of each connected group (an edge shared over a length, or an
+    overlap: a corner touch joins nothing) of [(id, rect)]: {id: bounds}."""
+    d = dict(rects)
+    out = {}
+    for m in touching_groups(d, corners=False):
+        box = (min(d[i][0] for i in m), min(d[i][1] for i in m), max(d[i][2] for i in m), max(d[i][3] for i in m))
+        for i in m:
+            out[i] = box
+    return out
 
 
 def index(cell, rt):
