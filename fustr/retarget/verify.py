@@ -74,10 +74,7 @@ def ensure_tap(row: str, tapdir: Path) -> Path:
                 raise VerifyError(f"the {row} tap cell does not fit: {r.reason}")
         if not out.exists():
             raise VerifyError(f"no tap cell {out}")
-        gds = out.with_suffix(".gds")
-        magic.run(f"load {name}\ngds write {gds}", tapdir, "tap_gds")
-        if not gds.exists():
-            raise VerifyError(f"Magic wrote no GDS of the tap cell {out} (log {tapdir}/_tap_gds.log)")
+        _gds_of(out, "tap_gds")
         return out
 
 
