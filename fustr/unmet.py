@@ -101,6 +101,28 @@ def ci_rows(wall: float, cpu: float, cores: int, b: dict) -> list[dict]:
     return rows
 
 
+def fast_budget(path: Path = BRIEF) -> dict:
+    """The CI target on a larger machine (unmet.yaml `ci_fast`: seconds on cores)."""
+    b = (yaml.safe_load(path.read_text()) or {}).get("ci_fast") or {}
+    try:
+        return {"seconds": float(b["seconds"]), "cores": int(b["cores"])}
+    except (KeyError, TypeError, ValueError):
+        raise UnmetError(f"{path}: ci_fast needs numeric 'seconds' and 'cores'") from None
+
+
+def ci_fast_rows(wall: float, cpu: float, cores: int, b: dict) -> list[dict]:
+    """A row when this run shows CI over b['seconds'] on b['cores'] cores: on at
+    least that many cores its own wall time, else its CPU seconds / b['cores'] (a
+    lower bound of the wall time there)."""
+    lim, n = b["seconds"], b["cores"]
+    row = {"target": f"CI on {n} cores", "goal": f"<= {lim:.0f} s", "where": "this CI run (.ci/run)"}
+    if cores >= n:
+        return [dict(row, measured=f"{wall:.0f} s wall on {cores} cores")] if wall > lim else []
+    if cpu / n > lim:
+        return [dict(row, measured=f">= {cpu / n:.0f} s (CPU {cpu:.0f} s / {n})")]
+    return []
+
+
 def table(rows) -> str:
     if not rows:
         return "Unmet list: empty (every figure met, every item of the brief built)."
@@ -120,7 +142,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         if a.ci:
-            record("ci", ci_rows(a.ci[0], a.ci[1], int(a.ci[2]), budget(Path(a.brief))), Path(a.records))
+            record("ci", ci_rows(a.ci[0], a.ci[1], int(a.ci[2]), budget(Path(a.brief)))
+                   + ci_fast_rows(a.ci[0], a.ci[1], int(a.ci[2]), fast_budget(Path(a.brief))), Path(a.records))
         rows = collect(Path(a.brief), Path(a.records))
     except UnmetError as e:
         print(f"fustr.unmet: {e}", file=sys.stderr)

@@ -12,7 +12,7 @@ from fustr.char import gate
 @pytest.fixture
 def small(tmp_path, monkeypatch):
     monkeypatch.setattr(gate, "LEDGER", tmp_path / "gate.json")
-    monkeypatch.setattr(gate, "budget_mb", lambda: 1000)
+    monkeypatch.setattr(gate, "budget_mb", lambda held=0: 1000)
     monkeypatch.delenv("FUSTR_GATE", raising=False)
     return tmp_path
 
@@ -79,3 +79,53 @@ def test_dead_process_entry_is_dropped(small):
     with gate.slot(900, 1, "new") as waited:
         pass
     assert waited < 0.4 and time.monotonic() - t0 < 1.0
+
+
+def test_never_more_runs_than_the_affinity_mask_allows(small, monkeypatch):
+    """Two usable cores (a taskset mask on a larger machine): six runs that each
+    fit in memory start at most two at a time, and do use both."""
+    monkeypatch.setattr(gate.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(gate.os, "cpu_count", lambda: 8)
+    live, peak, lock = [0], [0], threading.Lock()
+
+    def one(i):
+        with gate.slot(10, 1, f"r{i}"):
+            with lock:
+                live[0] += 1
+                peak[0] = max(peak[0], live[0])
+            time.sleep(0.4)
+            with lock:
+                live[0] -= 1
+    ts = [threading.Thread(target=one, args=(i,)) for i in range(6)]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    assert peak[0] == 2
+
+
+def test_pool_size_is_the_affinity_mask(monkeypatch):
+    from fustr.char import run
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: {3, 5})
+    monkeypatch.setattr(run.os, "cpu_count", lambda: 8)
+    assert run.default_jobs() == 2
+
+
+def test_memory_budget_follows_what_is_available(monkeypatch):
+    """Other work on the machine (less MemAvailable) shrinks the budget; what
+    the ledger's own runs hold is counted back in."""
+    monkeypatch.setattr(gate, "available_mb", lambda: 10000)
+    r = gate._cfg()["reserve_gib"] * 1024
+    assert gate.budget_mb() == int(10000 - r)
+    assert gate.budget_mb(held_mb=3000) == int(13000 - r)
+    monkeypatch.setattr(gate, "available_mb", lambda: 4000)
+    assert gate.budget_mb() == int(4000 - r)
+
+
+def test_meminfo_without_memavailable_fails(monkeypatch, tmp_path):
+    f = tmp_path / "meminfo"
+    f.write_text("MemTotal: 1000 kB\n")
+    real_open = open
+    monkeypatch.setattr("builtins.open", lambda p, *a, **k: real_open(f if p == "/proc/meminfo" else p, *a, **k))
+    with pytest.raises(RuntimeError, match="MemAvailable"):
+        gate.available_mb()

@@ -291,6 +291,21 @@ def test_ngspice_error_run_fails():
     assert len(spice.log_errors(fixture("ngspice_error"))) == 3
 
 
+def test_ngspice_non_increasing_pwl_fails():
+    # ngspice reorders such a source's corners and goes on: the stimulus is not the one asked for
+    line = "Warning : voltage source vm_dom_or8_1_clk has non-increasing PWL time points."
+    assert spice.log_errors(fixture("ngspice_clean") + line + "\n") == [line]
+
+
+def test_transient_stopped_early_fails():
+    W = spice.Waves({"time": [0.0, 1e-9, 2e-9], "v(x)": [0.0, 1.0, 1.0]}, "time")
+    spice.reached(W, 2e-9, "t")                       # reached its stop: passes
+    with pytest.raises(spice.SimError, match="stopped at"):
+        spice.reached(W, 2.001e-9, "t")
+    with pytest.raises(spice.SimError, match="stopped at"):
+        spice.reached(spice.Waves({"time": []}, "time"), 1e-9, "t")
+
+
 # ---- the exit of `python3 -m fustr.char` (run.char_verdict) ---------------------------------
 
 CELLS = ["dom_or4_1", "inv_1", "tiehi"]
@@ -478,3 +493,95 @@ def test_liberty_table_complete():
             p2[(0, 1)]["rise"]["delay"] = None
         with pytest.raises(ValueError):
             liberty._grid(p2, 2, 2, "rise", "delay", "c", "A->X")
+
+
+# ---- cost table: deterministic columns (cost.compare) --------------------------------------
+
+def _cost(**kw):
+    base = {"processes": 2, "circuits": 2, "analyses": 50, "steps": 1000, "sim_ns": 12.5}
+    base.update(kw)
+    return tuple(base[c] for c in ("processes", "circuits", "analyses", "steps", "sim_ns"))
+
+
+def test_cost_compare_equal_passes():
+    from fustr.char import cost
+    assert cost.compare({"liberty: leakage": _cost()}, {"liberty: leakage": _cost()}) == []
+
+
+@pytest.mark.parametrize("col,val", [("processes", 3), ("circuits", 1), ("analyses", 51), ("steps", 1001),
+                                     ("steps", 999), ("sim_ns", 12.501)])
+def test_cost_compare_one_column_off_fails(col, val):
+    from fustr.char import cost
+    now = {"liberty: leakage": _cost(**{col: val}), "session: function": _cost()}
+    out = cost.compare(now, {"liberty: leakage": _cost(), "session: function": _cost()})
+    assert len(out) == 1 and col in out[0] and "liberty: leakage" in out[0]
+
+
+def test_cost_compare_kind_on_one_side_fails():
+    from fustr.char import cost
+    assert cost.compare({"a": _cost()}, {"a": _cost(), "b": _cost()}) == ["b: not in this run"]
+    assert cost.compare({"a": _cost(), "b": _cost()}, {"a": _cost()}) == ["b: not in the committed report"]
+
+
+# ---- keeper hold cycle count (benches.hold_settled) ----------------------------------------
+
+def test_hold_settled_limit():
+    from fustr.char import benches
+    assert benches.hold_settled(0.005)                 # 5 mV spread: the limit
+    assert benches.hold_settled(0.0)
+    assert not benches.hold_settled(0.0050001)         # just past it
+    assert not benches.hold_settled(None)
+
+
+# ---- batch path vs reference (libdiff.agree) -----------------------------------------------
+
+def test_agree_within_passes_and_just_outside_fails():
+    from fustr.char import libdiff
+    tol = bench()["fastpath_tolerance"]
+    assert tol == 0.01                                 # the issue's 1 %
+    ref = {("c/t", "cell_rise"): [1.0, 2.0, 4.0], ("c", "capacitance"): [0.002]}
+    ok, _ = libdiff.agree({("c/t", "cell_rise"): [1.0, 2.0, 4.0 * (1 + tol * 0.999)],
+                           ("c", "capacitance"): [0.002 * (1 - tol * 0.999)]}, ref, tol)
+    assert ok
+    for new in ({("c/t", "cell_rise"): [1.0, 2.0, 4.0 * (1 + tol * 1.001) + 0.0], ("c", "capacitance"): [0.002]},
+                {("c/t", "cell_rise"): [1.0, 2.0, 4.0 * (1 - tol * 1.001)], ("c", "capacitance"): [0.002]},
+                {("c/t", "cell_rise"): [1.0, 2.0, 4.0], ("c", "capacitance"): [0.002 * (1 + tol * 1.001)]},
+                {("c/t", "cell_rise"): [1.0, 2.0, 4.0], ("c", "capacitance"): [0.002 * (1 - tol * 1.001)]}):
+        ok, problems = libdiff.agree(new, ref, tol)
+        assert not ok and len(problems) == 1
+
+
+def test_agree_table_value_near_zero_is_judged_on_the_table_scale():
+    """An internal-power table crosses zero: 1e-5 against 0 is 0.001 % of a table
+    whose largest value is 1.0, within; 0.02 against 0 is 2 %, outside."""
+    from fustr.char import libdiff
+    ref = {("c/p", "rise_power"): [1.0, 0.0, -0.5]}
+    assert libdiff.agree({("c/p", "rise_power"): [1.0, 1e-5, -0.5]}, ref, 0.01)[0]
+    assert not libdiff.agree({("c/p", "rise_power"): [1.0, 0.02, -0.5]}, ref, 0.01)[0]
+
+
+def test_agree_entry_on_one_side_or_no_reference_fails():
+    from fustr.char import libdiff
+    ref = {("c", "capacitance"): [0.002]}
+    assert not libdiff.agree({}, ref, 0.01)[0]
+    assert not libdiff.agree({("c", "capacitance"): [0.002], ("c", "area"): [1.0]}, ref, 0.01)[0]
+    assert not libdiff.agree({}, {}, 0.01)[0]
+
+
+def test_cost_report_parses_and_a_garbled_row_fails(tmp_path):
+    from fustr.char import cost
+    text = cost.REPORT.read_text()
+    got = cost.parse_report(text, cost.REPORT)
+    assert set(got) == {"hd272", "hd238"} and all(got.values())
+    i = text.index("| liberty: leakage |")
+    bad = text[:i] + "| liberty: leakage | x |" + text[text.index("\n", i):]
+    with pytest.raises(ValueError, match=r"char_cost.md:\d+: cost table row does not parse"):
+        cost.parse_report(bad, cost.REPORT)
+    with pytest.raises(ValueError, match="no '\\*\\*<row>: per job kind\\*\\*' table"):
+        cost.parse_report("# nothing here\n", cost.REPORT)
+
+
+def test_cost_compare_without_a_run_fails(tmp_path, monkeypatch):
+    from fustr.char import cost
+    monkeypatch.setattr(cost, "ROOT", tmp_path)
+    assert cost.main(["--compare"]) == 2

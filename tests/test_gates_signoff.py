@@ -322,6 +322,15 @@ def test_unmet_ci_budget():
     assert [r["target"] for r in rows] == ["CI wall time (8 cores)", "CI on 2 cores"]
 
 
+def test_unmet_ci_fast_target():
+    b = unmet.fast_budget()
+    assert b == {"seconds": 1800.0, "cores": 8}             # issue 13: 30 minutes on 8 cores
+    assert unmet.ci_fast_rows(1800, 20000, 8, b) == []
+    assert [r["measured"] for r in unmet.ci_fast_rows(1801, 100, 8, b)] == ["1801 s wall on 8 cores"]
+    assert unmet.ci_fast_rows(3000, 14400, 2, b) == []         # 2 cores: CPU / 8 = 1800, within
+    assert len(unmet.ci_fast_rows(3000, 14408, 2, b)) == 1     # CPU / 8 = 1801
+
+
 def test_unfit_cells_are_unmet_rows():
     rows = [("dcvs_and2_1", "no", "-", 1.0, None, None, "-", "-", "-", "-", "y: chain 0.005 um too long"),
             ("inv_1", "yes", "2->2", 1.0, 0.9, 0.875, 0, 0, 0, "match", "")]

@@ -91,6 +91,23 @@ def hold_ok(rail_min, out_max, vdd) -> bool:
     return rail_min > h["dyn_min_frac"] * vdd and out_max < h["out_max_frac"] * vdd
 
 
+def ung_bracket(pts):
+    """The first pair of neighbouring points (amplitude, output peak), in rising
+    amplitude, across which the gain x - a goes from below 0 to 0 or above; None
+    when there is none."""
+    for (a0, x0), (a1, x1) in zip(pts, pts[1:]):
+        if x0 - a0 < 0 <= x1 - a1:
+            return (a0, x0), (a1, x1)
+    return None
+
+
+def hold_settled(drift) -> bool:
+    """Gate of the keeper-hold cycle count: the per-cycle rail minima after the
+    first cycle spread by at most hold.max_cycle_drift (V); none (a single
+    cycle) fails."""
+    return drift is not None and drift <= bench()["hold"]["max_cycle_drift"]
+
+
 class Session:
     def __init__(self, row, corner, cells, recs, dev, ci_mode=False, only=None):
         self.only = only
@@ -98,11 +115,9 @@ class Session:
         self.vdir = row.build / "variants" / corner
         self.row, self.corner, self.cells, self.recs, self.dev = row, corner, cells, recs, dev
         self.cfg = bench()
+        # one circuit per bench (begin): [{name, kind, deck, tstop, analyses, hold}]
+        self.circuits = []
         self.deck = Deck(corner, f"{row.name} benches")
-        # second circuit, same session; it measures levels, not delays: ngspice's
-        # default truncation-error control (hold.spice_options)
-        self.hdeck = Deck(corner, f"{row.name} keeper hold", options=self.cfg["hold"].get("spice_options", ""))
-        self.htstop = 0.0
         self.vdd = self.deck.vdd
         self.T = self.cfg["clock"]["period"]
         self.sl = self.cfg["input_slew"]
@@ -123,11 +138,27 @@ class Session:
             w.to(t0 + k * T + T / 2, 1, self.cks).to(t0 + (k + 1) * T, 0, self.cks)
         return w
 
+    def begin(self, kind, cell, hold=False):
+        """A new circuit for one bench (its own ngspice run, time steps and
+        stop time).  The keeper-hold bench measures levels, not delays:
+        ngspice's default truncation-error control (hold.spice_options), its
+        own largest step, no refining pass."""
+        opts = self.cfg["hold"].get("spice_options", "") if hold else None
+        name = f"{kind.replace(' ', '_')}_{cell}"
+        used = {c["name"] for c in self.circuits}
+        if name in used:
+            name = next(f"{name}_{k}" for k in range(2, 10000) if f"{name}_{k}" not in used)
+        self.deck = Deck(self.corner, f"{self.row.name} {name}", options=opts)
+        self.circuits.append({"name": name, "kind": kind, "cell": cell, "deck": self.deck, "tstop": 0.0,
+                              "analyses": [], "hold": hold})
+
     def stop(self, t):
         self.tstop = max(self.tstop, t)
+        self.circuits[-1]["tstop"] = max(self.circuits[-1]["tstop"], t)
 
     def later(self, fn, which="main"):
         self.analyses.append((which, fn))
+        self.circuits[-1]["analyses"].append(fn)
 
     # -- benches -------------------------------------------------------------
     def function(self, cell, rec):
@@ -301,10 +332,18 @@ class Session:
                                     "all_fail": not passing}
         self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("timing", {})))
 
-    def ung(self, cell, rec):
-        st = self.cfg["ung"]["amplitude_step"]
-        amps = [round(k * st * self.vdd, 4) for k in range(1, int(round(1 / st)) + 1)]
-        pw = self.cfg["ung"]["pulse_width"]
+    def ung(self, cell, rec, amps=None, rnd=0):
+        """Unity noise gain: a trapezoid pulse of amplitude a on every data input
+        during evaluate (all inputs low otherwise), one amplitude per cycle; the
+        output peak x(a).  UNG is the amplitude where x(a) = a, interpolated
+        between the two amplitudes that bracket it.  First the grid of
+        ung.grid_step x VDD, then ung.bisections rounds of one amplitude midway
+        in the bracket (each a circuit of one cycle)."""
+        u = self.cfg["ung"]
+        if amps is None:
+            st = u["grid_step"]
+            amps = [round(k * st * self.vdd, 6) for k in range(1, int(round(1 / st)) + 1)]
+        pw = u["pulse_width"]
         T, vdd = self.T, self.vdd
         ins = ci.inputs(cell)
         waves = {p: Wave(0.0, vdd) for p in ins}
@@ -313,24 +352,32 @@ class Session:
             for p in ins:
                 w = waves[p]
                 w.edges += [(t0 + pw / 6, a, pw / 3 * 0.6), (t0 + pw - pw / 6, 0.0, pw / 3 * 0.6)]
-        tag = f"U_{cell}"
+        tag = f"U_{cell}" + (f"_b{rnd}" if rnd else "")
         n = place(self.deck, tag, rec, cell, waves, load=self.load, clk=self.clock(len(amps)),
                   driver=True, vbk=self.vbk)
         self.stop(len(amps) * T + T / 4)
 
         def an(W, res):
-            pts = []
-            for j, a in enumerate(amps):
-                xp = W.extreme(f"v({n['X']})", j * T + T / 2 + T / 16, (j + 1) * T, max)
-                pts.append((a, xp))
+            old = res.get("ung", {}).get("points", [])
+            pts = sorted(old + [(a, W.extreme(f"v({n['X']})", j * T + T / 2 + T / 16, (j + 1) * T, max))
+                                for j, a in enumerate(amps)])
+            br = ung_bracket(pts)
             ung = None
-            for (a0, x0), (a1, x1) in zip(pts, pts[1:]):
+            if br:
+                (a0, x0), (a1, x1) = br
                 g0, g1 = x0 - a0, x1 - a1
-                if g0 < 0 <= g1:
-                    ung = a0 + (a1 - a0) * (-g0) / (g1 - g0)
-                    break
-            res["ung"] = {"points": pts, "ung": ung, "pulse_width": pw}
+                ung = a0 + (a1 - a0) * (-g0) / (g1 - g0)
+            res["ung"] = {"points": pts, "ung": ung, "pulse_width": pw, "rounds": rnd}
+
+        def then(R):
+            res = R.get(cell, {}).get("noise", {}).get("ung", {})
+            br = ung_bracket(res.get("points", []))
+            if not br or rnd >= u["bisections"]:
+                return
+            self.begin("noise gain", cell)
+            self.ung(cell, rec, [round((br[0][0] + br[1][0]) / 2, 6)], rnd + 1)
         self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("noise", {})))
+        self.circuits[-1]["then"] = then
 
     def hold(self, cell, rec):
         h = self.cfg["hold"]
@@ -344,10 +391,10 @@ class Session:
         t_long = ncy * Th
         ck.to(t_long + Th / 2, 1, self.cks).to(t_long + Th / 2 + lw, 0, self.cks)
         tag = f"H_{cell}"
-        n = place(self.hdeck, tag, rec, cell, {p: lv[p] for p in ins}, load=self.load, clk=ck,
+        n = place(self.deck, tag, rec, cell, {p: lv[p] for p in ins}, load=self.load, clk=ck,
                   driver=True, vbk=self.vbk)
         tend = t_long + Th / 2 + lw
-        self.htstop = max(self.htstop, tend + Th / 4)
+        self.stop(tend + Th / 4)
 
         def an(W, res):
             out = {"cycles": ncy, "period": Th, "long_window": lw}
@@ -361,9 +408,14 @@ class Session:
                     "long_min": W.extreme(f"v({n[rail]})", t_long + Th / 2, tend, min),
                     "out_max_cycles": W.extreme(f"v({n[o]})", tck, t_long, max),
                     "out_max_long": W.extreme(f"v({n[o]})", t_long + Th / 2, tend, max)}
-                out[rail]["pass"] = hold_ok(min(out[rail]["cycles_min"], out[rail]["long_min"]),
-                                            max(out[rail]["out_max_cycles"], out[rail]["out_max_long"]),
-                                            vdd)
+                # the rail's minimum in each cycle after the first: they must agree
+                # (the cycle is periodic) or the count is too short to judge
+                mins = [W.extreme(f"v({n[rail]})", k * Th, (k + 1) * Th, min) for k in range(1, ncy)]
+                out[rail]["cycle_drift"] = (max(mins) - min(mins)) if mins else None
+                out[rail]["pass"] = (hold_ok(min(out[rail]["cycles_min"], out[rail]["long_min"]),
+                                             max(out[rail]["out_max_cycles"], out[rail]["out_max_long"]),
+                                             vdd)
+                                     and hold_settled(out[rail]["cycle_drift"]))
             res[self.corner] = out
         self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("hold", {})), "hold")
 
@@ -533,63 +585,70 @@ class Session:
         self.later(an)
 
     # -- build + run ---------------------------------------------------------
+    def bench(self, kind, cell, fn, *args, hold=False):
+        self.begin(kind, cell, hold)
+        return fn(*args)
+
     def build(self):
+        B = self.bench
         if self.only == ("function",):
             for cell in self.cells:
-                self.function(cell, self.recs[cell])
+                B("function", cell, self.function, cell, self.recs[cell])
             return
         for cell in self.cells:
             rec = self.recs[cell]
             k = ci.kind(cell)
             if self.hold_only:
                 if ci.clocked(cell):
-                    self.hold(cell, rec)
+                    B("keeper hold", cell, self.hold, cell, rec, hold=True)
                 continue
             if k in ("tie", "decap", "passive"):
-                self.tie_and_passive(cell, rec)
+                B("tie and passive", cell, self.tie_and_passive, cell, rec)
                 continue
-            self.function(cell, rec)
+            B("function", cell, self.function, cell, rec)
             if k == "static":
-                self.kit_static(cell, rec)
+                B("kit comparison", cell, self.kit_static, cell, rec)
             if ci.clocked(cell):
-                self.min_precharge(cell, rec)
-                self.clock_cap(cell, rec)
+                B("min precharge", cell, self.min_precharge, cell, rec)
+                B("clock cap", cell, self.clock_cap, cell, rec)
                 if self.corner in self.cfg["hold_corners"]:
-                    self.hold(cell, rec)
+                    B("keeper hold", cell, self.hold, cell, rec, hold=True)
             if k == "domino":
-                self.data_delay(cell, rec)
-                self.ung(cell, rec)
+                B("data delay", cell, self.data_delay, cell, rec)
+                B("noise gain", cell, self.ung, cell, rec)
         if not self.hold_only:
             built = set(self.cells)
             if "dom_or8_1" in built:
-                self.kit_or(8)
+                B("kit OR trees", "kit_or8", self.kit_or, 8)
             if "dom_or16_1" in built:
-                self.kit_or(16)
+                B("kit OR trees", "kit_or16", self.kit_or, 16)
 
     def run(self, wd: Path):
-        """One ngspice process: the bench circuit, then (hold corners) the
-        keeper-hold circuit.  The hold bench has its own circuit because its
-        long window would otherwise make every other bench integrate over it;
-        the model library is therefore read once per circuit."""
-        from .spice import run_session
+        """One ngspice process per bench circuit (spice.run_circuits: a first
+        pass and a refining pass, the keeper hold in one pass); the results of
+        every bench of this session's cells, and a cost record per run."""
+        from . import cost
+        from .spice import run_circuits
         self.build()
-        if not self.analyses:
-            return {"_meta": {"corner": self.corner, "vdd": self.vdd, "seconds": 0.0,
-                              "circuits": [], "vbk": self.vbk}}
+        R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "vbk": self.vbk,
+                       "circuits": [c["name"] for c in self.circuits if c["tstop"] > 0]}, "_costs": []}
         step = self.cfg["tran_step"]
-        items = []
-        if self.tstop > 0:
-            items.append(("tran", self.deck,
-                          f"tran {step:.3g} {self.tstop:.4g} 0 {self.cfg['tran_max_step']:.3g}"))
-        if self.htstop > 0:
-            items.append(("hold", self.hdeck,
-                          f"tran {step:.3g} {self.htstop:.4g} 0 {self.cfg['hold']['max_step']:.3g}"))
-        res = run_session(wd, f"session_{self.corner}", items)
-        R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "seconds": res["_seconds"],
-                       "peak_mb": res["_peak_mb"], "waited": res["_waited"],
-                       "tstop": self.tstop, "hold_tstop": self.htstop,
-                       "timepoints": {k: len(res[k].t) for k, _, _ in items}, "vbk": self.vbk,
-                       "circuits": [k for k, _, _ in items]}}
-        for which, fn in self.analyses:
-            fn(res["tran" if which == "main" else "hold"], R)
+        k = 0
+        while k < len(self.circuits):          # a circuit's `then` may add more
+            c = self.circuits[k]
+            k += 1
+            if c["tstop"] <= 0:
+                continue
+            ms = self.cfg["hold"]["max_step"] if c["hold"] else self.cfg["tran_max_step"]
+            W, passes = run_circuits(Path(wd), f"{self.corner}_{c['name']}", c["deck"], step, c["tstop"], ms,
+                                     refine=not c["hold"])
+            for res in passes:
+                R["_costs"].append(cost.record(res, job="session", kind=c["kind"],
+                                               cell=c["cell"],
+                                               corner=self.corner, analyses=1, sim_time=c["tstop"]))
+            for fn in c["analyses"]:
+                fn(W, R)
+            if c.get("then"):
+                c["then"](R)
+        R["_meta"]["circuits"] = [c["name"] for c in self.circuits if c["tstop"] > 0]
         return R

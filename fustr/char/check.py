@@ -1,8 +1,9 @@
 """Checks that can fail, used by `make char` and pytest.
 
 * recheck: re-simulate one timing arc per cell of a Liberty file (the first
-  pin's first cell_rise table, at its middle index point) in a fresh ngspice
-  run and compare with the table: |sim - table| <= tolerance x sim
+  pin's first cell_rise table, at its middle index point) on the reference
+  path (the point alone in its own circuit and ngspice run, a 1 ps largest
+  step: batch.run_reference) and compare with the table: |sim - table| <= tolerance x sim
   (`arc_within`); the check passes only when every Liberty file has at least
   one arc and every arc is within (`recheck_verdict`).
 * function_check: the function-vector bench of one cell from a given .mag
@@ -87,8 +88,12 @@ def recheck(libpath, row: Row, cells=None, wd: Path | None = None):
         todo.append((cell, pin, rel, i1[i] * 1e-9, i2[j] * 1e-12, vals[i][j] * 1e-9))
     vbk = vbk_for(row, corner, recs) if any(t[0].startswith("domkb") for t in todo) else None
     for cell, pin, rel, s, c, tab in todo:
-        r = Char(corner, cell, recs[cell], vbk=vbk, slews=[s], loads=[c]).characterise(
-            wd / cell, tables_only=True)
+        # the reference path (batch.run_reference): the point alone in its own
+        # circuit at reference_max_step, not the batch path that made the table
+        ch = Char(corner, cell, recs[cell], vbk=vbk, slews=[s], loads=[c], reference=True)
+        if rel != "CLK":
+            ch.force_worst = rel        # a domino data arc: the table's input, not a re-measured choice
+        r = ch.characterise(wd / cell, tables_only=True)
         sim = None
         for a in r.get("arcs", []):
             if a["pin"] == pin and a["related"] == rel:
@@ -124,7 +129,7 @@ def main(argv=None):
     ap.add_argument("--row", default="hd272")
     ap.add_argument("--mag", default=None)
     ap.add_argument("--lib", nargs="*", help="Liberty files (default: the row's committed views)")
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args(argv)
     row = Row.load(a.row, a.mag)
     libs = a.lib or sorted(str(p) for p in (row.views / "lib").glob("*.lib"))

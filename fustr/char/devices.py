@@ -78,6 +78,9 @@ def session(corner: str, wd: Path, keeper_line: str | None):
         out["diode"] = {"vbody": list(dio.t), "ibody": list(dio["i(VBODY)"]),   # + = forward (source p+ -> n-well body)
                         "keeper": keeper_line}
     out["seconds"] = res["_seconds"]
+    from . import cost
+    out["_costs"] = [cost.record(res, job="devices", kind="device I-V", cell=None, corner=corner,
+                                 analyses=len(an), sim_time=0.0)]
     return out
 
 

@@ -17,7 +17,9 @@ starved by a stream of small ones.  Waiters are ranked by priority (the
 corner sessions, the long poles, first), then size (larger first), then age.  Entries of processes that no longer
 exist are dropped, so a killed run does not hold memory.
 
-Budget: MemTotal - reserve_gib (bench.yaml `gate`), cores: os.cpu_count().
+Budget: memory available now (MemAvailable, so other work on the machine
+counts) plus what the runs in the ledger hold, minus reserve_gib (bench.yaml
+`gate`); cores: the cores this process may use (os.sched_getaffinity).
 FUSTR_GATE=off disables the gate (each run starts at once).
 """
 from __future__ import annotations
@@ -45,12 +47,23 @@ def estimate_mb(ndev: int) -> int:
     return int(g["base_mb"] + g["mb_per_device"] * ndev)
 
 
-def budget_mb() -> int:
+def available_mb() -> int:
+    """MemAvailable of /proc/meminfo (MB); a machine without it is an error."""
     try:
-        kb = int(next(ln.split()[1] for ln in open("/proc/meminfo") if ln.startswith("MemTotal:")))
-    except (OSError, StopIteration, ValueError):
-        return 1 << 30
-    return int(kb / 1024 - _cfg()["reserve_gib"] * 1024)
+        kb = int(next(ln.split()[1] for ln in open("/proc/meminfo") if ln.startswith("MemAvailable:")))
+    except (OSError, StopIteration, ValueError) as e:
+        raise RuntimeError(f"/proc/meminfo: no MemAvailable line ({e})") from e
+    return kb // 1024
+
+
+def budget_mb(held_mb: int = 0) -> int:
+    """Memory the ledger's runs may hold together: what is available now plus
+    what they hold already (it is counted as used), minus the reserve."""
+    return int(available_mb() + held_mb - _cfg()["reserve_gib"] * 1024)
+
+
+def usable_cores() -> int:
+    return len(os.sched_getaffinity(0))
 
 
 def _alive(pid):
@@ -110,8 +123,8 @@ def slot(mb: int, cores: int = 1, tag: str = "", prio: int = 1):
     if os.environ.get("FUSTR_GATE", "on") == "off":
         yield 0.0
         return
-    total_mb, total_cores = budget_mb(), os.cpu_count() or 1
-    mb, cores = min(mb, total_mb), min(cores, total_cores)
+    total_cores = usable_cores()
+    cores = min(cores, total_cores)
     key = f"{os.getpid()}:{time.monotonic_ns()}"
     t0 = time.time()
     with _locked() as led:
@@ -120,7 +133,8 @@ def slot(mb: int, cores: int = 1, tag: str = "", prio: int = 1):
         with _locked() as led:
             if key not in led["wait"]:      # (dropped by a reader: re-enter)
                 led["wait"][key] = {"mb": mb, "cores": cores, "pid": os.getpid(), "t": t0, "tag": tag, "prio": prio}
-            if _fits(led, mb, cores, key, total_mb, total_cores):
+            total_mb = budget_mb(sum(v["mb"] for v in led["run"].values()))
+            if _fits(led, min(mb, total_mb), cores, key, total_mb, total_cores):
                 del led["wait"][key]
                 led["run"][key] = {"mb": mb, "cores": cores, "pid": os.getpid(), "tag": tag}
                 break

@@ -21,10 +21,11 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from . import batch
 from . import cellinfo as ci
 from .row import bench
 from .spice import Deck
-from .stim import Wave, place, full_ramp
+from .stim import Wave, full_ramp
 
 SETTLE = 6e-9       # settle window after each edge (the slowest table point must complete)
 
@@ -55,8 +56,14 @@ def constraint_score(m, dref, push):
 
 
 class Char:
-    def __init__(self, corner, cell, rec, vbk=None, ci_mode=False, slews=None, loads=None):
+    def __init__(self, corner, cell, rec, vbk=None, ci_mode=False, slews=None, loads=None, reference=False):
         self.cfg = bench()
+        # reference=True: every point alone, one pass at reference_max_step
+        # (batch.run_reference), to check the batch path against
+        self.reference = reference
+        # the data input the domino tables are taken on (None: the slowest, measured);
+        # a reference run set beside a batch run takes the batch run's choice
+        self.force_worst = None
         lc = self.cfg["liberty"]
         self.corner, self.cell, self.rec, self.vbk = corner, cell, rec, vbk
         self.slews = slews or (lc["ci_slews"] if ci_mode else lc["slews"])
@@ -66,6 +73,10 @@ class Char:
         self.deck = None
         self.settle = SETTLE
         self.runs = []         # (tag, seconds, peak MB, seconds waited at the gate) per ngspice run
+        self.costs = []        # one record per ngspice run (fustr.char.cost)
+        self.sweep_defs = {}   # setup/hold sweep name -> (levels before/after, CLK edge, tau line, judge, extra)
+        self.points = []
+        self.cost_kind = "tables"
 
     # ------------------------------------------------------------------
     def new(self, title):
@@ -73,22 +84,55 @@ class Char:
         self.vdd = self.deck.vdd
         self.tstop = 0.0
         self.fns = []
+        self.points = []
 
     def stop(self, t):
+        """Stop time of every point placed since the last call."""
         self.tstop = max(self.tstop, t)
+        for p in self.points:
+            if p.stop is None:
+                p.stop = t
 
     def run(self, wd, tag):
-        res = self.deck.run(wd, tag, [("tran", f"tran 5p {self.tstop:.4g} 0 {self.cfg['tran_max_step']:.3g}")])
-        W = res["tran"]
-        self.runs.append((tag, res["_seconds"], res["_peak_mb"], res["_waited"]))
+        """Each point its own transient (fustr.char.batch), one ngspice process
+        per cost kind; the measurement functions read the points by name."""
+        from . import cost
+        W = batch.Bundle()
+        kinds = list(dict.fromkeys(p.kind for p in self.points))
+        for kind in kinds:
+            pts = [p for p in self.points if p.kind == kind]
+            t = f"{tag}_{cost.slug(kind)}"
+            if self.reference:
+                B, passes = batch.run_reference(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk,
+                                                self.cfg["reference_max_step"])
+            elif kind == "leakage":
+                # a current of nA after the edges have settled: with the trapezoidal
+                # rule it rings at the size of the leakage itself (dom_or4_1, tt,
+                # CLK & X: -19.4 nW at a 50 ps largest step, 0.0336 nW at 1 ps);
+                # Gear integration does not ring (0.0336 nW at 50 ps); a state that
+                # still settles (dom_or16_1, CLK & !X: 0.0351 nW at 1 ps) needs a
+                # finer step (0.0401 at 50 ps, 0.0352 at 10 ps): one pass with
+                # leakage_options at leakage_max_step
+                B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk,
+                                      options=self.cfg["leakage_options"], max_step=self.cfg["leakage_max_step"],
+                                      refine=False)
+            else:
+                B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk)
+            W.map.update(B.map)
+            for res in passes:
+                self.runs.append((t, res["_seconds"], res["_peak_mb"], res["_waited"]))
+                self.costs.append(cost.record(res, job="liberty", kind=kind, cell=self.cell,
+                                              corner=self.corner, analyses=len(pts),
+                                              sim_time=sum(p.stop for p in pts)))
         out = {}
         for fn in self.fns:
             fn(W, out)
         return out
 
     def inst(self, tag, waves, load, clk=None):
-        return place(self.deck, tag, self.rec, self.cell, waves, load=load, clk=clk,
-                     driver=False, vbk=self.vbk, probes=True)
+        n = batch.names_of(self.corner, self.rec, self.cell, tag, waves, load, clk, self.vbk)
+        self.points.append(batch.Point(tag, dict(waves), load, clk, n, self.cost_kind))
+        return n
 
     # ---- generic measurements -----------------------------------------
     def edge_meas(self, W, n, pin, out, t_in, rise_in, rise_out, load, window, ramp=0.0):
@@ -109,6 +153,7 @@ class Char:
     # ---- pin caps & leakage -------------------------------------------
     def pincaps(self, base_levels: dict, clk_level=0):
         """Each input pin (and CLK) ramped alone; C = charge / VDD."""
+        self.cost_kind = "pin capacitance"
         sl = self.cfg["input_slew"]
         t1, t2 = 0.5e-9, 2.5e-9
         pins = ci.inputs(self.cell) + (["CLK"] if ci.clocked(self.cell) else [])
@@ -137,6 +182,7 @@ class Char:
 
     def leakage(self, states):
         """states: [(when, {pin: level}, clk_level)]; clk 1 = raised at 1 ns."""
+        self.cost_kind = "leakage"
         ns = []
         for k, (when, lv, ck) in enumerate(states):
             clk = None
@@ -157,6 +203,7 @@ class Char:
         return [(i, j, s, c) for i, s in enumerate(self.slews) for j, c in enumerate(self.loads)]
 
     def static_tables(self):
+        self.cost_kind = "tables: data->out"
         cell = self.cell
         ins, outs = ci.inputs(cell), ci.outputs(cell)
         arcs = []
@@ -197,6 +244,7 @@ class Char:
     def clocked_tables(self, vec_for_out: dict):
         """CLK -> out rise (evaluate) and fall (precharge) for each output,
         with the vector that makes it evaluate; CLK slew x load."""
+        self.cost_kind = "tables: CLK->out"
         cell = self.cell
         ins = ci.inputs(cell)
         res_ns = []
@@ -224,6 +272,7 @@ class Char:
 
     def data_tables(self, pin):
         """Domino: CLK high, data input rises -> X rises (falls only by precharge)."""
+        self.cost_kind = "tables: data->out"
         cell = self.cell
         ins = ci.inputs(cell)
         res_ns = []
@@ -248,6 +297,7 @@ class Char:
 
     def clock_power(self):
         """Domino: energy per CLK edge with all inputs low (output stays low)."""
+        self.cost_kind = "clock power"
         ins = ci.inputs(self.cell)
         ns = []
         for i, s in enumerate(self.slews):
@@ -270,7 +320,21 @@ class Char:
     # ---- constraints --------------------------------------------------
     def sweep(self, name, pin_changes, v_before, v_after, clk_at, taus, judge, extra=0.0):
         """Instances with the data change (v_before -> v_after) at clk_at - tau
-        (setup, tau > 0 = before the clock) or clk_at + tau (hold)."""
+        (setup, tau > 0 = before the clock) or clk_at + tau (hold): taus is
+        [(tau, data edge time)], a straight line in tau, so that `bisect`
+        can place more points on it."""
+        if len(taus) > 1:
+            (t0, d0), (t1, d1) = taus[0], taus[1]
+            slope = (d1 - d0) / (t1 - t0)
+            line = (d0 - slope * t0, slope)
+        else:
+            line = None
+        self.sweep_defs[name] = (v_before, v_after, clk_at, line, judge, extra)
+        self._sweep_insts(name, taus, "")
+
+    def _sweep_insts(self, name, taus, suffix):
+        self.cost_kind = "setup/hold sweeps"
+        v_before, v_after, clk_at, line, judge, extra = self.sweep_defs[name]
         ins = ci.inputs(self.cell)
         sl = self.cfg["input_slew"]
         lb, la = ci.pin_levels(self.cell, v_before), ci.pin_levels(self.cell, v_after)
@@ -282,13 +346,48 @@ class Char:
                 if la[q] != lb[q]:
                     w[q].to(t_data, la[q], sl)
             ck = Wave(0, self.vdd).to(clk_at, 1, sl).to(clk_at + SETTLE, 0, sl)
-            ns.append((tau, self.inst(f"s_{name}_{k}", w, self.loads[0], clk=ck)))
+            ns.append((tau, self.inst(f"s_{name}{suffix}_{k}", w, self.loads[0], clk=ck)))
         self.stop(clk_at + SETTLE + extra + 1.5e-9)
 
         def an(W, out):
             pts = [(tau, judge(W, n)) for tau, n in ns]
             out.setdefault("sweeps", {})[name] = pts
         self.fns.append(an)
+
+    @staticmethod
+    def bracket(pts, dref, push):
+        """(last passing tau, first failing tau) walking from the largest tau
+        down, as `boundary` reads a sweep; None when there is no such pair."""
+        sp = sorted(((t, constraint_score(m, dref, push)) for t, m in pts), key=lambda x: -x[0])
+        largest_tau_score = sp[0][1]
+        if largest_tau_score > 0:          # no passing point to bisect from
+            return None
+        for (t0, _), (t, sc) in zip(sp, sp[1:]):
+            if sc > 0:
+                return t0, t
+        return None
+
+    def bisect(self, wd, tag, r, names, dref_of):
+        """constraint_bisections rounds (bench.yaml): each sweep of `names`
+        gets a point midway in its bracket (all sweeps of a round in one
+        batch), so the boundary is found to span / (points - 1) / 2^rounds."""
+        push = self.cfg["liberty"]["pushout"]
+        for k in range(self.cfg["liberty"]["constraint_bisections"]):
+            todo = {}
+            for name in names:
+                br = self.bracket(r["sweeps"][name], dref_of(name), push)
+                if br and self.sweep_defs[name][3]:
+                    a, s = self.sweep_defs[name][3]
+                    tau = (br[0] + br[1]) / 2
+                    todo[name] = (tau, a + s * tau)
+            if not todo:
+                return
+            self.new(f"bisection {k + 1}")
+            for name, pt in todo.items():
+                self._sweep_insts(name, [pt], f"_b{k + 1}")
+            rb = self.run(wd, f"{tag}_b{k + 1}")
+            for name in todo:
+                r["sweeps"][name] = r["sweeps"][name] + rb["sweeps"][name]
 
     def judge(self, rise_out, low_outs, dref_key):
         """score <= 0: pass (`constraint_score`).  score = max(delay/dref - 1 -
@@ -322,7 +421,7 @@ class Char:
             tcf = W.cross(f"v({n['CLK']})", vdd / 2, tck, None, rise=False)
             if not settled(W.at(f"v({n[evaluated]})", tcf), vdd):
                 return {"delay": None, "score": float("inf")}
-            peak = W.extreme(f"v({n[other]})", tck, W.t[-1], max)
+            peak = W.extreme(f"v({n[other]})", tck, W.tend(f"v({n[other]})"), max)
             return {"peaks": [peak], "glitch": glitch_margin([peak], vdd)}
         return f
 
@@ -352,7 +451,7 @@ class Char:
             # points whose output had not settled inside the window (a slow cell at
             # a large load): re-simulate the tables with a 3x longer window
             again = Char(self.corner, self.cell, self.rec, vbk=self.vbk, slews=self.slews,
-                         loads=self.loads)
+                         loads=self.loads, reference=self.reference)
             again.settle = 3 * self.settle
             r2 = again._characterise(Path(wd) / "retry", tables_only=True)
             by = {(a["related"], a["pin"]): a for a in r2.get("arcs", [])}
@@ -363,7 +462,11 @@ class Char:
                         a["points"][pt] = b["points"][pt]
             res["retried_points"] = {f"{k[0]}->{k[1]}": v for k, v in missing.items()}
             self.runs += again.runs
+            for c in again.costs:
+                c["kind"] = "retry: " + c["kind"]
+            self.costs += again.costs
         res["_runs"] = self.runs
+        res["_costs"] = self.costs
         return res
 
     @staticmethod
@@ -408,6 +511,7 @@ class Char:
         vdd_sl = self.cfg["input_slew"]
         # step 1: slowest data input
         self.new("worst input")
+        self.cost_kind = "worst input"
         ns = {}
         for p in ins:
             ck = Wave(0, 1).to(1e-9, 1, vdd_sl)
@@ -421,7 +525,7 @@ class Char:
                                 for p, n in ns.items()}
         self.fns.append(an)
         s1 = self.run(wd, f"lib_{self.corner}_{cell}_w")
-        worst = max(s1["per_input"], key=lambda p: s1["per_input"][p])
+        worst = self.force_worst or max(s1["per_input"], key=lambda p: s1["per_input"][p])
         res = {"worst_input": worst, "per_input": s1["per_input"]}
         # step 2
         self.new("liberty")
@@ -448,6 +552,9 @@ class Char:
         r2 = self.run(wd, f"lib_{self.corner}_{cell}")
         res.update(r2)
         if not tables_only:
+            dref = r2["sweeps"]["ref"][0][1]["delay"]
+            self.bisect(wd, f"lib_{self.corner}_{cell}", r2, ["setup_rise", "setup_fall", "hold_fall"],
+                        lambda name: dref)
             res["constraints"] = self.constraints_from(r2, {"X": "ref"},
                                                        {worst: {"setup_rise": "setup_rise", "setup_fall": "setup_fall",
                                                                 "hold_fall": "hold_fall"}})
@@ -521,6 +628,11 @@ class Char:
         res.update(r)
         if not tables_only:
             push = self.cfg["liberty"]["pushout"]
+            dref_of = {}
+            for p, kinds in plan.items():
+                for kname, sw in kinds.items():
+                    dref_of[sw] = r["sweeps"][refs[p][kname]][0][1]["delay"] if kname.startswith("setup") else None
+            self.bisect(wd, f"lib_{self.corner}_{cell}", r, list(dref_of), dref_of.get)
             cons = {}
             for p, kinds in plan.items():
                 c = {}

@@ -55,13 +55,13 @@ def job_session(row_name, magdir, corner, cells, recs, dev, ci_mode):
     from .benches import Session
     row = Row.load(row_name, magdir)
     s = Session(row, corner, cells, recs, dev, ci_mode)
-    return s.run(row.build / "sessions" / corner)
+    return s.run(row.build / "sessions" / corner / "_".join(cells))
 
 
 def job_liberty(row_name, magdir, corner, cell, rec, vbk, ci_mode):
     from .libchar import Char
     row = Row.load(row_name, magdir)
-    return Char(corner, cell, rec, vbk=vbk, ci_mode=ci_mode).characterise(row.build / "liberty" / corner)
+    return Char(corner, cell, rec, vbk=vbk, ci_mode=ci_mode).characterise(row.build / "liberty" / corner / cell)
 
 
 def keeper_line(recs):
@@ -85,10 +85,30 @@ def vbk_of(dev, corner):
 
 
 def default_jobs():
-    """One process per core.  Memory is not divided here: every ngspice run
-    waits at fustr.char.gate until its estimated memory and a core are free
-    (a clocked cell's Liberty deck needs ~4 GB, most runs under 1 GB)."""
-    return os.cpu_count() or 1
+    """One process per core this process may use (os.sched_getaffinity, not
+    os.cpu_count: a taskset or a CI runner's mask counts).  Every ngspice run
+    also waits at fustr.char.gate for a core and its memory."""
+    return len(os.sched_getaffinity(0))
+
+
+def merge_sessions(parts):
+    """One corner's session results from its per-cell jobs."""
+    out = {"_meta": None, "_costs": []}
+    for r in parts:
+        for key, v in r.items():
+            if key == "_meta":
+                if out["_meta"] is None:
+                    out["_meta"] = dict(v, circuits=[])
+                out["_meta"]["circuits"] += v.get("circuits", [])
+            elif key == "_costs":
+                out["_costs"] += v
+            elif key == "_kit_or":
+                out.setdefault("_kit_or", {}).update(v)
+            else:
+                if key in out:
+                    raise RuntimeError(f"session results of {key} from two jobs")
+                out[key] = v
+    return out
 
 
 def main(argv=None):
@@ -105,9 +125,6 @@ def main(argv=None):
                     help="rewrite views and reports from build/<row>/char/results.pkl (no simulation)")
     a = ap.parse_args(argv)
     t_start = time.time()
-    # OpenMP threads of each corner session (the long poles; identical results
-    # with 1 or more threads, checked on the tt deck)
-    os.environ.setdefault("FUSTR_SESSION_THREADS", "2")
     row = Row.load(a.row, a.mag)
     if a.ci:
         # reduced tables must not replace the committed full-mode views
@@ -150,44 +167,51 @@ def main(argv=None):
         # 3. sessions + liberty
         jobs = {}
         for k in corners:
-            jobs[ex.submit(job_session, row.name, a.mag, k, cells, recs, devs[k], a.ci)] = ("session", k, None)
+            for c in cells:
+                jobs[ex.submit(job_session, row.name, a.mag, k, [c], recs, devs[k], a.ci)] = ("session", k, c)
         # longest first (clocked cells: setup/hold sweeps), so that no slow job
         # starts last; results do not depend on the order
         order = sorted(cells, key=lambda c: (not C.CELLS[c].get("clock"), cells.index(c)))
         for c in order:
             for k in cfg["liberty_corners"]:
                 jobs[ex.submit(job_liberty, row.name, a.mag, k, c, recs[c], devs[k]["vbk"], a.ci)] = ("liberty", k, c)
-        sessions, libs = {}, {}
+        parts, libs, costs = {}, {}, []
         n = len(jobs)
         for i, f in enumerate(as_completed(jobs), 1):
             kind, k, c = jobs[f]
             try:
                 r = f.result()
                 if kind == "session":
-                    sessions[k] = r
-                    m = r.get("_meta", {})
-                    extra = (f"{m.get('seconds', 0):.0f} s ngspice, peak {m.get('peak_mb', 0):.0f} MB, "
-                             f"waited {m.get('waited', 0):.0f} s")
+                    parts.setdefault(k, []).append(r)
+                    rc = r.get("_costs", [])
                 else:
-                    runs = r.pop("_runs", [])
+                    r.pop("_runs", [])
+                    rc = r.pop("_costs", [])
                     libs.setdefault(k, {})[c] = r
-                    extra = (f"{sum(x[1] for x in runs):.0f} s ngspice in {len(runs)} run(s), peak "
-                             f"{max((x[2] for x in runs), default=0):.0f} MB, waited {sum(x[3] for x in runs):.0f} s")
+                costs += [dict(x, row=row.name) for x in rc]
+                extra = (f"{sum(x['cpu'] for x in rc):.1f} CPU s in {len(rc)} ngspice run(s), peak "
+                         f"{max((x['peak_mb'] for x in rc), default=0):.0f} MB")
                 print(f"[{row.name} {i}/{n}] {kind} {k}{' ' + c if c else ''} ok {extra} "
                       f"({time.time() - t_start:.0f} s)", flush=True)
             except Exception as e:
                 failures.append((c or k, kind, str(e).splitlines()[0]))
                 print(f"[{row.name} {i}/{n}] {kind} {k}{' ' + c if c else ''}: ERROR {e}", flush=True)
                 traceback.print_exc()
+    sessions = {k: merge_sessions(v) for k, v in parts.items()}
+    for k, v in devs.items():
+        costs += [dict(x, row=row.name) for x in v.pop("_costs", [])]
     results = {"row": row.name, "cells": cells, "ci_mode": a.ci, "devices": devs,
                "views_dir": str(row.views),
                "sessions": sessions, "liberty": libs,
                "areas": {c: row.area(c) for c in cells},
                "magdir": str(row.magdir),
                "mag_sha1": {c: hashlib.sha1(row.mag(c).read_bytes()).hexdigest()[:10] for c in cells},
-               "meta": {"cores": os.cpu_count(), "processes": a.j,
+               "meta": {"cores": default_jobs(), "processes": a.j,
                         "seconds_sim": time.time() - t_start},
+               "costs": costs,
                "failures": failures}
+    t = os.times()
+    results["meta"]["cpu_total"] = t.user + t.system + t.children_user + t.children_system
     pkl.write_bytes(pickle.dumps(results))
     return finish(row, results, failures, t_start, a)
 
@@ -206,6 +230,12 @@ def finish(row, results, failures, t_start, a):
         results["meta"]["seconds_total"] = time.time() - t_start + (
             results["meta"]["seconds_sim"] if a.from_results else 0)
     (row.build / "results.json").write_text(json.dumps(jsonable(results), indent=1, sort_keys=True))
+    from . import cost
+    cost.save(row, results)
+    for ln in cost.summary(results.get("costs", []), row.name):
+        print(ln)
+    print(f"{row.name}: CPU of the whole characterisation run (Python and ngspice, "
+          f"{results['meta'].get('processes')} processes): {results['meta'].get('cpu_total', 0):.0f} s", flush=True)
     from . import report
     report.write(row.name)
     ok, problems = char_verdict(cells, failures, results["function"], results.get("views"))

@@ -9,6 +9,7 @@ by `write` with only the saved vectors.
 from __future__ import annotations
 
 import bisect
+import copy
 import os
 import shutil
 import struct
@@ -17,6 +18,7 @@ import time
 from array import array
 from pathlib import Path
 
+from . import models
 from .row import bench, pdk
 
 
@@ -29,8 +31,9 @@ def fmt(x: float) -> str:
 
 
 class Deck:
-    def __init__(self, corner: str, title: str, kit=False, options=None):
+    def __init__(self, corner: str, title: str, kit=False, options=None, full_models=False):
         self.corner = corner
+        self.full_models = full_models      # the kit's whole .lib section (fustr.char.models)
         self.options = bench().get("spice_options", "") if options is None else options
         self.cfg = bench()["corners"][corner]
         self.vdd = float(self.cfg["vdd"])
@@ -69,7 +72,8 @@ class Deck:
             if clean and t <= clean[-1][0]:
                 t = clean[-1][0] + 1e-15
             clean.append((t, val))
-        body = " ".join(f"{fmt(t)} {fmt(val)}" for t, val in clean)
+        # times in full precision: a nudged corner (+1 fs) must stay after the one before
+        body = " ".join(f"{t:.15g} {fmt(val)}" for t, val in clean)
         return self.v(name, node, 0, f"PWL({body})")
 
     def cap(self, node, c, n="0"):
@@ -102,7 +106,7 @@ class Deck:
         """The circuit alone (no .control), for a multi-circuit session."""
         c = self.cfg
         out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
-               f".lib {pdk(bench()['models'])} {c['lib']}", f".temp {c['temp']}"]
+               models.library(c["lib"], self.full_models), f".temp {c['temp']}"]
         if self.options:
             out.append(".option " + self.options)
         if self.kit:
@@ -117,7 +121,7 @@ class Deck:
     def text(self, analyses: list[str]) -> str:
         c = self.cfg
         out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
-               f".lib {pdk(bench()['models'])} {c['lib']}",
+               models.library(c["lib"], self.full_models),
                f".temp {c['temp']}"]
         if self.options:
             out.append(".option " + self.options)
@@ -135,42 +139,98 @@ class Deck:
     def run(self, wd: Path, tag: str, analyses: list[tuple[str, str]], timeout=3600):
         """analyses: [(name, 'tran 5p 10n'), ...]; returns {name: Waves}."""
         wd.mkdir(parents=True, exist_ok=True)
-        spinit = pdk("sky130A/libs.tech/ngspice/spinit")
-        # the kit's spinit, one thread (cells and corners run in parallel processes)
-        (wd / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
+        spiceinit(wd)
         ctl = []
         for name, an in analyses:
             ctl += [an, f"write {tag}_{name}.raw all"]
-        ctl.append("quit")
+        ctl += ["rusage netloadtime netparsetime", "quit"]
         cir = wd / f"{tag}.cir"
         cir.write_text(self.text(ctl))
         env = dict(os.environ, OMP_NUM_THREADS="1")
         return ngspice(cir.name, wd, env, timeout, self.ndev, 1, tag, [n for n, _ in analyses])
 
 
-def run_session(wd: Path, tag: str, items, timeout=7200):
-    """One ngspice process running several circuits in turn (`source`):
-    items [(name, deck, analysis)].  Returns {name: Waves, '_seconds': s}."""
+def breakpoints(W, names, vdd, stop, frac):
+    """Times at which a second pass must place a time point so that no saved
+    node voltage moves more than frac x VDD between two of them, read off the
+    first pass's waveforms W (its own time points; linear in between)."""
+    t = W.t
+    cols = [W[n] for n in names]
+    out = []
+    if not cols:
+        return out
+    for k in range(1, len(t)):
+        dv = max(abs(c[k] - c[k - 1]) for c in cols)
+        m = int(dv / (frac * vdd))
+        if m:
+            h = (t[k] - t[k - 1]) / (m + 1)
+            out += [t[k - 1] + h * j for j in range(1, m + 1)]
+    return thin([x for x in out if 0 < x < stop])
+
+
+MIN_BP_GAP = 1e-15        # breakpoints closer than this (s) are merged
+
+
+def thin(times):
+    """Sorted times, each at least MIN_BP_GAP after the one before."""
+    out = []
+    for t in sorted(times):
+        if not out or t - out[-1] >= MIN_BP_GAP:
+            out.append(t)
+    return out
+
+
+def bp_source(name, times):
+    """Lines of a PWL source on its own node whose corners are `times`: it
+    drives nothing; its corners are breakpoints, so ngspice puts a time point
+    on each."""
+    pts = [(0.0, 0.0)] + [(t, 1e-3 * (j % 2)) for j, t in enumerate(thin(times), 1)]
+    body = [f"{t:.15g} {v:g}" for t, v in pts]
+    lines = [f"V{name} {name} 0 PWL("]
+    for k in range(0, len(body), 16):
+        lines.append("+ " + " ".join(body[k:k + 16]))
+    lines.append("+ )")
+    return lines
+
+
+def run_circuits(wd: Path, tag: str, deck: "Deck", step, tstop, max_step, refine=True, timeout=3600):
+    """One circuit, one transient to tstop: a first pass at max_step and, with
+    refine, a second pass (another ngspice process) with a time point wherever
+    the first saw a saved node move more than bench.yaml refine_frac x VDD in
+    one step.  Returns (Waves of the last pass, [ngspice result of each pass])."""
+    an = f"tran {step:.3g} {tstop:.10g} 0 {max_step:.3g}"
+    passes = [deck.run(wd, tag + ("_c" if refine else ""), [("tran", an)], timeout=timeout)]
+    reached(passes[0]["tran"], tstop, tag)
+    if refine:
+        W = passes[0]["tran"]
+        bps = breakpoints(W, [n for n in W.cols if n.startswith("v(")], deck.vdd, tstop,
+                          bench()["refine_frac"])
+        d2 = copy.copy(deck)
+        d2.lines = deck.lines + bp_source("bp_refine", bps)
+        passes.append(d2.run(wd, tag, [("tran", an)], timeout=timeout))
+        reached(passes[1]["tran"], tstop, tag)
+    return passes[-1]["tran"], passes
+
+
+def reached(W, tstop, tag):
+    """A transient that ended before its stop time is an error, never a result."""
+    if not len(W.t) or W.t[-1] < tstop * (1 - 1e-9):
+        raise SimError(f"{tag}: the transient stopped at {W.t[-1] if len(W.t) else 0:.6g} s, "
+                       f"before its stop time {tstop:.6g} s")
+
+
+def spiceinit(wd: Path):
+    """The kit's spinit beside the deck, plus one thread per ngspice run.  Written
+    atomically (a temporary file renamed over it): runs that share a folder must
+    never read it half-written (ngspice then runs without the kit's settings)."""
     wd.mkdir(parents=True, exist_ok=True)
-    spinit = pdk("sky130A/libs.tech/ngspice/spinit")
-    # corner sessions are the long poles of a run: they may use several
-    # OpenMP threads for the BSIM4 model evaluation (FUSTR_SESSION_THREADS,
-    # fustr.char.run sets 2); results do not depend on it
-    nt = max(1, int(os.environ.get("FUSTR_SESSION_THREADS", "1")))
-    (wd / ".spiceinit").write_text(spinit.read_text() + f"\nset num_threads={nt}\n")
-    ctl = [f"* {tag}", ".control", "set filetype=binary"]
-    for name, deck, an in items:
-        cir = wd / f"{tag}_{name}.cir"
-        cir.write_text(deck.circuit())
-        ctl += [f"source {cir.name}"] + deck.save_lines() + [an, f"write {tag}_{name}.raw all"]
-    ctl += ["quit", ".endc", ""]
-    sp = wd / f"{tag}.sp"
-    sp.write_text("\n".join(ctl))
-    env = dict(os.environ, OMP_NUM_THREADS=str(nt), OMP_WAIT_POLICY="PASSIVE")
-    # ngspice keeps every sourced circuit loaded: the estimate is their sum
-    # (gated as one core: the extra OpenMP threads wait passively most of the time)
-    return ngspice(sp.name, wd, env, timeout, sum(d.ndev for _, d, _ in items), 1, tag,
-                   [n for n, _, _ in items], prio=0)
+    text = pdk("sky130A/libs.tech/ngspice/spinit").read_text() + "\nset num_threads=1\n"
+    f = wd / ".spiceinit"
+    if f.exists() and f.read_text() == text:
+        return
+    tmp = wd / f".spiceinit.{os.getpid()}.{time.monotonic_ns()}"
+    tmp.write_text(text)
+    tmp.replace(f)
 
 
 KIT_CELL_DEVICES = 16          # a kit cell in a bench (the clock driver, clkbuf_2: 6 devices)
@@ -189,7 +249,8 @@ def log_errors(log: str) -> list:
     """Gate: the lines of an ngspice log that make its run fail (an error or
     an interrupted simulation); a run passes only with none."""
     return [ln for ln in log.splitlines()
-            if ln.startswith("Error") or "Simulation interrupted" in ln]
+            if ln.startswith("Error") or "Simulation interrupted" in ln
+            or "non-increasing PWL time points" in ln]
 
 
 def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: int, tag: str,
@@ -233,7 +294,20 @@ def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: in
                            f"{wd / (tag + '.log')}\n" + log[-2000:])
         res[name] = read_raw(f)
     res["_seconds"], res["_peak_mb"], res["_waited"] = seconds, ru.ru_maxrss / 1024, waited
+    # CPU of the ngspice process (user + system) and what its log says it spent
+    # reading the netlist and the model library (`rusage netloadtime netparsetime`)
+    res["_cpu"] = ru.ru_utime + ru.ru_stime
+    res["_load"] = load_seconds(log)
+    res["_steps"] = sum(len(res[n].t) for n in names)
     return res
+
+
+def load_seconds(log: str) -> float | None:
+    """Seconds ngspice reports for netlist loading and parsing (the model
+    library included), summed over its `rusage` lines; None if it printed none."""
+    vals = [float(ln.split("=", 1)[1]) for ln in log.splitlines()
+            if ln.startswith(("Netlist loading time", "Netlist parsing time"))]
+    return sum(vals) if vals else None
 
 
 _KIT_PORTS = {}
@@ -306,6 +380,10 @@ class Waves:
         raise KeyError(f"no vector {name} (have {len(self.cols)}: {list(self.cols)[:8]}...)")
 
     # --- measurements -------------------------------------------------------
+    def tend(self, name=None):
+        """Last time point of the run."""
+        return self.t[-1]
+
     def idx(self, t):
         return min(max(bisect.bisect_left(self.t, t), 0), len(self.t) - 1)
 

@@ -18,7 +18,7 @@ module fustr_hs__buf_2 (
 `endif
     assign X = A;
     specify
-        (A => X) = (0.1093, 0.1346);
+        (A => X) = (0.1091, 0.1348);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module fustr_hs__clkinv_2 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0721, 0.0429);
+        (A => Y) = (0.0730, 0.0431);
     endspecify
 endmodule
 `endcelldefine

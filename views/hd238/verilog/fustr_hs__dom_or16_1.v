@@ -58,40 +58,40 @@ module fustr_hs__dom_or16_1 (
         end
     end
     specify
-        (A0 => X) = (0.2469, 0.2469);
-        (CLK => X) = (0.2637, 0.3217);
-        $setup(A0, posedge CLK, -0.0335);
-        $setup(A1, posedge CLK, -0.0335);
-        $setup(A10, posedge CLK, -0.0335);
-        $setup(A11, posedge CLK, -0.0335);
-        $setup(A12, posedge CLK, -0.0335);
-        $setup(A13, posedge CLK, -0.0335);
-        $setup(A14, posedge CLK, -0.0335);
-        $setup(A15, posedge CLK, -0.0335);
-        $setup(A2, posedge CLK, -0.0335);
-        $setup(A3, posedge CLK, -0.0335);
-        $setup(A4, posedge CLK, -0.0335);
-        $setup(A5, posedge CLK, -0.0335);
-        $setup(A6, posedge CLK, -0.0335);
-        $setup(A7, posedge CLK, -0.0335);
-        $setup(A8, posedge CLK, -0.0335);
-        $setup(A9, posedge CLK, -0.0335);
-        $hold(posedge CLK, A0, 0.2350);
-        $hold(posedge CLK, A1, 0.2350);
-        $hold(posedge CLK, A10, 0.2350);
-        $hold(posedge CLK, A11, 0.2350);
-        $hold(posedge CLK, A12, 0.2350);
-        $hold(posedge CLK, A13, 0.2350);
-        $hold(posedge CLK, A14, 0.2350);
-        $hold(posedge CLK, A15, 0.2350);
-        $hold(posedge CLK, A2, 0.2350);
-        $hold(posedge CLK, A3, 0.2350);
-        $hold(posedge CLK, A4, 0.2350);
-        $hold(posedge CLK, A5, 0.2350);
-        $hold(posedge CLK, A6, 0.2350);
-        $hold(posedge CLK, A7, 0.2350);
-        $hold(posedge CLK, A8, 0.2350);
-        $hold(posedge CLK, A9, 0.2350);
+        (A0 => X) = (0.2474, 0.2474);
+        (CLK => X) = (0.2617, 0.3234);
+        $setup(A0, posedge CLK, -0.0332);
+        $setup(A1, posedge CLK, -0.0332);
+        $setup(A10, posedge CLK, -0.0332);
+        $setup(A11, posedge CLK, -0.0332);
+        $setup(A12, posedge CLK, -0.0332);
+        $setup(A13, posedge CLK, -0.0332);
+        $setup(A14, posedge CLK, -0.0332);
+        $setup(A15, posedge CLK, -0.0332);
+        $setup(A2, posedge CLK, -0.0332);
+        $setup(A3, posedge CLK, -0.0332);
+        $setup(A4, posedge CLK, -0.0332);
+        $setup(A5, posedge CLK, -0.0332);
+        $setup(A6, posedge CLK, -0.0332);
+        $setup(A7, posedge CLK, -0.0332);
+        $setup(A8, posedge CLK, -0.0332);
+        $setup(A9, posedge CLK, -0.0332);
+        $hold(posedge CLK, A0, 0.1975);
+        $hold(posedge CLK, A1, 0.1975);
+        $hold(posedge CLK, A10, 0.1975);
+        $hold(posedge CLK, A11, 0.1975);
+        $hold(posedge CLK, A12, 0.1975);
+        $hold(posedge CLK, A13, 0.1975);
+        $hold(posedge CLK, A14, 0.1975);
+        $hold(posedge CLK, A15, 0.1975);
+        $hold(posedge CLK, A2, 0.1975);
+        $hold(posedge CLK, A3, 0.1975);
+        $hold(posedge CLK, A4, 0.1975);
+        $hold(posedge CLK, A5, 0.1975);
+        $hold(posedge CLK, A6, 0.1975);
+        $hold(posedge CLK, A7, 0.1975);
+        $hold(posedge CLK, A8, 0.1975);
+        $hold(posedge CLK, A9, 0.1975);
     endspecify
 endmodule
 `endcelldefine

@@ -34,16 +34,16 @@ module fustr_hs__dom_or4_1 (
         end
     end
     specify
-        (A0 => X) = (0.1906, 0.1906);
-        (CLK => X) = (0.1967, 0.2053);
-        $setup(A0, posedge CLK, -0.0115);
-        $setup(A1, posedge CLK, -0.0115);
-        $setup(A2, posedge CLK, -0.0115);
-        $setup(A3, posedge CLK, -0.0115);
-        $hold(posedge CLK, A0, 0.1635);
-        $hold(posedge CLK, A1, 0.1635);
-        $hold(posedge CLK, A2, 0.1635);
-        $hold(posedge CLK, A3, 0.1635);
+        (A0 => X) = (0.1907, 0.1907);
+        (CLK => X) = (0.1935, 0.2052);
+        $setup(A0, posedge CLK, -0.0136);
+        $setup(A1, posedge CLK, -0.0136);
+        $setup(A2, posedge CLK, -0.0136);
+        $setup(A3, posedge CLK, -0.0136);
+        $hold(posedge CLK, A0, 0.1377);
+        $hold(posedge CLK, A1, 0.1377);
+        $hold(posedge CLK, A2, 0.1377);
+        $hold(posedge CLK, A3, 0.1377);
     endspecify
 endmodule
 `endcelldefine

@@ -43,23 +43,23 @@ module fustr_hs__dom_or8_1 (
     end
     specify
         (A0 => X) = (0.2098, 0.2098);
-        (CLK => X) = (0.2214, 0.2454);
-        $setup(A0, posedge CLK, -0.0212);
-        $setup(A1, posedge CLK, -0.0212);
-        $setup(A2, posedge CLK, -0.0212);
-        $setup(A3, posedge CLK, -0.0212);
-        $setup(A4, posedge CLK, -0.0212);
-        $setup(A5, posedge CLK, -0.0212);
-        $setup(A6, posedge CLK, -0.0212);
-        $setup(A7, posedge CLK, -0.0212);
-        $hold(posedge CLK, A0, 0.1904);
-        $hold(posedge CLK, A1, 0.1904);
-        $hold(posedge CLK, A2, 0.1904);
-        $hold(posedge CLK, A3, 0.1904);
-        $hold(posedge CLK, A4, 0.1904);
-        $hold(posedge CLK, A5, 0.1904);
-        $hold(posedge CLK, A6, 0.1904);
-        $hold(posedge CLK, A7, 0.1904);
+        (CLK => X) = (0.2172, 0.2459);
+        $setup(A0, posedge CLK, -0.0214);
+        $setup(A1, posedge CLK, -0.0214);
+        $setup(A2, posedge CLK, -0.0214);
+        $setup(A3, posedge CLK, -0.0214);
+        $setup(A4, posedge CLK, -0.0214);
+        $setup(A5, posedge CLK, -0.0214);
+        $setup(A6, posedge CLK, -0.0214);
+        $setup(A7, posedge CLK, -0.0214);
+        $hold(posedge CLK, A0, 0.1585);
+        $hold(posedge CLK, A1, 0.1585);
+        $hold(posedge CLK, A2, 0.1585);
+        $hold(posedge CLK, A3, 0.1585);
+        $hold(posedge CLK, A4, 0.1585);
+        $hold(posedge CLK, A5, 0.1585);
+        $hold(posedge CLK, A6, 0.1585);
+        $hold(posedge CLK, A7, 0.1585);
     endspecify
 endmodule
 `endcelldefine

@@ -58,40 +58,40 @@ module fustr_hs__domkc_or16_1 (
         end
     end
     specify
-        (A0 => X) = (0.2719, 0.2719);
-        (CLK => X) = (0.2539, 0.3185);
-        $setup(A0, posedge CLK, -0.0233);
-        $setup(A1, posedge CLK, -0.0233);
-        $setup(A10, posedge CLK, -0.0233);
-        $setup(A11, posedge CLK, -0.0233);
-        $setup(A12, posedge CLK, -0.0233);
-        $setup(A13, posedge CLK, -0.0233);
-        $setup(A14, posedge CLK, -0.0233);
-        $setup(A15, posedge CLK, -0.0233);
-        $setup(A2, posedge CLK, -0.0233);
-        $setup(A3, posedge CLK, -0.0233);
-        $setup(A4, posedge CLK, -0.0233);
-        $setup(A5, posedge CLK, -0.0233);
-        $setup(A6, posedge CLK, -0.0233);
-        $setup(A7, posedge CLK, -0.0233);
-        $setup(A8, posedge CLK, -0.0233);
-        $setup(A9, posedge CLK, -0.0233);
-        $hold(posedge CLK, A0, 0.2240);
-        $hold(posedge CLK, A1, 0.2240);
-        $hold(posedge CLK, A10, 0.2240);
-        $hold(posedge CLK, A11, 0.2240);
-        $hold(posedge CLK, A12, 0.2240);
-        $hold(posedge CLK, A13, 0.2240);
-        $hold(posedge CLK, A14, 0.2240);
-        $hold(posedge CLK, A15, 0.2240);
-        $hold(posedge CLK, A2, 0.2240);
-        $hold(posedge CLK, A3, 0.2240);
-        $hold(posedge CLK, A4, 0.2240);
-        $hold(posedge CLK, A5, 0.2240);
-        $hold(posedge CLK, A6, 0.2240);
-        $hold(posedge CLK, A7, 0.2240);
-        $hold(posedge CLK, A8, 0.2240);
-        $hold(posedge CLK, A9, 0.2240);
+        (A0 => X) = (0.2724, 0.2724);
+        (CLK => X) = (0.2537, 0.3209);
+        $setup(A0, posedge CLK, -0.0232);
+        $setup(A1, posedge CLK, -0.0232);
+        $setup(A10, posedge CLK, -0.0232);
+        $setup(A11, posedge CLK, -0.0232);
+        $setup(A12, posedge CLK, -0.0232);
+        $setup(A13, posedge CLK, -0.0232);
+        $setup(A14, posedge CLK, -0.0232);
+        $setup(A15, posedge CLK, -0.0232);
+        $setup(A2, posedge CLK, -0.0232);
+        $setup(A3, posedge CLK, -0.0232);
+        $setup(A4, posedge CLK, -0.0232);
+        $setup(A5, posedge CLK, -0.0232);
+        $setup(A6, posedge CLK, -0.0232);
+        $setup(A7, posedge CLK, -0.0232);
+        $setup(A8, posedge CLK, -0.0232);
+        $setup(A9, posedge CLK, -0.0232);
+        $hold(posedge CLK, A0, 0.1918);
+        $hold(posedge CLK, A1, 0.1918);
+        $hold(posedge CLK, A10, 0.1918);
+        $hold(posedge CLK, A11, 0.1918);
+        $hold(posedge CLK, A12, 0.1918);
+        $hold(posedge CLK, A13, 0.1918);
+        $hold(posedge CLK, A14, 0.1918);
+        $hold(posedge CLK, A15, 0.1918);
+        $hold(posedge CLK, A2, 0.1918);
+        $hold(posedge CLK, A3, 0.1918);
+        $hold(posedge CLK, A4, 0.1918);
+        $hold(posedge CLK, A5, 0.1918);
+        $hold(posedge CLK, A6, 0.1918);
+        $hold(posedge CLK, A7, 0.1918);
+        $hold(posedge CLK, A8, 0.1918);
+        $hold(posedge CLK, A9, 0.1918);
     endspecify
 endmodule
 `endcelldefine

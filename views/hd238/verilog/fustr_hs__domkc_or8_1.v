@@ -42,24 +42,24 @@ module fustr_hs__domkc_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2341, 0.2341);
-        (CLK => X) = (0.1899, 0.2436);
-        $setup(A0, posedge CLK, -0.0078);
-        $setup(A1, posedge CLK, -0.0078);
-        $setup(A2, posedge CLK, -0.0078);
-        $setup(A3, posedge CLK, -0.0078);
-        $setup(A4, posedge CLK, -0.0078);
-        $setup(A5, posedge CLK, -0.0078);
-        $setup(A6, posedge CLK, -0.0078);
-        $setup(A7, posedge CLK, -0.0078);
-        $hold(posedge CLK, A0, 0.1462);
-        $hold(posedge CLK, A1, 0.1462);
-        $hold(posedge CLK, A2, 0.1462);
-        $hold(posedge CLK, A3, 0.1462);
-        $hold(posedge CLK, A4, 0.1462);
-        $hold(posedge CLK, A5, 0.1462);
-        $hold(posedge CLK, A6, 0.1462);
-        $hold(posedge CLK, A7, 0.1462);
+        (A0 => X) = (0.2340, 0.2340);
+        (CLK => X) = (0.1914, 0.2443);
+        $setup(A0, posedge CLK, -0.0100);
+        $setup(A1, posedge CLK, -0.0100);
+        $setup(A2, posedge CLK, -0.0100);
+        $setup(A3, posedge CLK, -0.0100);
+        $setup(A4, posedge CLK, -0.0100);
+        $setup(A5, posedge CLK, -0.0100);
+        $setup(A6, posedge CLK, -0.0100);
+        $setup(A7, posedge CLK, -0.0100);
+        $hold(posedge CLK, A0, 0.1457);
+        $hold(posedge CLK, A1, 0.1457);
+        $hold(posedge CLK, A2, 0.1457);
+        $hold(posedge CLK, A3, 0.1457);
+        $hold(posedge CLK, A4, 0.1457);
+        $hold(posedge CLK, A5, 0.1457);
+        $hold(posedge CLK, A6, 0.1457);
+        $hold(posedge CLK, A7, 0.1457);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module fustr_hs__inv_4 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0604, 0.0332);
+        (A => Y) = (0.0606, 0.0336);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module fustr_hd__buf_2 (
 `endif
     assign X = A;
     specify
-        (A => X) = (0.1082, 0.1340);
+        (A => X) = (0.1080, 0.1343);
     endspecify
 endmodule
 `endcelldefine

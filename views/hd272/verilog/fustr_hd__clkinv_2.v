@@ -18,7 +18,7 @@ module fustr_hd__clkinv_2 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0725, 0.0432);
+        (A => Y) = (0.0735, 0.0434);
     endspecify
 endmodule
 `endcelldefine

@@ -46,16 +46,16 @@ module fustr_hd__dcvs_and2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2307, 0.1991);
-        (CLK => X_N) = (0.2137, 0.2335);
-        $setup(A, posedge CLK, 0.0189);
-        $setup(A_N, posedge CLK, 0.0189);
-        $setup(B, posedge CLK, -0.0109);
-        $setup(B_N, posedge CLK, -0.0109);
-        $hold(negedge CLK, A, -0.0490);
-        $hold(negedge CLK, A_N, -0.0490);
-        $hold(negedge CLK, B, -0.0530);
-        $hold(negedge CLK, B_N, -0.0530);
+        (CLK => X) = (0.2290, 0.1991);
+        (CLK => X_N) = (0.2123, 0.2339);
+        $setup(A, posedge CLK, -0.0058);
+        $setup(A_N, posedge CLK, -0.0058);
+        $setup(B, posedge CLK, -0.0229);
+        $setup(B_N, posedge CLK, -0.0229);
+        $hold(negedge CLK, A, -0.0918);
+        $hold(negedge CLK, A_N, -0.0918);
+        $hold(negedge CLK, B, -0.0932);
+        $hold(negedge CLK, B_N, -0.0932);
     endspecify
 endmodule
 `endcelldefine

@@ -50,20 +50,20 @@ module fustr_hd__dcvs_mux2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2454, 0.2112);
-        (CLK => X_N) = (0.2819, 0.2491);
-        $setup(A0, posedge CLK, -0.0181);
-        $setup(A0_N, posedge CLK, -0.0181);
-        $setup(A1, posedge CLK, -0.0169);
-        $setup(A1_N, posedge CLK, -0.0169);
-        $setup(S, posedge CLK, 0.0066);
-        $setup(S_N, posedge CLK, 0.0066);
-        $hold(negedge CLK, A0, -0.0603);
-        $hold(negedge CLK, A0_N, -0.0603);
-        $hold(negedge CLK, A1, -0.0604);
-        $hold(negedge CLK, A1_N, -0.0604);
-        $hold(negedge CLK, S, -0.0765);
-        $hold(negedge CLK, S_N, -0.0765);
+        (CLK => X) = (0.2420, 0.2115);
+        (CLK => X_N) = (0.2790, 0.2498);
+        $setup(A0, posedge CLK, -0.0253);
+        $setup(A0_N, posedge CLK, -0.0253);
+        $setup(A1, posedge CLK, -0.0248);
+        $setup(A1_N, posedge CLK, -0.0248);
+        $setup(S, posedge CLK, -0.0145);
+        $setup(S_N, posedge CLK, -0.0145);
+        $hold(negedge CLK, A0, -0.1041);
+        $hold(negedge CLK, A0_N, -0.1041);
+        $hold(negedge CLK, A1, -0.1048);
+        $hold(negedge CLK, A1_N, -0.1048);
+        $hold(negedge CLK, S, -0.1152);
+        $hold(negedge CLK, S_N, -0.1152);
     endspecify
 endmodule
 `endcelldefine

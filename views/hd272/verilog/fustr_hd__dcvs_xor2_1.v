@@ -46,16 +46,16 @@ module fustr_hd__dcvs_xor2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2358, 0.2034);
-        (CLK => X_N) = (0.2594, 0.2279);
-        $setup(A, posedge CLK, -0.0395);
-        $setup(A_N, posedge CLK, -0.0395);
-        $setup(B, posedge CLK, 0.0084);
-        $setup(B_N, posedge CLK, 0.0084);
-        $hold(negedge CLK, A, -0.0527);
-        $hold(negedge CLK, A_N, -0.0527);
-        $hold(negedge CLK, B, -0.0670);
-        $hold(negedge CLK, B_N, -0.0670);
+        (CLK => X) = (0.2336, 0.2034);
+        (CLK => X_N) = (0.2569, 0.2280);
+        $setup(A, posedge CLK, -0.0394);
+        $setup(A_N, posedge CLK, -0.0394);
+        $setup(B, posedge CLK, -0.0134);
+        $setup(B_N, posedge CLK, -0.0134);
+        $hold(negedge CLK, A, -0.0896);
+        $hold(negedge CLK, A_N, -0.0896);
+        $hold(negedge CLK, B, -0.1115);
+        $hold(negedge CLK, B_N, -0.1115);
     endspecify
 endmodule
 `endcelldefine

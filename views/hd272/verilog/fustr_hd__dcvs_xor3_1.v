@@ -50,20 +50,20 @@ module fustr_hd__dcvs_xor3_1 (
         end
     end
     specify
-        (CLK => X) = (0.3111, 0.2285);
-        (CLK => X_N) = (0.3351, 0.2468);
-        $setup(A, posedge CLK, -0.0674);
-        $setup(A_N, posedge CLK, -0.0674);
-        $setup(B, posedge CLK, -0.0489);
-        $setup(B_N, posedge CLK, -0.0489);
-        $setup(C, posedge CLK, -0.0085);
-        $setup(C_N, posedge CLK, -0.0085);
-        $hold(negedge CLK, A, -0.0697);
-        $hold(negedge CLK, A_N, -0.0697);
-        $hold(negedge CLK, B, -0.1331);
-        $hold(negedge CLK, B_N, -0.1331);
-        $hold(negedge CLK, C, -0.1419);
-        $hold(negedge CLK, C_N, -0.1419);
+        (CLK => X) = (0.3113, 0.2288);
+        (CLK => X_N) = (0.3350, 0.2475);
+        $setup(A, posedge CLK, -0.0786);
+        $setup(A_N, posedge CLK, -0.0786);
+        $setup(B, posedge CLK, -0.0540);
+        $setup(B_N, posedge CLK, -0.0540);
+        $setup(C, posedge CLK, -0.0222);
+        $setup(C_N, posedge CLK, -0.0222);
+        $hold(negedge CLK, A, -0.1054);
+        $hold(negedge CLK, A_N, -0.1054);
+        $hold(negedge CLK, B, -0.1332);
+        $hold(negedge CLK, B_N, -0.1332);
+        $hold(negedge CLK, C, -0.1569);
+        $hold(negedge CLK, C_N, -0.1569);
     endspecify
 endmodule
 `endcelldefine

@@ -58,40 +58,40 @@ module fustr_hd__dom_or16_1 (
         end
     end
     specify
-        (A0 => X) = (0.2403, 0.2403);
-        (CLK => X) = (0.2583, 0.3140);
-        $setup(A0, posedge CLK, -0.0334);
-        $setup(A1, posedge CLK, -0.0334);
-        $setup(A10, posedge CLK, -0.0334);
-        $setup(A11, posedge CLK, -0.0334);
-        $setup(A12, posedge CLK, -0.0334);
-        $setup(A13, posedge CLK, -0.0334);
-        $setup(A14, posedge CLK, -0.0334);
-        $setup(A15, posedge CLK, -0.0334);
-        $setup(A2, posedge CLK, -0.0334);
-        $setup(A3, posedge CLK, -0.0334);
-        $setup(A4, posedge CLK, -0.0334);
-        $setup(A5, posedge CLK, -0.0334);
-        $setup(A6, posedge CLK, -0.0334);
-        $setup(A7, posedge CLK, -0.0334);
-        $setup(A8, posedge CLK, -0.0334);
-        $setup(A9, posedge CLK, -0.0334);
-        $hold(posedge CLK, A0, 0.2052);
-        $hold(posedge CLK, A1, 0.2052);
-        $hold(posedge CLK, A10, 0.2052);
-        $hold(posedge CLK, A11, 0.2052);
-        $hold(posedge CLK, A12, 0.2052);
-        $hold(posedge CLK, A13, 0.2052);
-        $hold(posedge CLK, A14, 0.2052);
-        $hold(posedge CLK, A15, 0.2052);
-        $hold(posedge CLK, A2, 0.2052);
-        $hold(posedge CLK, A3, 0.2052);
-        $hold(posedge CLK, A4, 0.2052);
-        $hold(posedge CLK, A5, 0.2052);
-        $hold(posedge CLK, A6, 0.2052);
-        $hold(posedge CLK, A7, 0.2052);
-        $hold(posedge CLK, A8, 0.2052);
-        $hold(posedge CLK, A9, 0.2052);
+        (A0 => X) = (0.2408, 0.2408);
+        (CLK => X) = (0.2558, 0.3163);
+        $setup(A0, posedge CLK, -0.0332);
+        $setup(A1, posedge CLK, -0.0332);
+        $setup(A10, posedge CLK, -0.0332);
+        $setup(A11, posedge CLK, -0.0332);
+        $setup(A12, posedge CLK, -0.0332);
+        $setup(A13, posedge CLK, -0.0332);
+        $setup(A14, posedge CLK, -0.0332);
+        $setup(A15, posedge CLK, -0.0332);
+        $setup(A2, posedge CLK, -0.0332);
+        $setup(A3, posedge CLK, -0.0332);
+        $setup(A4, posedge CLK, -0.0332);
+        $setup(A5, posedge CLK, -0.0332);
+        $setup(A6, posedge CLK, -0.0332);
+        $setup(A7, posedge CLK, -0.0332);
+        $setup(A8, posedge CLK, -0.0332);
+        $setup(A9, posedge CLK, -0.0332);
+        $hold(posedge CLK, A0, 0.1947);
+        $hold(posedge CLK, A1, 0.1947);
+        $hold(posedge CLK, A10, 0.1947);
+        $hold(posedge CLK, A11, 0.1947);
+        $hold(posedge CLK, A12, 0.1947);
+        $hold(posedge CLK, A13, 0.1947);
+        $hold(posedge CLK, A14, 0.1947);
+        $hold(posedge CLK, A15, 0.1947);
+        $hold(posedge CLK, A2, 0.1947);
+        $hold(posedge CLK, A3, 0.1947);
+        $hold(posedge CLK, A4, 0.1947);
+        $hold(posedge CLK, A5, 0.1947);
+        $hold(posedge CLK, A6, 0.1947);
+        $hold(posedge CLK, A7, 0.1947);
+        $hold(posedge CLK, A8, 0.1947);
+        $hold(posedge CLK, A9, 0.1947);
     endspecify
 endmodule
 `endcelldefine

@@ -34,16 +34,16 @@ module fustr_hd__dom_or4_1 (
         end
     end
     specify
-        (A0 => X) = (0.1876, 0.1876);
-        (CLK => X) = (0.1936, 0.2029);
-        $setup(A0, posedge CLK, -0.0109);
-        $setup(A1, posedge CLK, -0.0109);
-        $setup(A2, posedge CLK, -0.0109);
-        $setup(A3, posedge CLK, -0.0109);
-        $hold(posedge CLK, A0, 0.1626);
-        $hold(posedge CLK, A1, 0.1626);
-        $hold(posedge CLK, A2, 0.1626);
-        $hold(posedge CLK, A3, 0.1626);
+        (A0 => X) = (0.1877, 0.1877);
+        (CLK => X) = (0.1905, 0.2027);
+        $setup(A0, posedge CLK, -0.0131);
+        $setup(A1, posedge CLK, -0.0131);
+        $setup(A2, posedge CLK, -0.0131);
+        $setup(A3, posedge CLK, -0.0131);
+        $hold(posedge CLK, A0, 0.1361);
+        $hold(posedge CLK, A1, 0.1361);
+        $hold(posedge CLK, A2, 0.1361);
+        $hold(posedge CLK, A3, 0.1361);
     endspecify
 endmodule
 `endcelldefine

@@ -42,24 +42,24 @@ module fustr_hd__dom_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2055, 0.2055);
-        (CLK => X) = (0.2163, 0.2414);
-        $setup(A0, posedge CLK, -0.0208);
-        $setup(A1, posedge CLK, -0.0208);
-        $setup(A2, posedge CLK, -0.0208);
-        $setup(A3, posedge CLK, -0.0208);
-        $setup(A4, posedge CLK, -0.0208);
-        $setup(A5, posedge CLK, -0.0208);
-        $setup(A6, posedge CLK, -0.0208);
-        $setup(A7, posedge CLK, -0.0208);
-        $hold(posedge CLK, A0, 0.1881);
-        $hold(posedge CLK, A1, 0.1881);
-        $hold(posedge CLK, A2, 0.1881);
-        $hold(posedge CLK, A3, 0.1881);
-        $hold(posedge CLK, A4, 0.1881);
-        $hold(posedge CLK, A5, 0.1881);
-        $hold(posedge CLK, A6, 0.1881);
-        $hold(posedge CLK, A7, 0.1881);
+        (A0 => X) = (0.2056, 0.2056);
+        (CLK => X) = (0.2131, 0.2417);
+        $setup(A0, posedge CLK, -0.0211);
+        $setup(A1, posedge CLK, -0.0211);
+        $setup(A2, posedge CLK, -0.0211);
+        $setup(A3, posedge CLK, -0.0211);
+        $setup(A4, posedge CLK, -0.0211);
+        $setup(A5, posedge CLK, -0.0211);
+        $setup(A6, posedge CLK, -0.0211);
+        $setup(A7, posedge CLK, -0.0211);
+        $hold(posedge CLK, A0, 0.1573);
+        $hold(posedge CLK, A1, 0.1573);
+        $hold(posedge CLK, A2, 0.1573);
+        $hold(posedge CLK, A3, 0.1573);
+        $hold(posedge CLK, A4, 0.1573);
+        $hold(posedge CLK, A5, 0.1573);
+        $hold(posedge CLK, A6, 0.1573);
+        $hold(posedge CLK, A7, 0.1573);
     endspecify
 endmodule
 `endcelldefine

@@ -45,7 +45,7 @@ module fustr_hd__domkb_or8_1 (
     end
     specify
         (A0 => X) = (0.1210, 0.1210);
-        (CLK => X) = (0.1402, 0.2557);
+        (CLK => X) = (0.1412, 0.2588);
         $setup(A0, posedge CLK, -0.0156);
         $setup(A1, posedge CLK, -0.0156);
         $setup(A2, posedge CLK, -0.0156);
@@ -54,14 +54,14 @@ module fustr_hd__domkb_or8_1 (
         $setup(A5, posedge CLK, -0.0156);
         $setup(A6, posedge CLK, -0.0156);
         $setup(A7, posedge CLK, -0.0156);
-        $hold(posedge CLK, A0, 0.1345);
-        $hold(posedge CLK, A1, 0.1345);
-        $hold(posedge CLK, A2, 0.1345);
-        $hold(posedge CLK, A3, 0.1345);
-        $hold(posedge CLK, A4, 0.1345);
-        $hold(posedge CLK, A5, 0.1345);
-        $hold(posedge CLK, A6, 0.1345);
-        $hold(posedge CLK, A7, 0.1345);
+        $hold(posedge CLK, A0, 0.1323);
+        $hold(posedge CLK, A1, 0.1323);
+        $hold(posedge CLK, A2, 0.1323);
+        $hold(posedge CLK, A3, 0.1323);
+        $hold(posedge CLK, A4, 0.1323);
+        $hold(posedge CLK, A5, 0.1323);
+        $hold(posedge CLK, A6, 0.1323);
+        $hold(posedge CLK, A7, 0.1323);
     endspecify
 endmodule
 `endcelldefine

@@ -58,8 +58,8 @@ module fustr_hd__domkc_or16_1 (
         end
     end
     specify
-        (A0 => X) = (0.2668, 0.2668);
-        (CLK => X) = (0.2528, 0.3153);
+        (A0 => X) = (0.2674, 0.2674);
+        (CLK => X) = (0.2529, 0.3176);
         $setup(A0, posedge CLK, -0.0246);
         $setup(A1, posedge CLK, -0.0246);
         $setup(A10, posedge CLK, -0.0246);
@@ -76,22 +76,22 @@ module fustr_hd__domkc_or16_1 (
         $setup(A7, posedge CLK, -0.0246);
         $setup(A8, posedge CLK, -0.0246);
         $setup(A9, posedge CLK, -0.0246);
-        $hold(posedge CLK, A0, 0.2233);
-        $hold(posedge CLK, A1, 0.2233);
-        $hold(posedge CLK, A10, 0.2233);
-        $hold(posedge CLK, A11, 0.2233);
-        $hold(posedge CLK, A12, 0.2233);
-        $hold(posedge CLK, A13, 0.2233);
-        $hold(posedge CLK, A14, 0.2233);
-        $hold(posedge CLK, A15, 0.2233);
-        $hold(posedge CLK, A2, 0.2233);
-        $hold(posedge CLK, A3, 0.2233);
-        $hold(posedge CLK, A4, 0.2233);
-        $hold(posedge CLK, A5, 0.2233);
-        $hold(posedge CLK, A6, 0.2233);
-        $hold(posedge CLK, A7, 0.2233);
-        $hold(posedge CLK, A8, 0.2233);
-        $hold(posedge CLK, A9, 0.2233);
+        $hold(posedge CLK, A0, 0.1911);
+        $hold(posedge CLK, A1, 0.1911);
+        $hold(posedge CLK, A10, 0.1911);
+        $hold(posedge CLK, A11, 0.1911);
+        $hold(posedge CLK, A12, 0.1911);
+        $hold(posedge CLK, A13, 0.1911);
+        $hold(posedge CLK, A14, 0.1911);
+        $hold(posedge CLK, A15, 0.1911);
+        $hold(posedge CLK, A2, 0.1911);
+        $hold(posedge CLK, A3, 0.1911);
+        $hold(posedge CLK, A4, 0.1911);
+        $hold(posedge CLK, A5, 0.1911);
+        $hold(posedge CLK, A6, 0.1911);
+        $hold(posedge CLK, A7, 0.1911);
+        $hold(posedge CLK, A8, 0.1911);
+        $hold(posedge CLK, A9, 0.1911);
     endspecify
 endmodule
 `endcelldefine

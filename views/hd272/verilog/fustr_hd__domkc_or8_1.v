@@ -43,23 +43,23 @@ module fustr_hd__domkc_or8_1 (
     end
     specify
         (A0 => X) = (0.2315, 0.2315);
-        (CLK => X) = (0.1918, 0.2428);
-        $setup(A0, posedge CLK, -0.0083);
-        $setup(A1, posedge CLK, -0.0083);
-        $setup(A2, posedge CLK, -0.0083);
-        $setup(A3, posedge CLK, -0.0083);
-        $setup(A4, posedge CLK, -0.0083);
-        $setup(A5, posedge CLK, -0.0083);
-        $setup(A6, posedge CLK, -0.0083);
-        $setup(A7, posedge CLK, -0.0083);
-        $hold(posedge CLK, A0, 0.1702);
-        $hold(posedge CLK, A1, 0.1702);
-        $hold(posedge CLK, A2, 0.1702);
-        $hold(posedge CLK, A3, 0.1702);
-        $hold(posedge CLK, A4, 0.1702);
-        $hold(posedge CLK, A5, 0.1702);
-        $hold(posedge CLK, A6, 0.1702);
-        $hold(posedge CLK, A7, 0.1702);
+        (CLK => X) = (0.1932, 0.2436);
+        $setup(A0, posedge CLK, -0.0105);
+        $setup(A1, posedge CLK, -0.0105);
+        $setup(A2, posedge CLK, -0.0105);
+        $setup(A3, posedge CLK, -0.0105);
+        $setup(A4, posedge CLK, -0.0105);
+        $setup(A5, posedge CLK, -0.0105);
+        $setup(A6, posedge CLK, -0.0105);
+        $setup(A7, posedge CLK, -0.0105);
+        $hold(posedge CLK, A0, 0.1462);
+        $hold(posedge CLK, A1, 0.1462);
+        $hold(posedge CLK, A2, 0.1462);
+        $hold(posedge CLK, A3, 0.1462);
+        $hold(posedge CLK, A4, 0.1462);
+        $hold(posedge CLK, A5, 0.1462);
+        $hold(posedge CLK, A6, 0.1462);
+        $hold(posedge CLK, A7, 0.1462);
     endspecify
 endmodule
 `endcelldefine

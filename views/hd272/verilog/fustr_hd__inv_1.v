@@ -18,7 +18,7 @@ module fustr_hd__inv_1 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.1002, 0.0591);
+        (A => Y) = (0.1007, 0.0596);
     endspecify
 endmodule
 `endcelldefine

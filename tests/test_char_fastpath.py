@@ -1,0 +1,84 @@
+"""The batch path of the Liberty jobs (fustr.char.batch: one ngspice process
+per kind of point, `alter` between points, a refining pass) against the
+reference: every point alone in its own circuit and process, one pass at
+bench.yaml reference_max_step.  Every Liberty entry type of one cell at one
+corner agrees within fastpath_tolerance (libdiff.agree); the same batch path
+with one table point's slew doubled (tests/planted/slew_doubled.yaml, applied
+to a copy of fustr/) does not."""
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from fustr.char import libdiff, liberty
+from fustr.char.extract import extract
+from fustr.char.libchar import Char
+from fustr.char.row import Row, bench
+from fustr.layout import ROOT
+
+ROW = Row.load("hd272")
+CELL, CORNER = "inv_1", "tt"
+
+SCRIPT = r"""
+import json, sys
+from pathlib import Path
+from fustr.char import libdiff, liberty
+from fustr.char.extract import extract
+from fustr.char.libchar import Char
+from fustr.char.row import Row
+row = Row.load("hd272", sys.argv[1])
+cell, corner, wd = sys.argv[2], sys.argv[3], Path(sys.argv[4])
+rec = extract(row, cell)
+r = Char(corner, cell, rec).characterise(wd)
+r.pop("_runs"); r.pop("_costs")
+text = liberty.write("x__" + corner, corner, {cell: r}, {cell: row.area(cell)}, row.full)
+print(json.dumps([[k[0], k[1], v] for k, v in libdiff.entries(text).items()]))
+"""
+
+
+def entries_of(r, cell):
+    r = dict(r)
+    r.pop("_runs", None)
+    r.pop("_costs", None)
+    return libdiff.entries(liberty.write("x__" + CORNER, CORNER, {cell: r}, {cell: ROW.area(cell)}, ROW.full))
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    assert ROW.mag(CELL).exists(), f"{ROW.mag(CELL)} missing: run `make hd272`"
+    wd = tmp_path_factory.mktemp("ref")
+    rec = extract(ROW, CELL)
+    return entries_of(Char(CORNER, CELL, rec, reference=True).characterise(wd), CELL)
+
+
+def test_batch_path_agrees_with_the_reference(tmp_path, reference):
+    rec = extract(ROW, CELL)
+    fast = entries_of(Char(CORNER, CELL, rec).characterise(tmp_path), CELL)
+    ok, problems = libdiff.agree(fast, reference, bench()["fastpath_tolerance"])
+    assert ok, problems[:10]
+    kinds = {k[1] for k in reference}
+    assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+            "capacitance", "leakage value"} <= kinds
+
+
+def test_planted_slew_doubling_is_caught(tmp_path, reference):
+    plant = yaml.safe_load((ROOT / "tests" / "planted" / "slew_doubled.yaml").read_text())
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "fustr", copy / "fustr", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "templates", copy / "templates")
+    f = copy / plant["file"]
+    text = f.read_text()
+    assert text.count(plant["find"]) == 1, f"{plant['file']}: the planted change no longer applies"
+    f.write_text(text.replace(plant["find"], plant["replace"]))
+    r = subprocess.run([sys.executable, "-c", SCRIPT, str(ROW.magdir), CELL, CORNER, str(tmp_path / "w")],
+                       cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-2000:]
+    bad = {(a, b): v for a, b, v in json.loads(r.stdout.splitlines()[-1])}
+    ok, problems = libdiff.agree(bad, reference, bench()["fastpath_tolerance"])
+    assert not ok
+    assert any("[6]" in p for p in problems), problems      # slew index 1, load index 1 of a 5 x 5 table

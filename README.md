@@ -42,16 +42,16 @@ python3 -m fustr.unmet              # last: the one list of what is not met or n
 `.ci/run` prints a timing line per stage, the total with the core count, and the CPU time
 of all stages (user + system; on N cores the run cannot take less than that / N).
 
-How the run uses the cores: characterisation is most of the work (about 14 500 s of
-ngspice CPU time for both rows). Every ngspice run asks a machine-wide gate first
-(`fustr/char/gate.py`): it starts when its estimated memory (0.8 MB per device instance
-+ 150 MB, `gate` in `fustr/char/bench.yaml`; measured peaks are printed with every job)
-and a core are free, the corner sessions (the long poles) first, then the larger decks.
-So both rows' characterisations run at once in eight processes each, sharing one budget,
-where a fixed process count (six, one per 3.5 GiB, before) left cores idle beside the
-4 GB Liberty decks of the DCVS cells. The four routed blocks of both rows also run side
-by side (`make blocks-all`). Measured stage times are in the CI log and in the closing
-note of each landing; see "CI timing" at the end.
+How the run uses the cores: characterisation of both rows (three corners, full tables) took
+about 2 400 CPU s in the run of `reports/char_cost.md` (about 14 500 s before issue 13). Each
+characterisation runs one worker process per core it may use (`os.sched_getaffinity`: a
+`taskset` counts), one ngspice thread per run; every ngspice run asks a machine-wide gate first
+(`fustr/char/gate.py`): it starts when a core of the mask is free and its estimated memory (150 MB
++ 0.8 MB per device instance, `gate` in `fustr/char/bench.yaml`; every run is one cell instance
+now, measured peaks about 110 MB) fits in what the machine has available (MemAvailable), so a run
+beside other work waits instead of being killed. Both rows' characterisations run at once and
+share the gate. The four routed blocks of both rows also run side by side (`make blocks-all`).
+Measured stage times are in the CI log and in "CI timing" at the end.
 
 ## Gates, and the proof that each can fail (`make mutants`)
 
@@ -102,13 +102,41 @@ does not fail CI by itself (`--strict` exits 1 while it holds a row).
   `build/<row>/char/ext/`), internal nets (DYN, FOOT, D1, ...) found by matching devices;
 - device I-V runs per corner (mobility by linear-region transconductance, Vth, the domkb keeper's
   source-body junction swept);
-- one ngspice process per corner (tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V; tt 125 C for
-  the hold test) running the benches of every cell in one circuit (function vectors, domino timing,
-  minimum precharge pulse, charge sharing, unity noise gain, CLK pin capacitance per device group,
-  kit comparison) and the keeper-hold test (1000 cycles + a 1 us evaluate window) as a second circuit;
-- a process pool (one process per core; each ngspice run waits at `fustr/char/gate.py` for its memory) also runs one Liberty job per (corner, cell): NLDM delay /
-  transition / internal-power tables over input slew x load, pin capacitances, leakage per state,
-  setup/hold by a 10 % push-out criterion;
+- the model library: each corner's section of the kit's `combined/sky130.lib.spice` with only its
+  continuous device models (`fustr/char/models.py`, written to `build/models/` at run time): ngspice
+  reads it in about 0.15 s instead of about 6 s for the whole section (legacy RF, SONOS and SRAM
+  devices that no bench uses); `tests/test_char_models.py` shows identical waveforms at every corner;
+- the benches, each in a circuit of its own, one ngspice process per (corner, cell, bench): function
+  vectors, domino timing, minimum precharge pulse, charge sharing, unity noise gain, CLK pin
+  capacitance per device group, kit comparison (tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V),
+  and the keeper-hold test (20 cycles + a 1 us evaluate window; tt and tt 125 C). Every node is reset
+  in each cycle, so the rail minimum repeats from the first cycle on (a 1000-cycle run of dom_or8_1 at
+  tt: 1.74096 V in cycle 1, 1.74146 V in cycle 999); the test fails when the per-cycle minima spread
+  by more than `hold.max_cycle_drift` (5 mV);
+- one Liberty job per (corner, cell): NLDM delay / transition / internal-power tables over input slew
+  x load, pin capacitances, leakage per state, setup/hold by a 10 % push-out criterion (a 5-point grid
+  per sweep, then 4 rounds of a point midway in the bracket: the boundary to 1/64 of the span, where
+  17 points gave 1/16). `fustr/char/batch.py` runs the points of one kind in one ngspice process: one
+  instance of the cell whose sources and load capacitors `alter` sets for each point, each point its
+  own transient to its own stop time;
+- every transient runs twice: a first pass at `tran_max_step`, then a refining pass with a time point
+  wherever the first pass saw a saved node move more than `refine_frac` (2 %) of VDD in one step (the
+  corners of a PWL source that drives nothing). A cell alone in a circuit is otherwise integrated in
+  steps too coarse for its edges (inv_1, tt, 80 ps / 1 fF: fall transition 35.0 ps at a 50 ps
+  largest step, 25.1 ps at 1 ps); before, the many instances of one circuit happened to force fine
+  steps on each other. `tests/test_char_fastpath.py` checks every Liberty entry type of inv_1 at tt
+  against the reference (each point alone, a 1 ps largest step) within `fastpath_tolerance` (1 %),
+  and that a planted change (one table point's slew doubled, `tests/planted/slew_doubled.yaml`,
+  applied to a copy) fails it;
+- a process pool of one process per usable core (`os.sched_getaffinity`, so a taskset counts); every
+  ngspice run runs one thread and waits at `fustr/char/gate.py` for a core of the mask and its memory
+  (MemAvailable, so other work on the machine counts);
+- what it cost: every run prints a table per job kind, per cell and per row (ngspice processes,
+  circuits, transient analyses, time points, simulated time: deterministic; CPU seconds and the part
+  spent reading the netlist and models: measured), writes `build/<row>/char/cost.json`;
+  `reports/char_cost.md` holds one measured run (`python3 -m fustr.char.cost --write`), and CI
+  (`python3 -m fustr.char.cost --compare`) fails where a deterministic column differs from it. Over
+  `cost_target_cpu` (2000 CPU s for both rows) the run is a row of the unmet list;
 - the extracted-netlist samples are compared with the cell's Verilog model in Icarus on the same vectors;
 - views: `views/<row>/lib/*.lib` (tt, ss, ff; deterministic formatting), `views/<row>/verilog/*.v`
   (specify blocks; `iverilog` compiles them), OpenSTA reads every Liberty file and times a netlist
@@ -131,7 +159,7 @@ ngspice output the tests read is in `tests/fixtures/char/` (`record.py`).
 
 Bench conditions are data in `fustr/char/bench.yaml`. `make char ROW=hd238 MAG=build/hd238/mag`
 runs the same flow on the retargeted row. `make char-ci` is the reduced CI mode: 2 x 2 Liberty
-tables and 9-point setup/hold sweeps written under `build/<row>/char/views_ci` (the committed
+tables written under `build/<row>/char/views_ci` (the committed
 full-mode views are not replaced), all benches as in full mode, then the re-simulation check of the
 committed Liberty files. `tests/test_char.py` plants the two faults (S and A0 swapped on a copy of
 dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.

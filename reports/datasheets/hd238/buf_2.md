@@ -10,14 +10,14 @@ Devices (schematic): MNI nfet_01v8 0.42/0.15, MPI pfet_01v8_hvt 0.64/0.15, MNO0 
 
 | pin | C (fF) |
 |---|---|
-| A | 1.90 |
+| A | 1.89 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> X | rise | 109.3 | 48.5 | 8.2 |
-| A -> X | fall | 134.6 | 33.6 | 14.0 |
+| A -> X | rise | 109.1 | 47.9 | 8.0 |
+| A -> X | fall | 134.8 | 31.6 | 14.0 |
 
 Leakage (nW): !A 0.015, A 0.012
 

@@ -10,14 +10,14 @@ Devices (schematic): MN0 nfet_01v8 0.42/0.15, MN1 nfet_01v8 0.42/0.15, MP0 pfet_
 
 | pin | C (fF) |
 |---|---|
-| A | 3.22 |
+| A | 3.21 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> Y | rise | 72.1 | 50.2 | 8.0 |
-| A -> Y | fall | 42.9 | 30.7 | -2.4 |
+| A -> Y | rise | 73.0 | 46.6 | 7.8 |
+| A -> Y | fall | 43.1 | 29.0 | -2.4 |
 
 Leakage (nW): !A 0.007, A 0.012
 

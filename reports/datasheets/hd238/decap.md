@@ -10,5 +10,5 @@ Devices (schematic): MN0 nfet_01v8 0.42/1.0, MP0 pfet_01v8_hvt 0.64/1.0
 
 Leakage (nW): all -0.000
 
-DC / transient test: capacitance 9.764e-15, leakage -6.742e-07 (SI units)
+DC / transient test: capacitance 9.755e-15, leakage 4.996e-17 (SI units)
 

@@ -10,37 +10,37 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.65 |
-| A1 | 0.61 |
-| A10 | 0.66 |
+| A0 | 0.66 |
+| A1 | 0.62 |
+| A10 | 0.67 |
 | A11 | 0.61 |
-| A12 | 0.66 |
+| A12 | 0.67 |
 | A13 | 0.61 |
 | A14 | 0.66 |
-| A15 | 0.60 |
-| A2 | 0.66 |
+| A15 | 0.61 |
+| A2 | 0.67 |
 | A3 | 0.61 |
-| A4 | 0.66 |
+| A4 | 0.67 |
 | A5 | 0.61 |
-| A6 | 0.66 |
+| A6 | 0.67 |
 | A7 | 0.61 |
-| A8 | 0.66 |
+| A8 | 0.67 |
 | A9 | 0.61 |
-| CLK | 1.95 |
+| CLK | 1.96 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 263.7 | 120.4 | 13.9 |
-| CLK -> X | fall | 321.7 | 86.8 | 42.3 |
-| A0 -> X | rise | 246.9 | 118.0 | 14.8 |
+| CLK -> X | rise | 261.7 | 117.5 | 13.9 |
+| CLK -> X | fall | 323.4 | 83.6 | 42.2 |
+| A0 -> X | rise | 247.4 | 117.5 | 14.8 |
 
-Constraints to CLK rise (A0): hold_fall 235.0 ps, setup_fall -155.3 ps, setup_rise -33.5 ps
+Constraints to CLK rise (A0): hold_fall 197.5 ps, setup_fall -161.7 ps, setup_rise -33.2 ps
 
 Leakage (nW): !CLK 0.058, CLK & !X 0.023, CLK & X 0.034
 
-Clock cost: CLK pin 1.96 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.7 fJ + cell 85.0 fJ; idle cycle: driver 25.3 fJ + cell 3.5 fJ
+Clock cost: CLK pin 1.96 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.0 fJ + cell 84.9 fJ; idle cycle: driver 24.6 fJ + cell 3.4 fJ
 
-Evaluate delay 255.4 ps, precharge delay 422.4 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 252.1 ps, precharge delay 420.8 ps (function bench, 5 fF, kit clock driver).
 

@@ -14,21 +14,21 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A1 | 0.61 |
 | A2 | 0.66 |
 | A3 | 0.60 |
-| CLK | 1.95 |
+| CLK | 1.96 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 196.7 | 115.1 | 12.1 |
-| CLK -> X | fall | 205.3 | 68.1 | 23.2 |
-| A0 -> X | rise | 190.6 | 111.3 | 13.0 |
+| CLK -> X | rise | 193.5 | 111.2 | 11.9 |
+| CLK -> X | fall | 205.2 | 63.9 | 23.2 |
+| A0 -> X | rise | 190.7 | 111.2 | 13.0 |
 
-Constraints to CLK rise (A0): hold_fall 163.5 ps, setup_fall -94.9 ps, setup_rise -11.5 ps
+Constraints to CLK rise (A0): hold_fall 137.7 ps, setup_fall -115.4 ps, setup_rise -13.6 ps
 
 Leakage (nW): !CLK 0.019, CLK & !X 0.019, CLK & X 0.034
 
-Clock cost: CLK pin 1.95 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 57.1 fJ; idle cycle: driver 25.3 fJ + cell 1.5 fJ
+Clock cost: CLK pin 1.95 fF (footer 1.04 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.0 fJ + cell 57.0 fJ; idle cycle: driver 24.6 fJ + cell 1.3 fJ
 
-Evaluate delay 191.4 ps, precharge delay 214.5 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 189.7 ps, precharge delay 211.6 ps (function bench, 5 fF, kit clock driver).
 

@@ -18,21 +18,21 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A5 | 0.61 |
 | A6 | 0.66 |
 | A7 | 0.60 |
-| CLK | 1.95 |
+| CLK | 1.96 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 221.4 | 115.6 | 12.7 |
-| CLK -> X | fall | 245.4 | 77.3 | 29.6 |
+| CLK -> X | rise | 217.2 | 112.9 | 12.5 |
+| CLK -> X | fall | 245.9 | 70.6 | 29.6 |
 | A0 -> X | rise | 209.8 | 112.9 | 13.6 |
 
-Constraints to CLK rise (A0): hold_fall 190.4 ps, setup_fall -121.4 ps, setup_rise -21.2 ps
+Constraints to CLK rise (A0): hold_fall 158.5 ps, setup_fall -132.0 ps, setup_rise -21.4 ps
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 
-Clock cost: CLK pin 1.95 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 66.4 fJ; idle cycle: driver 25.4 fJ + cell 2.0 fJ
+Clock cost: CLK pin 1.95 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.0 fJ + cell 66.4 fJ; idle cycle: driver 24.6 fJ + cell 1.9 fJ
 
-Evaluate delay 213.5 ps, precharge delay 284.5 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 210.9 ps, precharge delay 282.8 ps (function bench, 5 fF, kit clock driver).
 

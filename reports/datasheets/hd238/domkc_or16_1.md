@@ -10,37 +10,37 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.65 |
-| A1 | 0.61 |
-| A10 | 0.66 |
+| A0 | 0.66 |
+| A1 | 0.62 |
+| A10 | 0.67 |
 | A11 | 0.61 |
-| A12 | 0.66 |
-| A13 | 0.61 |
+| A12 | 0.67 |
+| A13 | 0.62 |
 | A14 | 0.66 |
-| A15 | 0.61 |
+| A15 | 0.62 |
 | A2 | 0.66 |
 | A3 | 0.61 |
-| A4 | 0.66 |
+| A4 | 0.67 |
 | A5 | 0.61 |
-| A6 | 0.66 |
+| A6 | 0.67 |
 | A7 | 0.61 |
-| A8 | 0.66 |
+| A8 | 0.67 |
 | A9 | 0.61 |
-| CLK | 5.92 |
+| CLK | 5.95 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 253.9 | 149.6 | 18.6 |
-| CLK -> X | fall | 318.5 | 80.8 | 47.4 |
-| A0 -> X | rise | 271.9 | 144.4 | 21.9 |
+| CLK -> X | rise | 253.7 | 147.4 | 18.6 |
+| CLK -> X | fall | 320.9 | 76.2 | 47.3 |
+| A0 -> X | rise | 272.4 | 144.2 | 21.9 |
 
-Constraints to CLK rise (A0): hold_fall 224.0 ps, setup_fall — ps, setup_rise -23.3 ps
+Constraints to CLK rise (A0): hold_fall 191.8 ps, setup_fall — ps, setup_rise -23.2 ps
 
-Leakage (nW): !CLK 0.072, CLK & !X 0.193, CLK & X 0.047
+Leakage (nW): !CLK 0.072, CLK & !X 0.195, CLK & X 0.047
 
-Clock cost: CLK pin 5.95 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.2 fJ + cell 93.5 fJ; idle cycle: driver 38.7 fJ + cell 20.2 fJ
+Clock cost: CLK pin 5.94 fF (footer 1.05 fF, keeper_control 2.18 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.3 fJ + cell 93.5 fJ; idle cycle: driver 38.9 fJ + cell 20.0 fJ
 
-Evaluate delay 247.6 ps, precharge delay 424.4 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 245.4 ps, precharge delay 424.3 ps (function bench, 5 fF, kit clock driver).
 

@@ -24,15 +24,15 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 189.9 | 151.6 | 14.0 |
-| CLK -> X | fall | 243.6 | 65.5 | 34.9 |
-| A0 -> X | rise | 234.1 | 140.7 | 20.6 |
+| CLK -> X | rise | 191.4 | 145.3 | 14.3 |
+| CLK -> X | fall | 244.3 | 62.9 | 34.8 |
+| A0 -> X | rise | 234.0 | 140.5 | 20.6 |
 
-Constraints to CLK rise (A0): hold_fall 146.2 ps, setup_fall — ps, setup_rise -7.8 ps
+Constraints to CLK rise (A0): hold_fall 145.7 ps, setup_fall — ps, setup_rise -10.0 ps
 
 Leakage (nW): !CLK 0.046, CLK & !X 0.056, CLK & X 0.047
 
-Clock cost: CLK pin 5.95 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.2 fJ + cell 72.5 fJ; idle cycle: driver 38.8 fJ + cell 18.6 fJ
+Clock cost: CLK pin 5.94 fF (footer 1.05 fF, keeper_control 2.18 fF, precharge 0.45 fF); energy per active cycle: CLK driver 37.4 fJ + cell 72.5 fJ; idle cycle: driver 38.8 fJ + cell 18.5 fJ
 
-Evaluate delay 188.7 ps, precharge delay 287.6 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 187.1 ps, precharge delay 287.0 ps (function bench, 5 fF, kit clock driver).
 

@@ -16,8 +16,8 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> Y | rise | 99.3 | 82.4 | 4.5 |
-| A -> Y | fall | 58.6 | 41.5 | -0.6 |
+| A -> Y | rise | 99.7 | 80.5 | 4.5 |
+| A -> Y | fall | 59.1 | 40.1 | -0.6 |
 
 Leakage (nW): !A 0.003, A 0.006
 

@@ -10,14 +10,14 @@ Devices (schematic): MN0 nfet_01v8 0.42/0.15, MN1 nfet_01v8 0.42/0.15, MN2 nfet_
 
 | pin | C (fF) |
 |---|---|
-| A | 6.33 |
+| A | 6.31 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> Y | rise | 60.4 | 36.4 | 15.5 |
-| A -> Y | fall | 33.2 | 24.8 | -4.9 |
+| A -> Y | rise | 60.6 | 33.8 | 15.3 |
+| A -> Y | fall | 33.6 | 22.9 | -5.0 |
 
 Leakage (nW): !A 0.013, A 0.023
 

@@ -10,5 +10,5 @@ Devices (schematic): MP0 pfet_01v8_hvt 0.64/0.15, MN0 nfet_01v8 0.42/0.15
 
 Leakage (nW): all 0.000
 
-DC / transient test: leakage -2.864e-08, load_current 1e-05, out_level 1.73 (SI units)
+DC / transient test: leakage 1.717e-17, load_current 1e-05, out_level 1.73 (SI units)
 

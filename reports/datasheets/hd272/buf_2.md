@@ -10,14 +10,14 @@ Devices (schematic): MNI nfet_01v8 0.42/0.15, MPI pfet_01v8_hvt 0.64/0.15, MNO0 
 
 | pin | C (fF) |
 |---|---|
-| A | 1.93 |
+| A | 1.92 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> X | rise | 108.2 | 47.1 | 7.8 |
-| A -> X | fall | 134.0 | 33.3 | 13.7 |
+| A -> X | rise | 108.0 | 46.5 | 7.6 |
+| A -> X | fall | 134.3 | 30.9 | 13.7 |
 
 Leakage (nW): !A 0.015, A 0.012
 

@@ -10,14 +10,14 @@ Devices (schematic): MN0 nfet_01v8 0.42/0.15, MN1 nfet_01v8 0.42/0.15, MP0 pfet_
 
 | pin | C (fF) |
 |---|---|
-| A | 3.26 |
+| A | 3.25 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> Y | rise | 72.5 | 50.5 | 8.1 |
-| A -> Y | fall | 43.2 | 30.9 | -2.3 |
+| A -> Y | rise | 73.5 | 47.0 | 8.0 |
+| A -> Y | fall | 43.4 | 29.2 | -2.3 |
 
 Leakage (nW): !A 0.007, A 0.012
 

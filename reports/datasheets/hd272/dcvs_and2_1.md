@@ -11,25 +11,25 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 | pin | C (fF) |
 |---|---|
 | A | 0.59 |
-| A_N | 0.62 |
+| A_N | 0.63 |
 | B | 0.68 |
 | B_N | 0.78 |
-| CLK | 2.63 |
+| CLK | 2.65 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 230.7 | 118.1 | 11.0 |
-| CLK -> X | fall | 199.1 | 65.6 | 23.5 |
-| CLK -> X_N | rise | 213.7 | 118.2 | 14.6 |
-| CLK -> X_N | fall | 233.5 | 72.1 | 26.1 |
+| CLK -> X | rise | 229.0 | 114.8 | 10.8 |
+| CLK -> X | fall | 199.1 | 61.7 | 23.4 |
+| CLK -> X_N | rise | 212.3 | 112.6 | 14.3 |
+| CLK -> X_N | fall | 233.9 | 67.3 | 26.0 |
 
-Constraints to CLK rise (A): hold_fall -49.0 ps, hold_rise -61.4 ps, setup_fall 18.9 ps, setup_rise 10.7 ps
+Constraints to CLK rise (A): hold_fall -91.8 ps, hold_rise -108.4 ps, setup_fall -5.8 ps, setup_rise -12.1 ps
 
 Leakage (nW): !CLK 0.039, CLK & !A & !B 0.043, CLK & !A & B 0.081, CLK & A & !B 0.043, CLK & A & B 0.046
 
-Clock cost: CLK pin 2.63 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.2 fJ + cell 54.6 fJ
+Clock cost: CLK pin 2.63 fF (footer 1.18 fF, precharge 0.92 fF); energy per active cycle: CLK driver 26.6 fJ + cell 54.5 fJ
 
-Evaluate delay 262.6 ps, precharge delay 220.3 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 261.1 ps, precharge delay 218.2 ps (function bench, 5 fF, kit clock driver).
 

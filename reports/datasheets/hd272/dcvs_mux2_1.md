@@ -14,7 +14,7 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 | A0_N | 0.70 |
 | A1 | 0.68 |
 | A1_N | 0.78 |
-| CLK | 2.62 |
+| CLK | 2.64 |
 | S | 0.59 |
 | S_N | 0.64 |
 
@@ -22,16 +22,16 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 245.4 | 117.9 | 11.3 |
-| CLK -> X | fall | 211.2 | 67.9 | 25.5 |
-| CLK -> X_N | rise | 281.9 | 127.8 | 15.7 |
-| CLK -> X_N | fall | 249.1 | 73.1 | 28.4 |
+| CLK -> X | rise | 242.0 | 116.3 | 11.2 |
+| CLK -> X | fall | 211.5 | 64.0 | 25.5 |
+| CLK -> X_N | rise | 279.0 | 124.9 | 15.6 |
+| CLK -> X_N | fall | 249.8 | 68.3 | 28.4 |
 
-Constraints to CLK rise (A0): hold_fall -88.4 ps, hold_rise -60.3 ps, setup_fall -26.1 ps, setup_rise -18.1 ps
+Constraints to CLK rise (A0): hold_fall -117.6 ps, hold_rise -104.1 ps, setup_fall -29.5 ps, setup_rise -25.3 ps
 
-Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 36.273, CLK & A0 & !A1 & !S 40.956, CLK & A0 & !A1 & S 0.195, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
+Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 36.271, CLK & A0 & !A1 & !S 40.951, CLK & A0 & !A1 & S 0.195, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
 
-Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 56.8 fJ
+Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 26.6 fJ + cell 56.8 fJ
 
-Evaluate delay 282.4 ps, precharge delay 236.0 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 281.8 ps, precharge delay 233.9 ps (function bench, 5 fF, kit clock driver).
 

@@ -10,26 +10,26 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 
 | pin | C (fF) |
 |---|---|
-| A | 1.35 |
-| A_N | 1.41 |
-| B | 0.59 |
-| B_N | 0.64 |
-| CLK | 2.63 |
+| A | 1.36 |
+| A_N | 1.42 |
+| B | 0.60 |
+| B_N | 0.65 |
+| CLK | 2.65 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 235.8 | 117.5 | 10.6 |
-| CLK -> X | fall | 203.4 | 67.0 | 24.7 |
-| CLK -> X_N | rise | 259.4 | 121.4 | 14.6 |
-| CLK -> X_N | fall | 227.9 | 72.7 | 25.8 |
+| CLK -> X | rise | 233.6 | 115.3 | 10.4 |
+| CLK -> X | fall | 203.4 | 62.4 | 24.6 |
+| CLK -> X_N | rise | 256.9 | 118.5 | 14.6 |
+| CLK -> X_N | fall | 228.0 | 66.8 | 25.8 |
 
-Constraints to CLK rise (A): hold_fall -59.5 ps, hold_rise -52.7 ps, setup_fall -41.1 ps, setup_rise -39.5 ps
+Constraints to CLK rise (A): hold_fall -99.8 ps, hold_rise -89.6 ps, setup_fall -41.4 ps, setup_rise -39.4 ps
 
-Leakage (nW): !CLK 0.049, CLK & !A & !B 0.098, CLK & !A & B 17.589, CLK & A & !B 42.183, CLK & A & B 47.819
+Leakage (nW): !CLK 0.049, CLK & !A & !B 0.098, CLK & !A & B 17.590, CLK & A & !B 42.187, CLK & A & B 47.805
 
-Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 55.3 fJ
+Clock cost: CLK pin 2.62 fF (footer 1.17 fF, precharge 0.92 fF); energy per active cycle: CLK driver 26.6 fJ + cell 55.3 fJ
 
-Evaluate delay 261.4 ps, precharge delay 214.3 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 259.2 ps, precharge delay 212.2 ps (function bench, 5 fF, kit clock driver).
 

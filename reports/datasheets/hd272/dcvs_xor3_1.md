@@ -10,28 +10,28 @@ Devices (schematic): MPP1 pfet_01v8 0.42/0.15, MPP0 pfet_01v8 0.42/0.15, MPK1 pf
 
 | pin | C (fF) |
 |---|---|
-| A | 1.52 |
-| A_N | 1.24 |
-| B | 1.26 |
-| B_N | 1.41 |
-| C | 0.60 |
-| CLK | 2.62 |
+| A | 1.54 |
+| A_N | 1.25 |
+| B | 1.27 |
+| B_N | 1.43 |
+| C | 0.61 |
+| CLK | 2.64 |
 | C_N | 0.64 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 311.1 | 129.4 | 11.8 |
-| CLK -> X | fall | 228.5 | 72.5 | 29.4 |
-| CLK -> X_N | rise | 335.1 | 134.2 | 16.2 |
-| CLK -> X_N | fall | 246.8 | 76.4 | 29.6 |
+| CLK -> X | rise | 311.3 | 127.2 | 11.9 |
+| CLK -> X | fall | 228.8 | 66.6 | 29.4 |
+| CLK -> X_N | rise | 335.0 | 130.9 | 16.3 |
+| CLK -> X_N | fall | 247.5 | 70.9 | 29.7 |
 
-Constraints to CLK rise (A): hold_fall -88.7 ps, hold_rise -69.7 ps, setup_fall -71.2 ps, setup_rise -67.4 ps
+Constraints to CLK rise (A): hold_fall -116.7 ps, hold_rise -105.4 ps, setup_fall -83.7 ps, setup_rise -78.6 ps
 
-Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 16.789, CLK & !A & !B & C 46.500, CLK & !A & B & !C 78.620, CLK & !A & B & C 97.874, CLK & A & !B & !C 55.238, CLK & A & !B & C 62.933, CLK & A & B & !C 45.671, CLK & A & B & C 74.672
+Leakage (nW): !CLK 0.067, CLK & !A & !B & !C 16.790, CLK & !A & !B & C 46.489, CLK & !A & B & !C 78.620, CLK & !A & B & C 97.867, CLK & A & !B & !C 55.241, CLK & A & !B & C 62.933, CLK & A & B & !C 45.661, CLK & A & B & C 74.666
 
-Clock cost: CLK pin 2.61 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 27.3 fJ + cell 61.2 fJ
+Clock cost: CLK pin 2.61 fF (footer 1.16 fF, precharge 0.92 fF); energy per active cycle: CLK driver 26.6 fJ + cell 61.2 fJ
 
-Evaluate delay 344.3 ps, precharge delay 237.0 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 343.7 ps, precharge delay 235.2 ps (function bench, 5 fF, kit clock driver).
 

@@ -8,7 +8,7 @@ Function: `decoupling capacitance`; area 5.005 um2 (hd272 row). All figures: tt 
 
 Devices (schematic): MN0 nfet_01v8 0.42/1.0, MP0 pfet_01v8_hvt 0.64/1.0
 
-Leakage (nW): all -0.000
+Leakage (nW): all 0.000
 
-DC / transient test: capacitance 9.772e-15, leakage 6.743e-07 (SI units)
+DC / transient test: capacitance 9.762e-15, leakage 4.996e-17 (SI units)
 

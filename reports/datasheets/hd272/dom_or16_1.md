@@ -12,35 +12,35 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 |---|---|
 | A0 | 0.72 |
 | A1 | 0.71 |
-| A10 | 0.77 |
+| A10 | 0.78 |
 | A11 | 0.71 |
-| A12 | 0.77 |
+| A12 | 0.78 |
 | A13 | 0.71 |
-| A14 | 0.77 |
+| A14 | 0.78 |
 | A15 | 0.69 |
-| A2 | 0.77 |
+| A2 | 0.78 |
 | A3 | 0.71 |
-| A4 | 0.77 |
+| A4 | 0.78 |
 | A5 | 0.71 |
-| A6 | 0.77 |
+| A6 | 0.78 |
 | A7 | 0.71 |
-| A8 | 0.77 |
+| A8 | 0.78 |
 | A9 | 0.71 |
-| CLK | 1.96 |
+| CLK | 1.97 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 258.3 | 118.0 | 13.3 |
-| CLK -> X | fall | 314.0 | 86.6 | 41.3 |
-| A0 -> X | rise | 240.3 | 115.5 | 14.1 |
+| CLK -> X | rise | 255.8 | 115.0 | 13.2 |
+| CLK -> X | fall | 316.3 | 81.5 | 41.2 |
+| A0 -> X | rise | 240.8 | 115.0 | 14.1 |
 
-Constraints to CLK rise (A0): hold_fall 205.2 ps, setup_fall -161.2 ps, setup_rise -33.4 ps
+Constraints to CLK rise (A0): hold_fall 194.7 ps, setup_fall -161.0 ps, setup_rise -33.2 ps
 
 Leakage (nW): !CLK 0.058, CLK & !X 0.035, CLK & X 0.034
 
-Clock cost: CLK pin 1.97 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.7 fJ + cell 82.8 fJ; idle cycle: driver 25.4 fJ + cell 3.0 fJ
+Clock cost: CLK pin 1.97 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.1 fJ + cell 82.8 fJ; idle cycle: driver 24.7 fJ + cell 2.8 fJ
 
-Evaluate delay 249.5 ps, precharge delay 414.7 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 246.3 ps, precharge delay 413.0 ps (function bench, 5 fF, kit clock driver).
 

@@ -13,22 +13,22 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 | A0 | 0.71 |
 | A1 | 0.70 |
 | A2 | 0.77 |
-| A3 | 0.68 |
+| A3 | 0.69 |
 | CLK | 1.97 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 193.6 | 110.6 | 11.5 |
-| CLK -> X | fall | 202.9 | 67.7 | 23.0 |
-| A0 -> X | rise | 187.6 | 109.1 | 12.4 |
+| CLK -> X | rise | 190.5 | 109.1 | 11.3 |
+| CLK -> X | fall | 202.7 | 62.7 | 22.9 |
+| A0 -> X | rise | 187.7 | 109.1 | 12.4 |
 
-Constraints to CLK rise (A0): hold_fall 162.6 ps, setup_fall -96.5 ps, setup_rise -10.9 ps
+Constraints to CLK rise (A0): hold_fall 136.1 ps, setup_fall -114.3 ps, setup_rise -13.1 ps
 
 Leakage (nW): !CLK 0.019, CLK & !X 0.019, CLK & X 0.034
 
-Clock cost: CLK pin 1.96 fF (footer 1.04 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.7 fJ + cell 56.1 fJ; idle cycle: driver 25.4 fJ + cell 1.3 fJ
+Clock cost: CLK pin 1.96 fF (footer 1.04 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.1 fJ + cell 56.0 fJ; idle cycle: driver 24.6 fJ + cell 1.2 fJ
 
-Evaluate delay 188.7 ps, precharge delay 211.9 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 186.9 ps, precharge delay 209.1 ps (function bench, 5 fF, kit clock driver).
 

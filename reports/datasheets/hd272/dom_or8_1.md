@@ -10,29 +10,29 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.71 |
-| A1 | 0.70 |
-| A2 | 0.77 |
-| A3 | 0.70 |
-| A4 | 0.77 |
-| A5 | 0.70 |
-| A6 | 0.77 |
-| A7 | 0.68 |
-| CLK | 1.96 |
+| A0 | 0.72 |
+| A1 | 0.71 |
+| A2 | 0.78 |
+| A3 | 0.71 |
+| A4 | 0.78 |
+| A5 | 0.71 |
+| A6 | 0.78 |
+| A7 | 0.69 |
+| CLK | 1.97 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 216.3 | 114.7 | 12.1 |
-| CLK -> X | fall | 241.4 | 75.7 | 29.1 |
-| A0 -> X | rise | 205.5 | 110.7 | 13.0 |
+| CLK -> X | rise | 213.1 | 110.7 | 11.9 |
+| CLK -> X | fall | 241.7 | 69.0 | 29.1 |
+| A0 -> X | rise | 205.6 | 110.7 | 13.0 |
 
-Constraints to CLK rise (A0): hold_fall 188.1 ps, setup_fall -127.1 ps, setup_rise -20.8 ps
+Constraints to CLK rise (A0): hold_fall 157.3 ps, setup_fall -130.7 ps, setup_rise -21.1 ps
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 
-Clock cost: CLK pin 1.97 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.8 fJ + cell 65.1 fJ; idle cycle: driver 25.5 fJ + cell 1.8 fJ
+Clock cost: CLK pin 1.97 fF (footer 1.05 fF, precharge 0.45 fF); energy per active cycle: CLK driver 25.1 fJ + cell 65.0 fJ; idle cycle: driver 24.8 fJ + cell 1.6 fJ
 
-Evaluate delay 209.6 ps, precharge delay 280.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 207.0 ps, precharge delay 278.4 ps (function bench, 5 fF, kit clock driver).
 

@@ -10,29 +10,29 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 
 | pin | C (fF) |
 |---|---|
-| A0 | 0.71 |
-| A1 | 0.70 |
-| A2 | 0.77 |
-| A3 | 0.70 |
-| A4 | 0.77 |
-| A5 | 0.70 |
-| A6 | 0.77 |
+| A0 | 0.72 |
+| A1 | 0.71 |
+| A2 | 0.78 |
+| A3 | 0.71 |
+| A4 | 0.78 |
+| A5 | 0.71 |
+| A6 | 0.78 |
 | A7 | 0.70 |
-| CLK | 5.76 |
+| CLK | 5.79 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 140.2 | 136.9 | 14.9 |
-| CLK -> X | fall | 255.7 | 70.7 | 37.6 |
-| A0 -> X | rise | 121.0 | 148.1 | 46.3 |
+| CLK -> X | rise | 141.2 | 131.7 | 15.0 |
+| CLK -> X | fall | 258.8 | 66.3 | 37.8 |
+| A0 -> X | rise | 121.0 | 147.8 | 46.3 |
 
-Constraints to CLK rise (A0): hold_fall 134.5 ps, setup_fall — ps, setup_rise -15.6 ps
+Constraints to CLK rise (A0): hold_fall 132.3 ps, setup_fall — ps, setup_rise -15.6 ps
 
-Leakage (nW): !CLK 0.046, CLK & !X 160190.245, CLK & X 244.943
+Leakage (nW): !CLK 0.046, CLK & !X 160190.267, CLK & X 244.943
 
-Clock cost: CLK pin 5.79 fF (footer 1.05 fF, keeper_control 2.00 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.5 fJ + cell 75.0 fJ; idle cycle: driver 38.2 fJ + cell 331.1 fJ
+Clock cost: CLK pin 5.78 fF (footer 1.05 fF, keeper_control 1.99 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.7 fJ + cell 75.0 fJ; idle cycle: driver 38.3 fJ + cell 331.4 fJ
 
-Evaluate delay 138.7 ps, precharge delay 303.8 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 137.9 ps, precharge delay 302.9 ps (function bench, 5 fF, kit clock driver).
 

@@ -12,35 +12,35 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 |---|---|
 | A0 | 0.72 |
 | A1 | 0.71 |
-| A10 | 0.77 |
+| A10 | 0.78 |
 | A11 | 0.71 |
-| A12 | 0.77 |
+| A12 | 0.78 |
 | A13 | 0.71 |
 | A14 | 0.78 |
-| A15 | 0.70 |
-| A2 | 0.77 |
+| A15 | 0.71 |
+| A2 | 0.78 |
 | A3 | 0.71 |
-| A4 | 0.77 |
+| A4 | 0.78 |
 | A5 | 0.71 |
-| A6 | 0.77 |
+| A6 | 0.78 |
 | A7 | 0.71 |
-| A8 | 0.77 |
+| A8 | 0.78 |
 | A9 | 0.71 |
-| CLK | 6.05 |
+| CLK | 6.08 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 252.8 | 146.8 | 17.9 |
-| CLK -> X | fall | 315.3 | 78.1 | 47.1 |
-| A0 -> X | rise | 266.8 | 142.2 | 21.1 |
+| CLK -> X | rise | 252.9 | 144.8 | 18.0 |
+| CLK -> X | fall | 317.6 | 75.5 | 47.0 |
+| A0 -> X | rise | 267.4 | 142.1 | 21.1 |
 
-Constraints to CLK rise (A0): hold_fall 223.3 ps, setup_fall — ps, setup_rise -24.6 ps
+Constraints to CLK rise (A0): hold_fall 191.1 ps, setup_fall — ps, setup_rise -24.6 ps
 
-Leakage (nW): !CLK 0.072, CLK & !X 0.148, CLK & X 0.047
+Leakage (nW): !CLK 0.072, CLK & !X 0.149, CLK & X 0.047
 
-Clock cost: CLK pin 6.08 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.0 fJ + cell 92.2 fJ; idle cycle: driver 39.2 fJ + cell 19.2 fJ
+Clock cost: CLK pin 6.07 fF (footer 1.05 fF, keeper_control 2.18 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.2 fJ + cell 92.2 fJ; idle cycle: driver 39.3 fJ + cell 19.0 fJ
 
-Evaluate delay 247.2 ps, precharge delay 421.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 245.3 ps, precharge delay 421.0 ps (function bench, 5 fF, kit clock driver).
 

@@ -12,27 +12,27 @@ Devices (schematic): MPPRE pfet_01v8 0.42/0.15, MNE0 nfet_01v8 0.42/0.15, MNE1 n
 |---|---|
 | A0 | 0.72 |
 | A1 | 0.71 |
-| A2 | 0.77 |
+| A2 | 0.78 |
 | A3 | 0.71 |
-| A4 | 0.77 |
+| A4 | 0.78 |
 | A5 | 0.71 |
 | A6 | 0.78 |
 | A7 | 0.70 |
-| CLK | 6.07 |
+| CLK | 6.08 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| CLK -> X | rise | 191.8 | 147.1 | 13.5 |
-| CLK -> X | fall | 242.8 | 65.9 | 35.1 |
-| A0 -> X | rise | 231.5 | 138.7 | 19.9 |
+| CLK -> X | rise | 193.2 | 142.5 | 13.8 |
+| CLK -> X | fall | 243.6 | 63.0 | 35.0 |
+| A0 -> X | rise | 231.5 | 138.6 | 19.9 |
 
-Constraints to CLK rise (A0): hold_fall 170.2 ps, setup_fall — ps, setup_rise -8.3 ps
+Constraints to CLK rise (A0): hold_fall 146.2 ps, setup_fall — ps, setup_rise -10.5 ps
 
 Leakage (nW): !CLK 0.046, CLK & !X 0.055, CLK & X 0.047
 
-Clock cost: CLK pin 6.08 fF (footer 1.05 fF, keeper_control 2.19 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.1 fJ + cell 71.9 fJ; idle cycle: driver 39.2 fJ + cell 17.9 fJ
+Clock cost: CLK pin 6.07 fF (footer 1.04 fF, keeper_control 2.18 fF, precharge 0.45 fF); energy per active cycle: CLK driver 38.3 fJ + cell 71.9 fJ; idle cycle: driver 39.3 fJ + cell 17.8 fJ
 
-Evaluate delay 191.6 ps, precharge delay 287.2 ps (function bench, 5 fF, kit clock driver).
+Evaluate delay 189.6 ps, precharge delay 286.7 ps (function bench, 5 fF, kit clock driver).
 

@@ -16,8 +16,8 @@ Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> Y | rise | 100.2 | 83.1 | 4.7 |
-| A -> Y | fall | 59.1 | 41.9 | -0.6 |
+| A -> Y | rise | 100.7 | 81.7 | 4.7 |
+| A -> Y | fall | 59.6 | 40.5 | -0.6 |
 
 Leakage (nW): !A 0.003, A 0.006
 

@@ -10,14 +10,14 @@ Devices (schematic): MN0 nfet_01v8 0.42/0.15, MN1 nfet_01v8 0.42/0.15, MN2 nfet_
 
 | pin | C (fF) |
 |---|---|
-| A | 6.40 |
+| A | 6.38 |
 
 Timing at 80 ps input slew, 4 fF load:
 
 | arc | output edge | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|
-| A -> Y | rise | 60.6 | 36.5 | 15.6 |
-| A -> Y | fall | 33.4 | 25.0 | -4.8 |
+| A -> Y | rise | 60.9 | 34.0 | 15.5 |
+| A -> Y | fall | 33.8 | 23.0 | -4.9 |
 
 Leakage (nW): !A 0.013, A 0.023
 
