@@ -2,12 +2,14 @@
 
 A sky130 circuit costs ngspice about 0.7 MB of memory per device instance
 (every instance of a kit device sub-circuit carries its own binned model
-cards; measured: dcvs_xor3_1 Liberty deck, 5520 devices, 4.0 GB peak;
-dom_or4_1, 1150 devices, 0.92 GB).  Liberty decks of the clocked cells need
-4 GB each while most other runs need under 1 GB, so a fixed process count
-either leaves cores idle or lets the kernel kill a run.  Every ngspice run of
-fustr.char therefore asks this gate first, with its estimated peak memory
-(`estimate_mb`), and starts only when that memory and a core are free.
+cards; measured before issue 13, when a Liberty deck held every table point
+as an instance: dcvs_xor3_1, 5520 devices, 4.0 GB peak).  Every run now holds
+one cell instance (fustr.char.batch, benches): measured peaks about 110 MB
+(reports/char_cost.md).  Every ngspice run of fustr.char still asks this gate
+first, with its estimated peak memory (`estimate_mb`), and starts only when
+that memory and a core of the process's affinity mask are free: two
+characterisations at once (both rows in CI), or one beside other work, never
+start more runs than the cores allow nor more memory than is available.
 
 The gate is a small ledger file (build/.ngspice-gate.json) under an flock, so
 two characterisation runs at once (both rows in CI) share one budget.  A run

@@ -80,9 +80,9 @@ requires a test to fail; a mutation whose text is not in its file exactly once, 
 collection, is an error, not a catch. It prints `gates: N; mutations caught M/M`. The format is
 in `tests/mutations/README.md`.
 
-Measured (2026-12-17, this machine, `taskset -c 0,1 python3 tests/mutate.py -j 2`): 101 gates
-(sign-off 20, retargeter 30, retargeter verdicts 8, characterisation 19, blocks 24), 277 mutations
-caught 277/277 (always-pass 207/207, one-step 70/70) in 197 s on 2 cores.
+Measured (2026-12-17, this machine, commit 8fd0074, `python3 tests/mutate.py -j 8`): 107 gates,
+295 mutations caught 295/295 (always-pass 220/220, one-step 75/75) in 45 s on 8 workers. (Before
+issue 13, on 2 cores: 101 gates, 277/277 in 197 s.)
 
 ## The unmet list (`python3 -m fustr.unmet`)
 
@@ -194,6 +194,10 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `rules/sky130_drawing.yaml` | drawing values used by the generators, each with its kit rule |
 | `fustr/char/` | characterisation: extraction, benches, Liberty, Verilog, OpenSTA, reports |
 | `fustr/char/gate.py` | the machine-wide memory/core gate every ngspice run passes (scheduling only) |
+| `fustr/char/models.py` | the corner's model library as the decks load it (continuous models, the 1.8 V fets), written at run time |
+| `fustr/char/batch.py` | the points of a Liberty job in one ngspice process (`alter`), the refining pass, the reference path |
+| `fustr/char/cost.py` | the cost table (per job kind, cell, row), `reports/char_cost.md`, the CI comparison |
+| `fustr/char/libdiff.py`, `fustr/char/refcheck.py` | Liberty files entry by entry; the batch path against the reference |
 | `views/<row>/` | Liberty and Verilog views from our runs (committed) |
 | `reports/` | short committed Markdown reports |
 | `build/` | everything generated (git-ignored) |
@@ -411,25 +415,32 @@ ratio, checks) and the retargeting time of the library and of synthetic 10x/100x
 
 ## CI timing
 
-Clean clone of commit 01fe99a (issue 21: every verdict of the retargeter is true), `CI=true bash
-.ci/run` with an empty HOME, this machine (8 cores, 23 GiB), 2026-12-17: **rc 0, total 3288 s
-(55 min)**, inside the user's 60-minute budget on 8 cores; CPU time of all stages 15 842 s, so on
-2 cores at least 7 921 s (132 min): a row of the unmet list, which CI prints last.
+Clean clones of commit 8fd0074 (issue 13: characterisation at a sixth of its cost), `CI=true bash
+.ci/run` with an empty HOME, this machine (8 cores, 23 GiB), 2026-12-17, one after the other on an
+otherwise idle machine:
 
-| stage | s (01fe99a) | s (e747124) |
-|---|---|---|
-| deps | 3 | 2 |
-| hd272 cells + arrays + checks | 38 | 21 |
-| hd238 retarget (verification with Magic, KLayout deck, LVS) + sign-off | 81 | 41 |
-| kit corpus subset: 76 kit cells to hd272 and hd238, verified (deck and the sources' contexts included) | 78 | 40 |
-| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 7 | 4 |
-| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 1954 | 1212 |
-| committed Liberty unchanged | 0 | 0 |
-| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 290 | 176 |
-| mutation check (101 gates, 277 mutations; 86 / 236 before) | 68 | 34 |
-| make test (564 tests; 504 before) | 770 | 474 |
-| CPU time of all stages (user + system) | 15842 | 10066 |
+- all 8 cores: **rc 0, total 1210 s (20 min)**, CPU time of all stages 4 794 s;
+- `taskset -c 0,1` (2 cores): **rc 0, total 2721 s (45 min)**, CPU time of all stages 4 846 s.
 
-The Liberty is unchanged by this commit ("committed Liberty unchanged" passes); the stage times
-follow the host's load: stages this commit does not touch (hd272 cells, characterisation, blocks)
-ran 1.6-1.8 times longer than on the e747124 run. Characterisation is most of the CPU time (issue 13).
+Both are inside the user's 60 minutes and the issue-13 targets (30 min on 8 cores, 60 min on 2).
+The characterisation took 2 160 CPU s (8 cores) and 2 149 CPU s (2 cores) for both rows, over the
+2 000 s target: a row of the unmet list, which CI prints last.
+
+| stage | s, 8 cores (8fd0074) | s, 2 cores (8fd0074) | s, 8 cores (01fe99a, before issue 13) |
+|---|---|---|---|
+| deps | 1 | 3 | 3 |
+| hd272 cells + arrays + checks | 27 | 44 | 38 |
+| hd238 retarget (verification with Magic, KLayout deck, LVS) + sign-off | 52 | 217 | 81 |
+| kit corpus subset: 76 kit cells to hd272 and hd238, verified | 48 | 144 | 78 |
+| LEF regenerate + LEF-vs-layout, committed LEF unchanged | 4 | 11 | 7 |
+| char hd272 + hd238 side by side (ngspice, Liberty, STA, recheck) | 379 | 1356 | 1954 |
+| committed Liberty unchanged | 1 | 0 | 0 |
+| char cost table vs reports/char_cost.md (deterministic columns) | 0 | 0 | — |
+| blocks hd272 + hd238 side by side (ORFS, DRC, LVS, STA, Icarus vs extracted) | 165 | 349 | 290 |
+| mutation check (107 gates, 295 mutations; 101 / 277 before) | 38 | 130 | 68 |
+| make test (597 tests; 564 before) | 495 | 467 | 770 |
+| total | 1210 | 2721 | 3288 |
+| CPU time of all stages (user + system) | 4794 | 4846 | 15842 |
+
+`make test` runs its tests one after the other (pytest, one process): it takes as long on 2 cores
+as on 8 and is the longest stage after characterisation on 8 cores.

@@ -19,40 +19,40 @@ What blocks a failing block, and the fixes measured: reports/blocks_issues.md.
 
 | block | row | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation | wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns | Icarus vs extracted | ORFS s | checks s | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| or64 | hd272 | unmet | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2633 | 0 | 0 | 0 | match | ok | 0.962, 0.169 / -0.101, -0.118 | 19/19 cycles agree | 50 | 52 | 2026-12-17 05:53 UTC |
-| allcells | hd272 | unmet | 1 buf_2, 1 clkinv_2, 1 dcvs_and2_1, 1 dcvs_mux2_1, 1 dcvs_xor2_1, 1 dcvs_xor3_1, 549 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkb_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 87 fill_1, 77 fill_2, 548 fill_4, 1 inv_1, 1 inv_4, 77 tap, 1 tiehi, 1 tielo | 1 clkbuf_2, 23 diode_2, 1 inv_1 | 449.2 | 6241.0 | 7.2 % | 2986 | 0 | 0 | 0 | match | ok | 1.369, 0.006 / 0.943, -0.344 | - | 54 | 34 | 2026-12-17 05:53 UTC |
-| or64_hs | hd238 | unmet | 1 buf_2, 4 dom_or16_1, 1 dom_or4_1, 61 fill_1, 16 fill_2, 1302 fill_4, 85 tap | - | 222.2 | 6025.8 | 3.7 % | 2614 | 0 | 0 | 0 | match | ok | 1.639, 0.117 / 1.438, -0.136 | 19/19 cycles agree | 44 | 53 | 2026-12-17 05:53 UTC |
-| allcells_hs | hd238 | unmet | 1 buf_2, 1 clkinv_2, 650 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 60 fill_1, 16 fill_2, 649 fill_4, 1 inv_1, 1 inv_4, 85 tap, 1 tiehi, 1 tielo | - | 236.5 | 6025.8 | 3.9 % | 1835 | 0 | 0 | 0 | match | ok | 1.445, 0.073 / 1.132, -0.198 | - | 42 | 35 | 2026-12-17 05:53 UTC |
+| or64 | hd272 | unmet | 4 dom_or16_1, 81 fill_1, 63 fill_2, 1138 fill_4, 77 tap | 1 clkbuf_2, 21 diode_2, 1 or4_1 | 286.5 | 6241.0 | 4.6 % | 2633 | 0 | 0 | 0 | match | ok | 0.962, 0.180 / -0.102, -0.106 | 19/19 cycles agree | 52 | 50 | 2026-12-17 17:45 UTC |
+| allcells | hd272 | unmet | 1 buf_2, 1 clkinv_2, 1 dcvs_and2_1, 1 dcvs_mux2_1, 1 dcvs_xor2_1, 1 dcvs_xor3_1, 549 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkb_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 87 fill_1, 77 fill_2, 548 fill_4, 1 inv_1, 1 inv_4, 77 tap, 1 tiehi, 1 tielo | 1 clkbuf_2, 23 diode_2, 1 inv_1 | 449.2 | 6241.0 | 7.2 % | 2986 | 0 | 0 | 0 | match | ok | 1.368, 0.032 / 0.943, -0.347 | - | 58 | 36 | 2026-12-17 17:45 UTC |
+| or64_hs | hd238 | unmet | 1 buf_2, 4 dom_or16_1, 1 dom_or4_1, 61 fill_1, 16 fill_2, 1302 fill_4, 85 tap | - | 222.2 | 6025.8 | 3.7 % | 2614 | 0 | 0 | 0 | match | ok | 1.638, 0.153 / 1.436, -0.125 | 19/19 cycles agree | 43 | 53 | 2026-12-17 17:45 UTC |
+| allcells_hs | hd238 | unmet | 1 buf_2, 1 clkinv_2, 650 decap, 1 dom_or16_1, 1 dom_or4_1, 1 dom_or8_1, 1 domkc_or16_1, 1 domkc_or8_1, 60 fill_1, 16 fill_2, 649 fill_4, 1 inv_1, 1 inv_4, 85 tap, 1 tiehi, 1 tielo | - | 236.5 | 6025.8 | 3.9 % | 1835 | 0 | 0 | 0 | match | ok | 1.443, 0.109 / 1.129, -0.189 | - | 44 | 36 | 2026-12-17 17:45 UTC |
 
 or64:
 
-- unmet: block or64 setup slack at ss: -0.1014 ns (goal >= 0 ns)
-- unmet: block or64 hold slack at ss: -0.1176 ns (goal >= 0 ns)
+- unmet: block or64 setup slack at ss: -0.1024 ns (goal >= 0 ns)
+- unmet: block or64 hold slack at ss: -0.1064 ns (goal >= 0 ns)
 - timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
 - timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> X, worst hold path A[6] -> dom0
 
 allcells:
 
-- unmet: block allcells hold slack at ss: -0.3444 ns (goal >= 0 ns)
-- timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> Y[2], worst hold path A[39] -> domkc_or16_1
-- timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> Y[2], worst hold path A[18] -> dom_or16_1
+- unmet: block allcells hold slack at ss: -0.3468 ns (goal >= 0 ns)
+- timing tt (fustr_hd__tt_025C_1v80.lib): worst setup path CLK -> Y[2], worst hold path A[18] -> dom_or16_1
+- timing ss (fustr_hd__ss_100C_1v60.lib): worst setup path CLK -> Y[2], worst hold path A[39] -> domkc_or16_1
 
 or64_hs:
 
-- unmet: block or64_hs hold slack at ss: -0.1356 ns (goal >= 0 ns)
+- unmet: block or64_hs hold slack at ss: -0.1252 ns (goal >= 0 ns)
 - timing tt (fustr_hs__tt_025C_1v80.lib): worst setup path CLK -> X, worst hold path A[48] -> dom3
 - timing ss (fustr_hs__ss_100C_1v60.lib): worst setup path CLK -> X, worst hold path A[48] -> dom3
 
 allcells_hs:
 
-- unmet: block allcells_hs hold slack at ss: -0.1984 ns (goal >= 0 ns)
+- unmet: block allcells_hs hold slack at ss: -0.1886 ns (goal >= 0 ns)
 - timing tt (fustr_hs__tt_025C_1v80.lib): worst setup path CLK -> Y[2], worst hold path A[15] -> dom_or16_1
 - timing ss (fustr_hs__ss_100C_1v60.lib): worst setup path CLK -> Y[2], worst hold path A[15] -> dom_or16_1
 
-- hd238 views (cell sign-off, LEF, Liberty, platform): 51 s
-- hd272 views (cell sign-off, LEF, Liberty, platform): 53 s
-- allcells_hs (ORFS + checks): 77 s
-- allcells (ORFS + checks): 88 s
-- or64_hs (ORFS + checks): 98 s
-- or64 (ORFS + checks): 102 s
-- this run (or64 allcells or64_hs allcells_hs): 155 s
+- hd238 views (cell sign-off, LEF, Liberty, platform): 61 s
+- hd272 views (cell sign-off, LEF, Liberty, platform): 63 s
+- allcells_hs (ORFS + checks): 80 s
+- or64_hs (ORFS + checks): 96 s
+- allcells (ORFS + checks): 94 s
+- or64 (ORFS + checks): 101 s
+- this run (or64 allcells or64_hs allcells_hs): 164 s
