@@ -152,10 +152,11 @@ def _widen(c):
     c.W += 1                                        # the written cell one grid step wider
 
 
-def test_a_cell_one_grid_step_off_the_sites_is_failed(tmp_path):
+def test_a_cell_one_grid_step_off_the_sites_is_failed(tmp_path, plant):
     ok = retarget_file(HD_INV, tmp_path / "a", rt=RT, dst_row="hd238", verify=False)
     assert ok.outcome == "unverified" and not ok.errors and Path(ok.out).parent == (tmp_path / "a").resolve()
-    bad = retarget_file(HD_INV, tmp_path / "b", rt=RT, dst_row="hd238", verify=False, drop=_widen)
+    with plant(_widen):
+        bad = retarget_file(HD_INV, tmp_path / "b", rt=RT, dst_row="hd238", verify=False)
     assert bad.outcome == "failed" and not bad.fitted and "not a whole number" in bad.reason
     assert Path(bad.out).parent.name == "failed" and not (tmp_path / "b" / Path(bad.out).name).exists()
 

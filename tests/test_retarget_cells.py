@@ -1,6 +1,7 @@
 """Retargeted real cells (issue 3): sign-off, idempotence, nothing lost, and
 planted faults.  Sources are drawn by the generators into a pytest tmp folder;
 the xschem netlists are made there too.  Nothing here is committed."""
+import contextlib
 import copy
 import shutil
 from pathlib import Path
@@ -31,15 +32,16 @@ def src(tmp_path_factory):
     return b
 
 
-def _target(src, tmp, cells, rules_path=None, drop=None):
+def _target(src, tmp, cells, rules_path=None, drop=None, plant=None):
     b = tmp / "hd238"
     d = signoff.dirs(b)
     for f in (src / "sch").glob("*.spice"):
         shutil.copy(f, d["sch"] / f.name)
     res = {}
     for c in cells:
-        res[c] = retarget_file(src / "mag" / f"fustr_hd__{c}.mag", d["mag"], rules_path,
-                               drop=drop if c != "tap" else None, deck=False)
+        fault = drop if c != "tap" else None
+        with (plant(fault) if fault else contextlib.nullcontext()):
+            res[c] = retarget_file(src / "mag" / f"fustr_hd__{c}.mag", d["mag"], rules_path, deck=False)
     deck_results(list(res.values()), tmp / "deck")        # one KLayout deck run for the cells
     for c in cells:
         if res[c].out:
@@ -166,7 +168,7 @@ def _drop_vpwr_source_contact(c):
     assert len(c.shapes) < n, "no VPWR source contact to drop"
 
 
-def test_dropped_body_contact_makes_lvs_fail(src, tmp_path):
+def test_dropped_body_contact_makes_lvs_fail(src, tmp_path, plant):
     cell, drop = BODY, _drop_ntap_contact
     probe = None
     if (src / "mag" / f"fustr_hd__{BODY}.mag").exists():
@@ -176,7 +178,7 @@ def test_dropped_body_contact_makes_lvs_fail(src, tmp_path):
     b, res = _target(src, tmp_path, ["tap", cell])
     ok, msg = _lvs(b, cell)
     assert ok, (cell, msg)                    # intact: match
-    b2, res2 = _target(src, tmp_path / "fault", ["tap", cell], drop=drop)
+    b2, res2 = _target(src, tmp_path / "fault", ["tap", cell], drop=drop, plant=plant)
     # written, but the retargeter's own verification finds it (never 'fitted')
     assert res2[cell].outcome == "failed" and res2[cell].out, res2[cell].outcome
     ok, msg = _lvs(b2, cell)

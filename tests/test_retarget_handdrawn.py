@@ -8,6 +8,7 @@ cell caught by its verification.
 Every verified retarget of the module runs once, side by side (one Magic or
 netgen process per thread), in the `runs` fixture; the tests read the results.
 """
+import contextlib
 import concurrent.futures
 import os
 import re
@@ -198,7 +199,7 @@ def _jobs():
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, plant):
     """Every verified retarget of the module: key -> Result (or the
     exception it raised)."""
     base = tmp_path_factory.mktemp("handdrawn")
@@ -209,8 +210,10 @@ def runs(tmp_path_factory):
         key, kw = item
         d = base / "_".join(key)
         try:
-            return key, (d, retarget_file(src(kw["case"]), d, dst_row=kw["dst_row"], drop=kw.get("drop"),
-                                          workdir=d / "verify", tapdir=taps, deck=False))
+            fault = kw.get("drop")
+            with (plant(fault) if fault else contextlib.nullcontext()):
+                return key, (d, retarget_file(src(kw["case"]), d, dst_row=kw["dst_row"],
+                                              workdir=d / "verify", tapdir=taps, deck=False))
         except Exception as e:          # kept for the test that reads it
             return key, (d, e)
     # the tap cells first (drawn and retargeted once, under a lock)

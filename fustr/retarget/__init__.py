@@ -446,7 +446,7 @@ OUTCOMES = ("fitted", "unfit", "refused", "failed", "unchanged")
 
 
 def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
-                  rt=None, drop=None, prefix=None, verify=True, workdir=None, tapdir=None,
+                  rt=None, prefix=None, verify=True, workdir=None, tapdir=None,
                   ref=None, deck=True, tap=None) -> Result:
     """Retarget one .mag file.  One outcome (Result.outcome):
       fitted    written to <outdir>/<name>.mag and verified (Magic drc(full) 0
@@ -470,7 +470,6 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
     checked between copies of it, a result of another row between copies of
     it retargeted to that row; default: our tap, drawn to the source's rail
     widths for the source's row (verify.context_tap).
-    `drop`: planted-fault hook (a callable editing the compacted cell);
     `ref`: the source's verification reference when already made
     (fustr.retarget.verify.source_reference); deck=False: the KLayout deck
     is left to `deck_results` over a batch (outcome 'unverified' till then).
@@ -514,8 +513,6 @@ def retarget_file(src, outdir, rules_path=None, src_row=None, dst_row="hd238",
         res.outcome, res.reason = "refused", str(e)
         res.seconds = time.time() - t0
         return res
-    if drop:
-        drop(new)
     new.name = res.name
     new.props = [(k, dst_t["site"]["name"] if k == "LEFsite" else v) for k, v in new.props]
     skipped = []
