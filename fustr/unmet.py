@@ -3,12 +3,12 @@
 Two sources, one table:
 
 - `unmet.yaml` (committed, at the top of the checkout): every row, cell, corner
-  and planted fault of the user's brief (../shared/spec/REQUIREMENTS.md) that
-  is not built yet, each with where the brief asks for it;
+  and planted fault of the specification (../shared/spec/REQUIREMENTS.md)
+  that is not built yet, each with where the specification asks for it;
 - records the stages write while they run (`record(source, rows)` ->
   build/unmet/<source>.json): every figure a stage measured and did not meet
   (a block's negative slack, a cell that does not fit the row, CI over the
-  user's time budget), each row naming the target, its goal, the measured
+  specification's time budget), each row naming the target, its goal, the measured
   value and where it was measured.  A stage that measured everything and met
   it records an empty list, which clears its old rows.
 
@@ -54,11 +54,11 @@ def record(source: str, rows: list[dict], records: Path = RECORDS) -> Path:
 
 
 def brief(path: Path = BRIEF) -> list[dict]:
-    """The brief's items not built yet (unmet.yaml)."""
+    """The specification's items not built yet (unmet.yaml)."""
     try:
         data = yaml.safe_load(path.read_text())
     except FileNotFoundError:
-        raise UnmetError(f"{path}: missing (the brief's items not built)") from None
+        raise UnmetError(f"{path}: missing (the specification's items not built)") from None
     except yaml.YAMLError as e:
         raise UnmetError(f"{path}: not YAML: {e}") from None
     rows = (data or {}).get("not_built")
@@ -79,7 +79,7 @@ def collect(path: Path = BRIEF, records: Path = RECORDS) -> list[dict]:
 
 
 def budget(path: Path = BRIEF) -> dict:
-    """The user's CI budget (unmet.yaml `ci_budget`: seconds, and the fewest cores it must hold on)."""
+    """The specification's CI budget (unmet.yaml `ci_budget`: seconds, and the fewest cores it must hold on)."""
     b = (yaml.safe_load(path.read_text()) or {}).get("ci_budget") or {}
     try:
         return {"seconds": float(b["seconds"]), "cores": int(b["cores"])}
@@ -125,7 +125,7 @@ def ci_fast_rows(wall: float, cpu: float, cores: int, b: dict) -> list[dict]:
 
 def table(rows) -> str:
     if not rows:
-        return "Unmet list: empty (every figure met, every item of the brief built)."
+        return "Unmet list: empty (every figure met, every item of the specification built)."
     md = [f"Unmet list: {len(rows)} row(s)", "",
           "| target | goal | measured | where | source |", "|---|---|---|---|---|"]
     md += [f"| {r['target']} | {r['goal']} | {r['measured']} | {r['where']} | {r['source']} |" for r in rows]

@@ -316,7 +316,7 @@ def test_unmet_missing_source_is_an_error(tmp_path):
 
 def test_unmet_ci_budget():
     b = unmet.budget()
-    assert b == {"seconds": 3600.0, "cores": 2}            # the brief: 60 minutes; the guide: 2 cores
+    assert b == {"seconds": 3600.0, "cores": 2}            # the specification: 60 minutes; the guide: 2 cores
     assert unmet.ci_rows(3600, 7200, 8, b) == []
     rows = unmet.ci_rows(3601, 7202, 8, b)
     assert [r["target"] for r in rows] == ["CI wall time (8 cores)", "CI on 2 cores"]

@@ -86,8 +86,8 @@ issue 13, on 2 cores: 101 gates, 277/277 in 197 s.)
 
 ## The unmet list (`python3 -m fustr.unmet`)
 
-One table of every figure not met and every item of the brief not built: `unmet.yaml` holds the
-brief's items not built yet (the 3.33 um row, Monte Carlo, the -40..125 C sweep) and the user's CI
+One table of every figure not met and every item of the specification not built: `unmet.yaml` holds
+the specification's items not built yet (the 3.33 um row, Monte Carlo, the -40..125 C sweep) and the specification's CI
 budget (3600 s, on 2 cores); the stages record what they measured and did not meet in
 `build/unmet/<source>.json` (`fustr.unmet.record`): `make hd238` every cell that does not fit,
 the blocks every negative setup or hold slack (the block's result is then `unmet`, not `pass`),
@@ -180,7 +180,7 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `fustr/magio.py` | .mag reader/writer (errors name file and line) |
 | `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
 | `fustr/flow.py` | the `make` flow and its report; the verdicts of a cell, an array and a run (`cell_faults`, `array_faults`, `run_faults`) |
-| `fustr/unmet.py`, `unmet.yaml` | the one list of what is not met or not built; the brief's items not built and the CI budget |
+| `fustr/unmet.py`, `unmet.yaml` | the one list of what is not met or not built; the specification's items not built and the CI budget |
 | `tests/mutate.py`, `tests/mutations/` | the mutation check (`make mutants`): every gate and the mutations its tests must catch |
 | `tests/fixtures/` | inputs from elsewhere: recorded tool output (netgen) for the gate tests |
 | `fustr/retarget/` | the retargeter: .mag + `rules/sky130.yaml` -> another row (`fustr retarget`, `python3 -m fustr.retarget`): `read`, `constraints`, `solve`, `implants`, `write`, `verify`; `corpus` (the kit corpus, `make corpus`) |
@@ -422,7 +422,7 @@ otherwise idle machine:
 - all 8 cores: **rc 0, total 1210 s (20 min)**, CPU time of all stages 4 794 s;
 - `taskset -c 0,1` (2 cores): **rc 0, total 2721 s (45 min)**, CPU time of all stages 4 846 s.
 
-Both are inside the user's 60 minutes and the issue-13 targets (30 min on 8 cores, 60 min on 2).
+Both are inside the specification's 60 minutes and the issue-13 targets (30 min on 8 cores, 60 min on 2).
 The characterisation took 2 160 CPU s (8 cores) and 2 149 CPU s (2 cores) for both rows, over the
 2 000 s target: a row of the unmet list, which CI prints last.
 
