@@ -43,11 +43,23 @@ def entries(text: str) -> dict:
                     out[("/".join(p), sub["name"])] = nums(vals[0])
             else:
                 walk(sub, p)
-    lib = parse(text)["groups"][0]
+    top = parse(text)["groups"]
+    if not top or top[0]["name"] != "library":
+        raise ValueError("no library group")
+    lib = top[0]
+    if not any(cg["name"] == "cell" for cg in lib["groups"]):
+        raise ValueError("library group without a cell")
     for cg in lib["groups"]:
         if cg["name"] == "cell":
             walk(cg, [_key(cg)])
     return out
+
+
+def keep_worst(worst: dict, typ: str, cand: tuple):
+    """worst[typ] becomes cand = (relative, absolute, where) when cand's
+    relative difference is the larger (the first one kept on a tie)."""
+    if typ not in worst or cand[0] > worst[typ][0]:
+        worst[typ] = cand
 
 
 def diff(new: dict, ref: dict) -> tuple[dict, list]:
@@ -65,9 +77,7 @@ def diff(new: dict, ref: dict) -> tuple[dict, list]:
         for i, (x, y) in enumerate(zip(a, b)):
             ab = abs(x - y)
             rel = ab / abs(y) if y else (0.0 if x == y else float("inf"))
-            w = worst.get(k[1])
-            if w is None or rel > w[0]:
-                worst[k[1]] = (rel, ab, f"{k[0]} [{i}]: {x:g} vs {y:g}")
+            keep_worst(worst, k[1], (rel, ab, f"{k[0]} [{i}]: {x:g} vs {y:g}"))
     return worst, only
 
 
@@ -105,8 +115,7 @@ def against_rev(rev: str, files) -> tuple[dict, list]:
             raise RuntimeError(f"git show {rev}:{rel}: {r.stderr.strip()}")
         w, o = diff(entries(Path(f).read_text()), entries(r.stdout))
         for t, v in w.items():
-            if t not in worst or v[0] > worst[t][0]:
-                worst[t] = (v[0], v[1], f"{rel.name}: {v[2]}")
+            keep_worst(worst, t, (v[0], v[1], f"{rel.name}: {v[2]}"))
         only += [f"{rel.name}: {x}" for x in o]
     return worst, only
 
@@ -117,7 +126,14 @@ def main(argv=None):
     ap.add_argument("ref")
     ap.add_argument("--limit", type=float, default=None)
     a = ap.parse_args(argv)
-    w, only = diff(entries(Path(a.new).read_text()), entries(Path(a.ref).read_text()))
+    got = []
+    for f in (a.new, a.ref):
+        try:
+            got.append(entries(Path(f).read_text()))
+        except (OSError, ValueError) as e:
+            print(f"fustr.char.libdiff: {f}: {e}", file=sys.stderr)
+            return 2
+    w, only = diff(*got)
     print("| entry type | largest relative difference | absolute | where |")
     print("|---|---|---|---|")
     for t, (rel, ab, where) in sorted(w.items()):

@@ -20,7 +20,6 @@ from .row import Row, bench
 
 def cell_entries(row, cell, corner, r):
     r = dict(r)
-    r.pop("_runs", None)
     r.pop("_costs", None)
     name = f"{row.prefix}__{bench()['corners'][corner]['liberty']}"
     return libdiff.entries(liberty.write(name, corner, {cell: r}, {cell: row.area(cell)}, row.full))
@@ -34,10 +33,15 @@ def main(argv=None):
     ap.add_argument("--against", help="a Liberty file to set beside them")
     a = ap.parse_args(argv)
     row = Row.load(a.row)
-    other = libdiff.entries(Path(a.against).read_text()) if a.against else {}
+    cells = row.built_cells(a.cells)          # an unknown or unbuilt cell exits with its name
+    try:
+        other = libdiff.entries(Path(a.against).read_text()) if a.against else {}
+    except (OSError, ValueError) as e:
+        print(f"fustr.char.refcheck: {a.against}: {e}", file=sys.stderr)
+        return 2
     print(f"| cell | entry type | batch vs reference | {'given file vs reference' if a.against else ''} |")
     print("|---|---|---|---|")
-    for cell in a.cells:
+    for cell in cells:
         rec = extract(row, cell)
         wd = row.build / "refcheck" / a.corner / cell
         vbk = None
