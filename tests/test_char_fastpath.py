@@ -15,9 +15,10 @@ from pathlib import Path
 import pytest
 import yaml
 
-from fustr.char import libdiff, liberty
+from fustr.char import libdiff
 from fustr.char.extract import extract
 from fustr.char.libchar import Char
+from fustr.char.refcheck import cell_entries
 from fustr.char.row import Row, bench
 from fustr.layout import ROOT
 
@@ -27,25 +28,19 @@ CELL, CORNER = "inv_1", "tt"
 SCRIPT = r"""
 import json, sys
 from pathlib import Path
-from fustr.char import libdiff, liberty
 from fustr.char.extract import extract
 from fustr.char.libchar import Char
+from fustr.char.refcheck import cell_entries
 from fustr.char.row import Row
 row = Row.load("hd272", sys.argv[1])
 cell, corner, wd = sys.argv[2], sys.argv[3], Path(sys.argv[4])
-rec = extract(row, cell)
-r = Char(corner, cell, rec).characterise(wd)
-r.pop("_runs"); r.pop("_costs")
-text = liberty.write("x__" + corner, corner, {cell: r}, {cell: row.area(cell)}, row.full)
-print(json.dumps([[k[0], k[1], v] for k, v in libdiff.entries(text).items()]))
+r = Char(corner, cell, extract(row, cell)).characterise(wd)
+print(json.dumps([[k[0], k[1], v] for k, v in cell_entries(row, cell, corner, r).items()]))
 """
 
 
 def entries_of(r, cell):
-    r = dict(r)
-    r.pop("_runs", None)
-    r.pop("_costs", None)
-    return libdiff.entries(liberty.write("x__" + CORNER, CORNER, {cell: r}, {cell: ROW.area(cell)}, ROW.full))
+    return cell_entries(ROW, cell, CORNER, r)
 
 
 @pytest.fixture(scope="module")

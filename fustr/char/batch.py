@@ -20,12 +20,12 @@ that holds every point.
 from __future__ import annotations
 
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cellinfo as ci
-from .row import bench, pdk
-from .spice import Deck, breakpoints, fmt, ngspice, reached, spiceinit, thin
+from .row import bench
+from .spice import Deck, bp_points, breakpoints, clean_pwl, fmt, ngspice, pwl_body, reached, spiceinit
 from .stim import Wave, place
 
 TAG = "p"          # the one instance of a batch circuit
@@ -54,16 +54,11 @@ def pwl_points(w, vdd):
         pts = w.pwl()
     else:
         pts = [(0.0, w * vdd if isinstance(w, int) else float(w))]
-    clean = []
-    for t, v in pts:                     # as Deck.pwl: strictly increasing times
-        if clean and t <= clean[-1][0]:
-            t = clean[-1][0] + 1e-15
-        clean.append((t, v))
-    return clean
+    return clean_pwl(pts)
 
 
 def vec(pts):
-    return "[ " + " ".join(f"{t:.15g} {fmt(v)}" for t, v in pts) + " ]"
+    return f"[ {pwl_body(pts)} ]"
 
 
 class Bundle:
@@ -125,7 +120,7 @@ def run(wd: Path, tag: str, corner: str, rec: dict, cell: str, points: list[Poin
     if not refine:
         B, res = _run(wd, tag, corner, rec, cell, points, vbk, options, max_step, timeout, None)
         return B, [res]
-    B1, r1 = _run(wd, tag + "_c", corner, rec, cell, points, vbk, options, max_step, timeout, None)
+    _, r1 = _run(wd, tag + "_c", corner, rec, cell, points, vbk, options, max_step, timeout, None)
     vdd = float(cfg["corners"][corner]["vdd"])
     frac = cfg["refine_frac"]
     bps = []
@@ -169,9 +164,7 @@ def _run(wd, tag, corner, rec, cell, points, vbk, options, max_step, timeout, bp
         for o in outs:
             ctl.append(f"alter c{TAG}_{o} = {fmt(p.load or 0.0)}".lower())
         if bps is not None:
-            # the same corners as spice.bp_source
-            pts = [(0.0, 0.0)] + [(t, 1e-3 * (j % 2)) for j, t in enumerate(thin(bps[k]), 1)]
-            ctl.append(f"alter @v{TAG}_bp[pwl] = [ " + " ".join(f"{t:.15g} {v:g}" for t, v in pts) + " ]")
+            ctl.append(f"alter @v{TAG}_bp[pwl] = {vec(bp_points(bps[k]))}")   # as spice.bp_source
         ctl += [f"tran {fmt(cfg['tran_step'])} {p.stop:.10g} 0 {ms:.3g}",
                 f"write {tag}_{k}.raw all", "rusage trantime", "destroy all"]
     ctl.append("rusage netloadtime netparsetime")

@@ -16,8 +16,6 @@ Benches (instances are independent; each has its own supplies):
 """
 from __future__ import annotations
 
-import json
-import time
 from pathlib import Path
 
 from .. import circuits as C
@@ -25,7 +23,7 @@ from . import cellinfo as ci
 from .extract import variant
 from .row import bench
 from .spice import Deck
-from .stim import Wave, place, full_ramp
+from .stim import Wave, place
 
 KIT_COUNTERPART = {"inv_1": "sky130_fd_sc_hd__inv_1", "inv_4": "sky130_fd_sc_hd__inv_4",
                    "clkinv_2": "sky130_fd_sc_hd__clkinv_2", "buf_2": "sky130_fd_sc_hd__buf_2",
@@ -101,6 +99,12 @@ def ung_bracket(pts):
     return None
 
 
+def cycle_drift(mins):
+    """Spread (V) of the per-cycle rail minima: the largest less the least;
+    None for no cycle."""
+    return (max(mins) - min(mins)) if mins else None
+
+
 def hold_settled(drift) -> bool:
     """Gate of the keeper-hold cycle count: the per-cycle rail minima after the
     first cycle spread by at most hold.max_cycle_drift (V); none (a single
@@ -123,8 +127,6 @@ class Session:
         self.sl = self.cfg["input_slew"]
         self.cks = self.cfg["clock"]["source_slew"]
         self.load = self.cfg["load"]
-        self.tstop = 0.0
-        self.analyses = []      # (fn(waves) -> result, key path)
         self.hold_only = corner not in self.cfg["liberty_corners"]
         self.vbk = None
         if dev and "vbk" in dev:
@@ -153,11 +155,9 @@ class Session:
                               "analyses": [], "hold": hold})
 
     def stop(self, t):
-        self.tstop = max(self.tstop, t)
         self.circuits[-1]["tstop"] = max(self.circuits[-1]["tstop"], t)
 
-    def later(self, fn, which="main"):
-        self.analyses.append((which, fn))
+    def later(self, fn):
         self.circuits[-1]["analyses"].append(fn)
 
     # -- benches -------------------------------------------------------------
@@ -410,14 +410,14 @@ class Session:
                     "out_max_long": W.extreme(f"v({n[o]})", t_long + Th / 2, tend, max)}
                 # the rail's minimum in each cycle after the first: they must agree
                 # (the cycle is periodic) or the count is too short to judge
-                mins = [W.extreme(f"v({n[rail]})", k * Th, (k + 1) * Th, min) for k in range(1, ncy)]
-                out[rail]["cycle_drift"] = (max(mins) - min(mins)) if mins else None
+                out[rail]["cycle_drift"] = cycle_drift(
+                    [W.extreme(f"v({n[rail]})", k * Th, (k + 1) * Th, min) for k in range(1, ncy)])
                 out[rail]["pass"] = (hold_ok(min(out[rail]["cycles_min"], out[rail]["long_min"]),
                                              max(out[rail]["out_max_cycles"], out[rail]["out_max_long"]),
                                              vdd)
                                      and hold_settled(out[rail]["cycle_drift"]))
             res[self.corner] = out
-        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("hold", {})), "hold")
+        self.later(lambda W, R: an(W, R.setdefault(cell, {}).setdefault("hold", {})))
 
     def clock_cap(self, cell, rec):
         """CLK pin capacitance with an ideal clock (inputs low), and the part of
@@ -630,8 +630,7 @@ class Session:
         from . import cost
         from .spice import run_circuits
         self.build()
-        R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "vbk": self.vbk,
-                       "circuits": [c["name"] for c in self.circuits if c["tstop"] > 0]}, "_costs": []}
+        R = {"_meta": {"corner": self.corner, "vdd": self.vdd, "vbk": self.vbk}, "_costs": []}
         step = self.cfg["tran_step"]
         k = 0
         while k < len(self.circuits):          # a circuit's `then` may add more

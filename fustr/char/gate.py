@@ -14,10 +14,11 @@ start more runs than the cores allow nor more memory than is available.
 The gate is a small ledger file (build/.ngspice-gate.json) under an flock, so
 two characterisation runs at once (both rows in CI) share one budget.  A run
 that has waited longest has its memory reserved: later, smaller runs may only
-start beside it if they still fit (backfilling), so a 4 GB deck is not
-starved by a stream of small ones.  Waiters are ranked by priority (the
-corner sessions, the long poles, first), then size (larger first), then age.  Entries of processes that no longer
-exist are dropped, so a killed run does not hold memory.
+start beside it if they still fit (backfilling), so a large deck is not
+starved by a stream of small ones.  Waiters are ranked by priority (lower
+first; fustr.char runs all at one), then size (larger first), then age.
+Entries of processes that no longer exist are dropped, so a killed run does
+not hold memory.
 
 Budget: memory available now (MemAvailable, so other work on the machine
 counts) plus what the runs in the ledger hold, minus reserve_gib (bench.yaml
@@ -121,7 +122,7 @@ def _fits(led, mb, cores, key, total_mb, total_cores):
 @contextmanager
 def slot(mb: int, cores: int = 1, tag: str = "", prio: int = 1):
     """Hold memory (MB) and cores for one ngspice run; waiters start by
-    (prio, arrival): the corner sessions (prio 0, the long poles) go first."""
+    (prio, size, arrival): a lower prio goes first (fustr.char runs all at 1)."""
     if os.environ.get("FUSTR_GATE", "on") == "off":
         yield 0.0
         return

@@ -72,7 +72,6 @@ class Char:
         self.kind = ci.kind(cell)
         self.deck = None
         self.settle = SETTLE
-        self.runs = []         # (tag, seconds, peak MB, seconds waited at the gate) per ngspice run
         self.costs = []        # one record per ngspice run (fustr.char.cost)
         self.sweep_defs = {}   # setup/hold sweep name -> (levels before/after, CLK edge, tau line, judge, extra)
         self.points = []
@@ -82,13 +81,11 @@ class Char:
     def new(self, title):
         self.deck = Deck(self.corner, f"{self.cell} {title}")
         self.vdd = self.deck.vdd
-        self.tstop = 0.0
         self.fns = []
         self.points = []
 
     def stop(self, t):
         """Stop time of every point placed since the last call."""
-        self.tstop = max(self.tstop, t)
         for p in self.points:
             if p.stop is None:
                 p.stop = t
@@ -120,7 +117,6 @@ class Char:
                 B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk)
             W.map.update(B.map)
             for res in passes:
-                self.runs.append((t, res["_seconds"], res["_peak_mb"], res["_waited"]))
                 self.costs.append(cost.record(res, job="liberty", kind=kind, cell=self.cell,
                                               corner=self.corner, analyses=len(pts),
                                               sim_time=sum(p.stop for p in pts)))
@@ -461,11 +457,9 @@ class Char:
                     if b:
                         a["points"][pt] = b["points"][pt]
             res["retried_points"] = {f"{k[0]}->{k[1]}": v for k, v in missing.items()}
-            self.runs += again.runs
             for c in again.costs:
                 c["kind"] = "retry: " + c["kind"]
             self.costs += again.costs
-        res["_runs"] = self.runs
         res["_costs"] = self.costs
         return res
 

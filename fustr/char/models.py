@@ -23,6 +23,8 @@ give the same waveforms at every corner of bench.yaml.
 from __future__ import annotations
 
 import os
+import threading
+from functools import lru_cache
 from pathlib import Path
 
 from ..layout import ROOT
@@ -106,18 +108,23 @@ def trim_subckts(text: str, keep: set, path) -> str:
     return "".join(out)
 
 
-def _written(out: Path, text: str) -> Path:
+def write_if_changed(out: Path, text: str) -> Path:
+    """Write text to out unless it holds it already, atomically (a temporary
+    file renamed over it): processes that share the file never read it
+    half-written."""
     if not out.exists() or out.read_text() != text:
         out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(f".{os.getpid()}.tmp")
+        tmp = out.with_name(f".{out.name}.{os.getpid()}.{threading.get_ident()}.tmp")
         tmp.write_text(text)
         tmp.replace(out)
     return out
 
 
+@lru_cache(None)
 def library(lib: str, full: bool = False) -> str:
     """The deck line that loads corner library `lib`: the subset file (written
-    here if its content changed), or with full=True the kit's whole section."""
+    here if its content changed; once per process), or with full=True the kit's
+    whole section."""
     kit = pdk(bench()["models"])
     if full:
         return f".lib {kit} {lib}"
@@ -129,9 +136,9 @@ def library(lib: str, full: bool = False) -> str:
     fet = kit.parent / m["fet_file"]
     if f".include {fet}\n" not in text:
         raise ModelError(f"{kit}: section {lib} does not include {m['fet_file']}")
-    trimmed = _written(ROOT / "build" / "models" / "models_fet_used.spice",
+    trimmed = write_if_changed(ROOT / "build" / "models" / "models_fet_used.spice",
                        trim_subckts(fet.read_text(), set(m["fet_devices"]), fet))
     text = text.replace(f".include {fet}\n",
                         f"* {m['fet_file']} with the sub-circuits {', '.join(m['fet_devices'])} only\n"
                         f".include {trimmed}\n")
-    return f".include {_written(ROOT / 'build' / 'models' / f'sky130_{lib}.spice', text)}"
+    return f".include {write_if_changed(ROOT / 'build' / 'models' / f'sky130_{lib}.spice', text)}"

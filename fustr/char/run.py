@@ -23,7 +23,6 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import circuits as C
-from . import cellinfo as ci
 from .row import Row, bench
 
 
@@ -185,7 +184,6 @@ def main(argv=None):
                     parts.setdefault(k, []).append(r)
                     rc = r.get("_costs", [])
                 else:
-                    r.pop("_runs", [])
                     rc = r.pop("_costs", [])
                     libs.setdefault(k, {})[c] = r
                 costs += [dict(x, row=row.name) for x in rc]
@@ -240,7 +238,7 @@ def finish(row, results, failures, t_start, a):
     report.write(row.name)
     ok, problems = char_verdict(cells, failures, results["function"], results.get("views"))
     print(f"[char] {row.name}: {len(cells)} cells, wall {time.time() - t_start:.0f} s on "
-          f"{os.cpu_count()} cores; failures: {len(failures)}; function corners "
+          f"{default_jobs()} usable cores; failures: {len(failures)}; function corners "
           f"{'/'.join(cfg['function_corners'])}; {'PASS' if ok else f'FAIL ({len(problems)} problem(s))'}",
           flush=True)
     for x in problems:

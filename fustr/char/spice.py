@@ -11,8 +11,6 @@ from __future__ import annotations
 import bisect
 import copy
 import os
-import shutil
-import struct
 import subprocess
 import time
 from array import array
@@ -28,6 +26,23 @@ class SimError(RuntimeError):
 
 def fmt(x: float) -> str:
     return f"{x:.6g}"
+
+
+def clean_pwl(pts):
+    """PWL corners with strictly increasing times: a corner at or before the
+    one before it moves to 1 fs after it."""
+    clean = []
+    for t, val in pts:
+        if clean and t <= clean[-1][0]:
+            t = clean[-1][0] + 1e-15
+        clean.append((t, val))
+    return clean
+
+
+def pwl_body(pts) -> str:
+    """'t v t v ...': times in full precision (a nudged corner, +1 fs, must
+    stay after the one before), values as fmt."""
+    return " ".join(f"{t:.15g} {fmt(v)}" for t, v in pts)
 
 
 class Deck:
@@ -66,15 +81,8 @@ class Deck:
         return self.v(name, node, 0, f"DC {fmt(val)}")
 
     def pwl(self, name, node, pts):
-        """pts: [(t, v), ...] with t increasing (duplicates removed)."""
-        clean = []
-        for t, val in pts:
-            if clean and t <= clean[-1][0]:
-                t = clean[-1][0] + 1e-15
-            clean.append((t, val))
-        # times in full precision: a nudged corner (+1 fs) must stay after the one before
-        body = " ".join(f"{t:.15g} {fmt(val)}" for t, val in clean)
-        return self.v(name, node, 0, f"PWL({body})")
+        """pts: [(t, v), ...] with t increasing (clean_pwl)."""
+        return self.v(name, node, 0, f"PWL({pwl_body(clean_pwl(pts))})")
 
     def cap(self, node, c, n="0"):
         self.add(f"C{self.uid('l')} {node} {n} {fmt(c)}")
@@ -101,22 +109,6 @@ class Deck:
         for v in vecs:
             if v not in self.saves:
                 self.saves.append(v)
-
-    def circuit(self) -> str:
-        """The circuit alone (no .control), for a multi-circuit session."""
-        c = self.cfg
-        out = [f"* {self.title} ({self.corner}: {c['lib']} {c['temp']}C {c['vdd']}V)",
-               models.library(c["lib"], self.full_models), f".temp {c['temp']}"]
-        if self.options:
-            out.append(".option " + self.options)
-        if self.kit:
-            out.append(f".include {pdk(bench()['kit_spice'])}")
-        out += [f".include {p}" for p in self.includes]
-        out += self.lines + [".end", ""]
-        return "\n".join(out)
-
-    def save_lines(self):
-        return ["save " + " ".join(self.saves[k:k + 40]) for k in range(0, len(self.saves), 40)]
 
     def text(self, analyses: list[str]) -> str:
         c = self.cfg
@@ -180,15 +172,19 @@ def thin(times):
     return out
 
 
+def bp_points(times):
+    """PWL corners at `times` (thinned), alternating 0 and 1 mV."""
+    return [(0.0, 0.0)] + [(t, 1e-3 * (j % 2)) for j, t in enumerate(thin(times), 1)]
+
+
 def bp_source(name, times):
     """Lines of a PWL source on its own node whose corners are `times`: it
     drives nothing; its corners are breakpoints, so ngspice puts a time point
     on each."""
-    pts = [(0.0, 0.0)] + [(t, 1e-3 * (j % 2)) for j, t in enumerate(thin(times), 1)]
-    body = [f"{t:.15g} {v:g}" for t, v in pts]
+    pts = bp_points(times)
     lines = [f"V{name} {name} 0 PWL("]
-    for k in range(0, len(body), 16):
-        lines.append("+ " + " ".join(body[k:k + 16]))
+    for k in range(0, len(pts), 16):
+        lines.append("+ " + pwl_body(pts[k:k + 16]))
     lines.append("+ )")
     return lines
 
@@ -223,14 +219,8 @@ def spiceinit(wd: Path):
     """The kit's spinit beside the deck, plus one thread per ngspice run.  Written
     atomically (a temporary file renamed over it): runs that share a folder must
     never read it half-written (ngspice then runs without the kit's settings)."""
-    wd.mkdir(parents=True, exist_ok=True)
-    text = pdk("sky130A/libs.tech/ngspice/spinit").read_text() + "\nset num_threads=1\n"
-    f = wd / ".spiceinit"
-    if f.exists() and f.read_text() == text:
-        return
-    tmp = wd / f".spiceinit.{os.getpid()}.{time.monotonic_ns()}"
-    tmp.write_text(text)
-    tmp.replace(f)
+    models.write_if_changed(wd / ".spiceinit",
+                            pdk("sky130A/libs.tech/ngspice/spinit").read_text() + "\nset num_threads=1\n")
 
 
 KIT_CELL_DEVICES = 16          # a kit cell in a bench (the clock driver, clkbuf_2: 6 devices)
@@ -254,7 +244,7 @@ def log_errors(log: str) -> list:
 
 
 def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: int, tag: str,
-            names, prio: int = 1):
+            names):
     """ngspice -b deck in wd, started through the memory/core gate
     (fustr.char.gate); the log goes to wd/<tag>.log, errors raise SimError.
     Returns {name: Waves} of the raw files <tag>_<name>.raw, plus '_seconds'
@@ -262,7 +252,7 @@ def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: in
     peak resident memory, wait4 rusage) and '_waited'."""
     import threading
     from . import gate
-    with gate.slot(gate.estimate_mb(ndev), cores, tag, prio) as waited:
+    with gate.slot(gate.estimate_mb(ndev), cores, tag) as waited:
         t0 = time.time()
         p = subprocess.Popen(["ngspice", "-b", deck], cwd=wd, env=env, text=True,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
