@@ -538,7 +538,7 @@ def test_hold_settled_limit():
 def test_agree_within_passes_and_just_outside_fails():
     from fustr.char import libdiff
     tol = bench()["fastpath_tolerance"]
-    assert tol == 0.01                                 # the issue's 1 %
+    assert tol == 0.01                                 # 1 % (issue 13)
     ref = {("c/t", "cell_rise"): [1.0, 2.0, 4.0], ("c", "capacitance"): [0.002]}
     ok, _ = libdiff.agree({("c/t", "cell_rise"): [1.0, 2.0, 4.0 * (1 + tol * 0.999)],
                            ("c", "capacitance"): [0.002 * (1 - tol * 0.999)]}, ref, tol)
@@ -585,3 +585,93 @@ def test_cost_compare_without_a_run_fails(tmp_path, monkeypatch):
     from fustr.char import cost
     monkeypatch.setattr(cost, "ROOT", tmp_path)
     assert cost.main(["--compare"]) == 2
+
+
+# ---- greatest / least values, on unequal inputs in both orders -----------------------------
+
+@pytest.mark.parametrize("mins", [[1.740, 1.750, 1.745], [1.750, 1.745, 1.740]])
+def test_cycle_drift_is_largest_less_least_either_order(mins):
+    from fustr.char import benches
+    assert benches.cycle_drift(mins) == pytest.approx(0.010)
+    assert benches.cycle_drift([]) is None
+
+
+@pytest.mark.parametrize("order", [(0.01, 0.05), (0.05, 0.01)])
+def test_libdiff_keeps_the_largest_difference_either_order(order):
+    from fustr.char import libdiff
+    ref = {("c/t", "cell_rise"): [1.0, 1.0]}
+    new = {("c/t", "cell_rise"): [1.0 + order[0], 1.0 + order[1]]}
+    w, only = libdiff.diff(new, ref)
+    assert w["cell_rise"][0] == pytest.approx(0.05) and not only
+    worst = {}
+    for rel in order:
+        libdiff.keep_worst(worst, "x", (rel, 0, ""))
+    assert worst["x"][0] == 0.05
+
+
+@pytest.mark.parametrize("ref_vals", [[1.0, 0.0, -0.5], [-0.5, 0.0, 1.0]])
+def test_agree_table_scale_is_the_largest_magnitude_either_order(ref_vals):
+    from fustr.char import libdiff
+    i = ref_vals.index(0.0)
+    near = list(ref_vals)
+    near[i] = 0.009                                  # 0.9 % of the table's largest magnitude (1.0)
+    assert libdiff.agree({("c/p", "rise_power"): near}, {("c/p", "rise_power"): ref_vals}, 0.01)[0]
+    near[i] = 0.0101
+    assert not libdiff.agree({("c/p", "rise_power"): near}, {("c/p", "rise_power"): ref_vals}, 0.01)[0]
+
+
+@pytest.mark.parametrize("peaks", [(50.0, 100.0), (100.0, 50.0)])
+def test_cost_peak_is_the_largest_either_order(peaks):
+    from fustr.char import cost
+    recs = [{"processes": 1, "circuits": 1, "analyses": 1, "steps": 1, "sim_ns": 1.0, "cpu": 1.0, "load": 0.1,
+             "peak_mb": p} for p in peaks]
+    assert cost.add(recs)["peak_mb"] == 100.0
+
+
+def _pt(score):
+    # a sweep point whose constraint_score is `score` (glitch margin only)
+    return {"glitch": score}
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_bracket_walks_down_from_the_largest_tau_either_order(rev):
+    pts = [(3.0, _pt(-1)), (2.0, _pt(-0.5)), (1.0, _pt(0.2)), (0.0, _pt(0.5))]
+    if rev:
+        pts = pts[::-1]
+    assert libchar.Char.bracket(pts, None, 0.1) == (2.0, 1.0)
+    assert libchar.Char.bracket([(t, _pt(0.3)) for t, _ in pts], None, 0.1) is None   # fails at the largest
+    assert libchar.Char.bracket([(t, _pt(-0.3)) for t, _ in pts], None, 0.1) is None  # never fails
+
+
+def test_ung_bracket_is_the_first_crossing_in_rising_amplitude():
+    pts = [(0.2, 0.01), (0.4, 0.02), (0.6, 0.9), (0.8, 1.7), (1.0, 1.8)]
+    assert benches.ung_bracket(pts) == ((0.4, 0.02), (0.6, 0.9))
+    assert benches.ung_bracket([(a, 0.0) for a, _ in pts]) is None
+
+
+@pytest.mark.parametrize("order", [("v(a)", "v(b)"), ("v(b)", "v(a)")])
+def test_breakpoints_follow_the_node_that_moves_most_either_order(order):
+    """Node a moves 0.9 V in the second step, b 0.09 V: at 2 % of 1.8 V that is
+    int(0.9 / 0.036) time points (24 in floating point) between t = 1 and 2 ns,
+    whichever node is listed first (b alone would give 2)."""
+    W = spice.Waves({"time": [0.0, 1e-9, 2e-9], "v(a)": [0.0, 0.0, 0.9], "v(b)": [0.0, 0.0, 0.09]}, "time")
+    bps = spice.breakpoints(W, list(order), 1.8, 3e-9, 0.02)
+    assert len(bps) == int(0.9 / (0.02 * 1.8)) == 24 and all(1e-9 < t < 2e-9 for t in bps)
+
+
+# ---- the characterisation's CPU against its target (cost.target_rows) ----------------------
+
+@pytest.mark.parametrize("rows", [(1500.0, 500.0), (500.0, 1500.0)])
+def test_char_cpu_target_at_the_limit_passes(rows):
+    from fustr.char import cost
+    assert bench()["cost_target_cpu"] == 2000                  # issue 13: both rows, three corners
+    runs = {"hd272": {"cpu_total": rows[0]}, "hd238": {"cpu_total": rows[1]}}
+    assert cost.target_rows(runs) == []
+
+
+@pytest.mark.parametrize("rows", [(1500.5, 500.0), (500.0, 1500.5)])
+def test_char_cpu_target_just_past_is_a_row(rows):
+    from fustr.char import cost
+    runs = {"hd272": {"cpu_total": rows[0]}, "hd238": {"cpu_total": rows[1]}}
+    out = cost.target_rows(runs)
+    assert len(out) == 1 and out[0]["measured"].startswith("2000.5 s") and out[0]["goal"] == "<= 2000 s"

@@ -207,9 +207,9 @@ def target_rows(runs: dict) -> list[dict]:
     total = sum(r["cpu_total"] for r in runs.values())
     if total <= target:
         return []
-    per = ", ".join(f"{k} {r['cpu_total']:.0f}" for k, r in runs.items())
+    per = ", ".join(f"{k} {r['cpu_total']:.1f}" for k, r in runs.items())
     return [{"target": "characterisation of both rows at three corners (CPU)", "goal": f"<= {target} s",
-             "measured": f"{total:.0f} s ({per})",
+             "measured": f"{total:.1f} s ({per})",
              "where": "make char-both, python3 -m fustr.char.cost"}]
 
 
