@@ -80,9 +80,9 @@ requires a test to fail; a mutation whose text is not in its file exactly once, 
 collection, is an error, not a catch. It prints `gates: N; mutations caught M/M`. The format is
 in `tests/mutations/README.md`.
 
-Measured (2026-12-17, this machine, commit 8fd0074, `python3 tests/mutate.py -j 8`): 107 gates,
-295 mutations caught 295/295 (always-pass 220/220, one-step 75/75) in 45 s on 8 workers. (Before
-issue 13, on 2 cores: 101 gates, 277/277 in 197 s.)
+Measured (2026-12-17, this machine, the working tree of commit 86cd2a4, `python3 tests/mutate.py -j 8`):
+109 gates, 303 mutations caught 303/303 (always-pass 227/227, one-step 76/76) in 62 s on 8 workers.
+(Before issue 13, on 2 cores: 101 gates, 277/277 in 197 s.)
 
 ## The unmet list (`python3 -m fustr.unmet`)
 
