@@ -442,5 +442,12 @@ The characterisation took 2 160 CPU s (8 cores) and 2 149 CPU s (2 cores) for bo
 | total | 1210 | 2721 | 3288 |
 | CPU time of all stages (user + system) | 4794 | 4846 | 15842 |
 
+The review commits on top (2049f73: refactors with the same results, tests, wording) ran once more
+from a clean clone on 8 cores, 2026-12-17 19:16-19:45: rc 0, total 1735 s, CPU time of all stages
+6 778 s, characterisation 2 915 CPU s. The deterministic columns of the cost table and the Liberty
+files equalled the committed ones, so ngspice did the same work; every stage took 1.3-1.5 times as
+long as on the 8fd0074 run (hd272 cells 36 s against 27 s, make test 735 s against 495 s): the
+host was slower, and CPU seconds measured on it grow with it.
+
 `make test` runs its tests one after the other (pytest, one process): it takes as long on 2 cores
 as on 8 and is the longest stage after characterisation on 8 cores.
