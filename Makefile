@@ -64,13 +64,16 @@ blocks-all: $(STAMP)
 
 # characterisation (issue 4): RC extraction, ngspice benches per corner, Liberty
 # tt/ss/ff (views/hd272/lib), Verilog (views/hd272/verilog), OpenSTA, reports/char*.
-# Then re-simulates one arc per cell of every Liberty file (10 %).  Not part of
-# `all` yet.  ROW=hd238 MAG=build/hd238/mag characterises the retargeted row.
+# Then re-simulates one arc per cell of every Liberty file (10 %), and checks
+# each constraint and min-pulse-width entry type at its table point (0, 0) with
+# separate SPICE decks (fustr.char.indep: bench.yaml indep.cells, every corner).
+# Not part of `all` yet.  ROW=hd238 MAG=build/hd238/mag characterises the retargeted row.
 ROW ?= hd272
 CHAR_ARGS ?=
 char: $(STAMP)
 	$(PY) -m fustr.char --row $(ROW) $(if $(MAG),--mag $(MAG)) $(CHAR_ARGS)
 	$(PY) -m fustr.char.check --row $(ROW) $(if $(MAG),--mag $(MAG))
+	$(PY) -m fustr.char.indep --row $(ROW) $(if $(MAG),--mag $(MAG))
 
 # reduced CI mode: 2 x 2 Liberty tables and 9-point setup/hold sweeps, written
 # under build/<row>/char/views_ci (the committed views stay); all benches run in
@@ -93,6 +96,7 @@ char-ci: $(STAMP)
 
 char-check: $(STAMP)
 	$(PY) -m fustr.char.check --row $(ROW) $(if $(MAG),--mag $(MAG))
+	$(PY) -m fustr.char.indep --row $(ROW) $(if $(MAG),--mag $(MAG))
 
 test: $(STAMP)
 	$(PY) -m pytest -q tests

@@ -675,3 +675,277 @@ def test_char_cpu_target_just_past_is_a_row(rows):
     runs = {"hd272": {"cpu_total": rows[0]}, "hd238": {"cpu_total": rows[1]}}
     out = cost.target_rows(runs)
     assert len(out) == 1 and out[0]["measured"].startswith("2000.5 s") and out[0]["goal"] == "<= 2000 s"
+
+
+# ---- issue 16: pulse-width and data-rise judges, the constraint margin, the Liberty model ----------
+
+def _waves(t, **vecs):
+    """A spice.Waves over time points t with vectors v(<name>) (volts)."""
+    cols = {"time": list(t)}
+    cols.update({f"v({k.lower()})": list(v) for k, v in vecs.items()})
+    return spice.Waves(cols, "time")
+
+
+def _char(cell="dom_or4_1"):
+    ch = libchar.Char.__new__(libchar.Char)
+    ch.cfg, ch.vdd = bench(), VDD
+    return ch
+
+
+N = {"X": "x", "CLK": "clk", "A0": "a0", "DYN": "dyn"}
+
+
+@pytest.mark.parametrize("peak, ok", [(0.91, True), (0.90, True), (0.89, False)])
+def test_pulse_high_judge(peak, ok):
+    # min pulse width high: the output must reach settled_frac (0.90) VDD
+    W = _waves([0, 1e-9, 2e-9], x=[0, peak * VDD, 0], clk=[0, VDD, 0])
+    m = _char().judge_pulse_high("X")(W, N)
+    assert (libchar.constraint_score(m, None, PUSH) <= 0) is ok
+
+
+@pytest.mark.parametrize("out, rail, ok", [(0.09, 0.91, True), (0.11, 0.91, False), (0.09, 0.89, False),
+                                           (0.11, 0.89, False)])
+def test_pulse_low_judge(out, rail, ok):
+    # min pulse width low: at the end of the next evaluate the output below 0.10 VDD and
+    # the dynamic rail above 0.90 VDD (min_precharge in bench.yaml), each term alone
+    W = _waves([0, 1e-9, 2e-9], x=[VDD, out * VDD, out * VDD], dyn=[0, rail * VDD, rail * VDD],
+               clk=[0, VDD, VDD])
+    m = _char().judge_pulse_low("X", "DYN")(W, N)
+    assert (libchar.constraint_score(m, None, PUSH) <= 0) is ok
+
+
+@pytest.mark.parametrize("peak, ok", [(0.91, True), (0.89, False)])
+def test_data_rise_judge_needs_the_output_settled(peak, ok):
+    # setup to the CLK fall: the output must reach 0.90 VDD after the data rise
+    W = _waves([0, 1e-9, 1.1e-9, 1.3e-9, 3e-9], a0=[0, 0, VDD, VDD, VDD], x=[0, 0, 0, peak * VDD, 0],
+               clk=[VDD] * 5)
+    m = _char().judge_data("X", "A0")(W, N)
+    s = libchar.constraint_score(m, 200e-12, PUSH)       # a settled delay well above this one
+    assert (s <= 0) is ok
+    if ok:
+        # data 50 % at 1.05 ns; X 50 % on its ramp from 1.1 ns to peak at 1.3 ns
+        assert m["delay"] == pytest.approx(1.1e-9 + 0.2e-9 * 0.5 / peak - 1.05e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("margin, ok", [(-0.001, True), (0.0, True), (0.001, False)])
+def test_constraint_margin_term(margin, ok):
+    assert (libchar.constraint_score({"margin": margin}, None, PUSH) <= 0) is ok
+    # the margin and the glitch are both terms: either alone fails the point
+    assert (libchar.constraint_score({"margin": margin, "glitch": -1}, None, PUSH) <= 0) is ok
+    assert libchar.constraint_score({"margin": -1, "glitch": 0.001}, None, PUSH) > 0
+
+
+def _lib_result(kind):
+    """A characterisation result for the Liberty writer (made-up numbers)."""
+    cell = {"domino": "dom_or4_1", "dcvs": "dcvs_and2_1"}[kind]
+    sl, ld = [20e-12, 80e-12], [1e-15, 4e-15]
+    pt = {"delay": 1e-10, "trans": 5e-11, "energy": 1e-14}
+    pts = {(i, j): {"rise": dict(pt), "fall": dict(pt)} for i in range(2) for j in range(2)}
+    cs = bench()["liberty"]["constraint_slews"]
+    tab = lambda v: {"values": [[v * (1 + i + j) for j in range(len(cs))] for i in range(len(cs))],
+                     "how": [["interpolated"] * len(cs)] * len(cs)}
+    ins = ci.inputs(cell)
+    outs = ci.outputs(cell)
+    arcs = [{"related": "CLK", "pin": o, "sense": "positive_unate", "type": "combinational", "points": pts}
+            for o in outs]
+    if kind == "domino":
+        arcs += [{"related": p, "pin": "X", "sense": "positive_unate", "type": "combinational",
+                  "points": pts, "rise_only": True} for p in ins]
+        cons = {p: {"setup_rising": {"fall": tab(-1e-11)}, "hold_rising": {"fall": tab(1e-10)},
+                    "setup_falling": {"rise": tab(1e-10)}} for p in ins}
+    else:
+        cons = {p: {"setup_rising": {"rise": tab(-1e-11), "fall": tab(-2e-11)},
+                    "hold_falling": {"rise": tab(-1e-10), "fall": tab(-9e-11)}} for p in ins}
+    caps = {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15} for p in ins + ["CLK"]}
+    r = {"slews": sl, "loads": ld, "arcs": arcs, "pincaps": caps, "constraints": cons,
+         "constraint_slews": cs, "leakage": [{"when": "!CLK", "value": 1e-11}],
+         "min_pulse": {"high": {"values": [1.2e-10, 4e-10, 2.5e-9]}, "low": {"values": [8e-11, 4e-10, 2.5e-9]}}}
+    return cell, r
+
+
+@pytest.mark.parametrize("kind", ["domino", "dcvs"])
+def test_liberty_writes_the_domino_timing_model(kind):
+    cell, r = _lib_result(kind)
+    g = "\n".join(liberty.cell_group(cell, r, 10.0, f"fustr_hd__{cell}"))
+    assert "dont_use : true;" in g
+    assert "function" not in g                         # no function of CLK on a dynamic output
+    assert "timing_type : combinational;\n" not in g.split('related_pin : "CLK";', 1)[1].split("}", 1)[0]
+    assert g.count("timing_type : rising_edge;") == len(ci.outputs(cell))
+    assert g.count("timing_type : falling_edge;") == len(ci.outputs(cell))
+    assert g.count("timing_type : min_pulse_width;") == 1
+    tree = liberty.parse("library (x) {\n" + g + "\n}\n")
+    cg = tree["groups"][0]["groups"][0]
+    for pg in cg["groups"]:
+        for tg in pg["groups"]:
+            if tg["name"] != "timing" or tg["attrs"].get("related_pin") != "CLK":
+                continue
+            typ = tg["attrs"]["timing_type"]
+            names = sorted(t["name"] for t in tg["groups"])
+            if typ == "rising_edge":                  # evaluate: the output rises
+                assert names == ["cell_rise", "rise_transition"]
+            elif typ == "falling_edge":               # precharge: it falls
+                assert names == ["cell_fall", "fall_transition"]
+    if kind == "domino":
+        assert g.count("timing_type : setup_falling;") == len(ci.inputs(cell))
+        assert g.count("timing_type : hold_rising;") == len(ci.inputs(cell))
+    else:
+        assert g.count("timing_type : hold_falling;") == len(ci.inputs(cell))
+        assert "setup_falling" not in g
+
+
+@pytest.mark.parametrize("kind", ["domino", "dcvs"])
+def test_liberty_entry_without_value_is_a_comment_and_a_listed_miss(kind):
+    # a sweep with no passing offset: the table is not written (never a made-up value), a
+    # comment says so, and missing_entries (the unmet rows) names it; a result without
+    # any pulse-width measurement is refused
+    cell, r = _lib_result(kind)
+    assert liberty.missing_entries(r) == []
+    p = ci.inputs(cell)[0]
+    typ = next(iter(r["constraints"][p]))
+    e = next(iter(r["constraints"][p][typ]))
+    bad = copy.deepcopy(r)
+    bad["constraints"][p][typ][e]["values"][2][1] = None
+    g = "\n".join(liberty.cell_group(cell, bad, 10.0, "x"))
+    assert f"pin {p} {typ} {e} {e}_constraint: no value" in g
+    assert liberty.missing_entries(bad) == [f"pin {p} {typ} {e}_constraint"]
+    assert g.count(f"{e}_constraint (") == "\n".join(liberty.cell_group(cell, r, 10.0, "x")).count(
+        f"{e}_constraint (") - 1
+    bad = copy.deepcopy(r)
+    bad["min_pulse"]["low"]["values"][0] = None
+    g = "\n".join(liberty.cell_group(cell, bad, 10.0, "x"))
+    assert "CLK min_pulse_width low fall_constraint: no value" in g and "CLK min_pulse_width high" not in g
+    assert liberty.missing_entries(bad) == ["CLK min_pulse_width low"]
+    bad = copy.deepcopy(r)
+    del bad["min_pulse"]
+    with pytest.raises(ValueError, match="min pulse"):
+        liberty.cell_group(cell, bad, 10.0, "x")
+
+
+def test_entry_rows_name_each_entry_without_value():
+    cell, r = _lib_result("domino")
+    bad = copy.deepcopy(r)
+    bad["min_pulse"]["low"]["values"][1] = None
+    libs = {"tt": {cell: r}, "ss": {cell: bad}, "ff": {cell: r}}
+    rows = run.entry_rows(libs, "hd272")
+    assert [x["target"] for x in rows] == [f"hd272 {cell} Liberty CLK min_pulse_width low at ss"]
+    assert run.entry_rows({"tt": {cell: r}, "ss": {cell: r}, "ff": {cell: r}}, "hd272") == []
+
+
+def _hold(pass_):
+    return {"DYN": {"pass": pass_, "cycles_min": 1.5, "long_min": 1.4, "out_max_cycles": 0.01,
+                    "out_max_long": 0.02}}
+
+
+@pytest.mark.parametrize("tt, tt125, n", [(True, True, 0), (False, True, 1), (True, False, 1), (None, True, 1)])
+def test_hold_rows(tt, tt125, n):
+    S = {"tt": {"dom_or8_1": {"hold": {"tt": _hold(tt)}} if tt is not None else {}},
+         "tt125": {"dom_or8_1": {"hold": {"tt125": _hold(tt125)}}}}
+    rows = run.hold_rows(S, ["dom_or8_1", "inv_1"], "hd272")
+    assert len(rows) == n, rows
+def test_constraint_table_orientation():
+    # values[i][j]: i the data (constrained pin) slew, j the CLK (related pin) slew, as the template says
+    cell, r = _lib_result("domino")
+    p = ci.inputs(cell)[0]
+    r["constraints"][p]["hold_rising"]["fall"]["values"] = [[1e-12, 2e-12, 3e-12], [4e-12, 5e-12, 6e-12],
+                                                            [7e-12, 8e-12, 9e-12]]
+    g = "\n".join(liberty.cell_group(cell, r, 10.0, "x"))
+    blk = g.split("timing_type : hold_rising;", 1)[1].split("values (", 1)[1].split(");", 1)[0].replace("\\", " ")
+    assert liberty.nums(blk) == pytest.approx([0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.007, 0.008, 0.009])
+
+
+def _fake_rec(tmp_path, cell):
+    net = tmp_path / f"{cell}.spice"
+    net.write_text(f".subckt {cell} a\n.ends\n")
+    ports = list(C.CELLS[cell]["pins"]) + ["VPWR", "VGND", "VPB", "VNB"] + \
+        (["P_DYN"] if ci.kind(cell) == "domino" else ["P_D1"])
+    return {"cell": cell, "full": cell, "netlist": str(net), "ports": ports}
+
+
+def _stim(waves, ck, stop):
+    return ({k: (w.pwl() if hasattr(w, "pwl") else w) for k, w in waves.items()}, ck.pwl(), stop)
+
+
+@pytest.mark.parametrize("cell", ["dom_or4_1", "dcvs_xor2_1"])
+def test_sweep_stimulus_made_again_later_is_the_same(tmp_path, cell):
+    # bisection calls a sweep's make(tau) after every sweep is defined: a value the make
+    # function did not bind when it was made (a loop variable) would give another
+    # sweep's stimulus (the bug of the first draft: DCVS setup points ran with the last
+    # input's vectors and stop time)
+    ch = libchar.Char("tt", cell, _fake_rec(tmp_path, cell))
+    ch.new("t")
+    if ci.kind(cell) == "domino":
+        ins = ci.inputs(cell)
+        vw, low = {p: int(p == ins[-1]) for p in ins}, {p: 0 for p in ins}
+        ch.domino_constraints(ins[-1], vw, low, 150e-12)
+        ch.pulse_sweeps(vw, low, "X", "DYN", 150e-12)
+    else:
+        ch.dcvs_constraints(ci.true_inputs(cell), {})
+    placed = {p.tag: _stim(p.waves, p.clk, p.stop) for p in ch.points}
+    assert len(ch.sweep_defs) > 20
+    for name, (make, *_rest) in ch.sweep_defs.items():
+        for k, tau in enumerate(ch.sweep_grid[name]):
+            assert _stim(*make(tau)) == placed[f"s_{name}_{k}"], name
+
+
+# ---- setup glitch above the clock feedthrough (Char.rebase), feedthrough rows (run.feedthrough_rows) ----
+
+@pytest.mark.parametrize("excess, ok", [(0.09, True), (0.10, True), (0.11, False)])
+def test_setup_glitch_is_taken_above_the_settled_reference(excess, ok):
+    # the output's peak with the data settled before CLK is 0.13 VDD (a clock edge's feedthrough);
+    # a late data edge fails only when it adds more than glitch_frac (0.10) VDD to it
+    ch = _char()
+    ch.sweep_base = {"sf": "rf"}
+    base = 0.13 * VDD
+    r = {"sweeps": {"rf": [(0.0, {"peaks": [base], "glitch": libchar.glitch_margin([base], VDD)})],
+                    "sf": [(1e-10, {"peaks": [base + excess * VDD],
+                                    "glitch": libchar.glitch_margin([base + excess * VDD], VDD)})]}}
+    ch.rebase(r)
+    m = r["sweeps"]["sf"][0][1]
+    assert (libchar.constraint_score(m, None, PUSH) <= 1e-12) is ok
+    assert r["sweeps"]["rf"][0][1]["glitch"] > 0        # the reference itself is judged elsewhere (feedthrough)
+
+
+def _ft_libs(v_tt, v_ss):
+    return {"tt": {"domkc_or8_1": {"feedthrough": {"X": [v_tt, 0.05, 0.02]}}, "inv_1": {}},
+            "ss": {"domkc_or8_1": {"feedthrough": {"X": [v_ss, 0.05, 0.02]}}},
+            "ff": {"domkc_or8_1": {"feedthrough": {"X": [0.05, 0.05, 0.02]}}}}
+
+
+@pytest.mark.parametrize("v_tt, v_ss, n", [(0.10, 0.10, 0), (0.101, 0.09, 1), (0.09, 0.101, 1), (0.13, 0.12, 2)])
+def test_feedthrough_rows(v_tt, v_ss, n):
+    rows = run.feedthrough_rows(_ft_libs(v_tt, v_ss), "hd272")
+    assert len(rows) == n, rows
+    assert all("CLK slew 20 ps" in r["target"] for r in rows)
+
+
+def test_feedthrough_not_measured_is_a_row():
+    libs = _ft_libs(0.05, 0.05)
+    del libs["ss"]["domkc_or8_1"]["feedthrough"]
+    rows = run.feedthrough_rows(libs, "hd272")
+    assert len(rows) == 1 and rows[0]["measured"] == "not measured"
+
+
+@pytest.mark.parametrize("verdict, n", [({"ok": True}, 0), (None, 1),
+                                        ({"ok": False, "i_eval_hold": 8.9e-5, "i_ref": 1.8e-11, "hold_pass": False}, 1),
+                                        ({"ok": False, "i_eval_hold": 1e-12, "i_ref": 1.8e-11, "hold_pass": False}, 1)])
+def test_release_row_of_the_bulk_driven_keeper(monkeypatch, verdict, n):
+    monkeypatch.setattr(report, "domkb_verdict", lambda res: verdict)
+    assert len(run.release_rows({"cells": ["domkb_or8_1"]}, "hd272")) == n
+    assert run.release_rows({"cells": ["dom_or8_1"]}, "hd272") == []
+
+
+def test_a_timing_group_without_any_table_is_not_written():
+    # OpenSTA warns on a timing group with no table (Warning 1311): when both edges of a
+    # check have no value, only the comments remain
+    cell, r = _lib_result("domino")
+    p = ci.inputs(cell)[0]
+    bad = copy.deepcopy(r)
+    bad["constraints"][p]["hold_rising"]["fall"]["values"][0][0] = None
+    g = "\n".join(liberty.cell_group(cell, bad, 10.0, "x"))
+    pin = g.split(f'pin ("{p}")', 1)[1].split('pin ("', 1)[0]
+    assert "timing_type : hold_rising;" not in pin and "hold_rising fall fall_constraint: no value" in pin
+    assert "timing_type : setup_rising;" in pin
+    bad["min_pulse"]["low"]["values"][0] = None
+    bad["min_pulse"]["high"]["values"][2] = None
+    g = "\n".join(liberty.cell_group(cell, bad, 10.0, "x"))
+    assert "min_pulse_width;" not in g and g.count("CLK min_pulse_width") == 2

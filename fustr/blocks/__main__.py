@@ -5,8 +5,8 @@ structural netlist, Magic full DRC and the kit's KLayout deck on the merged
 GDS, netgen LVS, OpenSTA (with a characterised Liberty).  Writes
 reports/blocks.md and the blocks' rows of the unmet list (fustr.unmet).
 Each block's outcome (`outcome`): fail (a sign-off check, `failures`),
-unmet (signed off, a setup/hold slack < 0 or a corner not timed,
-`timing_rows`) or pass; exit 1 if any block of the run fails (unmet alone
+unmet (signed off, a setup/hold/min-pulse-width slack < 0, a corner not
+timed or a min pulse width not checked, `timing_rows`) or pass; exit 1 if any block of the run fails (unmet alone
 does not fail the stage).
 
 2.38 um row (hd238, blocks *_hs): views, retargeted cells and a platform
@@ -122,7 +122,7 @@ def failures(r) -> list[str]:
     """Every sign-off check a block's result fails (empty: signed off): an
     error of the run, the routed netlist, Magic DRC, the router's DRC, the
     KLayout deck, LVS, Icarus vs extracted (GATESIM blocks), an OpenSTA run
-    that printed no slack."""
+    that printed no slack or an unreadable min-pulse-width report (sta.parse)."""
     if "error" in r:
         return [f"error: {str(r['error']).splitlines()[0] if r['error'] else '?'}"]
     bad = []
@@ -140,7 +140,7 @@ def failures(r) -> list[str]:
     if r.get("block") in GATESIM and not (r.get("gatesim") or {}).get("ok"):
         bad.append(f"Icarus vs extracted {r.get('gatesim')}")
     for corner, s in sorted((r.get("sta") or {}).items()):
-        if "error" in s:
+        if "error" in (s or {}):
             bad.append(f"STA {corner}: {s['error']}")
     return bad
 
@@ -151,8 +151,9 @@ def passed(r) -> bool:
 
 
 def timing_rows(r) -> list[dict]:
-    """The block's rows of the unmet list: every negative setup/hold slack at
-    every corner it is timed at, every corner not timed (fustr.blocks.sta)."""
+    """The block's rows of the unmet list: every negative setup/hold/min-pulse-
+    width slack at every corner (sta.CORNERS: tt, ss, ff) it is timed at, every
+    corner not timed, every min pulse width not checked (fustr.blocks.sta)."""
     why = f" ({str(r['error']).splitlines()[0]})" if r.get("error") else ""
     if "sta" not in r:
         return [sta.not_measured(r["block"], c, {"status": f"block not timed{why}"}, "reports/blocks.md")
@@ -233,14 +234,20 @@ def report(rs, times) -> str:
          "",
          "Liberty for P&R: **interim** (fustr.views.interim_lib: pins, areas, functions and "
          "ngspice-measured input capacitances, no timing arcs; the flow is not timing-driven). Timing: "
-         "OpenSTA with the characterised Liberty of fustr/char (views/<row>/lib) at tt and ss (and the "
-         "kit's Liberty), routed SPEF, blocks/<block>/constraint.sdc, propagated clock; a block whose "
-         "cells that Liberty does not cover is reported 'not timed'.",
+         "OpenSTA with the characterised Liberty of fustr/char (views/<row>/lib) at "
+         + ", ".join(f"{c} ({n})" for c, n in sta.CORNERS.items())
+         + " (fustr/char/bench.yaml liberty_corners) and the kit's Liberty of the same corner, "
+         "blocks/<block>/constraint.sdc, propagated clock; a block whose cells that Liberty does not "
+         "cover is reported 'not timed'. RC: " + sta.RC_NOTE + ". Min pulse width: the worst slack "
+         "of OpenSTA's min_pulse_width checks on our cells' pins; 'no check' when our Liberty has no "
+         "min_pulse_width (never a number then).",
          "",
-         "Result: **pass** = every sign-off check below clean and setup and hold slack >= 0 at every "
-         "corner (tt, ss); **unmet** = signed off, but a slack < 0 or a corner not timed, each a row of "
+         "Result: **pass** = every sign-off check below clean and setup, hold and min-pulse-width slack "
+         f">= 0 at every corner ({', '.join(sta.CORNERS)}); **unmet** = signed off, but a slack < 0, a "
+         "corner not timed or a min pulse width not checked, each a row of "
          "the project's unmet list (`python3 -m fustr.unmet`, source blocks); **FAIL** = a sign-off "
-         "check fails or OpenSTA printed no slack (the stage exits 1).",
+         "check fails, or OpenSTA printed no slack or a min-pulse-width report that cannot be read "
+         "(the stage exits 1).",
          "", "Sign-off of the merged GDS: Magic DRC (full style, flattened), the kit's KLayout deck "
          "(feol, beol, offgrid), netgen LVS of the Magic extraction against the routed netlist with "
          "power (our cells' xschem netlists -- under the fustr_hs__ names for hd238 -- and the kit's "
@@ -255,29 +262,31 @@ def report(rs, times) -> str:
          "extracted X (> VDD/2) and |A equal.",
          "", "What blocks a failing block, and the fixes measured: reports/blocks_issues.md.",
          "", "| block | row | result | our cells | kit cells | std-cell area um2 | core um2 | utilisation "
-         "| wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack tt / ss (setup, hold) ns "
+         f"| wire um | DRT viol. | Magic DRC | KLayout DRC | LVS | netlist | slack {' / '.join(sta.CORNERS)} "
+         f"(setup, hold) ns | min pulse width slack {' / '.join(sta.CORNERS)} ns "
          "| Icarus vs extracted | ORFS s | checks s | run |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
         if "error" in r:
             err = r["error"].splitlines()[0].replace(str(ROOT) + "/", "")
-            L.append(f"| {r['block']} | {r.get('row', '-')} | **FAIL** ({err}) |" + " - |" * 13
+            L.append(f"| {r['block']} | {r.get('row', '-')} | **FAIL** ({err}) |" + " - |" * 14
                      + f" {r['orfs_s']:.0f} | - | {r.get('when', '-')} |")
             continue
         m = r["metrics"]
         ours, kit = fmt_counts(r["counts"])
-        tm = []
+        tm, mpw = [], []
         for c in sta.CORNERS:
             s = (r.get("sta") or {}).get(c) or {}
             tm.append(f"{s['setup']:.3f}, {s['hold']:.3f}" if sta.timed(s)
                       else "**error**" if "error" in s else "not timed")
+            mpw.append(sta.fmt_mpw(s) if sta.timed(s) else tm[-1])
         f = lambda x, d=1: "-" if x is None else f"{x:.{d}f}"
         L.append(f"| {r['block']} | {r['row']} | {RESULT[outcome(r)]} | {ours} | {kit or '-'} | "
                  f"{f(m['finish__design__instance__area__stdcell'])} | {f(m['finish__design__core__area'])} | "
                  f"{f(100 * (m['finish__design__instance__utilization'] or 0))} % | "
                  f"{m['detailedroute__route__wirelength']} | {m['detailedroute__route__drc_errors']} | "
                  f"{r['magic_drc']} | {r['klayout_drc']} | {r['lvs']} | "
-                 f"{'ok' if r['netlist_ok'] else 'changed'} | {' / '.join(tm)} | {gs(r)} | "
+                 f"{'ok' if r['netlist_ok'] else 'changed'} | {' / '.join(tm)} | {' / '.join(mpw)} | {gs(r)} | "
                  f"{r['orfs_s']:.0f} | {r['check_s']:.0f} | {r.get('when', '-')} |")
     L.append("")
     for r in rs:
@@ -291,11 +300,17 @@ def report(rs, times) -> str:
             notes += [f"sign-off: {f}" for f in failures(r)]
             notes += [f"unmet: {u['target']}: {u['measured']} (goal {u['goal']})" for u in timing_rows(r)]
         for c, s in (r.get("sta") or {}).items():
-            if "status" in s or "error" in s:
-                notes.append(f"timing {c}: {s.get('status') or s.get('error')}")
-            elif s.get("paths"):
-                notes.append(f"timing {c} ({s['lib']}): worst setup path {' -> '.join(s['paths'][0])}"
-                             + (f", worst hold path {' -> '.join(s['paths'][1])}" if len(s['paths']) > 1 else ""))
+            s = s or {}
+            if "status" in s or "error" in s or not sta.timed(s):
+                notes.append(f"timing {c}: {s.get('status') or s.get('error') or 'no result'}")
+            else:
+                if s.get("paths"):
+                    notes.append(f"timing {c} ({s['lib']}): worst setup path {' -> '.join(s['paths'][0])}"
+                                 + (f", worst hold path {' -> '.join(s['paths'][1])}" if len(s['paths']) > 1 else ""))
+                notes.append(f"timing {c}: min pulse width slack {sta.fmt_mpw(s)}"
+                             + (" ns" if sta.fmt_mpw(s) not in (sta.NO_CHECK, "not measured") else ""))
+                if s.get("clock_nets"):
+                    notes.append(f"timing {c}: OpenSTA treats {', '.join(s['clock_nets'])} as clock network")
         if notes:
             L += [f"{r['block']}:", ""] + [f"- {n}" for n in notes] + [""]
     L += [f"- {k}: {v:.0f} s" for k, v in times.items()]

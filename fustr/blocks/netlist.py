@@ -179,6 +179,29 @@ def allcells(cells) -> Block:
     return b
 
 
+
+FAMILY = {"dcvs": "dcvs_", "domino": "dom"}          # cell-name prefix of each clocked family
+
+
+def data_ports(b: Block, family: str) -> list[str]:
+    """The block's input port bits (e.g. 'A[54]') that drive a data input (not
+    the clock, not VBK) of one of our cells of `family` ('dcvs': dcvs_*,
+    'domino': dom*), in netlist order.  blocks/<b>/constraint.sdc launches
+    the DCVS ones at the CLK falling edge (their inputs must not change while
+    CLK is high)."""
+    ports = {p for p, _ in b.inputs}
+    out = []
+    for m, _, conn in b.insts:
+        cell = m.split("__", 1)[1] if "__" in m and not m.startswith(KIT) else None
+        if cell not in C.CELLS or not cell.startswith(FAMILY[family]):
+            continue
+        for pin, net in conn.items():
+            if pin in (C.CELLS[cell].get("clock"), "VBK") or C.pin_direction(cell, pin) != "input":
+                continue
+            if net.split("[", 1)[0] in ports and net not in out:
+                out.append(net)
+    return out
+
 HEADER = {
     "or64": "or64: X = |A[63:0] -- four fustr_hd__dom_or16_1 (domino) + static sky130_fd_sc_hd__or4_1 merge,\n"
             "CLK -> sky130_fd_sc_hd__clkbuf_2 -> the four domino CLK pins.\n"

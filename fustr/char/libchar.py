@@ -28,6 +28,7 @@ from .spice import Deck
 from .stim import Wave, full_ramp
 
 SETTLE = 6e-9       # settle window after each edge (the slowest table point must complete)
+PROBE_BEFORE_END = 50e-12   # a pulse-low sweep reads its levels this long before its run ends
 
 
 def settled(level, vdd) -> bool:
@@ -44,10 +45,13 @@ def glitch_margin(peaks, vdd):
 
 
 def constraint_score(m, dref, push):
-    """Gate of one setup/hold sweep point: score <= 0 passes.  The glitch
-    margin, and with a settled reference delay dref the push-out
-    delay/dref - 1 - push; inf when the output did not settle."""
+    """Gate of one setup/hold or pulse-width sweep point: score <= 0 passes.
+    The glitch margin (or a pulse sweep's margin), and with a settled
+    reference delay dref the push-out delay/dref - 1 - push; inf when the
+    output did not settle."""
     s = m.get("glitch", -1)
+    if "margin" in m:
+        s = max(s, m["margin"])
     if "delay" in m and m.get("score") == float("inf"):
         return float("inf")
     if m.get("delay") is not None and dref:
@@ -73,7 +77,9 @@ class Char:
         self.deck = None
         self.settle = SETTLE
         self.costs = []        # one record per ngspice run (fustr.char.cost)
-        self.sweep_defs = {}   # setup/hold sweep name -> (levels before/after, CLK edge, tau line, judge, extra)
+        self.sweep_defs = {}   # setup/hold/pulse sweep name -> (make(tau), judge, reference sweep, cost kind)
+        self.sweep_grid = {}   # sweep name -> its first offsets
+        self.sweep_base = {}   # sweep name -> reference sweep of its glitch (or None)
         self.points = []
         self.cost_kind = "tables"
 
@@ -113,6 +119,10 @@ class Char:
                 B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk,
                                       options=self.cfg["leakage_options"], max_step=self.cfg["leakage_max_step"],
                                       refine=False)
+            elif kind in ("setup/hold sweeps", "pulse-width sweeps"):
+                # pass/fail points of a bisection: one pass (sweeps_refine, bench.yaml)
+                B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk,
+                                      refine=self.cfg["sweeps_refine"])
             else:
                 B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk)
             W.map.update(B.map)
@@ -279,7 +289,7 @@ class Char:
             ck = Wave(0, self.vdd).to(t0, 1, self.cfg["input_slew"])
             w = {q: 0 for q in ins}
             w[pin] = Wave(0, self.vdd).to(t1, 1, s)
-            n = self.inst(f"d_{i}_{j}", w, c, clk=ck)
+            n = self.inst(f"d_{pin}_{i}_{j}", w, c, clk=ck)
             res_ns.append((i, j, c, t1, r, n))
             self.stop(t1 + r + self.settle)
 
@@ -314,40 +324,30 @@ class Char:
         self.fns.append(an)
 
     # ---- constraints --------------------------------------------------
-    def sweep(self, name, pin_changes, v_before, v_after, clk_at, taus, judge, extra=0.0):
-        """Instances with the data change (v_before -> v_after) at clk_at - tau
-        (setup, tau > 0 = before the clock) or clk_at + tau (hold): taus is
-        [(tau, data edge time)], a straight line in tau, so that `bisect`
-        can place more points on it."""
-        if len(taus) > 1:
-            (t0, d0), (t1, d1) = taus[0], taus[1]
-            slope = (d1 - d0) / (t1 - t0)
-            line = (d0 - slope * t0, slope)
-        else:
-            line = None
-        self.sweep_defs[name] = (v_before, v_after, clk_at, line, judge, extra)
+    def sweep(self, name, make, taus, judge, dref=None, kind="setup/hold sweeps", base=None):
+        """Instances of one setup/hold or pulse-width sweep: make(tau) ->
+        (waves, CLK wave, stop time) places the data edge (or the pulse) at
+        offset tau; judge(W, names) measures it (`constraint_score`); dref
+        names the reference sweep whose delay the push-out is taken against,
+        base the one whose peaks of the outputs that must stay low the glitch
+        is taken above (`rebase`; None: none).  `bisect` adds points to the
+        same sweep."""
+        self.sweep_defs[name] = (make, judge, dref, kind)
+        self.sweep_base[name] = base
+        self.sweep_grid[name] = list(taus)
         self._sweep_insts(name, taus, "")
 
     def _sweep_insts(self, name, taus, suffix):
-        self.cost_kind = "setup/hold sweeps"
-        v_before, v_after, clk_at, line, judge, extra = self.sweep_defs[name]
-        ins = ci.inputs(self.cell)
-        sl = self.cfg["input_slew"]
-        lb, la = ci.pin_levels(self.cell, v_before), ci.pin_levels(self.cell, v_after)
+        make, judge, _, kind = self.sweep_defs[name]
+        self.cost_kind = kind
         ns = []
-        for k, (tau, t_data) in enumerate(taus):
-            w = {}
-            for q in ins:
-                w[q] = Wave(lb[q], self.vdd)
-                if la[q] != lb[q]:
-                    w[q].to(t_data, la[q], sl)
-            ck = Wave(0, self.vdd).to(clk_at, 1, sl).to(clk_at + SETTLE, 0, sl)
-            ns.append((tau, self.inst(f"s_{name}{suffix}_{k}", w, self.loads[0], clk=ck)))
-        self.stop(clk_at + SETTLE + extra + 1.5e-9)
+        for k, tau in enumerate(taus):
+            waves, ck, t_stop = make(tau)
+            ns.append((tau, self.inst(f"s_{name}{suffix}_{k}", waves, self.loads[0], clk=ck)))
+            self.stop(t_stop)
 
         def an(W, out):
-            pts = [(tau, judge(W, n)) for tau, n in ns]
-            out.setdefault("sweeps", {})[name] = pts
+            out.setdefault("sweeps", {})[name] = [(tau, judge(W, n)) for tau, n in ns]
         self.fns.append(an)
 
     @staticmethod
@@ -363,7 +363,26 @@ class Char:
                 return t0, t
         return None
 
-    def bisect(self, wd, tag, r, names, dref_of):
+    def dref(self, r, name):
+        """The settled delay sweep `name` is judged against: the delay of its
+        reference sweep (one point) in the results r; None without one."""
+        ref = self.sweep_defs[name][2]
+        return r["sweeps"][ref][0][1]["delay"] if ref else None
+
+    def rebase(self, r):
+        """The glitch of each point of a sweep with a base reference, taken
+        above that reference's peaks (the same outputs with the data settled
+        before CLK: what the clock edge alone does, reported on its own as the
+        clock feedthrough): glitch_margin of peak - base peak."""
+        for name, base in self.sweep_base.items():
+            if not base or name not in r.get("sweeps", {}):
+                continue
+            bp = r["sweeps"][base][0][1]["peaks"]
+            for _, m in r["sweeps"][name]:
+                if "peaks" in m:
+                    m["glitch"] = glitch_margin([p - b for p, b in zip(m["peaks"], bp)], self.vdd)
+
+    def bisect(self, wd, tag, r, names):
         """constraint_bisections rounds (bench.yaml): each sweep of `names`
         gets a point midway in its bracket (all sweeps of a round in one
         batch), so the boundary is found to span / (points - 1) / 2^rounds."""
@@ -371,38 +390,38 @@ class Char:
         for k in range(self.cfg["liberty"]["constraint_bisections"]):
             todo = {}
             for name in names:
-                br = self.bracket(r["sweeps"][name], dref_of(name), push)
-                if br and self.sweep_defs[name][3]:
-                    a, s = self.sweep_defs[name][3]
-                    tau = (br[0] + br[1]) / 2
-                    todo[name] = (tau, a + s * tau)
+                br = self.bracket(r["sweeps"][name], self.dref(r, name), push)
+                if br:
+                    todo[name] = (br[0] + br[1]) / 2
             if not todo:
                 return
             self.new(f"bisection {k + 1}")
-            for name, pt in todo.items():
-                self._sweep_insts(name, [pt], f"_b{k + 1}")
+            for name, tau in todo.items():
+                self._sweep_insts(name, [tau], f"_b{k + 1}")
             rb = self.run(wd, f"{tag}_b{k + 1}")
             for name in todo:
                 r["sweeps"][name] = r["sweeps"][name] + rb["sweeps"][name]
+            self.rebase(r)
 
     def judge(self, rise_out, low_outs, dref_key):
         """score <= 0: pass (`constraint_score`).  score = max(delay/dref - 1 -
-        pushout, peak/VDD - glitch of outputs that must stay low); inf when the
-        output does not reach settled_frac (90 %)."""
+        pushout, peak/VDD - glitch of outputs that must stay low, from the CLK
+        rise to the end of the run); inf when the output does not reach
+        settled_frac (90 %) by the end of the run."""
         vdd = self.vdd
 
         def f(W, n, dref=None):
             tck = W.cross(f"v({n['CLK']})", vdd / 2, 0, None, rise=True)
-            sc = []
+            end = W.tend(f"v({n['CLK']})")      # the sweep ends constraint_window after the CLK ramp
             if rise_out:
-                tx = W.cross(f"v({n[rise_out]})", vdd / 2, tck - 1e-9, tck + SETTLE * 0.9, rise=True)
-                fin = W.at(f"v({n[rise_out]})", tck + SETTLE * 0.9)
+                tx = W.cross(f"v({n[rise_out]})", vdd / 2, tck - 1e-9, end, rise=True)
+                fin = W.at(f"v({n[rise_out]})", end)
                 if tx is None or not settled(fin, vdd):
                     return {"delay": None, "score": float("inf")}
                 d = tx - tck
             else:
                 d = None
-            peaks = [W.extreme(f"v({n[o]})", tck, tck + SETTLE * 0.9, max) for o in low_outs]
+            peaks = [W.extreme(f"v({n[o]})", tck, end, max) for o in low_outs]
             return {"delay": d, "peaks": peaks, "glitch": glitch_margin(peaks, vdd)}
         return f
 
@@ -419,6 +438,49 @@ class Char:
                 return {"delay": None, "score": float("inf")}
             peak = W.extreme(f"v({n[other]})", tck, W.tend(f"v({n[other]})"), max)
             return {"peaks": [peak], "glitch": glitch_margin([peak], vdd)}
+        return f
+
+    def judge_data(self, out, pin):
+        """Rising data input while CLK is high (domino setup to the CLK fall):
+        the delay from the input's 50 % to the output's 50 % rise, inf when
+        the output does not reach settled_frac (90 %) before precharge takes
+        it back."""
+        vdd = self.vdd
+
+        def f(W, n):
+            td = W.cross(f"v({n[pin]})", vdd / 2, 0, None, rise=True)
+            if td is None:
+                return {"delay": None, "score": float("inf")}
+            tx = W.cross(f"v({n[out]})", vdd / 2, td - 1e-9, None, rise=True)
+            peak = W.extreme(f"v({n[out]})", td - 1e-9, W.tend(f"v({n[out]})"), max)
+            if tx is None or not settled(peak, vdd):
+                return {"delay": None, "score": float("inf")}
+            return {"delay": tx - td, "peak": peak}
+        return f
+
+    def judge_pulse_high(self, out):
+        """Min pulse width high: the output that evaluates reaches
+        settled_frac (90 %) VDD; margin = settled_frac - peak / VDD."""
+        vdd = self.vdd
+
+        def f(W, n):
+            peak = W.extreme(f"v({n[out]})", 0, W.tend(f"v({n[out]})"), max)
+            return {"peak": peak, "margin": self.cfg["liberty"]["settled_frac"] - peak / vdd}
+        return f
+
+    def judge_pulse_low(self, out, rail):
+        """Min pulse width low (precharge): at the end of the next evaluate
+        (inputs that do not evaluate `out`), the output below
+        min_precharge.out_low_frac and its dynamic rail above
+        min_precharge.dyn_high_frac (bench.yaml, the session's criterion)."""
+        vdd = self.vdd
+        c = self.cfg["min_precharge"]
+
+        def f(W, n):
+            te = W.tend(f"v({n[out]})") - PROBE_BEFORE_END
+            xo, rv = W.at(f"v({n[out]})", te) / vdd, W.at(f"v({n[rail]})", te) / vdd
+            return {"out_end": xo, "rail_end": rv,
+                    "margin": max(xo - c["out_low_frac"], c["dyn_high_frac"] - rv)}
         return f
 
     @staticmethod
@@ -508,7 +570,6 @@ class Char:
         self.cost_kind = "worst input"
         ns = {}
         for p in ins:
-            ck = Wave(0, 1).to(1e-9, 1, vdd_sl)
             ns[p] = self.inst(f"w_{p}", {q: int(q == p) for q in ins}, self.loads[0],
                               clk=Wave(0, self.deck.vdd).to(1e-9, 1, vdd_sl))
         self.stop(1e-9 + SETTLE)
@@ -521,11 +582,14 @@ class Char:
         s1 = self.run(wd, f"lib_{self.corner}_{cell}_w")
         worst = self.force_worst or max(s1["per_input"], key=lambda p: s1["per_input"][p])
         res = {"worst_input": worst, "per_input": s1["per_input"]}
-        # step 2
+        # step 2: CLK->X (evaluate with the slowest input high, precharge), a
+        # data->X table from every input (CLK high), constraints and pulse widths
         self.new("liberty")
         vw = {p: int(p == worst) for p in ins}
         self.clocked_tables({"X": vw})
-        self.data_tables(worst)
+        for p in ins:
+            self.data_tables(p)
+        names = []
         if not tables_only:
             self.clock_power()
             self.pincaps({p: 0 for p in ins}, clk_level=0)
@@ -533,48 +597,167 @@ class Char:
             self.leakage([("!CLK", low, 0), ("CLK & !X", low, 1),
                           ("CLK & X", ci.pin_levels(cell, vw), 1)])
             d0 = s1["per_input"][worst]
-            taus = self.taus(d0)
-            clk_at = 1.5e-9 + 3 * d0
-            J = self.judge
-            self.sweep("setup_rise", worst, {p: 0 for p in ins}, vw, clk_at,
-                       [(t, clk_at - t) for t in taus], J("X", [], None))
-            self.sweep("setup_fall", worst, vw, {p: 0 for p in ins}, clk_at,
-                       [(t, clk_at - t) for t in taus], J(None, ["X"], None))
-            self.sweep("hold_fall", worst, vw, {p: 0 for p in ins}, clk_at,
-                       [(t, clk_at + t) for t in taus], J("X", [], None))
-            self.sweep("ref", worst, vw, vw, clk_at, [(0.0, clk_at)], J("X", [], None))
+            names = self.domino_constraints(worst, vw, low, d0) + self.pulse_sweeps(vw, low, "X", "DYN", d0)
         r2 = self.run(wd, f"lib_{self.corner}_{cell}")
         res.update(r2)
         if not tables_only:
-            dref = r2["sweeps"]["ref"][0][1]["delay"]
-            self.bisect(wd, f"lib_{self.corner}_{cell}", r2, ["setup_rise", "setup_fall", "hold_fall"],
-                        lambda name: dref)
-            res["constraints"] = self.constraints_from(r2, {"X": "ref"},
-                                                       {worst: {"setup_rise": "setup_rise", "setup_fall": "setup_fall",
-                                                                "hold_fall": "hold_fall"}})
-            # the slowest input's values apply to every data input (stated)
-            c = res["constraints"][worst]
+            self.rebase(r2)
+            self.bisect(wd, f"lib_{self.corner}_{cell}", r2, names)
+            res["feedthrough"] = {"X": [r2["sweeps"][f"rf{j}"][0][1]["peaks"][0] / self.vdd
+                                        for j in range(len(self.cslews()))]}
+            c = self.constraint_tables(r2, {"setup_rising": {"fall": "sf"}, "hold_rising": {"fall": "hf"},
+                                            "setup_falling": {"rise": "sr"}})
+            # the slowest input's tables apply to every data input (stated in the Liberty)
             res["constraints"] = {p: dict(c, measured_on=worst) for p in ins}
+            res["constraint_slews"] = list(self.cslews())
+            res["min_pulse"] = self.pulse_tables(r2)
         return res
 
-    def taus(self, d0):
+    # ---- constraint and pulse-width sweeps ------------------------------
+    def after(self, slew):
+        """How long a sweep runs past an edge (50 %) of this slew: the rest of
+        its ramp and constraint_window (bench.yaml), the evaluate window
+        an output must have settled in."""
+        return full_ramp(slew) / 2 + self.cfg["liberty"]["constraint_window"]
+
+    def cslews(self):
+        """Slews of the constraint tables (index_1 data, index_2 CLK) and of
+        the pulse-width tables (CLK)."""
+        return self.cfg["liberty"]["constraint_slews"]
+
+    def offsets(self, lo, hi, sd, sc):
+        """constraint_points offsets from lo to hi, widened on each side by
+        half the two ramps (the edges' 0-100 % times shift the boundary)."""
+        w = (full_ramp(sd) + full_ramp(sc)) / 2
+        lo, hi = lo - w, hi + w
         n = self.npts
-        a, b = self.cfg["liberty"]["constraint_span"]
-        lo, hi = a * d0, b * d0
         return [lo + (hi - lo) * k / (n - 1) for k in range(n)]
 
-    def constraints_from(self, r, refs, plan):
+    def levels(self, v):
+        return ci.pin_levels(self.cell, v)
+
+    def step_waves(self, before, after, t, slew):
+        """Every input at its level in `before`, those that differ in `after`
+        switching at t (50 %) with slew."""
+        lb, la = self.levels(before), self.levels(after)
+        w = {}
+        for q in ci.inputs(self.cell):
+            w[q] = Wave(lb[q], self.vdd)
+            if la[q] != lb[q]:
+                w[q].to(t, la[q], slew)
+        return w
+
+    def domino_constraints(self, worst, vw, low, d0):
+        """Sweeps of the three checks of a domino data input, for every pair
+        (data slew i, CLK slew j) of constraint_slews, and their references.
+          sf: the input falls before CLK rises (setup_rising, fall): X must
+              stay below glitch_frac;
+          hf: the input falls after CLK rises (hold_rising, fall): X must
+              still evaluate, CLK->X within pushout of the held input's (rh_j);
+          sr: the input rises before CLK falls (setup_falling, rise): X must
+              evaluate, data->X within pushout of the CLK-high value (rs_i)."""
+        a, b = self.cfg["liberty"]["constraint_span"]
+        J = self.judge
+        S = self.cslews()
+        names = []
+        for j, sc in enumerate(S):
+            rc = full_ramp(sc)
+            clk_at = 0.5e-9 + rc
+            self.sweep(f"rh{j}", lambda tau, clk_at=clk_at, sc=sc: (
+                self.step_waves(vw, vw, 0, 0), Wave(0, self.vdd).to(clk_at, 1, sc), clk_at + self.after(sc)),
+                [0.0], J("X", [], None))
+            # every input low throughout: X's peak from the clock edge alone (feedthrough)
+            self.sweep(f"rf{j}", lambda tau, clk_at=clk_at, sc=sc: (
+                self.step_waves(low, low, 0, 0), Wave(0, self.vdd).to(clk_at, 1, sc), clk_at + self.after(sc)),
+                [0.0], J(None, ["X"], None))
+        for i, sd in enumerate(S):
+            rd = full_ramp(sd)
+            t_on = 0.5e-9
+            t_d = t_on + 1e-9 + rd
+            self.sweep(f"rs{i}", lambda tau, t_on=t_on, t_d=t_d, sd=sd: (
+                self.step_waves(low, vw, t_d, sd), Wave(0, self.vdd).to(t_on, 1, self.cfg["input_slew"]),
+                t_d + self.after(sd)), [0.0], self.judge_data("X", worst))
+        for i, sd in enumerate(S):
+            for j, sc in enumerate(S):
+                taus = self.offsets(a * d0, b * d0, sd, sc)
+                lead = max(abs(t) for t in taus) + full_ramp(sd) + full_ramp(sc) + 0.3e-9
+                clk_at = lead
+                self.sweep(f"sf{i}{j}", lambda tau, clk_at=clk_at, sd=sd, sc=sc: (
+                    self.step_waves(vw, low, clk_at - tau, sd), Wave(0, self.vdd).to(clk_at, 1, sc),
+                    clk_at + self.after(sc)), taus, J(None, ["X"], None), base=f"rf{j}")
+                self.sweep(f"hf{i}{j}", lambda tau, clk_at=clk_at, sd=sd, sc=sc: (
+                    self.step_waves(vw, low, clk_at + tau, sd), Wave(0, self.vdd).to(clk_at, 1, sc),
+                    clk_at + self.after(sc)), taus, J("X", [], None), dref=f"rh{j}")
+                t_on = 0.5e-9
+                t_f = t_on + lead + 0.5e-9
+                self.sweep(f"sr{i}{j}", lambda tau, t_on=t_on, t_f=t_f, sd=sd, sc=sc: (
+                    self.step_waves(low, vw, t_f - tau, sd),
+                    Wave(0, self.vdd).to(t_on, 1, self.cfg["input_slew"]).to(t_f, 0, sc),
+                    t_f + self.after(sc) / 2), taus, self.judge_data("X", worst), dref=f"rs{i}")
+                names += [f"sf{i}{j}", f"hf{i}{j}", f"sr{i}{j}"]
+        return names
+
+    def pulse_sweeps(self, v_eval, v_hold, out, rail, d0):
+        """Min pulse width of CLK at every CLK slew j of constraint_slews
+        (widths at 50 %, from the full ramp up by pulse_span x d0):
+          ph_j: high pulse with v_eval: `out` must reach settled_frac;
+          pl_j: after an evaluate with v_eval and a switch to v_hold while
+                CLK is high, a low (precharge) pulse, then an evaluate with
+                v_hold: `out` low and `rail` high at its end (min_precharge)."""
+        lc = self.cfg["liberty"]
+        win = self.cfg["liberty"]["constraint_window"]
+        names = []
+        for j, sc in enumerate(self.cslews()):
+            rc = full_ramp(sc)
+            n = self.npts
+            ws = [rc + 1e-12 + lc["pulse_span"] * d0 * k / (n - 1) for k in range(n)]
+            t1 = 0.3e-9 + rc
+            self.sweep(f"ph{j}", lambda w, t1=t1, sc=sc, rc=rc: (
+                self.step_waves(v_eval, v_eval, 0, 0), Wave(0, self.vdd).to(t1, 1, sc).to(t1 + w, 0, sc),
+                t1 + w + self.after(sc) / 2), ws, self.judge_pulse_high(out), kind="pulse-width sweeps")
+            t0 = 0.3e-9 + rc
+            t_sw = t0 + rc / 2 + win
+            tf = t_sw + 0.5e-9
+            self.sweep(f"pl{j}", lambda w, t0=t0, t_sw=t_sw, tf=tf, sc=sc: (
+                self.step_waves(v_eval, v_hold, t_sw, self.cfg["input_slew"]),
+                Wave(0, self.vdd).to(t0, 1, sc).to(tf, 0, sc).to(tf + w, 1, sc),
+                tf + w + self.after(sc)), ws, self.judge_pulse_low(out, rail), kind="pulse-width sweeps")
+            names += [f"ph{j}", f"pl{j}"]
+        return names
+
+    def constraint_tables(self, r, plan):
+        """{timing_type: {edge: table}} from the sweeps named by plan
+        {timing_type: {edge: sweep prefix}}: table values[i][j] over data
+        slew i x CLK slew j, each the boundary of sweep prefix+i+j (None when
+        the sweep fails at its largest offset: the Liberty writer refuses it)."""
+        push = self.cfg["liberty"]["pushout"]
+        S = self.cslews()
+        out = {}
+        for typ, edges in plan.items():
+            for edge, pre in edges.items():
+                vals, hows = [], []
+                for i in range(len(S)):
+                    row, hrow = [], []
+                    for j in range(len(S)):
+                        name = f"{pre}{i}{j}"
+                        v, how = self.boundary(r["sweeps"][name], self.dref(r, name), push)
+                        row.append(v)
+                        hrow.append(how)
+                    vals.append(row)
+                    hows.append(hrow)
+                out.setdefault(typ, {})[edge] = {"values": vals, "how": hows}
+        return out
+
+    def pulse_tables(self, r):
         push = self.cfg["liberty"]["pushout"]
         out = {}
-        for pin, kinds in plan.items():
-            c = {}
-            for kname, sweep in kinds.items():
-                pts = r["sweeps"][sweep]
-                ref_name = refs.get(kname + "_ref") or refs.get("X")
-                dref = r["sweeps"][ref_name][0][1]["delay"]
-                val, how = self.boundary(pts, dref, push)
-                c[kname] = {"value": val, "how": how, "dref": dref}
-            out[pin] = c
+        for key, pre in (("high", "ph"), ("low", "pl")):
+            vals, hows = [], []
+            for j in range(len(self.cslews())):
+                v, how = self.boundary(r["sweeps"][f"{pre}{j}"], None, push)
+                vals.append(v)
+                hows.append(how)
+            out[key] = {"values": vals, "how": hows}
         return out
 
     def characterise_dcvs(self, wd, tables_only):
@@ -584,60 +767,92 @@ class Char:
         vx = next(v for v in vs if ci.spec(cell, v)["X"] == 1)
         vxn = next(v for v in vs if ci.spec(cell, v)["X_N"] == 1)
         res = {}
-        # nominal delays for the sweeps come from a reference instance per sweep
         self.new("liberty")
         self.clocked_tables({"X": vx, "X_N": vxn})
+        names = []
         plan = {}
-        refs = {}
         if not tables_only:
-            self.pincaps(ci.pin_levels(cell, {p: 0 for p in tins}), clk_level=0)
-            self.leakage([("!CLK", ci.pin_levels(cell, vs[0]), 0)] +
+            self.pincaps(self.levels({p: 0 for p in tins}), clk_level=0)
+            self.leakage([("!CLK", self.levels(vs[0]), 0)] +
                          [("CLK & " + " & ".join(f"{'' if v[p] else '!'}{p}" for p in tins),
-                           ci.pin_levels(cell, v), 1) for v in vs])
-            lo, hi = self.cfg["liberty"]["dcvs_constraint_range"]
-            taus = [lo + (hi - lo) * k / (self.npts - 1) for k in range(self.npts)]
-            clk_at = 2.5e-9
-            for p in tins:
-                v0, v1, o = ci.sensitizing(cell, p)       # p: 0 -> 1 makes o rise
-                ob = "X_N" if o == "X" else "X"
-                J = self.judge
-                self.sweep(f"{p}_sr", p, v0, v1, clk_at, [(t, clk_at - t) for t in taus], J(o, [ob], None))
-                self.sweep(f"{p}_sf", p, v1, v0, clk_at, [(t, clk_at - t) for t in taus], J(ob, [o], None))
-                # hold: any input change while CLK is high discharges the other rail
-                # (both outputs high), so the hold check is to the CLK fall: the
-                # earliest change after CLK falls at which the output that did not
-                # evaluate stays below glitch_frac x VDD
-                tf = clk_at + SETTLE
-                self.sweep(f"{p}_hr", p, v0, v1, clk_at, [(t, tf + t) for t in taus], self.judge_fall(ob, o),
-                           extra=max(taus))
-                self.sweep(f"{p}_hf", p, v1, v0, clk_at, [(t, tf + t) for t in taus], self.judge_fall(o, ob),
-                           extra=max(taus))
-                self.sweep(f"{p}_r1", p, v1, v1, clk_at, [(0.0, clk_at)], J(o, [], None))
-                self.sweep(f"{p}_r0", p, v0, v0, clk_at, [(0.0, clk_at)], J(ob, [], None))
-                plan[p] = {"setup_rise": f"{p}_sr", "setup_fall": f"{p}_sf",
-                           "hold_rise": f"{p}_hr", "hold_fall": f"{p}_hf"}
-                refs[p] = {"setup_rise": f"{p}_r1", "setup_fall": f"{p}_r0",
-                           "hold_rise": f"{p}_r0", "hold_fall": f"{p}_r1"}
+                           self.levels(v), 1) for v in vs])
+            names = self.dcvs_constraints(tins, plan)
+            names += self.pulse_sweeps(vx, vxn, "X", "D1", self.dcvs_d0())
         r = self.run(wd, f"lib_{self.corner}_{cell}")
         res.update(r)
         if not tables_only:
-            push = self.cfg["liberty"]["pushout"]
-            dref_of = {}
-            for p, kinds in plan.items():
-                for kname, sw in kinds.items():
-                    dref_of[sw] = r["sweeps"][refs[p][kname]][0][1]["delay"] if kname.startswith("setup") else None
-            self.bisect(wd, f"lib_{self.corner}_{cell}", r, list(dref_of), dref_of.get)
+            self.rebase(r)
+            self.bisect(wd, f"lib_{self.corner}_{cell}", r, names)
+            # the output that must stay low, with a settled vector: its peak from the clock edge alone
+            ft = {o: [0.0] * len(self.cslews()) for o in ci.outputs(cell)}
+            for p in plan:
+                o = ci.sensitizing(cell, p)[2]                    # v1 evaluates o, v0 the other
+                ob = "X_N" if o == "X" else "X"
+                for j in range(len(self.cslews())):
+                    for ref, low in ((f"{p}r1_{j}", ob), (f"{p}r0_{j}", o)):
+                        ft[low][j] = max(ft[low][j], r["sweeps"][ref][0][1]["peaks"][0] / self.vdd)
+            res["feedthrough"] = ft
             cons = {}
-            for p, kinds in plan.items():
-                c = {}
-                for kname, sw in kinds.items():
-                    dref = r["sweeps"][refs[p][kname]][0][1]["delay"] if kname.startswith("setup") else None
-                    val, how = self.boundary(r["sweeps"][sw], dref, push)
-                    c[kname] = {"value": val, "how": how, "dref": dref}
+            flip = {"rise": "fall", "fall": "rise"}
+            for p, pl in plan.items():
+                c = self.constraint_tables(r, pl)
                 cons[p] = c
                 # the complement rail switches the other way at the same time
-                sw = {"setup_rise": "setup_fall", "setup_fall": "setup_rise",
-                      "hold_rise": "hold_fall", "hold_fall": "hold_rise"}
-                cons[p + "_N"] = {sw[k]: v for k, v in c.items()}
+                cons[p + "_N"] = {typ: {flip[e]: t for e, t in tabs.items()} for typ, tabs in c.items()}
             res["constraints"] = cons
+            res["constraint_slews"] = list(self.cslews())
+            res["min_pulse"] = self.pulse_tables(r)
         return res
+
+    def dcvs_d0(self):
+        """The delay scale of a DCVS cell's pulse-width sweeps: the span of
+        dcvs_constraint_range (s)."""
+        lo, hi = self.cfg["liberty"]["dcvs_constraint_range"]
+        return (hi - lo) / self.cfg["liberty"]["pulse_span"]
+
+    def dcvs_constraints(self, tins, plan):
+        """Per true input p and pair (data slew i, CLK slew j):
+          {p}sr/{p}sf: p switches (rising / falling) before CLK rises
+              (setup_rising): the output the new vector evaluates within
+              pushout of its settled delay, the other below glitch_frac;
+          {p}hr/{p}hf: p switches after CLK falls (hold_falling): the
+              evaluated output had settled before CLK fell and the other
+              stays below glitch_frac (any change while CLK is high
+              discharges the other rail)."""
+        cell = self.cell
+        lo, hi = self.cfg["liberty"]["dcvs_constraint_range"]
+        J = self.judge
+        S = self.cslews()
+        names = []
+        for p in tins:
+            v0, v1, o = ci.sensitizing(cell, p)       # p: 0 -> 1 makes o rise
+            ob = "X_N" if o == "X" else "X"
+            for j, sc in enumerate(S):
+                clk_at = 0.5e-9 + full_ramp(sc)
+                for nm, v, out, other in ((f"{p}r1_{j}", v1, o, ob), (f"{p}r0_{j}", v0, ob, o)):
+                    self.sweep(nm, lambda tau, v=v, clk_at=clk_at, sc=sc: (
+                        self.step_waves(v, v, 0, 0), Wave(0, self.vdd).to(clk_at, 1, sc), clk_at + self.after(sc)),
+                        [0.0], J(out, [other], None))
+            for i, sd in enumerate(S):
+                for j, sc in enumerate(S):
+                    taus = self.offsets(lo, hi, sd, sc)
+                    clk_at = max(abs(t) for t in taus) + full_ramp(sd) + full_ramp(sc) + 0.3e-9
+                    tf = clk_at + full_ramp(sc) / 2 + self.after(sc)    # the fall ramp starts constraint_window after the rise's
+                    end = tf + max(taus) + full_ramp(sd) + 1.5e-9
+                    # every value a make function uses is bound now (bisection calls it later)
+                    ck = lambda clk_at=clk_at, tf=tf, sc=sc: Wave(0, self.vdd).to(clk_at, 1, sc).to(tf, 0, sc)
+                    t_end = tf - full_ramp(sc) / 2
+                    self.sweep(f"{p}sr{i}{j}", lambda tau, a=v0, b=v1, clk_at=clk_at, sd=sd, ck=ck, t_end=t_end: (
+                        self.step_waves(a, b, clk_at - tau, sd), ck(), t_end),
+                        taus, J(o, [ob], None), dref=f"{p}r1_{j}", base=f"{p}r1_{j}")
+                    self.sweep(f"{p}sf{i}{j}", lambda tau, a=v1, b=v0, clk_at=clk_at, sd=sd, ck=ck, t_end=t_end: (
+                        self.step_waves(a, b, clk_at - tau, sd), ck(), t_end),
+                        taus, J(ob, [o], None), dref=f"{p}r0_{j}", base=f"{p}r0_{j}")
+                    self.sweep(f"{p}hr{i}{j}", lambda tau, a=v0, b=v1, tf=tf, sd=sd, ck=ck, end=end: (
+                        self.step_waves(a, b, tf + tau, sd), ck(), end), taus, self.judge_fall(ob, o))
+                    self.sweep(f"{p}hf{i}{j}", lambda tau, a=v1, b=v0, tf=tf, sd=sd, ck=ck, end=end: (
+                        self.step_waves(a, b, tf + tau, sd), ck(), end), taus, self.judge_fall(o, ob))
+                    names += [f"{p}sr{i}{j}", f"{p}sf{i}{j}", f"{p}hr{i}{j}", f"{p}hf{i}{j}"]
+            plan[p] = {"setup_rising": {"rise": f"{p}sr", "fall": f"{p}sf"},
+                       "hold_falling": {"rise": f"{p}hr", "fall": f"{p}hf"}}
+        return names

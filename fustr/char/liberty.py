@@ -57,6 +57,61 @@ def _table(name, tpl, idx1, idx2, vals, fmt, ind):
     return s
 
 
+CHECK_ORDER = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+
+
+def no_value(vals) -> bool:
+    """A constraint or pulse table with an entry whose sweep failed at its
+    largest offset (no offset passes: None)."""
+    return any(v is None for row in vals for v in (row if isinstance(row, list) else [row]))
+
+
+def missing_entries(r) -> list[str]:
+    """The constraint and pulse-width entries of a characterisation result
+    that have no value (`no_value`): the Liberty writes a comment in their
+    place and each is a row of the unmet list (fustr.char.run.entry_rows)."""
+    out = []
+    for p, c in sorted((r.get("constraints") or {}).items()):
+        for typ in CHECK_ORDER:
+            for e in ("rise", "fall"):
+                t = c.get(typ, {}).get(e)
+                if t is not None and no_value(t["values"]):
+                    out.append(f"pin {p} {typ} {e}_constraint")
+    for hl in ("high", "low"):
+        t = (r.get("min_pulse") or {}).get(hl)
+        if t is not None and no_value(t["values"]):
+            out.append(f"CLK min_pulse_width {hl}")
+    return out
+
+
+def _group(head, body):
+    """A timing group of constraint tables; when every table of it is left
+    out (only comments), the comments alone, at the pin's level (a timing
+    group without a table is not Liberty OpenSTA accepts)."""
+    if all(ln.lstrip().startswith("/*") for ln in body):
+        return [ln[4:] for ln in body]
+    return head + body + ["            }"]
+
+
+def _ctable(name, tpl, idx, vals, ind, cell, what):
+    """A constraint table (ns on every index).  A table with an entry whose
+    sweep found no passing offset is not written: a comment says so (the
+    entry is a row of the unmet list, `missing_entries`)."""
+    if no_value(vals):
+        return [f"{' ' * ind}/* {what} {name}: no value: at some slew no offset tried passes "
+                "(a row of the unmet list) */"]
+    p = " " * ind
+    s = [f"{p}{name} (\"{tpl}\") {{", f"{p}    index_1 (\"{', '.join(f_ns(x) for x in idx)}\");"]
+    if isinstance(vals[0], list):
+        s.append(f"{p}    index_2 (\"{', '.join(f_ns(x) for x in idx)}\");")
+        rows = [", ".join(f_ns(v) for v in row) for row in vals]
+        s.append(f"{p}    values (" + f", \\\n{p}            ".join(f"\"{r}\"" for r in rows) + ");")
+    else:
+        s.append(f"{p}    values (\"{', '.join(f_ns(v) for v in vals)}\");")
+    s.append(f"{p}}}")
+    return s
+
+
 def _grid(points, ns, nl, edge, key, cell, arc):
     out = []
     for i in range(ns):
@@ -110,11 +165,23 @@ def write(libname, corner, rows: dict, areas: dict, full) -> str:
          f"        index_2 (\"{', '.join(f_pf(x) for x in loads)}\");", "    }",
          f"    power_lut_template (\"power_in_tpl\") {{",
          "        variable_1 : input_transition_time;",
-         f"        index_1 (\"{', '.join(f_ns(x) for x in slews)}\");", "    }"]
+         f"        index_1 (\"{', '.join(f_ns(x) for x in slews)}\");", "    }",
+         f"    lu_table_template (\"constraint_tpl\") {{",
+         "        variable_1 : constrained_pin_transition;", "        variable_2 : related_pin_transition;",
+         f"        index_1 (\"{', '.join(f_ns(x) for x in lc['constraint_slews'])}\");",
+         f"        index_2 (\"{', '.join(f_ns(x) for x in lc['constraint_slews'])}\");", "    }",
+         f"    lu_table_template (\"pulse_tpl\") {{",
+         "        variable_1 : related_pin_transition;",
+         f"        index_1 (\"{', '.join(f_ns(x) for x in lc['constraint_slews'])}\");", "    }"]
     for cell in rows:
         L += cell_group(cell, rows[cell], areas[cell], full(cell))
     L.append("}")
     return "\n".join(L) + "\n"
+
+
+def pin_order(cell, pin):
+    """Position of a pin in the cell's pin list (arcs are written in this order)."""
+    return C.CELLS[cell]["pins"].index(pin)
 
 
 def cell_group(cell, r, area, name):
@@ -133,6 +200,10 @@ def cell_group(cell, r, area, name):
             L.append("        }")
     if k == "passive":
         L.append("        dont_touch : true;")
+        L.append("        dont_use : true;")
+    if k in ("domino", "dcvs"):
+        # a clocked dynamic cell: instantiated by hand, never picked by synthesis or a resizer
+        # (docs/domino_timing.md)
         L.append("        dont_use : true;")
     sup = C.CELLS[cell]["supply"]
     for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
@@ -161,6 +232,16 @@ def cell_group(cell, r, area, name):
                   f"            fall_capacitance : {f_pf(c['fall'])};"]
             if p == "CLK":
                 L.append("            clock : true;")
+                mp = r.get("min_pulse")
+                if k in ("domino", "dcvs"):
+                    if not mp:
+                        raise ValueError(f"{cell}: no measured min pulse width on CLK")
+                    L += _group(["            timing () {", "                related_pin : \"CLK\";",
+                                 "                timing_type : min_pulse_width;"],
+                                _ctable("rise_constraint", "pulse_tpl", r["constraint_slews"],
+                                        mp["high"]["values"], 16, cell, "CLK min_pulse_width high") +
+                                _ctable("fall_constraint", "pulse_tpl", r["constraint_slews"],
+                                        mp["low"]["values"], 16, cell, "CLK min_pulse_width low"))
                 if cp:
                     L.append("            internal_power () {")
                     L += _table("rise_power", "power_in_tpl", r["slews"], None,
@@ -169,38 +250,49 @@ def cell_group(cell, r, area, name):
                                 [cp.get(i, cp.get(str(i)))["fall"] for i in range(ns)], f_pj, 16)
                     L.append("            }")
             if p in cons:
-                hold_typ = "hold_falling" if ci.kind(cell) == "dcvs" else "hold_rising"
-                for typ, keys in (("setup_rising", ("setup_rise", "setup_fall")),
-                                  (hold_typ, ("hold_rise", "hold_fall"))):
-                    have = [kk for kk in keys if kk in cons[p] and cons[p][kk]["value"] is not None]
-                    if not have:
+                c = cons[p]
+                if c.get("measured_on") and c["measured_on"] != p:
+                    L.append(f"            /* constraints measured on {c['measured_on']}, the slowest data input */")
+                for typ in CHECK_ORDER:
+                    if typ not in c:
                         continue
-                    L += ["            timing () {", "                related_pin : \"CLK\";",
-                          f"                timing_type : {typ};"]
-                    for kk in keys:
-                        if kk in have:
-                            nm = "rise_constraint" if kk.endswith("rise") else "fall_constraint"
-                            L += [f"                {nm} (\"scalar\") {{",
-                                  f"                    values (\"{f_ns(cons[p][kk]['value'])}\");",
-                                  "                }"]
-                    L.append("            }")
+                    body = []
+                    for e in ("rise", "fall"):
+                        if e in c[typ]:
+                            body += _ctable(f"{e}_constraint", "constraint_tpl", r["constraint_slews"],
+                                            c[typ][e]["values"], 16, cell, f"pin {p} {typ} {e}")
+                    L += _group(["            timing () {", "                related_pin : \"CLK\";",
+                                 f"                timing_type : {typ};"], body)
         else:
-            if k in ("static", "tie", "domino", "dcvs"):
+            if k in ("static", "tie"):
                 L.append(f"            function : \"{lib_function(cell, p)}\";")
+            elif k in ("domino", "dcvs"):
+                # no function: a function of CLK would make tools treat the cell as logic
+                # of its clock; the timing arcs below are the model (docs/domino_timing.md)
+                L.append(f"            /* evaluate (CLK high): {p} = {ci.expressions(cell)[p].replace(' ', '')}, "
+                         f"rising once; precharge (CLK low): {p} = 0 */")
             if arcs:
                 L.append(f"            max_capacitance : {f_pf(max(r['loads']))};")
-            for a in sorted((a for a in arcs if a["pin"] == p), key=lambda a: a["related"]):
+            for a in sorted((a for a in arcs if a["pin"] == p), key=lambda a: pin_order(cell, a["related"])):
                 pts = a["points"]
-                L += ["            timing () {", f"                related_pin : \"{a['related']}\";",
-                      f"                timing_sense : {a['sense']};",
-                      f"                timing_type : {a['type']};"]
                 edges = ["rise"] if a.get("rise_only") else ["rise", "fall"]
-                for e in edges:
-                    L += _table(f"cell_{e}", "delay_tpl", r["slews"], r["loads"],
-                                _grid(pts, ns, nl, e, "delay", cell, a["related"]), f_ns, 16)
-                    L += _table(f"{e}_transition", "delay_tpl", r["slews"], r["loads"],
-                                _grid(pts, ns, nl, e, "trans", cell, a["related"]), f_ns, 16)
-                L.append("            }")
+                if a["related"] == "CLK" and k in ("domino", "dcvs"):
+                    # evaluate (CLK rise: the output rises) and precharge (CLK fall: it falls),
+                    # each its own edge arc: the output is data launched by CLK, not clock
+                    groups = [("rising_edge", None, ["rise"]), ("falling_edge", None, ["fall"])]
+                else:
+                    groups = [(a["type"], a["sense"], edges)]
+                for typ, sense, es in groups:
+                    L += ["            timing () {", f"                related_pin : \"{a['related']}\";"]
+                    if sense:
+                        L.append(f"                timing_sense : {sense};")
+                    L.append(f"                timing_type : {typ};")
+                    for e in es:
+                        L += _table(f"cell_{e}", "delay_tpl", r["slews"], r["loads"],
+                                    _grid(pts, ns, nl, e, "delay", cell, a["related"]), f_ns, 16)
+                        L += _table(f"{e}_transition", "delay_tpl", r["slews"], r["loads"],
+                                    _grid(pts, ns, nl, e, "trans", cell, a["related"]), f_ns, 16)
+                    L.append("            }")
                 L += ["            internal_power () {", f"                related_pin : \"{a['related']}\";"]
                 for e in edges:
                     L += _table(f"{e}_power", "power_tpl", r["slews"], r["loads"],

@@ -212,7 +212,8 @@ def write_csv(res):
     for k, L in sorted(res["liberty"].items()):
         for cell, r in L.items():
             fl = []
-            flatten("", {x: r[x] for x in ("pincaps", "leakage", "constraints", "worst_input") if x in r}, fl)
+            flatten("", {x: r[x] for x in ("pincaps", "leakage", "constraints", "constraint_slews", "min_pulse",
+                                            "worst_input") if x in r}, fl)
             rows += [(cell, k, "liberty", m, v) for m, v in fl]
     p = REPORTS / f"char_{res['row']}.csv"
     with p.open("w", newline="") as f:
@@ -303,6 +304,20 @@ def markdown(res):
         tab.append(line)
     L += md_table(["cell"] + [f"{r} {h}" for r in rows for h in
                               ("evaluate ps", "data->X ps", "precharge ps", "min precharge ps")], tab)
+
+    L += ["", "Liberty timing model (docs/domino_timing.md), from the Liberty jobs at each corner: CLK->out "
+          f"evaluate (rising_edge) and precharge (falling_edge) delay at {cfg['input_slew'] * 1e12:g} ps / "
+          "the Liberty load nearest the bench load; each check of the first data input at the table's "
+          "smallest / largest slew pair (data / CLK slew); CLK min pulse width high / low at the smallest "
+          "CLK slew (ps); the clock feedthrough: the peak of the output that must stay low, the data settled "
+          f"before CLK, at each CLK slew of the tables (fraction of VDD; above {lc_g(cfg):g} a row of the "
+          "unmet list). A setup glitch is taken above this peak (docs/domino_timing.md section 3).", ""]
+    for r in rows:
+        tab = []
+        for c in dyn:
+            tab += timing_model_rows(res[r], c)
+        if tab:
+            L += [f"**{r}**", ""] + md_table(TM_HEAD, tab) + [""]
 
     # 3. hold
     h = cfg["hold"]
@@ -575,11 +590,16 @@ def markdown(res):
                      f"{len(s['errors'])} errors, {len(s['warnings'])} warnings)")
     lc = cfg["liberty"]
     L += ["", f"Liberty tables: input slew (20-80 %) x load; full mode {len(lc['slews'])} x {len(lc['loads'])}, "
-          f"CI mode {len(lc['ci_slews'])} x {len(lc['ci_loads'])}. Setup/hold: data edge swept "
-          f"({lc['constraint_points']} offsets; CI {lc['ci_constraint_points']}); setup = latest edge before CLK "
-          f"with CLK->out delay within {lc['pushout'] * 100:g} % of the settled value and the non-evaluating output "
-          f"below {lc['glitch_frac']:g} VDD; hold = earliest edge after CLK meeting the same. Domino constraints are "
-          "measured on the slowest input and applied to every data input.", ""]
+          f"CI mode {len(lc['ci_slews'])} x {len(lc['ci_loads'])}. Domino and DCVS cells follow the timing model "
+          "of docs/domino_timing.md: CLK->out as a rising_edge (evaluate) and a falling_edge (precharge) arc, "
+          "data->X from every domino input, no function on the outputs, dont_use. Setup/hold and min pulse "
+          f"width: tables over data slew x CLK slew ({', '.join(f'{x * 1e12:g}' for x in lc['constraint_slews'])} ps), "
+          f"each entry a sweep of {lc['constraint_points']} offsets then {lc['constraint_bisections']} bisection rounds; "
+          f"pass criteria: an output that must evaluate reaches {lc['settled_frac']:g} VDD with its delay within "
+          f"{lc['pushout'] * 100:g} % of the settled value, an output that must stay low peaks below "
+          f"{lc['glitch_frac']:g} VDD; a pulse passes when the output evaluates (high) or the next evaluate "
+          "leaves it low and its dynamic rail high (low). Domino constraints are measured on the slowest input "
+          "and applied to every data input.", ""]
     return L
 
 
@@ -645,11 +665,7 @@ def datasheets(res):
             L += md_table(["arc", "output edge", "delay ps", "transition ps", "internal energy fJ"], tab)
             L.append("")
         if r.get("constraints"):
-            p0 = next(iter(r["constraints"]))
-            cs = r["constraints"][p0]
-            L.append("Constraints to CLK rise (" + p0 + "): " + ", ".join(
-                f"{kk} {ps(v['value'])} ps" for kk, v in cs.items() if isinstance(v, dict)))
-            L.append("")
+            L += timing_model_lines(res, c)
         if r.get("leakage"):
             L.append("Leakage (nW): " + ", ".join(f"{x['when'] or 'all'} {x['value'] * 1e9:.3f}" for x in r["leakage"]))
             L.append("")
@@ -670,6 +686,53 @@ def datasheets(res):
             L.append("DC / transient test: " + ", ".join(f"{kk} {v:.4g}" for kk, v in dc.items()) + " (SI units)")
             L.append("")
         (out / f"{c}.md").write_text("\n".join(L) + "\n")
+
+
+def lc_g(cfg):
+    return cfg["liberty"]["glitch_frac"]
+
+
+TM_HEAD = ["cell", "corner", "out", "evaluate", "precharge", "setup_rising", "hold_rising", "setup_falling",
+           "hold_falling", "min high", "min low", "CLK feedthrough (VDD)"]
+
+
+def timing_model_rows(res, c):
+    """Per Liberty corner and output of a clocked cell: CLK->out evaluate /
+    precharge delay at the bench slew and load, each check of the first data
+    input (both edges where it has two) at the table's smallest and largest
+    slew pair, and the CLK min pulse widths at the smallest CLK slew."""
+    rows = []
+    for corner in bench()["liberty_corners"]:
+        r = res["liberty"].get(corner, {}).get(c)
+        if not r or not r.get("constraints"):
+            continue
+        i = min(range(len(r["slews"])), key=lambda x: abs(r["slews"][x] - bench()["input_slew"]))
+        j = min(range(len(r["loads"])), key=lambda x: abs(r["loads"][x] - bench()["load"]))
+        con = next(iter(r["constraints"].values()))
+        checks = []
+        for typ in TM_HEAD[5:9]:
+            t = con.get(typ, {})
+            checks.append(", ".join(f"{e} {ps(t[e]['values'][0][0])} / {ps(t[e]['values'][-1][-1])}"
+                                    for e in ("rise", "fall") if e in t) or "—")
+        for a in r["arcs"]:
+            if a["related"] != "CLK":
+                continue
+            m = a["points"].get(str((i, j))) or a["points"].get((i, j))
+            ft = (r.get("feedthrough") or {}).get(a["pin"])
+            rows.append([c, corner, a["pin"], ps(m["rise"]["delay"]), ps(m["fall"]["delay"])] + checks +
+                        [ps(r["min_pulse"]["high"]["values"][0]), ps(r["min_pulse"]["low"]["values"][0]),
+                         " / ".join(f"{v:.3f}" for v in ft) if ft else "—"])
+    return rows
+
+
+def timing_model_lines(res, c):
+    """The datasheet's timing-model section (`timing_model_rows`)."""
+    rows = timing_model_rows(res, c)
+    if not rows:
+        return []
+    return (["Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the "
+             "bench slew and load; checks of the first data input at the smallest / largest data/CLK slew "
+             "pair; CLK min pulse at the smallest CLK slew:", ""] + md_table(TM_HEAD, rows) + [""])
 
 
 def pictures(row, cell, img):

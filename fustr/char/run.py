@@ -23,6 +23,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import circuits as C
+from . import cellinfo as ci
 from .row import Row, bench
 
 
@@ -235,7 +236,11 @@ def finish(row, results, failures, t_start, a):
     print(f"{row.name}: CPU of the whole characterisation run (Python and ngspice, "
           f"{results['meta'].get('processes')} processes): {results['meta'].get('cpu_total', 0):.0f} s", flush=True)
     from . import report
+    from .. import unmet
     report.write(row.name)
+    unmet.record(f"char_feedthrough_{row.name}", feedthrough_rows(results.get("liberty", {}), row.name))
+    unmet.record(f"char_cells_{row.name}", entry_rows(results.get("liberty", {}), row.name) +
+                 hold_rows(sessions, cells, row.name) + release_rows(results, row.name))
     ok, problems = char_verdict(cells, failures, results["function"], results.get("views"))
     print(f"[char] {row.name}: {len(cells)} cells, wall {time.time() - t_start:.0f} s on "
           f"{default_jobs()} usable cores; failures: {len(failures)}; function corners "
@@ -244,6 +249,94 @@ def finish(row, results, failures, t_start, a):
     for x in problems:
         print(f"  {x}")
     return 0 if ok else 1
+
+
+def feedthrough_rows(libs: dict, row: str) -> list[dict]:
+    """Rows of the unmet list: every clocked cell, Liberty corner and CLK slew
+    (liberty.constraint_slews) at which an output that must stay low (the data
+    settled before CLK) peaks above liberty.glitch_frac x VDD from the clock
+    edge alone (`feedthrough` of the Liberty job); a clocked cell without the
+    measurement is a row too (not measured is never met)."""
+    cfg = bench()
+    g = cfg["liberty"]["glitch_frac"]
+    rows = []
+    for k in cfg["liberty_corners"]:
+        for cell, r in sorted((libs.get(k) or {}).items()):
+            if not ci.clocked(cell):
+                continue
+            ft = r.get("feedthrough")
+            if not ft:
+                rows.append({"target": f"{row} {cell} clock feedthrough at {k}", "goal": f"<= {g:g} VDD",
+                             "measured": "not measured", "where": f"build/{row}/char/results.json"})
+                continue
+            for out, peaks in sorted(ft.items()):
+                for s, v in zip(cfg["liberty"]["constraint_slews"], peaks):
+                    if v > g:
+                        rows.append({"target": f"{row} {cell} {out} peak from the clock edge alone (inputs "
+                                               f"settled before CLK) at {k}, CLK slew {s * 1e12:g} ps",
+                                     "goal": f"<= {g:g} VDD", "measured": f"{v:.3f} VDD",
+                                     "where": "reports/char.md (timing model)"})
+    return rows
+
+
+def entry_rows(libs: dict, row: str) -> list[dict]:
+    """Rows of the unmet list: every Liberty entry (cell, corner, pin, check)
+    for which no offset tried passes (`liberty.missing_entries`)."""
+    from .liberty import missing_entries
+    rows = []
+    for k in bench()["liberty_corners"]:
+        for cell, r in sorted((libs.get(k) or {}).items()):
+            for e in missing_entries(r):
+                rows.append({"target": f"{row} {cell} Liberty {e} at {k}", "goal": "a value (some offset passes)",
+                             "measured": "no offset tried passes; the entry is left out of the Liberty",
+                             "where": f"views/{row}/lib ({bench()['corners'][k]['liberty']})"})
+    return rows
+
+
+def hold_rows(sessions: dict, cells, row: str) -> list[dict]:
+    """Rows of the unmet list: every clocked cell, hold corner and rail whose
+    keeper-hold test fails (benches.hold_ok), and a clocked cell without a
+    result there (not measured is never met)."""
+    rows = []
+    for k in bench()["hold_corners"]:
+        for c in cells:
+            if not ci.clocked(c):
+                continue
+            hd = (sessions.get(k) or {}).get(c, {}).get("hold", {}).get(k)
+            if not hd:
+                rows.append({"target": f"{row} {c} keeper hold at {k}", "goal": "pass",
+                             "measured": "not measured", "where": "reports/char.md (keeper hold)"})
+                continue
+            rails = [r for r in ("DYN", "D1", "D0") if r in hd]       # the rails the test watches
+            if not rails:
+                rows.append({"target": f"{row} {c} keeper hold at {k}", "goal": "pass",
+                             "measured": "not measured (no rail)", "where": "reports/char.md (keeper hold)"})
+            for rail in rails:
+                x = hd[rail]
+                if not x.get("pass"):
+                    rows.append({"target": f"{row} {c} keeper hold at {k} ({rail})", "goal": "pass",
+                                 "measured": f"fail: rail min {min(x['cycles_min'], x['long_min']):.3f} V, "
+                                             f"output max {max(x['out_max_cycles'], x['out_max_long']) * 1e3:.1f} mV",
+                                 "where": "reports/char.md (keeper hold)"})
+    return rows
+
+
+def release_rows(results: dict, row: str) -> list[dict]:
+    """A row of the unmet list when the bulk-driven keeper's verdict
+    (report.domkb_verdict) keeps domkb_or8_1 out of the release."""
+    from .report import domkb_verdict
+    if "domkb_or8_1" not in results.get("cells", []):
+        return []
+    v = domkb_verdict(results)
+    if v and v["ok"]:
+        return []
+    lim = f"{v['i_ref']:.3e} A" if v and v.get("i_ref") is not None else "not measured"
+    meas = ("not measured" if not v else
+            f"junction current {v['i_eval_hold']:.3e} A (limit {lim}), hold test "
+            f"{'pass' if v['hold_pass'] else 'fail'}")
+    return [{"target": f"{row} domkb_or8_1 in the release", "goal": "keeper junction current below dom_or8_1's "
+             "supply current in the hold state, keeper hold passes", "measured": meas,
+             "where": "reports/char.md (bulk-driven keeper)"}]
 
 
 def char_verdict(cells, failures, function, views) -> tuple[bool, list]:

@@ -21,7 +21,8 @@ def _ns(x):
 
 def model(cell: str, full: str, timing: dict | None = None) -> str:
     """timing (optional, ns values from our tt Liberty): {'paths': {(from, to):
-    (rise, fall)}, 'setup': {pin: t}, 'hold': {pin: t}}."""
+    (rise, fall)}, 'checks': [(Liberty timing_type, pin, data edge, t)],
+    'pulses': {'high'|'low': min pulse width of the clock}}."""
     k = ci.kind(cell)
     c = C.CELLS[cell]
     ins = ci.inputs(cell)
@@ -91,11 +92,16 @@ def model(cell: str, full: str, timing: dict | None = None) -> str:
         body.append("    specify")
         for (a, b), (r, f) in sorted(timing.get("paths", {}).items()):
             body.append(f"        ({a} => {b}) = ({_ns(r)}, {_ns(f)});")
-        for p, t in sorted(timing.get("setup", {}).items()):
-            body.append(f"        $setup({p}, posedge {clk}, {_ns(t)});")
-        edge = "negedge" if k == "dcvs" else "posedge"     # DCVS: inputs held until CLK falls
-        for p, t in sorted(timing.get("hold", {}).items()):
-            body.append(f"        $hold({edge} {clk}, {p}, {_ns(t)});")
+        for typ, p, e, t in timing.get("checks", []):
+            task, ck = typ.split("_")
+            ck = "posedge" if ck == "rising" else "negedge"
+            de = "posedge" if e == "rise" else "negedge"
+            if task == "setup":
+                body.append(f"        $setup({de} {p}, {ck} {clk}, {_ns(t)});")
+            else:
+                body.append(f"        $hold({ck} {clk}, {de} {p}, {_ns(t)});")
+        for hl, t in sorted(timing.get("pulses", {}).items()):
+            body.append(f"        $width({'posedge' if hl == 'high' else 'negedge'} {clk}, {_ns(t)});")
         body.append("    endspecify")
     L += body
     L += ["endmodule", "`endcelldefine", "`default_nettype wire", ""]

@@ -148,15 +148,23 @@ def tt_timing(cell, lr):
         r = m["rise"]["delay"]
         f = m["fall"]["delay"] if m.get("fall") else r
         paths[(a["related"], a["pin"])] = (r, f)
-    setup, hold = {}, {}
-    for p, c in lr.get("constraints", {}).items():
-        s = [c[k]["value"] for k in ("setup_rise", "setup_fall") if k in c and c[k]["value"] is not None]
-        h = [c[k]["value"] for k in ("hold_rise", "hold_fall") if k in c and c[k]["value"] is not None]
-        if s:
-            setup[p] = max(s)
-        if h:
-            hold[p] = max(h)
-    return {"paths": paths, "setup": setup, "hold": hold}
+    # timing checks at the constraint-table point nearest the bench slew (data and CLK)
+    checks = []
+    cs = lr.get("constraint_slews")
+    if cs:
+        k = nominal_index(cs, cfg["input_slew"])
+        for p, c in sorted(lr.get("constraints", {}).items()):
+            for typ in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+                for e in ("rise", "fall"):
+                    # an entry without value is left out (the Liberty says so; a row of the unmet list)
+                    if e in c.get(typ, {}) and c[typ][e]["values"][k][k] is not None:
+                        checks.append((typ, p, e, c[typ][e]["values"][k][k]))
+    pulses = {}
+    if lr.get("min_pulse") and cs:
+        k = nominal_index(cs, cfg["input_slew"])
+        pulses = {hl: lr["min_pulse"][hl]["values"][k] for hl in ("high", "low")
+                  if lr["min_pulse"][hl]["values"][k] is not None}
+    return {"paths": paths, "checks": checks, "pulses": pulses}
 
 
 def write_all(row, cells, results) -> dict:

@@ -43,23 +43,40 @@ module fustr_hs__domkc_or8_1 (
     end
     specify
         (A0 => X) = (0.2340, 0.2340);
+        (A1 => X) = (0.2342, 0.2342);
+        (A2 => X) = (0.2342, 0.2342);
+        (A3 => X) = (0.2342, 0.2342);
+        (A4 => X) = (0.2342, 0.2342);
+        (A5 => X) = (0.2342, 0.2342);
+        (A6 => X) = (0.2342, 0.2342);
+        (A7 => X) = (0.2341, 0.2341);
         (CLK => X) = (0.1914, 0.2443);
-        $setup(A0, posedge CLK, -0.0100);
-        $setup(A1, posedge CLK, -0.0100);
-        $setup(A2, posedge CLK, -0.0100);
-        $setup(A3, posedge CLK, -0.0100);
-        $setup(A4, posedge CLK, -0.0100);
-        $setup(A5, posedge CLK, -0.0100);
-        $setup(A6, posedge CLK, -0.0100);
-        $setup(A7, posedge CLK, -0.0100);
-        $hold(posedge CLK, A0, 0.1457);
-        $hold(posedge CLK, A1, 0.1457);
-        $hold(posedge CLK, A2, 0.1457);
-        $hold(posedge CLK, A3, 0.1457);
-        $hold(posedge CLK, A4, 0.1457);
-        $hold(posedge CLK, A5, 0.1457);
-        $hold(posedge CLK, A6, 0.1457);
-        $hold(posedge CLK, A7, 0.1457);
+        $setup(negedge A0, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A0, 0.1003);
+        $setup(posedge A0, negedge CLK, 0.1244);
+        $setup(negedge A1, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A1, 0.1003);
+        $setup(posedge A1, negedge CLK, 0.1244);
+        $setup(negedge A2, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A2, 0.1003);
+        $setup(posedge A2, negedge CLK, 0.1244);
+        $setup(negedge A3, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A3, 0.1003);
+        $setup(posedge A3, negedge CLK, 0.1244);
+        $setup(negedge A4, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A4, 0.1003);
+        $setup(posedge A4, negedge CLK, 0.1244);
+        $setup(negedge A5, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A5, 0.1003);
+        $setup(posedge A5, negedge CLK, 0.1244);
+        $setup(negedge A6, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A6, 0.1003);
+        $setup(posedge A6, negedge CLK, 0.1244);
+        $setup(negedge A7, posedge CLK, -0.0685);
+        $hold(posedge CLK, negedge A7, 0.1003);
+        $setup(posedge A7, negedge CLK, 0.1244);
+        $width(posedge CLK, 0.1094);
+        $width(negedge CLK, 0.1050);
     endspecify
 endmodule
 `endcelldefine

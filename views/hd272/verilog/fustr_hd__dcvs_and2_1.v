@@ -48,14 +48,24 @@ module fustr_hd__dcvs_and2_1 (
     specify
         (CLK => X) = (0.2290, 0.1991);
         (CLK => X_N) = (0.2123, 0.2339);
-        $setup(A, posedge CLK, -0.0058);
-        $setup(A_N, posedge CLK, -0.0058);
-        $setup(B, posedge CLK, -0.0229);
-        $setup(B_N, posedge CLK, -0.0229);
-        $hold(negedge CLK, A, -0.0918);
-        $hold(negedge CLK, A_N, -0.0918);
-        $hold(negedge CLK, B, -0.0932);
-        $hold(negedge CLK, B_N, -0.0932);
+        $setup(posedge A, posedge CLK, -0.0238);
+        $setup(negedge A, posedge CLK, -0.0194);
+        $hold(negedge CLK, posedge A, -0.0816);
+        $hold(negedge CLK, negedge A, -0.0614);
+        $setup(posedge A_N, posedge CLK, -0.0194);
+        $setup(negedge A_N, posedge CLK, -0.0238);
+        $hold(negedge CLK, posedge A_N, -0.0614);
+        $hold(negedge CLK, negedge A_N, -0.0816);
+        $setup(posedge B, posedge CLK, -0.0371);
+        $setup(negedge B, posedge CLK, -0.0365);
+        $hold(negedge CLK, posedge B, -0.0720);
+        $hold(negedge CLK, negedge B, -0.0950);
+        $setup(posedge B_N, posedge CLK, -0.0365);
+        $setup(negedge B_N, posedge CLK, -0.0371);
+        $hold(negedge CLK, posedge B_N, -0.0950);
+        $hold(negedge CLK, negedge B_N, -0.0720);
+        $width(posedge CLK, 0.1733);
+        $width(negedge CLK, 0.0789);
     endspecify
 endmodule
 `endcelldefine

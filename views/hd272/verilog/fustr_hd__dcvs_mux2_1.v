@@ -52,18 +52,32 @@ module fustr_hd__dcvs_mux2_1 (
     specify
         (CLK => X) = (0.2420, 0.2115);
         (CLK => X_N) = (0.2790, 0.2498);
-        $setup(A0, posedge CLK, -0.0253);
-        $setup(A0_N, posedge CLK, -0.0253);
-        $setup(A1, posedge CLK, -0.0248);
-        $setup(A1_N, posedge CLK, -0.0248);
-        $setup(S, posedge CLK, -0.0145);
-        $setup(S_N, posedge CLK, -0.0145);
-        $hold(negedge CLK, A0, -0.1041);
-        $hold(negedge CLK, A0_N, -0.1041);
-        $hold(negedge CLK, A1, -0.1048);
-        $hold(negedge CLK, A1_N, -0.1048);
-        $hold(negedge CLK, S, -0.1152);
-        $hold(negedge CLK, S_N, -0.1152);
+        $setup(posedge A0, posedge CLK, -0.0391);
+        $setup(negedge A0, posedge CLK, -0.0411);
+        $hold(negedge CLK, posedge A0, -0.0794);
+        $hold(negedge CLK, negedge A0, -0.0969);
+        $setup(posedge A0_N, posedge CLK, -0.0411);
+        $setup(negedge A0_N, posedge CLK, -0.0391);
+        $hold(negedge CLK, posedge A0_N, -0.0969);
+        $hold(negedge CLK, negedge A0_N, -0.0794);
+        $setup(posedge A1, posedge CLK, -0.0387);
+        $setup(negedge A1, posedge CLK, -0.0398);
+        $hold(negedge CLK, posedge A1, -0.0796);
+        $hold(negedge CLK, negedge A1, -0.0970);
+        $setup(posedge A1_N, posedge CLK, -0.0398);
+        $setup(negedge A1_N, posedge CLK, -0.0387);
+        $hold(negedge CLK, posedge A1_N, -0.0970);
+        $hold(negedge CLK, negedge A1_N, -0.0796);
+        $setup(posedge S, posedge CLK, -0.0249);
+        $setup(negedge S, posedge CLK, -0.0252);
+        $hold(negedge CLK, posedge S, -0.0959);
+        $hold(negedge CLK, negedge S, -0.0995);
+        $setup(posedge S_N, posedge CLK, -0.0252);
+        $setup(negedge S_N, posedge CLK, -0.0249);
+        $hold(negedge CLK, posedge S_N, -0.0995);
+        $hold(negedge CLK, negedge S_N, -0.0959);
+        $width(posedge CLK, 0.1833);
+        $width(negedge CLK, 0.1015);
     endspecify
 endmodule
 `endcelldefine

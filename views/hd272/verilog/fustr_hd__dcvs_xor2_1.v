@@ -48,14 +48,24 @@ module fustr_hd__dcvs_xor2_1 (
     specify
         (CLK => X) = (0.2336, 0.2034);
         (CLK => X_N) = (0.2569, 0.2280);
-        $setup(A, posedge CLK, -0.0394);
-        $setup(A_N, posedge CLK, -0.0394);
-        $setup(B, posedge CLK, -0.0134);
-        $setup(B_N, posedge CLK, -0.0134);
-        $hold(negedge CLK, A, -0.0896);
-        $hold(negedge CLK, A_N, -0.0896);
-        $hold(negedge CLK, B, -0.1115);
-        $hold(negedge CLK, B_N, -0.1115);
+        $setup(posedge A, posedge CLK, -0.0536);
+        $setup(negedge A, posedge CLK, -0.0552);
+        $hold(negedge CLK, posedge A, -0.0679);
+        $hold(negedge CLK, negedge A, -0.0778);
+        $setup(posedge A_N, posedge CLK, -0.0552);
+        $setup(negedge A_N, posedge CLK, -0.0536);
+        $hold(negedge CLK, posedge A_N, -0.0778);
+        $hold(negedge CLK, negedge A_N, -0.0679);
+        $setup(posedge B, posedge CLK, -0.0245);
+        $setup(negedge B, posedge CLK, -0.0262);
+        $hold(negedge CLK, posedge B, -0.0862);
+        $hold(negedge CLK, negedge B, -0.1003);
+        $setup(posedge B_N, posedge CLK, -0.0262);
+        $setup(negedge B_N, posedge CLK, -0.0245);
+        $hold(negedge CLK, posedge B_N, -0.1003);
+        $hold(negedge CLK, negedge B_N, -0.0862);
+        $width(posedge CLK, 0.1788);
+        $width(negedge CLK, 0.1023);
     endspecify
 endmodule
 `endcelldefine

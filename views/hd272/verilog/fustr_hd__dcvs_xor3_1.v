@@ -52,18 +52,32 @@ module fustr_hd__dcvs_xor3_1 (
     specify
         (CLK => X) = (0.3113, 0.2288);
         (CLK => X_N) = (0.3350, 0.2475);
-        $setup(A, posedge CLK, -0.0786);
-        $setup(A_N, posedge CLK, -0.0786);
-        $setup(B, posedge CLK, -0.0540);
-        $setup(B_N, posedge CLK, -0.0540);
-        $setup(C, posedge CLK, -0.0222);
-        $setup(C_N, posedge CLK, -0.0222);
-        $hold(negedge CLK, A, -0.1054);
-        $hold(negedge CLK, A_N, -0.1054);
-        $hold(negedge CLK, B, -0.1332);
-        $hold(negedge CLK, B_N, -0.1332);
-        $hold(negedge CLK, C, -0.1569);
-        $hold(negedge CLK, C_N, -0.1569);
+        $setup(posedge A, posedge CLK, -0.0835);
+        $setup(negedge A, posedge CLK, -0.0887);
+        $hold(negedge CLK, posedge A, -0.0893);
+        $hold(negedge CLK, negedge A, -0.1013);
+        $setup(posedge A_N, posedge CLK, -0.0887);
+        $setup(negedge A_N, posedge CLK, -0.0835);
+        $hold(negedge CLK, posedge A_N, -0.1013);
+        $hold(negedge CLK, negedge A_N, -0.0893);
+        $setup(posedge B, posedge CLK, -0.0624);
+        $setup(negedge B, posedge CLK, -0.0663);
+        $hold(negedge CLK, posedge B, -0.1208);
+        $hold(negedge CLK, negedge B, -0.1296);
+        $setup(posedge B_N, posedge CLK, -0.0663);
+        $setup(negedge B_N, posedge CLK, -0.0624);
+        $hold(negedge CLK, posedge B_N, -0.1296);
+        $hold(negedge CLK, negedge B_N, -0.1208);
+        $setup(posedge C, posedge CLK, -0.0316);
+        $setup(negedge C, posedge CLK, -0.0347);
+        $hold(negedge CLK, posedge C, -0.1410);
+        $hold(negedge CLK, negedge C, -0.1529);
+        $setup(posedge C_N, posedge CLK, -0.0347);
+        $setup(negedge C_N, posedge CLK, -0.0316);
+        $hold(negedge CLK, posedge C_N, -0.1529);
+        $hold(negedge CLK, negedge C_N, -0.1410);
+        $width(posedge CLK, 0.2480);
+        $width(negedge CLK, 0.1490);
     endspecify
 endmodule
 `endcelldefine

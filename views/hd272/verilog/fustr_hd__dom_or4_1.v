@@ -35,15 +35,24 @@ module fustr_hd__dom_or4_1 (
     end
     specify
         (A0 => X) = (0.1877, 0.1877);
+        (A1 => X) = (0.1878, 0.1878);
+        (A2 => X) = (0.1878, 0.1878);
+        (A3 => X) = (0.1878, 0.1878);
         (CLK => X) = (0.1905, 0.2027);
-        $setup(A0, posedge CLK, -0.0131);
-        $setup(A1, posedge CLK, -0.0131);
-        $setup(A2, posedge CLK, -0.0131);
-        $setup(A3, posedge CLK, -0.0131);
-        $hold(posedge CLK, A0, 0.1361);
-        $hold(posedge CLK, A1, 0.1361);
-        $hold(posedge CLK, A2, 0.1361);
-        $hold(posedge CLK, A3, 0.1361);
+        $setup(negedge A0, posedge CLK, -0.0674);
+        $hold(posedge CLK, negedge A0, 0.0951);
+        $setup(posedge A0, negedge CLK, 0.1212);
+        $setup(negedge A1, posedge CLK, -0.0674);
+        $hold(posedge CLK, negedge A1, 0.0951);
+        $setup(posedge A1, negedge CLK, 0.1212);
+        $setup(negedge A2, posedge CLK, -0.0674);
+        $hold(posedge CLK, negedge A2, 0.0951);
+        $setup(posedge A2, negedge CLK, 0.1212);
+        $setup(negedge A3, posedge CLK, -0.0674);
+        $hold(posedge CLK, negedge A3, 0.0951);
+        $setup(posedge A3, negedge CLK, 0.1212);
+        $width(posedge CLK, 0.1253);
+        $width(negedge CLK, 0.0756);
     endspecify
 endmodule
 `endcelldefine

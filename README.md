@@ -114,12 +114,19 @@ does not fail CI by itself (`--strict` exits 1 while it holds a row).
   tt: 1.74096 V in cycle 1, 1.74146 V in cycle 999); the test fails when the per-cycle minima spread
   by more than `hold.max_cycle_drift` (5 mV);
 - one Liberty job per (corner, cell): NLDM delay / transition / internal-power tables over input slew
-  x load, pin capacitances, leakage per state, setup/hold by a 10 % push-out criterion (a 5-point grid
-  per sweep, then 4 rounds of a point midway in the bracket: the boundary to 1/64 of the span, where
-  17 points gave 1/16). `fustr/char/batch.py` runs the points of one kind in one ngspice process: one
-  instance of the cell whose sources and load capacitors `alter` sets for each point, each point its
-  own transient to its own stop time;
-- every transient runs twice: a first pass at `tran_max_step`, then a refining pass with a time point
+  x load, pin capacitances, leakage per state; for the domino and DCVS cells the timing model of
+  `docs/domino_timing.md` (issue 16): CLK->out as a `rising_edge` (evaluate) and a `falling_edge`
+  (precharge) arc, data->X arcs from every domino input, no `function` on a dynamic output (OpenSTA
+  would otherwise treat X as a clock net), `dont_use`, setup/hold of each input against the CLK edge
+  that matters as 3 x 3 tables over data slew x CLK slew, and `min_pulse_width` high and low on CLK
+  over the CLK slew. Each table entry is a sweep of 5 offsets, then 4 rounds of a point midway in the
+  bracket (the boundary to 1/64 of the span), on the kit's 10 % push-out criterion where a delay is
+  pushed out and a 0.10 VDD glitch limit where an output must stay low (the criteria, per check:
+  `docs/domino_timing.md` section 3). `fustr/char/batch.py` runs the points of one kind in one ngspice
+  process: one instance of the cell whose sources and load capacitors `alter` sets for each point,
+  each point its own transient to its own stop time;
+- every transient of a table point runs twice (the pass/fail points of the setup/hold and pulse-width
+  sweeps once, `sweeps_refine`): a first pass at `tran_max_step`, then a refining pass with a time point
   wherever the first pass saw a saved node move more than `refine_frac` (2 %) of VDD in one step (the
   corners of a PWL source that drives nothing). A cell alone in a circuit is otherwise integrated in
   steps too coarse for its edges (inv_1, tt, 80 ps / 1 fF: fall transition 35.0 ps at a 50 ps
@@ -145,7 +152,12 @@ does not fail CI by itself (`--strict` exits 1 while it holds a row).
   `reports/datasheets/<row>/<cell>.md` (layout PNG, xschem schematic SVG, pins, timing, clock cost);
 - the check re-simulates one arc per cell of every Liberty file and fails beyond 10 % of the
   simulated value, on the fast and on the slow side (`check.arc_within`); a Liberty file with no
-  arc checked fails.
+  arc checked fails;
+- `fustr.char.indep` (issue 16) checks each setup, hold and min-pulse-width entry type of dom_or8_1
+  and dcvs_and2_1 (`bench.yaml` `indep.cells`) in every Liberty file with its own SPICE decks: at
+  table point (0, 0), value + d must pass and value - d must fail, d = max(0.25 |value|, 25 ps)
+  (`docs/domino_timing.md` section 6); any run that fails to run or gets the other result fails
+  `make char`.
 
 What fails `make char` (`fustr.char.run.char_verdict`, each a function with its test pair in
 `tests/test_gates_char.py`): a failed job; a function-vector mismatch at tt or ss (a sample or an
@@ -163,6 +175,20 @@ tables written under `build/<row>/char/views_ci` (the committed
 full-mode views are not replaced), all benches as in full mode, then the re-simulation check of the
 committed Liberty files. `tests/test_char.py` plants the two faults (S and A0 swapped on a copy of
 dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
+
+### Using the dynamic cells in a design (timing model, synthesis)
+
+The domino (`dom_*`, `domkc_*`, `domkb_*`) and DCVS (`dcvs_*`) cells are `dont_use` in our Liberty:
+synthesis must not pick them, they are instantiated by hand (as in `blocks/`), and the instances and
+their nets are `dont_touch` for a resizer. OpenSTA times them by the model of `docs/domino_timing.md`:
+X is data launched by CLK (evaluate on the rising edge, precharge on the falling edge), a domino
+input may rise during evaluate (its data->X arc), must be low before CLK rises (`setup_rising`),
+stay high after CLK rises until the node has discharged (`hold_rising`), and rise before CLK falls
+(`setup_falling`); CLK has a minimum high and low pulse. A DCVS input must not change while CLK is
+high: launch it on the falling edge (`set_input_delay ... -clock_fall`), since OpenSTA compares a
+`hold_falling` check with the previous fall and cannot see a change launched by the rising edge.
+`tests/test_sta_domino.py` runs OpenSTA on these constructs (a mini Liberty and the committed one)
+and plants an error in each.
 
 ## Layout of the repository
 
@@ -198,6 +224,9 @@ dcvs_mux2_1; a Liberty delay halved in a copy) and checks both are caught.
 | `fustr/char/batch.py` | the points of a Liberty job in one ngspice process (`alter`), the refining pass, the reference path |
 | `fustr/char/cost.py` | the cost table (per job kind, cell, row), `reports/char_cost.md`, the CI comparison |
 | `fustr/char/libdiff.py`, `fustr/char/refcheck.py` | Liberty files entry by entry; the batch path against the reference |
+| `fustr/char/libchar.py`, `fustr/char/liberty.py` | the Liberty jobs (tables, pin caps, leakage, setup/hold and pulse-width sweeps) and the writer |
+| `fustr/char/indep.py` | the independent check of each constraint and pulse-width entry type (its own SPICE decks) |
+| `docs/domino_timing.md` | the timing model of the domino and DCVS cells and how OpenSTA reads it (`tests/test_sta_domino.py`) |
 | `views/<row>/` | Liberty and Verilog views from our runs (committed) |
 | `reports/` | short committed Markdown reports |
 | `build/` | everything generated (git-ignored) |

@@ -132,14 +132,14 @@ edge clearance poly: poly (4.725, 2.420, 5.225, 2.550) top edge -> cell edge top
 
 ## Retargeting time
 
-Whole library: 3.17 s wall on 8 processes (16.57 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 85.30 s summed over cells. Machine: 8 cores.
+Whole library: 1.80 s wall on 8 processes (9.97 s summed over cells, including relief retries of the cells that do not fit); target < 10 s. The retargeter's own verification of every written cell (Magic DRC between taps, LVS against the source's extraction) comes after it: 52.31 s summed over cells. Machine: 8 cores.
 
 Scaling: synthetic cells of inv_4 tiled k times side by side, each retargeted as one cell:
 
 | k | rectangles | seconds | written (timing only, not verified) |
 |---:|---:|---:|---|
-| 1 | 148 | 0.15 | yes |
-| 10 | 1480 | 0.54 | yes |
-| 100 | 14800 | 12.91 | yes |
+| 1 | 148 | 0.09 | yes |
+| 10 | 1480 | 0.44 | yes |
+| 100 | 14800 | 7.93 | yes |
 
 Failing: none.

@@ -35,8 +35,29 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 261.7 | 117.5 | 13.9 |
 | CLK -> X | fall | 323.4 | 83.6 | 42.2 |
 | A0 -> X | rise | 247.4 | 117.5 | 14.8 |
+| A1 -> X | rise | 247.5 | 117.5 | 15.0 |
+| A2 -> X | rise | 247.5 | 117.5 | 14.8 |
+| A3 -> X | rise | 247.6 | 117.5 | 15.0 |
+| A4 -> X | rise | 247.6 | 117.5 | 14.8 |
+| A5 -> X | rise | 247.6 | 117.5 | 15.0 |
+| A6 -> X | rise | 247.6 | 117.5 | 14.8 |
+| A7 -> X | rise | 247.6 | 117.5 | 15.0 |
+| A8 -> X | rise | 247.6 | 117.5 | 14.8 |
+| A9 -> X | rise | 247.6 | 117.5 | 15.0 |
+| A10 -> X | rise | 247.6 | 117.5 | 14.8 |
+| A11 -> X | rise | 247.6 | 117.5 | 15.0 |
+| A12 -> X | rise | 247.6 | 117.5 | 14.8 |
+| A13 -> X | rise | 247.6 | 117.5 | 15.0 |
+| A14 -> X | rise | 247.6 | 117.5 | 14.8 |
+| A15 -> X | rise | 247.5 | 117.5 | 15.0 |
 
-Constraints to CLK rise (A0): hold_fall 197.5 ps, setup_fall -161.7 ps, setup_rise -33.2 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_or16_1 | tt | X | 261.7 | 323.4 | fall -110.3 / -733.8 | fall 147.5 / 1165.7 | rise 155.9 / 804.6 | — | 175.8 | 137.3 | 0.004 / 0.000 / 0.000 |
+| dom_or16_1 | ss | X | 518.2 | 483.0 | fall -249.9 / -1468.6 | fall 336.1 / 1734.1 | rise 370.7 / 1535.5 | — | 413.8 | 193.9 | 0.007 / 0.000 / 0.000 |
+| dom_or16_1 | ff | X | 177.7 | 230.4 | fall -74.6 / -383.2 | fall 97.6 / 1045.4 | rise 105.0 / 610.4 | — | 112.1 | 101.7 | 0.003 / 0.000 / 0.000 |
 
 Leakage (nW): !CLK 0.058, CLK & !X 0.023, CLK & X 0.034
 

@@ -23,8 +23,17 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 193.5 | 111.2 | 11.9 |
 | CLK -> X | fall | 205.2 | 63.9 | 23.2 |
 | A0 -> X | rise | 190.7 | 111.2 | 13.0 |
+| A1 -> X | rise | 190.8 | 111.2 | 13.2 |
+| A2 -> X | rise | 190.8 | 111.2 | 13.0 |
+| A3 -> X | rise | 190.8 | 111.2 | 13.2 |
 
-Constraints to CLK rise (A0): hold_fall 137.7 ps, setup_fall -115.4 ps, setup_rise -13.6 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_or4_1 | tt | X | 193.5 | 205.2 | fall -68.5 / -561.7 | fall 96.0 / 986.8 | rise 123.6 / 738.0 | — | 132.4 | 76.4 | 0.006 / 0.000 / 0.000 |
+| dom_or4_1 | ss | X | 375.5 | 297.2 | fall -155.3 / -1326.8 | fall 232.0 / 1561.5 | rise 280.2 / 1455.6 | — | 298.3 | 114.2 | 0.012 / 0.000 / 0.000 |
+| dom_or4_1 | ff | X | 134.5 | 151.5 | fall -49.3 / -300.6 | fall 64.1 / 997.4 | rise 75.8 / 574.2 | — | 87.4 | 62.4 | 0.004 / 0.000 / 0.000 |
 
 Leakage (nW): !CLK 0.019, CLK & !X 0.019, CLK & X 0.034
 

@@ -27,8 +27,21 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 217.2 | 112.9 | 12.5 |
 | CLK -> X | fall | 245.9 | 70.6 | 29.6 |
 | A0 -> X | rise | 209.8 | 112.9 | 13.6 |
+| A1 -> X | rise | 210.0 | 112.9 | 13.8 |
+| A2 -> X | rise | 210.0 | 112.9 | 13.6 |
+| A3 -> X | rise | 210.0 | 112.9 | 13.8 |
+| A4 -> X | rise | 210.0 | 112.9 | 13.6 |
+| A5 -> X | rise | 210.0 | 112.9 | 13.8 |
+| A6 -> X | rise | 210.0 | 112.9 | 13.6 |
+| A7 -> X | rise | 209.9 | 112.9 | 13.8 |
 
-Constraints to CLK rise (A0): hold_fall 158.5 ps, setup_fall -132.0 ps, setup_rise -21.4 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_or8_1 | tt | X | 217.2 | 245.9 | fall -83.0 / -564.3 | fall 115.1 / 1067.1 | rise 141.3 / 766.2 | — | 143.2 | 99.3 | 0.005 / 0.000 / 0.000 |
+| dom_or8_1 | ss | X | 424.6 | 361.1 | fall -190.0 / -1402.6 | fall 268.1 / 1625.2 | rise 323.6 / 1485.6 | — | 337.1 | 127.9 | 0.010 / 0.000 / 0.000 |
+| dom_or8_1 | ff | X | 149.4 | 178.7 | fall -55.6 / -298.6 | fall 76.1 / 1002.8 | rise 86.0 / 583.1 | — | 96.1 | 77.5 | 0.003 / 0.000 / 0.000 |
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 

@@ -35,8 +35,29 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 253.7 | 147.4 | 18.6 |
 | CLK -> X | fall | 320.9 | 76.2 | 47.3 |
 | A0 -> X | rise | 272.4 | 144.2 | 21.9 |
+| A1 -> X | rise | 272.5 | 144.2 | 22.1 |
+| A2 -> X | rise | 272.5 | 144.2 | 21.9 |
+| A3 -> X | rise | 272.5 | 144.2 | 22.1 |
+| A4 -> X | rise | 272.5 | 144.2 | 21.9 |
+| A5 -> X | rise | 272.5 | 144.2 | 22.1 |
+| A6 -> X | rise | 272.5 | 144.2 | 21.9 |
+| A7 -> X | rise | 272.5 | 144.2 | 22.1 |
+| A8 -> X | rise | 272.5 | 144.2 | 21.9 |
+| A9 -> X | rise | 272.5 | 144.2 | 22.1 |
+| A10 -> X | rise | 272.5 | 144.2 | 21.9 |
+| A11 -> X | rise | 272.5 | 144.2 | 22.1 |
+| A12 -> X | rise | 272.5 | 144.2 | 21.9 |
+| A13 -> X | rise | 272.5 | 144.2 | 22.1 |
+| A14 -> X | rise | 272.5 | 144.2 | 21.9 |
+| A15 -> X | rise | 272.5 | 144.2 | 22.0 |
 
-Constraints to CLK rise (A0): hold_fall 191.8 ps, setup_fall — ps, setup_rise -23.2 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| domkc_or16_1 | tt | X | 253.7 | 320.9 | fall -108.3 / -661.9 | fall 143.5 / 1212.8 | rise 154.3 / 751.2 | — | 152.3 | 153.3 | 0.129 / 0.061 / 0.022 |
+| domkc_or16_1 | ss | X | 467.8 | 477.8 | fall -228.8 / -1438.8 | fall 339.9 / 1686.1 | rise 403.5 / 1557.8 | — | 348.8 | 215.1 | 0.124 / 0.085 / 0.030 |
+| domkc_or16_1 | ff | X | 173.6 | 228.3 | fall -65.9 / -383.5 | fall 95.2 / 1111.7 | rise 104.7 / 491.1 | — | 97.5 | 101.5 | 0.131 / 0.046 / 0.018 |
 
 Leakage (nW): !CLK 0.072, CLK & !X 0.195, CLK & X 0.047
 

@@ -27,8 +27,21 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 191.4 | 145.3 | 14.3 |
 | CLK -> X | fall | 244.3 | 62.9 | 34.8 |
 | A0 -> X | rise | 234.0 | 140.5 | 20.6 |
+| A1 -> X | rise | 234.2 | 140.5 | 20.8 |
+| A2 -> X | rise | 234.2 | 140.5 | 20.7 |
+| A3 -> X | rise | 234.2 | 140.5 | 20.8 |
+| A4 -> X | rise | 234.2 | 140.5 | 20.7 |
+| A5 -> X | rise | 234.2 | 140.5 | 20.8 |
+| A6 -> X | rise | 234.2 | 140.5 | 20.6 |
+| A7 -> X | rise | 234.1 | 140.5 | 20.8 |
 
-Constraints to CLK rise (A0): hold_fall 145.7 ps, setup_fall — ps, setup_rise -10.0 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| domkc_or8_1 | tt | X | 191.4 | 244.3 | fall -68.5 / -474.2 | fall 100.3 / 1047.9 | rise 124.4 / 689.9 | — | 109.4 | 105.0 | 0.127 / 0.061 / 0.022 |
+| domkc_or8_1 | ss | X | 332.4 | 358.1 | fall -109.7 / -1137.1 | fall 225.7 / 1435.1 | rise 332.3 / 1556.6 | — | 237.2 | 148.1 | 0.123 / 0.086 / 0.031 |
+| domkc_or8_1 | ff | X | 131.9 | 177.2 | fall -49.3 / -214.7 | fall 68.1 / 1086.9 | rise 84.9 / 464.8 | — | 71.8 | 72.6 | 0.130 / 0.046 / 0.018 |
 
 Leakage (nW): !CLK 0.046, CLK & !X 0.056, CLK & X 0.047
 

@@ -25,7 +25,16 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X_N | rise | 212.3 | 112.6 | 14.3 |
 | CLK -> X_N | fall | 233.9 | 67.3 | 26.0 |
 
-Constraints to CLK rise (A): hold_fall -91.8 ps, hold_rise -108.4 ps, setup_fall -5.8 ps, setup_rise -12.1 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dcvs_and2_1 | tt | X | 229.0 | 199.1 | rise -23.8 / 557.4, fall -19.4 / 595.7 | — | — | rise -81.6 / -484.6, fall -61.4 / -472.2 | 173.3 | 78.9 | 0.005 / 0.001 / 0.000 |
+| dcvs_and2_1 | tt | X_N | 212.3 | 233.9 | rise -23.8 / 557.4, fall -19.4 / 595.7 | — | — | rise -81.6 / -484.6, fall -61.4 / -472.2 | 173.3 | 78.9 | 0.004 / 0.001 / 0.000 |
+| dcvs_and2_1 | ss | X | 576.4 | 283.3 | rise -55.3 / 431.7, fall -42.1 / 461.3 | — | — | rise -230.3 / -1380.3, fall -138.6 / -1276.1 | 469.5 | 102.2 | 0.011 / 0.000 / 0.000 |
+| dcvs_and2_1 | ss | X_N | 423.8 | 337.9 | rise -55.3 / 431.7, fall -42.1 / 461.3 | — | — | rise -230.3 / -1380.3, fall -138.6 / -1276.1 | 469.5 | 102.2 | 0.009 / 0.000 / 0.000 |
+| dcvs_and2_1 | ff | X | 153.1 | 148.8 | rise -12.4 / 851.2, fall -10.0 / 954.7 | — | — | rise -50.3 / -265.9, fall -36.9 / -265.8 | 114.7 | 55.4 | 0.003 / 0.001 / 0.000 |
+| dcvs_and2_1 | ff | X_N | 145.6 | 172.6 | rise -12.4 / 851.2, fall -10.0 / 954.7 | — | — | rise -50.3 / -265.9, fall -36.9 / -265.8 | 114.7 | 55.4 | 0.002 / 0.001 / 0.000 |
 
 Leakage (nW): !CLK 0.039, CLK & !A & !B 0.043, CLK & !A & B 0.081, CLK & A & !B 0.043, CLK & A & B 0.046
 

@@ -27,7 +27,16 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X_N | rise | 279.0 | 124.9 | 15.6 |
 | CLK -> X_N | fall | 249.8 | 68.3 | 28.4 |
 
-Constraints to CLK rise (A0): hold_fall -117.6 ps, hold_rise -104.1 ps, setup_fall -29.5 ps, setup_rise -25.3 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dcvs_mux2_1 | tt | X | 242.0 | 211.5 | rise -39.1 / 619.2, fall -41.1 / 617.2 | — | — | rise -79.4 / -570.2, fall -96.9 / -584.6 | 183.3 | 101.5 | 0.004 / 0.000 / 0.000 |
+| dcvs_mux2_1 | tt | X_N | 279.0 | 249.8 | rise -39.1 / 619.2, fall -41.1 / 617.2 | — | — | rise -79.4 / -570.2, fall -96.9 / -584.6 | 183.3 | 101.5 | 0.004 / 0.001 / 0.000 |
+| dcvs_mux2_1 | ss | X | 611.5 | 303.8 | rise -86.6 / 483.2, fall -91.1 / 446.0 | — | — | rise -231.3 / -1500.0, fall -268.4 / -1531.8 | 499.4 | 125.4 | 0.010 / 0.000 / 0.000 |
+| dcvs_mux2_1 | ss | X_N | 718.2 | 356.8 | rise -86.6 / 483.2, fall -91.1 / 446.0 | — | — | rise -231.3 / -1500.0, fall -268.4 / -1531.8 | 499.4 | 125.4 | 0.009 / 0.000 / 0.000 |
+| dcvs_mux2_1 | ff | X | 160.6 | 156.7 | rise -23.1 / 840.0, fall -24.8 / 816.0 | — | — | rise -48.9 / -366.2, fall -56.6 / -367.3 | 121.0 | 78.4 | 0.002 / 0.001 / 0.000 |
+| dcvs_mux2_1 | ff | X_N | 182.7 | 185.0 | rise -23.1 / 840.0, fall -24.8 / 816.0 | — | — | rise -48.9 / -366.2, fall -56.6 / -367.3 | 121.0 | 78.4 | 0.003 / 0.001 / 0.000 |
 
 Leakage (nW): !CLK 0.049, CLK & !A0 & !A1 & !S 0.046, CLK & !A0 & !A1 & S 0.046, CLK & !A0 & A1 & !S 0.083, CLK & !A0 & A1 & S 36.271, CLK & A0 & !A1 & !S 40.951, CLK & A0 & !A1 & S 0.195, CLK & A0 & A1 & !S 0.046, CLK & A0 & A1 & S 0.046
 

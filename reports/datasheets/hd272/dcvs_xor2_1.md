@@ -25,7 +25,16 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X_N | rise | 256.9 | 118.5 | 14.6 |
 | CLK -> X_N | fall | 228.0 | 66.8 | 25.8 |
 
-Constraints to CLK rise (A): hold_fall -99.8 ps, hold_rise -89.6 ps, setup_fall -41.4 ps, setup_rise -39.4 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dcvs_xor2_1 | tt | X | 233.6 | 203.4 | rise -53.6 / 604.5, fall -55.2 / 621.5 | — | — | rise -67.9 / -569.0, fall -77.8 / -570.1 | 178.8 | 102.3 | 0.004 / 0.001 / 0.000 |
+| dcvs_xor2_1 | tt | X_N | 256.9 | 228.0 | rise -53.6 / 604.5, fall -55.2 / 621.5 | — | — | rise -67.9 / -569.0, fall -77.8 / -570.1 | 178.8 | 102.3 | 0.004 / 0.000 / 0.000 |
+| dcvs_xor2_1 | ss | X | 588.5 | 290.2 | rise -105.9 / 459.6, fall -109.5 / 445.2 | — | — | rise -200.6 / -1478.9, fall -232.7 / -1489.4 | 478.1 | 126.0 | 0.010 / 0.001 / 0.000 |
+| dcvs_xor2_1 | ss | X_N | 644.0 | 325.1 | rise -105.9 / 459.6, fall -109.5 / 445.2 | — | — | rise -200.6 / -1478.9, fall -232.7 / -1489.4 | 478.1 | 126.0 | 0.009 / 0.000 / 0.000 |
+| dcvs_xor2_1 | ff | X | 155.8 | 151.6 | rise -30.5 / 776.7, fall -32.1 / 746.4 | — | — | rise -39.5 / -361.9, fall -48.4 / -365.7 | 117.2 | 78.8 | 0.002 / 0.001 / 0.000 |
+| dcvs_xor2_1 | ff | X_N | 170.5 | 169.8 | rise -30.5 / 776.7, fall -32.1 / 746.4 | — | — | rise -39.5 / -361.9, fall -48.4 / -365.7 | 117.2 | 78.8 | 0.003 / 0.001 / 0.000 |
 
 Leakage (nW): !CLK 0.049, CLK & !A & !B 0.098, CLK & !A & B 17.590, CLK & A & !B 42.187, CLK & A & B 47.805
 

@@ -35,8 +35,29 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 255.8 | 115.0 | 13.2 |
 | CLK -> X | fall | 316.3 | 81.5 | 41.2 |
 | A0 -> X | rise | 240.8 | 115.0 | 14.1 |
+| A1 -> X | rise | 240.9 | 115.0 | 14.3 |
+| A2 -> X | rise | 240.9 | 115.0 | 14.1 |
+| A3 -> X | rise | 240.9 | 115.0 | 14.3 |
+| A4 -> X | rise | 240.9 | 115.0 | 14.1 |
+| A5 -> X | rise | 240.9 | 115.0 | 14.3 |
+| A6 -> X | rise | 240.9 | 115.0 | 14.1 |
+| A7 -> X | rise | 240.9 | 115.0 | 14.3 |
+| A8 -> X | rise | 240.9 | 115.0 | 14.1 |
+| A9 -> X | rise | 240.9 | 115.0 | 14.3 |
+| A10 -> X | rise | 240.9 | 115.0 | 14.1 |
+| A11 -> X | rise | 240.9 | 115.0 | 14.3 |
+| A12 -> X | rise | 240.9 | 115.0 | 14.1 |
+| A13 -> X | rise | 240.9 | 115.0 | 14.3 |
+| A14 -> X | rise | 240.9 | 115.0 | 14.1 |
+| A15 -> X | rise | 240.9 | 115.0 | 14.2 |
 
-Constraints to CLK rise (A0): hold_fall 194.7 ps, setup_fall -161.0 ps, setup_rise -33.2 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_or16_1 | tt | X | 255.8 | 316.3 | fall -107.9 / -661.5 | fall 144.3 / 1160.7 | rise 151.8 / 795.7 | — | 171.0 | 132.9 | 0.004 / 0.000 / 0.000 |
+| dom_or16_1 | ss | X | 506.0 | 472.6 | fall -244.3 / -1460.3 | fall 326.8 / 1723.4 | rise 360.5 / 1523.5 | — | 398.8 | 188.0 | 0.007 / 0.000 / 0.000 |
+| dom_or16_1 | ff | X | 173.3 | 225.1 | fall -72.0 / -383.5 | fall 95.0 / 1059.4 | rise 102.0 / 601.0 | — | 108.3 | 99.6 | 0.003 / 0.000 / 0.000 |
 
 Leakage (nW): !CLK 0.058, CLK & !X 0.035, CLK & X 0.034
 

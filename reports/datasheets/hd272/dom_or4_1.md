@@ -23,8 +23,17 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 190.5 | 109.1 | 11.3 |
 | CLK -> X | fall | 202.7 | 62.7 | 22.9 |
 | A0 -> X | rise | 187.7 | 109.1 | 12.4 |
+| A1 -> X | rise | 187.8 | 109.1 | 12.6 |
+| A2 -> X | rise | 187.8 | 109.1 | 12.4 |
+| A3 -> X | rise | 187.8 | 109.1 | 12.5 |
 
-Constraints to CLK rise (A0): hold_fall 136.1 ps, setup_fall -114.3 ps, setup_rise -13.1 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_or4_1 | tt | X | 190.5 | 202.7 | fall -67.4 / -561.3 | fall 95.1 / 991.4 | rise 121.2 / 735.4 | — | 125.3 | 75.6 | 0.005 / 0.000 / 0.000 |
+| dom_or4_1 | ss | X | 369.1 | 293.7 | fall -152.9 / -1321.5 | fall 227.1 / 1554.6 | rise 274.3 / 1449.0 | — | 292.2 | 112.4 | 0.011 / 0.000 / 0.000 |
+| dom_or4_1 | ff | X | 132.2 | 149.5 | fall -48.7 / -300.9 | fall 63.9 / 996.6 | rise 74.2 / 573.5 | — | 84.5 | 61.7 | 0.004 / 0.000 / 0.000 |
 
 Leakage (nW): !CLK 0.019, CLK & !X 0.019, CLK & X 0.034
 

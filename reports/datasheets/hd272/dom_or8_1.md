@@ -27,8 +27,21 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 213.1 | 110.7 | 11.9 |
 | CLK -> X | fall | 241.7 | 69.0 | 29.1 |
 | A0 -> X | rise | 205.6 | 110.7 | 13.0 |
+| A1 -> X | rise | 205.7 | 110.7 | 13.2 |
+| A2 -> X | rise | 205.7 | 110.7 | 13.0 |
+| A3 -> X | rise | 205.7 | 110.7 | 13.2 |
+| A4 -> X | rise | 205.7 | 110.7 | 13.0 |
+| A5 -> X | rise | 205.7 | 110.7 | 13.2 |
+| A6 -> X | rise | 205.7 | 110.7 | 13.0 |
+| A7 -> X | rise | 205.7 | 110.7 | 13.0 |
 
-Constraints to CLK rise (A0): hold_fall 157.3 ps, setup_fall -130.7 ps, setup_rise -21.1 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dom_or8_1 | tt | X | 213.1 | 241.7 | fall -82.7 / -564.0 | fall 112.7 / 1056.8 | rise 123.5 / 752.9 | — | 138.8 | 97.8 | 0.005 / 0.000 / 0.000 |
+| dom_or8_1 | ss | X | 416.2 | 355.2 | fall -184.9 / -1396.8 | fall 261.6 / 1616.5 | rise 288.7 / 1480.7 | — | 327.5 | 125.3 | 0.010 / 0.000 / 0.000 |
+| dom_or8_1 | ff | X | 146.4 | 175.5 | fall -54.6 / -299.1 | fall 75.0 / 1013.7 | rise 83.9 / 578.3 | — | 92.8 | 76.3 | 0.003 / 0.000 / 0.000 |
 
 Leakage (nW): !CLK 0.032, CLK & !X 0.032, CLK & X 0.034
 

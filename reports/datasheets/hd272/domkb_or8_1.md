@@ -27,8 +27,21 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 141.2 | 131.7 | 15.0 |
 | CLK -> X | fall | 258.8 | 66.3 | 37.8 |
 | A0 -> X | rise | 121.0 | 147.8 | 46.3 |
+| A1 -> X | rise | 121.1 | 147.7 | 46.5 |
+| A2 -> X | rise | 121.1 | 147.7 | 46.4 |
+| A3 -> X | rise | 121.1 | 147.7 | 46.5 |
+| A4 -> X | rise | 121.1 | 147.7 | 46.4 |
+| A5 -> X | rise | 121.1 | 147.7 | 46.5 |
+| A6 -> X | rise | 121.2 | 147.7 | 46.4 |
+| A7 -> X | rise | 121.2 | 147.7 | 46.4 |
 
-Constraints to CLK rise (A0): hold_fall 132.3 ps, setup_fall — ps, setup_rise -15.6 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| domkb_or8_1 | tt | X | 141.2 | 258.8 | fall -53.4 / -284.9 | fall 87.3 / 1005.0 | rise 76.7 / 1170.5 | — | 99.9 | — | 0.176 / 0.176 / 0.176 |
+| domkb_or8_1 | ss | X | 252.0 | 317.7 | fall -89.8 / -899.3 | fall — / 2721.9 | rise 153.1 / 1339.4 | — | 200.4 | — | 0.169 / 0.169 / 0.169 |
+| domkb_or8_1 | ff | X | 94.4 | 186.9 | fall -37.1 / -30.3 | fall 58.5 / 1033.4 | rise 55.1 / 1271.2 | — | 64.2 | — | 0.175 / 0.175 / 0.175 |
 
 Leakage (nW): !CLK 0.046, CLK & !X 160190.267, CLK & X 244.943
 

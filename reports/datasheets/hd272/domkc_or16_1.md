@@ -35,8 +35,29 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 252.9 | 144.8 | 18.0 |
 | CLK -> X | fall | 317.6 | 75.5 | 47.0 |
 | A0 -> X | rise | 267.4 | 142.1 | 21.1 |
+| A1 -> X | rise | 267.5 | 142.1 | 21.2 |
+| A2 -> X | rise | 267.5 | 142.1 | 21.1 |
+| A3 -> X | rise | 267.5 | 142.1 | 21.2 |
+| A4 -> X | rise | 267.5 | 142.1 | 21.1 |
+| A5 -> X | rise | 267.5 | 142.1 | 21.2 |
+| A6 -> X | rise | 267.5 | 142.1 | 21.1 |
+| A7 -> X | rise | 267.5 | 142.1 | 21.2 |
+| A8 -> X | rise | 267.5 | 142.1 | 21.1 |
+| A9 -> X | rise | 267.5 | 142.1 | 21.2 |
+| A10 -> X | rise | 267.5 | 142.1 | 21.1 |
+| A11 -> X | rise | 267.5 | 142.1 | 21.2 |
+| A12 -> X | rise | 267.5 | 142.1 | 21.1 |
+| A13 -> X | rise | 267.5 | 142.1 | 21.2 |
+| A14 -> X | rise | 267.5 | 142.1 | 21.1 |
+| A15 -> X | rise | 267.5 | 142.1 | 21.1 |
 
-Constraints to CLK rise (A0): hold_fall 191.1 ps, setup_fall — ps, setup_rise -24.6 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| domkc_or16_1 | tt | X | 252.9 | 317.6 | fall -108.6 / -661.8 | fall 143.7 / 1207.9 | rise 153.8 / 748.3 | — | 152.3 | 135.3 | 0.130 / 0.058 / 0.021 |
+| domkc_or16_1 | ss | X | 471.4 | 473.6 | fall -237.8 / -1441.8 | fall 343.6 / 1687.3 | rise 407.8 / 1564.2 | — | 354.7 | 215.2 | 0.125 / 0.082 / 0.029 |
+| domkc_or16_1 | ff | X | 172.3 | 225.6 | fall -65.9 / -383.1 | fall 94.1 / 1106.9 | rise 91.4 / 491.8 | — | 97.3 | 100.7 | 0.128 / 0.046 / 0.017 |
 
 Leakage (nW): !CLK 0.072, CLK & !X 0.149, CLK & X 0.047
 

@@ -27,8 +27,21 @@ Timing at 80 ps input slew, 4 fF load:
 | CLK -> X | rise | 193.2 | 142.5 | 13.8 |
 | CLK -> X | fall | 243.6 | 63.0 | 35.0 |
 | A0 -> X | rise | 231.5 | 138.6 | 19.9 |
+| A1 -> X | rise | 231.7 | 138.6 | 20.1 |
+| A2 -> X | rise | 231.7 | 138.6 | 19.9 |
+| A3 -> X | rise | 231.7 | 138.6 | 20.1 |
+| A4 -> X | rise | 231.7 | 138.6 | 19.9 |
+| A5 -> X | rise | 231.7 | 138.6 | 20.1 |
+| A6 -> X | rise | 231.6 | 138.6 | 19.9 |
+| A7 -> X | rise | 231.7 | 138.6 | 20.0 |
 
-Constraints to CLK rise (A0): hold_fall 146.2 ps, setup_fall — ps, setup_rise -10.5 ps
+Timing model (Liberty, docs/domino_timing.md; ps): CLK->out evaluate / precharge delay at the bench slew and load; checks of the first data input at the smallest / largest data/CLK slew pair; CLK min pulse at the smallest CLK slew:
+
+| cell | corner | out | evaluate | precharge | setup_rising | hold_rising | setup_falling | hold_falling | min high | min low | CLK feedthrough (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| domkc_or8_1 | tt | X | 193.2 | 243.6 | fall -69.7 / -480.1 | fall 102.8 / 1055.1 | rise 126.0 / 691.1 | — | 112.4 | 105.8 | 0.128 / 0.058 / 0.021 |
+| domkc_or8_1 | ss | X | 340.5 | 357.8 | fall -129.0 / -1157.2 | fall 232.9 / 1448.3 | rise 342.8 / 1570.3 | — | 246.3 | 133.0 | 0.123 / 0.082 / 0.029 |
+| domkc_or8_1 | ff | X | 132.6 | 176.5 | fall -49.9 / -214.5 | fall 69.5 / 1093.2 | rise 85.5 / 470.2 | — | 72.5 | 72.7 | 0.127 / 0.046 / 0.017 |
 
 Leakage (nW): !CLK 0.046, CLK & !X 0.055, CLK & X 0.047
 
