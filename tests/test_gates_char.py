@@ -381,12 +381,17 @@ def test_char_exit_code(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(views, "function_compare", lambda *a: good["function"])
     monkeypatch.setattr(views, "write_all", lambda *a: copy.deepcopy(good["views"]))
     monkeypatch.setattr(report, "write", lambda *a: None)
+    from fustr import unmet
+    real_record = unmet.record
+    recs = tmp_path / "unmet"                         # never the real build/unmet of the last char run
+    monkeypatch.setattr(unmet, "record", lambda source, rows, records=None: real_record(source, rows, recs))
     a = SimpleNamespace(no_views=False, from_results=False)
     res = {"cells": CELLS, "sessions": {}, "meta": {"seconds_sim": 0}}
     assert run.finish(row, copy.deepcopy(res), [], 0.0, a) == 0
     assert run.finish(row, copy.deepcopy(res), [("inv_1", "liberty", "x")], 0.0, a) == 1
     a.no_views = True                                 # no views: no STA result, no pass
     assert run.finish(row, copy.deepcopy(res), [], 0.0, a) == 1
+    assert sorted(p.name for p in recs.glob("*.json")) == ["char_cells_hd272.json", "char_feedthrough_hd272.json"]
 
 
 # ---- Verilog models compile (verilog.compile_check) ----------------------------------------

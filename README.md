@@ -478,5 +478,15 @@ files equalled the committed ones, so ngspice did the same work; every stage too
 long as on the 8fd0074 run (hd272 cells 36 s against 27 s, make test 735 s against 495 s): the
 host was slower, and CPU seconds measured on it grow with it.
 
+Issue 16 (b4847a0: the domino timing model, constraint tables and min pulse width swept at three
+corners, the independent constraint check in `make char`, blocks timed at tt/ss/ff) from a clean clone
+on 8 cores, 2026-12-17 21:28-22:01 (host vm; four other sessions ran fast tests beside it): rc 0,
+total 1973 s, CPU time of all stages 7 887 s, characterisation of both rows 3 962 CPU s (hd272
+2 497, hd238 1 465; the constraint tables and pulse sweeps added about 1 000 s). Stages: hd272 30 s,
+hd238 59 s, corpus 58 s, LEF 6 s, char 948 s (with the arc recheck and `fustr.char.indep`), blocks
+198 s, mutations 62 s (132 gates, 381/381 caught), make test 608 s (772 passed, 3 xfailed: the
+domkb_or8_1 Liberty model at three corners, a known miss). Over the 30 min (8 cores) and 60 min
+(2 cores, from CPU / 2) targets: rows of the unmet list.
+
 `make test` runs its tests one after the other (pytest, one process): it takes as long on 2 cores
 as on 8 and is the longest stage after characterisation on 8 cores.
