@@ -1,10 +1,30 @@
 """Shared test set-up.  A tool or kit file a test needs must be there: a
 missing one fails the test with a message naming it (never a skip, so a
-machine without it cannot go green with fewer tests)."""
+machine without it cannot go green with fewer tests).
+
+Planted faults (tests/planted/, see its README): each is a patch file whose
+first line says it is a deliberate test bug; `planted.copy(name, dest)`
+applies it to a scratch copy of the checkout (the package and the data it
+reads, never build/) and `planted.retarget(...)` runs the command-line
+retargeter of that copy.  The product has no switch, option or hook for a
+fault."""
+import dataclasses
+import json
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+PLANTED = ROOT / "tests" / "planted"
+HEADER = "# DELIBERATE TEST BUG"
+# what a scratch copy holds: the package and the data it reads (not build/, not tests/)
+COPY = ("fustr", "rules", "templates", "cells", "views", "lef", "blocks", "pyproject.toml")
 
 
 @pytest.fixture(scope="session")
@@ -22,37 +42,91 @@ def need():
     return check
 
 
+class PatchError(Exception):
+    """A planted patch that cannot be applied as written (named by its file)."""
+
+
+def load_patch(path, root=ROOT) -> dict:
+    """A planted patch (tests/planted/<name>.yaml): {file, find, replace}.
+    Its first line starts with HEADER, `find` occurs exactly once in `file`
+    of the checkout at `root`, and the replacing text carries the words
+    'deliberate test bug' (a reader of the patched copy sees what it is);
+    else PatchError naming the patch."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+        d = yaml.safe_load(text)
+    except (OSError, yaml.YAMLError) as e:
+        raise PatchError(f"{path}: {e}") from None
+    if not text.startswith(HEADER):
+        raise PatchError(f"{path}:1: the first line must start with '{HEADER}'")
+    if not isinstance(d, dict) or not all(isinstance(d.get(k), str) and d.get(k) for k in ("file", "find", "replace")):
+        raise PatchError(f"{path}: needs 'file', 'find' and 'replace' (strings)")
+    if "deliberate test bug" not in d["replace"].lower():
+        raise PatchError(f"{path}: the replacing text must say 'deliberate test bug'")
+    f = Path(root) / d["file"]
+    if not f.is_file():
+        raise PatchError(f"{path}: {d['file']} not found")
+    n = f.read_text().count(d["find"])
+    if n != 1:
+        raise PatchError(f"{path}: 'find' occurs {n} times in {d['file']} (must be once): the patch no longer applies")
+    return d
+
+
+def scratch_copy(name, dest, root=ROOT) -> Path:
+    """A copy of the checkout at `root` in `dest` (COPY) with the planted
+    patch tests/planted/<name>.yaml applied; returns the copy's root."""
+    patch = load_patch(Path(root) / "tests" / "planted" / f"{name}.yaml", root)
+    dest = Path(dest)
+    if dest.exists():
+        shutil.rmtree(dest)
+    dest.mkdir(parents=True)
+    for item in COPY:
+        s = Path(root) / item
+        if s.is_dir():
+            shutil.copytree(s, dest / item, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+        elif s.is_file():
+            shutil.copy2(s, dest / item)
+    f = dest / patch["file"]
+    f.write_text(f.read_text().replace(patch["find"], patch["replace"], 1))
+    return dest
+
+
+def run_in(copy, args, **kw):
+    """python3 ARGS in the scratch copy (its package first on the path)."""
+    env = dict(os.environ, PYTHONPATH=str(copy), PYTHONDONTWRITEBYTECODE="1")
+    return subprocess.run([sys.executable, *args], cwd=copy, env=env, capture_output=True, text=True, **kw)
+
+
+def retarget_copy(name, dest, mags, *opts, jobs=1, out=None):
+    """`python3 -m fustr.retarget MAGS --out OUT OPTS` (OUT default DEST/out)
+    of a scratch copy (DEST/copy) with the planted patch `name`: (completed process,
+    {source cell: Result} from the command's JSON).  An exit status other
+    than 0 or 1 (bad input, a fault) fails the test with the command's
+    output."""
+    from fustr.retarget import Result
+    dest = Path(dest)
+    copy = scratch_copy(name, dest / "copy")
+    out = Path(out or dest / "out")
+    js = dest / "retarget.json"
+    p = run_in(copy, ["-m", "fustr.retarget", *map(str, mags), "--out", str(out), "--json", str(js),
+                      "-j", str(jobs), *opts])
+    if p.returncode not in (0, 1) or not js.exists():
+        pytest.fail(f"planted {name}: fustr.retarget exited {p.returncode}\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}",
+                    pytrace=False)
+    keys = {f.name for f in dataclasses.fields(Result)}
+    res = {}
+    for d in json.loads(js.read_text())["cells"]:
+        r = Result(**{k: v for k, v in d.items() if k in keys})
+        res[Path(r.src).stem if r.src else r.cell] = r
+    return p, res
+
+
 @pytest.fixture(scope="session")
-def plant():
-    """plant(fault): a context manager under which retarget_file, in this
-    thread only, hands its compacted cell to `fault` (a deliberate test bug
-    that edits the cell) before writing it.  The product has no switch for
-    it: for the test session, `implants.close_edges` (the first step after
-    compaction) is wrapped here to apply the fault first; threads without a
-    fault (intact runs beside the faulted ones) pass straight through."""
-    import contextlib
-    import threading
-
-    from fustr.retarget import implants
-
-    local = threading.local()
-    original = implants.close_edges
-
-    def close_edges(cell, *a, **k):
-        fault = getattr(local, "fault", None)
-        if fault is not None:
-            fault(cell)
-        return original(cell, *a, **k)
-
-    @contextlib.contextmanager
-    def planted(fault):
-        local.fault = fault
-        try:
-            yield
-        finally:
-            local.fault = None
-
-    mp = pytest.MonkeyPatch()
-    mp.setattr(implants, "close_edges", close_edges)
-    yield planted
-    mp.undo()
+def planted():
+    """Planted faults as patches (tests/planted/README.md): .load(name) the
+    patch, .copy(name, dest) a patched scratch copy of the checkout,
+    .run(copy, args) python3 in it, .retarget(name, dest, mags, *opts) the
+    command-line retargeter of a patched copy."""
+    return SimpleNamespace(load=lambda name: load_patch(PLANTED / f"{name}.yaml"), load_patch=load_patch,
+                           copy=scratch_copy, run=run_in, retarget=retarget_copy)

@@ -4,23 +4,16 @@ reference: every point alone in its own circuit and process, one pass at
 bench.yaml reference_max_step.  Every Liberty entry type of one cell at one
 corner agrees within fastpath_tolerance (libdiff.agree); the same batch path
 with one table point's slew doubled (tests/planted/slew_doubled.yaml, applied
-to a copy of fustr/) does not."""
+to a scratch copy of the checkout by the `planted` fixture of tests/conftest.py) does not."""
 import json
-import os
-import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
-import yaml
 
 from fustr.char import libdiff
 from fustr.char.extract import extract
 from fustr.char.libchar import Char
 from fustr.char.refcheck import cell_entries
 from fustr.char.row import Row, bench
-from fustr.layout import ROOT
 
 ROW = Row.load("hd272")
 CELL, CORNER = "inv_1", "tt"
@@ -61,17 +54,9 @@ def test_batch_path_agrees_with_the_reference(tmp_path, reference):
             "capacitance", "leakage value"} <= kinds
 
 
-def test_planted_slew_doubling_is_caught(tmp_path, reference):
-    plant = yaml.safe_load((ROOT / "tests" / "planted" / "slew_doubled.yaml").read_text())
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "fustr", copy / "fustr", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "templates", copy / "templates")
-    f = copy / plant["file"]
-    text = f.read_text()
-    assert text.count(plant["find"]) == 1, f"{plant['file']}: the planted change no longer applies"
-    f.write_text(text.replace(plant["find"], plant["replace"]))
-    r = subprocess.run([sys.executable, "-c", SCRIPT, str(ROW.magdir), CELL, CORNER, str(tmp_path / "w")],
-                       cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
+def test_planted_slew_doubling_is_caught(tmp_path, reference, planted):
+    copy = planted.copy("slew_doubled", tmp_path / "copy")
+    r = planted.run(copy, ["-c", SCRIPT, str(ROW.magdir), CELL, CORNER, str(tmp_path / "w")])
     assert r.returncode == 0, r.stderr[-2000:]
     bad = {(a, b): v for a, b, v in json.loads(r.stdout.splitlines()[-1])}
     ok, problems = libdiff.agree(bad, reference, bench()["fastpath_tolerance"])

@@ -1,7 +1,8 @@
 """Retargeted real cells (issue 3): sign-off, idempotence, nothing lost, and
-planted faults.  Sources are drawn by the generators into a pytest tmp folder;
-the xschem netlists are made there too.  Nothing here is committed."""
-import contextlib
+planted faults (patches of tests/planted/ applied to a scratch copy of the
+checkout, whose command-line retargeter writes the cell).  Sources are drawn
+by the generators into a pytest tmp folder; the xschem netlists are made
+there too.  Nothing here is committed."""
 import copy
 import shutil
 from pathlib import Path
@@ -32,17 +33,25 @@ def src(tmp_path_factory):
     return b
 
 
-def _target(src, tmp, cells, rules_path=None, drop=None, plant=None):
+def _target(src, tmp, cells, rules_path=None, planted=None, patch=None):
+    """Retarget `cells` (our hd272 sources in `src`) to hd238 into tmp/hd238
+    and write their GDS for the sign-off.  With `patch`, the command-line
+    retargeter of a scratch copy of the checkout with that planted patch
+    (tests/planted/) does it, else retarget_file of the real code."""
     b = tmp / "hd238"
     d = signoff.dirs(b)
     for f in (src / "sch").glob("*.spice"):
         shutil.copy(f, d["sch"] / f.name)
-    res = {}
-    for c in cells:
-        fault = drop if c != "tap" else None
-        with (plant(fault) if fault else contextlib.nullcontext()):
+    if patch:
+        mags = [src / "mag" / f"fustr_hd__{c}.mag" for c in cells]
+        opts = ["--rules", str(rules_path)] if rules_path else []
+        _, got = planted.retarget(patch, tmp / "planted", mags, *opts, jobs=2, out=d["mag"])
+        res = {c: got[f"fustr_hd__{c}"] for c in cells}
+    else:
+        res = {}
+        for c in cells:
             res[c] = retarget_file(src / "mag" / f"fustr_hd__{c}.mag", d["mag"], rules_path, deck=False)
-    deck_results(list(res.values()), tmp / "deck")        # one KLayout deck run for the cells
+        deck_results(list(res.values()), tmp / "deck")        # one KLayout deck run for the cells
     for c in cells:
         if res[c].out:
             if Path(res[c].out).parent.name == "failed":
@@ -151,35 +160,26 @@ def test_lowered_rule_makes_regenerated_cells_fail_drc(src, tmp_path, rule, sect
     assert signoff.drc(cell, b2, "hd238")[0] == 0
 
 
-def _drop_ntap_contact(c):
-    """Planted fault: the retargeter drops the keeper body's n-tap contact."""
-    n = len(c.shapes)
-    c.shapes = [s for s in c.shapes if s.t != "nsubdiffcont"]
-    assert len(c.shapes) < n, "no n-tap contact to drop"
-
-
-def _drop_vpwr_source_contact(c):
-    """Fallback fault (keeper cell not retargetable): drop the p-diffusion
-    contacts that tie the pmos source to VPWR."""
-    li = [s.b for s in c.shapes if s.t == "locali" and s.b[3] >= c.H - 20]
-    n = len(c.shapes)
-    c.shapes = [s for s in c.shapes
-                if not (s.t == "pdiffc" and any(b[0] <= s.b[0] and s.b[2] <= b[2] for b in li))]
-    assert len(c.shapes) < n, "no VPWR source contact to drop"
-
-
-def test_dropped_body_contact_makes_lvs_fail(src, tmp_path, plant):
-    cell, drop = BODY, _drop_ntap_contact
+def test_dropped_body_contact_makes_lvs_fail(src, tmp_path, planted):
+    """tests/planted/drop_ntap_contact.yaml: the keeper body's n-tap contact of
+    domkb_or8_1 dropped by the retargeter of a scratch copy (when that cell
+    does not fit: drop_vpwr_source_contact.yaml, inv_1's VPWR source
+    contacts).  The retargeter's own verification fails it by LVS and the
+    independent sign-off LVS finds no match.  Runs Magic, netgen and the
+    KLayout deck."""
+    cell, patch = BODY, "drop_ntap_contact"
     probe = None
     if (src / "mag" / f"fustr_hd__{BODY}.mag").exists():
         probe = retarget_file(src / "mag" / f"fustr_hd__{BODY}.mag", tmp_path / "probe")
     if probe is None or not probe.fitted:
-        cell, drop = "inv_1", _drop_vpwr_source_contact
+        cell, patch = "inv_1", "drop_vpwr_source_contact"
     b, res = _target(src, tmp_path, ["tap", cell])
     ok, msg = _lvs(b, cell)
     assert ok, (cell, msg)                    # intact: match
-    b2, res2 = _target(src, tmp_path / "fault", ["tap", cell], drop=drop, plant=plant)
+    b2, res2 = _target(src, tmp_path / "fault", ["tap", cell], planted=planted, patch=patch)
+    assert res2["tap"].outcome == "fitted", res2["tap"].reason      # the patch touches the one cell
     # written, but the retargeter's own verification finds it (never 'fitted')
     assert res2[cell].outcome == "failed" and res2[cell].out, res2[cell].outcome
+    assert "LVS against the source" in res2[cell].reason, res2[cell].reason
     ok, msg = _lvs(b2, cell)
     assert not ok, (cell, "LVS matched with the contact dropped")

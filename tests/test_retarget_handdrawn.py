@@ -3,12 +3,12 @@ make_cases.py): jogged polygons kept through an identity and a 2.38 um
 retarget, a jog one grid step under its width rule caught, what the reader
 reads (comment / space labels, rmp, subcells, names, unknown types), the
 unfit chain of a cell too tall for the row, and faults planted in a written
-cell caught by its verification.
+cell (patches of tests/planted/ applied to a scratch copy of the checkout,
+whose command-line retargeter writes the cell) caught by its verification.
 
 Every verified retarget of the module runs once, side by side (one Magic or
 netgen process per thread), in the `runs` fixture; the tests read the results.
 """
-import contextlib
 import concurrent.futures
 import os
 import re
@@ -144,43 +144,9 @@ JOG_POLY = {
 
 
 # ------------------------------------------------------------- planted faults
-def move_label_off(c):
-    """Planted fault: the input pin label A moved to empty space (0.2 um
-    clear of any li1), keeping its size."""
-    (lb,) = [l for l in c.labels if l.text == "A"]
-    li = [s.b for s in c.shapes if s.t in RT.groups["li"]]
-    w, h = lb.rect[2] - lb.rect[0], lb.rect[3] - lb.rect[1]
-    m = U(0.2)
-    for y in range(U(0.3), c.H - U(0.3) - h, 2):
-        for x in range(0, c.W - w, 2):
-            q = [x, y, x + w, y + h]
-            if all(q[2] + m <= b[0] or b[2] + m <= q[0] or q[3] + m <= b[1] or b[3] + m <= q[1] for b in li):
-                lb.rect = q
-                return
-    raise AssertionError("no empty place for the label")
-
-
-def drop_polycont(c):
-    """Planted fault: the input's poly contact replaced by plain poly and li
-    (the pad stays, the gate is no longer joined to the pin A)."""
-    pc = [s for s in c.shapes if s.t == "polycont"]
-    assert len(pc) == 1, "no single poly contact to drop"
-    c.shapes.remove(pc[0])
-    nid = max(s.id for s in c.shapes) + 1
-    c.shapes += [model.Shape("poly", list(pc[0].b), nid), model.Shape("locali", list(pc[0].b), nid + 1)]
-
-
-def thin_endcap(c):
-    """Planted fault: the poly end cap above the gate one grid step (0.005 um)
-    narrower than poly.1a (0.15 um), as a jog cut below its width rule."""
-    w = RT.width["poly"].value
-    caps = [s for s in c.shapes if s.t == "poly" and s.b[2] - s.b[0] == w]
-    assert caps, "no poly end cap at the width rule"
-    top = max(caps, key=lambda s: s.b[3])
-    top.b[2] -= 1
-
-
-FAULTS = {"intact": None, "label_off": move_label_off, "no_polycont": drop_polycont, "thin_endcap": thin_endcap}
+# tests/planted/<name>.yaml: each a deliberate test bug the retargeter of a
+# scratch copy of the checkout applies to hd_inv before writing it
+FAULTS = {"intact": None, "label_off": "label_off", "no_polycont": "no_polycont", "thin_endcap": "thin_endcap"}
 
 
 # ------------------------------------------------------------- the runs
@@ -194,14 +160,15 @@ def _jobs():
     j[("unfit_tall", "hd238")] = dict(case="unfit_tall", dst_row="hd238")
     j[("reader_use", "hd272")] = dict(case="reader_use", dst_row="hd272")
     for k, f in FAULTS.items():
-        j[("hd_inv", "hd238", k)] = dict(case="hd_inv", dst_row="hd238", drop=f)
+        j[("hd_inv", "hd238", k)] = dict(case="hd_inv", dst_row="hd238", patch=f)
     return j
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory, plant):
+def runs(tmp_path_factory, planted):
     """Every verified retarget of the module: key -> Result (or the
-    exception it raised)."""
+    exception it raised).  A planted fault's run is the command-line
+    retargeter of its patched copy (its own verification and deck run)."""
     base = tmp_path_factory.mktemp("handdrawn")
     taps = base / "_taps"
     jobs = _jobs()
@@ -210,11 +177,12 @@ def runs(tmp_path_factory, plant):
         key, kw = item
         d = base / "_".join(key)
         try:
-            fault = kw.get("drop")
-            with (plant(fault) if fault else contextlib.nullcontext()):
-                return key, (d, retarget_file(src(kw["case"]), d, dst_row=kw["dst_row"],
-                                              workdir=d / "verify", tapdir=taps, deck=False))
-        except Exception as e:          # kept for the test that reads it
+            if kw.get("patch"):
+                _, got = planted.retarget(kw["patch"], d, [src(kw["case"])], "--to-row", kw["dst_row"])
+                return key, (d, got[kw["case"]])
+            return key, (d, retarget_file(src(kw["case"]), d, dst_row=kw["dst_row"],
+                                          workdir=d / "verify", tapdir=taps, deck=False))
+        except (Exception, pytest.fail.Exception) as e:      # kept for the test that reads it
             return key, (d, e)
     # the tap cells first (drawn and retargeted once, under a lock)
     first = dict([go((("hd_inv", "hd238", "intact"), jobs.pop(("hd_inv", "hd238", "intact"))))])
@@ -222,13 +190,14 @@ def runs(tmp_path_factory, plant):
     with concurrent.futures.ThreadPoolExecutor(n) as ex:
         first.update(ex.map(go, jobs.items()))
     # the KLayout deck of every written cell in one run, as the command line does
-    deck_results([r for d, r in first.values() if not isinstance(r, Exception)], base / "_deck")
+    # (the planted runs are final already: deck_results passes over them)
+    deck_results([r for d, r in first.values() if not isinstance(r, BaseException)], base / "_deck")
     return first
 
 
 def result(runs, *key):
     d, r = runs[key]
-    if isinstance(r, Exception):
+    if isinstance(r, BaseException):
         raise r
     return r
 
@@ -481,6 +450,9 @@ def test_unfit_chain_names_the_shapes_where_they_are_drawn(runs):
 
 # ------------------------------------------------------------- 4. planted faults
 def test_planted_faults_fail_verification(runs):
+    """tests/planted/label_off.yaml, no_polycont.yaml (LVS against the source)
+    and thin_endcap.yaml (Magic's poly.1a), each written into hd_inv by the
+    retargeter of a scratch copy: failed by the retargeter's verification."""
     ok = result(runs, "hd_inv", "hd238", "intact")
     assert ok.outcome == "fitted" and ok.reason == "", ok.reason
     for k in ("label_off", "no_polycont"):

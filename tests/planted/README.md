@@ -1,0 +1,45 @@
+# Planted faults: deliberate test bugs as patches
+
+Each `*.yaml` here is one deliberate bug in our code. A test applies it to a
+scratch copy of the checkout in pytest's tmp folder (the package and the data it
+reads: `COPY` in tests/conftest.py), runs the code of that copy in a subprocess
+and requires the check named below to fail with the message named. The product
+has no switch, option or hook for a fault: `grep -rn "drop\|hook\|plant\|fault"
+fustr/retarget` finds no such thing, and the patches edit a copy only.
+
+Format (one loader for all, `load_patch` of tests/conftest.py, the fixture
+`planted`):
+
+```yaml
+# DELIBERATE TEST BUG, ... what it breaks, who applies it, what catches it
+file: fustr/retarget/__init__.py     # the file of the checkout it edits
+find: "..."                          # must occur exactly once in that file
+replace: "..."                       # must itself say "deliberate test bug"
+```
+
+The first line must start with `# DELIBERATE TEST BUG`; a patch whose `find` is
+not in its file exactly once is an error of the patch (the test fails naming
+it), never a skipped fault. tests/planted/test_planted.py checks every patch
+here loads and is listed in this table, and that the loader refuses each
+kind of bad patch.
+
+| patch | what it breaks | applied by (test) | caught by: check, message |
+|---|---|---|---|
+| `slew_doubled.yaml` | libchar: the input ramp of one Liberty table point (slew index 1, load index 1) of a static cell twice its table slew | tests/test_char_fastpath.py::test_planted_slew_doubling_is_caught (inv_1, tt; ngspice) | `libdiff.agree` of the copy's batch path against the reference run of the real code: not agreed, a problem at table index `[6]` |
+| `widen_one_step.yaml` | retargeter: hd_inv written one grid step (0.005 um) wider than compacted | tests/test_gates_retarget.py::test_a_cell_one_grid_step_off_the_sites_is_failed (no tool run) | `width_error` in `retarget_file`: outcome `failed`, reason `width ... um is not a whole number of 0.46 um sites`, the cell under `failed/`, exit status 1 |
+| `drop_ntap_contact.yaml` | retargeter: every n-tap contact (`nsubdiffcont`, the keeper body KB) of domkb_or8_1 dropped | tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...`; the sign-off LVS of the written cell against its xschem netlist: no match |
+| `drop_vpwr_source_contact.yaml` | retargeter: inv_1's p-diffusion contacts under the VPWR rail's li1 dropped (used by the same test only when domkb_or8_1 does not fit) | tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail | as above: `LVS against the source: ...`; sign-off LVS no match |
+| `label_off.yaml` | retargeter: hd_inv's input pin label A moved 0.2 um clear of any li1 | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
+| `no_polycont.yaml` | retargeter: hd_inv's poly contact replaced by plain poly and li1 (gate cut from pin A) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
+| `thin_endcap.yaml` | retargeter: hd_inv's top poly end cap one grid step under poly.1a (0.15 um) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | Magic drc(full) in the retargeter's verification: outcome `failed`, reason naming `(poly.1a)` |
+
+The retargeter's patches all insert their fault just before
+`implants.close_edges(...)` in `retarget_file` (the first step after
+compaction), each for one source cell by its file name, so the tap cells the
+same run retargets stay intact; the copy's own command line
+(`python3 -m fustr.retarget CELL.mag ... --out DIR --json FILE`) writes and
+verifies the cell, and the test reads its JSON.
+
+Other deliberate faults of the suite edit copies of data, not code (damaged
+copies of layouts, Liberty files and netlists that the tests write); they are
+not listed here.
