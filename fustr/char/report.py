@@ -5,13 +5,16 @@
   reports/datasheets/<row>/<cell>.md (+ img/) one page per cell
 
 Every number printed here is read from the run results (or, for the
-paper's values, parsed from the paper's text in ../shared/seeds)."""
+paper's values, parsed from the paper's text in ../shared/seeds, found by its
+title: fustr/char/papers.yaml, `seed`)."""
 from __future__ import annotations
 
 import csv
 import json
 import re
 from pathlib import Path
+
+import yaml
 
 from .. import circuits as C
 from ..layout import ROOT
@@ -20,6 +23,50 @@ from .row import Row, bench
 
 REPORTS = ROOT / "reports"
 ROWS = ("hd272", "hd238")
+SEEDS = ROOT.parent / "shared" / "seeds"          # the papers' texts, beside the checkout
+PAPERS = Path(__file__).with_name("papers.yaml")  # titles, sections, table layout
+
+
+class SeedError(Exception):
+    """A paper the report needs that cannot be found by its title, or a table
+    of it that cannot be parsed (the message names the folder or file, the
+    line and what is wrong)."""
+
+
+def papers() -> dict:
+    return yaml.safe_load(PAPERS.read_text())
+
+
+def cite(key) -> str:
+    """'"<title>", <where>' for a formula of papers.yaml `cite`."""
+    c = papers()["cite"][key]
+    return f"\"{c['title']}\", {c['where']}"
+
+
+def _words(s) -> str:
+    return " ".join(s.split())
+
+
+def title_lines(path) -> list[str]:
+    """The level-1 heading lines ('# ...') of a paper's text, spaces
+    collapsed: the title line is one of them (a journal's masthead may come
+    first)."""
+    return [_words(ln[2:]) for ln in Path(path).read_text(errors="replace").splitlines() if ln.startswith("# ")]
+
+
+def seed(title, folder=None) -> Path:
+    """The paper's text in `folder` (default ../shared/seeds): the one .txt
+    file that has the title line '# <title>'.  SeedError naming the folder
+    and the title when no file, or more than one, has it."""
+    folder = Path(folder or SEEDS)
+    if not folder.is_dir():
+        raise SeedError(f"{folder}: no such folder (looking for the paper titled \"{title}\")")
+    hits = [f for f in sorted(folder.glob("*.txt")) if _words(title) in title_lines(f)]
+    if not hits:
+        raise SeedError(f"{folder}: no paper titled \"{title}\" (no .txt file there has the line '# {title}')")
+    if len(hits) > 1:
+        raise SeedError(f"{folder}: {len(hits)} papers titled \"{title}\": {', '.join(f.name for f in hits)}")
+    return hits[0]
 
 
 def load(row):
@@ -89,7 +136,7 @@ def worst_share(S, cell):
 
 
 def kr(res, cell, corner="tt"):
-    """KR = mu_p (W/L)keeper / mu_n (W/L)evaluation (Eq. 3), with mu*Cox from
+    """KR = mu_p (W/L)keeper / mu_n (W/L)evaluation (papers.yaml cite.kr), with mu*Cox from
     the I-V run at the device's model and size, W/L of the extracted devices."""
     dev = res["devices"][corner]["devices"]
     recp = ROOT / "build" / res["row"] / "char" / "ext" / cell / "nets.json"
@@ -114,30 +161,88 @@ def _nearest(dev, d):
     return min(c, key=lambda v: abs(v["w"] - d[5]) + abs(v["l"] - d[6]))
 
 
-def paper_table1():
-    """Table 1 of the paper, parsed from the seed text: {fanin: {metric: {circuit: value}}}."""
-    seeds = sorted((ROOT.parent / "shared" / "seeds").glob("000_*.txt"))
-    if not seeds:
-        return None
-    lines = seeds[0].read_text().splitlines()
-    try:
-        i = next(k for k, ln in enumerate(lines) if ln.startswith("**Table 1**"))
-    except StopIteration:
-        return None
-    head = None
-    out = {}
-    fan = None
-    for ln in lines[i + 1:i + 14]:
-        p = ln.split("\t")
-        if p[0].startswith("Fan-in"):
-            head = p[2:]
-            continue
-        m = re.match(r"(\d+)-bit", p[0])
-        if m:
+def paper_table1(folder=None):
+    """Table 1 of the paper papers.yaml `table1` names, parsed from its text
+    (`seed`): {fanin: {metric: {column: value}}}.  The caption line, then
+    the header line (its first cell `header`, column names from its third
+    cell on), then one row per fan-in and metric ('N-bit ...' or empty,
+    'Normalized <metric>', one number per column) up to the first blank
+    line; every fan-in has each of `metrics` once and the columns of
+    `columns` are there.  Anything else is a SeedError naming the file and
+    line."""
+    P = papers()["table1"]
+    path = seed(P["title"], folder)
+    lines = path.read_text(errors="replace").splitlines()
+    what = f"{P['caption'].strip('*')} of \"{P['title']}\""
+
+    def bad(k, why):
+        return SeedError(f"{path}:{k + 1}: {what}: {why}")
+    caps = [k for k, ln in enumerate(lines) if ln.startswith(P["caption"])]
+    if len(caps) != 1:
+        raise SeedError(f"{path}: {what}: {len(caps)} lines start with '{P['caption']}' (one expected)")
+    k = caps[0] + 1
+    while k < len(lines) and not lines[k].strip():
+        k += 1
+    if k >= len(lines) or lines[k].split("\t")[0] != P["header"]:
+        raise bad(min(k, len(lines) - 1), f"no header line starting '{P['header']}<TAB>' after the caption")
+    hk, head = k, lines[k].split("\t")[2:]
+    missing = [c for c in P["columns"].values() if c not in head]
+    if missing:
+        raise bad(hk, f"no column {', '.join(repr(c) for c in missing)} in the header")
+    out, fan = {}, None
+    k += 1
+    while k < len(lines) and lines[k].strip():
+        p = lines[k].split("\t")
+        if p[0].strip():
+            m = re.fullmatch(r"(\d+)-bit\b.*", p[0].strip())
+            if not m:
+                raise bad(k, f"first cell {p[0]!r} is not a fan-in ('N-bit ...')")
             fan = int(m.group(1))
-        if head and len(p) >= 3 and p[1].startswith("Normalized"):
-            out.setdefault(fan, {})[p[1].split()[1]] = dict(zip(head, map(float, p[2:])))
+        elif fan is None:
+            raise bad(k, "a row before any fan-in")
+        m = re.fullmatch(r"Normalized (\w+)", p[1].strip()) if len(p) > 1 else None
+        if not m or m.group(1) not in P["metrics"]:
+            raise bad(k, f"second cell {p[1] if len(p) > 1 else ''!r} is not 'Normalized <one of {P['metrics']}>'")
+        vals = p[2:]
+        if len(vals) != len(head):
+            raise bad(k, f"{len(vals)} values for {len(head)} columns")
+        try:
+            nums = [float(v) for v in vals]
+        except ValueError:
+            raise bad(k, f"a value that is not a number in {vals}") from None
+        if m.group(1) in out.setdefault(fan, {}):
+            raise bad(k, f"{fan}-bit Normalized {m.group(1)} given twice")
+        out[fan][m.group(1)] = dict(zip(head, nums))
+        k += 1
+    if not out:
+        raise bad(k if k < len(lines) else len(lines) - 1, "no rows after the header")
+    for f, mets in out.items():
+        if sorted(mets) != sorted(P["metrics"]):
+            raise bad(hk, f"the {f}-bit rows give {sorted(mets)}, not {sorted(P['metrics'])}")
     return out
+
+
+def paper_cell(table, cell) -> str:
+    """The report's paper column for our cell: 'UNG / PD' of its column of
+    Table 1 (`paper_table1`) at its fan-in; 'no counterpart' (no column of
+    the paper matches it) or 'no N-bit row' (the table has no such fan-in)."""
+    col = paper_column(cell)
+    if not col:
+        return "no counterpart"
+    fan = int(re.search(r"or(\d+)", cell).group(1))
+    row = table.get(fan)
+    if not row:
+        return f"no {fan}-bit row"
+    return f"{row['UNG'][col]:.2f} / {row['PD'][col]:.2f}"
+
+
+def paper_column(cell) -> str | None:
+    """The paper's Table 1 column our cell matches (papers.yaml table1
+    columns, by name prefix); None: no counterpart."""
+    for prefix, col in papers()["table1"]["columns"].items():
+        if re.fullmatch(rf"{re.escape(prefix)}\d+_\d+", cell):
+            return col
+    return None
 
 
 def keeper_ok(i_hold, i_ref, hold_pass) -> bool:
@@ -372,7 +477,8 @@ def markdown(res):
             line += ["—"] * 3 if not k else [f"{k['keeper']} / {k['eval']}", f"{k['mu_ratio']:.3f}", f"{k['kr']:.4f}"]
         tab.append(line)
     L += md_table(["cell"] + [f"{r} {h}" for r in rows for h in
-                              ("keeper / evaluation device", "mu_p/mu_n", "KR (Eq. 3)")], tab)
+                              ("keeper / evaluation device", "mu_p/mu_n", "KR")], tab)
+    L += ["", f"KR = mu_p (W/L)keeper / mu_n (W/L)evaluation ({cite('kr')})."]
 
     # 6. domkb
     L += ["", "## 6. Bulk-driven keeper (domkb_or8_1): source-body junction", ""]
@@ -423,17 +529,19 @@ def markdown(res):
           f"UNG: in evaluate with all inputs low, a trapezoid pulse ({cfg['ung']['pulse_width'] * 1e12:g} ps wide) on "
           f"every data input at once, amplitudes on a grid of {cfg['ung']['grid_step']:g} VDD, then "
           f"{cfg['ung']['bisections']} rounds of one amplitude midway in the bracket; UNG is the amplitude "
-          "where the output peak equals it (interpolated in the last bracket). FOM = UNG / (PD x delay x area) (Eq. 5) with PD the "
+          "where the output peak equals it (interpolated in the last bracket). FOM = UNG / (PD x delay x area) "
+          f"({cite('fom')}) with PD the "
           "mean power (cell supply + CLK driver) over the function bench (each vector followed by all-low), delay "
-          "the worst evaluate delay, area the layout area; also with the paper's transistor-count area (PMOS = 2 NMOS). "
+          "the worst evaluate delay, area the layout area; also with that paper's transistor-count area (PMOS = 2 NMOS). "
           "Comparisons only, never pass marks.", ""]
-    tp = paper_table1()
+    tp = None
     for r in rows:
         R = res[r]
         S = R["sessions"].get("tt", {})
         ors = [c for c in R["cells"] if ci.kind(c) == "domino"]
         if "dom_or8_1" not in ors:
             continue
+        tp = tp or paper_table1()           # a paper it cannot find or parse is an error (SeedError)
         vals = {}
         for c in ors:
             u = S.get(c, {}).get("noise", {}).get("ung", {}).get("ung")
@@ -459,24 +567,26 @@ def markdown(res):
             same = f"dom_or{fan}_1"
             un_same = (u / vals[same][0]) if same in vals and u and vals[same][0] else None
             pd_same = (pd / vals[same][1]) if same in vals and pd and vals[same][1] else None
-            pcol = "Proposed domino" if c.startswith("domkb") else ("CDC [4]" if c.startswith("dom_") else None)
-            pt = tp.get(fan, {}) if tp else {}
             tab.append([c, num(u, "{:.3f}"), num(pd and pd * 1e6, "{:.1f}"), ps(dl), f"{ar:.2f}", tc,
                         num(norm(0, c), "{:.2f}"), num(norm(1, c), "{:.2f}"),
                         num(fom and fom_b and fom / fom_b, "{:.2f}"),
                         num(fom_t and fom_tb and fom_t / fom_tb, "{:.2f}"),
                         num(un_same, "{:.2f}"), num(pd_same, "{:.2f}"),
-                        (f"{pt['UNG'][pcol]:.2f} / {pt['PD'][pcol]:.2f}" if pcol and pt else "—")])
+                        paper_cell(tp, c)])
         L += [f"{r}:", ""]
         L += md_table(["cell", "UNG (V)", "PD (uW)", "delay (ps)", "area (um2)", "transistors (P=2)",
                        "UNG / dom_or8_1", "PD / dom_or8_1", "FOM / dom_or8_1 (layout area)",
                        "FOM / dom_or8_1 (transistor area)", "UNG / same-fan-in dom", "PD / same-fan-in dom",
                        "paper Table 1 UNG / PD (same fan-in, vs CDC)"], tab)
         L.append("")
-    L += ["The paper's Table 1 values are parsed from `shared/seeds/000_*.txt` (normalised to its CDC at the same "
-          "fan-in; 'Proposed domino' is the bulk-driven keeper with the keeper-controlling network, matched to "
-          "domkb_or8_1; CDC to dom_orN_1). Fig. 7 is a bar chart whose values are not in the stored text, so it is "
-          "not reproduced. The paper's process, supply and load differ from ours (sky130, corners above).", ""]
+    t1 = papers()["table1"]
+    L += [f"The paper's values are Table 1 of \"{t1['title']}\" (section {t1['section']}), parsed from its text in "
+          "../shared/seeds, found by its title (fustr/char/papers.yaml); normalised to its CDC at the same fan-in; "
+          "'Proposed domino' is the bulk-driven keeper with the keeper-controlling network, matched to "
+          "domkb_or8_1; CDC to dom_orN_1; 'no counterpart': a cell of ours the paper has no column for, "
+          "'no N-bit row': a fan-in the table does not give. Its Fig. 7 (FOM at 32-bit fan-in) is a bar chart "
+          "whose values are not in the stored text, so it is not reproduced. The paper's process, supply and "
+          "load differ from ours (sky130, corners above).", ""]
 
     # 8. clock cost
     L += ["## 8. Clock cost (tt)", "",

@@ -197,7 +197,7 @@ Method: linear-region transconductance. |Vds| = 50 mV, Vgs swept; mu*Cox = gm_ma
 | pfet_01v8_hvt | 0.64/0.15 | 8.68 | 40.7 | 0.830 |
 | pfet_01v8_hvt | 0.64/1.0 | 2.28 | 71.1 | 1.010 |
 
-| cell | hd272 keeper / evaluation device | hd272 mu_p/mu_n | hd272 KR (Eq. 3) | hd238 keeper / evaluation device | hd238 mu_p/mu_n | hd238 KR (Eq. 3) |
+| cell | hd272 keeper / evaluation device | hd272 mu_p/mu_n | hd272 KR | hd238 keeper / evaluation device | hd238 mu_p/mu_n | hd238 KR |
 |---|---|---|---|---|---|---|
 | dom_or4_1 | pfet_01v8_hvt 0.42/0.5 / nfet_01v8 0.42/0.15 | 0.327 | 0.0980 | pfet_01v8_hvt 0.42/0.5 / nfet_01v8 0.42/0.15 | 0.327 | 0.0980 |
 | dom_or8_1 | pfet_01v8_hvt 0.42/0.5 / nfet_01v8 0.42/0.15 | 0.327 | 0.0980 | pfet_01v8_hvt 0.42/0.5 / nfet_01v8 0.42/0.15 | 0.327 | 0.0980 |
@@ -209,6 +209,8 @@ Method: linear-region transconductance. |Vds| = 50 mV, Vgs swept; mu*Cox = gm_ma
 | dcvs_xor2_1 | pfet_01v8_hvt 0.42/0.5 / nfet_01v8 0.42/0.15 | 0.327 | 0.0980 | — | — | — |
 | dcvs_xor3_1 | pfet_01v8_hvt 0.42/0.5 / nfet_01v8 0.42/0.15 | 0.327 | 0.0980 | — | — | — |
 | dcvs_mux2_1 | pfet_01v8_hvt 0.42/0.5 / nfet_01v8 0.42/0.15 | 0.327 | 0.0980 | — | — | — |
+
+KR = mu_p (W/L)keeper / mu_n (W/L)evaluation ("Variations-tolerant low power wide fan-in OR logic domino circuit", Eq. (3), section 1 Introduction).
 
 ## 6. Bulk-driven keeper (domkb_or8_1): source-body junction
 
@@ -234,30 +236,30 @@ In the real cycle (function bench, tt, VBK = 0.833 V = VDD - |Vth| of the keeper
 hd238: domkb_or8_1 not built.
 ## 7. Unity noise gain and figure of merit (tt)
 
-UNG: in evaluate with all inputs low, a trapezoid pulse (300 ps wide) on every data input at once, amplitudes on a grid of 0.2 VDD, then 4 rounds of one amplitude midway in the bracket; UNG is the amplitude where the output peak equals it (interpolated in the last bracket). FOM = UNG / (PD x delay x area) (Eq. 5) with PD the mean power (cell supply + CLK driver) over the function bench (each vector followed by all-low), delay the worst evaluate delay, area the layout area; also with the paper's transistor-count area (PMOS = 2 NMOS). Comparisons only, never pass marks.
+UNG: in evaluate with all inputs low, a trapezoid pulse (300 ps wide) on every data input at once, amplitudes on a grid of 0.2 VDD, then 4 rounds of one amplitude midway in the bracket; UNG is the amplitude where the output peak equals it (interpolated in the last bracket). FOM = UNG / (PD x delay x area) ("Variations-tolerant low power wide fan-in OR logic domino circuit", Eq. (5), section 2 Preliminary study) with PD the mean power (cell supply + CLK driver) over the function bench (each vector followed by all-low), delay the worst evaluate delay, area the layout area; also with that paper's transistor-count area (PMOS = 2 NMOS). Comparisons only, never pass marks.
 
 hd272:
 
 | cell | UNG (V) | PD (uW) | delay (ps) | area (um2) | transistors (P=2) | UNG / dom_or8_1 | PD / dom_or8_1 | FOM / dom_or8_1 (layout area) | FOM / dom_or8_1 (transistor area) | UNG / same-fan-in dom | PD / same-fan-in dom | paper Table 1 UNG / PD (same fan-in, vs CDC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dom_or4_1 | 1.023 | 13.1 | 186.9 | 16.27 | 13 | 1.05 | 0.93 | 1.63 | 1.63 | 1.00 | 1.00 | — |
-| dom_or8_1 | 0.976 | 14.1 | 207.0 | 21.27 | 17 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | — |
-| dom_or16_1 | 0.955 | 16.6 | 246.3 | 31.28 | 25 | 0.98 | 1.18 | 0.48 | 0.48 | 1.00 | 1.00 | — |
-| domkc_or8_1 | 0.984 | 20.6 | 189.6 | 27.53 | 25 | 1.01 | 1.45 | 0.59 | 0.51 | 1.01 | 1.45 | — |
-| domkc_or16_1 | 0.975 | 23.3 | 245.3 | 37.54 | 33 | 1.00 | 1.65 | 0.29 | 0.26 | 1.02 | 1.40 | — |
-| domkb_or8_1 | 0.845 | 62.1 | 137.9 | 38.79 | 25 | 0.87 | 4.39 | 0.16 | 0.20 | 0.87 | 4.39 | — |
+| dom_or4_1 | 1.023 | 13.1 | 186.9 | 16.27 | 13 | 1.05 | 0.93 | 1.63 | 1.63 | 1.00 | 1.00 | no 4-bit row |
+| dom_or8_1 | 0.976 | 14.1 | 207.0 | 21.27 | 17 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 / 1.00 |
+| dom_or16_1 | 0.955 | 16.6 | 246.3 | 31.28 | 25 | 0.98 | 1.18 | 0.48 | 0.48 | 1.00 | 1.00 | 1.00 / 1.00 |
+| domkc_or8_1 | 0.984 | 20.6 | 189.6 | 27.53 | 25 | 1.01 | 1.45 | 0.59 | 0.51 | 1.01 | 1.45 | no counterpart |
+| domkc_or16_1 | 0.975 | 23.3 | 245.3 | 37.54 | 33 | 1.00 | 1.65 | 0.29 | 0.26 | 1.02 | 1.40 | no counterpart |
+| domkb_or8_1 | 0.845 | 62.1 | 137.9 | 38.79 | 25 | 0.87 | 4.39 | 0.16 | 0.20 | 0.87 | 4.39 | 1.43 / 0.82 |
 
 hd238:
 
 | cell | UNG (V) | PD (uW) | delay (ps) | area (um2) | transistors (P=2) | UNG / dom_or8_1 | PD / dom_or8_1 | FOM / dom_or8_1 (layout area) | FOM / dom_or8_1 (transistor area) | UNG / same-fan-in dom | PD / same-fan-in dom | paper Table 1 UNG / PD (same fan-in, vs CDC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dom_or4_1 | 1.023 | 13.3 | 189.7 | 14.23 | 13 | 1.05 | 0.93 | 1.64 | 1.64 | 1.00 | 1.00 | — |
-| dom_or8_1 | 0.977 | 14.3 | 210.9 | 18.61 | 17 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | — |
-| dom_or16_1 | 0.959 | 16.9 | 252.1 | 27.37 | 25 | 0.98 | 1.18 | 0.47 | 0.47 | 1.00 | 1.00 | — |
-| domkc_or8_1 | 0.985 | 20.6 | 187.1 | 24.09 | 25 | 1.01 | 1.44 | 0.61 | 0.54 | 1.01 | 1.44 | — |
-| domkc_or16_1 | 0.976 | 23.5 | 245.4 | 32.84 | 33 | 1.00 | 1.64 | 0.30 | 0.27 | 1.02 | 1.38 | — |
+| dom_or4_1 | 1.023 | 13.3 | 189.7 | 14.23 | 13 | 1.05 | 0.93 | 1.64 | 1.64 | 1.00 | 1.00 | no 4-bit row |
+| dom_or8_1 | 0.977 | 14.3 | 210.9 | 18.61 | 17 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 / 1.00 |
+| dom_or16_1 | 0.959 | 16.9 | 252.1 | 27.37 | 25 | 0.98 | 1.18 | 0.47 | 0.47 | 1.00 | 1.00 | 1.00 / 1.00 |
+| domkc_or8_1 | 0.985 | 20.6 | 187.1 | 24.09 | 25 | 1.01 | 1.44 | 0.61 | 0.54 | 1.01 | 1.44 | no counterpart |
+| domkc_or16_1 | 0.976 | 23.5 | 245.4 | 32.84 | 33 | 1.00 | 1.64 | 0.30 | 0.27 | 1.02 | 1.38 | no counterpart |
 
-The paper's Table 1 values are parsed from `shared/seeds/000_*.txt` (normalised to its CDC at the same fan-in; 'Proposed domino' is the bulk-driven keeper with the keeper-controlling network, matched to domkb_or8_1; CDC to dom_orN_1). Fig. 7 is a bar chart whose values are not in the stored text, so it is not reproduced. The paper's process, supply and load differ from ours (sky130, corners above).
+The paper's values are Table 1 of "Variations-tolerant low power wide fan-in OR logic domino circuit" (section 4 Results and comparison of simulation), parsed from its text in ../shared/seeds, found by its title (fustr/char/papers.yaml); normalised to its CDC at the same fan-in; 'Proposed domino' is the bulk-driven keeper with the keeper-controlling network, matched to domkb_or8_1; CDC to dom_orN_1; 'no counterpart': a cell of ours the paper has no column for, 'no N-bit row': a fan-in the table does not give. Its Fig. 7 (FOM at 32-bit fan-in) is a bar chart whose values are not in the stored text, so it is not reproduced. The paper's process, supply and load differ from ours (sky130, corners above).
 
 ## 8. Clock cost (tt)
 
