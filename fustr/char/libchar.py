@@ -59,6 +59,24 @@ def constraint_score(m, dref, push):
     return s
 
 
+def slowest_input(per_input: dict) -> str:
+    """The data input a domino cell's tables and constraints are taken on:
+    the one with the largest CLK->X delay ({pin: delay}; the first of equal
+    ones)."""
+    return max(per_input, key=lambda p: per_input[p])
+
+
+def feedthrough_table(outputs, n, peaks) -> dict:
+    """{output: [feedthrough at CLK slew j]} of a DCVS cell: each entry the
+    largest of the peaks (fractions of VDD) of the reference runs in which
+    that output must stay low at that slew (peaks: [(output, j, peak)]; one
+    entry serves every input's two reference vectors), 0.0 with none."""
+    ft = {o: [0.0] * n for o in outputs}
+    for o, j, v in peaks:
+        ft[o][j] = max(ft[o][j], v)
+    return ft
+
+
 class Char:
     def __init__(self, corner, cell, rec, vbk=None, ci_mode=False, slews=None, loads=None, reference=False):
         self.cfg = bench()
@@ -580,7 +598,7 @@ class Char:
                                 for p, n in ns.items()}
         self.fns.append(an)
         s1 = self.run(wd, f"lib_{self.corner}_{cell}_w")
-        worst = self.force_worst or max(s1["per_input"], key=lambda p: s1["per_input"][p])
+        worst = self.force_worst or slowest_input(s1["per_input"])
         res = {"worst_input": worst, "per_input": s1["per_input"]}
         # step 2: CLK->X (evaluate with the slowest input high, precharge), a
         # data->X table from every input (CLK high), constraints and pulse widths
@@ -784,14 +802,14 @@ class Char:
             self.rebase(r)
             self.bisect(wd, f"lib_{self.corner}_{cell}", r, names)
             # the output that must stay low, with a settled vector: its peak from the clock edge alone
-            ft = {o: [0.0] * len(self.cslews()) for o in ci.outputs(cell)}
+            peaks = []
             for p in plan:
                 o = ci.sensitizing(cell, p)[2]                    # v1 evaluates o, v0 the other
                 ob = "X_N" if o == "X" else "X"
                 for j in range(len(self.cslews())):
                     for ref, low in ((f"{p}r1_{j}", ob), (f"{p}r0_{j}", o)):
-                        ft[low][j] = max(ft[low][j], r["sweeps"][ref][0][1]["peaks"][0] / self.vdd)
-            res["feedthrough"] = ft
+                        peaks.append((low, j, r["sweeps"][ref][0][1]["peaks"][0] / self.vdd))
+            res["feedthrough"] = feedthrough_table(ci.outputs(cell), len(self.cslews()), peaks)
             cons = {}
             flip = {"rise": "fall", "fall": "rise"}
             for p, pl in plan.items():

@@ -128,6 +128,31 @@ def power(S, cell, T):
     return None if a is None else (a + b) / T
 
 
+def hold_out_max(x) -> float:
+    """The keeper-hold row's output maximum: the larger of the cycles' and
+    the long window's."""
+    return max(x["out_max_cycles"], x["out_max_long"])
+
+
+def nearest(xs, x) -> int:
+    """Index of the value of xs nearest x (the first of equally near ones)."""
+    return min(range(len(xs)), key=lambda k: abs(xs[k] - x))
+
+
+def body_floor(vbody, ibody, i_ref):
+    """The least body voltage of the sweep whose junction current is at most
+    i_ref (the body must stay above it); None when none is."""
+    okv = [vb for vb, i in zip(vbody, ibody) if i <= i_ref]
+    return min(okv) if okv else None
+
+
+def best_tree(trees: dict):
+    """(name, tree) of the kit's best static tree: the smallest worst delay
+    (trees without one left out)."""
+    best = min((t for t in trees.values() if t["worst"]), key=lambda t: t["worst"])
+    return next(k for k, t in trees.items() if t is best), best
+
+
 def worst_share(S, cell):
     sh = S.get(cell, {}).get("function", {}).get("charge_sharing", [])
     if not sh:
@@ -273,8 +298,7 @@ def domkb_verdict(res):
     d = res["devices"]["tt"].get("diode")
     vok = None
     if d and ref is not None:
-        okv = [vb for vb, i in zip(d["vbody"], d["ibody"]) if i <= ref]
-        vok = min(okv) if okv else None
+        vok = body_floor(d["vbody"], d["ibody"], ref)
     return {"ok": ok, "vbody_ok": vok, "i_eval_hold": ib, "i_ref": ref, "kb_min": f.get("kb_min"),
             "peak": f.get("body_current_peak"), "droop": sh["droop"] if sh else None,
             "hold_pass": hold.get("pass")}
@@ -439,7 +463,7 @@ def markdown(res):
                     if rail in hd:
                         x = hd[rail]
                         tab.append([c, r, k, rail, f"{x['cycles_min']:.3f}", f"{x['long_min']:.3f}",
-                                    f"{max(x['out_max_cycles'], x['out_max_long']) * 1e3:.1f}",
+                                    f"{hold_out_max(x) * 1e3:.1f}",
                                     "pass" if x["pass"] else "**FAIL**"])
     L += md_table(["cell", "row", "corner", "rail", "rail min, cycles (V)", "rail min, long window (V)",
                    "output max (mV)", "verdict"], tab)
@@ -493,7 +517,7 @@ def markdown(res):
         pts = [round(vdd * f / 9, 3) for f in range(0, 10)]
         tab = []
         for v in pts:
-            k = min(range(len(vb)), key=lambda j: abs(vb[j] - v))
+            k = nearest(vb, v)
             tab.append([f"{vb[k]:.2f}", f"{vdd - vb[k]:.2f}", f"{ib[k]:.3e}"])
         L += [f"{r}: the extracted keeper (`{' '.join(d['keeper'].split()[5:])}`), source and drain at VDD, "
               f"gate at 0 V (source = drain: no channel current), body swept (tt):", ""]
@@ -662,8 +686,7 @@ def markdown(res):
             dom = f"dom_or{n}_1"
             if not trees or dom not in S:
                 continue
-            best = min((t for t in trees.values() if t["worst"]), key=lambda t: t["worst"])
-            bname = next(k2 for k2, t in trees.items() if t is best)
+            bname, best = best_tree(trees)
             ka = best["count"] * kit_area(best["c1"]) + kit_area(best["c2"])
             ed = eval_delay(S, dom)
             dd, _ = data_delay(S, dom)
@@ -762,8 +785,7 @@ def datasheets(res):
             L += md_table(["pin", "C (fF)"], [[p, ff(v["c"])] for p, v in r["pincaps"].items()])
             L.append("")
         if r.get("arcs"):
-            i = min(range(len(r["slews"])), key=lambda x: abs(r["slews"][x] - bench()["input_slew"]))
-            j = min(range(len(r["loads"])), key=lambda x: abs(r["loads"][x] - bench()["load"]))
+            i, j = nearest(r["slews"], bench()["input_slew"]), nearest(r["loads"], bench()["load"])
             tab = []
             for a in r["arcs"]:
                 m = a["points"].get(str((i, j))) or a["points"].get((i, j))
@@ -816,8 +838,7 @@ def timing_model_rows(res, c):
         r = res["liberty"].get(corner, {}).get(c)
         if not r or not r.get("constraints"):
             continue
-        i = min(range(len(r["slews"])), key=lambda x: abs(r["slews"][x] - bench()["input_slew"]))
-        j = min(range(len(r["loads"])), key=lambda x: abs(r["loads"][x] - bench()["load"]))
+        i, j = nearest(r["slews"], bench()["input_slew"]), nearest(r["loads"], bench()["load"])
         con = next(iter(r["constraints"].values()))
         checks = []
         for typ in TM_HEAD[5:9]:
