@@ -5,8 +5,9 @@ machine without it cannot go green with fewer tests).
 Planted faults (tests/planted/, see its README): each is a patch file whose
 first line says it is a deliberate test bug; `planted.copy(name, dest)`
 applies it to a scratch copy of the checkout (the package and the data it
-reads, never build/) and `planted.retarget(...)` runs the command-line
-retargeter of that copy.  The product has no switch, option or hook for a
+reads, never build/), `planted.retarget(...)` runs the command-line
+retargeter of that copy and `planted.retarget_file(...)` its retarget_file,
+each in a subprocess.  The product has no switch, option or hook for a
 fault."""
 import dataclasses
 import json
@@ -122,11 +123,35 @@ def retarget_copy(name, dest, mags, *opts, jobs=1, out=None):
     return p, res
 
 
+RETARGET_FILE = r"""
+import dataclasses, json, sys
+from fustr.retarget import retarget_file
+kw = json.loads(sys.argv[3])
+print(json.dumps(dataclasses.asdict(retarget_file(sys.argv[1], sys.argv[2], **kw))))
+"""
+
+
+def retarget_file_copy(name, dest, src, outdir=None, **kw):
+    """`retarget_file(src, outdir, **kw)` (keywords JSON-able, e.g.
+    dst_row, verify=False) of a scratch copy (DEST/copy) with the planted
+    patch `name`, run in a subprocess: its Result.  A crash fails the test
+    with its output."""
+    from fustr.retarget import Result
+    dest = Path(dest)
+    copy = scratch_copy(name, dest / "copy")
+    p = run_in(copy, ["-c", RETARGET_FILE, str(src), str(outdir or dest / "out"), json.dumps(kw)])
+    if p.returncode != 0:
+        pytest.fail(f"planted {name}: retarget_file exited {p.returncode}\n{p.stderr[-3000:]}", pytrace=False)
+    return Result(**json.loads(p.stdout.splitlines()[-1]))
+
+
 @pytest.fixture(scope="session")
 def planted():
     """Planted faults as patches (tests/planted/README.md): .load(name) the
     patch, .copy(name, dest) a patched scratch copy of the checkout,
     .run(copy, args) python3 in it, .retarget(name, dest, mags, *opts) the
-    command-line retargeter of a patched copy."""
+    command-line retargeter of a patched copy, .retarget_file(name, dest,
+    src, **kw) its retarget_file."""
     return SimpleNamespace(load=lambda name: load_patch(PLANTED / f"{name}.yaml"), load_patch=load_patch,
-                           copy=scratch_copy, run=run_in, retarget=retarget_copy)
+                           copy=scratch_copy, run=run_in, retarget=retarget_copy,
+                           retarget_file=retarget_file_copy)

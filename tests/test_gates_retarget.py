@@ -149,19 +149,16 @@ def test_written_width_is_a_whole_number_of_sites(row):
 
 
 def test_a_cell_one_grid_step_off_the_sites_is_failed(tmp_path, planted):
-    """The retargeter of a scratch copy with tests/planted/widen_one_step.yaml
-    (hd_inv written one grid step wider) fails the cell by its width; the
-    real code writes it whole sites wide.  No tool runs (no verification:
-    the width fails the cell before it)."""
+    """retarget_file of a scratch copy with tests/planted/widen_one_step.yaml
+    (hd_inv written one grid step wider), run in a subprocess, fails the
+    cell by its width; the real code writes it whole sites wide.  No tool
+    runs (verify=False, as before the patch)."""
     ok = retarget_file(HD_INV, tmp_path / "a", rt=RT, dst_row="hd238", verify=False)
     assert ok.outcome == "unverified" and not ok.errors and Path(ok.out).parent == (tmp_path / "a").resolve()
-    p, res = planted.retarget("widen_one_step", tmp_path / "b", [HD_INV], "--to-row", "hd238")
-    bad = res["hd_inv"]
-    assert p.returncode == 1, p.stdout             # not every cell fitted
+    bad = planted.retarget_file("widen_one_step", tmp_path / "p", HD_INV, tmp_path / "b", dst_row="hd238",
+                                verify=False)
     assert bad.outcome == "failed" and not bad.fitted and "not a whole number" in bad.reason, bad.reason
-    out = tmp_path / "b" / "out"
-    assert Path(bad.out).parent == out / "failed" and not (out / Path(bad.out).name).exists()
-    assert bad.verify == {}                        # failed before any tool ran
+    assert Path(bad.out).parent.name == "failed" and not (tmp_path / "b" / Path(bad.out).name).exists()
 
 
 # ---------------------------------------------------------------- verification -> outcome

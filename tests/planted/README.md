@@ -26,7 +26,7 @@ kind of bad patch.
 | patch | what it breaks | applied by (test) | caught by: check, message |
 |---|---|---|---|
 | `slew_doubled.yaml` | libchar: the input ramp of one Liberty table point (slew index 1, load index 1) of a static cell twice its table slew | tests/test_char_fastpath.py::test_planted_slew_doubling_is_caught (inv_1, tt; ngspice) | `libdiff.agree` of the copy's batch path against the reference run of the real code: not agreed, a problem at table index `[6]` |
-| `widen_one_step.yaml` | retargeter: hd_inv written one grid step (0.005 um) wider than compacted | tests/test_gates_retarget.py::test_a_cell_one_grid_step_off_the_sites_is_failed (no tool run) | `width_error` in `retarget_file`: outcome `failed`, reason `width ... um is not a whole number of 0.46 um sites`, the cell under `failed/`, exit status 1 |
+| `widen_one_step.yaml` | retargeter: hd_inv written one grid step (0.005 um) wider than compacted | tests/test_gates_retarget.py::test_a_cell_one_grid_step_off_the_sites_is_failed (the copy's `retarget_file(..., verify=False)` in a subprocess; no tool run) | `width_error` in `retarget_file`: outcome `failed`, reason `width ... um is not a whole number of 0.46 um sites`, the cell under `failed/` |
 | `drop_ntap_contact.yaml` | retargeter: every n-tap contact (`nsubdiffcont`, the keeper body KB) of domkb_or8_1 dropped | tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...`; the sign-off LVS of the written cell against its xschem netlist: no match |
 | `drop_vpwr_source_contact.yaml` | retargeter: inv_1's p-diffusion contacts under the VPWR rail's li1 dropped (used by the same test only when domkb_or8_1 does not fit) | tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail | as above: `LVS against the source: ...`; sign-off LVS no match |
 | `label_off.yaml` | retargeter: hd_inv's input pin label A moved 0.2 um clear of any li1 | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
@@ -36,9 +36,12 @@ kind of bad patch.
 The retargeter's patches all insert their fault just before
 `implants.close_edges(...)` in `retarget_file` (the first step after
 compaction), each for one source cell by its file name, so the tap cells the
-same run retargets stay intact; the copy's own command line
+same run retargets stay intact.  Where the fault must get past the
+retargeter's verification, the copy's own command line
 (`python3 -m fustr.retarget CELL.mag ... --out DIR --json FILE`) writes and
-verifies the cell, and the test reads its JSON.
+verifies the cell and the test reads its JSON; the width fault is caught
+before any verification, so its test calls the copy's `retarget_file` with
+`verify=False` in a subprocess (no tool runs).
 
 Other deliberate faults of the suite edit copies of data, not code (damaged
 copies of layouts, Liberty files and netlists that the tests write); they are
