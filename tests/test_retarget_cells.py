@@ -183,3 +183,21 @@ def test_dropped_body_contact_makes_lvs_fail(src, tmp_path, planted):
     assert "LVS against the source" in res2[cell].reason, res2[cell].reason
     ok, msg = _lvs(b2, cell)
     assert not ok, (cell, "LVS matched with the contact dropped")
+
+
+def test_dropped_body_contact_of_the_keeper_cell_fails_lvs_in_its_own_row(src, tmp_path, planted):
+    """tests/planted/drop_ntap_contact.yaml, live whether or not domkb_or8_1
+    fits hd238 (it does not today: the test above then uses inv_1): the
+    keeper cell retargeted to its own row (hd272) by the command line of a
+    scratch copy with the patch is failed by the retargeter's LVS against
+    the source; the real code's identity retarget matches by LVS (its
+    outcome is not asserted here: the KLayout deck flags its HVTP joint).
+    Runs Magic, netgen and the KLayout deck."""
+    mag = src / "mag" / f"fustr_hd__{BODY}.mag"
+    assert mag.exists(), f"{BODY} does not draw"
+    ok = retarget_file(mag, tmp_path / "intact", dst_row="hd272", deck=False)
+    assert ok.verify["lvs_ok"], ok.verify["lvs"]
+    _, got = planted.retarget("drop_ntap_contact", tmp_path / "fault", [mag], "--to-row", "hd272", jobs=2)
+    r = got[f"fustr_hd__{BODY}"]
+    assert r.outcome == "failed" and not r.verify["lvs_ok"], r.reason
+    assert "LVS against the source" in r.reason, r.reason

@@ -27,8 +27,8 @@ kind of bad patch.
 |---|---|---|---|
 | `slew_doubled.yaml` | libchar: the input ramp of one Liberty table point (slew index 1, load index 1) of a static cell twice its table slew | tests/test_char_fastpath.py::test_planted_slew_doubling_is_caught (inv_1, tt; ngspice) | `libdiff.agree` of the copy's batch path against the reference run of the real code: not agreed, a problem at table index `[6]` |
 | `widen_one_step.yaml` | retargeter: hd_inv written one grid step (0.005 um) wider than compacted | tests/test_gates_retarget.py::test_a_cell_one_grid_step_off_the_sites_is_failed (the copy's `retarget_file(..., verify=False)` in a subprocess; no tool run) | `width_error` in `retarget_file`: outcome `failed`, reason `width ... um is not a whole number of 0.46 um sites`, the cell under `failed/` |
-| `drop_ntap_contact.yaml` | retargeter: every n-tap contact (`nsubdiffcont`, the keeper body KB) of domkb_or8_1 dropped | tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...`; the sign-off LVS of the written cell against its xschem netlist: no match |
-| `drop_vpwr_source_contact.yaml` | retargeter: inv_1's p-diffusion contacts under the VPWR rail's li1 dropped (used by the same test only when domkb_or8_1 does not fit) | tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail | as above: `LVS against the source: ...`; sign-off LVS no match |
+| `drop_ntap_contact.yaml` | retargeter: every n-tap contact (`nsubdiffcont`, the keeper body KB) of domkb_or8_1 dropped | tests/test_retarget_cells.py::test_dropped_body_contact_of_the_keeper_cell_fails_lvs_in_its_own_row (domkb_or8_1 to hd272; Magic, netgen, KLayout deck); tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail only if domkb_or8_1 fits hd238 (it does not today: that test then uses the next patch) | the retargeter's verification: outcome `failed`, `lvs_ok` false, reason `LVS against the source: Netlists do not match.`; for hd238 also the sign-off LVS against the xschem netlist: no match |
+| `drop_vpwr_source_contact.yaml` | retargeter: inv_1's p-diffusion contacts under the VPWR rail's li1 dropped (used in place of the previous patch when domkb_or8_1 does not fit hd238: today's case) | tests/test_retarget_cells.py::test_dropped_body_contact_makes_lvs_fail (inv_1 to hd238; Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` (with Magic's diff/tap.1, li.1 ... from the cut diffusion); the sign-off LVS of the written cell against its xschem netlist: no match |
 | `label_off.yaml` | retargeter: hd_inv's input pin label A moved 0.2 um clear of any li1 | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `no_polycont.yaml` | retargeter: hd_inv's poly contact replaced by plain poly and li1 (gate cut from pin A) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `thin_endcap.yaml` | retargeter: hd_inv's top poly end cap one grid step under poly.1a (0.15 um) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | Magic drc(full) in the retargeter's verification: outcome `failed`, reason naming `(poly.1a)` |
