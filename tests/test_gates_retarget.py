@@ -148,16 +148,16 @@ def test_written_width_is_a_whole_number_of_sites(row):
         assert "not a whole number" in width_error(n * pitch - 1, GRID, site)   # one grid step narrower
 
 
-def _widen(c):
-    c.W += 1                                        # the written cell one grid step wider
-
-
-def test_a_cell_one_grid_step_off_the_sites_is_failed(tmp_path, plant):
+def test_a_cell_one_grid_step_off_the_sites_is_failed(tmp_path, planted):
+    """retarget_file of a scratch copy with tests/planted/widen_one_step.yaml
+    (hd_inv written one grid step wider), run in a subprocess, fails the
+    cell by its width; the real code writes it whole sites wide.  No tool
+    runs (verify=False, as before the patch)."""
     ok = retarget_file(HD_INV, tmp_path / "a", rt=RT, dst_row="hd238", verify=False)
     assert ok.outcome == "unverified" and not ok.errors and Path(ok.out).parent == (tmp_path / "a").resolve()
-    with plant(_widen):
-        bad = retarget_file(HD_INV, tmp_path / "b", rt=RT, dst_row="hd238", verify=False)
-    assert bad.outcome == "failed" and not bad.fitted and "not a whole number" in bad.reason
+    bad = planted.retarget_file("widen_one_step", tmp_path / "p", HD_INV, tmp_path / "b", dst_row="hd238",
+                                verify=False)
+    assert bad.outcome == "failed" and not bad.fitted and "not a whole number" in bad.reason, bad.reason
     assert Path(bad.out).parent.name == "failed" and not (tmp_path / "b" / Path(bad.out).name).exists()
 
 
