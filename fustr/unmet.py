@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -36,12 +37,83 @@ class UnmetError(Exception):
     pass
 
 
-def _check(rows, what):
+def _check(rows, what, lines=None):
+    """rows, each a mapping with every field of FIELDS filled; else UnmetError
+    naming `what`, the row and (with `lines`, the line of each row) its line."""
+    if not isinstance(rows, list):
+        raise UnmetError(f"{what}: rows are not a list")
     for i, r in enumerate(rows):
+        at = f"line {lines[i]} (row {i + 1})" if lines and i < len(lines) else f"row {i + 1}"
+        if not isinstance(r, dict):
+            raise UnmetError(f"{what}: {at} is not a mapping of {', '.join(FIELDS)}: {r!r}")
         miss = [k for k in FIELDS if not str(r.get(k, "")).strip()]
         if miss:
-            raise UnmetError(f"{what}: row {i + 1} has no {', '.join(miss)}: {r}")
+            raise UnmetError(f"{what}: {at} has no {', '.join(miss)}: {r}")
     return rows
+
+
+def _yaml(path: Path):
+    """The YAML document of `path`; UnmetError naming the file (and the line) when
+    it is missing or is not YAML."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise UnmetError(f"{path}: cannot read ({e.strerror or e})") from None
+    return _parse_yaml(text, path)
+
+
+def _parse_yaml(text: str, path):
+    try:
+        return yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        raise UnmetError(f"{path}: {_yaml_where(e)}not YAML: {getattr(e, 'problem', None) or e}") from None
+
+
+def _yaml_where(e) -> str:
+    m = getattr(e, "problem_mark", None) or getattr(e, "context_mark", None)
+    return f"line {m.line + 1}: " if m is not None else ""
+
+
+def _yaml_item_lines(text: str, key: str) -> list[int]:
+    """Line of each item of the top-level list `key` of a YAML mapping text."""
+    try:
+        node = yaml.compose(text)
+    except yaml.YAMLError:
+        return []
+    if not isinstance(node, yaml.MappingNode):
+        return []
+    for k, v in node.value:
+        if getattr(k, "value", None) == key and isinstance(v, yaml.SequenceNode):
+            return [item.start_mark.line + 1 for item in v.value]
+    return []
+
+
+def _json_row_lines(text: str) -> list[int]:
+    """Line of each item of the top-level "rows" list of a JSON object text
+    (one json.loads has read)."""
+    dec, ws = json.JSONDecoder(), re.compile(r"\s*")
+    i = ws.match(text, 0).end()
+    if text[i:i + 1] != "{":
+        return []
+    i = ws.match(text, i + 1).end()
+    while i < len(text) and text[i] != "}":
+        key, i = dec.raw_decode(text, i)
+        i = ws.match(text, ws.match(text, i).end() + 1).end()          # past ':'
+        if key == "rows" and text[i:i + 1] == "[":
+            lines = []
+            i = ws.match(text, i + 1).end()
+            while text[i] != "]":
+                lines.append(text.count("\n", 0, i) + 1)
+                _, i = dec.raw_decode(text, i)
+                i = ws.match(text, i).end()
+                if text[i] == ",":
+                    i = ws.match(text, i + 1).end()
+            return lines
+        _, i = dec.raw_decode(text, i)
+        i = ws.match(text, i).end()
+        if text[i:i + 1] == ",":
+            i = ws.match(text, i + 1).end()
+    return []
 
 
 def record(source: str, rows: list[dict], records: Path = RECORDS) -> Path:
@@ -56,31 +128,56 @@ def record(source: str, rows: list[dict], records: Path = RECORDS) -> Path:
 def brief(path: Path = BRIEF) -> list[dict]:
     """The specification's items not built yet (unmet.yaml)."""
     try:
-        data = yaml.safe_load(path.read_text())
+        text = path.read_text()
     except FileNotFoundError:
         raise UnmetError(f"{path}: missing (the specification's items not built)") from None
-    except yaml.YAMLError as e:
-        raise UnmetError(f"{path}: not YAML: {e}") from None
-    rows = (data or {}).get("not_built")
+    except OSError as e:
+        raise UnmetError(f"{path}: cannot read ({e.strerror or e})") from None
+    data = _parse_yaml(text, path)
+    if not isinstance(data, dict):
+        raise UnmetError(f"{path}: not a mapping with a 'not_built' list")
+    rows = data.get("not_built")
     if not isinstance(rows, list):
         raise UnmetError(f"{path}: no 'not_built' list")
-    return _check([{**r, "source": "not built"} for r in rows], str(path))
+    _check(rows, str(path), _yaml_item_lines(text, "not_built"))
+    return [{**r, "source": "not built"} for r in rows]
 
 
 def collect(path: Path = BRIEF, records: Path = RECORDS) -> list[dict]:
     out = brief(path)
     for p in sorted(records.glob("*.json")) if records.is_dir() else []:
-        try:
-            d = json.loads(p.read_text())
-        except json.JSONDecodeError as e:
-            raise UnmetError(f"{p}: not JSON ({e})") from None
-        out += [{**r, "source": d.get("source", p.stem)} for r in _check(d.get("rows", []), str(p))]
+        out += read_record(p)
     return out
+
+
+def read_record(p: Path) -> list[dict]:
+    """The rows of one record file (written by `record`), each with its source.
+    A file that is not JSON, not an object with a 'source' and a 'rows' list, or
+    holds a row without every field is an UnmetError naming the file and the
+    line, never an empty list."""
+    try:
+        text = p.read_text()
+        d = json.loads(text)
+    except OSError as e:
+        raise UnmetError(f"{p}: cannot read ({e.strerror or e})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        where = f"line {e.lineno}: " if isinstance(e, json.JSONDecodeError) else ""
+        raise UnmetError(f"{p}: {where}not JSON ({e})") from None
+    if not isinstance(d, dict) or not isinstance(d.get("rows"), list) or not str(d.get("source", "")).strip():
+        raise UnmetError(f"{p}: line 1: not a record (an object with a 'source' and a 'rows' list)")
+    return [{**r, "source": d["source"]} for r in _check(d["rows"], str(p), _json_row_lines(text))]
+
+
+def _section(path: Path, key: str):
+    data = _yaml(path)
+    if not isinstance(data, dict):
+        raise UnmetError(f"{path}: not a mapping (no '{key}')")
+    return data.get(key) or {}
 
 
 def budget(path: Path = BRIEF) -> dict:
     """The specification's CI budget (unmet.yaml `ci_budget`: seconds, and the fewest cores it must hold on)."""
-    b = (yaml.safe_load(path.read_text()) or {}).get("ci_budget") or {}
+    b = _section(path, "ci_budget")
     try:
         return {"seconds": float(b["seconds"]), "cores": int(b["cores"])}
     except (KeyError, TypeError, ValueError):
@@ -103,7 +200,7 @@ def ci_rows(wall: float, cpu: float, cores: int, b: dict) -> list[dict]:
 
 def fast_budget(path: Path = BRIEF) -> dict:
     """The CI target on a larger machine (unmet.yaml `ci_fast`: seconds on cores)."""
-    b = (yaml.safe_load(path.read_text()) or {}).get("ci_fast") or {}
+    b = _section(path, "ci_fast")
     try:
         return {"seconds": float(b["seconds"]), "cores": int(b["cores"])}
     except (KeyError, TypeError, ValueError):

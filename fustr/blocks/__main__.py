@@ -101,12 +101,9 @@ def one_block(block, build, v, plat, log=print) -> dict:
         if block in GATESIM:
             from . import gatesim
             views_v = sorted((ROOT / "views" / r["row"] / "verilog").glob(f"{ROWS[r['row']]}__*.v"))
-            try:
-                g = gatesim.compare(block, gds, res / "6_final.v", views_v, build / block / "gatesim", log=log)
-                r["gatesim"] = {k: g[k] for k in ("vectors", "mismatches", "ok")}
-            except Exception as e:
-                r["gatesim"] = {"ok": False, "error": str(e).splitlines()[0]}
-                log(f"[{block}] gate-level vs extracted: ERROR {e}")
+            r["gatesim"] = gatesim_result(lambda: gatesim.compare(block, gds, res / "6_final.v", views_v,
+                                                                  build / block / "gatesim", log=log),
+                                          block, log)
         masters = sorted({m for m in counts if m.startswith(ROWS[r["row"]] + "__")} - check.FLOW_CELLS)
         r["sta"] = sta.run(block, res / "6_final.v", res / "6_final.spef",
                            netlist.BLOCKS_DIR / block / "constraint.sdc", masters, wd, r["row"])
@@ -115,6 +112,19 @@ def one_block(block, build, v, plat, log=print) -> dict:
         log(f"[{block}] {r['error']}")
     r["check_s"] = time.time() - t1
     return r
+
+
+def gatesim_result(run, block="", log=print) -> dict:
+    """The block's Icarus-vs-extracted result from run() (fustr.blocks.gatesim.compare):
+    its vectors, mismatches and ok; a run that raised (a crashed simulation,
+    iverilog or vvp failing, no extraction) is {'ok': False, 'error': why}."""
+    try:
+        g = run()
+        return {k: g[k] for k in ("vectors", "mismatches", "ok")}
+    except Exception as e:
+        why = str(e).splitlines()[0] if str(e) else type(e).__name__
+        log(f"[{block}] gate-level vs extracted: ERROR {e}")
+        return {"ok": False, "error": why}
 
 
 # ------------------------------------------------------------------ the gates
@@ -185,6 +195,16 @@ def stale(blocks, blocks_dir: Path = netlist.BLOCKS_DIR) -> list[str]:
         if gen[b].verilog(netlist.HEADER[b]) != committed:
             out.append(b)
     return out
+
+
+def stale_message(blocks, blocks_dir: Path = netlist.BLOCKS_DIR) -> str | None:
+    """Why `make blocks` refuses to start (None: it may): a block netlist of
+    this run that is stale (`stale`)."""
+    old = stale(blocks, blocks_dir)
+    if old:
+        return (f"{', '.join(f'blocks/{b}/{b}.v' for b in old)} stale: "
+                "run python3 -m fustr.blocks.netlist")
+    return None
 
 
 def record_unmet(rs, records: Path | None = None) -> list[dict]:
@@ -332,10 +352,9 @@ def main(argv=None):
     t0 = time.time()
     builds = {"hd272": Path(a.build).resolve(), "hd238": Path(a.build_hs).resolve()}
     # the committed netlists must be what the generator writes
-    old = stale(blocks)
-    if old:
-        raise SystemExit(f"{', '.join(f'blocks/{b}/{b}.v' for b in old)} stale: "
-                         "run python3 -m fustr.blocks.netlist")
+    msg = stale_message(blocks)
+    if msg:
+        raise SystemExit(msg)
     times = {}
 
     def prepare(row, rb):

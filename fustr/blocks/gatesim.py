@@ -121,10 +121,15 @@ def node_of(port: str) -> str:
 
 
 # ---------------------------------------------------------------- ngspice
+def missing_ports(ports) -> list[str]:
+    """The block ports (A[0..63], CLK, X) the extracted subcircuit lacks."""
+    need = {f"A[{i}]" for i in range(N_IN)} | {"CLK", "X"}
+    return sorted(need - set(ports))
+
+
 def spice(sp: Path, top: str, vecs: list[int], wd: Path, corner="tt") -> list[float]:
     ports = subckt_ports(sp, top)
-    need = {f"A[{i}]" for i in range(N_IN)} | {"CLK", "X"}
-    miss = sorted(need - set(ports))
+    miss = missing_ports(ports)
     if miss:
         raise GateSimError(f"{sp}: block ports missing from the extraction: {miss[:8]}")
     d = Deck(corner, f"{top} extracted vs Icarus")
@@ -175,13 +180,28 @@ def icarus(netlist_v: Path, top: str, views_v: list[Path], vecs: list[int], wd: 
     if any("sky130_fd_sc_hd__" in ln for ln in netlist_v.read_text().splitlines() if not ln.lstrip().startswith("//")):
         cmd += [str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=wd)
-    if p.returncode:
-        raise GateSimError(f"iverilog failed:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
+    compiled(p.returncode, p.stdout + p.stderr)
     p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=wd)
-    got = dict(re.findall(r"CYCLE (\d+) X=(\S)", p.stdout))
-    if len(got) != len(vecs):
-        raise GateSimError(f"vvp printed {len(got)} of {len(vecs)} cycles\n{p.stdout[-1500:]}{p.stderr[-800:]}")
-    return [got[str(k)] for k in range(len(vecs))]
+    return samples(len(vecs), p.returncode, p.stdout, p.stderr)
+
+
+def compiled(returncode: int, out: str) -> None:
+    """iverilog's exit status: non-zero raises GateSimError with its output."""
+    if returncode != 0:
+        raise GateSimError(f"iverilog failed (exit status {returncode}):\n{out[-3000:]}")
+
+
+def samples(n: int, returncode: int, stdout: str, stderr: str = "") -> list[str]:
+    """X of each of the n cycles from vvp's output (`CYCLE k X=v` lines).  vvp
+    exiting non-zero, a cycle missing or printed twice, or a line for a cycle
+    that does not exist raises GateSimError."""
+    lines = re.findall(r"CYCLE (\d+) X=(\S)", stdout)
+    got = dict(lines)
+    if returncode != 0:
+        raise GateSimError(f"vvp exited with status {returncode}\n{stdout[-1500:]}{stderr[-800:]}")
+    if len(lines) != n or sorted(got) != sorted(str(k) for k in range(n)):
+        raise GateSimError(f"vvp printed {len(lines)} cycle lines for {n} cycles\n{stdout[-1500:]}{stderr[-800:]}")
+    return [got[str(k)] for k in range(n)]
 
 
 # ---------------------------------------------------------------- the check

@@ -144,6 +144,15 @@ def parse(out: str, ours=(), checked: bool = False) -> dict:
     return res
 
 
+def judge_run(out: str, returncode: int, ours=(), checked: bool = False) -> dict:
+    """One corner's OpenSTA run: `parse` of its output, or {'error': ...} when
+    OpenSTA exited non-zero (never timed then, whatever it printed)."""
+    r = parse(out, ours, checked)
+    if returncode != 0 and "error" not in r:
+        return {"error": f"OpenSTA exited with status {returncode}"}
+    return r
+
+
 def met(slack_ns: float) -> bool:
     """The timing goal of a slack (setup, hold or min pulse width), in ns."""
     return slack_ns >= 0
@@ -258,7 +267,7 @@ def run(block: str, netlist: Path, spef: Path, sdc: Path, masters, wd: Path, row
         out = p.stdout + p.stderr
         log = wd / f"sta_{corner}.log"
         log.write_text(out)
-        r = parse(out, ours, bool(mpw_cells(lib, masters)))
+        r = judge_run(out, p.returncode, ours, bool(mpw_cells(lib, masters)))
         rel = str(log.relative_to(ROOT)) if log.is_relative_to(ROOT) else str(log)
         if "error" in r:
             r["error"] += f" (rc {p.returncode}, see {rel})"

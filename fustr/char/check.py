@@ -4,8 +4,11 @@
   pin's first cell_rise table, at its middle index point) on the reference
   path (the point alone in its own circuit and ngspice run, a 1 ps largest
   step: batch.run_reference) and compare with the table: |sim - table| <= tolerance x sim
-  (`arc_within`); the check passes only when every Liberty file has at least
-  one arc and every arc is within (`recheck_verdict`).
+  (`arc_within`), the delay taken from the very arc the table is of
+  (`recheck_row`: the simulated arc's identity is part of the result); the
+  check passes only when every Liberty file has at least one arc, no job
+  crashed and every arc is within (`recheck_verdict`); `recheck_exit` prints
+  the table and the largest deviation and gives the exit status.
 * function_check: the function-vector bench of one cell from a given .mag
   directory (e.g. a damaged copy), compared with the Verilog model in Icarus.
 
@@ -49,23 +52,98 @@ def arc_within(table, sim):
     return rel <= tol, rel
 
 
+def simulated(arcs, pin, rel):
+    """The re-simulation of the arc rel->pin among the arcs of one Char run (one
+    point, (0, 0)): (its rise delay or None, the identity 'related->pin' of the
+    arc the delay was taken from, or None when no arc matches)."""
+    for a in arcs:
+        if a["pin"] == pin and a["related"] == rel:
+            m = a["points"].get((0, 0))
+            return (m["rise"]["delay"] if m and m.get("rise") else None), f"{a['related']}->{a['pin']}"
+    return None, None
+
+
+def recheck_row(cell, pin, rel, slew, load, table, arcs) -> dict:
+    """Gate of one re-simulated Liberty arc rel->pin (cell_rise at one slew and
+    load): ok only when the delay was taken from that very arc (`simulated`:
+    its identity is part of the row) and it is within tolerance (`arc_within`)."""
+    sim, got = simulated(arcs, pin, rel)
+    want = f"{rel}->{pin}"
+    within, rel_err = arc_within(table, sim)
+    return {"cell": cell, "arc": f"{want} cell_rise", "simulated": got, "slew": slew, "load": load,
+            "table": table, "sim": sim, "rel": rel_err, "ok": within and got == want}
+
+
 def recheck_verdict(per_lib: dict) -> tuple[bool, list]:
     """Gate of `python3 -m fustr.char.check`: {Liberty file: [recheck rows]} ->
     (ok, problems).  Passes only with at least one file, at least one arc per
-    file and every arc within tolerance."""
+    file, no job that crashed (a row with 'error') and every arc within
+    tolerance, simulated on the arc it reports."""
     problems = []
     if not per_lib:
         problems.append("no Liberty file checked")
     for lib, rows in per_lib.items():
         if not rows:
             problems.append(f"{Path(lib).name}: no arc re-simulated")
-        problems += [f"{Path(lib).name}: {r['cell']} {r['arc']} out of tolerance"
-                     for r in rows if not r["ok"]]
+        problems += [f"{Path(lib).name}: {r['cell']} {problem_of(r)}" for r in rows if not r["ok"]]
     return len(problems) == 0, problems
 
 
+def problem_of(r) -> str:
+    """Why a recheck row fails, in words."""
+    if r.get("error"):
+        return f"re-simulation failed: {r['error']}"
+    want = r["arc"].split()[0]
+    if r.get("simulated") != want:
+        return f"{r['arc']}: simulated {r.get('simulated') or 'no arc'} instead of {want}"
+    return f"{r['arc']} out of tolerance"
+
+
+def largest_deviation(per_lib: dict):
+    """(Liberty file, row) of the largest relative deviation |sim - table| / sim
+    over every re-simulated arc of every file (rows without one left out), or
+    None when no row has one."""
+    best = None
+    for lib, rows in per_lib.items():
+        for r in rows:
+            if r.get("rel") is not None and (best is None or r["rel"] > best[1]["rel"]):
+                best = (lib, r)
+    return best
+
+
+def crashed_row(cell, e) -> dict:
+    """The row of a recheck job that raised (it fails the check)."""
+    return {"cell": cell, "arc": "-", "simulated": None, "table": None, "sim": None, "rel": None,
+            "ok": False, "error": str(e).splitlines()[0] if str(e) else type(e).__name__}
+
+
+def recheck_exit(per_lib: dict, row_name: str, out=print) -> int:
+    """Print every Liberty file's rows, the problems, the largest deviation and
+    the summary line; the exit status of `python3 -m fustr.char.check` (0 only
+    when `recheck_verdict` passes)."""
+    for lib, res in per_lib.items():
+        out(f"[recheck] {Path(lib).name}: {len(res)} arcs")
+        for r in res:
+            if r.get("error"):
+                out(f"  {r['cell']:14} ERROR {r['error']}")
+                continue
+            out(f"  {r['cell']:14} {r['arc']:22} table {r['table'] * 1e12:8.2f} ps  sim "
+                f"{(r['sim'] or 0) * 1e12:8.2f} ps  {('%.1f %%' % (r['rel'] * 100)) if r['rel'] is not None else '-':>8}"
+                f"  {'ok' if r['ok'] else 'FAIL'}")
+    ok, problems = recheck_verdict(per_lib)
+    for x in problems:
+        out(f"  FAIL {x}")
+    big = largest_deviation(per_lib)
+    if big:
+        lib, r = big
+        out(f"[recheck {row_name}] largest deviation {r['rel'] * 100:.1f} % ({r['cell']} {r['arc']}, "
+            f"{Path(lib).name})")
+    out(f"[recheck {row_name}] {'all arcs within tolerance' if ok else f'{len(problems)} problem(s)'}")
+    return 0 if ok else 1
+
+
 def recheck(libpath, row: Row, cells=None, wd: Path | None = None):
-    """[{cell, arc, table, sim, rel, ok}] for one arc per cell."""
+    """[{cell, arc, simulated, slew, load, table, sim, rel, ok}] for one arc per cell (`recheck_row`)."""
     from .extract import extract
     from .libchar import Char
     libpath = Path(libpath)
@@ -94,14 +172,7 @@ def recheck(libpath, row: Row, cells=None, wd: Path | None = None):
         if rel != "CLK":
             ch.force_worst = rel        # a domino data arc: the table's input, not a re-measured choice
         r = ch.characterise(wd / cell, tables_only=True)
-        sim = None
-        for a in r.get("arcs", []):
-            if a["pin"] == pin and a["related"] == rel:
-                m = a["points"].get((0, 0))
-                sim = m["rise"]["delay"] if m and m.get("rise") else None
-        ok, rel_err = arc_within(tab, sim)
-        out.append({"cell": cell, "arc": f"{rel}->{pin} cell_rise", "slew": s, "load": c,
-                    "table": tab, "sim": sim, "rel": rel_err, "ok": ok})
+        out.append(recheck_row(cell, pin, rel, s, c, tab, r.get("arcs", [])))
     return out
 
 
@@ -146,24 +217,17 @@ def main(argv=None):
         fut = {ex.submit(_job, row.name, a.mag, lib, c): (lib, c) for lib, c in jobs}
         for f in as_completed(fut):
             lib, c = fut[f]
-            results[(lib, c)] = f.result()
+            try:
+                results[(lib, c)] = f.result()
+            except Exception as e:          # a job that crashed fails the check (crashed_row)
+                results[(lib, c)] = [crashed_row(c, e)]
     per_lib = {}
     for lib in libs:
         res = [r for (l2, c), rs in sorted(results.items()) if l2 == lib for r in rs]
         order = [c for l2, c in jobs if l2 == lib]
         res.sort(key=lambda r: order.index(r["cell"]))
         per_lib[lib] = res
-        print(f"[recheck] {Path(lib).name}: {len(res)} arcs")
-        for r in res:
-            print(f"  {r['cell']:14} {r['arc']:22} table {r['table'] * 1e12:8.2f} ps  sim "
-                  f"{(r['sim'] or 0) * 1e12:8.2f} ps  {('%.1f %%' % (r['rel'] * 100)) if r['rel'] is not None else '-':>8}"
-                  f"  {'ok' if r['ok'] else 'FAIL'}")
-    ok, problems = recheck_verdict(per_lib)
-    for x in problems:
-        print(f"  FAIL {x}")
-    print(f"[recheck {row.name}] {'all arcs within tolerance' if ok else f'{len(problems)} problem(s)'}")
-    return 0 if ok else 1
-
+    return recheck_exit(per_lib, row.name)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -177,6 +177,14 @@ def missing_pins(cell: str, ports) -> list:
     return [p for p in C.CELLS[cell]["pins"] if p not in ports]
 
 
+def require_pins(cell: str, ports, where) -> None:
+    """Raise ExtractError (naming the netlist `where`) when the extracted
+    netlist lacks a schematic pin (`missing_pins`)."""
+    need = missing_pins(cell, ports)
+    if need:
+        raise ExtractError(f"{cell}: extracted netlist {where} lacks pin(s) {need} (labels?)")
+
+
 def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = None,
             force=False) -> dict:
     """Extract `cell` of `row` (from magdir, default the row's) into outdir
@@ -210,9 +218,7 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
     rc = wd / f"{full}_rc.spice"
     rc.write_text("\n".join(lines) + "\n")
     ports, devs = parse(rc, full)
-    need = missing_pins(cell, ports)
-    if need:
-        raise ExtractError(f"{cell}: extracted netlist lacks pin(s) {need} (labels?)")
+    require_pins(cell, ports, rc)
     netmap, devmap = map_nets(cell, ports, devs)
     inner = sorted({n for d in C.CELLS[cell]["devices"] for n in (d[2], d[3], d[4], d[5])}
                    - set(ports))

@@ -64,6 +64,34 @@ def job_liberty(row_name, magdir, corner, cell, rec, vbk, ci_mode):
     return Char(corner, cell, rec, vbk=vbk, ci_mode=ci_mode).characterise(row.build / "liberty" / corner / cell)
 
 
+def extract_cells(ex, row_name, magdir, cells, job=job_extract) -> tuple[dict, list]:
+    """Step 1 of the run: job(row_name, magdir, cell) for every cell on the
+    executor ex -> (records, failures) of `extractions`."""
+    got = {}
+    fut = {ex.submit(job, row_name, magdir, c): c for c in cells}
+    for f in as_completed(fut):
+        c = fut[f]
+        try:
+            got[c] = f.result()
+        except Exception as e:
+            got[c] = e
+            print(f"[{row_name} extract] {c}: ERROR {e}", flush=True)
+    return extractions(got)
+
+
+def extractions(got: dict) -> tuple[dict, list]:
+    """{cell: extraction record, or the exception its job raised} -> (records,
+    failures): a cell whose extraction failed is a failure of the run
+    (`char_verdict` fails on it) and is left out of the rest of the run."""
+    recs, failures = {}, []
+    for c, r in got.items():
+        if isinstance(r, BaseException):
+            failures.append((c, "extract", str(r).splitlines()[0] if str(r) else type(r).__name__))
+        else:
+            recs[c] = r
+    return recs, failures
+
+
 def keeper_line(recs):
     """The domkb keeper device line as extracted (for the junction sweep)."""
     rec = recs.get("domkb_or8_1")
@@ -140,18 +168,9 @@ def main(argv=None):
         return finish(row, res, res.get("failures", []), t_start, a)
     print(f"[char] row {row.name}: {len(cells)} cells from {row.magdir}; {a.j} processes"
           f"{' (CI mode)' if a.ci else ''}", flush=True)
-    failures = []
     with ProcessPoolExecutor(a.j) as ex:
         # 1. extraction
-        recs = {}
-        fut = {ex.submit(job_extract, row.name, a.mag, c): c for c in cells}
-        for f in as_completed(fut):
-            c = fut[f]
-            try:
-                recs[c] = f.result()
-            except Exception as e:
-                failures.append((c, "extract", str(e).splitlines()[0]))
-                print(f"[{row.name} extract] {c}: ERROR {e}", flush=True)
+        recs, failures = extract_cells(ex, row.name, a.mag, cells)
         print(f"[{row.name} extract] {len(recs)}/{len(cells)} cells ({time.time() - t_start:.0f} s)", flush=True)
         cells = [c for c in cells if c in recs]
         # 2. devices

@@ -243,6 +243,28 @@ def log_errors(log: str) -> list:
             or "non-increasing PWL time points" in ln]
 
 
+def run_outputs(tag: str, wd: Path, log: str, returncode: int, killed: bool, timeout, names) -> dict:
+    """Gate of one ngspice run: {analysis name: its raw file <tag>_<name>.raw}.
+    The run fails (SimError) when it was stopped at its timeout, when its log
+    holds an error line (`log_errors`), when ngspice exited non-zero, or when
+    a raw file it was asked for is missing."""
+    where = wd / f"{tag}.log"
+    if killed:
+        raise SimError(f"{tag}: ngspice timed out after {timeout} s (in {wd})")
+    errs = log_errors(log)
+    if errs:
+        raise SimError(f"{tag}: ngspice reported errors; see {where}\n" + "\n".join(errs[:5])[:2000])
+    if returncode != 0:
+        raise SimError(f"{tag}: ngspice exited with status {returncode}; see {where}\n" + log[-2000:])
+    out = {}
+    for name in names:
+        f = wd / f"{tag}_{name}.raw"
+        if not f.exists():
+            raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {returncode}); see {where}\n" + log[-2000:])
+        out[name] = f
+    return out
+
+
 def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: int, tag: str,
             names):
     """ngspice -b deck in wd, started through the memory/core gate
@@ -269,20 +291,11 @@ def ngspice(deck: str, wd: Path, env: dict, timeout: float, ndev: int, cores: in
         reader.join()
         p.stdout.close()
         seconds = time.time() - t0
-    if killed:
-        raise SimError(f"{tag}: ngspice timed out after {timeout} s (in {wd})")
     log = "".join(buf)
-    (wd / f"{tag}.log").write_text(log)
-    errs = log_errors(log)
-    if errs:
-        raise SimError(f"{tag}: ngspice reported errors; see {wd / (tag + '.log')}\n" + "\n".join(errs[:5])[:2000])
-    res = {}
-    for name in names:
-        f = wd / f"{tag}_{name}.raw"
-        if not f.exists():
-            raise SimError(f"{tag}: ngspice wrote no {f.name} (rc {p.returncode}); see "
-                           f"{wd / (tag + '.log')}\n" + log[-2000:])
-        res[name] = read_raw(f)
+    if not killed:
+        (wd / f"{tag}.log").write_text(log)
+    res = {name: read_raw(f) for name, f in run_outputs(tag, wd, log, p.returncode, bool(killed),
+                                                          timeout, names).items()}
     res["_seconds"], res["_peak_mb"], res["_waited"] = seconds, ru.ru_maxrss / 1024, waited
     # CPU of the ngspice process (user + system) and what its log says it spent
     # reading the netlist and the model library (`rusage netloadtime netparsetime`)
@@ -328,8 +341,13 @@ def kit_subckt(cell):
 
 
 def read_raw(path: Path) -> "Waves":
+    """The vectors of an ngspice binary raw file.  A file this cannot read (no
+    'Binary:' section, no variable or a count that differs from its list, data
+    shorter than its header says) raises SimError naming it."""
     data = path.read_bytes()
-    i = data.index(b"Binary:\n")
+    i = data.find(b"Binary:\n")
+    if i < 0:
+        raise SimError(f"{path}: not an ngspice binary raw file (no 'Binary:' line)")
     head = data[:i].decode(errors="replace").splitlines()
     nvar = npts = 0
     names = []
@@ -349,8 +367,14 @@ def read_raw(path: Path) -> "Waves":
             names.append(p[1])
     if complex_:
         raise SimError(f"{path}: complex data not supported")
+    if nvar < 1 or len(names) != nvar:
+        raise SimError(f"{path}: {nvar} variables in the header, {len(names)} listed")
+    body = data[i + 8:i + 8 + 8 * nvar * npts]
+    if len(body) != 8 * nvar * npts:
+        raise SimError(f"{path}: {len(body)} bytes of data, the header says {nvar} x {npts} values "
+                       f"({8 * nvar * npts} bytes)")
     a = array("d")
-    a.frombytes(data[i + 8:i + 8 + 8 * nvar * npts])
+    a.frombytes(body)
     cols = {n.lower(): a[k::nvar] for k, n in enumerate(names)}
     return Waves(cols, names[0].lower())
 

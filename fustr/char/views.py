@@ -44,15 +44,26 @@ def function_compare(row, cells, sessions) -> dict:
 
 def compare(row, cell, samples, wd):
     """Icarus runs the cell's Verilog model on the bench vectors; the verdict
-    of `function_verdict` on the extracted-netlist samples against it."""
+    of `function_verdict` on the extracted-netlist samples against it.  An
+    Icarus run that fails (iverilog's exit status, no samples printed, no
+    tool) fails the cell's verdict with its message."""
     if not samples:
         return function_verdict(samples, {})
     full = row.full(cell)
     wd.mkdir(parents=True, exist_ok=True)
     mp = wd / f"{full}.v"
     mp.write_text(verilog.model(cell, full))
-    ref = verilog.run_icarus(cell, full, mp, ci.sequence(cell), wd)
+    try:
+        ref = verilog.run_icarus(cell, full, mp, ci.sequence(cell), wd)
+    except (RuntimeError, OSError) as e:
+        return icarus_failed(samples, e)
     return function_verdict(samples, ref)
+
+
+def icarus_failed(samples, e) -> dict:
+    """The verdict of a cell whose Icarus run failed: not ok, the reason as its mismatch."""
+    return {"ok": False, "mismatches": [f"Icarus: {str(e).splitlines()[0] if str(e) else type(e).__name__}"],
+            "n": len(samples or {})}
 
 
 def function_verdict(samples, ref) -> dict:

@@ -35,9 +35,25 @@ class Macro:
     obs: list = field(default_factory=list)      # [(layer, rect)]
 
 
-def parse_lef(text: str) -> dict:
-    """MACRO name -> Macro (SIZE, PIN PORT rects, OBS rects)."""
+class LefParseError(ValueError):
+    """A LEF line this check cannot read (the message names the file, the line and the rule)."""
+
+
+def _num(tok, n, src, what):
+    try:
+        return float(tok)
+    except ValueError:
+        raise LefParseError(f"{src} line {n}: {what}: {tok!r} is not a number") from None
+
+
+def parse_lef(text: str, src: str = "LEF") -> dict:
+    """MACRO name -> Macro (SIZE, PIN PORT rects, OBS rects).  A line it cannot
+    read raises LefParseError naming `src`, the line and the rule: a MACRO or
+    PIN without a name or given twice, SIZE not `w BY h`, RECT not four
+    numbers, a RECT before its LAYER or outside PIN/OBS, a MACRO inside another
+    or not closed by its END."""
     macros, cur, pin, where, layer = {}, None, None, None, None
+    start = 0
     for n, raw in enumerate(text.splitlines(), 1):
         ln = raw.split("#", 1)[0].strip()
         if not ln:
@@ -45,29 +61,48 @@ def parse_lef(text: str) -> dict:
         tok = ln.replace(";", " ").split()
         k = tok[0]
         if k == "MACRO":
-            cur = Macro(tok[1]); macros[cur.name] = cur; where = None
+            if cur is not None:
+                raise LefParseError(f"{src} line {n}: MACRO inside MACRO {cur.name} (line {start}) "
+                                    f"before its END")
+            if len(tok) != 2:
+                raise LefParseError(f"{src} line {n}: MACRO needs one name")
+            if tok[1] in macros:
+                raise LefParseError(f"{src} line {n}: MACRO {tok[1]} given twice")
+            cur = Macro(tok[1]); macros[cur.name] = cur; where, layer, start = None, None, n
         elif cur is None:
             continue
         elif k == "SIZE":
-            cur.size = (float(tok[1]), float(tok[3]))
+            if len(tok) != 4 or tok[2] != "BY":
+                raise LefParseError(f"{src} line {n}: SIZE needs 'SIZE w BY h ;'")
+            cur.size = (_num(tok[1], n, src, "SIZE"), _num(tok[3], n, src, "SIZE"))
         elif k == "PIN":
-            pin = tok[1]; cur.pins[pin] = []; where = "pin"
+            if len(tok) != 2:
+                raise LefParseError(f"{src} line {n}: PIN needs one name")
+            if tok[1] in cur.pins:
+                raise LefParseError(f"{src} line {n}: PIN {tok[1]} of {cur.name} given twice")
+            pin = tok[1]; cur.pins[pin] = []; where, layer = "pin", None
         elif k == "OBS":
-            where = "obs"
+            where, layer = "obs", None
         elif k == "LAYER":
-            layer = tok[1]
+            layer = tok[1] if len(tok) > 1 else None
         elif k == "RECT":
-            r = tuple(float(x) for x in tok[1:5])
+            if len(tok) != 5:
+                raise LefParseError(f"{src} line {n}: RECT needs four numbers")
+            r = tuple(_num(x, n, src, "RECT") for x in tok[1:5])
+            if where not in ("pin", "obs"):
+                raise LefParseError(f"{src} line {n}: RECT outside PIN/OBS")
+            if layer is None:
+                raise LefParseError(f"{src} line {n}: RECT before a LAYER")
             if where == "pin":
                 cur.pins[pin].append((layer, r))
-            elif where == "obs":
-                cur.obs.append((layer, r))
             else:
-                raise ValueError(f"line {n}: RECT outside PIN/OBS")
+                cur.obs.append((layer, r))
         elif k == "END" and len(tok) > 1 and tok[1] == cur.name:
             cur, where = None, None
         elif k == "END" and len(tok) == 1 and where == "obs":
             where = None
+    if cur is not None:
+        raise LefParseError(f"{src} line {start}: MACRO {cur.name} not closed by END {cur.name}")
     return macros
 
 
@@ -155,9 +190,17 @@ def check_macro(m: Macro, lay: Layout) -> list[str]:
 
 
 def check(lef: Path, gdsdir: Path, cells=None) -> tuple[list[str], int]:
-    """(errors, macros checked)."""
-    macros = parse_lef(Path(lef).read_text())
+    """(errors, macros checked) of the macros of `lef` (or of those named in
+    `cells`).  A LEF that cannot be read or parsed, a named macro not in it, a
+    macro without its GDS or whose GDS cannot be read is an error, never a pass."""
+    try:
+        macros = parse_lef(Path(lef).read_text(), str(lef))
+    except OSError as e:
+        return [f"{lef}: cannot read the LEF ({e.strerror or e})"], 0
+    except LefParseError as e:
+        return [str(e)], 0
     err, n = [], 0
+    err += [f"{c}: no MACRO {c} in {lef}" for c in (cells or []) if c not in macros]
     for name, m in sorted(macros.items()):
         if cells and name not in cells:
             continue
@@ -165,7 +208,12 @@ def check(lef: Path, gdsdir: Path, cells=None) -> tuple[list[str], int]:
         if not g.exists():
             err.append(f"{name}: no layout {g}")
             continue
-        err += check_macro(m, Layout(g, name))
+        try:
+            lay = Layout(g, name)
+        except (ValueError, RuntimeError, OSError) as e:
+            err.append(f"{name}: layout {g} not read: {str(e).splitlines()[0] if str(e) else type(e).__name__}")
+            continue
+        err += check_macro(m, lay)
         n += 1
     if n == 0:
         err.append(f"{lef}: no macro checked")
