@@ -14,7 +14,10 @@ Two sources, one table:
 
 `python3 -m fustr.unmet` prints the table (CI prints it last).  It does not
 fail CI by itself; `--strict` exits 1 while the list holds a row (a release
-is cut only from an empty list).
+is cut only from an empty list).  A source it cannot read (unmet.yaml missing
+or not YAML, a record file that is not a record, a row without one of its
+fields) is an error naming the file and the line: exit status 2, never an
+empty list.
 """
 from __future__ import annotations
 

@@ -84,6 +84,7 @@ def test_liberty_recheck_and_halved_delay(tmp_path, cell):
     _built([cell])
     ok = check.recheck(LIB_TT, ROW, [cell], tmp_path / "ok")
     assert len(ok) == 1 and ok[0]["ok"], ok
+    assert ok[0]["simulated"] == ok[0]["arc"].split()[0], ok          # the reported arc was the one simulated
     bad_lib = tmp_path / LIB_TT.name
     bad_lib.write_text(_halve_cell_rise(LIB_TT.read_text(), ROW.full(cell)))
     # the copy still parses and really differs at the checked point

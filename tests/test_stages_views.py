@@ -466,6 +466,35 @@ def test_recheck_largest_deviation_either_order(order):
     assert check.largest_deviation({"tt.lib": []}) is None
 
 
+def test_recheck_liberty_cells_read():
+    cells = check.lib_cells(LIB_TT)
+    assert "dom_or8_1" in cells and "inv_1" in cells and "tiehi" not in cells
+
+
+@pytest.mark.parametrize("case, word", [
+    ("missing", "cannot read"), ("no-corner", "no corner named"), ("empty", "no library group"),
+    ("garbage", "no library group"), ("no-index", "without index_2")])
+def test_recheck_unreadable_liberty_fails(tmp_path, case, word):
+    """A Liberty file the recheck cannot read: an error naming it, and exit status 2 (no traceback)."""
+    f = tmp_path / ("fustr_hd__other.lib" if case == "no-corner" else LIB_TT.name)
+    text = {"missing": None, "no-corner": LIB_TT.read_text(), "empty": "", "garbage": "garbage",
+            "no-index": LIB_TT.read_text().replace("index_2", "index_9")}[case]
+    if text is not None:
+        f.write_text(text)
+    with pytest.raises(check.RecheckInputError, match=word) as e:
+        check.lib_cells(f)
+    assert str(f) in str(e.value) or f.stem.split("__", 1)[1] in str(e.value)
+    assert check.main(["--lib", str(f)]) == 2
+
+
+def test_recheck_liberty_without_arcs_fails(tmp_path, capsys):
+    f = tmp_path / LIB_TT.name
+    f.write_text("library (x) {\n}\n")
+    assert check.lib_cells(f) == []
+    assert check.main(["--lib", str(f)]) == 1
+    assert "no arc re-simulated" in capsys.readouterr().out
+
+
 # ==== the characterisation verdict (fustr.char.run) ===================================
 
 CHAR_CELLS = ["dom_or4_1", "inv_1", "tiehi"]

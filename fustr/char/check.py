@@ -34,6 +34,32 @@ def corner_of(libpath: Path):
     raise ValueError(f"{libpath}: no corner named {name} in bench.yaml")
 
 
+class RecheckInputError(Exception):
+    """A Liberty file the recheck cannot read (the message names the file)."""
+
+
+def lib_cells(lib) -> list[str]:
+    """The cells of a Liberty file that have a cell_rise table (the recheck's
+    jobs).  A file that is missing, names no corner of bench.yaml, holds no
+    library group or a timing table without its indices raises
+    RecheckInputError naming it."""
+    try:
+        text = Path(lib).read_text()
+    except OSError as e:
+        raise RecheckInputError(f"{lib}: cannot read ({e.strerror or e})") from None
+    try:
+        corner_of(lib)
+    except ValueError as e:
+        raise RecheckInputError(str(e)) from None
+    try:
+        arcs = liberty.arcs_of(liberty.parse(text))
+    except IndexError:
+        raise RecheckInputError(f"{lib}: no library group") from None
+    except KeyError as e:
+        raise RecheckInputError(f"{lib}: a timing table without {e.args[0]}") from None
+    return [f.split("__", 1)[1] for f in arcs if any(x[2] == "cell_rise" for x in arcs[f])]
+
+
 def vbk_for(row, corner, recs):
     from . import devices
     from .run import keeper_line, vbk_of
@@ -209,8 +235,11 @@ def main(argv=None):
     # one job per (Liberty file, cell), one process per core
     jobs = []
     for lib in libs:
-        arcs = liberty.arcs_of(liberty.parse(Path(lib).read_text()))
-        cells = [f.split("__", 1)[1] for f in arcs if any(x[2] == "cell_rise" for x in arcs[f])]
+        try:
+            cells = lib_cells(lib)
+        except RecheckInputError as e:
+            print(f"fustr.char.check: {e}", file=sys.stderr)
+            return 2
         jobs += [(lib, c) for c in cells if not a.cells or c in a.cells]
     results = {}
     with ProcessPoolExecutor(a.j) as ex:
