@@ -11,7 +11,6 @@ import copy
 import json
 import os
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as db
 import pytest

@@ -258,5 +258,6 @@ def main(argv=None):
         per_lib[lib] = res
     return recheck_exit(per_lib, row.name)
 
+
 if __name__ == "__main__":
     sys.exit(main())
