@@ -227,6 +227,20 @@ def test_lef_garbled_structure_fails(tmp_path, case, rule):
     assert n == 0 and len(err) == 1 and rule in err[0] and " line " in err[0], err
 
 
+def test_lef_check_exit_status(tmp_path, capsys):
+    """`python3 -m fustr.views.lefcheck LEF GDSDIR`: 0 only without an error."""
+    g = _gds(tmp_path / "gds")
+    (tmp_path / "good.lef").write_text(_lef_text())
+    (tmp_path / "bad.lef").write_text(_lef_text(_moved("Y", 2 * STEP, 0)))
+    (tmp_path / "garbled.lef").write_text(_lef_text().replace("SIZE 1.380 BY", "SIZE 1.380"))
+    assert lefcheck.main([str(tmp_path / "good.lef"), str(g)]) == 0
+    assert lefcheck.main([str(tmp_path / "bad.lef"), str(g)]) == 1
+    assert lefcheck.main([str(tmp_path / "garbled.lef"), str(g)]) == 1
+    assert lefcheck.main([str(tmp_path / "none.lef"), str(g)]) == 1
+    out = capsys.readouterr().out
+    assert "[lefcheck] 1 macros, 0 errors" in out and "SIZE needs" in out and "cannot read" in out
+
+
 @pytest.mark.parametrize("lef", ["fustr_hd.lef", "fustr_hs.lef"])
 def test_committed_lefs_parse(lef):
     from fustr.layout import ROOT
