@@ -315,6 +315,46 @@ def test_lef_row_without_mag_fails(tmp_path, monkeypatch):
         lefmod.generate_row("hd238", tmp_path, tmp_path / "lef")
 
 
+# ---- the interim P&R Liberty's pin capacitances (fustr.views.interim_lib.pin_cap_values) ----
+
+from fustr.views import interim_lib  # noqa: E402
+
+PINCAP_MEAS = {"q1": ("inv_1", "A"), "q2": ("dom_or4_1", "A0"), "q3": ("dom_or4_1", "CLK")}
+PINCAP_OUT = ("Circuit: * interim pin capacitance\n"
+              "q1                  =   -1.89779e-15 from=  0.00000e+00 to=  1.00000e-09\n"
+              "q2                  =   -1.44000e-15 from=  0.00000e+00 to=  1.00000e-09\n"
+              "q3                  =   -3.60000e-15 from=  0.00000e+00 to=  1.00000e-09\n")
+
+
+def test_interim_pin_caps_read():
+    r = interim_lib.pin_cap_values(PINCAP_MEAS, PINCAP_OUT, PINCAP_OUT, 0, "pincap.log")
+    assert r["inv_1"]["A"] == pytest.approx(1.89779e-15 / 1.8 * 1e12)
+    assert r["dom_or4_1"] == pytest.approx({"A0": 0.0008, "CLK": 0.002})
+
+
+@pytest.mark.parametrize("case, word", [
+    ("exit-status", "exited with status 1"), ("error-line", "1 error line"),
+    ("missing", "gave 0 values of q2"), ("twice", "gave 2 values of q2"),
+    ("failed", "not a number"), ("zero", "no charge")])
+def test_interim_pin_caps_bad_run_fails(case, word):
+    out, rc = PINCAP_OUT, 0
+    q2 = "q2                  =   -1.44000e-15 from=  0.00000e+00 to=  1.00000e-09\n"
+    if case == "exit-status":
+        rc = 1
+    elif case == "error-line":
+        out += "Error: no such vector i(vm9)\n"
+    elif case == "missing":
+        out = out.replace(q2, "")
+    elif case == "twice":
+        out += q2
+    elif case == "failed":
+        out = out.replace(q2, "q2                  =  failed\n")
+    else:
+        out = out.replace("-1.44000e-15", "0.00000e+00")
+    with pytest.raises(RuntimeError, match=word):
+        interim_lib.pin_cap_values(PINCAP_MEAS, out, out, rc, "pincap.log")
+
+
 # ==== the Liberty recheck (fustr.char.check) ==========================================
 
 from fustr.char import check, extract, libchar, run, spice, verilog, views  # noqa: E402

@@ -112,12 +112,32 @@ def pin_caps(cells, magdir: Path, wd: Path) -> dict:
     p = subprocess.run(["ngspice", "-b", str(deck)], cwd=wd, capture_output=True, text=True,
                        timeout=1200)
     (wd / "pincap.log").write_text(p.stdout + p.stderr)
+    return pin_cap_values(meas, p.stdout, p.stdout + p.stderr, p.returncode, wd / "pincap.log")
+
+
+def pin_cap_values(meas: dict, stdout: str, log: str, returncode: int, where) -> dict:
+    """Gate of the pin-capacitance run: {cell: {pin: C in pF}} from ngspice's
+    `.meas` lines (C = |Q| / VDD).  ngspice exiting non-zero, an error line in
+    its log (fustr.char.spice.log_errors), a measurement missing, printed
+    twice, not a number or zero raises RuntimeError naming the log."""
+    from ..char.spice import log_errors
+    errs = log_errors(log)
+    if returncode != 0 or errs:
+        raise RuntimeError(f"ngspice (pin capacitance) exited with status {returncode}, "
+                           f"{len(errs)} error line(s); see {where}" + "".join(f"\n{e}" for e in errs[:5]))
     res = {}
     for m, (c, pin) in meas.items():
-        v = re.search(rf"^{m}\s*=\s*(\S+)", p.stdout, re.M)
-        if not v:
-            raise RuntimeError(f"ngspice gave no {m} ({c}/{pin}); see {wd}/pincap.log")
-        res.setdefault(c, {})[pin] = abs(float(v.group(1))) / VDD * 1e12   # pF
+        v = re.findall(rf"^{m}\s*=\s*(\S+)", stdout, re.M)
+        if len(v) != 1:
+            raise RuntimeError(f"ngspice gave {len(v)} values of {m} ({c}/{pin}), one expected; see {where}")
+        try:
+            q = float(v[0])
+        except ValueError:
+            raise RuntimeError(f"ngspice gave {m} = {v[0]!r} ({c}/{pin}), not a number; see {where}") from None
+        if not abs(q) > 0:
+            raise RuntimeError(f"ngspice gave {m} = {v[0]} ({c}/{pin}): no charge, the pin reaches nothing; "
+                               f"see {where}")
+        res.setdefault(c, {})[pin] = abs(q) / VDD * 1e12   # pF
     return res
 
 
