@@ -1137,3 +1137,17 @@ def test_unmet_record_rows_are_on_their_lines(tmp_path):
     assert len(got) == 3 and all(lines[n - 1].strip() == "{" for n in got)
     assert [lines[n].strip() for n in got] == [f'"target": "t{k}",' for k in range(3)]
     assert unmet._json_row_lines('{"source": "x", "rows": []}') == []
+
+
+def test_sta_not_on_path_fails_with_its_reason(tmp_path, monkeypatch):
+    """OpenSTA missing: each Liberty file's result fails with status 127 and says why (no traceback)."""
+    from test_gates_char import _TmpRow
+    row = _TmpRow(**vars(Row.load("hd272")))
+    row.tmp = tmp_path
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    r = views.sta_check(row, ["inv_1"], ["tt.lib", "ss.lib"])
+    assert not r["ok"] and set(r["libs"]) == {"tt.lib", "ss.lib"}
+    for v in r["libs"].values():
+        assert not v["ok"] and v["returncode"] == 127 and v["errors"] == ["Error: sta (OpenSTA) not found on PATH"]

@@ -291,6 +291,20 @@ def sta_verdict(log: str, returncode: int, outputs) -> dict:
             "returncode": returncode}
 
 
+def run_sta(tcl: Path, wd: Path, timeout=600) -> tuple[str, int]:
+    """(output, exit status) of `sta -no_init -exit tcl` in wd; OpenSTA missing
+    from PATH gives status 127, a run past its timeout status 124, each with a
+    line saying so (sta_verdict fails both)."""
+    try:
+        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                           timeout=timeout, cwd=wd)
+    except FileNotFoundError:
+        return "Error: sta (OpenSTA) not found on PATH\n", 127
+    except subprocess.TimeoutExpired:
+        return f"Error: sta (OpenSTA) stopped after {timeout} s\n", 124
+    return p.stdout + p.stderr, p.returncode
+
+
 def sta_check(row, cells, libs):
     """OpenSTA on every Liberty file (`sta_verdict` each); passes only when
     there is at least one file and every one passes."""
@@ -303,10 +317,8 @@ def sta_check(row, cells, libs):
     for lib in libs:
         tcl = wd / f"{Path(lib).stem}.tcl"
         tcl.write_text(sta_script(lib, wd / "top.v", outs))
-        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                           timeout=600, cwd=wd)
-        log = p.stdout + p.stderr
+        log, rc = run_sta(tcl, wd)
         (wd / f"{Path(lib).stem}.log").write_text(log)
-        results["libs"][Path(lib).name] = sta_verdict(log, p.returncode, outs)
+        results["libs"][Path(lib).name] = sta_verdict(log, rc, outs)
     results["ok"] = bool(results["libs"]) and all(v["ok"] for v in results["libs"].values())
     return results
