@@ -44,15 +44,26 @@ def function_compare(row, cells, sessions) -> dict:
 
 def compare(row, cell, samples, wd):
     """Icarus runs the cell's Verilog model on the bench vectors; the verdict
-    of `function_verdict` on the extracted-netlist samples against it."""
+    of `function_verdict` on the extracted-netlist samples against it.  An
+    Icarus run that fails (iverilog's exit status, no samples printed, no
+    tool) fails the cell's verdict with its message."""
     if not samples:
         return function_verdict(samples, {})
     full = row.full(cell)
     wd.mkdir(parents=True, exist_ok=True)
     mp = wd / f"{full}.v"
     mp.write_text(verilog.model(cell, full))
-    ref = verilog.run_icarus(cell, full, mp, ci.sequence(cell), wd)
+    try:
+        ref = verilog.run_icarus(cell, full, mp, ci.sequence(cell), wd)
+    except (RuntimeError, OSError) as e:
+        return icarus_failed(samples, e)
     return function_verdict(samples, ref)
+
+
+def icarus_failed(samples, e) -> dict:
+    """The verdict of a cell whose Icarus run failed: not ok, the reason as its mismatch."""
+    return {"ok": False, "mismatches": [f"Icarus: {str(e).splitlines()[0] if str(e) else type(e).__name__}"],
+            "n": len(samples or {})}
 
 
 def function_verdict(samples, ref) -> dict:
@@ -280,6 +291,20 @@ def sta_verdict(log: str, returncode: int, outputs) -> dict:
             "returncode": returncode}
 
 
+def run_sta(tcl: Path, wd: Path, timeout=600) -> tuple[str, int]:
+    """(output, exit status) of `sta -no_init -exit tcl` in wd; OpenSTA missing
+    from PATH gives status 127, a run past its timeout status 124, each with a
+    line saying so (sta_verdict fails both)."""
+    try:
+        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                           timeout=timeout, cwd=wd)
+    except FileNotFoundError:
+        return "Error: sta (OpenSTA) not found on PATH\n", 127
+    except subprocess.TimeoutExpired:
+        return f"Error: sta (OpenSTA) stopped after {timeout} s\n", 124
+    return p.stdout + p.stderr, p.returncode
+
+
 def sta_check(row, cells, libs):
     """OpenSTA on every Liberty file (`sta_verdict` each); passes only when
     there is at least one file and every one passes."""
@@ -292,10 +317,8 @@ def sta_check(row, cells, libs):
     for lib in libs:
         tcl = wd / f"{Path(lib).stem}.tcl"
         tcl.write_text(sta_script(lib, wd / "top.v", outs))
-        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                           timeout=600, cwd=wd)
-        log = p.stdout + p.stderr
+        log, rc = run_sta(tcl, wd)
         (wd / f"{Path(lib).stem}.log").write_text(log)
-        results["libs"][Path(lib).name] = sta_verdict(log, p.returncode, outs)
+        results["libs"][Path(lib).name] = sta_verdict(log, rc, outs)
     results["ok"] = bool(results["libs"]) and all(v["ok"] for v in results["libs"].values())
     return results
