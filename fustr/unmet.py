@@ -31,7 +31,7 @@ import yaml
 
 from .layout import ROOT
 
-BRIEF = ROOT / "unmet.yaml"
+SPEC_ITEMS = ROOT / "unmet.yaml"
 RECORDS = ROOT / "build" / "unmet"
 FIELDS = ("target", "goal", "measured", "where")
 
@@ -128,7 +128,7 @@ def record(source: str, rows: list[dict], records: Path = RECORDS) -> Path:
     return p
 
 
-def brief(path: Path = BRIEF) -> list[dict]:
+def spec_items(path: Path = SPEC_ITEMS) -> list[dict]:
     """The specification's items not built yet (unmet.yaml)."""
     try:
         text = path.read_text()
@@ -146,8 +146,8 @@ def brief(path: Path = BRIEF) -> list[dict]:
     return [{**r, "source": "not built"} for r in rows]
 
 
-def collect(path: Path = BRIEF, records: Path = RECORDS) -> list[dict]:
-    out = brief(path)
+def collect(path: Path = SPEC_ITEMS, records: Path = RECORDS) -> list[dict]:
+    out = spec_items(path)
     for p in sorted(records.glob("*.json")) if records.is_dir() else []:
         out += read_record(p)
     return out
@@ -178,7 +178,7 @@ def _section(path: Path, key: str):
     return data.get(key) or {}
 
 
-def budget(path: Path = BRIEF) -> dict:
+def budget(path: Path = SPEC_ITEMS) -> dict:
     """The specification's CI budget (unmet.yaml `ci_budget`: seconds, and the fewest cores it must hold on)."""
     b = _section(path, "ci_budget")
     try:
@@ -201,7 +201,7 @@ def ci_rows(wall: float, cpu: float, cores: int, b: dict) -> list[dict]:
     return rows
 
 
-def fast_budget(path: Path = BRIEF) -> dict:
+def fast_budget(path: Path = SPEC_ITEMS) -> dict:
     """The CI target on a larger machine (unmet.yaml `ci_fast`: seconds on cores)."""
     b = _section(path, "ci_fast")
     try:
@@ -235,16 +235,16 @@ def table(rows) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m fustr.unmet", description=__doc__.split("\n")[0])
     ap.add_argument("--strict", action="store_true", help="exit 1 while the list holds a row")
-    ap.add_argument("--brief", default=str(BRIEF))
+    ap.add_argument("--items", default=str(SPEC_ITEMS), help="the specification's items not built yet (unmet.yaml)")
     ap.add_argument("--records", default=str(RECORDS))
     ap.add_argument("--ci", nargs=3, type=float, metavar=("WALL_S", "CPU_S", "CORES"),
                     help="record this CI run's wall and CPU seconds against the budget first")
     a = ap.parse_args(argv)
     try:
         if a.ci:
-            record("ci", ci_rows(a.ci[0], a.ci[1], int(a.ci[2]), budget(Path(a.brief)))
-                   + ci_fast_rows(a.ci[0], a.ci[1], int(a.ci[2]), fast_budget(Path(a.brief))), Path(a.records))
-        rows = collect(Path(a.brief), Path(a.records))
+            record("ci", ci_rows(a.ci[0], a.ci[1], int(a.ci[2]), budget(Path(a.items)))
+                   + ci_fast_rows(a.ci[0], a.ci[1], int(a.ci[2]), fast_budget(Path(a.items))), Path(a.records))
+        rows = collect(Path(a.items), Path(a.records))
     except UnmetError as e:
         print(f"fustr.unmet: {e}", file=sys.stderr)
         return 2

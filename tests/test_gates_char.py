@@ -11,6 +11,7 @@ tests/fixtures/char/ (real runs, recorded by its record.py); iverilog compiles
 one committed model (milliseconds)."""
 import copy
 import json
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -392,6 +393,13 @@ def test_char_exit_code(monkeypatch, tmp_path, capsys):
     a.no_views = True                                 # no views: no STA result, no pass
     assert run.finish(row, copy.deepcopy(res), [], 0.0, a) == 1
     assert sorted(p.name for p in recs.glob("*.json")) == ["char_cells_hd272.json", "char_feedthrough_hd272.json"]
+    a.no_views = False                                # a paper not found: the report is not written, no pass
+
+    def no_seed(*_):
+        raise report.SeedError("../shared/seeds: no file with the title line '# X'")
+    monkeypatch.setattr(report, "write", no_seed)
+    assert run.finish(row, copy.deepcopy(res), [], 0.0, a) == 1
+    assert "no file with the title line" in capsys.readouterr().err
 
 
 # ---- Verilog models compile (verilog.compile_check) ----------------------------------------
@@ -954,3 +962,36 @@ def test_a_timing_group_without_any_table_is_not_written():
     bad["min_pulse"]["high"]["values"][2] = None
     g = "\n".join(liberty.cell_group(cell, bad, 10.0, "x"))
     assert "min_pulse_width;" not in g and g.count("CLK min_pulse_width") == 2
+
+
+# ---- the Liberty parser refuses text it does not read (liberty.parse) ----------------------
+
+@pytest.mark.parametrize("text, where", [
+    ("", "no group"),
+    ("garbage", "no group"),
+    ("library (x) {\n  cell (a) {\n    area : 1;\n", "line 2: group cell (a) not closed"),
+    ("library (x) {\n}\n}\n", "line 3: '}' closes no group"),
+    ("library (x) {\n  /* two\n  lines */\n  cell (a) { \\\n  area : 1; }\n}\n}\n", "line 7: '}' closes no group"),
+    ("library (x) {\n  { area : 1; }\n}\n", "line 2: '{' without a group name"),
+], ids=["empty", "not-liberty", "unclosed", "extra-brace", "extra-brace-after-comment-and-continuation",
+        "brace-without-name"])
+def test_liberty_parse_refuses_what_it_does_not_read(text, where):
+    with pytest.raises(liberty.LibertyError, match=re.escape(where)):
+        liberty.parse(text)
+
+
+def test_liberty_parse_reads_the_committed_files():
+    for f in sorted((ROOT / "views").glob("*/lib/*.lib")):
+        lib = liberty.parse(f.read_text())["groups"][0]
+        assert lib["name"] == "library" and any(g["name"] == "cell" for g in lib["groups"]), f
+
+
+def test_function_compare_corner_session_without_result_fails_every_cell(tmp_path):
+    """A corner session that did not finish (no _meta) fails each cell's function
+    verdict at that corner, with its reason; no crash, no pass."""
+    row = _TmpRow(**vars(Row.load("hd272")))
+    row.tmp = tmp_path
+    out = views.function_compare(row, ["inv_1", "tiehi"], {"tt": {"inv_1": {}}})
+    assert set(out["tt"]) == {"inv_1", "tiehi"}
+    for r in out["tt"].values():
+        assert r["ok"] is False and "no result" in r["mismatches"][0], r

@@ -294,17 +294,17 @@ def test_lef_stage_exit(tmp_path):
 # ---- the unmet list -------------------------------------------------------------------------
 
 def test_unmet_lists_what_is_not_met(tmp_path):
-    brief = tmp_path / "unmet.yaml"
-    brief.write_text("not_built:\n  - {target: 3.33 um row, goal: built, measured: not built, where: brief}\n")
+    items = tmp_path / "unmet.yaml"
+    items.write_text("not_built:\n  - {target: 3.33 um row, goal: built, measured: not built, where: specification}\n")
     rec = tmp_path / "rec"
     unmet.record("blocks", [], rec)                                   # met: no row
     unmet.record("hd238", [{"target": "x on hd238", "goal": "fitted", "measured": "0.34 um too long",
                             "where": "reports/hd238_retarget.md"}], rec)
-    rows = unmet.collect(brief, rec)
+    rows = unmet.collect(items, rec)
     assert [r["target"] for r in rows] == ["3.33 um row", "x on hd238"]
     assert "x on hd238" in unmet.table(rows)
-    assert unmet.main(["--brief", str(brief), "--records", str(rec)]) == 0
-    assert unmet.main(["--strict", "--brief", str(brief), "--records", str(rec)]) == 1
+    assert unmet.main(["--items", str(items), "--records", str(rec)]) == 0
+    assert unmet.main(["--strict", "--items", str(items), "--records", str(rec)]) == 1
 
 
 def test_unmet_missing_source_is_an_error(tmp_path):

@@ -744,16 +744,17 @@ def test_extraction_without_layout_fails(tmp_path, monkeypatch):
 
 # ==== Icarus on the models (fustr.char.verilog.run_icarus, views.compare) ==============
 
-def _icarus(tmp_path, monkeypatch, iverilog_rc, vvp_out):
+def _icarus(tmp_path, monkeypatch, iverilog_rc, vvp_out, vvp_rc=0):
     _fake_tool(tmp_path, monkeypatch, "iverilog", f"echo 'tb.v:1: syntax error'\nexit {iverilog_rc}\n")
-    _fake_tool(tmp_path, monkeypatch, "vvp", f"printf '{vvp_out}'\nexit 0\n")
+    _fake_tool(tmp_path, monkeypatch, "vvp", f"printf '{vvp_out}'\nexit {vvp_rc}\n")
 
 
-@pytest.mark.parametrize("iverilog_rc, vvp_out, word", [
-    (1, "S 0 E Y=1\\n", "iverilog failed"), (0, "", "no samples"), (0, "VCD info\\n", "no samples")],
-    ids=["iverilog-exit", "no-output", "no-sample-line"])
-def test_icarus_without_samples_fails(tmp_path, monkeypatch, iverilog_rc, vvp_out, word):
-    _icarus(tmp_path, monkeypatch, iverilog_rc, vvp_out)
+@pytest.mark.parametrize("iverilog_rc, vvp_out, vvp_rc, word", [
+    (1, "S 0 E Y=1\\n", 0, "iverilog failed"), (0, "", 0, "no samples"), (0, "VCD info\\n", 0, "no samples"),
+    (0, "S 0 E Y=1\\n", 1, "vvp exited 1"), (0, "S 0 E Y=1\\nS 1 E Y\\n", 0, "sample line not read")],
+    ids=["iverilog-exit", "no-output", "no-sample-line", "vvp-exit", "garbled-sample"])
+def test_icarus_without_samples_fails(tmp_path, monkeypatch, iverilog_rc, vvp_out, vvp_rc, word):
+    _icarus(tmp_path, monkeypatch, iverilog_rc, vvp_out, vvp_rc)
     with pytest.raises(RuntimeError, match=word):
         verilog.run_icarus("inv_1", "fustr_hd__inv_1", tmp_path / "m.v", [{"A": 0}], tmp_path / "w")
     r = views.compare(Row.load("hd272"), "inv_1", {"0E": {"Y": "1"}}, tmp_path / "w")
@@ -1017,7 +1018,7 @@ def test_block_min_pulse_width_is_the_worst_pin_either_order(order):
 
 # ==== the unmet list (fustr.unmet) =====================================================
 
-GOOD_BRIEF = """# the specification's items
+GOOD_ITEMS = """# the specification's items
 not_built:
   - target: a row
     goal: built
@@ -1036,7 +1037,7 @@ ci_fast:
 """
 
 
-def _brief(tmp_path, text=GOOD_BRIEF):
+def _items(tmp_path, text=GOOD_ITEMS):
     f = tmp_path / "unmet.yaml"
     f.write_text(text)
     return f
@@ -1046,34 +1047,34 @@ def test_unmet_good_sources_read(tmp_path):
     rec = tmp_path / "rec"
     unmet.record("blocks", [{"target": "t", "goal": "g", "measured": "m", "where": "w"}], rec)
     unmet.record("char", [], rec)                                   # a stage that met everything
-    rows = unmet.collect(_brief(tmp_path), rec)
+    rows = unmet.collect(_items(tmp_path), rec)
     assert [r["target"] for r in rows] == ["a row", "Monte Carlo", "t"]
     assert rows[-1]["source"] == "blocks"
-    assert unmet.budget(_brief(tmp_path)) == {"seconds": 3600.0, "cores": 2}
-    assert unmet.fast_budget(_brief(tmp_path)) == {"seconds": 1800.0, "cores": 8}
+    assert unmet.budget(_items(tmp_path)) == {"seconds": 3600.0, "cores": 2}
+    assert unmet.fast_budget(_items(tmp_path)) == {"seconds": 1800.0, "cores": 8}
 
 
-BROKEN_BRIEF = {
+BROKEN_ITEMS = {
     "not-yaml": ("not_built:\n  - target: a\n    goal: [b\n", "line 4: not YAML"),
     "tab": ("not_built:\n\t- target: a\n", "line 2: not YAML"),
     "a-list": ("- target: a\n", "not a mapping"),
     "empty": ("", "not a mapping"),
     "no-list": ("not_built: none\n", "no 'not_built' list"),
-    "row-not-a-mapping": (GOOD_BRIEF.replace("  - target: Monte Carlo\n    goal: spread\n    measured: not built\n"
+    "row-not-a-mapping": (GOOD_ITEMS.replace("  - target: Monte Carlo\n    goal: spread\n    measured: not built\n"
                                              "    where: specification\n", "  - Monte Carlo\n"), "line 7 (row 2) is not a mapping"),
-    "row-without-measured": (GOOD_BRIEF.replace("    measured: not built\n    where: specification\nci_budget",
+    "row-without-measured": (GOOD_ITEMS.replace("    measured: not built\n    where: specification\nci_budget",
                                                 "    where: specification\nci_budget"), "line 7 (row 2) has no measured"),
 }
 
 
-@pytest.mark.parametrize("case", list(BROKEN_BRIEF))
-def test_unmet_broken_brief_is_an_error_naming_file_and_line(tmp_path, case):
-    text, word = BROKEN_BRIEF[case]
-    f = _brief(tmp_path, text)
+@pytest.mark.parametrize("case", list(BROKEN_ITEMS))
+def test_unmet_broken_items_is_an_error_naming_file_and_line(tmp_path, case):
+    text, word = BROKEN_ITEMS[case]
+    f = _items(tmp_path, text)
     with pytest.raises(unmet.UnmetError) as e:
         unmet.collect(f, tmp_path / "none")
     assert str(e.value).startswith(f"{f}: ") and word in str(e.value), str(e.value)
-    assert unmet.main(["--brief", str(f), "--records", str(tmp_path / "none")]) == 2
+    assert unmet.main(["--items", str(f), "--records", str(tmp_path / "none")]) == 2
 
 
 @pytest.mark.parametrize("case, word", [("not-yaml", "line 3: not YAML"), ("a-list", "not a mapping"),
@@ -1088,7 +1089,7 @@ def test_unmet_broken_budget_is_an_error(tmp_path, case, word):
             fn(f)
         assert str(e.value).startswith(f"{f}: ") and word in str(e.value), str(e.value)
     rec = tmp_path / "rec"
-    assert unmet.main(["--ci", "1", "1", "8", "--brief", str(f), "--records", str(rec)]) == 2
+    assert unmet.main(["--ci", "1", "1", "8", "--items", str(f), "--records", str(rec)]) == 2
 
 
 GOOD_ROW = {"target": "t", "goal": "g", "measured": "m", "where": "w"}
@@ -1114,9 +1115,9 @@ def test_unmet_broken_record_is_an_error_naming_file_and_line(tmp_path, case):
     unmet.record("blocks", [GOOD_ROW], rec)
     (rec / "x.json").write_text(text)
     with pytest.raises(unmet.UnmetError) as e:
-        unmet.collect(_brief(tmp_path), rec)
+        unmet.collect(_items(tmp_path), rec)
     assert str(e.value).startswith(f"{rec / 'x.json'}: ") and word in str(e.value), str(e.value)
-    assert unmet.main(["--brief", str(_brief(tmp_path)), "--records", str(rec)]) == 2
+    assert unmet.main(["--items", str(_items(tmp_path)), "--records", str(rec)]) == 2
 
 
 def test_unmet_record_of_rows_not_a_list_is_an_error(tmp_path):

@@ -53,8 +53,8 @@ def lib_cells(lib) -> list[str]:
         raise RecheckInputError(str(e)) from None
     try:
         arcs = liberty.arcs_of(liberty.parse(text))
-    except IndexError:
-        raise RecheckInputError(f"{lib}: no library group") from None
+    except liberty.LibertyError as e:
+        raise RecheckInputError(f"{lib}: no library group read: {e}") from None
     except KeyError as e:
         raise RecheckInputError(f"{lib}: a timing table without {e.args[0]}") from None
     return [f.split("__", 1)[1] for f in arcs if any(x[2] == "cell_rise" for x in arcs[f])]

@@ -708,7 +708,10 @@ def plan(row, libs, cells, work: Path, only=None):
         if not lib.exists():
             raise BadInput(f"{lib}: no such Liberty file")
         text = lib.read_text()
-        tree = parse(text)
+        try:
+            tree = parse(text)
+        except ValueError as e:
+            raise BadInput(f"{lib}: {e}") from None
         corner = corner_of(lib, tree)
         for cell in cells:
             cg = cell_group(tree, row.full(cell))

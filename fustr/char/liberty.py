@@ -306,26 +306,52 @@ def cell_group(cell, r, area, name):
 # ---------------------------------------------------------------------------
 # reader (enough for the check: cells, pins, timing groups, tables)
 
+class LibertyError(ValueError):
+    """Liberty text that does not parse (the message names the line)."""
+
+
 def parse(text: str) -> dict:
-    """Nested groups -> {'name', 'args', 'attrs', 'groups'} tree."""
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
+    """Nested groups -> {'name', 'args', 'attrs', 'groups'} tree.  LibertyError,
+    naming the line, on text that is not read: a brace without its group or its
+    pair, a group left open at the end, no group."""
+    # comments removed, line continuations made a blank; where they took newlines
+    # out is kept (position in the new text, newlines) to name the line of an error
+    gone, parts, last, shift = [], [], 0, 0
+    for m in re.finditer(r"/\*.*?\*/|\\\n", text, flags=re.S):
+        new = "" if m.group(0).startswith("/*") else " "
+        parts += [text[last:m.start()], new]
+        gone.append((m.start() - shift + len(new), m.group(0).count("\n")))
+        shift += len(m.group(0)) - len(new)
+        last = m.end()
+    text = "".join(parts) + text[last:]
     tok = re.compile(r'\s*(?:(\{)|(\})|(;)|("(?:[^"\\]|\\.)*")|([^\s{};"()]+\s*\([^)]*\))|([^\s{};]+(?:\s*:\s*(?:"[^"]*"|[^;{}]+))?))')
     root = {"name": "root", "args": "", "attrs": {}, "groups": []}
     stack = [root]
+    opened = []
     pos = 0
     pending = None
+
+    def line(at):
+        return text.count("\n", 0, at) + sum(k for p, k in gone if p <= at) + 1
+
     while pos < len(text):
         m = tok.match(text, pos)
-        if not m or m.end() == pos:
+        if not m:                   # only blanks remain (every other character starts a token)
             break
         pos = m.end()
         if m.group(1):
+            if pending is None:
+                raise LibertyError(f"line {line(m.start(1))}: '{{' without a group name")
             g = {"name": pending[0], "args": pending[1], "attrs": {}, "groups": []}
             stack[-1]["groups"].append(g)
             stack.append(g)
+            opened.append(m.start(1))
             pending = None
         elif m.group(2):
+            if len(stack) == 1:
+                raise LibertyError(f"line {line(m.start(2))}: '}}' closes no group")
             stack.pop()
+            opened.pop()
         elif m.group(3):
             if pending:
                 stack[-1]["attrs"].setdefault(pending[0], []).append(pending[1])
@@ -341,6 +367,11 @@ def parse(text: str) -> dict:
                 stack[-1]["attrs"][k.strip()] = v.strip().strip('"')
             else:
                 pending = (s.strip(), "")
+    if len(stack) > 1:
+        raise LibertyError(f"line {line(opened[-1])}: group {stack[-1]['name']} ({stack[-1]['args']}) "
+                           "not closed at the end of the text")
+    if not root["groups"]:
+        raise LibertyError("no group in the text (empty or not Liberty)")
     return root
 
 

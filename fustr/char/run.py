@@ -256,7 +256,11 @@ def finish(row, results, failures, t_start, a):
           f"{results['meta'].get('processes')} processes): {results['meta'].get('cpu_total', 0):.0f} s", flush=True)
     from . import report
     from .. import unmet
-    report.write(row.name)
+    try:
+        report.write(row.name)
+    except report.SeedError as e:          # a paper not found or not parsed: the report is not written
+        print(f"[char] {row.name}: reports/char.md not written: {e}", file=sys.stderr, flush=True)
+        failures = list(failures) + [("reports/char.md", "report", str(e))]
     unmet.record(f"char_feedthrough_{row.name}", feedthrough_rows(results.get("liberty", {}), row.name))
     unmet.record(f"char_cells_{row.name}", entry_rows(results.get("liberty", {}), row.name) +
                  hold_rows(sessions, cells, row.name) + release_rows(results, row.name))

@@ -154,11 +154,15 @@ def run_icarus(cell, full, model_path: Path, seq, wd: Path) -> dict:
     if p.returncode:
         raise RuntimeError(f"{cell}: iverilog failed:\n{p.stdout}{p.stderr}")
     p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+    if p.returncode:
+        raise RuntimeError(f"{cell}: vvp exited {p.returncode}:\n{p.stdout}{p.stderr}")
     res = {}
     for ln in p.stdout.splitlines():
-        m = re.match(r"S (\d+) ([PE]) (.*)", ln)
+        m = re.match(r"S (\d+) ([PE])((?: \w+=[01xz])+)$", ln.strip())
         if m:
             res[(int(m.group(1)), m.group(2))] = dict(kv.split("=") for kv in m.group(3).split())
+        elif ln.startswith("S "):
+            raise RuntimeError(f"{cell}: Icarus sample line not read: {ln!r}")
     if not res:
         raise RuntimeError(f"{cell}: Icarus printed no samples:\n{p.stdout}{p.stderr}")
     return res

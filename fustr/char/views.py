@@ -25,7 +25,11 @@ def function_compare(row, cells, sessions) -> dict:
     for k, R in sessions.items():
         if k not in cfg["liberty_corners"]:
             continue
-        vdd = R["_meta"]["vdd"]
+        vdd = (R.get("_meta") or {}).get("vdd")
+        if vdd is None:                  # the corner session did not finish: no verdict is a pass
+            out[k] = {c: {"ok": False, "n": 0, "mismatches": [f"corner session {k}: no result (no _meta)"]}
+                      for c in cells}
+            continue
         res = {}
         for cell in cells:
             r = R.get(cell, {})
