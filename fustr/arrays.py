@@ -133,6 +133,16 @@ def write_array(path: Path, top: str, rows, widths: dict, tap: str, row: str = "
     return k
 
 
+def kit_row(row: str) -> bool:
+    """Is the row the kit's height (2.72 um), where the mixed array abut_kit is built?"""
+    return abs(template(row)["site"]["height"] - 2.72) < 1e-9
+
+
+def array_names(row: str) -> list[str]:
+    """The arrays build_arrays makes for a row: abut_all, and abut_kit on the kit's row."""
+    return ["abut_all"] + (["abut_kit"] if kit_row(row) else [])
+
+
 def build_arrays(magdir: Path, outdir: Path, cells=None, row: str = "hd272", kit: bool = None):
     """abut_all (every cell beside every cell, normal and flipped rows, taps
     of the row) and, for the kit-compatible row, abut_kit."""
@@ -160,7 +170,7 @@ def build_arrays(magdir: Path, outdir: Path, cells=None, row: str = "hd272", kit
     n = write_array(outdir / "abut_all.mag", "abut_all", rows, widths, tap, row)
     out["abut_all"] = n
     if kit is None:
-        kit = abs(template(row)["site"]["height"] - 2.72) < 1e-9
+        kit = kit_row(row)
     if not kit:
         return out           # the kit's cells are 2.72 um high: no mixed array for another row
     # kit mix: ours | kit | ours | kit ..., two row pairs, second pair reversed

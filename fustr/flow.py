@@ -9,6 +9,10 @@ hd238 (retargeted): draw the hd272 sources, retarget (fustr.retarget), the
 same sign-off on every fitted cell and an abutment array of the row,
 retarget timing and scaling -> reports/hd238_retarget.md.  A cell that
 does not fit is a result (reported with its chain), not a failure.
+
+Each row's verdict and the exit status are composed by pure functions of the
+stages' results, which the stage calls and the tests call too:
+`hd272_verdict`, `hd238_verdict` (ok, reasons) and `exit_status`.
 """
 from __future__ import annotations
 
@@ -106,7 +110,8 @@ def orphan_markers(kres) -> int:
 
 def cell_faults(drc, lvs_ok, kd, xor_unique=True, hvtp=()) -> list[str]:
     """Why a signed-off cell fails ([]: it passes): Magic drc(full) count, LVS,
-    KLayout markers (None: not checked), equal to a kit cell, hvtp.4 hits."""
+    KLayout markers (None: not checked), equal to a kit cell (xor_unique
+    False; None: the kit XOR did not run on it), hvtp.4 hits."""
     why = []
     if drc != 0:
         why.append(f"Magic DRC {drc}")
@@ -115,7 +120,7 @@ def cell_faults(drc, lvs_ok, kd, xor_unique=True, hvtp=()) -> list[str]:
     if kd != 0:
         why.append("KLayout not run" if kd is None else f"KLayout {kd}")
     if not xor_unique:
-        why.append("equal to a kit cell")
+        why.append("kit XOR not run" if xor_unique is None else "equal to a kit cell")
     if hvtp:
         why.append(f"hvtp.4 {len(hvtp)}")
     return why
@@ -154,6 +159,125 @@ def exit_status(bad) -> int:
     return 1 if bad else 0
 
 
+def kit_unique(xr):
+    """The kit-XOR term of a cell from its kitxor.CellResult: True when it
+    ran and no kit cell is equal, False when one is, None when it did not
+    run on the cell (no result): never taken for unique."""
+    if xr is None:
+        return None
+    return not xr.equal_to
+
+
+def kit_unit(cell: str, row: str) -> str:
+    """The unit the KLayout deck checks for a cell: its tap-bracketed
+    wrapper; the tap itself alone."""
+    return f"tapwrap_{cell}" if cell != "tap" else signoff.full_name(cell, row)
+
+
+def expected_arrays(row: str) -> list[str]:
+    """The abutment arrays a row's sign-off builds (arrays.build_arrays)."""
+    return arrays.array_names(row)
+
+
+def _signoff_faults(x: dict, kd, xor_unique=True, hvtp=()) -> list[str]:
+    """cell_faults of one sign-off result (signoff.main's dict; {}: none),
+    a sign-off error (a crashed cell) named first."""
+    why = cell_faults(x.get("drc"), x.get("lvs_ok"), kd, xor_unique, hvtp)
+    if x.get("error"):
+        why.insert(0, f"sign-off error: {x['error']}")
+    return why
+
+
+def _arrays_faults(arr, kres, row) -> list[str]:
+    """Every array of the row built and passing array_faults (Magic DRC 0,
+    KLayout 0 checked)."""
+    out = [f"{a} (array not built)" for a in expected_arrays(row) if a not in arr]
+    for a, v in arr.items():
+        why = array_faults(v.get("drc"), kcount(kres, a))
+        if why:
+            out.append(f"{a} ({'; '.join(why)})")
+    return out
+
+
+def hd272_verdict(cells, res, kres, xor, arr, row="hd272") -> tuple[bool, list[str]]:
+    """The verdict of `make hd272` from its stages' results: (ok, reasons).
+    cells: the cells asked for; res: signoff.main's results; kres: the
+    KLayout deck's kdrc.Result (None: not run); xor: {full name:
+    kitxor.CellResult}; arr: {array: {"drc": n, ...}} of arrays_stage.
+    ok only when every cell asked for has a sign-off result that passes
+    cell_faults (Magic DRC 0, LVS match, KLayout 0 on its checked unit, the
+    kit XOR run and no kit cell equal) with no sign-off error, every array
+    of the row is built with Magic DRC 0 and KLayout 0, and no KLayout
+    marker lies in no checked cell.  Each reason names the cell or array."""
+    got = {r["cell"]: r for r in res}
+    reasons = []
+    for c in cells:
+        x = got.get(c)
+        if x is None:
+            reasons.append(f"{c} (no sign-off result)")
+            continue
+        why = _signoff_faults(x, kcount(kres, kit_unit(c, row)), kit_unique(xor.get(C.full_name(c))))
+        if why:
+            reasons.append(f"{c} ({'; '.join(why)})")
+    reasons += _arrays_faults(arr, kres, row)
+    reasons += run_faults(kres)
+    return not reasons, reasons
+
+
+# retargeter outcomes that are results of make hd238 (a row of the report
+# and, not fitted, of the unmet list), not failures of the stage
+HD238_RESULTS = ("fitted", "unfit")
+
+
+def hd238_verdict(cells, res, so, kres, arr, hv, clock_bad, row, faults=()) -> tuple[bool, list[str]]:
+    """The verdict of `make hd238` (a retargeted row) from its stages'
+    results: (ok, reasons).  cells: the cells asked for; res: the
+    retargeter's Results; so: {cell: signoff.main's dict} of the fitted
+    cells; kres: the KLayout deck's kdrc.Result (None: not run); arr:
+    {array: {"drc": n}}; hv: {cell: hvtp.4 hits} of the written cells;
+    clock_bad: the fitted clocked cells that fail the clock goal
+    (retarget.clock.markdown); faults: [(kind, message)] of the
+    retargeter's verification (retarget.__main__.verify_all).
+    ok only when the row's tap cell fitted; every cell asked for has a
+    result, fitted or unfit (a cell that does not fit is a result, not a
+    failure; refused, e.g. its source not drawn, failed, unchanged or
+    unverified fail); every fitted cell passes cell_faults (Magic DRC 0,
+    LVS match, KLayout 0 on its checked unit, hvtp.4 checked with no hit)
+    with no sign-off error; every array of the row is built and clean; no
+    KLayout marker lies in no checked cell; no clocked cell fails the clock
+    goal; the retargeter's verification had no fault."""
+    got = {r.cell: r for r in res}
+    reasons = [f"retargeter {'error' if k == 'error' else 'fault'}: {m.splitlines()[0]}" for k, m in faults]
+    if not (got.get("tap") is not None and got["tap"].fitted):
+        reasons.append("tap (the row's tap cell did not retarget)")
+    for c in cells:
+        r = got.get(c)
+        if r is None:
+            reasons.append(f"{c} (no retarget result)")
+        elif r.fitted:
+            why = fitted_faults(c, so, kres, hv, row)
+            if why:
+                reasons.append(f"{c} ({'; '.join(why)})")
+        elif r.outcome not in HD238_RESULTS:
+            head = r.reason.splitlines()[0] if r.reason else ""
+            reasons.append(f"{c} ({r.outcome or 'no outcome'}: {head[:160]})")
+    reasons += _arrays_faults(arr, kres, row)
+    reasons += run_faults(kres)
+    reasons += [f"{c} (clock goal)" for c in clock_bad]
+    return not reasons, reasons
+
+
+def fitted_faults(c, so, kres, hv, row) -> list[str]:
+    """Why a fitted cell of a retargeted row fails its sign-off ([]: it
+    passes): cell_faults of its sign-off result with its hvtp.4 hits (a cell
+    whose hits were not checked fails)."""
+    hits = hv.get(c)
+    why = _signoff_faults(so.get(c, {}), kcount(kres, kit_unit(c, row)), hvtp=hits or ())
+    if hits is None:
+        why.append("hvtp.4 not checked")
+    return why
+
+
 def run(cells, report: Path, build: Path, jobs: int):
     times = {}
     t = time.time()
@@ -172,28 +296,23 @@ def run(cells, report: Path, build: Path, jobs: int):
     xor = {r.cell: r for r in xres}
     times["kit XOR"] = stage("kit-xor", t)
 
-    # ---- report
+    # ---- verdict and report
+    _, bad = hd272_verdict(cells, res, kres, xor, arr)
     ka = kit_areas()
-    rows, bad = [], []
+    rows = []
     for r in res:
         c = r["cell"]
         name = C.full_name(c)
-        kd = kcount(kres, f"tapwrap_{c}" if c != "tap" else name)
+        kd = kcount(kres, kit_unit(c, "hd272"))
         xr = xor.get(name)
-        uniq = xr is not None and not xr.equal_to
+        uniq = kit_unique(xr)
         kn = KIT_NEAREST.get(c)
-        if cell_faults(r.get("drc"), r.get("lvs_ok"), kd, uniq):
-            bad.append(c)
         rows.append((c, r.get("sites", "-"), r.get("area"), kn, ka.get(kn) if kn else None,
                      r.get("drc"), kd, r.get("lvs"), "unique" if uniq else
                      ("EQUAL " + ",".join(xr.equal_to) if xr else "not run"),
                      xr.compared if xr else 0))
     for a, v in arr.items():
-        kd = kcount(kres, a)
-        if array_faults(v["drc"], kd):
-            bad.append(a)
-        v["kdrc"] = kd
-    bad += run_faults(kres)
+        v["kdrc"] = kcount(kres, a)
     total = sum(times.values())
     md = ["# hd272 sign-off (2.72 um row)", "",
           "Generated by `make` (python3 -m fustr.flow). Magic DRC: drc(full), flattened, "
@@ -216,9 +335,9 @@ def run(cells, report: Path, build: Path, jobs: int):
     print()
     print(f"{'cell':14} {'sites':>5} {'mDRC':>4} {'kDRC':>4} {'LVS':28} XOR")
     for c, s, ar, kn, kar, md_, kd, lv, xu, ncmp in rows:
-        print(f"{c:14} {s:>5} {str(md_):>4} {kd:>4} {str(lv)[:28]:28} {xu}")
+        print(f"{c:14} {s:>5} {str(md_):>4} {str(kd):>4} {str(lv)[:28]:28} {xu}")
     for a, v in arr.items():
-        print(f"{a:14} {v['instances']:>5} {v['drc']:>4} {v['kdrc']:>4}")
+        print(f"{a:14} {v['instances']:>5} {str(v['drc']):>4} {str(v['kdrc']):>4}")
     for k, v in times.items():
         print(f"  time {k}: {v:.1f} s")
     print(f"  total {total:.1f} s on {os.cpu_count()} cores; report {report}")
@@ -284,18 +403,17 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
     times["draw hd272 sources"] = stage("sources", t)
     d = signoff.dirs(build)
     t = time.time()
-    res, wall = rtm.run(cells, src_build / "mag", d["mag"], None, signoff.SOURCE_ROW, row, jobs)
+    res, wall, faults = rtm.run(cells, src_build / "mag", d["mag"], None, signoff.SOURCE_ROW, row, jobs)
     times["retarget (library)"] = stage("retarget", t)
     rtm.to_json(res, wall, build / "retarget.json")
     print(rtm.summary(res, wall))
+    for k, m in faults:
+        print(f"[retarget] {'error' if k == 'error' else 'INTERNAL ERROR'}: {m}", flush=True)
     fitted = [r.cell for r in res if r.fitted]
     t = time.time()
     sc_cell = scaling_cell if scaling_cell in fitted else (fitted[0] if fitted else None)
     sc = scaling.run(sc_cell, scaling_k, build) if sc_cell else []
     times["retarget scaling (synthetic)"] = stage("scaling", t)
-    bad = []
-    if "tap" not in fitted:
-        bad.append("tap (the row's tap cell did not retarget)")
     so, arr, kres = [], {}, None
     if fitted and "tap" in fitted:
         t = time.time()
@@ -315,7 +433,6 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
     clock_report = report.parent / f"{row}_clock.md"
     clock_report.parent.mkdir(parents=True, exist_ok=True)
     clock_report.write_text(clock_md)
-    bad += [f"{c} (clock goal)" for c in clock_bad]
     times["clock goal (extract C, ngspice)"] = stage("clock", t)
     sod = {r["cell"]: r for r in so}
     tpl = signoff.template(row)
@@ -328,15 +445,14 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
             hv[r.cell] = rchecks.hint_spacing(rmodel.read(r.out, rt.known_types()), rt)
             for v in hv[r.cell]:
                 print(f"[hvtp.4] {r.cell}: gate {v[1]} {v[3]:.3f} um from {v[2]}", flush=True)
+    _, bad = hd238_verdict(cells, res, sod, kres, arr, hv, clock_bad, row, faults)
     rows = []
     for r in res:
         c = r.cell
         if r.fitted:
             x = sod.get(c, {})
-            kd = kcount(kres, f"tapwrap_{c}" if c != "tap" else signoff.full_name(c, row))
-            ok = not cell_faults(x.get("drc"), x.get("lvs_ok"), kd, hvtp=hv[c])
-            if not ok:
-                bad.append(c)
+            kd = kcount(kres, kit_unit(c, row))
+            ok = not fitted_faults(c, sod, kres, hv, row)
             sites = (f"{round(r.src_w / signoff.template(signoff.SOURCE_ROW)['site']['width'])}->"
                      f"{round(r.dst_w / tpl['site']['width'])}")
             note = "" if ok else "SIGN-OFF FAILS"
@@ -355,11 +471,7 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
     # a cell of the library that does not fit the row is a figure not met: a row of the unmet list
     unmet.record(f"{row}_cells", unfit_rows(rows, row, report))
     for a, v in arr.items():
-        kd = kcount(kres, a)
-        v["kdrc"] = kd
-        if array_faults(v["drc"], kd):
-            bad.append(a)
-    bad += run_faults(kres)
+        v["kdrc"] = kcount(kres, a)
     fit = [r for r in res if r.fitted]
     mean = sum(r.ratio for r in fit) / len(fit) if fit else 0.0
     total = sum(times.values())
@@ -418,7 +530,7 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
         print(f"{c:14} {f:3} {st:>7} {'-' if ra is None else f'{ra:.3f}':>5} {str(md_):>4} {str(kd):>4} "
               f"{str(lv)[:22]:22} {why[:70]}")
     for a, v in arr.items():
-        print(f"{a:14} {v['instances']:>5} {v['drc']:>4} {v['kdrc']:>4}")
+        print(f"{a:14} {v['instances']:>5} {str(v['drc']):>4} {str(v['kdrc']):>4}")
     print(f"  fitted {len(fit)} of {len(res)}, mean area ratio {mean:.3f}; library retarget {wall:.2f} s")
     for k, v in times.items():
         print(f"  time {k}: {v:.1f} s")

@@ -203,6 +203,8 @@ def deck_cmd(gds, top, report, threads) -> list[str]:
 
 
 def run_deck(gds, top, report, threads, log):
+    """One deck run: (command, seconds, markers); an error (RuntimeError)
+    when the run cannot be read as a full check (`read_report`)."""
     cmd = deck_cmd(gds, top, report, threads)
     if os.path.exists(report):
         os.remove(report)
@@ -210,13 +212,27 @@ def run_deck(gds, top, report, threads, log):
     with open(log, "w") as fh:
         p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT)
     dt = time.time() - t0
-    if p.returncode != 0 or not os.path.exists(report):
-        raise RuntimeError(f"deck failed (rc={p.returncode}) for {gds}:{top}; log {log}")
-    cats, items = parse_lyrdb(report)
+    return cmd, dt, read_report(p.returncode, report, f"{gds}:{top}", log)
+
+
+def read_report(returncode, report, what, log) -> list:
+    """The markers [(rule, cell, values)] of one deck run from its exit
+    status and its report.  A non-zero exit, no report, a report that is not
+    the deck's XML, or one that lacks a required category (feol, beol and
+    offgrid did not all run: missing_categories) is an error (RuntimeError
+    naming the report and the log), never a run with 0 markers."""
+    if returncode != 0:
+        raise RuntimeError(f"deck failed (rc={returncode}) for {what}; log {log}")
+    if not os.path.exists(report):
+        raise RuntimeError(f"deck wrote no report {report} for {what}; log {log}")
+    try:
+        cats, items = parse_lyrdb(report)
+    except ET.ParseError as e:
+        raise RuntimeError(f"{report}: not a report of the deck ({e}); log {log}") from None
     missing = missing_categories(cats)
     if missing:
-        raise RuntimeError(f"{report}: categories {missing} absent: feol/beol not run?")
-    return cmd, dt, items
+        raise RuntimeError(f"{report}: categories {missing} absent: feol/beol/offgrid not run?")
+    return items
 
 
 def missing_categories(cats) -> list[str]:
@@ -343,6 +359,11 @@ def main(argv=None) -> int:
     with open(a.out, "w") as fh:
         fh.write(md)
     print(md)
+    return exit_status(res)
+
+
+def exit_status(res: Result) -> int:
+    """python3 -m fustr.kdrc: 0 only when the deck found no marker."""
     return 1 if res.total else 0
 
 

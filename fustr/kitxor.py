@@ -191,7 +191,13 @@ def main(argv=None) -> int:
     with open(a.out, "w") as fh:
         fh.write(md)
     print(md)
-    return 1 if any(r.equal_to for r in res) else 0
+    return exit_status(res)
+
+
+def exit_status(res) -> int:
+    """python3 -m fustr.kitxor: 0 only when cells were compared and none is
+    equal to a kit cell."""
+    return 1 if not res or any(r.equal_to for r in res) else 0
 
 
 if __name__ == "__main__":

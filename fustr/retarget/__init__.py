@@ -37,6 +37,7 @@ from . import implants, names
 from .constraints import AxisPass, directional_choices
 from .cuts import _restitch, _unstitch, decouple, merge_plain, rail_edges, recouple
 from .moves import _flip, _links, _relief
+from .read import prop_where
 from .solve import Infeasible
 
 
@@ -222,8 +223,8 @@ def _compact(cell, rt, src_t, dst_t, demands, flips=(), separate=False):
     unit = c.unit
     U = lambda v: int(round(v / unit))
     if U(src_t["site"]["height"]) != c.H:
-        raise RetargetError(f"{c.path}: height {c.H * unit:.3f} um is not the {src_t['name']} row "
-                            f"({src_t['site']['height']} um)")
+        raise RetargetError(f"{prop_where(c.path, 'FIXED_BBOX')}: height {c.H * unit:.3f} um "
+                            f"(FIXED_BBOX) is not the {src_t['name']} row ({src_t['site']['height']} um)")
     # rail contacts: kept as drawn on the source's own row (its grid is the
     # row's); for another row taken out and put back on that row's grid
     # where the source had them
@@ -438,8 +439,8 @@ def source_row(cell):
         if int(round(t["site"]["height"] / cell.unit)) == cell.H:
             return name
     known = ", ".join(f"{n} {t['site']['height']} um" for n, t in rows().items())
-    raise model.Refused(f"{cell.path}: height {cell.H * cell.unit:.3f} um (FIXED_BBOX) is not the height of "
-                        f"a row we know ({known})")
+    raise model.Refused(f"{prop_where(cell.path, 'FIXED_BBOX')}: height {cell.H * cell.unit:.3f} um "
+                        f"(FIXED_BBOX) is not the height of a row we know ({known})")
 
 
 OUTCOMES = ("fitted", "unfit", "refused", "failed", "unchanged")

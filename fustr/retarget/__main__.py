@@ -123,33 +123,67 @@ def _cpu():
         return os.cpu_count() or 1
 
 
+def not_verified(r, why: str):
+    """A written result whose verification did not give a verdict (a crash,
+    bad input such as a --tap that does not fit, the batch's deck failing):
+    `failed` with that reason, its .mag moved to failed/ (never left where a
+    good cell is taken from, never fitted)."""
+    from . import _final
+    r.errors.append(why)
+    r.unchanged = None
+    return _final(r)
+
+
 def verify_all(done, rules_path, work, jobs, log=print):
     """Verify every written ('unverified') result: Magic + LVS in a pool,
-    then the KLayout deck once over all of them.  Returns the results with
-    their outcomes; raises Crash on a fault."""
+    then the KLayout deck once over all of them.  Returns (results, faults):
+    the results with their outcomes, and [(kind, message)] of what stopped
+    a verification: 'crash' (a fault of the retargeter) or 'error' (bad
+    input, e.g. a --tap that does not fit the target row).  A result whose
+    verification stopped is failed (not_verified), as is every result the
+    batch's deck was to judge when the deck fails; the others are verified
+    on."""
     from . import deck_results
     work = Path(work).resolve()
     todo = [r for r in done if r.outcome == "unverified"]
     vouts = _pool(jobs, log, len(todo), fn=_verify_one, quiet=True)(
         [(r, rules_path, str(work), str(work / "_taps")) for r in todo])
-    bad = [m for k, m in vouts if k == "crash"]
-    if bad:
-        raise Crash("\n".join(bad))
-    bad = [m for k, m in vouts if k != "ok"]
-    if bad:
-        raise BadInput("\n".join(bad))          # e.g. a --tap that does not fit the target row
-    verified = [r for k, r in vouts]
+    faults, verified, by = [], [], {}
+    for r, (k, m) in zip(todo, vouts):
+        if k == "ok":
+            verified.append(m)
+            by[id(r)] = m
+        else:
+            faults.append((k, m))
+            by[id(r)] = not_verified(r, f"verification {'crashed' if k == 'crash' else 'refused'}: "
+                                        f"{m.splitlines()[0]}")
     try:
         deck_results(verified, work / "_deck", jobs)
-    except VerifyError as e:
-        raise Crash(f"KLayout deck of the batch: {e}")
-    by = {id(a): b for a, b in zip(todo, verified)}
-    return [by.get(id(r), r) for r in done]
+    except Exception as e:          # a fault: every result it was to judge failed, the fault reported
+        faults.append(("crash", f"KLayout deck of the batch: {e!r}\n{traceback.format_exc()}"))
+        for r in verified:
+            if r.outcome == "unverified":
+                not_verified(r, f"verification crashed: KLayout deck of the batch: {e}")
+    return [by.get(id(r), r) for r in done], faults
+
+
+def missing_source(cell, src: Path, out_dir: Path, dst_row: str) -> Result:
+    """The result of a library cell whose source .mag is not there: refused
+    (never dropped: the run cannot pass without it); a stale written cell of
+    it is removed."""
+    from .. import signoff
+    stale = Path(out_dir) / f"{signoff.full_name(cell, dst_row)}.mag"
+    if stale.exists():
+        stale.unlink()
+    return Result(cell, signoff.full_name(cell, dst_row), False, reason=f"no source layout {src}",
+                  outcome="refused")
 
 
 def run(cells, src_dir, out_dir, rules_path=None, src_row="hd272", dst_row="hd238", jobs=None, log=print):
-    """Library mode: our cells by name.  Returns (results, wall seconds);
-    raises Crash on a fault of the retargeter, MagError/RuleError on bad input."""
+    """Library mode: our cells by name.  Returns (results, wall seconds,
+    faults): one result per cell (a missing source refused), the faults of
+    the verification as verify_all gives them; raises Crash on a fault of
+    the retargeting, MagError/RuleError on bad input."""
     rules_mod.load(rules_path or rules_mod.DEFAULT)          # fail early on a bad table
     from .. import signoff
     out_dir = Path(out_dir).resolve()
@@ -159,11 +193,7 @@ def run(cells, src_dir, out_dir, rules_path=None, src_row="hd272", dst_row="hd23
     res = []
     for c, s in zip(cells, srcs):
         if not s.exists():           # a source cell that is not built is reported, not skipped silently
-            stale = out_dir / f"{signoff.full_name(c, dst_row)}.mag"
-            if stale.exists():
-                stale.unlink()
-            res.append(Result(c, signoff.full_name(c, dst_row), False, reason=f"no source layout {s}",
-                              outcome="refused"))
+            res.append(missing_source(c, s, out_dir, dst_row))
             log(f"[retarget] {c}: NO SOURCE ({s} missing)")
     work = out_dir.parent / "verify"
     # two phases, each timed: the retargeting itself, then the retargeter's
@@ -176,14 +206,14 @@ def run(cells, src_dir, out_dir, rules_path=None, src_row="hd272", dst_row="hd23
         raise Crash("\n".join(bad))
     wall = time.time() - t0
     t1 = time.time()
-    done = verify_all([r for k, r in outs], rules_path, work, jobs, log)
+    done, faults = verify_all([r for k, r in outs], rules_path, work, jobs, log)
     for i, r in enumerate(done, 1):
         _log(log, i, len(done), ("ok", r))
     log(f"[retarget] {len(done)} cells retargeted in {wall:.2f} s wall, "
         f"{sum(1 for r in done if r.verify)} verified in {time.time() - t1:.2f} s wall ({jobs} processes)")
     res += done
     res.sort(key=lambda r: cells.index(r.cell))
-    return res, wall
+    return res, wall, faults
 
 
 def _log(log, i, n, item):
@@ -271,6 +301,35 @@ def user_files(paths):
     return [q.resolve() for q in out]
 
 
+def out_folder(p, what="--out", shown=None) -> Path:
+    """The folder for the written cells (or the results file's folder),
+    made now with its parents: a path that is a file, or lies under one, or
+    that cannot be made is bad input naming the folder (`what` and `shown`:
+    the option and the path as the user gave them)."""
+    q = Path(p).resolve()
+    shown = p if shown is None else shown
+    for a in (q, *q.parents):
+        if a.exists() and not a.is_dir():
+            raise BadInput(f"{what} {shown}: {a} is a file, not a folder")
+    try:
+        q.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise BadInput(f"{what} {shown}: cannot make the folder {q} ({e.strerror or e})") from None
+    return q
+
+
+def results_file(p, default: Path) -> Path:
+    """The JSON results file (--json p, else `default` in the --out
+    folder), its folder made; a folder in its place is bad input."""
+    if not p:
+        return Path(default)
+    q = Path(p).resolve()
+    out_folder(q.parent, "--json", p)
+    if q.is_dir():
+        raise BadInput(f"--json {p}: {q} is a folder, not a file")
+    return q
+
+
 def tap_file(p) -> Path:
     """The --tap file: an existing .mag (its height is checked against each
     source's row when the source is read)."""
@@ -339,26 +398,23 @@ def main(argv=None):
         try:
             srcs = user_files(a.cells)
             tap = tap_file(a.tap) if a.tap else None
+            out = out_folder(a.out)
+            jpath = results_file(a.json, out / "retarget.json")
         except BadInput as e:
             return _fail(e)
-        out = Path(a.out).resolve()
         kw = dict(rules_path=a.rules, src_row=a.from_row, dst_row=a.to_row, prefix=a.prefix, verify=False,
                   tap=tap and str(tap))
         t0 = time.time()
         outs = _pool(a.j, print, len(srcs), quiet=True)([(str(s), str(out), kw) for s in srcs])
         res = [r for k, r in outs if k == "ok"]
         errs = [(k, m) for k, m in outs if k != "ok"]
-        try:
-            res = verify_all(res, a.rules, out / "verify", a.j)
-        except Crash as e:
-            errs.append(("crash", str(e)))
-        except BadInput as e:
-            errs.append(("error", str(e)))
+        res, faults = verify_all(res, a.rules, out / "verify", a.j)
+        errs += faults
         for i, r in enumerate(res, 1):
             _log(print, i, len(res), ("ok", r))
         wall = time.time() - t0
         print(summary(res, wall))
-        to_json(res, wall, Path(a.json).resolve() if a.json else out / "retarget.json")
+        to_json(res, wall, jpath)
         for k, m in errs:
             print(f"{'error' if k == 'error' else 'INTERNAL ERROR'}: {m}", file=sys.stderr)
         return exit_status(res, errs)
@@ -372,17 +428,20 @@ def main(argv=None):
         return _fail(f"{src}: no such folder (build the library first: make hd272)")
     if not any((src / f"{C.full_name(c)}.mag").exists() for c in cells):
         return _fail(f"{src}: none of the selected cells' .mag files are there")
-    out = Path(a.out or ROOT / "build" / a.to_row / "mag").resolve()
     try:
-        res, wall = run(cells, src, out, a.rules, a.from_row or "hd272", a.to_row, a.j)
+        out = out_folder(a.out or ROOT / "build" / a.to_row / "mag")
+        jpath = results_file(a.json, out.parent / "retarget.json")
+        res, wall, faults = run(cells, src, out, a.rules, a.from_row or "hd272", a.to_row, a.j)
     except (RetargetError, MagError, rules_mod.RuleError, VerifyError, TapError, BadInput) as e:
         return _fail(e)
     except Crash as e:
         print(f"INTERNAL ERROR: {e}", file=sys.stderr)
         return BAD_INPUT
     print(summary(res, wall))
-    to_json(res, wall, Path(a.json).resolve() if a.json else out.parent / "retarget.json")
-    return exit_status(res)
+    to_json(res, wall, jpath)
+    for k, m in faults:
+        print(f"{'error' if k == 'error' else 'INTERNAL ERROR'}: {m}", file=sys.stderr)
+    return exit_status(res, faults)
 
 
 if __name__ == "__main__":

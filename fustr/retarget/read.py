@@ -94,25 +94,25 @@ def read(path, known_types, types=None) -> CellGeom:
                          f"markers) not read")
     bb = m.prop("FIXED_BBOX")
     if not bb:
-        raise Refused(f"{path}: no FIXED_BBOX property: the cell boundary (set it in Magic with "
-                      f"'property FIXED_BBOX {{0 0 W H}}')")
+        raise Refused(f"{path}:{properties_line(path)}: no FIXED_BBOX property: the cell boundary (set it in "
+                      f"Magic with 'property FIXED_BBOX {{0 0 W H}}')")
+    at = prop_where(path, "FIXED_BBOX")
     try:
         x0, y0, x1, y1 = (int(v) for v in bb.split())
     except ValueError:
-        raise magio.MagError(f"{path}: FIXED_BBOX '{bb}' needs four integers")
+        raise magio.MagError(f"{at}: FIXED_BBOX '{bb}' needs four integers")
     if (x0, y0) != (0, 0):
-        raise Refused(f"{path}: FIXED_BBOX must start at 0 0 (is {x0} {y0})")
+        raise Refused(f"{at}: FIXED_BBOX must start at 0 0 (is {x0} {y0})")
     rects = _flat_rects(m, types, 0, notes, {Path(path).stem}) if m.uses else m.rects
     known = set(known_types)
     nonmask = {}
     for t, rs in rects.items():
         if rs and t not in known:
-            line = _section_line(path, t, types)
             if not types.is_mask(t):
                 nonmask[t] = rs
                 continue
-            raise Refused(f"{path}:{line}: type '{t}' has no rules in the rule table (a mask layer the "
-                          f"retargeter does not handle)")
+            raise Refused(f"{_type_where(path, t, types)}: type '{t}' has no rules in the rule table (a mask "
+                          f"layer the retargeter does not handle)")
     shapes = [Shape(t, list(r)) for t, rs in rects.items() if t not in nonmask for r in rs]
     for i, sh in enumerate(shapes):
         sh.id = i
@@ -126,9 +126,9 @@ def read(path, known_types, types=None) -> CellGeom:
             try:
                 vals = [int(a) for a in v.split()]
             except ValueError:
-                raise magio.MagError(f"{path}: property {k}: non-integer coordinate")
+                raise magio.MagError(f"{prop_where(path, k)}: property {k}: non-integer coordinate")
             if len(vals) % 4:
-                raise magio.MagError(f"{path}: {k} needs groups of 4 coordinates")
+                raise magio.MagError(f"{prop_where(path, k)}: {k} needs groups of 4 coordinates")
             hints[k[len("MASKHINTS_"):]] = [vals[i:i + 4] for i in range(0, len(vals), 4)]
         elif k in DROP_PROPS:
             notes.append(f"property {k} not written (it describes the source's own GDS or outline)")
@@ -164,6 +164,55 @@ def _tech_of(path):
         if t[:1] == ["<<"]:
             break
     raise magio.MagError(f"{path}: no 'tech' line (the Magic technology of the cell)")
+
+
+def prop_line(path, key) -> int:
+    """The line of property `key` (`string KEY ...`) in a .mag (0: none, or
+    no such file)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        return 0
+    for n, ln in enumerate(lines, 1):
+        t = ln.split()
+        if t[:2] == ["string", key]:
+            return n
+    return 0
+
+
+def prop_where(path, key) -> str:
+    """'file:line' of property `key` in a .mag ('file' when it has none)."""
+    n = prop_line(path, key)
+    return f"{path}:{n}" if n else str(path)
+
+
+def properties_line(path) -> int:
+    """Where a property of the cell belongs: the line of its `<< properties >>`
+    section, else of `<< end >>`, else the last line."""
+    lines = Path(path).read_text().splitlines()
+    for want in ("properties", "end"):
+        for n, ln in enumerate(lines, 1):
+            if ln.split() == ["<<", want, ">>"]:
+                return n
+    return len(lines)
+
+
+def _type_where(path, t, types, seen=None) -> str:
+    """file:line of the paint section of type t: in the cell itself, else in
+    the subcell (beside it, through its `use` lines) that draws it."""
+    line = _section_line(path, t, types)
+    if line:
+        return f"{path}:{line}"
+    seen = (seen or set()) | {Path(path).stem}
+    for ln in Path(path).read_text().splitlines():
+        w = ln.split()
+        if w[:1] == ["use"] and len(w) > 1 and w[1] not in seen:
+            sub = Path(path).parent / f"{w[1]}.mag"
+            if sub.exists():
+                got = _type_where(sub, t, types, seen)
+                if got != str(sub):
+                    return got
+    return str(path)
 
 
 def _section_line(path, t, types):
