@@ -360,6 +360,14 @@ def test_make_hd238_fails_on_one_fault_and_passes_clean(monkeypatch, tmp_path, c
     bad = flow.run_retarget(list(C238), rep, tmp_path / "b", 1, **kw)
     assert bad == ["dom_or4_1 (clock goal)"] and "Failing: dom_or4_1 (clock goal)." in rep.read_text()
     d["clock_bad"] = []
+    d["hv"] = dict(d["hv"], inv_1=HIT)                       # the stage's own hvtp.4 check
+    assert flow.run_retarget(list(C238), rep, tmp_path / "b", 1, **kw) == ["inv_1 (hvtp.4 1)"]
+    assert "SIGN-OFF FAILS" in rep.read_text()
+    d["hv"] = dict(d["hv"], inv_1=[])
+    d["faults"] = [("crash", "x.mag: internal error RuntimeError('boom')")]
+    bad = flow.run_retarget(list(C238), rep, tmp_path / "b", 1, **kw)
+    assert bad == ["retargeter fault: x.mag: internal error RuntimeError('boom')"]
+    d["faults"] = []
     d["res"] = _swap(d["res"], "inv_1", _r238("inv_1", "refused", "no source layout fustr_hd__inv_1.mag"))
     bad = flow.run_retarget(list(C238), rep, tmp_path / "b", 1, **kw)
     assert len(bad) == 1 and bad[0].startswith("inv_1 (refused: no source layout")
@@ -656,6 +664,20 @@ def test_a_missing_library_source_is_refused_never_dropped(monkeypatch, tmp_path
     assert cli.main(["--library", "inv_1", "--src", str(src), "--out", str(tmp_path / "q" / "mag"),
                      "-j", "1"]) == cli.ALL_FITTED
     capsys.readouterr()
+
+
+def test_library_mode_a_crash_in_verification_exits_2(monkeypatch, tmp_path, capsys):
+    """--library: a crash in one cell's verification fails that cell and
+    the command exits 2 (a fault of the retargeter); none: 0."""
+    src = _library_src(tmp_path, ["inv_1", "buf_2"])
+    _fake_verification(monkeypatch)
+    args = ["--library", "inv_1", "buf_2", "--src", str(src), "-j", "1"]
+    assert cli.main(args + ["--out", str(tmp_path / "a" / "mag")]) == cli.ALL_FITTED
+    _fake_verification(monkeypatch, crash=("fustr_hs__buf_2",))
+    assert cli.main(args + ["--out", str(tmp_path / "b" / "mag")]) == cli.BAD_INPUT
+    assert "INTERNAL ERROR" in capsys.readouterr().err
+    got = {c["cell"]: c["outcome"] for c in json.loads((tmp_path / "b" / "retarget.json").read_text())["cells"]}
+    assert got == {"inv_1": "fitted", "buf_2": "failed"}
 
 
 def test_missing_source_result():
