@@ -8,7 +8,10 @@ with sky130_fd_sc_hd), KLayout deck, kit XOR -> reports/hd272_signoff.md.
 hd238 (retargeted): draw the hd272 sources, retarget (fustr.retarget), the
 same sign-off on every fitted cell and an abutment array of the row,
 retarget timing and scaling -> reports/hd238_retarget.md.  A cell that
-does not fit is a result (reported with its chain), not a failure.
+does not fit is a result (reported with its chain, a row of the unmet
+list), not a failure; a cell refused (e.g. its source not drawn), failed by
+the retargeter's own verification or left unverified fails the stage, as
+does a fault of the retargeter's verification.
 
 Each row's verdict and the exit status are composed by pure functions of the
 stages' results, which the stage calls and the tests call too:

@@ -463,6 +463,19 @@ def test_run_deck_reads_its_exit_status_and_report(monkeypatch, tmp_path):
         kdrc.run_deck("w.gds", "TOP", rep, 1, str(tmp_path / "log"))
 
 
+def test_a_marker_whose_place_cannot_be_read_fails_the_run():
+    """A marker in the wrapper whose value is not a shape the attribution
+    can read (an unparsed line) goes to no unit: counted against the run,
+    which fails; the same marker in its named cell counts there."""
+    u = kdrc.Unit("a.gds", "tapwrap_inv_1", "tapwrap_inv_1", wcell="tapwrap_inv_1")
+    u.box = kdb.DBox(0, -10, 20, 12.72)
+    counts = kdrc.attribute([u], [("m1.2", kdrc.WRAPPER, ["garbled: no coordinates"])])
+    assert counts == {"tapwrap_inv_1": {}, kdrc.UNPLACED: {"m1.2": 1}}
+    base = _hd272()["kres"].counts
+    ok, why = _v272(kres=_K(dict(base, **counts)))
+    assert not ok and why[0].startswith("KLayout markers in no checked cell: 1")
+
+
 def test_kdrc_exit_status():
     assert kdrc.exit_status(kdrc.Result(counts={"a": {}, "b": {}})) == 0
     assert kdrc.exit_status(kdrc.Result(counts={"a": {}, "b": {"m1.2": 1}})) == 1

@@ -39,8 +39,11 @@ Your own cells (any .mag drawn in Magic, or a folder of them):
   unchanged, unfit or refused (the table and DIR/retarget.json are still
   written); 2 on bad input (a malformed .mag, an unknown type, a bad rule
   table, a missing file, an empty selection, a bad option, a --tap whose
-  height is not the source's row's) or a fault of the retargeter (the file
-  is named).
+  height is not the source's row's or that does not fit the target row, an
+  --out or --json folder that is a file, lies under one or cannot be made)
+  or a fault of the retargeter (the file is named).  A cell whose
+  verification crashed is failed (DIR/failed/, the reason named) and the
+  status is 2.  Refusals name file:line.
 
 Our library (cell names of fustr.circuits; needs the checkout's build/hd272):
 

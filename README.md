@@ -324,8 +324,14 @@ than its source is flagged `wider` in its row and counted in the summary line
 Exit status: **0** when every cell is fitted; **1** when any cell is failed, unchanged, unfit or
 refused (the table and `DIR/retarget.json` are still written); **2** on bad input (a malformed .mag,
 a type the technology does not know, a missing file or empty selection, a missing, non-numeric or
-negative rule value, a bad option, a `--tap` cell whose height is not the source's row's) or a fault
-of the retargeter, with file, line and rule named and no traceback.
+negative rule value, a bad option, a `--tap` cell whose height is not the source's row's or that
+does not fit the target row, an `--out` or `--json` folder that is a file, lies under one or cannot
+be made) or a fault of the retargeter, with file, line and rule named and no traceback for bad
+input (a fault prints the retargeter's own traceback after INTERNAL ERROR, for a bug report). A
+cell whose verification crashed or was stopped by bad input is `failed` (moved to `DIR/failed/`,
+the reason named) and the status is 2. Every refusal names the file and the line (a missing
+`FIXED_BBOX`: the line of the `<< properties >>` section; a height that is no row's: the
+`FIXED_BBOX` line; a type without rules drawn in a subcell: the subcell's file and line).
 A Makefile can use it as is:
 
 ```
