@@ -746,6 +746,19 @@ def test_out_folder_checks(monkeypatch, tmp_path, capsys):
     assert "cannot make the folder" in capsys.readouterr().err
 
 
+def test_the_fustr_command_passes_the_retargeters_status_on(tmp_path, capsys):
+    """`fustr retarget ...` (fustr.cli, the installed command): the
+    retargeter's own status (2 for --out under a file); an unknown or
+    missing command is 2, --help 0."""
+    from fustr import cli as fustr_cli
+    (tmp_path / "F").write_text("x")
+    assert fustr_cli.main(["retarget", str(HD_INV), "--out", str(tmp_path / "F" / "o")]) == 2
+    assert "is a file, not a folder" in capsys.readouterr().err
+    assert fustr_cli.main(["nosuch"]) == 2 and "unknown command 'nosuch'" in capsys.readouterr().err
+    assert fustr_cli.main([]) == 2
+    assert fustr_cli.main(["--help"]) == 0 and "retarget" in capsys.readouterr().out
+
+
 def test_library_out_under_a_file_is_bad_input(tmp_path, capsys):
     src = _library_src(tmp_path, ["inv_1"])
     (tmp_path / "F").write_text("x")
