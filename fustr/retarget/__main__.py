@@ -158,8 +158,8 @@ def verify_all(done, rules_path, work, jobs, log=print):
             by[id(r)] = m
         else:
             faults.append((k, m))
-            by[id(r)] = not_verified(r, f"verification {'crashed' if k == 'crash' else 'refused'}: "
-                                        f"{m.splitlines()[0]}")
+            why = "crashed" if k == "crash" else "stopped by bad input"
+            by[id(r)] = not_verified(r, f"verification {why}: {m.splitlines()[0]}")
     try:
         deck_results(verified, work / "_deck", jobs)
     except Exception as e:          # a fault: every result it was to judge failed, the fault reported
