@@ -14,7 +14,7 @@ def kit():
     return kitxor.Kit()
 
 
-def _kit_copy(path, name="fustr_hd__copy", shift_poly=False, prboundary=False):
+def _kit_copy(path, name="fustr_hd__copy", shift_poly=False, prboundary=False, shift=None):
     src = kdb.Layout()
     src.read(kitxor.KIT_GDS)
     ly = kdb.Layout()
@@ -31,6 +31,10 @@ def _kit_copy(path, name="fustr_hd__copy", shift_poly=False, prboundary=False):
         poly = dst.shapes(ly.layer(66, 20))
         shp = next(iter(poly.each()))
         shp.transform(kdb.Trans(0, 10))          # one poly shape moved up 10 nm
+    if shift is not None:                        # one shape of one layer one grid step (5 nm) right
+        shapes = dst.shapes(ly.layer(*kitxor.LAYERS[shift]))
+        shp = next(iter(shapes.each()))
+        shp.transform(kdb.Trans(int(round(0.005 / ly.dbu)), 0))
     if prboundary:
         dst.shapes(ly.layer(235, 4)).insert(kdb.DBox(0, 0, 1.38, 2.72))
     ly.write(str(path))
@@ -45,6 +49,16 @@ def test_kitxor_flags_copy_and_not_modified(tmp_path, kit):
     assert res["fustr_hd__copy"].compared > 1
     assert res["fustr_hd__moved"].equal_to == []
     assert res["fustr_hd__moved"].compared == res["fustr_hd__copy"].compared
+
+
+@pytest.mark.parametrize("layer", list(kitxor.LAYERS))
+def test_kitxor_one_layer_one_grid_step_off_is_no_copy(tmp_path, kit, layer):
+    """The kit's inv_1 with one shape of one layer (each of diff, poly, met1
+    in turn) moved one grid step (0.005 um), every other layer as the kit
+    draws it: compared with the same kit cells, equal to none."""
+    p = _kit_copy(tmp_path / "one.gds", name="fustr_hd__one", shift=layer)
+    (r,) = kitxor.check([p], kit=kit, log=lambda m: None)
+    assert r.compared > 1 and r.equal_to == []
 
 
 def test_kitxor_width_with_prboundary_still_finds_copy(tmp_path, kit):
