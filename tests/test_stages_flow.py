@@ -415,6 +415,20 @@ def test_deck_one_rule_of_many_with_one_marker(tmp_path):
     assert [(r, c) for r, c, _ in got] == [("m1.2", "tapwrap_inv_1")]
 
 
+def test_deck_recorded_one_step_under_m1_2_fails_the_cell_clean_passes():
+    """Recorded reports of the real deck: met1 0.005 um under m1.2 gives one
+    marker in one rule of every rule checked, and fails its cell in make
+    hd272's verdict; the clean report passes it."""
+    u = kdrc.Unit("a.gds", "tapwrap_inv_1", "tapwrap_inv_1", wcell="tapwrap_inv_1")
+    u.box = kdb.DBox(-10, -10, 12, 11)
+    base = _hd272()["kres"].counts
+    for lyrdb, want in ((CLEAN_LYRDB, (True, [])), (FIX / "kdrc" / "m1_one_step.lyrdb",
+                                                     (False, ["inv_1 (KLayout 1)"]))):
+        items = kdrc.read_report(0, str(lyrdb), "w.gds:TOP", "log")
+        counts = kdrc.attribute([u], items)
+        assert _v272(kres=_K(dict(base, **counts))) == want
+
+
 @pytest.mark.parametrize("rc", [1, 2, -9])
 def test_deck_non_zero_exit_fails(tmp_path, rc):
     with pytest.raises(RuntimeError, match=rf"rc={rc}"):
