@@ -48,3 +48,34 @@ def test_bench_measures_a_known_clk_capacitance(tmp_path, cap_ff, need):
     assert f["c_fall"] == pytest.approx(c, rel=1e-3)
     assert f["e_cycle"] == pytest.approx(c * clock.VDD ** 2, rel=1e-3)
     assert abs(f["e_dd"]) < 1e-18
+
+
+def _fake_ngspice(tmp_path, monkeypatch, body):
+    b = tmp_path / "bin"
+    b.mkdir(exist_ok=True)
+    f = b / "ngspice"
+    f.write_text("#!/bin/sh\n" + body)
+    f.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{b}:{__import__('os').environ['PATH']}")
+
+
+GOOD = "echo RESULT q_rise -1e-15; echo RESULT q_fall 1e-15; echo RESULT e_clk 1e-15; echo RESULT e_dd 1e-15\n"
+
+
+@pytest.mark.parametrize("body, word", [
+    (GOOD + "exit 1\n", "ngspice exited 1"),
+    ("echo 'Error: unknown subckt: x1'\n" + GOOD + "exit 0\n", "reported errors"),
+    ("echo RESULT q_rise -1e-15\nexit 0\n", "gave no q_fall"),
+], ids=["exit-status", "error-line", "missing-result"])
+def test_clock_bench_run_that_failed_is_an_error(tmp_path, monkeypatch, body, word):
+    """The clock bench's ngspice run (stood in on PATH): a non-zero exit, an
+    error line or a missing result is a ClockError, even where results came back."""
+    _fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(clock.ClockError, match=word):
+        clock.simulate("* deck\n", tmp_path / "w", "t")
+
+
+def test_clock_bench_run_that_worked_is_read(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, GOOD + "exit 0\n")
+    assert clock.simulate("* deck\n", tmp_path / "w", "t") == {
+        "q_rise": -1e-15, "q_fall": 1e-15, "e_clk": 1e-15, "e_dd": 1e-15}

@@ -164,6 +164,11 @@ def simulate(deck_text: str, wd: Path, tag: str, timeout=600) -> dict:
     p = subprocess.run(["ngspice", "-b", str(f)], cwd=wd, capture_output=True, text=True, timeout=timeout)
     out = p.stdout + p.stderr
     (wd / f"{tag}.log").write_text(out)
+    if p.returncode != 0:
+        raise ClockError(f"{f}: ngspice exited {p.returncode}\n{out[-1500:]}")
+    errs = [ln.strip() for ln in out.splitlines() if re.match(r"\s*error\b", ln, re.I)]
+    if errs:
+        raise ClockError(f"{f}: ngspice reported errors: {'; '.join(errs[:3])}")
     res = {}
     for m in re.finditer(r"^RESULT (\w+) (\S+)", out, re.M):
         try:
