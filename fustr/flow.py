@@ -415,7 +415,7 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
     fitted = [r.cell for r in res if r.fitted]
     t = time.time()
     sc_cell = scaling_cell if scaling_cell in fitted else (fitted[0] if fitted else None)
-    sc = scaling.run(sc_cell, scaling_k, build) if sc_cell else []
+    sc = scaling.run(sc_cell, scaling_k, build, src_build=src_build) if sc_cell else []
     times["retarget scaling (synthetic)"] = stage("scaling", t)
     so, arr, kres = [], {}, None
     if fitted and "tap" in fitted:

@@ -863,3 +863,25 @@ def test_refusals_name_file_and_line_on_the_command_line(tmp_path):
     assert f"{nobb.resolve()}:{_line(nobb, '<< properties >>')}: no FIXED_BBOX property" in so
     assert f"{tall.resolve()}:{_line(tall, 'FIXED_BBOX')}: height 2.715 um" in so
     assert "Traceback" not in so + err
+
+
+# ---- the kit corpus: a crash of the deck over a chunk (fustr.retarget.corpus.deck_chunk) ----
+
+def test_corpus_deck_crash_over_a_chunk_fails_each_of_its_cells(tmp_path, monkeypatch):
+    """The KLayout deck crashing over a chunk gives every cell of the chunk a
+    crash (the corpus gate fails each, exit 1 through gate), never a traceback
+    that ends the run, never a pass; cells already crashed stay as they were."""
+    import fustr.retarget as R
+    from fustr.retarget import corpus
+
+    def crash(*a, **k):
+        raise RuntimeError("klayout: segmentation fault")
+    monkeypatch.setattr(R, "deck_results", crash)
+    part = [{"cell": "a", "seconds": 1.0}, {"cell": "b", "seconds": 1.0}, {"cell": "c", "error": "bad input"}]
+    msgs = []
+    corpus.deck_chunk(part, tmp_path, 1, "1/1", msgs.append)
+    assert "CRASH" in msgs[0]
+    assert all("klayout: segmentation fault" in r["crash"] for r in part[:2]), part
+    assert "crash" not in part[2]
+    bad = corpus.gate(part)
+    assert sorted(c for c, _ in bad) == ["a", "b", "c"], bad

@@ -131,7 +131,13 @@ def deck_chunk(part, work: Path, threads, label="", log=print):
     t0 = time.time()
     extra = {k: rec["src_deck_gds"] for k, rec in enumerate(part) if rec.get("src_deck_gds")}
     results = [rec[row] for rec in part for row in ROWS if rec.get(row) is not None]
-    got = deck_results(results, work, threads, extra=extra)
+    try:
+        got = deck_results(results, work, threads, extra=extra)
+    except Exception as e:          # the deck crashed: every cell it was judging has no verdict, a crash
+        for rec in part:
+            rec["crash"] = f"KLayout deck over chunk {label} ({work}): {e!r}\n{traceback.format_exc()}"
+        log(f"[corpus deck {label}] CRASH of the deck run over {len(part)} cells: {e!r}")
+        return
     for k, d in got.items():
         part[k]["src_deck"] = d
         part[k]["src_deck_n"] = sum(sum(c.values()) for c in d.values())

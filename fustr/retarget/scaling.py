@@ -38,9 +38,13 @@ def tile(src: Path, k: int, out: Path) -> Path:
     return p
 
 
-def run(cell="inv_4", ks=(1, 10, 100), build=None, log=print):
+def run(cell="inv_4", ks=(1, 10, 100), build=None, log=print, src_build=None):
+    """Retarget `cell` of the source build (src_build, default build/hd272)
+    tiled k times, for each k; the timing of the retargeting alone."""
     build = Path(build or ROOT / "build" / "hd238")
-    src = ROOT / "build" / "hd272" / "mag" / f"fustr_hd__{cell}.mag"
+    src = Path(src_build or ROOT / "build" / "hd272") / "mag" / f"fustr_hd__{cell}.mag"
+    if not src.exists():
+        raise FileNotFoundError(f"{src}: no source layout for the scaling run")
     rows = []
     for k in ks:
         p = tile(src, k, build / "scaling" / "src")
