@@ -1,8 +1,28 @@
 """Build and sign off a row of the library: make the .mag (hd272: drawn by
-the generators; another row: retargeted from the hd272 .mag by
-fustr.retarget), write GDS, Magic full DRC (cell between two taps of the
-same row, flattened), extraction, netgen LVS against the xschem netlist
-(the same netlist for every row).
+the generators, its ports numbered in the schematic's .subckt order;
+another row: retargeted from the hd272 .mag by fustr.retarget), write GDS,
+Magic full DRC (cell between two taps of the same row, flattened),
+extraction, LVS against the xschem netlist (the same netlist for every row).
+
+Cell LVS (`lvs`) passes only with all of: netgen's unique match with the
+kit setup (sky130A_setup.tcl: W and L within its 1 % tolerance), every
+device's W and L equal to the nm (`wl_verdict`), and the extracted
+.subckt's port ORDER equal to the schematic's (`port_order_verdict`):
+netgen matches pins by name, so a layout whose ports are in another order
+passes netgen while every positional instance of it (a SPICE deck, an
+extracted parent) is wired wrong.  Device-free cells, which netgen does not
+compare, are compared by port set and order.
+
+The port order is compared with the schematic's here, on every cell LVS.
+The views are compared by tests, not in this stage (`view_port_faults`,
+tests/test_live_damage.py): the Verilog model's port list (the kit's Verilog
+convention: outputs, then inputs, each in schematic order, then VPWR VGND
+VPB VNB) and the Liberty pin groups (pg_pin VPWR VGND VPB VNB, then the
+signal pins in schematic order), both on the committed views; the LEF PIN
+order (Magic writes it in port-number order, i.e. the schematic's) on the
+committed LEF.  LEF and Liberty readers match pins by name, so their order
+is checked for consistency only; Verilog order matters to positional
+instances.
 `python3 -m fustr.signoff [--row hd238] [cells...]`"""
 from __future__ import annotations
 
@@ -54,9 +74,40 @@ def draw(cell: str, build: Path) -> Path:
     if not mag.exists():
         raise LayoutError(f"{cell}: Magic did not write {mag}\n{out[-1500:]}")
     fix_maskhints(c, mag)
+    from . import schematic
+    order_ports(mag, schematic.ports(cell))
     # GDS from the saved .mag, as every later user of the cell reads it
     magic.run(f"load {c.name}\ngds write {d['gds'] / c.name}.gds", d["mag"], f"gds_{cell}")
     return mag
+
+
+def order_ports(mag: Path, order) -> None:
+    """Number the ports of a saved .mag 1..n in `order` (the schematic's .subckt
+    order; every label of a net gets its number).  Magic's ext2spice and
+    `lef write` list ports by that number, so the extracted .subckt line and
+    the LEF follow the schematic (the kit's own .mag number their ports in
+    the order of the kit's spice .subckt lines)."""
+    order = list(order)
+    lines = mag.read_text().splitlines()
+    seen = set()
+    for i, ln in enumerate(lines):
+        if not ln.startswith("port ") or i == 0:
+            continue
+        lab = lines[i - 1].split()
+        if not lab or lab[0] not in ("flabel", "rlabel"):
+            raise LayoutError(f"{mag}:{i + 1}: port line without a label")
+        name = lab[-1]
+        if name not in order:
+            raise LayoutError(f"{mag}:{i + 1}: port {name} is not a pin of the schematic "
+                              f"({' '.join(order)})")
+        t = ln.split()
+        t[1] = str(order.index(name) + 1)
+        lines[i] = " ".join(t)
+        seen.add(name)
+    missing = [p for p in order if p not in seen]
+    if missing:
+        raise LayoutError(f"{mag}: no port label for {', '.join(missing)}")
+    mag.write_text("\n".join(lines) + "\n")
 
 
 def gds_write(cell: str, build: Path, row: str) -> Path:
@@ -133,22 +184,70 @@ def schematic_netlist(cell: str, build: Path) -> Path:
     return p
 
 
-def subckt_ports(path: Path, name: str):
-    for ln in path.read_text().splitlines():
-        if ln.startswith(f".subckt {name} ") or ln.strip() == f".subckt {name}":
-            return sorted(ln.split()[2:])
+def subckt_port_order(path: Path, name: str) -> list[str]:
+    """The ports of .subckt name in their order (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    for ln in text.splitlines():
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
+            return [x for x in t[2:] if "=" not in x]
     raise RuntimeError(f"{path}: no .subckt {name}")
 
 
+def subckt_ports(path: Path, name: str):
+    return sorted(subckt_port_order(path, name))
+
+
+def port_order_verdict(layout_ports, reference_ports):
+    """(ok, reason): the layout's .subckt ports in the reference's order (SPICE
+    instances are positional; netgen matches pins by name and does not see it)."""
+    pl, pr = list(layout_ports), list(reference_ports)
+    if pl == pr:
+        return True, "port order equal"
+    return False, f"port order differs: layout {' '.join(pl)} schematic {' '.join(pr)}"
+
+
 def lvs(cell: str, lay: Path, sch: Path, wd: Path, row: str = SOURCE_ROW):
-    """Layout (row's cell name) against the xschem netlist (fustr_hd__ name)."""
+    """Layout (row's cell name) against the xschem netlist (fustr_hd__ name):
+    netgen + W/L (or, device-free, the port sets), and the port order."""
     name = full_name(cell, row)
     sname = C.full_name(cell)
+    order = port_order_verdict(subckt_port_order(lay, name), subckt_port_order(sch, sname))
     if not C.CELLS[cell]["devices"]:
         # netgen does not compare device-free cells: compare the port sets
         # (a short between supplies merges two ports and fails here)
-        return ports_verdict(subckt_ports(lay, name), subckt_ports(sch, sname))
-    return netgen_lvs(lay, name, sch, sname, wd, timeout=600)
+        ok, why = ports_verdict(subckt_ports(lay, name), subckt_ports(sch, sname))
+    else:
+        ok, why = netgen_lvs(lay, name, sch, sname, wd, timeout=600)
+    return lvs_and_order((ok, why), order)
+
+
+def lvs_and_order(lvs_res, order_res):
+    """(ok, reason) of a cell LVS: the netlist comparison and the port order
+    must both pass; every failing part is named."""
+    (ok, why), (ook, owhy) = lvs_res, order_res
+    if ok and ook:
+        return True, why
+    return False, "; ".join(w for good, w in ((ok, why), (ook, owhy)) if not good)
+
+
+def view_port_faults(cell: str, sch_ports, verilog_ports=None, liberty_pins=None, lef_pins=None):
+    """Port-order faults of a cell's views against its schematic's .subckt
+    order (None: that view not given).  Verilog (the kit's convention):
+    outputs, then inputs, each in schematic order, then VPWR VGND VPB VNB.
+    Liberty: the pg_pin groups VPWR VGND VPB VNB (those the cell has), then the
+    signal pins in schematic order.  LEF: the schematic order (Magic writes
+    PINs by port number, see order_ports)."""
+    sch = list(sch_ports)
+    supply = set(C.CELLS[cell]["supply"])
+    sig = [p for p in sch if p not in supply]
+    pg = [p for p in ("VPWR", "VGND", "VPB", "VNB") if p in supply]
+    outs = [p for p in sig if C.pin_direction(cell, p) == "output"]
+    want = {"Verilog": outs + [p for p in sig if p not in outs] + pg,
+            "Liberty": pg + sig, "LEF": sch}
+    got = {"Verilog": verilog_ports, "Liberty": liberty_pins, "LEF": lef_pins}
+    return [f"{cell}: {v} port order {' '.join(got[v])}, expected {' '.join(want[v])}"
+            for v in ("Verilog", "Liberty", "LEF") if got[v] is not None and list(got[v]) != want[v]]
 
 
 def ports_verdict(layout_ports, reference_ports):
@@ -157,6 +256,25 @@ def ports_verdict(layout_ports, reference_ports):
     pl, pr = sorted(layout_ports), sorted(reference_ports)
     return (pl == pr), ("ports match (no devices)" if pl == pr
                         else f"ports differ: layout {pl} reference {pr}")
+
+
+def cell_result(cell: str, run) -> dict:
+    """The sign-off result of one cell: run() (its signoff_cell), or, if that
+    raised, a failing record naming the error: a crashed cell is counted as
+    a failure (`failing`), never dropped or taken for clean."""
+    try:
+        return run()
+    except Exception as e:                       # report, do not drop
+        first = (str(e).strip().splitlines() or [""])[0]
+        return {"cell": cell, "error": f"{type(e).__name__}: {first}".rstrip(": "),
+                "drc": None, "lvs_ok": False, "lvs": "error"}
+
+
+def exit_status(results, cells=None) -> int:
+    """1 if any cell failed (`failing`), crashed, or, of `cells` asked for, has no result."""
+    got = {r.get("cell") for r in results}
+    lost = [c for c in (cells or []) if c not in got]
+    return 1 if failing(results) or lost else 0
 
 
 def failing(results) -> dict:
@@ -334,11 +452,7 @@ def main(argv=None):
         fut = {ex.submit(signoff_cell, c, str(build), row): c for c in cells}
         for i, f in enumerate(as_completed(fut), 1):
             c = fut[f]
-            try:
-                r = f.result()
-            except Exception as e:  # report, do not drop
-                r = {"cell": c, "error": str(e).splitlines()[0], "drc": None, "lvs_ok": False,
-                     "lvs": "error"}
+            r = cell_result(c, f.result)
             results.append(r)
             print(f"[{i}/{n}] {'' if row == SOURCE_ROW else row + ' '}{c}: DRC {r.get('drc')} LVS {r.get('lvs')}"
                   + (f"  ERROR {r['error']}" if 'error' in r else ""), flush=True)
@@ -348,10 +462,9 @@ def main(argv=None):
 
 if __name__ == "__main__":
     rs = main()
-    bad = failing(rs)
     print(f"{'cell':16} {'sites':>5} {'DRC':>4} LVS")
     for r in rs:
         print(f"{r['cell']:16} {r.get('sites', '-'):>5} {str(r.get('drc')):>4} {r.get('lvs')}")
         for k, why in r.get("drc_why", [])[:6]:
             print(f"      {k} x {why}")
-    sys.exit(1 if bad else 0)
+    sys.exit(exit_status(rs))

@@ -1,35 +1,27 @@
-"""Damaged copies of real cells must fail the checks (issue 2, check 5).
-
-The copies are made by fustr.damage in a pytest tmp folder from the .mag
-files that `make` built under build/hd272 (built here if missing)."""
-import subprocess
-import sys
-from pathlib import Path
-
+"""Damaged copies of real cells must fail the checks (issue 2, check 5): a
+contact removed, a track cut.  Tool runs (Magic, netgen): the cells of
+`make hd272` (build/hd272, built here if missing) are copied into a pytest tmp
+folder and damaged there by tests/damage.py (test machinery, not part of the
+package).  The damage one grid step past each limit (spacing, LEF pin, W, L,
+port order, swapped inputs) is in tests/test_live_damage.py."""
 import pytest
 
-from fustr import damage, layouts
-from fustr.layout import ROOT
+import damage
 
-BUILD = ROOT / "build" / "hd272"
-CELLS = ["tap", "inv_1", "dom_or4_1", "dcvs_and2_1"]
+CELLS = ["inv_1", "dom_or4_1"]
 
 
 @pytest.fixture(scope="module")
-def built():
-    missing = [c for c in CELLS
-               if not (BUILD / "mag" / f"fustr_hd__{c}.mag").exists()
-               or not (BUILD / "sch" / f"fustr_hd__{c}.spice").exists()]
-    if missing:
-        subprocess.run([sys.executable, "-m", "fustr.signoff", *CELLS], cwd=ROOT, check=False)
-    return BUILD
+def built(need):
+    need("magic", "netgen")
+    return damage.hd272_build(CELLS)
 
 
 def _copy(built, tmp_path):
     return damage.copy_build(built, tmp_path / "b")
 
 
-@pytest.mark.parametrize("cell", ["inv_1", "dom_or4_1"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_originals_pass(built, tmp_path, cell):
     b = _copy(built, tmp_path)
     n, why = damage.magic_drc(b, cell)
@@ -38,26 +30,10 @@ def test_originals_pass(built, tmp_path, cell):
     assert ok, msg
 
 
-def test_spacing_cut_caught_by_magic_and_klayout(built, tmp_path):
-    b = _copy(built, tmp_path)
-    what = damage.spacing_cut(b, "inv_1", "locali", 0.17, 0.14)
-    n, why = damage.magic_drc(b, "inv_1")
-    assert n > 0 and any("li.3" in w for _, w in why), (what, why)
-    counts = damage.klayout_drc(b, "inv_1")
-    assert any(r.startswith("li.3") for d in counts.values() for r in d), (what, counts)
-
-
 def test_only_contact_removed_caught_by_lvs(built, tmp_path):
     b = _copy(built, tmp_path)
     damage.remove_contact(b, "inv_1", "A", "polycont")
     ok, msg = damage.lvs(b, "inv_1")
-    assert not ok, msg
-
-
-def test_inputs_swapped_caught_by_lvs(built, tmp_path):
-    b = _copy(built, tmp_path)
-    damage.swap_pins(b, "dcvs_and2_1", "A", "B")
-    ok, msg = damage.lvs(b, "dcvs_and2_1")
     assert not ok, msg
 
 

@@ -3,12 +3,14 @@ inside its limit that passes and one just outside that fails.  No tool runs:
 netgen's output is recorded in tests/fixtures/netgen (record.sh), layouts for
 the LEF check are written here with klayout.db.  The mutation list
 tests/mutations/signoff.yaml names these tests."""
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from fustr import flow, kdrc, kitxor, magic, signoff, unmet
+from fustr.layout import ROOT, LayoutError
 from fustr.views import lef as lefmod, lefcheck
 
 NG = Path(__file__).parent / "fixtures" / "netgen"
@@ -346,3 +348,356 @@ def test_fitted_cells_wider_than_their_source_are_unmet_rows():
     got = flow.unfit_rows(rows, "hd238", flow.ROOT / "reports" / "hd238_retarget.md")
     assert [r["target"] for r in got] == ["tiehi on the hd238 row: no wider than its source"]
     assert got[0]["measured"] == "sites 3->4"
+
+
+# ---- port order: the extracted .subckt line against the schematic's (issue 28) --------
+
+def test_port_order_equal_passes_and_two_swapped_fail():
+    sch = ["A0", "A0_N", "A1", "S", "X", "VGND", "VNB", "VPB", "VPWR"]
+    assert signoff.port_order_verdict(sch, sch) == (True, "port order equal")
+    for i, j in ((0, 1), (2, 3), (5, 8)):            # adjacent, signal/select, supplies
+        lay = list(sch)
+        lay[i], lay[j] = lay[j], lay[i]
+        ok, why = signoff.port_order_verdict(lay, sch)
+        assert not ok and "port order differs" in why
+    # the same set in another order is a fault; the sets alone would pass
+    assert signoff.ports_verdict(sch[::-1], sch)[0]
+    assert not signoff.port_order_verdict(sch[::-1], sch)[0]
+
+
+def test_subckt_port_order_reads_continuation_lines(tmp_path):
+    f = tmp_path / "c.spice"
+    f.write_text("* x\n.subckt c A B\n+ Y VGND\nX0 Y A VGND VGND n w=1 l=1\n.ends\n")
+    assert signoff.subckt_port_order(f, "c") == ["A", "B", "Y", "VGND"]
+    assert signoff.subckt_ports(f, "c") == ["A", "B", "VGND", "Y"]
+    with pytest.raises(RuntimeError, match="no .subckt d"):
+        signoff.subckt_port_order(f, "d")
+
+
+@pytest.mark.parametrize("lvs_ok, order_ok, words", [
+    (True, True, []),
+    (False, True, ["pin"]),
+    (True, False, ["port order"]),
+    (False, False, ["pin", "port order"]),
+])
+def test_cell_lvs_needs_netgen_and_port_order(lvs_ok, order_ok, words):
+    ok, why = signoff.lvs_and_order((lvs_ok, "match" if lvs_ok else "pin mismatch"),
+                                    (order_ok, "port order equal" if order_ok else "port order differs"))
+    assert ok == (lvs_ok and order_ok)
+    assert all(w in why for w in words)
+    if ok:
+        assert why == "match"
+
+
+def test_cell_lvs_port_order_on_recorded_netgen(tmp_path, monkeypatch):
+    """signoff.lvs as the stage calls it, netgen replaced by its recorded
+    match (tests/fixtures/netgen/match.txt): the extracted netlist with the
+    schematic's port order passes; with two ports swapped in the .subckt line
+    only (body unchanged, which netgen passes) it fails on the port order."""
+    sch = NG / "schematic.spice"
+    order = signoff.subckt_port_order(sch, MUX)
+    lay = tmp_path / "lay.spice"
+    text = "\n".join(ln if not ln.startswith(".subckt") else f".subckt {MUX} {' '.join(order)}"
+                     for ln in (NG / "layout.spice").read_text().splitlines())
+    lay.write_text(text + "\n")
+    rec = (NG / "match.txt").read_text()
+    monkeypatch.setattr(signoff, "netgen_lvs",
+                        lambda a, an, b, bn, wd, timeout=None: signoff.lvs_result(rec, a, an, b, bn))
+    assert signoff.lvs("dcvs_mux2_1", lay, sch, tmp_path) == (True, "match")
+    swapped = text.replace(f".subckt {MUX} A0 A0_N A1", f".subckt {MUX} A1 A0_N A0")
+    assert swapped != text
+    lay.write_text(swapped + "\n")
+    ok, why = signoff.lvs("dcvs_mux2_1", lay, sch, tmp_path)
+    assert not ok and "port order differs" in why and "A1 A0_N A0" in why
+
+
+def test_device_free_cell_port_order(tmp_path):
+    sch = tmp_path / "s.spice"
+    sch.write_text(".subckt fustr_hd__fill_1 VGND VNB VPB VPWR\n.ends\n")
+    lay = tmp_path / "l.spice"
+    lay.write_text(".subckt fustr_hd__fill_1 VGND VNB VPB VPWR\n.ends\n")
+    assert signoff.lvs("fill_1", lay, sch, tmp_path)[0]
+    lay.write_text(".subckt fustr_hd__fill_1 VGND VPB VNB VPWR\n.ends\n")
+    ok, why = signoff.lvs("fill_1", lay, sch, tmp_path)
+    assert not ok and "port order" in why
+
+
+MAG = """magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 0 0 10 10
+<< labels >>
+flabel metal1 0 -48 276 48 0 FreeSans 0 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 0 496 276 592 0 FreeSans 0 0 0 0 VPWR
+port 2 nsew power bidirectional
+flabel locali 74 259 155 325 0 FreeSans 0 0 0 0 HI
+port 3 nsew signal output
+rlabel locali 74 100 155 125 0 HI
+port 3 nsew signal output
+<< end >>
+"""
+
+
+def test_order_ports_numbers_the_schematic_order(tmp_path):
+    mag = tmp_path / "c.mag"
+    mag.write_text(MAG)
+    signoff.order_ports(mag, ["HI", "VGND", "VPWR"])
+    ports = [(a.split()[-1], b.split()[1]) for a, b in zip(mag.read_text().splitlines(),
+                                                          mag.read_text().splitlines()[1:])
+             if b.startswith("port ")]
+    assert ports == [("VGND", "2"), ("VPWR", "3"), ("HI", "1"), ("HI", "1")]
+    assert "port 2 nsew ground bidirectional" in mag.read_text()
+
+
+def test_order_ports_refuses_a_stranger_and_a_missing_pin(tmp_path):
+    mag = tmp_path / "c.mag"
+    mag.write_text(MAG)
+    with pytest.raises(LayoutError, match=r"c.mag:9: port VGND is not a pin"):
+        signoff.order_ports(mag, ["HI", "VPWR"])
+    mag.write_text(MAG)
+    with pytest.raises(LayoutError, match="no port label for VNB"):
+        signoff.order_ports(mag, ["HI", "VGND", "VPWR", "VNB"])
+
+
+def test_view_port_order():
+    sch = ["A0", "A0_N", "A1", "A1_N", "S", "S_N", "CLK", "X", "X_N", "VGND", "VNB", "VPB", "VPWR"]
+    ver = ["X", "X_N", "A0", "A0_N", "A1", "A1_N", "S", "S_N", "CLK", "VPWR", "VGND", "VPB", "VNB"]
+    lib = ["VPWR", "VGND", "VPB", "VNB", "A0", "A0_N", "A1", "A1_N", "S", "S_N", "CLK", "X", "X_N"]
+    cell = "dcvs_mux2_1"
+    assert signoff.view_port_faults(cell, sch, ver, lib, sch) == []
+    assert signoff.view_port_faults(cell, sch) == []
+    for k, view in enumerate((ver, lib, sch)):
+        bad = list(view)
+        bad[2], bad[4] = bad[4], bad[2]
+        args = [ver, lib, sch]
+        args[k] = bad
+        f = signoff.view_port_faults(cell, sch, *args)
+        assert len(f) == 1 and ("Verilog", "Liberty", "LEF")[k] in f[0]
+
+
+def _verilog_ports(path):
+    text = path.read_text()
+    head = text[text.index("module "):text.index(");")]
+    head = "\n".join(ln for ln in head.splitlines() if not ln.strip().startswith("`"))
+    return [t for t in re.split(r"[\s,]+", head.split("(", 1)[1]) if t]
+
+
+def _liberty_pins(text):
+    out, cur = {}, None
+    for ln in text.splitlines():
+        m = re.match(r'\s*cell\s*\(\s*"?([\w]+)"?\s*\)', ln)
+        if m:
+            cur = out.setdefault(m.group(1), [])
+            continue
+        m = re.match(r'\s*(?:pg_pin|pin)\s*\(\s*"?([\w\[\]]+)"?\s*\)', ln)
+        if m and cur is not None:
+            cur.append(m.group(1))
+    return out
+
+
+@pytest.mark.parametrize("row, prefix", [("hd272", "fustr_hd"), ("hd238", "fustr_hs")])
+def test_committed_verilog_and_liberty_port_order(row, prefix):
+    """The committed Verilog models and Liberty (views/<row>) list every
+    cell's ports in the order view_port_faults derives from the schematic."""
+    from fustr import schematic
+    views = ROOT / "views" / row
+    libs = sorted((views / "lib").glob("*.lib"))
+    assert libs, f"{views / 'lib'}: no Liberty"
+    faults, seen = [], 0
+    for v in sorted((views / "verilog").glob(f"{prefix}__*.v")):
+        cell = v.stem.split("__", 1)[1]
+        faults += signoff.view_port_faults(cell, schematic.ports(cell), verilog_ports=_verilog_ports(v))
+        seen += 1
+    for lib in libs:
+        for name, pins in _liberty_pins(lib.read_text()).items():
+            cell = name.split("__", 1)[1]
+            faults += [f"{lib.name}: {f}" for f in
+                       signoff.view_port_faults(cell, schematic.ports(cell), liberty_pins=pins)]
+            seen += 1
+    assert seen > 3 and not faults, faults
+
+
+@pytest.mark.xfail(strict=True, reason="KNOWN MISS: lef/fustr_hd.lef and lef/fustr_hs.lef were written "
+                   "before signoff.draw numbered the ports in the schematic's order; `make hd272 hd238 "
+                   "lef` regenerates them (PIN blocks reordered, nothing else)")
+@pytest.mark.parametrize("lef_name", ["fustr_hd.lef", "fustr_hs.lef"])
+def test_committed_lef_pin_order(lef_name):
+    from fustr import schematic
+    text = (ROOT / "lef" / lef_name).read_text()
+    faults, seen = [], 0
+    for name, mac in lefcheck.parse_lef(text).items():
+        cell = name.split("__", 1)[1]
+        faults += signoff.view_port_faults(cell, schematic.ports(cell), lef_pins=list(mac.pins))
+        seen += 1
+    assert seen > 3 and not faults, faults[:3]
+
+
+# ---- a crashed cell in signoff.main ---------------------------------------------------
+
+def test_crashed_cell_counts_as_a_failure():
+    good = {"cell": "inv_1", "drc": 0, "lvs_ok": True, "lvs": "match"}
+    assert signoff.cell_result("inv_1", lambda: good) is good
+    assert signoff.exit_status([good], ["inv_1"]) == 0
+
+    def boom():
+        raise RuntimeError("Magic wrote nothing\nmore")
+    r = signoff.cell_result("dom_or4_1", boom)
+    assert r["cell"] == "dom_or4_1" and "Magic wrote nothing" in r["error"] and r["lvs_ok"] is False
+    assert "dom_or4_1" in signoff.failing([good, r])
+    assert signoff.exit_status([good, r], ["inv_1", "dom_or4_1"]) == 1
+
+    def silent():
+        raise ValueError()
+    r = signoff.cell_result("tap", silent)
+    assert r["error"] == "ValueError" and signoff.exit_status([r]) == 1
+
+
+def test_signoff_exit_status_each_term():
+    good = {"cell": "inv_1", "drc": 0, "lvs_ok": True, "lvs": "match"}
+    assert signoff.exit_status([good]) == 0
+    assert signoff.exit_status([{**good, "drc": 1}]) == 1
+    assert signoff.exit_status([{**good, "lvs_ok": False}]) == 1
+    assert signoff.exit_status([good], ["inv_1", "buf_2"]) == 1          # a cell with no result
+    assert signoff.exit_status([], ["inv_1"]) == 1
+
+
+# ---- block LVS: netgen's property check and every W/L to the nm ------------------------------
+
+from fustr.blocks import check as bcheck      # noqa: E402
+
+INV = (".subckt fustr_hd__inv_1 A Y VGND VNB VPB VPWR\n"
+       "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1\n"
+       "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 m=1\n.ends\n")
+BLK_V = ("module blk (A, Y, VDD, VSS);\n input A;\n output Y;\n inout VDD;\n inout VSS;\n wire m;\n"
+         " fustr_hd__inv_1 u1 (.A(A), .Y(m), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));\n"
+         " fustr_hd__inv_1 u2 (.A(m), .Y(Y), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));\n"
+         "endmodule\n")
+
+
+def _blk_layout(w="0.65", l="0.15"):
+    """An extracted block as Magic writes it: the cell with its ports in another order."""
+    return (".subckt fustr_hd__inv_1 VNB VPB VGND VPWR Y A\n"
+            f"X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w={w} l={l}\n"
+            "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 pd=1 as=0.1 ps=1 w=1 l=0.15\n.ends\n"
+            ".subckt blk A Y VDD VSS\n"
+            "Xfustr_hd__inv_1_0 VSS VDD VSS VDD m A fustr_hd__inv_1\n"
+            "Xfustr_hd__inv_1_1 VSS VDD VSS VDD Y m fustr_hd__inv_1\n.ends\n")
+
+
+def _blk(tmp_path, out, w="0.65", l="0.15"):
+    (tmp_path / "inv.spice").write_text(INV)
+    (tmp_path / "blk.v").write_text(BLK_V)
+    (tmp_path / "lay.spice").write_text(_blk_layout(w, l))
+    ref = bcheck.reference_spice(tmp_path / "blk.v", [tmp_path / "inv.spice"], "blk", tmp_path / "ref.spice")
+    return signoff.lvs_result(out, tmp_path / "lay.spice", "blk", ref, "blk")
+
+
+MATCH = "\nFinal result: \nCircuits match uniquely.\n.\n"
+PROP = ("\nFinal result: \nCircuits match uniquely.\nProperty errors were found.\n\n"
+        "The following cells had property errors:\n fustr_hd__inv_1\n")
+
+
+def test_block_reference_spice_flattens_through_the_cells(tmp_path):
+    assert _blk(tmp_path, MATCH) == (True, "match")
+    ref = (tmp_path / "ref.spice").read_text()
+    assert "Xu1 A m VSS VSS VDD VDD fustr_hd__inv_1" in ref
+
+
+@pytest.mark.parametrize("w, l, ok", [
+    ("0.65", "0.15", True),
+    ("0.655", "0.15", False),     # one grid step: inside netgen's 1 %, caught to the nm
+    ("0.645", "0.15", False),
+    ("0.65", "0.155", False),
+    ("0.651", "0.15", False),     # 1 nm
+])
+def test_block_wl_to_the_nm(tmp_path, w, l, ok):
+    got, why = _blk(tmp_path, MATCH, w, l)
+    assert got == ok and (ok or "W/L differ" in why)
+
+
+def test_block_netgen_property_error_fails(tmp_path):
+    """netgen's own property error in a subcell (W past the kit setup's 1 %)."""
+    ok, why = _blk(tmp_path, PROP, "0.66")
+    assert not ok and "property" in why
+    ok, why = _blk(tmp_path, PROP)              # the W/L equal, netgen's error still fails
+    assert not ok and "property" in why
+
+
+def test_block_reference_refuses_unknown_masters_and_pins(tmp_path):
+    (tmp_path / "inv.spice").write_text(INV)
+    (tmp_path / "blk.v").write_text(BLK_V.replace("fustr_hd__inv_1 u2", "fustr_hd__buf_2 u2"))
+    with pytest.raises(RuntimeError, match="instance u2: no .subckt fustr_hd__buf_2"):
+        bcheck.reference_spice(tmp_path / "blk.v", [tmp_path / "inv.spice"], "blk", tmp_path / "r.spice")
+    (tmp_path / "blk.v").write_text(BLK_V.replace(".A(m)", ".B(m)"))
+    with pytest.raises(RuntimeError, match="instance u2: fustr_hd__inv_1 has no pin B"):
+        bcheck.reference_spice(tmp_path / "blk.v", [tmp_path / "inv.spice"], "blk", tmp_path / "r.spice")
+
+
+def test_block_open_pin_gets_its_own_net(tmp_path):
+    (tmp_path / "inv.spice").write_text(INV)
+    (tmp_path / "blk.v").write_text(BLK_V.replace(".Y(Y), ", ""))
+    ref = bcheck.reference_spice(tmp_path / "blk.v", [tmp_path / "inv.spice"], "blk", tmp_path / "r.spice")
+    assert "Xu2 m u2/Y VSS" in ref.read_text()
+
+
+def _fake_magic(script, wd, tag, *a, **k):
+    """Magic's draw job without Magic: the .mag it would save, one label per
+    `label` command and its `port make N` number (the generators' order)."""
+    if tag.startswith("draw_"):
+        name = re.search(r"^save (\S+)", script, re.M).group(1)
+        mag = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0", "<< labels >>"]
+        for ln in script.splitlines():
+            m = re.match(r"label (\S+) ", ln)
+            if m:
+                mag.append(f"flabel locali 0 0 10 10 0 FreeSans 0 0 0 0 {m.group(1)}")
+            m = re.match(r"port make (\d+)", ln)
+            if m:
+                mag.append(f"port {m.group(1)} nsew signal input")
+        mag += ["<< properties >>", "<< end >>"]
+        (Path(wd) / f"{name}.mag").write_text("\n".join(mag) + "\n")
+    return ""
+
+
+@pytest.mark.parametrize("cell", ["dcvs_mux2_1", "tiehi", "dom_or4_1", "fill_1"])
+def test_draw_numbers_ports_in_schematic_order(tmp_path, monkeypatch, cell):
+    """signoff.draw (Magic faked): the saved .mag numbers its ports in the
+    schematic's order, whatever order the generator labelled them in."""
+    from fustr import schematic
+    monkeypatch.setattr(signoff.magic, "run", _fake_magic)
+    mag = signoff.draw(cell, tmp_path)
+    lines = mag.read_text().splitlines()
+    num = {}
+    for a, b in zip(lines, lines[1:]):
+        if b.startswith("port "):
+            num.setdefault(a.split()[-1], set()).add(int(b.split()[1]))
+    assert all(len(v) == 1 for v in num.values())
+    assert sorted(num, key=lambda p: min(num[p])) == schematic.ports(cell)
+
+
+def test_block_lvs_runs_netgen_with_the_kit_setup_and_checks_wl(tmp_path, monkeypatch):
+    """fustr.blocks.check.lvs with netgen faked (its recorded verdict lines):
+    the netgen script names the kit setup; the verdict needs netgen's match,
+    no property error, and every W/L to the nm."""
+    import subprocess as sp
+    (tmp_path / "inv.spice").write_text(INV)
+    (tmp_path / "blk.v").write_text(BLK_V)
+    kit = tmp_path / "kit.spice"
+    kit.write_text("* no kit cells used\n")
+    monkeypatch.setattr(bcheck, "KIT_SPICE", kit)
+    said = {}
+
+    def fake(cmd, cwd=None, **k):
+        said["tcl"] = Path(cmd[-1]).read_text()
+        return sp.CompletedProcess(cmd, 0, said["out"], "")
+    monkeypatch.setattr(bcheck.subprocess, "run", fake)
+    for out, w, ok in ((MATCH, "0.65", True), (MATCH, "0.655", False), (PROP, "0.65", False),
+                       ("netgen crashed\n", "0.65", False)):
+        said["out"] = out
+        (tmp_path / "lay.spice").write_text(_blk_layout(w))
+        got = bcheck.lvs(tmp_path / "lay.spice", tmp_path / "blk.v", [tmp_path / "inv.spice"], "blk", tmp_path)
+        assert got[0] == ok, (out, w, got)
+        lvs_line = [ln for ln in said["tcl"].splitlines() if ln.startswith("lvs ")]
+        assert len(lvs_line) == 1 and signoff.NETGEN_SETUP in lvs_line[0]

@@ -1,8 +1,15 @@
 """Sign-off of a routed block: the routed netlist against our structural
 netlist, Magic full DRC (flattened) and the kit's KLayout deck on the merged
-GDS, Magic extraction and netgen LVS against the routed netlist with power
+GDS, Magic extraction and LVS against the routed netlist with power
 (write_verilog -include_pwr_gnd of the final database), reading our cells'
-xschem netlists and the kit's sky130_fd_sc_hd spice."""
+xschem netlists and the kit's sky130_fd_sc_hd spice.
+
+Block LVS is the cell LVS's two parts: netgen with the kit setup
+(sky130A_setup.tcl: every subcell's devices compared with its property
+tolerance, W and L within 1 %; a property error anywhere fails), and every
+device's W and L equal to the nm (`signoff.wl_verdict`) between the
+extracted block and the routed netlist flattened through the cells'
+netlists (`reference_spice`)."""
 from __future__ import annotations
 
 import os
@@ -12,7 +19,7 @@ from pathlib import Path
 
 from .. import circuits as C
 from .. import magic
-from ..signoff import NETGEN_SETUP, lvs_verdict
+from ..signoff import NETGEN_SETUP, lvs_result
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_SPICE = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -99,8 +106,35 @@ def extract(gds: Path, top: str, wd: Path) -> Path:
     return sp
 
 
+def reference_spice(ref_v: Path, spice: list[Path], top: str, out: Path) -> Path:
+    """The routed netlist as SPICE, for the W/L comparison: the .subckt
+    definitions of every file in `spice` (the kit's and our cells'), then
+    `.subckt top` with one positional instance per Verilog instance, its nets
+    in the master's port order (a port the Verilog leaves open gets a net of
+    its own).  A master without a definition, or a pin it does not have, is
+    an error naming the instance."""
+    defs = "\n".join(Path(f).read_text() for f in spice)
+    ports = {}
+    for ln in re.sub(r"\n\+", " ", defs).splitlines():
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt":
+            ports.setdefault(t[1], [x for x in t[2:] if "=" not in x])
+    body = []
+    for inst, (master, conn) in sorted(parse_verilog(Path(ref_v).read_text()).items()):
+        if master not in ports:
+            raise RuntimeError(f"{ref_v}: instance {inst}: no .subckt {master} in the cell netlists")
+        extra = sorted(set(conn) - set(ports[master]))
+        if extra:
+            raise RuntimeError(f"{ref_v}: instance {inst}: {master} has no pin {', '.join(extra)}")
+        nets = [(conn.get(p) or f"{inst}/{p}").replace(" ", "") for p in ports[master]]
+        body.append(f"X{inst} {' '.join(nets)} {master}")
+    out.write_text(f"{defs}\n.subckt {top}\n" + "\n".join(body) + "\n.ends\n")
+    return out
+
+
 def lvs(lay: Path, ref_v: Path, cell_spice: list[Path], top: str, wd: Path):
-    """netgen: extracted layout vs routed netlist (our cells' xschem + kit spice)."""
+    """Extracted layout vs routed netlist (our cells' xschem + kit spice):
+    netgen with the kit setup, then every device's W/L to the nm (`lvs_result`)."""
     rpt = wd / f"{top}.lvs.out"
     s = [f"set f1 [readnet spice {lay}]", f"set f2 [readnet spice {KIT_SPICE}]"]
     s += [f"readnet spice {p} $f2" for p in cell_spice]
@@ -112,4 +146,5 @@ def lvs(lay: Path, ref_v: Path, cell_spice: list[Path], top: str, wd: Path):
                        text=True, timeout=3600)
     out = p.stdout + p.stderr
     (wd / "lvs.log").write_text(out)
-    return lvs_verdict(out)
+    ref = reference_spice(ref_v, [KIT_SPICE, *cell_spice], top, wd / f"{top}.ref.spice")
+    return lvs_result(out, lay, top, ref, top)

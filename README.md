@@ -204,7 +204,7 @@ and plants an error in each.
 | `fustr/kdrc.py` | the kit's KLayout deck, batched in one run, errors per cell |
 | `fustr/kitxor.py` | diff/poly/met1 XOR against same-width kit cells |
 | `fustr/magio.py` | .mag reader/writer (errors name file and line) |
-| `fustr/damage.py` | damaged copies for the tests (built in tmp folders) |
+| `tests/damage.py` | test machinery (not in the package): damaged copies of cells, netlists and LEF, made in tmp folders |
 | `fustr/flow.py` | the `make` flow and its report; the verdicts of a cell, an array and a run (`cell_faults`, `array_faults`, `run_faults`) |
 | `fustr/unmet.py`, `unmet.yaml` | the one list of what is not met or not built; the specification's items not built and the CI budget |
 | `tests/mutate.py`, `tests/mutations/` | the mutation check (`make mutants`): every gate and the mutations its tests must catch |
