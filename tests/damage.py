@@ -167,22 +167,23 @@ def _channel(m, layer, index):
     return ts[index]
 
 
-def widen_channel(build: Path, cell: str, layer="nmos", diff="ndiff", steps=1, index=0):
+def widen_channel(build: Path, cell: str, layer="nmos", diff="ndiff", steps=1, index=0, edge="top"):
     """One transistor drawn `steps` grid steps wider: its channel rectangle
-    and the diffusion beside it on both sides extended at the top edge (the
-    gate's poly already runs past it).  Returns the description."""
+    and the diffusion beside it on both sides extended at its top (or
+    bottom) edge, the one the gate's poly runs well past.  Returns the
+    description."""
     p = _magpath(build, cell)
     m = magio.read(p)
     t = _channel(m, layer, index)
+    k, d = (3, steps) if edge == "top" else (1, -steps)
     side = [i for i, r in enumerate(m.rects[diff])
-            if r[3] == t[3] and (r[2] == t[0] or r[0] == t[2])]
+            if r[k] == t[k] and (r[2] == t[0] or r[0] == t[2])]
     if not ({m.rects[diff][i][2] == t[0] for i in side} >= {True, False}):
-        raise RuntimeError(f"{cell}: {layer} at {t}: no {diff} on both sides at its top edge")
+        raise RuntimeError(f"{cell}: {layer} at {t}: no {diff} on both sides at its {edge} edge")
+    grow = lambda r: tuple(v + d if j == k else v for j, v in enumerate(r))
     for i in side:
-        x1, y1, x2, y2 = m.rects[diff][i]
-        m.rects[diff][i] = (x1, y1, x2, y2 + steps)
-    k = m.rects[layer].index(t)
-    m.rects[layer][k] = (t[0], t[1], t[2], t[3] + steps)
+        m.rects[diff][i] = grow(m.rects[diff][i])
+    m.rects[layer][m.rects[layer].index(t)] = grow(t)
     magio.write(m, p)
     s = m.scale
     return f"{layer} W {(t[3] - t[1]) * s:.3f} -> {(t[3] - t[1] + steps) * s:.3f} um"

@@ -18,7 +18,7 @@ into a pytest tmp folder and damaged there by tests/damage.py.
   (pins by name), the cell LVS fails on the port order; the same with the
   two ports' numbers swapped in the layout;
 - dcvs_mux2_1 (X = S ? A1 : A0, not symmetric in A0/A1): A0 and A1 swapped
-  in the layout: LVS fails;
+  in the layout, port order kept: netgen fails;
 - block LVS: a two-cell block (extracted cells, routed netlist in Verilog)
   through fustr.blocks.check.lvs: matches; one device's W just past the
   tolerance fails on netgen's property error, just inside it (netgen
@@ -138,7 +138,7 @@ def test_wl_just_past_netgen_tolerance(copy, tmp_path, prop):
     wd = tmp_path / "wd"
     wd.mkdir()
     out = {}
-    for side, k in (("inside", 0.9), ("past", 1.1)):
+    for side, k in (("inside", 0.99), ("past", 1.01)):
         dam = tmp_path / f"{side}.spice"
         old = damage.get_property(lay, INV, inst, prop)
         what, old, new = damage.set_property(lay, dam, INV, inst, prop, round(old * (1 + k * tol), 6))
@@ -155,18 +155,28 @@ def test_wl_just_past_netgen_tolerance(copy, tmp_path, prop):
               f"netgen: {ng[1]}; cell LVS: {full[1]}")
 
 
-@pytest.mark.parametrize("what_", ["w", "l"])
-def test_wl_one_grid_step_in_the_layout(copy, what_):
-    """A device drawn one grid step wider (W) or longer (L): Magic DRC 0, LVS fails."""
-    if what_ == "w":
-        what = damage.widen_channel(copy, "inv_1", "nmos", "ndiff")
+@pytest.mark.parametrize("case", ["w_past", "w_inside", "l_past"])
+def test_wl_one_grid_step_in_the_layout(copy, tmp_path, case):
+    """A device drawn one grid step (0.005 um) wider or longer: Magic DRC 0;
+    the nfet's W 0.42 -> 0.425 (+1.19 %) and L 0.15 -> 0.155 (+3.3 %) are past
+    netgen's 1 % (property error), the pfet's W 0.64 -> 0.645 (+0.78 %) is
+    inside it (netgen matches) and caught by W/L to the nm: LVS alone fails."""
+    if case == "w_past":
+        what = damage.widen_channel(copy, "inv_1", "nmos", "ndiff", edge="top")
+    elif case == "w_inside":
+        what = damage.widen_channel(copy, "inv_1", "pmoshvt", "pdiff", edge="bottom")
     else:
         what = damage.lengthen_gate(copy, "inv_1", "nmos", "ndiff")
     n, why = damage.magic_drc(copy, "inv_1")
     ok, msg = damage.lvs(copy, "inv_1")
+    ng = _netgen_only(copy / "work" / "inv_1")
     assert n == 0, (what, why)
-    assert not ok and "property" in msg, (what, msg)
-    print(f"\nDAMAGE layout {what_.upper()}: {what}; Magic DRC {n}; LVS: {msg}")
+    assert not ok, (what, msg)
+    if case == "w_inside":
+        assert ng == (True, "match") and "W/L differ" in msg, (what, ng, msg)
+    else:
+        assert ng == (False, "property (W/L) errors") and "property" in msg, (what, ng, msg)
+    print(f"\nDAMAGE layout {case}: {what}; Magic DRC {n}; netgen: {ng[1]}; cell LVS: {msg}")
 
 
 # ---- two ports swapped in the .subckt line only ---------------------------------------------
@@ -196,13 +206,20 @@ def test_port_numbers_swapped_in_the_layout(copy):
 
 # ---- two inputs of dcvs_mux2_1 swapped ------------------------------------------------------
 
-def test_mux_inputs_swapped(copy):
+def test_mux_inputs_swapped(copy, tmp_path):
+    """A0 and A1 trade places in the layout (labels swapped, then their port
+    numbers, so the .subckt order stays the schematic's): only the wiring
+    differs, and netgen fails it."""
     ok, msg = damage.lvs(copy, "dcvs_mux2_1")
     assert ok, msg
     what = damage.swap_pins(copy, "dcvs_mux2_1", "A0", "A1")
-    ok, msg = damage.lvs(copy, "dcvs_mux2_1")
-    assert not ok, (what, msg)
-    print(f"\nDAMAGE mux inputs: {what}; LVS: {msg}")
+    what += "; " + damage.swap_port_numbers(copy, "dcvs_mux2_1", "A0", "A1")
+    lay = _extracted(copy, "dcvs_mux2_1")
+    assert signoff.subckt_port_order(lay, MUX) == signoff.subckt_port_order(copy / "sch" / f"{MUX}.spice", MUX)
+    ok, msg = signoff.lvs("dcvs_mux2_1", lay, copy / "sch" / f"{MUX}.spice", tmp_path)
+    ng = _netgen_only(tmp_path)
+    assert not ok and not ng[0] and "port order" not in msg, (what, msg)
+    print(f"\nDAMAGE mux inputs: {what}; netgen: {ng[1]}; cell LVS: {msg}")
 
 
 # ---- block LVS: netgen's property check and W/L to the nm ------------------------------------
@@ -244,8 +261,8 @@ def test_block_lvs_wl(copy, tmp_path):
     tol = netgen_tolerance("w")
     w0 = damage.get_property(cell_sp, INV, _first_device(cell_sp, INV, "nfet"), "w")
     res = {}
-    for side, w in (("equal", None), ("inside", round(w0 * (1 + 0.9 * tol), 6)),
-                    ("past", round(w0 * (1 + 1.1 * tol), 6))):
+    for side, w in (("equal", None), ("inside", round(w0 * (1 + 0.99 * tol), 6)),
+                    ("past", round(w0 * (1 + 1.01 * tol), 6))):
         wd = tmp_path / side.replace(" ", "_")
         wd.mkdir()
         lay = _block_layout(cell_sp, wd / "lay.spice", w)

@@ -64,9 +64,50 @@ L one grid step off, two pins swapped, a pin missing, a device missing; LEF pin 
 0.005 um off; SIZE equal / one grid step off; ...). The tests run no tool: netgen's output is
 recorded in `tests/fixtures/netgen/` (`record.sh` re-records it), layouts are written by the test.
 
-LVS is netgen's unique match with no property error, **and** every device's W and L equal to the
-nm in both netlists (`fustr.signoff.wl_verdict`): the kit's netgen setup lets W and L differ by
-1 %, which lets a 0.64 um device drawn 0.645 um through.
+LVS is netgen's unique match with no property error (netgen runs with the kit's setup,
+`sky130A_setup.tcl`, whose MOSFET properties carry `tolerance {l 0.01} {w 0.01}`: W and L may
+differ by 1 %), **and** every device's W and L equal to the nm in both netlists
+(`fustr.signoff.wl_verdict`): the 1 % lets a 0.64 um device drawn 0.645 um through, **and**, for a
+cell, the extracted `.subckt` ports in the schematic's order (`fustr.signoff.port_order_verdict`):
+netgen matches pins by name, so two ports swapped in the `.subckt` line alone pass netgen while every
+positional instance of the cell (a SPICE deck, an extracted parent) is wired wrong. `signoff.draw`
+numbers each cell's ports in its schematic's `.subckt` order (`order_ports`; the kit's own .mag
+number theirs in the order of the kit's spice), so the extracted netlist, and the LEF that Magic
+writes from the .mag, list them in that order. The views' port orders are compared by tests, not
+by the stage (`signoff.view_port_faults`, `tests/test_gates_signoff.py`): the committed Verilog
+models (the kit's Verilog convention: outputs, then inputs, in schematic order, then VPWR VGND
+VPB VNB) and Liberty pin groups (pg pins VPWR VGND VPB VNB, then the signal pins in schematic
+order), and the committed LEF's PIN order (the schematic's). LEF and Liberty readers match pins by
+name, so their order is checked for consistency only; the Verilog order is what a positional
+instance in Verilog depends on. Block LVS (`fustr/blocks/check.py`) has the same two parts: netgen
+with the kit setup over every subcell (a property error in any fails), then every device's W and L
+to the nm against the routed netlist flattened through the cells' netlists
+(`blocks.check.reference_spice`).
+
+Live damaged copies (`tests/test_live_damage.py`, tool runs in `make test` on the cells of
+`make hd272`; `tests/damage.py` makes the copies in tmp folders and is not part of the package):
+each damage one step past its limit must fail the real check, and each undamaged copy (or the
+damage just inside the limit) must pass it. Measured on this branch (22:15 UTC, `taskset -c 6,7`,
+13 tests, 25 s with the 4 of `tests/test_damage.py`):
+
+| damage (copy of a real cell) | size against the limit | check: message |
+|---|---|---|
+| inv_1: li gap 0.260 -> 0.165 um | li.3 0.17 um (`rules/sky130.yaml`): one grid step below | Magic drc(full) between taps: 2, "Local interconnect spacing < 0.17um (li.3)"; KLayout deck: li.3 1 (undamaged: 0 and no li.3) |
+| LEF pin inv_1/A +0.005 um in x (also inv_1/Y -0.005 um in y, dcvs_mux2_1/A0 -0.005 um in x) | one grid step off its shape | LEF check (committed LEF vs build/hd272/gds): "li1 RECT (0.15, 1.035, 0.58, 1.365) is not on the layout shapes of net A" (unmoved copy: no error) |
+| inv_1 nfet W 0.42 -> 0.424242 um (extracted netlist) | +1.01 % against netgen's 1 % | netgen: "property (W/L) errors"; at +0.99 % (0.424158) netgen matches and the cell LVS fails "device W/L differ" |
+| inv_1 nfet L 0.15 -> 0.151515 um (extracted netlist) | +1.01 % | the same; at +0.99 % (0.151485) netgen matches, "device W/L differ" |
+| inv_1 nfet drawn 0.005 um wider, W 0.42 -> 0.425 | +1.19 % | Magic DRC 0; netgen "property (W/L) errors" (LVS alone) |
+| inv_1 pfet drawn 0.005 um wider, W 0.64 -> 0.645 | +0.78 %, inside netgen's 1 % | Magic DRC 0; netgen match; cell LVS "device W/L differ" (LVS alone) |
+| inv_1 nfet drawn 0.005 um longer, L 0.15 -> 0.155 | +3.3 % | Magic DRC 0; netgen "property (W/L) errors" (LVS alone) |
+| dcvs_mux2_1: A0 and A1 swapped in the `.subckt` line only | port order | netgen: match (pins by name); cell LVS: "port order differs: layout A1 A0_N A0 A1_N ... schematic A0 A0_N A1 A1_N ..." |
+| dcvs_mux2_1: the port numbers of A0 and A1 swapped in the .mag | port order | Magic DRC 0; cell LVS: "port order differs" |
+| dcvs_mux2_1: A0 and A1 swapped in the layout, port order kept | X = S ? A1 : A0 is not symmetric in A0/A1 | netgen: "Netlists do not match." |
+| a block of two inv_1 (`blocks.check.lvs`): one nfet W +1.01 % | past netgen's 1 % | netgen "property (W/L) errors"; at +0.99 % netgen matches and block LVS fails "device W/L differ" |
+
+netgen's tolerance, measured on inv_1's nfet (W 0.42, L 0.15): it compares |a - b| with 1 % of
+their mean: +1.005 % matches, +1.01 % fails; -0.99 % matches, -1.00 % fails. The W/L check to the
+nm was also run (a Python check, no tool) on the four routed blocks of a main build (or64,
+allcells, or64_hs, allcells_hs): all equal.
 
 KLayout markers: every marker of a deck run counts, in the cell it falls in or, if it falls in
 none, against the run (`fustr.kdrc.attribute`, `flow.run_faults`); a unit the deck never saw
