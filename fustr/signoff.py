@@ -15,14 +15,15 @@ compare, are compared by port set and order.
 
 The port order is compared with the schematic's here, on every cell LVS.
 The views are compared by tests, not in this stage (`view_port_faults`,
-tests/test_live_damage.py): the Verilog model's port list (the kit's Verilog
+tests/test_gates_signoff.py): the Verilog model's port list (the kit's Verilog
 convention: outputs, then inputs, each in schematic order, then VPWR VGND
 VPB VNB) and the Liberty pin groups (pg_pin VPWR VGND VPB VNB, then the
 signal pins in schematic order), both on the committed views; the LEF PIN
 order (Magic writes it in port-number order, i.e. the schematic's) on the
 committed LEF.  LEF and Liberty readers match pins by name, so their order
 is checked for consistency only; Verilog order matters to positional
-instances.
+instances.  The live damaged copies (ports swapped in the .subckt line, in
+the .mag's port numbers) are tests/test_live_damage.py.
 `python3 -m fustr.signoff [--row hd238] [cells...]`"""
 from __future__ import annotations
 
