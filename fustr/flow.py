@@ -183,7 +183,7 @@ def expected_arrays(row: str) -> list[str]:
 
 
 def _signoff_faults(x: dict, kd, xor_unique=True, hvtp=()) -> list[str]:
-    """cell_faults of one sign-off result (signoff.main's dict; {}: none),
+    """cell_faults of one sign-off result (signoff.sign_off_cells's dict; {}: none),
     a sign-off error (a crashed cell) named first."""
     why = cell_faults(x.get("drc"), x.get("lvs_ok"), kd, xor_unique, hvtp)
     if x.get("error"):
@@ -204,7 +204,7 @@ def _arrays_faults(arr, kres, row) -> list[str]:
 
 def hd272_verdict(cells, res, kres, xor, arr, row="hd272") -> tuple[bool, list[str]]:
     """The verdict of `make hd272` from its stages' results: (ok, reasons).
-    cells: the cells asked for; res: signoff.main's results; kres: the
+    cells: the cells asked for; res: signoff.sign_off_cells's results; kres: the
     KLayout deck's kdrc.Result (None: not run); xor: {full name:
     kitxor.CellResult}; arr: {array: {"drc": n, ...}} of arrays_stage.
     ok only when every cell asked for has a sign-off result that passes
@@ -235,7 +235,7 @@ HD238_RESULTS = ("fitted", "unfit")
 def hd238_verdict(cells, res, so, kres, arr, hv, clock_bad, row, faults=()) -> tuple[bool, list[str]]:
     """The verdict of `make hd238` (a retargeted row) from its stages'
     results: (ok, reasons).  cells: the cells asked for; res: the
-    retargeter's Results; so: {cell: signoff.main's dict} of the fitted
+    retargeter's Results; so: {cell: signoff.sign_off_cells's dict} of the fitted
     cells; kres: the KLayout deck's kdrc.Result (None: not run); arr:
     {array: {"drc": n}}; hv: {cell: hvtp.4 hits} of the written cells;
     clock_bad: the fitted clocked cells that fail the clock goal
@@ -284,7 +284,7 @@ def fitted_faults(c, so, kres, hv, row) -> list[str]:
 def run(cells, report: Path, build: Path, jobs: int):
     times = {}
     t = time.time()
-    res = signoff.main(cells + ["--build", str(build), "-j", str(jobs)])
+    res = signoff.sign_off_cells(cells, build=build, jobs=jobs)
     times["cells (draw, Magic DRC, extract, LVS)"] = stage("cells", t)
     d = signoff.dirs(build)
 
@@ -420,7 +420,7 @@ def run_retarget(cells, report: Path, build: Path, jobs: int, row: str, src_buil
     so, arr, kres = [], {}, None
     if fitted and "tap" in fitted:
         t = time.time()
-        so = signoff.main(fitted + ["--row", row, "--build", str(build), "-j", str(jobs)])
+        so = signoff.sign_off_cells(fitted, row=row, build=build, jobs=jobs)
         times["sign-off (GDS, Magic DRC, extract, LVS)"] = stage("signoff", t)
         arr = arrays_stage(d, build, fitted, row, times)
         kres = kdrc_stage(d, build, fitted, arr, times, row)

@@ -423,19 +423,17 @@ def signoff_cell(cell: str, build: str, row: str = SOURCE_ROW):
     return res
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("cells", nargs="*")
-    ap.add_argument("--row", default=SOURCE_ROW)
-    ap.add_argument("--build", default=None)
-    ap.add_argument("-j", type=int, default=os.cpu_count())
-    a = ap.parse_args(argv)
-    bad = [c for c in a.cells if c not in C.CELLS]
+def sign_off_cells(cells=None, row: str = SOURCE_ROW, build=None, jobs: int | None = None) -> list[dict]:
+    """Draw (hd272) or write the GDS of (a retargeted row), DRC, extract and
+    LVS every cell (all of the library when cells is empty): one result dict
+    per cell, in the order asked (cell_result: a crash is a failing result).
+    ValueError for an unknown cell or a retargeted row without its tap."""
+    bad = [c for c in cells or () if c not in C.CELLS]
     if bad:
-        raise SystemExit(f"unknown cell(s): {', '.join(bad)}")
-    cells = a.cells or list(C.CELLS)
-    row = a.row
-    build = Path(a.build or ROOT / "build" / row)
+        raise ValueError(f"unknown cell(s): {', '.join(bad)}")
+    cells = list(cells) if cells else list(C.CELLS)
+    jobs = jobs or os.cpu_count()
+    build = Path(build or ROOT / "build" / row)
     d = dirs(build)
     from . import schematic
     print(f"[schematic] netlisting {len(cells)} cells")
@@ -446,10 +444,10 @@ def main(argv=None):
     else:
         tap = d["mag"] / f"{full_name('tap', row)}.mag"
         if not tap.exists():
-            raise SystemExit(f"{tap}: retarget the tap first (python3 -m fustr.retarget)")
+            raise ValueError(f"{tap}: retarget the tap first (python3 -m fustr.retarget)")
         gds_write("tap", build, row)
     results, n = [], len(cells)
-    with ProcessPoolExecutor(a.j) as ex:
+    with ProcessPoolExecutor(jobs) as ex:
         fut = {ex.submit(signoff_cell, c, str(build), row): c for c in cells}
         for i, f in enumerate(as_completed(fut), 1):
             c = fut[f]
@@ -459,6 +457,20 @@ def main(argv=None):
                   + (f"  ERROR {r['error']}" if 'error' in r else ""), flush=True)
     results.sort(key=lambda r: cells.index(r["cell"]))
     return results
+
+
+def main(argv=None):
+    """Command line: python3 -m fustr.signoff [cells] [--row R] [--build DIR] [-j N]."""
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--row", default=SOURCE_ROW)
+    ap.add_argument("--build", default=None)
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    a = ap.parse_args(argv)
+    try:
+        return sign_off_cells(a.cells, a.row, a.build, a.j)
+    except ValueError as e:
+        raise SystemExit(f"fustr.signoff: {e}") from None
 
 
 if __name__ == "__main__":

@@ -686,13 +686,13 @@ def test_sign_off_stops_before_p_and_r(monkeypatch, bad):
     from fustr import signoff
     got = []
     res = [so("buf_2")] + ([bad] if bad else [])
-    monkeypatch.setattr(signoff, "main", lambda argv: got.append(argv) or res)
+    monkeypatch.setattr(signoff, "sign_off_cells", lambda cells, row, build, jobs: got.append((row, build)) or res)
     if bad is None:
-        assert orfs.sign_off(["--build", "b"], ["buf_2"]) == res
+        assert orfs.sign_off("b", ["buf_2"]) == res
     else:
         with pytest.raises(RuntimeError, match="inv_1"):
-            orfs.sign_off(["--build", "b"], ["buf_2", "inv_1"])
-    assert got and got[0][:2] == ["--build", "b"]
+            orfs.sign_off("b", ["buf_2", "inv_1"])
+    assert got and got[0] == (signoff.SOURCE_ROW, "b")
 
 
 def test_both_rows_use_the_one_sign_off():

@@ -520,9 +520,6 @@ def test_committed_verilog_and_liberty_port_order(row, prefix):
     assert seen > 3 and not faults, faults
 
 
-@pytest.mark.xfail(strict=True, reason="KNOWN MISS: lef/fustr_hd.lef and lef/fustr_hs.lef were written "
-                   "before signoff.draw numbered the ports in the schematic's order; `make hd272 hd238 "
-                   "lef` regenerates them (PIN blocks reordered, nothing else)")
 @pytest.mark.parametrize("lef_name", ["fustr_hd.lef", "fustr_hs.lef"])
 def test_committed_lef_pin_order(lef_name):
     from fustr import schematic
@@ -535,7 +532,7 @@ def test_committed_lef_pin_order(lef_name):
     assert seen > 3 and not faults, faults[:3]
 
 
-# ---- a crashed cell in signoff.main ---------------------------------------------------
+# ---- a crashed cell in signoff.sign_off_cells-----------------------------------------------
 
 def test_crashed_cell_counts_as_a_failure():
     good = {"cell": "inv_1", "drc": 0, "lvs_ok": True, "lvs": "match"}

@@ -10,6 +10,8 @@ from fustr import circuits as C
 from fustr.layout import ROOT
 from fustr.views import lef, lefcheck
 
+import damage                                # tests/damage.py: damaged copies (test machinery)
+
 COMMITTED = ROOT / "lef" / "fustr_hd.lef"
 
 
@@ -59,7 +61,7 @@ def _damaged(regen, tmp_path, macro, pin, dx, dy):
     if macro not in m:
         pytest.fail(f"{macro} not in the committed LEF")
     bad = tmp_path / "damaged.lef"
-    what = lefcheck.move_pin(COMMITTED, bad, macro, pin, dx, dy)
+    what = damage.move_lef_pin(COMMITTED, bad, macro, pin, dx, dy)
     err, _ = lefcheck.check(bad, b / "gds", cells=[macro])
     return what, err
 

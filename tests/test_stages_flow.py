@@ -112,7 +112,7 @@ def test_hd272_one_cell_term_just_outside_fails(case, word):
         "drc1": dict(res=_with(d["res"], "inv_1", drc=1)),
         "drc_none": dict(res=_with(d["res"], "inv_1", drc=None)),
         "lvs": dict(res=_with(d["res"], "inv_1", lvs_ok=False)),
-        # a crashed cell (signoff.main's dict of a cell whose sign-off raised)
+        # a crashed cell (signoff.sign_off_cells's dict of a cell whose sign-off raised)
         "error": dict(res=_with(d["res"], "inv_1", error="Magic crashed", drc=0, lvs_ok=True)),
         "no_result": dict(res=[r for r in d["res"] if r["cell"] != "inv_1"]),
         "kd1": dict(kres=_K(dict(counts, tapwrap_inv_1={"m1.2": 1}))),
@@ -171,7 +171,7 @@ def test_the_rows_arrays():
 # ---- the stage calls its verdict ----------------------------------------------------
 
 def _fake_hd272_stages(monkeypatch, d):
-    monkeypatch.setattr(signoff, "main", lambda argv: [dict(r) for r in d["res"]])
+    monkeypatch.setattr(signoff, "sign_off_cells", lambda *a, **k: [dict(r) for r in d["res"]])
     monkeypatch.setattr(flow, "arrays_stage", lambda dd, build, cells, row, times: {
         k: dict(v) for k, v in d["arr"].items()})
     monkeypatch.setattr(flow, "kdrc_stage", lambda dd, build, cells, arr, times, row: d["kres"])
@@ -329,7 +329,7 @@ def _fake_hd238_stages(monkeypatch, tmp_path, d, recorded):
                                                               r.__dataclass_fields__}) for r in d["res"]],
                                                      0.5, list(d["faults"])))
     monkeypatch.setattr(scaling, "run", lambda *a, **k: [])
-    monkeypatch.setattr(signoff, "main", lambda argv: [dict(v) for v in d["so"].values()])
+    monkeypatch.setattr(signoff, "sign_off_cells", lambda *a, **k: [dict(v) for v in d["so"].values()])
     monkeypatch.setattr(flow, "arrays_stage", lambda dd, build, cells, row, times: {
         k: dict(v) for k, v in d["arr"].items()})
     monkeypatch.setattr(flow, "kdrc_stage", lambda dd, build, cells, arr, times, row: d["kres"])

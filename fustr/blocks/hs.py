@@ -66,7 +66,7 @@ def views(build: Path, cells) -> dict:
     err = retarget_error(p.returncode, cells, vb / "mag")
     if err:
         raise RuntimeError(f"{err} (log {vb / 'retarget.log'})")
-    res = sign_off(["--row", ROW, "--build", str(vb)], cells, f"{ROW} cells")
+    res = sign_off(vb, cells, row=ROW, what=f"{ROW} cells")
     text, _ = lefmod.generate_row(ROW, vb / "mag", vb / "lef")
     lef = vb / f"{PREFIX}.lef"
     lef.write_text(lef_with_cuts(text, vb / "mag"))

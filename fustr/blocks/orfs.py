@@ -44,11 +44,12 @@ def orfs_error(block: str, rc: int, log_text: str, log) -> str | None:
     return f"ORFS failed for {block}: " + ("; ".join(errs[:6]) or f"rc {rc}") + f" (log {log})"
 
 
-def sign_off(args, cells, what="cells") -> list:
-    """fustr.signoff on the cells (args: --build DIR [--row ROW]); raises
-    unless every cell is signed off (both rows' views call this)."""
+def sign_off(build, cells, row=None, what="cells") -> list:
+    """fustr.signoff.sign_off_cells on the cells of `row` (None: the source
+    row) in `build`; raises unless every cell is signed off (both rows' views
+    call this)."""
     from .. import signoff
-    res = signoff.main([*args, "-j", str(cores()), *cells])
+    res = signoff.sign_off_cells(cells, row=row or signoff.SOURCE_ROW, build=build, jobs=cores())
     bad = signoff.failing(res)
     if bad:
         raise RuntimeError(f"{what} not signed off: " + "; ".join(f"{c}: {e}" for c, e in bad.items()))
@@ -58,7 +59,7 @@ def sign_off(args, cells, what="cells") -> list:
 def views(build: Path, cells) -> dict:
     """Draw + sign off (Magic DRC, LVS) the cells, LEF and Liberty of them."""
     vb = build / "views"
-    sign_off(["--build", str(vb)], cells)
+    sign_off(vb, cells)
     texts = lefmod.magic_lef(cells, vb / "mag", vb / "lef")
     macros = {c: lefmod.macro_text(c, texts[c]) for c in cells}
     lef = vb / "fustr_hd.lef"

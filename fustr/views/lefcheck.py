@@ -220,25 +220,6 @@ def check(lef: Path, gdsdir: Path, cells=None) -> tuple[list[str], int]:
     return err, n
 
 
-def move_pin(lef_in: Path, lef_out: Path, macro: str, pin: str, dx: float, dy: float = 0.0) -> str:
-    """Damaged copy: the first RECT of PIN `pin` of `macro` moved by (dx, dy)."""
-    lines = Path(lef_in).read_text().splitlines(keepends=True)
-    in_m = in_p = False
-    for i, ln in enumerate(lines):
-        s = ln.strip()
-        if s == f"MACRO {macro}":
-            in_m = True
-        elif in_m and s == f"PIN {pin}":
-            in_p = True
-        elif in_m and in_p and s.startswith("RECT"):
-            v = [float(x) for x in s.replace(";", " ").split()[1:5]]
-            v = [v[0] + dx, v[1] + dy, v[2] + dx, v[3] + dy]
-            lines[i] = ln[:len(ln) - len(ln.lstrip())] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;\n"
-            Path(lef_out).write_text("".join(lines))
-            return f"{macro}/{pin}: {s} -> {lines[i].strip()}"
-    raise ValueError(f"no RECT of {macro}/{pin}")
-
-
 def main(argv=None):
     a = argv or sys.argv[1:]
     if len(a) != 2:
