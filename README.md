@@ -61,8 +61,17 @@ small function that the stage calls and the tests call too; no verdict lives onl
 `main`. Each has a test pair in `tests/test_gates_*.py`: a case just inside its limit that passes
 and one just outside that fails, on each side and of each kind (DRC 0 / 1; LVS match / one W or
 L one grid step off, two pins swapped, a pin missing, a device missing; LEF pin on its shape /
-0.005 um off; SIZE equal / one grid step off; ...). The tests run no tool: netgen's output is
-recorded in `tests/fixtures/netgen/` (`record.sh` re-records it), layouts are written by the test.
+0.005 um off; SIZE equal / one grid step off; ...). The gate tests (`tests/test_gates_*.py`,
+`tests/test_stages_*.py`) run no tool: netgen's output is recorded in `tests/fixtures/netgen/`
+(`record.sh` re-records it), a tool's run is stood in by a script on PATH, layouts are written by
+the test; the live damaged copies below run the real tools. The stage verdicts (`make hd272` /
+`make hd238`: `flow.hd272_verdict`, `hd238_verdict`; sign-off, the KLayout deck's report, the LEF
+check, characterisation, the Liberty recheck, blocks, the retargeter's command line and
+verification, the unmet list) are functions with a pair per term and a missing, empty or garbled
+input of each kind (`tests/test_stages_flow.py`, `tests/test_stages_views.py`). Bugs planted in
+our code are patch files under `tests/planted/` (their first line says so), applied to a scratch
+copy of the checkout by the test that must catch them (`tests/planted/README.md`); the product has
+no switch for them.
 
 LVS is netgen's unique match with no property error (netgen runs with the kit's setup,
 `sky130A_setup.tcl`, whose MOSFET properties carry `tolerance {l 0.01} {w 0.01}`: W and L may
@@ -87,8 +96,8 @@ to the nm against the routed netlist flattened through the cells' netlists
 Live damaged copies (`tests/test_live_damage.py`, tool runs in `make test` on the cells of
 `make hd272`; `tests/damage.py` makes the copies in tmp folders and is not part of the package):
 each damage one step past its limit must fail the real check, and each undamaged copy (or the
-damage just inside the limit) must pass it. Measured on this branch (22:15 UTC, `taskset -c 6,7`,
-13 tests, 25 s with the 4 of `tests/test_damage.py`):
+damage just inside the limit) must pass it. Measured at commit 8653c37 (issue 28), host vm,
+2026-12-17 22:15 UTC, `taskset -c 6,7`: 13 tests, 25 s with the 4 of `tests/test_damage.py`:
 
 | damage (copy of a real cell) | size against the limit | check: message |
 |---|---|---|
