@@ -130,9 +130,9 @@ requires a test to fail; a mutation whose text is not in its file exactly once, 
 collection, is an error, not a catch. It prints `gates: N; mutations caught M/M`. The format is
 in `tests/mutations/README.md`.
 
-Measured (2026-12-17, this machine, the working tree of commit 86cd2a4, `python3 tests/mutate.py -j 8`):
-109 gates, 303 mutations caught 303/303 (always-pass 227/227, one-step 76/76) in 62 s on 8 workers.
-(Before issue 13, on 2 cores: 101 gates, 277/277 in 197 s.)
+Measured in the clean-clone CI run of commit 8fcd67a (issue 28; host vm, 8 cores, 2026-12-17
+22:59-23:27 UTC): 217 gates, 647 mutations caught 647/647 (always-pass 539/539, one-step 108/108) in
+99 s on 8 workers. Before issue 28 (b4847a0): 132 gates, 381/381; before issue 13: 101 gates, 277/277.
 
 ## The unmet list (`python3 -m fustr.unmet`)
 
@@ -549,6 +549,13 @@ hd238 59 s, corpus 58 s, LEF 6 s, char 948 s (with the arc recheck and `fustr.ch
 198 s, mutations 62 s (132 gates, 381/381 caught), make test 608 s (772 passed, 3 xfailed: the
 domkb_or8_1 Liberty model at three corners, a known miss). Over the 30 min (8 cores) and 60 min
 (2 cores, from CPU / 2) targets: rows of the unmet list.
+
+Issue 28 (8fcd67a: stage verdicts as functions, planted patches, live damaged copies, ports in
+schematic order) from a clean clone on 8 cores, 2026-12-17 22:59-23:27 UTC (host vm; other sessions
+ran beside it): rc 0, total 1687 s, CPU time of all stages 5 857 s (CPU / 2 = 2 929 s, inside the
+60 min on 2 cores as a lower bound); stages: hd272 19 s, hd238 39 s, corpus 37 s, LEF 4 s, char
+606 s (characterisation 2 712 CPU s), blocks 142 s, mutations 99 s, make test 740 s (1236 passed,
+3 xfailed).
 
 `make test` runs its tests one after the other (pytest, one process): it takes as long on 2 cores
 as on 8 and is the longest stage after characterisation on 8 cores.
