@@ -3,8 +3,6 @@
 an empty selection, a bad rule table or an unknown kit exit non-zero with
 the file (and line, rule) named and no traceback."""
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -19,11 +17,7 @@ CASES = Path(__file__).parent / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
 
 
-def cli(*args, cwd=ROOT):
-    env = dict(os.environ, PYTHONPATH=str(ROOT))        # the checkout, from any working folder
-    p = subprocess.run([sys.executable, "-m", "fustr.retarget", *map(str, args)], cwd=cwd,
-                       capture_output=True, text=True, env=env)
-    return p.returncode, p.stdout, p.stderr
+from commands import retarget as cli                  # noqa: E402  (tests/commands.py)
 
 
 def _loose_li(tmp_path, value=0.15):

@@ -16,9 +16,6 @@ cell is never `failed` (issue 21).
     makes the source `dirty`, not "context dirty".
 """
 import json
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -27,7 +24,6 @@ import pytest
 from fustr.retarget import compare as CMP
 from fustr.retarget import verify as V
 
-ROOT = Path(__file__).resolve().parent.parent
 WIDE = Path(__file__).resolve().parent / "cases" / "widerail"
 HAND = Path(__file__).resolve().parent / "cases" / "handdrawn"
 CELLS = ("wr_inv", "wr_nand2")
@@ -149,11 +145,7 @@ def test_rail_widths_top_and_bottom_apart(tmp_path):
 
 # ---------------------------------------------------------------- through the command line (tools)
 
-def cli(*args, cwd):
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
-    p = subprocess.run([sys.executable, "-m", "fustr.retarget", *map(str, args)], cwd=cwd,
-                       capture_output=True, text=True, env=env)
-    return p.returncode, p.stdout, p.stderr
+from commands import retarget as cli                  # noqa: E402  (tests/commands.py)
 
 
 def _library(tmp_path):

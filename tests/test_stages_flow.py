@@ -14,9 +14,7 @@ results (tests/fixtures/kdrc: a report the deck wrote), so the stage's own
 code makes the decision.  The mutation list tests/mutations/stages_flow.yaml
 names these tests for each decision."""
 import json
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -28,7 +26,6 @@ from fustr.retarget import __main__ as cli
 from fustr.retarget import read as R
 from fustr.retarget import verify as V
 
-ROOT = Path(__file__).resolve().parent.parent
 FIX = Path(__file__).parent / "fixtures"
 CLEAN_LYRDB = FIX / "kdrc" / "clean.lyrdb"
 HD_INV = Path(__file__).parent / "cases" / "handdrawn" / "hd_inv.mag"      # a small hd272 inverter
@@ -715,11 +712,7 @@ def test_missing_source_result():
 
 # ---- --out: a folder, not a file (item 7) ------------------------------------------------
 
-def _cmd(*args, cwd):
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
-    p = subprocess.run([sys.executable, "-m", "fustr.retarget", *map(str, args)], cwd=cwd,
-                       capture_output=True, text=True, env=env)
-    return p.returncode, p.stdout, p.stderr
+from commands import retarget as _cmd                 # noqa: E402  (tests/commands.py)
 
 
 def test_out_under_a_file_is_bad_input_from_another_folder(tmp_path):
