@@ -1,9 +1,26 @@
-"""RC extraction of a cell from its Magic .mag (ext2sim + extresist, as in the
-toolchain notes) and a map from the schematic's internal nets (DYN, FOOT, KB,
-D1, ...) to nodes of the extracted netlist, found by matching devices.
+"""R+C extraction of a cell from its Magic .mag and a map from the schematic's
+internal nets (DYN, FOOT, KB, D1, ...) to nodes of the extracted netlist,
+found by matching devices.
+
+One Magic session (fustr.magic.run, repeatable) extracts the cell twice:
+  - C only (`ext2spice cthresh 0`): every capacitance, to the substrate and
+    between nets, as Magic's extractor computes it;
+  - R+C (`extresist`, then `ext2spice extresist on`): the resistor network of
+    each net and its nodes (the .res.ext `rnode` records: name, share of the
+    net's capacitance, position).
+The simulated netlist takes devices and resistors from the second and the
+capacitances from the first, each net's capacitance spread over its network
+nodes in proportion to extresist's node shares (`merge_rc`).  Magic 8.3.629's
+own R+C capacitors are not used: extresist moves coupling capacitance to the
+substrate on both nets and ext2spice keeps the original coupling capacitor
+too (measured on dom_or8_1: A0 to substrate 0.414 fF against 0.128 fF C-only;
+coupling to internal nets dropped; RTimothyEdwards/magic issue 550).
+`extresist` works in batch mode only with the top cell selected (else
+"Couldn't find def corresponding to box" and no resistor at all):
+`require_resistors` fails a cell with devices whose netlist has none.
 
 Output per cell, in build/<row>/char/ext/<cell>/:
-  <full>_rc.spice   Magic's R+C netlist (zero-valued capacitors dropped)
+  <full>_rc.spice   the merged R+C netlist (canonical order)
   <full>.ch.spice   the same subcircuit with probe ports appended
   nets.json         port order, probe map, device map (schematic -> layout)
 """
@@ -11,6 +28,8 @@ from __future__ import annotations
 
 import json
 import re
+import shutil
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -58,13 +77,125 @@ def logical_lines(text: str):
     return out
 
 
-def rc_script(full: str, magdir: Path, out: Path) -> str:
+def rc_script(full: str) -> str:
+    """Magic script of the extraction (run in the folder the .mag was copied
+    to; relative names only, for a repeatable run)."""
     return "\n".join([
-        f"addpath {magdir}", f"load {full}", "extract path .",
-        "extract all", "ext2sim labels on", "ext2sim",
-        "extresist tolerance 10", "extresist all",
+        f"load {full}", "select top cell", "extract path .", "extract all",
         "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
-        "ext2spice extresist on", f"ext2spice -o {out}"])
+        f"ext2spice -o {full}_c.raw.spice",
+        "ext2sim labels on", "ext2sim",
+        "extresist tolerance 10", "extresist all",
+        "ext2spice extresist on", f"ext2spice -o {full}_rc.raw.spice"])
+
+
+SUPPLIES = ("VGND", "VPWR", "VPB", "VNB")
+RNODE_RE = re.compile(r'^rnode\s+"([^"]+)"\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)')
+
+
+def cap_value(tok: str, where) -> float:
+    """A capacitor value as ext2spice writes it ('0.123f', '1.2e-16') in F."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpa]?)", tok)
+    if not m:
+        raise ExtractError(f"{where}: unreadable capacitor value '{tok}'")
+    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "a": 1e-18, "": 1.0}[m.group(2)]
+
+
+def rnodes(text: str) -> dict:
+    """node -> (capacitance share in aF, x, y) from a .res.ext's rnode records."""
+    out = {}
+    for ln in text.splitlines():
+        m = RNODE_RE.match(ln)
+        if m:
+            out[m.group(1)] = (float(m.group(2)), int(m.group(3)), int(m.group(4)))
+    return out
+
+
+def merge_rc(c_lines, rc_lines, nodes: dict, where="") -> list:
+    """The simulated netlist: the R+C netlist's lines without its
+    capacitors, and the C-only netlist's capacitors moved onto the network
+    nodes.  A capacitor of net a (C-only name, e.g. 'a_153_60#') that has
+    network nodes (R+C names 'a_153_60.t0', ...) is split over them in
+    proportion to their rnode capacitance shares (equal shares when none is
+    known); its other end goes to the other net's node nearest to each
+    piece's node (the net's own name where it has no network).  Every net
+    pair keeps the C-only total exactly (`cap_totals`)."""
+    body = [ln for ln in rc_lines if not (ln[:1] == "C" and len(ln.split()) == 4)]
+    used = set()
+    for ln in body:
+        t = ln.split()
+        if t and t[0][:1] in "XR":
+            used.update(t[1:5] if t[0][:1] == "X" else t[1:3])
+        elif t and t[0] == ".subckt":
+            used.update(t[2:])
+    nets = defaultdict(list)
+    for n in sorted(used):
+        nets[base_net(n)].append(n)
+
+    def members(net):
+        """Network nodes of a C-only net: R+C nodes whose net is its name
+        without Magic's trailing '#' (or the name itself)."""
+        key = net[:-1] if net.endswith("#") else net
+        return nets.get(key) or nets.get(net) or [net]
+
+    def share(ms):
+        w = [max(nodes.get(m, (0.0, 0, 0))[0], 0.0) for m in ms]
+        tot = sum(w)
+        return [x / tot for x in w] if tot > 0 else [1.0 / len(ms)] * len(ms)
+
+    def nearest(ms, at):
+        if len(ms) == 1 or at is None:
+            return ms[0] if len(ms) == 1 else max(ms, key=lambda m: (nodes.get(m, (0.0,))[0], m))
+        def d(m):
+            q = nodes.get(m)
+            return (float("inf"), m) if q is None else ((q[1] - at[0]) ** 2 + (q[2] - at[1]) ** 2, m)
+        return min(ms, key=d)
+
+    caps = []
+    for ln in c_lines:
+        t = ln.split()
+        if not (ln[:1] == "C" and len(t) == 4):
+            continue
+        v = cap_value(t[3], where)
+        if v == 0.0:
+            continue
+        a, b = members(t[1]), members(t[2])
+        if len(b) > len(a) or (len(b) == len(a) and t[2] < t[1]):
+            a, b = b, a
+        for m, w in zip(a, share(a)):
+            q = nodes.get(m)
+            caps.append((m, nearest(b, q[1:] if q else None), v * w))
+    out, k = [], 0
+    for m, n, v in sorted(caps):
+        out.append(f"C{k} {m} {n} {v * 1e15:.6g}f")
+        k += 1
+    end = max(i for i, ln in enumerate(body) if ln.startswith(".ends"))
+    return body[:end] + out + body[end:]
+
+
+def cap_totals(lines, map_name=lambda n: n) -> dict:
+    """{(net, net): F} summed over a netlist's capacitors, nodes mapped to
+    their nets (for the check that merge_rc keeps every total)."""
+    tot = defaultdict(float)
+    for ln in lines:
+        t = ln.split()
+        if ln[:1] == "C" and len(t) == 4:
+            a, b = sorted((map_name(t[1]), map_name(t[2])))
+            tot[(a, b)] += cap_value(t[3], "")
+    return dict(tot)
+
+
+def resistor_count(lines) -> int:
+    return sum(1 for ln in lines if ln[:1] == "R" and len(ln.split()) >= 4)
+
+
+def require_resistors(cell: str, lines, where) -> None:
+    """Gate: a cell with devices (poly gates, li1 routing) yields resistors
+    in its R+C netlist; none means extresist did not run (e.g. the top cell
+    not selected in batch mode) and the netlist is C only."""
+    if C.CELLS[cell]["devices"] and resistor_count(lines) == 0:
+        raise ExtractError(f"{cell}: the R+C netlist {where} has no resistor: extresist did not run "
+                           f"(top cell not selected?); a C-only netlist is not the R+C extraction")
 
 
 def parse(path: Path, full: str):
@@ -201,19 +332,20 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
         rec = json.loads(rec_p.read_text())
         if rec.get("mag_mtime") == mag.stat().st_mtime and rec.get("magdir") == str(magdir):
             return rec
-    raw = wd / f"{full}_rc.raw.spice"
     for f in wd.glob("*"):
         if f.is_file():
             f.unlink()
-    out = magic.run(rc_script(full, magdir, raw), wd, "extract_rc")
-    if not raw.exists():
-        raise ExtractError(f"{cell}: RC extraction wrote no netlist\n{out[-1500:]}")
-    lines = []
-    for ln in logical_lines(raw.read_text()):
-        p = ln.split()
-        if p and p[0].startswith("C") and len(p) == 4 and float(p[3].rstrip("f")) == 0.0:
-            continue          # ext2spice writes zero-valued coupling caps
-        lines.append(ln)
+    shutil.copy2(mag, wd / mag.name)       # Magic reads it by a relative name (repeatable run)
+    out = magic.run(rc_script(full), wd, "extract_rc", repeatable=True)
+    raw_c, raw_rc, resext = (wd / f"{full}_c.raw.spice", wd / f"{full}_rc.raw.spice",
+                             wd / f"{full}.res.ext")
+    for f in (raw_c, raw_rc):
+        if not f.exists():
+            raise ExtractError(f"{cell}: extraction wrote no {f.name}\n{out[-1500:]}")
+    rc_lines = logical_lines(raw_rc.read_text())
+    require_resistors(cell, rc_lines, raw_rc)
+    lines = merge_rc(logical_lines(raw_c.read_text()), rc_lines,
+                     rnodes(resext.read_text()) if resext.exists() else {}, raw_c)
     lines = canonical(lines)
     rc = wd / f"{full}_rc.spice"
     rc.write_text("\n".join(lines) + "\n")

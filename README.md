@@ -148,8 +148,17 @@ does not fail CI by itself (`--strict` exits 1 while it holds a row).
 
 `make char` runs `python3 -m fustr.char` and then `python3 -m fustr.char.check`:
 
-- RC extraction of every built cell from its .mag (Magic `ext2sim` + `extresist`, files in
-  `build/<row>/char/ext/`), internal nets (DYN, FOOT, D1, ...) found by matching devices;
+- R+C extraction of every built cell from its .mag (`fustr/char/extract.py`, files in
+  `build/<row>/char/ext/`): one Magic session extracts the cell C only and then with `extresist`
+  (top cell selected: in batch mode `extresist` does nothing without it); the simulated netlist has
+  the devices and resistors of the second and the capacitances of the first, each net's spread over
+  its resistor-network nodes by extresist's node shares (Magic 8.3.629's own R+C capacitors count
+  coupling twice and the substrate up to 3x: RTimothyEdwards/magic issue 550). A cell with devices
+  whose netlist has no resistor fails (`require_resistors`; a planted patch that drops `select top
+  cell` is caught: tests/test_extract_rc.py). Magic runs with address-space randomisation off
+  (`setarch -R`), a fixed environment and relative paths, so the netlist is the same on every
+  checkout (its extresist sums in an order set by heap addresses). Internal nets (DYN, FOOT, D1, ...)
+  are found by matching devices. Every Liberty, datasheet and reported delay comes from this netlist;
 - device I-V runs per corner (mobility by linear-region transconductance, Vth, the domkb keeper's
   source-body junction swept);
 - the model library: each corner's section of the kit's `combined/sky130.lib.spice` with only its

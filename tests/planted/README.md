@@ -32,6 +32,7 @@ kind of bad patch.
 | `label_off.yaml` | retargeter: hd_inv's input pin label A moved 0.2 um clear of any li1 | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `no_polycont.yaml` | retargeter: hd_inv's poly contact replaced by plain poly and li1 (gate cut from pin A) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `thin_endcap.yaml` | retargeter: hd_inv's top poly end cap one grid step under poly.1a (0.15 um) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | Magic drc(full) in the retargeter's verification: outcome `failed`, reason naming `(poly.1a)` |
+| `no_select_top.yaml` | char extraction: the Magic script no longer selects the top cell, so `extresist` finds no cell in batch mode and the R+C netlist has no resistor | tests/test_extract_rc.py::test_planted_extraction_without_the_top_cell_selected_fails (inv_1, hd272; Magic) | `extract.require_resistors`: `ExtractError` `inv_1: the R+C netlist ... has no resistor: extresist did not run (top cell not selected?)` |
 
 The retargeter's patches all insert their fault just before
 `implants.close_edges(...)` in `retarget_file` (the first step after
