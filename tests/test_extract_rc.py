@@ -54,15 +54,19 @@ def test_a_net_capacitance_is_spread_by_the_node_shares():
     assert to_sub2["A"] == pytest.approx(0.3e-15 * 0.75, rel=1e-5, abs=0)
 
 
-def test_coupling_goes_to_the_nearest_node_of_the_other_net():
+def test_coupling_ties_the_largest_share_nodes_and_supplies_their_port():
     out = E.merge_rc(C_ONLY, RC, NODES)
     pairs = {tuple(ln.split()[1:3]) for ln in out if ln[:1] == "C"}
-    # A and n1 have two nodes each: the net first in name order (A) is split
-    # over its nodes, each piece tied to n1's node nearest to it
-    assert ("A", "n1.t0") in pairs             # A at x=0: n1.t0 (x=10) is nearer than n1.n0 (x=90)
-    assert ("A.t0", "n1.t0") in pairs
-    assert not any(p[1] == "n1.n0" and p[0][0] == "A" for p in pairs)
-    assert not any("n1#" in p for p in pairs)  # the C-only name maps onto the network
+    # A -- n1#: between A's node of the largest share (A.t0, 300) and n1's (n1.n0, 150)
+    assert ("A.t0", "n1.n0") in pairs
+    assert not any(p in pairs for p in (("A", "n1.t0"), ("A", "n1.n0"), ("A.t0", "n1.t0")))
+    assert not any("n1#" in x for p in pairs for x in p)     # the C-only name maps onto the network
+    # n1# -- VGND is split over n1's nodes, both tied to the port VGND
+    assert {p for p in pairs if "VGND" in p} == {("VGND", "n1.n0"), ("VGND", "n1.t0")}
+    # swapped shares move the coupling to the other nodes (not a fixed pick)
+    sw = dict(NODES, A=(300.0, 0, 0), **{"A.t0": (100.0, 10, 0), "n1.t0": (150.0, 10, 0), "n1.n0": (50.0, 90, 0)})
+    pairs2 = {tuple(ln.split()[1:3]) for ln in E.merge_rc(C_ONLY, RC, sw) if ln[:1] == "C"}
+    assert ("A", "n1.t0") in pairs2 and ("A.t0", "n1.n0") not in pairs2
 
 
 def test_unreadable_capacitor_value_is_an_error_naming_the_file():

@@ -114,12 +114,19 @@ def rnodes(text: str) -> dict:
 def merge_rc(c_lines, rc_lines, nodes: dict, where="") -> list:
     """The simulated netlist: the R+C netlist's lines without its
     capacitors, and the C-only netlist's capacitors moved onto the network
-    nodes.  A capacitor of net a (C-only name, e.g. 'a_153_60#') that has
-    network nodes (R+C names 'a_153_60.t0', ...) is split over them in
-    proportion to their rnode capacitance shares (equal shares when none is
-    known); its other end goes to the other net's node nearest to each
-    piece's node (the net's own name where it has no network).  Every net
-    pair keeps the C-only total exactly (`cap_totals`)."""
+    nodes (C-only net 'a_153_60#' = R+C nodes 'a_153_60.t0', ...):
+      - a capacitor between a signal net and a supply (VGND, VPWR, VPB, VNB)
+        is split over the signal net's nodes in proportion to their rnode
+        capacitance shares (equal shares when none is known) and tied to the
+        supply's port;
+      - a coupling capacitor between two signal nets is tied between the
+        node of each net with the largest share.
+    Every net pair keeps its C-only total (`cap_totals`).  Why coupling is
+    not split as well: its pieces tie every node of one network to nodes of
+    the other, and ngspice's sparse matrix fills in: dom_or8_1's setup/hold
+    deck took 4.4 s against 1.5 s, while the delays of a test deck (A0->X,
+    CLK->X precharge, X slew, supply charge; tt, 10 fF) moved by 0.1-0.5 %
+    (measured 2026-12-18 on this machine; C-only: 5-12 % faster)."""
     body = [ln for ln in rc_lines if not (ln[:1] == "C" and len(ln.split()) == 4)]
     used = set()
     for ln in body:
@@ -138,20 +145,22 @@ def merge_rc(c_lines, rc_lines, nodes: dict, where="") -> list:
         key = net[:-1] if net.endswith("#") else net
         return nets.get(key) or nets.get(net) or [net]
 
+    def weight(m):
+        return max(nodes.get(m, (0.0, 0, 0))[0], 0.0)
+
     def share(ms):
-        w = [max(nodes.get(m, (0.0, 0, 0))[0], 0.0) for m in ms]
+        w = [weight(m) for m in ms]
         tot = sum(w)
         return [x / tot for x in w] if tot > 0 else [1.0 / len(ms)] * len(ms)
 
-    def nearest(ms, at):
-        if len(ms) == 1 or at is None:
-            return ms[0] if len(ms) == 1 else max(ms, key=lambda m: (nodes.get(m, (0.0,))[0], m))
-        def d(m):
-            q = nodes.get(m)
-            return (float("inf"), m) if q is None else ((q[1] - at[0]) ** 2 + (q[2] - at[1]) ** 2, m)
-        return min(ms, key=d)
+    def centre(ms):
+        return max(ms, key=lambda m: (weight(m), [-ord(c) for c in m]))
 
-    caps = []
+    def supply(net):
+        b = base_net(net[:-1] if net.endswith("#") else net)
+        return b if b in SUPPLIES else None
+
+    caps = defaultdict(float)
     for ln in c_lines:
         t = ln.split()
         if not (ln[:1] == "C" and len(t) == 4):
@@ -159,16 +168,18 @@ def merge_rc(c_lines, rc_lines, nodes: dict, where="") -> list:
         v = cap_value(t[3], where)
         if v == 0.0:
             continue
-        a, b = members(t[1]), members(t[2])
-        if len(b) > len(a) or (len(b) == len(a) and t[2] < t[1]):
-            a, b = b, a
-        for m, w in zip(a, share(a)):
-            q = nodes.get(m)
-            caps.append((m, nearest(b, q[1:] if q else None), v * w))
-    out, k = [], 0
-    for m, n, v in sorted(caps):
-        out.append(f"C{k} {m} {n} {v * 1e15:.6g}f")
-        k += 1
+        sa, sb = supply(t[1]), supply(t[2])
+        if sa and sb:
+            caps[tuple(sorted((sa, sb)))] += v
+        elif sa or sb:
+            sig, sup = (t[2], sa) if sa else (t[1], sb)
+            ms = members(sig)
+            for m, w in zip(ms, share(ms)):
+                caps[tuple(sorted((m, sup)))] += v * w
+        else:
+            caps[tuple(sorted((centre(members(t[1])), centre(members(t[2])))))] += v
+    out = [f"C{k} {a} {b} {v * 1e15:.6g}f"
+           for k, ((a, b), v) in enumerate(sorted((k, v) for k, v in caps.items() if k[0] != k[1]))]
     end = max(i for i, ln in enumerate(body) if ln.startswith(".ends"))
     return body[:end] + out + body[end:]
 
