@@ -19,7 +19,11 @@ CLK pin (domino, no output change): E(VDD) per CLK edge.  Leakage: VDD x
 supply current at the end of a 3 ns settle in each state."""
 from __future__ import annotations
 
+import itertools
+import math
 from pathlib import Path
+
+import yaml
 
 from . import batch
 from . import cellinfo as ci
@@ -75,6 +79,205 @@ def feedthrough_table(outputs, n, peaks) -> dict:
     for o, j, v in peaks:
         ft[o][j] = max(ft[o][j], v)
     return ft
+
+
+# ---- pin capacitance: what is measured, and the value written ----------------
+
+BENCH_YAML = Path(__file__).parent / "bench.yaml"
+EDGE_WORD = {"rise": "rising", "fall": "falling"}
+
+
+class PincapError(ValueError):
+    """A pin-capacitance plan (bench.yaml pincap) that cannot be read, or a
+    measurement that is missing or not a capacitance."""
+
+
+def _yaml_line(keys) -> int:
+    """Line (1-based) of the entry at `keys` of bench.yaml (the deepest one
+    found: a missing key gives its parent's line)."""
+    node = yaml.compose(BENCH_YAML.read_text())
+    line = node.start_mark.line + 1
+    for k in keys:
+        nxt = None
+        if isinstance(node, yaml.MappingNode):
+            nxt = next((v for kn, v in node.value if kn.value == k), None)
+        elif isinstance(node, yaml.SequenceNode) and isinstance(k, int) and 0 <= k < len(node.value):
+            nxt = node.value[k]
+        if nxt is None:
+            break
+        node = nxt
+        line = node.start_mark.line + 1
+    return line
+
+
+def _bad_plan(keys, rule):
+    where = "pincap" + "".join(f"[{k}]" if isinstance(k, int) else f".{k}" for k in keys[1:])
+    return PincapError(f"{BENCH_YAML}:{_yaml_line(keys)}: {where}: {rule}")
+
+
+def _levels_text(cell, vec: dict, others=False) -> str:
+    """The levels of true inputs in words: domino and static 'other inputs
+    low' / 'data inputs high' when all are equal, domino 'A2, A3 high, the
+    other inputs low'; DCVS and the rest 'A=1 B=0' (a DCVS complement rail
+    at the complement of its true rail)."""
+    if not vec:
+        return ""
+    who = "other inputs" if others else "data inputs"
+    vals = set(vec.values())
+    if len(vals) == 1 and ci.kind(cell) != "dcvs" and (len(vec) > 1 or ci.kind(cell) == "domino"):
+        return f"{who} {'high' if vals == {1} else 'low'}"
+    if ci.kind(cell) == "domino":
+        return f"{', '.join(q for q, v in vec.items() if v)} high, {'other' if others else 'the other'} inputs low"
+    return " ".join(f"{q}={v}" for q, v in vec.items())
+
+
+def _check_entry(c, keys, allowed):
+    """A pincap condition of bench.yaml: a mapping with every key of
+    `allowed`, each value (each item of a list) one of its allowed values, or
+    a string where they are None."""
+    if not isinstance(c, dict):
+        raise _bad_plan(keys, "a condition must be a mapping")
+    for key, ok in allowed.items():
+        if key not in c:
+            raise _bad_plan(keys, f"no '{key}'")
+        v = c[key]
+        if ok is None:
+            if not isinstance(v, str):
+                raise _bad_plan(keys + [key], f"'{v}' is not a string")
+            continue
+        vs = v if isinstance(v, list) else [v]
+        if not vs or any(x not in ok for x in vs):
+            raise _bad_plan(keys + [key], f"'{v}' is not one of {sorted(ok)}")
+
+
+def pincap_plan(cell, cfg=None) -> list[dict]:
+    """Every (pin, condition, edge) `cell`'s input pin capacitance is measured
+    in, from bench.yaml pincap.<kind>: for each data input each `data`
+    condition (clk low/high; the other true inputs low, high or in every
+    state; DCVS: the complement rail held or switching the other way), each
+    legal edge; for CLK each vector of `clk` (cellinfo.vectors), rise and
+    fall.  Each entry: key, pin, phase (the group the datasheet and the
+    report give a largest for), edge, clk ('low', 'high', 'edge' or None),
+    levels {data pin: 0/1 before the edge}, moves {pin: (from, to)} and
+    when (the condition in words).  PincapError naming bench.yaml's line on
+    a section that is missing or malformed."""
+    cfg = cfg or bench()
+    k = ci.kind(cell)
+    if "pincap" not in cfg:
+        raise _bad_plan(["pincap"], "no pincap section")
+    if k not in cfg["pincap"]:
+        raise _bad_plan(["pincap", k], f"no conditions for {k} cells ({cell})")
+    spec = cfg["pincap"][k]
+    clocked = ci.clocked(cell)
+    ins, tins = ci.inputs(cell), ci.true_inputs(cell)
+    if ins and not spec.get("data"):
+        raise _bad_plan(["pincap", k, "data"], f"no data-input conditions ({cell})")
+    if clocked and not spec.get("clk"):
+        raise _bad_plan(["pincap", k, "clk"], f"no CLK conditions ({cell})")
+    plan = []
+    for p in ins:
+        base = p[:-2] if k == "dcvs" and p.endswith("_N") else p
+        comp = (p + "_N" if p == base else base) if k == "dcvs" else None
+        others = [q for q in tins if q != base]
+        for idx, c in enumerate(spec.get("data") or []):
+            keys = ["pincap", k, "data", idx]
+            need = {"phase": None, "others": ("low", "high", "every"), "edges": ("rise", "fall"), "note": None}
+            if clocked:
+                need["clk"] = ("low", "high")
+            if comp:
+                need["complement"] = ("held", "opposite")
+            _check_entry(c, keys, need)
+            states = {"low": [[0] * len(others)], "high": [[1] * len(others)],
+                      "every": list(itertools.product((0, 1), repeat=len(others)))}[c["others"]]
+            for bits in states:
+                st = dict(zip(others, bits))
+                for e in c["edges"]:
+                    start = 0 if e == "rise" else 1
+                    lv = ci.pin_levels(cell, dict(st, **{base: start if p == base else 1 - start}))
+                    moves = {p: (start, 1 - start)}
+                    words = [f"CLK {c['clk']}"] if clocked else []
+                    words.append(_levels_text(cell, st, others=True))
+                    words.append(f"{p} {EDGE_WORD[e]}")
+                    if comp and c["complement"] == "opposite":
+                        moves[comp] = (1 - start, start)
+                        words.append(f"{comp} {EDGE_WORD['fall' if e == 'rise' else 'rise']} with it")
+                    elif comp:
+                        words.append(f"{comp} held {'high' if start == 0 else 'low'}")
+                    when = ", ".join(w for w in words if w) + (f" ({c['note']})" if c["note"] else "")
+                    plan.append({"key": f"{p}|{idx}|{''.join(map(str, bits))}|{e}", "pin": p,
+                                 "phase": c["phase"], "edge": e, "clk": c["clk"] if clocked else None,
+                                 "levels": lv, "moves": moves, "when": when})
+    if clocked:
+        for idx, c in enumerate(spec["clk"]):
+            keys = ["pincap", k, "clk", idx]
+            _check_entry(c, keys, {"vectors": ("function",), "edges": ("rise", "fall")})
+            for v in ci.vectors(cell):
+                out = ci.spec(cell, v)
+                ev = [o for o in ci.outputs(cell) if out[o]]
+                for e in c["edges"]:
+                    if e == "rise":
+                        what = f"evaluate, {' and '.join(ev)} rises" if ev else "evaluate, no output rises"
+                    else:
+                        what = f"precharge, {' and '.join(ev)} falls" if ev else "precharge, no output falls"
+                    plan.append({"key": f"CLK|{idx}|{''.join(str(v[q]) for q in tins)}|{e}", "pin": "CLK",
+                                 "phase": "evaluating vector" if ev else "data inputs low", "edge": e,
+                                 "clk": "edge", "levels": ci.pin_levels(cell, v), "moves": {"CLK": (0, 1)}
+                                 if e == "rise" else {"CLK": (1, 0)},
+                                 "when": f"{_levels_text(cell, v)}, CLK {EDGE_WORD[e]} ({what})"})
+    return plan
+
+
+def is_capacitance(v) -> bool:
+    """Gate of one pin-capacitance measurement: a finite number > 0 F (None,
+    NaN, inf, 0 or a negative charge is a measurement gone wrong)."""
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
+
+
+def pin_capacitance(rise, fall):
+    """The Liberty `capacitance` of a pin: the mean of its rise and fall
+    capacitance, as the kit's Liberty (sky130_fd_sc_hd tt_025C_1v80: all
+    1311 input pins)."""
+    return (rise + fall) / 2
+
+
+def select_pincaps(cell, plan, measured: dict) -> dict:
+    """{pin: {rise, fall, c, rise_when, fall_when, phases}} from the plan
+    (`pincap_plan`) and the measurements {key: C}: rise / fall the largest
+    over every condition with that edge (the first of equal ones) and the
+    condition that gave it; c = `pin_capacitance`; phases {phase: {edge:
+    {value, when}}} the largest within each phase.  PincapError when an
+    input pin (or CLK) has no condition, a condition has no measurement or
+    one that is not a capacitance (`is_capacitance`), a pin lacks an edge,
+    or a measurement belongs to no condition."""
+    pins = ci.inputs(cell) + (["CLK"] if ci.clocked(cell) else [])
+    extra = set(measured) - {c["key"] for c in plan}
+    if extra:
+        raise PincapError(f"{cell}: pin capacitance measured for no planned condition: {sorted(extra)}")
+    out = {}
+    for p in pins:
+        mine = [c for c in plan if c["pin"] == p]
+        if not mine:
+            raise PincapError(f"{cell}: pin {p}: no pin-capacitance condition planned")
+        best, phases = {}, {}
+        for c in mine:
+            if c["key"] not in measured:
+                raise PincapError(f"{cell}: pin {p}: not measured: {c['when']}")
+            v = measured[c["key"]]
+            if not is_capacitance(v):
+                raise PincapError(f"{cell}: pin {p}: {c['when']}: measured {v!r}, not a capacitance")
+            e = c["edge"]
+            if e not in best or v > best[e][0]:
+                best[e] = (v, c["when"])
+            ph = phases.setdefault(c["phase"], {})
+            if e not in ph or v > ph[e]["value"]:
+                ph[e] = {"value": v, "when": c["when"]}
+        for e in ("rise", "fall"):
+            if e not in best:
+                raise PincapError(f"{cell}: pin {p}: no {e} capacitance planned")
+        out[p] = {"rise": best["rise"][0], "fall": best["fall"][0],
+                  "c": pin_capacitance(best["rise"][0], best["fall"][0]),
+                  "rise_when": best["rise"][1], "fall_when": best["fall"][1], "phases": phases}
+    return out
 
 
 class Char:
@@ -175,33 +378,49 @@ class Char:
         return {"delay": tx - tin, "trans": (b - a) if (a and b) else None, "energy": e}
 
     # ---- pin caps & leakage -------------------------------------------
-    def pincaps(self, base_levels: dict, clk_level=0):
-        """Each input pin (and CLK) ramped alone; C = charge / VDD."""
+    def pincaps(self):
+        """Every input pin (and CLK) under every condition of `pincap_plan`
+        (bench.yaml pincap), each (condition, edge) its own transient: C =
+        the charge the pin's ideal source delivers over the edge / VDD,
+        integrated from pincap.before ahead of the ramp to pincap.after past
+        it.  The result is `select_pincaps` of the plan: the largest per edge,
+        the condition that gave it, the largest per phase."""
         self.cost_kind = "pin capacitance"
+        pc = self.cfg["pincap"]
         sl = self.cfg["input_slew"]
-        t1, t2 = 0.5e-9, 2.5e-9
-        pins = ci.inputs(self.cell) + (["CLK"] if ci.clocked(self.cell) else [])
-        ns = {}
-        for p in pins:
-            waves = {q: base_levels[q] for q in ci.inputs(self.cell)}
-            if ci.clocked(self.cell):
-                waves["CLK"] = clk_level
-            waves[p] = Wave(0, self.vdd).to(t1, 1, sl).to(t2, 0, sl)
-            clk = waves.pop("CLK") if "CLK" in waves else None
-            if isinstance(clk, int):
-                clk = Wave(clk, self.vdd)
-            ns[p] = self.inst(f"pc_{p}", waves, None, clk=clk)
-        self.stop(4.5e-9)
+        half = full_ramp(sl) / 2
+        te = pc["edge_at"]
+        t0, t1 = te - half - pc["before"], te + half + pc["after"]
+        plan = pincap_plan(self.cell, self.cfg)
         vdd = self.vdd
+        ns = []
+        for k, c in enumerate(plan):
+            waves = {}
+            for q, lv in c["levels"].items():
+                if q in c["moves"]:
+                    a, b = c["moves"][q]
+                    waves[q] = Wave(a, vdd).to(te, b, sl)
+                else:
+                    waves[q] = lv
+            clk = None
+            if ci.clocked(self.cell):
+                if c["pin"] == "CLK":
+                    clk = (Wave(0, vdd).to(te, 1, sl) if c["edge"] == "rise"
+                           else Wave(0, vdd).to(pc["clk_at"], 1, sl).to(te, 0, sl))
+                elif c["clk"] == "high":
+                    clk = Wave(0, vdd).to(pc["clk_at"], 1, sl)
+                else:
+                    clk = Wave(0, vdd)
+            ns.append((c, self.inst(f"pc{k}", waves, None, clk=clk)))
+        self.stop(t1)
 
         def an(W, out):
-            caps = {}
-            for p, n in ns.items():
-                key = "iCLK" if p == "CLK" else f"i{p}"
-                qr = -W.integ(n[key], 0, (t1 + t2) / 2)
-                qf = W.integ(n[key], (t1 + t2) / 2, 4.5e-9)
-                caps[p] = {"rise": qr / vdd, "fall": qf / vdd, "c": (qr + qf) / 2 / vdd}
-            out["pincaps"] = caps
+            meas = {}
+            for c, n in ns:
+                q = W.integ(n["iCLK" if c["pin"] == "CLK" else f"i{c['pin']}"], t0, t1)
+                # a source's current is positive into its + terminal: a rise draws charge out of it
+                meas[c["key"]] = (-q if c["edge"] == "rise" else q) / vdd
+            out["pincaps"] = select_pincaps(self.cell, plan, meas)
         self.fns.append(an)
 
     def leakage(self, states):
@@ -565,7 +784,7 @@ class Char:
             self.new("liberty")
             self.static_tables()
             if not tables_only:
-                self.pincaps({p: 0 for p in ins})
+                self.pincaps()
                 self.leakage([(" & ".join(f"{'' if v[p] else '!'}{p}" for p in ins),
                                ci.pin_levels(cell, v), 0) for v in ci.vectors(cell)])
             res.update(self.run(wd, f"lib_{self.corner}_{cell}"))
@@ -610,7 +829,7 @@ class Char:
         names = []
         if not tables_only:
             self.clock_power()
-            self.pincaps({p: 0 for p in ins}, clk_level=0)
+            self.pincaps()
             low = {p: 0 for p in ins}
             self.leakage([("!CLK", low, 0), ("CLK & !X", low, 1),
                           ("CLK & X", ci.pin_levels(cell, vw), 1)])
@@ -790,7 +1009,7 @@ class Char:
         names = []
         plan = {}
         if not tables_only:
-            self.pincaps(self.levels({p: 0 for p in tins}), clk_level=0)
+            self.pincaps()
             self.leakage([("!CLK", self.levels(vs[0]), 0)] +
                          [("CLK & " + " & ".join(f"{'' if v[p] else '!'}{p}" for p in tins),
                            self.levels(v), 1) for v in vs])

@@ -184,6 +184,30 @@ def pin_order(cell, pin):
     return C.CELLS[cell]["pins"].index(pin)
 
 
+def pin_cap_lines(cell, pin, c) -> list[str]:
+    """The capacitance attributes of an input pin from its record of
+    fustr.char.libchar.select_pincaps: rise_capacitance / fall_capacitance
+    the largest over the conditions measured, each with a comment naming the
+    condition that gave it; capacitance their mean (the kit's rule,
+    libchar.pin_capacitance).  ValueError naming the cell and pin when the
+    record, a value (a finite number > 0 F) or a condition is missing."""
+    from .libchar import is_capacitance
+    if not isinstance(c, dict):
+        raise ValueError(f"{cell}: no measured capacitance for pin {pin}")
+    for k in ("c", "rise", "fall"):
+        if not is_capacitance(c.get(k)):
+            raise ValueError(f"{cell}: pin {pin}: capacitance '{k}' is {c.get(k)!r}, not a measured capacitance")
+    for e in ("rise", "fall"):
+        w = c.get(f"{e}_when")
+        if not isinstance(w, str) or not w.strip() or "*/" in w or "\n" in w:
+            raise ValueError(f"{cell}: pin {pin}: no condition for its {e} capacitance ({e}_when {w!r})")
+    return [f"            capacitance : {f_pf(c['c'])};    /* the mean of rise and fall, as the kit's Liberty */",
+            f"            /* rise_capacitance: {c['rise_when']} */",
+            f"            rise_capacitance : {f_pf(c['rise'])};",
+            f"            /* fall_capacitance: {c['fall_when']} */",
+            f"            fall_capacitance : {f_pf(c['fall'])};"]
+
+
 def cell_group(cell, r, area, name):
     ns, nl = len(r["slews"]), len(r["loads"])
     k = ci.kind(cell)
@@ -224,12 +248,7 @@ def cell_group(cell, r, area, name):
             continue
         L.append(f"            direction : {d};")
         if d == "input":
-            c = caps.get(p)
-            if c is None:
-                raise ValueError(f"{cell}: no measured capacitance for pin {p}")
-            L += [f"            capacitance : {f_pf(c['c'])};",
-                  f"            rise_capacitance : {f_pf(c['rise'])};",
-                  f"            fall_capacitance : {f_pf(c['fall'])};"]
+            L += pin_cap_lines(cell, p, caps.get(p))
             if p == "CLK":
                 L.append("            clock : true;")
                 mp = r.get("min_pulse")

@@ -762,6 +762,27 @@ def kit_area(cell):
 
 # ---- datasheets ---------------------------------------------------------------
 
+def pin_table(cell, caps) -> list[str]:
+    """The datasheet's input-pin table: per pin the rise and fall capacitance
+    written to the Liberty (the largest over the conditions measured,
+    bench.yaml pincap) with the condition that gave each, C (their mean),
+    and the largest of each phase.  ValueError naming the cell and pin when a
+    value or a condition is missing."""
+    f3 = lambda x: f"{x * 1e15:.3f}"
+    rows = []
+    for p, v in caps.items():
+        for k in ("rise", "fall", "c", "rise_when", "fall_when", "phases"):
+            if v.get(k) is None:
+                raise ValueError(f"{cell}: pin {p}: no '{k}' in its pin-capacitance record")
+        per = "; ".join(f"{ph}: " + ", ".join(f"{e} {f3(es[e]['value'])}" for e in ("rise", "fall") if e in es)
+                        for ph, es in v["phases"].items())
+        rows.append([p, f3(v["rise"]), v["rise_when"], f3(v["fall"]), v["fall_when"], f3(v["c"]), per])
+    return ([f"Input capacitance (fF): rise and fall the largest over every condition measured "
+             f"(bench.yaml pincap; charge over one edge / VDD), C their mean as in the kit's Liberty.", ""] +
+            md_table(["pin", "rise C", "condition (rise)", "fall C", "condition (fall)", "C",
+                      "largest per phase"], rows))
+
+
 def datasheets(res):
     row = Row.load(res["row"])
     out = REPORTS / "datasheets" / row.name
@@ -782,7 +803,7 @@ def datasheets(res):
               if C.CELLS[c]["devices"] else "No devices.", ""]
         r = lib.get(c, {})
         if r.get("pincaps"):
-            L += md_table(["pin", "C (fF)"], [[p, ff(v["c"])] for p, v in r["pincaps"].items()])
+            L += pin_table(c, r["pincaps"])
             L.append("")
         if r.get("arcs"):
             i, j = nearest(r["slews"], bench()["input_slew"]), nearest(r["loads"], bench()["load"])
