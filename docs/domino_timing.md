@@ -297,3 +297,62 @@ The tt rows of hd272 (values and taus in ns):
 here: the other cells' constraint entries, table points other than (0, 0), and
 the domkb cells.
 
+
+## 7. Input pin capacitance per phase
+
+What an input costs its driver depends on what the cell does while the input
+moves: a domino data input that rises during evaluate discharges the dynamic
+node, whose fall couples back into the rising gate (Miller effect), so its
+driver sees more charge than in precharge. The Liberty's `rise_capacitance` and
+`fall_capacitance` of every input are therefore the **largest** over every
+condition in which the input may legally switch by section 1, each measured as
+the charge its ideal source delivers over one edge (`input_slew`, 80 ps) / VDD,
+each condition and edge its own transient on the R+C extracted cell
+(`fustr.char.libchar.pincap_plan` / `Char.pincaps`; the conditions are data,
+`bench.yaml` `pincap`):
+
+| input | phase (CLK) | edges measured | other inputs |
+|---|---|---|---|
+| domino data Ai | precharge (low) | rise, fall | all low; all high |
+| domino data Ai | evaluate (high, risen 0.9 ns before the edge) | rise only (a fall in evaluate is not legal) | all low (the rise discharges DYN); all high (DYN already discharged) |
+| DCVS rail (A, A_N, ...) | precharge (low) only: the rails are stable through evaluate | rise, fall | every vector of the other true inputs; the pin's complement rail held, and switching the other way at the same time |
+| CLK (domino, DCVS) | its own edges | rise, fall | every function vector (`cellinfo.vectors`), held through the edge: the all-low one (domino: nothing evaluates) and the evaluating ones |
+| static input | — | rise, fall | every vector of the other inputs |
+
+Written per pin: each of `rise_capacitance` / `fall_capacitance` with a comment
+naming the condition that gave it (`/* rise_capacitance: CLK high, other inputs
+low, A0 rising (evaluate, discharges DYN) */`), and `capacitance` = their mean,
+the kit's rule (sky130_fd_sc_hd__tt_025C_1v80.lib: capacitance = (rise + fall) /
+2, to its rounding, on all 1311 input pins; OpenSTA uses the per-edge values
+where they are given). The datasheet's pin table gives the same values and
+conditions and the largest of each phase. A condition that was not measured, a
+value that is not a finite capacitance > 0, or a record without its condition is
+an error of the run, never a 0 (`select_pincaps`, `liberty.pin_cap_lines`).
+
+Measured (run `python3 -m fustr.char --row hd272 --mag /work/main/build/hd272/mag
+-j 2 inv_1 dom_or4_1 dcvs_xor2_1` on commit 8275304, host `vm`, 2026-12-18; fF,
+rise / fall; "before" is the committed Liberty of 66a90fd, which ramped every
+input with CLK low and the other inputs low, and reproduces on this extraction):
+
+| corner | cell, pin | before | precharge (largest) | evaluate rise | written (C) |
+|---|---|---|---|---|---|
+| tt | dom_or4_1 A0 | 0.683 / 0.745 | 0.737 / 0.737 (rise 0.683 with the other inputs low) | 1.054 | 1.054 / 0.737 (0.895) |
+| tt | dom_or4_1 A2 | 0.743 / 0.803 | 0.794 / 0.794 | 1.120 | 1.120 / 0.794 (0.957) |
+| tt | dom_or4_1 CLK | 1.979 / 1.963 | inputs low 1.978 / 1.965 | evaluating vector 2.261 / 2.227 | 2.261 / 2.227 (2.244) |
+| tt | dcvs_xor2_1 A | 1.364 / 1.363 | A_N held 1.364 / 1.364; A_N switching 1.619 / 1.620 | — | 1.619 / 1.620 (1.619) |
+| tt | dcvs_xor2_1 CLK | 2.664 / 2.629 | — | evaluating vectors, largest 2.726 / 2.686 | 2.726 / 2.686 (2.706) |
+| ss | dom_or4_1 A0 | 0.692 / 0.747 | 0.735 / 0.735 | 1.026 | 1.026 / 0.735 (0.881) |
+| ff | dom_or4_1 A0 | 0.681 / 0.750 | 0.744 / 0.744 | 1.076 | 1.076 / 0.744 (0.910) |
+
+The evaluate rise of a domino data input is 1.40-1.45x its precharge value at
+the three corners (1.48-1.58x the rise written before). A DCVS rail whose complement
+switches with it (the usual case) loads its driver up to 19 % more than with the
+complement held (dcvs_xor2_1 A; B 1.5 %): the coupling between the two rails
+counts twice. dom_or4_1's CLK is 14 % heavier with an evaluating vector than
+with the inputs low; dcvs_xor2_1's largest is 2.3 % over its all-zero vector;
+domkc_or16_1's is lighter with an evaluating vector (tt, `Char.pincaps` alone
+on the same commit: 5.921 / 5.887 against 6.085 / 6.077 with the inputs low),
+and the inputs-low value is written: the selection follows the numbers.
+Not covered: one input slew only (as the kit's single value per edge);
+an input that moves during the CLK edge itself; the other cells and the hd238
+row are measured by the full run, not by the run above.
