@@ -769,7 +769,8 @@ def _lib_result(kind):
     else:
         cons = {p: {"setup_rising": {"rise": tab(-1e-11), "fall": tab(-2e-11)},
                     "hold_falling": {"rise": tab(-1e-10), "fall": tab(-9e-11)}} for p in ins}
-    caps = {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15} for p in ins + ["CLK"]}
+    caps = {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15, "rise_when": f"{p} rising", "fall_when": f"{p} falling"}
+            for p in ins + ["CLK"]}
     r = {"slews": sl, "loads": ld, "arcs": arcs, "pincaps": caps, "constraints": cons,
          "constraint_slews": cs, "leakage": [{"when": "!CLK", "value": 1e-11}],
          "min_pulse": {"high": {"values": [1.2e-10, 4e-10, 2.5e-9]}, "low": {"values": [8e-11, 4e-10, 2.5e-9]}}}

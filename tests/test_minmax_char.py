@@ -74,7 +74,7 @@ def _static(slews, loads):
     pts = {(i, j): {"rise": dict(pt), "fall": dict(pt)} for i in range(len(slews)) for j in range(len(loads))}
     return {"slews": slews, "loads": loads,
             "arcs": [{"related": "A", "pin": "Y", "sense": "negative_unate", "type": "combinational", "points": pts}],
-            "pincaps": {"A": {"c": 1e-15, "rise": 1e-15, "fall": 1e-15}},
+            "pincaps": {"A": {"c": 1e-15, "rise": 1e-15, "fall": 1e-15, "rise_when": "A rising", "fall_when": "A falling"}},
             "leakage": [{"when": "!A", "value": 1e-11}, {"when": "A", "value": 2e-11}]}
 
 
