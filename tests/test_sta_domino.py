@@ -19,6 +19,8 @@ from pathlib import Path
 
 import pytest
 
+from fustr.char import cellinfo
+
 ROOT = Path(__file__).resolve().parents[1]
 FIX = ROOT / "tests" / "fixtures" / "sta"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -617,16 +619,67 @@ DCVS_SECTIONS = [
     ("hold", f"report_checks -path_delay min -from [get_ports A] -rise_to [get_pins g/A] {FIELDS}"),
     ("setup_f", f"report_checks -path_delay max -from [get_ports A_N] -fall_to [get_pins g/A_N] {FIELDS}"),
     ("hold_f", f"report_checks -path_delay min -from [get_ports A_N] -fall_to [get_pins g/A_N] {FIELDS}"),
-    ("out_x", f"report_checks -path_delay max -rise_to [get_ports X] {FIELDS}"),
-    ("out_xn_fall", f"report_checks -path_delay max -fall_to [get_ports X_N] {FIELDS}"),
+    # from CLK: an input rail now reaches X through a data arc as well
+    ("out_x", f"report_checks -path_delay max -from [get_pins g/CLK] -rise_to [get_ports X] {FIELDS}"),
+    ("out_xn_fall", f"report_checks -path_delay max -from [get_pins g/CLK] -fall_to [get_ports X_N] {FIELDS}"),
     ("through", f"report_checks -path_delay max -from [get_ports A] -to [get_ports X] {FIELDS}"),
+    ("through_an", f"report_checks -path_delay max -from [get_ports A_N] -to [get_ports X_N] {FIELDS}"),
+    # last: case analysis on the other input's rails selects the A_N->X_N arc of that state
+    ("case_b", "set_case_analysis 1 [get_ports B]; set_case_analysis 0 [get_ports B_N]; "
+               f"report_checks -path_delay max -from [get_ports A_N] -to [get_ports X_N] {FIELDS}"),
+    ("case_bn", "set_case_analysis 0 [get_ports B]; set_case_analysis 1 [get_ports B_N]; "
+                f"report_checks -path_delay max -from [get_ports A_N] -to [get_ports X_N] {FIELDS}"),
 ]
+
+
+def data_arcs(lib, cell, pin, related):
+    """{when: timing group} of the combinational arcs related -> pin."""
+    ts = timings(cell_of(lib, cell).child("pin", pin), related, "combinational")
+    out = {t.attr("when"): t for t in ts}
+    assert len(out) == len(ts) and ts, f"{cell}/{pin} from {related}: {len(ts)} arcs, whens {sorted(map(str, out))}"
+    return out
+
+
+def assert_through(p, lib, s, pin, out, whens):
+    """One path from port `pin` through g/pin -> g/out (a data arc, rise) to port
+    `out`; the delay is the largest of the arcs' cell_rise in `whens` at the
+    reported slew and load (OpenSTA takes every arc whose when is not false
+    under case analysis).  Returns the when of the table that gave it."""
+    g = s["g"]
+    assert (p.start, p.end) == (f"{pin} (input port clocked by clk)", f"{out} (output port clocked by clk)"), \
+        (p.start, p.end)
+    a = row(p, f"g/{pin} ({g})", 0)
+    x = row(p, f"g/{out} ({g})", 0)
+    assert a["edge"] == "^" and x["edge"] == "^", (a, x)
+    pt = dict(input_net_transition=a["slew"], total_output_net_capacitance=x["cap"])
+    arcs = data_arcs(lib, g, out, pin)
+    assert set(whens) <= set(arcs), f"{g}/{out} from {pin}: whens {sorted(arcs)}, want {whens}"
+    vals = {w: Table(lib, arcs[w].child("cell_rise"))(**pt) for w in whens}
+    worst = max(vals, key=vals.get)
+    d = Table(lib, arcs[worst].child("cell_rise"))
+    near(x["delay"], vals[worst], d.tol(**pt), f"g {pin}->{out} cell_rise (when {worst} of {vals})")
+    # the pin's slew is OpenSTA's largest over every rising arc into it (CLK's too): at least this arc's
+    tr = Table(lib, arcs[worst].child("rise_transition"))
+    assert x["slew"] >= tr(**pt) - tr.tol(**pt), f"g {pin}->{out}: slew {x['slew']} < rise_transition {tr(**pt)}"
+    check_slack(p)
+    return worst
+
+
+def assert_dcvs_through(got, lib, s):
+    """Data arcs: A -> X (when B), A_N -> X_N (when B_N and when B: the larger
+    without case analysis, each state's own under case analysis on B, B_N)."""
+    assert_through(one_path(got["through"]), lib, s, "A", "X", ["B"])
+    worst = assert_through(one_path(got["through_an"]), lib, s, "A_N", "X_N", ["B", "B_N"])
+    assert assert_through(one_path(got["case_b"]), lib, s, "A_N", "X_N", ["B"]) == "B"
+    assert assert_through(one_path(got["case_bn"]), lib, s, "A_N", "X_N", ["B_N"]) == "B_N"
+    return worst
 
 
 @LAYER_PARAM
 def test_dcvs_model(setup, tmp_path):
     """DCVS: X, X_N are data launched by CLK edges; inputs have setup_rising and
-    hold_falling; no path runs through the cell.  The limitation: data launched by
+    hold_falling; an input rail rising during evaluate reaches X / X_N through the
+    data arcs (docs/domino_timing.md section 7).  The limitation: data launched by
     the RISING edge is hold-checked against the previous FALLING edge."""
     s = setup
     lib = library(s["text"])
@@ -674,7 +727,33 @@ def test_dcvs_model(setup, tmp_path):
             pt = dict(input_net_transition=s["clk_slew"], total_output_net_capacitance=x["cap"])
             t = table_of(lib, g, port, "CLK", ttype, kind)
             near(x["delay"], t(**pt), t.tol(**pt), f"g CLK->{port} {ttype} {kind}")
-        assert parse_paths(got["through"]) == [], f"a path through the DCVS cell:\n{got['through']}"
+        assert_dcvs_through(got, lib, s)
+
+
+def test_dcvs_worst_state_either_order(need, tmp_path):
+    """The mini cell's two A_N->X_N arcs (when B_N the larger) and a copy with
+    their values exchanged: without case analysis OpenSTA reports the larger
+    in both orders, under case analysis each state's own."""
+    s = need_layer(need, "mini")
+    s["clk_slew"] = clock_transition()
+    text = s["lib"].read_text()
+    lib = library(text)
+    arcs = data_arcs(lib, s["g"], "X_N", "A_N")
+    got = run_sta(tmp_path, text, s["beside"], s["dcvs_v"], "dcvs_top", FIX / "dcvs.sdc", DCVS_SECTIONS, "intact")
+    assert assert_dcvs_through(got, lib, s) == "B_N"
+    # exchange the bodies of the two groups' tables (their when lines stay)
+    gb, gbn = arcs["B"], arcs["B_N"]
+    first, second = sorted((gb, gbn), key=lambda g: g.start)
+
+    def tables(g):
+        kids = g.children()
+        return text[kids[0].start:kids[-1].end + 1]
+    swapped = (text[:first.children()[0].start] + tables(second) +
+               text[first.children()[-1].end + 1:second.children()[0].start] + tables(first) +
+               text[second.children()[-1].end + 1:])
+    lib2 = library(swapped)
+    got = run_sta(tmp_path, swapped, s["beside"], s["dcvs_v"], "dcvs_top", FIX / "dcvs.sdc", DCVS_SECTIONS, "swapped")
+    assert assert_dcvs_through(got, lib2, s) == "B"
 
 
 # ------------------------------------------------------------------ the Liberty text itself
@@ -781,11 +860,21 @@ def test_liberty_text_model(need, corner, only):
         cell = cell_of(lib, name)
         expect(cell.attr("dont_use") == "true", f"{name}: dont_use : true missing")
         clk_pin(cell, name)
+        want_arcs = {(a["pin"], a["related"], a["when"], a["cond"]) for a in cellinfo.dcvs_arcs(short)}
+        got_arcs = set()
         for out in ("X", "X_N"):
             x = cell.child("pin", out)
             edge_arcs(x, name, ["cell_rise", "rise_transition"], ["cell_fall", "fall_transition"])
-            rel = {t.attr("related_pin") for t in x.children("timing")}
-            expect(rel == {"CLK"}, f"{name}/{out}: arcs from {sorted(rel)}, want CLK only")
+            for t in x.children("timing"):
+                if t.attr("related_pin") == "CLK":
+                    continue
+                where = f"{name}/{out} from {t.attr('related_pin')} when {t.attr('when')}"
+                got_arcs.add((out, t.attr("related_pin"), t.attr("when"), t.attr("sdf_cond")))
+                expect(t.attr("timing_type") == "combinational", f"{where}: timing_type {t.attr('timing_type')}")
+                expect(t.attr("timing_sense") == "positive_unate", f"{where}: not positive_unate")
+                expect(_tables(t) == ["cell_rise", "rise_transition"], f"{where}: tables {_tables(t)}")
+        expect(got_arcs == want_arcs, f"{name}: data arcs missing {sorted(want_arcs - got_arcs)}, "
+                                      f"not derived {sorted(got_arcs - want_arcs)}")
         inputs = [p.name for p in cell.children("pin") if p.attr("direction") == "input" and p.name != "CLK"]
         if ins is not None:
             expect(sorted(inputs) == sorted(ins), f"{name}: inputs {inputs}")

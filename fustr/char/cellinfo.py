@@ -150,3 +150,94 @@ def sensitizing(cell, pin):
 
 def clocked(cell):
     return kind(cell) in ("domino", "dcvs")
+
+
+# ---- DCVS data arcs (issue 15) -------------------------------------------------
+# A DCVS input pair comes from a precharged dual-rail stage: both rails low
+# until that stage evaluates, then exactly one rail rises.  The arcs are read
+# off the transistor list of fustr.circuits at switch level (an nfet conducts
+# when its gate is high; the footer conducts in evaluate), not off the Boolean
+# function: a rail whose arrival completes a discharge path drives an arc even
+# where the function alone would call the output settled (dcvs_and2_1: B_N
+# with A high discharges D0 through B_N-N1-A).
+
+def dcvs_rails(cell) -> dict:
+    """{dynamic rail: output rail it drives} of a DCVS cell: the rails are the
+    drains of the CLK-gated precharge pfets, each the gate of the output
+    inverter's nfet whose drain is an output."""
+    devs = C.CELLS[cell]["devices"]
+    rails = [d[2] for d in devs if d[1].startswith("pfet") and d[3] == "CLK"]
+    outs = set(outputs(cell))
+    m = {}
+    for r in rails:
+        o = [d[2] for d in devs if d[1].startswith("nfet") and d[3] == r and d[2] in outs]
+        if len(o) != 1:
+            raise ValueError(f"{cell}: dynamic rail {r} drives {o or 'no output'} (want one output inverter)")
+        m[r] = o[0]
+    if sorted(m.values()) != sorted(outs):
+        raise ValueError(f"{cell}: rails {m} do not drive every output {sorted(outs)}")
+    return m
+
+
+def discharged(cell, levels: dict) -> set:
+    """Dynamic rails pulled to VGND in evaluate (CLK high) with the input rails
+    at `levels` ({rail: 0/1}, a rail not given is low): switch-level
+    reachability from VGND through nfets whose gate is high (CLK counts high)."""
+    on = dict(levels, CLK=1)
+    edges = [(d[2], d[4]) for d in C.CELLS[cell]["devices"]
+             if d[1].startswith("nfet") and on.get(d[3], 0) == 1]
+    reach, todo = {"VGND"}, ["VGND"]
+    while todo:
+        n = todo.pop()
+        for a, b in edges:
+            for x, y in ((a, b), (b, a)):
+                if x == n and y not in reach:
+                    reach.add(y)
+                    todo.append(y)
+    return {r for r in dcvs_rails(cell) if r in reach}
+
+
+def when_rails(cell, state: dict) -> list[str]:
+    """The input rails that are high in `state` ({true input: 0/1}), in pin order."""
+    hi = {p if v else p + "_N" for p, v in state.items()}
+    return [p for p in inputs(cell) if p in hi]
+
+
+def dcvs_arcs(cell) -> list[dict]:
+    """Every data arc of a DCVS cell, one per state of the other inputs:
+    [{related: input rail, pin: output rail, sense: positive_unate, state:
+    {other true input: 0/1}, when: Liberty condition ("B&C_N": the rails
+    high in that state), cond: the same as a Verilog / SDF condition
+    ("B & C_N")}].  An arc exists in a state when, with every other input
+    settled at it and the related rail's pair both low, no rail is discharged,
+    and the related rail rising discharges the rail of `pin` (`discharged`).
+    The output that rises must be the one the function (circuits.py) gives
+    for the completed vector, and never both outputs: else ValueError (the
+    circuit and its function disagree).  Order: inputs in pin order, then the
+    other inputs' states (0 before 1, first input slowest), one arc each."""
+    if kind(cell) != "dcvs":
+        raise ValueError(f"{cell}: not a DCVS cell")
+    rails = dcvs_rails(cell)
+    tins = true_inputs(cell)
+    arcs = []
+    for pin in inputs(cell):
+        p = pin[:-2] if pin.endswith("_N") else pin
+        value = 0 if pin.endswith("_N") else 1
+        others = [q for q in tins if q != p]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, bits))
+            lv = pin_levels(cell, state)
+            before = discharged(cell, lv)
+            after = discharged(cell, dict(lv, **{pin: 1}))
+            if len(after) > 1:
+                raise ValueError(f"{cell}: {pin} rising with {state} discharges both rails {sorted(after)}")
+            if before or not after:
+                continue
+            out = rails[next(iter(after))]
+            want = spec(cell, dict(state, **{p: value}))
+            if want.get(out) != 1:
+                raise ValueError(f"{cell}: {pin} rising with {state} raises {out}, the function gives {want}")
+            rh = when_rails(cell, state)
+            arcs.append({"related": pin, "pin": out, "sense": "positive_unate", "state": state,
+                         "when": "&".join(rh), "cond": " & ".join(rh)})
+    return arcs

@@ -77,6 +77,12 @@ def feedthrough_table(outputs, n, peaks) -> dict:
     return ft
 
 
+def arc_key(a) -> tuple:
+    """The identity of a timing arc of a result: (related pin, pin, `when`
+    condition or None)."""
+    return a["related"], a["pin"], a.get("when") or None
+
+
 class Char:
     def __init__(self, corner, cell, rec, vbk=None, ci_mode=False, slews=None, loads=None, reference=False):
         self.cfg = bench()
@@ -530,13 +536,15 @@ class Char:
                          loads=self.loads, reference=self.reference)
             again.settle = 3 * self.settle
             r2 = again._characterise(Path(wd) / "retry", tables_only=True)
-            by = {(a["related"], a["pin"]): a for a in r2.get("arcs", [])}
+            # an arc is its related pin, its pin and its condition (DCVS: one arc per state)
+            by = {arc_key(a): a for a in r2.get("arcs", [])}
             for a in res["arcs"]:
-                b = by.get((a["related"], a["pin"]))
-                for pt in missing.get((a["related"], a["pin"]), []):
+                b = by.get(arc_key(a))
+                for pt in missing.get(arc_key(a), []):
                     if b:
                         a["points"][pt] = b["points"][pt]
-            res["retried_points"] = {f"{k[0]}->{k[1]}": v for k, v in missing.items()}
+            res["retried_points"] = {f"{k[0]}->{k[1]}" + (f" when {k[2]}" if k[2] else ""): v
+                                     for k, v in missing.items()}
             for c in again.costs:
                 c["kind"] = "retry: " + c["kind"]
             self.costs += again.costs
@@ -552,7 +560,7 @@ class Char:
                     if e == "fall" and a.get("rise_only"):
                         continue
                     if not m.get(e) or m[e].get("delay") is None or m[e].get("trans") is None:
-                        out.setdefault((a["related"], a["pin"]), []).append(pt)
+                        out.setdefault(arc_key(a), []).append(pt)
                         break
         return out
 
@@ -787,6 +795,7 @@ class Char:
         res = {}
         self.new("liberty")
         self.clocked_tables({"X": vx, "X_N": vxn})
+        self.dcvs_data_tables(ci.dcvs_arcs(cell))
         names = []
         plan = {}
         if not tables_only:
@@ -821,6 +830,44 @@ class Char:
             res["constraint_slews"] = list(self.cslews())
             res["min_pulse"] = self.pulse_tables(r)
         return res
+
+    def dcvs_data_tables(self, arcs):
+        """DCVS data arcs (cellinfo.dcvs_arcs, one per state of the other
+        inputs): CLK rises first (input_slew), every other input settled at
+        the arc's state from the start, the related input's two rails low (a
+        dual-rail source that has not evaluated yet); 1 ns after the CLK edge
+        the related rail rises at the table slew and the output rail of the arc
+        rises (rise only: it falls by precharge).  Delay, 20-80 % transition and
+        internal energy as the domino data arcs (`data_tables`)."""
+        self.cost_kind = "tables: data->out"
+        cell = self.cell
+        ins = ci.inputs(cell)
+        res_ns = []
+        for k, arc in enumerate(arcs):
+            lv = ci.pin_levels(cell, arc["state"])
+            for i, j, s, c in self.grid():
+                r = full_ramp(s)
+                t0 = 0.5e-9
+                t1 = t0 + 1e-9 + r
+                ck = Wave(0, self.vdd).to(t0, 1, self.cfg["input_slew"])
+                w = {q: lv.get(q, 0) for q in ins}
+                w[arc["related"]] = Wave(0, self.vdd).to(t1, 1, s)
+                n = self.inst(f"dd{k}_{i}_{j}", w, c, clk=ck)
+                res_ns.append((k, i, j, c, t1, r, n))
+                self.stop(t1 + r + self.settle)
+
+        def an(W, out):
+            tabs = []
+            for arc in arcs:
+                tabs.append({"related": arc["related"], "pin": arc["pin"], "sense": arc["sense"],
+                             "type": "combinational", "when": arc["when"], "cond": arc["cond"],
+                             "points": {}, "rise_only": True})
+            for k, i, j, c, t1, r, n in res_ns:
+                a = tabs[k]
+                a["points"][(i, j)] = {"rise": self.edge_meas(W, n, a["related"], a["pin"], t1, True, True, c,
+                                                             self.settle, r)}
+            out.setdefault("arcs", []).extend(tabs)
+        self.fns.append(an)
 
     def dcvs_d0(self):
         """The delay scale of a DCVS cell's pulse-width sweeps: the span of

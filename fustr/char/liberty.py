@@ -282,8 +282,12 @@ def cell_group(cell, r, area, name):
                     groups = [("rising_edge", None, ["rise"]), ("falling_edge", None, ["fall"])]
                 else:
                     groups = [(a["type"], a["sense"], edges)]
+                # a DCVS data arc holds in one state of the other inputs: `when` for STA,
+                # sdf_cond (the Verilog model's specify condition) for SDF (docs/domino_timing.md)
+                cond = [f"                when : \"{a['when']}\";",
+                        f"                sdf_cond : \"{a['cond']}\";"] if a.get("when") else []
                 for typ, sense, es in groups:
-                    L += ["            timing () {", f"                related_pin : \"{a['related']}\";"]
+                    L += ["            timing () {", f"                related_pin : \"{a['related']}\";"] + cond
                     if sense:
                         L.append(f"                timing_sense : {sense};")
                     L.append(f"                timing_type : {typ};")
@@ -294,6 +298,8 @@ def cell_group(cell, r, area, name):
                                     _grid(pts, ns, nl, e, "trans", cell, a["related"]), f_ns, 16)
                     L.append("            }")
                 L += ["            internal_power () {", f"                related_pin : \"{a['related']}\";"]
+                if a.get("when"):
+                    L.append(f"                when : \"{a['when']}\";")
                 for e in edges:
                     L += _table(f"{e}_power", "power_tpl", r["slews"], r["loads"],
                                 _grid(pts, ns, nl, e, "energy", cell, a["related"]), f_pj, 16)

@@ -20,8 +20,8 @@ def _ns(x):
 
 
 def model(cell: str, full: str, timing: dict | None = None) -> str:
-    """timing (optional, ns values from our tt Liberty): {'paths': {(from, to):
-    (rise, fall)}, 'checks': [(Liberty timing_type, pin, data edge, t)],
+    """timing (optional, ns values from our tt Liberty): {'paths': {(from, to)
+    or (from, to, condition): (rise, fall)}, 'checks': [(Liberty timing_type, pin, data edge, t)],
     'pulses': {'high'|'low': min pulse width of the clock}}."""
     k = ci.kind(cell)
     c = C.CELLS[cell]
@@ -90,8 +90,12 @@ def model(cell: str, full: str, timing: dict | None = None) -> str:
         body.append("    end")
     if timing and k not in ("passive", "decap"):
         body.append("    specify")
-        for (a, b), (r, f) in sorted(timing.get("paths", {}).items()):
-            body.append(f"        ({a} => {b}) = ({_ns(r)}, {_ns(f)});")
+        for key, (r, f) in sorted(timing.get("paths", {}).items()):
+            # (from, to) or (from, to, condition): a state-dependent path, the
+            # condition the Liberty arc's sdf_cond (its `when` in Verilog syntax)
+            a, b = key[:2]
+            cond = f"if ({key[2]}) " if len(key) > 2 else ""
+            body.append(f"        {cond}({a} => {b}) = ({_ns(r)}, {_ns(f)});")
         for typ, p, e, t in timing.get("checks", []):
             task, ck = typ.split("_")
             ck = "posedge" if ck == "rising" else "negedge"

@@ -162,7 +162,8 @@ def tt_timing(cell, lr):
         m = pts.get((i, j)) or pts.get(str((i, j)))
         r = m["rise"]["delay"]
         f = m["fall"]["delay"] if m.get("fall") else r
-        paths[(a["related"], a["pin"])] = (r, f)
+        # a conditional arc (DCVS: one per state of the other inputs) keeps its condition
+        paths[(a["related"], a["pin"]) + ((a["cond"],) if a.get("cond") else ())] = (r, f)
     # timing checks at the constraint-table point nearest the bench slew (data and CLK)
     checks = []
     cs = lr.get("constraint_slews")
