@@ -486,3 +486,86 @@ def test_dcvs_xor2_tt_data_arcs_measured(tmp_path, need):
     r["constraint_slews"] = [2e-11, 2.5e-10, 1.5e-9]
     n, bad = uncovered(liberty.parse(_lib_text(cell, r)))
     assert n == 1 and not bad, bad
+
+
+# ---------------------------------------------------------------- OpenSTA and `when` (the choice of section 7)
+
+def _when_lib(arcs):
+    """A throw-away Liberty: cell c, inputs A B C, output X without function,
+    one combinational A->X arc per (when or None, sdf_cond or None, delay)."""
+    def tab(name, v):
+        return (f'{name} ("t") {{ index_1 ("0.01, 0.5"); index_2 ("0.001, 0.1"); '
+                f'values ("{v}, {v}", "{v}, {v}"); }}')
+    groups = []
+    for when, sdf, d in arcs:
+        groups.append("timing () { related_pin : \"A\"; "
+                      + (f'when : "{when}"; ' if when else "") + (f'sdf_cond : "{sdf}"; ' if sdf else "")
+                      + "timing_sense : positive_unate; timing_type : combinational; "
+                      + " ".join(tab(n, v) for n, v in (("cell_rise", d), ("rise_transition", 0.05),
+                                                         ("cell_fall", d), ("fall_transition", 0.05))) + " }")
+    return ('library (w) { delay_model : table_lookup; time_unit : "1ns"; capacitive_load_unit (1, pf); '
+            'voltage_unit : "1V"; current_unit : "1mA"; '
+            'lu_table_template ("t") { variable_1 : input_net_transition; '
+            'variable_2 : total_output_net_capacitance; index_1 ("0.01, 0.5"); index_2 ("0.001, 0.1"); } '
+            'cell (c) { area : 1; pin (A) { direction : input; capacitance : 0.001; } '
+            'pin (B) { direction : input; capacitance : 0.001; } pin (C) { direction : input; capacitance : 0.001; } '
+            'pin (X) { direction : output; ' + " ".join(groups) + " } } }\n"
+            # OpenSTA's reader wants one statement a line (on one line it reads no arc, silently)
+            ).replace("; ", ";\n").replace("{ ", "{\n").replace("} ", "}\n")
+
+
+def _when_sta(tmp_path, tag, arcs):
+    """{case: A->X rise delay or None (no path)} with B unset, B=1, B=0; and the SDF OpenSTA writes."""
+    import subprocess
+    (tmp_path / f"{tag}.lib").write_text(_when_lib(arcs))
+    (tmp_path / "top.v").write_text("module top (A, B, C, X); input A, B, C; output X; "
+                                    "c u (.A(A), .B(B), .C(C), .X(X)); endmodule\n")
+    rep = "report_checks -from [get_ports A] -rise_to [get_ports X] -format full -digits 4"
+    script = [f"read_liberty {tmp_path / tag}.lib", f"read_verilog {tmp_path / 'top.v'}", "link_design top",
+              "create_clock -name clk -period 4", "set_input_delay 0 -clock clk [get_ports {A B C}]",
+              "set_output_delay 0 -clock clk [get_ports X]", 'puts "@@@ none"', rep,
+              "set_case_analysis 1 [get_ports B]", 'puts "@@@ B1"', rep,
+              "set_case_analysis 0 [get_ports B]", 'puts "@@@ B0"', rep, "unset_case_analysis [get_ports B]",
+              f"write_sdf -no_timestamp -no_version {tmp_path / tag}.sdf", 'puts "@@@ END"']
+    (tmp_path / f"{tag}.tcl").write_text("\n".join(script) + "\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / f"{tag}.tcl")], capture_output=True, text=True,
+                       timeout=300)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and "@@@ END" in out, out[-2000:]
+    assert not [ln for ln in out.splitlines() if ln.startswith(("Error", "Warning"))], out
+    parts = re.split(r"^@@@ (\S+)\n", out, flags=re.M)
+    got = {}
+    for k, text in zip(parts[1::2], parts[2::2]):
+        if k == "END":
+            continue
+        m = re.search(r"^\s+(\d+\.\d+)\s+\d+\.\d+ \^ u/X \(c\)$", text, flags=re.M)
+        assert m or "No paths found." in text, f"{k}: not read:\n{text}"
+        got[k] = float(m.group(1)) if m else None
+    return got, (tmp_path / f"{tag}.sdf").read_text()
+
+
+def test_opensta_takes_the_worst_when_and_the_state_under_case_analysis(tmp_path, need):
+    need("sta")
+    # two states, either order: without case analysis the larger, under case analysis its own
+    for arcs in ([("B", "B", 0.1), ("!B", "!B", 0.3)], [("!B", "!B", 0.3), ("B", "B", 0.1)],
+                 [("B", "B", 0.3), ("!B", "!B", 0.1)]):
+        got, sdf = _when_sta(tmp_path, "two", arcs)
+        d = {w: v for w, _, v in arcs}
+        assert got == {"none": max(d.values()), "B1": d["B"], "B0": d["!B"]}, (arcs, got)
+        # sdf_cond is written as the COND of each IOPATH
+        assert sdf.count("(COND B\n") == 1 and sdf.count("(COND !B\n") == 1, sdf
+    # one state only: no path in the other
+    got, _ = _when_sta(tmp_path, "one", [("B", "B", 0.1)])
+    assert got == {"none": 0.1, "B1": 0.1, "B0": None}, got
+
+
+def test_opensta_drops_an_unconditional_arc_beside_a_true_when(tmp_path, need):
+    """Why section 7 never writes an unconditional data arc beside conditional
+    ones: OpenSTA uses it as a default, dropped as soon as a when holds."""
+    need("sta")
+    got, sdf = _when_sta(tmp_path, "dflt", [("B", None, 0.1), ("!B", None, 0.3), (None, None, 0.5)])
+    assert got == {"none": 0.5, "B1": 0.1, "B0": 0.3}, got
+    got, _ = _when_sta(tmp_path, "dflt1", [(None, None, 0.2), ("B", None, 0.4)])
+    assert got == {"none": 0.4, "B1": 0.4, "B0": 0.2}, got
+    # a when without sdf_cond: plain IOPATHs, no COND (an SDF annotator cannot tell them apart)
+    assert "COND" not in sdf and sdf.count("IOPATH A X") == 3, sdf

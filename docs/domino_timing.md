@@ -26,11 +26,17 @@ What an input may do:
   rises); an input that falls just before CLK rises lets the node start to
   discharge anyway (X glitches up: false evaluation); a rise that comes too late
   is cut short by the next precharge.
-* DCVS inputs (A/A_N, B/B_N, ... complementary, from static logic) must be stable
-  through the whole evaluate phase: each side is a precharged rail with its own
-  NMOS tree and a keeper gated by its own output, so a change of either polarity
-  during evaluate opens the other tree as well and discharges the second rail:
-  X and X_N both end high until the next precharge.
+* DCVS inputs (A/A_N, B/B_N, ...) come in two kinds of drive.
+  *Complementary* (from static logic, one rail high at every instant): the pair
+  must be stable through the whole evaluate phase: each side is a precharged
+  rail with its own NMOS tree and a keeper gated by its own output, so a change
+  of either polarity during evaluate opens the other tree as well and discharges
+  the second rail: X and X_N both end high until the next precharge.
+  *Dual-rail monotonic* (from a precharged stage: a DCVS cell's X/X_N, or two
+  domino outputs): both rails low during precharge, then exactly one rail
+  **rises**, possibly during evaluate; no rail ever falls in evaluate, so the
+  other tree never opens. A rail rising during evaluate makes the output rail it
+  completes rise: the data arcs of section 7.
 * domkb_or8_1's VBK (keeper bias) is a static bias pin: no timing.
 
 ## 2. Liberty constructs and why
@@ -80,12 +86,16 @@ evaluate) and `fall_constraint` (minimum low pulse: the node must recharge),
 1-D over `related_pin_transition`. Cell: `dont_use : true;`.
 
 DCVS cell: X and X_N each have a `rising_edge` arc (`cell_rise`, evaluate) and a
-`falling_edge` arc (`cell_fall`, precharge) from CLK, no `function`, and **no
-data->X arcs**: the inputs are not allowed to move during evaluate, so no path
-may pass through the cell; each input has `setup_rising` and `hold_falling`
-groups with both `rise_constraint` and `fall_constraint` (either polarity must be
-settled before CLK rises and held until CLK has fallen). CLK has the same
-`min_pulse_width` group; the cell is `dont_use`.
+`falling_edge` arc (`cell_fall`, precharge) from CLK, no `function`, and a data
+arc from every input rail to each output rail it can make evaluate, one per
+state of the other inputs: `related_pin : "A_N"; when : "B"; sdf_cond : "B";
+timing_sense : positive_unate; timing_type : combinational;` with `cell_rise` /
+`rise_transition` (and an `internal_power` group with the same `when`:
+`rise_power`), as the domino data arcs (section 7; until issue 15 the DCVS cells
+had no data arcs and no path passed through them). Each input has `setup_rising`
+and `hold_falling` groups with both `rise_constraint` and `fall_constraint` (a
+complementary pair must be settled before CLK rises and held until CLK has
+fallen). CLK has the same `min_pulse_width` group; the cell is `dont_use`.
 
 ## 3. Constraint criteria and tables
 
@@ -218,10 +228,15 @@ the clock **rise** (`dcvs_rise.sdc`, no `-clock_fall`) the data changes during
 evaluate (4.5 ns, evaluate is 4-6 ns), but OpenSTA compares `hold_falling` with the
 **previous** fall: launch `clock clk (rise edge)` 4.000000, capture
 `clock clk (fall edge)` 2.000000, `2.396667 slack (MET)`: the violation is not
-seen. Hence: **DCVS inputs must be launched on the falling edge** (in SDC:
+seen. Hence: **complementary DCVS inputs must be launched on the falling edge** (in SDC:
 `set_input_delay ... -clock_fall`; on chip: from latches/flops that change in
-precharge), and a design must not rely on STA to catch a rising-edge launch. No
-path runs through a DCVS cell (`report_checks -from A -to X`: `No paths found.`).
+precharge), and a design must not rely on STA to catch a rising-edge launch.
+Paths run through a DCVS cell by its data arcs (section 7): `report_checks -from
+A -to X` gives `A (in)`, `g/A`, `^ g/X` with the A->X (when B) cell_rise;
+`-from A_N -to X_N` the larger of A_N->X_N when B and when B_N; with
+`set_case_analysis` on B and B_N, the arc of that state (`test_dcvs_model`,
+`test_dcvs_worst_state_either_order`). Before issue 15 these reports printed
+`No paths found.`
 
 The committed Liberty (the three corners) is run through the same tests with
 `real_dom.v` / `real_dcvs.v` (fustr_hd__dom_or8_1 -> fustr_hd__dom_or4_1 A0,
@@ -297,3 +312,133 @@ The tt rows of hd272 (values and taus in ns):
 here: the other cells' constraint entries, table points other than (0, 0), and
 the domkb cells.
 
+
+## 7. DCVS data arcs (issue 15)
+
+Until issue 15 a DCVS cell had arcs from CLK only: STA could not time a path from
+an input rail that arrives during evaluate (the dual-rail monotonic drive of
+section 1). Now every input rail has an arc to each output rail it can make
+evaluate.
+
+**Which arcs: derived, not typed.** `fustr.char.cellinfo.dcvs_arcs(cell)` reads
+the transistor list of `fustr/circuits.py` at switch level: the dynamic rails are
+the drains of the CLK-gated precharge pfets (D1 -> X, D0 -> X_N through the output
+inverters); in evaluate an nfet conducts when its gate is high. For every input
+rail r and every state of the other inputs (each settled at 0 or 1: one of its
+rails high), with r's pair both low no rail is discharged, and with r high the
+rail of output o is: then r -> o is an arc in that state. The output must be the
+one the cell's function gives for the completed vector, and never both rails
+(else the derivation refuses the cell: `ValueError`). This reads the circuit,
+not the function: in dcvs_and2_1, B_N with A high discharges D0 through
+B_N-N1-A, so B_N -> X_N (when A) is an arc although the function alone would
+call X_N settled by B_N; B with A_N high is no arc (A_N has already discharged
+D0 alone). `tests/test_dcvs_arcs.py` compares the derivation with truth tables
+written out by hand for the four cells (a swapped `when`, a flipped sense, an arc
+more or less fail it; the mutations of gate `char.dcvs_arcs` must be caught).
+
+| cell | data arcs (one per state) | X: timing groups, related pins | X_N: timing groups, related pins |
+|---|---:|---|---|
+| dcvs_and2_1 | 6 | 2 -> 4: CLK -> CLK, A, B | 2 -> 6: CLK -> CLK, A, A_N, B_N |
+| dcvs_xor2_1 | 8 | 2 -> 6: CLK -> CLK, A, A_N, B, B_N | 2 -> 6: CLK -> CLK, A, A_N, B, B_N |
+| dcvs_xor3_1 | 24 | 2 -> 14: CLK -> CLK, A, A_N, B, B_N, C, C_N | 2 -> 14: same |
+| dcvs_mux2_1 | 16 | 2 -> 10: CLK -> CLK, A0, A1, S, S_N | 2 -> 10: CLK -> CLK, A0_N, A1_N, S, S_N |
+
+(Before: the two CLK groups, `rising_edge` and `falling_edge`, on each output.)
+Every rail of every input has at least one arc; the arcs are the same at every
+corner (derived from the circuit), so the three corner files stay congruent.
+
+**Bench** (`Char.dcvs_data_tables`, every table point of the slew x load grid,
+like the domino data arcs): CLK rises first (bench `input_slew`), every other
+input settled at the arc's state from the start, the related input's two rails
+low; 1 ns after the CLK edge the related rail rises at the table slew and the
+arc's output rail rises. `cell_rise` and `rise_transition` (20-80 %) from the
+input's 50 % to the output's 50 %, and `rise_power` (E(VDD) - C VDD^2 over the
+edge) in an `internal_power` group with the same `when`. Rise only: the output
+falls only by precharge (the CLK `falling_edge` arc).
+
+**`when`: what OpenSTA does with it** (checked by running it: OpenSTA 3.1.0,
+Fri Dec 18 2026 (UTC), host `vm`, scratch Liberty with one cell, inputs A B C,
+output X without `function`, combinational A->X arcs of made-up constant
+tables; the first, second, third and fourth points below are also
+`test_opensta_takes_the_worst_when_and_the_state_under_case_analysis` and
+`test_opensta_drops_an_unconditional_arc_beside_a_true_when` in
+`tests/test_dcvs_arcs.py`; the `B|C` case, the warning, `read_sdf` and the
+one-line file were seen by hand only):
+
+* Without case analysis every arc of a pin pair is timed, whatever its `when`,
+  and the report takes the largest: `when B` 0.1 and `when !B` 0.3 give 0.3, in
+  either order of the groups.
+* `set_case_analysis` on a pin named in a `when` disables the arcs whose `when`
+  is then false: B = 1 gives 0.1, B = 0 gives 0.3; with only `when B` written,
+  B = 0 gives `No paths found.` A `when` naming a pin with no case set stays
+  enabled (`when : "B|C"` with B = 0: the arc is timed).
+* An unconditional arc beside conditional ones of the same pins is a default:
+  timed without case analysis (it joins the largest), dropped as soon as one
+  conditional arc's `when` holds (`when B` 0.1, `when !B` 0.3, no `when` 0.5:
+  B = 1 gives 0.1), used when none holds (no `when` 0.2 and `when B` 0.4: B = 0
+  gives 0.2).
+* `write_sdf` writes `(COND <sdf_cond> (IOPATH A X ...))` for an arc with
+  `sdf_cond`; an arc with `when` but no `sdf_cond` becomes a plain `IOPATH`, and
+  several of the same pins cannot be told apart by an annotator. `read_sdf` read
+  back, without a message, what `write_sdf` wrote for dcvs_and2_1 from the CI run
+  below (`(COND B_N (IOPATH A X_N ...))`, ...).
+* A `when` naming a pin the cell does not have: `Warning 1130 ... when
+  references unknown port B_N.`, and the arc is read as unconditional.
+* (Side finding) A Liberty written on one line (every statement separated by a
+  blank, no newline) is read without a message but yields no timing arc.
+
+**The choice.** One arc per state, each with its `when` (the rails high in that
+state: `"B&C_N"`) and an `sdf_cond` with the same rails in Verilog syntax
+(`"B & C_N"`, the condition of the model's specify path); no unconditional data
+arc beside them. In plain STA OpenSTA then times the worst of the states (the
+largest table, as a single worst-case arc would give); under case analysis on
+the rails, the state's own table; an unconditional arc would be silently dropped
+under case analysis and is ambiguous in SDF. The states differ by up to a few
+per cent: dcvs_and2_1 tt, CI tables (80 ps, 4 fF), A_N -> X_N 197.6 ps when B and
+213.6 ps when B_N (with B_N high, D0 also carries N1 and A's drain); CLK -> X_N
+212.3 ps (`python3 -m fustr.char --row hd272 --mag /work/main/build/hd272/mag
+-j 2 --ci dcvs_xor2_1 dcvs_and2_1` on the tree of commit 3503f37, host `vm`,
+2026-12-18; the views it wrote were not committed).
+
+**Verilog.** The models carry the same arcs as conditional specify paths,
+`if (B_N) (A => X) = (rise, rise);` (the tt value at the bench slew and load),
+the condition the arc's `sdf_cond`; `tests/test_dcvs_arcs.py` compares the
+(from, to, condition) of every delay arc of the tt Liberty with the specify
+paths of the model, for written pairs and for the committed views.
+
+**OpenSTA on the cell model** (`test_dcvs_model`, mini and the three corners;
+`test_dcvs_worst_state_either_order`; the corner cases were run on copies of the
+committed files with dcvs_and2_1 and dcvs_xor2_1 replaced by the CI run's cells,
+since the committed ones have no data arcs yet): `report_checks -from A_N -to X_N`
+gives one path `A_N (in)`, `g/A_N`, `^ g/X_N` whose delay is the larger of the
+A_N->X_N `when B` / `when B_N` tables at the reported slew and load, in both orders
+of the two tables; with `set_case_analysis` 1/0 on B/B_N, the `when B` table, and
+the other way round the `when B_N` one. The pin's reported slew is OpenSTA's
+largest over every rising arc into it (the CLK arc's too), so it is only checked
+to be at least the arc's `rise_transition`.
+
+Not done, and limits:
+
+* States in which another input has not arrived yet (both its rails low) are not
+  measured and have no `when`: an arc that also exists there (dcvs_and2_1
+  A_N -> X_N with B still null) is timed by its settled states; with fewer
+  internal nodes attached its delay is expected to be no larger, but that was
+  not simulated.
+* A path that needs two rails (dcvs_and2_1 A -> X_N when B_N, B_N -> X_N when A)
+  is timed from each rail by its own arc; STA's largest arrival is right for the
+  later of the two. Where two paths complete the same rail (X_N through A_N, or
+  through B_N and A), the output rises with the earlier; STA takes the larger
+  arrival over all arcs: pessimistic for setup, and for hold the smallest
+  arrival, which may come from an arc whose state does not hold.
+* A rail that rises during evaluate must arrive early enough for its output to
+  evaluate before CLK falls. The domino cells check that (`setup_falling`
+  rise_constraint); the DCVS cells have no such check: their `setup_rising` /
+  `hold_falling` tables are for complementary inputs, and OpenSTA checks an
+  arrival during evaluate against the **next** CLK rise (section 4). A late
+  dual-rail input is not caught by STA. Adding a `setup_falling` check to the
+  DCVS inputs is a change of the constraint benches, outside this change.
+* The committed views (`views/hd272`) were written before this change: they
+  have no DCVS data arcs until `make char` rewrites them. Until then
+  `test_every_input_of_every_logic_cell_has_an_arc` (hd272, three corners),
+  `test_dcvs_model` (tt, ss, ff) and `test_liberty_text_model` (the four DCVS
+  cells at each corner) fail on them.
