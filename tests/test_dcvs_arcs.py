@@ -569,3 +569,17 @@ def test_opensta_drops_an_unconditional_arc_beside_a_true_when(tmp_path, need):
     assert got == {"none": 0.4, "B1": 0.4, "B0": 0.2}, got
     # a when without sdf_cond: plain IOPATHs, no COND (an SDF annotator cannot tell them apart)
     assert "COND" not in sdf and sdf.count("IOPATH A X") == 3, sdf
+
+
+def test_points_to_retry_are_kept_per_state():
+    """Char.missing keys an arc by (related, pin, when): two states of one rail
+    pair are retried each on its own (a point missing in one is not taken for
+    the other)."""
+    from fustr.char.libchar import Char, arc_key
+    ok = {"rise": {"delay": 1e-10, "trans": 5e-11}}
+    res = {"arcs": [{"related": "A_N", "pin": "X_N", "when": "B", "rise_only": True, "points": {(0, 0): ok}},
+                    {"related": "A_N", "pin": "X_N", "when": "B_N", "rise_only": True,
+                     "points": {(0, 0): {"rise": {"delay": None, "trans": None}}}},
+                    {"related": "CLK", "pin": "X", "points": {(0, 0): dict(ok, fall=ok["rise"])}}]}
+    assert Char.missing(res) == {("A_N", "X_N", "B_N"): [(0, 0)]}
+    assert arc_key(res["arcs"][2]) == ("CLK", "X", None)
