@@ -400,6 +400,23 @@ per cent: dcvs_and2_1 tt, CI tables (80 ps, 4 fF), A_N -> X_N 197.6 ps when B an
 -j 2 --ci dcvs_xor2_1 dcvs_and2_1` on the tree of commit 3503f37, host `vm`,
 2026-12-18; the views it wrote were not committed).
 
+**Full tables, cost.** `python3 -m fustr.char --row hd272 --mag
+/work/main/build/hd272/mag -j 2 dcvs_xor3_1 dcvs_mux2_1` (full mode, tree of
+commit 3503f37 plus its tests, host `vm`, 2026-12-18, wall 962 s, verdict PASS,
+OpenSTA on the written views included; the views and reports it wrote were
+restored, not committed): at tt, 80 ps and 4 fF, the 24 data arcs of dcvs_xor3_1
+take 272-341 ps (CLK -> X / X_N 311 / 335 ps), the 16 of dcvs_mux2_1 231-279 ps
+(CLK 242 / 279 ps); one rail's states differ by up to 8 % (dcvs_mux2_1 A0 -> X
+231.3 ps when A1_N&S_N, 249.9 ps when A1&S_N: A1 high hangs Q1 on D1). At ss the
+60 fF column of dcvs_xor3_1 did not settle in the window and was re-run with the
+3x window (`retried_points`, one key per arc and state), as its CLK arcs were
+before. The data tables cost 3600 transient analyses and 494 CPU s (dcvs_xor3_1,
+three corners, plus 1200 analyses and 204 s of that retry) and 2400 analyses and
+241 CPU s (dcvs_mux2_1); for the four DCVS cells (54 arcs x 25 points x 3
+corners) about 4050 analyses more per `make char` of hd272 (hd238 has no DCVS
+cell): reports/char_cost.md and the deterministic columns `cost --compare`
+checks change with the next run.
+
 **Verilog.** The models carry the same arcs as conditional specify paths,
 `if (B_N) (A => X) = (rise, rise);` (the tt value at the bench slew and load),
 the condition the arc's `sdf_cond`; `tests/test_dcvs_arcs.py` compares the
