@@ -815,7 +815,7 @@ def datasheets(res):
                 m = a["points"].get(str((i, j))) or a["points"].get((i, j))
                 for e in ("rise", "fall"):
                     if m.get(e):
-                        tab.append([f"{a['related']} -> {a['pin']}", e, ps(m[e]["delay"]), ps(m[e]["trans"]),
+                        tab.append([f"{a['related']} -> {a['pin']}" + (f" when {a['when']}" if a.get("when") else ""), e, ps(m[e]["delay"]), ps(m[e]["trans"]),
                                     fj(m[e]["energy"])])
             L += [f"Timing at {r['slews'][i] * 1e12:g} ps input slew, {r['loads'][j] * 1e15:g} fF load:", ""]
             L += md_table(["arc", "output edge", "delay ps", "transition ps", "internal energy fJ"], tab)
