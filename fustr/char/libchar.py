@@ -16,13 +16,15 @@ Criteria (stated, from bench.yaml liberty.*):
     the other output peaks below glitch_frac x VDD.
 Internal power: output rising: E(VDD) - C_load VDD^2; output falling: E(VDD);
 CLK pin (domino, no output change): E(VDD) per CLK edge.  Leakage: VDD x
-supply current at the end of a 3 ns settle in each state."""
+the mean supply current once settled, per state the largest over the input
+vectors it covers (fustr.char.leakage; bench.yaml leakage)."""
 from __future__ import annotations
 
 from pathlib import Path
 
 from . import batch
 from . import cellinfo as ci
+from .leakage import high_label
 from .row import bench
 from .spice import Deck
 from .stim import Wave, full_ramp
@@ -123,20 +125,13 @@ class Char:
         for kind in kinds:
             pts = [p for p in self.points if p.kind == kind]
             t = f"{tag}_{cost.slug(kind)}"
+            if kind == "leakage":
+                # runs until every point has settled (both paths; fustr.char.leakage, bench.yaml leakage)
+                W.map.update(self.leakage_runs(Path(wd), t, pts).map)
+                continue
             if self.reference:
                 B, passes = batch.run_reference(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk,
                                                 self.cfg["reference_max_step"])
-            elif kind == "leakage":
-                # a current of nA after the edges have settled: with the trapezoidal
-                # rule it rings at the size of the leakage itself (dom_or4_1, tt,
-                # CLK & X: -19.4 nW at a 50 ps largest step, 0.0336 nW at 1 ps);
-                # Gear integration does not ring (0.0336 nW at 50 ps); a state that
-                # still settles (dom_or16_1, CLK & !X: 0.0351 nW at 1 ps) needs a
-                # finer step (0.0401 at 50 ps, 0.0352 at 10 ps): one pass with
-                # leakage_options at leakage_max_step
-                B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk,
-                                      options=self.cfg["leakage_options"], max_step=self.cfg["leakage_max_step"],
-                                      refine=False)
             elif kind in ("setup/hold sweeps", "pulse-width sweeps"):
                 # pass/fail points of a bisection: one pass (sweeps_refine, bench.yaml)
                 B, passes = batch.run(Path(wd), t, self.corner, self.rec, self.cell, pts, self.vbk,
@@ -204,23 +199,101 @@ class Char:
             out["pincaps"] = caps
         self.fns.append(an)
 
+    def leakage_plan(self):
+        """The leakage states of the cell: [(when, [(vector label, {pin:
+        level})], clk_level)].  A state that holds for several input vectors
+        lists each vector of the function bench (ci.vectors: every
+        combination up to 4 inputs; else all low, each input alone high, all
+        high) and is written as the largest (domino !CLK and CLK & X, DCVS
+        !CLK); the others are one vector each."""
+        cell, k = self.cell, self.kind
+        vs = ci.vectors(cell)
+        ins = ci.true_inputs(cell)
+
+        def one(v):
+            return (high_label(v), ci.pin_levels(cell, v))
+
+        def when(v):
+            return " & ".join(f"{'' if v[p] else '!'}{p}" for p in ins)
+        if k == "static":
+            return [(when(v), [one(v)], 0) for v in vs]
+        if k == "domino":
+            low = {p: 0 for p in ins}
+            return [("!CLK", [one(v) for v in vs], 0), ("CLK & !X", [one(low)], 1),
+                    ("CLK & X", [one(v) for v in vs if ci.spec(cell, v)["X"]], 1)]
+        if k == "dcvs":
+            return [("!CLK", [one(v) for v in vs], 0)] + [("CLK & " + when(v), [one(v)], 1) for v in vs]
+        return [("", [("", {})], 0)]          # tie, decap, passive: no inputs
+
     def leakage(self, states):
-        """states: [(when, {pin: level}, clk_level)]; clk 1 = raised at 1 ns."""
+        """states: [(when, [(vector label, {pin: level})], clk_level)]; clk 1 =
+        raised at leakage.edge (bench.yaml).  Each vector is a point; the value
+        of a state is the largest over its vectors, each settled and not
+        negative (fustr.char.leakage: the criterion and the gate)."""
+        from . import leakage as LK
         self.cost_kind = "leakage"
-        ns = []
-        for k, (when, lv, ck) in enumerate(states):
-            clk = None
-            if ci.clocked(self.cell):
-                clk = Wave(0, self.vdd)
-                if ck:
-                    clk.to(1e-9, 1, self.cfg["input_slew"])
-            ns.append((when, self.inst(f"lk{k}", dict(lv), None, clk=clk)))
-        self.stop(4e-9)
+        lc = LK.cfg()
+        pts = []
+        for k, (when, vecs, ck) in enumerate(states):
+            for m, (label, lv) in enumerate(vecs):
+                clk = None
+                if ci.clocked(self.cell):
+                    clk = Wave(0, self.vdd)
+                    if ck:
+                        clk.to(float(lc["edge"]), 1, self.cfg["input_slew"])
+                n = self.inst(f"lk{k}_{m}", dict(lv), None, clk=clk)
+                # the outputs in this state: precharged (CLK low) or the function of the inputs
+                want = ({o: 0 for o in ci.outputs(self.cell)} if ci.clocked(self.cell) and not ck
+                        else ci.spec(self.cell, lv))
+                pts.append((when, label, n, self.points[-1], want))
+        self.stop(LK.stops(lc)[0])       # later runs (Char.leakage_runs) set each point's own stop
 
         def an(W, out):
-            out["leakage"] = [{"when": w, "value": -self.vdd * W.integ(n["isup"], 3e-9, 4e-9) / 1e-9}
-                              for w, n in ns]
+            res = []
+            for when in dict.fromkeys(x[0] for x in pts):
+                vals = []
+                for w, label, n, p, want in pts:
+                    if w == when:
+                        LK.state_check(self.cell, self.corner, when, label,
+                                       {o: (W.at(f"v({n[o]})", p.stop), x) for o, x in want.items()}, self.vdd)
+                        prev, last = LK.means(lambda a, b: W.integ(n["isup"], a, b), p.stop, lc)
+                        vals.append((label, LK.value_of(self.cell, self.corner, when, label, prev, last,
+                                                        p.stop, self.vdd, lc)))
+                label, v = LK.largest(vals)
+                res.append({"when": when, "value": v, "vector": label, "over": len(vals)})
+            out["leakage"] = res
         self.fns.append(an)
+
+    def leakage_runs(self, wd, tag, pts):
+        """The leakage points run first_stop long, then those not settled by
+        the criterion (fustr.char.leakage.is_settled) growth x longer, at
+        most `tries` runs (bench.yaml leakage); each run's largest step its
+        stop / steps (the reference path: each point alone, stop /
+        reference_steps).  Returns the Bundle of every point's last run."""
+        from . import cost
+        from . import leakage as LK
+        lc = LK.cfg()
+        W = batch.Bundle()
+        todo = list(pts)
+        for k, stop in enumerate(LK.stops(lc)):
+            for p in todo:
+                p.stop = stop
+            if self.reference:
+                B, passes = batch.run_reference(wd, f"{tag}_{k}", self.corner, self.rec, self.cell, todo, self.vbk,
+                                                stop / float(lc["reference_steps"]))
+            else:
+                B, passes = batch.run(wd, f"{tag}_{k}", self.corner, self.rec, self.cell, todo, self.vbk,
+                                      options=LK.options(lc), max_step=stop / float(lc["steps"]), refine=False)
+            W.map.update(B.map)
+            for res in passes:
+                self.costs.append(cost.record(res, job="liberty", kind="leakage", cell=self.cell,
+                                              corner=self.corner, analyses=len(todo),
+                                              sim_time=sum(p.stop for p in todo)))
+            todo = [p for p in todo
+                    if not LK.is_settled(*LK.means(lambda a, b, p=p: B.integ(p.names["isup"], a, b), stop, lc), lc)]
+            if not todo:
+                break
+        return W
 
     # ---- tables -------------------------------------------------------
     def grid(self):
@@ -566,12 +639,11 @@ class Char:
             self.static_tables()
             if not tables_only:
                 self.pincaps({p: 0 for p in ins})
-                self.leakage([(" & ".join(f"{'' if v[p] else '!'}{p}" for p in ins),
-                               ci.pin_levels(cell, v), 0) for v in ci.vectors(cell)])
+                self.leakage(self.leakage_plan())
             res.update(self.run(wd, f"lib_{self.corner}_{cell}"))
         elif kind in ("tie", "decap", "passive"):
             self.new("liberty")
-            self.leakage([("", {}, 0)])
+            self.leakage(self.leakage_plan())
             res.update(self.run(wd, f"lib_{self.corner}_{cell}"))
         elif kind == "domino":
             res.update(self.characterise_domino(wd, tables_only))
@@ -612,8 +684,7 @@ class Char:
             self.clock_power()
             self.pincaps({p: 0 for p in ins}, clk_level=0)
             low = {p: 0 for p in ins}
-            self.leakage([("!CLK", low, 0), ("CLK & !X", low, 1),
-                          ("CLK & X", ci.pin_levels(cell, vw), 1)])
+            self.leakage(self.leakage_plan())
             d0 = s1["per_input"][worst]
             names = self.domino_constraints(worst, vw, low, d0) + self.pulse_sweeps(vw, low, "X", "DYN", d0)
         r2 = self.run(wd, f"lib_{self.corner}_{cell}")
@@ -791,9 +862,7 @@ class Char:
         plan = {}
         if not tables_only:
             self.pincaps(self.levels({p: 0 for p in tins}), clk_level=0)
-            self.leakage([("!CLK", self.levels(vs[0]), 0)] +
-                         [("CLK & " + " & ".join(f"{'' if v[p] else '!'}{p}" for p in tins),
-                           self.levels(v), 1) for v in vs])
+            self.leakage(self.leakage_plan())
             names = self.dcvs_constraints(tins, plan)
             names += self.pulse_sweeps(vx, vxn, "X", "D1", self.dcvs_d0())
         r = self.run(wd, f"lib_{self.corner}_{cell}")

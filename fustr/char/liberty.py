@@ -179,6 +179,13 @@ def write(libname, corner, rows: dict, areas: dict, full) -> str:
     return "\n".join(L) + "\n"
 
 
+def vectors_note(cell):
+    """Which input vectors the leakage of a state that covers several is the largest of."""
+    if len(ci.true_inputs(cell)) <= 4:
+        return "every combination of " + " ".join(ci.true_inputs(cell))
+    return "all low, each input alone high, all high"
+
+
 def pin_order(cell, pin):
     """Position of a pin in the cell's pin list (arcs are written in this order)."""
     return C.CELLS[cell]["pins"].index(pin)
@@ -194,6 +201,10 @@ def cell_group(cell, r, area, name):
         L.append(f"        cell_leakage_power : {f_nw(sum(x['value'] for x in leaks) / len(leaks))};")
         for x in leaks:
             L.append("        leakage_power () {")
+            if x.get("over", 1) > 1:
+                # a state that holds for several input vectors: the largest measured (fustr.char.leakage)
+                L.append(f"            /* the largest over the {x['over']} input vectors measured in this state "
+                         f"({vectors_note(cell)}); here inputs high: {x['vector']} */")
             if x["when"]:
                 L.append(f"            when : \"{x['when'].replace(' ', '')}\";")
             L.append(f"            value : {f_nw(x['value'])};")
