@@ -89,7 +89,7 @@ def value_of(cell, corner, when, vector, prev, last, stop, vdd, c=None) -> float
     c = c or cfg()
     where = f"{cell}, corner {corner}, leakage state '{when or 'any'}'" + (f" (inputs high: {vector})" if vector else "")
     if not (math.isfinite(prev) and math.isfinite(last)):
-        raise LeakageError(f"{where}: supply current not a number ({prev}, {last} A)")
+        raise LeakageError(f"{where}: supply current not a finite number ({prev}, {last} A)")
     if not is_settled(prev, last, c):
         raise LeakageError(
             f"{where}: not settled: mean supply current {prev:.4g} A then {last:.4g} A over the last two "

@@ -32,6 +32,7 @@ kind of bad patch.
 | `label_off.yaml` | retargeter: hd_inv's input pin label A moved 0.2 um clear of any li1 | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `no_polycont.yaml` | retargeter: hd_inv's poly contact replaced by plain poly and li1 (gate cut from pin A) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `thin_endcap.yaml` | retargeter: hd_inv's top poly end cap one grid step under poly.1a (0.15 um) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | Magic drc(full) in the retargeter's verification: outcome `failed`, reason naming `(poly.1a)` |
+| `leakage_one_short_run.yaml` | characteriser: every leakage point one 4 ns run (the old 3-4 ns window) in place of the runs of bench.yaml leakage | tests/test_leakage.py::test_the_old_short_window_fails_naming_cell_corner_and_state (dom_or16_1, ss; ngspice) | the leakage gate (`fustr.char.leakage.value_of`): LeakageError `dom_or16_1, corner ss, leakage state 'CLK & !X' (inputs high: none): not settled: ...` |
 
 The retargeter's patches all insert their fault just before
 `implants.close_edges(...)` in `retarget_file` (the first step after
