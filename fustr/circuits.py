@@ -148,6 +148,23 @@ CELLS["tap"] = {"pins": [], "function": "well and substrate tap", "devices": [],
 for _w in (1, 2, 4):
     CELLS[f"fill_{_w}"] = {"pins": [], "function": "filler", "devices": []}
 
+# Liberty cell_footprint of every cell (written as <library prefix>__<footprint>
+# by fustr/char/liberty.py and fustr/views/interim_lib.py).  A resizer run with
+# footprint matching (OpenROAD -match_cell_footprint) swaps only cells that
+# share one: the drives of one function (inv_1 / inv_4).  buf and clkinv are
+# their own; each dynamic cell kind is its own, so that a domino cell is never
+# swapped for a keeper-controlled one of the same function (dom_or8_1 /
+# domkc_or8_1).
+FOOTPRINTS = {
+    "dom_or4_1": "dom_or4", "dom_or8_1": "dom_or8", "dom_or16_1": "dom_or16",
+    "domkc_or8_1": "domkc_or8", "domkc_or16_1": "domkc_or16", "domkb_or8_1": "domkb_or8",
+    "dcvs_and2_1": "dcvs_and2", "dcvs_xor2_1": "dcvs_xor2", "dcvs_xor3_1": "dcvs_xor3",
+    "dcvs_mux2_1": "dcvs_mux2",
+    "inv_1": "inv", "inv_4": "inv", "clkinv_2": "clkinv", "buf_2": "buf",
+    "tiehi": "tiehi", "tielo": "tielo", "decap": "decap", "tap": "tap",
+    "fill_1": "fill", "fill_2": "fill", "fill_4": "fill",
+}
+
 for _c in CELLS.values():
     _c.setdefault("supply", SUPPLY)
     _c.setdefault("clock", None)

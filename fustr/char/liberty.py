@@ -179,6 +179,16 @@ def write(libname, corner, rows: dict, areas: dict, full) -> str:
     return "\n".join(L) + "\n"
 
 
+def footprint(cell, name):
+    """cell_footprint of `cell` written under the full name `name`: the
+    library prefix of that name and the cell's entry of
+    fustr.circuits.FOOTPRINTS (the drives of one function share it)."""
+    if cell not in C.FOOTPRINTS:
+        raise ValueError(f"{cell}: no cell_footprint in fustr/circuits.py FOOTPRINTS")
+    suffix = "__" + cell
+    return (name[:-len(suffix)] + "__" if name.endswith(suffix) else "") + C.FOOTPRINTS[cell]
+
+
 def vectors_note(cell):
     """Which input vectors the leakage of a state that covers several is the largest of."""
     if len(ci.true_inputs(cell)) <= 4:
@@ -195,7 +205,8 @@ def cell_group(cell, r, area, name):
     ns, nl = len(r["slews"]), len(r["loads"])
     k = ci.kind(cell)
     pins = C.CELLS[cell]["pins"]
-    L = [f"    cell (\"{name}\") {{", f"        area : {area:.4f};"]
+    L = [f"    cell (\"{name}\") {{", f"        area : {area:.4f};",
+         f"        cell_footprint : \"{footprint(cell, name)}\";"]
     leaks = r.get("leakage", [])
     if leaks:
         L.append(f"        cell_leakage_power : {f_nw(sum(x['value'] for x in leaks) / len(leaks))};")

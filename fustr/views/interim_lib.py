@@ -1,10 +1,11 @@
 """INTERIM Liberty for place and route only -- NOT a characterised library.
 
 Until fustr/char (issue 4) delivers lib/*.lib, OpenROAD needs a Liberty for
-every cell it links.  This one holds only what P&R uses: cell area, power
-pins, pin directions, logic functions (from fustr/circuits.py), the clock
-flag, and input pin capacitances MEASURED here (ngspice, tt, 1.8 V): each
-input of the Magic-extracted cell (devices + parasitic C, cthresh 0) is
+every cell it links.  This one holds only what P&R uses: cell area, the
+cell_footprint (fustr/circuits.py FOOTPRINTS), power pins, pin directions,
+logic functions (from fustr/circuits.py), the clock flag, and input pin
+capacitances MEASURED here (ngspice, tt, 1.8 V): each input of the
+Magic-extracted cell (devices + parasitic C, cthresh 0) is
 ramped 0 -> 1.8 V and C = Q / 1.8 V from the charge its source delivers.
 It has NO timing arcs and NO power tables: nothing is invented; timing of a
 block that uses it is reported as 'interim / not timed'.
@@ -145,7 +146,7 @@ def liberty(cells, caps: dict, name="fustr_hd_interim") -> str:
     t = template("hd272")
     h = t["site"]["height"]
     L = ["/* INTERIM Liberty for place and route only (fustr.views.interim_lib).",
-         " * Areas, pins, directions, functions, clock flags; input capacitances",
+         " * Areas, footprints, pins, directions, functions, clock flags; input capacitances",
          " * measured by ngspice (tt, 1.8 V) on the Magic-extracted cells.",
          " * NO timing arcs, NO power: not for timing sign-off.  Replaced by",
          " * fustr/char (issue 4) when lib/*.lib exists. */",
@@ -158,7 +159,8 @@ def liberty(cells, caps: dict, name="fustr_hd_interim") -> str:
          "  voltage_map (VGND, 0) ;", "  voltage_map (VNB, 0) ;"]
     for c in cells:
         w = _width(c)
-        L += [f"  cell ({C.full_name(c)}) {{", f"    area : {w * h:.4f} ;"]
+        L += [f"  cell ({C.full_name(c)}) {{", f"    area : {w * h:.4f} ;",
+              f'    cell_footprint : "{footprint(c)}" ;']
         for s in C.CELLS[c]["supply"]:
             typ = {"VPWR": "primary_power", "VGND": "primary_ground",
                    "VPB": "nwell", "VNB": "pwell"}[s]
@@ -178,6 +180,14 @@ def liberty(cells, caps: dict, name="fustr_hd_interim") -> str:
         L.append("  }")
     L.append("}")
     return "\n".join(L) + "\n"
+
+
+def footprint(cell):
+    """cell_footprint: <library prefix>__<fustr.circuits.FOOTPRINTS entry>
+    (the drives of one function share it; each dynamic kind its own)."""
+    if cell not in C.FOOTPRINTS:
+        raise ValueError(f"{cell}: no cell_footprint in fustr/circuits.py FOOTPRINTS")
+    return f"{C.LIB}__{C.FOOTPRINTS[cell]}"
 
 
 _WIDTH = {}
