@@ -221,3 +221,72 @@ def test_equiv_report_parser_refuses_a_garbled_list():
     with pytest.raises(ValueError, match="2 cells announced, 1 listed"):
         equiv_lists(good.replace("fustr_hd__inv_4  6.2\n", ""))
     assert equiv_lists("no report here") == {}
+
+
+RESIZE_V = """module rs (a, y);
+  input a;
+  output y;
+  fustr_hd__inv_1 u_inv (.A(a), .Y(y));
+endmodule
+"""
+
+
+def _with_footprints(text):
+    """The committed Liberty with the cell_footprint line the writer now puts
+    after `area` (liberty.footprint from the data), where it is not there yet."""
+    def rep(m):
+        cell = m.group(1)[len("fustr_hd__"):]
+        return m.group(0) + f'\n        cell_footprint : "{liberty.footprint(cell, m.group(1))}";'
+    if "cell_footprint" in text:
+        return text
+    out, n = re.subn(r'cell \("(fustr_hd__\w+)"\) \{\n        area : [0-9.]+;', rep, text)
+    assert n == len(re.findall(r'^    cell \(', text, re.M)), "a cell group without its area line"
+    return out
+
+
+def _resize(tmp_path, lib_text, dont_touch, match):
+    """repair_design on inv_1 driving 0.15 pF (slew and capacitance violations):
+    the cell u_inv ends as, and the buffers inserted."""
+    kit = pdk("sky130A/libs.ref/sky130_fd_sc_hd")
+    from fustr.layout import ROOT
+    (tmp_path / "our.lib").write_text(lib_text)
+    (tmp_path / "rs.v").write_text(RESIZE_V)
+    tcl = [f"read_lef {kit}/techlef/sky130_fd_sc_hd__nom.tlef", f"read_lef {kit}/lef/sky130_fd_sc_hd.lef",
+           f"read_lef {ROOT / 'lef' / 'fustr_hd.lef'}", f"read_liberty {kit}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+           "read_liberty our.lib", "read_verilog rs.v", "link_design rs",
+           "initialize_floorplan -die_area {0 0 40 40} -core_area {5 5 35 35} -site unithd", "make_tracks",
+           "place_pins -hor_layers met3 -ver_layers met2", "global_placement -skip_io -density 0.6",
+           "set_wire_rc -signal -layer met2", "estimate_parasitics -placement",
+           "set_load 0.15 [get_ports y]", "set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [get_ports a]"]
+    if dont_touch:
+        tcl.append("set_dont_touch [get_cells u_inv]")
+    tcl += [f"repair_design{' -match_cell_footprint' if match else ''}",
+            'puts "FUSTR u_inv [get_property [get_lib_cells -of_objects [get_cells u_inv]] name]"',
+            'puts "FUSTR instances [llength [get_cells *]]"']
+    (tmp_path / "rs.tcl").write_text("\n".join(tcl) + "\n")
+    p = subprocess.run(["openroad", "-exit", "-no_init", "rs.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=300)
+    m1 = re.search(r"^FUSTR u_inv (\S+)$", p.stdout, re.M)
+    m2 = re.search(r"^FUSTR instances (\d+)$", p.stdout, re.M)
+    assert p.returncode == 0 and m1 and m2, p.stdout[-3000:] + p.stderr[-2000:]
+    return m1.group(1), int(m2.group(1)) - 1
+
+
+@pytest.mark.parametrize("dont_touch,match,cell", [
+    (False, False, "clkinv_2"),     # by function alone: any inverter
+    (False, True, "inv_4"),         # footprint matching: a drive of inv only
+    (True, False, "inv_1"),         # dont_touch: never resized
+    (True, True, "inv_1")])
+def test_openroad_resizer_swaps_within_the_footprint_and_not_a_dont_touch_instance(tmp_path, need, dont_touch,
+                                                                                    match, cell):
+    """OpenROAD repair_design on the committed tt Liberty of hd272 with the
+    footprints of the data: inv_1 is resized to inv_4 with
+    -match_cell_footprint, to clkinv_2 without it, not at all when
+    dont_touch; the driven net is buffered in every case (dont_touch on an
+    instance does not cover its nets)."""
+    from fustr.layout import ROOT
+    lib = ROOT / "views" / "hd272" / "lib" / "fustr_hd__tt_025C_1v80.lib"
+    need("openroad", files=[lib, pdk("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")])
+    got, buffers = _resize(tmp_path, _with_footprints(lib.read_text()), dont_touch, match)
+    assert got == C.full_name(cell)
+    assert buffers == 1
