@@ -290,3 +290,49 @@ def test_openroad_resizer_swaps_within_the_footprint_and_not_a_dont_touch_instan
     got, buffers = _resize(tmp_path, _with_footprints(lib.read_text()), dont_touch, match)
     assert got == C.full_name(cell)
     assert buffers == 1
+
+
+# ---- Yosys and dont_use (README: Synthesis and resizing) --------------------------------------------
+
+YS_V = """module ys (input clk, input a, input [7:0] b, output y, output z);
+  assign y = ~a;
+  fustr_hd__dom_or8_1 u_or (.A0(b[0]), .A1(b[1]), .A2(b[2]), .A3(b[3]), .A4(b[4]), .A5(b[5]), .A6(b[6]),
+                            .A7(b[7]), .CLK(clk), .X(z));
+endmodule
+"""
+
+
+def _yosys(wd, lib_text):
+    """synth + abc with the kit's tt Liberty beside `lib_text`: {cell: count}.
+    Each Liberty in a folder of its own: Yosys 0.69 keeps the merged Liberty
+    files of `abc -liberty` in a cache under /tmp keyed by their paths and
+    modification times (whole seconds), so a file rewritten under the same
+    name within a second is read as it was."""
+    kit = pdk("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    wd.mkdir(parents=True)
+    (wd / "our.lib").write_text(lib_text)
+    (wd / "ys.v").write_text(YS_V)
+    p = subprocess.run(["yosys", "-p", f"read_liberty -lib our.lib; read_verilog ys.v; synth -top ys -flatten; "
+                                       f"abc -liberty {kit} -liberty our.lib; stat"],
+                       cwd=wd, capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
+    stat = p.stdout[p.stdout.rindex("Printing statistics"):]
+    return {m.group(2): int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+((?:fustr|sky130)\w+)$", stat, re.M)}
+
+
+def test_yosys_abc_leaves_dont_use_cells_and_keeps_a_hand_instance(tmp_path, need):
+    """Our characterised Liberty (made-up tables, the writer's dont_use and
+    footprints): abc maps ~a to our clkinv_2, and with `dont_use : true` added
+    to our static cells to a kit inverter; the hand-instantiated dom_or8_1
+    (dont_use) stays."""
+    need("yosys", files=[pdk("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")])
+    text = _char_lib()
+    assert text.count("dont_use : true;") == 2                     # dom_or8_1, domkc_or8_1
+    got = _yosys(tmp_path / "plain", text)
+    assert got.get(P("dom_or8_1")) == 1 and got.get(P("clkinv_2")) == 1, got
+    du = re.sub(r'(cell \("fustr_hd__(?:inv_1|inv_4|clkinv_2|buf_2)"\) \{\n)', r"\1        dont_use : true;\n", text)
+    assert du.count("dont_use : true;") == 6
+    got = _yosys(tmp_path / "dont_use", du)
+    assert got.get(P("dom_or8_1")) == 1, got
+    assert not any(c.startswith("fustr_hd__") and c != P("dom_or8_1") for c in got), got
+    assert any(c.startswith("sky130_fd_sc_hd__") and "inv" in c for c in got), got

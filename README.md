@@ -240,6 +240,54 @@ high: launch it on the falling edge (`set_input_delay ... -clock_fall`), since O
 `tests/test_sta_domino.py` runs OpenSTA on these constructs (a mini Liberty and the committed one)
 and plants an error in each.
 
+### Synthesis and resizing with Fustr cells: `dont_use`, `cell_footprint`, `dont_touch`
+
+For synthesis and P&R users. Each statement below was checked by running the tool named (Yosys
+0.69, OpenROAD 26Q2; machine `vm`, 2026-12-18, branch i15-footleak from 66a90fd); all but the
+fanout-buffering run are re-run by `tests/test_footprint.py` (Liberty files from our writers with
+the footprints and pins of the data and made-up tables, or the committed tt Liberty).
+
+- **Footprints.** Every cell has a `cell_footprint`, `<library prefix>__<entry>` of the one table
+  `FOOTPRINTS` in `fustr/circuits.py`, written by the characterised Liberty writer
+  (`fustr/char/liberty.py`) and the interim P&R Liberty (`fustr/views/interim_lib.py`); Liberty
+  files written before this change (the `views/` files of 66a90fd) have none until regenerated.
+  The drives of one function share one (`inv_1`, `inv_4`: `fustr_hd__inv`); `buf_2` and `clkinv_2`
+  have their own; each dynamic cell kind has its own, so `dom_or8_1` and `domkc_or8_1` are never
+  swapped for each other.
+- **OpenROAD uses footprints only when asked:** `repair_design -match_cell_footprint`,
+  `repair_timing -match_cell_footprint` (ORFS: `MATCH_CELL_FOOTPRINT=1`). Without the flag the
+  resizer groups cells by function alone. Run: `report_equiv_cells -match_cell_footprint
+  fustr_hd__inv_1` lists `inv_1` and `inv_4`; for `fustr_hd__dom_or8_1` only itself; without the
+  flag the inverter list also holds `clkinv_2`, and on the interim Liberty (which gives the dynamic
+  outputs a function) the `dom_or8_1` list holds `domkc_or8_1`. `repair_design` on an `inv_1`
+  driving 0.15 pF (committed tt Liberty with the footprint lines added as the writer now writes
+  them) resized it to `inv_4` with `-match_cell_footprint` and to `clkinv_2` without.
+- **The dynamic cells are `dont_use`** (`dom_*`, `domkc_*`, `domkb_*`, `dcvs_*`) in the
+  characterised Liberty, and their outputs have no `function` there. Synthesis never picks them:
+  instantiate them by hand in your netlist. Yosys: `abc -liberty` honours `dont_use` (run: `~a`
+  mapped to our `fustr_hd__clkinv_2`; with `dont_use : true` on our cells to the kit's
+  `sky130_fd_sc_hd__clkinv_1`); a hand-instantiated `fustr_hd__dom_or8_1` (`read_liberty -lib`)
+  comes through `synth` and `abc` unchanged (run). Give `abc` the kit's Liberty beside ours (with
+  ours alone it aborts: no 2-input gate). Yosys keeps the merged `-liberty` files in a cache under
+  /tmp keyed by path and modification time in whole seconds: a Liberty rewritten under the same
+  name within a second is mapped as it was (seen; touch the file or use a new name). `dfflibmap` also skips `dont_use` cells (its help says so;
+  not run: we have no flip-flop). The interim P&R Liberty has no `dont_use`; the blocks put our
+  cells in `DONT_USE_CELLS` (`blocks/*/config.mk`).
+- **Mark each dynamic instance and its nets `dont_touch` in OpenROAD**, so that the resizer neither
+  swaps nor buffers them:
+
+  ```tcl
+  set dyn [get_cells -hierarchical -filter "ref_name =~ fustr_hd__dom*"]   ;# and fustr_hd__dcvs*
+  set_dont_touch $dyn
+  set_dont_touch [get_nets -of_objects [get_pins -of_objects $dyn -filter "direction != inout"]]
+  ```
+
+  Run: `set_dont_touch` on an instance stops `repair_design` resizing it (the `inv_1` above stayed
+  `inv_1`) but **not** buffering its nets: with the instance alone marked, a `dom_or8_1` whose X
+  drove 30 loads (`set_max_fanout 8`) still got 5 buffers on X; with its nets marked too, none.
+  The nets include the CLK net: clock-tree synthesis then leaves that net alone (as
+  `blocks/keep_netlist.tcl` does for the whole netlist).
+
 ## Layout of the repository
 
 | path | what |
