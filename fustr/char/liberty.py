@@ -215,7 +215,7 @@ def cell_group(cell, r, area, name):
             if x.get("over", 1) > 1:
                 # a state that holds for several input vectors: the largest measured (fustr.char.leakage)
                 L.append(f"            /* the largest over the {x['over']} input vectors measured in this state "
-                         f"({vectors_note(cell)}); here inputs high: {x['vector']} */")
+                         f"(those of: {vectors_note(cell)}); here inputs high: {x['vector']} */")
             if x["when"]:
                 L.append(f"            when : \"{x['when'].replace(' ', '')}\";")
             L.append(f"            value : {f_nw(x['value'])};")
