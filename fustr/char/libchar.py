@@ -268,8 +268,9 @@ class Char:
         """The leakage points run first_stop long, then those not settled by
         the criterion (fustr.char.leakage.is_settled) growth x longer, at
         most `tries` runs (bench.yaml leakage); each run's largest step its
-        stop / steps (the reference path: each point alone, stop /
-        reference_steps).  Returns the Bundle of every point's last run."""
+        stop / steps (the reference path: each point alone in its own
+        process, stop / reference_steps).  Returns the Bundle of every
+        point's last run."""
         from . import cost
         from . import leakage as LK
         lc = LK.cfg()
@@ -279,8 +280,17 @@ class Char:
             for p in todo:
                 p.stop = stop
             if self.reference:
-                B, passes = batch.run_reference(wd, f"{tag}_{k}", self.corner, self.rec, self.cell, todo, self.vbk,
-                                                stop / float(lc["reference_steps"]))
+                # each point alone in its own ngspice process, a finer step; not
+                # batch.run_reference: its fixed options (trapezoidal rule, abstol
+                # 1e-12) do not settle (dom_or4_1, tt, CLK & X: 18.9 then 12.0 pA
+                # over the last two windows of a 64 ms run)
+                B, passes = batch.Bundle(), []
+                for i, p in enumerate(todo):
+                    b, ps = batch.run(wd, f"{tag}_{k}_ref{i}", self.corner, self.rec, self.cell, [p], self.vbk,
+                                      options=LK.options(lc), max_step=stop / float(lc["reference_steps"]),
+                                      refine=False)
+                    B.map.update(b.map)
+                    passes += ps
             else:
                 B, passes = batch.run(wd, f"{tag}_{k}", self.corner, self.rec, self.cell, todo, self.vbk,
                                       options=LK.options(lc), max_step=stop / float(lc["steps"]), refine=False)
