@@ -267,12 +267,13 @@ the footprints and pins of the data and made-up tables, or the committed tt Libe
   instantiate them by hand in your netlist. Yosys: `abc -liberty` honours `dont_use` (run: `~a`
   mapped to our `fustr_hd__clkinv_2`; with `dont_use : true` on our cells to the kit's
   `sky130_fd_sc_hd__clkinv_1`); a hand-instantiated `fustr_hd__dom_or8_1` (`read_liberty -lib`)
-  comes through `synth` and `abc` unchanged (run). Give `abc` the kit's Liberty beside ours (with
-  ours alone it aborts: no 2-input gate). Yosys keeps the merged `-liberty` files in a cache under
-  /tmp keyed by path and modification time in whole seconds: a Liberty rewritten under the same
-  name within a second is mapped as it was (seen; touch the file or use a new name). `dfflibmap` also skips `dont_use` cells (its help says so;
-  not run: we have no flip-flop). The interim P&R Liberty has no `dont_use`; the blocks put our
-  cells in `DONT_USE_CELLS` (`blocks/*/config.mk`).
+  comes through `synth` and `abc` unchanged (run). Give `abc` the kit's Liberty beside ours (run
+  with ours alone: `ABC: Error: Current library is not available`, Yosys exits 1). Yosys keeps the
+  merged `-liberty` files in a cache under /tmp keyed by path and modification time in whole
+  seconds: a Liberty rewritten under the same name within a second is mapped as it was (seen; touch
+  the file or use a new name). `dfflibmap` also skips `dont_use` cells (its help says so; not run:
+  we have no flip-flop). The interim P&R Liberty has no `dont_use`; the blocks put our cells in
+  `DONT_USE_CELLS` (`blocks/*/config.mk`).
 - **Mark each dynamic instance and its nets `dont_touch` in OpenROAD**, so that the resizer neither
   swaps nor buffers them:
 
@@ -285,8 +286,10 @@ the footprints and pins of the data and made-up tables, or the committed tt Libe
   Run: `set_dont_touch` on an instance stops `repair_design` resizing it (the `inv_1` above stayed
   `inv_1`) but **not** buffering its nets: with the instance alone marked, a `dom_or8_1` whose X
   drove 30 loads (`set_max_fanout 8`) still got 5 buffers on X; with its nets marked too, none.
-  The nets include the CLK net: clock-tree synthesis then leaves that net alone (as
-  `blocks/keep_netlist.tcl` does for the whole netlist).
+  The commands above were run on that netlist: they mark `u_or` and its nets `b0 b1 clk z`. The
+  CLK net is among them, so the resizer does not buffer the clock either (what clock-tree
+  synthesis does with a `dont_touch` clock net was not run here; `blocks/keep_netlist.tcl` marks
+  the whole netlist this way).
 
 ## Layout of the repository
 
