@@ -271,7 +271,7 @@ def _result(cell, data_arcs=True):
             p = {"delay": 1e-10 + k * 1e-12, "trans": 5e-11, "energy": 1e-14}
             arcs.append({"related": a["related"], "pin": a["pin"], "sense": a["sense"], "type": "combinational",
                          "when": a["when"], "cond": a["cond"], "points": {(0, 0): {"rise": p}}, "rise_only": True})
-    caps = {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15} for p in ci.inputs(cell) + ["CLK"]}
+    caps = {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15, "rise_when": f"{p} rising", "fall_when": f"{p} falling"} for p in ci.inputs(cell) + ["CLK"]}
     return {"slews": [80e-12], "loads": [5e-15], "arcs": arcs, "pincaps": caps, "constraint_slews": [2e-11],
             "min_pulse": {"high": {"values": [1e-10]}, "low": {"values": [1e-10]}},
             "leakage": [{"when": "!CLK", "value": 1e-11}]}
@@ -481,7 +481,7 @@ def test_dcvs_xor2_tt_data_arcs_measured(tmp_path, need):
             assert e["energy"] is not None, (a["related"], a["when"], pt, e)
         # a larger load is slower (same slew)
         assert a["points"][(0, 1)]["rise"]["delay"] > a["points"][(0, 0)]["rise"]["delay"], a["points"]
-    r["pincaps"] = {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15} for p in ci.inputs(cell) + ["CLK"]}
+    r["pincaps"] = {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15, "rise_when": f"{p} rising", "fall_when": f"{p} falling"} for p in ci.inputs(cell) + ["CLK"]}
     r["min_pulse"] = {"high": {"values": [1e-10] * 3}, "low": {"values": [1e-10] * 3}}
     r["constraint_slews"] = [2e-11, 2.5e-10, 1.5e-9]
     n, bad = uncovered(liberty.parse(_lib_text(cell, r)))

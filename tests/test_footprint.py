@@ -52,7 +52,7 @@ def _static(cell):
     sense = "positive_unate" if ci.expressions(cell)[o].strip() == "A" else "negative_unate"
     return {"slews": [20e-12, 80e-12], "loads": [1e-15, 4e-15],
             "arcs": [{"related": "A", "pin": o, "sense": sense, "type": "combinational", "points": pts}],
-            "pincaps": {"A": {"c": 1e-15, "rise": 1e-15, "fall": 1e-15}},
+            "pincaps": {"A": {"c": 1e-15, "rise": 1e-15, "fall": 1e-15, "rise_when": "A rising", "fall_when": "A falling"}},
             "leakage": [{"when": "!A", "value": 1e-11}, {"when": "A", "value": 2e-11}]}
 
 
@@ -69,7 +69,7 @@ def _domino(cell):
     cons = {p: {"setup_rising": {"fall": tab(-1e-11)}, "hold_rising": {"fall": tab(1e-10)},
                 "setup_falling": {"rise": tab(1e-10)}} for p in ins}
     return {"slews": [20e-12, 80e-12], "loads": [1e-15, 4e-15], "arcs": arcs,
-            "pincaps": {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15} for p in ins + ["CLK"]},
+            "pincaps": {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15, "rise_when": f"{p} rising", "fall_when": f"{p} falling"} for p in ins + ["CLK"]},
             "constraints": cons, "constraint_slews": cs, "leakage": [{"when": "!CLK", "value": 1e-11}],
             "min_pulse": {"high": {"values": [1.2e-10, 4e-10, 2.5e-9]}, "low": {"values": [8e-11, 4e-10, 2.5e-9]}}}
 

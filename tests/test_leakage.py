@@ -187,7 +187,8 @@ def _lib(leaks):
     row = Row.load("hd272")
     from fustr import circuits as Cc
     r = {"slews": [1e-11], "loads": [1e-15], "leakage": leaks,
-         "pincaps": {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15} for p in Cc.CELLS["inv_1"]["pins"][:1]},
+         "pincaps": {p: {"c": 1e-15, "rise": 1e-15, "fall": 1e-15, "rise_when": f"{p} rising",
+                         "fall_when": f"{p} falling"} for p in Cc.CELLS["inv_1"]["pins"][:1]},
          "arcs": []}
     return liberty.write("t", "tt", {"inv_1": r}, {"inv_1": 1.0}, row.full)
 
