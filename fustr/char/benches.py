@@ -11,7 +11,8 @@ Benches (instances are independent; each has its own supplies):
   C  CLK pin capacitance with an ideal clock, and per-group variants
      (precharge, footer, keeper control detached onto their own clock copy)
   K  kit comparison: our static cells vs their sky130_fd_sc_hd counterparts,
-     kit static OR8/OR16 trees built from kit cells, same stimulus
+     kit static OR8/OR16 trees built from kit cells, same stimulus; the kit
+     cells extracted from their own .mag as ours are (fustr.char.kit)
   T  tie / decap / tap / fill: DC and transient tests
 """
 from __future__ import annotations
@@ -21,25 +22,31 @@ from pathlib import Path
 from .. import circuits as C
 from . import cellinfo as ci
 from .extract import variant
+from .kit import SUPPLIES, extract_kit
 from .row import bench
 from .spice import Deck
 from .stim import Wave, place
 
-KIT_COUNTERPART = {"inv_1": "sky130_fd_sc_hd__inv_1", "inv_4": "sky130_fd_sc_hd__inv_4",
-                   "clkinv_2": "sky130_fd_sc_hd__clkinv_2", "buf_2": "sky130_fd_sc_hd__buf_2",
-                   "tiehi": "sky130_fd_sc_hd__conb_1", "tielo": "sky130_fd_sc_hd__conb_1",
-                   "decap": "sky130_fd_sc_hd__decap_3", "tap": "sky130_fd_sc_hd__tapvpwrvgnd_1",
-                   "fill_1": "sky130_fd_sc_hd__fill_1", "fill_2": "sky130_fd_sc_hd__fill_2",
-                   "fill_4": "sky130_fd_sc_hd__fill_4"}
+# the kit cells of the comparison (bench.yaml kit): ours -> kit cell (simulated,
+# then area only), and the kit static OR trees: n -> name -> (first-level
+# cell, count, second-level cell)
+KIT_COUNTERPART = {**bench()["kit"]["counterparts"], **bench()["kit"]["area_only"]}
+KIT_OR = {int(n): {name: tuple(t) for name, t in trees.items()}
+          for n, trees in bench()["kit"]["or_trees"].items()}
 
-# kit static OR trees: name -> (first level cell, count, second level cell)
-KIT_OR = {
-    8: {"nor4_1+nand2_1": ("sky130_fd_sc_hd__nor4_1", 2, "sky130_fd_sc_hd__nand2_1"),
-        "or4_1+or2_1": ("sky130_fd_sc_hd__or4_1", 2, "sky130_fd_sc_hd__or2_1"),
-        "nor2_1+nand4_1": ("sky130_fd_sc_hd__nor2_1", 4, "sky130_fd_sc_hd__nand4_1")},
-    16: {"nor4_1+nand4_1": ("sky130_fd_sc_hd__nor4_1", 4, "sky130_fd_sc_hd__nand4_1"),
-         "or4_1+or4_1": ("sky130_fd_sc_hd__or4_1", 4, "sky130_fd_sc_hd__or4_1")},
-}
+
+def kit_record(kc, ours=None) -> dict:
+    """The R+C extraction of kit cell kc from its own .mag (fustr.char.kit),
+    shared by every session; with `ours`, its signal pins must be our cell's
+    (the same stimulus and load go to the same pin names)."""
+    r = extract_kit(kc)
+    if ours is not None:
+        want = set(ci.inputs(ours)) | set(ci.outputs(ours))
+        got = {p for p in r["ports"] if p not in SUPPLIES}
+        if got != want:
+            raise ValueError(f"kit counterpart {kc} of {ours}: pins {sorted(got)}, ours {sorted(want)}")
+    return r
+
 
 CLOCK_GROUPS = {
     "precharge": ["MPPRE", "MPP0", "MPP1"],
@@ -488,23 +495,20 @@ class Session:
             {k2: v2 for f in res_fns for k2, v2 in f(W).items()}))
 
     def kit_static(self, cell, rec):
-        """Our static cell and its kit counterpart, same input, same load."""
-        kc = KIT_COUNTERPART.get(cell)
+        """Our static cell and its kit counterpart, each its R+C extraction
+        (the kit's from its own .mag, fustr.char.kit), placed by the same
+        function with the same input wave and load."""
+        kc = bench()["kit"]["counterparts"].get(cell)
         if not kc or ci.kind(cell) != "static":
             return
+        krec = kit_record(kc, cell)
         T, vdd = self.T, self.vdd
         a = Wave(0, vdd).to(T / 4, 1, self.sl).to(3 * T / 4, 0, self.sl).to(
             T + T / 4, 1, self.sl).to(T + 3 * T / 4, 0, self.sl)
         tag = f"K_{cell}"
         n = place(self.deck, tag, rec, cell, {"A": a}, load=self.load)
-        kt = f"KK_{cell}"
-        self.deck.dc(f"{kt}_vdd", f"{kt}_vdd", vdd)
-        self.deck.pwl(f"{kt}_A", f"{kt}_A", a.pwl())
+        kn = place(self.deck, f"KK_{cell}", krec, cell, {"A": a}, load=self.load)
         o = ci.outputs(cell)[0]
-        self.deck.kitcell(kt, kc, {"A": f"{kt}_A", "VPWR": f"{kt}_vdd", "VPB": f"{kt}_vdd",
-                                   "VGND": "0", "VNB": "0", o: f"{kt}_{o}"})
-        self.deck.cap(f"{kt}_{o}", self.load)
-        self.deck.save(f"v({kt}_{o})", f"i(V{kt}_vdd)")
         self.stop(2 * T)
 
         def meas(W, out, isup):
@@ -519,7 +523,8 @@ class Session:
         def an(W, R):
             R.setdefault(cell, {})["kit"] = {"kit_cell": kc,
                                              "ours": meas(W, n[o], n["isup"]),
-                                             "kit": meas(W, f"{kt}_{o}", f"i(V{kt}_vdd)")}
+                                             "kit": meas(W, kn[o], kn["isup"]),
+                                             "kit_netlist": krec["netlist"], "kit_resistors": krec["resistors"]}
         self.later(an)
 
     def kit_or(self, nin):
@@ -532,11 +537,13 @@ class Session:
             vd = f"{tag}_vdd"
             self.deck.dc(vd, vd, vdd)
             sup = {"VPWR": vd, "VPB": vd, "VGND": "0", "VNB": "0"}
-            from .spice import kit_ports
-            p1 = [p for p in kit_ports(c1) if p in "ABCD" and len(p) == 1]
-            p2 = [p for p in kit_ports(c2) if p in "ABCD" and len(p) == 1]
-            o1 = "X" if "X" in kit_ports(c1) else "Y"
-            o2 = "X" if "X" in kit_ports(c2) else "Y"
+            r1, r2 = kit_record(c1), kit_record(c2)
+            p1 = sorted(p for p in r1["ports"] if p in "ABCD" and len(p) == 1)
+            p2 = sorted(p for p in r2["ports"] if p in "ABCD" and len(p) == 1)
+            o1 = "X" if "X" in r1["ports"] else "Y"
+            o2 = "X" if "X" in r2["ports"] else "Y"
+            if len(p2) != cnt:
+                raise ValueError(f"kit OR tree {name}: {cnt} first-level cells, {len(p2)} inputs of {c2}")
             mids = []
             for k in range(cnt):
                 conn = dict(sup)
@@ -544,12 +551,12 @@ class Session:
                     conn[p] = f"{tag}_i{k}{p}"
                 conn[o1] = f"{tag}_m{k}"
                 mids.append(conn[o1])
-                self.deck.kitcell(f"{tag}_l1_{k}", c1, conn)
+                self.deck.inst(f"{tag}_l1_{k}", r1, conn)
             conn = dict(sup)
             for p, m in zip(p2, mids):
                 conn[p] = m
             conn[o2] = f"{tag}_X"
-            self.deck.kitcell(f"{tag}_l2", c2, conn)
+            self.deck.inst(f"{tag}_l2", r2, conn)
             self.deck.cap(f"{tag}_X", self.load)
             # toggles on the first gate's inputs, one position per cycle; others low
             for k in range(cnt):
@@ -561,17 +568,19 @@ class Session:
                     else:
                         self.deck.dc(f"{tag}_i{k}{p}", node, 0.0)
             self.deck.save(f"v({tag}_X)", f"i(V{vd})")
-            outs[name] = (tag, p1, cnt, c1, c2)
+            outs[name] = (tag, p1, cnt, c1, c2, [r1["netlist"], r2["netlist"]], r1["resistors"], r2["resistors"])
             self.stop(len(p1) * T + T / 4)
 
         def an(W, R):
             res = {}
-            for name, (tag, p1, cnt, c1, c2) in outs.items():
+            for name, (tag, p1, cnt, c1, c2, nets, r1s, r2s) in outs.items():
                 rise, fall, en = [], [], []
                 for j, p in enumerate(p1):
                     tr, tf = j * T + T / 4, j * T + 3 * T / 4
-                    xr = W.cross(f"v({tag}_X)", vdd / 2, tr - T / 8, tr + T / 4, rise=True)
-                    xf = W.cross(f"v({tag}_X)", vdd / 2, tf - T / 8, tf + T / 4, rise=False)
+                    # each output edge looked for until the next input edge (T/2 later):
+                    # a slow tree (or4_1+or4_1 extracted: its fall > T/4) is measured, not dropped
+                    xr = W.cross(f"v({tag}_X)", vdd / 2, tr - T / 8, tr + T / 2, rise=True)
+                    xf = W.cross(f"v({tag}_X)", vdd / 2, tf - T / 8, tf + T / 2, rise=False)
                     rise.append(xr - tr if xr else None)
                     fall.append(xf - tf if xf else None)
                     en.append(-vdd * W.integ(f"i(V{tag}_vdd)", j * T, (j + 1) * T))
@@ -580,7 +589,8 @@ class Session:
                              if all(x is not None for x in rise + fall) else None,
                              "energy_cycle": sum(en) / len(en),
                              "leakage": -vdd * W.at(f"i(V{tag}_vdd)", 0.0), "c1": c1, "c2": c2,
-                             "count": cnt}
+                             "count": cnt, "netlists": nets,
+                             "resistors": {c1: r1s, c2: r2s}}
             R.setdefault("_kit_or", {})[str(nin)] = res
         self.later(an)
 

@@ -647,37 +647,64 @@ def markdown(res):
     L.append("")
 
     # 9. kit
+    kc_cfg = cfg["kit"]
     L += ["## 9. Against the kit (tt)", "",
-          "Kit cells are simulated from the kit's own netlists (`libs.ref/sky130_fd_sc_hd/spice`, no layout "
-          "parasitics) in the same session and bench as ours (ours: RC-extracted). Static cells: input toggled "
-          "up and down once per cycle, delay the mean of the two edges, energy per cycle. OR8/OR16: every input "
-          "position of the first-level kit gate toggled in turn; the kit's best tree is the one with the "
-          "smallest worst delay. Domino: evaluate delay (CLK to X) and data-to-X delay; energy per active cycle "
-          "including the CLK driver.", ""]
+          "Basis: the kit cells compared (`bench.yaml` kit: the counterparts of our static cells and the "
+          "cells of the kit OR trees) are extracted from their own layouts, "
+          f"`$PDK_ROOT/{kc_cfg['mag']}/<cell>.mag`, read at run time and copied into `build/kit/<cell>/` "
+          "(nothing of the kit is kept in the repository), by the same R+C extraction as ours "
+          "(`fustr.char.kit` calling `fustr.char.extract`: Magic extresist, the C-only capacitances spread over "
+          "the resistor network); each extraction is checked to hold resistors and the devices (model, W, L) "
+          "and pins of the kit's own netlist. Ours and the kit's are simulated by the same bench code "
+          f"(`stim.place`), in one circuit, at tt ({cfg['corners']['tt']['temp']} C, "
+          f"{cfg['corners']['tt']['vdd']:g} V, `{cfg['models']}`), input ramps of "
+          f"{cfg['input_slew'] * 1e12:g} ps (20-80 %), output load {cfg['load'] * 1e15:g} fF, each cell "
+          "from its own supply. Static cells: input toggled up and down once per cycle, delay 50 %-50 % the mean "
+          "of the two edges, energy per cycle drawn from the cell's supply. OR8/OR16: every input position of "
+          "the first-level kit gate toggled in turn; the kit's best tree is the one with the smallest worst "
+          "delay. Domino: evaluate delay (CLK to X) and data-to-X delay; energy per active cycle including the "
+          f"CLK driver (the kit's `{cfg['clock']['driver']}` from its schematic netlist: bench equipment in front "
+          "of our CLK pin, not a cell compared). Area: the FIXED_BBOX of each .mag, ours and the kit's. "
+          "Ratios are ours / kit.", ""]
+
+    def kit_basis(x):
+        """How the kit side of one result was simulated (a run before the
+        kit extraction has no netlist recorded: its kit side is the
+        schematic netlist, and the table says so)."""
+        if x.get("kit_netlist"):
+            return f"R+C extraction, {x['kit_resistors']} R"
+        if x.get("netlists"):
+            return "R+C extraction, " + ", ".join(f"{c.replace('sky130_fd_sc_hd__', '')} {n} R"
+                                                  for c, n in x["resistors"].items())
+        return "**schematic netlist, no parasitics** (older run)"
+
     for r in rows:
         R = res[r]
         S = R["sessions"].get("tt", {})
         tab = []
         from .benches import KIT_COUNTERPART
+        from .kit import area as kit_mag_area
         for c in R["cells"]:
             k = S.get(c, {}).get("kit")
             if not k:
                 kc = KIT_COUNTERPART.get(c)
                 if kc:
-                    ka = kit_area(kc)
-                    tab.append([c, kc, f"{R['areas'][c]:.2f} / {ka:.2f} = {R['areas'][c] / ka:.2f}",
+                    ka = kit_mag_area(kc)
+                    tab.append([c, kc, "—", f"{R['areas'][c]:.2f} / {ka:.2f} = {R['areas'][c] / ka:.2f}",
                                 "— (no logic)", "—"])
                 continue
-            ka = kit_area(k["kit_cell"])
+            ka = kit_mag_area(k["kit_cell"])
             o, kk = k["ours"], k["kit"]
             do = (o["delay_a"] + o["delay_b"]) / 2
             dk = (kk["delay_a"] + kk["delay_b"]) / 2
-            tab.append([c, k["kit_cell"], f"{R['areas'][c]:.2f} / {ka:.2f} = {R['areas'][c] / ka:.2f}",
+            tab.append([c, k["kit_cell"], kit_basis(k),
+                        f"{R['areas'][c]:.2f} / {ka:.2f} = {R['areas'][c] / ka:.2f}",
                         f"{ps(do)} / {ps(dk)} = {do / dk:.2f}",
                         f"{fj(o['energy_cycle'])} / {fj(kk['energy_cycle'])} = {o['energy_cycle'] / kk['energy_cycle']:.2f}"])
         if tab:
             L += [f"{r}:", ""]
-            L += md_table(["ours", "kit", "area um2 (ours / kit = ratio)", "delay ps", "energy per cycle fJ"], tab)
+            L += md_table(["ours", "kit", "kit netlist", "area um2 (ours / kit = ratio)", "delay ps",
+                           "energy per cycle fJ"], tab)
             L.append("")
         ko = S.get("_kit_or") or {}
         tab = []
@@ -687,12 +714,12 @@ def markdown(res):
             if not trees or dom not in S:
                 continue
             bname, best = best_tree(trees)
-            ka = best["count"] * kit_area(best["c1"]) + kit_area(best["c2"])
+            ka = best["count"] * kit_mag_area(best["c1"]) + kit_mag_area(best["c2"])
             ed = eval_delay(S, dom)
             dd, _ = data_delay(S, dom)
             ea = energy(S, dom, True)
             ei = energy(S, dom, False)
-            tab.append([dom, f"{bname} ({best['cells']})",
+            tab.append([dom, f"{bname} ({best['cells']})", kit_basis(best),
                         f"{R['areas'][dom]:.2f} / {ka:.2f} = {R['areas'][dom] / ka:.2f}",
                         f"{ps(ed)} / {ps(best['worst'])} = {ed / best['worst']:.2f}",
                         f"{ps(dd)} / {ps(best['worst'])} = {dd / best['worst']:.2f}",
@@ -700,7 +727,8 @@ def markdown(res):
                         f"{fj(sum(ei))}",
                         ", ".join(f"{k2} {ps(t['worst'])}" for k2, t in trees.items())])
         if tab:
-            L += md_table(["domino", "kit best static tree", "area um2", "evaluate delay / static worst (ps)",
+            L += md_table(["domino", "kit best static tree", "kit netlists", "area um2",
+                           "evaluate delay / static worst (ps)",
                            "data->X / static worst (ps)", "energy per active cycle fJ (domino incl. CLK driver / static)",
                            "domino idle-cycle energy fJ", "kit trees tried (worst delay ps)"], tab)
             L.append("")

@@ -32,7 +32,8 @@ kind of bad patch.
 | `label_off.yaml` | retargeter: hd_inv's input pin label A moved 0.2 um clear of any li1 | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification (Magic, netgen, KLayout deck) | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `no_polycont.yaml` | retargeter: hd_inv's poly contact replaced by plain poly and li1 (gate cut from pin A) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | the retargeter's verification: outcome `failed`, reason `LVS against the source: ...` |
 | `thin_endcap.yaml` | retargeter: hd_inv's top poly end cap one grid step under poly.1a (0.15 um) | tests/test_retarget_handdrawn.py::test_planted_faults_fail_verification | Magic drc(full) in the retargeter's verification: outcome `failed`, reason naming `(poly.1a)` |
-| `no_select_top.yaml` | char extraction: the Magic script no longer selects the top cell, so `extresist` finds no cell in batch mode and the R+C netlist has no resistor | tests/test_extract_rc.py::test_planted_extraction_without_the_top_cell_selected_fails (inv_1, hd272; Magic) | `extract.require_resistors`: `ExtractError` `inv_1: the R+C netlist ... has no resistor: extresist did not run (top cell not selected?)` |
+| `no_select_top.yaml` | char extraction: the Magic script no longer selects the top cell, so `extresist` finds no cell in batch mode and the R+C netlist has no resistor | tests/test_extract_rc.py::test_planted_extraction_without_the_top_cell_selected_fails (inv_1, hd272; Magic); tests/test_char_kit.py::test_planted_extraction_without_the_top_cell_selected_fails_for_the_kit (the kit's inv_1; Magic) | `extract.require_resistors`: `ExtractError` `inv_1: the R+C netlist ... has no resistor: extresist did not run (top cell not selected?)`; for the kit cell `kit.require_kit_resistors`: `KitError` `sky130_fd_sc_hd__inv_1: the R+C netlist ... has no resistor` |
+| `kit_schematic.yaml` | char bench K: the kit counterpart placed from the kit's schematic netlist (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics) in place of its R+C extraction from its own .mag | tests/test_char_kit.py::test_planted_kit_from_its_schematic_netlist_is_caught (inv_1 and buf_2 decks built, not run; Magic) | the test's `kit_decks_ok` on the copy's bench K circuit: `kit_comparison_inv_1: reads the kit's schematic netlist`, `... no extracted kit netlist`, `... instance of the schematic cell sky130_fd_sc_hd__inv_1` |
 
 The retargeter's patches all insert their fault just before
 `implants.close_edges(...)` in `retarget_file` (the first step after
