@@ -173,9 +173,17 @@ does not fail CI by itself (`--strict` exits 1 while it holds a row).
   tt: 1.74096 V in cycle 1, 1.74146 V in cycle 999); the test fails when the per-cycle minima spread
   by more than `hold.max_cycle_drift` (5 mV);
 - one Liberty job per (corner, cell): NLDM delay / transition / internal-power tables over input slew
-  x load, pin capacitances, leakage per state; for the domino and DCVS cells the timing model of
+  x load; input pin capacitance per edge as the largest over every phase the input may switch in
+  (a domino data pin rising during evaluate discharges DYN: 1.4x its precharge value), with the
+  condition in a Liberty comment and the datasheet (`bench.yaml` pincap; docs/domino_timing.md
+  section 7); leakage per state, each point run until settled by a stated criterion (`bench.yaml`
+  leakage) and written as the largest over the input vectors its `when` covers; a negative or
+  unsettled value fails the cell (`fustr/char/leakage.py`); `cell_footprint` from `fustr/circuits.py`
+  FOOTPRINTS; for the domino and DCVS cells the timing model of
   `docs/domino_timing.md` (issue 16): CLK->out as a `rising_edge` (evaluate) and a `falling_edge`
-  (precharge) arc, data->X arcs from every domino input, no `function` on a dynamic output (OpenSTA
+  (precharge) arc, data->X arcs from every domino input and from every DCVS input rail to the
+  output rail it completes, one arc per state of the other inputs with `when` and `sdf_cond`
+  (docs/domino_timing.md section 8), no `function` on a dynamic output (OpenSTA
   would otherwise treat X as a clock net), `dont_use`, setup/hold of each input against the CLK edge
   that matters as 3 x 3 tables over data slew x CLK slew, and `min_pulse_width` high and low on CLK
   over the CLK slew. Each table entry is a sweep of 5 offsets, then 4 rounds of a point midway in the
