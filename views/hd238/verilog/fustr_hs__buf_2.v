@@ -18,7 +18,7 @@ module fustr_hs__buf_2 (
 `endif
     assign X = A;
     specify
-        (A => X) = (0.1091, 0.1348);
+        (A => X) = (0.1176, 0.1439);
     endspecify
 endmodule
 `endcelldefine

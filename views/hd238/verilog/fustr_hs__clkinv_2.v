@@ -18,7 +18,7 @@ module fustr_hs__clkinv_2 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0730, 0.0431);
+        (A => Y) = (0.0779, 0.0456);
     endspecify
 endmodule
 `endcelldefine

@@ -34,25 +34,25 @@ module fustr_hs__dom_or4_1 (
         end
     end
     specify
-        (A0 => X) = (0.1907, 0.1907);
-        (A1 => X) = (0.1908, 0.1908);
-        (A2 => X) = (0.1908, 0.1908);
-        (A3 => X) = (0.1908, 0.1908);
-        (CLK => X) = (0.1935, 0.2052);
-        $setup(negedge A0, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A0, 0.0960);
-        $setup(posedge A0, negedge CLK, 0.1236);
-        $setup(negedge A1, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A1, 0.0960);
-        $setup(posedge A1, negedge CLK, 0.1236);
-        $setup(negedge A2, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A2, 0.0960);
-        $setup(posedge A2, negedge CLK, 0.1236);
-        $setup(negedge A3, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A3, 0.0960);
-        $setup(posedge A3, negedge CLK, 0.1236);
-        $width(posedge CLK, 0.1324);
-        $width(negedge CLK, 0.0764);
+        (A0 => X) = (0.2134, 0.2134);
+        (A1 => X) = (0.2134, 0.2134);
+        (A2 => X) = (0.2135, 0.2135);
+        (A3 => X) = (0.2102, 0.2102);
+        (CLK => X) = (0.2197, 0.2217);
+        $setup(negedge A0, posedge CLK, -0.0779);
+        $hold(posedge CLK, negedge A0, 0.1092);
+        $setup(posedge A0, negedge CLK, 0.1391);
+        $setup(negedge A1, posedge CLK, -0.0779);
+        $hold(posedge CLK, negedge A1, 0.1092);
+        $setup(posedge A1, negedge CLK, 0.1391);
+        $setup(negedge A2, posedge CLK, -0.0779);
+        $hold(posedge CLK, negedge A2, 0.1092);
+        $setup(posedge A2, negedge CLK, 0.1391);
+        $setup(negedge A3, posedge CLK, -0.0779);
+        $hold(posedge CLK, negedge A3, 0.1092);
+        $setup(posedge A3, negedge CLK, 0.1391);
+        $width(posedge CLK, 0.1484);
+        $width(negedge CLK, 0.0820);
     endspecify
 endmodule
 `endcelldefine

@@ -42,41 +42,41 @@ module fustr_hs__dom_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2098, 0.2098);
-        (A1 => X) = (0.2100, 0.2100);
-        (A2 => X) = (0.2100, 0.2100);
-        (A3 => X) = (0.2100, 0.2100);
-        (A4 => X) = (0.2100, 0.2100);
-        (A5 => X) = (0.2100, 0.2100);
-        (A6 => X) = (0.2100, 0.2100);
-        (A7 => X) = (0.2099, 0.2099);
-        (CLK => X) = (0.2172, 0.2459);
-        $setup(negedge A0, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A0, 0.1151);
-        $setup(posedge A0, negedge CLK, 0.1413);
-        $setup(negedge A1, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A1, 0.1151);
-        $setup(posedge A1, negedge CLK, 0.1413);
-        $setup(negedge A2, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A2, 0.1151);
-        $setup(posedge A2, negedge CLK, 0.1413);
-        $setup(negedge A3, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A3, 0.1151);
-        $setup(posedge A3, negedge CLK, 0.1413);
-        $setup(negedge A4, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A4, 0.1151);
-        $setup(posedge A4, negedge CLK, 0.1413);
-        $setup(negedge A5, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A5, 0.1151);
-        $setup(posedge A5, negedge CLK, 0.1413);
-        $setup(negedge A6, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A6, 0.1151);
-        $setup(posedge A6, negedge CLK, 0.1413);
-        $setup(negedge A7, posedge CLK, -0.0830);
-        $hold(posedge CLK, negedge A7, 0.1151);
-        $setup(posedge A7, negedge CLK, 0.1413);
-        $width(posedge CLK, 0.1432);
-        $width(negedge CLK, 0.0993);
+        (A0 => X) = (0.2345, 0.2345);
+        (A1 => X) = (0.2346, 0.2346);
+        (A2 => X) = (0.2348, 0.2348);
+        (A3 => X) = (0.2347, 0.2347);
+        (A4 => X) = (0.2352, 0.2352);
+        (A5 => X) = (0.2347, 0.2347);
+        (A6 => X) = (0.2351, 0.2351);
+        (A7 => X) = (0.2307, 0.2307);
+        (CLK => X) = (0.2476, 0.2620);
+        $setup(negedge A0, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A0, 0.1313);
+        $setup(posedge A0, negedge CLK, 0.1597);
+        $setup(negedge A1, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A1, 0.1313);
+        $setup(posedge A1, negedge CLK, 0.1597);
+        $setup(negedge A2, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A2, 0.1313);
+        $setup(posedge A2, negedge CLK, 0.1597);
+        $setup(negedge A3, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A3, 0.1313);
+        $setup(posedge A3, negedge CLK, 0.1597);
+        $setup(negedge A4, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A4, 0.1313);
+        $setup(posedge A4, negedge CLK, 0.1597);
+        $setup(negedge A5, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A5, 0.1313);
+        $setup(posedge A5, negedge CLK, 0.1597);
+        $setup(negedge A6, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A6, 0.1313);
+        $setup(posedge A6, negedge CLK, 0.1597);
+        $setup(negedge A7, posedge CLK, -0.0970);
+        $hold(posedge CLK, negedge A7, 0.1313);
+        $setup(posedge A7, negedge CLK, 0.1597);
+        $width(posedge CLK, 0.1729);
+        $width(negedge CLK, 0.1080);
     endspecify
 endmodule
 `endcelldefine

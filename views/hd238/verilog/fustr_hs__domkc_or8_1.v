@@ -42,41 +42,41 @@ module fustr_hs__domkc_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2340, 0.2340);
-        (A1 => X) = (0.2342, 0.2342);
-        (A2 => X) = (0.2342, 0.2342);
-        (A3 => X) = (0.2342, 0.2342);
-        (A4 => X) = (0.2342, 0.2342);
-        (A5 => X) = (0.2342, 0.2342);
-        (A6 => X) = (0.2342, 0.2342);
-        (A7 => X) = (0.2341, 0.2341);
-        (CLK => X) = (0.1914, 0.2443);
-        $setup(negedge A0, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A0, 0.1003);
-        $setup(posedge A0, negedge CLK, 0.1244);
-        $setup(negedge A1, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A1, 0.1003);
-        $setup(posedge A1, negedge CLK, 0.1244);
-        $setup(negedge A2, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A2, 0.1003);
-        $setup(posedge A2, negedge CLK, 0.1244);
-        $setup(negedge A3, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A3, 0.1003);
-        $setup(posedge A3, negedge CLK, 0.1244);
-        $setup(negedge A4, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A4, 0.1003);
-        $setup(posedge A4, negedge CLK, 0.1244);
-        $setup(negedge A5, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A5, 0.1003);
-        $setup(posedge A5, negedge CLK, 0.1244);
-        $setup(negedge A6, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A6, 0.1003);
-        $setup(posedge A6, negedge CLK, 0.1244);
-        $setup(negedge A7, posedge CLK, -0.0685);
-        $hold(posedge CLK, negedge A7, 0.1003);
-        $setup(posedge A7, negedge CLK, 0.1244);
-        $width(posedge CLK, 0.1094);
-        $width(negedge CLK, 0.1050);
+        (A0 => X) = (0.2627, 0.2627);
+        (A1 => X) = (0.2628, 0.2628);
+        (A2 => X) = (0.2630, 0.2630);
+        (A3 => X) = (0.2629, 0.2629);
+        (A4 => X) = (0.2634, 0.2634);
+        (A5 => X) = (0.2629, 0.2629);
+        (A6 => X) = (0.2633, 0.2633);
+        (A7 => X) = (0.2587, 0.2587);
+        (CLK => X) = (0.2117, 0.2615);
+        $setup(negedge A0, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A0, 0.1104);
+        $setup(posedge A0, negedge CLK, 0.1644);
+        $setup(negedge A1, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A1, 0.1104);
+        $setup(posedge A1, negedge CLK, 0.1644);
+        $setup(negedge A2, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A2, 0.1104);
+        $setup(posedge A2, negedge CLK, 0.1644);
+        $setup(negedge A3, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A3, 0.1104);
+        $setup(posedge A3, negedge CLK, 0.1644);
+        $setup(negedge A4, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A4, 0.1104);
+        $setup(posedge A4, negedge CLK, 0.1644);
+        $setup(negedge A5, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A5, 0.1104);
+        $setup(posedge A5, negedge CLK, 0.1644);
+        $setup(negedge A6, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A6, 0.1104);
+        $setup(posedge A6, negedge CLK, 0.1644);
+        $setup(negedge A7, posedge CLK, -0.0741);
+        $hold(posedge CLK, negedge A7, 0.1104);
+        $setup(posedge A7, negedge CLK, 0.1644);
+        $width(posedge CLK, 0.1275);
+        $width(negedge CLK, 0.1120);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module fustr_hs__inv_1 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0997, 0.0591);
+        (A => Y) = (0.1069, 0.0616);
     endspecify
 endmodule
 `endcelldefine

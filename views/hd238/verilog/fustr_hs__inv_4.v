@@ -18,7 +18,7 @@ module fustr_hs__inv_4 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0606, 0.0336);
+        (A => Y) = (0.0663, 0.0375);
     endspecify
 endmodule
 `endcelldefine

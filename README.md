@@ -167,7 +167,9 @@ does not fail CI by itself (`--strict` exits 1 while it holds a row).
   devices that no bench uses); `tests/test_char_models.py` shows identical waveforms at every corner;
 - the benches, each in a circuit of its own, one ngspice process per (corner, cell, bench): function
   vectors, domino timing, minimum precharge pulse, charge sharing, unity noise gain, CLK pin
-  capacitance per device group, kit comparison (tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V),
+  capacitance per device group, kit comparison against the kit's cells extracted from their own .mag in
+  $PDK_ROOT by the same R+C extraction (`fustr/char/kit.py`; read at run time, nothing copied) and the same
+  benches (tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V),
   and the keeper-hold test (20 cycles + a 1 us evaluate window; tt and tt 125 C). Every node is reset
   in each cycle, so the rail minimum repeats from the first cycle on (a 1000-cycle run of dom_or8_1 at
   tt: 1.74096 V in cycle 1, 1.74146 V in cycle 999); the test fails when the per-cycle minima spread
