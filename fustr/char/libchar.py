@@ -481,7 +481,15 @@ class Char:
                     if w == when:
                         LK.state_check(self.cell, self.corner, when, label,
                                        {o: (W.at(f"v({n[o]})", p.stop), x) for o, x in want.items()}, self.vdd)
-                        prev, last = LK.means(lambda a, b: W.integ(n["isup"], a, b), p.stop, lc)
+                        if ci.clocked(self.cell):
+                            prev, last = LK.means(lambda a, b: W.integ(n["isup"], a, b), p.stop, lc)
+                        else:
+                            # nothing switches in a cell without a clock: its leakage is the DC
+                            # operating point (the transient's t = 0 solution).  The transient's
+                            # later current carries an integration-method residual of ~1e-15 A
+                            # (decap, tt: +1.01e-15 A with Gear, -7.7e-16 A trapezoidal, -7.59e-16 A
+                            # at the operating point; ss: +9.9e-16 A trapezoidal against +1.0e-16 A)
+                            prev = last = -W.at(n["isup"], 0.0)
                         vals.append((label, LK.value_of(self.cell, self.corner, when, label, prev, last,
                                                         p.stop, self.vdd, lc)))
                 label, v = LK.largest(vals)

@@ -39,6 +39,11 @@ def jsonable(o):
 
 # ---- pool jobs (top level: picklable) -------------------------------------
 
+def ci_inputs(cell):
+    from .cellinfo import inputs
+    return inputs(cell)
+
+
 def job_extract(row_name, magdir, cell):
     from .extract import extract
     row = Row.load(row_name, magdir)
@@ -183,17 +188,21 @@ def main(argv=None):
         for k in corners:
             devs[k]["vbk"] = vbk_of(devs[k], k)
         print(f"[{row.name} devices] I-V runs done ({time.time() - t_start:.0f} s)", flush=True)
-        # 3. sessions + liberty
+        # 3. liberty + sessions.  The longest jobs first, so that no slow job
+        # starts last: the Liberty jobs of the clocked cells by their extracted
+        # device count x inputs (dcvs_xor3_1, the 16-input domino cells: 400+
+        # CPU s each), then the other Liberty jobs, then the corner sessions
+        # (about 100 s at most).  Results do not depend on the order.
         jobs = {}
-        for k in corners:
-            for c in cells:
-                jobs[ex.submit(job_session, row.name, a.mag, k, [c], recs, devs[k], a.ci)] = ("session", k, c)
-        # longest first (clocked cells: setup/hold sweeps), so that no slow job
-        # starts last; results do not depend on the order
-        order = sorted(cells, key=lambda c: (not C.CELLS[c].get("clock"), cells.index(c)))
+        order = sorted(cells, key=lambda c: (not C.CELLS[c].get("clock"),
+                                             -len(recs[c].get("devices", {})) * (1 + len(ci_inputs(c))),
+                                             cells.index(c)))
         for c in order:
             for k in cfg["liberty_corners"]:
                 jobs[ex.submit(job_liberty, row.name, a.mag, k, c, recs[c], devs[k]["vbk"], a.ci)] = ("liberty", k, c)
+        for k in corners:
+            for c in cells:
+                jobs[ex.submit(job_session, row.name, a.mag, k, [c], recs, devs[k], a.ci)] = ("session", k, c)
         parts, libs, costs = {}, {}, []
         n = len(jobs)
         for i, f in enumerate(as_completed(jobs), 1):
