@@ -273,22 +273,25 @@ def _resize(tmp_path, lib_text, dont_touch, match):
 
 
 @pytest.mark.parametrize("dont_touch,match,cell", [
-    (False, False, "clkinv_2"),     # by function alone: any inverter
-    (False, True, "inv_4"),         # footprint matching: a drive of inv only
-    (True, False, "inv_1"),         # dont_touch: never resized
-    (True, True, "inv_1")])
+    (False, False, ("clkinv_2",)),          # by function alone: any inverter
+    (False, True, ("inv_1", "inv_4")),      # footprint matching: a drive of inv only
+    (True, False, ("inv_1",)),              # dont_touch: never resized
+    (True, True, ("inv_1",))])
 def test_openroad_resizer_swaps_within_the_footprint_and_not_a_dont_touch_instance(tmp_path, need, dont_touch,
                                                                                     match, cell):
     """OpenROAD repair_design on the committed tt Liberty of hd272 with the
-    footprints of the data: inv_1 is resized to inv_4 with
-    -match_cell_footprint, to clkinv_2 without it, not at all when
-    dont_touch; the driven net is buffered in every case (dont_touch on an
-    instance does not cover its nets)."""
+    footprints of the data: inv_1 stays in its footprint (inv_1 or inv_4)
+    with -match_cell_footprint, becomes clkinv_2 without it, is not resized
+    when dont_touch; the driven net is buffered in every case (dont_touch on
+    an instance does not cover its nets).  (On the Liberty before issue 15's
+    R+C extraction the matched case upsized to inv_4; on the R+C Liberty the
+    resizer keeps inv_1 and buffers, at 0.05-0.2 pF alike: which drive it
+    picks is its choice, the footprint is the rule.)"""
     from fustr.layout import ROOT
     lib = ROOT / "views" / "hd272" / "lib" / "fustr_hd__tt_025C_1v80.lib"
     need("openroad", files=[lib, pdk("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")])
     got, buffers = _resize(tmp_path, _with_footprints(lib.read_text()), dont_touch, match)
-    assert got == C.full_name(cell)
+    assert got in {C.full_name(c) for c in cell}, got
     assert buffers == 1
 
 

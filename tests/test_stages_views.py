@@ -707,18 +707,19 @@ def _extract(tmp_path, monkeypatch, netlist):
     mag.mkdir()
     (mag / "fustr_hd__inv_1.mag").write_text("magic\n")
 
-    def fake_run(script, wd, tag):
-        if netlist is not None:
-            out = script.split("ext2spice -o ", 1)[1].split()[0]
-            Path(out).write_text(netlist)
+    def fake_run(script, wd, tag, repeatable=False):
+        if netlist is not None:           # both netlists of the session (C only, R+C), in its folder
+            for part in script.split("ext2spice -o ")[1:]:
+                (Path(wd) / part.split()[0]).write_text(netlist)
         return "Magic ran"
     monkeypatch.setattr(extract.magic, "run", fake_run)
     return extract.extract(Row.load("hd272"), "inv_1", magdir=mag, outdir=tmp_path / "ext", force=True)
 
 
 INV_NET = (".subckt fustr_hd__inv_1 A Y VPWR VGND VPB VNB\n"
-           "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
-           "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+           "X0 Y A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+           "X1 Y A.t0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+           "R0 A A.t0 600\n"
            "C0 Y VGND 0.5f\n.ends\n")
 
 
@@ -728,7 +729,7 @@ def test_extraction_through_a_stand_in_passes(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("case, word", [
-    ("no-netlist", "wrote no netlist"), ("no-pin", r"lacks pin\(s\) \['A'\]"), ("no-subckt", "no .subckt")])
+    ("no-netlist", "extraction wrote no"), ("no-pin", r"lacks pin\(s\) \['A'\]"), ("no-subckt", "no .subckt")])
 def test_extraction_missing_output_fails(tmp_path, monkeypatch, case, word):
     net = {"no-netlist": None, "no-pin": INV_NET.replace(" A Y ", " Y ", 1),
            "no-subckt": INV_NET.replace(".subckt fustr_hd__inv_1", ".subckt other")}[case]
