@@ -18,7 +18,7 @@ module fustr_hd__buf_2 (
 `endif
     assign X = A;
     specify
-        (A => X) = (0.1080, 0.1343);
+        (A => X) = (0.1164, 0.1433);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module fustr_hd__clkinv_2 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0735, 0.0434);
+        (A => Y) = (0.0784, 0.0460);
     endspecify
 endmodule
 `endcelldefine

@@ -46,26 +46,32 @@ module fustr_hd__dcvs_and2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2290, 0.1991);
-        (CLK => X_N) = (0.2123, 0.2339);
-        $setup(posedge A, posedge CLK, -0.0238);
-        $setup(negedge A, posedge CLK, -0.0194);
-        $hold(negedge CLK, posedge A, -0.0816);
-        $hold(negedge CLK, negedge A, -0.0614);
-        $setup(posedge A_N, posedge CLK, -0.0194);
-        $setup(negedge A_N, posedge CLK, -0.0238);
-        $hold(negedge CLK, posedge A_N, -0.0614);
-        $hold(negedge CLK, negedge A_N, -0.0816);
-        $setup(posedge B, posedge CLK, -0.0371);
-        $setup(negedge B, posedge CLK, -0.0365);
-        $hold(negedge CLK, posedge B, -0.0720);
-        $hold(negedge CLK, negedge B, -0.0950);
-        $setup(posedge B_N, posedge CLK, -0.0365);
-        $setup(negedge B_N, posedge CLK, -0.0371);
-        $hold(negedge CLK, posedge B_N, -0.0950);
-        $hold(negedge CLK, negedge B_N, -0.0720);
-        $width(posedge CLK, 0.1733);
-        $width(negedge CLK, 0.0789);
+        if (B) (A => X) = (0.2551, 0.2551);
+        if (B_N) (A => X_N) = (0.2905, 0.2905);
+        if (B) (A_N => X_N) = (0.2177, 0.2177);
+        if (B_N) (A_N => X_N) = (0.2363, 0.2363);
+        if (A) (B => X) = (0.2423, 0.2423);
+        if (A) (B_N => X_N) = (0.2754, 0.2754);
+        (CLK => X) = (0.2580, 0.2133);
+        (CLK => X_N) = (0.2391, 0.2518);
+        $setup(posedge A, posedge CLK, -0.0277);
+        $setup(negedge A, posedge CLK, -0.0239);
+        $hold(negedge CLK, posedge A, -0.0926);
+        $hold(negedge CLK, negedge A, -0.0698);
+        $setup(posedge A_N, posedge CLK, -0.0239);
+        $setup(negedge A_N, posedge CLK, -0.0277);
+        $hold(negedge CLK, posedge A_N, -0.0698);
+        $hold(negedge CLK, negedge A_N, -0.0926);
+        $setup(posedge B, posedge CLK, -0.0420);
+        $setup(negedge B, posedge CLK, -0.0461);
+        $hold(negedge CLK, posedge B, -0.0768);
+        $hold(negedge CLK, negedge B, -0.1011);
+        $setup(posedge B_N, posedge CLK, -0.0461);
+        $setup(negedge B_N, posedge CLK, -0.0420);
+        $hold(negedge CLK, posedge B_N, -0.1011);
+        $hold(negedge CLK, negedge B_N, -0.0768);
+        $width(posedge CLK, 0.1929);
+        $width(negedge CLK, 0.1015);
     endspecify
 endmodule
 `endcelldefine

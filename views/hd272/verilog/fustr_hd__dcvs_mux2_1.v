@@ -50,34 +50,50 @@ module fustr_hd__dcvs_mux2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2420, 0.2115);
-        (CLK => X_N) = (0.2790, 0.2498);
-        $setup(posedge A0, posedge CLK, -0.0391);
-        $setup(negedge A0, posedge CLK, -0.0411);
-        $hold(negedge CLK, posedge A0, -0.0794);
-        $hold(negedge CLK, negedge A0, -0.0969);
-        $setup(posedge A0_N, posedge CLK, -0.0411);
-        $setup(negedge A0_N, posedge CLK, -0.0391);
-        $hold(negedge CLK, posedge A0_N, -0.0969);
-        $hold(negedge CLK, negedge A0_N, -0.0794);
-        $setup(posedge A1, posedge CLK, -0.0387);
-        $setup(negedge A1, posedge CLK, -0.0398);
-        $hold(negedge CLK, posedge A1, -0.0796);
-        $hold(negedge CLK, negedge A1, -0.0970);
-        $setup(posedge A1_N, posedge CLK, -0.0398);
-        $setup(negedge A1_N, posedge CLK, -0.0387);
-        $hold(negedge CLK, posedge A1_N, -0.0970);
-        $hold(negedge CLK, negedge A1_N, -0.0796);
-        $setup(posedge S, posedge CLK, -0.0249);
-        $setup(negedge S, posedge CLK, -0.0252);
-        $hold(negedge CLK, posedge S, -0.0959);
-        $hold(negedge CLK, negedge S, -0.0995);
-        $setup(posedge S_N, posedge CLK, -0.0252);
-        $setup(negedge S_N, posedge CLK, -0.0249);
-        $hold(negedge CLK, posedge S_N, -0.0995);
-        $hold(negedge CLK, negedge S_N, -0.0959);
-        $width(posedge CLK, 0.1833);
-        $width(negedge CLK, 0.1015);
+        if (A1 & S_N) (A0 => X) = (0.2772, 0.2772);
+        if (A1_N & S_N) (A0 => X) = (0.2562, 0.2562);
+        if (A1 & S_N) (A0_N => X_N) = (0.2670, 0.2670);
+        if (A1_N & S_N) (A0_N => X_N) = (0.2960, 0.2960);
+        if (A0 & S) (A1 => X) = (0.2781, 0.2781);
+        if (A0_N & S) (A1 => X) = (0.2569, 0.2569);
+        if (A0 & S) (A1_N => X_N) = (0.2681, 0.2681);
+        if (A0_N & S) (A1_N => X_N) = (0.2951, 0.2951);
+        (CLK => X) = (0.2726, 0.2251);
+        (CLK => X_N) = (0.3183, 0.2679);
+        if (A0 & A1) (S => X) = (0.2908, 0.2908);
+        if (A0_N & A1) (S => X) = (0.2697, 0.2697);
+        if (A0 & A1_N) (S => X_N) = (0.2832, 0.2832);
+        if (A0_N & A1_N) (S => X_N) = (0.3101, 0.3101);
+        if (A0 & A1) (S_N => X) = (0.2933, 0.2933);
+        if (A0 & A1_N) (S_N => X) = (0.2721, 0.2721);
+        if (A0_N & A1) (S_N => X_N) = (0.2848, 0.2848);
+        if (A0_N & A1_N) (S_N => X_N) = (0.3139, 0.3139);
+        $setup(posedge A0, posedge CLK, -0.0441);
+        $setup(negedge A0, posedge CLK, -0.0475);
+        $hold(negedge CLK, posedge A0, -0.0856);
+        $hold(negedge CLK, negedge A0, -0.1043);
+        $setup(posedge A0_N, posedge CLK, -0.0475);
+        $setup(negedge A0_N, posedge CLK, -0.0441);
+        $hold(negedge CLK, posedge A0_N, -0.1043);
+        $hold(negedge CLK, negedge A0_N, -0.0856);
+        $setup(posedge A1, posedge CLK, -0.0434);
+        $setup(negedge A1, posedge CLK, -0.0471);
+        $hold(negedge CLK, posedge A1, -0.0864);
+        $hold(negedge CLK, negedge A1, -0.1037);
+        $setup(posedge A1_N, posedge CLK, -0.0471);
+        $setup(negedge A1_N, posedge CLK, -0.0434);
+        $hold(negedge CLK, posedge A1_N, -0.1037);
+        $hold(negedge CLK, negedge A1_N, -0.0864);
+        $setup(posedge S, posedge CLK, -0.0277);
+        $setup(negedge S, posedge CLK, -0.0286);
+        $hold(negedge CLK, posedge S, -0.1017);
+        $hold(negedge CLK, negedge S, -0.1104);
+        $setup(posedge S_N, posedge CLK, -0.0286);
+        $setup(negedge S_N, posedge CLK, -0.0277);
+        $hold(negedge CLK, posedge S_N, -0.1104);
+        $hold(negedge CLK, negedge S_N, -0.1017);
+        $width(posedge CLK, 0.2069);
+        $width(negedge CLK, 0.1023);
     endspecify
 endmodule
 `endcelldefine

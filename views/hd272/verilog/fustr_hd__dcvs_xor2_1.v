@@ -46,26 +46,34 @@ module fustr_hd__dcvs_xor2_1 (
         end
     end
     specify
-        (CLK => X) = (0.2336, 0.2034);
-        (CLK => X_N) = (0.2569, 0.2280);
-        $setup(posedge A, posedge CLK, -0.0536);
-        $setup(negedge A, posedge CLK, -0.0552);
-        $hold(negedge CLK, posedge A, -0.0679);
-        $hold(negedge CLK, negedge A, -0.0778);
-        $setup(posedge A_N, posedge CLK, -0.0552);
-        $setup(negedge A_N, posedge CLK, -0.0536);
-        $hold(negedge CLK, posedge A_N, -0.0778);
-        $hold(negedge CLK, negedge A_N, -0.0679);
-        $setup(posedge B, posedge CLK, -0.0245);
-        $setup(negedge B, posedge CLK, -0.0262);
-        $hold(negedge CLK, posedge B, -0.0862);
-        $hold(negedge CLK, negedge B, -0.1003);
-        $setup(posedge B_N, posedge CLK, -0.0262);
-        $setup(negedge B_N, posedge CLK, -0.0245);
-        $hold(negedge CLK, posedge B_N, -0.1003);
-        $hold(negedge CLK, negedge B_N, -0.0862);
-        $width(posedge CLK, 0.1788);
-        $width(negedge CLK, 0.1023);
+        if (B_N) (A => X) = (0.2516, 0.2516);
+        if (B) (A => X_N) = (0.2725, 0.2725);
+        if (B) (A_N => X) = (0.2539, 0.2539);
+        if (B_N) (A_N => X_N) = (0.2648, 0.2648);
+        if (A_N) (B => X) = (0.2608, 0.2608);
+        if (A) (B => X_N) = (0.2816, 0.2816);
+        if (A) (B_N => X) = (0.2774, 0.2774);
+        if (A_N) (B_N => X_N) = (0.2911, 0.2911);
+        (CLK => X) = (0.2641, 0.2162);
+        (CLK => X_N) = (0.2942, 0.2444);
+        $setup(posedge A, posedge CLK, -0.0592);
+        $setup(negedge A, posedge CLK, -0.0632);
+        $hold(negedge CLK, posedge A, -0.0756);
+        $hold(negedge CLK, negedge A, -0.0883);
+        $setup(posedge A_N, posedge CLK, -0.0632);
+        $setup(negedge A_N, posedge CLK, -0.0592);
+        $hold(negedge CLK, posedge A_N, -0.0883);
+        $hold(negedge CLK, negedge A_N, -0.0756);
+        $setup(posedge B, posedge CLK, -0.0280);
+        $setup(negedge B, posedge CLK, -0.0322);
+        $hold(negedge CLK, posedge B, -0.0981);
+        $hold(negedge CLK, negedge B, -0.1116);
+        $setup(posedge B_N, posedge CLK, -0.0322);
+        $setup(negedge B_N, posedge CLK, -0.0280);
+        $hold(negedge CLK, posedge B_N, -0.1116);
+        $hold(negedge CLK, negedge B_N, -0.0981);
+        $width(posedge CLK, 0.1967);
+        $width(negedge CLK, 0.1253);
     endspecify
 endmodule
 `endcelldefine

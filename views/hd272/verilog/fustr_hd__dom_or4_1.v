@@ -34,25 +34,25 @@ module fustr_hd__dom_or4_1 (
         end
     end
     specify
-        (A0 => X) = (0.1877, 0.1877);
-        (A1 => X) = (0.1878, 0.1878);
-        (A2 => X) = (0.1878, 0.1878);
-        (A3 => X) = (0.1878, 0.1878);
-        (CLK => X) = (0.1905, 0.2027);
-        $setup(negedge A0, posedge CLK, -0.0674);
-        $hold(posedge CLK, negedge A0, 0.0951);
-        $setup(posedge A0, negedge CLK, 0.1212);
-        $setup(negedge A1, posedge CLK, -0.0674);
-        $hold(posedge CLK, negedge A1, 0.0951);
-        $setup(posedge A1, negedge CLK, 0.1212);
-        $setup(negedge A2, posedge CLK, -0.0674);
-        $hold(posedge CLK, negedge A2, 0.0951);
-        $setup(posedge A2, negedge CLK, 0.1212);
-        $setup(negedge A3, posedge CLK, -0.0674);
-        $hold(posedge CLK, negedge A3, 0.0951);
-        $setup(posedge A3, negedge CLK, 0.1212);
-        $width(posedge CLK, 0.1253);
-        $width(negedge CLK, 0.0756);
+        (A0 => X) = (0.2086, 0.2086);
+        (A1 => X) = (0.2086, 0.2086);
+        (A2 => X) = (0.2088, 0.2088);
+        (A3 => X) = (0.2056, 0.2056);
+        (CLK => X) = (0.2148, 0.2176);
+        $setup(negedge A0, posedge CLK, -0.0768);
+        $hold(posedge CLK, negedge A0, 0.1071);
+        $setup(posedge A0, negedge CLK, 0.1358);
+        $setup(negedge A1, posedge CLK, -0.0768);
+        $hold(posedge CLK, negedge A1, 0.1071);
+        $setup(posedge A1, negedge CLK, 0.1358);
+        $setup(negedge A2, posedge CLK, -0.0768);
+        $hold(posedge CLK, negedge A2, 0.1071);
+        $setup(posedge A2, negedge CLK, 0.1358);
+        $setup(negedge A3, posedge CLK, -0.0768);
+        $hold(posedge CLK, negedge A3, 0.1071);
+        $setup(posedge A3, negedge CLK, 0.1358);
+        $width(posedge CLK, 0.1449);
+        $width(negedge CLK, 0.0807);
     endspecify
 endmodule
 `endcelldefine

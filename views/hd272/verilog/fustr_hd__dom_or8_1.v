@@ -42,41 +42,41 @@ module fustr_hd__dom_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2056, 0.2056);
-        (A1 => X) = (0.2057, 0.2057);
-        (A2 => X) = (0.2057, 0.2057);
-        (A3 => X) = (0.2057, 0.2057);
-        (A4 => X) = (0.2057, 0.2057);
-        (A5 => X) = (0.2057, 0.2057);
-        (A6 => X) = (0.2057, 0.2057);
-        (A7 => X) = (0.2057, 0.2057);
-        (CLK => X) = (0.2131, 0.2417);
-        $setup(negedge A0, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A0, 0.1127);
-        $setup(posedge A0, negedge CLK, 0.1235);
-        $setup(negedge A1, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A1, 0.1127);
-        $setup(posedge A1, negedge CLK, 0.1235);
-        $setup(negedge A2, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A2, 0.1127);
-        $setup(posedge A2, negedge CLK, 0.1235);
-        $setup(negedge A3, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A3, 0.1127);
-        $setup(posedge A3, negedge CLK, 0.1235);
-        $setup(negedge A4, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A4, 0.1127);
-        $setup(posedge A4, negedge CLK, 0.1235);
-        $setup(negedge A5, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A5, 0.1127);
-        $setup(posedge A5, negedge CLK, 0.1235);
-        $setup(negedge A6, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A6, 0.1127);
-        $setup(posedge A6, negedge CLK, 0.1235);
-        $setup(negedge A7, posedge CLK, -0.0827);
-        $hold(posedge CLK, negedge A7, 0.1127);
-        $setup(posedge A7, negedge CLK, 0.1235);
-        $width(posedge CLK, 0.1388);
-        $width(negedge CLK, 0.0978);
+        (A0 => X) = (0.2284, 0.2284);
+        (A1 => X) = (0.2285, 0.2285);
+        (A2 => X) = (0.2287, 0.2287);
+        (A3 => X) = (0.2286, 0.2286);
+        (A4 => X) = (0.2287, 0.2287);
+        (A5 => X) = (0.2286, 0.2286);
+        (A6 => X) = (0.2287, 0.2287);
+        (A7 => X) = (0.2249, 0.2249);
+        (CLK => X) = (0.2413, 0.2564);
+        $setup(negedge A0, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A0, 0.1280);
+        $setup(posedge A0, negedge CLK, 0.1552);
+        $setup(negedge A1, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A1, 0.1280);
+        $setup(posedge A1, negedge CLK, 0.1552);
+        $setup(negedge A2, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A2, 0.1280);
+        $setup(posedge A2, negedge CLK, 0.1552);
+        $setup(negedge A3, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A3, 0.1280);
+        $setup(posedge A3, negedge CLK, 0.1552);
+        $setup(negedge A4, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A4, 0.1280);
+        $setup(posedge A4, negedge CLK, 0.1552);
+        $setup(negedge A5, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A5, 0.1280);
+        $setup(posedge A5, negedge CLK, 0.1552);
+        $setup(negedge A6, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A6, 0.1280);
+        $setup(posedge A6, negedge CLK, 0.1552);
+        $setup(negedge A7, posedge CLK, -0.0963);
+        $hold(posedge CLK, negedge A7, 0.1280);
+        $setup(posedge A7, negedge CLK, 0.1552);
+        $width(posedge CLK, 0.1650);
+        $width(negedge CLK, 0.1058);
     endspecify
 endmodule
 `endcelldefine

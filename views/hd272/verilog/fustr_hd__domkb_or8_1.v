@@ -44,40 +44,40 @@ module fustr_hd__domkb_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.1210, 0.1210);
-        (A1 => X) = (0.1211, 0.1211);
-        (A2 => X) = (0.1211, 0.1211);
-        (A3 => X) = (0.1211, 0.1211);
-        (A4 => X) = (0.1211, 0.1211);
-        (A5 => X) = (0.1211, 0.1211);
-        (A6 => X) = (0.1212, 0.1212);
-        (A7 => X) = (0.1212, 0.1212);
-        (CLK => X) = (0.1412, 0.2588);
-        $setup(negedge A0, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A0, 0.0873);
-        $setup(posedge A0, negedge CLK, 0.0767);
-        $setup(negedge A1, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A1, 0.0873);
-        $setup(posedge A1, negedge CLK, 0.0767);
-        $setup(negedge A2, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A2, 0.0873);
-        $setup(posedge A2, negedge CLK, 0.0767);
-        $setup(negedge A3, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A3, 0.0873);
-        $setup(posedge A3, negedge CLK, 0.0767);
-        $setup(negedge A4, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A4, 0.0873);
-        $setup(posedge A4, negedge CLK, 0.0767);
-        $setup(negedge A5, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A5, 0.0873);
-        $setup(posedge A5, negedge CLK, 0.0767);
-        $setup(negedge A6, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A6, 0.0873);
-        $setup(posedge A6, negedge CLK, 0.0767);
-        $setup(negedge A7, posedge CLK, -0.0534);
-        $hold(posedge CLK, negedge A7, 0.0873);
-        $setup(posedge A7, negedge CLK, 0.0767);
-        $width(posedge CLK, 0.0999);
+        (A0 => X) = (0.1302, 0.1302);
+        (A1 => X) = (0.1302, 0.1302);
+        (A2 => X) = (0.1303, 0.1303);
+        (A3 => X) = (0.1302, 0.1302);
+        (A4 => X) = (0.1303, 0.1303);
+        (A5 => X) = (0.1302, 0.1302);
+        (A6 => X) = (0.1303, 0.1303);
+        (A7 => X) = (0.1283, 0.1283);
+        (CLK => X) = (0.1576, 0.2774);
+        $setup(negedge A0, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A0, 0.0965);
+        $setup(posedge A0, negedge CLK, 0.0929);
+        $setup(negedge A1, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A1, 0.0965);
+        $setup(posedge A1, negedge CLK, 0.0929);
+        $setup(negedge A2, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A2, 0.0965);
+        $setup(posedge A2, negedge CLK, 0.0929);
+        $setup(negedge A3, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A3, 0.0965);
+        $setup(posedge A3, negedge CLK, 0.0929);
+        $setup(negedge A4, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A4, 0.0965);
+        $setup(posedge A4, negedge CLK, 0.0929);
+        $setup(negedge A5, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A5, 0.0965);
+        $setup(posedge A5, negedge CLK, 0.0929);
+        $setup(negedge A6, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A6, 0.0965);
+        $setup(posedge A6, negedge CLK, 0.0929);
+        $setup(negedge A7, posedge CLK, -0.0592);
+        $hold(posedge CLK, negedge A7, 0.0965);
+        $setup(posedge A7, negedge CLK, 0.0929);
+        $width(posedge CLK, 0.1158);
     endspecify
 endmodule
 `endcelldefine

@@ -42,41 +42,41 @@ module fustr_hd__domkc_or8_1 (
         end
     end
     specify
-        (A0 => X) = (0.2315, 0.2315);
-        (A1 => X) = (0.2317, 0.2317);
-        (A2 => X) = (0.2317, 0.2317);
-        (A3 => X) = (0.2317, 0.2317);
-        (A4 => X) = (0.2317, 0.2317);
-        (A5 => X) = (0.2317, 0.2317);
-        (A6 => X) = (0.2316, 0.2316);
-        (A7 => X) = (0.2317, 0.2317);
-        (CLK => X) = (0.1932, 0.2436);
-        $setup(negedge A0, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A0, 0.1028);
-        $setup(posedge A0, negedge CLK, 0.1260);
-        $setup(negedge A1, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A1, 0.1028);
-        $setup(posedge A1, negedge CLK, 0.1260);
-        $setup(negedge A2, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A2, 0.1028);
-        $setup(posedge A2, negedge CLK, 0.1260);
-        $setup(negedge A3, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A3, 0.1028);
-        $setup(posedge A3, negedge CLK, 0.1260);
-        $setup(negedge A4, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A4, 0.1028);
-        $setup(posedge A4, negedge CLK, 0.1260);
-        $setup(negedge A5, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A5, 0.1028);
-        $setup(posedge A5, negedge CLK, 0.1260);
-        $setup(negedge A6, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A6, 0.1028);
-        $setup(posedge A6, negedge CLK, 0.1260);
-        $setup(negedge A7, posedge CLK, -0.0697);
-        $hold(posedge CLK, negedge A7, 0.1028);
-        $setup(posedge A7, negedge CLK, 0.1260);
-        $width(posedge CLK, 0.1124);
-        $width(negedge CLK, 0.1058);
+        (A0 => X) = (0.2582, 0.2582);
+        (A1 => X) = (0.2583, 0.2583);
+        (A2 => X) = (0.2585, 0.2585);
+        (A3 => X) = (0.2584, 0.2584);
+        (A4 => X) = (0.2586, 0.2586);
+        (A5 => X) = (0.2585, 0.2585);
+        (A6 => X) = (0.2586, 0.2586);
+        (A7 => X) = (0.2545, 0.2545);
+        (CLK => X) = (0.2129, 0.2576);
+        $setup(negedge A0, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A0, 0.1131);
+        $setup(posedge A0, negedge CLK, 0.1514);
+        $setup(negedge A1, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A1, 0.1131);
+        $setup(posedge A1, negedge CLK, 0.1514);
+        $setup(negedge A2, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A2, 0.1131);
+        $setup(posedge A2, negedge CLK, 0.1514);
+        $setup(negedge A3, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A3, 0.1131);
+        $setup(posedge A3, negedge CLK, 0.1514);
+        $setup(negedge A4, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A4, 0.1131);
+        $setup(posedge A4, negedge CLK, 0.1514);
+        $setup(negedge A5, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A5, 0.1131);
+        $setup(posedge A5, negedge CLK, 0.1514);
+        $setup(negedge A6, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A6, 0.1131);
+        $setup(posedge A6, negedge CLK, 0.1514);
+        $setup(negedge A7, posedge CLK, -0.0763);
+        $hold(posedge CLK, negedge A7, 0.1131);
+        $setup(posedge A7, negedge CLK, 0.1514);
+        $width(posedge CLK, 0.1325);
+        $width(negedge CLK, 0.1124);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module fustr_hd__inv_1 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.1007, 0.0596);
+        (A => Y) = (0.1078, 0.0624);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module fustr_hd__inv_4 (
 `endif
     assign Y = !A;
     specify
-        (A => Y) = (0.0609, 0.0338);
+        (A => Y) = (0.0666, 0.0379);
     endspecify
 endmodule
 `endcelldefine

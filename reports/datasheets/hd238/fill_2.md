@@ -1,6 +1,6 @@
 # fustr_hs__fill_2
 
-Function: `filler`; area 2.190 um2 (hd238 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+Function: `filler`; area 2.190 um2 (hd238 row). All figures: tt (25 C, 1.8 V), on the R+C extraction of the layout (resistors and capacitances; fustr/char/extract.py).
 
 | layout | schematic |
 |---|---|

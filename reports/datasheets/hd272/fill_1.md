@@ -1,6 +1,6 @@
 # fustr_hd__fill_1
 
-Function: `filler`; area 1.251 um2 (hd272 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+Function: `filler`; area 1.251 um2 (hd272 row). All figures: tt (25 C, 1.8 V), on the R+C extraction of the layout (resistors and capacitances; fustr/char/extract.py).
 
 | layout | schematic |
 |---|---|

@@ -1,6 +1,6 @@
 # fustr_hd__fill_4
 
-Function: `filler`; area 5.005 um2 (hd272 row). All figures: tt (25 C, 1.8 V), RC-extracted layout.
+Function: `filler`; area 5.005 um2 (hd272 row). All figures: tt (25 C, 1.8 V), on the R+C extraction of the layout (resistors and capacitances; fustr/char/extract.py).
 
 | layout | schematic |
 |---|---|
