@@ -5,7 +5,7 @@ PY      ?= python3
 BUILD   := build
 STAMP   := $(BUILD)/.deps
 
-.PHONY: all deps schematics hd272 hd238 lef corpus corpus-ci blocks blocks-hs blocks-all char char-both char-hd272 char-hd238 char-ci char-check test mutants unmet clean
+.PHONY: all deps schematics hd272 hd238 lef corpus corpus-ci blocks blocks-hs blocks-all char char-both char-hd272 char-hd238 char-ci char-check test mutants unmet clean xcheck xcheck-ci
 
 all: hd272 hd238 lef
 
@@ -113,3 +113,15 @@ unmet: $(STAMP)
 
 clean:
 	rm -rf $(BUILD)
+
+# the independent checker of the Liberty files (fustr.xcheck, issue 15 item 5): every entry type
+# of every cell of views/<row>/lib/*.lib re-simulated with its own decks at three points of each
+# table, on a dask LocalCluster (one ngspice of one thread per worker, workers from the CPU
+# affinity); needs the extraction (build/<row>/char/ext, written by `make char`)
+# -> reports/xcheck_<row>.md; exit status 1 on any failure (findings included)
+xcheck: $(STAMP)
+	$(PY) -m fustr.xcheck --row hd272 --row hd238 --report
+
+# CI: inv_1, dom_or4_1, dcvs_xor2_1 of hd272 at tt (xcheck.yaml `ci`) and the checker's own tests
+xcheck-ci: $(STAMP)
+	$(PY) -m pytest -q tests/test_xcheck.py
