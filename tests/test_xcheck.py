@@ -114,6 +114,15 @@ def test_tolerance_gate_just_inside_passes_just_outside_fails_on_both_sides(what
     assert not P.compare(what, None, sim)[0] and not P.compare(what, sim, None)[0]
 
 
+def test_tolerances_are_the_stated_ones():
+    """The values README.md states and argues for (a change is a change of the README too)."""
+    assert CFG["tolerance"] == {"delay": {"rel": 0.05, "abs": 2.0e-3}, "transition": {"rel": 0.05, "abs": 2.0e-3},
+                                "power": {"rel": 0.10, "abs": 5.0e-4}, "capacitance": {"rel": 0.05, "abs": 2.0e-5},
+                                "leakage": {"rel": 0.10, "abs": 1.0e-3}}
+    k = CFG["constraint"]
+    assert (k["d_frac"], k["d_min"], k["d_ramp"]) == (0.15, 20.0e-12, 0.02)
+
+
 def test_tolerances_catch_each_fault_kind():
     """The stated faults move a value by far more than the tolerance."""
     for what in ("delay", "transition", "power", "capacitance", "leakage"):

@@ -140,7 +140,7 @@ from the run on the unmodified file, naming cell, pin, entry and point:
 
 ## Cost
 
-CI subset (inv_1, dom_or4_1, dcvs_xor2_1, hd272 tt; `python3 -m fustr.xcheck --ci -j 2` on commit 66a90fd + this package, host `vm`, 2026-12-18): 17 ngspice runs, 537 cell copies, **512 s ngspice CPU** (+ ~30 s of the 3 leakage decks stored by the run before), 261 s wall on 2 workers. `python3 -m pytest -q tests/test_xcheck.py` with those results stored: 33 tests (32 then; the capacitance-order test added after), 89 s wall (the planted setup/hold swap re-runs the constraint decks of dom_or4_1 A0; the crash test one ngspice run).
+CI subset (inv_1, dom_or4_1, dcvs_xor2_1, hd272 tt; `python3 -m fustr.xcheck --ci -j 2` on commit 66a90fd + this package, host `vm`, 2026-12-18): 17 ngspice runs, 537 cell copies, **512 s ngspice CPU** (+ ~30 s of the 3 leakage decks stored by the run before), 261 s wall on 2 workers. `python3 -m pytest -q tests/test_xcheck.py` with those results stored: 32 tests then (34 now: two fast ones added after), 89 s wall (the planted setup/hold swap re-runs the constraint decks of dom_or4_1 A0; the crash test one ngspice run).
 Decks whose text, netlist, model file and init file are unchanged reuse the
 stored result of an earlier run (`build/xcheck/cache`, keyed by their digest;
 `--no-cache` runs all), so the planted-fault tests run only the decks a fault
@@ -157,3 +157,7 @@ changes (the constraint decks of the pin whose setup/hold tables were swapped).
   (keeper ratio, UNG, junction current, minimum precharge pulse of the report,
   kit comparison): issue 15 item 5 names them; this package checks the Liberty
   entries only.
+
+Its pass/fail decisions are listed with their mutations in
+`tests/mutations/xcheck.yaml`: `python3 tests/mutate.py tests/mutations/xcheck.yaml`
+caught 7 of 7 (3 gates, 10 s).
