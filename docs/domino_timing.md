@@ -297,3 +297,9 @@ The tt rows of hd272 (values and taus in ns):
 here: the other cells' constraint entries, table points other than (0, 0), and
 the domkb cells.
 
+
+`python3 -m fustr.xcheck` (fustr/xcheck/README.md, issue 15 item 5) checks every
+constraint and pulse-width entry of every clocked cell (every data pin on its own
+table, every vector of the other DCVS inputs) at the three diagonal table points,
+at value + d and value - d on the criteria of section 3, beside every other entry
+type of the Liberty; its results: reports/xcheck_<row>.md.
