@@ -369,3 +369,9 @@ def test_ngspice_crash_is_a_failure(tmp_path, extracted):
                             progress=lambda s: None, cache=False)
     assert rows and not any(r["ok"] for r in rows)
     assert any("ngspice run failed" in r["msg"] for r in rows)
+
+
+def test_cached_only_cell_without_results_is_not_run_never_a_pass(tmp_path, extracted):
+    rows, stats = run.check([("hd272", TT)], lambda r: extracted, ["inv_1"], workers=1, progress=lambda s: None,
+                            cache=tmp_path / "empty", cached_only=True)
+    assert len(rows) == 1 and not rows[0]["ok"] and rows[0]["not_run"] and rows[0]["cell"] == "inv_1"

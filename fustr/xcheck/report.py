@@ -3,6 +3,7 @@ failures and the largest deviation found and where; then every failure."""
 from __future__ import annotations
 
 import platform
+import sys
 import subprocess
 import time
 from pathlib import Path
@@ -22,6 +23,8 @@ def where(r):
 
 
 def write(row: str, rows: list, stats: dict, libs, cells) -> Path:
+    unrun = [r for r in rows if r.get("not_run")]
+    rows = [r for r in rows if not r.get("not_run")]
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip()
@@ -29,12 +32,12 @@ def write(row: str, rows: list, stats: dict, libs, cells) -> Path:
         commit = "?"
     files = sorted({str(Path(p).name) for r_, p in libs if r_ == row})
     L = [f"# Independent check of the {row} Liberty files (fustr.xcheck)", "",
-         f"Run: `python3 -m fustr.xcheck --row {row}"
-         + (f" --cells {' '.join(cells)}" if cells else "") + " --report` on commit "
+         f"Run: `python3 -m fustr.xcheck {' '.join(sys.argv[1:])}` on commit "
          f"{commit} (uncommitted changes, if any, not named), host `{platform.node()}`, "
          f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}; {stats['workers']} dask workers, "
-         f"{stats['decks']} ngspice runs of {stats['copies']} cell copies, ngspice CPU {stats['cpu_s']} s "
-         f"(decks whose result was stored by an earlier identical run are not counted), wall {stats['wall_s']} s.",
+         f"{stats['decks']} decks of {stats['copies']} cell copies planned, ngspice CPU of the decks this "
+         f"invocation ran {stats['cpu_s']} s (decks with a result stored by an earlier identical run are "
+         f"read, not run), wall {stats['wall_s']} s.",
          "",
          f"Liberty files: {', '.join(files) or 'none'}. Cells: {', '.join(cells) if cells else 'every cell of each file'}."
          " Method, tolerances and what is not checked: fustr/xcheck/README.md.", "",
@@ -45,6 +48,12 @@ def write(row: str, rows: list, stats: dict, libs, cells) -> Path:
          "(delay, capacitance, power, leakage lower than the worst simulated). Constraints and pulse widths "
          "have no deviation: they pass or fail at value +- d.", "",
          "| corner | entry type | checks | fail | largest deviation | where |", "|---|---|---:|---:|---:|---|"]
+    if unrun:
+        at = L.index("## Largest deviation per corner and entry type")
+        L[at:at] = ["**Not run** in this invocation (its decks had no stored result; not judged, not counted "
+                    "in the verdict):", ""] + [
+            f"- {c}: {', '.join(sorted(r['cell'] for r in unrun if r.get('corner') == c))}"
+            for c in sorted({r.get('corner') for r in unrun})] + [""]
     groups = {}
     for r in rows:
         groups.setdefault((r.get("corner") or "-", kind_of(r)), []).append(r)

@@ -164,6 +164,14 @@ def judge(plans, results):
         def M(did, name, pi=pi, P=P):
             res, err = results.get((pi, P.lib.name, P.lc.name, f"{did[0]}{did[1]}"), (None, "not run"))
             return None if res is None else res.get(name)
+        unrun = [d for d, e in errs.items() if e.startswith("not run")]
+        if unrun:
+            # a cell some of whose decks did not run (--cached-only) is not judged at all
+            rows.append({"cell": P.lc.name, "pin": "-", "related": None, "entry": "not run", "point": "-",
+                         "lib": None, "sim": None, "worst": None, "ok": False, "file": str(P.lib.path),
+                         "corner": P.lib.name, "not_run": True,
+                         "msg": f"not checked: {len(unrun)} of {len(P.order)} decks not run in this invocation"})
+            continue
         got = list(P.rows_pre)
         for (fam, k), err in errs.items():
             got.append({"cell": P.lc.name, "pin": "-", "related": None, "entry": f"deck {fam}{k}", "point": "-",
