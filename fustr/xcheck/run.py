@@ -169,7 +169,7 @@ def judge(plans, results):
             # a cell some of whose decks did not run (--cached-only) is not judged at all
             rows.append({"cell": P.lc.name, "pin": "-", "related": None, "entry": "not run", "point": "-",
                          "lib": None, "sim": None, "worst": None, "ok": False, "file": str(P.lib.path),
-                         "corner": P.lib.name, "not_run": True,
+                         "corner": P.lib.name, "not_run": True, "kind": "not run",
                          "msg": f"not checked: {len(unrun)} of {len(P.order)} decks not run in this invocation"})
             continue
         got = list(P.rows_pre)
@@ -218,28 +218,32 @@ def check(libs, ext_of, cells=None, workers=None, work=None, progress=print, cac
 
 
 def summary(rows, stats) -> str:
+    """One screen: the verdict, one line per entry type (checks, failures, the
+    largest deviation at each corner), the first failures."""
     bad = [r for r in rows if not r["ok"]]
-    lines = [f"fustr.xcheck: {len(rows)} checks, {len(rows) - len(bad)} pass, {len(bad)} FAIL "
-             f"({stats['decks']} ngspice runs, {stats['copies']} cell copies, ngspice CPU {stats['cpu_s']} s, "
-             f"wall {stats['wall_s']} s, {stats['workers']} workers)"]
+    unrun = [r for r in rows if r.get("not_run")]
+    lines = [f"fustr.xcheck: {len(rows)} checks, {len(rows) - len(bad)} pass, {len(bad)} FAIL"
+             + (f" ({len(unrun)} of them cells not run)" if unrun else "")
+             + f"; {stats['decks']} decks, {stats['copies']} cell copies, ngspice CPU {stats['cpu_s']} s "
+             f"(decks run now), wall {stats['wall_s']} s, {stats['workers']} workers",
+             "entry type: checks/fail; largest deviation (Liberty vs simulated worst) per corner"]
     kinds = {}
     for r in rows:
-        k = (r.get("corner"), r.get("kind") or r["entry"].split(" ")[0])
-        kinds.setdefault(k, []).append(r)
-    lines.append("largest deviation per corner and entry type (Liberty vs simulated worst):")
-    for (corner, kind), rs in sorted(kinds.items(), key=lambda x: (str(x[0][0]), str(x[0][1]))):
-        devs = [r for r in rs if r.get("dev") is not None]
-        nb = sum(not r["ok"] for r in rs)
-        if devs:
-            w = max(devs, key=lambda r: abs(r["dev"]))
-            lines.append(f"  {corner} {kind}: {len(rs)} checks, {nb} fail; largest {100 * w['dev']:+.1f} % "
-                         f"{w['cell']} {w['pin']}{'<-' + w['related'] if w.get('related') else ''} {w['point']}")
-        else:
-            lines.append(f"  {corner} {kind}: {len(rs)} checks, {nb} fail")
-    for r in bad[:25]:
-        lines.append("  FAIL " + message(r))
-    if len(bad) > 25:
-        lines.append(f"  ... {len(bad) - 25} more failures in the JSON")
+        kinds.setdefault(r.get("kind") or r["entry"].split(" ")[0], []).append(r)
+    for kind, rs in sorted(kinds.items()):
+        parts = []
+        for corner in sorted({str(r.get("corner")) for r in rs}):
+            devs = [r for r in rs if str(r.get("corner")) == corner and r.get("dev") is not None]
+            if devs:
+                w = max(devs, key=lambda r: abs(r["dev"]))
+                parts.append(f"{corner.split('__')[-1][:2]} {100 * w['dev']:+.1f}% {w['cell']} "
+                             f"{w['pin']}{'<-' + w['related'] if w.get('related') else ''} {w['point'].split(' ')[0]}")
+        lines.append(f"  {kind}: {len(rs)}/{sum(not r['ok'] for r in rs)}" + ("; " + " | ".join(parts) if parts else ""))
+    shown = [r for r in bad if not r.get("not_run")][:10]
+    for r in shown:
+        lines.append("  FAIL " + message(r)[:220])
+    if len(bad) > len(shown):
+        lines.append(f"  ... {len(bad) - len(shown)} more failures: the JSON and the report")
     return "\n".join(lines)
 
 
