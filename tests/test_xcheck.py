@@ -375,3 +375,16 @@ def test_cached_only_cell_without_results_is_not_run_never_a_pass(tmp_path, extr
     rows, stats = run.check([("hd272", TT)], lambda r: extracted, ["inv_1"], workers=1, progress=lambda s: None,
                             cache=tmp_path / "empty", cached_only=True)
     assert len(rows) == 1 and not rows[0]["ok"] and rows[0]["not_run"] and rows[0]["cell"] == "inv_1"
+
+
+def test_rail_of_an_output_is_the_input_of_its_output_stage():
+    """domkc cells have a keeper-control device between X and an internal net
+    (gate CLKB): the rail is the net on the gates of X's nfet/pfet pair to the supplies."""
+    rec = {"probe_nodes": {"CLKB": "n1", "DYN": "n2", "KG": "n3"},
+           "devices": {"X0": ["n3", "n1", "X", "VPB", "pfet_01v8_hvt", 0.42, 0.15],
+                       "X14": ["X", "n2", "VGND", "VNB", "nfet_01v8", 0.42, 0.15],
+                       "X17": ["X", "n2", "VPWR", "VPB", "pfet_01v8_hvt", 0.64, 0.15],
+                       "X18": ["X", "CLK", "n3", "VNB", "nfet_01v8", 0.42, 0.15]}}
+    assert cons.rail_of(rec, "X") == "P_DYN"
+    del rec["devices"]["X17"]
+    assert cons.rail_of(rec, "X") is None

@@ -41,16 +41,18 @@ CONS_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
 
 
 def rail_of(rec: dict, out: str):
-    """The probe port (P_<net>) of the dynamic rail that drives output
-    `out`: the internal net on the gate of a device whose drain or source is
-    the output (read from the extraction record's device list)."""
+    """The probe port (P_<net>) of the dynamic rail that drives output `out`:
+    the gate net shared by the output stage, an nfet and a pfet each between
+    `out` and a supply rail (VGND / VPWR), read from the extraction record's
+    device list; None when there is no such pair or its gate has no probe."""
     probes = {node: net for net, node in rec.get("probe_nodes", {}).items()}
-    for name, (d, g, s, b, *_) in sorted(rec.get("devices", {}).items()):
-        if out in (NODE_SUFFIX.sub("", d), NODE_SUFFIX.sub("", s)):
-            gn = NODE_SUFFIX.sub("", g)
-            if gn in probes:
-                return "P_" + probes[gn]
-    return None
+    gates = {"n": set(), "p": set()}
+    for name, (d, g, s, b, model, *_) in sorted(rec.get("devices", {}).items()):
+        ends = {NODE_SUFFIX.sub("", d), NODE_SUFFIX.sub("", s)}
+        if out in ends and ends & {"VGND", "VPWR"}:
+            gates["p" if model.startswith("pfet") else "n"].add(NODE_SUFFIX.sub("", g))
+    both = sorted(gates["n"] & gates["p"] & set(probes))
+    return "P_" + probes[both[0]] if len(both) == 1 else None
 
 
 def eval_vectors(P, out):
