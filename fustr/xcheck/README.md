@@ -158,6 +158,35 @@ changes (the constraint decks of the pin whose setup/hold tables were swapped).
   kit comparison): issue 15 item 5 names them; this package checks the Liberty
   entries only.
 
+
+## Accuracy of the checker itself
+
+At the fastest points the time step limits it: inv_4 at ff (slew 20 ps, 1 fF) has a
+6.5 ps fall transition, which the 5 ps step measures as 7.7 ps (-15 %, passing on the
+2 ps absolute term); delays and transitions of 20 ps and more are within ~1-2 %
+(inv_1, tt: 1 ps-step reference). The checker's R+C netlists are those
+`fustr.char.extract` wrote on this branch: 0 resistors (the extraction without a
+selected top cell, issue 15 item 3; the lead is changing it). When the extraction
+gains its resistors, the Liberty and the checker must both be re-run.
+
+## The runs behind reports/xcheck_hd272.md and reports/xcheck_hd238.md
+
+Judged by the code of this branch (i15-xcheck) as committed, from deck results keyed by each deck's text (so
+the decks judged are the ones run), run 2026-12-18 02:56-05:00 UTC on host `vm`, 2 dask workers
+(the helper's core share), one ngspice of one thread each:
+
+| row | corner | cells | decks | ngspice CPU s |
+|---|---|---|---:|---:|
+| hd272 | tt | every cell (domkb_or8_1: a failure row, see below) | 123 | ~7340 |
+| hd272 | ss | inv_1 inv_4 clkinv_2 buf_2 dom_or4_1 dom_or8_1 dcvs_and2_1 dcvs_xor2_1 tiehi tielo decap tap fill_1/2/4 (+ the cells of `more` below if listed in the report) | 50 | 1379 |
+| hd272 | ff | as ss | 50 | 919 |
+| hd238 | tt | every cell but dom_or16_1 and domkc_or16_1 | 43 | 1113 |
+
+Not run (time: a full run of one corner of hd272 is ~7300 CPU s, ~1 h on 2 cores):
+hd272 ss/ff of dom_or16_1, domkc_or16_1, dcvs_mux2_1 (and of domkc_or8_1, dcvs_xor3_1 unless
+the report lists them as run); hd238 tt of dom_or16_1 and domkc_or16_1; hd238 ss and ff.
+The reports list every cell not run per corner; `make xcheck` runs everything.
+
 Its pass/fail decisions are listed with their mutations in
 `tests/mutations/xcheck.yaml`: `python3 tests/mutate.py tests/mutations/xcheck.yaml`
 caught 7 of 7 (3 gates, 10 s).
