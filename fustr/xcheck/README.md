@@ -148,6 +148,10 @@ changes (the constraint decks of the pin whose setup/hold tables were swapped).
 
 ## Not checked
 
+* Points whose output has not switched within `settle` (4 ns after the ramp) are failures
+  "not measured", not a finding about the Liberty: seen on dcvs_xor3_1 at ss, `[4,4]` (1.5 ns,
+  60 fF). The window must grow for those (a re-run of every deck: it is in each deck's text).
+
 * domkb_or8_1 (keeper-bias cell): the Liberty does not state the VBK bias its
   tables were taken at; the cell is a failure row ("bias pin"), not skipped.
 * Table points other than the three diagonal ones; vectors of cells wider than 4
