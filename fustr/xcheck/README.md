@@ -182,13 +182,12 @@ the decks judged are the ones run), run 2026-12-18 02:56-05:00 UTC on host `vm`,
 | row | corner | cells | decks | ngspice CPU s |
 |---|---|---|---:|---:|
 | hd272 | tt | every cell (domkb_or8_1: a failure row, see below) | 123 | ~7340 |
-| hd272 | ss | inv_1 inv_4 clkinv_2 buf_2 dom_or4_1 dom_or8_1 dcvs_and2_1 dcvs_xor2_1 tiehi tielo decap tap fill_1/2/4 (+ the cells of `more` below if listed in the report) | 50 | 1379 |
-| hd272 | ff | as ss | 50 | 919 |
+| hd272 | ss | inv_1 inv_4 clkinv_2 buf_2 dom_or4_1 dom_or8_1 domkc_or8_1 dcvs_and2_1 dcvs_xor2_1 dcvs_xor3_1 tiehi tielo decap tap fill_1/2/4 | 75 | 2594 |
+| hd272 | ff | as ss | 74 | 2138 |
 | hd238 | tt | every cell but dom_or16_1 and domkc_or16_1 | 43 | 1113 |
 
-Not run (time: a full run of one corner of hd272 is ~7300 CPU s, ~1 h on 2 cores):
-hd272 ss/ff of dom_or16_1, domkc_or16_1, dcvs_mux2_1 (and of domkc_or8_1, dcvs_xor3_1 unless
-the report lists them as run); hd238 tt of dom_or16_1 and domkc_or16_1; hd238 ss and ff.
+Not run (time: one corner of hd272 is ~7300 CPU s, ~1 h on 2 cores): hd272 ss and ff of
+dom_or16_1, domkc_or16_1, dcvs_mux2_1; hd238 tt of dom_or16_1 and domkc_or16_1; hd238 ss and ff.
 The reports list every cell not run per corner; `make xcheck` runs everything.
 
 Its pass/fail decisions are listed with their mutations in
