@@ -518,3 +518,9 @@ Not done, and limits:
   `test_every_input_of_every_logic_cell_has_an_arc` (hd272, three corners),
   `test_dcvs_model` (tt, ss, ff) and `test_liberty_text_model` (the four DCVS
   cells at each corner) fail on them.
+
+`python3 -m fustr.xcheck` (fustr/xcheck/README.md, issue 15 item 5) checks every
+constraint and pulse-width entry of every clocked cell (every data pin on its own
+table, every vector of the other DCVS inputs) at the three diagonal table points,
+at value + d and value - d on the criteria of section 3, beside every other entry
+type of the Liberty; its results: reports/xcheck_<row>.md.
