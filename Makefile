@@ -122,6 +122,8 @@ clean:
 xcheck: $(STAMP)
 	$(PY) -m fustr.xcheck --row hd272 --row hd238 --report
 
-# CI: inv_1, dom_or4_1, dcvs_xor2_1 of hd272 at tt (xcheck.yaml `ci`) and the checker's own tests
+# CI: inv_1, dom_or4_1, dcvs_xor2_1 of hd272 at tt (xcheck.yaml `ci`); every entry outside the
+# tolerance goes on the unmet list (source xcheck_hd272_ci); a check that could not run fails.
+# The checker's own tests (planted faults in copies of a Liberty file) run in `make test`.
 xcheck-ci: $(STAMP)
-	$(PY) -m pytest -q tests/test_xcheck.py
+	$(PY) -m fustr.xcheck --ci --unmet

@@ -201,7 +201,7 @@ def extracted(need):
     need("ngspice", "magic")
     from fustr.char.extract import extract
     from fustr.char.row import Row
-    row = Row.load("hd272", None if (ROOT / "build" / "hd272" / "mag").exists() else "/work/main/build/hd272/mag")
+    row = Row.load("hd272", None)          # build/hd272/mag (`make hd272`)
     for c in CELLS:
         if not (EXT / c / "nets.json").exists():
             extract(row, c)
@@ -388,3 +388,25 @@ def test_rail_of_an_output_is_the_input_of_its_output_stage():
     assert cons.rail_of(rec, "X") == "P_DYN"
     del rec["devices"]["X17"]
     assert cons.rail_of(rec, "X") is None
+
+
+# ---- --unmet: findings on the unmet list, a check that could not run fails ------------------
+def _row(ok, lib, sim, msg="x", entry="cell_rise", file="views/hd272/lib/a.lib"):
+    return {"cell": "inv_1", "pin": "Y", "related": "A", "entry": entry, "point": "[0,0]", "lib": lib,
+            "sim": sim, "ok": ok, "msg": msg, "file": file}
+
+
+def test_unmet_rows_list_findings_not_passes_and_the_largest_deviation_in_either_order():
+    a, b = _row(False, 1.5, 1.0, "plus 50 %"), _row(False, 1.1, 1.0, "plus 10 %")
+    for rows in ([a, b, _row(True, 1.0, 1.0)], [b, _row(True, 1.0, 1.0), a]):
+        u = run.unmet_rows(rows)
+        assert len(u) == 1 and u[0]["measured"].startswith("2 of 3 outside") and "plus 50 %" in u[0]["measured"]
+    assert run.unmet_rows([_row(True, 1.0, 1.0)]) == []
+
+
+@pytest.mark.parametrize("row", [_row(False, None, None, "missing netlist"),
+                                 _row(False, 1.0, None, "ngspice run failed: x"),
+                                 _row(False, 1.0, None, "supply current not measured")])
+def test_a_check_that_could_not_run_is_not_a_finding(row):
+    assert run.could_not_run(row)
+    assert run.unmet_rows([row]) == []

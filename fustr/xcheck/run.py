@@ -268,6 +268,9 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, help="workers (default: the cores this process may use)")
     ap.add_argument("--json", help="write every row here (default build/xcheck/<rows>.json)")
     ap.add_argument("--report", action="store_true", help="write reports/xcheck_<row>.md")
+    ap.add_argument("--unmet", action="store_true",
+                    help="put every entry outside tolerance on the unmet list (fustr.unmet, source xcheck_<rows>) "
+                         "and exit 0 with findings; a check that could not run still exits 1")
     ap.add_argument("--work", help="deck directory (default build/<row>/xcheck)")
     ap.add_argument("--no-cache", action="store_true", help="run every deck (no stored results)")
     ap.add_argument("--cached-only", action="store_true",
@@ -306,4 +309,42 @@ def main(argv=None) -> int:
         for r in rows_:
             mine = [x for x in rows if f"/{r}/" in str(Path(x.get("file") or "").resolve())]
             print(f"[xcheck] report -> {write(r, mine, stats, libs, cells)}")
+    if a.unmet:
+        from .. import unmet
+        src = "xcheck_" + "_".join(rows_) + ("_ci" if a.ci else "")
+        unmet.record(src, unmet_rows(rows))
+        bad = [r for r in rows if could_not_run(r)]
+        for r in bad[:20]:
+            print(f"[xcheck] NOT CHECKED {r['cell']} {r['entry']}: {r['msg'][:200]}", flush=True)
+        return 0 if rows and not bad else 1
     return 0 if rows and all(r["ok"] for r in rows) else 1
+
+
+NOT_RUN_WORDS = ("not measured", "ngspice run failed", "judging failed", "not checked", "not run")
+
+
+def could_not_run(r) -> bool:
+    """A failed row that is not a comparison: no Liberty value read, or the
+    simulation or its measurement did not happen (never a pass, never a finding)."""
+    return (not r["ok"]) and (r.get("lib") is None or any(w in r["msg"] for w in NOT_RUN_WORDS))
+
+
+def unmet_rows(rows) -> list[dict]:
+    """One unmet row per (Liberty file, entry type) with entries outside the
+    tolerance: how many of how many, and the largest deviation's message."""
+    groups = {}
+    for r in rows:
+        k = (Path(str(r.get("file") or "-")).name, str(r.get("kind") or r["entry"]))
+        groups.setdefault(k, []).append(r)
+    out = []
+    for (f, e), rs in sorted(groups.items()):
+        bad = [r for r in rs if not r["ok"] and not could_not_run(r)]
+        if not bad:
+            continue
+        w = max(bad, key=lambda r: abs((r["lib"] - r["sim"]) / r["sim"]) if r.get("sim") else 0.0)
+        out.append({"target": f"{f}: {e} against the independent checker (fustr.xcheck)",
+                    "goal": "every checked entry within the tolerance of fustr/xcheck/xcheck.yaml",
+                    "measured": f"{len(bad)} of {len(rs)} outside; e.g. {w['cell']} {w['pin']} "
+                                f"{w.get('related') or ''} {w['point']}: {w['msg'][:160]}",
+                    "where": "python3 -m fustr.xcheck (issue 15)"})
+    return out
