@@ -410,3 +410,13 @@ def test_unmet_rows_list_findings_not_passes_and_the_largest_deviation_in_either
 def test_a_check_that_could_not_run_is_not_a_finding(row):
     assert run.could_not_run(row)
     assert run.unmet_rows([row]) == []
+
+
+def test_rail_of_an_r_c_netlist_matches_the_probe_by_its_net():
+    """On the R+C extraction a probe sits on one node of its net's network
+    (a_153_60.t11) while the output stage's gate is another (a_153_60.t2)."""
+    rec = {"probe_nodes": {"DYN": "a_153_60.t11"},
+           "devices": {"X0": ["X.t0", "a_153_60.t2", "VGND.t1", "VNB", "nfet_01v8", 0.42, 0.15],
+                       "X1": ["X.t1", "a_153_60.t3", "VPWR.t1", "VPB", "pfet_01v8_hvt", 0.64, 0.15]}}
+    assert cons.rail_of(rec, "X") == "P_DYN"
+    assert cons.rail_of(dict(rec, probe_nodes={"FOOT": "a_63_60.t1"}), "X") is None

@@ -45,7 +45,8 @@ def rail_of(rec: dict, out: str):
     the gate net shared by the output stage, an nfet and a pfet each between
     `out` and a supply rail (VGND / VPWR), read from the extraction record's
     device list; None when there is no such pair or its gate has no probe."""
-    probes = {node: net for net, node in rec.get("probe_nodes", {}).items()}
+    # a probe sits on one node of its net's resistor network (e.g. a_153_60.t11): match by net
+    probes = {NODE_SUFFIX.sub("", node): net for net, node in rec.get("probe_nodes", {}).items()}
     gates = {"n": set(), "p": set()}
     for name, (d, g, s, b, model, *_) in sorted(rec.get("devices", {}).items()):
         ends = {NODE_SUFFIX.sub("", d), NODE_SUFFIX.sub("", s)}

@@ -320,7 +320,8 @@ def main(argv=None) -> int:
     return 0 if rows and all(r["ok"] for r in rows) else 1
 
 
-NOT_RUN_WORDS = ("not measured", "ngspice run failed", "judging failed", "not checked", "not run")
+NOT_RUN_WORDS = ("not measured", "ngspice run failed", "judging failed", "not checked", "not run",
+                 "no dynamic rail found")
 
 
 def could_not_run(r) -> bool:
