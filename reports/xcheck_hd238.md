@@ -1,5 +1,7 @@
 # Independent check of the hd238 Liberty files (fustr.xcheck)
 
+**Stale: this run checked the hd238 Liberty before its regeneration on the R+C extraction (issue 15; the views of commit 071ea9a, netlists without resistors). It was not re-run on the current Liberty (cost); the unmet list holds that row.**
+
 Run: `python3 -m fustr.xcheck --row hd238 --cached-only --report --json build/xcheck/hd238.json` on commit fbe1038 (uncommitted changes, if any, not named), host `vm`, 2026-12-18 05:02 UTC; 8 dask workers, 231 decks of 8545 cell copies planned, ngspice CPU of the decks this invocation ran 0.0 s (decks with a result stored by an earlier identical run are read, not run), wall 5.7 s.
 
 Liberty files: fustr_hs__ff_n40C_1v95.lib, fustr_hs__ss_100C_1v60.lib, fustr_hs__tt_025C_1v80.lib. Cells: every cell of each file. Method, tolerances and what is not checked: fustr/xcheck/README.md.

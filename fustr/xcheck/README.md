@@ -125,7 +125,9 @@ No tolerance was widened to pass a finding.
 
 Each is applied by the test to a copy of `views/hd272/lib/fustr_hd__tt_025C_1v80.lib`
 (the product has no switch for it); the checker must give a failing row, absent
-from the run on the unmodified file, naming cell, pin, entry and point:
+from the run on the unmodified file, naming cell, pin, entry and point (the messages below
+are those of the run on the Liberty before its R+C regeneration; the numbers in them move
+with the Liberty, the test checks that each fault fails):
 
 | fault | planted | message that caught it (one per point; the first shown) |
 |---|---|---|
@@ -168,27 +170,30 @@ changes (the constraint decks of the pin whose setup/hold tables were swapped).
 At the fastest points the time step limits it: inv_4 at ff (slew 20 ps, 1 fF) has a
 6.5 ps fall transition, which the 5 ps step measures as 7.7 ps (-15 %, passing on the
 2 ps absolute term); delays and transitions of 20 ps and more are within ~1-2 %
-(inv_1, tt: 1 ps-step reference). The checker's R+C netlists are those
-`fustr.char.extract` wrote on this branch: 0 resistors (the extraction without a
-selected top cell, issue 15 item 3; the lead is changing it). When the extraction
-gains its resistors, the Liberty and the checker must both be re-run.
+(inv_1, tt: 1 ps-step reference). The netlists are those `fustr.char.extract` writes
+(R+C, with resistors). Known limits of the checker's own model, listed with its findings:
+the DCVS arcs it derives from the Boolean function miss an arc that exists in the
+dual-rail circuit (dcvs_and2_1 A -> X_N when B_N: A arriving with B_N high completes
+X_N's path; the checker reports "no input vector makes X_N respond"); its DCVS
+evaluate-state leakage is read 2 us after the edge, before the 250 us drift the
+characteriser waits out (bench.yaml leakage), so its values run high there; it
+measures a domino data pin's fall also in evaluate (after the hold time the Liberty
+allows it), which the characteriser does not (docs/domino_timing.md section 7).
 
 ## The runs behind reports/xcheck_hd272.md and reports/xcheck_hd238.md
 
-Judged by the code of this branch (i15-xcheck) as committed, from deck results keyed by each deck's text (so
-the decks judged are the ones run), run 2026-12-18 02:56-05:00 UTC on host `vm`, 2 dask workers
-(the helper's core share), one ngspice of one thread each:
-
-| row | corner | cells | decks | ngspice CPU s |
-|---|---|---|---:|---:|
-| hd272 | tt | every cell (domkb_or8_1: a failure row, see below) | 123 | ~7340 |
-| hd272 | ss | inv_1 inv_4 clkinv_2 buf_2 dom_or4_1 dom_or8_1 domkc_or8_1 dcvs_and2_1 dcvs_xor2_1 dcvs_xor3_1 tiehi tielo decap tap fill_1/2/4 | 75 | 2594 |
-| hd272 | ff | as ss | 74 | 2138 |
-| hd238 | tt | every cell but dom_or16_1 and domkc_or16_1 | 43 | 1113 |
-
-Not run (time: one corner of hd272 is ~7300 CPU s, ~1 h on 2 cores): hd272 ss and ff of
-dom_or16_1, domkc_or16_1, dcvs_mux2_1; hd238 tt of dom_or16_1 and domkc_or16_1; hd238 ss and ff.
-The reports list every cell not run per corner; `make xcheck` runs everything.
+On the Liberty regenerated on the R+C extraction (issue 15; commit a146f74 and the
+rail fix after it), host `vm`, 2026-12-18 05:00-05:40 UTC, 4 dask workers beside
+other runs: hd272 tt, the cells inv_1 inv_4 buf_2 clkinv_2 tiehi tielo decap dom_or4_1
+dom_or8_1 domkc_or8_1 dcvs_and2_1 dcvs_xor2_1 (55 decks, about 5 300 s of ngspice CPU
+over the two invocations); reports/xcheck_hd272.md was then written from the stored deck
+results (`--cached-only --report`). reports/xcheck_hd238.md is the earlier run's, on the
+hd238 Liberty before the R+C regeneration, and says so (its re-run was stopped to leave
+the cores to a CI run). Not run on the R+C Liberty (cost: a whole corner of
+hd272 is ~7 300 CPU s): the other cells at tt, every cell at ss and ff, of both rows; a
+row of the unmet list. An earlier run of this package on the Liberty before the R+C
+regeneration (hd272 tt every cell, ss/ff 17 of 20; hd238 tt 14 of 16) found the
+pin-capacitance, leakage and worst-vector faults that the regeneration fixed in part.
 
 Its pass/fail decisions are listed with their mutations in
 `tests/mutations/xcheck.yaml`: `python3 tests/mutate.py tests/mutations/xcheck.yaml`
