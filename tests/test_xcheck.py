@@ -74,7 +74,8 @@ def test_garbled_liberty_fails(tmp_path, garble):
     if garble == "unclosed":
         text = text.rstrip().rstrip("}")
     elif garble == "values":
-        text = text.replace('values ("0.03840,', 'values ("0.03840, 7,', 1)
+        text, n = re.subn(r'values \("([-0-9.]+),', r'values ("\1, 7,', text, count=1)   # one row one longer
+        assert n == 1
     elif garble == "unit":
         text = text.replace('time_unit : "1ns"', 'time_unit : "1fs"')
     elif garble == "header":
