@@ -627,5 +627,18 @@ ran beside it): rc 0, total 1687 s, CPU time of all stages 5 857 s (CPU / 2 = 2 
 606 s (characterisation 2 712 CPU s), blocks 142 s, mutations 99 s, make test 740 s (1236 passed,
 3 xfailed).
 
+Issue 15 (a146f74: R+C extraction with resistors, DCVS data arcs, pin capacitance per phase,
+leakage settled, cell_footprint, kit comparison on extracted kit cells, fustr.xcheck) from a clean
+clone on 8 cores, 2026-12-18 05:13-06:34 UTC (host vm; an independent-checker run of 4 workers ran
+beside its characterisation): rc 1, total 4 762 s, CPU time of all stages 23 140 s; stages: hd272
+51 s, hd238 119 s, corpus 108 s, LEF 10 s, char 2 581 s (committed Liberty unchanged: the extraction
+and the Liberty regenerate byte for byte on another checkout), xcheck CI subset 285 s, cost table
+1 s (deterministic columns agree), blocks 260 s, mutations 181 s (956 mutations), make test 1 162 s:
+1 443 passed, 4 xfailed, 1 failed: tests/test_xcheck.py::test_garbled_liberty_fails[values], whose
+garbling looked for a literal value of the Liberty before its regeneration (fixed in the next
+commits, the test file then passing alone: 41 tests; a whole CI of the fixed tree was not run in
+this session). The characterisation's cost grew 4.5x with this issue (reports/char_cost.md): CI is
+far over the specification's 60 min, a row of the unmet list.
+
 `make test` runs its tests one after the other (pytest, one process): it takes as long on 2 cores
 as on 8 and is the longest stage after characterisation on 8 cores.
