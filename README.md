@@ -636,8 +636,8 @@ and the Liberty regenerate byte for byte on another checkout), xcheck CI subset 
 1 s (deterministic columns agree), blocks 260 s, mutations 181 s (956 mutations), make test 1 162 s:
 1 443 passed, 4 xfailed, 1 failed: tests/test_xcheck.py::test_garbled_liberty_fails[values], whose
 garbling looked for a literal value of the Liberty before its regeneration (fixed in the next
-commits, the test file then passing alone: 41 tests; a whole CI of the fixed tree was not run in
-this session). The characterisation's cost grew 4.5x with this issue (reports/char_cost.md): CI is
+commits; `make test` of 79cdc8d in the development checkout, with that run's build: 1 445 passed,
+4 xfailed, 1 105 s; a whole clean-clone CI of the fixed tree was not run in this session). The characterisation's cost grew 4.5x with this issue (reports/char_cost.md): CI is
 far over the specification's 60 min, a row of the unmet list.
 
 `make test` runs its tests one after the other (pytest, one process): it takes as long on 2 cores
