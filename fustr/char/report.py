@@ -1,7 +1,8 @@
 """Reports from build/<row>/char/results.json (every row that has results):
 
   reports/char.md            the tables of issue 4, one column per row
-  reports/char_<row>.csv     every measured figure, long format
+  build/<row>/char/char_<row>.csv   every measured figure, long format (not committed:
+                             600 KiB, and it names this checkout's paths)
   reports/datasheets/<row>/<cell>.md (+ img/) one page per cell
 
 Every number printed here is read from the run results (or, for the
@@ -344,7 +345,7 @@ def write_csv(res):
             flatten("", {x: r[x] for x in ("pincaps", "leakage", "constraints", "constraint_slews", "min_pulse",
                                             "worst_input") if x in r}, fl)
             rows += [(cell, k, "liberty", m, v) for m, v in fl]
-    p = REPORTS / f"char_{res['row']}.csv"
+    p = Row.load(res["row"], res.get("magdir")).build / f"char_{res['row']}.csv"
     with p.open("w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["cell", "corner", "source", "metric", "value (SI units)"])

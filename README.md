@@ -217,7 +217,7 @@ does not fail CI by itself (`--strict` exits 1 while it holds a row).
 - views: `views/<row>/lib/*.lib` (tt, ss, ff; deterministic formatting), `views/<row>/verilog/*.v`
   (specify blocks; `iverilog` compiles them), OpenSTA reads every Liberty file and times a netlist
   with one instance of every cell;
-- reports: `reports/char.md` (one column per row), `reports/char_<row>.csv` (every figure),
+- reports: `reports/char.md` (one column per row), `build/<row>/char/char_<row>.csv` (every figure; not committed),
   `reports/datasheets/<row>/<cell>.md` (layout PNG, xschem schematic SVG, pins, timing, clock cost);
 - the check re-simulates one arc per cell of every Liberty file and fails beyond 10 % of the
   simulated value, on the fast and on the slow side (`check.arc_within`); a Liberty file with no
