@@ -327,6 +327,30 @@ def require_pins(cell: str, ports, where) -> None:
         raise ExtractError(f"{cell}: extracted netlist {where} lacks pin(s) {need} (labels?)")
 
 
+def rc_netlist(full: str, mag: Path, wd: Path, require, error=ExtractError) -> list:
+    """The simulated R+C netlist of the layout `mag` (top cell `full`) as
+    canonical lines: wd emptied, the .mag copied into it (Magic reads it by a
+    relative name: a repeatable run, and not a kit cell of the same name on
+    the rc file's search path), one Magic session (rc_script), the resistor
+    gate `require(rc_lines, where)`, then merge_rc.  A session that wrote no
+    netlist raises `error`."""
+    wd.mkdir(parents=True, exist_ok=True)
+    for f in wd.glob("*"):
+        if f.is_file():
+            f.unlink()
+    shutil.copy2(mag, wd / mag.name)
+    out = magic.run(rc_script(full), wd, "extract_rc", repeatable=True)
+    raw_c, raw_rc, resext = (wd / f"{full}_c.raw.spice", wd / f"{full}_rc.raw.spice",
+                             wd / f"{full}.res.ext")
+    for f in (raw_c, raw_rc):
+        if not f.exists():
+            raise error(f"{full}: extraction wrote no {f.name}\n{out[-1500:]}")
+    rc_lines = logical_lines(raw_rc.read_text())
+    require(rc_lines, raw_rc)
+    return canonical(merge_rc(logical_lines(raw_c.read_text()), rc_lines,
+                              rnodes(resext.read_text()) if resext.exists() else {}, raw_c))
+
+
 def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = None,
             force=False) -> dict:
     """Extract `cell` of `row` (from magdir, default the row's) into outdir
@@ -343,21 +367,7 @@ def extract(row, cell: str, magdir: Path | None = None, outdir: Path | None = No
         rec = json.loads(rec_p.read_text())
         if rec.get("mag_mtime") == mag.stat().st_mtime and rec.get("magdir") == str(magdir):
             return rec
-    for f in wd.glob("*"):
-        if f.is_file():
-            f.unlink()
-    shutil.copy2(mag, wd / mag.name)       # Magic reads it by a relative name (repeatable run)
-    out = magic.run(rc_script(full), wd, "extract_rc", repeatable=True)
-    raw_c, raw_rc, resext = (wd / f"{full}_c.raw.spice", wd / f"{full}_rc.raw.spice",
-                             wd / f"{full}.res.ext")
-    for f in (raw_c, raw_rc):
-        if not f.exists():
-            raise ExtractError(f"{cell}: extraction wrote no {f.name}\n{out[-1500:]}")
-    rc_lines = logical_lines(raw_rc.read_text())
-    require_resistors(cell, rc_lines, raw_rc)
-    lines = merge_rc(logical_lines(raw_c.read_text()), rc_lines,
-                     rnodes(resext.read_text()) if resext.exists() else {}, raw_c)
-    lines = canonical(lines)
+    lines = rc_netlist(full, mag, wd, lambda rc_lines, where: require_resistors(cell, rc_lines, where))
     rc = wd / f"{full}_rc.spice"
     rc.write_text("\n".join(lines) + "\n")
     ports, devs = parse(rc, full)

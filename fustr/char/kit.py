@@ -6,7 +6,7 @@ kit.or_trees) is
 read at run time from its .mag under $PDK_ROOT (bench.yaml kit.mag), copied
 into its own folder build/kit/<cell>/ (nothing of the kit is kept in the
 repository) and extracted there by the same Magic script and merge as ours
-(fustr.char.extract: `rc_script`, `magic.run(..., repeatable=True)`,
+(fustr.char.extract.rc_netlist: `rc_script`, `magic.run(..., repeatable=True)`,
 `merge_rc`, `canonical`): R+C, the C-only capacitances spread over extresist's
 resistor network.  The copy sits in the run folder, so Magic loads it and not
 the kit's own cell of the same name on the rc file's search path.
@@ -31,7 +31,6 @@ import fcntl
 import hashlib
 import json
 import re
-import shutil
 import sys
 from collections import Counter
 from pathlib import Path
@@ -199,21 +198,8 @@ def _extract_locked(cell, mag, wd, force):
         rec = json.loads(rec_p.read_text())
         if rec.get("key") == k and Path(rec["netlist"]).exists():
             return rec
-    wd.mkdir(parents=True, exist_ok=True)
-    for f in wd.glob("*"):
-        if f.is_file():
-            f.unlink()
-    shutil.copy2(mag, wd / mag.name)     # the copy in the run folder, not the kit's cell on the search path
-    out = magic.run(E.rc_script(cell), wd, "extract_rc", repeatable=True)
-    raw_c, raw_rc, resext = (wd / f"{cell}_c.raw.spice", wd / f"{cell}_rc.raw.spice", wd / f"{cell}.res.ext")
-    for f in (raw_c, raw_rc):
-        if not f.exists():
-            raise KitError(f"{cell}: extraction wrote no {f.name}\n{out[-1500:]}")
-    rc_lines = E.logical_lines(raw_rc.read_text())
-    require_kit_resistors(cell, rc_lines, raw_rc)
-    lines = E.merge_rc(E.logical_lines(raw_c.read_text()), rc_lines,
-                       E.rnodes(resext.read_text()) if resext.exists() else {}, raw_c)
-    lines = E.canonical(lines)
+    lines = E.rc_netlist(cell, mag, wd, lambda rc_lines, where: require_kit_resistors(cell, rc_lines, where),
+                         error=KitError)
     rc = wd / f"{cell}_rc.spice"
     rc.write_text("\n".join(lines) + "\n")
     ports, devs = E.parse(rc, cell)
